@@ -18,7 +18,7 @@ F_TARGET = N_DIVIDE * F_REF
 STEP_NS = 3.0
 CYCLES = 40
 BANDS = range(8)
-SEARCH_STEPS = 8
+SEARCH_STEPS = 12
 RELEASE_NS = 30.0
 MAX_STEP_NS = 1e9 / F_TARGET / 50
 BLOCKS = ("pfd", "lockdet", "cp1", "cp2", "lpf", "biasgen", "vbuf", "ring", "d2s", "outbuf", "divider", "dutymon")
@@ -92,7 +92,7 @@ wrdata tuning.txt v(outp)-v(outn) v(vbp) v(vbn)
 
 def oscillation(setting, behavioural, band, vctrl, fit):
     """Frequency, VBP and VBN of the free-running oscillator at one band and VCTRL."""
-    stop_ns = 40.0
+    stop_ns = 30.0
     folder = setting.folder / "tuning"
     spice.run(tuning_deck(setting, behavioural, band, vctrl, stop_ns, fit), folder, "tuning")
     data = read_table(folder / "tuning.txt", 6)
@@ -107,31 +107,31 @@ def oscillation(setting, behavioural, band, vctrl, fit):
 
 
 def operating_point(setting, behavioural, fit=None):
-    """The band that holds the target nearest its centre, and the VCTRL that gives it."""
+    """The band whose mid-range frequency is nearest the target, and the VCTRL that gives the target."""
     low, high = 0.45, setting.vdd - 0.75
-    spans = {}
+    distance = {}
     for band in BANDS:
-        fast = oscillation(setting, behavioural, band, low, fit)
-        slow = oscillation(setting, behavioural, band, high, fit)
-        if fast and slow and slow["f"] <= F_TARGET <= fast["f"]:
-            spans[band] = abs(math.log(F_TARGET) - (math.log(fast["f"]) + math.log(slow["f"])) / 2)
-    if not spans:
-        raise MeasurementError(f"no band reaches {F_TARGET / 1e6:.0f} MHz inside VCTRL {low} to {high} V")
-    band = min(spans, key=spans.get)
+        middle = oscillation(setting, behavioural, band, (low + high) / 2, fit)
+        if middle:
+            distance[band] = abs(math.log(middle["f"] / F_TARGET))
+    if not distance:
+        raise MeasurementError(f"no band oscillates at VCTRL {(low + high) / 2:.3f} V")
+    band = min(distance, key=distance.get)
 
-    # bisection, faster ring at lower VCTRL
-    point = None
+    # bisection, faster ring at lower VCTRL, and a ring that stops counts as slow
+    found = None
     for _ in range(SEARCH_STEPS):
         middle = (low + high) / 2
         point = oscillation(setting, behavioural, band, middle, fit)
-        if point is None:
-            raise MeasurementError(f"band {band} does not oscillate at VCTRL {middle:.4f} V")
-        if point["f"] > F_TARGET:
+        if point and point["f"] > F_TARGET:
             low = middle
         else:
             high = middle
-    point.update(band=band, vctrl=middle)
-    return point
+        if point and (found is None or abs(point["f"] - F_TARGET) < abs(found["f"] - F_TARGET)):
+            found = dict(point, band=band, vctrl=middle)
+    if found is None or abs(found["f"] / F_TARGET - 1) > 0.002:
+        raise MeasurementError(f"band {band} does not reach {F_TARGET / 1e6:.0f} MHz inside VCTRL 0.45 to {setting.vdd - 0.75:.2f} V")
+    return found
 
 
 def fitted_oscillator(setting, band, vctrl):

@@ -36,7 +36,7 @@ aout      [dup dupb ddn ddnb] [up upb dn dnb] pfd_out
 bpump out vss i={icp}*(v(up)-v(dn))/{vdd}
 .ends cp1_model
 
-.subckt cp2_model vdd vss up upb dn dnb vbn vctrl out band0 band1 band2 icp=600u
+.subckt cp2_model vdd vss up upb dn dnb vbn vctrl out band0 band1 band2 icp=770u
 bpump out vss i={icp}*(v(up)-v(dn))/{vdd}
 .ends cp2_model
 

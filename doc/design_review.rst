@@ -1,0 +1,112 @@
+=============
+Design review
+=============
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design work by reading it against the specification and the locked limits, with hand arithmetic and a linear sampled loop model. Nothing was simulated in that review. The findings, their fixes and the test or run that covers each are listed in the following table. The last column says whether that test or run exists in the project yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - DR-1
+     - A watchdog that flags a lost reference after two divider edges with no reference edge trips during band search at N = 16 (fb near 34 MHz), on a 6% fast residual and on any late-to-early change of phase error in lock, so cold start and relock never finish.
+     - high
+     - The divider-domain watchdog is dropped. A lost reference is found by the width of DN, sampled 2 ns after the fb edge in lockdet, and only while arm is high.
+     - lockdet stopped-reference case in the pfd bench. Logic and model cases (N = 16 search from band 4, +6% residual, 10,000 locked cycles with 20 ps of edge noise, a real dropout) come with the logic.
+     - lockdet case: see Section 3. Logic cases: no, pending.
+   * - DR-2
+     - With the watchdog, DN stays on for a whole 40 ns reference period before the pumps are cut, which moves VCTRL by about 19 mV and makes relock take 2.0 to 2.3 us.
+     - high
+     - hold drops the PFD enable through a kit gate in the analog top, so C1 sees at most 2 ns of DN. Leakage into C1 is budgeted below 2 nA at 125 C.
+     - Model relock at N = 16, 22 and 28 with the DN pulse and droop, and a transistor run that stops the reference in lock.
+     - No, pending with the model and the logic.
+   * - DR-3
+     - After a 5 us gap the count window that was open closes on a wrong count and div_rst removes edges, so lock drops, a band search starts and relock takes 8 to 10 us.
+     - high
+     - Lock falls with hold but no search starts. The count window and the out-of-window counter restart on the realignment edge, loss rules are masked until lock rises again, and a search runs only after 64 cycles without lock.
+     - cocotb relock case with a 5 us gap at N = 16, 22 and 28 from three points of the count window, and the model's relock row.
+     - No, pending with the logic.
+   * - DR-4
+     - x = 0.01, y = 0.67 and C1 = 23 pF give fref/16 by the continuous formulas but fref/12.2 at N = 28 in the sampled loop, on the fref/12 limit.
+     - high
+     - The loop is sized from the sampled L(z): x = 0.0067, y = 0.55, C1 = 23 pF, CB held within +-30% across the bands.
+     - x, y, CB and C1 measured at tt with the sampled a and b that they give (Section 2). The model bench's bandwidth and peaking rows over every N, band and corner come with the model.
+     - Measurement: see Section 2. Model rows: no, pending.
+   * - DR-5
+     - A 330 to 880 MHz tt range shrinks to about 370 to 580 MHz for band 7 at ss, so the band_high row fails, and band 0's floor rises at ff.
+     - high
+     - Each end of the range is sized at its own corner: band 7 at least 770 MHz at ss, band 0 at most 360 MHz at ff. The divider's first cell toggles at 1.3 times band 7's top.
+     - The tuning bench at tt, ss and ff, and the divider bench at each corner.
+     - Yes, see Section 3.
+   * - DR-6
+     - After band search the ring can be 9% off with an arbitrary divider phase, and with zeta 1.42 at N = 16 acquisition took 61 to 94 cycles, so cold start reached 9.2 to 9.7 us.
+     - medium
+     - The divider is realigned as preset falls, the search uses 16-cycle counts and one neighbour count, and a 256-cycle timeout restarts the search.
+     - Model cold starts at N = 16, 22 and 28 with targets between band centres, both residual signs, at every corner.
+     - No, pending with the model.
+   * - DR-7
+     - The benches and faults of the first plan needed 35 to 44 minutes of CI wall time on 8 cores.
+     - medium
+     - About 175 core-minutes for the benches, and every fault reruns a short bench only.
+     - CI prints the wall time of every signoff run.
+     - Yes, in CI.
+
+2. Second review
+================
+
+A second reading of the plan and the specification gave the cases below. Each was checked by the shortest run that shows it, or, where its part is not built yet, its rule was written into the part's description and the case put on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R2-1
+     - C1 returned to vss while the ring's frequency follows VDD - VCTRL, so 50 mV of supply ripple moves the frequency by about 6% and the phase by nanoseconds.
+     - high
+     - C1 is connected between VCTRL and vdd in lpf, so VDD - VCTRL holds under ripple.
+     - See Section 3.
+     - See Section 3.
+   * - R2-2
+     - Nothing lowers arm, so after a loss of lock a new search that leaves the ring 8% fast trips hold on the first fb edge and keeps the loop in false holdover.
+     - high
+     - arm falls on loss of lock, on restart and before every search. It stays high from hold until relock, and the 64-cycle timer runs on through repeated holds.
+     - cocotb cases for both sequences.
+     - No, the logic is not built. The rule is in the datasheet's sequencer description and the case is pending.
+   * - R2-3
+     - Cold start at N = 16 with CB 30% low and a target near the bottom of band 0 at ff needs about 190 cycles of acquisition, 11.4 us in all.
+     - high
+     - The cold-start row reports the worst of N = 16 and N = 28 at each corner.
+     - Model cold start at both divide ratios.
+     - No, the model is not built. The case is pending.
+   * - R2-4
+     - The duty monitor's trip rows were measured on nominal devices, while 12 mV of comparator offset already breaks the 44 to 46% window.
+     - medium
+     - A fixed-seed mismatch run of the comparators and ladder alone gives the trip points with each sample's offset.
+     - Bench dutymon_offset with its own rows under mismatch samples.
+     - See Section 3.
+   * - R2-5
+     - An 8-bit FERR wraps, so a ring 25% fast at N = 16 reads 0x00 and +200 reads as -56.
+     - medium
+     - FERR saturates at -128 and +127, as the register table states.
+     - Logic tests at +25% and -25% frequency error.
+     - No, the logic is not built. The rule is in the register table and the case is pending.
+
+3. Runs
+=======
+
+The runs that cover the cases above are given with their results in the datasheet.
