@@ -1,0 +1,41 @@
+* biasgen_startup: bias settling from a 1 us supply ramp with vctrl preset
+* ----------------------------------------------------------------------------
+* biasgen_startup.sp  Start-up of the self-biased core from power-up
+* ----------------------------------------------------------------------------
+
+* supply ramp through the pad and wiring resistance
+vsup     vsup     0        pwl(0 0 1u {vdd})
+rsup     vsup     vdd      0.5
+
+* preset held high and band 4, the sequencer's reset state, through 1 kohm
+rpre     vdd      preset   1k
+rbit0    0        band0    1k
+rbit1    0        band1    1k
+rbit2    vdd      band2    1k
+
+* core and filter
+xlpf     vdd 0 vctrl preset                                     lpf
+xbias    vdd 0 vctrl vbn band0 band1 band2                      biasgen
+xbuf     vdd 0 vctrl vbn vbp band0 band1 band2                  vbuf
+xring    vdd 0 vbn vbp band0 band1 band2 outp outn              ring
+xd2s     vdd 0 outp outn clk                                    d2s
+cclk     clk 0 10f
+
+.control
+set noaskquit
+tran 50p 1.6u 0 50p
+
+* final value over the last 100 ns, last time outside +-2 % of it, counted
+* from the end of the supply ramp
+meas tran vbn_final_v avg v(vbn) from=1.5u to=1.6u
+meas tran vbn_early_v avg v(vbn) from=1.4u to=1.5u
+meas tran startup_sense_v avg v(xbias.su) from=1.5u to=1.6u
+meas tran vctrl_preset_v avg v(vctrl) from=1.5u to=1.6u
+let outside = abs(v(vbn) - vbn_final_v) gt (0.02 * vbn_final_v)
+let last_outside = vecmax(time * outside)
+let settle_ns = (last_outside - 1u) * 1e9
+let drift_pct = 100 * (vbn_final_v - vbn_early_v) / vbn_final_v
+echo settle_ns = $&settle_ns
+echo vbn_drift_pct = $&drift_pct
+.endc
+.end
