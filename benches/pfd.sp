@@ -1,0 +1,105 @@
+* pfd  phase detector, dead zone and lock detector
+
+* =============================================================================
+* pfd.sp  Reset pulse, dead zone, enable and lock detector flags
+* =============================================================================
+
+.param dt=0 stop=0 penable=1 vc=0.75
+.csparam halfvdd={vdd/2}
+
+vdd vdd 0 {vdd}
+
+* -----------------------------------------------------------------------------
+* Clocks through kit buffers
+* -----------------------------------------------------------------------------
+* ref stops after its second rising edge when stop=1, fb keeps running
+
+vref rs 0 pwl(0 0 2n 0 2.05n {vdd} 22n {vdd} 22.05n 0 42n 0 42.05n {vdd} 62n {vdd} 62.05n 0
++ {82n+stop*1u} 0 {82.05n+stop*1u} {vdd})
+vfb  fs 0 pulse(0 {vdd} {2n+dt} 50p 50p 20n 40n)
+rref rs r0 50
+rfb  fs f0 50
+xbr r0 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+xbf f0 0 0 vdd vdd fb  sky130_fd_sc_hd__buf_2
+
+* -----------------------------------------------------------------------------
+* Phase detector, lock detector and enable gate
+* -----------------------------------------------------------------------------
+* clear is asserted at the start and again after the stopped reference
+
+vpen pens 0 {vdd*(1-penable)}
+varm arms 0 {vdd}
+vclr clrs 0 pulse({vdd} 0 1n 100p 100p 109n 112n)
+rpen pens pen 1k
+rarm arms arm 1k
+rclr clrs clear 1k
+xen hold pen 0 0 vdd vdd en sky130_fd_sc_hd__nor2_1
+xpfd vdd 0 ref fb en up upb dn dnb pfd
+xld  vdd 0 ref fb up dn arm clear early late hold lockdet
+xse  ref early 0 0 vdd vdd earlyq sky130_fd_sc_hd__dfxtp_1
+xsl  ref late  0 0 vdd vdd lateq  sky130_fd_sc_hd__dfxtp_1
+xsh  ref hold  0 0 vdd vdd holdq  sky130_fd_sc_hd__dfxtp_1
+
+* -----------------------------------------------------------------------------
+* Bias and pumps, band 4
+* -----------------------------------------------------------------------------
+* VCTRL is set through 100 kohm onto C1, so it holds over a run while cp1's
+* charge is taken from the sense source in series with its output.
+
+vctl vcs 0 {vc}
+rctl vcs vctrl 100k
+xlpf vdd 0 vctrl 0 lpf
+xbg  vdd 0 vctrl vbn 0 0 vdd biasgen
+xvb  vdd 0 vctrl vbn vbp 0 0 vdd vbuf
+xcp1 vdd 0 up upb dn dnb vbn vctrl o1 0 0 vdd cp1
+xcp2 vdd 0 up upb dn dnb vbn vctrl vbp 0 0 vdd cp2
+vh1 o1 vctrl 0
+
+.control
+set noaskquit
+set half = "$&halfvdd"
+echo "dt_ps charge_fc up_ns dn_ns early late hold" > pfd.dat
+
+* End times sit 3.7 ps off the 5 ps grid of the edges. A run whose 20 ps steps
+* land a few ULP short of its end otherwise aborts on a vanishing last step.
+
+* phase error sweep
+foreach delay 0 5 -5 10 -10 20 -20 50 -50 100 -100 500 -500
+  alterparam dt = {$delay*1e-12}
+  reset
+  tran 5p 80.3037n 0 20p
+  meas tran charge integ i(vh1) from=30n to=76n
+  meas tran upw trig v(up) val=$half rise=2 targ v(up) val=$half fall=2
+  meas tran dnw trig v(dn) val=$half rise=2 targ v(dn) val=$half fall=2
+  meas tran earlyv find v(early) at=76n
+  meas tran latev find v(late) at=76n
+  meas tran holdv max v(hold) from=5n to=76n
+  let qfc = charge*1e15
+  let upns = upw*1e9
+  let dnns = dnw*1e9
+  echo "$delay $&qfc $&upns $&dnns $&earlyv $&latev $&holdv" >> pfd.dat
+end
+
+* stopped reference
+alterparam dt = 0
+alterparam stop = 1
+reset
+tran 5p 120.0037n 0 20p
+meas tran holdt trig v(fb) val=$half rise=3 targ v(hold) val=$half rise=1
+meas tran dnlast trig v(dn) val=$half rise=3 targ v(dn) val=$half fall=3
+meas tran holdend find v(hold) at=118n
+let holdns = holdt*1e9
+let dnlastns = dnlast*1e9
+echo "stop $&holdns $&dnlastns $&holdend" > pfdstop.dat
+
+* enable low
+alterparam stop = 0
+alterparam dt = 2e-9
+alterparam penable = 0
+reset
+tran 5p 80.3037n 0 20p
+meas tran upmax max v(up) from=5n to=76n
+meas tran dnmax max v(dn) from=5n to=76n
+echo "enable $&upmax $&dnmax" > pfden.dat
+.endc
+.end

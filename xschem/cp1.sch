@@ -1,0 +1,276 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -900 -600 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -900 -580 0 0 {name=p2 lab=vss}
+C {ipin.sym} -900 -560 0 0 {name=p3 lab=up}
+C {ipin.sym} -900 -540 0 0 {name=p4 lab=upb}
+C {ipin.sym} -900 -520 0 0 {name=p5 lab=dn}
+C {ipin.sym} -900 -500 0 0 {name=p6 lab=dnb}
+C {ipin.sym} -900 -480 0 0 {name=p7 lab=vbn}
+C {ipin.sym} -900 -460 0 0 {name=p8 lab=vctrl}
+C {iopin.sym} -900 -440 0 0 {name=p9 lab=out}
+C {ipin.sym} -900 -420 0 0 {name=p10 lab=band0}
+C {ipin.sym} -900 -400 0 0 {name=p11 lab=band1}
+C {ipin.sym} -900 -380 0 0 {name=p12 lab=band2}
+T {Charge pump into C1, current x ID with x = 0.0079. up sinks current from VCTRL, dn sources it.} -900 -790 0 0 0.2 0.2 {}
+T {A lower VCTRL speeds the ring, so up (fb late) must pull VCTRL down.} -900 -760 0 0 0.2 0.2 {}
+T {The reference is a half-buffer replica at 0.2146 of a ring stage (tail with band fingers, pair device at VDD), so its tail sits at the} -900 -730 0 0 0.2 0.2 {}
+T {replica's drain voltage in every band. A wide mirror diode keeps the pair device above VCTRL. Two mirrors divide the reference by 27.} -900 -700 0 0 0.2 0.2 {}
+T {Both sources are steered between out and dump, never switched off. A symmetric load driving out all cycle would leave any} -900 -670 0 0 0.2 0.2 {}
+T {load-to-tail mismatch flowing into C1 for the whole period. 1% of 40 ns is 0.4 ns of static phase offset, beyond the lock window.} -900 -640 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} -300 -600 0 0 {name=xinv0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -340 -600 0 0 {name=l13 lab=band0}
+C {lab_pin.sym} -260 -600 0 0 {name=l14 lab=band0b}
+T {band bit complement} -360 -560 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} -100 -600 0 0 {name=xinv1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -140 -600 0 0 {name=l15 lab=band1}
+C {lab_pin.sym} -60 -600 0 0 {name=l16 lab=band1b}
+C {sky130_stdcells/inv_1.sym} 100 -600 0 0 {name=xinv2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 60 -600 0 0 {name=l17 lab=band2}
+C {lab_pin.sym} 140 -600 0 0 {name=l18 lab=band2b}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -400 0 0 {name=MUo L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 -430 0 0 {name=l19 lab=out}
+C {lab_pin.sym} -580 -370 0 0 {name=l20 lab=tn}
+C {lab_pin.sym} -620 -400 0 0 {name=l21 lab=up}
+C {lab_pin.sym} -580 -400 0 0 {name=l22 lab=vss}
+T {up steers the sink onto out} -560 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -400 0 0 {name=MUd L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -430 0 0 {name=l23 lab=dump}
+C {lab_pin.sym} -280 -370 0 0 {name=l24 lab=tn}
+C {lab_pin.sym} -320 -400 0 0 {name=l25 lab=upb}
+C {lab_pin.sym} -280 -400 0 0 {name=l26 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MDo L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 0 {name=l27 lab=tp}
+C {lab_pin.sym} 20 -370 0 0 {name=l28 lab=out}
+C {lab_pin.sym} -20 -400 0 0 {name=l29 lab=dnb}
+C {lab_pin.sym} 20 -400 0 0 {name=l30 lab=vdd}
+T {dn steers the source onto out} 40 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MDd L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -430 0 0 {name=l31 lab=tp}
+C {lab_pin.sym} 320 -370 0 0 {name=l32 lab=dump}
+C {lab_pin.sym} 280 -400 0 0 {name=l33 lab=dn}
+C {lab_pin.sym} 320 -400 0 0 {name=l34 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -250 0 0 {name=MRp L=0.5 W=8.5833 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 -280 0 0 {name=l35 lab=pr}
+C {lab_pin.sym} -580 -220 0 0 {name=l36 lab=rt}
+C {lab_pin.sym} -620 -250 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} -580 -250 0 0 {name=l38 lab=vss}
+T {pair device copy at VDD, 0.215 of the ring's 40 um} -560 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -100 0 0 {name=MRb L=0.5 W=8.24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 -130 0 0 {name=l39 lab=rt}
+C {lab_pin.sym} -580 -70 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} -620 -100 0 0 {name=l41 lab=vbn}
+C {lab_pin.sym} -580 -100 0 0 {name=l42 lab=vss}
+T {tail copy, 2.06 um per ring unit, same L} -560 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=MR0 L=0.5 W=2.06 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -130 0 0 {name=l43 lab=rt}
+C {lab_pin.sym} -280 -70 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} -320 -100 0 0 {name=l45 lab=gn0}
+C {lab_pin.sym} -280 -100 0 0 {name=l46 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MR1 L=0.5 W=4.12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 0 {name=l47 lab=rt}
+C {lab_pin.sym} 20 -70 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} -20 -100 0 0 {name=l49 lab=gn1}
+C {lab_pin.sym} 20 -100 0 0 {name=l50 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MR2 L=0.5 W=8.24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -130 0 0 {name=l51 lab=rt}
+C {lab_pin.sym} 320 -70 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 280 -100 0 0 {name=l53 lab=gn2}
+C {lab_pin.sym} 320 -100 0 0 {name=l54 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -600 50 0 0 {name=MPd L=1 W=216 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 20 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} -580 80 0 0 {name=l56 lab=pr}
+C {lab_pin.sym} -620 50 0 0 {name=l57 lab=pr}
+C {lab_pin.sym} -580 50 0 0 {name=l58 lab=vdd}
+T {mirror diode, wide to stay above VCTRL at 0.45 V} -560 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 50 0 0 {name=MPs L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 20 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} -280 80 0 0 {name=l60 lab=tp}
+C {lab_pin.sym} -320 50 0 0 {name=l61 lab=pr}
+C {lab_pin.sym} -280 50 0 0 {name=l62 lab=vdd}
+T {dn source, one finger of the diode's 27} -260 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 50 0 0 {name=MPm L=1 W=216 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 20 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} 20 80 0 0 {name=l64 lab=nr}
+C {lab_pin.sym} -20 50 0 0 {name=l65 lab=pr}
+C {lab_pin.sym} 20 50 0 0 {name=l66 lab=vdd}
+T {copies the reference to the sink mirror} 40 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -600 200 0 0 {name=MNd L=1 W=108 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 170 0 0 {name=l67 lab=nr}
+C {lab_pin.sym} -580 230 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} -620 200 0 0 {name=l69 lab=nr}
+C {lab_pin.sym} -580 200 0 0 {name=l70 lab=vss}
+T {sink mirror diode} -560 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MNs L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 170 0 0 {name=l71 lab=tn}
+C {lab_pin.sym} -280 230 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} -320 200 0 0 {name=l73 lab=nr}
+C {lab_pin.sym} -280 200 0 0 {name=l74 lab=vss}
+T {up sink, same ratio, saturated down to 0.3 V} -260 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -600 400 0 0 {name=MKn L=0.5 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 370 0 0 {name=l75 lab=kt}
+C {lab_pin.sym} -580 430 0 0 {name=l76 lab=vss}
+C {lab_pin.sym} -620 400 0 0 {name=l77 lab=vbn}
+C {lab_pin.sym} -580 400 0 0 {name=l78 lab=vss}
+T {dump keeper, half-buffer replica at half a ring unit} -560 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 400 0 0 {name=MKp L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 370 0 0 {name=l79 lab=dump}
+C {lab_pin.sym} -280 430 0 0 {name=l80 lab=kt}
+C {lab_pin.sym} -320 400 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} -280 400 0 0 {name=l82 lab=vss}
+T {pair device at the ring's mid-band ratio} -260 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MKd L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l83 lab=vdd}
+C {lab_pin.sym} 20 430 0 0 {name=l84 lab=dump}
+C {lab_pin.sym} -20 400 0 0 {name=l85 lab=dump}
+C {lab_pin.sym} 20 400 0 0 {name=l86 lab=vdd}
+T {symmetric load, diode half} 40 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MKc L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 370 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} 320 430 0 0 {name=l88 lab=dump}
+C {lab_pin.sym} 280 400 0 0 {name=l89 lab=vctrl}
+C {lab_pin.sym} 320 400 0 0 {name=l90 lab=vdd}
+T {symmetric load, VCTRL half} 340 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MSn0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -430 0 0 {name=l91 lab=gn0}
+C {lab_pin.sym} 820 -370 0 0 {name=l92 lab=vbn}
+C {lab_pin.sym} 780 -400 0 0 {name=l93 lab=band0}
+C {lab_pin.sym} 820 -400 0 0 {name=l94 lab=vss}
+T {finger gate switch} 840 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MSp0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -430 0 0 {name=l95 lab=vbn}
+C {lab_pin.sym} 1020 -370 0 0 {name=l96 lab=gn0}
+C {lab_pin.sym} 980 -400 0 0 {name=l97 lab=band0b}
+C {lab_pin.sym} 1020 -400 0 0 {name=l98 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=MSo0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -430 0 0 {name=l99 lab=gn0}
+C {lab_pin.sym} 1220 -370 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} 1180 -400 0 0 {name=l101 lab=band0b}
+C {lab_pin.sym} 1220 -400 0 0 {name=l102 lab=vss}
+T {holds an idle finger off} 1240 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MSn1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -230 0 0 {name=l103 lab=gn1}
+C {lab_pin.sym} 820 -170 0 0 {name=l104 lab=vbn}
+C {lab_pin.sym} 780 -200 0 0 {name=l105 lab=band1}
+C {lab_pin.sym} 820 -200 0 0 {name=l106 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MSp1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -230 0 0 {name=l107 lab=vbn}
+C {lab_pin.sym} 1020 -170 0 0 {name=l108 lab=gn1}
+C {lab_pin.sym} 980 -200 0 0 {name=l109 lab=band1b}
+C {lab_pin.sym} 1020 -200 0 0 {name=l110 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MSo1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -230 0 0 {name=l111 lab=gn1}
+C {lab_pin.sym} 1220 -170 0 0 {name=l112 lab=vss}
+C {lab_pin.sym} 1180 -200 0 0 {name=l113 lab=band1b}
+C {lab_pin.sym} 1220 -200 0 0 {name=l114 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MSn2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l115 lab=gn2}
+C {lab_pin.sym} 820 30 0 0 {name=l116 lab=vbn}
+C {lab_pin.sym} 780 0 0 0 {name=l117 lab=band2}
+C {lab_pin.sym} 820 0 0 0 {name=l118 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MSp2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l119 lab=vbn}
+C {lab_pin.sym} 1020 30 0 0 {name=l120 lab=gn2}
+C {lab_pin.sym} 980 0 0 0 {name=l121 lab=band2b}
+C {lab_pin.sym} 1020 0 0 0 {name=l122 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MSo2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l123 lab=gn2}
+C {lab_pin.sym} 1220 30 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 1180 0 0 0 {name=l125 lab=band2b}
+C {lab_pin.sym} 1220 0 0 0 {name=l126 lab=vss}
+C {capa.sym} 1600 -600 0 0 {name=Cw_up m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 -630 0 0 {name=l127 lab=up}
+C {lab_pin.sym} 1600 -570 0 0 {name=l128 lab=vss}
+T {40 um} 1615 -610 0 0 0.2 0.2 {}
+C {capa.sym} 1750 -600 0 0 {name=Cw_upb m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1750 -630 0 0 {name=l129 lab=upb}
+C {lab_pin.sym} 1750 -570 0 0 {name=l130 lab=vss}
+T {40 um} 1765 -610 0 0 0.2 0.2 {}
+C {capa.sym} 1900 -600 0 0 {name=Cw_dn m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1900 -630 0 0 {name=l131 lab=dn}
+C {lab_pin.sym} 1900 -570 0 0 {name=l132 lab=vss}
+T {40 um} 1915 -610 0 0 0.2 0.2 {}
+C {capa.sym} 2050 -600 0 0 {name=Cw_dnb m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2050 -630 0 0 {name=l133 lab=dnb}
+C {lab_pin.sym} 2050 -570 0 0 {name=l134 lab=vss}
+T {40 um} 2065 -610 0 0 0.2 0.2 {}
+C {capa.sym} 2200 -600 0 0 {name=Cw_vbn m=1 value=6f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2200 -630 0 0 {name=l135 lab=vbn}
+C {lab_pin.sym} 2200 -570 0 0 {name=l136 lab=vss}
+T {60 um} 2215 -610 0 0 0.2 0.2 {}
+C {capa.sym} 2350 -600 0 0 {name=Cw_vctrl m=1 value=6f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2350 -630 0 0 {name=l137 lab=vctrl}
+C {lab_pin.sym} 2350 -570 0 0 {name=l138 lab=vss}
+T {60 um} 2365 -610 0 0 0.2 0.2 {}
+C {capa.sym} 1600 -450 0 0 {name=Cw_out m=1 value=6f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 -480 0 0 {name=l139 lab=out}
+C {lab_pin.sym} 1600 -420 0 0 {name=l140 lab=vss}
+T {60 um} 1615 -460 0 0 0.2 0.2 {}
+C {capa.sym} 1750 -450 0 0 {name=Cw_tn m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1750 -480 0 0 {name=l141 lab=tn}
+C {lab_pin.sym} 1750 -420 0 0 {name=l142 lab=vss}
+T {10 um} 1765 -460 0 0 0.2 0.2 {}
+C {capa.sym} 1900 -450 0 0 {name=Cw_tp m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1900 -480 0 0 {name=l143 lab=tp}
+C {lab_pin.sym} 1900 -420 0 0 {name=l144 lab=vss}
+T {10 um} 1915 -460 0 0 0.2 0.2 {}
+C {capa.sym} 2050 -450 0 0 {name=Cw_dump m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2050 -480 0 0 {name=l145 lab=dump}
+C {lab_pin.sym} 2050 -420 0 0 {name=l146 lab=vss}
+T {20 um} 2065 -460 0 0 0.2 0.2 {}
+C {capa.sym} 2200 -450 0 0 {name=Cw_pr m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2200 -480 0 0 {name=l147 lab=pr}
+C {lab_pin.sym} 2200 -420 0 0 {name=l148 lab=vss}
+T {30 um} 2215 -460 0 0 0.2 0.2 {}
+C {capa.sym} 2350 -450 0 0 {name=Cw_nr m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2350 -480 0 0 {name=l149 lab=nr}
+C {lab_pin.sym} 2350 -420 0 0 {name=l150 lab=vss}
+T {20 um} 2365 -460 0 0 0.2 0.2 {}
+C {capa.sym} 1600 -300 0 0 {name=Cw_rt m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 -330 0 0 {name=l151 lab=rt}
+C {lab_pin.sym} 1600 -270 0 0 {name=l152 lab=vss}
+T {15 um} 1615 -310 0 0 0.2 0.2 {}
+C {capa.sym} 1750 -300 0 0 {name=Cw_kt m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1750 -330 0 0 {name=l153 lab=kt}
+C {lab_pin.sym} 1750 -270 0 0 {name=l154 lab=vss}
+T {5 um} 1765 -310 0 0 0.2 0.2 {}
+C {capa.sym} 1900 -300 0 0 {name=Cw_band0 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1900 -330 0 0 {name=l155 lab=band0}
+C {lab_pin.sym} 1900 -270 0 0 {name=l156 lab=vss}
+T {30 um} 1915 -310 0 0 0.2 0.2 {}
+C {capa.sym} 2050 -300 0 0 {name=Cw_band1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2050 -330 0 0 {name=l157 lab=band1}
+C {lab_pin.sym} 2050 -270 0 0 {name=l158 lab=vss}
+T {30 um} 2065 -310 0 0 0.2 0.2 {}
+C {capa.sym} 2200 -300 0 0 {name=Cw_band2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2200 -330 0 0 {name=l159 lab=band2}
+C {lab_pin.sym} 2200 -270 0 0 {name=l160 lab=vss}
+T {30 um} 2215 -310 0 0 0.2 0.2 {}
+C {capa.sym} 2350 -300 0 0 {name=Cw_band0b m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2350 -330 0 0 {name=l161 lab=band0b}
+C {lab_pin.sym} 2350 -270 0 0 {name=l162 lab=vss}
+T {10 um} 2365 -310 0 0 0.2 0.2 {}
+C {capa.sym} 1600 -150 0 0 {name=Cw_band1b m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 -180 0 0 {name=l163 lab=band1b}
+C {lab_pin.sym} 1600 -120 0 0 {name=l164 lab=vss}
+T {10 um} 1615 -160 0 0 0.2 0.2 {}
+C {capa.sym} 1750 -150 0 0 {name=Cw_band2b m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1750 -180 0 0 {name=l165 lab=band2b}
+C {lab_pin.sym} 1750 -120 0 0 {name=l166 lab=vss}
+T {10 um} 1765 -160 0 0 0.2 0.2 {}
+C {capa.sym} 1900 -150 0 0 {name=Cw_gn0 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1900 -180 0 0 {name=l167 lab=gn0}
+C {lab_pin.sym} 1900 -120 0 0 {name=l168 lab=vss}
+T {10 um} 1915 -160 0 0 0.2 0.2 {}
+C {capa.sym} 2050 -150 0 0 {name=Cw_gn1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2050 -180 0 0 {name=l169 lab=gn1}
+C {lab_pin.sym} 2050 -120 0 0 {name=l170 lab=vss}
+T {10 um} 2065 -160 0 0 0.2 0.2 {}
+C {capa.sym} 2200 -150 0 0 {name=Cw_gn2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2200 -180 0 0 {name=l171 lab=gn2}
+C {lab_pin.sym} 2200 -120 0 0 {name=l172 lab=vss}
+T {10 um} 2215 -160 0 0 0.2 0.2 {}
