@@ -34,6 +34,19 @@ build/netlist/%.spice: xschem/%.sch
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
+# Lock run of the whole transistor loop at tt, and its plot
+lock: netlists
+	signoff sim signoff/sbpll.toml loop --corner tt --out build/lock
+	$(PYTHON) -m sbpll.plots lock doc/img/lock_tt.png build/lock/spec/loop/tt \
+	    --title "Lock from a 3 ns step, N = 28, 700 MHz, tt (schematic, bench loop)"
+
+# Tuning curves at the three corners, and their plot
+tuning: netlists
+	signoff sim signoff/sbpll.toml tuning --corner tt,ss,ff --out build/tuning
+	$(PYTHON) -m sbpll.plots tuning doc/img/tuning.png \
+	    tt=build/tuning/spec/tuning/tt ss=build/tuning/spec/tuning/ss ff=build/tuning/spec/tuning/ff \
+	    --title "Tuning curves of every band (schematic, bench tuning)"
+
 signoff: netlists
 	signoff run signoff/sbpll.toml
 

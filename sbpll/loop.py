@@ -172,14 +172,15 @@ vpump pump_en 0 pwl(0 0 {release}n 0 {release + 0.1}n {vdd})
 vrst  div_rst 0 pwl(0 {vdd} {release}n {vdd} {release + 0.1}n 0)
 vpreset preset 0 0
 varm arm 0 0
-vclear clear 0 0
+vclear clear 0 pwl(0 {vdd} {release}n {vdd} {release + 0.1}n 0)
 vduty duty_en 0 0
 xdut vdd 0 ref clk_out fb band0 band1 band2 p0 p1 p2 p3 pump_en preset div_rst arm clear duty_en
 + duty_lo duty_hi early late hold sbpll_core{ring_params}
 cclk_out clk_out 0 200f
 .ic v(xdut.vctrl)={point['vctrl']} v(xdut.vbp)={point['vbp']} v(xdut.vbn)={point['vbn']}
 + v(xdut.outp)={vdd} v(xdut.outn)={point['vctrl']}
-.option method=trap
+.option method=trap klu
+.save v(xdut.ref_buf) v(fb) i(vsense) v(xdut.vctrl) v(xdut.vbp)
 .tran 5p {stop_ns}n 0 {MAX_STEP_NS:.4f}n
 .control
 run

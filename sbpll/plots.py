@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from .edges import LOCK_WINDOW_NS, MeasurementError, read_table  # noqa: E402
+from .tuning import TuningError, load_folder  # noqa: E402
 
 
 def lock_transient(folder, output, title):
@@ -38,16 +39,39 @@ def lock_transient(folder, output, title):
     plt.close(figure)
 
 
+def tuning_curves(folders, output, title):
+    """Frequency against VCTRL in every band, one panel a corner."""
+    figure, axes = plt.subplots(1, len(folders), figsize=(3.2 * len(folders), 3.6), sharey=True, dpi=100)
+    axes = np.atleast_1d(axes)
+    for axis, (corner, folder) in zip(axes, folders):
+        for band, points in sorted(load_folder(folder).items()):
+            running = [point for point in points if point["f_mhz"] is not None]
+            axis.plot([point["vctrl"] for point in running], [point["f_mhz"] for point in running],
+                      "o-", markersize=2, linewidth=0.8, label=f"band {band}")
+        axis.axhspan(400, 700, color="grey", alpha=0.15)
+        axis.set_title(f"{corner}", fontsize=9)
+        axis.set_xlabel("VCTRL (V)")
+    axes[0].set_ylabel("frequency (MHz)")
+    axes[-1].legend(fontsize=6, loc="upper right")
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Write a datasheet plot")
-    parser.add_argument("kind", choices=["lock"])
-    parser.add_argument("folder", help="run folder of the bench")
+    parser.add_argument("kind", choices=["lock", "tuning"])
     parser.add_argument("output", help="PNG to write")
+    parser.add_argument("folders", nargs="+", help="run folder of the bench, as CORNER=FOLDER for tuning")
     parser.add_argument("--title", default="")
     options = parser.parse_args(arguments)
     try:
-        lock_transient(options.folder, options.output, options.title)
-    except (MeasurementError, OSError, ValueError) as error:
+        if options.kind == "lock":
+            lock_transient(options.folders[0], options.output, options.title)
+        else:
+            tuning_curves([folder.split("=", 1) for folder in options.folders], options.output, options.title)
+    except (MeasurementError, TuningError, OSError, ValueError) as error:
         print(f"plot failed: {error}", file=sys.stderr)
         return 1
     return 0

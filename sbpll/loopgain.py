@@ -1,0 +1,150 @@
+# =============================================================================
+# loopgain.py  Pump ratios, C1, R and the sampled loop gains
+# =============================================================================
+
+import sys
+
+import numpy as np
+
+from . import loop, spice
+from .edges import MeasurementError
+
+AC_HZ = 1e6
+
+
+def gains(kvco, icp1, icp2, resistance, c1, frequency, reference):
+    """Proportional kick a and integral gain b of L(z) = a/(z-1) + b z/(z-1)^2.
+
+    A phase error of dt turns cp2 on for dt, so VBP moves by icp2 R and the
+    fb edge by dt |kvco| icp2 R / f. cp1 leaves icp1 dt on C1, which moves the
+    frequency for a whole reference period T = 1/fref.
+    """
+    if min(icp1, icp2, resistance, c1, frequency, reference) <= 0 or not np.isfinite(kvco) or kvco == 0:
+        raise MeasurementError("a gain needs positive currents, R, C1 and frequencies and a finite oscillator gain")
+    a = abs(kvco) * icp2 * resistance / frequency
+    b = abs(kvco) * icp1 / (c1 * frequency * reference)
+    return a, b
+
+
+def effective_cb(b, x, divide, c1):
+    """The buffer capacitance that gives b through b = x N CB / C1."""
+    if x <= 0 or divide <= 0:
+        raise MeasurementError("x and N must be positive")
+    return b * c1 / (x * divide)
+
+
+def gain_deck(setting, point):
+    vdd, band = setting.vdd, point["band"]
+    bits = " ".join(f"band{bit}" for bit in range(3))
+    return f"""* pump currents, C1 and the 1/gm resistance at the operating point
+.include {setting.header}
+.include {setting.netlist}
+vdd vdd 0 {vdd}
+{loop.band_sources(band, vdd)}
+vctrl vctrl 0 {point['vctrl']}
+
+* bias and the replica current ID
+vid vdd vdd_buf 0
+xbiasgen vdd 0 vctrl vbn {bits} biasgen
+xvbuf vdd_buf 0 vctrl vbn vbp {bits} vbuf
+xring vdd 0 vbn vbp {bits} outp outn ring
+
+* pumps with UP on, each output held where the loop holds it
+vup up_in 0 {vdd}
+vdn dn_in 0 0
+xupb up_in 0 0 vdd vdd upb sky130_fd_sc_hd__inv_2
+xup  upb   0 0 vdd vdd up  sky130_fd_sc_hd__inv_2
+xdnb dn_in 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_2
+xdn  dnb   0 0 vdd vdd dn  sky130_fd_sc_hd__inv_2
+xcp1 vdd 0 up upb dn dnb vbn vctrl out1 {bits} cp1
+xcp2 vdd 0 up upb dn dnb vbn vctrl out2 {bits} cp2
+vout1 out1 vctrl 0
+vout2 out2 0 {point['vbp']}
+
+* C1 alone, and the VBP node driven by a test current
+xlpf vdd 0 c1_node 0 lpf
+vc1 c1_node 0 dc {point['vctrl']} ac 1
+itest 0 vbp dc 0 ac 1
+
+.control
+op
+let id = i(vid)
+let icp1_up = i(vout1)
+let icp2_up = i(vout2)
+print id
+print icp1_up
+print icp2_up
+alter vup dc=0
+alter vdn dc={vdd}
+op
+let icp1_dn = i(vout1)
+let icp2_dn = i(vout2)
+print icp1_dn
+print icp2_dn
+ac lin 1 {AC_HZ} {AC_HZ}
+let c1 = abs(imag(i(vc1)))/(2*pi*{AC_HZ})
+let r = abs(v(vbp))
+print c1
+print r
+.endc
+.end
+"""
+
+
+def parse(text, names):
+    values = {}
+    for name in names:
+        found = [line.split("=")[-1] for line in text.splitlines() if line.strip().startswith(f"{name} =")]
+        if len(found) != 1:
+            raise MeasurementError(f"the gain deck printed {len(found)} values of {name}, not one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise MeasurementError(f"{name} = {found[0]!r} is not a number") from None
+    return values
+
+
+def main():
+    try:
+        setting = spice.Setting()
+        point = loop.operating_point(setting, ())
+        fit = loop.fitted_oscillator(setting, point["band"], point["vctrl"])
+        text = spice.run(gain_deck(setting, point), setting.folder / "gain", "gain")
+        values = parse(text, ("id", "icp1_up", "icp1_dn", "icp2_up", "icp2_dn", "c1", "r"))
+        # ngspice gives a source's current flowing in at its positive node, so a
+        # pump that sinks from its output draws a negative current there
+        sunk = {name: -values[name] for name in ("icp1_up", "icp1_dn", "icp2_up", "icp2_dn")}
+        for name in ("icp1_up", "icp2_up"):
+            if sunk[name] <= 0:
+                raise MeasurementError(f"{name} is {sunk[name]:.3g} A: UP must sink current from the output")
+        for name in ("icp1_dn", "icp2_dn"):
+            if sunk[name] >= 0:
+                raise MeasurementError(f"{name} is {sunk[name]:.3g} A: DN must source current into the output")
+        stage = values["id"]
+        icp1 = (sunk["icp1_up"] - sunk["icp1_dn"]) / 2
+        icp2 = (sunk["icp2_up"] - sunk["icp2_dn"]) / 2
+        x, y = icp1 / stage, icp2 / stage
+        a, b = gains(fit["kvco"], icp1, icp2, values["r"], values["c1"], point["f"], loop.F_REF)
+        cb = effective_cb(b, x, loop.N_DIVIDE, values["c1"])
+    except MeasurementError as error:
+        print(f"loopgain bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"band = {point['band']}")
+    print(f"vctrl_v = {point['vctrl']:.4f}")
+    print(f"id_ua = {stage * 1e6:.2f}")
+    print(f"icp1_ua = {icp1 * 1e6:.3f}")
+    print(f"icp2_ua = {icp2 * 1e6:.2f}")
+    print(f"x = {x:.5f}")
+    print(f"y = {y:.4f}")
+    print(f"c1_pf = {values['c1'] * 1e12:.3f}")
+    print(f"r_ohm = {values['r']:.1f}")
+    print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.1f}")
+    print(f"a = {a:.4f}")
+    print(f"a_from_y = {y / 2:.4f}")
+    print(f"b = {b:.5f}")
+    print(f"cb_pf = {cb * 1e12:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
