@@ -4,7 +4,7 @@
 * pfd.sp  Reset pulse, dead zone, enable and lock detector flags
 * =============================================================================
 
-.param dt=0 stop=0 penable=1 vc=0.75
+.param dt=0 stop=0 penable=1 vc=0.75 reclear=1u
 .csparam halfvdd={vdd/2}
 
 vdd vdd 0 {vdd}
@@ -12,10 +12,10 @@ vdd vdd 0 {vdd}
 * -----------------------------------------------------------------------------
 * Clocks through kit buffers
 * -----------------------------------------------------------------------------
-* ref stops after its second rising edge when stop=1, fb keeps running
+* ref stops after its first rising edge when stop=1, fb keeps running
 
-vref rs 0 pwl(0 0 2n 0 2.05n {vdd} 22n {vdd} 22.05n 0 42n 0 42.05n {vdd} 62n {vdd} 62.05n 0
-+ {82n+stop*1u} 0 {82.05n+stop*1u} {vdd})
+vref rs 0 pwl(0 0 2n 0 2.05n {vdd} 22n {vdd} 22.05n 0 {42n+stop*1u} 0 {42.05n+stop*1u} {vdd}
++ {62n+stop*1u} {vdd} {62.05n+stop*1u} 0)
 vfb  fs 0 pulse(0 {vdd} {2n+dt} 50p 50p 20n 40n)
 rref rs r0 50
 rfb  fs f0 50
@@ -25,15 +25,17 @@ xbf f0 0 0 vdd vdd fb  sky130_fd_sc_hd__buf_2
 * -----------------------------------------------------------------------------
 * Phase detector, lock detector and enable gate
 * -----------------------------------------------------------------------------
-* clear is asserted at the start and again after the stopped reference
+* The hold latch powers up in either state, so clear is pulsed at the start
+* of every run, as the sequencer does at reset, and again after the stopped
+* reference. The enable gate is the core's and2b.
 
-vpen pens 0 {vdd*(1-penable)}
+vpen pens 0 {vdd*penable}
 varm arms 0 {vdd}
-vclr clrs 0 pulse({vdd} 0 1n 100p 100p 109n 112n)
+vclr clrs 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 {reclear} 0 {reclear+0.1n} {vdd})
 rpen pens pen 1k
 rarm arms arm 1k
 rclr clrs clear 1k
-xen hold pen 0 0 vdd vdd en sky130_fd_sc_hd__nor2_1
+xen hold pen 0 0 vdd vdd en sky130_fd_sc_hd__and2b_1
 xpfd vdd 0 ref fb en up upb dn dnb pfd
 xld  vdd 0 ref fb up dn arm clear early late hold lockdet
 xse  ref early 0 0 vdd vdd earlyq sky130_fd_sc_hd__dfxtp_1
@@ -80,26 +82,40 @@ foreach delay 0 5 -5 10 -10 20 -20 50 -50 100 -100 500 -500
   echo "$delay $&qfc $&upns $&dnns $&earlyv $&latev $&holdv" >> pfd.dat
 end
 
+* window edges, one comparison each
+echo "dt_ps early late hold" > pfdwin.dat
+foreach delay 150 -150 200 -200 250 -250 300 -300 350 -350
+  alterparam dt = {$delay*1e-12}
+  reset
+  tran 5p 8.0037n 0 20p
+  meas tran earlyv find v(early) at=7.5n
+  meas tran latev find v(late) at=7.5n
+  meas tran holdv max v(hold) from=2n to=7.5n
+  echo "$delay $&earlyv $&latev $&holdv" >> pfdwin.dat
+end
+
 * stopped reference
 alterparam dt = 0
 alterparam stop = 1
+alterparam reclear = 55n
 reset
-tran 5p 120.0037n 0 20p
-meas tran holdt trig v(fb) val=$half rise=3 targ v(hold) val=$half rise=1
-meas tran dnlast trig v(dn) val=$half rise=3 targ v(dn) val=$half fall=3
-meas tran holdend find v(hold) at=118n
+tran 5p 70.0037n 0 20p
+meas tran holdt trig v(fb) val=$half rise=2 targ v(hold) val=$half rise=1
+meas tran dnlast trig v(dn) val=$half rise=2 targ v(dn) val=$half fall=2
+meas tran holdend find v(hold) at=68n
 let holdns = holdt*1e9
 let dnlastns = dnlast*1e9
 echo "stop $&holdns $&dnlastns $&holdend" > pfdstop.dat
 
 * enable low
 alterparam stop = 0
+alterparam reclear = 1u
 alterparam dt = 2e-9
 alterparam penable = 0
 reset
-tran 5p 80.3037n 0 20p
-meas tran upmax max v(up) from=5n to=76n
-meas tran dnmax max v(dn) from=5n to=76n
+tran 5p 45.3037n 0 20p
+meas tran upmax max v(up) from=5n to=45n
+meas tran dnmax max v(dn) from=5n to=45n
 echo "enable $&upmax $&dnmax" > pfden.dat
 .endc
 .end

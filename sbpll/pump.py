@@ -124,10 +124,12 @@ def evaluate(points):
 # -----------------------------------------------------------------------------
 
 PFD_COLUMNS = ["dt_ps", "charge_fc", "up_ns", "dn_ns", "early", "late", "hold"]
+WINDOW_COLUMNS = ["dt_ps", "early", "late", "hold"]
 LOGIC_HIGH = 0.8
 LINEAR_TOLERANCE = 0.3
 SLOPE_ERRORS_PS = (50, 100)
-WINDOW_PS = 250
+WINDOW_CLEAR_PS = 150
+WINDOW_SET_PS = 350
 
 
 def read_table(path, columns):
@@ -188,21 +190,42 @@ def dead_zone(rows):
 
 
 def wrong_flags(rows, stop):
+    """flags set inside the clear band, clear beyond the set band, and any hold"""
     count = 0
     for row in rows:
         early, late, hold = (row[key] > LOGIC_HIGH for key in ("early", "late", "hold"))
-        count += early != (row["dt_ps"] <= -WINDOW_PS)
-        count += late != (row["dt_ps"] >= WINDOW_PS)
+        dt = row["dt_ps"]
+        if abs(dt) <= WINDOW_CLEAR_PS:
+            count += early + late
+        elif dt <= -WINDOW_SET_PS:
+            count += (not early) + late
+        elif dt >= WINDOW_SET_PS:
+            count += early + (not late)
         count += hold
     count += stop[2] > LOGIC_HIGH
     return count
 
 
-def evaluate_pfd(rows, stop, enable):
+def window_edge(rows, key, sign):
+    """midpoint between the last clear and first set phase error on one side"""
+    side = sorted((abs(row["dt_ps"]), row[key] > LOGIC_HIGH) for row in rows
+                  if row["dt_ps"] * sign > 0 or row["dt_ps"] == 0)
+    first = next((index for index, (_, high) in enumerate(side) if high), None)
+    if first is None:
+        raise PumpDataError("%s never set up to %g ps" % (key, side[-1][0] if side else 0))
+    if first == 0:
+        raise PumpDataError("%s set at the smallest phase error tested" % key)
+    if any(not high for _, high in side[first:]):
+        raise PumpDataError("%s clears again beyond %g ps" % (key, side[first][0]))
+    return sign * (side[first - 1][0] + side[first][0]) / 2
+
+
+def evaluate_pfd(rows, stop, enable, window=()):
     zero = [row for row in rows if row["dt_ps"] == 0]
     if not zero:
         raise PumpDataError("no zero phase error run")
     slope, offset, zone = dead_zone(rows)
+    flags = list(rows) + [dict(row) for row in window]
     return {
         "reset_delay_ps": zero[0]["up_ns"] * 1e3,
         "reset_delay_dn_ps": zero[0]["dn_ns"] * 1e3,
@@ -213,7 +236,9 @@ def evaluate_pfd(rows, stop, enable):
         "enable_low_peak_v": max(enable),
         "lockdet_hold_ns": stop[0],
         "lockdet_holdover_dn_ns": stop[1],
-        "lockdet_wrong_flags": wrong_flags(rows, stop),
+        "lockdet_early_edge_ps": window_edge(flags, "early", -1),
+        "lockdet_late_edge_ps": window_edge(flags, "late", 1),
+        "lockdet_wrong_flags": wrong_flags(flags, stop),
     }
 
 
@@ -224,7 +249,8 @@ def main(arguments=None):
         if arguments == ["pfd"]:
             figures = evaluate_pfd(read_table(os.path.join(folder, "pfd.dat"), PFD_COLUMNS),
                                    read_record(os.path.join(folder, "pfdstop.dat"), "stop", 3),
-                                   read_record(os.path.join(folder, "pfden.dat"), "enable", 2))
+                                   read_record(os.path.join(folder, "pfden.dat"), "enable", 2),
+                                   read_table(os.path.join(folder, "pfdwin.dat"), WINDOW_COLUMNS))
         elif not arguments:
             figures = evaluate(read_points(os.path.join(folder, "pump.dat")))
         else:

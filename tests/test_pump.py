@@ -138,3 +138,51 @@ def test_missing_or_garbled_pfd_data(tmp_path, monkeypatch):
         pump.read_record(write(tmp_path / "pfdstop.dat", ["stop 1.9"]), "stop", 3)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "empty"))
     assert pump.main(["pfd"]) == 1
+
+
+def window_rows(early_edge, late_edge, hold=0.0):
+    lines = [" ".join(pump.WINDOW_COLUMNS)]
+    for dt in (150, -150, 200, -200, 250, -250, 300, -300, 350, -350):
+        early = 1.8 if dt <= early_edge else 0.0
+        late = 1.8 if dt >= late_edge else 0.0
+        lines.append("%d %g %g %g" % (dt, early, late, hold))
+    return lines
+
+
+def test_window_edges_known_answer(tmp_path):
+    rows = pump.read_table(write(tmp_path / "pfd.dat", pfd_rows()), pump.PFD_COLUMNS)
+    window = pump.read_table(write(tmp_path / "pfdwin.dat", window_rows(-300, 200)), pump.WINDOW_COLUMNS)
+    figures = pump.evaluate_pfd(rows, [1.9, 2.0, 0.0], [0.01, 0.02], window)
+    assert figures["lockdet_early_edge_ps"] == pytest.approx(-275)
+    assert figures["lockdet_late_edge_ps"] == pytest.approx(175)
+    assert figures["lockdet_wrong_flags"] == 0
+
+
+def test_window_edges_either_side(tmp_path):
+    rows = pump.read_table(write(tmp_path / "pfd.dat", pfd_rows()), pump.PFD_COLUMNS)
+    window = pump.read_table(write(tmp_path / "pfdwin.dat", window_rows(-200, 300)), pump.WINDOW_COLUMNS)
+    figures = pump.evaluate_pfd(rows, [1.9, 2.0, 0.0], [0.01, 0.02], window)
+    assert figures["lockdet_early_edge_ps"] == pytest.approx(-175)
+    assert figures["lockdet_late_edge_ps"] == pytest.approx(275)
+
+
+def test_window_flags_out_of_band_counted(tmp_path):
+    rows = pump.read_table(write(tmp_path / "pfd.dat", pfd_rows()), pump.PFD_COLUMNS)
+    inside = pump.read_table(write(tmp_path / "pfdwin.dat", window_rows(-150, 400)), pump.WINDOW_COLUMNS)
+    assert pump.wrong_flags(rows + inside, [1.9, 2.0, 0.0]) == 2
+    held = pump.read_table(write(tmp_path / "pfdwin.dat", window_rows(-300, 300, hold=1.8)), pump.WINDOW_COLUMNS)
+    assert pump.wrong_flags(rows + held, [1.9, 2.0, 0.0]) == 10
+
+
+def test_window_edge_garbled_fails(tmp_path):
+    rows = pump.read_table(write(tmp_path / "pfd.dat", pfd_rows()), pump.PFD_COLUMNS)
+    lines = window_rows(-300, 200)
+    lines = [line.replace("300 0 1.8", "300 0 0") for line in lines]
+    window = pump.read_table(write(tmp_path / "pfdwin.dat", lines), pump.WINDOW_COLUMNS)
+    with pytest.raises(pump.PumpDataError, match="clears again"):
+        pump.window_edge(rows + window, "late", 1)
+    never = pump.read_table(write(tmp_path / "pfd.dat", pfd_rows(flags={500: (0.0, 0.0), -500: (0.0, 0.0)})), pump.PFD_COLUMNS)
+    with pytest.raises(pump.PumpDataError, match="never set"):
+        pump.window_edge(never, "early", -1)
+    with pytest.raises(pump.PumpDataError, match="header"):
+        pump.read_table(write(tmp_path / "pfdwin.dat", lines[1:]), pump.WINDOW_COLUMNS)

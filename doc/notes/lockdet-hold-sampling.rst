@@ -35,3 +35,7 @@ plus about 0.45 ns from hold through the enable gate to the reset of the
 phase detector, and both scale with the kit's corner delay. A threshold
 that clears a 0.5 ns phase error at ff therefore gives more than 2 ns at
 ss with this chain, and the 2 ns bound stays open.
+
+The hold flip-flop was later replaced by a latch and the delays were set
+again over corners, as described in the note on the lock window and hold
+over corners.
