@@ -62,7 +62,7 @@ def model_parameters(behavioural, fit):
 # Operating point from the tuning curve
 # -----------------------------------------------------------------------------
 
-def tuning_deck(setting, behavioural, band, vctrl, stop_ns, fit):
+def tuning_deck(setting, behavioural, band, vctrl, stop_ns, fit, inject=0.0):
     vdd = setting.vdd
     ring = "ring_model" if "ring" in behavioural else "ring"
     ring_params = " f0={fit_f0} v0={fit_v0} kvco={fit_kvco}" if "ring" in behavioural else ""
@@ -79,6 +79,15 @@ x{'vbuf'} vdd 0 vctrl vbn vbp band0 band1 band2 {'vbuf_model' if 'vbuf' in behav
 xring vdd 0 vbn vbp band0 band1 band2 outp outn {ring}{ring_params}
 xd2s vdd 0 outp outn clk {'d2s_model' if 'd2s' in behavioural else 'd2s'}
 cload clk 0 20f
+
+* idle pumps, whose leakage into VCTRL and VBP the locked loop carries too
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xcp1 vdd 0 up upb dn dnb vbn vctrl vctrl band0 band1 band2 {'cp1_model' if 'cp1' in behavioural else 'cp1'}
+xcp2 vdd 0 up upb dn dnb vbn vctrl vbp band0 band1 band2 {'cp2_model' if 'cp2' in behavioural else 'cp2'}
+iinject 0 vbp dc {inject}
 .ic v(outp)={vdd} v(outn)={vctrl} v(vctrl)={vctrl}
 .option method=trap
 .tran 5p {stop_ns}n 0 {MAX_STEP_NS:.4f}n
@@ -90,11 +99,11 @@ wrdata tuning.txt v(outp)-v(outn) v(vbp) v(vbn)
 """
 
 
-def oscillation(setting, behavioural, band, vctrl, fit):
-    """Frequency, VBP and VBN of the free-running oscillator at one band and VCTRL."""
+def oscillation(setting, behavioural, band, vctrl, fit, inject=0.0):
+    """Frequency, VBP and VBN of the free-running oscillator at one band and VCTRL, with a test current into VBP."""
     stop_ns = 30.0
     folder = setting.folder / "tuning"
-    spice.run(tuning_deck(setting, behavioural, band, vctrl, stop_ns, fit), folder, "tuning")
+    spice.run(tuning_deck(setting, behavioural, band, vctrl, stop_ns, fit, inject), folder, "tuning")
     data = read_table(folder / "tuning.txt", 6)
     time = data[:, 0]
     edges = rising_edges(time, data[:, 1], 0.0)
@@ -149,6 +158,8 @@ def fitted_oscillator(setting, band, vctrl):
 # -----------------------------------------------------------------------------
 
 def lock_deck(setting, behavioural, point, first_reference_ns, stop_ns, fit):
+    """The whole loop from preset codes. KLU takes a fifth off a transistor run, but runs out of
+    memory with the XSPICE models, so the behavioural decks keep the default solver."""
     vdd = setting.vdd
     ring_params = ""
     core = core_text(behavioural)
@@ -179,7 +190,7 @@ xdut vdd 0 ref clk_out fb band0 band1 band2 p0 p1 p2 p3 pump_en preset div_rst a
 cclk_out clk_out 0 200f
 .ic v(xdut.vctrl)={point['vctrl']} v(xdut.vbp)={point['vbp']} v(xdut.vbn)={point['vbn']}
 + v(xdut.outp)={vdd} v(xdut.outn)={point['vctrl']}
-.option method=trap klu
+.option method=trap{'' if behavioural else ' klu'}
 .save v(xdut.ref_buf) v(fb) i(vsense) v(xdut.vctrl) v(xdut.vbp)
 .tran 5p {stop_ns}n 0 {MAX_STEP_NS:.4f}n
 .control

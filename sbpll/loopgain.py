@@ -10,6 +10,7 @@ from . import loop, spice
 from .edges import MeasurementError
 
 AC_HZ = 1e6
+KICK_A = 50e-6
 
 
 def gains(kvco, icp1, icp2, resistance, c1, frequency, reference):
@@ -109,6 +110,10 @@ def main():
         setting = spice.Setting()
         point = loop.operating_point(setting, ())
         fit = loop.fitted_oscillator(setting, point["band"], point["vctrl"])
+        kicked = [loop.oscillation(setting, (), point["band"], point["vctrl"], None, current) for current in (-KICK_A, KICK_A)]
+        if None in kicked:
+            raise MeasurementError("the oscillator stops under the test current into VBP")
+        proportional = (kicked[1]["f"] - kicked[0]["f"]) / (2 * KICK_A)
         text = spice.run(gain_deck(setting, point), setting.folder / "gain", "gain")
         values = parse(text, ("id", "icp1_up", "icp1_dn", "icp2_up", "icp2_dn", "c1", "r"))
         # ngspice gives a source's current flowing in at its positive node, so a
@@ -125,6 +130,7 @@ def main():
         icp2 = (sunk["icp2_up"] - sunk["icp2_dn"]) / 2
         x, y = icp1 / stage, icp2 / stage
         a, b = gains(fit["kvco"], icp1, icp2, values["r"], values["c1"], point["f"], loop.F_REF)
+        a_kick = abs(proportional) * icp2 / point["f"]
         cb = effective_cb(b, x, loop.N_DIVIDE, values["c1"])
     except MeasurementError as error:
         print(f"loopgain bench failed: {error}", file=sys.stderr)
@@ -140,6 +146,8 @@ def main():
     print(f"r_ohm = {values['r']:.1f}")
     print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.1f}")
     print(f"a = {a:.4f}")
+    print(f"a_vbp = {a_kick:.4f}")
+    print(f"kvbp_mhz_per_ma = {proportional / 1e9:.2f}")
     print(f"a_from_y = {y / 2:.4f}")
     print(f"b = {b:.5f}")
     print(f"cb_pf = {cb * 1e12:.3f}")

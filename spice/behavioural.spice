@@ -32,16 +32,16 @@ aout      [dup dupb ddn ddnb] [up upb dn dnb] pfd_out
 
 * ------------------------------------------------------------------ pumps
 * UP takes charge out of the node, since a lower VCTRL speeds the ring up
-.subckt cp1_model vdd vss up upb dn dnb vbn vctrl out band0 band1 band2 icp=7u
+.subckt cp1_model vdd vss up upb dn dnb vbn vctrl out band0 band1 band2 icp=6.1u
 bpump out vss i={icp}*(v(up)-v(dn))/{vdd}
 .ends cp1_model
 
-.subckt cp2_model vdd vss up upb dn dnb vbn vctrl out band0 band1 band2 icp=770u
+.subckt cp2_model vdd vss up upb dn dnb vbn vctrl out band0 band1 band2 icp=520u
 bpump out vss i={icp}*(v(up)-v(dn))/{vdd}
 .ends cp2_model
 
 * ----------------------------------------------------------- filter, bias
-.subckt lpf_model vdd vss vctrl preset c1=23p
+.subckt lpf_model vdd vss vctrl preset c1=22.8p
 c1 vctrl vdd {c1}
 .ends lpf_model
 
@@ -51,7 +51,7 @@ rvbn vbn vss 1meg
 .ends biasgen_model
 
 * VBP follows VCTRL through the 1/gm output resistance
-.subckt vbuf_model vdd vss vctrl vbn vbp band0 band1 band2 rout=250
+.subckt vbuf_model vdd vss vctrl vbn vbp band0 band1 band2 rout=209
 evbp source vss vctrl vss 1
 rout source vbp {rout}
 .ends vbuf_model
