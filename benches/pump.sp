@@ -16,8 +16,9 @@ vctl vctrl 0 {vc}
 * -----------------------------------------------------------------------------
 * Bias from the oscillator core, one set per band
 * -----------------------------------------------------------------------------
-* Each vbuf sits on its own supply, so its current is one ring stage's
-* tail current ID at the band's VBN. Its VBP is where cp2's output is held.
+* vbuf is half a ring stage, so two copies on their own supply carry one
+* stage's tail current ID at the band's VBN. Their VBP is where cp2's output
+* is held.
 
 vid0 vdd vi0 0
 vid4 vdd vi4 0
@@ -28,6 +29,9 @@ xbg7 vdd 0 vctrl vbn7 vdd vdd vdd biasgen
 xvb0 vi0 0 vctrl vbn0 vbp0 0   0   0   vbuf
 xvb4 vi4 0 vctrl vbn4 vbp4 0   0   vdd vbuf
 xvb7 vi7 0 vctrl vbn7 vbp7 vdd vdd vdd vbuf
+xvc0 vi0 0 vctrl vbn0 vbp0 0   0   0   vbuf
+xvc4 vi4 0 vctrl vbn4 vbp4 0   0   vdd vbuf
+xvc7 vi7 0 vctrl vbn7 vbp7 vdd vdd vdd vbuf
 
 * -----------------------------------------------------------------------------
 * Pump drivers

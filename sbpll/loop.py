@@ -76,7 +76,8 @@ rctrl vctrl_source vctrl 1k
 cctrl vctrl vdd 23p
 x{'biasgen'} vdd 0 vctrl vbn band0 band1 band2 {'biasgen_model' if 'biasgen' in behavioural else 'biasgen'}
 x{'vbuf'} vdd 0 vctrl vbn vbp band0 band1 band2 {'vbuf_model' if 'vbuf' in behavioural else 'vbuf'}
-xring vdd 0 vbn vbp band0 band1 band2 outp outn {ring}{ring_params}
+vring vdd vdd_ring 0
+xring vdd_ring 0 vbn vbp band0 band1 band2 outp outn {ring}{ring_params}
 xd2s vdd 0 outp outn clk {'d2s_model' if 'd2s' in behavioural else 'd2s'}
 cload clk 0 20f
 
@@ -93,7 +94,7 @@ iinject 0 vbp dc {inject}
 .tran 5p {stop_ns}n 0 {MAX_STEP_NS:.4f}n
 .control
 run
-wrdata tuning.txt v(outp)-v(outn) v(vbp) v(vbn)
+wrdata tuning.txt v(outp)-v(outn) v(vbp) v(vbn) i(vring)
 .endc
 .end
 """
@@ -104,7 +105,7 @@ def oscillation(setting, behavioural, band, vctrl, fit, inject=0.0):
     stop_ns = 30.0
     folder = setting.folder / "tuning"
     spice.run(tuning_deck(setting, behavioural, band, vctrl, stop_ns, fit, inject), folder, "tuning")
-    data = read_table(folder / "tuning.txt", 6)
+    data = read_table(folder / "tuning.txt", 8)
     time = data[:, 0]
     edges = rising_edges(time, data[:, 1], 0.0)
     edges = edges[edges > stop_ns * 1e-9 / 2]
@@ -112,7 +113,8 @@ def oscillation(setting, behavioural, band, vctrl, fit, inject=0.0):
         return None
     settled = time > edges[0]
     period = np.mean(np.diff(edges))
-    return {"f": 1 / period, "vbp": float(np.mean(data[settled, 3])), "vbn": float(np.mean(data[settled, 5]))}
+    return {"f": 1 / period, "vbp": float(np.mean(data[settled, 3])), "vbn": float(np.mean(data[settled, 5])),
+            "id": float(np.mean(data[settled, 7])) / 4}
 
 
 def operating_point(setting, behavioural, fit=None):

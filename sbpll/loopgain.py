@@ -44,10 +44,9 @@ vdd vdd 0 {vdd}
 {loop.band_sources(band, vdd)}
 vctrl vctrl 0 {point['vctrl']}
 
-* bias and the replica current ID
-vid vdd vdd_buf 0
+* bias, and the ring at rest as the load of VBP
 xbiasgen vdd 0 vctrl vbn {bits} biasgen
-xvbuf vdd_buf 0 vctrl vbn vbp {bits} vbuf
+xvbuf vdd 0 vctrl vbn vbp {bits} vbuf
 xring vdd 0 vbn vbp {bits} outp outn ring
 
 * pumps with UP on, each output held where the loop holds it
@@ -69,10 +68,8 @@ itest 0 vbp dc 0 ac 1
 
 .control
 op
-let id = i(vid)
 let icp1_up = i(vout1)
 let icp2_up = i(vout2)
-print id
 print icp1_up
 print icp2_up
 alter vup dc=0
@@ -115,7 +112,7 @@ def main():
             raise MeasurementError("the oscillator stops under the test current into VBP")
         proportional = (kicked[1]["f"] - kicked[0]["f"]) / (2 * KICK_A)
         text = spice.run(gain_deck(setting, point), setting.folder / "gain", "gain")
-        values = parse(text, ("id", "icp1_up", "icp1_dn", "icp2_up", "icp2_dn", "c1", "r"))
+        values = parse(text, ("icp1_up", "icp1_dn", "icp2_up", "icp2_dn", "c1", "r"))
         # ngspice gives a source's current flowing in at its positive node, so a
         # pump that sinks from its output draws a negative current there
         sunk = {name: -values[name] for name in ("icp1_up", "icp1_dn", "icp2_up", "icp2_dn")}
@@ -125,7 +122,8 @@ def main():
         for name in ("icp1_dn", "icp2_dn"):
             if sunk[name] >= 0:
                 raise MeasurementError(f"{name} is {sunk[name]:.3g} A: DN must source current into the output")
-        stage = values["id"]
+        # ID is the oscillating ring's supply current shared by its four stages
+        stage = point["id"]
         icp1 = (sunk["icp1_up"] - sunk["icp1_dn"]) / 2
         icp2 = (sunk["icp2_up"] - sunk["icp2_dn"]) / 2
         x, y = icp1 / stage, icp2 / stage

@@ -16,9 +16,9 @@ C {iopin.sym} -900 -440 0 0 {name=p9 lab=out}
 C {ipin.sym} -900 -420 0 0 {name=p10 lab=band0}
 C {ipin.sym} -900 -400 0 0 {name=p11 lab=band1}
 C {ipin.sym} -900 -380 0 0 {name=p12 lab=band2}
-T {Charge pump into C1, current x ID with x = 0.0079. up sinks current from VCTRL, dn sources it.} -900 -790 0 0 0.2 0.2 {}
+T {Charge pump into C1, current x ID with x = 0.0040. up sinks current from VCTRL, dn sources it.} -900 -790 0 0 0.2 0.2 {}
 T {A lower VCTRL speeds the ring, so up (fb late) must pull VCTRL down.} -900 -760 0 0 0.2 0.2 {}
-T {The reference is a half-buffer replica at 0.2146 of a ring stage (tail with band fingers, pair device at VDD), so its tail sits at the} -900 -730 0 0 0.2 0.2 {}
+T {The reference is a half-buffer replica at 0.1073 of a ring stage (tail with band fingers, pair device at VDD), so its tail sits at the} -900 -730 0 0 0.2 0.2 {}
 T {replica's drain voltage in every band. A wide mirror diode keeps the pair device above VCTRL. Two mirrors divide the reference by 27.} -900 -700 0 0 0.2 0.2 {}
 T {Both sources are steered between out and dump, never switched off. A symmetric load driving out all cycle would leave any} -900 -670 0 0 0.2 0.2 {}
 T {load-to-tail mismatch flowing into C1 for the whole period. 1% of 40 ns is 0.4 ns of static phase offset, beyond the lock window.} -900 -640 0 0 0.2 0.2 {}
@@ -54,29 +54,29 @@ C {lab_pin.sym} 320 -430 0 0 {name=l31 lab=tp}
 C {lab_pin.sym} 320 -370 0 0 {name=l32 lab=dump}
 C {lab_pin.sym} 280 -400 0 0 {name=l33 lab=dn}
 C {lab_pin.sym} 320 -400 0 0 {name=l34 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -250 0 0 {name=MRp L=0.5 W=8.5833 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -250 0 0 {name=MRp L=0.5 W=4.2917 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -280 0 0 {name=l35 lab=pr}
 C {lab_pin.sym} -580 -220 0 0 {name=l36 lab=rt}
 C {lab_pin.sym} -620 -250 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} -580 -250 0 0 {name=l38 lab=vss}
-T {pair device copy at VDD, 0.215 of the ring's 40 um} -560 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -100 0 0 {name=MRb L=0.5 W=8.24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pair device copy at VDD, 0.107 of the ring's 40 um} -560 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -100 0 0 {name=MRb L=0.5 W=4.12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -130 0 0 {name=l39 lab=rt}
 C {lab_pin.sym} -580 -70 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} -620 -100 0 0 {name=l41 lab=vbn}
 C {lab_pin.sym} -580 -100 0 0 {name=l42 lab=vss}
-T {tail copy, 2.06 um per ring unit, same L} -560 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=MR0 L=0.5 W=2.06 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail copy, 1.03 um per ring unit, same L} -560 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=MR0 L=0.5 W=1.03 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -130 0 0 {name=l43 lab=rt}
 C {lab_pin.sym} -280 -70 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} -320 -100 0 0 {name=l45 lab=gn0}
 C {lab_pin.sym} -280 -100 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MR1 L=0.5 W=4.12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MR1 L=0.5 W=2.06 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l47 lab=rt}
 C {lab_pin.sym} 20 -70 0 0 {name=l48 lab=vss}
 C {lab_pin.sym} -20 -100 0 0 {name=l49 lab=gn1}
 C {lab_pin.sym} 20 -100 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MR2 L=0.5 W=8.24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MR2 L=0.5 W=4.12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l51 lab=rt}
 C {lab_pin.sym} 320 -70 0 0 {name=l52 lab=vss}
 C {lab_pin.sym} 280 -100 0 0 {name=l53 lab=gn2}
