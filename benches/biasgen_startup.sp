@@ -26,14 +26,14 @@ set noaskquit
 tran 50p 1.6u 0 50p
 
 * final value over the last 100 ns, last time outside +-2 % of it, counted
-* from the end of the supply ramp
+* from the supply's 90% point so that a fast corner never reads negative
 meas tran vbn_final_v avg v(vbn) from=1.5u to=1.6u
 meas tran vbn_early_v avg v(vbn) from=1.4u to=1.5u
 meas tran startup_sense_v avg v(xbias.su) from=1.5u to=1.6u
 meas tran vctrl_preset_v avg v(vctrl) from=1.5u to=1.6u
 let outside = abs(v(vbn) - vbn_final_v) gt (0.02 * vbn_final_v)
 let last_outside = vecmax(time * outside)
-let settle_ns = (last_outside - 1u) * 1e9
+let settle_ns = (last_outside - 0.9u) * 1e9
 let drift_pct = 100 * (vbn_final_v - vbn_early_v) / vbn_final_v
 echo settle_ns = $&settle_ns
 echo vbn_drift_pct = $&drift_pct

@@ -4,10 +4,11 @@
 * divider.sp  Count, first edge and power of the feedback divider
 * =============================================================================
 
-* Test frequency by corner supply: 1.0 GHz at 1.71 V, 1.85 GHz at 1.8 V and
-* 2.3 GHz at 1.89 V. The low pass at 300 MHz checks the dynamic nodes and gives
-* each N its clock-to-fb delay, against which the fast pass is counted.
-.param ftest = {vdd < 1.75 ? 1.0e9 : (vdd > 1.85 ? 2.3e9 : 1.85e9)}
+* Test frequency by corner supply, 1.3 times band 7's top in the tuning bench:
+* 1.75 GHz at 1.71 V, 2.1 GHz at 1.8 V and 2.6 GHz at 1.89 V. The low pass at
+* 300 MHz checks the dynamic nodes and gives each N its clock-to-fb delay,
+* against which the fast pass is counted.
+.param ftest = {vdd < 1.75 ? 1.75e9 : (vdd > 1.85 ? 2.6e9 : 2.1e9)}
 .param flow  = 300e6
 .param fin   = 700e6
 .param P     = 12

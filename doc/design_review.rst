@@ -27,8 +27,8 @@ The plan was reviewed before design work by reading it against the specification
      - With the watchdog, DN stays on for a whole 40 ns reference period before the pumps are cut, which moves VCTRL by about 19 mV and makes relock take 2.0 to 2.3 us.
      - high
      - hold drops the PFD enable through a kit gate in the analog top, so C1 sees at most 2 ns of DN. Leakage into C1 is budgeted below 2 nA at 125 C.
-     - Model relock at N = 16, 22 and 28 with the DN pulse and droop, and a transistor run that stops the reference in lock.
-     - No, pending with the model and the logic.
+     - The pfd bench's stopped-reference case, model relock at N = 16, 22 and 28 with the DN pulse and droop, and a loop run that stops the reference in lock.
+     - pfd bench: yes, see Section 3. Model relock and the loop run: no, pending.
    * - DR-3
      - After a 5 us gap the count window that was open closes on a wrong count and div_rst removes edges, so lock drops, a band search starts and relock takes 8 to 10 us.
      - high
@@ -45,8 +45,8 @@ The plan was reviewed before design work by reading it against the specification
      - A 330 to 880 MHz tt range shrinks to about 370 to 580 MHz for band 7 at ss, so the band_high row fails, and band 0's floor rises at ff.
      - high
      - Each end of the range is sized at its own corner: band 7 at least 770 MHz at ss, band 0 at most 360 MHz at ff. The divider's first cell toggles at 1.3 times band 7's top.
-     - The tuning bench at tt, ss and ff, and the divider bench at each corner.
-     - Yes, see Section 3.
+     - The tuning bench at tt, ss and ff, the divider bench at each corner, and the shortest ring bench at the slow-cold and fast-hot crossings.
+     - Tuning and divider: yes, see Section 3. Crossings: no, pending.
    * - DR-6
      - After band search the ring can be 9% off with an arbitrary divider phase, and with zeta 1.42 at N = 16 acquisition took 61 to 94 cycles, so cold start reached 9.2 to 9.7 us.
      - medium
@@ -79,8 +79,8 @@ A second reading of the plan and the specification gave the cases below. Each wa
      - C1 returned to vss while the ring's frequency follows VDD - VCTRL, so 50 mV of supply ripple moves the frequency by about 6% and the phase by nanoseconds.
      - high
      - C1 is connected between VCTRL and vdd in lpf, so VDD - VCTRL holds under ripple.
-     - See Section 3.
-     - See Section 3.
+     - Bench supply, a 50 mV step with VCTRL held on C1, beside the same core held by a capacitor to vss. The ripple bench on the locked loop is not built.
+     - Step: yes, see Section 3. Ripple: no, pending.
    * - R2-2
      - Nothing lowers arm, so after a loss of lock a new search that leaves the ring 8% fast trips hold on the first fb edge and keeps the loop in false holdover.
      - high
@@ -97,8 +97,8 @@ A second reading of the plan and the specification gave the cases below. Each wa
      - The duty monitor's trip rows were measured on nominal devices, while 12 mV of comparator offset already breaks the 44 to 46% window.
      - medium
      - A fixed-seed mismatch run of the comparators and ladder alone gives the trip points with each sample's offset.
-     - Bench dutymon_offset with its own rows under mismatch samples.
-     - See Section 3.
+     - Bench dutymon_offset with its own rows under 10 mismatch samples at each corner.
+     - Yes, see Section 3.
    * - R2-5
      - An 8-bit FERR wraps, so a ring 25% fast at N = 16 reads 0x00 and +200 reads as -56.
      - medium
@@ -109,4 +109,30 @@ A second reading of the plan and the specification gave the cases below. Each wa
 3. Runs
 =======
 
-The runs that cover the cases above are given with their results in the datasheet.
+The runs that cover the cases above, and their results on the schematic, are given in the following table. Each is a bench of ``signoff/sbpll.toml`` run with ``signoff sim`` at the corners named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - Case
+     - Bench
+     - Result
+   * - DR-1
+     - pfd, lockdet part, tt ss ff
+     - A stopped reference sets hold, early and late stay clear within ±150 ps and are set beyond ±350 ps, and hold never sets on a locked DN pulse (lockdet_wrong_flags = 0 at every corner). The controller's cases are not built.
+   * - DR-2
+     - pfd, tt ss ff
+     - C1 sees 1.70, 1.85 and 1.26 ns (tt, ss, ff) of DN after the reference stops, within the 2 ns budget, since en now cuts UP and DN in the PFD's output stage. The model's relock is not built.
+   * - DR-4
+     - loopgain, tt
+     - x = 0.0032, y = 0.58, C1 = 22.8 pF, R = 421 Ω, effective CB = 4.4 pF, a = 0.18 from VBP alone and b = 0.017. The first cut had a = 0.11 and b = 0.037, because the ring's gain from VBP alone is well below its gain from VCTRL and its gain from VCTRL is steep, so vbuf's 1/gm was doubled and x halved. The model's bandwidth and peaking rows are not built.
+   * - DR-5
+     - tuning, tt ss ff; divider, tt ss ff
+     - Band 7 reaches 1312 MHz at ss and band 0 reaches 194 MHz at ff, with at least 94% overlap. Every N from 16 to 28 counts at 2.1, 1.75 and 2.6 GHz (tt, ss, ff), 1.3 times band 7's top at each corner.
+   * - R2-1
+     - supply, tt ss ff
+     - A 50 mV supply step moves the frequency by 1.0 to 1.6% with C1 returned to vdd, against 15 to 18% with the same capacitor returned to vss.
+   * - R2-4
+     - dutymon_offset, 10 samples at tt ss ff
+     - With each sample's comparator and ladder mismatch the trip points lie within 44.87 to 45.16% and 54.82 to 55.12%, a spread of about 0.07% rms.

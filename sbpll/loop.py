@@ -261,7 +261,7 @@ def main(arguments=None):
         return 1
 
     kind = "behavioural " + "+".join(behavioural) if behavioural else "transistors"
-    print(f"run = loop at {setting.corner}, {kind}")
+    print(f"# lock run at {setting.corner} on {kind}")
     print(f"band = {point['band']}")
     print(f"vctrl_v = {point['vctrl']:.4f}")
     print(f"vbp_v = {point['vbp']:.4f}")

@@ -35,7 +35,7 @@ def lock_transient(folder, output, title):
     bottom.set_ylabel("fb - ref (ns)")
     bottom.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
-    figure.savefig(output)
+    figure.savefig(output, metadata={"Software": "written by sbpll.plots through make lock or make tuning"})
     plt.close(figure)
 
 
@@ -55,7 +55,7 @@ def tuning_curves(folders, output, title):
     axes[-1].legend(fontsize=6, loc="upper right")
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
-    figure.savefig(output)
+    figure.savefig(output, metadata={"Software": "written by sbpll.plots through make lock or make tuning"})
     plt.close(figure)
 
 

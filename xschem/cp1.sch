@@ -16,7 +16,7 @@ C {iopin.sym} -900 -440 0 0 {name=p9 lab=out}
 C {ipin.sym} -900 -420 0 0 {name=p10 lab=band0}
 C {ipin.sym} -900 -400 0 0 {name=p11 lab=band1}
 C {ipin.sym} -900 -380 0 0 {name=p12 lab=band2}
-T {Charge pump into C1, current x ID with x = 0.0040. up sinks current from VCTRL, dn sources it.} -900 -790 0 0 0.2 0.2 {}
+T {Charge pump into C1, current x ID, x = 0.0032 in the loopgain bench at tt. up sinks current from VCTRL, dn sources it.} -900 -790 0 0 0.2 0.2 {}
 T {A lower VCTRL speeds the ring, so up (fb late) must pull VCTRL down.} -900 -760 0 0 0.2 0.2 {}
 T {The reference is a half-buffer replica at 0.1073 of a ring stage (tail with band fingers, pair device at VDD), so its tail sits at the} -900 -730 0 0 0.2 0.2 {}
 T {replica's drain voltage in every band. A wide mirror diode keeps the pair device above VCTRL. Two mirrors divide the reference by 27.} -900 -700 0 0 0.2 0.2 {}

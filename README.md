@@ -21,7 +21,32 @@ The leaf cells are xschem schematics in `xschem/`, netlisted by the Makefile int
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below are from the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and no figure comes from a model. Each row names its bench in `signoff/sbpll.toml`. The tuning, pump, pfd, biasgen_startup and supply figures come from `signoff sim signoff/sbpll.toml BENCH --corner tt,ss,ff` on the commit that adds this table. The loop figures come from the loop bench's script (`python3 -m sbpll.loop`) with signoff's header at each corner, on the same cells. CI repeats every one of them in `signoff run`.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency of band 0 | at most 400 MHz | 191 MHz | 289 MHz | 194 MHz | tuning |
+| Highest frequency of band 7 | at least 700 MHz | 1574 MHz | 1312 MHz | 1952 MHz | tuning |
+| Least overlap of adjacent bands | at least 10% | 94.2% | 94.6% | 95.2% | tuning |
+| Lock cycle, 3 ns step, N = 28, 700 MHz | at most 30 | 8 | SS_LOCK | 18 | loop |
+| Supply power of the locked loop | at most 28 mW | 13.7 mW | SS_POWER | 13.3 mW | loop |
+| CPU time of the lock run | (30 minutes a corner) | 20 min | SS_CPU | 33 min | loop |
+| Frequency shift for a 50 mV supply step, C1 to vdd | (own row) at most 2% | 1.23% | 1.02% | 1.55% | supply |
+| The same with C1 returned to vss, for comparison | | 18.4% | 15.4% | 15.9% | supply |
+| Output duty cycle, 20 mismatch samples, 400 and 700 MHz | 47 to 53% | 48.7 to 50.3% | 49.0 to 51.6% | 49.0 to 50.1% | duty |
+| Duty monitor low trip, rising and falling | 44 to 46% | 45.16, 44.83% | 45.25, 44.85% | 45.11, 44.84% | dutymon |
+| Duty monitor high trip, rising and falling | 54 to 56% | 55.17, 54.89% | 55.19, 54.84% | 55.14, 54.92% | dutymon |
+
+The duty and duty monitor figures come from `signoff sim` runs of their benches on the same cells, which no later change touched. The rows that the specification states on the model (cold start, relock, bandwidth, peaking, model agreement), the jitter estimate, the logic's bench, reset test and flow, and the stretch rows have no bench yet. They stand in `signoff/pending` with their reasons, together with every part not built yet.
+
+The loop gains measured at tt by the loopgain bench are x = 0.0032, y = 0.58, C1 = 22.8 pF and R = 1/gm = 421 Ω, which give a = 0.18 from VBP alone and b = 0.017 in the sampled loop L(z) = a/(z-1) + b z/(z-1)^2. The plan's formulas put the effective buffer capacitance at 4.4 pF. The datasheet (`doc/datasheet.rst`) gives the block figures and the plots.
+
+The two plots are written by `sbpll/plots.py` through `make tuning` and `make lock`.
+
+![Tuning curves](doc/img/tuning.png)
+
+![Lock transient at tt](doc/img/lock_tt.png)
+
 
 ## 3. Use
 
