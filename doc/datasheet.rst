@@ -179,13 +179,13 @@ Every figure below comes from the schematic with estimated wire loads, from the 
    * - Lock cycle from a 3 ns step (loop script with signoff's header)
      - ≤ 30
      - 8
-     - SS_LOCK
+     - 2
      - 18
      - loop
    * - Power of the locked loop (loop script)
      - ≤ 28 mW
      - 13.7
-     - SS_POWER
+     - 13.1
      - 13.3
      - loop
    * - Duty cycle, 20 mismatch samples, 400 and 700 MHz
