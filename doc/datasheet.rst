@@ -286,7 +286,7 @@ The block figures that the plan budgets are given in the following table.
      - 44.87 to 45.09, 54.87 to 55.12
      - dutymon_offset
 
-The lock run of the whole transistor loop takes 20 CPU minutes at tt and 33 at ff, so the ff run is over the 30 minutes a corner after which the specification asks for two runs. The two-run arrangement was tried at tt with a behavioural oscillator and divider and took 18.5 minutes against 19.4, because the pumps, bias, PFD, lock detector and output path carry most of the cost, so it is not used. The item stays on the pending list.
+The lock run of the whole transistor loop takes 20 CPU minutes at tt and 33 at ff when run alone, and 24 and 38 minutes in CI beside the other benches, so the ff run is over the 30 minutes a corner after which the specification asks for two runs. The two-run arrangement was tried at tt with a behavioural oscillator and divider and took 18.5 minutes against 19.4, because the pumps, bias, PFD, lock detector and output path carry most of the cost, so it is not used. The item stays on the pending list.
 
 .. figure:: img/tuning.png
 

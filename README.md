@@ -30,7 +30,7 @@ The figures below are from the schematic with estimated wire loads. No block is 
 | Least overlap of adjacent bands | at least 10% | 94.2% | 94.6% | 95.2% | tuning |
 | Lock cycle, 3 ns step, N = 28, 700 MHz | at most 30 | 8 | 2 | 18 | loop |
 | Supply power of the locked loop | at most 28 mW | 13.7 mW | 13.1 mW | 13.3 mW | loop |
-| CPU time of the lock run | (30 minutes a corner) | 20 min | 21 min | 33 min | loop |
+| CPU time of the lock run, alone and in CI | (30 minutes a corner) | 20, 24 min | 21, 23 min | 33, 38 min | loop |
 | Frequency shift for a 50 mV supply step, C1 to vdd | (own row) at most 2% | 1.23% | 1.02% | 1.55% | supply |
 | The same with C1 returned to vss, for comparison | | 18.4% | 15.4% | 15.9% | supply |
 | Output duty cycle, 20 mismatch samples, 400 and 700 MHz | 47 to 53% | 48.7 to 50.3% | 49.0 to 51.6% | 49.0 to 50.1% | duty |
