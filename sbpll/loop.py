@@ -163,7 +163,6 @@ def lock_deck(setting, behavioural, point, first_reference_ns, stop_ns, fit):
     """The whole loop from preset codes. KLU takes a fifth off a transistor run, but runs out of
     memory with the XSPICE models, so the behavioural decks keep the default solver."""
     vdd = setting.vdd
-    ring_params = ""
     core = core_text(behavioural)
     if "ring" in behavioural:
         core = core.replace("ring_model", "ring_model f0={fit_f0} v0={fit_v0} kvco={fit_kvco}")
@@ -188,7 +187,7 @@ varm arm 0 0
 vclear clear 0 pwl(0 {vdd} {release}n {vdd} {release + 0.1}n 0)
 vduty duty_en 0 0
 xdut vdd 0 ref clk_out fb band0 band1 band2 p0 p1 p2 p3 pump_en preset div_rst arm clear duty_en
-+ duty_lo duty_hi early late hold sbpll_core{ring_params}
++ duty_lo duty_hi early late hold sbpll_core
 cclk_out clk_out 0 200f
 .ic v(xdut.vctrl)={point['vctrl']} v(xdut.vbp)={point['vbp']} v(xdut.vbn)={point['vbn']}
 + v(xdut.outp)={vdd} v(xdut.outn)={point['vctrl']}
@@ -267,7 +266,7 @@ def main(arguments=None):
     print(f"vbp_v = {point['vbp']:.4f}")
     print(f"vbn_v = {point['vbn']:.4f}")
     print(f"f_free_mhz = {point['f'] / 1e6:.3f}")
-    for cycle, error in enumerate(errors, 1):
+    for error in errors:
         print(f"phase_error_ns = {error:.4f}")
     cycle = lock_cycle(errors)
     if cycle is None:
