@@ -60,7 +60,7 @@ The leaf cells are xschem schematics, and the analog top is the hand-written SPI
      - RC averager, res_high_po ladder at 45% and 55% of VDD, two comparators
      - vdd vss clk en duty_lo duty_hi
 
-The PUMP polarity follows the ring: a lower VCTRL or VBP makes the ring faster, so UP sinks current from a pump's output and DN sources it.
+The pump polarity follows the ring: a lower VCTRL or VBP makes the ring faster, so UP sinks current from a pump's output and DN sources it.
 
 3. Control
 ==========
