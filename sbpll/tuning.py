@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .edges import rising_edges
+
 TARGET_MHZ = 700.0
 VCTRL_LOW = 0.45
 VCTRL_TOP_MARGIN = 0.75
@@ -54,11 +56,7 @@ def read_point(path):
 
 def rising_crossings(time, signal):
     """Times at which signal rises through zero, by linear interpolation."""
-    below = signal[:-1] < 0
-    above = signal[1:] >= 0
-    index = np.nonzero(below & above)[0]
-    fraction = -signal[index] / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return rising_edges(time, signal, 0.0)
 
 
 def frequency(time, diff, settle=SETTLE_S):
