@@ -77,16 +77,14 @@ def pump_drivers(name, up, dn, vdd):
 
 def bias_deck(setting, bands, grid):
     vdd = setting.vdd
-    names = BIAS_NAMES[:-2]
+    names = BIAS_NAMES[:-1]
     body = f"""  op
 {chr(10).join(f'  let {name} = {vector}' for name, vector in zip(names, BIAS_VECTORS))}
 {chr(10).join(f'  set {name} = "$&{name}"' for name in names)}
-  ac lin 1 {AC_HZ} {AC_HZ}
-  let zreal = real(v(vbp))
-  let zimag = imag(v(vbp))
-  set zreal = "$&zreal"
-  set zimag = "$&zimag"
-  echo bias {{band}} $k {' '.join(f'${name}' for name in names)} $zreal $zimag"""
+  ac lin 1 {AC_LOW_HZ} {AC_LOW_HZ}
+  let zlow = abs(v(vbp))
+  set zlow = "$&zlow"
+  echo {{band}} $k {' '.join(f'${name}' for name in names)} $zlow >> bias.txt"""
     copies = []
     for pump, held in (("1", "vctrl"), ("2", "vbp")):
         for state, up, dn in (("up", 1, 0), ("dn", 0, 1)):
@@ -95,17 +93,17 @@ def bias_deck(setting, bands, grid):
                        f"x{name} vdd 0 up_{name} upb_{name} dn_{name} dnb_{name} vbn vctrl out_{name} {BITS} cp{pump}",
                        f"e{name} copy_{name} 0 {held} 0 1",
                        f"v{name} out_{name} copy_{name} 0"]
-    return f"""* model fit: bias, pump currents, VBP impedance and leakage into C1
+    return f"""* model fit: bias, pump currents, VBP resistance and leakage into C1
 .include {setting.header}
 .include {setting.netlist}
 vdd vdd 0 {vdd}
 vctl vctrl 0 {grid[0]}
 {BAND_SOURCES}
 
-* core at rest, whose gates load VBP, with idle pumps on VCTRL and VBP as in holdover
+* bias with idle pumps on VCTRL and VBP as in holdover. The ring's gates add no DC
+* load on VBP and slow every operating point twofold, so the pole deck alone has them.
 xbias vdd 0 vctrl vbn {BITS} biasgen
 xbuf vdd 0 vctrl vbn vbp {BITS} vbuf
-xring vdd 0 vbn vbp {BITS} outp outn ring
 xlpf vdd 0 vctrl 0 lpf
 {pump_drivers("hold", 0, 0, vdd)}
 xcp1 vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vctrl {BITS} cp1
@@ -114,39 +112,103 @@ xcp2 vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vbp {BITS} cp2
 * pump copies in each state, outputs held at a copy of VCTRL or VBP
 {chr(10).join(copies)}
 
-* test current for the VBP impedance
+* test current for the VBP resistance
 itest 0 vbp dc 0 ac 1
 .control
 option numdgt=7
+echo band point {' '.join(BIAS_NAMES)} > bias.txt
 {band_loop(body, bands, grid, vdd)}
 .endc
 .end
 """
 
 
+def pole_deck(setting, bands, vctrl):
+    vdd = setting.vdd
+    runs = []
+    for band in bands:
+        runs += [f"alter vband{bit} dc = {vdd if bit_set else 0}" for bit, bit_set in enumerate(band_bits(band))]
+        runs += [f"ac lin 1 {AC_LOW_HZ} {AC_LOW_HZ}",
+                 "let zlow = abs(v(vbp))",
+                 'set zlow = "$&zlow"',
+                 f"ac lin 1 {AC_HZ} {AC_HZ}",
+                 "let zhigh = abs(v(vbp))",
+                 'set zhigh = "$&zhigh"',
+                 f"echo {band} $zlow $zhigh >> pole.txt"]
+    return f"""* model fit: pole of the VBP node, loaded by the ring's gates
+.include {setting.header}
+.include {setting.netlist}
+vdd vdd 0 {vdd}
+vctl vctrl 0 {vctrl:.5f}
+{BAND_SOURCES}
+xbias vdd 0 vctrl vbn {BITS} biasgen
+xbuf vdd 0 vctrl vbn vbp {BITS} vbuf
+xring vdd 0 vbn vbp {BITS} outp outn ring
+{pump_drivers("hold", 0, 0, vdd)}
+xcp2 vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vbp {BITS} cp2
+itest 0 vbp dc 0 ac 1
+
+* The ring at rest sits on its unstable balance point, where VBP's impedance shows the
+* ring's gain. One stage is held at the ends of its swing to open the loop.
+vholdp xring.o1p 0 {vdd}
+vholdn xring.o1n 0 {vctrl:.5f}
+.control
+option numdgt=7
+echo band zlow zhigh > pole.txt
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
 BIAS_VECTORS = ("v(vbn)", "v(vbp)", "i(vctl)", "i(vup1)", "i(vdn1)", "i(vup2)", "i(vdn2)")
-BIAS_NAMES = ("vbn", "vbp", "leak", "up1", "dn1", "up2", "dn2", "zreal", "zimag")
-BIAS_LINE = re.compile(r"^bias\s+(.*)$", re.M)
+BIAS_NAMES = ("vbn", "vbp", "leak", "up1", "dn1", "up2", "dn2", "zlow")
 
 
-def parse_bias(text, bands, grid):
-    """Bias rows keyed by (band, point index)."""
+def read_rows(path, names, keys):
+    """A table written by echo, one row of numbers for each key, under a header of names."""
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    if not lines or lines[0] != list(names):
+        raise MeasurementError(f"{path} does not start with the header {' '.join(names)}")
     rows = {}
-    for line in BIAS_LINE.findall(text):
-        words = line.split()
-        if len(words) != 2 + len(BIAS_NAMES):
-            raise MeasurementError(f"bias line {line!r} holds {len(words)} values, not {2 + len(BIAS_NAMES)}")
+    for words in lines[1:]:
+        if len(words) != len(names):
+            raise MeasurementError(f"{path}: row {' '.join(words)!r} holds {len(words)} values, not {len(names)}")
         try:
             values = [float(word) for word in words]
         except ValueError:
-            raise MeasurementError(f"bias line {line!r} is not numbers") from None
+            raise MeasurementError(f"{path}: row {' '.join(words)!r} is not numbers") from None
         if not all(np.isfinite(values)):
-            raise MeasurementError(f"bias line {line!r} holds a value that is not finite")
-        rows[int(values[0]), int(values[1])] = dict(zip(BIAS_NAMES, values[2:]))
+            raise MeasurementError(f"{path}: row {' '.join(words)!r} holds a value that is not finite")
+        key = tuple(int(value) for value in values[:keys])
+        rows[key if keys > 1 else key[0]] = dict(zip(names[keys:], values[keys:]))
+    return rows
+
+
+def parse_bias(path, bands, grid):
+    """Bias rows keyed by (band, point index)."""
+    rows = read_rows(path, ("band", "point") + BIAS_NAMES, 2)
     expected = {(band, point) for band in bands for point in range(len(grid))}
     if set(rows) != expected:
         raise MeasurementError(f"the bias deck gave points {sorted(rows)}, not {sorted(expected)}")
     return rows
+
+
+def parse_pole(path, bands):
+    """Time constant of the VBP node in each band, from |Z| at AC_HZ against its low value."""
+    rows = read_rows(path, ("band", "zlow", "zhigh"), 1)
+    if set(rows) != set(bands):
+        raise MeasurementError(f"the pole deck gave bands {sorted(rows)}, not {sorted(bands)}")
+    poles = {}
+    for band, row in rows.items():
+        ratio = row["zlow"] / row["zhigh"]
+        if ratio < 1:
+            raise MeasurementError(f"VBP's impedance in band {band} rises with frequency")
+        poles[band] = float(np.sqrt(ratio**2 - 1) / (2 * np.pi * AC_HZ))
+    return poles
 
 
 def pump_currents(row):
@@ -158,15 +220,6 @@ def pump_currents(row):
             raise MeasurementError(f"cp{pump} has the wrong polarity: UP {row['up' + pump]:.3g} A, "
                                    f"DN {row['dn' + pump]:.3g} A")
     return (row["dn1"] - row["up1"]) / 2, (row["dn2"] - row["up2"]) / 2
-
-
-def vbp_impedance(row):
-    """R and the pole's time constant of the VBP node, from Z = R / (1 + j w tau) at AC_HZ."""
-    admittance = 1 / complex(row["zreal"], row["zimag"])
-    if admittance.real <= 0 or admittance.imag < 0:
-        raise MeasurementError(f"VBP's impedance {row['zreal']:.4g}{row['zimag']:+.4g}j ohm is not a resistor and a capacitor")
-    resistance = 1 / admittance.real
-    return resistance, admittance.imag * resistance / (2 * np.pi * AC_HZ)
 
 
 # -----------------------------------------------------------------------------
@@ -403,7 +456,10 @@ def measure(setting, bands=range(BANDS)):
     grid = vctrl_grid(setting.vdd)
     folder = setting.folder / "fit"
 
-    bias = parse_bias(spice.run(bias_deck(setting, bands, grid), folder, "bias"), bands, grid)
+    spice.run(bias_deck(setting, bands, grid), folder, "bias")
+    bias = parse_bias(folder / "bias.txt", bands, grid)
+    spice.run(pole_deck(setting, bands, grid[len(grid) // 2]), folder, "pole")
+    poles = parse_pole(folder / "pole.txt", bands)
     spice.run(oscillator_deck(setting, bias, bands, grid), folder, "oscillator")
     spice.run(pfd_deck(setting), folder, "pfd")
     reset = parse_pfd(folder / "pfd.txt", setting.vdd)
@@ -411,7 +467,7 @@ def measure(setting, bands=range(BANDS)):
     delay = parse_divider(folder / "divider.txt", setting.vdd)
     preset = parse_number(spice.run(preset_deck(setting), folder, "preset"), "preset")
 
-    curves, ratios_x, ratios_y, poles, leaks = {}, [], [], [], []
+    curves, ratios_x, ratios_y, leaks = {}, [], [], []
     for band in bands:
         columns = {name: [] for name in ("vctrl", "f", "id", "r", "kvbp")}
         for index, vctrl in enumerate(grid):
@@ -423,9 +479,7 @@ def measure(setting, bands=range(BANDS)):
             icp1, icp2 = pump_currents(row)
             ratios_x.append(icp1 / point["id"])
             ratios_y.append(icp2 / point["id"])
-            resistance, pole = vbp_impedance(row)
-            poles.append(pole)
-            for name, value in (("vctrl", vctrl), ("f", point["f"]), ("id", point["id"]), ("r", resistance),
+            for name, value in (("vctrl", vctrl), ("f", point["f"]), ("id", point["id"]), ("r", row["zlow"]),
                                 ("kvbp", point["kvbp"])):
                 columns[name].append(value)
         if len(columns["vctrl"]) < 2:
@@ -441,7 +495,7 @@ def measure(setting, bands=range(BANDS)):
         return Parameters(
             corner=setting.corner, vdd_v=setting.vdd, bands=filled,
             x=statistics.fmean(ratios_x), y=statistics.fmean(ratios_y),
-            c1_f=c1_capacitance(setting, folder), tau_vbp_s=max(poles),
+            c1_f=c1_capacitance(setting, folder), tau_vbp_s=statistics.median(poles.values()),
             leakage_a=max(leaks, key=abs), pfd_reset_s=reset, divider_delay_s=delay,
             vctrl_preset_v=preset, f_ref_hz=F_REF_HZ,
             source=f"fit.measure at {setting.corner}, bands {','.join(map(str, bands))}, schematic")

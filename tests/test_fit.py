@@ -73,47 +73,67 @@ def test_short_or_missing_or_garbled_table_fails(tmp_path):
 
 
 # -----------------------------------------------------------------------------
-# Bias deck lines
+# Bias and pole tables
 # -----------------------------------------------------------------------------
 
-def bias_line(band, point, up1=-3e-6, dn1=3e-6, up2=-5.4e-4, dn2=5.2e-4, zreal=250.0, zimag=-50.0):
-    return f"bias {band} {point} 0.83 0.75 5e-10 {up1} {dn1} {up2} {dn2} {zreal} {zimag}"
+HEADER = "band point vbn vbp leak up1 dn1 up2 dn2 zlow"
 
 
-def test_bias_lines_are_keyed_by_band_and_point():
-    text = "\n".join(bias_line(band, point) for band in (3, 5) for point in range(2))
-    rows = fit.parse_bias(text, [3, 5], [0.5, 0.9])
+def bias_row(band, point, up1=-3e-6, dn1=3e-6, up2=-5.4e-4, dn2=5.2e-4):
+    return f"{band} {point} 0.83 0.75 5e-10 {up1} {dn1} {up2} {dn2} 250.0"
+
+
+def bias_table(tmp_path, *rows, header=HEADER):
+    path = tmp_path / "bias.txt"
+    path.write_text("\n".join((header,) + rows) + "\n")
+    return path
+
+
+def test_bias_rows_are_keyed_by_band_and_point(tmp_path):
+    path = bias_table(tmp_path, *(bias_row(band, point) for band in (3, 5) for point in range(2)))
+    rows = fit.parse_bias(path, [3, 5], [0.5, 0.9])
     assert set(rows) == {(3, 0), (3, 1), (5, 0), (5, 1)}
     assert rows[5, 1]["vbp"] == 0.75
     assert rows[3, 0]["leak"] == 5e-10
+    assert rows[3, 1]["zlow"] == 250.0
 
 
-def test_bias_lines_missing_or_garbled_fail():
+def test_bias_rows_missing_or_garbled_fail(tmp_path):
     with pytest.raises(MeasurementError, match="gave points"):
-        fit.parse_bias(bias_line(3, 0), [3], [0.5, 0.9])
+        fit.parse_bias(bias_table(tmp_path, bias_row(3, 0)), [3], [0.5, 0.9])
     with pytest.raises(MeasurementError, match="not numbers"):
-        fit.parse_bias(bias_line(3, 0).replace("0.75", "0.75V"), [3], [0.5])
+        fit.parse_bias(bias_table(tmp_path, bias_row(3, 0).replace("0.75", "0.75V")), [3], [0.5])
     with pytest.raises(MeasurementError, match="holds"):
-        fit.parse_bias(bias_line(3, 0) + " 1", [3], [0.5])
+        fit.parse_bias(bias_table(tmp_path, bias_row(3, 0) + " 1"), [3], [0.5])
+    with pytest.raises(MeasurementError, match="header"):
+        fit.parse_bias(bias_table(tmp_path, bias_row(3, 0), header="band point"), [3], [0.5])
+    with pytest.raises(MeasurementError, match="cannot read"):
+        fit.parse_bias(tmp_path / "absent.txt", [3], [0.5])
 
 
-def test_pump_currents_and_polarity():
-    row = fit.parse_bias(bias_line(0, 0), [0], [0.5])[0, 0]
+def test_pump_currents_and_polarity(tmp_path):
+    row = fit.parse_bias(bias_table(tmp_path, bias_row(0, 0)), [0], [0.5])[0, 0]
     icp1, icp2 = fit.pump_currents(row)
     assert icp1 == pytest.approx(3e-6)
     assert icp2 == pytest.approx(5.3e-4)
-    swapped = fit.parse_bias(bias_line(0, 0, up1=3e-6, dn1=-3e-6), [0], [0.5])[0, 0]
+    swapped = fit.parse_bias(bias_table(tmp_path, bias_row(0, 0, up1=3e-6, dn1=-3e-6)), [0], [0.5])[0, 0]
     with pytest.raises(MeasurementError, match="cp1 has the wrong polarity"):
         fit.pump_currents(swapped)
 
 
-def test_vbp_impedance_of_a_known_pole():
+def test_pole_of_a_known_time_constant(tmp_path):
     resistance, tau = 262.0, 160e-12
-    z = resistance / (1 + 2j * math.pi * fit.AC_HZ * tau)
-    found = fit.vbp_impedance({"zreal": z.real, "zimag": z.imag})
-    assert found == pytest.approx((resistance, tau), rel=1e-9)
-    with pytest.raises(MeasurementError):
-        fit.vbp_impedance({"zreal": z.real, "zimag": -z.imag})
+    high = resistance / abs(1 + 2j * math.pi * fit.AC_HZ * tau)
+    path = tmp_path / "pole.txt"
+    path.write_text(f"band zlow zhigh\n4 {resistance} {high}\n6 {resistance} {resistance / 2}\n")
+    poles = fit.parse_pole(path, [4, 6])
+    assert poles[4] == pytest.approx(tau, rel=1e-6)
+    assert poles[6] == pytest.approx(math.sqrt(3) / (2 * math.pi * fit.AC_HZ), rel=1e-6)
+    with pytest.raises(MeasurementError, match="gave bands"):
+        fit.parse_pole(path, [4])
+    path.write_text(f"band zlow zhigh\n4 {resistance} {resistance * 1.1}\n")
+    with pytest.raises(MeasurementError, match="rises"):
+        fit.parse_pole(path, [4])
 
 
 # -----------------------------------------------------------------------------
