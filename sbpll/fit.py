@@ -20,12 +20,12 @@ MAX_STEP_PS = 25
 
 # transient windows of the oscillator deck (ns)
 SETTLE_NS = 2.5
-STEP_UP_NS = 6.5
-STEP_DOWN_NS = 11.3
-RECOVER_NS = 0.8
-STOP_NS = 16.1
+STEP_UP_NS = 7.0
+STEP_DOWN_NS = 11.9
+RECOVER_NS = 0.7
+STOP_NS = 16.8
 VBP_STEP_V = 0.02
-MIN_CROSSINGS = 3
+MIN_CROSSINGS = 2
 
 # edge timing decks
 EDGE_PS = 100
