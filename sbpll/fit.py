@@ -90,7 +90,8 @@ def bias_deck(setting, bands, grid):
         for state, up, dn in (("up", 1, 0), ("dn", 0, 1)):
             name = f"{state}{pump}"
             copies += [pump_drivers(name, up, dn, vdd),
-                       f"x{name} vdd 0 up_{name} upb_{name} dn_{name} dnb_{name} vbn vctrl out_{name} {BITS} cp{pump}",
+                       f"x{name} vdd 0 up_{name} upb_{name} dn_{name} dnb_{name} vbn vctrl_copy out_{name} {BITS} "
+                       f"cp{pump}",
                        f"e{name} copy_{name} 0 {held} 0 1",
                        f"v{name} out_{name} copy_{name} 0"]
     return f"""* model fit: bias, pump currents, VBP resistance and leakage into C1
@@ -109,7 +110,9 @@ xlpf vdd 0 vctrl 0 lpf
 xcp1 vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vctrl {BITS} cp1
 xcp2 vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vbp {BITS} cp2
 
-* pump copies in each state, outputs held at a copy of VCTRL or VBP
+* pump copies in each state, outputs held at a copy of VCTRL or VBP. Their own VCTRL
+* pins see a copy too, so that their leakage stays out of the holdover figure.
+ecopy vctrl_copy 0 vctrl 0 1
 {chr(10).join(copies)}
 
 * test current for the VBP resistance
