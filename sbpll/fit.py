@@ -15,6 +15,7 @@ VCTRL_LOW = 0.45
 VCTRL_TOP_MARGIN = 0.75
 POINTS = 5
 AC_HZ = 200e6
+POLE_FLAT = 0.01
 AC_LOW_HZ = 1e6
 MAX_STEP_PS = 25
 
@@ -208,9 +209,11 @@ def parse_pole(path, bands):
     poles = {}
     for band, row in rows.items():
         ratio = row["zlow"] / row["zhigh"]
-        if ratio < 1:
-            raise MeasurementError(f"VBP's impedance in band {band} rises with frequency")
-        poles[band] = float(np.sqrt(ratio**2 - 1) / (2 * np.pi * AC_HZ))
+        # a pole far above AC_HZ leaves |Z| flat within the solver's noise, which reads as no pole
+        if ratio < 1 - POLE_FLAT:
+            raise MeasurementError(f"VBP's impedance in band {band} rises with frequency "
+                                   f"({row['zlow']:.4g} to {row['zhigh']:.4g} ohm)")
+        poles[band] = float(np.sqrt(max(ratio, 1.0) ** 2 - 1) / (2 * np.pi * AC_HZ))
     return poles
 
 

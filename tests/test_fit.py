@@ -131,6 +131,8 @@ def test_pole_of_a_known_time_constant(tmp_path):
     assert poles[6] == pytest.approx(math.sqrt(3) / (2 * math.pi * fit.AC_HZ), rel=1e-6)
     with pytest.raises(MeasurementError, match="gave bands"):
         fit.parse_pole(path, [4])
+    path.write_text(f"band zlow zhigh\n4 {resistance} {resistance * 1.0002}\n")
+    assert fit.parse_pole(path, [4]) == {4: 0.0}
     path.write_text(f"band zlow zhigh\n4 {resistance} {resistance * 1.1}\n")
     with pytest.raises(MeasurementError, match="rises"):
         fit.parse_pole(path, [4])
