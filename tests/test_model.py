@@ -303,3 +303,21 @@ def test_nominal_needs_its_file(tmp_path, monkeypatch):
         model.nominal()
     (tmp_path / "absent.json").write_text(synthetic().to_json())
     assert model.nominal() == synthetic()
+
+
+def test_committed_nominal_parameters_hold_a_lock_at_700_mhz():
+    parameters = model.nominal()
+    assert parameters.corner == "tt"
+    assert "python3 -m sbpll.modelbench --nominal" in parameters.source
+    reached = [band for band in range(8) if curve_reaches(parameters, band, 28)]
+    assert reached
+    a, b = model.loop_gains(parameters, reached[0], 28)
+    assert 0 < a < 2 and 0 < b < 1
+
+
+def curve_reaches(parameters, band, divide):
+    try:
+        model.lock_point(parameters, band, divide)
+    except ModelError:
+        return False
+    return True
