@@ -60,7 +60,7 @@ class BandCurve:
     f_hz: tuple[float, ...]
     id_a: tuple[float, ...]
     r_ohm: tuple[float, ...]
-    kvbp_hz_per_v: tuple[float, ...]
+    kvbp_hz_per_v: tuple[float, ...]  # negative where the kick works as intended
 
     def __post_init__(self):
         columns = {item.name: getattr(self, item.name) for item in fields(self)}
@@ -76,8 +76,6 @@ class BandCurve:
         for name in ("f_hz", "id_a", "r_ohm"):
             if min(getattr(self, name)) <= 0:
                 raise ModelError(f"{name} of a band curve must be positive")
-        if max(self.kvbp_hz_per_v) >= 0:
-            raise ModelError("kvbp_hz_per_v must be negative: a higher VBP slows the ring")
 
 
 @dataclass(frozen=True)

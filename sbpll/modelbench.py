@@ -39,15 +39,24 @@ def sweep(parameters):
     if not points:
         raise ModelError(f"no band reaches any of N = {DIVIDE_RANGE[0]} to {DIVIDE_RANGE[1]} at {parameters.corner}")
     pole = model.vbp_pole(parameters)
+    stable, unstable = [], []
     for point in points:
-        point["ratio"], point["peaking"] = model.sampled_response(point["a"], point["b"], pole)
+        try:
+            point["ratio"], point["peaking"] = model.sampled_response(point["a"], point["b"], pole)
+        except ModelError:
+            unstable.append(point)
+            continue
+        stable.append(point)
+    if not stable:
+        raise ModelError(f"the loop is unstable at every operating point at {parameters.corner}")
     covered = {point["divide"] for point in points}
     missing = [divide for divide in range(DIVIDE_RANGE[0], DIVIDE_RANGE[1] + 1) if divide not in covered]
     return {
-        "ref_over_bw_min": min(points, key=lambda point: point["ratio"]),
-        "ref_over_bw_max": max(points, key=lambda point: point["ratio"]),
-        "peaking_db": max(points, key=lambda point: point["peaking"]),
+        "ref_over_bw_min": min(stable, key=lambda point: point["ratio"]),
+        "ref_over_bw_max": max(stable, key=lambda point: point["ratio"]),
+        "peaking_db": max(stable, key=lambda point: point["peaking"]),
         "points": points,
+        "unstable": unstable,
         "missing": missing,
     }
 
@@ -108,7 +117,15 @@ def run(setting):
     print(f"vctrl_preset_v = {parameters.vctrl_preset_v:.4f}")
     for name, value in extra.items():
         print(f"{name} = {value:.3f}")
+    print(f"unstable_points = {len(worst['unstable'])}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
+
+    # an unstable operating point has no bandwidth or peaking, so the rows must not pass on the rest
+    if worst["unstable"]:
+        for point in worst["unstable"]:
+            print(f"model bench: unstable loop at {describe(point)}", file=sys.stderr)
+        raise ModelError(f"the loop is unstable at {len(worst['unstable'])} of {len(worst['points'])} "
+                         f"operating points, so the figures above hold for the stable ones only")
 
 
 def write_nominal(source, target):

@@ -215,6 +215,15 @@ def test_sweep_picks_the_worst_band_in_either_order():
         assert worst["ref_over_bw_min"]["ratio"] < worst["ref_over_bw_max"]["ratio"]
 
 
+def test_sweep_keeps_unstable_points_apart():
+    base = synthetic()
+    bands = list(base.bands)
+    bands[6] = model.BandCurve(bands[6].vctrl_v, bands[6].f_hz, bands[6].id_a, bands[6].r_ohm, (2e8,) * 5)
+    worst = modelbench.sweep(Parameters(**{**base.__dict__, "bands": tuple(bands)}))
+    assert worst["unstable"] and {point["band"] for point in worst["unstable"]} == {6}
+    assert all(worst[name]["band"] != 6 for name in ("ref_over_bw_min", "ref_over_bw_max", "peaking_db"))
+
+
 def test_sweep_lists_the_uncovered_divide_ratios():
     worst = modelbench.sweep(synthetic())
     # the lines span 322 to 1260 MHz over the grid, so every N is reached

@@ -184,6 +184,14 @@ def test_steps_of_both_signs_settle_from_opposite_sides():
     assert abs(early[-1]) < 0.1e-9 and abs(late[-1]) < 0.1e-9
 
 
+def test_kick_of_the_wrong_sign_makes_the_loop_unstable():
+    parameters = synthetic(kvbp=2e8)
+    a, _ = model.loop_gains(parameters, 4, 28)
+    assert a < 0
+    with pytest.raises(ModelError, match="unstable"):
+        model.closed_loop(parameters, 4, 28)
+
+
 def test_kick_that_stops_the_ring_is_not_linear():
     # a kick three times the ring's own frequency holds it for the whole pulse
     parameters = synthetic(kvbp=-8.14e8 * 12)
@@ -277,7 +285,7 @@ def test_parameters_survive_json():
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "text", "seven_bands", "falling_grid", "unknown",
-                                    "positive_kvbp"])
+                                    "infinite_kvbp", "short_column"])
 def test_damaged_parameters_fail(damage):
     data = json.loads(synthetic().to_json())
     if damage == "missing":
@@ -290,8 +298,10 @@ def test_damaged_parameters_fail(damage):
         data["bands"][3]["vctrl_v"] = list(reversed(data["bands"][3]["vctrl_v"]))
     elif damage == "unknown":
         data["gain"] = 1
-    elif damage == "positive_kvbp":
-        data["bands"][0]["kvbp_hz_per_v"][2] = 1e8
+    elif damage == "infinite_kvbp":
+        data["bands"][0]["kvbp_hz_per_v"][2] = float("inf")
+    elif damage == "short_column":
+        data["bands"][5]["id_a"] = data["bands"][5]["id_a"][:4]
     text = "{not json" if damage == "text" else json.dumps(data)
     with pytest.raises(ModelError):
         Parameters.from_json(text)

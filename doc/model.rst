@@ -1,0 +1,133 @@
+=============================
+sbpll sampled loop model
+=============================
+
+1. Model
+========
+
+The model (``sbpll/model.py``) advances the loop one reference period at a time. Its state is VCTRL on C1, the kick v on VBP, the divider's count of VCO cycles, the tri-state PFD's two latches and the lock detector's flags. Inside a period the state is integrated in steps of 1 ns, or a quarter of the VBP pole while a pump runs or the kick decays, and events are taken in time order.
+
+The ring runs at
+
+    f = f_band(VCTRL) + kvbp(VCTRL) v, held at zero where the kick stops it
+
+where f_band is a monotone cubic through the band's measured points and kvbp is the frequency change per volt of VBP alone. While DN alone is on, cp1 and cp2 raise VCTRL and VBP, and while UP alone is on they lower them:
+
+    C1 dVCTRL/dt = ±x ID(VCTRL) + I_leak
+    tau_VBP dv/dt = -v ± y ID(VCTRL) R(VCTRL)
+
+The divider gives an fb edge a fixed delay after each count of N cycles. The PFD latches UP on a reference edge and DN on an fb edge, and clears both one reset delay after the second, ignoring edges while it is in reset. A PFD held low by pump_en or hold carries no state. The lock detector samples UP (late) and DN (early) one reset delay plus 0.25 ns after their edges, and while arm is high a DN still on 2 ns after its fb edge sets hold, which cuts the pumps at once.
+
+The controls of a period act just after its reference edge, so a PFD enabled on an edge does not see that edge. A released divider gives its first fb edge N VCO cycles and the divider delay after the release, and preset forces VCTRL to the preset tap.
+
+The linear analysis takes the gains at the lock point of a band and N:
+
+    a = |kvbp| y ID R / f        b = |dF/dVCTRL| x ID / (C1 f f_ref)        f = N f_ref
+    L(z) = a/(z-1) - a p/(z-p) + b z/(z-1)^2,    p = exp(-1 / (f_ref tau_VBP))
+
+The bandwidth is the -3 dB point of L/(1+L) on the unit circle, and the peaking is its largest gain. A loop with a closed-loop pole on or outside the unit circle raises an error.
+
+2. Parameters
+=============
+
+The fit (``sbpll/fit.py``) measures the cells at the corner that signoff hands over. Its parameters and the deck that measures each are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Parameter
+     - Measured as
+     - Deck
+   * - f, ID per band and VCTRL
+     - ring and d2s with VBN and VBP held at their DC values, f over whole half periods, ID as a quarter of the ring's supply current
+     - oscillator
+   * - kvbp per band and VCTRL
+     - frequency change for VBP stepped by ±20 mV with VBN held
+     - oscillator
+   * - R per band and VCTRL
+     - VBP's impedance at 1 MHz, with cp2 idle on it
+     - bias
+   * - x, y
+     - half the swing between UP and DN of each pump's output current, outputs held at VCTRL and VBP, over ID, mean of every oscillating point
+     - bias
+   * - leakage
+     - current into VCTRL with the pumps idle and preset low, the largest over bands and VCTRL
+     - bias
+   * - tau_VBP
+     - VBP's impedance at 200 MHz against 1 MHz, one ring stage held at the ends of its swing, median over bands
+     - pole
+   * - C1
+     - admittance of the filter at 1 MHz
+     - c1
+   * - PFD reset delay
+     - fb edge to the end of UP, fb 1 ns after ref, pumps as load
+     - pfd
+   * - divider delay
+     - first fb edge after a release 2.3 clock periods in, less N periods, N = 16 at 700 MHz
+     - divider
+   * - preset tap
+     - VCTRL with preset high and biasgen as load
+     - preset
+
+The VCTRL grid has five points from 0.45 V to VDD - 0.75 V. A point whose ring gives fewer than two zero crossings in a window is left out, so a band's curve ends where it stops. The fit takes 3 to 4 CPU minutes a corner.
+
+3. Results
+==========
+
+The figures below come from ``signoff sim signoff/sbpll.toml model --corner X`` on the schematic cells, fitted at each corner. The worst bandwidth and peaking are taken over every band and every N from 16 to 28 whose target lies on the band's measured curve. They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 14 14 16
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Least f_ref / bandwidth
+     - ≥ 12
+     - TT_MIN
+     - SS_MIN
+     - FF_MIN
+   * - Greatest f_ref / bandwidth
+     - ≤ 30
+     - TT_MAX
+     - SS_MAX
+     - FF_MAX
+   * - Greatest peaking
+     - ≤ 2 dB
+     - TT_PEAK
+     - SS_PEAK
+     - FF_PEAK
+   * - a over the operating points
+     -
+     - TT_A
+     - SS_A
+     - FF_A
+   * - b over the operating points
+     -
+     - TT_B
+     - SS_B
+     - FF_B
+   * - Leakage into C1 at holdover, worst band
+     -
+     - TT_LEAK
+     - SS_LEAK
+     - FF_LEAK
+   * - CPU time of the bench
+     -
+     - TT_CPU
+     - SS_CPU
+     - FF_CPU
+
+The cold-start and relock figures come from the controller's bench, which runs against this model and is not part of the model bench yet.
+
+4. Limits of the model
+======================
+
+* x and y are single numbers, the mean over every band and oscillating VCTRL point, although the pump ratios move with VCTRL.
+* kvbp is a small-signal slope. A kick that takes VBP near the ring's stop point slows the ring more than the model shows, and the model stops the ring only where the straight line reaches zero frequency.
+* f(VCTRL) is taken at the DC values of VBN and VBP. The average VBP of an oscillating ring sits a few mV away, so the free-running frequency at a given VCTRL can differ from the whole loop's by about 1%. A comparison with the transistor loop should start the model at its own lock point.
+* The divider delay is taken at one release phase, so the first fb edge after a release can move by up to one VCO period.
