@@ -88,41 +88,46 @@ The figures below come from ``signoff sim signoff/sbpll.toml model --corner X`` 
      - ff
    * - Least f_ref / bandwidth
      - ≥ 12
-     - TT_MIN
-     - SS_MIN
-     - FF_MIN
+     - 17.5
+     - 17.4
+     - 28.9 (stable points)
    * - Greatest f_ref / bandwidth
      - ≤ 30
-     - TT_MAX
-     - SS_MAX
-     - FF_MAX
+     - 28.3
+     - 21.4
+     - 36.3 (stable points)
    * - Greatest peaking
      - ≤ 2 dB
-     - TT_PEAK
-     - SS_PEAK
-     - FF_PEAK
+     - 5.61 dB
+     - 1.88 dB
+     - 21.1 dB (stable points)
    * - a over the operating points
      -
-     - TT_A
-     - SS_A
-     - FF_A
+     - 0.090 to 0.265
+     - 0.191 to 0.279
+     - -0.176 to 0.100
    * - b over the operating points
      -
-     - TT_B
-     - SS_B
-     - FF_B
+     - 0.0088 to 0.0232
+     - 0.0064 to 0.0163
+     - 0.0104 to 0.0252
    * - Leakage into C1 at holdover, worst band
      -
-     - TT_LEAK
-     - SS_LEAK
-     - FF_LEAK
+     - 0.79 nA
+     - 22.8 nA
+     - 0.09 nA
+   * - Operating points, unstable ones
+     -
+     - 101, 0
+     - 104, 0
+     - 95, 87
    * - CPU time of the bench
      -
-     - TT_CPU
-     - SS_CPU
-     - FF_CPU
+     - 210 s
+     - 197 s
+     - 293 s
 
-The cold-start and relock figures come from the controller's bench, which runs against this model and is not part of the model bench yet.
+At ff the loop is unstable at 87 of the 95 operating points, because the ring's gain from VBP alone changes sign above VCTRL = 0.8 V, so the bench fails there and its figures hold for the stable points only. The CPU times were taken on a machine loaded about twice over, and the same tt fit took 177 s alone. The cold-start and relock figures come from the controller's bench, which runs against this model and is not part of the model bench yet.
 
 4. Limits of the model
 ======================

@@ -396,7 +396,7 @@ class Loop:
         return self.pump_en and not self.hold
 
     def frequency(self, vctrl=None, kick=None):
-        """Ring frequency with the kick on VBP. A VBP above the stop point holds the ring."""
+        """Ring frequency with the kick on VBP, held at zero where the kick would take it below."""
         tuning = self.curves[self.band]
         vctrl = self.vctrl if vctrl is None else vctrl
         kick = self.kick if kick is None else kick

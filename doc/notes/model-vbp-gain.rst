@@ -20,8 +20,8 @@ The first model bench runs on the present cells (``signoff sim signoff/sbpll.tom
      - 1.88 dB
      - 21.1 dB over the stable points
    * - Operating points with an unstable loop
-     - 0 of 73
-     - 0 of 73
+     - 0 of 101
+     - 0 of 104
      - 87 of 95
    * - Proportional gain a over the operating points
      - 0.090 to 0.265
