@@ -127,7 +127,7 @@ The figures below come from ``signoff sim signoff/sbpll.toml model --corner X`` 
      - 197 s
      - 293 s
 
-At ff the loop is unstable at 87 of the 95 operating points, because the ring's gain from VBP alone changes sign above VCTRL = 0.8 V, so the bench fails there and its figures hold for the stable points only. The CPU times were taken on a machine loaded about twice over, and the same tt fit took 177 s alone. The cold-start and relock figures come from the controller's bench, which runs against this model and is not part of the model bench yet.
+At ff the loop is unstable at 87 of the 95 operating points, because the ring's gain from VBP alone changes sign above VCTRL = 0.8 V, so the bench fails there and its figures hold for the stable points only. The CPU times were taken while other work kept the machine loaded about twice over. The cold-start and relock figures come from the controller's bench, which runs against this model and is not part of the model bench yet.
 
 4. Limits of the model
 ======================

@@ -473,12 +473,26 @@ def measure(setting, bands=range(BANDS)):
     delay = parse_divider(folder / "divider.txt", setting.vdd)
     preset = parse_number(spice.run(preset_deck(setting), folder, "preset"), "preset")
 
+    points = {(band, index): oscillator_point(folder / f"oscillator_b{band}_p{index}.txt")
+              for band in bands for index in range(len(grid))}
+    fixed = {"pfd_reset_s": reset, "divider_delay_s": delay, "vctrl_preset_v": preset,
+             "c1_f": c1_capacitance(setting, folder)}
+    source = f"fit.measure at {setting.corner}, bands {','.join(map(str, bands))}, cells of {setting.netlist.name}"
+    return combine(setting.corner, setting.vdd, grid, bias, points, poles, fixed, source)
+
+
+def combine(corner, vdd, grid, bias, points, poles, fixed, source):
+    """Parameters from the measured points of every band.
+
+    x and y are the mean over the oscillating points, the leakage is the largest in either
+    sign over every point, and tau_VBP is the median over the bands.
+    """
+    bands = sorted({band for band, _ in points})
     curves, ratios_x, ratios_y, leaks = {}, [], [], []
     for band in bands:
         columns = {name: [] for name in ("vctrl", "f", "id", "r", "kvbp")}
         for index, vctrl in enumerate(grid):
-            point = oscillator_point(folder / f"oscillator_b{band}_p{index}.txt")
-            row = bias[band, index]
+            point, row = points[band, index], bias[band, index]
             leaks.append(row["leak"])
             if point is None:
                 continue
@@ -498,13 +512,9 @@ def measure(setting, bands=range(BANDS)):
 
     filled = tuple(curves[min(bands, key=lambda measured: abs(measured - band))] for band in range(BANDS))
     try:
-        return Parameters(
-            corner=setting.corner, vdd_v=setting.vdd, bands=filled,
-            x=statistics.fmean(ratios_x), y=statistics.fmean(ratios_y),
-            c1_f=c1_capacitance(setting, folder), tau_vbp_s=statistics.median(poles.values()),
-            leakage_a=max(leaks, key=abs), pfd_reset_s=reset, divider_delay_s=delay,
-            vctrl_preset_v=preset, f_ref_hz=F_REF_HZ,
-            source=f"fit.measure at {setting.corner}, bands {','.join(map(str, bands))}, schematic")
+        return Parameters(corner=corner, vdd_v=vdd, bands=filled, x=statistics.fmean(ratios_x),
+                          y=statistics.fmean(ratios_y), tau_vbp_s=statistics.median(poles.values()),
+                          leakage_a=max(leaks, key=abs), f_ref_hz=F_REF_HZ, source=source, **fixed)
     except ModelError as error:
         raise MeasurementError(f"the fit gives no usable parameters: {error}") from None
 

@@ -276,3 +276,51 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert modelbench.main([]) == 1
     assert "model bench failed" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Combining the points
+# -----------------------------------------------------------------------------
+
+FIXED = {"pfd_reset_s": 0.9e-9, "divider_delay_s": 0.6e-9, "vctrl_preset_v": 0.73, "c1_f": 22.8e-12}
+
+
+def measured(bands, leaks=None, stopped=()):
+    grid = [0.5, 0.7, 0.9]
+    bias, points = {}, {}
+    for band in bands:
+        for index, vctrl in enumerate(grid):
+            leak = (leaks or {}).get((band, index), 1e-10)
+            bias[band, index] = {"leak": leak, "up1": -3e-6, "dn1": 3e-6, "up2": -5e-4, "dn2": 5e-4,
+                                 "zlow": 250.0 + band}
+            points[band, index] = None if (band, index) in stopped else {
+                "f": (1000e6 - 300e6 * index) * (1 + band / 10), "id": 1e-3, "kvbp": -1e9}
+    return grid, bias, points
+
+
+def test_combine_takes_mean_ratios_and_fills_bands_from_the_nearest():
+    grid, bias, points = measured([2, 6], stopped={(6, 2)})
+    parameters = fit.combine("tt", 1.8, grid, bias, points, {2: 1e-10, 6: 3e-10}, FIXED, "test")
+    assert parameters.x == pytest.approx(0.003)
+    assert parameters.y == pytest.approx(0.5)
+    assert parameters.bands[0] == parameters.bands[2] == parameters.bands[4]
+    assert parameters.bands[5] == parameters.bands[7] == parameters.bands[6]
+    assert parameters.bands[6].vctrl_v == (0.5, 0.7)
+    assert parameters.bands[2].r_ohm == (252.0, 252.0, 252.0)
+    assert parameters.tau_vbp_s == pytest.approx(2e-10)
+    assert parameters.c1_f == 22.8e-12
+
+
+@pytest.mark.parametrize("worst", [(3, 0), (5, 2)])
+def test_combine_keeps_the_largest_leakage_of_either_sign(worst):
+    for sign in (1, -1):
+        leaks = {(3, 1): 2e-9, (5, 0): -1e-9, worst: sign * 8e-9}
+        grid, bias, points = measured([3, 5], leaks)
+        parameters = fit.combine("ss", 1.71, grid, bias, points, {3: 1e-10, 5: 1e-10}, FIXED, "test")
+        assert parameters.leakage_a == sign * 8e-9
+
+
+def test_combine_refuses_a_band_that_barely_oscillates():
+    grid, bias, points = measured([1], stopped={(1, 1), (1, 2)})
+    with pytest.raises(MeasurementError, match="band 1"):
+        fit.combine("tt", 1.8, grid, bias, points, {1: 1e-10}, FIXED, "test")

@@ -28,7 +28,7 @@ The first model bench runs on the present cells (``signoff sim signoff/sbpll.tom
      - 0.191 to 0.279
      - -0.176 to 0.100
 
-At tt the worst peaking sits in band 7 at N = 18, where the lock point is VCTRL = 0.90 V and a = 0.086. At ff every band's lock point for N = 28 has a below 0.
+At tt the worst peaking sits in band 7 at N = 18, where the lock point is VCTRL = 0.90 V and a = 0.090. At ff every band's lock point for N = 28 has a below 0.
 
 2. Cause
 ========
