@@ -11,29 +11,30 @@ from . import spice
 from .edges import MeasurementError, read_table, rising_edges
 from .model import BANDS, F_REF_HZ, BandCurve, ModelError, Parameters
 
-VCTRL_LOW = 0.45
+# VCTRL grid and the VBP node
+VCTRL_LOW        = 0.45
 VCTRL_TOP_MARGIN = 0.75
-POINTS = 5
-AC_HZ = 200e6
-POLE_FLAT = 0.01
-AC_LOW_HZ = 1e6
-MAX_STEP_PS = 25
+POINTS           = 5
+AC_LOW_HZ        = 1e6
+AC_HZ            = 200e6
+POLE_FLAT        = 0.01
 
-# transient windows of the oscillator deck (ns)
-SETTLE_NS = 2.5
-STEP_UP_NS = 7.0
-STEP_DOWN_NS = 11.9
-RECOVER_NS = 0.7
-STOP_NS = 16.8
-VBP_STEP_V = 0.02
-MIN_CROSSINGS = 2
+# oscillator deck (ns, V)
+MAX_STEP_PS      = 25
+SETTLE_NS        = 2.5
+STEP_UP_NS       = 7.0
+STEP_DOWN_NS     = 11.9
+RECOVER_NS       = 0.7
+STOP_NS          = 16.8
+VBP_STEP_V       = 0.02
+MIN_CROSSINGS    = 2
 
 # edge timing decks
-EDGE_PS = 100
-SOURCE_OHM = 50
-FB_AFTER_REF_NS = 1.0
-DIVIDER_HZ = 700e6
-DIVIDER_N = 16
+EDGE_PS          = 100
+SOURCE_OHM       = 50
+FB_AFTER_REF_NS  = 1.0
+DIVIDER_HZ       = 700e6
+DIVIDER_N        = 16
 
 
 def vctrl_grid(vdd, points=POINTS):
@@ -58,7 +59,8 @@ def band_loop(body, bands, grid, vdd):
     return "\n".join(lines)
 
 
-BAND_SOURCES = "\n".join(f"vband{bit} band{bit}_source 0 0\nrband{bit} band{bit}_source band{bit} 1k" for bit in range(3))
+BAND_SOURCES = "\n".join(f"vband{bit} band{bit}_source 0 0\nrband{bit} band{bit}_source band{bit} 1k"
+                         for bit in range(3))
 BITS = "band0 band1 band2"
 
 

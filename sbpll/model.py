@@ -3,25 +3,24 @@
 # =============================================================================
 
 import bisect
-import cmath
 import json
 import math
-from dataclasses import asdict, dataclass, field, fields
+from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 import numpy as np
 
-F_REF_HZ = 25e6
-LOCK_WINDOW_S = 0.25e-9
-HOLD_SAMPLE_S = 2e-9
-BANDS = 8
-DIVIDE_RANGE = (16, 28)
-NOMINAL = Path(__file__).resolve().parent.parent / "tests" / "cases" / "model_nominal.json"
+F_REF_HZ            = 25e6
+LOCK_WINDOW_S       = 0.25e-9
+HOLD_SAMPLE_S       = 2e-9
+BANDS               = 8
+DIVIDE_RANGE        = (16, 28)
+NOMINAL             = Path(__file__).resolve().parent.parent / "tests" / "cases" / "model_nominal.json"
 
 # integration steps inside a reference period
-QUIET_STEP_S = 1e-9
-KICK_STEP_S = 25e-12
-KICK_SETTLED_V = 1e-5
+QUIET_STEP_S        = 1e-9
+KICK_STEP_S         = 25e-12
+KICK_SETTLED_V      = 1e-5
 CROSSING_ITERATIONS = 40
 
 

@@ -2,7 +2,6 @@
 # test_fit.py  Fit measurements and the model bench against known answers
 # =============================================================================
 
-import json
 import math
 import sys
 import types

@@ -2,7 +2,6 @@
 # test_model.py  Sampled loop model against known answers
 # =============================================================================
 
-import cmath
 import json
 import math
 
