@@ -129,10 +129,34 @@ The figures below come from ``signoff sim signoff/sbpll.toml model --corner X`` 
 
 At ff the loop is unstable at 87 of the 95 operating points, because the ring's gain from VBP alone changes sign above VCTRL = 0.8 V, so the bench fails there and its figures hold for the stable points only. The CPU times were taken while other work kept the machine loaded about twice over. The cold-start and relock figures come from the controller's bench, which runs against this model and is not part of the model bench yet.
 
-4. Limits of the model
+4. Step response
+================
+
+At tt in band 4 with N = 28 the nominal fit locks at VCTRL = 0.761 V with a = 0.190 and b = 0.0173, which give f_ref / 20.3 and 2.12 dB of peaking. The review of the first transistor loop (L-2) records a transistor run at tt with the reference 3 ns ahead of the divider edge. Its first phase errors and the model's on the same step are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Phase error (ns)
+     - cycle 1
+     - cycle 2
+     - cycle 3
+   * - Transistor loop (review, tt, schematic)
+     - 2.57
+     - 2.09
+     - 1.65
+   * - Model (``step_response``, nominal fit)
+     - 2.65
+     - 2.19
+     - 1.77
+
+Later in that run each negative error stalls the ring under the DN kick, which the model does not reproduce (Section 5). No transistor run was made here for this comparison.
+
+5. Limits of the model
 ======================
 
 * x and y are single numbers, the mean over every band and oscillating VCTRL point, although the pump ratios move with VCTRL.
-* kvbp is a small-signal slope. A kick that takes VBP near the ring's stop point slows the ring more than the model shows, and the model stops the ring only where the straight line reaches zero frequency.
+* kvbp is a small-signal slope. A kick that takes VBP near the ring's stop point slows the ring more than the model shows, and the model stops the ring only where the straight line reaches zero frequency. On the present cells a full DN kick at tt reaches within about 0.05 V of the stop.
 * f(VCTRL) is taken at the DC values of VBN and VBP. The average VBP of an oscillating ring sits a few mV away, so the free-running frequency at a given VCTRL can differ from the whole loop's by about 1%. A comparison with the transistor loop should start the model at its own lock point.
 * The divider delay is taken at one release phase, so the first fb edge after a release can move by up to one VCO period.
