@@ -157,6 +157,6 @@ Later in that run each negative error stalls the ring under the DN kick, which t
 ======================
 
 * x and y are single numbers, the mean over every band and oscillating VCTRL point, although the pump ratios move with VCTRL.
-* kvbp is a small-signal slope. A kick that takes VBP near the ring's stop point slows the ring more than the model shows, and the model stops the ring only where the straight line reaches zero frequency. On the present cells a full DN kick at tt reaches within about 0.05 V of the stop.
+* kvbp is a small-signal slope. A kick that takes VBP near the ring's stop point slows the ring more than the model shows, and the model stops the ring only where the straight line reaches zero frequency. On the present cells a full DN kick at tt takes VBP from 0.75 V to about 0.88 V (y ID R = 0.13 V), and the review puts the ring's stop near 0.93 V.
 * f(VCTRL) is taken at the DC values of VBN and VBP. The average VBP of an oscillating ring sits a few mV away, so the free-running frequency at a given VCTRL can differ from the whole loop's by about 1%. A comparison with the transistor loop should start the model at its own lock point.
 * The divider delay is taken at one release phase, so the first fb edge after a release can move by up to one VCO period.
