@@ -157,6 +157,6 @@ Later in that run each negative error stalls the ring under the DN kick, which t
 ======================
 
 * x and y are single numbers, the mean over every band and oscillating VCTRL point, although the pump ratios move with VCTRL.
-* kvbp is a small-signal slope, and the model stops the ring only where the straight line reaches zero frequency. A scratch run at tt on the schematic (band 4, VBN held at 0.834 V and VBP at 0.748 V, the lock point for 700 MHz) pulsed VBP for 1 ns by the full kick of 0.133 V. Raised, it delayed the ring by 0.066 cycles, and lowered, it advanced it by 0.191 cycles, which are 0.49 and 1.43 GHz/V against the 1.04 GHz/V of a 20 mV step (0.99 GHz/V from a 3 ns pulse of 20 mV). A full kick therefore moves the phase by up to about half as much again, or half as little, as the model shows. With VBN held, the ring did not stall under the raised kick, although the review records stalls in the whole transistor loop.
+* kvbp is a small-signal slope, and the model stops the ring only where the straight line reaches zero frequency. A scratch run at tt on the schematic (band 4, VBN held at 0.834 V and VBP at 0.748 V, the lock point for 700 MHz) pulsed VBP for 1 ns by the full kick of 0.133 V. Raised, it delayed the ring by 0.066 cycles, and lowered, it advanced it by 0.191 cycles, which are 0.49 and 1.43 GHz/V against the 1.04 GHz/V of a 20 mV step (0.99 GHz/V from a 3 ns pulse of 20 mV). A full UP kick therefore moves the phase about 40% more than the model shows, and a full DN kick about half as much. With VBN held, the ring did not stall under the raised kick, although the review records stalls in the whole transistor loop.
 * f(VCTRL) is taken at the DC values of VBN and VBP. The average VBP of an oscillating ring sits a few mV away, so the free-running frequency at a given VCTRL can differ from the whole loop's by about 1%. A comparison with the transistor loop should start the model at its own lock point.
 * The divider delay is taken at one release phase, so the first fb edge after a release can move by up to one VCO period.
