@@ -39,13 +39,11 @@ def check_divide(divide):
         raise ModelError(f"divide ratio N = {divide!r} is outside {low}..{high}")
 
 
-def finite(name, value, positive=False, negative=False, zero=True):
+def finite(name, value, positive=False, zero=True):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ModelError(f"{name} = {value!r} is not a finite number")
     if positive and (value < 0 or (value == 0 and not zero)):
         raise ModelError(f"{name} = {value!r} must be positive")
-    if negative and value >= 0:
-        raise ModelError(f"{name} = {value!r} must be negative")
     return float(value)
 
 
@@ -303,6 +301,7 @@ def sampled_response(a, b, pole=0.0, points=20000):
     peaking = max(20 * math.log10(float(np.max(magnitude))), 0.0)
     below = np.nonzero(magnitude < 1 / math.sqrt(2))[0]
     if below.size == 0:
+        # no -3 dB point up to f_ref / 2, so the ratio is at most 2
         return 2.0, peaking
     i = below[0]
     if i == 0:
