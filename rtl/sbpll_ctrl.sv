@@ -159,7 +159,7 @@ module sbpll_ctrl (
 
     state_t     state, state_next;
     logic       release_now;
-    logic [1:0] blank;
+    logic [1:0] blank, window_skip;
     logic [3:0] in_window;
     logic [2:0] out_window;
     logic [3:0] window_timer;
@@ -170,7 +170,7 @@ module sbpll_ctrl (
     assign lock_gained   = blank == 0 && !out_of_window && in_window == 4'(LOCK_CYCLES - 1);
     assign flags_lost    = blank == 0 && out_of_window && out_window == 3'(LOSS_CYCLES - 1);
     assign window_total  = window_count + 9'(fb_delta);
-    assign window_lost   = window_timer == 4'(WINDOW_EDGES - 1) && distance(window_total) >= 9'(LOSS_EDGES);
+    assign window_lost   = window_skip == 0 && window_timer == 4'(WINDOW_EDGES - 1) && distance(window_total) >= 9'(LOSS_EDGES);
     assign hold_seen     = blank == 0 && hold_sync;
 
     // The flags and hold seen in the first cycles after a release are the
@@ -194,13 +194,19 @@ module sbpll_ctrl (
             out_window <= '0;
         end
 
+    // Edge counts reach this domain two cycles late, so a window that restarts
+    // on a release skips two counts, which belong to the cycles before it.
     always_ff @(posedge ref_clk or negedge rst_ref_n)
         if (!rst_ref_n) begin
+            window_skip  <= '0;
             window_timer <= '0;
             window_count <= '0;
         end else if (release_now) begin
+            window_skip  <= 2'd2;
             window_timer <= '0;
             window_count <= '0;
+        end else if (window_skip != 0) begin
+            window_skip  <= window_skip - 2'd1;
         end else begin
             window_timer <= window_timer + 4'd1;
             window_count <= (window_timer == 4'(WINDOW_EDGES - 1)) ? '0 : window_total;

@@ -1,0 +1,555 @@
+# =============================================================================
+# logic_cases.py  Controller cases closed around the loop model
+# =============================================================================
+
+import dataclasses
+import json
+import math
+import os
+
+import cocotb
+from cocotb.triggers import Timer
+
+from sbpll import model
+from sbpll.logicbench import lock_time_s
+
+PS = 1e-12
+FB_PULSE_PS = 2000
+READ_DELAY_PS = 1
+GAP_S = 5e-6
+COLD_LIMIT_S = 10e-6
+RELOCK_LIMIT_S = 2e-6
+TAIL_CYCLES = 64
+NOISE_CYCLES = 10_000
+
+# Register map
+CTRL, DIV, BAND, STATUS, FERR, DUTY = range(6)
+ENABLE, MANUAL = 0x01, 0x02
+LOCK_LOST, REF_LOST, CAL_FAIL, REFUSED = 0x02, 0x04, 0x08, 0x10
+
+# Sequencer states as STATUS reads them
+RESET, SEARCH, REALIGN, ACQUIRE, LOCKED, HOLD, RELOCK = range(7)
+
+
+# -----------------------------------------------------------------------------
+# Parameters
+# -----------------------------------------------------------------------------
+
+def architecture_parameters():
+    """A stand-in for the fitted model, built from the architecture's tt figures.
+
+    Used only when SBPLL_PARAMETERS=architecture, while no fitted parameters exist. Band
+    centres step by 1.2 from 300 MHz, the relative gain from VCTRL is 2 /V, a is about
+    0.25 and b about 0.015 at 700 MHz.
+    """
+    vctrl = (0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.0)
+    bands = []
+    for band in range(model.BANDS):
+        centre = 300e6 * 1.2**band
+        f = tuple(centre * (1 + 2.0 * (0.75 - v)) for v in vctrl)
+        bands.append(model.BandCurve(vctrl_v=vctrl, f_hz=f, id_a=tuple(883e-6 * value / 700e6 for value in f),
+                                     r_ohm=(421.0,) * len(vctrl), kvbp_hz_per_v=tuple(-1.16 * value for value in f)))
+    return model.Parameters(corner="tt", vdd_v=1.8, bands=tuple(bands), x=0.0032, y=0.58, c1_f=22.8e-12,
+                            tau_vbp_s=2e-9, leakage_a=1e-9, pfd_reset_s=0.3e-9, divider_delay_s=0.3e-9,
+                            vctrl_preset_v=0.75, source="architecture figures, not a fit")
+
+
+def load_parameters():
+    choice = os.environ.get("SBPLL_PARAMETERS", "")
+    if choice == "architecture":
+        return architecture_parameters()
+    if choice:
+        with open(choice) as file:
+            return model.Parameters.from_json(file.read())
+    return model.nominal()
+
+
+def centre(parameters, band):
+    """Free-running frequency of a band at the preset VCTRL."""
+    return model.curve(parameters, band).frequency(parameters.vctrl_preset_v)
+
+
+def scaled(parameters, factor):
+    """The same parameters with every band's frequency and VBP gain scaled."""
+    bands = tuple(dataclasses.replace(band, f_hz=tuple(factor * f for f in band.f_hz),
+                                      kvbp_hz_per_v=tuple(factor * k for k in band.kvbp_hz_per_v))
+                  for band in parameters.bands)
+    return dataclasses.replace(parameters, bands=bands)
+
+
+def between_centres(parameters, divide, share):
+    """Parameters scaled so that N f_ref lies at a share (in log frequency) between two band centres."""
+    target = divide * parameters.f_ref_hz
+    centres = [centre(parameters, band) for band in range(model.BANDS)]
+    lower = max((band for band in range(model.BANDS - 1) if centres[band] <= target), default=0)
+    place = math.exp((1 - share) * math.log(centres[lower]) + share * math.log(centres[lower + 1]))
+    return scaled(parameters, target / place)
+
+
+# -----------------------------------------------------------------------------
+# Harness
+# -----------------------------------------------------------------------------
+
+class CaseFailure(AssertionError):
+    pass
+
+
+def check(condition, message):
+    if not condition:
+        raise CaseFailure(message)
+
+
+class Harness:
+    """Drives the controller's inputs from the loop model one reference period at a time."""
+
+    last = None
+
+    def __init__(self, dut, parameters, edge_noise_s=0.0):
+        self.dut = dut
+        self.parameters = parameters
+        self.period_ps = round(1 / parameters.f_ref_hz / PS)
+        self.loop = model.Loop(parameters, edge_noise_s=edge_noise_s)
+        self.now_ps = 0
+        self.records = []
+        self.bus = None
+        self.rdata = 0
+        self.direct_hz = None
+        self.direct_phase = 0.0
+        self.faults = []
+        self.carried = []
+        Harness.last = self
+
+    # ---- one reference period --------------------------------------------
+
+    def outputs(self):
+        dut = self.dut
+        return dict(band=int(dut.band.value), divide=16 + int(dut.div_p.value), pump_en=bool(dut.pump_en.value),
+                    preset=bool(dut.preset.value), div_rst=bool(dut.div_rst.value), arm=bool(dut.arm.value),
+                    clear=bool(dut.clear.value))
+
+    async def cycle(self, reference=True):
+        dut = self.dut
+        if reference:
+            dut.ref_clk.value = 1
+        await Timer(READ_DELAY_PS, unit="ps")
+        controls = self.outputs()
+        self.rdata = int(dut.reg_rdata.value)
+        state = int(dut.state.value)
+        lock = bool(dut.lock.value)
+
+        if self.direct_hz is None:
+            result = self.loop.reference_cycle(model.Controls(**controls), reference)
+            edges, flags = result.fb_edges_s, (result.early, result.late, result.hold)
+            error, hold = result.phase_error_s, result.hold
+        else:
+            edges, flags, error, hold = self.direct_edges(), (False, False, False), None, False
+
+        self.records.append(dict(time_s=self.now_ps * PS, reference=reference, phase_error_s=error, lock=lock,
+                                 state=state, hold=hold, window=int(dut.window_timer.value), **controls))
+        if state == SEARCH and (controls["arm"] or controls["pump_en"] or not controls["preset"]):
+            self.faults.append(f"search at {self.now_ps * PS * 1e6:.3f} us with arm, pump_en or preset wrong")
+
+        events = self.carried
+        self.carried = []
+        rises = sorted(max(round(time / PS), 2 * READ_DELAY_PS) for time in edges)
+        floor = max((time for time, kind, _ in events if kind == "fb"), default=0)
+        for index, rise in enumerate(rises):
+            rise = max(rise, floor + 1)
+            following = rises[index + 1] if index + 1 < len(rises) else math.inf
+            fall = min(rise + FB_PULSE_PS, following - 1)
+            check(fall > rise, "two fb edges within a picosecond")
+            events.append((rise, "fb", 1))
+            if fall < self.period_ps:
+                events.append((fall, "fb", 0))
+            else:
+                self.carried.append((max(fall - self.period_ps, 2 * READ_DELAY_PS), "fb", 0))
+            floor = fall
+        if reference:
+            events.append((self.period_ps // 2, "ref", 0))
+        events.append((3 * self.period_ps // 4, "flags", flags))
+        events.sort(key=lambda event: event[0])
+
+        elapsed = READ_DELAY_PS
+        for time, kind, value in events:
+            time = min(time, self.period_ps - 1)
+            if time > elapsed:
+                await Timer(time - elapsed, unit="ps")
+                elapsed = time
+            if kind == "fb":
+                dut.fb_clk.value = value
+            elif kind == "ref":
+                dut.ref_clk.value = 0
+            else:
+                dut.early.value, dut.late.value, dut.hold.value = (int(flag) for flag in value)
+                self.drive_bus()
+        await Timer(self.period_ps - elapsed, unit="ps")
+        self.now_ps += self.period_ps
+        return self.records[-1]
+
+    def direct_edges(self):
+        """fb edges of a clean clock at direct_hz, in place of the model."""
+        period = 1 / self.parameters.f_ref_hz
+        edges = []
+        while self.direct_phase < period:
+            edges.append(self.direct_phase)
+            self.direct_phase += 1 / self.direct_hz
+        self.direct_phase -= period
+        return edges
+
+    def drive_bus(self):
+        dut = self.dut
+        addr, value = self.bus if self.bus else (0, None)
+        dut.reg_addr.value = addr
+        dut.reg_wdata.value = value or 0
+        dut.reg_we.value = int(self.bus is not None and value is not None)
+        dut.reg_re.value = int(self.bus is not None and value is None)
+
+    # ---- sequences -------------------------------------------------------
+
+    async def reset(self):
+        dut = self.dut
+        for name in ("ref_clk", "fb_clk", "early", "late", "hold", "duty_lo", "duty_hi", "reg_we", "reg_re",
+                     "reg_addr", "reg_wdata"):
+            getattr(dut, name).value = 0
+        dut.rst_n.value = 1
+        await Timer(10, unit="ns")
+        dut.rst_n.value = 0
+        await Timer(100, unit="ns")
+        dut.rst_n.value = 1
+        await Timer(10, unit="ns")
+        self.start_s = -10e-9
+        self.now_ps = 0
+
+        # The register port answers once the reset has passed its synchroniser
+        await self.cycles(2)
+
+    async def access(self, addr, value=None):
+        self.bus = (addr, value)
+        await self.cycle()
+        self.bus = None
+        await self.cycle()
+        return self.rdata
+
+    async def cycles(self, count, reference=True):
+        for _ in range(count):
+            await self.cycle(reference)
+
+    async def until(self, predicate, limit):
+        for _ in range(limit):
+            if predicate(await self.cycle()):
+                return True
+        return False
+
+    async def lock(self, start_s, limit_s, name):
+        """Run until lock rises and then TAIL_CYCLES more, and give the lock time."""
+        limit = round(2 * limit_s / PS / self.period_ps) + 100
+        check(await self.until(lambda record: record["lock"], limit), f"{name}: lock never rose")
+        await self.cycles(TAIL_CYCLES)
+        edges = [(r["time_s"], r["phase_error_s"], r["lock"]) for r in self.records if r["reference"]]
+        time = lock_time_s(edges, start_s)
+        check(time is not None, f"{name}: lock or phase error did not hold to the end of the run")
+        return time
+
+    async def cold_start(self, divide):
+        await self.reset()
+        if divide != 28:
+            await self.access(DIV, divide)
+        return await self.lock(self.start_s, COLD_LIMIT_S, f"cold start at N = {divide}")
+
+    async def gap(self, cycles):
+        for _ in range(cycles):
+            await self.cycle(reference=False)
+
+    async def relock(self, name):
+        start = self.now_ps * PS
+        return start, await self.lock(start, RELOCK_LIMIT_S, name)
+
+
+# -----------------------------------------------------------------------------
+# Case registration
+# -----------------------------------------------------------------------------
+
+def record(name, passed, figures, detail):
+    with open(os.environ["SBPLL_RECORDS"], "a") as file:
+        file.write(json.dumps({"case": name, "passed": passed, "figures": figures, "detail": detail}) + "\n")
+
+
+def case(name, body, **arguments):
+    """Register one cocotb test that runs body(harness, **arguments) and records its figures."""
+    async def test(dut):
+        Harness.last = None
+        figures = {}
+        try:
+            harness = await body(dut, figures, **arguments)
+            if harness is not None and harness.faults:
+                raise CaseFailure(harness.faults[0])
+        except Exception as error:
+            record(name, False, figures, str(error).replace("\n", " "))
+            if Harness.last is not None:
+                with open(f"{os.environ['SBPLL_RECORDS']}.{name}.json", "w") as file:
+                    json.dump(Harness.last.records, file)
+            raise
+        record(name, True, figures, "")
+
+    test.__name__ = test.__qualname__ = name
+    globals()[name] = cocotb.test(test)
+
+
+def gap_cycles(harness):
+    return round(GAP_S * harness.parameters.f_ref_hz)
+
+
+# -----------------------------------------------------------------------------
+# Cold start and relock
+# -----------------------------------------------------------------------------
+
+async def cold(dut, figures, divide, parameters=None):
+    harness = Harness(dut, parameters or load_parameters())
+    time = await harness.cold_start(divide)
+    figures["cold_lock_us"] = time * 1e6
+    figures["band"] = harness.records[-1]["band"]
+    check(time <= COLD_LIMIT_S, f"cold start took {time * 1e6:.2f} us")
+    return harness
+
+
+async def relock(dut, figures, divide, point, parameters=None):
+    harness = Harness(dut, parameters or load_parameters())
+    await harness.cold_start(divide)
+    band = harness.records[-1]["band"]
+    check(await harness.until(lambda record: record["window"] == point, 32), "the count window never reached the point")
+    first = len(harness.records)
+    await harness.gap(gap_cycles(harness))
+    check(any(record["hold"] for record in harness.records[first:]), "hold never set in the gap")
+    _, time = await harness.relock(f"relock at N = {divide}")
+    after = harness.records[first:]
+    figures["relock_us"] = time * 1e6
+    figures["window"] = point
+    check(all(record["band"] == band for record in after), "the band changed during relock")
+    check(all(record["state"] != SEARCH for record in after), "a band search ran during relock")
+    check(time <= RELOCK_LIMIT_S, f"relock took {time * 1e6:.2f} us")
+    return harness
+
+
+for divide in (16, 22, 28):
+    case(f"case_cold_start_n{divide}", cold, divide=divide)
+    for point in (1, 8, 15):
+        case(f"case_relock_n{divide}_window{point}", relock, divide=divide, point=point)
+
+
+# -----------------------------------------------------------------------------
+# Calibration out of reach
+# -----------------------------------------------------------------------------
+
+async def calibration_fails(dut, figures):
+    nominal = load_parameters()
+    top = max(max(band.f_hz) for band in nominal.bands)
+    parameters = scaled(nominal, 0.6 * 28 * nominal.f_ref_hz / top)
+    harness = Harness(dut, parameters)
+    await harness.reset()
+    found = await harness.until(lambda record: record["state"] == ACQUIRE, 200)
+    check(found, "the search never ended")
+    status = await harness.access(STATUS)
+    figures["band"] = harness.records[-1]["band"]
+    figures["status"] = status
+    check(status & CAL_FAIL, "cal_fail is clear although band 7 can't reach the target")
+    check(harness.records[-1]["band"] == 7, "the nearest band, 7, was not kept")
+    check(harness.records[-1]["pump_en"] and not harness.records[-1]["preset"], "the loop does not try to lock")
+    restarted = await harness.until(lambda record: record["state"] == SEARCH, 300)
+    check(restarted, "no new search after the 256-cycle timeout")
+    return harness
+
+
+case("case_calibration_out_of_reach", calibration_fails)
+
+
+# -----------------------------------------------------------------------------
+# Reference watchdog cases
+# -----------------------------------------------------------------------------
+
+async def search_fast_feedback(dut, figures):
+    parameters = load_parameters()
+    harness = Harness(dut, parameters)
+    time = await harness.cold_start(16)
+    search = [record for record in harness.records if record["state"] == SEARCH]
+    figures["band4_fb_mhz"] = centre(parameters, 4) / 16 / 1e6
+    figures["cold_lock_us"] = time * 1e6
+    check(search and search[0]["band"] == 4, "the search did not start from band 4")
+    check(not any(record["hold"] or record["state"] == HOLD for record in harness.records), "hold set in a search")
+    return harness
+
+
+async def fast_residual(dut, figures):
+    nominal = load_parameters()
+    divide = 22
+    target = divide * nominal.f_ref_hz
+    band = min(range(model.BANDS), key=lambda b: abs(math.log(centre(nominal, b) / target)))
+    parameters = scaled(nominal, 1.06 * target / centre(nominal, band))
+    harness = Harness(dut, parameters)
+    await harness.reset()
+    await harness.access(DIV, divide)
+    await harness.access(BAND, band)
+    await harness.access(CTRL, ENABLE | MANUAL)
+    time = await harness.lock(harness.start_s, COLD_LIMIT_S, "lock from a +6% residual")
+    figures["residual_pct"] = 6.0
+    figures["lock_us"] = time * 1e6
+    check(not any(record["hold"] or record["state"] == HOLD for record in harness.records), "hold set")
+    return harness
+
+
+async def locked_noise(dut, figures):
+    harness = Harness(dut, load_parameters(), edge_noise_s=20e-12)
+    await harness.cold_start(28)
+    first = len(harness.records)
+    await harness.cycles(NOISE_CYCLES)
+    locked = harness.records[first:]
+    figures["cycles"] = len(locked)
+    figures["worst_error_ps"] = max(abs(r["phase_error_s"] or 0) for r in locked) / PS
+    check(not any(record["hold"] for record in locked), "hold set in lock")
+    check(all(record["lock"] and record["state"] == LOCKED for record in locked), "lock fell")
+    return harness
+
+
+async def dropout(dut, figures):
+    harness = Harness(dut, load_parameters())
+    await harness.cold_start(22)
+    first = len(harness.records)
+    await harness.gap(gap_cycles(harness))
+    in_gap = harness.records[first:]
+    check(any(record["hold"] for record in in_gap), "hold did not set when the reference stopped")
+    check(not any(record["lock"] for record in in_gap[1:]), "lock stayed high without the reference")
+    _, time = await harness.relock("relock after the dropout")
+    status = await harness.access(STATUS)
+    figures["relock_us"] = time * 1e6
+    check(status & REF_LOST, "ref_lost is not set")
+    return harness
+
+
+case("case_search_n16_from_band4", search_fast_feedback)
+case("case_fast_residual_6pct", fast_residual)
+case("case_locked_edge_noise", locked_noise)
+case("case_reference_dropout", dropout)
+
+
+# -----------------------------------------------------------------------------
+# arm sequences
+# -----------------------------------------------------------------------------
+
+async def arm_after_loss(dut, figures):
+    harness = Harness(dut, load_parameters())
+    await harness.cold_start(22)
+    first = len(harness.records)
+    await harness.access(DIV, 24)
+    check(await harness.until(lambda record: record["state"] == SEARCH, 64), "no search after loss of lock")
+    time = await harness.lock(harness.records[first]["time_s"], COLD_LIMIT_S, "lock after the search")
+    after = harness.records[first:]
+    status = await harness.access(STATUS)
+    figures["lock_us"] = time * 1e6
+    check(status & LOCK_LOST, "lock_lost is not set")
+    check(not any(record["hold"] for record in after), "hold set after the loss of lock")
+    return harness
+
+
+async def arm_repeated_holds(dut, figures):
+    harness = Harness(dut, load_parameters())
+    await harness.cold_start(22)
+    band = harness.records[-1]["band"]
+    first = len(harness.records)
+    await harness.gap(gap_cycles(harness))
+    await harness.cycles(12)
+    await harness.gap(gap_cycles(harness))
+    _, time = await harness.relock("relock after two holds")
+    after = harness.records[first:]
+    relocked = next(index for index, record in enumerate(after) if record["state"] == LOCKED)
+    figures["relock_us"] = time * 1e6
+    check(all(record["arm"] for record in after[:relocked + 1]), "arm fell between hold and relock")
+    check(all(record["band"] == band and record["state"] != SEARCH for record in after), "a search ran")
+    return harness
+
+
+async def arm_relock_timer(dut, figures):
+    harness = Harness(dut, load_parameters())
+    await harness.cold_start(22)
+    first = len(harness.records)
+    for _ in range(8):
+        await harness.gap(gap_cycles(harness))
+        if await harness.until(lambda record: record["state"] == SEARCH, 12):
+            break
+    after = [record for record in harness.records[first:] if record["reference"]]
+    hold = next((i for i, record in enumerate(after) if record["state"] == HOLD), None)
+    search = next((i for i, record in enumerate(after) if record["state"] == SEARCH), None)
+    check(hold is not None, "hold never entered")
+    check(search is not None, "no search after repeated holds without relock")
+    figures["cycles_to_search"] = search - hold
+    check(62 <= search - hold <= 66, f"the search came {search - hold} cycles after the first hold, not 64")
+    check(all(record["arm"] for record in after[:search - 1]), "arm fell before the relock timer ran out")
+    check(not after[search]["arm"], "arm is high in the search")
+    await harness.lock(harness.records[-1]["time_s"], COLD_LIMIT_S, "lock after the search")
+    return harness
+
+
+case("case_arm_loss_of_lock", arm_after_loss)
+case("case_arm_repeated_holds", arm_repeated_holds)
+case("case_arm_relock_timer", arm_relock_timer)
+
+
+# -----------------------------------------------------------------------------
+# Frequency error monitor and registers
+# -----------------------------------------------------------------------------
+
+def signed(value):
+    return value - 256 if value & 0x80 else value
+
+
+async def frequency_error(dut, figures, sign):
+    harness = Harness(dut, load_parameters())
+    await harness.reset()
+    expected = {+1: ((0.05, 50, 53), (0.25, 127, 127)), -1: ((0.05, -53, -50), (0.25, -128, -128))}
+    for share, low, high in expected[sign]:
+        harness.direct_hz = harness.parameters.f_ref_hz * (1 + sign * share)
+        await harness.cycles(2100)
+        value = signed(await harness.access(FERR))
+        figures[f"ferr_{round(share * 100)}pct"] = value
+        check(low <= value <= high, f"FERR reads {value} at {sign * share:+.0%}, not {low} to {high}")
+    return harness
+
+
+case("case_ferr_plus_25pct", frequency_error, sign=+1)
+case("case_ferr_minus_25pct", frequency_error, sign=-1)
+
+
+async def refused_writes(dut, figures):
+    harness = Harness(dut, load_parameters())
+    harness.direct_hz = harness.parameters.f_ref_hz
+    await harness.reset()
+    await harness.access(DIV, 20)
+    check(await harness.access(DIV) == 20 and harness.records[-1]["divide"] == 20, "DIV = 20 was not taken")
+    check(not await harness.access(STATUS) & REFUSED, "a good write was refused")
+    for value in (15, 29, 0xFF):
+        await harness.access(DIV, value)
+        check(await harness.access(DIV) == 20, f"DIV = {value} was taken")
+        check(await harness.access(STATUS) & REFUSED, f"DIV = {value} was not flagged")
+        await harness.access(STATUS, REFUSED)
+        check(not await harness.access(STATUS) & REFUSED, "the refused flag did not clear")
+    await harness.access(BAND, 3)
+    await harness.access(CTRL, ENABLE | MANUAL)
+    await harness.cycles(4)
+    check(await harness.access(BAND) == 3, "manual band 3 not in use")
+    await harness.access(BAND, 8)
+    await harness.cycles(4)
+    check(await harness.access(BAND) == 3, "BAND = 8 changed the band in use")
+    check(await harness.access(STATUS) & REFUSED, "BAND = 8 was not flagged")
+    figures["checks"] = 9
+
+
+case("case_refused_writes", refused_writes)
+
+
+# -----------------------------------------------------------------------------
+# Scenarios for the model bench
+# -----------------------------------------------------------------------------
+
+for divide in (16, 22, 28):
+    for share, sign in ((0.4, "low"), (0.6, "high")):
+        case(f"scenario_cold_n{divide}_{sign}", lambda dut, figures, divide=divide, share=share:
+             cold(dut, figures, divide, between_centres(load_parameters(), divide, share)))
+    case(f"scenario_relock_n{divide}", relock, divide=divide, point=8)
