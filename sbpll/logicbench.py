@@ -51,12 +51,12 @@ def lock_time_s(edges, start_s):
     locked from the first edge after which the phase error stays within the window to the
     end, and from the edge at which lock rose for the last time, whichever is later.
     """
-    edges = [edge for edge in edges if edge[0] >= start_s]
-    if not edges:
-        raise BenchError("no reference edge after the start")
     times = [edge[0] for edge in edges]
     if any(not math.isfinite(time) for time in times) or any(b <= a for a, b in zip(times, times[1:])):
         raise BenchError("reference edge times are not finite and rising")
+    edges = [edge for edge in edges if edge[0] >= start_s]
+    if not edges:
+        raise BenchError("no reference edge after the start")
 
     settled = None
     for time, error, _ in reversed(edges):
@@ -226,6 +226,15 @@ def run_scenarios(parameters_json_path, folder):
     return {"cold_lock_us": worst(cold), "relock_us": worst(relock), "scenarios": results}
 
 
+def nominal_parameters():
+    """The model's nominal fit, read here first so that a missing fit stops the bench."""
+    from . import model
+    try:
+        return model.nominal()
+    except model.ModelError as error:
+        raise BenchError(str(error)) from None
+
+
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
@@ -240,6 +249,8 @@ def main(argv=None):
         if arguments.bench == "reset":
             print(f"unknown_outputs = {run_reset(arguments.folder)}")
             return 0
+        if arguments.parameters is None:
+            nominal_parameters()
         results = run_cocotb(arguments.folder, CASE_PREFIX, arguments.parameters)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -140,12 +140,14 @@ class Harness:
         if self.direct_hz is None:
             result = self.loop.reference_cycle(model.Controls(**controls), reference)
             edges, flags = result.fb_edges_s, (result.early, result.late, result.hold)
-            error, hold = result.phase_error_s, result.hold
+            error, hold, frequency = result.phase_error_s, result.hold, result.f_hz
         else:
             edges, flags, error, hold = self.direct_edges(), (False, False, False), None, False
+            frequency = self.direct_hz * 16
 
         self.records.append(dict(time_s=self.now_ps * PS, reference=reference, phase_error_s=error, lock=lock,
-                                 state=state, hold=hold, window=int(dut.window_timer.value), **controls))
+                                 state=state, hold=hold, window=int(dut.window_timer.value), f_hz=frequency,
+                                 **controls))
         if state == SEARCH and (controls["arm"] or controls["pump_en"] or not controls["preset"]):
             self.faults.append(f"search at {self.now_ps * PS * 1e6:.3f} us with arm, pump_en or preset wrong")
 
@@ -306,8 +308,11 @@ def gap_cycles(harness):
 async def cold(dut, figures, divide, parameters=None):
     harness = Harness(dut, parameters or load_parameters())
     time = await harness.cold_start(divide)
+    release = [record for record in harness.records if record["state"] == REALIGN][-1]
+    target = divide * harness.parameters.f_ref_hz
     figures["cold_lock_us"] = time * 1e6
     figures["band"] = harness.records[-1]["band"]
+    figures["residual_pct"] = 100 * (release["f_hz"] / target - 1)
     check(time <= COLD_LIMIT_S, f"cold start took {time * 1e6:.2f} us")
     return harness
 
@@ -549,7 +554,7 @@ case("case_refused_writes", refused_writes)
 # -----------------------------------------------------------------------------
 
 for divide in (16, 22, 28):
-    for share, sign in ((0.4, "low"), (0.6, "high")):
+    for share, sign in ((0.3, "low"), (0.7, "high")):
         case(f"scenario_cold_n{divide}_{sign}", lambda dut, figures, divide=divide, share=share:
              cold(dut, figures, divide, between_centres(load_parameters(), divide, share)))
     case(f"scenario_relock_n{divide}", relock, divide=divide, point=8)
