@@ -65,38 +65,213 @@ The pump polarity follows the ring: a lower VCTRL or VBP makes the ring faster, 
 3. Control
 ==========
 
-The controller ``sbpll_ctrl`` is not built yet. It will follow the sequence of the plan, with two rules that a second review added:
+The controller ``sbpll_ctrl`` is synthesisable SystemVerilog clocked at the reference (``rtl/sbpll_ctrl.sv``). rst_n is asserted asynchronously and released on the second reference edge after it rises, so the register port takes its first access on the third edge. A small fb_clk domain holds a 5-bit Gray-coded divider-edge counter, which is synchronised into the reference domain by two flip-flops, so every edge count arrives two reference cycles late. early, late, hold, duty_lo and duty_hi pass through two-flip-flop synchronisers. The counter's reset is released while div_rst holds the divider, so fb_clk is quiet at that moment.
 
-* arm falls on loss of lock, on a restart and before every band search. It stays high from hold until relock, and the 64-cycle relock timer runs on through repeated holds, so a search that leaves the ring fast can't trap the loop in false holdover.
-* FERR saturates at -128 and +127, so a large frequency error never wraps to a small one or to the wrong sign.
+3.1 Ports
+---------
 
-The planned registers are given in the following table.
+The ports are given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 14 78
+   :widths: 26 8 66
+
+   * - Port
+     - Dir
+     - Function
+   * - ref_clk, rst_n
+     - in
+     - Reference clock, asynchronous active-low reset
+   * - fb_clk
+     - in
+     - Divider output, counted in its own domain
+   * - early, late, hold, duty_lo, duty_hi
+     - in
+     - Flags of lockdet and dutymon, synchronised inside
+   * - reg_addr[3:0], reg_wdata[7:0], reg_we, reg_re
+     - in
+     - Register port on ref_clk, sampled on the rising edge
+   * - reg_rdata[7:0]
+     - out
+     - Read data, registered on the edge that samples reg_re
+   * - band[2:0], div_p[3:0]
+     - out
+     - Band code and divider code (div_p = N - 16)
+   * - pump_en, preset, div_rst, arm, clear, duty_en
+     - out
+     - Analog controls, all from flip-flops
+   * - lock
+     - out
+     - Lock indicator. It is gated by the raw hold input, because the reference domain stops with the reference.
+
+3.2 Sequence
+------------
+
+After reset the sequencer holds the pumps off, preset and div_rst high and band 4 for 8 reference cycles while the bias settles. The band search then runs with VCTRL at the preset and the divider running. It is a binary search over three steps. Each step sets a trial band, waits 2 cycles and counts divider edges over the next 16 cycles, and keeps the trial bit when the count is below 16. A fourth count measures the neighbour of the last trial, so that both the band below the target and the band above it have a count, and the band whose count is nearer 16 is kept. Each step takes 20 cycles because the counts arrive two cycles late, so the search takes 80 cycles. div_rst is then held for 2 cycles, and preset falls, div_rst is released and pump_en rises on one edge, which starts the loop with the phase aligned.
+
+lock rises after 8 consecutive cycles in which neither early nor late was set, and arm rises with it. The first three cycles after a release are not counted, since the synchronisers still hold flags from before it. In lock, lock falls after 4 consecutive cycles out of the window, or when a 16-cycle count of divider edges differs from 16 by 2 or more. Either sets lock_lost, lowers arm and starts a new search. If lock has not risen 256 cycles after a release, the search runs again.
+
+When hold is seen in lock, lock falls, ref_lost is set and the sequencer enters holdover with arm still high. Two cycles after the reference returns (the synchroniser's delay) div_rst is raised for 2 cycles, then released together with pump_en rising and a one-cycle clear pulse. The count window and the out-of-window counter restart on that edge. The window skips the two late counts before it, so it counts exactly the 16 cycles from the release. Both loss rules are masked until lock rises again. A relock timer starts at the first hold and runs on through repeated holds. If lock has not risen 64 reference cycles after the first hold, arm falls and a band search starts. Before the first lock arm is low, so hold can't be set, and a missing reference only stalls the sequence.
+
+cal_fail is set when the band kept by the search has a count more than 2 edges from 16. The sequencer keeps that band and still releases the loop. A manual band (CTRL.manual_band) skips the counts and uses BAND, and CTRL.restart starts a new search from any state. Clearing CTRL.enable returns the sequencer to its reset state.
+
+The states and the controls they drive are given in the following table. The code is read in STATUS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 10 10 10 8 40
+
+   * - Code
+     - State
+     - pump_en
+     - preset
+     - div_rst
+     - arm
+     - Leaves for
+   * - 0
+     - RESET
+     - 0
+     - 1
+     - 1
+     - 0
+     - SEARCH after 8 cycles
+   * - 1
+     - SEARCH
+     - 0
+     - 1
+     - 0
+     - 0
+     - REALIGN after 4 counts (80 cycles)
+   * - 2
+     - REALIGN
+     - 0
+     - 1
+     - 1
+     - 0
+     - ACQUIRE after 2 cycles
+   * - 3
+     - ACQUIRE
+     - 1
+     - 0
+     - 0
+     - 0
+     - LOCKED, or SEARCH after 256 cycles
+   * - 4
+     - LOCKED
+     - 1
+     - 0
+     - 0
+     - 1
+     - HOLD on hold, SEARCH on loss of lock
+   * - 5
+     - HOLD
+     - 0
+     - 0
+     - 1
+     - 1
+     - RELOCK after 2 cycles, SEARCH when the relock timer ends
+   * - 6
+     - RELOCK
+     - 1
+     - 0
+     - 0
+     - 1
+     - LOCKED, HOLD on hold, SEARCH when the relock timer ends
+
+3.3 Registers
+-------------
+
+The registers are given in the following table. Sticky bits are cleared by writing a one to them. A write of DIV outside 16 to 28, or of BAND above 7, is refused, sets STATUS.refused and leaves the old value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 60 20
 
    * - Addr
      - Name
-     - Fields
+     - Bits
+     - Reset
    * - 0
      - CTRL
-     - enable, manual_band, restart, duty_en
+     - 0 enable, 1 manual_band, 2 restart (write only, reads 0), 3 duty_en
+     - 0x01
    * - 1
      - DIV
-     - n (16 to 28; other values are refused and leave the ratio unchanged)
+     - 4:0 n, 16 to 28
+     - 28
    * - 2
      - BAND
-     - band override, read back as the band in use
+     - 2:0 band override on write, band in use on read
+     - 4
    * - 3
      - STATUS
-     - lock, lock_lost (sticky), ref_lost (sticky), cal_fail, state
+     - 0 lock, 1 lock_lost (sticky), 2 ref_lost (sticky), 3 cal_fail, 4 refused (sticky), 7:5 state
+     - 0x00
    * - 4
      - FERR
-     - signed divider-edge count error over 1024 reference cycles, saturating at -128 and +127
+     - Divider edges over 1024 reference cycles less 1024, two's complement, saturating at -128 and +127
+     - 0x00
    * - 5
      - DUTY
-     - duty_lo, duty_hi (sticky)
+     - 0 duty_lo, 1 duty_hi (both sticky)
+     - 0x00
+
+3.4 Verification
+----------------
+
+The reset test (bench ``reset``) holds rst_n low in Icarus, releases it and runs 400 reference cycles with every input known, and counts samples in which any output is X or Z. It gives unknown_outputs = 0 (``signoff sim signoff/sbpll.toml reset``). Verilator's lint with -Wall gives no warning, and Yosys (``read_slang``, ``synth -top sbpll_ctrl``) infers no latch and gives 950 generic cells with 177 flip-flops. The controller has not been through the OpenROAD flow yet.
+
+The cocotb bench (bench ``logic``) runs the controller in Icarus and closes the loop around the sampled model. At each reference edge it reads the controls, advances the model by one reference period, and drives fb_clk edges at the times the model returns and early, late and hold as the lock detector would set them. A missing reference is a period in which ref_clk does not rise. The FERR cases drive fb_clk from a clean bench clock in place of the model, and the register case does the same. Lock and relock times are measured as the architecture defines lock, to the later of the rising edge of lock and the first reference edge after which the phase error stays within ±0.25 ns. Cold start is timed from the release of rst_n and relock from the first returning reference edge.
+
+The model bench calls ``logicbench.run_scenarios`` with its own fitted parameters. It runs cold starts at N = 16, 22 and 28 with the band curves scaled so that N f_ref lies 30% and 70% of the way (in log frequency) from one band centre to the next, which gives residuals of both signs, and one relock at each N.
+
+The bench's cases and their results are given in the following table. No fitted nominal parameters of the model exist yet, so these figures come from ``python3 -m sbpll.logicbench logic --parameters architecture``, whose stand-in parameters are built from the architecture's tt figures (band centres stepping by 1.2 from 300 MHz at the preset, a near 0.25). They are model figures and are not the logic bench's row, which runs on the nominal fit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 44 26
+
+   * - Case
+     - Checks
+     - Result (stand-in parameters)
+   * - cold_start_n16, n22, n28
+     - Lock within 10 us of reset
+     - 7.89, 7.65, 7.37 us
+   * - relock_n16, n22, n28, each at window points 0, 5 and 10
+     - After 5 us without reference, relock within 2 us, band unchanged, no search
+     - 0.80, 0.76, 0.72 us at every point
+   * - calibration_out_of_reach
+     - Bands scaled so that band 7 tops out at 60% of 700 MHz: cal_fail set, band 7 kept, pump_en raised, search again after 256 cycles
+     - pass
+   * - search_n16_from_band4
+     - Search at N = 16 starting in band 4 (fb near 39 MHz): hold never set, lock
+     - pass, 7.89 us
+   * - fast_residual_6pct
+     - Manual band 6% fast at N = 22: hold never set, lock
+     - pass, 4.21 us
+   * - locked_edge_noise
+     - 10,000 locked cycles with 20 ps rms of fb edge noise: hold never set, lock never falls
+     - pass, largest phase error 104 ps
+   * - reference_dropout
+     - 5 us without reference in lock: hold set, lock low, ref_lost set, relock
+     - pass, 0.76 us
+   * - arm_loss_of_lock
+     - DIV changed from 22 to 24 in lock: lock_lost set, arm low in every search cycle, hold never set, lock again
+     - pass
+   * - arm_repeated_holds
+     - Two 5 us gaps 12 cycles apart: arm high from the first hold to relock, no search
+     - pass, 0.92 us
+   * - arm_relock_timer
+     - 5 us gaps 12 cycles apart until a search starts: search 64 returned cycles after the first hold, arm low in it
+     - pass, 64 cycles
+   * - ferr_plus_25pct, ferr_minus_25pct
+     - FERR at ±5% and ±25% frequency error
+     - +51 and +127, -51 and -128
+   * - register_writes
+     - DIV = 15, 29 and 255 and BAND = 8 refused and flagged, old values kept, and a new search after enable is cleared and set again
+     - pass
+
+Every case also checks that arm and pump_en are low and preset is high in every search cycle. The planted bug ``tests/faults/ferr_wraps.patch`` makes FERR wrap instead of saturating, and both FERR cases then read 0 at ±25%.
 
 4. Loop parameters
 ==================

@@ -22,7 +22,7 @@ The plan was reviewed before design work by reading it against the specification
      - high
      - The divider-domain watchdog is dropped. A lost reference is found by the width of DN, sampled 2 ns after the fb edge in lockdet, and only while arm is high.
      - lockdet stopped-reference case in the pfd bench. Logic and model cases (N = 16 search from band 4, +6% residual, 10,000 locked cycles with 20 ps of edge noise, a real dropout) come with the logic.
-     - lockdet case: see Section 3. Logic cases: no, pending.
+     - lockdet case: see Section 3. Logic cases: yes, on stand-in model parameters until the nominal fit exists (Section 3).
    * - DR-2
      - With the watchdog, DN stays on for a whole 40 ns reference period before the pumps are cut, which moves VCTRL by about 19 mV and makes relock take 2.0 to 2.3 us.
      - high
@@ -34,7 +34,7 @@ The plan was reviewed before design work by reading it against the specification
      - high
      - Lock falls with hold but no search starts. The count window and the out-of-window counter restart on the realignment edge, loss rules are masked until lock rises again, and a search runs only after 64 cycles without lock.
      - cocotb relock case with a 5 us gap at N = 16, 22 and 28 from three points of the count window, and the model's relock row.
-     - No, pending with the logic.
+     - cocotb cases: yes, on stand-in model parameters (Section 3). The model's relock row: no, pending.
    * - DR-4
      - x = 0.01, y = 0.67 and C1 = 23 pF give fref/16 by the continuous formulas but fref/12.2 at N = 28 in the sampled loop, on the fref/12 limit.
      - high
@@ -86,7 +86,7 @@ A second reading of the plan and the specification gave the cases below. Each wa
      - high
      - arm falls on loss of lock, on restart and before every search. It stays high from hold until relock, and the 64-cycle timer runs on through repeated holds.
      - cocotb cases for both sequences.
-     - No, the logic is not built. The rule is in the datasheet's sequencer description and the case is pending.
+     - Yes, on stand-in model parameters (Section 3).
    * - R2-3
      - Cold start at N = 16 with CB 30% low and a target near the bottom of band 0 at ff needs about 190 cycles of acquisition, 11.4 us in all.
      - high
@@ -104,7 +104,7 @@ A second reading of the plan and the specification gave the cases below. Each wa
      - medium
      - FERR saturates at -128 and +127, as the register table states.
      - Logic tests at +25% and -25% frequency error.
-     - No, the logic is not built. The rule is in the register table and the case is pending.
+     - Yes, see Section 3.
 
 3. Runs
 =======
@@ -136,3 +136,15 @@ The runs that cover the cases above, and their results on the schematic, are giv
    * - R2-4
      - dutymon_offset, 10 samples at tt ss ff
      - With each sample's comparator and ladder mismatch the trip points lie within 44.87 to 45.16% and 54.82 to 55.12%, a spread of about 0.07% rms.
+   * - DR-1
+     - logic, no corners
+     - A search at N = 16 from band 4, a manual band 6% fast and 10,000 locked cycles with 20 ps rms of edge noise never set hold, and a 5 us dropout in lock sets it and relocks in 0.76 us. These runs use stand-in model parameters built from the architecture's tt figures, because the model's nominal fit does not exist yet.
+   * - DR-3
+     - logic, no corners
+     - After 5 us without reference at N = 16, 22 and 28, stopped at points 0, 5 and 10 of the count window, the loop relocks in 0.72 to 0.80 us with the band unchanged and no search state entered (stand-in parameters).
+   * - R2-2
+     - logic, no corners
+     - A loss of lock lowers arm before the search and hold stays clear. Two holds 12 cycles apart keep arm high until relock, and repeated holds start a search 64 returned cycles after the first hold (stand-in parameters).
+   * - R2-5
+     - logic, no corners
+     - FERR reads +51 and +127 at +5% and +25%, and -51 and -128 at -5% and -25%. The planted wrap of tests/faults/ferr_wraps.patch reads 0 at both ±25% points and fails both cases.

@@ -291,7 +291,7 @@ module sbpll_ctrl (
             state <= state_next;
 
             // Timers
-            if (state_next != state || (state == SEARCH && (step_done || restart)))
+            if (state_next != state || !enable || (state == SEARCH && (step_done || restart)))
                 timer <= '0;
             else
                 timer <= timer + 9'd1;

@@ -337,7 +337,7 @@ async def relock(dut, figures, divide, point, parameters=None):
 
 for divide in (16, 22, 28):
     case(f"case_cold_start_n{divide}", cold, divide=divide)
-    for point in (1, 8, 15):
+    for point in (0, 5, 10):
         case(f"case_relock_n{divide}_window{point}", relock, divide=divide, point=point)
 
 
@@ -522,7 +522,7 @@ case("case_ferr_plus_25pct", frequency_error, sign=+1)
 case("case_ferr_minus_25pct", frequency_error, sign=-1)
 
 
-async def refused_writes(dut, figures):
+async def register_writes(dut, figures):
     harness = Harness(dut, load_parameters())
     harness.direct_hz = harness.parameters.f_ref_hz
     await harness.reset()
@@ -543,10 +543,17 @@ async def refused_writes(dut, figures):
     await harness.cycles(4)
     check(await harness.access(BAND) == 3, "BAND = 8 changed the band in use")
     check(await harness.access(STATUS) & REFUSED, "BAND = 8 was not flagged")
-    figures["checks"] = 9
+
+    await harness.access(CTRL, 0)
+    await harness.cycles(20)
+    check(harness.records[-1]["state"] == RESET, "clearing enable did not stop the sequencer")
+    await harness.access(CTRL, ENABLE)
+    check(await harness.until(lambda record: record["state"] == SEARCH, 12), "no search after enable was set again")
+    figures["checks"] = 11
+    return harness
 
 
-case("case_refused_writes", refused_writes)
+case("case_register_writes", register_writes)
 
 
 # -----------------------------------------------------------------------------

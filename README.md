@@ -17,7 +17,7 @@ sbpll is a self-biased ring PLL on SKY130 that clocks the sampling of a data con
  lockdet: early, late (lock window) and hold (missing reference), hold gates the PFD at once
 ```
 
-The leaf cells are xschem schematics in `xschem/`, netlisted by the Makefile into `build/netlist/`. The analog top `spice/sbpll_core.spice` is hand-written SPICE. The benches are ngspice decks in `benches/` and Python scripts in `sbpll/`. The controller in SystemVerilog and the sampled loop model are not built yet.
+The leaf cells are xschem schematics in `xschem/`, netlisted by the Makefile into `build/netlist/`. The analog top `spice/sbpll_core.spice` is hand-written SPICE. The benches are ngspice decks in `benches/` and Python scripts in `sbpll/`. The controller `sbpll_ctrl` is SystemVerilog in `rtl/`, with its Icarus reset test and cocotb bench in `tests/logic/`. The sampled loop model is not built yet.
 
 ## 2. Results
 
