@@ -7,7 +7,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test lock tuning signoff clean
+.PHONY: all netlists test lock tuning rtl signoff clean
 all: netlists
 
 # -----------------------------------------------------------------------------
@@ -46,6 +46,12 @@ tuning: netlists
 	$(PYTHON) -m sbpll.plots tuning doc/img/tuning.png \
 	    tt=build/tuning/spec/tuning/tt ss=build/tuning/spec/tuning/ss ff=build/tuning/spec/tuning/ff \
 	    --title "Tuning curves of every band (schematic, bench tuning)"
+
+# Lint and generic synthesis of the controller, failing on any inferred latch
+rtl:
+	verilator --lint-only -Wall rtl/sbpll_ctrl.sv
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -p 'read_slang rtl/sbpll_ctrl.sv; synth -top sbpll_ctrl; select -assert-none t:$$dlatch t:$$_DLATCH*; tee -o build/rtl_stat.txt stat'
 
 signoff: netlists
 	signoff run signoff/sbpll.toml

@@ -180,7 +180,7 @@ def run_cocotb(folder, prefix, parameters_path=None):
     results_xml = folder / f"{prefix}results.xml"
     for path in (records, results_xml):
         path.unlink(missing_ok=True)
-    environment = {"SBPLL_RECORDS": str(records), "PYTHONPATH": os.pathsep.join([str(LOGIC), str(ROOT)])}
+    environment = {"SBPLL_RECORDS": str(records)}
     if parameters_path == "architecture":
         environment["SBPLL_PARAMETERS"] = parameters_path
     elif parameters_path is not None:
@@ -191,10 +191,15 @@ def run_cocotb(folder, prefix, parameters_path=None):
     try:
         runner.build(sources=[RTL], hdl_toplevel=TOP, build_dir=folder / "sim_build", timescale=("1ns", "1ps"),
                      always=True, log_file=folder / "build.log")
+        # cocotb's runner hands the simulator this process's module path
+        saved = list(sys.path)
         sys.path[:0] = [str(LOGIC), str(ROOT)]
-        runner.test(test_module="logic_cases", hdl_toplevel=TOP, build_dir=folder / "sim_build",
-                    test_dir=folder, results_xml=str(results_xml), test_filter=f"^logic_cases\\.{prefix}",
-                    extra_env=environment, seed=1, log_file=log, timescale=("1ns", "1ps"))
+        try:
+            runner.test(test_module="logic_cases", hdl_toplevel=TOP, build_dir=folder / "sim_build",
+                        test_dir=folder, results_xml=str(results_xml), test_filter=f"^logic_cases\\.{prefix}",
+                        extra_env=environment, seed=1, log_file=log, timescale=("1ns", "1ps"))
+        finally:
+            sys.path[:] = saved
     except (OSError, subprocess.SubprocessError, SystemExit, RuntimeError) as error:
         raise BenchError(f"cocotb run failed: {error}; see {log}") from None
     if not results_xml.is_file():

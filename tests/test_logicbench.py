@@ -109,6 +109,11 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
     assert logicbench.main(["reset", "--folder", str(tmp_path)]) != 0
 
 
+def test_scenarios_need_a_parameter_file(tmp_path):
+    with pytest.raises(BenchError, match="no parameter file"):
+        logicbench.run_scenarios(tmp_path / "absent.json", tmp_path)
+
+
 # -----------------------------------------------------------------------------
 # cocotb results
 # -----------------------------------------------------------------------------
