@@ -142,8 +142,7 @@ class Harness:
             edges, flags = result.fb_edges_s, (result.early, result.late, result.hold)
             error, hold, frequency = result.phase_error_s, result.hold, result.f_hz
         else:
-            edges, flags, error, hold = self.direct_edges(), (False, False, False), None, False
-            frequency = self.direct_hz * 16
+            edges, flags, error, hold, frequency = self.direct_edges(), (False, False, False), None, False, None
 
         self.records.append(dict(time_s=self.now_ps * PS, reference=reference, phase_error_s=error, lock=lock,
                                  state=state, hold=hold, window=int(dut.window_timer.value), f_hz=frequency,
