@@ -225,51 +225,66 @@ The cocotb bench (bench ``logic``) runs the controller in Icarus and closes the 
 
 The model bench calls ``logicbench.run_scenarios`` with its own fitted parameters. It runs cold starts at N = 16, 22 and 28 with the band curves scaled so that N f_ref lies 30% and 70% of the way (in log frequency) from one band centre to the next, which gives residuals of both signs, and one relock at each N.
 
-The bench's cases and their results are given in the following table. No fitted nominal parameters of the model exist yet, so these figures come from ``python3 -m sbpll.logicbench logic --parameters architecture``, whose stand-in parameters are built from the architecture's tt figures (band centres stepping by 1.2 from 300 MHz at the preset, a near 0.25). They are model figures and are not the logic bench's row, which runs on the nominal fit.
+The bench's cases and their results are given in the following table. The fitted nominal parameters of the model are not committed yet, so the figures come from two other parameter sets, both through ``python3 -m sbpll.logicbench logic --parameters FILE``. The first is a stand-in built from the architecture's tt figures (``--parameters architecture``, band centres stepping by 1.2 from 300 MHz at the preset, a near 0.25). The second is the fit that the model bench wrote at tt from the schematic blocks (``signoff sim signoff/sbpll.toml model --corner tt``, its model_parameters.json). All are model figures. Neither run is the logic bench's row, which runs on the committed nominal fit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 44 26
+   :widths: 24 42 17 17
 
    * - Case
      - Checks
-     - Result (stand-in parameters)
+     - Stand-in
+     - tt fit
    * - cold_start_n16, n22, n28
      - Lock within 10 us of reset
      - 7.89, 7.65, 7.37 us
+     - 7.73, 5.93, 5.21 us
    * - relock_n16, n22, n28, each at window points 0, 5 and 10
      - After 5 us without reference, relock within 2 us, band unchanged, no search
      - 0.80, 0.76, 0.72 us at every point
+     - 1.04, 1.00, 0.96 us at every point
    * - calibration_out_of_reach
      - Bands scaled so that band 7 tops out at 60% of 700 MHz: cal_fail set, band 7 kept, pump_en raised, search again after 256 cycles
      - pass
+     - pass
    * - search_n16_from_band4
-     - Search at N = 16 starting in band 4 (fb near 39 MHz): hold never set, lock
+     - Search at N = 16 starting in band 4, whose fb runs faster than the reference: hold never set, lock
      - pass, 7.89 us
+     - pass, 7.73 us
    * - fast_residual_6pct
      - Manual band 6% fast at N = 22: hold never set, lock
      - pass, 4.21 us
+     - pass, 2.97 us
    * - locked_edge_noise
      - 10,000 locked cycles with 20 ps rms of fb edge noise: hold never set, lock never falls
-     - pass, largest phase error 104 ps
+     - pass, largest error 104 ps
+     - pass, largest error 112 ps
    * - reference_dropout
      - 5 us without reference in lock: hold set, lock low, ref_lost set, relock
      - pass, 0.76 us
+     - pass, 1.00 us
    * - arm_loss_of_lock
      - DIV changed from 22 to 24 in lock: lock_lost set, arm low in every search cycle, hold never set, lock again
+     - pass
      - pass
    * - arm_repeated_holds
      - Two 5 us gaps 12 cycles apart: arm high from the first hold to relock, no search
      - pass, 0.92 us
+     - pass, 1.16 us
    * - arm_relock_timer
      - 5 us gaps 12 cycles apart until a search starts: search 64 returned cycles after the first hold, arm low in it
+     - pass, 64 cycles
      - pass, 64 cycles
    * - ferr_plus_25pct, ferr_minus_25pct
      - FERR at ±5% and ±25% frequency error
      - +51 and +127, -51 and -128
+     - the same
    * - register_writes
      - DIV = 15, 29 and 255 and BAND = 8 refused and flagged, old values kept, and a new search after enable is cleared and set again
      - pass
+     - pass
+
+With the tt fit, the search at N = 16 keeps band 0, whose preset frequency is 489 MHz, 22% above the target. cal_fail is set although the loop locks, because the count is more than 2 edges from 16. The fit's band 0 curve ends at 454 MHz, so the model reaches 400 MHz only by extrapolating it.
 
 Every case also checks that arm and pump_en are low and preset is high in every search cycle. The planted bug ``tests/faults/ferr_wraps.patch`` makes FERR wrap instead of saturating, and both FERR cases then read 0 at ±25%.
 

@@ -312,6 +312,7 @@ async def cold(dut, figures, divide, parameters=None):
     figures["cold_lock_us"] = time * 1e6
     figures["band"] = harness.records[-1]["band"]
     figures["residual_pct"] = 100 * (release["f_hz"] / target - 1)
+    figures["cal_fail"] = int(bool(await harness.access(STATUS) & CAL_FAIL))
     check(time <= COLD_LIMIT_S, f"cold start took {time * 1e6:.2f} us")
     return harness
 
