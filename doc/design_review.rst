@@ -138,13 +138,13 @@ The runs that cover the cases above, and their results on the schematic, are giv
      - With each sample's comparator and ladder mismatch the trip points lie within 44.87 to 45.16% and 54.82 to 55.12%, a spread of about 0.07% rms.
    * - DR-1
      - logic, no corners
-     - A search at N = 16 from band 4, a manual band 6% fast and 10,000 locked cycles with 20 ps rms of edge noise never set hold, and a 5 us dropout in lock sets it and relocks in 0.76 us. These runs use stand-in model parameters built from the architecture's tt figures, because the model's nominal fit does not exist yet.
+     - A search at N = 16 from band 4, a manual band 6% fast and 10,000 locked cycles with 20 ps rms of edge noise never set hold, and a 5 us dropout in lock sets it and relocks in 0.76 us. These runs use stand-in model parameters built from the architecture's tt figures, because the model's nominal fit is not committed yet. With the parameters that the model bench fitted at tt on the schematic, the same cases pass and the dropout relocks in 1.00 us.
    * - DR-3
      - logic, no corners
-     - After 5 us without reference at N = 16, 22 and 28, stopped at points 0, 5 and 10 of the count window, the loop relocks in 0.72 to 0.80 us with the band unchanged and no search state entered (stand-in parameters).
+     - After 5 us without reference at N = 16, 22 and 28, stopped at points 0, 5 and 10 of the count window, the loop relocks in 0.72 to 0.80 us with the band unchanged and no search state entered (stand-in parameters), and in 0.96 to 1.04 us with the model bench's tt fit.
    * - R2-2
      - logic, no corners
-     - A loss of lock lowers arm before the search and hold stays clear. Two holds 12 cycles apart keep arm high until relock, and repeated holds start a search 64 returned cycles after the first hold (stand-in parameters).
+     - A loss of lock lowers arm before the search and hold stays clear. Two holds 12 cycles apart keep arm high until relock, and repeated holds start a search 64 returned cycles after the first hold (stand-in parameters and the model bench's tt fit).
    * - R2-5
      - logic, no corners
      - FERR reads +51 and +127 at +5% and +25%, and -51 and -128 at -5% and -25%. The planted wrap of tests/faults/ferr_wraps.patch reads 0 at both ±25% points and fails both cases.
