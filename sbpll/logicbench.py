@@ -13,11 +13,12 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from .model import LOCK_WINDOW_S
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "sbpll_ctrl.sv"
 LOGIC = ROOT / "tests" / "logic"
 TOP = "sbpll_ctrl"
-LOCK_WINDOW_S = 0.25e-9
 RESET_LINE = re.compile(r"^RESET_TEST checked=(\d+) unknown=(\d+)\s*$", re.M)
 CASE_PREFIX = "case_"
 SCENARIO_PREFIX = "scenario_"
@@ -245,7 +246,7 @@ def nominal_parameters():
 # -----------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m sbpll.logicbench")
     parser.add_argument("bench", choices=("reset", "logic"))
     parser.add_argument("--folder", help="work folder (default: $SIGNOFF_DIR or build/logic)")
     parser.add_argument("--parameters", help="model parameter file (default: the nominal fit)")
