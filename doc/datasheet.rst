@@ -221,7 +221,7 @@ The registers are given in the following table. Sticky bits are cleared by writi
 
 The reset test (bench ``reset``) holds rst_n low in Icarus, releases it and runs 400 reference cycles with every input known, and counts samples in which any output is X or Z. It gives unknown_outputs = 0 (``signoff sim signoff/sbpll.toml reset``). Verilator's lint with -Wall gives no warning, and Yosys (``read_slang``, ``synth -top sbpll_ctrl``) infers no latch and gives 953 generic cells with 177 flip-flops (``make rtl`` runs both). The controller has not been through the OpenROAD flow yet.
 
-The cocotb bench (bench ``logic``) runs the controller in Icarus and closes the loop around the sampled model. At each reference edge it reads the controls, advances the model by one reference period, and drives fb_clk edges at the times the model returns and early, late and hold as the lock detector would set them. A missing reference is a period in which ref_clk does not rise. The FERR cases drive fb_clk from a clean bench clock in place of the model, and the register case does the same. Lock and relock times are measured as the architecture defines lock, to the later of the rising edge of lock and the first reference edge after which the phase error stays within ±0.25 ns. Cold start is timed from the release of rst_n and relock from the first returning reference edge.
+The cocotb bench (bench ``logic``) runs the controller in Icarus and closes the loop around the sampled model. At each reference edge it reads the controls, advances the model by one reference period, and drives fb_clk edges at the times the model returns and early, late and hold as the lock detector would set them. A missing reference is a period in which ref_clk does not rise. The FERR cases drive fb_clk from a clean bench clock in place of the model, and the register and duty cases do the same. Lock and relock times are measured as the architecture defines lock, to the later of the rising edge of lock and the first reference edge after which the phase error stays within ±0.25 ns. Cold start is timed from the release of rst_n and relock from the first returning reference edge.
 
 The model bench calls ``logicbench.run_scenarios`` with its own fitted parameters. It runs cold starts at N = 16, 22 and 28 with the band curves scaled so that N f_ref lies 30% and 70% of the way (in log frequency) from one band centre to the next, which gives residuals of both signs, and one relock at each N.
 
@@ -281,6 +281,10 @@ The bench's cases and their results are given in the following table. The fitted
      - the same
    * - register_writes
      - DIV = 15, 29 and 255 and BAND = 8 refused and flagged, old values kept, and a new search after enable is cleared and set again
+     - pass
+     - pass
+   * - duty_flags
+     - duty_lo and duty_hi pulses stick in DUTY and clear one at a time on a written one, and CTRL.duty_en drives duty_en
      - pass
      - pass
 

@@ -117,6 +117,7 @@ class Harness:
         self.direct_phase = 0.0
         self.faults = []
         self.carried = []
+        self.duty = (False, False)
         Harness.last = self
 
     # ---- one reference period --------------------------------------------
@@ -182,6 +183,7 @@ class Harness:
                 dut.ref_clk.value = 0
             else:
                 dut.early.value, dut.late.value, dut.hold.value = (int(flag) for flag in value)
+                dut.duty_lo.value, dut.duty_hi.value = (int(flag) for flag in self.duty)
                 self.drive_bus()
         await Timer(self.period_ps - elapsed, unit="ps")
         self.now_ps += self.period_ps
@@ -554,6 +556,34 @@ async def register_writes(dut, figures):
 
 
 case("case_register_writes", register_writes)
+
+
+async def duty_flags(dut, figures):
+    harness = Harness(dut, load_parameters())
+    harness.direct_hz = harness.parameters.f_ref_hz
+    await harness.reset()
+    check(await harness.access(DUTY) == 0, "DUTY is not clear after reset")
+    harness.duty = (True, False)
+    await harness.cycles(2)
+    harness.duty = (False, False)
+    await harness.cycles(4)
+    check(await harness.access(DUTY) == 0b01, "a duty_lo pulse did not stick")
+    harness.duty = (False, True)
+    await harness.cycles(2)
+    harness.duty = (False, False)
+    await harness.cycles(4)
+    check(await harness.access(DUTY) == 0b11, "a duty_hi pulse did not stick")
+    await harness.access(DUTY, 0b01)
+    check(await harness.access(DUTY) == 0b10, "writing one to duty_lo did not clear it alone")
+    await harness.access(DUTY, 0b10)
+    check(await harness.access(DUTY) == 0, "writing one to duty_hi did not clear it")
+    await harness.access(CTRL, ENABLE | 0x08)
+    check(bool(dut.duty_en.value), "CTRL.duty_en does not drive duty_en")
+    figures["checks"] = 6
+    return harness
+
+
+case("case_duty_flags", duty_flags)
 
 
 # -----------------------------------------------------------------------------
