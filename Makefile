@@ -31,7 +31,7 @@ build/netlist/%.spice: xschem/%.sch
 # Runs
 # -----------------------------------------------------------------------------
 
-test: netlists
+test: netlists rtl
 	$(PYTHON) -m pytest -q tests
 
 # Lock run of the whole transistor loop at tt, and its plot
