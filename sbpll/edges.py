@@ -96,3 +96,108 @@ def average_power(time, current, volts, start, stop):
     if not math.isfinite(power) or power <= 0:
         raise MeasurementError(f"the supply delivered no power ({power} W)")
     return power
+
+
+# -----------------------------------------------------------------------------
+# Named columns
+# -----------------------------------------------------------------------------
+
+def read_columns(path, names):
+    """Columns of a wrdata table written with wr_singlescale and wr_vecnames, by vector name."""
+    try:
+        with open(path) as table:
+            header = table.readline().split()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    if not header or header[0] != "time":
+        raise MeasurementError(f"{path} has no header line of vector names starting with time")
+    columns = {}
+    for name in names:
+        found = [index for index, vector in enumerate(header) if vector == name]
+        if len(found) != 1:
+            raise MeasurementError(f"{path} holds {len(found)} columns named {name}, not one")
+        columns[name] = found[0]
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasurementError(f"{path} holds {data.shape} values under {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not a number")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasurementError(f"the time column of {path} runs backwards")
+    return {"time": data[:, 0], **{name: data[:, index] for name, index in columns.items()}}
+
+
+# -----------------------------------------------------------------------------
+# Checks of a lock run
+# -----------------------------------------------------------------------------
+
+def edges_per_period(reference_edges, feedback_edges, period, start):
+    """Count of fb edges in the reference period centred on each ref edge.
+
+    Every fb edge after start must fall in one of these periods, so an edge
+    before the first or after the last one fails.
+    """
+    reference_edges = np.asarray(reference_edges, float)
+    feedback_edges = np.asarray(feedback_edges, float)
+    if reference_edges.size == 0:
+        raise MeasurementError("no reference edge")
+    feedback_edges = feedback_edges[feedback_edges > start]
+    low, high = reference_edges - period / 2, reference_edges + period / 2
+    outside = feedback_edges[(feedback_edges < low[0]) | (feedback_edges >= high[-1])]
+    if outside.size:
+        raise MeasurementError(f"an fb edge at {outside[0] * 1e9:.3f} ns lies outside every reference period")
+    return np.array([np.count_nonzero((feedback_edges >= a) & (feedback_edges < b)) for a, b in zip(low, high)])
+
+
+def check_one_edge(reference_edges, feedback_edges, period, start):
+    counts = edges_per_period(reference_edges, feedback_edges, period, start)
+    wrong = np.nonzero(counts != 1)[0]
+    if wrong.size:
+        cycle = int(wrong[0]) + 1
+        raise MeasurementError(f"reference cycle {cycle} holds {counts[wrong[0]]} fb edges, not one")
+
+
+def check_first_error(errors_ns, step_ns, tolerance_ns=0.3):
+    """The first phase error must be the step: a reference step_ns late puts fb step_ns early."""
+    if len(errors_ns) == 0 or not math.isfinite(errors_ns[0]):
+        raise MeasurementError("no first phase error")
+    if abs(errors_ns[0] + step_ns) > tolerance_ns:
+        raise MeasurementError(f"the first phase error is {errors_ns[0]:.3f} ns, not {-step_ns:.3f} ns "
+                               f"within {tolerance_ns} ns, so the run was not aligned")
+
+
+# -----------------------------------------------------------------------------
+# Figures of a locked run
+# -----------------------------------------------------------------------------
+
+def locked_power(time, current, volts, reference_edges, cycle):
+    """Mean power over whole reference periods from the lock cycle's ref edge to the last ref edge.
+
+    None when the run did not lock or locked on its last edge.
+    """
+    if cycle is None or cycle >= len(reference_edges):
+        return None
+    return average_power(time, current, volts, reference_edges[cycle - 1], reference_edges[-1])
+
+
+def window_values(time, volts, start, stop):
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    inside = (time >= start) & (time <= stop)
+    if start >= stop or np.count_nonzero(inside) < 2:
+        raise MeasurementError("the window holds fewer than two points")
+    return volts[inside]
+
+
+def peak(time, volts, start, stop):
+    return float(np.max(window_values(time, volts, start, stop)))
+
+
+def ripple(time, volts, reference_edges, cycles=10):
+    """Peak-to-peak over the last whole reference cycles."""
+    if len(reference_edges) <= cycles:
+        raise MeasurementError(f"fewer than {cycles + 1} reference edges for the ripple window")
+    values = window_values(time, volts, reference_edges[-cycles - 1], reference_edges[-1])
+    return float(np.max(values) - np.min(values))

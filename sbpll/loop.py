@@ -1,5 +1,5 @@
 # =============================================================================
-# loop.py  Closed-loop lock run of the whole PLL
+# loop.py  Closed-loop lock runs of the whole PLL
 # =============================================================================
 
 import argparse
@@ -10,144 +10,269 @@ import sys
 import numpy as np
 
 from . import spice
-from .edges import MeasurementError, average_power, lock_cycle, phase_errors, read_table, rising_edges
+from .edges import (MeasurementError, check_first_error, check_one_edge, lock_cycle, locked_power, peak,
+                    phase_errors, read_columns, rising_edges, ripple)
 
 F_REF = 25e6
 N_DIVIDE = 28
 F_TARGET = N_DIVIDE * F_REF
+PERIOD_NS = 1e9 / F_REF
 STEP_NS = 3.0
 CYCLES = 40
-BANDS = range(8)
-SEARCH_STEPS = 12
-RELEASE_NS = 30.0
+RIPPLE_CYCLES = 10
+BANDS = 8
+RELEASE_NS = 10.0
+OSCILLATION_NS = 30.0
 MAX_STEP_NS = 1e9 / F_TARGET / 50
+TOLERANCE = 0.002
+BRACKET_V = 0.1
+SECANT_STEPS = 4
+STOP_SPAN_V = 0.5
+STOP_RESOLUTION_V = 0.005
+PARALLEL = 2
 BLOCKS = ("pfd", "lockdet", "cp1", "cp2", "lpf", "biasgen", "vbuf", "ring", "d2s", "outbuf", "divider", "dutymon")
 
+# a step of +3 ns puts the reference 3 ns after the first fb edge
+SIGNS = {"late": STEP_NS, "early": -STEP_NS}
+
 
 # -----------------------------------------------------------------------------
-# Deck pieces
+# Deck set-up
 # -----------------------------------------------------------------------------
 
-def core_text(behavioural):
-    """The analog top, with the named blocks swapped for their behavioural models."""
-    text = (spice.ROOT / "spice" / "sbpll_core.spice").read_text()
+def swap_blocks(text, behavioural, once=True):
+    """The deck or analog top with the named blocks' instances swapped for their behavioural models."""
     for block in behavioural:
         if block not in BLOCKS:
             raise MeasurementError(f"no behavioural model of {block!r}; blocks are {', '.join(BLOCKS)}")
         text, count = re.subn(rf"(?m)^(x\w+\s.*\s){block}\s*$", rf"\g<1>{block}_model", text)
-        if count != 1:
+        if once and count != 1:
             raise MeasurementError(f"the core instantiates {block} {count} times, not once")
+    if "ring" in behavioural:
+        text = re.sub(r"(?m)\sring_model\s*$", " ring_model f0={fit_f0} v0={fit_v0} kvco={fit_kvco}", text)
     return text
 
 
-def includes(setting, behavioural):
+def core_text(behavioural):
+    return swap_blocks((spice.ROOT / "spice" / "sbpll_core.spice").read_text(), behavioural)
+
+
+def setup_text(setting, behavioural, parameters, fit=None, options=""):
+    """Models, cells and the deck's .param values, as the side file that each bench deck includes."""
     lines = [f".include {setting.header}", f".include {setting.netlist}"]
     if behavioural:
         lines.append(f".include {spice.ROOT / 'spice' / 'behavioural.spice'}")
-    return "\n".join(lines)
-
-
-def band_sources(band, vdd):
-    return "\n".join(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
-
-
-def model_parameters(behavioural, fit):
-    """Parameters of the behavioural oscillator, fitted to the transistor tuning at this corner."""
-    if "ring" not in behavioural:
-        return ""
-    return f".param fit_f0={fit['f0']} fit_v0={fit['v0']} fit_kvco={fit['kvco']}"
+    if "ring" in behavioural:
+        if fit is None:
+            raise MeasurementError("the behavioural ring needs a fit")
+        parameters = dict(parameters, fit_f0=fit["f0"], fit_v0=fit["v0"], fit_kvco=fit["kvco"])
+    lines.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
+    if options:
+        lines.append(options)
+    return "\n".join(lines) + "\n"
 
 
 # -----------------------------------------------------------------------------
-# Operating point from the tuning curve
+# Oscillator runs
 # -----------------------------------------------------------------------------
 
-def tuning_deck(setting, behavioural, band, vctrl, stop_ns, fit, inject=0.0):
-    vdd = setting.vdd
-    ring = "ring_model" if "ring" in behavioural else "ring"
-    ring_params = " f0={fit_f0} v0={fit_v0} kvco={fit_kvco}" if "ring" in behavioural else ""
-    return f"""* oscillator operating point
-{includes(setting, behavioural)}
-{model_parameters(behavioural, fit)}
-vdd vdd 0 {vdd}
-{band_sources(band, vdd)}
-vctrl vctrl_source 0 {vctrl}
-rctrl vctrl_source vctrl 1k
-cctrl vctrl vdd 23p
-x{'biasgen'} vdd 0 vctrl vbn band0 band1 band2 {'biasgen_model' if 'biasgen' in behavioural else 'biasgen'}
-x{'vbuf'} vdd 0 vctrl vbn vbp band0 band1 band2 {'vbuf_model' if 'vbuf' in behavioural else 'vbuf'}
-vring vdd vdd_ring 0
-xring vdd_ring 0 vbn vbp band0 band1 band2 outp outn {ring}{ring_params}
-xd2s vdd 0 outp outn clk {'d2s_model' if 'd2s' in behavioural else 'd2s'}
-cload clk 0 20f
-
-* idle pumps, whose leakage into VCTRL and VBP the locked loop carries too
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-xcp1 vdd 0 up upb dn dnb vbn vctrl vctrl band0 band1 band2 {'cp1_model' if 'cp1' in behavioural else 'cp1'}
-xcp2 vdd 0 up upb dn dnb vbn vctrl vbp band0 band1 band2 {'cp2_model' if 'cp2' in behavioural else 'cp2'}
-iinject 0 vbp dc {inject}
-.ic v(outp)={vdd} v(outn)={vctrl} v(vctrl)={vctrl}
-.option method=trap
-.tran 5p {stop_ns}n 0 {MAX_STEP_NS:.4f}n
-.control
-run
-wrdata tuning.txt v(outp)-v(outn) v(vbp) v(vbn) i(vring)
-.endc
-.end
-"""
+def oscillator_task(setting, behavioural, fit, band, vctrl, inject, name):
+    parameters = {"band": band, "vc": f"{vctrl:.6f}", "inject": inject, "tstop": f"{OSCILLATION_NS}n",
+                  "tmax": f"{MAX_STEP_NS:.4f}n"}
+    deck = swap_blocks(spice.bench_deck("oscillator"), behavioural, once=False)
+    files = {"oscillator_setup.spice": setup_text(setting, behavioural, parameters, fit)}
+    return deck, setting.folder / "oscillator" / name, "oscillator", files
 
 
-def oscillation(setting, behavioural, band, vctrl, fit, inject=0.0):
-    """Frequency, VBP and VBN of the free-running oscillator at one band and VCTRL, with a test current into VBP."""
-    stop_ns = 30.0
-    folder = setting.folder / "tuning"
-    spice.run(tuning_deck(setting, behavioural, band, vctrl, stop_ns, fit, inject), folder, "tuning")
-    data = read_table(folder / "tuning.txt", 8)
-    time = data[:, 0]
-    edges = rising_edges(time, data[:, 1], 0.0)
-    edges = edges[edges > stop_ns * 1e-9 / 2]
+def oscillator_point(folder, vctrl):
+    """Frequency, VBP, VBN and ID of one oscillator run, or None where the ring has stopped."""
+    columns = read_columns(folder / "oscillator.txt", ("v(outp)-v(outn)", "v(vbp)", "v(vbn)", "i(vring)"))
+    time = columns["time"]
+    edges = rising_edges(time, columns["v(outp)-v(outn)"], 0.0)
+    edges = edges[edges > time[-1] / 2]
     if edges.size < 5:
         return None
     settled = time > edges[0]
-    period = np.mean(np.diff(edges))
-    return {"f": 1 / period, "vbp": float(np.mean(data[settled, 3])), "vbn": float(np.mean(data[settled, 5])),
-            "id": float(np.mean(data[settled, 7])) / 4}
+    return {"f": 1 / np.mean(np.diff(edges)), "vctrl": vctrl, "vbp": float(np.mean(columns["v(vbp)"][settled])),
+            "vbn": float(np.mean(columns["v(vbn)"][settled])), "id": float(np.mean(columns["i(vring)"][settled])) / 4}
 
 
-def operating_point(setting, behavioural, fit=None):
-    """The band whose mid-range frequency is nearest the target, and the VCTRL that gives the target."""
-    low, high = 0.45, setting.vdd - 0.75
-    distance = {}
-    for band in BANDS:
-        middle = oscillation(setting, behavioural, band, (low + high) / 2, fit)
-        if middle:
-            distance[band] = abs(math.log(middle["f"] / F_TARGET))
-    if not distance:
-        raise MeasurementError(f"no band oscillates at VCTRL {(low + high) / 2:.3f} V")
-    band = min(distance, key=distance.get)
+class Oscillator:
+    """Oscillator runs at one corner, two at a time, each in its own folder, with their CPU time."""
 
-    # bisection, faster ring at lower VCTRL, and a ring that stops counts as slow
-    found = None
-    for _ in range(SEARCH_STEPS):
-        middle = (low + high) / 2
-        point = oscillation(setting, behavioural, band, middle, fit)
-        if point and point["f"] > F_TARGET:
-            low = middle
+    def __init__(self, setting, behavioural=(), fit=None):
+        self.setting, self.behavioural, self.fit = setting, behavioural, fit
+        self.runs = 0
+        self.cpu_s = 0.0
+        self.longest_s = 0.0
+
+    def run(self, tasks):
+        for first in range(0, len(tasks), PARALLEL):
+            jobs = [spice.start(*task) for task in tasks[first:first + PARALLEL]]
+            for result in spice.finish_all(jobs):
+                self.cpu_s += result.cpu_s
+                self.longest_s = max(self.longest_s, result.cpu_s)
+                self.runs += 1
+
+    def points(self, requests):
+        """Each request is a band and a VCTRL, and may add a test current into VBP."""
+        requests = [tuple(request) + (0.0,) * (3 - len(request)) for request in requests]
+        tasks = [oscillator_task(self.setting, self.behavioural, self.fit, band, vctrl, inject, f"run{self.runs + index}")
+                 for index, (band, vctrl, inject) in enumerate(requests)]
+        self.run(tasks)
+        return [oscillator_point(task[1], request[1]) for task, request in zip(tasks, requests)]
+
+    def point(self, band, vctrl, inject=0.0):
+        return self.points([(band, vctrl, inject)])[0]
+
+    def running(self, band, vbn, vbps):
+        """Whether the converter still toggles with VBN held and VBP at each value."""
+        tasks = []
+        for index, vbp in enumerate(vbps):
+            parameters = {"band": band, "vbn": f"{vbn:.6f}", "vbp": f"{vbp:.6f}", "tstop": f"{OSCILLATION_NS}n",
+                          "tmax": f"{MAX_STEP_NS:.4f}n"}
+            files = {"ring_stop_setup.spice": setup_text(self.setting, self.behavioural, parameters, self.fit)}
+            deck = swap_blocks(spice.bench_deck("ring_stop"), self.behavioural, once=False)
+            tasks.append((deck, self.setting.folder / "ring_stop" / f"run{self.runs + index}", "ring_stop", files))
+        self.run(tasks)
+        return [toggles(task[1] / "ring_stop.txt", self.setting.vdd) for task in tasks]
+
+
+def toggles(path, vdd):
+    """The converter toggles if its output rises through mid-supply twice in the last third of the run."""
+    columns = read_columns(path, ("v(clk)",))
+    time = columns["time"]
+    edges = rising_edges(time, columns["v(clk)"], vdd / 2)
+    return int(np.count_nonzero(edges > time[-1] * 2 / 3)) >= 2
+
+
+# -----------------------------------------------------------------------------
+# Operating point
+# -----------------------------------------------------------------------------
+
+def choose_band(measure, target, bands=BANDS):
+    """The band whose mid-range frequency is nearest the target on a log scale.
+
+    Higher bands run faster. The walk starts from the middle pair and moves two bands
+    at a time until the target lies between two adjacent bands. measure(bands) gives
+    each band's point, or None where the ring stops, which counts as slow.
+    """
+    found = {}
+    pair = [bands // 2 - 1, bands // 2]
+    while pair:
+        found.update(zip(pair, measure(pair)))
+        running = [found[band]["f"] for band in sorted(found) if found[band]]
+        if np.any(np.diff(running) <= 0):
+            raise MeasurementError("the bands' frequencies do not rise with the band code")
+        fast = [band for band, point in found.items() if point and point["f"] >= target]
+        slow = [band for band, point in found.items() if not point or point["f"] < target]
+        if fast and slow and min(fast) - max(slow) == 1:
+            break
+        if not fast:
+            pair = [band for band in (max(found) + 1, max(found) + 2) if band < bands]
         else:
-            high = middle
-        if point and (found is None or abs(point["f"] - F_TARGET) < abs(found["f"] - F_TARGET)):
-            found = dict(point, band=band, vctrl=middle)
-    if found is None or abs(found["f"] / F_TARGET - 1) > 0.002:
-        raise MeasurementError(f"band {band} does not reach {F_TARGET / 1e6:.0f} MHz inside VCTRL 0.45 to {setting.vdd - 0.75:.2f} V")
-    return found
+            pair = [band for band in (min(found) - 2, min(found) - 1) if band >= 0]
+    distance = {band: abs(math.log(point["f"] / target)) for band, point in found.items() if point}
+    if not distance:
+        raise MeasurementError("no band oscillates at mid-range")
+    band = min(distance, key=distance.get)
+    return band, found[band]
 
 
-def fitted_oscillator(setting, band, vctrl):
+def bracket(measure, start, target, step, low, high):
+    """A pair of points either side of the target, the first faster, starting from a measured point."""
+    upward = start["f"] > target
+    point = start
+    while True:
+        vctrl = min(high, point["vctrl"] + step) if upward else max(low, point["vctrl"] - step)
+        if vctrl == point["vctrl"]:
+            raise MeasurementError(f"the target lies outside VCTRL {low:.2f} to {high:.2f} V")
+        new = measure(vctrl)
+        if new is None:
+            new = {"vctrl": vctrl, "f": None}
+        if upward and (new["f"] is None or new["f"] < target):
+            return point, new
+        if not upward and new["f"] is not None and new["f"] > target:
+            return new, point
+        point = new
+
+
+def secant_search(measure, fast, slow, target, tolerance=TOLERANCE, steps=SECANT_STEPS):
+    """VCTRL at which the ring runs at the target, by false position on ln f (Illinois).
+
+    fast and slow bracket the target. A ring that stops counts as slow and is bisected towards.
+    """
+    if fast["f"] is None or fast["f"] <= target or (slow["f"] is not None and slow["f"] >= target):
+        raise MeasurementError("the two points do not bracket the target")
+    tried = [point for point in (fast, slow) if point["f"] is not None]
+    best = min(tried, key=lambda point: abs(point["f"] / target - 1))
+    weight_fast = weight_slow = 1.0
+    kept = None
+    for _ in range(steps):
+        if abs(best["f"] / target - 1) <= tolerance:
+            return best
+        if slow["f"] is None:
+            vctrl = (fast["vctrl"] + slow["vctrl"]) / 2
+        else:
+            g_fast = weight_fast * math.log(fast["f"] / target)
+            g_slow = weight_slow * math.log(slow["f"] / target)
+            vctrl = fast["vctrl"] + g_fast * (slow["vctrl"] - fast["vctrl"]) / (g_fast - g_slow)
+        point = measure(vctrl) or {"vctrl": vctrl, "f": None}
+        if point["f"] is not None and point["f"] > target:
+            fast, weight_fast = point, 1.0
+            weight_slow = weight_slow / 2 if kept == "slow" else 1.0
+            kept = "slow"
+        else:
+            slow, weight_slow = point, 1.0
+            weight_fast = weight_fast / 2 if kept == "fast" else 1.0
+            kept = "fast"
+        if point["f"] is not None and abs(point["f"] / target - 1) < abs(best["f"] / target - 1):
+            best = point
+    if abs(best["f"] / target - 1) <= tolerance:
+        return best
+    raise MeasurementError(f"the search ended {100 * (best['f'] / target - 1):+.2f}% off the target "
+                           f"at VCTRL {best['vctrl']:.4f} V")
+
+
+def stop_point(running, low, high, resolution=STOP_RESOLUTION_V):
+    """The highest VBP at which the ring still runs, between low (runs) and high, two trials a round.
+
+    running(values) tells for each VBP whether the converter toggles. Returns the value and
+    whether a stop was found at all (False: the ring still runs at high).
+    """
+    at_high, at_middle = running([high, (low + high) / 2])
+    if at_high:
+        return high, False
+    if at_middle:
+        low = (low + high) / 2
+    else:
+        high = (low + high) / 2
+    while high - low > resolution:
+        first, second = low + (high - low) / 3, low + 2 * (high - low) / 3
+        runs_first, runs_second = running([first, second])
+        if runs_second:
+            low = second
+        elif runs_first:
+            low, high = first, second
+        else:
+            high = first
+    return low, True
+
+
+def operating_point(oscillator, vdd, target=F_TARGET):
+    """The band nearest the target at mid-range, and the VCTRL that gives the target."""
+    low, high = 0.45, vdd - 0.75
+    middle = (low + high) / 2
+    band, start = choose_band(lambda bands: oscillator.points([(band, middle) for band in bands]), target)
+    measure = lambda vctrl: oscillator.point(band, vctrl)
+    fast, slow = bracket(measure, start, target, BRACKET_V, low, high)
+    found = secant_search(measure, fast, slow, target)
+    return dict(found, band=band)
+
+
+def fitted_oscillator(oscillator, band, vctrl):
     """Slope of the transistor oscillator around the operating point, for the behavioural ring."""
-    points = [oscillation(setting, (), band, vctrl + delta, None) for delta in (-0.02, 0.02)]
+    points = oscillator.points([(band, vctrl - 0.02), (band, vctrl + 0.02)])
     if None in points:
         raise MeasurementError("the oscillator stops near its operating point")
     kvco = (points[1]["f"] - points[0]["f"]) / (points[1]["vbp"] - points[0]["vbp"])
@@ -156,91 +281,115 @@ def fitted_oscillator(setting, band, vctrl):
 
 
 # -----------------------------------------------------------------------------
-# Lock run
+# Lock runs
 # -----------------------------------------------------------------------------
 
-def lock_deck(setting, behavioural, point, first_reference_ns, stop_ns, fit):
-    """The whole loop from preset codes. KLU takes a fifth off a transistor run, but runs out of
-    memory with the XSPICE models, so the behavioural decks keep the default solver."""
-    vdd = setting.vdd
-    core = core_text(behavioural)
-    if "ring" in behavioural:
-        core = core.replace("ring_model", "ring_model f0={fit_f0} v0={fit_v0} kvco={fit_kvco}")
-    release = RELEASE_NS
-    reference = (f"vref ref_source 0 pulse(0 {vdd} {first_reference_ns}n 100p 100p {0.5e9 / F_REF - 0.1}n {1e9 / F_REF}n)"
-                 if first_reference_ns else "vref ref_source 0 0")
-    divide = N_DIVIDE - 16
-    return f"""* closed loop from preset codes
-{includes(setting, behavioural)}
-{model_parameters(behavioural, fit)}
-{core}
-vdd vdd_supply 0 {vdd}
-vsense vdd_supply vdd 0
-{band_sources(point['band'], vdd)}
-{chr(10).join(f'vp{bit} p{bit} 0 {vdd if divide >> bit & 1 else 0}' for bit in range(4))}
-{reference}
-rref ref_source ref 50
-vpump pump_en 0 pwl(0 0 {release}n 0 {release + 0.1}n {vdd})
-vrst  div_rst 0 pwl(0 {vdd} {release}n {vdd} {release + 0.1}n 0)
-vpreset preset 0 0
-varm arm 0 0
-vclear clear 0 pwl(0 {vdd} {release}n {vdd} {release + 0.1}n 0)
-vduty duty_en 0 0
-xdut vdd 0 ref clk_out fb band0 band1 band2 p0 p1 p2 p3 pump_en preset div_rst arm clear duty_en
-+ duty_lo duty_hi early late hold sbpll_core
-cclk_out clk_out 0 200f
-.ic v(xdut.vctrl)={point['vctrl']} v(xdut.vbp)={point['vbp']} v(xdut.vbn)={point['vbn']}
-+ v(xdut.outp)={vdd} v(xdut.outn)={point['vctrl']}
-.option method=trap{'' if behavioural else ' klu'}
-.save v(xdut.ref_buf) v(fb) i(vsense) v(xdut.vctrl) v(xdut.vbp)
-.tran 5p {stop_ns}n 0 {MAX_STEP_NS:.4f}n
-.control
-run
-wrdata lock.txt v(xdut.ref_buf) v(fb) i(vsense) v(xdut.vctrl) v(xdut.vbp)
-.endc
-.end
-"""
+def lock_task(setting, behavioural, point, fit, name, first_reference_ns, stop_ns, aligning):
+    parameters = {"band": point["band"], "divide": N_DIVIDE, "vctrl0": f"{point['vctrl']:.6f}",
+                  "vbp0": f"{point['vbp']:.6f}", "vbn0": f"{point['vbn']:.6f}", "release": f"{RELEASE_NS}n",
+                  "tref": f"{first_reference_ns:.4f}n", "tstop": f"{stop_ns:.4f}n", "tmax": f"{MAX_STEP_NS:.4f}n",
+                  "aligning": int(aligning)}
+    # KLU takes a fifth off a transistor run but runs out of memory with the XSPICE models
+    options = ".option method=trap" + ("" if behavioural else " klu")
+    files = {"lock_setup.spice": setup_text(setting, behavioural, parameters, fit, options + "\n.include core.spice"),
+             "core.spice": core_text(behavioural)}
+    return spice.bench_deck("lock"), setting.folder / name, "lock", files
 
 
-def first_feedback_edge(setting, behavioural, point, fit):
-    """Where the divider's first edge lands with the pumps off, so that ref can follow it by the step."""
-    stop = RELEASE_NS + 1e9 * N_DIVIDE / F_TARGET + 15
-    folder = setting.folder / "align"
-    spice.run(lock_deck(setting, behavioural, point, None, stop, fit), folder, "lock")
-    data = read_table(folder / "lock.txt", 10)
-    edges = rising_edges(data[:, 0], data[:, 3], setting.vdd / 2)
-    edges = edges[edges > RELEASE_NS * 1e-9]
+def lock_columns(folder):
+    names = ("v(xdut.ref_buf)", "v(fb)", "i(vsense)", "v(xdut.vctrl)", "v(xdut.vbp)")
+    columns = read_columns(folder / "lock.txt", names)
+    return {"time": columns["time"], "ref": columns[names[0]], "fb": columns[names[1]],
+            "supply": columns[names[2]], "vctrl": columns[names[3]], "vbp": columns[names[4]]}
+
+
+def first_feedback_edge(columns, vdd, release_s):
+    edges = rising_edges(columns["time"], columns["fb"], vdd / 2)
+    edges = edges[edges > release_s]
     if edges.size == 0:
         raise MeasurementError("the divider gave no edge after its reset was released")
-    return edges[0] * 1e9
+    return float(edges[0])
 
 
-def lock_run(setting, behavioural, point, fit):
-    first_feedback = first_feedback_edge(setting, behavioural, point, fit)
-    first_reference = first_feedback + STEP_NS
-    stop = first_reference + CYCLES * 1e9 / F_REF - 5
-    folder = setting.folder / "lock"
-    spice.run(lock_deck(setting, behavioural, point, first_reference, stop, fit), folder, "lock")
-    data = read_table(folder / "lock.txt", 10)
-    time = data[:, 0]
-    references = rising_edges(time, data[:, 1], setting.vdd / 2)
-    feedbacks = rising_edges(time, data[:, 3], setting.vdd / 2)
-    references = references[references > RELEASE_NS * 1e-9]
-    if references.size != CYCLES:
-        raise MeasurementError(f"the run holds {references.size} reference edges, not {CYCLES}")
-    errors = phase_errors(references, feedbacks, 1 / F_REF) * 1e9
-    power = average_power(time, data[:, 5], setting.vdd, references[-10], time[-1])
-    np.savetxt(folder / "phase_error.txt", np.column_stack([np.arange(1, CYCLES + 1), references * 1e9, errors]),
-               header="cycle reference_ns phase_error_ns")
-    return errors, power, first_feedback
+def analyse(columns, vdd, step_ns, release_s, cycles=None):
+    """Phase errors and the figures of one lock run. Fails on a misaligned start or a slipped edge."""
+    cycles = cycles or CYCLES
+    time = columns["time"]
+    references = rising_edges(time, columns["ref"], vdd / 2)
+    references = references[references > release_s]
+    if references.size != cycles:
+        raise MeasurementError(f"the run holds {references.size} reference edges, not {cycles}")
+    feedbacks = rising_edges(time, columns["fb"], vdd / 2)
+    period = 1 / F_REF
+    check_one_edge(references, feedbacks, period, release_s)
+    errors = phase_errors(references, feedbacks, period) * 1e9
+    check_first_error(errors, step_ns)
+    cycle = lock_cycle(errors)
+    result = {"references": references, "errors": errors, "lock_cycle": cycle,
+              "vbp_peak": peak(time, columns["vbp"], release_s, time[-1]),
+              "power": locked_power(time, columns["supply"], vdd, references, cycle), "ripple": None}
+    if cycle is not None and cycle <= cycles - RIPPLE_CYCLES:
+        result["ripple"] = ripple(time, columns["vbp"], references, RIPPLE_CYCLES)
+    return result
+
+
+def later_cycle(runs):
+    """The later lock cycle of the signs, or None unless every sign locked."""
+    cycles = [run["lock_cycle"] for run in runs.values()]
+    return None if not cycles or None in cycles else max(cycles)
+
+
+def lock_runs(setting, behavioural, point, fit):
+    """The alignment run, then one lock run for each sign, side by side."""
+    release_s = RELEASE_NS * 1e-9
+    stop = RELEASE_NS + 2e9 * N_DIVIDE / F_TARGET
+    alignment = spice.finish(spice.start(*lock_task(setting, behavioural, point, fit, "align", stop + 100, stop, True)))
+    first_feedback = first_feedback_edge(lock_columns(setting.folder / "align"), setting.vdd, release_s) * 1e9
+
+    tasks = {}
+    for sign, step in SIGNS.items():
+        first_reference = first_feedback + step
+        tasks[sign] = lock_task(setting, behavioural, point, fit, f"lock_{sign}", first_reference,
+                                first_reference + (CYCLES - 0.5) * PERIOD_NS, False)
+    results = spice.finish_all([spice.start(*task) for task in tasks.values()])
+
+    runs, failures = {}, {}
+    for (sign, task), result in zip(tasks.items(), results):
+        try:
+            runs[sign] = analyse(lock_columns(task[1]), setting.vdd, SIGNS[sign], release_s)
+        except MeasurementError as error:
+            failures[sign] = error
+            continue
+        runs[sign].update(cpu_s=result.cpu_s, wall_s=result.wall_s)
+        np.savetxt(task[1] / "phase_error.txt",
+                   np.column_stack([np.arange(1, CYCLES + 1), runs[sign]["references"] * 1e9, runs[sign]["errors"]]),
+                   header="cycle reference_ns phase_error_ns")
+    return alignment, first_feedback, runs, failures, dict(zip(tasks, results))
 
 
 # -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
 
+def report_run(sign, run, result):
+    print(f"# lock_{sign}: reference {SIGNS[sign]:+.1f} ns from the first fb edge")
+    for error in run["errors"]:
+        print(f"phase_error_{sign}_ns = {error:.4f}")
+    if run["lock_cycle"] is None:
+        print(f"lock_{sign}: no lock, the phase error ends at {run['errors'][-1]:.3f} ns", file=sys.stderr)
+    else:
+        print(f"lock_cycle_{sign} = {run['lock_cycle']}")
+    if run["power"] is not None:
+        print(f"power_{sign}_mw = {run['power'] * 1e3:.3f}")
+    print(f"vbp_peak_{sign}_v = {run['vbp_peak']:.4f}")
+    if run["ripple"] is not None:
+        print(f"vbp_ripple_{sign}_mv = {run['ripple'] * 1e3:.2f}")
+    print(f"cpu_{sign}_s = {result.cpu_s:.0f}")
+    print(f"wall_{sign}_s = {result.wall_s:.0f}")
+
+
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Lock run of the whole loop from preset codes")
+    parser = argparse.ArgumentParser(description="Lock runs of the whole loop from preset codes")
     parser.add_argument("--behavioural", default="", help="blocks swapped for their models, comma separated")
     parser.add_argument("--fit", default="", help="F0,V0,KVCO of the behavioural ring in place of a fit to the transistors")
     options = parser.parse_args(arguments)
@@ -251,31 +400,62 @@ def main(arguments=None):
         if options.fit:
             fit = dict(zip(("f0", "v0", "kvco"), map(float, options.fit.split(","))))
         elif "ring" in behavioural:
-            transistor = operating_point(setting, ())
-            fit = fitted_oscillator(setting, transistor["band"], transistor["vctrl"])
-        point = operating_point(setting, behavioural, fit)
-        errors, power, first_feedback = lock_run(setting, behavioural, point, fit)
+            transistor = operating_point(Oscillator(setting), setting.vdd)
+            fit = fitted_oscillator(Oscillator(setting), transistor["band"], transistor["vctrl"])
+        oscillator = Oscillator(setting, behavioural, fit)
+        point = operating_point(oscillator, setting.vdd)
+        search_runs, search_cpu = oscillator.runs, oscillator.cpu_s
+        stop, stopped = stop_point(lambda values: oscillator.running(point["band"], point["vbn"], values),
+                                   point["vbp"], min(setting.vdd, point["vbp"] + STOP_SPAN_V))
+        stop_runs, stop_cpu = oscillator.runs - search_runs, oscillator.cpu_s - search_cpu
+        alignment, first_feedback, runs, failures, results = lock_runs(setting, behavioural, point, fit)
     except MeasurementError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
     kind = "behavioural " + "+".join(behavioural) if behavioural else "transistors"
-    print(f"# lock run at {setting.corner} on {kind}")
+    print(f"# lock runs at {setting.corner} on {kind}, N = {N_DIVIDE}")
     print(f"band = {point['band']}")
     print(f"vctrl_v = {point['vctrl']:.4f}")
     print(f"vbp_v = {point['vbp']:.4f}")
     print(f"vbn_v = {point['vbn']:.4f}")
     print(f"f_free_mhz = {point['f'] / 1e6:.3f}")
-    for error in errors:
-        print(f"phase_error_ns = {error:.4f}")
-    cycle = lock_cycle(errors)
-    if cycle is None:
-        print(f"no lock: the phase error ends at {errors[-1]:.3f} ns", file=sys.stderr)
+    print(f"search_runs = {search_runs}")
+    print(f"cpu_search_s = {search_cpu:.0f}")
+    print(f"stop_runs = {stop_runs}")
+    print(f"cpu_stop_s = {stop_cpu:.0f}")
+    print(f"first_fb_ns = {first_feedback:.3f}")
+    print(f"cpu_align_s = {alignment.cpu_s:.0f}")
+    for sign in SIGNS:
+        if sign in runs:
+            report_run(sign, runs[sign], results[sign])
+
+    # the stop point, its margin over the worse peak, and the locked figures
+    if stopped:
+        print(f"vbp_stop_v = {stop:.4f}")
     else:
-        print(f"lock_cycle = {cycle}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_s = {spice.cpu_seconds():.0f}")
-    return 0
+        print(f"# the ring still runs at VBP = {stop:.3f} V, so the stop point lies above it")
+        print(f"vbp_stop_above_v = {stop:.4f}")
+    if runs:
+        worst_peak = max(run["vbp_peak"] for run in runs.values())
+        print(f"vbp_peak_v = {worst_peak:.4f}")
+        print(f"kick_margin_v = {stop - worst_peak:.4f}")
+    locked = {sign: run for sign, run in runs.items() if run["lock_cycle"] is not None}
+    if not failures:
+        cycle = later_cycle(runs)
+        if cycle is not None:
+            print(f"lock_cycle = {cycle}")
+    powers = [run["power"] for run in locked.values() if run["power"] is not None]
+    if powers:
+        print(f"power_mw = {max(powers) * 1e3:.3f}")
+    ripples = [run["ripple"] for run in locked.values() if run["ripple"] is not None]
+    if ripples:
+        print(f"vbp_ripple_mv = {max(ripples) * 1e3:.2f}")
+    print(f"cpu_max_s = {max([alignment.cpu_s, oscillator.longest_s] + [r.cpu_s for r in results.values()]):.0f}")
+
+    for sign, error in failures.items():
+        print(f"lock_{sign} failed: {error}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -34,6 +34,10 @@ def effective_cb(b, x, divide, c1):
     return b * c1 / (x * divide)
 
 
+def band_sources(band, vdd):
+    return "\n".join(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
+
+
 def gain_deck(setting, point):
     vdd, band = setting.vdd, point["band"]
     bits = " ".join(f"band{bit}" for bit in range(3))
@@ -41,7 +45,7 @@ def gain_deck(setting, point):
 .include {setting.header}
 .include {setting.netlist}
 vdd vdd 0 {vdd}
-{loop.band_sources(band, vdd)}
+{band_sources(band, vdd)}
 vctrl vctrl 0 {point['vctrl']}
 
 * bias, and the ring at rest as the load of VBP
@@ -105,9 +109,10 @@ def parse(text, names):
 def main():
     try:
         setting = spice.Setting()
-        point = loop.operating_point(setting, ())
-        fit = loop.fitted_oscillator(setting, point["band"], point["vctrl"])
-        kicked = [loop.oscillation(setting, (), point["band"], point["vctrl"], None, current) for current in (-KICK_A, KICK_A)]
+        oscillator = loop.Oscillator(setting)
+        point = loop.operating_point(oscillator, setting.vdd)
+        fit = loop.fitted_oscillator(oscillator, point["band"], point["vctrl"])
+        kicked = oscillator.points([(point["band"], point["vctrl"], current) for current in (-KICK_A, KICK_A)])
         if None in kicked:
             raise MeasurementError("the oscillator stops under the test current into VBP")
         proportional = (kicked[1]["f"] - kicked[0]["f"]) / (2 * KICK_A)

@@ -6,11 +6,15 @@ import os
 import re
 import resource
 import subprocess
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from .edges import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 # ngspice goes on after these, so the run's numbers can't be trusted
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulation\(s\) aborted|"
@@ -40,24 +44,83 @@ class Setting:
                 raise MeasurementError(f"{path} does not exist")
 
 
-def run(deck_text, folder, name):
-    """Run one deck in batch mode. A deck whose log shows an error gives nothing."""
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Job:
+    """One ngspice process started in its own folder."""
+    deck: Path
+    log: Path
+    process: subprocess.Popen
+    started: float
+    output: object
+
+
+@dataclass
+class Result:
+    log: str
+    cpu_s: float
+    wall_s: float
+
+
+def bench_deck(name):
+    """The text of a deck kept under benches/."""
+    path = BENCHES / f"{name}.sp"
+    if not path.is_file():
+        raise MeasurementError(f"{path} does not exist")
+    return path.read_text()
+
+
+def start(deck_text, folder, name, files=None):
+    """Write the deck and its side files into the folder and start ngspice on it."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    init = folder / ".spiceinit"
-    if not init.exists():
-        init.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    for file_name, text in (files or {}).items():
+        (folder / file_name).write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                              env=environment, check=False)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or FATAL.search(text):
+    output = open(log, "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                               env=environment)
+    return Job(deck, log, process, time.monotonic(), output)
+
+
+def finish(job):
+    """Wait for one job. A run whose log shows an error gives nothing."""
+    # wait4 gives this process's own CPU time, which the bench prints for each run
+    _, status, usage = os.wait4(job.process.pid, 0)
+    job.process.returncode = os.waitstatus_to_exitcode(status)
+    job.output.close()
+    wall = time.monotonic() - job.started
+    text = job.log.read_text(errors="replace")
+    if job.process.returncode != 0 or FATAL.search(text):
         line = FATAL.search(text)
-        raise MeasurementError(f"ngspice failed on {deck} ({line[0].strip() if line else f'exit {done.returncode}'}); see {log}")
-    return text
+        reason = line[0].strip() if line else f"exit {job.process.returncode}"
+        raise MeasurementError(f"ngspice failed on {job.deck} ({reason}); see {job.log}")
+    return Result(text, usage.ru_utime + usage.ru_stime, wall)
+
+
+def finish_all(jobs):
+    """Wait for every job before raising the first failure, so no run is left behind."""
+    results, failure = [], None
+    for job in jobs:
+        try:
+            results.append(finish(job))
+        except MeasurementError as error:
+            failure = failure or error
+            results.append(None)
+    if failure:
+        raise failure
+    return results
+
+
+def run(deck_text, folder, name, files=None):
+    """Run one deck in batch mode and return its log."""
+    return finish(start(deck_text, folder, name, files)).log
 
 
 def cpu_seconds():

@@ -2,10 +2,17 @@
 # test_loop.py  Loop bench pieces and the sampled gains
 # =============================================================================
 
+import math
+
+import numpy as np
 import pytest
 
 from sbpll import loop, loopgain, spice
 from sbpll.edges import MeasurementError
+
+PERIOD = 40e-9
+RELEASE = 10e-9
+VDD = 1.8
 
 
 # -----------------------------------------------------------------------------
@@ -78,7 +85,7 @@ def test_core_refuses_an_unknown_block():
 
 
 def test_band_sources_follow_the_code():
-    text = loop.band_sources(6, 1.8)
+    text = loopgain.band_sources(6, 1.8)
     assert "vband0 band0 0 0" in text
     assert "vband1 band1 0 1.8" in text
     assert "vband2 band2 0 1.8" in text
@@ -109,3 +116,288 @@ def test_clean_ngspice_run_returns_its_log(tmp_path):
     text = spice.run("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.op\n.control\nrun\nprint v(b)\n.endc\n.end\n",
                      tmp_path, "clean")
     assert "v(b) = 5.0" in text
+
+
+# -----------------------------------------------------------------------------
+# Operating-point search
+# -----------------------------------------------------------------------------
+
+def band_curve(band, vctrl):
+    """A ring 15% faster a band, 3.5 /V of relative gain, stopped above 0.95 V."""
+    if vctrl > 0.95:
+        return None
+    return {"f": 380e6 * 1.15 ** band * math.exp(-3.5 * (vctrl - 0.75)), "vctrl": vctrl}
+
+
+class Counted:
+    def __init__(self, band=None):
+        self.band, self.calls = band, 0
+
+    def bands(self, bands):
+        self.calls += len(bands)
+        return [band_curve(band, 0.75) for band in bands]
+
+    def vctrl(self, vctrl):
+        self.calls += 1
+        return band_curve(self.band, vctrl)
+
+
+def test_band_nearest_the_target_on_a_log_scale():
+    # band 4 runs at 665 MHz and band 5 at 764 MHz
+    assert loop.choose_band(Counted().bands, 700e6)[0] == 4
+    assert loop.choose_band(Counted().bands, 730e6)[0] == 5
+    assert loop.choose_band(Counted().bands, 400e6)[0] == 0
+    assert loop.choose_band(Counted().bands, 1.2e9)[0] == 7
+
+
+def test_band_search_measures_few_bands():
+    counted = Counted()
+    loop.choose_band(counted.bands, 620e6)
+    assert counted.calls == 2
+    counted = Counted()
+    loop.choose_band(counted.bands, 700e6)
+    assert counted.calls == 4
+    counted = Counted()
+    loop.choose_band(counted.bands, 1.2e9)
+    assert counted.calls == 5
+
+
+def test_band_that_stops_counts_as_slow():
+    def measure(bands):
+        return [None if band < 4 else band_curve(band, 0.75) for band in bands]
+    assert loop.choose_band(measure, 400e6)[0] == 4
+    with pytest.raises(MeasurementError):
+        loop.choose_band(lambda bands: [None] * len(bands), 700e6)
+
+
+def test_band_order_that_falls_fails():
+    def measure(bands):
+        return [band_curve(7 - band, 0.75) for band in bands]
+    with pytest.raises(MeasurementError):
+        loop.choose_band(measure, 700e6)
+
+
+def test_secant_reaches_the_target_in_few_steps():
+    counted = Counted(4)
+    start = band_curve(4, 0.75)
+    fast, slow = loop.bracket(counted.vctrl, start, 700e6, 0.1, 0.45, 1.05)
+    found = loop.secant_search(counted.vctrl, fast, slow, 700e6)
+    assert found["f"] == pytest.approx(700e6, rel=0.002)
+    assert found["vctrl"] == pytest.approx(0.75 - math.log(700 / 664.6) / 3.5, abs=2e-3)
+    assert counted.calls <= 4
+
+
+def test_secant_from_the_slow_side():
+    counted = Counted(5)
+    start = band_curve(5, 0.75)
+    fast, slow = loop.bracket(counted.vctrl, start, 700e6, 0.1, 0.45, 1.05)
+    assert fast["f"] > 700e6 > slow["f"]
+    found = loop.secant_search(counted.vctrl, fast, slow, 700e6)
+    assert found["vctrl"] > 0.75
+    assert found["f"] == pytest.approx(700e6, rel=0.002)
+
+
+def test_secant_bisects_towards_a_stopped_ring():
+    counted = Counted(0)
+    fast = band_curve(0, 0.7)
+    found = loop.secant_search(counted.vctrl, fast, {"vctrl": 1.0, "f": None}, 370e6)
+    assert found["f"] == pytest.approx(370e6, rel=0.002)
+
+
+def test_secant_refuses_a_pair_that_does_not_bracket():
+    counted = Counted(4)
+    with pytest.raises(MeasurementError):
+        loop.secant_search(counted.vctrl, band_curve(4, 0.6), band_curve(4, 0.7), 700e6)
+    with pytest.raises(MeasurementError):
+        loop.secant_search(counted.vctrl, band_curve(4, 0.8), band_curve(4, 0.7), 700e6)
+
+
+def test_target_outside_the_range_fails():
+    counted = Counted(0)
+    with pytest.raises(MeasurementError):
+        loop.bracket(counted.vctrl, band_curve(0, 0.75), 1.2e9, 0.1, 0.45, 1.05)
+
+
+def test_stop_point_of_a_known_ring():
+    calls = []
+
+    def running(values):
+        calls.append(len(values))
+        return [value < 0.8216 for value in values]
+
+    stop, found = loop.stop_point(running, 0.757, 1.257)
+    assert found
+    assert 0.8216 - 0.005 <= stop < 0.8216
+    assert set(calls) == {2}
+
+
+def test_ring_that_never_stops_is_reported_as_such():
+    stop, found = loop.stop_point(lambda values: [True] * len(values), 0.757, 1.257)
+    assert not found and stop == 1.257
+
+
+def test_converter_toggles(tmp_path):
+    time = np.linspace(0, 30e-9, 3001)
+    table = tmp_path / "ring_stop.txt"
+    running = VDD * (np.sin(2 * math.pi * 700e6 * time) > 0)
+    np.savetxt(table, np.column_stack([time, running]), header="time v(clk)", comments=" ")
+    assert loop.toggles(table, VDD)
+    stopped = np.where(time < 12e-9, running, VDD)
+    np.savetxt(table, np.column_stack([time, stopped]), header="time v(clk)", comments=" ")
+    assert not loop.toggles(table, VDD)
+    np.savetxt(table, np.column_stack([time, running]), header="time v(out)", comments=" ")
+    with pytest.raises(MeasurementError):
+        loop.toggles(table, VDD)
+
+
+# -----------------------------------------------------------------------------
+# Lock run analysis
+# -----------------------------------------------------------------------------
+
+def clock(time, edges, width=10e-9, rise=20e-12):
+    volts = np.zeros_like(time)
+    for edge in edges:
+        ramp = np.clip((time - edge + rise / 2) / rise, 0, 1)
+        volts = np.maximum(volts, VDD * ramp * (time < edge + width))
+    return volts
+
+
+def lock_table(errors_ns, extra_fb=(), missing_fb=(), first_reference=60e-9, current=None, vbp=None):
+    references = first_reference + PERIOD * np.arange(len(errors_ns))
+    feedbacks = [reference + error * 1e-9 for cycle, (reference, error) in enumerate(zip(references, errors_ns))
+                 if cycle + 1 not in missing_fb]
+    feedbacks = np.sort(np.concatenate([feedbacks, list(extra_fb)]))
+    stop = references[-1] + PERIOD / 2
+    breaks = np.concatenate([references, feedbacks])
+    time = np.unique(np.concatenate([np.arange(0, stop, 0.5e-9), breaks - 10e-12, breaks + 10e-12, [stop]]))
+    time = time[(time >= 0) & (time <= stop)]
+    return {"time": time, "ref": clock(time, references, PERIOD / 2), "fb": clock(time, feedbacks),
+            "supply": np.full_like(time, 10e-3) if current is None else current(time, references),
+            "vctrl": np.full_like(time, 0.76), "vbp": np.full_like(time, 0.76) if vbp is None else vbp(time, references)}
+
+
+def settling(first_ns, cycles=40):
+    """A decaying phase error that enters the 0.25 ns window at cycle 12."""
+    return [first_ns * 0.8 ** (cycle - 1) if cycle < 12 else 0.1 * math.copysign(1, first_ns) * 0.5 ** cycle
+            for cycle in range(1, cycles + 1)]
+
+
+def test_late_reference_gives_its_step_and_lock():
+    errors = settling(-3.0)
+    result = loop.analyse(lock_table(errors), VDD, 3.0, RELEASE)
+    assert result["errors"] == pytest.approx(errors, abs=1e-3)
+    assert result["lock_cycle"] == 12
+    assert result["power"] == pytest.approx(18e-3, rel=1e-3)
+
+
+def test_early_reference_gives_its_step_and_lock():
+    errors = settling(3.0)
+    result = loop.analyse(lock_table(errors), VDD, -3.0, RELEASE)
+    assert result["errors"][0] == pytest.approx(3.0, abs=1e-3)
+    assert result["lock_cycle"] == 12
+
+
+def test_step_of_the_wrong_sign_fails():
+    with pytest.raises(MeasurementError):
+        loop.analyse(lock_table(settling(-3.0)), VDD, -3.0, RELEASE)
+    with pytest.raises(MeasurementError):
+        loop.analyse(lock_table(settling(3.0)), VDD, 3.0, RELEASE)
+
+
+def test_wrong_alignment_edge_fails():
+    # aligned one VCO period (1.43 ns at 700 MHz) off, and not aligned at all
+    with pytest.raises(MeasurementError):
+        loop.analyse(lock_table(settling(-1.57)), VDD, 3.0, RELEASE)
+    with pytest.raises(MeasurementError):
+        loop.analyse(lock_table([0.0] * 40), VDD, 3.0, RELEASE)
+
+
+def test_period_with_two_fb_edges_fails():
+    errors = settling(-3.0)
+    extra = [60e-9 + 4 * PERIOD + 15e-9]
+    with pytest.raises(MeasurementError, match="cycle 5 holds 2"):
+        loop.analyse(lock_table(errors, extra_fb=extra), VDD, 3.0, RELEASE)
+
+
+def test_period_with_no_fb_edge_fails():
+    with pytest.raises(MeasurementError):
+        loop.analyse(lock_table(settling(-3.0), missing_fb=(5,)), VDD, 3.0, RELEASE)
+
+
+def test_fb_edge_before_the_first_period_fails():
+    with pytest.raises(MeasurementError):
+        loop.analyse(lock_table(settling(-3.0), extra_fb=[20e-9]), VDD, 3.0, RELEASE)
+
+
+def test_wrong_count_of_reference_edges_fails():
+    with pytest.raises(MeasurementError):
+        loop.analyse(lock_table(settling(-3.0, 39)), VDD, 3.0, RELEASE)
+
+
+def test_power_is_taken_over_whole_periods_after_lock():
+    # 30 mA until the lock cycle's reference edge, 10 mA after it
+    def current(time, references):
+        return np.where(time < references[11], 30e-3, 10e-3)
+    result = loop.analyse(lock_table(settling(-3.0), current=current), VDD, 3.0, RELEASE)
+    assert result["power"] == pytest.approx(18e-3, rel=2e-3)
+
+
+def test_unlocked_run_gives_no_power_lock_or_ripple():
+    errors = [-3.0 + 0.05 * cycle for cycle in range(40)]
+    result = loop.analyse(lock_table(errors), VDD, 3.0, RELEASE)
+    assert result["lock_cycle"] is None
+    assert result["power"] is None
+    assert result["ripple"] is None
+
+
+def test_lock_on_the_last_edge_gives_no_power():
+    errors = [-3.0] * 39 + [0.0]
+    result = loop.analyse(lock_table(errors), VDD, 3.0, RELEASE)
+    assert result["lock_cycle"] == 40
+    assert result["power"] is None
+
+
+def test_ripple_covers_the_last_ten_cycles_only():
+    # 100 mV before the window, 30 mV inside it
+    def vbp(time, references):
+        wave = np.full_like(time, 0.76)
+        wave[(time > references[5]) & (time < references[5] + 1e-9)] += 0.1
+        wave[(time > references[35]) & (time < references[35] + 1e-9)] += 0.03
+        return wave
+    result = loop.analyse(lock_table(settling(-3.0), vbp=vbp), VDD, 3.0, RELEASE)
+    assert result["ripple"] == pytest.approx(0.03, abs=1e-6)
+    assert result["vbp_peak"] == pytest.approx(0.86, abs=1e-6)
+
+
+def test_later_cycle_of_both_signs():
+    late, early = {"lock_cycle": 12}, {"lock_cycle": 20}
+    assert loop.later_cycle({"late": late, "early": early}) == 20
+    assert loop.later_cycle({"late": early, "early": late}) == 20
+    assert loop.later_cycle({"late": late, "early": {"lock_cycle": None}}) is None
+    assert loop.later_cycle({}) is None
+
+
+def test_both_signs_are_run():
+    assert loop.SIGNS == {"late": 3.0, "early": -3.0}
+
+
+def test_setup_carries_the_parameters(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    setting = spice.Setting({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+                             "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"})
+    text = loop.setup_text(setting, (), {"band": 4, "vc": 0.75})
+    assert f".include {header}" in text and f".include {netlist}" in text
+    assert ".param band=4 vc=0.75" in text
+    with pytest.raises(MeasurementError):
+        loop.setup_text(setting, ("ring",), {"band": 4})
+
+
+def test_bench_decks_read_their_setup():
+    for name in ("lock", "oscillator", "ring_stop"):
+        text = spice.bench_deck(name)
+        assert text.startswith(f"* {name}: ")
+        assert f".include {name}_setup.spice" in text
+    with pytest.raises(MeasurementError):
+        spice.bench_deck("nokit")
