@@ -72,7 +72,7 @@ bseen    fb_seen  0         v={aligning}*(time > {release})*v(fb)/{vdd}
 .ic v(xdut.vctrl)={vctrl0} v(xdut.vbp)={vbp0} v(xdut.vbn)={vbn0}
 +   v(xdut.outp)={vdd} v(xdut.outn)={vctrl0}
 
-.save v(xdut.ref_buf) v(fb) i(vsense) v(xdut.vctrl) v(xdut.vbp) v(fb_seen)
+.save v(xdut.ref_buf) v(fb) i(vsense) v(xdut.vctrl) v(xdut.vbp) v(xdut.clk) v(fb_seen)
 .tran 5p {tstop} 0 {tmax}
 
 .control
@@ -80,6 +80,6 @@ set wr_singlescale
 set wr_vecnames
 stop when v(fb_seen) > 0.5
 run
-wrdata lock.txt v(xdut.ref_buf) v(fb) i(vsense) v(xdut.vctrl) v(xdut.vbp)
+wrdata lock.txt v(xdut.ref_buf) v(fb) i(vsense) v(xdut.vctrl) v(xdut.vbp) v(xdut.clk)
 .endc
 .end

@@ -30,10 +30,15 @@ SECANT_STEPS = 4
 STOP_SPAN_V = 0.5
 STOP_RESOLUTION_V = 0.005
 PARALLEL = 2
+INJECT_A = 50e-6
+CHECK_STEP_NS = 0.2
+CHECK_CYCLES = 11
+SETTLE_MAX_STEP_NS = 0.1
 BLOCKS = ("pfd", "lockdet", "cp1", "cp2", "lpf", "biasgen", "vbuf", "ring", "d2s", "outbuf", "divider", "dutymon")
 
 # a step of +3 ns puts the reference 3 ns after the first fb edge
 SIGNS = {"late": STEP_NS, "early": -STEP_NS}
+CHECK_SIGNS = {"late": CHECK_STEP_NS, "early": -CHECK_STEP_NS}
 
 
 # -----------------------------------------------------------------------------
@@ -284,23 +289,27 @@ def fitted_oscillator(oscillator, band, vctrl):
 # Lock runs
 # -----------------------------------------------------------------------------
 
-def lock_task(setting, behavioural, point, fit, name, first_reference_ns, stop_ns, aligning):
+def lock_task(setting, behavioural, point, fit, name, first_reference_ns, stop_ns, aligning, core=None,
+              max_step_ns=MAX_STEP_NS):
     parameters = {"band": point["band"], "divide": N_DIVIDE, "vctrl0": f"{point['vctrl']:.6f}",
                   "vbp0": f"{point['vbp']:.6f}", "vbn0": f"{point['vbn']:.6f}", "release": f"{RELEASE_NS}n",
-                  "tref": f"{first_reference_ns:.4f}n", "tstop": f"{stop_ns:.4f}n", "tmax": f"{MAX_STEP_NS:.4f}n",
+                  "tref": f"{first_reference_ns:.4f}n", "tstop": f"{stop_ns:.4f}n", "tmax": f"{max_step_ns:.4f}n",
                   "aligning": int(aligning)}
     # KLU takes a fifth off a transistor run but runs out of memory with the XSPICE models
     options = ".option method=trap" + ("" if behavioural else " klu")
-    files = {"lock_setup.spice": setup_text(setting, behavioural, parameters, fit, options + "\n.include core.spice"),
-             "core.spice": core_text(behavioural)}
+    includes = [options, ".include core.spice"]
+    if core is not None and not behavioural:
+        includes.insert(0, f".include {spice.ROOT / 'spice' / 'behavioural.spice'}")
+    files = {"lock_setup.spice": setup_text(setting, behavioural, parameters, fit, "\n".join(includes)),
+             "core.spice": core_text(behavioural) if core is None else core}
     return spice.bench_deck("lock"), setting.folder / name, "lock", files
 
 
 def lock_columns(folder):
-    names = ("v(xdut.ref_buf)", "v(fb)", "i(vsense)", "v(xdut.vctrl)", "v(xdut.vbp)")
+    names = ("v(xdut.ref_buf)", "v(fb)", "i(vsense)", "v(xdut.vctrl)", "v(xdut.vbp)", "v(xdut.clk)")
     columns = read_columns(folder / "lock.txt", names)
-    return {"time": columns["time"], "ref": columns[names[0]], "fb": columns[names[1]],
-            "supply": columns[names[2]], "vctrl": columns[names[3]], "vbp": columns[names[4]]}
+    return {"time": columns["time"], "ref": columns[names[0]], "fb": columns[names[1]], "supply": columns[names[2]],
+            "vctrl": columns[names[3]], "vbp": columns[names[4]], "clk": columns[names[5]]}
 
 
 def first_feedback_edge(columns, vdd, release_s):
@@ -339,63 +348,180 @@ def later_cycle(runs):
     return None if not cycles or None in cycles else max(cycles)
 
 
-def lock_runs(setting, behavioural, point, fit):
-    """The alignment run, then one lock run for each sign, side by side."""
+# -----------------------------------------------------------------------------
+# Two-run fallback
+# -----------------------------------------------------------------------------
+
+def ring_load(setting, point):
+    """Small-signal capacitance that the ring puts on VBN and VBP at the lock point."""
+    parameters = {"band": point["band"], "vbn": f"{point['vbn']:.6f}", "vbp": f"{point['vbp']:.6f}"}
+    files = {"ring_load_setup.spice": setup_text(setting, (), parameters)}
+    result = spice.finish(spice.start(spice.bench_deck("ring_load"), setting.folder / "ring_load", "ring_load", files))
+    values = spice.parse(result.log, ("cvbn_f", "cvbp_f"))
+    if not all(0 < value < 1e-10 for value in values.values()):
+        raise MeasurementError(f"the ring's load on its bias nodes reads {values}")
+    return values["cvbn_f"], values["cvbp_f"], result.cpu_s
+
+
+def oscillator_plane(point, kicked, moved):
+    """f0 and the gains from VBN and VBP of a plane through the lock point.
+
+    kicked: two runs with a test current into VBP, so VBP moves alone.
+    moved: two runs at VCTRL either side, where VBN and VBP move together.
+    """
+    if None in kicked or None in moved:
+        raise MeasurementError("the oscillator stops near its operating point")
+    low, high = kicked
+    if abs(high["vbp"] - low["vbp"]) < 1e-4:
+        raise MeasurementError("the test current does not move VBP")
+    kvbp = (high["f"] - low["f"]) / (high["vbp"] - low["vbp"])
+    low, high = moved
+    if abs(high["vbn"] - low["vbn"]) < 1e-4:
+        raise MeasurementError("VCTRL does not move VBN")
+    kvbn = (high["f"] - low["f"] - kvbp * (high["vbp"] - low["vbp"])) / (high["vbn"] - low["vbn"])
+    return {"f0": point["f"], "vbn0": point["vbn"], "vbp0": point["vbp"], "kvbn": kvbn, "kvbp": kvbp}
+
+
+def settle_core_text(model):
+    """The analog top with the ring, converter, output path and divider replaced by the fitted oscillator model."""
+    text = (spice.ROOT / "spice" / "sbpll_core.spice").read_text()
+    values = " ".join(f"{name}={value:.6g}" for name, value in model.items())
+    text, count = re.subn(r"(?m)^x\w+\s.*\sring\s*$",
+                          f"xoscillator vdd vss vbn vbp div_rst fb oscillator_model n={N_DIVIDE} {values}", text)
+    if count != 1:
+        raise MeasurementError(f"the core instantiates ring {count} times, not once")
+    for block in ("d2s", "outbuf", "divider", "dutymon"):
+        text, count = re.subn(rf"(?m)^x\w+\s.*\s{block}\s*\n", "", text)
+        if count != 1:
+            raise MeasurementError(f"the core instantiates {block} {count} times, not once")
+    bleed = "\n".join(f"rbleed_{net} {net} vss 1meg" for net in ("outp", "outn", "clk", "clk_out", "duty_lo", "duty_hi"))
+    return text.replace(".ends sbpll_core", f"* nets left without a driver\n{bleed}\n.ends sbpll_core")
+
+
+def check_count(clock_edges, feedback_edges, divide):
+    """Every fb period must hold exactly N rising edges of the oscillator's clock."""
+    clock_edges, feedback_edges = np.asarray(clock_edges, float), np.asarray(feedback_edges, float)
+    if feedback_edges.size < 2:
+        raise MeasurementError("fewer than two fb edges to count between")
+    for first, second in zip(feedback_edges[:-1], feedback_edges[1:]):
+        count = np.count_nonzero((clock_edges >= first) & (clock_edges < second))
+        if count != divide:
+            raise MeasurementError(f"the fb period from {first * 1e9:.3f} ns holds {count} clock edges, not {divide}")
+
+
+def check_correction(errors_ns):
+    """The first correction must move the phase error towards zero."""
+    if len(errors_ns) < 2:
+        raise MeasurementError("fewer than two phase errors")
+    if errors_ns[0] == 0 or (errors_ns[1] - errors_ns[0]) * errors_ns[0] >= 0:
+        raise MeasurementError(f"the phase error went from {errors_ns[0]:.3f} to {errors_ns[1]:.3f} ns, "
+                               "a correction of the wrong sign")
+
+
+def paired_runs(setting, behavioural, point, fit, prefix, signs, cycles, core=None, max_step_ns=MAX_STEP_NS,
+                checked=False):
+    """An alignment run, then one run a sign, side by side. Returns the runs, failures and their results."""
     release_s = RELEASE_NS * 1e-9
     stop = RELEASE_NS + 2e9 * N_DIVIDE / F_TARGET
-    alignment = spice.finish(spice.start(*lock_task(setting, behavioural, point, fit, "align", stop + 100, stop, True)))
-    first_feedback = first_feedback_edge(lock_columns(setting.folder / "align"), setting.vdd, release_s) * 1e9
+    alignment = spice.finish(spice.start(*lock_task(setting, behavioural, point, fit, f"{prefix}align", stop + 100,
+                                                    stop, True, core, max_step_ns)))
+    first_feedback = first_feedback_edge(lock_columns(setting.folder / f"{prefix}align"), setting.vdd, release_s) * 1e9
+    folder = prefix or "lock_"
 
     tasks = {}
-    for sign, step in SIGNS.items():
+    for sign, step in signs.items():
         first_reference = first_feedback + step
-        tasks[sign] = lock_task(setting, behavioural, point, fit, f"lock_{sign}", first_reference,
-                                first_reference + (CYCLES - 0.5) * PERIOD_NS, False)
-    results = spice.finish_all([spice.start(*task) for task in tasks.values()])
+        tasks[sign] = lock_task(setting, behavioural, point, fit, f"{folder}{sign}", first_reference,
+                                first_reference + (cycles - 0.5) * PERIOD_NS, False, core, max_step_ns)
+    results = dict(zip(tasks, spice.finish_all([spice.start(*task) for task in tasks.values()])))
 
     runs, failures = {}, {}
-    for (sign, task), result in zip(tasks.items(), results):
+    for sign, task in tasks.items():
         try:
-            runs[sign] = analyse(lock_columns(task[1]), setting.vdd, SIGNS[sign], release_s)
+            columns = lock_columns(task[1])
+            runs[sign] = analyse(columns, setting.vdd, signs[sign], release_s, cycles)
+            if checked:
+                feedbacks = rising_edges(columns["time"], columns["fb"], setting.vdd / 2)
+                check_count(rising_edges(columns["time"], columns["clk"], setting.vdd / 2),
+                            feedbacks[feedbacks > release_s], N_DIVIDE)
+                check_correction(runs[sign]["errors"])
         except MeasurementError as error:
             failures[sign] = error
+            runs.pop(sign, None)
             continue
-        runs[sign].update(cpu_s=result.cpu_s, wall_s=result.wall_s)
         np.savetxt(task[1] / "phase_error.txt",
-                   np.column_stack([np.arange(1, CYCLES + 1), runs[sign]["references"] * 1e9, runs[sign]["errors"]]),
+                   np.column_stack([np.arange(1, cycles + 1), runs[sign]["references"] * 1e9, runs[sign]["errors"]]),
                    header="cycle reference_ns phase_error_ns")
-    return alignment, first_feedback, runs, failures, dict(zip(tasks, results))
+    return alignment, first_feedback, runs, failures, results
 
 
 # -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
 
-def report_run(sign, run, result):
-    print(f"# lock_{sign}: reference {SIGNS[sign]:+.1f} ns from the first fb edge")
+def report_run(name, title, step, run, result):
+    print(f"# {title}: reference {step:+.2f} ns from the first fb edge")
     for error in run["errors"]:
-        print(f"phase_error_{sign}_ns = {error:.4f}")
+        print(f"phase_error_{name}_ns = {error:.4f}")
     if run["lock_cycle"] is None:
-        print(f"lock_{sign}: no lock, the phase error ends at {run['errors'][-1]:.3f} ns", file=sys.stderr)
+        print(f"{name}: no lock, the phase error ends at {run['errors'][-1]:.3f} ns", file=sys.stderr)
     else:
-        print(f"lock_cycle_{sign} = {run['lock_cycle']}")
+        print(f"lock_cycle_{name} = {run['lock_cycle']}")
     if run["power"] is not None:
-        print(f"power_{sign}_mw = {run['power'] * 1e3:.3f}")
-    print(f"vbp_peak_{sign}_v = {run['vbp_peak']:.4f}")
+        print(f"power_{name}_mw = {run['power'] * 1e3:.3f}")
+    print(f"vbp_peak_{name}_v = {run['vbp_peak']:.4f}")
     if run["ripple"] is not None:
-        print(f"vbp_ripple_{sign}_mv = {run['ripple'] * 1e3:.2f}")
-    print(f"cpu_{sign}_s = {result.cpu_s:.0f}")
-    print(f"wall_{sign}_s = {result.wall_s:.0f}")
+        print(f"vbp_ripple_{name}_mv = {run['ripple'] * 1e3:.2f}")
+    print(f"cpu_{name}_s = {result.cpu_s:.0f}")
+    print(f"wall_{name}_s = {result.wall_s:.0f}")
+
+
+def report_pair(prefix, signs, alignment, runs, failures, results):
+    print(f"cpu_{prefix}align_s = {alignment.cpu_s:.0f}")
+    for sign in signs:
+        if sign in runs:
+            report_run(f"{prefix}{sign}", f"{prefix or 'lock_'}{sign}", signs[sign], runs[sign], results[sign])
+    for sign, error in failures.items():
+        print(f"{prefix or 'lock_'}{sign} failed: {error}", file=sys.stderr)
+
+
+def locked_figures(settling, locked_runs, stop, stopped, source):
+    """The lock cycle, power, ripple and kick margin, each from the runs that the row assumes."""
+    if stopped:
+        print(f"vbp_stop_v = {stop:.4f}")
+    else:
+        print(f"# the ring still runs at VBP = {stop:.3f} V, so the stop point lies above it")
+        print(f"vbp_stop_above_v = {stop:.4f}")
+    if settling:
+        worst_peak = max(run["vbp_peak"] for run in settling.values())
+        print(f"# vbp_peak_v and kick_margin_v from the {source}")
+        print(f"vbp_peak_v = {worst_peak:.4f}")
+        print(f"kick_margin_v = {stop - worst_peak:.4f}")
+    cycle = later_cycle(settling) if len(settling) == len(SIGNS) else None
+    if cycle is not None:
+        print(f"# lock_cycle from the {source}")
+        print(f"lock_cycle = {cycle}")
+    locked = [run for run in locked_runs.values() if run["lock_cycle"] is not None]
+    powers = [run["power"] for run in locked if run["power"] is not None]
+    if powers:
+        print(f"power_mw = {max(powers) * 1e3:.3f}")
+    ripples = [run["ripple"] for run in locked if run["ripple"] is not None]
+    if ripples:
+        print(f"vbp_ripple_mv = {max(ripples) * 1e3:.2f}")
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Lock runs of the whole loop from preset codes")
     parser.add_argument("--behavioural", default="", help="blocks swapped for their models, comma separated")
     parser.add_argument("--fit", default="", help="F0,V0,KVCO of the behavioural ring in place of a fit to the transistors")
+    parser.add_argument("--fallback", default="", help="corners that take the two-run fallback, comma separated")
     options = parser.parse_args(arguments)
     behavioural = tuple(block for block in options.behavioural.split(",") if block)
     try:
         setting = spice.Setting()
+        fallback = setting.corner in options.fallback.split(",")
+        if fallback and behavioural:
+            raise MeasurementError("the fallback fits its own oscillator model, so it takes no --behavioural")
         fit = None
         if options.fit:
             fit = dict(zip(("f0", "v0", "kvco"), map(float, options.fit.split(","))))
@@ -408,7 +534,18 @@ def main(arguments=None):
         stop, stopped = stop_point(lambda values: oscillator.running(point["band"], point["vbn"], values),
                                    point["vbp"], min(setting.vdd, point["vbp"] + STOP_SPAN_V))
         stop_runs, stop_cpu = oscillator.runs - search_runs, oscillator.cpu_s - search_cpu
-        alignment, first_feedback, runs, failures, results = lock_runs(setting, behavioural, point, fit)
+        if fallback:
+            kicked = oscillator.points([(point["band"], point["vctrl"], current) for current in (-INJECT_A, INJECT_A)])
+            moved = oscillator.points([(point["band"], point["vctrl"] + delta) for delta in (-0.02, 0.02)])
+            model = oscillator_plane(point, kicked, moved)
+            cvbn, cvbp, load_cpu = ring_load(setting, point)
+            model.update(vstop=stop, cvbn=cvbn, cvbp=cvbp)
+            settle = paired_runs(setting, (), point, None, "settle_", SIGNS, CYCLES, settle_core_text(model),
+                                 SETTLE_MAX_STEP_NS)
+            check = paired_runs(setting, (), point, None, "check_", CHECK_SIGNS, CHECK_CYCLES, checked=True)
+            pairs = {"settle_": (SIGNS, settle), "check_": (CHECK_SIGNS, check)}
+        else:
+            pairs = {"": (SIGNS, paired_runs(setting, behavioural, point, fit, "", SIGNS, CYCLES))}
     except MeasurementError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
@@ -424,38 +561,32 @@ def main(arguments=None):
     print(f"cpu_search_s = {search_cpu:.0f}")
     print(f"stop_runs = {stop_runs}")
     print(f"cpu_stop_s = {stop_cpu:.0f}")
-    print(f"first_fb_ns = {first_feedback:.3f}")
-    print(f"cpu_align_s = {alignment.cpu_s:.0f}")
-    for sign in SIGNS:
-        if sign in runs:
-            report_run(sign, runs[sign], results[sign])
+    if fallback:
+        print("# two-run fallback: settling runs with the oscillator and divider as a model fitted at this corner,")
+        print("# then ten reference cycles on transistors alone started inside the lock window")
+        print(f"oscillator_f0_mhz = {model['f0'] / 1e6:.3f}")
+        print(f"oscillator_kvbn_mhz_per_v = {model['kvbn'] / 1e6:.1f}")
+        print(f"oscillator_kvbp_mhz_per_v = {model['kvbp'] / 1e6:.1f}")
+        print(f"ring_load_vbn_ff = {cvbn * 1e15:.1f}")
+        print(f"ring_load_vbp_ff = {cvbp * 1e15:.1f}")
+        print(f"cpu_load_s = {load_cpu:.0f}")
+    longest = [oscillator.longest_s]
+    failed = False
+    for prefix, (signs, (alignment, first_feedback, runs, failures, results)) in pairs.items():
+        print(f"first_fb_{prefix}ns = {first_feedback:.3f}")
+        report_pair(prefix, signs, alignment, runs, failures, results)
+        longest += [alignment.cpu_s] + [result.cpu_s for result in results.values()]
+        failed = failed or bool(failures)
 
-    # the stop point, its margin over the worse peak, and the locked figures
-    if stopped:
-        print(f"vbp_stop_v = {stop:.4f}")
+    if fallback:
+        settling, check = pairs["settle_"][1][2], pairs["check_"][1][2]
+        if not failed:
+            locked_figures(settling, check, stop, stopped, "settling runs (behavioural oscillator and divider)")
     else:
-        print(f"# the ring still runs at VBP = {stop:.3f} V, so the stop point lies above it")
-        print(f"vbp_stop_above_v = {stop:.4f}")
-    if runs:
-        worst_peak = max(run["vbp_peak"] for run in runs.values())
-        print(f"vbp_peak_v = {worst_peak:.4f}")
-        print(f"kick_margin_v = {stop - worst_peak:.4f}")
-    locked = {sign: run for sign, run in runs.items() if run["lock_cycle"] is not None}
-    if not failures:
-        cycle = later_cycle(runs)
-        if cycle is not None:
-            print(f"lock_cycle = {cycle}")
-    powers = [run["power"] for run in locked.values() if run["power"] is not None]
-    if powers:
-        print(f"power_mw = {max(powers) * 1e3:.3f}")
-    ripples = [run["ripple"] for run in locked.values() if run["ripple"] is not None]
-    if ripples:
-        print(f"vbp_ripple_mv = {max(ripples) * 1e3:.2f}")
-    print(f"cpu_max_s = {max([alignment.cpu_s, oscillator.longest_s] + [r.cpu_s for r in results.values()]):.0f}")
-
-    for sign, error in failures.items():
-        print(f"lock_{sign} failed: {error}", file=sys.stderr)
-    return 1 if failures else 0
+        runs = pairs[""][1][2] if not failed else {}
+        locked_figures(runs, runs, stop, stopped, "lock runs (transistors)" if not behavioural else f"lock runs ({kind})")
+    print(f"cpu_max_s = {max(longest):.0f}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ import numpy as np
 
 from . import loop, spice
 from .edges import MeasurementError
+from .spice import parse
 
 AC_HZ = 1e6
 KICK_A = 50e-6
@@ -91,19 +92,6 @@ print r
 .endc
 .end
 """
-
-
-def parse(text, names):
-    values = {}
-    for name in names:
-        found = [line.split("=")[-1] for line in text.splitlines() if line.strip().startswith(f"{name} =")]
-        if len(found) != 1:
-            raise MeasurementError(f"the gain deck printed {len(found)} values of {name}, not one")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise MeasurementError(f"{name} = {found[0]!r} is not a number") from None
-    return values
 
 
 def main():

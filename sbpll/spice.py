@@ -123,6 +123,20 @@ def run(deck_text, folder, name, files=None):
     return finish(start(deck_text, folder, name, files)).log
 
 
+def parse(text, names):
+    """Values that a deck printed as "name = number", exactly one of each."""
+    values = {}
+    for name in names:
+        found = [line.split("=")[-1] for line in text.splitlines() if line.strip().startswith(f"{name} =")]
+        if len(found) != 1:
+            raise MeasurementError(f"the deck printed {len(found)} values of {name}, not one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise MeasurementError(f"{name} = {found[0]!r} is not a number") from None
+    return values
+
+
 def cpu_seconds():
     """CPU time of the finished child processes (the ngspice runs)."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,9 +1,10 @@
 * =============================================================================
 * behavioural.spice  Behavioural stand-ins of the loop's blocks
 * =============================================================================
-* These subcircuits share their ports with the transistor cells. They serve the
-* first closing of the loop and the settling run with a fitted oscillator and
-* divider, and are never part of the IP.
+* These subcircuits share their ports with the transistor cells, except the
+* oscillator model, which stands in for the ring, converter and divider
+* together. They serve the first closing of the loop and the settling run with
+* a fitted oscillator and divider, and are never part of the IP.
 
 * ----------------------------------------------------------------- bridges
 .model pfd_in      adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1p fall_delay=1p)
@@ -102,3 +103,28 @@ rhold  hold  vss 1k
 rlo duty_lo vss 1k
 rhi duty_hi vss 1k
 .ends dutymon_model
+
+* ------------------------------------------------- oscillator and divider
+* The ring and the divider as one quadrature oscillator at f/n, so the run
+* carries no VCO-rate edges and can take reference-rate steps. The frequency
+* is a plane in VBN and VBP fitted at the corner, and falls to zero within
+* about 20 mV once VBP passes the ring's measured stop point. While rst is
+* high the state is held just past the fb edge, so the first edge comes
+* nearly n oscillator cycles after release. The ring's gate load stays on
+* VBN and VBP.
+.subckt oscillator_model vdd vss vbn vbp rst fb f0=700e6 vbn0=0.83 vbp0=0.76 kvbn=1e9 kvbp=-1e9
++ vstop=0.9 n=28 cvbn=100f cvbp=100f
+.param held=0.05
+cvbn   vbn vss {cvbn}
+cvbp   vbp vss {cvbp}
+bfreq  omega vss v={2*pi/n}*max(0, {f0}+{kvbn}*(v(vbn)-{vbn0})+{kvbp}*(v(vbp)-{vbp0}))
++      *(1-tanh(max(0, v(vbp)-{vstop})*100))
+brst   hold vss v=v(rst)/{vdd}
+bx     vss x i=(-v(omega)*v(y)+1e9*(1-v(x)*v(x)-v(y)*v(y))*v(x))*1e-9*(1-v(hold))
++      +v(hold)*({cos(held)}-v(x))
+by     vss y i=( v(omega)*v(x)+1e9*(1-v(x)*v(x)-v(y)*v(y))*v(y))*1e-9*(1-v(hold))
++      +v(hold)*({sin(held)}-v(y))
+cx     x vss 1e-9
+cy     y vss 1e-9
+bfb    fb vss v={vdd}*(1+tanh(100*v(y)))/2
+.ends oscillator_model

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from sbpll.edges import (MeasurementError, average_power, lock_cycle, phase_errors, read_table,
-                         rising_edges)
+from sbpll.edges import (MeasurementError, average_power, check_first_error, check_one_edge, edges_per_period,
+                         lock_cycle, phase_errors, read_columns, read_table, rising_edges)
 
 
 def square(period, delay, stop, step=1e-12, high=1.8):
@@ -138,3 +138,59 @@ def test_table_that_is_missing_or_garbled_fails(tmp_path):
     good = tmp_path / "good.txt"
     good.write_text("0 1 2\n1e-9 2 3\n")
     assert read_table(good, 3).shape == (2, 3)
+
+
+# -----------------------------------------------------------------------------
+# Named columns
+# -----------------------------------------------------------------------------
+
+def test_columns_are_found_by_name_in_any_order(tmp_path):
+    table = tmp_path / "lock.txt"
+    table.write_text(" time v(fb) i(vsense) v(xdut.vbp)\n 0 0.1 1e-3 0.7\n 1e-9 1.7 2e-3 0.8\n")
+    columns = read_columns(table, ("v(xdut.vbp)", "v(fb)"))
+    assert columns["v(fb)"] == pytest.approx([0.1, 1.7])
+    assert columns["v(xdut.vbp)"] == pytest.approx([0.7, 0.8])
+    assert columns["time"] == pytest.approx([0, 1e-9])
+
+
+def test_columns_missing_twice_or_garbled_fail(tmp_path):
+    table = tmp_path / "lock.txt"
+    table.write_text(" time v(fb) v(fb)\n 0 1 2\n 1e-9 1 2\n")
+    with pytest.raises(MeasurementError):
+        read_columns(table, ("v(fb)",))
+    table.write_text(" time v(fb)\n 0 1\n 1e-9 1\n")
+    with pytest.raises(MeasurementError):
+        read_columns(table, ("v(ref)",))
+    table.write_text(" 0 1\n 1e-9 1\n")
+    with pytest.raises(MeasurementError):
+        read_columns(table, ("v(fb)",))
+    table.write_text(" time v(fb)\n 0 1\n 1e-9\n")
+    with pytest.raises(MeasurementError):
+        read_columns(table, ("v(fb)",))
+    with pytest.raises(MeasurementError):
+        read_columns(tmp_path / "absent.txt", ("v(fb)",))
+
+
+# -----------------------------------------------------------------------------
+# Checks of a lock run
+# -----------------------------------------------------------------------------
+
+def test_one_fb_edge_in_each_period():
+    reference = 60e-9 + 40e-9 * np.arange(5)
+    check_one_edge(reference, reference - 3e-9, 40e-9, 10e-9)
+    check_one_edge(reference, reference + 19e-9, 40e-9, 10e-9)
+    with pytest.raises(MeasurementError, match="cycle 3 holds 0"):
+        check_one_edge(reference, np.delete(reference, 2), 40e-9, 10e-9)
+    with pytest.raises(MeasurementError, match="cycle 2 holds 2"):
+        check_one_edge(reference, np.sort(np.append(reference, 105e-9)), 40e-9, 10e-9)
+    with pytest.raises(MeasurementError):
+        check_one_edge(reference, np.append(reference, 300e-9), 40e-9, 10e-9)
+    assert list(edges_per_period(reference, np.append(reference, 5e-9), 40e-9, 10e-9)) == [1] * 5
+
+
+def test_first_error_must_be_the_step():
+    check_first_error([-3.1, -1.0], 3.0)
+    check_first_error([2.8, 1.0], -3.0)
+    for errors, step in (([-3.4], 3.0), ([3.0], 3.0), ([-1.57], 3.0), ([2.6], -3.0), ([], 3.0), ([float("nan")], 3.0)):
+        with pytest.raises(MeasurementError):
+            check_first_error(errors, step)

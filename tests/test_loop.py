@@ -401,3 +401,62 @@ def test_bench_decks_read_their_setup():
         assert f".include {name}_setup.spice" in text
     with pytest.raises(MeasurementError):
         spice.bench_deck("nokit")
+
+
+# -----------------------------------------------------------------------------
+# Two-run fallback
+# -----------------------------------------------------------------------------
+
+def test_count_of_clock_edges_per_fb_period():
+    clock = np.arange(0, 200e-9, 1 / 700e6) + 0.1e-9
+    feedbacks = clock[::28][:5] + 0.3e-9
+    loop.check_count(clock, feedbacks, 28)
+    with pytest.raises(MeasurementError, match="holds 28 clock edges, not 27"):
+        loop.check_count(clock, feedbacks, 27)
+    with pytest.raises(MeasurementError):
+        loop.check_count(np.delete(clock, 40), feedbacks, 28)
+    with pytest.raises(MeasurementError):
+        loop.check_count(clock, feedbacks[:1], 28)
+
+
+def test_correction_must_move_towards_zero():
+    loop.check_correction([-0.2, -0.12, -0.05])
+    loop.check_correction([0.2, 0.15])
+    for errors in ([-0.2, -0.3], [0.2, 0.25], [0.2, 0.2], [0.0, 0.1], [0.2]):
+        with pytest.raises(MeasurementError):
+            loop.check_correction(errors)
+
+
+def plane_point(vbn, vbp):
+    # 700 MHz at the lock point, +2.5 GHz/V from VBN, -0.7 GHz/V from VBP
+    return {"f": 700e6 + 2.5e9 * (vbn - 0.83) - 0.7e9 * (vbp - 0.76), "vbn": vbn, "vbp": vbp}
+
+
+def test_oscillator_plane_separates_the_two_gains():
+    point = plane_point(0.83, 0.76)
+    kicked = [plane_point(0.83, 0.74), plane_point(0.83, 0.78)]
+    moved = [plane_point(0.81, 0.74), plane_point(0.85, 0.78)]
+    model = loop.oscillator_plane(point, kicked, moved)
+    assert model["kvbp"] == pytest.approx(-0.7e9)
+    assert model["kvbn"] == pytest.approx(2.5e9)
+    assert model["f0"] == 700e6 and model["vbn0"] == 0.83 and model["vbp0"] == 0.76
+    swapped = loop.oscillator_plane(point, kicked[::-1], moved[::-1])
+    assert swapped["kvbp"] == pytest.approx(-0.7e9) and swapped["kvbn"] == pytest.approx(2.5e9)
+
+
+def test_oscillator_plane_refuses_a_stopped_or_unmoved_ring():
+    point = plane_point(0.83, 0.76)
+    with pytest.raises(MeasurementError):
+        loop.oscillator_plane(point, [None, point], [point, point])
+    with pytest.raises(MeasurementError):
+        loop.oscillator_plane(point, [point, point], [plane_point(0.81, 0.74), plane_point(0.85, 0.78)])
+
+
+def test_settling_core_holds_the_model_in_place_of_the_oscillator_path():
+    text = loop.settle_core_text({"f0": 700e6, "kvbp": -0.7e9})
+    assert text.count("oscillator_model") == 1
+    assert "f0=7e+08" in text and "kvbp=-7e+08" in text and "n=28" in text
+    for block in ("ring", "d2s", "outbuf", "divider", "dutymon"):
+        assert not any(line.split()[-1] == block for line in text.splitlines() if line.startswith("x"))
+    assert "rbleed_clk_out clk_out vss 1meg" in text
+    assert " pfd\n" in text and " cp2\n" in text
