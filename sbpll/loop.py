@@ -9,6 +9,8 @@ import sys
 
 import numpy as np
 
+from . import fit as block_fit
+from . import model as loop_model
 from . import spice
 from .edges import (MeasurementError, check_first_error, check_one_edge, lock_cycle, locked_power, peak,
                     phase_errors, read_columns, rising_edges, ripple)
@@ -456,6 +458,34 @@ def paired_runs(setting, behavioural, point, fit, prefix, signs, cycles, core=No
 
 
 # -----------------------------------------------------------------------------
+# Model agreement
+# -----------------------------------------------------------------------------
+
+def model_error(transistor_ns, model_ns, step_ns=STEP_NS):
+    """Largest |model - transistor| phase error over the run as a share of the step (%), for each sign."""
+    shares = {}
+    for sign, errors in transistor_ns.items():
+        errors = np.asarray(errors, float)
+        predicted = np.asarray(model_ns.get(sign, ()), float)
+        if predicted.shape != errors.shape or errors.size == 0 or not np.all(np.isfinite(predicted)):
+            raise MeasurementError(f"the model gave {predicted.size} phase errors for {sign}, "
+                                   f"against {errors.size} from the run")
+        shares[sign] = 100 * float(np.max(np.abs(predicted - errors))) / step_ns
+    return shares
+
+
+def model_responses(setting, band, signs, cycles=CYCLES):
+    """The model fitted to the blocks at this corner, on the band in use, and its phase steps (ns)."""
+    try:
+        parameters = block_fit.measure(setting, bands=[band])
+        return parameters, {sign: np.asarray(loop_model.step_response(parameters, band, N_DIVIDE, None, step * 1e-9,
+                                                                        cycles)) * 1e9
+                            for sign, step in signs.items()}
+    except loop_model.ModelError as error:
+        raise MeasurementError(f"the model could not be fitted or run: {error}") from None
+
+
+# -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
 
@@ -546,6 +576,12 @@ def main(arguments=None):
             pairs = {"settle_": (SIGNS, settle), "check_": (CHECK_SIGNS, check)}
         else:
             pairs = {"": (SIGNS, paired_runs(setting, behavioural, point, fit, "", SIGNS, CYCLES))}
+        compared = pairs["settle_" if fallback else ""][1][2]
+        if len(compared) == len(SIGNS):
+            before = spice.cpu_seconds()
+            parameters, predicted = model_responses(setting, point["band"], SIGNS)
+            model_cpu = spice.cpu_seconds() - before
+            shares = model_error({sign: run["errors"] for sign, run in compared.items()}, predicted)
     except MeasurementError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
@@ -585,6 +621,15 @@ def main(arguments=None):
     else:
         runs = pairs[""][1][2] if not failed else {}
         locked_figures(runs, runs, stop, stopped, "lock runs (transistors)" if not behavioural else f"lock runs ({kind})")
+    if len(compared) == len(SIGNS):
+        source = "settling runs" if fallback else "lock runs"
+        print(f"# model fitted at {setting.corner} on band {point['band']}, against the {source}")
+        for sign in SIGNS:
+            for error in predicted[sign]:
+                print(f"model_phase_error_{sign}_ns = {error:.4f}")
+            print(f"model_error_{sign}_pct = {shares[sign]:.1f}")
+        print(f"model_error_pct = {max(shares.values()):.1f}")
+        print(f"cpu_model_s = {model_cpu:.0f}")
     print(f"cpu_max_s = {max(longest):.0f}")
     return 1 if failed else 0
 

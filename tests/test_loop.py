@@ -460,3 +460,25 @@ def test_settling_core_holds_the_model_in_place_of_the_oscillator_path():
         assert not any(line.split()[-1] == block for line in text.splitlines() if line.startswith("x"))
     assert "rbleed_clk_out clk_out vss 1meg" in text
     assert " pfd\n" in text and " cp2\n" in text
+
+
+# -----------------------------------------------------------------------------
+# Model agreement
+# -----------------------------------------------------------------------------
+
+def test_model_error_is_the_largest_difference_over_the_step():
+    transistor = {"late": [-3.0, -1.0, 0.0], "early": [3.0, 1.0, 0.0]}
+    model = {"late": [-3.0, -1.3, 0.1], "early": [2.4, 1.0, 0.0]}
+    shares = loop.model_error(transistor, model)
+    assert shares["late"] == pytest.approx(10.0)
+    assert shares["early"] == pytest.approx(20.0)
+    swapped = loop.model_error({"late": transistor["early"], "early": transistor["late"]},
+                               {"late": model["early"], "early": model["late"]})
+    assert max(swapped.values()) == max(shares.values()) == pytest.approx(20.0)
+
+
+def test_model_error_refuses_missing_or_garbled_responses():
+    transistor = {"late": [-3.0, -1.0, 0.0]}
+    for model in ({}, {"late": [-3.0, -1.0]}, {"late": [-3.0, float("nan"), 0.0]}):
+        with pytest.raises(MeasurementError):
+            loop.model_error(transistor, model)
