@@ -15,26 +15,26 @@ from . import spice
 from .edges import (MeasurementError, check_first_error, check_one_edge, lock_cycle, locked_power, peak,
                     phase_errors, read_columns, rising_edges, ripple)
 
-F_REF = 25e6
-N_DIVIDE = 28
-F_TARGET = N_DIVIDE * F_REF
-PERIOD_NS = 1e9 / F_REF
-STEP_NS = 3.0
-CYCLES = 40
-RIPPLE_CYCLES = 10
-BANDS = 8
-RELEASE_NS = 10.0
-OSCILLATION_NS = 30.0
-MAX_STEP_NS = 1e9 / F_TARGET / 50
-TOLERANCE = 0.002
-BRACKET_V = 0.1
-SECANT_STEPS = 4
-STOP_SPAN_V = 0.5
-STOP_RESOLUTION_V = 0.005
-PARALLEL = 2
-INJECT_A = 50e-6
-CHECK_STEP_NS = 0.2
-CHECK_CYCLES = 11
+F_REF              = 25e6
+N_DIVIDE           = 28
+F_TARGET           = N_DIVIDE * F_REF
+PERIOD_NS          = 1e9 / F_REF
+STEP_NS            = 3.0
+CYCLES             = 40
+RIPPLE_CYCLES      = 10
+BANDS              = 8
+RELEASE_NS         = 10.0
+OSCILLATION_NS     = 30.0
+MAX_STEP_NS        = 1e9 / F_TARGET / 50
+TOLERANCE          = 0.002
+BRACKET_V          = 0.1
+SECANT_STEPS       = 4
+STOP_SPAN_V        = 0.5
+STOP_RESOLUTION_V  = 0.005
+PARALLEL           = 2
+INJECT_A           = 50e-6
+CHECK_STEP_NS      = 0.2
+CHECK_CYCLES       = 11
 SETTLE_MAX_STEP_NS = 0.1
 BLOCKS = ("pfd", "lockdet", "cp1", "cp2", "lpf", "biasgen", "vbuf", "ring", "d2s", "outbuf", "divider", "dutymon")
 
@@ -515,13 +515,8 @@ def report_pair(prefix, signs, alignment, runs, failures, results):
         print(f"{prefix or 'lock_'}{sign} failed: {error}", file=sys.stderr)
 
 
-def locked_figures(settling, locked_runs, stop, stopped, source):
+def locked_figures(settling, locked_runs, stop, source):
     """The lock cycle, power, ripple and kick margin, each from the runs that the row assumes."""
-    if stopped:
-        print(f"vbp_stop_v = {stop:.4f}")
-    else:
-        print(f"# the ring still runs at VBP = {stop:.3f} V, so the stop point lies above it")
-        print(f"vbp_stop_above_v = {stop:.4f}")
     if settling:
         worst_peak = max(run["vbp_peak"] for run in settling.values())
         print(f"# vbp_peak_v and kick_margin_v from the {source}")
@@ -576,7 +571,7 @@ def main(arguments=None):
             pairs = {"settle_": (SIGNS, settle), "check_": (CHECK_SIGNS, check)}
         else:
             pairs = {"": (SIGNS, paired_runs(setting, behavioural, point, fit, "", SIGNS, CYCLES))}
-        compared = pairs["settle_" if fallback else ""][1][2]
+        compared = pairs["settle_" if fallback else ""][1][2] if not behavioural else {}
         if len(compared) == len(SIGNS):
             before = spice.cpu_seconds()
             parameters, predicted = model_responses(setting, point["band"], SIGNS)
@@ -606,6 +601,11 @@ def main(arguments=None):
         print(f"ring_load_vbn_ff = {cvbn * 1e15:.1f}")
         print(f"ring_load_vbp_ff = {cvbp * 1e15:.1f}")
         print(f"cpu_load_s = {load_cpu:.0f}")
+    if stopped:
+        print(f"vbp_stop_v = {stop:.4f}")
+    else:
+        print(f"# the ring still runs at VBP = {stop:.3f} V, so the stop point lies above it")
+        print(f"vbp_stop_above_v = {stop:.4f}")
     longest = [oscillator.longest_s]
     failed = False
     for prefix, (signs, (alignment, first_feedback, runs, failures, results)) in pairs.items():
@@ -617,10 +617,10 @@ def main(arguments=None):
     if fallback:
         settling, check = pairs["settle_"][1][2], pairs["check_"][1][2]
         if not failed:
-            locked_figures(settling, check, stop, stopped, "settling runs (behavioural oscillator and divider)")
+            locked_figures(settling, check, stop, "settling runs (behavioural oscillator and divider)")
     else:
         runs = pairs[""][1][2] if not failed else {}
-        locked_figures(runs, runs, stop, stopped, "lock runs (transistors)" if not behavioural else f"lock runs ({kind})")
+        locked_figures(runs, runs, stop, f"lock runs ({kind})")
     if len(compared) == len(SIGNS):
         source = "settling runs" if fallback else "lock runs"
         print(f"# model fitted at {setting.corner} on band {point['band']}, against the {source}")
