@@ -65,20 +65,21 @@ xdut     vdd 0 ref clk_out fb band0 band1 band2 p0 p1 p2 p3 pump_en preset div_r
 +        duty_lo duty_hi early late hold sbpll_core
 cclk_out clk_out  0         200f
 
-* the alignment run stops once fb rises after release
-bseen    fb_seen  0         v={aligning}*(time > {release})*v(fb)/{vdd}
-
 * preset codes and voltages at the lock point of the band
 .ic v(xdut.vctrl)={vctrl0} v(xdut.vbp)={vbp0} v(xdut.vbn)={vbn0}
 +   v(xdut.outp)={vdd} v(xdut.outn)={vctrl0}
 
-.save v(xdut.ref_buf) v(fb) i(vsense) v(xdut.vctrl) v(xdut.vbp) v(xdut.clk) v(fb_seen)
+.save v(xdut.ref_buf) v(fb) i(vsense) v(xdut.vctrl) v(xdut.vbp) v(xdut.clk)
 .tran 5p {tstop} 0 {tmax}
+.csparam aligning={aligning} release_time={release} half_supply={vdd/2}
 
 .control
 set wr_singlescale
 set wr_vecnames
-stop when v(fb_seen) > 0.5
+* the alignment run stops once fb rises after release
+if aligning > 0
+  stop when time > $&release_time when v(fb) > $&half_supply
+end
 run
 wrdata lock.txt v(xdut.ref_buf) v(fb) i(vsense) v(xdut.vctrl) v(xdut.vbp) v(xdut.clk)
 .endc

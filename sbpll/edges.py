@@ -161,12 +161,22 @@ def check_one_edge(reference_edges, feedback_edges, period, start):
 
 
 def check_first_error(errors_ns, step_ns, tolerance_ns=0.3):
-    """The first phase error must be the step: a reference step_ns late puts fb step_ns early."""
+    """The first phase error must show the step: a reference step_ns late puts fb step_ns early.
+
+    With the reference late, fb arrives first and nothing has acted on it, so the error must
+    equal the step. With the reference early, UP is on until fb arrives and can only pull fb
+    earlier, so the error must lie between zero and the step. Both signs share one alignment
+    run, so the late sign's exact check covers the alignment edge of the early one too.
+    """
     if len(errors_ns) == 0 or not math.isfinite(errors_ns[0]):
         raise MeasurementError("no first phase error")
-    if abs(errors_ns[0] + step_ns) > tolerance_ns:
-        raise MeasurementError(f"the first phase error is {errors_ns[0]:.3f} ns, not {-step_ns:.3f} ns "
-                               f"within {tolerance_ns} ns, so the run was not aligned")
+    first = errors_ns[0]
+    if step_ns > 0 and abs(first + step_ns) <= tolerance_ns:
+        return
+    if step_ns < 0 and 0 < first <= -step_ns + tolerance_ns:
+        return
+    expected = f"{-step_ns:.3f} ns within {tolerance_ns} ns" if step_ns > 0 else f"between 0 and {-step_ns:.3f} ns"
+    raise MeasurementError(f"the first phase error is {first:.3f} ns, not {expected}, so the run was not aligned")
 
 
 # -----------------------------------------------------------------------------

@@ -108,13 +108,13 @@ rhi duty_hi vss 1k
 * The ring and the divider as one quadrature oscillator at f/n, so the run
 * carries no VCO-rate edges and can take reference-rate steps. The frequency
 * is a plane in VBN and VBP fitted at the corner, and falls to zero within
-* about 20 mV once VBP passes the ring's measured stop point. While rst is
-* high the state is held just past the fb edge, so the first edge comes
-* nearly n oscillator cycles after release. The ring's gate load stays on
-* VBN and VBP.
+* about 20 mV once VBP passes the ring's measured stop point. fb is high for
+* the first 0.5 rad of each turn. While rst is high the state is held at
+* 0.6 rad with fb low, so the first edge comes 0.9 of a turn after release.
+* The ring's gate load stays on VBN and VBP.
 .subckt oscillator_model vdd vss vbn vbp rst fb f0=700e6 vbn0=0.83 vbp0=0.76 kvbn=1e9 kvbp=-1e9
 + vstop=0.9 n=28 cvbn=100f cvbp=100f
-.param held=0.05
+.param held=0.6 width=0.5
 cvbn   vbn vss {cvbn}
 cvbp   vbp vss {cvbp}
 bfreq  omega vss v={2*pi/n}*max(0, {f0}+{kvbn}*(v(vbn)-{vbn0})+{kvbp}*(v(vbp)-{vbp0}))
@@ -126,5 +126,5 @@ by     vss y i=( v(omega)*v(x)+1e9*(1-v(x)*v(x)-v(y)*v(y))*v(y))*1e-9*(1-v(hold)
 +      +v(hold)*({sin(held)}-v(y))
 cx     x vss 1e-9
 cy     y vss 1e-9
-bfb    fb vss v={vdd}*(1+tanh(100*v(y)))/2
+bfb    fb vss v={vdd}*(1+tanh(100*v(y)))*(1+tanh(100*(v(x)-{cos(width)})))/4
 .ends oscillator_model

@@ -190,7 +190,17 @@ def test_one_fb_edge_in_each_period():
 
 def test_first_error_must_be_the_step():
     check_first_error([-3.1, -1.0], 3.0)
-    check_first_error([2.8, 1.0], -3.0)
-    for errors, step in (([-3.4], 3.0), ([3.0], 3.0), ([-1.57], 3.0), ([2.6], -3.0), ([], 3.0), ([float("nan")], 3.0)):
+    check_first_error([-2.75, -1.0], 3.0)
+    for errors, step in (([-3.4], 3.0), ([-2.6], 3.0), ([3.0], 3.0), ([-1.57], 3.0), ([], 3.0), ([float("nan")], 3.0)):
         with pytest.raises(MeasurementError):
             check_first_error(errors, step)
+
+
+def test_early_reference_may_pull_fb_in_but_not_out():
+    # UP is on from the reference edge until fb, so fb can only come earlier
+    check_first_error([3.0, 1.0], -3.0)
+    check_first_error([2.57, 2.05], -3.0)
+    check_first_error([3.25, 2.0], -3.0)
+    for errors in ([3.4], [0.0], [-0.1], [-3.0]):
+        with pytest.raises(MeasurementError):
+            check_first_error(errors, -3.0)
