@@ -513,6 +513,8 @@ def report_pair(prefix, signs, alignment, runs, failures, results):
             report_run(f"{prefix}{sign}", f"{prefix or 'lock_'}{sign}", signs[sign], runs[sign], results[sign])
     for sign, error in failures.items():
         print(f"{prefix or 'lock_'}{sign} failed: {error}", file=sys.stderr)
+        print(f"cpu_{prefix}{sign}_s = {results[sign].cpu_s:.0f}")
+        print(f"wall_{prefix}{sign}_s = {results[sign].wall_s:.0f}")
 
 
 def locked_figures(settling, locked_runs, stop, source):
