@@ -411,12 +411,21 @@ def check_count(clock_edges, feedback_edges, divide):
             raise MeasurementError(f"the fb period from {first * 1e9:.3f} ns holds {count} clock edges, not {divide}")
 
 
-def check_correction(errors_ns):
-    """The first correction must move the phase error towards zero."""
-    if len(errors_ns) < 2:
-        raise MeasurementError("fewer than two phase errors")
-    if errors_ns[0] == 0 or (errors_ns[1] - errors_ns[0]) * errors_ns[0] >= 0:
-        raise MeasurementError(f"the phase error went from {errors_ns[0]:.3f} to {errors_ns[1]:.3f} ns, "
+def check_correction(late_ns, early_ns):
+    """The first correction must oppose the error in both check runs.
+
+    Both runs start from the same point, so any residual drift of the free-running loop
+    moves their second error alike. Their difference removes it: the late run (fb early,
+    DN first) must move later than the early run does.
+    """
+    if len(late_ns) < 2 or len(early_ns) < 2:
+        raise MeasurementError("fewer than two phase errors in a check run")
+    if not late_ns[0] < 0 < early_ns[0]:
+        raise MeasurementError(f"the check runs start at {late_ns[0]:.3f} and {early_ns[0]:.3f} ns, "
+                               "not either side of zero")
+    late, early = late_ns[1] - late_ns[0], early_ns[1] - early_ns[0]
+    if late <= early:
+        raise MeasurementError(f"the late run moved by {late:+.3f} ns and the early run by {early:+.3f} ns, "
                                "a correction of the wrong sign")
 
 
@@ -446,7 +455,6 @@ def paired_runs(setting, behavioural, point, fit, prefix, signs, cycles, core=No
                 feedbacks = rising_edges(columns["time"], columns["fb"], setting.vdd / 2)
                 check_count(rising_edges(columns["time"], columns["clk"], setting.vdd / 2),
                             feedbacks[feedbacks > release_s], N_DIVIDE)
-                check_correction(runs[sign]["errors"])
         except MeasurementError as error:
             failures[sign] = error
             runs.pop(sign, None)
@@ -454,6 +462,12 @@ def paired_runs(setting, behavioural, point, fit, prefix, signs, cycles, core=No
         np.savetxt(task[1] / "phase_error.txt",
                    np.column_stack([np.arange(1, cycles + 1), runs[sign]["references"] * 1e9, runs[sign]["errors"]]),
                    header="cycle reference_ns phase_error_ns")
+    if checked and not failures:
+        try:
+            check_correction(runs["late"]["errors"], runs["early"]["errors"])
+        except MeasurementError as error:
+            failures["late"] = failures["early"] = error
+            runs.clear()
     return alignment, first_feedback, runs, failures, results
 
 
@@ -489,7 +503,7 @@ def model_responses(setting, band, signs, cycles=CYCLES):
 # Bench
 # -----------------------------------------------------------------------------
 
-def report_run(name, title, step, run, result):
+def report_run(name, title, step, run, result, powered=True):
     print(f"# {title}: reference {step:+.2f} ns from the first fb edge")
     for error in run["errors"]:
         print(f"phase_error_{name}_ns = {error:.4f}")
@@ -497,7 +511,7 @@ def report_run(name, title, step, run, result):
         print(f"{name}: no lock, the phase error ends at {run['errors'][-1]:.3f} ns", file=sys.stderr)
     else:
         print(f"lock_cycle_{name} = {run['lock_cycle']}")
-    if run["power"] is not None:
+    if powered and run["power"] is not None:
         print(f"power_{name}_mw = {run['power'] * 1e3:.3f}")
     print(f"vbp_peak_{name}_v = {run['vbp_peak']:.4f}")
     if run["ripple"] is not None:
@@ -510,7 +524,9 @@ def report_pair(prefix, signs, alignment, runs, failures, results):
     print(f"cpu_{prefix}align_s = {alignment.cpu_s:.0f}")
     for sign in signs:
         if sign in runs:
-            report_run(f"{prefix}{sign}", f"{prefix or 'lock_'}{sign}", signs[sign], runs[sign], results[sign])
+            # a settling run has no ring, converter or divider, so its supply power means nothing
+            report_run(f"{prefix}{sign}", f"{prefix or 'lock_'}{sign}", signs[sign], runs[sign], results[sign],
+                       prefix != "settle_")
     for sign, error in failures.items():
         print(f"{prefix or 'lock_'}{sign} failed: {error}", file=sys.stderr)
         print(f"cpu_{prefix}{sign}_s = {results[sign].cpu_s:.0f}")

@@ -419,12 +419,20 @@ def test_count_of_clock_edges_per_fb_period():
         loop.check_count(clock, feedbacks[:1], 28)
 
 
-def test_correction_must_move_towards_zero():
-    loop.check_correction([-0.2, -0.12, -0.05])
-    loop.check_correction([0.2, 0.15])
-    for errors in ([-0.2, -0.3], [0.2, 0.25], [0.2, 0.2], [0.0, 0.1], [0.2]):
+def test_correction_must_oppose_the_error():
+    # a shared drift of -0.1 ns a cycle, and a correction of 0.05 ns against each error
+    loop.check_correction([-0.2, -0.25], [0.2, 0.05])
+    loop.check_correction([-0.2, -0.12], [0.2, 0.15])
+    with pytest.raises(MeasurementError, match="wrong sign"):
+        loop.check_correction([-0.2, -0.35], [0.2, 0.15])
+    with pytest.raises(MeasurementError, match="wrong sign"):
+        loop.check_correction([-0.36, -0.47], [0.03, -0.04])
+
+
+def test_correction_needs_both_runs_either_side_of_zero():
+    for late, early in (([0.2, 0.1], [0.2, 0.1]), ([-0.2, -0.1], [-0.2, -0.3]), ([-0.2], [0.2, 0.1])):
         with pytest.raises(MeasurementError):
-            loop.check_correction(errors)
+            loop.check_correction(late, early)
 
 
 def plane_point(vbn, vbp):
