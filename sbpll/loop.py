@@ -589,12 +589,6 @@ def main(arguments=None):
             pairs = {"settle_": (SIGNS, settle), "check_": (CHECK_SIGNS, check)}
         else:
             pairs = {"": (SIGNS, paired_runs(setting, behavioural, point, fit, "", SIGNS, CYCLES))}
-        compared = pairs["settle_" if fallback else ""][1][2] if not behavioural else {}
-        if len(compared) == len(SIGNS):
-            before = spice.cpu_seconds()
-            parameters, predicted = model_responses(setting, point["band"], SIGNS)
-            model_cpu = spice.cpu_seconds() - before
-            shares = model_error({sign: run["errors"] for sign, run in compared.items()}, predicted)
     except MeasurementError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
@@ -639,7 +633,19 @@ def main(arguments=None):
     else:
         runs = pairs[""][1][2] if not failed else {}
         locked_figures(runs, runs, stop, f"lock runs ({kind})")
+    print(f"cpu_max_s = {max(longest):.0f}")
+
+    # the model last, so that the runs' own figures are printed even if its fit fails
+    compared = pairs["settle_" if fallback else ""][1][2] if not behavioural else {}
     if len(compared) == len(SIGNS):
+        try:
+            before = spice.cpu_seconds()
+            _, predicted = model_responses(setting, point["band"], SIGNS)
+            model_cpu = spice.cpu_seconds() - before
+            shares = model_error({sign: run["errors"] for sign, run in compared.items()}, predicted)
+        except MeasurementError as error:
+            print(f"loop bench failed: {error}", file=sys.stderr)
+            return 1
         source = "settling runs" if fallback else "lock runs"
         print(f"# model fitted at {setting.corner} on band {point['band']}, against the {source}")
         for sign in SIGNS:
@@ -648,7 +654,6 @@ def main(arguments=None):
             print(f"model_error_{sign}_pct = {shares[sign]:.1f}")
         print(f"model_error_pct = {max(shares.values()):.1f}")
         print(f"cpu_model_s = {model_cpu:.0f}")
-    print(f"cpu_max_s = {max(longest):.0f}")
     return 1 if failed else 0
 
 
