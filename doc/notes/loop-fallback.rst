@@ -81,3 +81,40 @@ the bench printed no model error there.
 The check runs take 21 minutes of wall time for 11 reference edges on
 this loaded machine, and the settling runs 6 minutes, against 42 minutes
 for a 40-cycle transistor run at tt.
+
+4. Settling runs against the transistors at tt
+==============================================
+
+The fallback was also run at tt outside signoff (``python3 -m sbpll.loop
+--fallback tt`` with signoff's tt header and cells, schematic), to compare
+its settling runs with the whole transistor runs of the same corner and
+operating point (band 4, VCTRL 0.7589 V). The plane fit gave +2345 MHz/V
+from VBN and -972 MHz/V from VBP alone, and the ring's load was 987 fF on
+VBN and 209 fF on VBP. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Run (loop, tt)
+     - Reference late
+     - Reference early
+   * - Transistors, lock cycle
+     - 7
+     - none (seven-cycle limit cycle)
+   * - Settling runs, lock cycle
+     - 2
+     - 8
+   * - Transistors, VBP peak
+     - 0.9405 V
+     - 0.9232 V
+   * - Settling runs, VBP peak
+     - 0.9247 V
+     - 0.8838 V
+
+The settling model locks the early sign where the transistors do not. Its
+frequency stops only once VBP passes the stop point, while the real ring
+slows and stalls over a range of VBP and VBN, so a short DN pulse that
+throws the transistor loop 0.8 ns late barely moves the model. While the
+loop relies on stalling the ring, the fallback's lock cycle is not a
+stand-in for the transistors' and must not be read as one.
