@@ -60,17 +60,17 @@ the bench.
 
 The reference source is placed the step away from the alignment run's fb
 edge, and the reference reaches the PFD through 50 Ω and the core's kit
-buffer 0.185 ns later, so the late run's first error is -3.185 ns. The
-early run's first error is 2.573 ns, not 3.185 ns, because UP is on from
-the reference edge until fb arrives and the kick speeds the ring enough to
-pull fb in by 0.43 ns before the first comparison. Any loop with a
-proportional path does this on the early sign (a linear one with a = 0.25
-pulls in about 0.6 ns), so the first-error check is exact only for the
+buffer 0.185 ns later, so the late run's first error is -3.185 ns and
+the early run's would be 2.815 ns with the loop idle. It is 2.573 ns,
+because UP is on from the reference edge until fb arrives and the kick
+speeds the ring enough to pull fb in by 0.24 ns before the first
+comparison. Any loop with a proportional path does this on the early sign
+(a linear one with a = 0.25 pulls in about 0.5 ns), so the first-error check is exact only for the
 late sign, where fb arrives first. The early sign is checked to lie
 between zero and the step plus 0.3 ns. Both signs share one alignment
 run, which the late sign's exact check covers. The reference path's delay
-is not yet taken out of the placement, so the PFD sees the step plus
-0.185 ns at tt.
+is not yet taken out of the placement, so every error that the PFD sees
+starts 0.185 ns lower than placed at tt.
 
 3. Fix
 ======
