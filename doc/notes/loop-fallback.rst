@@ -122,8 +122,8 @@ stand-in for the transistors' and must not be read as one.
 The fallback ran end to end at tt and exited cleanly. The check runs
 started at -0.385 and +0.016 ns (the reference path delays the reference
 by 0.185 ns against the placed 0.2 ns), held 28 clock edges in each fb
-period, and moved by -0.001
-and -0.057 ns in their first cycle, a correction of the right sign. They
+period, and moved by -0.001 and -0.057 ns in their first cycle, a
+correction of the right sign. They
 drew 13.69 and 13.71 mW over whole periods after lock, took 622 and 615
 CPU seconds, and the settling runs 255 and 257. The model fitted at tt on
 band 4 differed from the settling runs by 78.6% of the step (late) and
