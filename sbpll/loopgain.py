@@ -8,6 +8,7 @@ import numpy as np
 
 from . import loop, spice
 from .edges import MeasurementError
+from .spice import parse
 
 AC_HZ = 1e6
 KICK_A = 50e-6
@@ -34,6 +35,10 @@ def effective_cb(b, x, divide, c1):
     return b * c1 / (x * divide)
 
 
+def band_sources(band, vdd):
+    return "\n".join(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
+
+
 def gain_deck(setting, point):
     vdd, band = setting.vdd, point["band"]
     bits = " ".join(f"band{bit}" for bit in range(3))
@@ -41,7 +46,7 @@ def gain_deck(setting, point):
 .include {setting.header}
 .include {setting.netlist}
 vdd vdd 0 {vdd}
-{loop.band_sources(band, vdd)}
+{band_sources(band, vdd)}
 vctrl vctrl 0 {point['vctrl']}
 
 * bias, and the ring at rest as the load of VBP
@@ -89,25 +94,13 @@ print r
 """
 
 
-def parse(text, names):
-    values = {}
-    for name in names:
-        found = [line.split("=")[-1] for line in text.splitlines() if line.strip().startswith(f"{name} =")]
-        if len(found) != 1:
-            raise MeasurementError(f"the gain deck printed {len(found)} values of {name}, not one")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise MeasurementError(f"{name} = {found[0]!r} is not a number") from None
-    return values
-
-
 def main():
     try:
         setting = spice.Setting()
-        point = loop.operating_point(setting, ())
-        fit = loop.fitted_oscillator(setting, point["band"], point["vctrl"])
-        kicked = [loop.oscillation(setting, (), point["band"], point["vctrl"], None, current) for current in (-KICK_A, KICK_A)]
+        oscillator = loop.Oscillator(setting)
+        point = loop.operating_point(oscillator, setting.vdd)
+        fit = loop.fitted_oscillator(oscillator, point["band"], point["vctrl"])
+        kicked = oscillator.points([(point["band"], point["vctrl"], current) for current in (-KICK_A, KICK_A)])
         if None in kicked:
             raise MeasurementError("the oscillator stops under the test current into VBP")
         proportional = (kicked[1]["f"] - kicked[0]["f"]) / (2 * KICK_A)
