@@ -33,8 +33,8 @@ xring    vdd_ring 0 vbn vbp band0 band1 band2 outp outn         ring
 xd2s     vdd 0 outp outn clk                                    d2s
 cclk     clk 0 10f
 
-* 60 fC into one node kicks the ring out of its balanced operating point
-ikick    0        xring.o1p pulse(0 200u 0.1n 50p 50p 0.3n 1)
+* 60 fC into one ring output kicks the ring out of its balanced operating point
+ikick    0        outp     pulse(0 200u 0.1n 50p 50p 0.3n 1)
 
 .control
 set noaskquit
@@ -47,6 +47,8 @@ let vlow = 0.45
 let vstep = (vtop - vlow) / (points - 1)
 
 * every band, every vctrl point: 16 ns, 25 ps steps at most
+* reset drops the last run's state, so each point starts from its own
+* operating point at rest and only the kick sets the ring going
 foreach b2 0 1
   foreach b1 0 1
     foreach b0 0 1
@@ -64,7 +66,7 @@ foreach b2 0 1
         let ibias = i(vsbias)
         let ibuf = i(vsbuf)
         set index = $&k
-        wrdata tune_b{$b2}{$b1}{$b0}_p{$index}.txt diff v(vctrl) v(vbn) v(vbp) iring ibias ibuf v(vdd)
+        wrdata tune_b{$b2}{$b1}{$b0}_p{$index}.txt diff v(vctrl) v(vbn) v(vbp) iring ibias ibuf v(vdd) v(clk)
         let k = k + 1
       end
     end

@@ -18,7 +18,9 @@ VCTRL_TOP_MARGIN = 0.75
 SETTLE_S = 4e-9
 MIN_SWING_V = 0.2
 MIN_RISES = 3
-COLUMNS = ("time", "diff", "v(vctrl)", "v(vbn)", "v(vbp)", "iring", "ibias", "ibuf", "v(vdd)")
+RAIL_LOW = 0.1
+RAIL_HIGH = 0.9
+COLUMNS = ("time", "diff", "v(vctrl)", "v(vbn)", "v(vbp)", "iring", "ibias", "ibuf", "v(vdd)", "v(clk)")
 FILE_NAME = re.compile(r"^tune_b([01]{3})_p(\d+)\.txt$")
 
 
@@ -59,14 +61,35 @@ def rising_crossings(time, signal):
     return rising_edges(time, signal, 0.0)
 
 
-def frequency(time, diff, settle=SETTLE_S):
-    """Oscillation frequency in Hz after settle, or None where the ring is not oscillating."""
+def full_swing_rises(clk, vdd):
+    """Rising edges of clk that start below 10% of vdd and reach 90% of it."""
+    low, high = RAIL_LOW * vdd, RAIL_HIGH * vdd
+    count = 0
+    armed = False
+    for volts in clk:
+        if volts <= low:
+            armed = True
+        elif volts >= high and armed:
+            count += 1
+            armed = False
+    return count
+
+
+def frequency(time, diff, clk, vdd, settle=SETTLE_S):
+    """Oscillation frequency in Hz after settle, or None unless the ring swings and d2s toggles rail to rail.
+
+    Every ring cycle but the first must show one full-swing edge of clk.
+    """
     window = time >= settle
     if np.count_nonzero(window) < 10:
         raise TuningError(f"run ends at {time[-1]:.3g} s, before the {settle:.3g} s settling time")
     swing = np.ptp(diff[window])
     rises = rising_crossings(time[window], diff[window])
     if swing < MIN_SWING_V or len(rises) < MIN_RISES:
+        return None
+    if not vdd or vdd <= 0:
+        raise TuningError(f"a supply of {vdd!r} V gives no rail for the clk check")
+    if full_swing_rises(clk[window], vdd) < len(rises) - 1:
         return None
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
@@ -75,7 +98,7 @@ def summarize(point, settle=SETTLE_S):
     """Frequency and mean bias of one run."""
     window = point["time"] >= settle
     mean = {name: float(np.mean(point[name][window])) for name in COLUMNS[2:]}
-    hertz = frequency(point["time"], point["diff"], settle)
+    hertz = frequency(point["time"], point["diff"], point["v(clk)"], mean["v(vdd)"], settle)
     return {
         "f_mhz": None if hertz is None else hertz / 1e6,
         "vctrl": mean["v(vctrl)"],
@@ -109,9 +132,24 @@ def load_folder(folder):
     counts = {len(points) for points in bands.values()}
     if len(counts) != 1 or counts.pop() < 3:
         raise TuningError("bands hold unequal or too few vctrl points")
-    for points in bands.values():
+    for band, points in bands.items():
         points.sort(key=lambda point: point["vctrl"])
+        hole = find_hole(points)
+        if hole is not None:
+            raise TuningError(f"band {band} has a hole at VCTRL {hole:.3f} V, where the ring does not start "
+                              "or d2s does not toggle rail to rail")
     return bands
+
+
+def find_hole(points):
+    """VCTRL of the first point that does not oscillate between two that do, or None."""
+    running = [index for index, point in enumerate(points) if point["f_mhz"] is not None]
+    if len(running) < 2:
+        return None
+    for point in points[running[0]:running[-1]]:
+        if point["f_mhz"] is None:
+            return point["vctrl"]
+    return None
 
 
 def band_span(points):
