@@ -4,12 +4,13 @@
 * divider.sp  Count, first edge and power of the feedback divider
 * =============================================================================
 
-* Test frequency by corner supply, 1.3 times band 7's top in the tuning bench:
-* 1.75 GHz at 1.71 V, 2.1 GHz at 1.8 V and 2.6 GHz at 1.89 V. The low pass at
+* The test frequency is 1.3 times band 7's top, which the divider command
+* measures first at the same corner and sets as band7_top. The low pass at
 * 300 MHz checks the dynamic nodes and gives each N its clock-to-fb delay,
 * against which the fast pass is counted.
-.param ftest = {vdd < 1.75 ? 1.75e9 : (vdd > 1.85 ? 2.6e9 : 2.1e9)}
+.param ftest = {1.3*band7_top}
 .param flow  = 300e6
+.param phase = 0
 .param fin   = 700e6
 .param P     = 12
 .param tper  = {1/fin}
@@ -17,9 +18,10 @@
 .param b1    = {floor(P/2) - 2*floor(P/4)}
 .param b2    = {floor(P/4) - 2*floor(P/8)}
 .param b3    = {floor(P/8)}
-.csparam ftest = {ftest}
-.csparam flow  = {flow}
-.csparam vsup  = {vdd}
+.csparam ftest  = {ftest}
+.csparam flow   = {flow}
+.csparam fsweep = 700e6
+.csparam vsup   = {vdd}
 
 vdd  vdd     0 {vdd}
 vdiv vdd_div 0 {vdd}
@@ -28,14 +30,15 @@ vdiv vdd_div 0 {vdd}
 * Clock and reset through kit gates
 * -----------------------------------------------------------------------------
 * Reset falls 2.3 periods in, during the clock's high phase, so the first
-* counted edge is the third rising edge of the source.
+* counted edge is the third rising edge of the source. The release sweep
+* moves it by phase, in periods.
 
 vsrc src 0 pulse(0 {vdd} 0 30p 30p {tper/2-30p} {tper})
 xs1  src 0 0 vdd vdd s1  sky130_fd_sc_hd__inv_2
 xs2  s1  0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 cw_clk clk 0 5f
 
-vrsrc rsrc 0 pwl(0 0 {2.3*tper} 0 {2.3*tper+50p} {vdd})
+vrsrc rsrc 0 pwl(0 0 {(2.3+phase)*tper} 0 {(2.3+phase)*tper+50p} {vdd})
 xrs   rsrc 0 0 vdd vdd rst sky130_fd_sc_hd__inv_1
 
 vp0 p0 0 {b0*vdd}
@@ -57,6 +60,11 @@ cw_fb fb 0 10f
 .control
 * Values that outlive a tran are made here, in the constant plot.
 let half      = vsup/2
+let spread    = 0
+let dlow      = 0
+let dhigh     = 0
+let slipbad   = 0
+let m         = 0
 let bad       = 0
 let badlow    = 0
 let dmax      = 0
@@ -158,6 +166,52 @@ while k < 13
 end
 
 * -----------------------------------------------------------------------------
+* Release of rst over one period at 700 MHz, N = 16 and 28, 12 phases
+* -----------------------------------------------------------------------------
+* Without a slip the first fb edge follows the release by (N - 1) periods plus
+* the wait for the next clock edge, so over the sweep it moves within one
+* period. A slipped cycle widens that spread to two.
+
+alterparam fin = $&fsweep
+let tp = 1/fsweep
+let tstep = tp/50
+foreach pcode 0 12
+  alterparam P = $pcode
+  let n = 16 + $pcode
+  let dlow = 1
+  let dhigh = 0
+  let m = 0
+  while m < 12
+    let ph = m/12
+    alterparam phase = $&ph
+    reset
+    let tstop = (2.3 + ph + n + 2)*tp + 2e-9
+    tran $&tstep $&tstop
+    let tr = -1
+    let t1 = -1
+    meas tran tr when v(rst)=$&half fall=1
+    meas tran t1 when v(fb)=$&half rise=1 td=$&tr
+    if tr > 0 & t1 > tr
+      let delay = t1 - tr
+      if delay < dlow
+        let dlow = delay
+      end
+      if delay > dhigh
+        let dhigh = delay
+      end
+    else
+      let slipbad = slipbad + 1
+    end
+    let m = m + 1
+  end
+  if (dhigh - dlow)/tp > spread
+    let spread = (dhigh - dlow)/tp
+  end
+  echo "N $&n release sweep: first fb edge $&dlow to $&dhigh s after release"
+end
+alterparam phase = 0
+
+* -----------------------------------------------------------------------------
 * Power and duty at 700 MHz, N = 28
 * -----------------------------------------------------------------------------
 
@@ -178,6 +232,7 @@ meas tran tf when v(fb)=$&half fall=1 td=$&t1
 meas tran iavg avg i(vdiv) from=$&t1 to=$&t2
 let power = -iavg*vsup*1e6
 let duty = (tf - t1)/(t2 - t1)*100
+
 let fmhz = ftest/1e6
 let flmhz = flow/1e6
 let dps = dmax*1e12
@@ -192,6 +247,9 @@ end
 if t1 > 0 & t2 > t1 & tf > t1 & iavg < 0
   echo "power_uw = $&power"
   echo "duty_pct = $&duty"
+end
+if slipbad = 0
+  echo "release_spread_periods = $&spread"
 end
 .endc
 

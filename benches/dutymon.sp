@@ -1,57 +1,128 @@
-* dutymon.sp  Trip points of the duty monitor on a swept 400 MHz clock
+* dutymon: trip points of the duty monitor fed from d2s and outbuf
 * ============================================================================
-* The clock's duty follows the control voltage dn (duty as a fraction), slowly
-* through each trip window and quickly elsewhere, up from 40% to 60% and back.
-* Its edges are linear ramps of equal length, so the mean of clk is exactly
-* dn times vdd.
+* dutymon.sp  Duty monitor trips on a swept clock through the output path
 * ============================================================================
+* The duty must be swept, so d2s is driven by a ring-level differential clock
+* of controlled duty in place of the ring. The trip is read as the duty of
+* clk_out itself over the four cycles after each flag edge, so the offset of
+* d2s and outbuf does not enter the figure.
 
-.param fclk  = 400e6
-.param kedge = 8
-.param vhalf = {vdd/2}
-
-Vdd   vdd   0  {vdd}
-Ven   ven   0  {vdd}
-Ren   ven   en  1k
-
-* ----------------------------------------------------------------------------
-* Duty schedule (fraction) and clock
-* ----------------------------------------------------------------------------
-Vdn   dn    0  PWL(0 0.40  0.3u 0.40  0.5u 0.435  3.5u 0.465  3.9u 0.535  6.9u 0.565
-+                7.1u 0.60  7.4u 0.60  7.6u 0.565  10.6u 0.535  11.0u 0.465
-+                14.0u 0.435  14.2u 0.40)
-Btri  tri   0  V = 2*abs(time*fclk - floor(time*fclk + 0.5))
-Bclk  drv   0  V = vdd*min(1, max(0, 0.5 + kedge*(v(dn) - v(tri))))
-Rclk  drv   clk  200
-Cclk  clk   0    20f
+.param fclk   = 400e6
+.param vlow   = 0.8
+.param kedge  = 8
+.param rring  = 2k
+.csparam vsup = {vdd}
 
 * ----------------------------------------------------------------------------
-* Monitor and flag loads
+* Supply and enable
 * ----------------------------------------------------------------------------
-Xmon  vdd 0 clk en lo hi  dutymon
-Clo   lo  0  10f
-Chi   hi  0  10f
+Vdd      vdd      0       {vdd}
+Ven      ven      0       {vdd}
+Ren      ven      en      1k
+
+* ----------------------------------------------------------------------------
+* Duty schedule (fraction) and ring-level clock
+* ----------------------------------------------------------------------------
+* Slow through each trip window (2% a microsecond, about 40 times the
+* averager's settling) and fast elsewhere, up from 40% to 60% and back.
+Vdn      dn       0       PWL(0 0.40  0.2u 0.40  0.4u 0.435  1.9u 0.465  2.2u 0.535  3.7u 0.565
++                             3.9u 0.60  4.1u 0.60  4.3u 0.565  5.8u 0.535  6.1u 0.465
++                             7.6u 0.435  7.8u 0.40)
+Btri     tri      0       V = 2*abs(time*fclk - floor(time*fclk + 0.5))
+Bshape   shape    0       V = min(1, max(0, 0.5 + kedge*(v(dn) - v(tri))))
+Bp       drvp     0       V = vlow + (vdd - vlow)*v(shape)
+Bn       drvn     0       V = vdd - (vdd - vlow)*v(shape)
+Rp       drvp     inp     {rring}
+Rn       drvn     inn     {rring}
+Cw_inp   inp      0       10f
+Cw_inn   inn      0       10f
+
+* ----------------------------------------------------------------------------
+* Output path, its loads and the monitor
+* ----------------------------------------------------------------------------
+Xd2s     vdd 0 inp inn clk                      d2s
+Xout     vdd 0 clk clk_out                      outbuf
+Xdivin   clk 0 0 vdd vdd clkb                   sky130_fd_sc_hd__inv_2
+Cw_clk   clk      0       6f
+Cw_clkb  clkb     0       2f
+Cpin     clk_out  0       200f
+Cw_out   clk_out  0       10f
+
+Xmon     vdd 0 clk_out en lo hi                 dutymon
+Cw_lo    lo       0       10f
+Cw_hi    hi       0       10f
 
 .options method=trap
-.tran 50p 14.2u 0 50p
+.tran 50p 7.8u 0 50p
 
-* The flags settle once after the start, so the down sweep takes the last edge.
 .control
+set noaskquit
 run
 
-let vh = v(vdd)[0]/2
-meas tran d_lo_up    find v(dn) when v(lo)=$&vh fall=1
-meas tran d_hi_up    find v(dn) when v(hi)=$&vh rise=1
-meas tran d_hi_down  find v(dn) when v(hi)=$&vh fall=last
-meas tran d_lo_down  find v(dn) when v(lo)=$&vh rise=last
+* ============================================================================
+* Flag edges, then the duty of clk_out just after each
+* ============================================================================
+* The flags settle once after the start, so the down sweep takes the last edge.
+let vh   = vsup/2
+let tlu  = -1
+let thu  = -1
+let thd  = -1
+let tld  = -1
+meas tran tlu when v(lo)=$&vh fall=1
+meas tran thu when v(hi)=$&vh rise=1
+meas tran thd when v(hi)=$&vh fall=last
+meas tran tld when v(lo)=$&vh rise=last
 
-let trip_low_up    = 100*d_lo_up
-let trip_low_down  = 100*d_lo_down
-let trip_high_up   = 100*d_hi_up
-let trip_high_down = 100*d_hi_down
-echo "trip_low_pct = $&trip_low_up"
-echo "trip_low_pct = $&trip_low_down"
-echo "trip_high_pct = $&trip_high_up"
-echo "trip_high_pct = $&trip_high_down"
+let trip  = vector(4)
+let edges = vector(4)
+let edges[0] = tlu
+let edges[1] = tld
+let edges[2] = thu
+let edges[3] = thd
+let bad   = 0
+let i     = 0
+let j     = 0
+let start = 0
+let high  = 0
+let tr    = 0
+let tf    = 0
+let tn    = 0
+while i < 4
+  let start = edges[i]
+  let high  = 0
+  let j     = 0
+  let tr    = -1
+  let tn    = -1
+  meas tran tr when v(clk_out)=$&vh rise=1 td=$&start
+  let first = tr
+  while j < 4
+    let tf = -1
+    let tn = -1
+    meas tran tf when v(clk_out)=$&vh fall=1 td=$&tr
+    meas tran tn when v(clk_out)=$&vh rise=1 td=$&tf
+    if start > 0 & tr > start & tf > tr & tn > tf
+      let high = high + tf - tr
+    else
+      let bad = 1
+    end
+    let tr = tn
+    let j = j + 1
+  end
+  let trip[i] = 100*high/(tr - first)
+  let i = i + 1
+end
+
+if bad = 0
+  let trip_low_up    = trip[0]
+  let trip_low_down  = trip[1]
+  let trip_high_up   = trip[2]
+  let trip_high_down = trip[3]
+  echo "trip_low_pct = $&trip_low_up"
+  echo "trip_low_pct = $&trip_low_down"
+  echo "trip_high_pct = $&trip_high_up"
+  echo "trip_high_pct = $&trip_high_down"
+else
+  echo "dutymon: a flag or a clk_out edge after it is missing"
+end
 .endc
 .end

@@ -132,24 +132,32 @@ def load_folder(folder):
     counts = {len(points) for points in bands.values()}
     if len(counts) != 1 or counts.pop() < 3:
         raise TuningError("bands hold unequal or too few vctrl points")
-    for band, points in bands.items():
+    for points in bands.values():
         points.sort(key=lambda point: point["vctrl"])
-        hole = find_hole(points)
-        if hole is not None:
-            raise TuningError(f"band {band} has a hole at VCTRL {hole:.3f} V, where the ring does not start "
-                              "or d2s does not toggle rail to rail")
     return bands
 
 
 def find_hole(points):
-    """VCTRL of the first point that does not oscillate between two that do, or None."""
+    """VCTRL of the first point, in rising VCTRL, that does not oscillate below one that does, or None.
+
+    A band's range starts at the bottom of the VCTRL sweep, where the ring runs fastest, and ends where
+    it stops for want of current, so only points above the last one that oscillates may be dead.
+    """
     running = [index for index, point in enumerate(points) if point["f_mhz"] is not None]
-    if len(running) < 2:
+    if not running:
         return None
-    for point in points[running[0]:running[-1]]:
+    for point in points[:running[-1]]:
         if point["f_mhz"] is None:
             return point["vctrl"]
     return None
+
+
+def check_holes(bands):
+    for band, points in sorted(bands.items()):
+        hole = find_hole(points)
+        if hole is not None:
+            raise TuningError(f"band {band} has a hole at VCTRL {hole:.3f} V, where the ring does not start "
+                              "or d2s does not toggle rail to rail")
 
 
 def band_span(points):
@@ -185,6 +193,7 @@ def at_frequency(points, target_mhz):
 
 def figures(bands, target_mhz=TARGET_MHZ):
     """Every printed figure of the tuning bench, as (name, value) pairs."""
+    check_holes(bands)
     spans = {band: band_span(points) for band, points in sorted(bands.items())}
     result = [("f_low_mhz", spans[0][0]), ("f_high_mhz", spans[7][1]),
               ("overlap_pct", min(overlap_pct(spans[band], spans[band + 1]) for band in range(7)))]
@@ -221,7 +230,6 @@ def main(argv=None):
         return 2
     try:
         bands = load_folder(folder)
-        values = figures(bands)
     except TuningError as error:
         print(f"tuning: {error}", file=sys.stderr)
         return 1
@@ -230,6 +238,11 @@ def main(argv=None):
             shown = "none" if point["f_mhz"] is None else f"{point['f_mhz']:.1f}"
             print(f"# band {band} vctrl {point['vctrl']:.3f} V  f {shown} MHz  vbn {point['vbn']:.3f} V  "
                   f"vbp {point['vbp']:.3f} V  ring {point['ring_mw']:.2f} mW")
+    try:
+        values = figures(bands)
+    except TuningError as error:
+        print(f"tuning: {error}", file=sys.stderr)
+        return 1
     for name, value in values:
         if isinstance(value, float) and not math.isfinite(value):
             print(f"tuning: {name} is not finite", file=sys.stderr)

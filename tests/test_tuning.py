@@ -190,6 +190,11 @@ def test_lowest_and_highest_bands_set_the_range_in_either_vctrl_order(tmp_path):
 # Holes
 # -----------------------------------------------------------------------------
 
+def test_a_band_that_does_not_start_at_the_bottom_of_vctrl_has_a_hole():
+    points = [{"vctrl": 0.45, "f_mhz": None}, {"vctrl": 0.6, "f_mhz": 900.0}, {"vctrl": 0.75, "f_mhz": 600.0}]
+    assert find_hole(points) == 0.45
+
+
 def test_find_hole_between_running_points():
     points = [{"vctrl": 0.45, "f_mhz": 900.0}, {"vctrl": 0.6, "f_mhz": None}, {"vctrl": 0.75, "f_mhz": 600.0}]
     assert find_hole(points) == 0.6
@@ -216,7 +221,7 @@ def test_a_converter_that_does_not_toggle_inside_a_band_is_a_hole(tmp_path):
     vctrl, f_mhz = linear_bands()[2][1]
     write_point(tmp_path, 2, 1, f_mhz * 1e6, vctrl, clk_high=0.8 * VDD)
     with pytest.raises(TuningError, match="band 2 has a hole at VCTRL 0.650"):
-        load_folder(tmp_path)
+        figures(load_folder(tmp_path))
 
 
 def test_a_dead_band_voids_every_figure(tmp_path, capsys):

@@ -1,0 +1,129 @@
+# =============================================================================
+# divider.py  Divider bench at 1.3 times band 7's top
+# =============================================================================
+
+import math
+import re
+import sys
+
+from . import spice
+from .edges import MeasurementError
+
+TEST_FACTOR = 1.3
+VCTRL_LOW = 0.45
+DECK = spice.ROOT / "benches" / "divider.sp"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
+PASSED_ON = ("f_test_mhz", "f_low_mhz", "miscounts", "miscounts_low", "delay_ps", "power_uw", "duty_pct",
+             "release_spread_periods")
+REQUIRED = ("f_test_mhz", "miscounts", "miscounts_low")
+
+
+# -----------------------------------------------------------------------------
+# Band 7's top on the oscillator core
+# -----------------------------------------------------------------------------
+
+def band7_deck(setting):
+    vdd = setting.vdd
+    return f"""* band 7's top of the oscillator core
+.include {setting.header}
+.include {setting.netlist}
+vdd      vdd      0        {vdd}
+vctl     vctl_src 0        {VCTRL_LOW}
+rctl     vctl_src vctrl    1k
+rbit0    vdd      band0    1k
+rbit1    vdd      band1    1k
+rbit2    vdd      band2    1k
+xbias    vdd 0 vctrl vbn band0 band1 band2                   biasgen
+xvbuf    vdd 0 vctrl vbn vbp band0 band1 band2               vbuf
+xring    vdd 0 vbn vbp band0 band1 band2 outp outn           ring
+xd2s     vdd 0 outp outn clk                                 d2s
+xdivin   clk 0 0 vdd vdd clkb                                sky130_fd_sc_hd__inv_2
+cw_clk   clk      0        6f
+.ic v(outp)={vdd} v(outn)={VCTRL_LOW} v(vctrl)={VCTRL_LOW}
+.options method=trap
+.control
+tran 20p 15n 0 20p
+meas tran ta when v(clk)={vdd / 2} rise=4
+meas tran tb when v(clk)={vdd / 2} rise=12
+let band7_top_hz = 8/(tb - ta)
+echo "band7_top_hz = $&band7_top_hz"
+.endc
+.end
+"""
+
+
+def figures(text):
+    """Every 'name = number' line of an ngspice log, in order. A value that is no finite number fails."""
+    found = []
+    for name, value in FIGURE.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            continue
+        if not math.isfinite(number):
+            raise MeasurementError(f"{name} is {value}")
+        found.append((name, number))
+    return found
+
+
+def one_figure(text, name):
+    values = [value for key, value in figures(text) if key == name]
+    if len(values) != 1:
+        raise MeasurementError(f"the run printed {name} {len(values)} times, not once")
+    return values[0]
+
+
+# -----------------------------------------------------------------------------
+# Divider deck at the measured test frequency
+# -----------------------------------------------------------------------------
+
+def divider_deck(setting, band7_top_hz, template=None):
+    """The divider bench with the includes of this corner and band 7's top set."""
+    text = DECK.read_text() if template is None else template
+    if band7_top_hz <= 0 or not math.isfinite(band7_top_hz):
+        raise MeasurementError(f"band 7's top of {band7_top_hz} Hz gives no test frequency")
+    if text.count("{1.3*band7_top}") != 1:
+        raise MeasurementError("the divider deck does not set ftest from band7_top exactly once")
+    title, _, body = text.partition("\n")
+    return (f"{title}\n.include {setting.header}\n.include {setting.netlist}\n"
+            f".param band7_top = {band7_top_hz:.6g}\n{body}")
+
+
+def report(top_hz, printed):
+    """Figure lines of the bench: band 7's top, the test frequency's ratio to it, and the deck's own figures."""
+    kept = [(name, value) for name, value in printed if name in PASSED_ON]
+    names = [name for name, _ in kept]
+    for name in REQUIRED:
+        if names.count(name) != 1:
+            raise MeasurementError(f"the divider deck printed {name} {names.count(name)} times, not once")
+    lines = [f"band7_top_mhz = {top_hz / 1e6:.2f}"]
+    for name, value in kept:
+        if name == "f_test_mhz":
+            lines.append(f"f_test_ratio = {value * 1e6 / top_hz:.4f}")
+        lines.append(f"{name} = {value:.6g}")
+    return lines
+
+
+def main(arguments=None):
+    try:
+        setting = spice.Setting()
+        text = spice.run(band7_deck(setting), setting.folder / "band7", "band7")
+        top = one_figure(text, "band7_top_hz")
+        text = spice.run(divider_deck(setting, top), setting.folder / "divider", "divider")
+        printed = figures(text)
+    except MeasurementError as error:
+        print(f"divider bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"# band 7's top at {setting.corner}, VCTRL {VCTRL_LOW} V, schematic")
+    try:
+        lines = report(top, printed)
+    except MeasurementError as error:
+        print(f"divider bench failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
