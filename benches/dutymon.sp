@@ -23,11 +23,12 @@ Ren      ven      en      1k
 * ----------------------------------------------------------------------------
 * Duty schedule (fraction) and ring-level clock
 * ----------------------------------------------------------------------------
-* Slow through each trip window (2% a microsecond, about 40 times the
-* averager's settling) and fast elsewhere, up from 40% to 60% and back.
-Vdn      dn       0       PWL(0 0.40  0.2u 0.40  0.4u 0.435  1.9u 0.465  2.2u 0.535  3.7u 0.565
-+                             3.9u 0.60  4.1u 0.60  4.3u 0.565  5.8u 0.535  6.1u 0.465
-+                             7.6u 0.435  7.8u 0.40)
+* Slow through each trip window and fast elsewhere, up from 40% to 60% and
+* back. At 1% a microsecond the monitor's lag of about 0.1 us reads each trip
+* about 0.1% late in its direction of sweep (0.2% at 2% a microsecond).
+Vdn      dn       0       PWL(0 0.40  0.3u 0.40  0.5u 0.435  3.5u 0.465  3.9u 0.535  6.9u 0.565
++                             7.1u 0.60  7.4u 0.60  7.6u 0.565  10.6u 0.535  11.0u 0.465
++                             14.0u 0.435  14.2u 0.40)
 Btri     tri      0       V = 2*abs(time*fclk - floor(time*fclk + 0.5))
 Bshape   shape    0       V = min(1, max(0, 0.5 + kedge*(v(dn) - v(tri))))
 Bp       drvp     0       V = vlow + (vdd - vlow)*v(shape)
@@ -53,7 +54,7 @@ Cw_lo    lo       0       10f
 Cw_hi    hi       0       10f
 
 .options method=trap
-.tran 50p 7.8u 0 50p
+.tran 50p 14.2u 0 50p
 
 .control
 set noaskquit
