@@ -99,6 +99,13 @@ let tf       = 0
 let high     = 0
 let iout     = 0
 let j        = 0
+let d400     = 0
+let d700     = 0
+let p700     = 0
+let b400     = 0
+let b700     = 0
+let v400     = 0
+let v700     = 0
 
 foreach ftarget 400e6 700e6
   let target = $ftarget
@@ -269,17 +276,27 @@ foreach ftarget 400e6 700e6
   let fmhz = fnow/1e6
 
   echo "band $&band vctrl $&v V: $&fmhz MHz after $&runs runs, failed $&failed"
-  if failed = 0
-    echo "duty_pct = $&dnow"
-    if target > 500e6
-      echo "power_mw = $&pnow"
-      echo "band_700 = $&band"
-      echo "vctrl_700_v = $&v"
-    else
-      echo "band_400 = $&band"
-      echo "vctrl_400_v = $&v"
-    end
+  if target > 500e6
+    let d700 = dnow
+    let p700 = pnow
+    let b700 = band
+    let v700 = v
+  else
+    let d400 = dnow
+    let b400 = band
+    let v400 = v
   end
+end
+
+* Both points or none, so that a search that fails leaves the row unmet.
+if failed = 0
+  echo "duty_pct = $&d400"
+  echo "duty_pct = $&d700"
+  echo "power_mw = $&p700"
+  echo "band_400 = $&b400"
+  echo "vctrl_400_v = $&v400"
+  echo "band_700 = $&b700"
+  echo "vctrl_700_v = $&v700"
 end
 .endc
 .end

@@ -23,9 +23,10 @@ Ren      ven      en      1k
 * ----------------------------------------------------------------------------
 * Duty schedule (fraction) and ring-level clock
 * ----------------------------------------------------------------------------
-* Up from 40% to 60% only, slow through each trip window. Mismatch moves both
-* directions alike, and the down sweep's lag is read by the dutymon bench, so
-* each sample costs half as much. The up sweep reads each trip about 0.1% high.
+* Up from 40% to 60% only, slow through each trip window (1% a microsecond).
+* Mismatch moves both directions alike and the dutymon bench reads the down
+* sweep, so each sample costs half as much. The monitor's lag reads both trips
+* high here, by about half the gap between the dutymon bench's two directions.
 Vdn      dn       0       PWL(0 0.40  0.3u 0.40  0.5u 0.435  3.5u 0.465  3.9u 0.535  6.9u 0.565
 +                             7.1u 0.60)
 Btri     tri      0       V = 2*abs(time*fclk - floor(time*fclk + 0.5))

@@ -7,10 +7,10 @@ import re
 import sys
 
 from . import spice
-from .edges import MeasurementError
+from .edges import MeasurementError, read_table
+from .tuning import VCTRL_LOW, VCTRL_TOP_MARGIN, TuningError, frequency
 
-TEST_FACTOR = 1.3
-VCTRL_LOW = 0.45
+POINTS = 6
 DECK = spice.ROOT / "benches" / "divider.sp"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 PASSED_ON = ("f_test_mhz", "f_low_mhz", "miscounts", "miscounts_low", "delay_ps", "power_uw", "duty_pct",
@@ -24,11 +24,12 @@ REQUIRED = ("f_test_mhz", "miscounts", "miscounts_low")
 
 def band7_deck(setting):
     vdd = setting.vdd
-    return f"""* band 7's top of the oscillator core
+    return f"""* band 7's tuning points of the oscillator core
 .include {setting.header}
 .include {setting.netlist}
+.param vc = {VCTRL_LOW}
 vdd      vdd      0        {vdd}
-vctl     vctl_src 0        {VCTRL_LOW}
+vctl     vctl_src 0        {{vc}}
 rctl     vctl_src vctrl    1k
 rbit0    vdd      band0    1k
 rbit1    vdd      band1    1k
@@ -39,17 +40,37 @@ xring    vdd 0 vbn vbp band0 band1 band2 outp outn           ring
 xd2s     vdd 0 outp outn clk                                 d2s
 xdivin   clk 0 0 vdd vdd clkb                                sky130_fd_sc_hd__inv_2
 cw_clk   clk      0        6f
-.ic v(outp)={vdd} v(outn)={VCTRL_LOW} v(vctrl)={VCTRL_LOW}
+.ic v(outp)={vdd} v(outn)={{vc}} v(vctrl)={{vc}}
 .options method=trap
 .control
-tran 20p 15n 0 20p
-meas tran ta when v(clk)={vdd / 2} rise=4
-meas tran tb when v(clk)={vdd / 2} rise=12
-let band7_top_hz = 8/(tb - ta)
-echo "band7_top_hz = $&band7_top_hz"
+set wr_singlescale
+let k = 0
+while k < {POINTS}
+  let v = {VCTRL_LOW} + k*{(vdd - VCTRL_TOP_MARGIN - VCTRL_LOW) / (POINTS - 1)}
+  alterparam vc = $&v
+  reset
+  tran 20p 12n 0 20p
+  set index = $&k
+  wrdata band7_p{{$index}}.txt v(outp)-v(outn) v(clk)
+  let k = k + 1
+end
 .endc
 .end
 """
+
+
+def band7_top(folder, vdd, points=None):
+    """Highest frequency in Hz of the band 7 runs, counting only those in which d2s toggles rail to rail."""
+    points = POINTS if points is None else points
+    found = []
+    for index in range(points):
+        data = read_table(folder / f"band7_p{index}.txt", 3)
+        hertz = frequency(data[:, 0], data[:, 1], data[:, 2], vdd)
+        if hertz is not None:
+            found.append(hertz)
+    if not found:
+        raise MeasurementError("band 7 does not oscillate at any VCTRL point")
+    return max(found)
 
 
 def figures(text):
@@ -64,13 +85,6 @@ def figures(text):
             raise MeasurementError(f"{name} is {value}")
         found.append((name, number))
     return found
-
-
-def one_figure(text, name):
-    values = [value for key, value in figures(text) if key == name]
-    if len(values) != 1:
-        raise MeasurementError(f"the run printed {name} {len(values)} times, not once")
-    return values[0]
 
 
 # -----------------------------------------------------------------------------
@@ -107,15 +121,15 @@ def report(top_hz, printed):
 def main(arguments=None):
     try:
         setting = spice.Setting()
-        text = spice.run(band7_deck(setting), setting.folder / "band7", "band7")
-        top = one_figure(text, "band7_top_hz")
+        spice.run(band7_deck(setting), setting.folder / "band7", "band7")
+        top = band7_top(setting.folder / "band7", setting.vdd)
         text = spice.run(divider_deck(setting, top), setting.folder / "divider", "divider")
         printed = figures(text)
-    except MeasurementError as error:
+    except (MeasurementError, TuningError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"# band 7's top at {setting.corner}, VCTRL {VCTRL_LOW} V, schematic")
+    print(f"# band 7's top over {POINTS} VCTRL points at {setting.corner}, schematic")
     try:
         lines = report(top, printed)
     except MeasurementError as error:

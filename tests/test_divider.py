@@ -2,10 +2,13 @@
 # test_divider.py  Divider command around the divider deck
 # =============================================================================
 
+import numpy as np
 import pytest
 
-from sbpll.divider import divider_deck, figures, one_figure, report
+from sbpll.divider import band7_top, divider_deck, figures, report
 from sbpll.edges import MeasurementError
+
+VDD = 1.8
 
 
 class Corner:
@@ -41,14 +44,6 @@ def test_figures_of_a_known_log():
     assert "iavg" not in found
 
 
-def test_one_figure_must_be_printed_exactly_once():
-    assert one_figure(LOG, "band7_top_hz") == pytest.approx(1.56842e9)
-    with pytest.raises(MeasurementError, match="0 times"):
-        one_figure(LOG, "band6_top_hz")
-    with pytest.raises(MeasurementError, match="2 times"):
-        one_figure(LOG + "band7_top_hz = 1.6e9\n", "band7_top_hz")
-
-
 def test_a_value_that_is_not_finite_fails():
     with pytest.raises(MeasurementError, match="band7_top_hz"):
         figures("band7_top_hz = nan\n")
@@ -67,6 +62,48 @@ def test_report_gives_the_test_frequency_over_band_7s_top():
 def test_report_without_the_miscount_fails():
     with pytest.raises(MeasurementError, match="miscounts 0 times"):
         report(1.5e9, figures(LOG.replace("miscounts = 0\n", "")))
+
+
+# -----------------------------------------------------------------------------
+# Band 7's top
+# -----------------------------------------------------------------------------
+
+def write_run(folder, index, freq_hz, clk_high=VDD):
+    time = np.arange(0, 12e-9, 10e-12)
+    diff = 0.8 * np.sin(2 * np.pi * freq_hz * time) if freq_hz else np.full_like(time, 1e-9)
+    clk = np.convolve(np.where(diff > 0, clk_high, 0.0), np.ones(5) / 5, mode="same")
+    np.savetxt(folder / f"band7_p{index}.txt", np.column_stack([time, diff, clk]))
+
+
+def test_band7_top_is_the_fastest_point_in_either_order(tmp_path):
+    for name, speeds in (("falling", (1.6e9, 1.2e9, 0.8e9)), ("rising", (0.8e9, 1.2e9, 1.6e9))):
+        folder = tmp_path / name
+        folder.mkdir()
+        for index, speed in enumerate(speeds):
+            write_run(folder, index, speed)
+        assert band7_top(folder, VDD, points=3) == pytest.approx(1.6e9, rel=3e-3)
+
+
+def test_band7_top_skips_a_point_where_d2s_does_not_toggle(tmp_path):
+    write_run(tmp_path, 0, 1.6e9, clk_high=0.8 * VDD)
+    write_run(tmp_path, 1, 1.2e9)
+    assert band7_top(tmp_path, VDD, points=2) == pytest.approx(1.2e9, rel=3e-3)
+
+
+def test_a_band_7_that_never_runs_fails(tmp_path):
+    write_run(tmp_path, 0, None)
+    write_run(tmp_path, 1, None)
+    with pytest.raises(MeasurementError, match="does not oscillate"):
+        band7_top(tmp_path, VDD, points=2)
+
+
+def test_a_missing_or_garbled_band_7_table_fails(tmp_path):
+    write_run(tmp_path, 0, 1.6e9)
+    with pytest.raises(MeasurementError):
+        band7_top(tmp_path, VDD, points=2)
+    (tmp_path / "band7_p1.txt").write_text("0 0.1 x\n1e-9 0.2 1.8\n")
+    with pytest.raises(MeasurementError):
+        band7_top(tmp_path, VDD, points=2)
 
 
 # -----------------------------------------------------------------------------
