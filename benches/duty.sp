@@ -136,9 +136,9 @@ foreach ftarget 400e6 700e6
     alterparam bit2 = $&b2
     alterparam vc = $&v
     reset
-    let cycles = 12
+    let cycles = 11
     if phase < 2
-      let cycles = 7
+      let cycles = 5
     end
     let tstop = cycles/target
     tran $&tstep $&tstop 0 $&tstep
@@ -218,7 +218,7 @@ foreach ftarget 400e6 700e6
         let done = 1
         let failed = 1
       end
-      if abs(fnow/target - 1) < tol & cycles = 12
+      if abs(fnow/target - 1) < tol & cycles = 11
         let done = 1
       end
       if done = 0
