@@ -138,18 +138,24 @@ def load_folder(folder):
 
 
 def find_hole(points):
-    """VCTRL of the first point, in rising VCTRL, that does not oscillate below one that does, or None.
-
-    A band's range starts at the bottom of the VCTRL sweep, where the ring runs fastest, and ends where
-    it stops for want of current, so only points above the last one that oscillates may be dead.
-    """
+    """VCTRL of the first point, in rising VCTRL, that does not oscillate between two that do, or None."""
     running = [index for index, point in enumerate(points) if point["f_mhz"] is not None]
     if not running:
         return None
-    for point in points[:running[-1]]:
+    for point in points[running[0]:running[-1]]:
         if point["f_mhz"] is None:
             return point["vctrl"]
     return None
+
+
+def dead_low_points(points):
+    """Points below a band's first oscillating one, at the fast end of the VCTRL sweep."""
+    count = 0
+    for point in points:
+        if point["f_mhz"] is not None:
+            break
+        count += 1
+    return count if count < len(points) else 0
 
 
 def check_holes(bands):
@@ -199,6 +205,7 @@ def figures(bands, target_mhz=TARGET_MHZ):
               ("overlap_pct", min(overlap_pct(spans[band], spans[band + 1]) for band in range(7)))]
     for band, (low, high) in spans.items():
         result += [(f"band{band}_bottom_mhz", low), (f"band{band}_top_mhz", high)]
+    result.append(("dead_low_points", sum(dead_low_points(points) for points in bands.values())))
 
     # band that holds the target nearest the middle of its vctrl range
     vdd = bands[0][0]["vdd"]

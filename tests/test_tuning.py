@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from sbpll.tuning import (COLUMNS, TuningError, band_span, figures, find_hole, frequency, full_swing_rises,
-                          load_folder, main, overlap_pct, read_point)
+from sbpll.tuning import (COLUMNS, TuningError, band_span, dead_low_points, figures, find_hole, frequency,
+                          full_swing_rises, load_folder, main, overlap_pct, read_point)
 
 VDD = 1.8
 
@@ -190,9 +190,23 @@ def test_lowest_and_highest_bands_set_the_range_in_either_vctrl_order(tmp_path):
 # Holes
 # -----------------------------------------------------------------------------
 
-def test_a_band_that_does_not_start_at_the_bottom_of_vctrl_has_a_hole():
-    points = [{"vctrl": 0.45, "f_mhz": None}, {"vctrl": 0.6, "f_mhz": 900.0}, {"vctrl": 0.75, "f_mhz": 600.0}]
-    assert find_hole(points) == 0.45
+def test_a_band_that_does_not_start_at_the_bottom_of_vctrl_is_counted_not_a_hole():
+    points = [{"vctrl": 0.45, "f_mhz": None}, {"vctrl": 0.57, "f_mhz": None}, {"vctrl": 0.69, "f_mhz": 900.0},
+              {"vctrl": 0.81, "f_mhz": 600.0}, {"vctrl": 0.93, "f_mhz": None}]
+    assert find_hole(points) is None
+    assert dead_low_points(points) == 2
+
+
+def test_dead_low_points_are_summed_over_bands(tmp_path):
+    curves = linear_bands()
+    curves[4][0] = (curves[4][0][0], None)
+    curves[7][0] = (curves[7][0][0], None)
+    curves[7][1] = (curves[7][1][0], None)
+    write_bands(tmp_path, curves)
+    values = dict(figures(load_folder(tmp_path)))
+    assert values["dead_low_points"] == 3
+    # band 7's top is read where d2s still toggles, at 0.85 V
+    assert values["f_high_mhz"] == pytest.approx(1320.0 - 400.0, rel=3e-3)
 
 
 def test_find_hole_between_running_points():
