@@ -204,8 +204,7 @@ foreach ftarget 400e6 700e6
           if abs(fmid[upper] - target) < abs(fmid[sar] - target)
             let band = upper
           end
-          let phase = 2
-          let fnow = fmid[band]
+          let phase = 3
         end
       end
     end
@@ -213,42 +212,51 @@ foreach ftarget 400e6 700e6
     * ------------------------------------------------------------------------
     * VCTRL by regula falsi, the ring being faster at lower VCTRL
     * ------------------------------------------------------------------------
-    if phase = 2
-      if runs > maxruns
-        let done = 1
-        let failed = 1
+    * The short runs of the band search read the frequency before it settles,
+    * so their reading gives the first step and never a bracket end.
+    if phase = 3
+      let phase = 2
+      if fmid[band] > 0
+        let v = vmid + (target - fmid[band])/kguess
       end
-      if abs(fnow/target - 1) < tol & cycles = 11
-        let done = 1
+    else
+      if phase = 2
+        if runs > maxruns
+          let done = 1
+          let failed = 1
+        end
+        if abs(fnow/target - 1) < tol & cycles = 11
+          let done = 1
+        end
+        if done = 0
+          if fnow >= target
+            let vfast = v
+            let ffast = fnow
+          else
+            let vslow = v
+            let fslow = fnow
+          end
+          if ffast > 0 & fslow > 0
+            let v = vfast + (target - ffast)*(vslow - vfast)/(fslow - ffast)
+          else
+            if ffast > 0 & fslow < 0
+              let v = vfast + (target - ffast)/kguess
+            end
+            if fslow > 0 & ffast < 0
+              let v = vslow + (target - fslow)/kguess
+            end
+            if fslow = 0
+              let v = (vfast + vslow)/2
+            end
+          end
+        end
       end
-      if done = 0
-        if fnow >= target
-          let vfast = v
-          let ffast = fnow
-        else
-          let vslow = v
-          let fslow = fnow
-        end
-        if ffast > 0 & fslow > 0
-          let v = vfast + (target - ffast)*(vslow - vfast)/(fslow - ffast)
-        else
-          if ffast > 0 & fslow < 0
-            let v = vfast + (target - ffast)/kguess
-          end
-          if fslow > 0 & ffast < 0
-            let v = vslow + (target - fslow)/kguess
-          end
-          if fslow = 0
-            let v = (vfast + vslow)/2
-          end
-        end
-        if v < vlow
-          let v = vlow
-        end
-        if v > vtop
-          let v = vtop
-        end
-      end
+    end
+    if v < vlow
+      let v = vlow
+    end
+    if v > vtop
+      let v = vtop
     end
   end
 
