@@ -1,5 +1,5 @@
 =====================================================
-ring and d2s: dead points at the bottom of VCTRL
+ring and d2s: tuning points that do not count
 =====================================================
 
 1. Failure
@@ -44,5 +44,6 @@ dead_low_points, whose own row allows none.
 ======
 
 The cause has not been looked into. The ring must start in every band at
-0.45 V from rest, and d2s must follow band 7's top at every corner. Both
-cells are being redesigned.
+0.45 V from rest, and d2s must follow band 7's top and band 0's bottom at
+every corner. Both cells are being redesigned. A finer VCTRL grid near the
+stop would place band 0's bottom at ff to better than 200 MHz.
