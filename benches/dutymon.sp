@@ -24,8 +24,8 @@ Ren      ven      en      1k
 * Duty schedule (fraction) and ring-level clock
 * ----------------------------------------------------------------------------
 * Slow through each trip window (1% a microsecond) and fast elsewhere, up from
-* 40% to 60% and back. The monitor's lag reads each trip late in its own
-* direction of sweep, so both directions are printed.
+* 40% to 60% and back. The flags switch with hysteresis and some lag, so each
+* trip differs by direction and both are printed.
 Vdn      dn       0       PWL(0 0.40  0.3u 0.40  0.5u 0.435  3.5u 0.465  3.9u 0.535  6.9u 0.565
 +                             7.1u 0.60  7.4u 0.60  7.6u 0.565  10.6u 0.535  11.0u 0.465
 +                             14.0u 0.435  14.2u 0.40)

@@ -25,8 +25,8 @@ Ren      ven      en      1k
 * ----------------------------------------------------------------------------
 * Up from 40% to 60% only, slow through each trip window (1% a microsecond).
 * Mismatch moves both directions alike and the dutymon bench reads the down
-* sweep, so each sample costs half as much. The monitor's lag reads both trips
-* high here, by about half the gap between the dutymon bench's two directions.
+* sweep, so each sample costs half as much. Both trips are read on the rising
+* side of the flags' hysteresis, the higher of the two directions.
 Vdn      dn       0       PWL(0 0.40  0.3u 0.40  0.5u 0.435  3.5u 0.465  3.9u 0.535  6.9u 0.565
 +                             7.1u 0.60)
 Btri     tri      0       V = 2*abs(time*fclk - floor(time*fclk + 0.5))
