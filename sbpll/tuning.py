@@ -18,7 +18,9 @@ VCTRL_TOP_MARGIN = 0.75
 SETTLE_S = 4e-9
 MIN_SWING_V = 0.2
 MIN_RISES = 3
-COLUMNS = ("time", "diff", "v(vctrl)", "v(vbn)", "v(vbp)", "iring", "ibias", "ibuf", "v(vdd)")
+RAIL_LOW = 0.1
+RAIL_HIGH = 0.9
+COLUMNS = ("time", "diff", "v(vctrl)", "v(vbn)", "v(vbp)", "iring", "ibias", "ibuf", "v(vdd)", "v(clk)")
 FILE_NAME = re.compile(r"^tune_b([01]{3})_p(\d+)\.txt$")
 
 
@@ -59,14 +61,35 @@ def rising_crossings(time, signal):
     return rising_edges(time, signal, 0.0)
 
 
-def frequency(time, diff, settle=SETTLE_S):
-    """Oscillation frequency in Hz after settle, or None where the ring is not oscillating."""
+def full_swing_rises(clk, vdd):
+    """Rising edges of clk that start below 10% of vdd and reach 90% of it."""
+    low, high = RAIL_LOW * vdd, RAIL_HIGH * vdd
+    count = 0
+    armed = False
+    for volts in clk:
+        if volts <= low:
+            armed = True
+        elif volts >= high and armed:
+            count += 1
+            armed = False
+    return count
+
+
+def frequency(time, diff, clk, vdd, settle=SETTLE_S):
+    """Oscillation frequency in Hz after settle, or None unless the ring swings and d2s toggles rail to rail.
+
+    Every ring cycle but the first must show one full-swing edge of clk.
+    """
     window = time >= settle
     if np.count_nonzero(window) < 10:
         raise TuningError(f"run ends at {time[-1]:.3g} s, before the {settle:.3g} s settling time")
     swing = np.ptp(diff[window])
     rises = rising_crossings(time[window], diff[window])
     if swing < MIN_SWING_V or len(rises) < MIN_RISES:
+        return None
+    if not vdd or vdd <= 0:
+        raise TuningError(f"a supply of {vdd!r} V gives no rail for the clk check")
+    if full_swing_rises(clk[window], vdd) < len(rises) - 1:
         return None
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
@@ -75,7 +98,7 @@ def summarize(point, settle=SETTLE_S):
     """Frequency and mean bias of one run."""
     window = point["time"] >= settle
     mean = {name: float(np.mean(point[name][window])) for name in COLUMNS[2:]}
-    hertz = frequency(point["time"], point["diff"], settle)
+    hertz = frequency(point["time"], point["diff"], point["v(clk)"], mean["v(vdd)"], settle)
     return {
         "f_mhz": None if hertz is None else hertz / 1e6,
         "vctrl": mean["v(vctrl)"],
@@ -114,6 +137,35 @@ def load_folder(folder):
     return bands
 
 
+def find_hole(points):
+    """VCTRL of the first point, in rising VCTRL, that does not oscillate between two that do, or None."""
+    running = [index for index, point in enumerate(points) if point["f_mhz"] is not None]
+    if not running:
+        return None
+    for point in points[running[0]:running[-1]]:
+        if point["f_mhz"] is None:
+            return point["vctrl"]
+    return None
+
+
+def dead_low_points(points):
+    """Points below a band's first oscillating one, at the fast end of the VCTRL sweep."""
+    count = 0
+    for point in points:
+        if point["f_mhz"] is not None:
+            break
+        count += 1
+    return count if count < len(points) else 0
+
+
+def check_holes(bands):
+    for band, points in sorted(bands.items()):
+        hole = find_hole(points)
+        if hole is not None:
+            raise TuningError(f"band {band} has a hole at VCTRL {hole:.3f} V, where the ring does not start "
+                              "or d2s does not toggle rail to rail")
+
+
 def band_span(points):
     """Lowest and highest oscillating frequency of a band in MHz."""
     found = [point["f_mhz"] for point in points if point["f_mhz"] is not None]
@@ -147,11 +199,13 @@ def at_frequency(points, target_mhz):
 
 def figures(bands, target_mhz=TARGET_MHZ):
     """Every printed figure of the tuning bench, as (name, value) pairs."""
+    check_holes(bands)
     spans = {band: band_span(points) for band, points in sorted(bands.items())}
     result = [("f_low_mhz", spans[0][0]), ("f_high_mhz", spans[7][1]),
               ("overlap_pct", min(overlap_pct(spans[band], spans[band + 1]) for band in range(7)))]
     for band, (low, high) in spans.items():
         result += [(f"band{band}_bottom_mhz", low), (f"band{band}_top_mhz", high)]
+    result.append(("dead_low_points", sum(dead_low_points(points) for points in bands.values())))
 
     # band that holds the target nearest the middle of its vctrl range
     vdd = bands[0][0]["vdd"]
@@ -183,7 +237,6 @@ def main(argv=None):
         return 2
     try:
         bands = load_folder(folder)
-        values = figures(bands)
     except TuningError as error:
         print(f"tuning: {error}", file=sys.stderr)
         return 1
@@ -192,6 +245,11 @@ def main(argv=None):
             shown = "none" if point["f_mhz"] is None else f"{point['f_mhz']:.1f}"
             print(f"# band {band} vctrl {point['vctrl']:.3f} V  f {shown} MHz  vbn {point['vbn']:.3f} V  "
                   f"vbp {point['vbp']:.3f} V  ring {point['ring_mw']:.2f} mW")
+    try:
+        values = figures(bands)
+    except TuningError as error:
+        print(f"tuning: {error}", file=sys.stderr)
+        return 1
     for name, value in values:
         if isinstance(value, float) and not math.isfinite(value):
             print(f"tuning: {name} is not finite", file=sys.stderr)
