@@ -4,8 +4,9 @@
 * pfd.sp  Reset pulse, dead zone, enable and lock detector flags
 * =============================================================================
 
-.param dt=0 stop=0 penable=1 vc=0.75 reclear=1u
+.param dt=0 stop=0 penable=1 vc=0.75 reclear=1u period=40n
 .csparam halfvdd={vdd/2}
+.csparam supply={vdd}
 
 vdd vdd 0 {vdd}
 
@@ -14,9 +15,10 @@ vdd vdd 0 {vdd}
 * -----------------------------------------------------------------------------
 * ref stops after its first rising edge when stop=1, fb keeps running
 
-vref rs 0 pwl(0 0 2n 0 2.05n {vdd} 22n {vdd} 22.05n 0 {42n+stop*1u} 0 {42.05n+stop*1u} {vdd}
-+ {62n+stop*1u} {vdd} {62.05n+stop*1u} 0)
-vfb  fs 0 pulse(0 {vdd} {2n+dt} 50p 50p 20n 40n)
+vref rs 0 pwl(0 0 2n 0 2.05n {vdd} {2n+period/2} {vdd} {2.05n+period/2} 0
++ {2n+period+stop*1u} 0 {2.05n+period+stop*1u} {vdd}
++ {2n+1.5*period+stop*1u} {vdd} {2.05n+1.5*period+stop*1u} 0)
+vfb  fs 0 pulse(0 {vdd} {2n+dt} 50p 50p {period/2} {period})
 rref rs r0 50
 rfb  fs f0 50
 xbr r0 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
@@ -43,24 +45,29 @@ xsl  ref late  0 0 vdd vdd lateq  sky130_fd_sc_hd__dfxtp_1
 xsh  ref hold  0 0 vdd vdd holdq  sky130_fd_sc_hd__dfxtp_1
 
 * -----------------------------------------------------------------------------
-* Bias and pumps, band 4
+* Bias and pumps, band 4 unless the band sources are altered
 * -----------------------------------------------------------------------------
 * VCTRL is set through 100 kohm onto C1, so it holds over a run while cp1's
-* charge is taken from the sense source in series with its output.
+* charge is taken from the sense source in series with its output. cp2 drives
+* vbuf's VBP through its own sense source.
 
 vctl vcs 0 {vc}
 rctl vcs vctrl 100k
+vbd0 bd0 0 0
+vbd1 bd1 0 0
+vbd2 bd2 0 {vdd}
 xlpf vdd 0 vctrl 0 lpf
-xbg  vdd 0 vctrl vbn 0 0 vdd biasgen
-xvb  vdd 0 vctrl vbn vbp 0 0 vdd vbuf
-xcp1 vdd 0 up upb dn dnb vbn vctrl o1 0 0 vdd cp1
-xcp2 vdd 0 up upb dn dnb vbn vctrl vbp 0 0 vdd cp2
+xbg  vdd 0 vctrl vbn bd0 bd1 bd2 biasgen
+xvb  vdd 0 vctrl vbn vbp bd0 bd1 bd2 vbuf
+xcp1 vdd 0 up upb dn dnb vbn vctrl o1 bd0 bd1 bd2 cp1
+xcp2 vdd 0 up upb dn dnb vbn vctrl o2 bd0 bd1 bd2 cp2
 vh1 o1 vctrl 0
+vh2 o2 vbp 0
 
 .control
 set noaskquit
 set half = "$&halfvdd"
-echo "dt_ps charge_fc up_ns dn_ns early late hold" > pfd.dat
+echo "dt_ps charge_fc up_ns dn_ns early late hold cp2_fc" > pfd.dat
 
 * End times sit 3.7 ps off the 5 ps grid of the edges. A run whose 20 ps steps
 * land a few ULP short of its end otherwise aborts on a vanishing last step.
@@ -76,10 +83,13 @@ foreach delay 0 5 -5 10 -10 20 -20 50 -50 100 -100 500 -500
   meas tran earlyv find v(early) at=76n
   meas tran latev find v(late) at=76n
   meas tran holdv max v(hold) from=5n to=76n
+  meas tran idle2 integ i(vh2) from=30n to=40n
+  meas tran kick2 integ i(vh2) from=40n to=76n
   let qfc = charge*1e15
+  let q2fc = (kick2 - idle2*3.6)*1e15
   let upns = upw*1e9
   let dnns = dnw*1e9
-  echo "$delay $&qfc $&upns $&dnns $&earlyv $&latev $&holdv" >> pfd.dat
+  echo "$delay $&qfc $&upns $&dnns $&earlyv $&latev $&holdv $&q2fc" >> pfd.dat
 end
 
 * window edges, one comparison each
@@ -117,5 +127,41 @@ tran 5p 45.3037n 0 20p
 meas tran upmax max v(up) from=5n to=45n
 meas tran dnmax max v(dn) from=5n to=45n
 echo "enable $&upmax $&dnmax" > pfden.dat
+
+* static offset over VCTRL in bands 0 and 7, 10 ns reference period
+* Each point is set by alter after the reset, since reset rereads the deck.
+
+echo "band vctrl dt_ps charge_fc cp2_fc" > pfdoff.dat
+set supplyv = "$&supply"
+alterparam penable = 1
+alterparam period = 10n
+let vlow = 0.45
+let vhigh = supply - 0.87
+foreach band 0 7
+  foreach where 0 1 2
+    let vnow = vlow + $where * (vhigh - vlow) / 2
+    foreach delay 0 -60 60
+      alterparam dt = {$delay*1e-12}
+      reset
+      alter vctl dc = $&vnow
+      if $band = 7
+        alter vbd0 dc = $supplyv
+        alter vbd1 dc = $supplyv
+        alter vbd2 dc = $supplyv
+      else
+        alter vbd0 dc = 0
+        alter vbd1 dc = 0
+        alter vbd2 dc = 0
+      end
+      tran 5p 20.3037n 0 20p
+      meas tran charge integ i(vh1) from=8n to=20n
+      meas tran idle2 integ i(vh2) from=6n to=11n
+      meas tran kick2 integ i(vh2) from=11n to=20n
+      let qfc = charge*1e15
+      let q2fc = (kick2 - idle2*1.8)*1e15
+      echo "$band $&vnow $delay $&qfc $&q2fc" >> pfdoff.dat
+    end
+  end
+end
 .endc
 .end
