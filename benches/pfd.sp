@@ -140,7 +140,7 @@ let vhigh = supply - 0.87
 foreach band 0 7
   foreach where 0 1 2
     let vnow = vlow + $where * (vhigh - vlow) / 2
-    foreach delay 0 -60 60
+    foreach delay -60 60
       alterparam dt = {$delay*1e-12}
       reset
       alter vctl dc = $&vnow

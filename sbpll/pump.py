@@ -123,8 +123,10 @@ def evaluate(points):
 # Phase detector and lock detector
 # -----------------------------------------------------------------------------
 
-PFD_COLUMNS = ["dt_ps", "charge_fc", "up_ns", "dn_ns", "early", "late", "hold"]
+PFD_COLUMNS = ["dt_ps", "charge_fc", "up_ns", "dn_ns", "early", "late", "hold", "cp2_fc"]
 WINDOW_COLUMNS = ["dt_ps", "early", "late", "hold"]
+OFFSET_COLUMNS = ["band", "vctrl", "dt_ps", "charge_fc", "cp2_fc"]
+MAIN_BAND = 4
 LOGIC_HIGH = 0.8
 LINEAR_TOLERANCE = 0.3
 SLOPE_ERRORS_PS = (50, 100)
@@ -183,10 +185,51 @@ def dead_zone(rows):
             continue
         expected = slope * dt
         right_sign = charge - zero != 0 and (charge - zero) * dt < 0
-        linear = abs(charge - zero - expected) <= LINEAR_TOLERANCE * abs(expected)
-        if not (right_sign and linear):
+        enough = abs(charge - zero) >= (1 - LINEAR_TOLERANCE) * abs(expected)
+        if not (right_sign and enough):
             worst = max(worst, abs(dt))
     return slope, zero, worst
+
+
+def cp2_slope(rows):
+    """cp2 charge per ps of phase error, from the same errors as cp1's slope"""
+    by_error = {row["dt_ps"]: row["cp2_fc"] for row in rows}
+    zero = by_error[0]
+    points = [(dt, by_error[dt] - zero) for dt in by_error if abs(dt) in SLOPE_ERRORS_PS]
+    return sum(dt * charge for dt, charge in points) / sum(dt * dt for dt, _ in points)
+
+
+# -----------------------------------------------------------------------------
+# Static offset over VCTRL and bands
+# -----------------------------------------------------------------------------
+
+def offset_points(rows):
+    """per band and VCTRL, the error where cp1's charge crosses zero, and cp2's charge at zero error and there"""
+    pairs = {}
+    for row in rows:
+        pairs.setdefault((int(row["band"]), round(row["vctrl"], 4)), []).append(row)
+    if not pairs:
+        raise PumpDataError("no static offset points")
+    points = []
+    for (band, vctrl), runs in sorted(pairs.items()):
+        if len(runs) != 2 or runs[0]["dt_ps"] == runs[1]["dt_ps"]:
+            raise PumpDataError("band %d at %.3f V needs two runs at different phase errors" % (band, vctrl))
+        early, late = sorted(runs, key=lambda row: row["dt_ps"])
+        span = late["dt_ps"] - early["dt_ps"]
+        slope = (late["charge_fc"] - early["charge_fc"]) / span
+        if slope >= 0:
+            raise PumpDataError("band %d at %.3f V: net charge rises with a late fb, so the pump polarity is wrong" % (band, vctrl))
+        offset = early["dt_ps"] - early["charge_fc"] / slope
+        slope2 = (late["cp2_fc"] - early["cp2_fc"]) / span
+        points.append({"band": band, "vctrl": vctrl, "offset_ps": offset,
+                       "cp2_zero_fc": early["cp2_fc"] - slope2 * early["dt_ps"],
+                       "cp2_lock_fc": early["cp2_fc"] + slope2 * (offset - early["dt_ps"])})
+    return points
+
+
+def largest(values):
+    """the value of largest magnitude, sign kept"""
+    return max(values, key=abs)
 
 
 def wrong_flags(rows, stop):
@@ -220,19 +263,27 @@ def window_edge(rows, key, sign):
     return sign * (side[first - 1][0] + side[first][0]) / 2
 
 
-def evaluate_pfd(rows, stop, enable, window=()):
+def evaluate_pfd(rows, stop, enable, window=(), sweep=()):
     zero = [row for row in rows if row["dt_ps"] == 0]
     if not zero:
         raise PumpDataError("no zero phase error run")
     slope, offset, zone = dead_zone(rows)
+    main_offset = offset / -slope
+    slope2 = cp2_slope(rows)
+    points = [{"band": MAIN_BAND, "vctrl": None, "offset_ps": main_offset, "cp2_zero_fc": zero[0]["cp2_fc"],
+               "cp2_lock_fc": zero[0]["cp2_fc"] + slope2 * main_offset}] + offset_points(sweep)
     flags = list(rows) + [dict(row) for row in window]
-    return {
+    figures = {
         "reset_delay_ps": zero[0]["up_ns"] * 1e3,
         "reset_delay_dn_ps": zero[0]["dn_ns"] * 1e3,
         "dead_zone_ps": zone,
         "cp1_gain_fc_per_ns": -slope * 1e3,
         "offset_charge_fc": offset,
-        "static_offset_ps": offset / -slope,
+        "static_offset_band4_ps": main_offset,
+        "static_offset_ps": largest([point["offset_ps"] for point in points]),
+        "cp2_charge_band4_fc": zero[0]["cp2_fc"],
+        "cp2_charge_fc": largest([point["cp2_zero_fc"] for point in points]),
+        "cp2_lock_charge_fc": largest([point["cp2_lock_fc"] for point in points]),
         "enable_low_peak_v": max(enable),
         "lockdet_hold_ns": stop[0],
         "lockdet_holdover_dn_ns": stop[1],
@@ -240,6 +291,11 @@ def evaluate_pfd(rows, stop, enable, window=()):
         "lockdet_late_edge_ps": window_edge(flags, "late", 1),
         "lockdet_wrong_flags": wrong_flags(flags, stop),
     }
+    for point in points[1:]:
+        where = "band%d_%dmv" % (point["band"], round(point["vctrl"] * 1000))
+        figures["static_offset_%s_ps" % where] = point["offset_ps"]
+        figures["cp2_charge_%s_fc" % where] = point["cp2_zero_fc"]
+    return figures
 
 
 def main(arguments=None):
@@ -250,7 +306,8 @@ def main(arguments=None):
             figures = evaluate_pfd(read_table(os.path.join(folder, "pfd.dat"), PFD_COLUMNS),
                                    read_record(os.path.join(folder, "pfdstop.dat"), "stop", 3),
                                    read_record(os.path.join(folder, "pfden.dat"), "enable", 2),
-                                   read_table(os.path.join(folder, "pfdwin.dat"), WINDOW_COLUMNS))
+                                   read_table(os.path.join(folder, "pfdwin.dat"), WINDOW_COLUMNS),
+                                   read_table(os.path.join(folder, "pfdoff.dat"), OFFSET_COLUMNS))
         elif not arguments:
             figures = evaluate(read_points(os.path.join(folder, "pump.dat")))
         else:

@@ -14,15 +14,17 @@ PFD_HEADER = " ".join(pump.PFD_COLUMNS)
 # Pump data
 # -----------------------------------------------------------------------------
 
-def pump_rows(vctrl, stage, cp1, cp2, idle2=0.0, cp1_dn=None, supply=1.8):
-    """four states of one bias point, ID = stage in every band"""
+def pump_rows(vctrl, stage, cp1, cp2, idle2=0.0, cp1_dn=None, supply=1.8, scale=(1, 1, 1)):
+    """four states of one bias point, ID = stage in every band, pump currents scaled per band"""
     cp1_dn = cp1 if cp1_dn is None else cp1_dn
     rows = []
     for state, sign in enumerate([0, -1, 1, 0]):
         current1 = sign * (cp1_dn if sign > 0 else cp1)
-        current2 = idle2 + sign * cp2
+        current2 = sign * cp2
         values = [supply, vctrl, state, stage, stage, stage, vctrl, vctrl, vctrl,
-                  current1, current1, current1, current2, current2, current2, -1e-3, -2e-3]
+                  current1 * scale[0], current1 * scale[1], current1 * scale[2],
+                  idle2 + current2 * scale[0], idle2 + current2 * scale[1], idle2 + current2 * scale[2],
+                  -1e-3, -2e-3]
         rows.append(" ".join(str(value) for value in values))
     return rows
 
@@ -60,6 +62,19 @@ def test_range_and_mismatch_either_order(tmp_path):
         assert figures["x_band4_high"] == pytest.approx(0.007)
 
 
+def test_worst_band_either_order(tmp_path):
+    for scale, low, high in (((0.9, 1.0, 1.2), 0.9, 1.2), ((1.2, 1.0, 0.9), 0.9, 1.2)):
+        middle = pump_rows(0.75, 100e-6, 0.32e-6, 56e-6, scale=scale)
+        ends = (pump_rows(0.45, 400e-6, 1.28e-6, 224e-6), pump_rows(1.05, 10e-6, 0.032e-6, 5.6e-6))
+        figures = pump.evaluate(pump.read_points(write(tmp_path / "pump.dat", sweep(middle, ends))))
+        assert figures["x_min"] == pytest.approx(0.0032 * low)
+        assert figures["x_max"] == pytest.approx(0.0032 * high)
+        assert figures["y_min"] == pytest.approx(0.56 * low)
+        assert figures["y_max"] == pytest.approx(0.56 * high)
+        assert figures["x_band0"] == pytest.approx(0.0032 * scale[0])
+        assert figures["y_band7"] == pytest.approx(0.56 * scale[2])
+
+
 def test_swapped_polarity_fails(tmp_path):
     lines = sweep(middle=pump_rows(0.75, 100e-6, -0.67e-6, 55e-6))
     with pytest.raises(pump.PumpDataError, match="polarity"):
@@ -88,30 +103,90 @@ def test_missing_or_garbled_pump_data(tmp_path):
 # Phase detector data
 # -----------------------------------------------------------------------------
 
-def pfd_rows(slope_fc_per_ps=-2.8e-3, offset=0.3, dead=0, flags=None):
+def pfd_rows(slope_fc_per_ps=-2.8e-3, offset=0.3, dead=0, flags=None, bump=1.0, cp2=(2.0, -0.5)):
+    """cp1 charge with a dead zone or a gain bump below 25 ps, cp2 charge as (at zero, per ps)"""
     flags = flags or {}
     lines = [PFD_HEADER]
     for dt in (0, 5, -5, 10, -10, 20, -20, 50, -50, 100, -100, 500, -500):
-        charge = offset + (slope_fc_per_ps * dt if abs(dt) > dead else 0.0)
+        gain = bump if abs(dt) < 25 else 1.0
+        charge = offset + (slope_fc_per_ps * gain * dt if abs(dt) > dead else 0.0)
         early, late = flags.get(dt, (1.8 if dt <= -250 else 0.0, 1.8 if dt >= 250 else 0.0))
-        lines.append("%d %g 0.46 0.46 %g %g 0.01" % (dt, charge, early, late))
+        lines.append("%d %g 0.46 0.46 %g %g 0.01 %g" % (dt, charge, early, late, cp2[0] + cp2[1] * dt))
     return lines
 
 
+def sweep_rows(points):
+    """two runs at -60 and +60 ps for each (band, vctrl, cp1 offset in ps, cp1 fC/ps, cp2 at zero, cp2 fC/ps)"""
+    lines = [" ".join(pump.OFFSET_COLUMNS)]
+    for band, vctrl, offset, slope, cp2, slope2 in points:
+        for dt in (-60, 60):
+            lines.append("%d %g %d %g %g" % (band, vctrl, dt, slope * (dt - offset), cp2 + slope2 * dt))
+    return lines
+
+
+SWEEP = [(0, 0.45, 20, -4e-3, 5.0, -0.9), (0, 0.84, 40, -0.5e-3, -3.0, -0.2),
+         (7, 0.45, -10, -9e-3, 1.0, -2.0), (7, 0.84, -30, -1e-3, 2.0, -0.4)]
+
+
+def evaluate(tmp_path, rows=None, sweep=None, window=()):
+    rows = pump.read_table(write(tmp_path / "pfd.dat", rows or pfd_rows()), pump.PFD_COLUMNS)
+    sweep = pump.read_table(write(tmp_path / "pfdoff.dat", sweep_rows(sweep or SWEEP)), pump.OFFSET_COLUMNS)
+    return pump.evaluate_pfd(rows, [1.9, 2.0, 0.0], [0.01, 0.02], window, sweep)
+
+
 def test_pfd_known_answer(tmp_path):
-    rows = pump.read_table(write(tmp_path / "pfd.dat", pfd_rows()), pump.PFD_COLUMNS)
-    figures = pump.evaluate_pfd(rows, [1.9, 2.0, 0.0], [0.01, 0.02])
+    figures = evaluate(tmp_path, rows=pfd_rows(offset=0.14))
     assert figures["reset_delay_ps"] == pytest.approx(460)
     assert figures["dead_zone_ps"] == 0
     assert figures["cp1_gain_fc_per_ns"] == pytest.approx(2.8)
-    assert figures["static_offset_ps"] == pytest.approx(0.3 / 2.8e-3)
+    assert figures["static_offset_band4_ps"] == pytest.approx(50)
+    assert figures["static_offset_ps"] == pytest.approx(50)
+    assert figures["static_offset_band7_450mv_ps"] == pytest.approx(-10)
+    assert figures["cp2_charge_band4_fc"] == pytest.approx(2.0)
+    assert figures["cp2_charge_band0_450mv_fc"] == pytest.approx(5.0)
+    assert figures["cp2_charge_fc"] == pytest.approx(5.0)
+    assert figures["cp2_lock_charge_fc"] == pytest.approx(-23.0)
     assert figures["lockdet_wrong_flags"] == 0
     assert figures["lockdet_hold_ns"] == pytest.approx(1.9)
+
+
+def test_static_offset_worst_either_order(tmp_path):
+    worst_band0 = [(0, 0.45, -95, -4e-3, 0, 0), (7, 0.45, 60, -9e-3, 0, 0)]
+    worst_band7 = [(0, 0.45, 60, -4e-3, 0, 0), (7, 0.45, -95, -9e-3, 0, 0)]
+    for points in (worst_band0, worst_band7, worst_band0[::-1], worst_band7[::-1]):
+        figures = evaluate(tmp_path, rows=pfd_rows(offset=0.14), sweep=points)
+        assert figures["static_offset_ps"] == pytest.approx(-95)
+    figures = evaluate(tmp_path, rows=pfd_rows(offset=-0.42), sweep=worst_band0)
+    assert figures["static_offset_ps"] == pytest.approx(-150)
+
+
+def test_cp2_charge_worst_either_order(tmp_path):
+    for points in ([(0, 0.45, 0, -4e-3, -12.0, 0), (7, 0.84, 0, -1e-3, 8.0, 0)],
+                   [(0, 0.45, 0, -4e-3, 8.0, 0), (7, 0.84, 0, -1e-3, -12.0, 0)]):
+        assert evaluate(tmp_path, sweep=points)["cp2_charge_fc"] == pytest.approx(-12.0)
+
+
+def test_static_offset_sweep_garbled_fails(tmp_path):
+    with pytest.raises(pump.PumpDataError, match="polarity"):
+        evaluate(tmp_path, sweep=[(0, 0.45, 0, 4e-3, 0, 0)])
+    lines = sweep_rows(SWEEP)
+    sweep = pump.read_table(write(tmp_path / "pfdoff.dat", lines[:-1]), pump.OFFSET_COLUMNS)
+    with pytest.raises(pump.PumpDataError, match="two runs"):
+        pump.offset_points(sweep)
+    with pytest.raises(pump.PumpDataError, match="no static offset"):
+        pump.offset_points([])
 
 
 def test_pfd_dead_zone_found(tmp_path):
     rows = pump.read_table(write(tmp_path / "pfd.dat", pfd_rows(dead=10)), pump.PFD_COLUMNS)
     assert pump.dead_zone(rows)[2] == 10
+
+
+def test_pfd_gain_bump_is_not_dead(tmp_path):
+    rows = pump.read_table(write(tmp_path / "pfd.dat", pfd_rows(bump=2.0)), pump.PFD_COLUMNS)
+    assert pump.dead_zone(rows)[2] == 0
+    rows = pump.read_table(write(tmp_path / "pfd.dat", pfd_rows(bump=0.5)), pump.PFD_COLUMNS)
+    assert pump.dead_zone(rows)[2] == 20
 
 
 def test_pfd_wrong_polarity_fails(tmp_path):
@@ -152,7 +227,7 @@ def window_rows(early_edge, late_edge, hold=0.0):
 def test_window_edges_known_answer(tmp_path):
     rows = pump.read_table(write(tmp_path / "pfd.dat", pfd_rows()), pump.PFD_COLUMNS)
     window = pump.read_table(write(tmp_path / "pfdwin.dat", window_rows(-300, 200)), pump.WINDOW_COLUMNS)
-    figures = pump.evaluate_pfd(rows, [1.9, 2.0, 0.0], [0.01, 0.02], window)
+    figures = evaluate(tmp_path, window=window)
     assert figures["lockdet_early_edge_ps"] == pytest.approx(-275)
     assert figures["lockdet_late_edge_ps"] == pytest.approx(175)
     assert figures["lockdet_wrong_flags"] == 0
@@ -161,7 +236,7 @@ def test_window_edges_known_answer(tmp_path):
 def test_window_edges_either_side(tmp_path):
     rows = pump.read_table(write(tmp_path / "pfd.dat", pfd_rows()), pump.PFD_COLUMNS)
     window = pump.read_table(write(tmp_path / "pfdwin.dat", window_rows(-200, 300)), pump.WINDOW_COLUMNS)
-    figures = pump.evaluate_pfd(rows, [1.9, 2.0, 0.0], [0.01, 0.02], window)
+    figures = evaluate(tmp_path, window=window)
     assert figures["lockdet_early_edge_ps"] == pytest.approx(-175)
     assert figures["lockdet_late_edge_ps"] == pytest.approx(275)
 
