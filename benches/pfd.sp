@@ -23,13 +23,16 @@ rref rs r0 50
 rfb  fs f0 50
 xbr r0 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 xbf f0 0 0 vdd vdd fb  sky130_fd_sc_hd__buf_2
+xbs r0 0 0 vdd vdd refs sky130_fd_sc_hd__buf_2
 
 * -----------------------------------------------------------------------------
 * Phase detector, lock detector and enable gate
 * -----------------------------------------------------------------------------
 * The hold latch powers up in either state, so clear is pulsed at the start
 * of every run, as the sequencer does at reset, and again after the stopped
-* reference. The enable gate is the core's and2b.
+* reference. The enable gate is the core's and2b. The sampling flip-flops,
+* which stand in for the controller, hang on a buffer of their own, so ref
+* and fb reach the phase detector with equal loads.
 
 vpen pens 0 {vdd*penable}
 varm arms 0 {vdd}
@@ -40,9 +43,9 @@ rclr clrs clear 1k
 xen hold pen 0 0 vdd vdd en sky130_fd_sc_hd__and2b_1
 xpfd vdd 0 ref fb en up upb dn dnb pfd
 xld  vdd 0 ref fb up dn arm clear early late hold lockdet
-xse  ref early 0 0 vdd vdd earlyq sky130_fd_sc_hd__dfxtp_1
-xsl  ref late  0 0 vdd vdd lateq  sky130_fd_sc_hd__dfxtp_1
-xsh  ref hold  0 0 vdd vdd holdq  sky130_fd_sc_hd__dfxtp_1
+xse  refs early 0 0 vdd vdd earlyq sky130_fd_sc_hd__dfxtp_1
+xsl  refs late  0 0 vdd vdd lateq  sky130_fd_sc_hd__dfxtp_1
+xsh  refs hold  0 0 vdd vdd holdq  sky130_fd_sc_hd__dfxtp_1
 
 * -----------------------------------------------------------------------------
 * Bias and pumps, band 4 unless the band sources are altered
@@ -130,13 +133,15 @@ echo "enable $&upmax $&dnmax" > pfden.dat
 
 * static offset over VCTRL in bands 0 and 7, 10 ns reference period
 * Each point is set by alter after the reset, since reset rereads the deck.
+* The kick margin keeps every lock point below VDD - 1.0 V, which is the top
+* of the sweep.
 
 echo "band vctrl dt_ps charge_fc cp2_fc" > pfdoff.dat
 set supplyv = "$&supply"
 alterparam penable = 1
 alterparam period = 10n
 let vlow = 0.45
-let vhigh = supply - 0.87
+let vhigh = supply - 1.0
 foreach band 0 7
   foreach where 0 1 2
     let vnow = vlow + $where * (vhigh - vlow) / 2

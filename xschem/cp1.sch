@@ -111,30 +111,38 @@ C {lab_pin.sym} -280 230 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} -320 200 0 0 {name=l73 lab=nr}
 C {lab_pin.sym} -280 200 0 0 {name=l74 lab=vss}
 T {up sink, same ratio, saturated down to 0.3 V} -260 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -600 400 0 0 {name=MKn L=0.5 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -580 370 0 0 {name=l75 lab=kt}
-C {lab_pin.sym} -580 430 0 0 {name=l76 lab=vss}
-C {lab_pin.sym} -620 400 0 0 {name=l77 lab=vbn}
-C {lab_pin.sym} -580 400 0 0 {name=l78 lab=vss}
-T {dump keeper, half-buffer replica at half a ring unit} -560 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 400 0 0 {name=MKp L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 370 0 0 {name=l79 lab=dump}
-C {lab_pin.sym} -280 430 0 0 {name=l80 lab=kt}
-C {lab_pin.sym} -320 400 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} -280 400 0 0 {name=l82 lab=vss}
-T {pair device at the ring's mid-band ratio} -260 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MKd L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 20 430 0 0 {name=l84 lab=dump}
-C {lab_pin.sym} -20 400 0 0 {name=l85 lab=dump}
-C {lab_pin.sym} 20 400 0 0 {name=l86 lab=vdd}
-T {symmetric load, diode half} 40 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MKc L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 370 0 0 {name=l87 lab=vdd}
-C {lab_pin.sym} 320 430 0 0 {name=l88 lab=dump}
-C {lab_pin.sym} 280 400 0 0 {name=l89 lab=vctrl}
-C {lab_pin.sym} 320 400 0 0 {name=l90 lab=vdd}
-T {symmetric load, VCTRL half} 340 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -600 400 0 0 {name=MOt L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 370 0 0 {name=l173 lab=vdd}
+C {lab_pin.sym} -580 430 0 0 {name=l174 lab=oc}
+C {lab_pin.sym} -620 400 0 0 {name=l175 lab=pr}
+C {lab_pin.sym} -580 400 0 0 {name=l176 lab=vdd}
+T {keeper tail, one finger of the diode, so it scales with x ID} -560 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 400 0 0 {name=MOa L=1 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 370 0 0 {name=l177 lab=oc}
+C {lab_pin.sym} -280 430 0 0 {name=l178 lab=om}
+C {lab_pin.sym} -320 400 0 0 {name=l179 lab=vctrl}
+C {lab_pin.sym} -280 400 0 0 {name=l180 lab=vdd}
+T {keeper input, VCTRL side, wide for a low offset} -260 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MOb L=1 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l181 lab=oc}
+C {lab_pin.sym} 20 430 0 0 {name=l182 lab=dump}
+C {lab_pin.sym} -20 400 0 0 {name=l183 lab=dump}
+C {lab_pin.sym} 20 400 0 0 {name=l184 lab=vdd}
+T {keeper input, follower side} 40 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MOm L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 370 0 0 {name=l185 lab=om}
+C {lab_pin.sym} 320 430 0 0 {name=l186 lab=vss}
+C {lab_pin.sym} 280 400 0 0 {name=l187 lab=om}
+C {lab_pin.sym} 320 400 0 0 {name=l188 lab=vss}
+T {keeper mirror diode, long for a high gain} 340 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MOo L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 370 0 0 {name=l189 lab=dump}
+C {lab_pin.sym} 620 430 0 0 {name=l190 lab=vss}
+C {lab_pin.sym} 580 400 0 0 {name=l191 lab=om}
+C {lab_pin.sym} 620 400 0 0 {name=l192 lab=vss}
+T {keeper mirror output} 640 380 0 0 0.2 0.2 {}
+T {The dump keeper is a unity-gain amplifier from VCTRL, so the switch nodes see the same voltage on either side and share} -900 520 0 0 0.2 0.2 {}
+T {no charge with C1. It only carries the up-dn mismatch, a few percent of x ID. Above VDD - 0.9 V its tail runs short of headroom.} -900 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MSn0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 0 {name=l91 lab=gn0}
 C {lab_pin.sym} 820 -370 0 0 {name=l92 lab=vbn}
@@ -234,10 +242,14 @@ C {capa.sym} 1600 -300 0 0 {name=Cw_rt m=1 value=1.5f footprint=1206 device="cer
 C {lab_pin.sym} 1600 -330 0 0 {name=l151 lab=rt}
 C {lab_pin.sym} 1600 -270 0 0 {name=l152 lab=vss}
 T {15 um} 1615 -310 0 0 0.2 0.2 {}
-C {capa.sym} 1750 -300 0 0 {name=Cw_kt m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1750 -330 0 0 {name=l153 lab=kt}
+C {capa.sym} 1750 -300 0 0 {name=Cw_oc m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1750 -330 0 0 {name=l153 lab=oc}
 C {lab_pin.sym} 1750 -270 0 0 {name=l154 lab=vss}
 T {5 um} 1765 -310 0 0 0.2 0.2 {}
+C {capa.sym} 2550 -450 0 0 {name=Cw_om m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2550 -480 0 0 {name=l193 lab=om}
+C {lab_pin.sym} 2550 -420 0 0 {name=l194 lab=vss}
+T {5 um} 2565 -460 0 0 0.2 0.2 {}
 C {capa.sym} 1900 -300 0 0 {name=Cw_band0 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1900 -330 0 0 {name=l155 lab=band0}
 C {lab_pin.sym} 1900 -270 0 0 {name=l156 lab=vss}
