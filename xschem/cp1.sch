@@ -19,7 +19,7 @@ C {ipin.sym} -900 -380 0 0 {name=p12 lab=band2}
 T {Charge pump into C1, current x ID, x = 0.0032 in the loopgain bench at tt. up sinks current from VCTRL, dn sources it.} -900 -790 0 0 0.2 0.2 {}
 T {A lower VCTRL speeds the ring, so up (fb late) must pull VCTRL down.} -900 -760 0 0 0.2 0.2 {}
 T {The reference is a half-buffer replica at 0.1073 of a ring stage (tail with band fingers, pair device at VDD), so its tail sits at the} -900 -730 0 0 0.2 0.2 {}
-T {replica's drain voltage in every band. A wide mirror diode keeps the pair device above VCTRL. Two mirrors divide the reference by 27.} -900 -700 0 0 0.2 0.2 {}
+T {replica's drain voltage in every band. A wide mirror diode keeps the pair device above VCTRL. Two cascoded mirrors divide the reference by 27.} -900 -700 0 0 0.2 0.2 {}
 T {Both sources are steered between out and dump, never switched off. A symmetric load driving out all cycle would leave any} -900 -670 0 0 0.2 0.2 {}
 T {load-to-tail mismatch flowing into C1 for the whole period. 1% of 40 ns is 0.4 ns of static phase offset, beyond the lock window.} -900 -640 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} -300 -600 0 0 {name=xinv0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
@@ -83,30 +83,30 @@ C {lab_pin.sym} 280 -100 0 0 {name=l53 lab=gn2}
 C {lab_pin.sym} 320 -100 0 0 {name=l54 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -600 50 0 0 {name=MPd L=1 W=216 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 20 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} -580 80 0 0 {name=l56 lab=pr}
+C {lab_pin.sym} -580 80 0 0 {name=l56 lab=pa}
 C {lab_pin.sym} -620 50 0 0 {name=l57 lab=pr}
 C {lab_pin.sym} -580 50 0 0 {name=l58 lab=vdd}
 T {mirror diode, wide to stay above VCTRL at 0.45 V} -560 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 50 0 0 {name=MPs L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 20 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} -280 80 0 0 {name=l60 lab=tp}
+C {lab_pin.sym} -280 80 0 0 {name=l60 lab=pc}
 C {lab_pin.sym} -320 50 0 0 {name=l61 lab=pr}
 C {lab_pin.sym} -280 50 0 0 {name=l62 lab=vdd}
 T {dn source, one finger of the diode's 27} -260 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 50 0 0 {name=MPm L=1 W=216 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 20 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 20 80 0 0 {name=l64 lab=nr}
+C {lab_pin.sym} 20 80 0 0 {name=l64 lab=pn}
 C {lab_pin.sym} -20 50 0 0 {name=l65 lab=pr}
 C {lab_pin.sym} 20 50 0 0 {name=l66 lab=vdd}
 T {copies the reference to the sink mirror} 40 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 200 0 0 {name=MNd L=1 W=108 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -580 170 0 0 {name=l67 lab=nr}
+C {lab_pin.sym} -580 170 0 0 {name=l67 lab=na}
 C {lab_pin.sym} -580 230 0 0 {name=l68 lab=vss}
 C {lab_pin.sym} -620 200 0 0 {name=l69 lab=nr}
 C {lab_pin.sym} -580 200 0 0 {name=l70 lab=vss}
 T {sink mirror diode} -560 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MNs L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 170 0 0 {name=l71 lab=tn}
+C {lab_pin.sym} -280 170 0 0 {name=l71 lab=nc}
 C {lab_pin.sym} -280 230 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} -320 200 0 0 {name=l73 lab=nr}
 C {lab_pin.sym} -280 200 0 0 {name=l74 lab=vss}
@@ -286,3 +286,86 @@ C {capa.sym} 2200 -150 0 0 {name=Cw_gn2 m=1 value=1f footprint=1206 device="cera
 C {lab_pin.sym} 2200 -180 0 0 {name=l171 lab=gn2}
 C {lab_pin.sym} 2200 -120 0 0 {name=l172 lab=vss}
 T {10 um} 2215 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -600 700 0 0 {name=MPdc L=0.5 W=216 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 670 0 0 {name=l195 lab=pa}
+C {lab_pin.sym} -580 730 0 0 {name=l196 lab=pr}
+C {lab_pin.sym} -620 700 0 0 {name=l197 lab=vcp}
+C {lab_pin.sym} -580 700 0 0 {name=l198 lab=vdd}
+T {diode cascode, low-voltage form} -560 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 700 0 0 {name=MPsc L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 670 0 0 {name=l199 lab=pc}
+C {lab_pin.sym} -280 730 0 0 {name=l200 lab=tp}
+C {lab_pin.sym} -320 700 0 0 {name=l201 lab=vcp}
+C {lab_pin.sym} -280 700 0 0 {name=l202 lab=vdd}
+T {dn source cascode, holds MPs at the diode's VSD} -260 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MPmc L=0.5 W=216 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 670 0 0 {name=l203 lab=pn}
+C {lab_pin.sym} 20 730 0 0 {name=l204 lab=nr}
+C {lab_pin.sym} -20 700 0 0 {name=l205 lab=vcp}
+C {lab_pin.sym} 20 700 0 0 {name=l206 lab=vdd}
+T {cascode of the copy to the sink mirror} 40 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MNdc L=0.5 W=108 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 670 0 0 {name=l207 lab=nr}
+C {lab_pin.sym} 320 730 0 0 {name=l208 lab=na}
+C {lab_pin.sym} 280 700 0 0 {name=l209 lab=vcn}
+C {lab_pin.sym} 320 700 0 0 {name=l210 lab=vss}
+T {sink diode cascode} 340 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=MNsc L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 670 0 0 {name=l211 lab=tn}
+C {lab_pin.sym} 620 730 0 0 {name=l212 lab=nc}
+C {lab_pin.sym} 580 700 0 0 {name=l213 lab=vcn}
+C {lab_pin.sym} 620 700 0 0 {name=l214 lab=vss}
+T {up sink cascode, holds MNs at the diode's VDS} 640 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -600 900 0 0 {name=MBp L=1 W=2.67 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 870 0 0 {name=l215 lab=vdd}
+C {lab_pin.sym} -580 930 0 0 {name=l216 lab=vcp}
+C {lab_pin.sym} -620 900 0 0 {name=l217 lab=vcp}
+C {lab_pin.sym} -580 900 0 0 {name=l218 lab=vdd}
+T {cascode bias, a third of a unit for one VSD of margin} -560 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 900 0 0 {name=MBps L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 870 0 0 {name=l219 lab=vcp}
+C {lab_pin.sym} -280 930 0 0 {name=l220 lab=vss}
+C {lab_pin.sym} -320 900 0 0 {name=l221 lab=nr}
+C {lab_pin.sym} -280 900 0 0 {name=l222 lab=vss}
+T {one unit of current for MBp} -260 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MBn L=1 W=1.33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 870 0 0 {name=l223 lab=vcn}
+C {lab_pin.sym} 20 930 0 0 {name=l224 lab=vss}
+C {lab_pin.sym} -20 900 0 0 {name=l225 lab=vcn}
+C {lab_pin.sym} 20 900 0 0 {name=l226 lab=vss}
+T {cascode bias, a third of a unit} 40 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=MBns L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 870 0 0 {name=l227 lab=vdd}
+C {lab_pin.sym} 320 930 0 0 {name=l228 lab=vcn}
+C {lab_pin.sym} 280 900 0 0 {name=l229 lab=pr}
+C {lab_pin.sym} 320 900 0 0 {name=l230 lab=vdd}
+T {one unit of current for MBn} 340 880 0 0 0.2 0.2 {}
+T {Every mirror is cascoded, so the up and dn copies see their diode's drain voltage whatever VCTRL is.} -900 610 0 0 0.2 0.2 {}
+C {capa.sym} 2550 -300 0 0 {name=Cw_pa m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2550 -330 0 0 {name=l231 lab=pa}
+C {lab_pin.sym} 2550 -270 0 0 {name=l232 lab=vss}
+T {10 um} 2565 -310 0 0 0.2 0.2 {}
+C {capa.sym} 2700 -300 0 0 {name=Cw_pc m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2700 -330 0 0 {name=l233 lab=pc}
+C {lab_pin.sym} 2700 -270 0 0 {name=l234 lab=vss}
+T {10 um} 2715 -310 0 0 0.2 0.2 {}
+C {capa.sym} 2850 -300 0 0 {name=Cw_pn m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2850 -330 0 0 {name=l235 lab=pn}
+C {lab_pin.sym} 2850 -270 0 0 {name=l236 lab=vss}
+T {10 um} 2865 -310 0 0 0.2 0.2 {}
+C {capa.sym} 3000 -300 0 0 {name=Cw_na m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3000 -330 0 0 {name=l237 lab=na}
+C {lab_pin.sym} 3000 -270 0 0 {name=l238 lab=vss}
+T {10 um} 3015 -310 0 0 0.2 0.2 {}
+C {capa.sym} 2550 -150 0 0 {name=Cw_nc m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2550 -180 0 0 {name=l239 lab=nc}
+C {lab_pin.sym} 2550 -120 0 0 {name=l240 lab=vss}
+T {10 um} 2565 -160 0 0 0.2 0.2 {}
+C {capa.sym} 2700 -150 0 0 {name=Cw_vcp m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2700 -180 0 0 {name=l241 lab=vcp}
+C {lab_pin.sym} 2700 -120 0 0 {name=l242 lab=vss}
+T {20 um} 2715 -160 0 0 0.2 0.2 {}
+C {capa.sym} 2850 -150 0 0 {name=Cw_vcn m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2850 -180 0 0 {name=l243 lab=vcn}
+C {lab_pin.sym} 2850 -120 0 0 {name=l244 lab=vss}
+T {20 um} 2865 -160 0 0 0.2 0.2 {}
