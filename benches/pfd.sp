@@ -74,26 +74,31 @@ echo "dt_ps charge_fc up_ns dn_ns early late hold cp2_fc" > pfd.dat
 
 * End times sit 3.7 ps off the 5 ps grid of the edges. A run whose 20 ps steps
 * land a few ULP short of its end otherwise aborts on a vanishing last step.
+* The charge runs use a 10 ns reference period to keep the bench short. cp2's
+* idle current is taken over 5 ns before the second edge and removed from
+* the 9 ns after it.
 
-* phase error sweep
+* phase error sweep, 10 ns reference period
+alterparam period = 10n
 foreach delay 0 5 -5 10 -10 20 -20 50 -50 100 -100 500 -500
   alterparam dt = {$delay*1e-12}
   reset
-  tran 5p 80.3037n 0 20p
-  meas tran charge integ i(vh1) from=30n to=76n
+  tran 5p 20.3037n 0 20p
+  meas tran charge integ i(vh1) from=8n to=20n
   meas tran upw trig v(up) val=$half rise=2 targ v(up) val=$half fall=2
   meas tran dnw trig v(dn) val=$half rise=2 targ v(dn) val=$half fall=2
-  meas tran earlyv find v(early) at=76n
-  meas tran latev find v(late) at=76n
-  meas tran holdv max v(hold) from=5n to=76n
-  meas tran idle2 integ i(vh2) from=30n to=40n
-  meas tran kick2 integ i(vh2) from=40n to=76n
+  meas tran earlyv find v(early) at=19.5n
+  meas tran latev find v(late) at=19.5n
+  meas tran holdv max v(hold) from=5n to=19.5n
+  meas tran idle2 integ i(vh2) from=6n to=11n
+  meas tran kick2 integ i(vh2) from=11n to=20n
   let qfc = charge*1e15
-  let q2fc = (kick2 - idle2*3.6)*1e15
+  let q2fc = (kick2 - idle2*1.8)*1e15
   let upns = upw*1e9
   let dnns = dnw*1e9
   echo "$delay $&qfc $&upns $&dnns $&earlyv $&latev $&holdv $&q2fc" >> pfd.dat
 end
+alterparam period = 40n
 
 * window edges, one comparison each
 echo "dt_ps early late hold" > pfdwin.dat
@@ -140,15 +145,18 @@ echo "band vctrl dt_ps charge_fc cp2_fc" > pfdoff.dat
 set supplyv = "$&supply"
 alterparam penable = 1
 alterparam period = 10n
+setplot const
 let vlow = 0.45
 let vhigh = supply - 1.0
 foreach band 0 7
   foreach where 0 1 2
+    setplot const
     let vnow = vlow + $where * (vhigh - vlow) / 2
+    set vset = "$&vnow"
     foreach delay -60 60
       alterparam dt = {$delay*1e-12}
       reset
-      alter vctl dc = $&vnow
+      alter vctl dc = $vset
       if $band = 7
         alter vbd0 dc = $supplyv
         alter vbd1 dc = $supplyv
@@ -162,9 +170,10 @@ foreach band 0 7
       meas tran charge integ i(vh1) from=8n to=20n
       meas tran idle2 integ i(vh2) from=6n to=11n
       meas tran kick2 integ i(vh2) from=11n to=20n
+      meas tran vheld find v(vctrl) at=10n
       let qfc = charge*1e15
       let q2fc = (kick2 - idle2*1.8)*1e15
-      echo "$band $&vnow $delay $&qfc $&q2fc" >> pfdoff.dat
+      echo "$band $&vheld $delay $&qfc $&q2fc" >> pfdoff.dat
     end
   end
 end

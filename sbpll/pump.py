@@ -207,7 +207,7 @@ def offset_points(rows):
     """per band and VCTRL, the error where cp1's charge crosses zero, and cp2's charge at zero error and there"""
     pairs = {}
     for row in rows:
-        pairs.setdefault((int(row["band"]), round(row["vctrl"], 4)), []).append(row)
+        pairs.setdefault((int(row["band"]), round(row["vctrl"], 3)), []).append(row)
     if not pairs:
         raise PumpDataError("no static offset points")
     points = []
