@@ -153,7 +153,7 @@ foreach band 0 7
     setplot const
     let vnow = vlow + $where * (vhigh - vlow) / 2
     set vset = "$&vnow"
-    foreach delay -60 60
+    foreach delay -60 0 60
       alterparam dt = {$delay*1e-12}
       reset
       alter vctl dc = $vset

@@ -205,25 +205,26 @@ def cp2_slope(rows):
 
 def offset_points(rows):
     """per band and VCTRL, the error where cp1's charge crosses zero, and cp2's charge at zero error and there"""
-    pairs = {}
+    runs = {}
     for row in rows:
-        pairs.setdefault((int(row["band"]), round(row["vctrl"], 3)), []).append(row)
-    if not pairs:
+        runs.setdefault((int(row["band"]), round(row["vctrl"], 3)), {})[row["dt_ps"]] = row
+    if not runs:
         raise PumpDataError("no static offset points")
     points = []
-    for (band, vctrl), runs in sorted(pairs.items()):
-        if len(runs) != 2 or runs[0]["dt_ps"] == runs[1]["dt_ps"]:
-            raise PumpDataError("band %d at %.3f V needs two runs at different phase errors" % (band, vctrl))
-        early, late = sorted(runs, key=lambda row: row["dt_ps"])
-        span = late["dt_ps"] - early["dt_ps"]
-        slope = (late["charge_fc"] - early["charge_fc"]) / span
-        if slope >= 0:
-            raise PumpDataError("band %d at %.3f V: net charge rises with a late fb, so the pump polarity is wrong" % (band, vctrl))
-        offset = early["dt_ps"] - early["charge_fc"] / slope
-        slope2 = (late["cp2_fc"] - early["cp2_fc"]) / span
+    for (band, vctrl), by_error in sorted(runs.items()):
+        if len(by_error) != 3 or 0 not in by_error or min(by_error) >= 0 or max(by_error) <= 0:
+            raise PumpDataError("band %d at %.3f V needs runs at zero and at an early and a late fb" % (band, vctrl))
+        early, zero, late = (by_error[dt] for dt in sorted(by_error))
+        if not early["charge_fc"] > zero["charge_fc"] > late["charge_fc"]:
+            raise PumpDataError("band %d at %.3f V: net charge does not fall with a late fb, so the pump polarity is wrong" % (band, vctrl))
+
+        # the zero crossing lies between the zero run and one neighbour
+        other = late if zero["charge_fc"] > 0 else early
+        fraction = zero["charge_fc"] / (zero["charge_fc"] - other["charge_fc"])
+        offset = fraction * other["dt_ps"]
         points.append({"band": band, "vctrl": vctrl, "offset_ps": offset,
-                       "cp2_zero_fc": early["cp2_fc"] - slope2 * early["dt_ps"],
-                       "cp2_lock_fc": early["cp2_fc"] + slope2 * (offset - early["dt_ps"])})
+                       "cp2_zero_fc": zero["cp2_fc"],
+                       "cp2_lock_fc": zero["cp2_fc"] + fraction * (other["cp2_fc"] - zero["cp2_fc"])})
     return points
 
 

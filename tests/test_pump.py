@@ -115,11 +115,11 @@ def pfd_rows(slope_fc_per_ps=-2.8e-3, offset=0.3, dead=0, flags=None, bump=1.0, 
     return lines
 
 
-def sweep_rows(points):
-    """two runs at -60 and +60 ps for each (band, vctrl, cp1 offset in ps, cp1 fC/ps, cp2 at zero, cp2 fC/ps)"""
+def sweep_rows(points, errors=(-60, 0, 60)):
+    """runs at -60, 0 and +60 ps for each (band, vctrl, cp1 offset in ps, cp1 fC/ps, cp2 at zero, cp2 fC/ps)"""
     lines = [" ".join(pump.OFFSET_COLUMNS)]
     for band, vctrl, offset, slope, cp2, slope2 in points:
-        for dt in (-60, 60):
+        for dt in errors:
             lines.append("%d %g %d %g %g" % (band, vctrl, dt, slope * (dt - offset), cp2 + slope2 * dt))
     return lines
 
@@ -160,6 +160,17 @@ def test_static_offset_worst_either_order(tmp_path):
     assert figures["static_offset_ps"] == pytest.approx(-150)
 
 
+def test_cp2_charge_taken_at_zero_not_fitted(tmp_path):
+    lines = sweep_rows([(7, 0.45, 10, -9e-3, 0.0, 0.0)])
+    rows = pump.read_table(write(tmp_path / "pfdoff.dat", lines), pump.OFFSET_COLUMNS)
+    for row in rows:
+        row["cp2_fc"] = {-60: 25.0, 0: -3.0, 60: -85.0}[row["dt_ps"]]
+    point = pump.offset_points(rows)[0]
+    assert point["cp2_zero_fc"] == pytest.approx(-3.0)
+    assert point["offset_ps"] == pytest.approx(10)
+    assert point["cp2_lock_fc"] == pytest.approx(-3.0 - 82.0 / 6)
+
+
 def test_cp2_charge_worst_either_order(tmp_path):
     for points in ([(0, 0.45, 0, -4e-3, -12.0, 0), (7, 0.84, 0, -1e-3, 8.0, 0)],
                    [(0, 0.45, 0, -4e-3, 8.0, 0), (7, 0.84, 0, -1e-3, -12.0, 0)]):
@@ -171,7 +182,10 @@ def test_static_offset_sweep_garbled_fails(tmp_path):
         evaluate(tmp_path, sweep=[(0, 0.45, 0, 4e-3, 0, 0)])
     lines = sweep_rows(SWEEP)
     sweep = pump.read_table(write(tmp_path / "pfdoff.dat", lines[:-1]), pump.OFFSET_COLUMNS)
-    with pytest.raises(pump.PumpDataError, match="two runs"):
+    with pytest.raises(pump.PumpDataError, match="needs runs"):
+        pump.offset_points(sweep)
+    sweep = pump.read_table(write(tmp_path / "pfdoff.dat", sweep_rows(SWEEP, (-60, 30, 60))), pump.OFFSET_COLUMNS)
+    with pytest.raises(pump.PumpDataError, match="needs runs"):
         pump.offset_points(sweep)
     with pytest.raises(pump.PumpDataError, match="no static offset"):
         pump.offset_points([])
