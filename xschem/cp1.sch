@@ -111,19 +111,19 @@ C {lab_pin.sym} -280 230 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} -320 200 0 0 {name=l73 lab=nr}
 C {lab_pin.sym} -280 200 0 0 {name=l74 lab=vss}
 T {up sink, same ratio, saturated down to 0.3 V} -260 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 400 0 0 {name=MOt L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 400 0 0 {name=MOt L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 370 0 0 {name=l173 lab=vdd}
 C {lab_pin.sym} -580 430 0 0 {name=l174 lab=oc}
 C {lab_pin.sym} -620 400 0 0 {name=l175 lab=pr}
 C {lab_pin.sym} -580 400 0 0 {name=l176 lab=vdd}
-T {keeper tail, one finger of the diode, so it scales with x ID} -560 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 400 0 0 {name=MOa L=1 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {keeper tail, two fingers of the diode, so it scales with x ID} -560 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 400 0 0 {name=MOa L=0.5 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 370 0 0 {name=l177 lab=oc}
 C {lab_pin.sym} -280 430 0 0 {name=l178 lab=om}
 C {lab_pin.sym} -320 400 0 0 {name=l179 lab=vctrl}
 C {lab_pin.sym} -280 400 0 0 {name=l180 lab=vdd}
-T {keeper input, VCTRL side, wide for a low offset} -260 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MOb L=1 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {keeper input, VCTRL side, wide and short to keep its tail in saturation up to VDD - 0.9 V} -260 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MOb L=0.5 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l181 lab=oc}
 C {lab_pin.sym} 20 430 0 0 {name=l182 lab=dump}
 C {lab_pin.sym} -20 400 0 0 {name=l183 lab=dump}
