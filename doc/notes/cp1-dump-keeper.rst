@@ -1,0 +1,42 @@
+============================================
+cp1: dump node away from VCTRL
+============================================
+
+1. Failure
+==========
+
+The dump node was held by a half-buffer replica at half a ring unit, with
+its pair device at a quarter unit and 1.2 um loads. Its voltage departed
+from VCTRL by the amounts in the following table (dump minus VCTRL with
+both pumps idle, DC run by hand of cp1 beside biasgen, out held at VCTRL,
+sign-off header, schematic).
+
+=========  ==================  ==================
+Corner     band 0              band 7
+=========  ==================  ==================
+tt         +44 to +68 mV       -10 to +50 mV
+ss         +40 to +105 mV      -14 to +44 mV
+ff         +33 to +54 mV       -15 to +52 mV
+=========  ==================  ==================
+
+Each switch node swings between dump and out, so it shares about 5 fF times
+that difference with C1 on every pulse. At the top of the lock window cp1
+carries about 1 uA, and 0.1 fC is then 100 ps of static offset.
+
+2. Fix
+======
+
+The keeper is now a five-transistor amplifier in unity gain from VCTRL,
+with a PMOS input pair (64/0.5 um) and a tail of two diode fingers, so it
+can take twice the pump current. It only carries the difference of the up
+and dn currents, and the whole current of one pump while the other is
+steered to out. The replica's half-unit current (50 to 200 uA) is gone,
+which took cp1 and cp2 in band 7 from 4.12 mW to 3.99 mW at tt (pump
+testbench deck with the sign-off header, schematic).
+
+The dump error from 0.45 V to 0.90 V is now 2.3 to -5.2 mV at ff, 3.1 to
+-4.1 mV at tt and 4.2 to -3.3 mV at ss in band 0, and at most 6.5 mV in
+band 7 (same DC runs). A first sizing with a 32/1 um pair and a one-finger
+tail lost its tail headroom at ff and reached -12 mV (band 0) and -18 mV
+(band 7) at 0.90 V. The pfd testbench through signoff at ff then gave a
+static offset of -105 ps in band 0 at 0.89 V, and the resizing followed.
