@@ -16,7 +16,7 @@ C {iopin.sym} -900 -440 0 0 {name=p9 lab=out}
 C {ipin.sym} -900 -420 0 0 {name=p10 lab=band0}
 C {ipin.sym} -900 -400 0 0 {name=p11 lab=band1}
 C {ipin.sym} -900 -380 0 0 {name=p12 lab=band2}
-T {Charge pump into VBP, current y ID with y = 0.56 by sizing. up sinks current from out, dn sources it.} -900 -700 0 0 0.2 0.2 {}
+T {Charge pump into VBP, current y ID with y set by yr (0.56). up sinks current from out, dn sources it.} -900 -700 0 0 0.2 0.2 {}
 T {A lower VCTRL or VBP speeds the ring, so up (fb late) must pull out down. Idle, the out load and the dn tail cancel.} -900 -670 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} -300 -600 0 0 {name=xinv0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -340 -600 0 0 {name=l13 lab=band0}
