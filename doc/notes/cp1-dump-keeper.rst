@@ -40,3 +40,28 @@ band 7 (same DC runs). A first sizing with a 32/1 um pair and a one-finger
 tail lost its tail headroom at ff and reached -12 mV (band 0) and -18 mV
 (band 7) at 0.90 V. The pfd testbench through signoff at ff then gave a
 static offset of -105 ps in band 0 at 0.89 V, and the resizing followed.
+
+3. Results
+==========
+
+With the keeper, the cascoded mirrors of the note on cp1's mirror tracking
+and the testbench's own reference buffer, the static offset is as given
+in the following table (pfd testbench through signoff, schematic, in ps).
+Before these changes it was 60 ps at tt, 78 ps at ss and 35 ps at ff in
+band 4, and 120 ps at ss once x was halved.
+
+==========================  ========  ========  ========
+Point                       tt        ss        ff
+==========================  ========  ========  ========
+band 4, 0.75 V              5.3       25.6      5.1
+band 0, 0.45 V              10.0      26.2      -1.1
+band 0, middle of window    1.3       20.0      -7.1
+band 0, top of window       -27.2     12.9      -74.1
+band 7, 0.45 V              14.0      27.3      6.8
+band 7, middle of window    14.9      26.0      9.3
+band 7, top of window       7.2       28.0      -16.9
+==========================  ========  ========  ========
+
+The top of the window is VDD - 1.0 V (0.80 V, 0.71 V and 0.89 V). In
+band 0 at the top of the window cp1 carries its smallest current, so a
+given charge at zero phase error gives the largest offset there.
