@@ -42,7 +42,9 @@ VDD-0.75   -2.6 to -2.1%    +0.5 to +0.6%    -7.1 to -5.8%
 
 The VDD-1.0 line gives the testbench point nearest the top of the lock
 window (0.81 V, 0.76 V and 0.86 V). Above it the mismatch still grows at
-ff, to -7.1% at 1.14 V, and the cause was not examined.
+ff, to -7.1% at 1.14 V, and the cause was not examined. The pump testbench
+through signoff gives the same largest mismatch over the whole range (2.6%
+at tt, 1.9% at ss and 7.1% at ff).
 
 3. Open
 =======
