@@ -239,11 +239,71 @@ and band 4 at 0.76 V, first cut). The first loop drew 13.7 mW at tt. The
 mirror adds about 0.4 mW and cp2 at y = 0.24 saves about 1.5 mW, so the
 estimate is 12.6 mW against the plan's 23 mW.
 
-8. Checks and open cases
-========================
+8. Changes after review
+=======================
+
+The plan was reviewed by working concrete cases at the worst corner. The
+findings and what was done with each are given in the following table.
+The changes replace the figures of the sections above where they differ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 36 24
+
+   * - Case
+     - Failing case
+     - Change
+     - Covered by
+   * - Q-1
+     - At ff the kick margin falls below 0.1 V for N = 16, 17, 18, 24 and 25
+       (worst 0.039 V at 400 MHz with k = 0.09 V), and band 0 cannot reach
+       360 MHz inside the window.
+     - Accepted. The stop at tt and ff is d2s's, not the ring's. d2s must
+       toggle with VBP held up to 1.05 V at ff and 1.08 V at tt, which
+       leaves a worst margin of 0.19 V at ff. d2s is outside the core, so
+       this is a requirement on d2s, and the kick rows at ff stay unmet
+       until it is made.
+     - Kick bench at ff, bands 0, 1 and 7 at their lowest lock points less
+       9%.
+   * - Q-2
+     - Band 0 spans 0.81 of twice the bottom step at tt, and band 1 meets
+       the span rule at ff only by rounding.
+     - Accepted. The base is 2.5 units with fingers of 0.75, 1.5 and 3
+       units (2.5 to 7.75 units), which cuts the bottom step from 0.39 to
+       0.23 of the centre. Band 7 is then 1.53 times the old band 0, 1160
+       MHz at 0.45 V at ss (estimated).
+     - Tuning bench at tt, ss and ff.
+   * - Q-3
+     - With the lower lock points b falls to about 0.005 at N = 16, and
+       cold start takes 11 to 12.7 us.
+     - Accepted. C1 is halved to 11.5 pF (four MIM units), which doubles b
+       to about 0.010 at N = 16 and 0.020 at N = 28 (tt). x stays 0.0032.
+     - Loopgain bench at the lowest and highest lock point of each corner.
+   * - Q-4
+     - y = 0.24 was sized from lock points of 0.60 to 0.76 V, but the
+       lowest lock points are 0.505 V at tt and 0.475 V at ss, where a
+       falls to 0.23 and 0.18.
+     - Accepted. y is sized at the lowest lock point, about 0.30, which
+       gives a of 0.23 to 0.34. The kick at the window top is then about
+       0.11 V, which needs the higher stop of Q-1.
+     - Loopgain bench at the lowest and highest lock point of each corner.
+   * - Q-5
+     - A PMOS pair at L = 0.5 um has its common source above the supply at
+       VCTRL = 0.92 V at ss.
+     - Checked by a DC sweep of the rebuilt replica bias (scratch, ss):
+       the pair's tail leaves saturation above 0.85 V, but the replica
+       error stays within 9 mV up to 1.0 V because the amplifier's gain is
+       large. The ss window top is taken from the biasgen DC bench.
+     - Biasgen DC bench at tt, ss and ff.
+   * - Q-6
+     - The mirror draws about 455 uA at 0.60 V (tt), twice the estimate.
+     - Accepted. The power estimate is 13.0 mW at tt, still well inside
+       the budget.
+     - Power row of the loop run at tt.
+
+9. Checks
+=========
 
 The fix is proven by the tuning, loopgain, supply and biasgen_startup
 benches at tt, ss and ff, a kick bench and a biasgen DC bench at every
-corner, and the whole transistor loop at tt with both step signs. The
-case open at this plan is band 0 at 400 MHz at ff, where the kick margin
-and the span rule both need d2s to toggle above VBP = 0.90 V.
+corner, and the whole transistor loop at tt with both step signs.
