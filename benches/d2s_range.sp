@@ -1,0 +1,124 @@
+* d2s_range: highest VBP at which d2s toggles rail to rail behind the ring
+* ----------------------------------------------------------------------------
+* d2s_range.sp  Converter stop point above the lock point
+* ----------------------------------------------------------------------------
+
+.param vc=0.6 vp=0.9 bit0=0 bit1=0 bit2=0
+.csparam vsupply={vdd}
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+vdd      vdd      0        {vdd}
+
+* VBN comes from biasgen at the preset VCTRL (4/12 of vdd), the middle of the
+* window where the lock point lies. VBP is held by a source through vbuf's
+* output resistance so that it can be raised above its lock value.
+vctl     vctl_src 0        {vc}
+rctl     vctl_src vctrl    1k
+vbp      vbp_src  0        {vp}
+rbp      vbp_src  vbp      400
+
+vbit0    bit0_src 0        {bit0*vdd}
+vbit1    bit1_src 0        {bit1*vdd}
+vbit2    bit2_src 0        {bit2*vdd}
+rbit0    bit0_src band0    1k
+rbit1    bit1_src band1    1k
+rbit2    bit2_src band2    1k
+
+* ----------------------------------------------------------------------------
+* Core and output path
+* ----------------------------------------------------------------------------
+xbias    vdd 0 vctrl vbn band0 band1 band2                     biasgen
+xring    vdd 0 vbn vbp band0 band1 band2 outp outn             ring
+xd2s     vdd 0 outp outn clk                                   d2s
+xbuf     vdd 0 clk pin                                         outbuf
+cdiv     clk 0 10f
+cpin     pin 0 205f
+
+* 60 fC into one node kicks the ring out of its balanced operating point
+ikick    0        xring.o1p pulse(0 200u 0.1n 50p 50p 0.3n 1)
+
+.options method=trap
+.tran 15p 30n 0 15p
+
+.control
+set noaskquit
+option numdgt=7
+
+let vd    = vsupply
+let vctl  = vd / 3
+let coarse = 0.04
+let fine   = 0.01
+let vmax  = 1.30
+alterparam vc = $&vctl
+
+* ----------------------------------------------------------------------------
+* Bands 0 and 7, VBP raised from the preset in 40 mV, then 10 mV steps
+* ----------------------------------------------------------------------------
+foreach band 0 7
+  if $band = 0
+    alterparam bit0 = 0
+    alterparam bit1 = 0
+    alterparam bit2 = 0
+  else
+    alterparam bit0 = 1
+    alterparam bit1 = 1
+    alterparam bit2 = 1
+  end
+
+  let top   = 0
+  let ftop  = 0
+  let fring = 0
+  let vpass = vctl
+  let vstep = coarse
+  let going = 1
+  while going > 0
+    alterparam vp = $&vpass
+    reset
+    run
+
+    * A failed measure keeps its old value, so each one starts from -1.
+    let diff = v(outp) - v(outn)
+    let vlo  = 0.1 * vd
+    let vhi  = 0.9 * vd
+    let tr3  = -1
+    let tf3  = -1
+    let tp1  = -1
+    let tp3  = -1
+    meas tran tr3 when v(clk)=$&vhi rise=3 from=6n
+    meas tran tf3 when v(clk)=$&vlo fall=3 from=6n
+    meas tran tp1 when diff=0 rise=2 from=6n
+    meas tran tp3 when diff=0 rise=4 from=6n
+
+    if tp3 > 0
+      let fring = 2 / (tp3 - tp1) / 1e6
+    else
+      let fring = 0
+    end
+
+    if tr3 > 0 and tf3 > 0 and fring > 0
+      let top  = vpass
+      let ftop = fring
+      let vpass = vpass + vstep
+      if vpass > vmax
+        let going = 0
+      end
+    else
+      if vstep > fine and top > 0
+        let vstep = fine
+        let vpass = top + vstep
+      else
+        let going = 0
+      end
+    end
+  end
+
+  * last VBP that toggled, its ring frequency and the ring at the next step
+  print top ftop fring
+  echo "vbp_top_b{$band}_v = $&top"
+  echo "f_top_b{$band}_mhz = $&ftop"
+  echo "f_ring_next_b{$band}_mhz = $&fring"
+end
+.endc
+.end
