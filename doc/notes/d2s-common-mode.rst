@@ -59,17 +59,21 @@ bench with 20 mismatch samples at each corner.
 
 .. table:: Converter after the fix
 
-   ======  ===================  ===================  ===============  ==========
-   Corner  Last VBP, band 0     Last VBP, band 7     Duty, samples    Power
-   ======  ===================  ===================  ===============  ==========
-   tt      1.28 V (690 MHz)     TT7                  49.70 to 51.33%  1.62 mW
-   ss      SS0                  SS7                  50.26 to 51.99%  1.38 mW
-   ff      FF0                  FF7                  49.82 to 50.84%  1.95 mW
-   ======  ===================  ===================  ===============  ==========
+   ======  ==================  ==================  ===============  =======
+   Corner  Last VBP, band 0    Last VBP, band 7    Duty, samples    Power
+   ======  ==================  ==================  ===============  =======
+   tt      1.28 V (690 MHz)    1.28 V (1415 MHz)   49.70 to 51.33%  1.62 mW
+   ss      1.29 V (573 MHz)    1.29 V (1222 MHz)   50.26 to 51.99%  1.38 mW
+   ff      1.27 V (878 MHz)    1.27 V (1741 MHz)   49.82 to 50.84%  1.95 mW
+   ======  ==================  ==================  ===============  =======
 
-The sweep ends at VBP = 1.30 V, so 1.28 V is the last step of the bench and
-not a stop of the converter. The duty of the nominal devices was 50.18% to
-50.45% at tt, 50.73% to 51.18% at ss and 50.08% to 50.19% at ff. A scratch
-run of the duty deck at tt with the ring stood in for by a trapezoid from
-1.05 V to VDD gave 50.2% at 400 and 700 MHz, which covers the ring whose
-tails follow VBP.
+The sweep ends at VBP = 1.30 V, so every figure in the table is the last
+step of the bench at its corner and not a stop of the converter. The ring
+still ran there at every corner. The duty of the nominal devices was 50.18%
+to 50.45% at tt, 50.73% to 51.18% at ss and 50.08% to 50.19% at ff, and the
+power is that of d2s and outbuf at 700 MHz.
+
+A scratch run of the duty deck at tt, with the ring stood in for by a
+trapezoid from 1.05 V to VDD, gave 50.2% at 400 and 700 MHz. That is the
+output range expected of a ring whose tails follow VBP, but such a ring has
+not yet driven the converter in a bench.
