@@ -73,7 +73,26 @@ still ran there at every corner. The duty of the nominal devices was 50.18%
 to 50.45% at tt, 50.73% to 51.18% at ss and 50.08% to 50.19% at ff, and the
 power is that of d2s and outbuf at 700 MHz.
 
-A scratch run of the duty deck at tt, with the ring stood in for by a
-trapezoid from 1.05 V to VDD, gave 50.2% at 400 and 700 MHz. That is the
-output range expected of a ring whose tails follow VBP, but such a ring has
+Scratch runs of the duty deck at tt (nominal devices), with the ring stood
+in for by a trapezoid from a low level to VDD, gave 50.2% to 50.5% at 400
+and 700 MHz for low levels of 1.05 V, 1.15 V and 1.25 V. These are the
+output ranges expected of a ring whose tails follow VBP, but such a ring has
 not yet driven the converter in a bench.
+
+3. Load on the ring
+===================
+
+Each ring output now drives two pair gates of 4 um instead of one follower
+of 24 um. The tuning bench (schematic) was run again with the new converter
+at every corner, and its results are given in the following table beside
+those of the first converter.
+
+======  =========================  =========================
+Corner  Band 0 bottom (MHz)        Band 7 top (MHz)
+======  =========================  =========================
+tt      190.9 (was 191)            1586 (was 1574)
+ss      289.4 (was 289)            1322 (was 1312)
+ff      192.7 (was 194)            1967 (was 1952)
+======  =========================  =========================
+
+Every tuning row stays met at every corner.
