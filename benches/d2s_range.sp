@@ -114,7 +114,8 @@ foreach band 0 7
     end
   end
 
-  * last VBP that toggled, its ring frequency and the ring at the next step
+  * last VBP that toggled, its ring frequency, and the ring at the step that
+  * ended the sweep (the first step that failed, or the last step)
   print top ftop fring
   echo "vbp_top_b{$band}_v = $&top"
   echo "f_top_b{$band}_mhz = $&ftop"

@@ -73,7 +73,7 @@ C {lab_pin.sym} 620 270 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 620 330 0 1 {name=l41 lab=b0}
 C {lab_pin.sym} 580 300 0 0 {name=l42 lab=xb}
 C {lab_pin.sym} 620 300 0 1 {name=l43 lab=vdd}
-T {mirror output of B, slow edge falls opposite to A's} 540 200 0 0 0.2 0.2 {}
+T {mirror output of B, b0 follows inn} 540 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M10 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l44 lab=tb}
 C {lab_pin.sym} 920 330 0 1 {name=l45 lab=vss}
