@@ -21,6 +21,11 @@ xring    vdd 0 vbn vbp band0 band1 band2 outp outn              ring
 xd2s     vdd 0 outp outn clk                                    d2s
 cclk     clk 0 10f
 
+* the same bias held at the preset by a source, for its dc value
+vref     vctrl_ref 0       0.6
+xbref    vdd 0 vctrl_ref vbn_ref band0 band1 band2              biasgen
+xbufref  vdd 0 vctrl_ref vbn_ref vbp_ref band0 band1 band2      vbuf
+
 .control
 set noaskquit
 tran 50p 1.6u 0 50p
@@ -31,11 +36,29 @@ meas tran vbn_final_v avg v(vbn) from=1.5u to=1.6u
 meas tran vbn_early_v avg v(vbn) from=1.4u to=1.5u
 meas tran startup_sense_v avg v(xbias.su) from=1.5u to=1.6u
 meas tran vctrl_preset_v avg v(vctrl) from=1.5u to=1.6u
+meas tran vdd_final avg v(vdd) from=1.5u to=1.6u
 let outside = abs(v(vbn) - vbn_final_v) gt (0.02 * vbn_final_v)
 let last_outside = vecmax(time * outside)
 let settle_ns = (last_outside - 0.9u) * 1e9
 let drift_pct = 100 * (vbn_final_v - vbn_early_v) / vbn_final_v
 echo settle_ns = $&settle_ns
 echo vbn_drift_pct = $&drift_pct
+
+* clock edges over the last 100 ns, so a dead bias or a stopped ring fails
+let high = (v(clk) gt (vdd_final / 2)) * (time gt 1.5u)
+let points = length(high)
+let later = high[1,points-1]
+let earlier = high[0,points-2]
+let clk_edges = sum(abs(later - earlier)) / 2
+echo clk_edges = $&clk_edges
+
+* final vbn against the dc value of the same bias at the preset vctrl
+set vbn_final = $&vbn_final_v
+alter vref dc = $&vctrl_preset_v
+op
+let vbn_dc_v = v(vbn_ref)
+let vbn_error_pct = 100 * abs($vbn_final - vbn_dc_v) / vbn_dc_v
+echo vbn_dc_v = $&vbn_dc_v
+echo vbn_error_pct = $&vbn_error_pct
 .endc
 .end

@@ -11,7 +11,7 @@ C {ipin.sym} -300 -340 0 0 {name=p4 lab=preset}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=C1_0 W=37.6 L=37.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 100 70 0 1 {name=l1 lab=vctrl}
 C {lab_pin.sym} 100 130 0 1 {name=l2 lab=vdd}
-T {C1 = 8 x 2.88 pF = 23.1 pF, to vdd so vdd - vctrl holds under supply ripple} 170 60 0 0 0.2 0.2 {}
+T {C1 = 4 x 2.88 pF = 11.5 pF, sized with x for b near 0.01 at N = 16, to vdd so vdd - vctrl holds under supply ripple} 170 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=C1_1 W=37.6 L=37.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 1 {name=l3 lab=vctrl}
 C {lab_pin.sym} 1000 130 0 1 {name=l4 lab=vdd}
@@ -21,18 +21,6 @@ C {lab_pin.sym} 1900 130 0 1 {name=l6 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 100 0 0 {name=C1_3 W=37.6 L=37.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2800 70 0 1 {name=l7 lab=vctrl}
 C {lab_pin.sym} 2800 130 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 320 0 0 {name=C1_4 W=37.6 L=37.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 100 290 0 1 {name=l9 lab=vctrl}
-C {lab_pin.sym} 100 350 0 1 {name=l10 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 320 0 0 {name=C1_5 W=37.6 L=37.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1000 290 0 1 {name=l11 lab=vctrl}
-C {lab_pin.sym} 1000 350 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 320 0 0 {name=C1_6 W=37.6 L=37.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1900 290 0 1 {name=l13 lab=vctrl}
-C {lab_pin.sym} 1900 350 0 1 {name=l14 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 320 0 0 {name=C1_7 W=37.6 L=37.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2800 290 0 1 {name=l15 lab=vctrl}
-C {lab_pin.sym} 2800 350 0 1 {name=l16 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 100 540 0 0 {name=MPI L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 510 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 80 540 0 0 {name=l18 lab=preset}
@@ -59,7 +47,7 @@ C {sky130_fd_pr/res_high_po.sym} 100 760 0 0 {name=R1 W=1.41 L=0.5 model=res_hig
 C {lab_pin.sym} 100 730 0 1 {name=l33 lab=rtop}
 C {lab_pin.sym} 100 790 0 1 {name=l34 lab=rd1}
 C {lab_pin.sym} 80 760 0 0 {name=l35 lab=vss}
-T {12 equal units of about 390 ohm. The tap at 5/12 vdd puts vctrl mid-range, where band 1 runs at about 570 MHz at tt} 170 720 0 0 0.2 0.2 {}
+T {12 equal units of about 390 ohm. The tap at 4/12 vdd puts vctrl near the middle of the kick-limited window, 0.60 V at tt} 170 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 760 0 0 {name=R2 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 730 0 1 {name=l36 lab=rd1}
 C {lab_pin.sym} 1000 790 0 1 {name=l37 lab=rd2}
@@ -82,14 +70,14 @@ C {lab_pin.sym} 1000 1010 0 1 {name=l49 lab=rd6}
 C {lab_pin.sym} 980 980 0 0 {name=l50 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1900 980 0 0 {name=R7 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 950 0 1 {name=l51 lab=rd6}
-C {lab_pin.sym} 1900 1010 0 1 {name=l52 lab=tap}
+C {lab_pin.sym} 1900 1010 0 1 {name=l52 lab=rd7}
 C {lab_pin.sym} 1880 980 0 0 {name=l53 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2800 980 0 0 {name=R8 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2800 950 0 1 {name=l54 lab=tap}
-C {lab_pin.sym} 2800 1010 0 1 {name=l55 lab=rd8}
+C {lab_pin.sym} 2800 950 0 1 {name=l54 lab=rd7}
+C {lab_pin.sym} 2800 1010 0 1 {name=l55 lab=tap}
 C {lab_pin.sym} 2780 980 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 100 1200 0 0 {name=R9 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 100 1170 0 1 {name=l57 lab=rd8}
+C {lab_pin.sym} 100 1170 0 1 {name=l57 lab=tap}
 C {lab_pin.sym} 100 1230 0 1 {name=l58 lab=rd9}
 C {lab_pin.sym} 80 1200 0 0 {name=l59 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 1200 0 0 {name=R10 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
@@ -158,8 +146,8 @@ C {capa.sym} 100 2080 0 0 {name=Cw_rd6 m=1 value=0.5f footprint=1206 device="wir
 C {lab_pin.sym} 100 2050 0 1 {name=l95 lab=rd6}
 C {lab_pin.sym} 100 2110 0 1 {name=l96 lab=vss}
 T {divider, about 5 um} 140 2040 0 0 0.2 0.2 {}
-C {capa.sym} 1000 2080 0 0 {name=Cw_rd8 m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1000 2050 0 1 {name=l97 lab=rd8}
+C {capa.sym} 1000 2080 0 0 {name=Cw_rd7 m=1 value=0.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 2050 0 1 {name=l97 lab=rd7}
 C {lab_pin.sym} 1000 2110 0 1 {name=l98 lab=vss}
 T {divider, about 5 um} 1040 2040 0 0 0.2 0.2 {}
 C {capa.sym} 1900 2080 0 0 {name=Cw_rd9 m=1 value=0.5f footprint=1206 device="wire load"}
