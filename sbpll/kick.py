@@ -1,0 +1,251 @@
+# =============================================================================
+# kick.py  Kick margin of the proportional path
+# =============================================================================
+
+import sys
+
+import numpy as np
+
+from . import spice
+from .edges import MeasurementError, read_table, rising_edges
+
+BANDS = (0, 1, 4, 7)
+LOW_TARGET = 400e6
+HIGH_TARGET = 700e6
+RESIDUAL = 0.09
+PRESET_SHARE = 4 / 12
+RUN_NS = 40.0
+LEAST_EDGES = 4
+LOCK_STEPS = 5
+LOCK_TOLERANCE = 0.005
+STOP_SPAN_V = 0.5
+STOP_STEPS = 5
+
+
+# -----------------------------------------------------------------------------
+# Measurements
+# -----------------------------------------------------------------------------
+
+def clock_frequency(time, volts, threshold, settle):
+    """Frequency of the clock from its rising edges after settle, or None where it has stopped toggling."""
+    edges = rising_edges(time, volts, threshold)
+    edges = edges[edges > settle]
+    if edges.size < LEAST_EDGES:
+        return None
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def lowest_target(band, preset_frequencies):
+    """The lowest target frequency that the search can hand to this band.
+
+    The search keeps the band whose count at the preset is nearest the target, so a
+    band serves down to the middle between its own preset frequency and the next
+    band's below it, and band 0 serves down to the bottom of the range.
+    """
+    if band not in preset_frequencies:
+        raise MeasurementError(f"no preset frequency for band {band}")
+    if band == 0:
+        return LOW_TARGET
+    below = preset_frequencies.get(band - 1)
+    if below is None:
+        raise MeasurementError(f"no preset frequency for band {band - 1}")
+    return max(LOW_TARGET, (below + preset_frequencies[band]) / 2)
+
+
+def worst_margin(margins):
+    """The smallest margin and its band."""
+    if not margins:
+        raise MeasurementError("no band gave a kick margin")
+    band = min(margins, key=margins.get)
+    return band, margins[band]
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def band_sources(band, vdd):
+    return "\n".join(f"vbit{bit} bit{bit} 0 {vdd if band >> bit & 1 else 0}\nrbit{bit} bit{bit} band{bit} 1k"
+                     for bit in range(3))
+
+
+def pump_sources(vdd, down):
+    up, upb = 0, vdd
+    dn, dnb = (vdd, 0) if down else (0, vdd)
+    return "\n".join(f"v{name} {name}_src 0 {level}\nr{name} {name}_src {name} 1k"
+                     for name, level in (("up", up), ("upb", upb), ("dn", dn), ("dnb", dnb)))
+
+
+def bias_deck(setting, band, vctrl, down):
+    """VCTRL held, biasgen and vbuf with both pumps, cp2's DN on or off, read at dc."""
+    vdd = setting.vdd
+    return f"""* bias at one vctrl with the pumps idle or cp2 down
+.include {setting.header}
+.include {setting.netlist}
+vdd vdd 0 {vdd}
+{band_sources(band, vdd)}
+vctrl vctrl 0 {vctrl}
+{pump_sources(vdd, down)}
+xbias vdd 0 vctrl vbn band0 band1 band2 biasgen
+xbuf vdd 0 vctrl vbn vbp band0 band1 band2 vbuf
+xring vdd 0 vbn vbp band0 band1 band2 outp outn ring
+xcp1 vdd 0 up upb dn dnb vbn vctrl vctrl band0 band1 band2 cp1
+xcp2 vdd 0 up upb dn dnb vbn vctrl vbp band0 band1 band2 cp2
+.control
+op
+print v(vbn) v(vbp)
+.endc
+.end
+"""
+
+
+def ring_deck(setting, band, vbn, vbp):
+    """The ring and d2s with VBN and VBP held by sources."""
+    vdd = setting.vdd
+    return f"""* ring and d2s with vbn and vbp held
+.include {setting.header}
+.include {setting.netlist}
+vdd vdd 0 {vdd}
+{band_sources(band, vdd)}
+vbn vbn_src 0 {vbn}
+rbn vbn_src vbn 100
+vbp vbp_src 0 {vbp}
+rbp vbp_src vbp 100
+xring vdd 0 vbn vbp band0 band1 band2 outp outn ring
+xd2s vdd 0 outp outn clk d2s
+cclk clk 0 20f
+ikick 0 xring.o1p pulse(0 200u 0.1n 50p 50p 0.3n 1)
+.option method=trap
+.tran 5p {RUN_NS}n 0 20p
+.control
+run
+wrdata ring.txt v(clk)
+.endc
+.end
+"""
+
+
+def parse_bias(text):
+    values = {}
+    for name in ("vbn", "vbp"):
+        found = [line.split("=")[-1] for line in text.splitlines() if line.strip().startswith(f"v({name}) =")]
+        if len(found) != 1:
+            raise MeasurementError(f"the bias deck printed {len(found)} values of v({name}), not one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise MeasurementError(f"v({name}) = {found[0]!r} is not a number") from None
+    return values
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def bias(setting, band, vctrl, down=False):
+    text = spice.run(bias_deck(setting, band, vctrl, down), setting.folder / "bias", "bias")
+    return parse_bias(text)
+
+
+def ring_frequency(setting, band, vbn, vbp):
+    folder = setting.folder / "ring"
+    spice.run(ring_deck(setting, band, vbn, vbp), folder, "ring")
+    data = read_table(folder / "ring.txt", 2)
+    return clock_frequency(data[:, 0], data[:, 1], setting.vdd / 2, RUN_NS * 1e-9 / 4)
+
+
+def frequency_at(setting, band, vctrl):
+    point = bias(setting, band, vctrl)
+    return ring_frequency(setting, band, point["vbn"], point["vbp"]), point
+
+
+def lock_point(setting, band, target, start):
+    """VCTRL at which the band runs at the target, by secant steps from the preset (slower at higher VCTRL)."""
+    low, high = start, start + 0.1
+    f_low, _ = frequency_at(setting, band, low)
+    f_high, _ = frequency_at(setting, band, high)
+    if f_low is None:
+        raise MeasurementError(f"band {band} does not toggle d2s at the preset {low:.3f} V")
+    for _ in range(LOCK_STEPS):
+        if f_high is None:
+            high = (low + high) / 2
+            f_high, _ = frequency_at(setting, band, high)
+            continue
+        if abs(f_high / target - 1) < LOCK_TOLERANCE:
+            return high
+        if f_high == f_low:
+            raise MeasurementError(f"band {band} does not tune between {low:.3f} V and {high:.3f} V")
+        guess = high + (target - f_high) * (high - low) / (f_high - f_low)
+        guess = min(max(guess, start - 0.3), setting.vdd - 0.5)
+        low, f_low = high, f_high
+        high = guess
+        f_high, _ = frequency_at(setting, band, high)
+    if f_high is not None and abs(f_high / target - 1) < 4 * LOCK_TOLERANCE:
+        return high
+    raise MeasurementError(f"band {band} did not reach {target / 1e6:.1f} MHz within {LOCK_STEPS} steps")
+
+
+def stop_point(setting, band, vbn, vbp_kick):
+    """The VBP at which d2s stops toggling, with VBN held, found upwards from the kicked VBP.
+
+    The last toggling VBP is kept, so the stop reads low by at most the final step.
+    """
+    if ring_frequency(setting, band, vbn, vbp_kick) is None:
+        low, high = vbp_kick - STOP_SPAN_V, vbp_kick
+        if ring_frequency(setting, band, vbn, low) is None:
+            raise MeasurementError(f"band {band} does not toggle d2s at VBP = {low:.3f} V")
+    else:
+        low, high = vbp_kick, vbp_kick + STOP_SPAN_V
+        if ring_frequency(setting, band, vbn, high) is not None:
+            return high
+    for _ in range(STOP_STEPS):
+        middle = (low + high) / 2
+        if ring_frequency(setting, band, vbn, middle) is None:
+            high = middle
+        else:
+            low = middle
+    return low
+
+
+def main():
+    try:
+        setting = spice.Setting()
+        preset = PRESET_SHARE * setting.vdd
+        needed = sorted({band for band in BANDS} | {band - 1 for band in BANDS if band > 0})
+        preset_frequencies = {}
+        for band in needed:
+            frequency, _ = frequency_at(setting, band, preset)
+            if frequency is None:
+                raise MeasurementError(f"band {band} does not toggle d2s at the preset {preset:.3f} V")
+            preset_frequencies[band] = frequency
+
+        margins, lines = {}, []
+        for band in BANDS:
+            target = lowest_target(band, preset_frequencies)
+            if target > HIGH_TARGET:
+                lines.append(f"band {band} serves no target at this corner (lowest {target / 1e6:.1f} MHz)")
+                continue
+            vctrl = lock_point(setting, band, (1 - RESIDUAL) * target, preset)
+            held = bias(setting, band, vctrl)
+            kicked = bias(setting, band, vctrl, down=True)
+            stop = stop_point(setting, band, held["vbn"], kicked["vbp"])
+            margins[band] = stop - kicked["vbp"]
+            lines += [f"kick_vctrl_band{band}_v = {vctrl:.4f}",
+                      f"kick_band{band}_v = {kicked['vbp'] - held['vbp']:.4f}",
+                      f"stop_vbp_band{band}_v = {stop:.4f}",
+                      f"kick_margin_band{band}_v = {margins[band]:.4f}"]
+        band, margin = worst_margin(margins)
+    except MeasurementError as error:
+        print(f"kick bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"preset_v = {preset:.4f}")
+    for number, frequency in preset_frequencies.items():
+        print(f"preset_band{number}_mhz = {frequency / 1e6:.1f}")
+    print("\n".join(lines))
+    print(f"worst_band = {band}")
+    print(f"kick_margin_v = {margin:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

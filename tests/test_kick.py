@@ -1,0 +1,95 @@
+# =============================================================================
+# test_kick.py  Kick margin measurements
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from sbpll.edges import MeasurementError
+from sbpll.kick import clock_frequency, lowest_target, parse_bias, worst_margin
+
+
+def square(period, stop, step=1e-12, high=1.8):
+    time = np.arange(0, stop, step)
+    volts = np.where((time % period) < period / 2, high, 0.0)
+    return time, volts
+
+
+# -----------------------------------------------------------------------------
+# Clock frequency
+# -----------------------------------------------------------------------------
+
+def test_frequency_of_a_known_clock():
+    time, volts = square(2e-9, 40e-9)
+    assert clock_frequency(time, volts, 0.9, 10e-9) == pytest.approx(500e6, rel=1e-3)
+
+
+def test_slower_clock_reads_slower():
+    time, volts = square(4e-9, 40e-9)
+    assert clock_frequency(time, volts, 0.9, 10e-9) == pytest.approx(250e6, rel=1e-3)
+
+
+def test_stopped_clock_gives_none():
+    time = np.linspace(0, 40e-9, 4001)
+    assert clock_frequency(time, np.full(time.size, 1.8), 0.9, 10e-9) is None
+
+
+def test_edges_before_settling_are_not_counted():
+    time, volts = square(8e-9, 40e-9)
+    volts[time > 20e-9] = 0.0
+    assert clock_frequency(time, volts, 0.9, 4e-9) is None
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(MeasurementError):
+        clock_frequency([0.0, 1e-9, 2e-9], [0.0, 1.8], 0.9, 0.0)
+
+
+# -----------------------------------------------------------------------------
+# Lowest target and worst band
+# -----------------------------------------------------------------------------
+
+def test_band_zero_serves_the_bottom_of_the_range():
+    assert lowest_target(0, {0: 450e6}) == 400e6
+
+
+def test_band_serves_down_to_the_middle_below_it():
+    assert lowest_target(4, {3: 600e6, 4: 700e6}) == pytest.approx(650e6)
+
+
+def test_lowest_target_never_falls_below_the_range():
+    assert lowest_target(1, {0: 300e6, 1: 420e6}) == 400e6
+
+
+def test_missing_neighbour_fails():
+    with pytest.raises(MeasurementError):
+        lowest_target(4, {4: 700e6})
+
+
+def test_worst_margin_in_either_order():
+    assert worst_margin({0: 0.20, 4: 0.05}) == (4, 0.05)
+    assert worst_margin({4: 0.05, 0: 0.20}) == (4, 0.05)
+    assert worst_margin({1: 0.12, 7: 0.30}) == (1, 0.12)
+
+
+def test_no_margin_fails():
+    with pytest.raises(MeasurementError):
+        worst_margin({})
+
+
+# -----------------------------------------------------------------------------
+# Bias deck output
+# -----------------------------------------------------------------------------
+
+def test_bias_values_are_read():
+    assert parse_bias("v(vbn) = 8.41e-01\nv(vbp) = 6.02e-01\n") == {"vbn": 0.841, "vbp": 0.602}
+
+
+def test_missing_bias_value_fails():
+    with pytest.raises(MeasurementError):
+        parse_bias("v(vbn) = 8.41e-01\n")
+
+
+def test_garbled_bias_value_fails():
+    with pytest.raises(MeasurementError):
+        parse_bias("v(vbn) = 8.41e-01\nv(vbp) = nan?\n")
