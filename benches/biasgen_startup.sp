@@ -21,10 +21,11 @@ xring    vdd 0 vbn vbp band0 band1 band2 outp outn              ring
 xd2s     vdd 0 outp outn clk                                    d2s
 cclk     clk 0 10f
 
-* the same bias held at the preset by a source, for its dc value
+* the same bias on a steady supply, with vctrl held at the preset by a
+* source, for its dc value; the operating point sees the ramp at its start
+vddref   vdd_ref  0        {vdd}
 vref     vctrl_ref 0       0.6
-xbref    vdd 0 vctrl_ref vbn_ref band0 band1 band2              biasgen
-xbufref  vdd 0 vctrl_ref vbn_ref vbp_ref band0 band1 band2      vbuf
+xbref    vdd_ref 0 vctrl_ref vbn_ref 0 0 vdd_ref                biasgen
 
 .control
 set noaskquit
@@ -49,7 +50,7 @@ let high = (v(clk) gt (vdd_final / 2)) * (time gt 1.5u)
 let points = length(high)
 let later = high[1,points-1]
 let earlier = high[0,points-2]
-let clk_edges = sum(abs(later - earlier)) / 2
+let clk_edges = mean(abs(later - earlier)) * (points - 1) / 2
 echo clk_edges = $&clk_edges
 
 * final vbn against the dc value of the same bias at the preset vctrl
