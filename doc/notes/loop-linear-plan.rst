@@ -307,3 +307,34 @@ The changes replace the figures of the sections above where they differ.
 The fix is proven by the tuning, loopgain, supply and biasgen_startup
 benches at tt, ss and ff, a kick bench and a biasgen DC bench at every
 corner, and the whole transistor loop at tt with both step signs.
+
+10. Results on the rebuilt cells
+================================
+
+The ring, biasgen, vbuf and lpf were rebuilt as in Sections 2 to 8. The
+figures below come from ``signoff sim signoff/sbpll.toml BENCH --corner
+X`` on the schematic with estimated wire loads. The tuning results are
+given in the following table.
+
+=======  ==========  ===========  ===========  ============  ===========  ==========
+Corner   Band 0 top  Band 7 top   Least        700 MHz band  VCTRL there  Ring power
+=======  ==========  ===========  ===========  ============  ===========  ==========
+tt       622 MHz     1310 MHz     75.4%        7             0.755 V      6.65 mW
+ss       545 MHz     1124 MHz     87.1%        6             0.704 V      6.28 mW
+ff       770 MHz     1633 MHz     93.2%        4             0.795 V      6.12 mW
+=======  ==========  ===========  ===========  ============  ===========  ==========
+
+The tuning bench's operating point for 700 MHz takes the band nearest at
+the middle of its own sweep, not at the preset, so its VCTRL sits higher
+than the loop will hold it after a search from the 4/12 preset. Every
+tuning row (band_low, band_high, band_overlap, band7_top_slow,
+band0_bottom_fast) is met at tt, ss and ff.
+
+The biasgen DC bench gave a worst replica error of 8.6 mV at tt, 8.2 mV at
+ss and 9.0 mV at ff, and a worst VBP error of 5.4 mV, 7.1 mV and 9.0 mV,
+from 0.45 V to 0.95 V in bands 0, 4 and 7. The start-up sense stayed off
+over the whole window at every corner.
+
+The kick bench at tt missed its row (margin -0.063 V in band 0), as the
+note on the kick margin records, because cp2 still has the first ring's y
+and d2s stops at VBP = 0.92 V. The kick bench was not run at ss or ff.
