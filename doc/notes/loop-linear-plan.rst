@@ -335,6 +335,36 @@ ss and 9.0 mV at ff, and a worst VBP error of 5.4 mV, 7.1 mV and 9.0 mV,
 from 0.45 V to 0.95 V in bands 0, 4 and 7. The start-up sense stayed off
 over the whole window at every corner.
 
-The kick bench at tt missed its row (margin -0.063 V in band 0), as the
+The start-up bench at tt settled VBN in 91 ns, ended 0.25% from the dc
+value of the same bias at the preset (0.595 V) and counted 83 d2s edges in
+its last 100 ns. It was not run at ss or ff.
+
+The kick bench missed its row at tt (margin -0.063 V in band 0) and at ff
+(-0.141 V in band 0, VCTRL 0.823 V, kick 0.215 V, stop 0.896 V), as the
 note on the kick margin records, because cp2 still has the first ring's y
-and d2s stops at VBP = 0.92 V. The kick bench was not run at ss or ff.
+and d2s stops at VBP = 0.92 V (tt) and 0.90 V (ff). It was not run at ss.
+
+The whole transistor loop (``signoff sim signoff/sbpll.toml loop --corner
+tt``, N = 28, 700 MHz, band 6 at VCTRL = 0.742 V) was run with the
+reference 3 ns late and, by a local edit of the step, 3 ns early. The
+results are given in the following table. Both runs used today's cp1 and
+cp2, whose band fingers still follow the old base, so neither shows the
+planned a and b.
+
+================  ==========================  ==========================
+Quantity          Reference 3 ns late         Reference 3 ns early
+================  ==========================  ==========================
+Phase errors      -3.18, 1.23, 0.79, 0.51 ns  2.55, 1.67, 0.83, 0.31 ns
+Lock cycle        6                           12
+VBP peak          0.975 V                     0.937 V
+Supply power      13.99 mW                    14.00 mW
+CPU time          2467 s                      2473 s
+================  ==========================  ==========================
+
+In the late run the first DN pulse lifts VBP to 0.975 V, above the 0.92 V
+at which d2s stops at tt, and the first cycle removes 4.4 ns of a 3.2 ns
+error, so that cycle is not linear. From the second cycle on the error
+falls by a factor of about 0.65 a cycle. In the early run the error
+overshoots to -0.29 ns and returns slowly, and its first error is 2.55 ns
+rather than the 3 ns step. Both lock runs took about 41 CPU minutes on a
+loaded machine, over the 30 minutes a corner.
