@@ -368,3 +368,14 @@ falls by a factor of about 0.65 a cycle. In the early run the error
 overshoots to -0.29 ns and returns slowly, and its first error is 2.55 ns
 rather than the 3 ns step. Both lock runs took about 41 CPU minutes on a
 loaded machine, over the 30 minutes a corner.
+
+The loopgain bench at tt (band 6, VCTRL = 0.742 V, ID = 907 uA) gave
+x = 0.00429, y = 0.776, C1 = 11.42 pF, R = 461 ohm, Kv = -2008 MHz/V,
+a = 0.93 from Kv, a_vbp = 0.48 from a test current into VBP, b = 0.039 and
+an effective CB of 3.7 pF. x and y read high because the pumps' fingers
+still follow the old base. a_vbp is half of a although the ring follows
+VBP alone, because in that run cp2's idle output also loads VBP, which the
+1/gm measurement holds off with a source. a_vbp is the figure to size y
+from. a = 0.27 needs cp2's current at 0.56 of today's at this point
+(y near 0.44), and the kick margin then still needs d2s to toggle above
+VBP = 0.92 V.
