@@ -337,7 +337,8 @@ over the whole window at every corner.
 
 The start-up bench at tt settled VBN in 91 ns, ended 0.25% from the dc
 value of the same bias at the preset (0.595 V) and counted 83 d2s edges in
-its last 100 ns. It was not run at ss or ff.
+its last 100 ns. At ss it settled in 101 ns, 0.25% from the dc value, with
+76.5 edges, and at ff in 83 ns, 0.26% from it, with 101.5 edges.
 
 The kick bench missed its row at tt (margin -0.063 V in band 0) and at ff
 (-0.141 V in band 0, VCTRL 0.823 V, kick 0.215 V, stop 0.896 V), as the
