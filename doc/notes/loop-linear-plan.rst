@@ -307,3 +307,76 @@ The changes replace the figures of the sections above where they differ.
 The fix is proven by the tuning, loopgain, supply and biasgen_startup
 benches at tt, ss and ff, a kick bench and a biasgen DC bench at every
 corner, and the whole transistor loop at tt with both step signs.
+
+10. Results on the rebuilt cells
+================================
+
+The ring, biasgen, vbuf and lpf were rebuilt as in Sections 2 to 8. The
+figures below come from ``signoff sim signoff/sbpll.toml BENCH --corner
+X`` on the schematic with estimated wire loads. The tuning results are
+given in the following table.
+
+=======  ==========  ===========  ===========  ============  ===========  ==========
+Corner   Band 0 top  Band 7 top   Least        700 MHz band  VCTRL there  Ring power
+=======  ==========  ===========  ===========  ============  ===========  ==========
+tt       622 MHz     1310 MHz     75.4%        7             0.755 V      6.65 mW
+ss       545 MHz     1124 MHz     87.1%        6             0.704 V      6.28 mW
+ff       770 MHz     1633 MHz     93.2%        4             0.795 V      6.12 mW
+=======  ==========  ===========  ===========  ============  ===========  ==========
+
+The tuning bench's operating point for 700 MHz takes the band nearest at
+the middle of its own sweep, not at the preset, so its VCTRL sits higher
+than the loop will hold it after a search from the 4/12 preset. Every
+tuning row (band_low, band_high, band_overlap, band7_top_slow,
+band0_bottom_fast) is met at tt, ss and ff.
+
+The biasgen DC bench gave a worst replica error of 8.6 mV at tt, 8.2 mV at
+ss and 9.0 mV at ff, and a worst VBP error of 5.4 mV, 7.1 mV and 9.0 mV,
+from 0.45 V to 0.95 V in bands 0, 4 and 7. The start-up sense stayed off
+over the whole window at every corner.
+
+The start-up bench at tt settled VBN in 91 ns, ended 0.25% from the dc
+value of the same bias at the preset (0.595 V) and counted 83 d2s edges in
+its last 100 ns. At ss it settled in 101 ns, 0.25% from the dc value, with
+76.5 edges, and at ff in 83 ns, 0.26% from it, with 101.5 edges.
+
+The kick bench missed its row at tt (margin -0.063 V in band 0) and at ff
+(-0.141 V in band 0, VCTRL 0.823 V, kick 0.215 V, stop 0.896 V), as the
+note on the kick margin records, because cp2 still has the first ring's y
+and d2s stops at VBP = 0.92 V (tt) and 0.90 V (ff). It was not run at ss.
+
+The whole transistor loop (``signoff sim signoff/sbpll.toml loop --corner
+tt``, N = 28, 700 MHz, band 6 at VCTRL = 0.742 V) was run with the
+reference 3 ns late and, by a local edit of the step, 3 ns early. The
+results are given in the following table. Both runs used today's cp1 and
+cp2, whose band fingers still follow the old base, so neither shows the
+planned a and b.
+
+================  ==========================  ==========================
+Quantity          Reference 3 ns late         Reference 3 ns early
+================  ==========================  ==========================
+Phase errors      -3.18, 1.23, 0.79, 0.51 ns  2.55, 1.67, 0.83, 0.31 ns
+Lock cycle        6                           12
+VBP peak          0.975 V                     0.937 V
+Supply power      13.99 mW                    14.00 mW
+CPU time          2467 s                      2473 s
+================  ==========================  ==========================
+
+In the late run the first DN pulse lifts VBP to 0.975 V, above the 0.92 V
+at which d2s stops at tt, and the first cycle removes 4.4 ns of a 3.2 ns
+error, so that cycle is not linear. From the second cycle on the error
+falls by a factor of about 0.65 a cycle. In the early run the error
+overshoots to -0.29 ns and returns slowly, and its first error is 2.55 ns
+rather than the 3 ns step. Both lock runs took about 41 CPU minutes on a
+loaded machine, over the 30 minutes a corner.
+
+The loopgain bench at tt (band 6, VCTRL = 0.742 V, ID = 907 uA) gave
+x = 0.00429, y = 0.776, C1 = 11.42 pF, R = 461 ohm, Kv = -2008 MHz/V,
+a = 0.93 from Kv, a_vbp = 0.48 from a test current into VBP, b = 0.039 and
+an effective CB of 3.7 pF. x and y read high because the pumps' fingers
+still follow the old base. a_vbp is half of a although the ring follows
+VBP alone, because in that run cp2's idle output also loads VBP, which the
+1/gm measurement holds off with a source. a_vbp is the figure to size y
+from. a = 0.27 needs cp2's current at 0.56 of today's at this point
+(y near 0.44), and the kick margin then still needs d2s to toggle above
+VBP = 0.92 V.
