@@ -60,23 +60,23 @@ C {lab_pin.sym} -580 -220 0 0 {name=l36 lab=rt}
 C {lab_pin.sym} -620 -250 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} -580 -250 0 0 {name=l38 lab=vss}
 T {pair device copy at VDD, 0.107 of the ring's 40 um} -560 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -100 0 0 {name=MRb L=0.5 W=4.12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -100 0 0 {name=MRb L=0.5 W=2.575 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -130 0 0 {name=l39 lab=rt}
 C {lab_pin.sym} -580 -70 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} -620 -100 0 0 {name=l41 lab=vbn}
 C {lab_pin.sym} -580 -100 0 0 {name=l42 lab=vss}
 T {tail copy, 1.03 um per ring unit, same L} -560 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=MR0 L=0.5 W=1.03 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=MR0 L=0.5 W=0.7725 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -130 0 0 {name=l43 lab=rt}
 C {lab_pin.sym} -280 -70 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} -320 -100 0 0 {name=l45 lab=gn0}
 C {lab_pin.sym} -280 -100 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MR1 L=0.5 W=2.06 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MR1 L=0.5 W=1.545 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l47 lab=rt}
 C {lab_pin.sym} 20 -70 0 0 {name=l48 lab=vss}
 C {lab_pin.sym} -20 -100 0 0 {name=l49 lab=gn1}
 C {lab_pin.sym} 20 -100 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MR2 L=0.5 W=4.12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MR2 L=0.5 W=3.09 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l51 lab=rt}
 C {lab_pin.sym} 320 -70 0 0 {name=l52 lab=vss}
 C {lab_pin.sym} 280 -100 0 0 {name=l53 lab=gn2}

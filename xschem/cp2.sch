@@ -16,7 +16,7 @@ C {iopin.sym} -900 -440 0 0 {name=p9 lab=out}
 C {ipin.sym} -900 -420 0 0 {name=p10 lab=band0}
 C {ipin.sym} -900 -400 0 0 {name=p11 lab=band1}
 C {ipin.sym} -900 -380 0 0 {name=p12 lab=band2}
-T {Charge pump into VBP, current y ID with y set by yr (0.56). up sinks current from out, dn sources it.} -900 -700 0 0 0.2 0.2 {}
+T {Charge pump into VBP, current y ID with y set by yr (0.35). up sinks current from out, dn sources it.} -900 -700 0 0 0.2 0.2 {}
 T {A lower VCTRL or VBP speeds the ring, so up (fb late) must pull out down. Idle, the out load and the dn tail cancel.} -900 -670 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} -300 -600 0 0 {name=xinv0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -340 -600 0 0 {name=l13 lab=band0}
@@ -50,127 +50,127 @@ C {lab_pin.sym} 320 -430 0 0 {name=l31 lab=dump}
 C {lab_pin.sym} 320 -370 0 0 {name=l32 lab=td}
 C {lab_pin.sym} 280 -400 0 0 {name=l33 lab=sd}
 C {lab_pin.sym} 320 -400 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -200 0 0 {name=MTub L=0.5 W="'38.4*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -200 0 0 {name=MTub L=0.5 W="'24*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -230 0 0 {name=l35 lab=tu}
 C {lab_pin.sym} -580 -170 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} -620 -200 0 0 {name=l37 lab=vbn}
 C {lab_pin.sym} -580 -200 0 0 {name=l38 lab=vss}
 T {tail, ring unit times y, same L} -560 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -50 0 0 {name=MTdb L=0.5 W="'38.4*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -50 0 0 {name=MTdb L=0.5 W="'24*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -80 0 0 {name=l39 lab=td}
 C {lab_pin.sym} -580 -20 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} -620 -50 0 0 {name=l41 lab=vbn}
 C {lab_pin.sym} -580 -50 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -600 100 0 0 {name=MLob L=0.15 W="'9.6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 100 0 0 {name=MLob L=0.15 W="'6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 70 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} -580 130 0 0 {name=l44 lab=out}
 C {lab_pin.sym} -620 100 0 0 {name=l45 lab=out}
 C {lab_pin.sym} -580 100 0 0 {name=l46 lab=vdd}
 T {out load, diode half} -560 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 250 0 0 {name=MLcb L=0.15 W="'9.6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 250 0 0 {name=MLcb L=0.15 W="'6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 220 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} -580 280 0 0 {name=l48 lab=out}
 C {lab_pin.sym} -620 250 0 0 {name=l49 lab=vctrl}
 C {lab_pin.sym} -580 250 0 0 {name=l50 lab=vdd}
 T {out load, VCTRL half} -560 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 400 0 0 {name=MKob L=0.15 W="'9.6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 400 0 0 {name=MKob L=0.15 W="'6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 370 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} -580 430 0 0 {name=l52 lab=dump}
 C {lab_pin.sym} -620 400 0 0 {name=l53 lab=dump}
 C {lab_pin.sym} -580 400 0 0 {name=l54 lab=vdd}
 T {dump load, diode half} -560 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 550 0 0 {name=MKcb L=0.15 W="'9.6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 550 0 0 {name=MKcb L=0.15 W="'6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 520 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} -580 580 0 0 {name=l56 lab=dump}
 C {lab_pin.sym} -620 550 0 0 {name=l57 lab=vctrl}
 C {lab_pin.sym} -580 550 0 0 {name=l58 lab=vdd}
 T {dump load, VCTRL half} -560 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -200 0 0 {name=MTu0 L=0.5 W="'9.6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -200 0 0 {name=MTu0 L=0.5 W="'7.2*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -230 0 0 {name=l59 lab=tu}
 C {lab_pin.sym} -280 -170 0 0 {name=l60 lab=vss}
 C {lab_pin.sym} -320 -200 0 0 {name=l61 lab=gn0}
 C {lab_pin.sym} -280 -200 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -50 0 0 {name=MTd0 L=0.5 W="'9.6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -50 0 0 {name=MTd0 L=0.5 W="'7.2*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -80 0 0 {name=l63 lab=td}
 C {lab_pin.sym} -280 -20 0 0 {name=l64 lab=vss}
 C {lab_pin.sym} -320 -50 0 0 {name=l65 lab=gn0}
 C {lab_pin.sym} -280 -50 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -300 100 0 0 {name=MLo0 L=0.15 W="'2.4*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 100 0 0 {name=MLo0 L=0.15 W="'1.8*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 70 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} -280 130 0 0 {name=l68 lab=out}
 C {lab_pin.sym} -320 100 0 0 {name=l69 lab=go0}
 C {lab_pin.sym} -280 100 0 0 {name=l70 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -300 250 0 0 {name=MLc0 L=0.15 W="'2.4*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 250 0 0 {name=MLc0 L=0.15 W="'1.8*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 220 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} -280 280 0 0 {name=l72 lab=out}
 C {lab_pin.sym} -320 250 0 0 {name=l73 lab=gp0}
 C {lab_pin.sym} -280 250 0 0 {name=l74 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -300 400 0 0 {name=MKo0 L=0.15 W="'2.4*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 400 0 0 {name=MKo0 L=0.15 W="'1.8*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 370 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} -280 430 0 0 {name=l76 lab=dump}
 C {lab_pin.sym} -320 400 0 0 {name=l77 lab=gd0}
 C {lab_pin.sym} -280 400 0 0 {name=l78 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -300 550 0 0 {name=MKc0 L=0.15 W="'2.4*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 550 0 0 {name=MKc0 L=0.15 W="'1.8*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 520 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} -280 580 0 0 {name=l80 lab=dump}
 C {lab_pin.sym} -320 550 0 0 {name=l81 lab=gp0}
 C {lab_pin.sym} -280 550 0 0 {name=l82 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MTu1 L=0.5 W="'19.2*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MTu1 L=0.5 W="'14.4*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l83 lab=tu}
 C {lab_pin.sym} 20 -170 0 0 {name=l84 lab=vss}
 C {lab_pin.sym} -20 -200 0 0 {name=l85 lab=gn1}
 C {lab_pin.sym} 20 -200 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=MTd1 L=0.5 W="'19.2*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=MTd1 L=0.5 W="'14.4*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 0 {name=l87 lab=td}
 C {lab_pin.sym} 20 -20 0 0 {name=l88 lab=vss}
 C {lab_pin.sym} -20 -50 0 0 {name=l89 lab=gn1}
 C {lab_pin.sym} 20 -50 0 0 {name=l90 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MLo1 L=0.15 W="'4.8*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MLo1 L=0.15 W="'3.6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 20 130 0 0 {name=l92 lab=out}
 C {lab_pin.sym} -20 100 0 0 {name=l93 lab=go1}
 C {lab_pin.sym} 20 100 0 0 {name=l94 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MLc1 L=0.15 W="'4.8*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MLc1 L=0.15 W="'3.6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 20 280 0 0 {name=l96 lab=out}
 C {lab_pin.sym} -20 250 0 0 {name=l97 lab=gp1}
 C {lab_pin.sym} 20 250 0 0 {name=l98 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MKo1 L=0.15 W="'4.8*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MKo1 L=0.15 W="'3.6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 20 430 0 0 {name=l100 lab=dump}
 C {lab_pin.sym} -20 400 0 0 {name=l101 lab=gd1}
 C {lab_pin.sym} 20 400 0 0 {name=l102 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=MKc1 L=0.15 W="'4.8*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=MKc1 L=0.15 W="'3.6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 520 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 20 580 0 0 {name=l104 lab=dump}
 C {lab_pin.sym} -20 550 0 0 {name=l105 lab=gp1}
 C {lab_pin.sym} 20 550 0 0 {name=l106 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=MTu2 L=0.5 W="'38.4*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=MTu2 L=0.5 W="'28.8*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 0 {name=l107 lab=tu}
 C {lab_pin.sym} 320 -170 0 0 {name=l108 lab=vss}
 C {lab_pin.sym} 280 -200 0 0 {name=l109 lab=gn2}
 C {lab_pin.sym} 320 -200 0 0 {name=l110 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -50 0 0 {name=MTd2 L=0.5 W="'38.4*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -50 0 0 {name=MTd2 L=0.5 W="'28.8*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -80 0 0 {name=l111 lab=td}
 C {lab_pin.sym} 320 -20 0 0 {name=l112 lab=vss}
 C {lab_pin.sym} 280 -50 0 0 {name=l113 lab=gn2}
 C {lab_pin.sym} 320 -50 0 0 {name=l114 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MLo2 L=0.15 W="'9.6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MLo2 L=0.15 W="'7.2*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 320 130 0 0 {name=l116 lab=out}
 C {lab_pin.sym} 280 100 0 0 {name=l117 lab=go2}
 C {lab_pin.sym} 320 100 0 0 {name=l118 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=MLc2 L=0.15 W="'9.6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=MLc2 L=0.15 W="'7.2*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 220 0 0 {name=l119 lab=vdd}
 C {lab_pin.sym} 320 280 0 0 {name=l120 lab=out}
 C {lab_pin.sym} 280 250 0 0 {name=l121 lab=gp2}
 C {lab_pin.sym} 320 250 0 0 {name=l122 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MKo2 L=0.15 W="'9.6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MKo2 L=0.15 W="'7.2*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 320 430 0 0 {name=l124 lab=dump}
 C {lab_pin.sym} 280 400 0 0 {name=l125 lab=gd2}
 C {lab_pin.sym} 320 400 0 0 {name=l126 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 550 0 0 {name=MKc2 L=0.15 W="'9.6*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 550 0 0 {name=MKc2 L=0.15 W="'7.2*yr'" nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 520 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 320 580 0 0 {name=l128 lab=dump}
 C {lab_pin.sym} 280 550 0 0 {name=l129 lab=gp2}
@@ -527,5 +527,5 @@ C {capa.sym} 2750 150 0 0 {name=Cw_sd m=1 value=0.5f footprint=1206 device="cera
 C {lab_pin.sym} 2750 120 0 0 {name=l438 lab=sd}
 C {lab_pin.sym} 2750 180 0 0 {name=l439 lab=vss}
 T {5 um} 2765 140 0 0 0.2 0.2 {}
-C {code_shown.sym} -900 -900 0 0 {name=yratio only_toplevel=false value=".param yr=0.56"}
+C {code_shown.sym} -900 -900 0 0 {name=yratio only_toplevel=false value=".param yr=0.35"}
 T {yr sets y. Every tail and load of this cell is yr times its ring counterpart, so y follows from this one value.} -900 -940 0 0 0.2 0.2 {}

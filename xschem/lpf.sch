@@ -11,7 +11,7 @@ C {ipin.sym} -300 -340 0 0 {name=p4 lab=preset}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=C1_0 W=37.6 L=37.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 100 70 0 1 {name=l1 lab=vctrl}
 C {lab_pin.sym} 100 130 0 1 {name=l2 lab=vdd}
-T {C1 = 4 x 2.88 pF = 11.5 pF, sized with x for b near 0.01 at N = 16, to vdd so vdd - vctrl holds under supply ripple} 170 60 0 0 0.2 0.2 {}
+T {C1 = 5 x 2.88 pF = 14.4 pF, sized with x for b of 0.011 to 0.025 over every N and band, to vdd so vdd - vctrl holds under supply ripple} 170 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=C1_1 W=37.6 L=37.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 1 {name=l3 lab=vctrl}
 C {lab_pin.sym} 1000 130 0 1 {name=l4 lab=vdd}
@@ -21,6 +21,9 @@ C {lab_pin.sym} 1900 130 0 1 {name=l6 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 100 0 0 {name=C1_3 W=37.6 L=37.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2800 70 0 1 {name=l7 lab=vctrl}
 C {lab_pin.sym} 2800 130 0 1 {name=l8 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 100 0 0 {name=C1_4 W=37.6 L=37.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 3700 70 0 1 {name=l201 lab=vctrl}
+C {lab_pin.sym} 3700 130 0 1 {name=l202 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 100 540 0 0 {name=MPI L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 510 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 80 540 0 0 {name=l18 lab=preset}
