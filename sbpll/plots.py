@@ -12,28 +12,29 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from .edges import LOCK_WINDOW_NS, MeasurementError, read_table  # noqa: E402
+from .edges import LOCK_WINDOW_NS, MeasurementError  # noqa: E402
 from .tuning import TuningError, load_folder  # noqa: E402
 
 
 def lock_transient(folder, output, title):
-    """VCTRL, VBP and the phase error at each reference edge of one lock run."""
-    waves = read_table(Path(folder) / "lock" / "lock.txt", 10)
-    errors = np.loadtxt(Path(folder) / "lock" / "phase_error.txt", ndmin=2)
-    if errors.shape[1] != 3 or errors.shape[0] == 0:
-        raise MeasurementError(f"{folder}/lock/phase_error.txt holds no phase errors")
-    time_ns = waves[:, 0] * 1e9
+    """VBP and the phase error at each reference edge of the two lock runs, one a step sign."""
+    from .loop import lock_columns
+
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, dpi=100)
-    top.plot(time_ns, waves[:, 7], label="VCTRL", linewidth=0.8)
-    top.plot(time_ns, waves[:, 9], label="VBP", linewidth=0.5, alpha=0.6)
+    for name, label in (("lock_late", "reference 3 ns late"), ("lock_early", "reference 3 ns early")):
+        waves = lock_columns(Path(folder) / name)
+        errors = np.loadtxt(Path(folder) / name / "phase_error.txt", ndmin=2)
+        if errors.shape[1] != 3 or errors.shape[0] == 0:
+            raise MeasurementError(f"{folder}/{name}/phase_error.txt holds no phase errors")
+        top.plot(waves["time"] * 1e9, waves["vbp"], label=f"VBP, {label}", linewidth=0.5)
+        bottom.plot(errors[:, 1], errors[:, 2], "o-", markersize=3, label=label)
     top.set_ylabel("V")
-    top.legend(loc="upper right", fontsize=8)
+    top.legend(loc="upper right", fontsize=7)
     top.set_title(title, fontsize=9)
-    bottom.plot(errors[:, 1], errors[:, 2], "o-", markersize=3)
     bottom.axhspan(-LOCK_WINDOW_NS, LOCK_WINDOW_NS, color="green", alpha=0.15, label="lock window")
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("fb - ref (ns)")
-    bottom.legend(loc="lower right", fontsize=8)
+    bottom.legend(loc="lower right", fontsize=7)
     figure.tight_layout()
     figure.savefig(output, metadata={"Software": "written by sbpll.plots through make lock or make tuning"})
     plt.close(figure)
