@@ -7,7 +7,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test lock tuning rtl signoff clean
+.PHONY: all netlists test lock tuning crossings rtl signoff clean
 all: netlists
 
 # -----------------------------------------------------------------------------
@@ -52,6 +52,29 @@ rtl:
 	verilator --lint-only -Wall rtl/sbpll_ctrl.sv
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -p 'read_slang rtl/sbpll_ctrl.sv; synth -top sbpll_ctrl; select -assert-none t:$$dlatch t:$$_DLATCH*; tee -o build/rtl_stat.txt stat'
+
+# -----------------------------------------------------------------------------
+# Corner crossings
+# -----------------------------------------------------------------------------
+
+CROSSINGS      := slow_cold fast_hot_low ss_low_rc ff_high_rc
+CROSS_SHORT    := tuning biasgen_dc biasgen_startup supply pump d2s_range dutymon
+CROSS_LONG     := divider
+cross_logs      = $(foreach bench,$(1),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
+
+# Each run keeps its exit status in its log, so one miss does not stop the
+# others. The summary then fails if any run missed a row or did not finish.
+crossings: netlists
+	$(MAKE) -j 4 $(call cross_logs,$(CROSS_SHORT))
+	$(MAKE) -j 4 $(call cross_logs,$(CROSS_LONG))
+	@grep -H -e '^row .*missed' -e '^exit [1-9]' $(call cross_logs,$(CROSS_SHORT) $(CROSS_LONG)) && exit 1 || true
+
+build/crossings/%.log:
+	@mkdir -p $(dir $@)
+	signoff sim crossings/crossings.toml $(word 1,$(subst /, ,$*)) --corner $(notdir $*) \
+	    -j 1 --samples 0 --out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
+	@git rev-parse HEAD | sed 's/^/commit /' >> $@.part
+	@mv $@.part $@
 
 signoff: netlists
 	signoff run signoff/sbpll.toml
