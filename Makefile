@@ -7,7 +7,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test lock tuning crossings rtl signoff clean
+.PHONY: all netlists test lock tuning crossings rtl signoff clean FORCE
 all: netlists
 
 # -----------------------------------------------------------------------------
@@ -63,18 +63,24 @@ CROSS_LONG     := divider
 cross_logs      = $(foreach bench,$(1),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
 
 # Each run keeps its exit status in its log, so one miss does not stop the
-# others. The summary then fails if any run missed a row or did not finish.
+# others. The summary then fails on any miss, unmeasured row or lost run.
 crossings: netlists
 	$(MAKE) -j 4 $(call cross_logs,$(CROSS_SHORT))
 	$(MAKE) -j 4 $(call cross_logs,$(CROSS_LONG))
-	@grep -H -e '^row .*missed' -e '^exit [1-9]' $(call cross_logs,$(CROSS_SHORT) $(CROSS_LONG)) && exit 1 || true
+	@status=0; \
+	for log in $(call cross_logs,$(CROSS_SHORT) $(CROSS_LONG)); do \
+	    test -f $$log || { echo "$$log: no run"; status=1; continue; }; \
+	    grep -H -e '^row .*missed' -e '^row .*not measured' -e '^exit [1-9]' $$log && status=1; \
+	done; exit $$status
 
-build/crossings/%.log:
+build/crossings/%.log: FORCE
 	@mkdir -p $(dir $@)
 	signoff sim crossings/crossings.toml $(word 1,$(subst /, ,$*)) --corner $(notdir $*) \
 	    -j 1 --samples 0 --out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
 	@git rev-parse HEAD | sed 's/^/commit /' >> $@.part
 	@mv $@.part $@
+
+FORCE:
 
 signoff: netlists
 	signoff run signoff/sbpll.toml
