@@ -75,9 +75,9 @@ crossings: netlists
 
 build/crossings/%.log: FORCE
 	@mkdir -p $(dir $@)
+	@git rev-parse HEAD | sed 's/^/commit /' > $@.part
 	signoff sim crossings/crossings.toml $(word 1,$(subst /, ,$*)) --corner $(notdir $*) \
-	    -j 1 --samples 0 --out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
-	@git rev-parse HEAD | sed 's/^/commit /' >> $@.part
+	    -j 1 --samples 0 --out build/crossings/$* >> $@.part 2>&1; echo "exit $$?" >> $@.part
 	@mv $@.part $@
 
 FORCE:
