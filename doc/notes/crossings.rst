@@ -76,7 +76,8 @@ The rows judged at slow_cold are given in the following table.
    pump             pump_power             0.83 mW       max 3       met
    d2s_range        d2s_top_band0_slow     0.62 V        min 1.10    missed
    d2s_range        d2s_top_band7_slow     0.73 V        min 1.10    missed
-   dutymon          duty_monitor_low       see 6         min 44      see 6
+   dutymon          duty_monitor_low       46.12 %       44 to 46    missed
+   dutymon          duty_monitor_high      55.75 %       54 to 56    met
    ===============  =====================  ============  ==========  ============
 
 The tuning bench's post stopped with "a band whose span is a single
@@ -87,6 +88,9 @@ no edges after it, so the bench printed no shift. Both errors of
 biasgen_dc are taken at the top of its 0.45 V to 0.95 V window, where the
 replica has saturated, and the start-up sense stays on there. At the
 preset VCTRL of 0.557 V biasgen starts and settles within its rows.
+
+The duty monitor prints each trip point twice (45.26% and 46.12% for the
+low trip), and the row takes the worse of the two.
 
 3. fast_hot_low
 ===============
@@ -117,6 +121,8 @@ The rows judged at fast_hot_low are given in the following table.
    pump             pump_power             6.14 mW       max 3       missed
    d2s_range        d2s_top_band0_fast     1.21 V        min 1.05    met
    d2s_range        d2s_top_band7_fast     1.29 V        min 1.05    met
+   dutymon          duty_monitor_low       45.52 %       44 to 46    met
+   dutymon          duty_monitor_high      55.49 %       54 to 56    met
    ===============  =====================  ============  ==========  ============
 
 The replica error of 9.96 mV is within 0.05 mV of its limit.
@@ -150,6 +156,8 @@ The rows judged at ss_low_rc are given in the following table.
    pump             pump_power             3.82 mW       max 3       missed
    d2s_range        d2s_top_band0_slow     0.96 V        min 1.10    missed
    d2s_range        d2s_top_band7_slow     1.10 V        min 1.10    met
+   dutymon          duty_monitor_low       45.61 %       44 to 46    met
+   dutymon          duty_monitor_high      55.57 %       54 to 56    met
    ===============  =====================  ============  ==========  ============
 
 5. ff_high_rc
@@ -204,6 +212,8 @@ and d2s follows the ring only up to VBP = 0.62 V (band 0) and 0.73 V
 (band 7). The supply bench cannot measure there at its fixed hold point.
 The replica's headroom at low supply and cold must be mended before the
 range holds at this crossing.
+
+The low trip of the duty monitor at slow_cold is 46.12% against 46%.
 
 At ss_low_rc the d2s stop in band 0 is 0.96 V against 1.10 V, and band 7
 stands exactly at its limit. The supply step at ff_high_rc is 3.50%
