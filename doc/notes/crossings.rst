@@ -220,6 +220,6 @@ stands exactly at its limit. The supply step at ff_high_rc is 3.50%
 against 2%.
 
 The pump misses pump_y_high by about 50% at every crossing (0.91 to 0.96
-against 0.63), and pump_x_high by 28% to 100%. The pump bench was not run
-at tt on this commit, so it is not known here whether these misses come
-from the crossings or from the new pumps on the rebuilt core.
+against 0.63), and pump_x_high by 28% to 100%. The same commit misses both
+rows at tt as well (pump bench, tt, schematic: x up to 0.00578, y up to
+0.931, 4.04 mW), so these misses are not caused by the crossings.
