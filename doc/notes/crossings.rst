@@ -24,8 +24,9 @@ most four runs at once). The crossings are given in the following table.
    ff_high_rc      ff         1.89 V   -40 C   high   high
    ==============  =========  =======  ======  =====  =====
 
-Every figure in this note is from the schematic with estimated wire loads,
-on commit 4208d7d of the merged core, d2s and pumps. ``--corner`` replaces
+Every figure in this note is from the schematic with estimated wire
+loads, on commit 4208d7d of the merged core, d2s and pumps. The commits
+after it change only the Makefile and this note. ``--corner`` replaces
 each row's own corners, so rows written for one corner (for example
 ``band7_top_slow`` or ``d2s_top_band0_fast``) are judged at every
 crossing. The tables give the row of the matching process and leave out
