@@ -190,6 +190,8 @@ The rows judged at ff_high_rc are given in the following table.
    pump             pump_power             5.24 mW       max 3       missed
    d2s_range        d2s_top_band0_fast     1.10 V        min 1.05    met
    d2s_range        d2s_top_band7_fast     1.21 V        min 1.05    met
+   dutymon          duty_monitor_low       45.68 %       44 to 46    met
+   dutymon          duty_monitor_high      55.69 %       54 to 56    met
    ===============  =====================  ============  ==========  ============
 
 The supply step moves the frequency by 3.50% at 761 MHz, against 1.80% and
