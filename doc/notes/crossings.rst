@@ -79,6 +79,11 @@ The rows judged at slow_cold are given in the following table.
    d2s_range        d2s_top_band7_slow     0.73 V        min 1.10    missed
    dutymon          duty_monitor_low       46.12 %       44 to 46    missed
    dutymon          duty_monitor_high      55.75 %       54 to 56    met
+   divider          divider_count          0             max 0       met
+   divider          divider_count_low      0             max 0       met
+   divider          divider_test_frequency 1.30          min 1.3     met
+   divider          divider_release        0.917 periods max 1       met
+   divider          divider_power          138.3 uW      max 2000    met
    ===============  =====================  ============  ==========  ============
 
 The tuning bench's post stopped with "a band whose span is a single
@@ -92,6 +97,9 @@ preset VCTRL of 0.557 V biasgen starts and settles within its rows.
 
 The duty monitor prints each trip point twice (45.26% and 46.12% for the
 low trip), and the row takes the worse of the two.
+
+The divider bench measured band 7's top at 688 MHz in its own run, below
+700 MHz, and counted correctly at 895 MHz (1.3 times that top).
 
 3. fast_hot_low
 ===============
@@ -200,8 +208,8 @@ The supply step moves the frequency by 3.50% at 761 MHz, against 1.80% and
 6. Benches not run
 ==================
 
-The divider bench (a command bench of about 10 minutes a run) was not run
-at any crossing, because the short benches took the time available. The
+The divider bench (a command bench of about 10 minutes a run) was run at
+slow_cold only, because the short benches took the time available. The
 pfd, kick, duty, dutymon_offset, loopgain, loop, model and logic benches
 were not part of this run. Mismatch samples were left out (``--samples
 0``).
