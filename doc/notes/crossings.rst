@@ -57,34 +57,34 @@ The rows judged at slow_cold are given in the following table.
 
 .. table:: Rows at slow_cold (schematic)
 
-   ===============  =====================  ============  ==========  ============
-   Bench            Row                    Figure        Limit       Result
-   ===============  =====================  ============  ==========  ============
-   tuning           band_low, band_high,   none          see rows    not measured
+   ===============  =======================  ============  ==========  ============
+   Bench            Row                      Figure        Limit       Result
+   ===============  =======================  ============  ==========  ============
+   tuning           band_low, band_high,     none          see rows    not measured
                     band_overlap and the
                     own tuning rows
-   biasgen_dc       replica_error          228.9 mV      max 10      missed
-   biasgen_dc       vbp_error              187.5 mV      max 10      missed
-   biasgen_dc       startup_off            1             max 0       missed
-   biasgen_startup  bias_settling          209.9 ns      max 320     met
-   biasgen_startup  bias_dc_value          0.10 %        max 2       met
-   biasgen_startup  bias_clock_running     35            min 20      met
-   supply           supply_step            none          max 2 %     not measured
-   pump             pump_x_low             0.00354       min 0.0027  met
-   pump             pump_x_high            0.00475       max 0.0037  missed
-   pump             pump_y_low             0.791         min 0.47    met
-   pump             pump_y_high            0.956         max 0.63    missed
-   pump             pump_power             0.83 mW       max 3       met
-   d2s_range        d2s_top_band0_slow     0.62 V        min 1.10    missed
-   d2s_range        d2s_top_band7_slow     0.73 V        min 1.10    missed
-   dutymon          duty_monitor_low       46.12 %       44 to 46    missed
-   dutymon          duty_monitor_high      55.75 %       54 to 56    met
-   divider          divider_count          0             max 0       met
-   divider          divider_count_low      0             max 0       met
-   divider          divider_test_frequency 1.30          min 1.3     met
-   divider          divider_release        0.917 periods max 1       met
-   divider          divider_power          138.3 uW      max 2000    met
-   ===============  =====================  ============  ==========  ============
+   biasgen_dc       replica_error            228.9 mV      max 10      missed
+   biasgen_dc       vbp_error                187.5 mV      max 10      missed
+   biasgen_dc       startup_off              1             max 0       missed
+   biasgen_startup  bias_settling            209.9 ns      max 320     met
+   biasgen_startup  bias_dc_value            0.10 %        max 2       met
+   biasgen_startup  bias_clock_running       35            min 20      met
+   supply           supply_step              none          max 2 %     not measured
+   pump             pump_x_low               0.00354       min 0.0027  met
+   pump             pump_x_high              0.00475       max 0.0037  missed
+   pump             pump_y_low               0.791         min 0.47    met
+   pump             pump_y_high              0.956         max 0.63    missed
+   pump             pump_power               0.83 mW       max 3       met
+   d2s_range        d2s_top_band0_slow       0.62 V        min 1.10    missed
+   d2s_range        d2s_top_band7_slow       0.73 V        min 1.10    missed
+   dutymon          duty_monitor_low         46.12 %       44 to 46    missed
+   dutymon          duty_monitor_high        55.75 %       54 to 56    met
+   divider          divider_count            0             max 0       met
+   divider          divider_count_low        0             max 0       met
+   divider          divider_test_frequency   1.30          min 1.3     met
+   divider          divider_release          0.917         max 1       met
+   divider          divider_power            138.3 uW      max 2000    met
+   ===============  =======================  ============  ==========  ============
 
 The tuning bench's post stopped with "a band whose span is a single
 frequency" because band 0 runs at one point only, so no tuning row has a
@@ -108,31 +108,31 @@ The rows judged at fast_hot_low are given in the following table.
 
 .. table:: Rows at fast_hot_low (schematic)
 
-   ===============  =====================  ============  ==========  ============
-   Bench            Row                    Figure        Limit       Result
-   ===============  =====================  ============  ==========  ============
-   tuning           band_low               324.0 MHz     max 400     met
-   tuning           band_high              1495.1 MHz    min 700     met
-   tuning           band_overlap           84.9 %        min 10      met
-   tuning           band0_bottom_fast      324.0 MHz     max 360     met
-   tuning           band_start_fast_end    0             max 0       met
-   biasgen_dc       replica_error          9.96 mV       max 10      met
-   biasgen_dc       vbp_error              8.18 mV       max 10      met
-   biasgen_dc       startup_off            0             max 0       met
-   biasgen_startup  bias_settling          91.2 ns       max 320     met
-   biasgen_startup  bias_dc_value          0.32 %        max 2       met
-   biasgen_startup  bias_clock_running     108.5         min 20      met
-   supply           supply_step            1.80 %        max 2       met
-   pump             pump_x_low             0.00423       min 0.0027  met
-   pump             pump_x_high            0.00746       max 0.0037  missed
-   pump             pump_y_low             0.500         min 0.47    met
-   pump             pump_y_high            0.914         max 0.63    missed
-   pump             pump_power             6.14 mW       max 3       missed
-   d2s_range        d2s_top_band0_fast     1.21 V        min 1.05    met
-   d2s_range        d2s_top_band7_fast     1.29 V        min 1.05    met
-   dutymon          duty_monitor_low       45.52 %       44 to 46    met
-   dutymon          duty_monitor_high      55.49 %       54 to 56    met
-   ===============  =====================  ============  ==========  ============
+   ===============  =======================  ============  ==========  ============
+   Bench            Row                      Figure        Limit       Result
+   ===============  =======================  ============  ==========  ============
+   tuning           band_low                 324.0 MHz     max 400     met
+   tuning           band_high                1495.1 MHz    min 700     met
+   tuning           band_overlap             84.9 %        min 10      met
+   tuning           band0_bottom_fast        324.0 MHz     max 360     met
+   tuning           band_start_fast_end      0             max 0       met
+   biasgen_dc       replica_error            9.96 mV       max 10      met
+   biasgen_dc       vbp_error                8.18 mV       max 10      met
+   biasgen_dc       startup_off              0             max 0       met
+   biasgen_startup  bias_settling            91.2 ns       max 320     met
+   biasgen_startup  bias_dc_value            0.32 %        max 2       met
+   biasgen_startup  bias_clock_running       108.5         min 20      met
+   supply           supply_step              1.80 %        max 2       met
+   pump             pump_x_low               0.00423       min 0.0027  met
+   pump             pump_x_high              0.00746       max 0.0037  missed
+   pump             pump_y_low               0.500         min 0.47    met
+   pump             pump_y_high              0.914         max 0.63    missed
+   pump             pump_power               6.14 mW       max 3       missed
+   d2s_range        d2s_top_band0_fast       1.21 V        min 1.05    met
+   d2s_range        d2s_top_band7_fast       1.29 V        min 1.05    met
+   dutymon          duty_monitor_low         45.52 %       44 to 46    met
+   dutymon          duty_monitor_high        55.49 %       54 to 56    met
+   ===============  =======================  ============  ==========  ============
 
 The replica error of 9.96 mV is within 0.05 mV of its limit.
 
@@ -143,31 +143,31 @@ The rows judged at ss_low_rc are given in the following table.
 
 .. table:: Rows at ss_low_rc (schematic)
 
-   ===============  =====================  ============  ==========  ============
-   Bench            Row                    Figure        Limit       Result
-   ===============  =====================  ============  ==========  ============
-   tuning           band_low               298.6 MHz     max 400     met
-   tuning           band_high              1130.2 MHz    min 700     met
-   tuning           band_overlap           87.4 %        min 10      met
-   tuning           band7_top_slow         1130.2 MHz    min 770     met
-   tuning           band_start_fast_end    0             max 0       met
-   biasgen_dc       replica_error          8.22 mV       max 10      met
-   biasgen_dc       vbp_error              7.12 mV       max 10      met
-   biasgen_dc       startup_off            0             max 0       met
-   biasgen_startup  bias_settling          91.8 ns       max 320     met
-   biasgen_startup  bias_dc_value          0.23 %        max 2       met
-   biasgen_startup  bias_clock_running     77            min 20      met
-   supply           supply_step            1.82 %        max 2       met
-   pump             pump_x_low             0.00409       min 0.0027  met
-   pump             pump_x_high            0.00619       max 0.0037  missed
-   pump             pump_y_low             0.554         min 0.47    met
-   pump             pump_y_high            0.913         max 0.63    missed
-   pump             pump_power             3.82 mW       max 3       missed
-   d2s_range        d2s_top_band0_slow     0.96 V        min 1.10    missed
-   d2s_range        d2s_top_band7_slow     1.10 V        min 1.10    met
-   dutymon          duty_monitor_low       45.61 %       44 to 46    met
-   dutymon          duty_monitor_high      55.57 %       54 to 56    met
-   ===============  =====================  ============  ==========  ============
+   ===============  =======================  ============  ==========  ============
+   Bench            Row                      Figure        Limit       Result
+   ===============  =======================  ============  ==========  ============
+   tuning           band_low                 298.6 MHz     max 400     met
+   tuning           band_high                1130.2 MHz    min 700     met
+   tuning           band_overlap             87.4 %        min 10      met
+   tuning           band7_top_slow           1130.2 MHz    min 770     met
+   tuning           band_start_fast_end      0             max 0       met
+   biasgen_dc       replica_error            8.22 mV       max 10      met
+   biasgen_dc       vbp_error                7.12 mV       max 10      met
+   biasgen_dc       startup_off              0             max 0       met
+   biasgen_startup  bias_settling            91.8 ns       max 320     met
+   biasgen_startup  bias_dc_value            0.23 %        max 2       met
+   biasgen_startup  bias_clock_running       77            min 20      met
+   supply           supply_step              1.82 %        max 2       met
+   pump             pump_x_low               0.00409       min 0.0027  met
+   pump             pump_x_high              0.00619       max 0.0037  missed
+   pump             pump_y_low               0.554         min 0.47    met
+   pump             pump_y_high              0.913         max 0.63    missed
+   pump             pump_power               3.82 mW       max 3       missed
+   d2s_range        d2s_top_band0_slow       0.96 V        min 1.10    missed
+   d2s_range        d2s_top_band7_slow       1.10 V        min 1.10    met
+   dutymon          duty_monitor_low         45.61 %       44 to 46    met
+   dutymon          duty_monitor_high        55.57 %       54 to 56    met
+   ===============  =======================  ============  ==========  ============
 
 5. ff_high_rc
 =============
@@ -176,31 +176,31 @@ The rows judged at ff_high_rc are given in the following table.
 
 .. table:: Rows at ff_high_rc (schematic)
 
-   ===============  =====================  ============  ==========  ============
-   Bench            Row                    Figure        Limit       Result
-   ===============  =====================  ============  ==========  ============
-   tuning           band_low               330.8 MHz     max 400     met
-   tuning           band_high              1644.9 MHz    min 700     met
-   tuning           band_overlap           95.2 %        min 10      met
-   tuning           band0_bottom_fast      330.8 MHz     max 360     met
-   tuning           band_start_fast_end    0             max 0       met
-   biasgen_dc       replica_error          9.00 mV       max 10      met
-   biasgen_dc       vbp_error              8.99 mV       max 10      met
-   biasgen_dc       startup_off            0             max 0       met
-   biasgen_startup  bias_settling          90.2 ns       max 320     met
-   biasgen_startup  bias_dc_value          0.24 %        max 2       met
-   biasgen_startup  bias_clock_running     101.5         min 20      met
-   supply           supply_step            3.50 %        max 2       missed
-   pump             pump_x_low             0.00420       min 0.0027  met
-   pump             pump_x_high            0.00588       max 0.0037  missed
-   pump             pump_y_low             0.705         min 0.47    met
-   pump             pump_y_high            0.952         max 0.63    missed
-   pump             pump_power             5.24 mW       max 3       missed
-   d2s_range        d2s_top_band0_fast     1.10 V        min 1.05    met
-   d2s_range        d2s_top_band7_fast     1.21 V        min 1.05    met
-   dutymon          duty_monitor_low       45.68 %       44 to 46    met
-   dutymon          duty_monitor_high      55.69 %       54 to 56    met
-   ===============  =====================  ============  ==========  ============
+   ===============  =======================  ============  ==========  ============
+   Bench            Row                      Figure        Limit       Result
+   ===============  =======================  ============  ==========  ============
+   tuning           band_low                 330.8 MHz     max 400     met
+   tuning           band_high                1644.9 MHz    min 700     met
+   tuning           band_overlap             95.2 %        min 10      met
+   tuning           band0_bottom_fast        330.8 MHz     max 360     met
+   tuning           band_start_fast_end      0             max 0       met
+   biasgen_dc       replica_error            9.00 mV       max 10      met
+   biasgen_dc       vbp_error                8.99 mV       max 10      met
+   biasgen_dc       startup_off              0             max 0       met
+   biasgen_startup  bias_settling            90.2 ns       max 320     met
+   biasgen_startup  bias_dc_value            0.24 %        max 2       met
+   biasgen_startup  bias_clock_running       101.5         min 20      met
+   supply           supply_step              3.50 %        max 2       missed
+   pump             pump_x_low               0.00420       min 0.0027  met
+   pump             pump_x_high              0.00588       max 0.0037  missed
+   pump             pump_y_low               0.705         min 0.47    met
+   pump             pump_y_high              0.952         max 0.63    missed
+   pump             pump_power               5.24 mW       max 3       missed
+   d2s_range        d2s_top_band0_fast       1.10 V        min 1.05    met
+   d2s_range        d2s_top_band7_fast       1.21 V        min 1.05    met
+   dutymon          duty_monitor_low         45.68 %       44 to 46    met
+   dutymon          duty_monitor_high        55.69 %       54 to 56    met
+   ===============  =======================  ============  ==========  ============
 
 The supply step moves the frequency by 3.50% at 761 MHz, against 1.80% and
 1.82% at the two crossings with low passives.
