@@ -220,9 +220,19 @@ def run_scenarios(parameters_json_path, folder):
     if not Path(parameters_json_path).is_file():
         raise BenchError(f"no parameter file {parameters_json_path}")
     results = run_cocotb(folder, SCENARIO_PREFIX, parameters_json_path)
+    return scenario_figures(results)
+
+
+def scenario_figures(results):
+    """The worst cold start and relock of finished scenarios.
+
+    A scenario whose only miss is its time limit still gives its time, which the
+    specification's rows judge. Any other miss leaves no trustworthy time, so it fails.
+    """
     cold, relock = {}, {}
     for name, result in results.items():
-        if not result["passed"]:
+        timed_out = result["detail"].startswith(("cold start took", "relock took"))
+        if not result["passed"] and not timed_out:
             raise BenchError(f"scenario {name} failed: {result['detail']}")
         figures = result["figures"]
         if "cold_lock_us" in figures:

@@ -159,3 +159,27 @@ def test_results_a_failing_record_fails_a_passing_test():
 def test_results_garbled_fail(xml, lines):
     with pytest.raises(BenchError):
         logicbench.parse_results(xml, lines)
+
+
+# -----------------------------------------------------------------------------
+# Scenario figures for the model bench
+# -----------------------------------------------------------------------------
+
+def scenario(passed, detail, **figures):
+    return {"passed": passed, "detail": detail, "figures": figures}
+
+
+def test_scenario_over_its_time_still_gives_its_time():
+    results = {"scenario_cold_a": scenario(True, "", cold_lock_us=6.5),
+               "scenario_cold_b": scenario(False, "cold start took 11.73 us", cold_lock_us=11.73),
+               "scenario_relock_a": scenario(False, "relock took 2.40 us", relock_us=2.4),
+               "scenario_relock_b": scenario(True, "", relock_us=0.8)}
+    figures = logicbench.scenario_figures(results)
+    assert figures["cold_lock_us"] == pytest.approx(11.73)
+    assert figures["relock_us"] == pytest.approx(2.4)
+
+
+def test_scenario_with_another_miss_fails():
+    results = {"scenario_relock_a": scenario(False, "the band changed during relock", relock_us=0.8)}
+    with pytest.raises(logicbench.BenchError):
+        logicbench.scenario_figures(results)
