@@ -7,9 +7,11 @@ sbpll self-biased ring PLL
 
 sbpll multiplies a 25 MHz reference by N = 16 to 28 to clock the sampling of a data converter at 400 to 700 MHz. It runs from 1.8 V ±5% over -40 to 125 °C on SKY130. The loop follows Maneatis' self-biased technique (J. Maneatis, "Low-Jitter Process-Independent DLL and PLL Based on Self-Biased Techniques"). The replica-feedback bias generator sets VBN so that a half-buffer replica swings down to VCTRL, and the VCTRL buffer gives VBP with a 1/gm output resistance. The first charge pump integrates on C1, and the second drives the 1/gm node, which takes the place of the filter resistor. Every current in the loop is a fixed fraction of the ring stage current ID, so the damping and the bandwidth-to-reference ratio follow from C1, the buffer capacitance CB and the pump ratios x and y.
 
-C1 (23 pF of MIM) is returned to vdd. The ring's symmetric PMOS loads see VDD - VCTRL, so a capacitor to vdd holds the ring's speed when the supply moves.
+The ring's tails take their current from VBP inside the ring. A PFET copy of two load units, gated by VBP, feeds an NFET diode of two tail units whose gate drives every tail of the four stages. The ring's current is then the replica's current at VBP, so a kick from the second pump moves the ring along its own tuning curve, and the proportional gain acts on the ring's whole gain from VCTRL. With the tails on VBN, a kick on VBP alone moved the frequency by only 0.38 of the same step on VCTRL, and a kick of more than about 60 mV reversed it. biasgen, vbuf and both pumps keep VBN.
 
-A three-bit band code switches binary-weighted fingers (1, 2 and 4 units over a base of 4) in the ring, the replica, the VCTRL buffer and both pumps. Fingers are switched at their gates only, so no switch lies in the signal path, and x and y hold in every band.
+C1 (14.4 pF, five MIM units) is returned to vdd. The ring's symmetric PMOS loads see VDD - VCTRL, so a capacitor to vdd holds the ring's speed when the supply moves. While preset is high, C1 is held at the tap at 4/12 of VDD of a res_high_po divider (0.60 V at tt), near the middle of the usable window.
+
+A three-bit band code switches fingers of 0.75, 1.5 and 3 units over a base of 2.5 units in the ring, vbuf and both pumps, so that the step between adjacent band centres is at most about a quarter of the centre frequency. The replica in biasgen has a fixed 4 units, because it sets the current density of one unit whatever the band. Fingers are switched at their gates only, so no switch lies in the signal path, and x and y hold in every band.
 
 2. Blocks and ports
 ===================
@@ -295,47 +297,54 @@ Every case also checks that arm and pump_en are low and preset is high in every 
 4. Loop parameters
 ==================
 
-The loopgain bench measures the pump currents, C1 and the 1/gm of vbuf at the operating point of 700 MHz, N = 28, and the oscillator's gain from VCTRL and from VBP alone. Its results at tt on the schematic are given in the following table, beside the plan's targets.
+The model bench measures every block at the corner (each band's tuning curve, the ring's gain from VBP alone, x, y, the 1/gm of vbuf, the VBP pole, C1, the PFD's reset and the divider's delay, and the leakage into C1), fits the sampled loop L(z) = a/(z-1) + b z/(z-1)^2 to them, and sweeps every band and divide ratio whose target lies on that band's curve. Its fit at each corner on the schematic (``signoff sim signoff/sbpll.toml model``, before the sign-off run of Section 5) is given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 40 20 20 20
 
    * - Quantity
-     - Measured (loopgain, tt)
-     - Plan
-   * - Band at 700 MHz, VCTRL
-     - 4, 0.759 V
-     -
-   * - ID, one ring stage
-     - 883 µA
-     -
+     - tt
+     - ss
+     - ff
    * - x = ICP1 / ID
-     - 0.0032
-     - 0.0067
+     - 0.00326
+     - see Section 5
+     - 0.00297
    * - y = ICP2 / ID
-     - 0.58
-     - 0.55
+     - 0.340
+     - see Section 5
+     - 0.307
    * - C1
-     - 22.8 pF
-     - 23 pF
-   * - R = 1/gm of vbuf
-     - 421 Ω
-     -
-   * - Oscillator gain from VCTRL
-     - -2460 MHz/V
-     -
-   * - Proportional gain a, from VBP alone
-     - 0.18
-     - 0.275
-   * - Integral gain b
-     - 0.017
-     - 0.016
-   * - Effective CB, from b = x N CB / C1
-     - 4.4 pF
-     - 2 pF
+     - 14.27 pF
+     - see Section 5
+     - 12.64 pF
+   * - VBP pole
+     - 336 ps
+     - see Section 5
+     - 311 ps
+   * - Leakage into C1 at holdover
+     - 0.41 nA
+     - see Section 5
+     - 0.05 nA
+   * - Proportional gain a, over every band and N
+     - 0.229 to 0.336
+     - see Section 5
+     - 0.113 to 0.264
+   * - Integral gain b, over every band and N
+     - 0.0109 to 0.0250
+     - see Section 5
+     - 0.0026 to 0.0194
+   * - fref / bandwidth, over every band and N
+     - 13.6 to 19.2
+     - see Section 5
+     - 16.9 to 40.9
+   * - Greatest peaking
+     - 1.80 dB
+     - see Section 5
+     - 2.38 dB
 
-The plan's a = y/2 assumes that the ring's frequency moves with VBP as it does with VCTRL. VBN does not follow a kick on VBP, so the gain from VBP alone is about a third of the gain from VCTRL here, and vbuf is drawn at half a ring stage to double its 1/gm. The oscillator gain is steep, so x is half the plan's for the same b. A 3 ns step drives VBP up by about 0.2 V for 3 ns, which stalls the ring for most of the pulse, so the first reference cycle of a lock run removes more of the step than a linear loop would.
+cp2 is drawn at yr = 0.35 of a ring stage, between the 0.30 that the review of the loop plan found for the lowest lock points and the 0.44 that gives a = 0.27 at the 700 MHz lock point at tt. With the gain now acting on the whole ring, a kick of about 0.08 V gives a = 0.25. At ff the lowest lock points of band 0 sit at low VCTRL, where the ring's gain falls, so a and b both drop and the bandwidth falls below fref/30. That case is open.
 
 5. Results
 ==========

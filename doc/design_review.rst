@@ -22,37 +22,37 @@ The plan was reviewed before design work by reading it against the specification
      - high
      - The divider-domain watchdog is dropped. A lost reference is found by the width of DN, sampled 2 ns after the fb edge in lockdet, and only while arm is high.
      - lockdet stopped-reference case in the pfd bench. Logic and model cases (N = 16 search from band 4, +6% residual, 10,000 locked cycles with 20 ps of edge noise, a real dropout) come with the logic.
-     - lockdet case: see Section 3. Logic cases: yes, on stand-in model parameters until the nominal fit exists (Section 3).
+     - Yes, see Section 5.
    * - DR-2
      - With the watchdog, DN stays on for a whole 40 ns reference period before the pumps are cut, which moves VCTRL by about 19 mV and makes relock take 2.0 to 2.3 us.
      - high
      - hold drops the PFD enable through a kit gate in the analog top, so C1 sees at most 2 ns of DN. Leakage into C1 is budgeted below 2 nA at 125 C.
      - The pfd bench's stopped-reference case, model relock at N = 16, 22 and 28 with the DN pulse and droop, and a loop run that stops the reference in lock.
-     - pfd bench: yes, see Section 3. Model relock and the loop run: no, pending.
+     - pfd bench and model relock: yes, see Section 5. The loop run that stops the reference in lock: no.
    * - DR-3
      - After a 5 us gap the count window that was open closes on a wrong count and div_rst removes edges, so lock drops, a band search starts and relock takes 8 to 10 us.
      - high
      - Lock falls with hold but no search starts. The count window and the out-of-window counter restart on the realignment edge, loss rules are masked until lock rises again, and a search runs only after 64 cycles without lock.
      - cocotb relock case with a 5 us gap at N = 16, 22 and 28 from three points of the count window, and the model's relock row.
-     - cocotb cases: yes, on stand-in model parameters (Section 3). The model's relock row: no, pending.
+     - Yes, see Section 5.
    * - DR-4
      - x = 0.01, y = 0.67 and C1 = 23 pF give fref/16 by the continuous formulas but fref/12.2 at N = 28 in the sampled loop, on the fref/12 limit.
      - high
      - The loop is sized from the sampled L(z): x = 0.0067, y = 0.55, C1 = 23 pF, CB held within +-30% across the bands.
      - x, y, CB and C1 measured at tt with the sampled a and b that they give (Section 2). The model bench's bandwidth and peaking rows over every N, band and corner come with the model.
-     - Measurement: see Section 2. Model rows: no, pending.
+     - Yes, see Section 5.
    * - DR-5
      - A 330 to 880 MHz tt range shrinks to about 370 to 580 MHz for band 7 at ss, so the band_high row fails, and band 0's floor rises at ff.
      - high
      - Each end of the range is sized at its own corner: band 7 at least 770 MHz at ss, band 0 at most 360 MHz at ff. The divider's first cell toggles at 1.3 times band 7's top.
      - The tuning bench at tt, ss and ff, the divider bench at each corner, and the shortest ring bench at the slow-cold and fast-hot crossings.
-     - Tuning and divider: yes, see Section 3. Crossings: no, pending.
+     - Yes, see Section 5 and the crossings note.
    * - DR-6
      - After band search the ring can be 9% off with an arbitrary divider phase, and with zeta 1.42 at N = 16 acquisition took 61 to 94 cycles, so cold start reached 9.2 to 9.7 us.
      - medium
      - The divider is realigned as preset falls, the search uses 16-cycle counts and one neighbour count, and a 256-cycle timeout restarts the search.
      - Model cold starts at N = 16, 22 and 28 with targets between band centres, both residual signs, at every corner.
-     - No, pending with the model.
+     - Yes, see Section 5.
    * - DR-7
      - The benches and faults of the first plan needed 35 to 44 minutes of CI wall time on 8 cores.
      - medium
@@ -80,33 +80,181 @@ A second reading of the plan and the specification gave the cases below. Each wa
      - high
      - C1 is connected between VCTRL and vdd in lpf, so VDD - VCTRL holds under ripple.
      - Bench supply, a 50 mV step with VCTRL held on C1, beside the same core held by a capacitor to vss. The ripple bench on the locked loop is not built.
-     - Step: yes, see Section 3. Ripple: no, pending.
+     - Step: yes, see Section 5. Ripple: no, pending.
    * - R2-2
      - Nothing lowers arm, so after a loss of lock a new search that leaves the ring 8% fast trips hold on the first fb edge and keeps the loop in false holdover.
      - high
      - arm falls on loss of lock, on restart and before every search. It stays high from hold until relock, and the 64-cycle timer runs on through repeated holds.
      - cocotb cases for both sequences.
-     - Yes, on stand-in model parameters (Section 3).
+     - Yes, see Section 5.
    * - R2-3
      - Cold start at N = 16 with CB 30% low and a target near the bottom of band 0 at ff needs about 190 cycles of acquisition, 11.4 us in all.
      - high
      - The cold-start row reports the worst of N = 16 and N = 28 at each corner.
      - Model cold start at both divide ratios.
-     - No, the model is not built. The case is pending.
+     - Yes, see Section 5.
    * - R2-4
      - The duty monitor's trip rows were measured on nominal devices, while 12 mV of comparator offset already breaks the 44 to 46% window.
      - medium
      - A fixed-seed mismatch run of the comparators and ladder alone gives the trip points with each sample's offset.
      - Bench dutymon_offset with its own rows under 10 mismatch samples at each corner.
-     - Yes, see Section 3.
+     - Yes, see Section 5.
    * - R2-5
      - An 8-bit FERR wraps, so a ring 25% fast at N = 16 reads 0x00 and +200 reads as -56.
      - medium
      - FERR saturates at -128 and +127, as the register table states.
      - Logic tests at +25% and -25% frequency error.
-     - Yes, see Section 3.
+     - Yes, see Section 5.
 
-3. Runs
+3. Review of the first transistor loop
+======================================
+
+The first transistor loop was reviewed by reading its netlists, benches, measurement code and waveforms, with DC sweeps of the bias and pumps at the slow and fast corners and the sampled loop evaluated at the measured gains. The findings, the changes made for each and the test or run that covers each are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - L-1
+     - At the measured gains (a = 0.18, b = 0.017 at tt, N = 28) the sampled loop peaks by 2.3 dB, because the ring's gain from VBP alone is about a third of its gain from VCTRL.
+     - high
+     - The ring's tails take their current from a mirror of the load at VBP inside the ring, so a kick on VBP moves the ring along its own tuning curve. y is sized at the lowest lock points and C1 is halved to hold b.
+     - Model bench rows bandwidth_high, bandwidth_low and peaking, fitted from the blocks at every corner. Loopgain bench.
+     - Yes
+   * - L-2
+     - The full cp2 kick (about 0.22 V) takes VBP past the point where the ring stops, so the loop locks by stalling the ring, and with the reference 3 ns early it falls into a nine-cycle limit cycle.
+     - high
+     - As L-1, with the bands placed between the replica's floor and the stop less the kick and 0.1 V, and d2s rebuilt from two differential pairs so that it toggles far above the lock point.
+     - Kick bench (row kick_margin) at every corner for every band, d2s_range rows, and the loop bench with both step signs (rows loop_kick_margin, lock_typical, lock_corners).
+     - Yes
+   * - L-3
+     - cp2's UP turns a device on while DN turns one off, so VBP jumps by 50 to 60 mV each cycle at zero phase error.
+     - high
+     - Each of cp2's four switches has its own matched inverter, so each pair makes before it breaks. Dummy switches were tried and made the charge worse (11.1 fC against 2.5 fC).
+     - pfd bench row cp2_charge over VCTRL and bands 0, 4 and 7. Loop bench row vbp_ripple.
+     - Yes
+   * - L-4
+     - UP passes two mirrors and DN one in cp1, so the mismatch runs from -6.5% to +15.6% over VCTRL and the static offset moves by up to 50 ps.
+     - medium
+     - Every cp1 mirror is cascoded, and the dump node is held by a unity-gain keeper from VCTRL.
+     - pfd bench row static_offset, swept over VCTRL in bands 0 and 7 and at band 4.
+     - Yes
+   * - L-5
+     - The replica amplifier's tail starves at the top of the window, the start-up turns back on at ff and cold, and at ss the replica sits 83 mV off in band 7.
+     - high
+     - The amplifier's tail is mirrored from VBN, its output drives a PFET into a diode-connected tail unit that makes VBN, and start-up is sensed from the replica's current. The replica no longer carries band fingers.
+     - biasgen_dc bench rows replica_error and vbp_error at every corner. biasgen_startup bench.
+     - Yes
+   * - L-6
+     - The duty row was met with d2s driven from ideal complementary ramps, and the duty monitor from a B-source.
+     - high
+     - The duty bench drives d2s and outbuf from biasgen, vbuf and the ring at each corner's 400 and 700 MHz points, found inside the deck, with 20 mismatch samples. The duty monitor is fed from outbuf through d2s.
+     - duty, dutymon and dutymon_offset benches.
+     - Yes
+   * - L-7
+     - The lock run tests one step sign, prints power without lock and never checks its first error or its edge count.
+     - high
+     - Both signs run as separate named runs and the later lock cycle is reported. Power is printed only for a locked run, over whole periods after lock. A run fails unless each reference period holds one fb edge and its first error fits the step. The late sign must show the step within 0.3 ns. The early sign must lie between 0 and the step plus 0.3 ns, because UP pulls the fb edge in before the first comparison, and both signs share one alignment run, so the late check catches a wrong alignment edge.
+     - Loop bench and the unit tests of its search, column map, edge count, power window and lock checks.
+     - Yes
+   * - L-8
+     - settle_ns is measured against the run's own final VBN, so a bias stuck at zero current passes.
+     - medium
+     - The final VBN is judged against the DC value of the same bias at the preset VCTRL, and d2s clock edges are counted at the end of the run.
+     - biasgen_startup rows bias_dc_value and bias_clock_running.
+     - Yes
+   * - L-9
+     - The divider is tested at a frequency taken from an old tuning run, without junction perimeters, and from one release phase of rst.
+     - medium
+     - The divider bench first measures band 7's top at the same corner and runs at 1.3 times it, and sweeps rst's release over 12 phases of a 700 MHz period. The divider's devices already carried pd and ps.
+     - divider rows divider_test_frequency and divider_release.
+     - Yes
+   * - L-10
+     - The lock run takes 33 CPU minutes at ff alone and 38 in CI, and it did not finish within 60 minutes on another machine.
+     - high
+     - A secant operating-point search (5 runs against 20), an alignment run that stops at the first fb edge, a 10 ns release, and 42 fewer finger devices in biasgen. The two signs run as two processes, each run's CPU is printed, and ff takes the specification's two-run arrangement.
+     - Loop bench row loop_run_cpu (at most 1800 s a run).
+     - Yes
+
+The smaller points were handled as follows. pump_en, div_rst and clear reach the core through kit buffers. The tuning bench counts a point only where d2s toggles rail to rail, starts each point from rest, and fails on a hole. loop.py's search, column map, edge count, power window and no-lock path have unit tests, the pump test picks the worst band in both orders, and the dead-zone figure counts only missing gain. The ring's loads stay at L = 0.15 um, because pfet_01v8's threshold rises to about 0.9 V at L = 0.3 um and the ring then does not oscillate inside the window, so their flicker noise remains a risk for the jitter row.
+
+4. Review of the revised loop plan
+==================================
+
+The revised loop plan (the ring's tails following VBP, new band placement, preset and gains) was given with the specification to a reviewer who had no part in it, who worked concrete cases at the worst corner by hand and in a sampled loop, with two short operating-point runs on kit devices. The plan was then changed as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - P-1
+     - With r = 0.23 no lock point keeps the kick 0.1 V inside the ring's stop at ss or at 400 MHz.
+     - high
+     - r = 1 by the VBP-following tails, the bands re-placed (base of 2.5 tail units with fingers of 0.75, 1.5 and 3), the preset moved to VDD/3, and d2s's stop raised.
+     - Kick bench and tuning bench at every corner.
+     - Yes
+   * - P-2
+     - Raising a through y breaks the kick margin while r = 0.23.
+     - high
+     - The kick acts on the ring's whole gain, so a = 0.25 needs about 0.08 V of kick.
+     - Loopgain bench, kick bench, model bench.
+     - Yes
+   * - P-3
+     - A smaller b does not settle faster with complex poles, so a = 0.18 with b = 0.010 first holds the window at cycle 34.
+     - medium
+     - y is sized at the lowest lock point of each corner and C1 is halved, so a stays above 0.22 where b is near 0.01.
+     - Model bench (a and b over every band and N) and the loop bench.
+     - Yes
+   * - Q-1
+     - At ff the kick margin falls below 0.1 V for N = 16, 17, 18, 24 and 25 (worst 0.039 V), and band 0 can't reach 360 MHz inside the window, because d2s stops near VBP = 0.94 V while the ring still runs.
+     - high
+     - d2s rebuilt so that it toggles rail to rail with VBP up to at least 1.27 V at every corner.
+     - d2s_range rows at tt, ss and ff. Kick bench at ff.
+     - Yes
+   * - Q-2
+     - Band 0 spans 0.81 of twice the bottom band step at tt, and band 1 meets the span rule at ff only by rounding.
+     - medium
+     - Base of 2.5 units with fingers of 0.75, 1.5 and 3 units, which cuts the bottom step from 0.39 to 0.23 of the centre.
+     - Tuning bench at every corner.
+     - Yes
+   * - Q-3
+     - With the lower lock points b falls to about 0.005 at N = 16, and cold start takes 11 to 12.7 us.
+     - high
+     - C1 halved to 11.5 pF, which doubles b.
+     - Loopgain bench, and the model's cold-start row at every corner.
+     - Yes
+   * - Q-4
+     - y was sized from lock points of 0.60 to 0.76 V, but the lowest lock points are 0.505 V at tt and 0.475 V at ss, where a falls to 0.23 and 0.18.
+     - medium
+     - y sized at the lowest lock point, about 0.30.
+     - Loopgain and model benches at every corner.
+     - Yes
+   * - Q-5
+     - A replica amplifier pair longer than 0.15 um has its common source above the supply at the top of the ss window.
+     - low
+     - The DC sweep of the rebuilt replica bias at ss keeps the error within 9 mV up to 1.0 V. The window top is taken from the biasgen DC bench.
+     - biasgen_dc bench at every corner.
+     - Yes
+   * - Q-6
+     - The VBP mirror inside the ring draws about twice the estimated current.
+     - low
+     - Accepted. The estimate is 13.0 mW at tt, inside the 23 mW budget.
+     - Power rows of the loop bench at tt.
+     - Yes
+
+5. Runs
 =======
 
 The runs that cover the cases above, and their results on the schematic, are given in the following table. Each is a bench of ``signoff/sbpll.toml`` run with ``signoff sim`` at the corners named.
