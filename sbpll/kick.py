@@ -126,16 +126,8 @@ wrdata ring.txt v(clk)
 
 
 def parse_bias(text):
-    values = {}
-    for name in ("vbn", "vbp"):
-        found = [line.split("=")[-1] for line in text.splitlines() if line.strip().startswith(f"v({name}) =")]
-        if len(found) != 1:
-            raise MeasurementError(f"the bias deck printed {len(found)} values of v({name}), not one")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise MeasurementError(f"v({name}) = {found[0]!r} is not a number") from None
-    return values
+    values = spice.parse(text, ("v(vbn)", "v(vbp)"))
+    return {"vbn": values["v(vbn)"], "vbp": values["v(vbp)"]}
 
 
 # -----------------------------------------------------------------------------
