@@ -23,25 +23,31 @@ The ring's tails take their current from a mirror of its load at VBP, so the sec
 
 ## 2. Results
 
-The figures below are from the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and no figure comes from a model. Each row names its bench in `signoff/sbpll.toml`. The tuning, pump, pfd, biasgen_startup and supply figures come from `signoff sim signoff/sbpll.toml BENCH --corner tt,ss,ff` on the commit that adds this table. The loop figures come from the loop bench's script (`python3 -m sbpll.loop`) with signoff's header at each corner, on the same cells. CI repeats every one of them in `signoff run`.
+The figures below come from the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The rows on cold start, relock, bandwidth and peaking come from the sampled model, fitted at each corner to the blocks by the model bench. Every figure was printed by the sign-off run of `.ci/run` on a fresh clone of the commit that brought the pending list to the rebuilt core, and CI repeats each of them in `signoff run`. A dash marks a run that gave no figure, for the reason on the pending list.
+
+The rows of the specification are given in the following table.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency of band 0 | at most 400 MHz | 191 MHz | 289 MHz | 194 MHz | tuning |
-| Highest frequency of band 7 | at least 700 MHz | 1574 MHz | 1312 MHz | 1952 MHz | tuning |
-| Least overlap of adjacent bands | at least 10% | 94.2% | 94.6% | 95.2% | tuning |
-| Lock cycle, 3 ns step, N = 28, 700 MHz | at most 30 | 8 | 2 | 18 | loop |
-| Supply power of the locked loop | at most 28 mW | 13.7 mW | 13.1 mW | 13.3 mW | loop |
-| CPU time of the lock run, alone and in CI | (30 minutes a corner) | 20, 24 min | 21, 23 min | 33, 38 min | loop |
-| Frequency shift for a 50 mV supply step, C1 to vdd | (own row) at most 2% | 1.23% | 1.02% | 1.55% | supply |
-| The same with C1 returned to vss, for comparison | | 18.4% | 15.4% | 15.9% | supply |
-| Output duty cycle, 20 mismatch samples, 400 and 700 MHz | 47 to 53% | 48.7 to 50.3% | 49.0 to 51.6% | 49.0 to 50.1% | duty |
-| Duty monitor low trip, rising and falling | 44 to 46% | 45.16, 44.83% | 45.25, 44.85% | 45.11, 44.84% | dutymon |
-| Duty monitor high trip, rising and falling | 54 to 56% | 55.17, 54.89% | 55.19, 54.84% | 55.14, 54.92% | dutymon |
+| Lowest frequency of band 0 | at most 400 MHz | 263 MHz | 299 MHz | 331 MHz | tuning |
+| Highest frequency of band 7 | at least 700 MHz | 1320 MHz | 1131 MHz | 1643 MHz | tuning |
+| Least overlap of adjacent bands | at least 10% | 85.6% | 87.4% | 95.2% | tuning |
+| Cold start with band search (model) | at most 10 us | 7.21 us | - | 6.49 us | model |
+| Relock after a 5 us reference loss (model) | at most 2 us | 0.80 us | - | 0.72 us | model |
+| fref over closed-loop bandwidth, every band and N (model) | 12 to 30 | 13.6 to 19.2 | - | 16.9 to 40.9 | model |
+| Greatest peaking, every band and N (model) | at most 2 dB | 1.80 dB | - | 2.38 dB | model |
+| Output duty cycle, 20 mismatch samples, 400 and 700 MHz | 47 to 53% | 49.4 to 51.9% | 49.8 to 52.7% | 49.1 to 51.5% | duty |
+| Duty monitor low trip, rising and falling | 44 to 46% | 45.62, 45.50% | 45.72, 45.30% | 45.51, 45.20% | dutymon |
+| Duty monitor high trip, rising and falling | 54 to 56% | 55.77, 55.24% | 55.74, 55.26% | 55.63, 55.20% | dutymon |
+| Lock cycle, 3 ns step of either sign, N = 28, 700 MHz | at most 30 | 23 (late 22, early 23) | 31 (settling run) | - | loop |
+| Supply power of the locked loop | at most 28 mW | 11.64 mW | | | loop |
+| Model against the loop, share of the step | at most 20% | 14.4% | 9.1% (settling runs, bench failed its check run) | - | loop |
+| Self-checking logic bench, failed cases | 0 | 0 | | | logic |
+| Unknown outputs after reset | 0 | 0 | | | reset |
 
-The duty and duty monitor figures come from `signoff sim` runs of their benches on the same cells, which no later change touched. The rows that the specification states on the model (cold start, relock, bandwidth, peaking, model agreement), the jitter estimate, the logic's bench, reset test and flow, and the stretch rows have no bench yet. They stand in `signoff/pending` with their reasons, together with every part not built yet.
+The tt lock runs are the whole transistor loop, with the reference 3 ns late and 3 ns early as two runs. They took 2123 CPU seconds each, over the 30 minutes after which the specification asks for two runs, so ss and ff take the two-run arrangement: settling runs with the oscillator and divider as a model fitted at that corner, then ten reference cycles on transistors alone started in lock. At tt VBP peaks at 0.884 V against the 1.102 V at which the oscillator stops, a margin of 0.218 V, so the proportional path stays linear.
 
-The loop gains measured at tt by the loopgain bench are x = 0.0032, y = 0.58, C1 = 22.8 pF and R = 1/gm = 421 Ω, which give a = 0.18 from VBP alone and b = 0.017 in the sampled loop L(z) = a/(z-1) + b z/(z-1)^2. The plan's formulas put the effective buffer capacitance at 4.4 pF. The datasheet (`doc/datasheet.rst`) gives the block figures and the plots.
+The jitter estimate, the controller's flow and the stretch rows are not built. The pending list (`signoff/pending`) gives every row that is missed or not built, with its reason, and the crossings of the corners are recorded in `doc/notes/crossings.rst`.
 
 The two plots are written by `sbpll/plots.py` through `make tuning` and `make lock`.
 
