@@ -349,11 +349,11 @@ cp2 is drawn at yr = 0.35 of a ring stage, between the 0.30 that the review of t
 5. Results
 ==========
 
-Every figure below comes from the schematic with estimated wire loads, from the bench named, through ``signoff sim signoff/sbpll.toml BENCH`` unless the table says otherwise. The rows of the specification are given in the following table.
+Every figure below comes from the schematic with estimated wire loads, printed by the sign-off run of ``.ci/run`` on a fresh clone of the commit that brought the pending list to the rebuilt core. The rows on cold start, relock, bandwidth and peaking come from the sampled model fitted at each corner. A dash marks a run that gave no figure, for the reason on the sign-off pending list. The rows of the specification are given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 12 12 12 14
+   :widths: 30 14 14 14 14 14
 
    * - Row
      - Limit
@@ -362,144 +362,99 @@ Every figure below comes from the schematic with estimated wire loads, from the 
      - ff
      - Bench
    * - Lowest frequency of band 0
-     - ≤ 400 MHz
-     - 191
-     - 289
-     - 194
+     - at most 400 MHz
+     - 263 MHz
+     - 299 MHz
+     - 331 MHz
      - tuning
    * - Highest frequency of band 7
-     - ≥ 700 MHz
-     - 1574
-     - 1312
-     - 1952
+     - at least 700 MHz
+     - 1320 MHz
+     - 1131 MHz
+     - 1643 MHz
      - tuning
    * - Least overlap of adjacent bands
-     - ≥ 10%
-     - 94.2
-     - 94.6
-     - 95.2
+     - at least 10%
+     - 85.6%
+     - 87.4%
+     - 95.2%
      - tuning
-   * - Lock cycle from a 3 ns step (loop script with signoff's header)
-     - ≤ 30
-     - 8
-     - 2
-     - 18
-     - loop
-   * - Power of the locked loop (loop script)
-     - ≤ 28 mW
-     - 13.7
-     - 13.1
-     - 13.3
-     - loop
-   * - Duty cycle, 20 mismatch samples, 400 and 700 MHz
+   * - Cold start with band search (model)
+     - at most 10 us
+     - 7.21 us
+     - -
+     - 6.49 us
+     - model
+   * - Relock after a 5 us reference loss (model)
+     - at most 2 us
+     - 0.80 us
+     - -
+     - 0.72 us
+     - model
+   * - fref over closed-loop bandwidth, every band and N (model)
+     - 12 to 30
+     - 13.6 to 19.2
+     - -
+     - 16.9 to 40.9
+     - model
+   * - Greatest peaking, every band and N (model)
+     - at most 2 dB
+     - 1.80 dB
+     - -
+     - 2.38 dB
+     - model
+   * - Output duty cycle, 20 mismatch samples, 400 and 700 MHz
      - 47 to 53%
-     - 48.7 to 50.3
-     - 49.0 to 51.6
-     - 49.0 to 50.1
+     - 49.4 to 51.9%
+     - 49.8 to 52.7%
+     - 49.1 to 51.5%
      - duty
-   * - Duty monitor low trip, rising and falling sweep
+   * - Duty monitor low trip, rising and falling
      - 44 to 46%
-     - 45.16, 44.83
-     - 45.25, 44.85
-     - 45.11, 44.84
+     - 45.62, 45.50%
+     - 45.72, 45.30%
+     - 45.51, 45.20%
      - dutymon
-   * - Duty monitor high trip, rising and falling sweep
+   * - Duty monitor high trip, rising and falling
      - 54 to 56%
-     - 55.17, 54.89
-     - 55.19, 54.84
-     - 55.14, 54.92
+     - 55.77, 55.24%
+     - 55.74, 55.26%
+     - 55.63, 55.20%
      - dutymon
-
-The block figures that the plan budgets are given in the following table.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 16 12 12 12 14
-
-   * - Figure
-     - Budget
-     - tt
-     - ss
-     - ff
-     - Bench
-   * - Bias settling from the supply's 90% point
-     - ≤ 320 ns
-     - 162
-     - 304
-     - 100
-     - biasgen_startup
-   * - Frequency shift, 50 mV supply step, VCTRL on C1
-     - ≤ 2%
-     - 1.23
-     - 1.02
-     - 1.55
-     - supply
-   * - Ring, biasgen and vbuf power at 700 MHz
-     - 8, 4 mW
-     - 6.6, 2.6
-     - 6.4, 2.5
-     - 5.9, 2.4
-     - tuning
-   * - Divider miscounts, N = 16 to 28, at 1.3 times band 7's top
+   * - Lock cycle, 3 ns step of either sign, N = 28, 700 MHz
+     - at most 30
+     - 23 (late 22, early 23)
+     - 31 (settling run)
+     - -
+     - loop
+   * - Supply power of the locked loop
+     - at most 28 mW
+     - 11.64 mW
+     - 
+     - 
+     - loop
+   * - Model against the loop, share of the step
+     - at most 20%
+     - 14.4%
+     - 9.1% (settling runs, bench failed its check run)
+     - -
+     - loop
+   * - Self-checking logic bench, failed cases
      - 0
-     - 0 at 2.1 GHz
-     - 0 at 1.75 GHz
-     - 0 at 2.6 GHz
-     - divider
-   * - DN seen by C1 after the reference stops
-     - ≤ 2 ns
-     - 1.70
-     - 1.85
-     - 1.26
-     - pfd
-   * - Static phase offset of the PFD and cp1
-     - ±100 ps
-     - 85
-     - 120
-     - 44
-     - pfd
-   * - x over bands 0, 4, 7 and the usable VCTRL
-     - 0.0027 to 0.0037
-     - 0.0029 to 0.0040
-     - 0.0029 to 0.0041
-     - 0.0030 to 0.0038
-     - pump
-   * - y over bands 0, 4, 7 and the usable VCTRL
-     - 0.47 to 0.63
-     - 0.52 to 0.56
-     - 0.54 to 0.56
-     - 0.56 to 0.57
-     - pump
-   * - Power of both pumps, band 7
-     - ≤ 3 mW
-     - 4.1
-     - 4.0
-     - 5.3
-     - pump
-   * - Power of d2s and outbuf at 700 MHz
-     - ≤ 5 mW
-     - 2.2
-     - 1.9 to 2.0
-     - 2.6 to 2.7
-     - duty
-   * - Duty monitor trips under 10 mismatch samples
-     - 44 to 46, 54 to 56%
-     - 44.88 to 45.11, 54.86 to 55.12
-     - 44.91 to 45.16, 54.82 to 55.10
-     - 44.87 to 45.09, 54.87 to 55.12
-     - dutymon_offset
+     - 0
+     - 
+     - 
+     - logic
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - 
+     - 
+     - reset
 
-The lock run of the whole transistor loop takes 20 CPU minutes at tt and 33 at ff when run alone, and 24 and 38 minutes in CI beside the other benches, so the ff run is over the 30 minutes a corner after which the specification asks for two runs. The two-run arrangement was tried at tt with a behavioural oscillator and divider and took 18.5 minutes against 19.4, because the pumps, bias, PFD, lock detector and output path carry most of the cost, so it is not used. The item stays on the pending list.
-
-.. figure:: img/tuning.png
-
-   Tuning curves of every band at tt, ss and ff (schematic, bench tuning).
-
-.. figure:: img/lock_tt.png
-
-   Lock from a 3 ns step at tt, N = 28, 700 MHz (schematic, bench loop).
+The tt lock runs are the whole transistor loop. ss and ff take the two-run arrangement of the specification, because a whole transistor run takes 2123 CPU seconds at tt. The block budgets and the own rows of the project are judged by the same run, and their figures are in the design review's table of runs.
 
 6. Open items
 =============
 
-The rows on the model, the jitter estimate, the controller and its flow, the stretch rows and the parts not built yet stand on the sign-off pending list with their reasons. Every design failure met so far has its own design note.
+The model's rows at ss and ff, the lock runs at ss and ff, the jitter estimate, the controller's flow, the stretch rows and the parts not built yet stand on the sign-off pending list with their reasons. The slow and cold crossing (ss, 1.71 V, -40 °C) stops the ring above VCTRL of about 0.6 V and saturates the replica bias, as the crossings note records. Every design failure met so far has its own design note.

@@ -257,7 +257,7 @@ The revised loop plan (the ring's tails following VBP, new band placement, prese
 5. Runs
 =======
 
-The runs that cover the cases above, and their results on the schematic, are given in the following table. Each is a bench of ``signoff/sbpll.toml`` run with ``signoff sim`` at the corners named.
+The runs that cover the cases above, and their results on the schematic, are given in the following table. Each is a bench of ``signoff/sbpll.toml``, run with ``signoff sim`` or by the sign-off run of ``.ci/run`` at the corners named. The DR rows above L-1 give the first transistor loop, before the core was rebuilt.
 
 .. list-table::
    :header-rows: 1
@@ -296,3 +296,39 @@ The runs that cover the cases above, and their results on the schematic, are giv
    * - R2-5
      - logic, no corners
      - FERR reads +51 and +127 at +5% and +25%, and -51 and -128 at -5% and -25%. The planted wrap of tests/faults/ferr_wraps.patch reads 0 at both ±25% points and fails both cases.
+   * - L-1, P-2, Q-4
+     - model, tt ss ff
+     - With the ring following VBP, a runs from 0.229 to 0.336 and b from 0.011 to 0.025 over every band and N at tt, with 1.80 dB of peaking and fref/13.6 to fref/19.2. At ff the lowest lock points of band 0 give a = 0.11 and b = 0.0026, so the peaking is 2.38 dB and the bandwidth falls to fref/40.9. At ss the bench stops on its relock scenario (pending).
+   * - L-2, P-1, Q-1
+     - kick, tt ss ff; loop, tt
+     - The kick margin is 0.14, 0.14 and 0.20 V (tt, ss, ff, signoff sim before the sign-off run). In the whole transistor loop at tt VBP peaks at 0.884 V against the 1.102 V at which the oscillator stops, and both step signs lock (cycles 22 and 23).
+   * - L-3
+     - pfd, tt ss ff; loop, tt
+     - cp2 puts 1.98, -9.13 and 2.53 fC on VBP per cycle at zero phase error, within the ±10 fC row. VBP still moves by 45 to 50 mV peak to peak in the locked tt runs, over the project's 20 mV row (pending).
+   * - L-4
+     - pfd, tt ss ff
+     - The static offset is -45.7, 26.3 and -109.7 ps. The ff figure, in band 0 at the top of the window, misses the ±100 ps row (pending).
+   * - L-6
+     - duty, 20 samples, tt ss ff; dutymon, tt ss ff
+     - Duty from the ring, d2s and outbuf lies within 49.4 to 51.9%, 49.8 to 52.7% and 49.1 to 51.5%. The duty monitor fed from outbuf trips at 45.2 to 45.7% and 55.2 to 55.8%.
+   * - L-7
+     - loop, tt
+     - Late and early runs lock at cycles 22 and 23 with 11.64 mW, and the model differs from them by at most 14.4% of the step. At ss the settling runs lock at cycles 31 and 23, and the ten-cycle check run fails the early sign's first-error rule (-0.023 ns for a 0.2 ns step), so that bench fails (pending).
+   * - L-8
+     - biasgen_startup, tt ss ff
+     - VBN ends 0.23, 0.23 and 0.25% from the DC value of the same bias at the preset, with 83, 77 and 102 clock edges in the last 100 ns.
+   * - L-9
+     - divider, tt ss ff
+     - The divider counts every N at 1.3 times band 7's top of the same corner (1718, 1471 and 2141 MHz), and the first fb edge moves by 0.917 VCO periods over the release phases.
+   * - L-10
+     - loop, tt ss ff
+     - A whole transistor lock run at tt takes 2123 CPU seconds, over the 1800 s row (pending), so ss and ff take the two-run arrangement, whose longest run took 586 s at ss.
+   * - Q-2
+     - tuning, tt ss ff
+     - The least overlap of adjacent bands is 85.6, 87.4 and 95.2%, and every band covers its part of 400 to 700 MHz.
+   * - Q-3
+     - model, tt ff
+     - Cold start takes 7.21 and 6.49 us. At ss a cold start at N = 16 took 11.7 us in a model run before the sign-off run (pending).
+   * - Q-6
+     - loop, tt
+     - The locked loop draws 11.64 mW at 700 MHz.
