@@ -197,11 +197,12 @@ C {lab_pin.sym} 820 170 0 0 {name=l143 lab=gp0}
 C {lab_pin.sym} 820 230 0 0 {name=l144 lab=vctrl}
 C {lab_pin.sym} 780 200 0 0 {name=l145 lab=band0}
 C {lab_pin.sym} 820 200 0 0 {name=l146 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MTcp0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MTcp0 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l147 lab=vctrl}
 C {lab_pin.sym} 1020 230 0 0 {name=l148 lab=gp0}
 C {lab_pin.sym} 980 200 0 0 {name=l149 lab=band0b}
 C {lab_pin.sym} 1020 200 0 0 {name=l150 lab=vdd}
+T {L=0.5, because at L=0.15 an off switch leaked 3.9 nA from vdd into C1 (ss, 125 C)} 1040 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MTco0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l151 lab=vdd}
 C {lab_pin.sym} 1220 230 0 0 {name=l152 lab=gp0}
@@ -257,7 +258,7 @@ C {lab_pin.sym} 820 370 0 0 {name=l191 lab=gp1}
 C {lab_pin.sym} 820 430 0 0 {name=l192 lab=vctrl}
 C {lab_pin.sym} 780 400 0 0 {name=l193 lab=band1}
 C {lab_pin.sym} 820 400 0 0 {name=l194 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MTcp1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MTcp1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l195 lab=vctrl}
 C {lab_pin.sym} 1020 430 0 0 {name=l196 lab=gp1}
 C {lab_pin.sym} 980 400 0 0 {name=l197 lab=band1b}
@@ -317,7 +318,7 @@ C {lab_pin.sym} 820 570 0 0 {name=l239 lab=gp2}
 C {lab_pin.sym} 820 630 0 0 {name=l240 lab=vctrl}
 C {lab_pin.sym} 780 600 0 0 {name=l241 lab=band2}
 C {lab_pin.sym} 820 600 0 0 {name=l242 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MTcp2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MTcp2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l243 lab=vctrl}
 C {lab_pin.sym} 1020 630 0 0 {name=l244 lab=gp2}
 C {lab_pin.sym} 980 600 0 0 {name=l245 lab=band2b}

@@ -19,4 +19,23 @@ A first version of the bias deck counted the VCTRL pins of its own pump copies a
 3. Fix
 ======
 
-None in the model, which takes the worst band's leakage as its holdover droop. The finger switches of biasgen and cp2 need less off-state leakage from vdd into VCTRL at 125 °C, for example longer channels or two switches in series. The model's relock figures at ss will show the droop until then.
+biasgen has since lost its band fingers, so the leakage comes from cp2
+alone. cp2 passes VCTRL to the gates of its load fingers through
+transmission gates, and an idle finger's gate is pulled to vdd, so the
+PFET of each off switch sits at VSG = 0 with VDD - VCTRL across it. A DC
+deck of cp2 alone at ss, 125 C, band 0, pumps idle (schematic, run with
+ngspice outside signoff) reads the following current into VCTRL.
+
+=========================  ==============  ==============
+Switch PFET                VCTRL = 0.45 V  VCTRL = 0.96 V
+=========================  ==============  ==============
+L = 0.15 um (before)       11.8 nA         5.4 nA
+L = 0.5 um (after)         0.020 nA        0.017 nA
+=========================  ==============  ==============
+
+The three switch PFETs (MTcp0 to MTcp2) now have L = 0.5 um. They carry
+no DC current, and the NFET of each gate passes the bottom of the VCTRL
+range, so the longer channel only slows the finger gate's settling after a
+band change, which the search's counting windows cover many times over.
+The model's relock and cold start at ss are rerun with the refitted
+leakage.
