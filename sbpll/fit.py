@@ -7,7 +7,7 @@ import statistics
 
 import numpy as np
 
-from . import spice
+from . import kick, spice
 from .edges import MeasurementError, read_table, rising_edges
 from .model import BANDS, F_REF_HZ, BandCurve, ModelError, Parameters
 
@@ -28,6 +28,13 @@ RECOVER_NS       = 0.7
 STOP_NS          = 16.8
 VBP_STEP_V       = 0.02
 MIN_CROSSINGS    = 2
+
+# stop ramp (ns, V/ns). The kick bench's 40 ns run sees its four edges after
+# 10 ns for certain down to STOP_HZ, so both benches read the same stop.
+RAMP_START_NS    = 6.0
+RAMP_V_PER_NS    = 0.008
+RAMP_TOP_MARGIN  = 0.45
+STOP_HZ          = kick.LEAST_EDGES / (kick.RUN_NS * 0.75 * 1e-9)
 
 # edge timing decks
 EDGE_PS          = 100
@@ -62,6 +69,12 @@ def band_loop(body, bands, grid, vdd):
 BAND_SOURCES = "\n".join(f"vband{bit} band{bit}_source 0 0\nrband{bit} band{bit}_source band{bit} 1k"
                          for bit in range(3))
 BITS = "band0 band1 band2"
+
+
+def band_code(band, vdd):
+    """Band sources held at one band's code."""
+    return "\n".join(f"vband{bit} band{bit}_source 0 {vdd if bit_set else 0}\nrband{bit} band{bit}_source band{bit} 1k"
+                     for bit, bit_set in enumerate(band_bits(band)))
 
 
 # -----------------------------------------------------------------------------
@@ -313,6 +326,78 @@ def oscillator_point(path):
 
 
 # -----------------------------------------------------------------------------
+# Stop point of the ring and d2s under a rising VBP
+# -----------------------------------------------------------------------------
+
+def stop_deck(setting, band, vbn, start):
+    """The ring and d2s running while VBP alone ramps up from start."""
+    vdd = setting.vdd
+    top = vdd - RAMP_TOP_MARGIN
+    ramp_ns = (top - start) / RAMP_V_PER_NS
+    return f"""* model fit: VBP at which the ring and d2s stop, band {band}
+.include {setting.header}
+.include {setting.netlist}
+vdd vdd 0 {vdd}
+{band_code(band, vdd)}
+vbn vbn 0 {vbn:.6f}
+vbp vbp_source 0 pwl(0 {start:.6f} {RAMP_START_NS}n {start:.6f} {RAMP_START_NS + ramp_ns:.3f}n {top:.6f})
+rbp vbp_source vbp 100
+xring vdd 0 vbn vbp {BITS} outp outn ring
+xd2s vdd 0 outp outn clk d2s
+cclk clk 0 10f
+ikick 0 xring.o1p pulse(0 200u 0.1n 50p 50p 0.3n 1)
+.option method=trap
+.control
+set wr_singlescale
+option numdgt=7
+tran {MAX_STEP_PS}p {RAMP_START_NS + ramp_ns + 2:.3f}n 0 {MAX_STEP_PS}p
+wrdata stop_b{band}.txt v(vbp_source) v(clk)
+.endc
+.end
+"""
+
+
+def parse_stop(path, vdd):
+    """VBP at which d2s's clock falls below STOP_HZ.
+
+    Each period between rising edges gives a frequency at the VBP of its middle, and the
+    stop is interpolated between the last period above STOP_HZ and the first below.
+    """
+    data = read_table(path, 3)
+    time, vbp = data[:, 0], data[:, 1]
+    edges = rising_edges(time, data[:, 2], vdd / 2)
+    edges = edges[edges > RAMP_START_NS * 1e-9 / 2]
+    if edges.size < 3:
+        raise MeasurementError(f"{path}: d2s gave {edges.size} edges, too few to start")
+    frequency = 1 / np.diff(edges)
+    middle = np.interp((edges[1:] + edges[:-1]) / 2, time, vbp)
+    if frequency[0] < STOP_HZ:
+        raise MeasurementError(f"{path}: d2s runs at {frequency[0] / 1e6:.0f} MHz at the ramp's start, "
+                               f"below {STOP_HZ / 1e6:.0f} MHz")
+    slow = np.nonzero(frequency < STOP_HZ)[0]
+    if slow.size:
+        below = slow[0]
+    elif time[-1] - edges[-1] > 1 / STOP_HZ:
+        # d2s stopped outright above STOP_HZ, so its last edge is taken as the stop
+        return float(np.interp(edges[-1], time, vbp))
+    else:
+        raise MeasurementError(f"{path}: d2s still runs at {frequency[-1] / 1e6:.0f} MHz at the ramp's top")
+    share = (frequency[below - 1] - STOP_HZ) / (frequency[below - 1] - frequency[below])
+    return float(middle[below - 1] + share * (middle[below] - middle[below - 1]))
+
+
+def stop_points(setting, bias, bands, grid):
+    """The stop VBP of each band, each ramp started at the grid's middle point."""
+    folder = setting.folder / "fit"
+    middle = len(grid) // 2
+    stops = {}
+    for band in bands:
+        spice.run(stop_deck(setting, band, bias[band, middle]["vbn"], grid[middle]), folder, f"stop_b{band}")
+        stops[band] = parse_stop(folder / f"stop_b{band}.txt", setting.vdd)
+    return stops
+
+
+# -----------------------------------------------------------------------------
 # PFD reset delay and divider delay
 # -----------------------------------------------------------------------------
 
@@ -452,11 +537,12 @@ def parse_number(text, name):
 # Fit
 # -----------------------------------------------------------------------------
 
-def measure(setting, bands=range(BANDS)):
+def measure(setting, bands=range(BANDS), with_stops=False):
     """Parameters of the model from the cells at the setting's corner.
 
     Bands left out of bands are copied from the nearest measured band, so the result
-    always holds eight curves. Only the measured ones may be used.
+    always holds eight curves. Only the measured ones may be used. with_stops adds the
+    stop VBP of each measured band, as (parameters, {band: stop}).
     """
     bands = sorted(set(bands))
     if not bands or not set(bands) <= set(range(BANDS)):
@@ -480,7 +566,10 @@ def measure(setting, bands=range(BANDS)):
     fixed = {"pfd_reset_s": reset, "divider_delay_s": delay, "vctrl_preset_v": preset,
              "c1_f": c1_capacitance(setting, folder)}
     source = f"fit.measure at {setting.corner}, bands {','.join(map(str, bands))}, cells of {setting.netlist.name}"
-    return combine(setting.corner, setting.vdd, grid, bias, points, poles, fixed, source)
+    parameters = combine(setting.corner, setting.vdd, grid, bias, points, poles, fixed, source)
+    if not with_stops:
+        return parameters
+    return parameters, stop_points(setting, bias, bands, grid)
 
 
 def combine(corner, vdd, grid, bias, points, poles, fixed, source):

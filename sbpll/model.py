@@ -263,6 +263,12 @@ def loop_gains(parameters, band, divide, vctrl_v=None):
     return a, b
 
 
+def kick(parameters, band, vctrl_v):
+    """VBP's step with cp2's full current into vbuf's 1/gm at the operating point (V)."""
+    tuning = curve(parameters, band)
+    return parameters.y * tuning.linear(tuning.id, vctrl_v) * tuning.linear(tuning.r, vctrl_v)
+
+
 def vbp_pole(parameters):
     """The VBP pole mapped to one reference period."""
     if parameters.tau_vbp_s == 0:

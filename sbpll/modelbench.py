@@ -4,6 +4,7 @@
 
 import argparse
 import importlib
+import math
 import sys
 from pathlib import Path
 
@@ -16,11 +17,112 @@ SCENARIO_FIGURES = ("cold_lock_us", "relock_us")
 
 
 # -----------------------------------------------------------------------------
+# VCTRL window
+# -----------------------------------------------------------------------------
+
+# The proportional path stays linear while the lock point plus the full kick sits this
+# far below the stop, and the replica bias holds VCTRL from the floor up.
+KICK_MARGIN_V = 0.1
+FLOOR_V       = fit.VCTRL_LOW
+
+
+def window_top(parameters, band, stop_v):
+    """The highest VCTRL whose lock point plus the full kick stays KICK_MARGIN_V below the stop.
+
+    None when even the floor does not, so the band has no window.
+    """
+    def inside(vctrl):
+        return vctrl + model.kick(parameters, band, vctrl) + KICK_MARGIN_V <= stop_v
+
+    low, high = FLOOR_V, parameters.vdd_v
+    if not inside(low):
+        return None
+    if inside(high):
+        return high
+    for _ in range(50):
+        middle = (low + high) / 2
+        if inside(middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def windows(parameters, stops):
+    """(floor, top) of every band's window, or None for a band without one."""
+    missing = [band for band in range(model.BANDS) if band not in stops]
+    if missing:
+        raise ModelError(f"no stop point for bands {missing}")
+    tops = {band: window_top(parameters, band, stops[band]) for band in range(model.BANDS)}
+    return {band: None if top is None else (FLOOR_V, top) for band, top in tops.items()}
+
+
+def inside(window, vctrl):
+    return window is not None and window[0] <= vctrl <= window[1]
+
+
+# -----------------------------------------------------------------------------
+# Band search, as the controller runs it
+# -----------------------------------------------------------------------------
+
+SEARCH_START  = 4
+COUNT_CYCLES  = 16
+TARGET_COUNT  = 16
+
+
+def preset_counts(parameters, divide):
+    """Divider edges that each band gives over the search's count at the preset VCTRL."""
+    model.check_divide(divide)
+    return [COUNT_CYCLES * model.curve(parameters, band).frequency(parameters.vctrl_preset_v)
+            / (divide * parameters.f_ref_hz) for band in range(model.BANDS)]
+
+
+def search_choices(counts):
+    """Every band that the controller's search can keep, each count read as either integer next to it.
+
+    Three binary steps from band 4 keep a bit while the count is below 16, and a fourth
+    count of the neighbour decides which of the two bands around the target is nearer,
+    the lower one on a tie.
+    """
+    if len(counts) != model.BANDS or not all(math.isfinite(count) and count >= 0 for count in counts):
+        raise ModelError(f"the search needs {model.BANDS} finite counts, not {counts!r}")
+
+    def readings(count):
+        return {math.floor(count), math.ceil(count)}
+
+    def distance(count):
+        return abs(count - TARGET_COUNT)
+
+    chosen = set()
+
+    def step(number, band, result, low, high):
+        for reading in readings(counts[band]):
+            if number == 3:
+                below = reading if band == result else low
+                above = high if band == result else reading
+                nearer_above = result != model.BANDS - 1 and distance(above) < distance(below)
+                chosen.add(result + 1 if nearer_above else result)
+                continue
+            slow = reading < TARGET_COUNT
+            trial = SEARCH_START >> number
+            kept = band if slow else band & ~trial
+            kept_low, kept_high = (reading, high) if slow else (low, reading)
+            if number < 2:
+                following = kept | trial >> 1
+            else:
+                following = band + 1 if slow and band != model.BANDS - 1 else kept
+            step(number + 1, following, kept, kept_low, kept_high)
+
+    step(0, SEARCH_START, 0, None, None)
+    return chosen
+
+
+# -----------------------------------------------------------------------------
 # Closed loop over bands and divide ratios
 # -----------------------------------------------------------------------------
 
-def operating_points(parameters):
-    """Every band and N whose band reaches N f_ref, with its lock point and gains."""
+def operating_points(parameters, bands_window):
+    """Every band and N whose band reaches N f_ref in the fitted grid, with its gains and window."""
     points = []
     for band in range(model.BANDS):
         for divide in range(DIVIDE_RANGE[0], DIVIDE_RANGE[1] + 1):
@@ -29,15 +131,43 @@ def operating_points(parameters):
             except ModelError:
                 continue
             a, b = model.loop_gains(parameters, band, divide, vctrl)
-            points.append({"band": band, "divide": divide, "vctrl": vctrl, "a": a, "b": b})
+            points.append({"band": band, "divide": divide, "vctrl": vctrl, "a": a, "b": b,
+                           "kick": model.kick(parameters, band, vctrl),
+                           "in_window": inside(bands_window[band], vctrl)})
     return points
 
 
-def sweep(parameters):
-    """Worst bandwidth ratios and peaking over the operating points, and the N that no band reaches."""
-    points = operating_points(parameters)
-    if not points:
-        raise ModelError(f"no band reaches any of N = {DIVIDE_RANGE[0]} to {DIVIDE_RANGE[1]} at {parameters.corner}")
+def worst_of(points):
+    return {"ref_over_bw_min": min(points, key=lambda point: point["ratio"]),
+            "ref_over_bw_max": max(points, key=lambda point: point["ratio"]),
+            "peaking_db": max(points, key=lambda point: point["peaking"])}
+
+
+def search_outside(parameters, bands_window):
+    """The search's choices whose lock point is out of the band's reach or outside its window."""
+    outside = []
+    for divide in range(DIVIDE_RANGE[0], DIVIDE_RANGE[1] + 1):
+        for band in sorted(search_choices(preset_counts(parameters, divide))):
+            try:
+                vctrl = model.lock_point(parameters, band, divide)
+            except ModelError:
+                outside.append({"band": band, "divide": divide, "vctrl": None})
+                continue
+            if not inside(bands_window[band], vctrl):
+                outside.append({"band": band, "divide": divide, "vctrl": vctrl})
+    return outside
+
+
+def sweep(parameters, bands_window):
+    """Worst bandwidth ratios and peaking inside the window and over the whole grid.
+
+    The rows read the window's points, which are every lock point the loop can be left in.
+    The grid's worst are printed beside them and judged by nothing.
+    """
+    points = operating_points(parameters, bands_window)
+    rows = [point for point in points if point["in_window"]]
+    if not rows:
+        raise ModelError(f"no band has a lock point inside its window for any N at {parameters.corner}")
     pole = model.vbp_pole(parameters)
     stable, unstable = [], []
     for point in points:
@@ -47,23 +177,26 @@ def sweep(parameters):
             unstable.append(point)
             continue
         stable.append(point)
-    if not stable:
-        raise ModelError(f"the loop is unstable at every operating point at {parameters.corner}")
-    covered = {point["divide"] for point in points}
-    missing = [divide for divide in range(DIVIDE_RANGE[0], DIVIDE_RANGE[1] + 1) if divide not in covered]
+    stable_rows = [point for point in stable if point["in_window"]]
+    if not stable_rows:
+        raise ModelError(f"the loop is unstable at every operating point in the window at {parameters.corner}")
+    covered = {point["divide"] for point in rows}
     return {
-        "ref_over_bw_min": min(stable, key=lambda point: point["ratio"]),
-        "ref_over_bw_max": max(stable, key=lambda point: point["ratio"]),
-        "peaking_db": max(stable, key=lambda point: point["peaking"]),
+        "window": worst_of(stable_rows),
+        "grid": worst_of(stable),
         "points": points,
-        "unstable": unstable,
-        "missing": missing,
+        "rows": rows,
+        "unstable": [point for point in unstable if point["in_window"]],
+        "unstable_grid": unstable,
+        "uncovered": [divide for divide in range(DIVIDE_RANGE[0], DIVIDE_RANGE[1] + 1) if divide not in covered],
+        "outside": search_outside(parameters, bands_window),
     }
 
 
 def describe(point):
-    return (f"band {point['band']}, N = {point['divide']}, VCTRL {point['vctrl']:.3f} V, "
-            f"a = {point['a']:.4f}, b = {point['b']:.5f}")
+    vctrl = "out of reach" if point["vctrl"] is None else f"VCTRL {point['vctrl']:.3f} V"
+    gains = f", a = {point['a']:.4f}, b = {point['b']:.5f}" if "a" in point else ""
+    return f"band {point['band']}, N = {point['divide']}, {vctrl}{gains}"
 
 
 # -----------------------------------------------------------------------------
@@ -80,7 +213,10 @@ def scenarios(json_path, folder):
         print("model bench: sbpll.logicbench is not in the project yet, so cold_lock_us and relock_us "
               "are not printed", file=sys.stderr)
         return {}
-    results = logicbench.run_scenarios(json_path, folder)
+    try:
+        results = logicbench.run_scenarios(json_path, folder)
+    except logicbench.BenchError as error:
+        raise MeasurementError(f"the logic bench failed: {error}") from None
     missing = [name for name in SCENARIO_FIGURES if name not in results]
     if missing:
         raise MeasurementError(f"the logic bench gave no {', '.join(missing)}")
@@ -88,25 +224,37 @@ def scenarios(json_path, folder):
 
 
 def run(setting):
-    parameters = fit.measure(setting)
+    parameters, stops = fit.measure(setting, with_stops=True)
     json_path = setting.folder / PARAMETERS_FILE
     json_path.write_text(parameters.to_json())
-    worst = sweep(parameters)
+    bands_window = windows(parameters, stops)
+    worst = sweep(parameters, bands_window)
     extra = scenarios(json_path, setting.folder)
 
-    print(f"# model fitted at {setting.corner} on the schematic, {len(worst['points'])} operating points")
+    print(f"# model fitted at {setting.corner} on the schematic, {len(worst['points'])} operating points "
+          f"in the grid, {len(worst['rows'])} in the window")
+    print("# the rows read the window's points only: each band from the replica floor up to its stop "
+          f"less the full kick and {KICK_MARGIN_V} V, which holds every point the loop can be left in")
     for name in ("ref_over_bw_min", "ref_over_bw_max", "peaking_db"):
-        print(f"# {name} at {describe(worst[name])}")
-    if worst["missing"]:
-        print(f"model bench: no band reaches N = {', '.join(map(str, worst['missing']))}", file=sys.stderr)
-    print(f"ref_over_bw_min = {worst['ref_over_bw_min']['ratio']:.3f}")
-    print(f"ref_over_bw_max = {worst['ref_over_bw_max']['ratio']:.3f}")
-    print(f"peaking_db = {worst['peaking_db']['peaking']:.3f}")
-    print(f"uncovered_n = {len(worst['missing'])}")
-    print(f"a_min = {min(point['a'] for point in worst['points']):.4f}")
-    print(f"a_max = {max(point['a'] for point in worst['points']):.4f}")
-    print(f"b_min = {min(point['b'] for point in worst['points']):.5f}")
-    print(f"b_max = {max(point['b'] for point in worst['points']):.5f}")
+        print(f"# {name} at {describe(worst['window'][name])}")
+        print(f"# grid_{name} at {describe(worst['grid'][name])}")
+    for band in range(model.BANDS):
+        window = bands_window[band]
+        print(f"stop_vbp_b{band}_v = {stops[band]:.4f}")
+        print(f"window_top_b{band}_v = {window[1] if window else float('nan'):.4f}")
+    print(f"ref_over_bw_min = {worst['window']['ref_over_bw_min']['ratio']:.3f}")
+    print(f"ref_over_bw_max = {worst['window']['ref_over_bw_max']['ratio']:.3f}")
+    print(f"peaking_db = {worst['window']['peaking_db']['peaking']:.3f}")
+    print(f"grid_ref_over_bw_min = {worst['grid']['ref_over_bw_min']['ratio']:.3f}")
+    print(f"grid_ref_over_bw_max = {worst['grid']['ref_over_bw_max']['ratio']:.3f}")
+    print(f"grid_peaking_db = {worst['grid']['peaking_db']['peaking']:.3f}")
+    print(f"uncovered_n = {len(worst['uncovered'])}")
+    print(f"search_outside_window = {len(worst['outside'])}")
+    rows = worst["rows"]
+    print(f"a_min = {min(point['a'] for point in rows):.4f}")
+    print(f"a_max = {max(point['a'] for point in rows):.4f}")
+    print(f"b_min = {min(point['b'] for point in rows):.5f}")
+    print(f"b_max = {max(point['b'] for point in rows):.5f}")
     print(f"x = {parameters.x:.5f}")
     print(f"y = {parameters.y:.4f}")
     print(f"c1_pf = {parameters.c1_f * 1e12:.3f}")
@@ -118,14 +266,24 @@ def run(setting):
     for name, value in extra.items():
         print(f"{name} = {value:.3f}")
     print(f"unstable_points = {len(worst['unstable'])}")
+    print(f"grid_unstable_points = {len(worst['unstable_grid'])}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
-    # an unstable operating point has no bandwidth or peaking, so the rows must not pass on the rest
+    # the rows hold for the window only if the search never leaves the loop outside it,
+    # and an unstable point has no bandwidth or peaking, so the rows must not pass on the rest
+    failures = []
+    for divide in worst["uncovered"]:
+        print(f"model bench: no band has its lock point for N = {divide} inside its window", file=sys.stderr)
+    for point in worst["outside"]:
+        print(f"model bench: the search keeps {describe(point)}, outside the window", file=sys.stderr)
+        failures.append(f"the search keeps band {point['band']} at N = {point['divide']} outside its window")
+    for point in worst["unstable"]:
+        print(f"model bench: unstable loop at {describe(point)}", file=sys.stderr)
     if worst["unstable"]:
-        for point in worst["unstable"]:
-            print(f"model bench: unstable loop at {describe(point)}", file=sys.stderr)
-        raise ModelError(f"the loop is unstable at {len(worst['unstable'])} of {len(worst['points'])} "
-                         f"operating points, so the figures above hold for the stable ones only")
+        failures.append(f"the loop is unstable at {len(worst['unstable'])} of {len(worst['rows'])} operating "
+                        f"points in the window, so the figures above hold for the stable ones only")
+    if failures:
+        raise ModelError("; ".join(failures))
 
 
 def write_nominal(source, target):

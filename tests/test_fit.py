@@ -13,7 +13,7 @@ from sbpll import fit, model, modelbench
 from sbpll.edges import MeasurementError
 from sbpll.model import ModelError, Parameters
 
-from test_model import synthetic
+from test_model import ID, R, Y, synthetic
 
 
 # -----------------------------------------------------------------------------
@@ -198,6 +198,9 @@ def test_measure_refuses_unknown_bands():
 # Model bench
 # -----------------------------------------------------------------------------
 
+OPEN = {band: (0.0, 2.0) for band in range(model.BANDS)}
+
+
 def test_sweep_picks_the_worst_band_in_either_order():
     # band 4 alone has twice the VBP gain, so its loop is the widest and the most damped
     base = synthetic()
@@ -207,32 +210,143 @@ def test_sweep_picks_the_worst_band_in_either_order():
         bands = list(base.bands)
         bands[band] = model.BandCurve(strong.vctrl_v, base.bands[band].f_hz, strong.id_a, strong.r_ohm,
                                       strong.kvbp_hz_per_v)
-        worst = modelbench.sweep(Parameters(**{**base.__dict__, "bands": tuple(bands)}))
-        assert worst["ref_over_bw_min"]["band"] == band
-        assert worst["ref_over_bw_max"]["band"] != band
-        assert worst["peaking_db"]["band"] != band
-        assert worst["ref_over_bw_min"]["ratio"] < worst["ref_over_bw_max"]["ratio"]
+        worst = modelbench.sweep(Parameters(**{**base.__dict__, "bands": tuple(bands)}), OPEN)
+        assert worst["window"]["ref_over_bw_min"]["band"] == band
+        assert worst["window"]["ref_over_bw_max"]["band"] != band
+        assert worst["window"]["peaking_db"]["band"] != band
+        assert worst["window"]["ref_over_bw_min"]["ratio"] < worst["window"]["ref_over_bw_max"]["ratio"]
 
 
 def test_sweep_keeps_unstable_points_apart():
     base = synthetic()
     bands = list(base.bands)
     bands[6] = model.BandCurve(bands[6].vctrl_v, bands[6].f_hz, bands[6].id_a, bands[6].r_ohm, (2e8,) * 5)
-    worst = modelbench.sweep(Parameters(**{**base.__dict__, "bands": tuple(bands)}))
+    worst = modelbench.sweep(Parameters(**{**base.__dict__, "bands": tuple(bands)}), OPEN)
     assert worst["unstable"] and {point["band"] for point in worst["unstable"]} == {6}
-    assert all(worst[name]["band"] != 6 for name in ("ref_over_bw_min", "ref_over_bw_max", "peaking_db"))
+    assert all(worst["window"][name]["band"] != 6 for name in ("ref_over_bw_min", "ref_over_bw_max", "peaking_db"))
 
 
 def test_sweep_lists_the_uncovered_divide_ratios():
-    worst = modelbench.sweep(synthetic())
+    worst = modelbench.sweep(synthetic(), OPEN)
     # the lines span 322 to 1260 MHz over the grid, so every N is reached
-    assert worst["missing"] == []
+    assert worst["uncovered"] == []
     narrow = synthetic()
     bands = tuple(model.BandCurve(curve.vctrl_v, tuple(f + 400e6 for f in curve.f_hz), curve.id_a, curve.r_ohm,
                                   curve.kvbp_hz_per_v) for curve in narrow.bands)
-    worst = modelbench.sweep(Parameters(**{**narrow.__dict__, "bands": bands}))
+    worst = modelbench.sweep(Parameters(**{**narrow.__dict__, "bands": bands}), OPEN)
     # 400 MHz higher, band 0 reaches down to 470 MHz only
-    assert worst["missing"] == [16, 17, 18]
+    assert worst["uncovered"] == [16, 17, 18]
+
+
+def test_rows_read_the_window_and_the_grid_is_printed_apart():
+    # band 7 has the weakest VBP gain, so it is the grid's narrowest loop until the window drops it
+    base = synthetic()
+    bands = list(base.bands)
+    bands[7] = model.BandCurve(*[getattr(bands[7], name) for name in ("vctrl_v", "f_hz", "id_a", "r_ohm")],
+                               tuple(value / 2 for value in bands[7].kvbp_hz_per_v))
+    parameters = Parameters(**{**base.__dict__, "bands": tuple(bands)})
+    shut = {**OPEN, 7: None}
+    worst = modelbench.sweep(parameters, shut)
+    assert worst["grid"]["ref_over_bw_max"]["band"] == 7
+    assert worst["window"]["ref_over_bw_max"]["band"] != 7
+    assert worst["window"]["ref_over_bw_max"]["ratio"] < worst["grid"]["ref_over_bw_max"]["ratio"]
+    assert all(not point["in_window"] for point in worst["points"] if point["band"] == 7)
+
+
+def test_window_top_is_the_stop_less_the_kick_and_margin():
+    parameters = synthetic()
+    kick = Y * ID * R
+    assert model.kick(parameters, 4, 0.7) == pytest.approx(kick)
+    assert modelbench.window_top(parameters, 4, 1.2) == pytest.approx(1.2 - kick - 0.1, abs=1e-6)
+    assert modelbench.window_top(parameters, 4, 0.45 + kick + 0.09) is None
+    windows = modelbench.windows(parameters, {band: 1.0 + 0.01 * band for band in range(8)})
+    assert windows[0] == pytest.approx((0.45, 1.0 - kick - 0.1), abs=1e-6)
+    assert windows[7][1] > windows[0][1]
+    with pytest.raises(ModelError, match="no stop point"):
+        modelbench.windows(parameters, {0: 1.0})
+
+
+@pytest.mark.parametrize("counts, chosen", [
+    # band 3 counts 14, band 4 counts 17: band 4 is nearer
+    ((12, 13, 14, 14, 17, 18, 19, 20), {4}),
+    # band 3 counts 15, band 4 counts 18: band 3 is nearer
+    ((12, 13, 14, 15, 18, 19, 20, 21), {3}),
+    # 15 against 17 is a tie, which keeps the lower band
+    ((12, 13, 14, 15, 17, 18, 19, 20), {3}),
+    # every band slow keeps band 7, every band fast keeps band 0
+    ((1, 2, 3, 4, 5, 6, 7, 8), {7}),
+    ((20, 21, 22, 23, 24, 25, 26, 27), {0}),
+    # band 6 counts 15.5, read as 15 or 16: as 15 the search ends in band 6 and as 16 in
+    # band 5 (14 or 15) against band 6, and band 7's 17 or 18 is never nearer
+    ((8, 9, 10, 11, 12, 14.2, 15.5, 17.1), {5, 6}),
+])
+def test_search_choices_follow_the_controller(counts, chosen):
+    assert modelbench.search_choices(counts) == chosen
+
+
+def test_search_choices_refuse_garbled_counts():
+    for counts in ((16,) * 7, (16,) * 7 + (math.nan,), (16,) * 7 + (-1,)):
+        with pytest.raises(ModelError):
+            modelbench.search_choices(counts)
+
+
+def test_preset_counts_of_the_synthetic_bands():
+    # band 4 runs 850 MHz at the 0.7 V preset, 16 * 850 / 700 edges at N = 28
+    counts = modelbench.preset_counts(synthetic(), 28)
+    assert counts[4] == pytest.approx(16 * 850 / 700)
+    assert counts[0] < counts[7]
+
+
+def test_search_outside_the_window_is_listed():
+    parameters = synthetic()
+    choice = min(modelbench.search_choices(modelbench.preset_counts(parameters, 28)))
+    vctrl = model.lock_point(parameters, choice, 28)
+    assert modelbench.search_outside(parameters, OPEN) == []
+    below = {**OPEN, choice: (0.45, vctrl - 0.01)}
+    outside = modelbench.search_outside(parameters, below)
+    assert (choice, 28) in [(point["band"], point["divide"]) for point in outside]
+    assert all(point["band"] == choice and point["vctrl"] > vctrl - 0.01 for point in outside)
+    worst = modelbench.sweep(parameters, below)
+    assert worst["outside"] == outside
+
+
+# -----------------------------------------------------------------------------
+# Stop point
+# -----------------------------------------------------------------------------
+
+def ramp_table(path, frequency_of, start=0.8, rate=0.008, stop_ns=80.0, vdd=1.8):
+    """d2s's clock while VBP ramps from start, its frequency a function of VBP."""
+    time = np.arange(0, stop_ns * 1e-9, 5e-12)
+    vbp = np.where(time < fit.RAMP_START_NS * 1e-9, start, start + rate * (time * 1e9 - fit.RAMP_START_NS))
+    frequency = np.array([frequency_of(value) for value in vbp])
+    phase = np.cumsum(frequency) * 5e-12
+    clock = np.where(np.mod(phase, 1.0) < 0.5, vdd, 0.0)
+    np.savetxt(path, np.column_stack([time, vbp, clock]))
+    return path
+
+
+def test_stop_where_the_clock_falls_below_the_floor(tmp_path):
+    # 300 MHz at 0.8 V, 1 GHz/V less, so 133.3 MHz at 0.967 V
+    path = ramp_table(tmp_path / "stop.txt", lambda vbp: max(300e6 - 1e9 * (vbp - 0.8), 0.0))
+    assert fit.STOP_HZ == pytest.approx(133.3e6, rel=1e-3)
+    assert fit.parse_stop(path, 1.8) == pytest.approx(0.8 + (300e6 - fit.STOP_HZ) / 1e9, abs=0.01)
+
+
+def test_stop_of_a_clock_that_quits_is_its_last_edge(tmp_path):
+    path = ramp_table(tmp_path / "stop.txt", lambda vbp: 400e6 if vbp < 1.0 else 0.0)
+    assert fit.parse_stop(path, 1.8) == pytest.approx(1.0, abs=0.02)
+
+
+def test_stop_fails_when_the_ramp_misses_it(tmp_path):
+    with pytest.raises(MeasurementError, match="at the ramp's top"):
+        fit.parse_stop(ramp_table(tmp_path / "fast.txt", lambda vbp: 500e6), 1.8)
+    with pytest.raises(MeasurementError, match="at the ramp's start"):
+        fit.parse_stop(ramp_table(tmp_path / "slow.txt", lambda vbp: 100e6), 1.8)
+    (tmp_path / "garbled.txt").write_text("0 0.8 0\n1e-9 0.8 x\n")
+    with pytest.raises(MeasurementError):
+        fit.parse_stop(tmp_path / "garbled.txt", 1.8)
+    with pytest.raises(MeasurementError):
+        fit.parse_stop(tmp_path / "absent.txt", 1.8)
 
 
 def test_scenarios_wait_for_the_logic_bench(monkeypatch, tmp_path, capsys):
