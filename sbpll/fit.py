@@ -575,29 +575,28 @@ def measure(setting, bands=range(BANDS), with_stops=False):
 def combine(corner, vdd, grid, bias, points, poles, fixed, source):
     """Parameters from the measured points of every band.
 
-    x and y are the mean over the oscillating points, the leakage is the largest in either
-    sign over every point, and tau_VBP is the median over the bands.
+    x and y are the mean over the oscillating points, the leakage is each band's own at
+    each point, and tau_VBP is the median over the bands.
     """
     bands = sorted({band for band, _ in points})
-    curves, ratios_x, ratios_y, leaks = {}, [], [], []
+    curves, ratios_x, ratios_y = {}, [], []
     for band in bands:
-        columns = {name: [] for name in ("vctrl", "f", "id", "r", "kvbp")}
+        columns = {name: [] for name in ("vctrl", "f", "id", "r", "kvbp", "leak")}
         for index, vctrl in enumerate(grid):
             point, row = points[band, index], bias[band, index]
-            leaks.append(row["leak"])
             if point is None:
                 continue
             icp1, icp2 = pump_currents(row)
             ratios_x.append(icp1 / point["id"])
             ratios_y.append(icp2 / point["id"])
             for name, value in (("vctrl", vctrl), ("f", point["f"]), ("id", point["id"]), ("r", row["zlow"]),
-                                ("kvbp", point["kvbp"])):
+                                ("kvbp", point["kvbp"]), ("leak", row["leak"])):
                 columns[name].append(value)
         if len(columns["vctrl"]) < 2:
             raise MeasurementError(f"band {band} oscillates at fewer than two VCTRL points")
         try:
             curves[band] = BandCurve(tuple(columns["vctrl"]), tuple(columns["f"]), tuple(columns["id"]),
-                                     tuple(columns["r"]), tuple(columns["kvbp"]))
+                                     tuple(columns["r"]), tuple(columns["kvbp"]), tuple(columns["leak"]))
         except ModelError as error:
             raise MeasurementError(f"band {band}: {error}") from None
 
@@ -605,7 +604,7 @@ def combine(corner, vdd, grid, bias, points, poles, fixed, source):
     try:
         return Parameters(corner=corner, vdd_v=vdd, bands=filled, x=statistics.fmean(ratios_x),
                           y=statistics.fmean(ratios_y), tau_vbp_s=statistics.median(poles.values()),
-                          leakage_a=max(leaks, key=abs), f_ref_hz=F_REF_HZ, source=source, **fixed)
+                          f_ref_hz=F_REF_HZ, source=source, **fixed)
     except ModelError as error:
         raise MeasurementError(f"the fit gives no usable parameters: {error}") from None
 

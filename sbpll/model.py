@@ -58,6 +58,7 @@ class BandCurve:
     id_a: tuple[float, ...]
     r_ohm: tuple[float, ...]
     kvbp_hz_per_v: tuple[float, ...]  # negative where the kick works as intended
+    leak_a: tuple[float, ...]         # into C1 with both pumps idle, positive raising VCTRL
 
     def __post_init__(self):
         columns = {item.name: getattr(self, item.name) for item in fields(self)}
@@ -84,7 +85,6 @@ class Parameters:
     y: float
     c1_f: float
     tau_vbp_s: float
-    leakage_a: float
     pfd_reset_s: float
     divider_delay_s: float
     vctrl_preset_v: float
@@ -103,7 +103,6 @@ class Parameters:
             finite(name, getattr(self, name), positive=True, zero=False)
         for name in ("tau_vbp_s", "pfd_reset_s", "divider_delay_s"):
             finite(name, getattr(self, name), positive=True)
-        finite("leakage_a", self.leakage_a)
         finite("vctrl_preset_v", self.vctrl_preset_v, positive=True)
 
     def to_json(self) -> str:
@@ -157,6 +156,7 @@ class Curve:
         self.id = list(band.id_a)
         self.r = list(band.r_ohm)
         self.kvbp = list(band.kvbp_hz_per_v)
+        self.leak = list(band.leak_a)
         self.slopes = self.hermite_slopes(self.v, self.f)
 
     @staticmethod
@@ -261,6 +261,11 @@ def loop_gains(parameters, band, divide, vctrl_v=None):
     a = -tuning.linear(tuning.kvbp, vctrl_v) * parameters.y * stage * tuning.linear(tuning.r, vctrl_v) / f
     b = -kvctrl * parameters.x * stage / (parameters.c1_f * f * parameters.f_ref_hz)
     return a, b
+
+
+def worst_leakage(parameters):
+    """The leakage into C1 of largest size over every band and point, with its sign."""
+    return max((value for band in parameters.bands for value in band.leak_a), key=abs)
 
 
 def kick(parameters, band, vctrl_v):
@@ -418,10 +423,12 @@ class Loop:
         p = self.parameters
         icp1, icp2, resistance = self.currents()
         direction = self.pfd.direction
+        tuning = self.curves[self.band]
         if self.preset:
             vctrl = p.vctrl_preset_v
         else:
-            vctrl = self.vctrl + (direction * icp1 + p.leakage_a) * duration / p.c1_f
+            leakage = tuning.linear(tuning.leak, self.vctrl)
+            vctrl = self.vctrl + (direction * icp1 + leakage) * duration / p.c1_f
             vctrl = min(max(vctrl, 0.0), p.vdd_v)
         target = direction * icp2 * resistance
         if p.tau_vbp_s == 0:

@@ -259,7 +259,7 @@ def run(setting):
     print(f"y = {parameters.y:.4f}")
     print(f"c1_pf = {parameters.c1_f * 1e12:.3f}")
     print(f"tau_vbp_ps = {parameters.tau_vbp_s * 1e12:.1f}")
-    print(f"leakage_na = {parameters.leakage_a * 1e9:.3f}")
+    print(f"leakage_na = {model.worst_leakage(parameters) * 1e9:.3f}")
     print(f"pfd_reset_ns = {parameters.pfd_reset_s * 1e9:.3f}")
     print(f"divider_delay_ns = {parameters.divider_delay_s * 1e9:.3f}")
     print(f"vctrl_preset_v = {parameters.vctrl_preset_v:.4f}")

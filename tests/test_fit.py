@@ -5,6 +5,7 @@
 import math
 import sys
 import types
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -204,12 +205,9 @@ OPEN = {band: (0.0, 2.0) for band in range(model.BANDS)}
 def test_sweep_picks_the_worst_band_in_either_order():
     # band 4 alone has twice the VBP gain, so its loop is the widest and the most damped
     base = synthetic()
-    strong = model.BandCurve(*[getattr(base.bands[4], name) for name in ("vctrl_v", "f_hz", "id_a", "r_ohm")],
-                             tuple(2 * value for value in base.bands[4].kvbp_hz_per_v))
     for band in (4, 3):
         bands = list(base.bands)
-        bands[band] = model.BandCurve(strong.vctrl_v, base.bands[band].f_hz, strong.id_a, strong.r_ohm,
-                                      strong.kvbp_hz_per_v)
+        bands[band] = replace(bands[band], kvbp_hz_per_v=tuple(2 * value for value in bands[band].kvbp_hz_per_v))
         worst = modelbench.sweep(Parameters(**{**base.__dict__, "bands": tuple(bands)}), OPEN)
         assert worst["window"]["ref_over_bw_min"]["band"] == band
         assert worst["window"]["ref_over_bw_max"]["band"] != band
@@ -220,7 +218,7 @@ def test_sweep_picks_the_worst_band_in_either_order():
 def test_sweep_keeps_unstable_points_apart():
     base = synthetic()
     bands = list(base.bands)
-    bands[6] = model.BandCurve(bands[6].vctrl_v, bands[6].f_hz, bands[6].id_a, bands[6].r_ohm, (2e8,) * 5)
+    bands[6] = replace(bands[6], kvbp_hz_per_v=(2e8,) * 5)
     worst = modelbench.sweep(Parameters(**{**base.__dict__, "bands": tuple(bands)}), OPEN)
     assert worst["unstable"] and {point["band"] for point in worst["unstable"]} == {6}
     assert all(worst["window"][name]["band"] != 6 for name in ("ref_over_bw_min", "ref_over_bw_max", "peaking_db"))
@@ -231,8 +229,7 @@ def test_sweep_lists_the_uncovered_divide_ratios():
     # the lines span 322 to 1260 MHz over the grid, so every N is reached
     assert worst["uncovered"] == []
     narrow = synthetic()
-    bands = tuple(model.BandCurve(curve.vctrl_v, tuple(f + 400e6 for f in curve.f_hz), curve.id_a, curve.r_ohm,
-                                  curve.kvbp_hz_per_v) for curve in narrow.bands)
+    bands = tuple(replace(curve, f_hz=tuple(f + 400e6 for f in curve.f_hz)) for curve in narrow.bands)
     worst = modelbench.sweep(Parameters(**{**narrow.__dict__, "bands": bands}), OPEN)
     # 400 MHz higher, band 0 reaches down to 470 MHz only
     assert worst["uncovered"] == [16, 17, 18]
@@ -242,8 +239,7 @@ def test_rows_read_the_window_and_the_grid_is_printed_apart():
     # band 7 has the weakest VBP gain, so it is the grid's narrowest loop until the window drops it
     base = synthetic()
     bands = list(base.bands)
-    bands[7] = model.BandCurve(*[getattr(bands[7], name) for name in ("vctrl_v", "f_hz", "id_a", "r_ohm")],
-                               tuple(value / 2 for value in bands[7].kvbp_hz_per_v))
+    bands[7] = replace(bands[7], kvbp_hz_per_v=tuple(value / 2 for value in bands[7].kvbp_hz_per_v))
     parameters = Parameters(**{**base.__dict__, "bands": tuple(bands)})
     shut = {**OPEN, 7: None}
     worst = modelbench.sweep(parameters, shut)
@@ -424,13 +420,18 @@ def test_combine_takes_mean_ratios_and_fills_bands_from_the_nearest():
     assert parameters.c1_f == 22.8e-12
 
 
-@pytest.mark.parametrize("worst", [(3, 0), (5, 2)])
-def test_combine_keeps_the_largest_leakage_of_either_sign(worst):
-    for sign in (1, -1):
-        leaks = {(3, 1): 2e-9, (5, 0): -1e-9, worst: sign * 8e-9}
-        grid, bias, points = measured([3, 5], leaks)
+def test_combine_keeps_each_bands_leakage_at_each_point():
+    leaks = {(3, 0): 8e-9, (3, 1): 2e-9, (5, 0): -1e-9}
+    grid, bias, points = measured([3, 5], leaks, stopped={(5, 2)})
+    parameters = fit.combine("ss", 1.71, grid, bias, points, {3: 1e-10, 5: 1e-10}, FIXED, "test")
+    assert parameters.bands[3].leak_a == (8e-9, 2e-9, 1e-10)
+    # a point where the ring stopped has no frequency, so its leakage is dropped with it
+    assert parameters.bands[5].leak_a == (-1e-9, 1e-10)
+    for order in ((3, 8e-9), (5, -9e-9)):
+        worst = {**leaks, (order[0], 1): order[1]}
+        grid, bias, points = measured([3, 5], worst)
         parameters = fit.combine("ss", 1.71, grid, bias, points, {3: 1e-10, 5: 1e-10}, FIXED, "test")
-        assert parameters.leakage_a == sign * 8e-9
+        assert model.worst_leakage(parameters) == max(worst.values(), key=abs)
 
 
 def test_combine_refuses_a_band_that_barely_oscillates():

@@ -26,9 +26,9 @@ def synthetic(kvbp=-8.14e8, tau=0.0, leakage=0.0, **changes):
     for band in range(8):
         f0 = F_LOCK * (1 + 0.1 * (band - 4))
         bands.append(BandCurve(GRID, tuple(f0 + KVCTRL * (v - 0.76) for v in GRID), (ID,) * 5, (R,) * 5,
-                               (kvbp,) * 5))
+                               (kvbp,) * 5, (leakage,) * 5))
     values = dict(corner="tt", vdd_v=1.8, bands=tuple(bands), x=X, y=Y, c1_f=C1, tau_vbp_s=tau,
-                  leakage_a=leakage, pfd_reset_s=0.3e-9, divider_delay_s=DELAY, vctrl_preset_v=0.7)
+                  pfd_reset_s=0.3e-9, divider_delay_s=DELAY, vctrl_preset_v=0.7)
     values.update(changes)
     return Parameters(**values)
 

@@ -48,9 +48,10 @@ def architecture_parameters():
         centre = 300e6 * 1.2**band
         f = tuple(centre * (1 + 2.0 * (0.75 - v)) for v in vctrl)
         bands.append(model.BandCurve(vctrl_v=vctrl, f_hz=f, id_a=tuple(883e-6 * value / 700e6 for value in f),
-                                     r_ohm=(421.0,) * len(vctrl), kvbp_hz_per_v=tuple(-1.16 * value for value in f)))
+                                     r_ohm=(421.0,) * len(vctrl), kvbp_hz_per_v=tuple(-1.16 * value for value in f),
+                                     leak_a=(1e-9,) * len(vctrl)))
     return model.Parameters(corner="tt", vdd_v=1.8, bands=tuple(bands), x=0.0032, y=0.58, c1_f=22.8e-12,
-                            tau_vbp_s=2e-9, leakage_a=1e-9, pfd_reset_s=0.3e-9, divider_delay_s=0.3e-9,
+                            tau_vbp_s=2e-9, pfd_reset_s=0.3e-9, divider_delay_s=0.3e-9,
                             vctrl_preset_v=0.75, source="architecture figures, not a fit")
 
 
@@ -264,8 +265,10 @@ class Harness:
             await self.cycle(reference=False)
 
     async def relock(self, name):
+        # The run lasts long enough for a relock that falls back to a search to lock
+        # again, so that its time is measured rather than lost.
         start = self.now_ps * PS
-        return start, await self.lock(start, RELOCK_LIMIT_S, name)
+        return start, await self.lock(start, RELOCK_LIMIT_S + COLD_LIMIT_S, name)
 
 
 # -----------------------------------------------------------------------------
@@ -331,9 +334,9 @@ async def relock(dut, figures, divide, point, parameters=None):
     after = harness.records[first:]
     figures["relock_us"] = time * 1e6
     figures["window"] = point
+    check(time <= RELOCK_LIMIT_S, f"relock took {time * 1e6:.2f} us")
     check(all(record["band"] == band for record in after), "the band changed during relock")
     check(all(record["state"] != SEARCH for record in after), "a band search ran during relock")
-    check(time <= RELOCK_LIMIT_S, f"relock took {time * 1e6:.2f} us")
     return harness
 
 
