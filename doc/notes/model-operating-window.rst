@@ -48,10 +48,11 @@ grid_peaking_db), and no row reads them.
 4. Result
 =========
 
-The first run of the windowed bench (``signoff sim signoff/sbpll.toml model --corner X``,
-schematic, C1 of five units) gave the figures in the following table. At ss the bench
-stopped on the relock scenario before printing (see the loop dynamics note), so it has
-no figure here.
+The windowed bench (``signoff sim signoff/sbpll.toml model --corner X``, schematic, C1
+of five units) gave the figures in the following table. The tt and ff columns come from
+its first run. At ss that run stopped on the relock scenario before printing, so the ss
+column comes from the second run, which changed only the model's leakage and the relock
+scenario (see the loop dynamics note).
 
 .. list-table::
    :header-rows: 1
@@ -61,29 +62,33 @@ no figure here.
      - tt
      - ss
      - ff
+   * - Stop, band 0 to band 7
+     - 0.976 V to 1.172 V
+     - 0.965 V to 1.137 V
+     - 1.110 V to 1.281 V
    * - Window top, band 0 to band 7
      - 0.766 V to 0.991 V
-     - not printed
+     - 0.733 V to 0.953 V
      - 0.929 V to 1.122 V
    * - Points in the window, of the grid's
      - 101 of 101
-     - not printed
+     - 96 of 96
      - 94 of 99
    * - Search choices outside the window
      - 0
-     - not printed
+     - 0
      - 0
    * - fref / bandwidth, window (limits 12 to 30)
      - 13.6 to 19.2
-     - not printed
+     - 13.7 to 24.3
      - 16.9 to 39.6
    * - Peaking, window (limit 2 dB)
      - 1.80 dB
-     - not printed
+     - 1.67 dB
      - 2.38 dB
    * - fref / bandwidth and peaking, whole grid
      - 13.6 to 19.2, 1.80 dB
-     - not printed
+     - 13.7 to 24.3, 1.67 dB
      - 16.9 to 40.9, 2.38 dB
 
 The measured stop puts the window's top well above the loop plan's estimates (0.75 V at
