@@ -215,7 +215,8 @@ def run_scenarios(parameters_json_path, folder):
     """Cold start and relock of the controller around the model with the given parameters.
 
     Returns cold_lock_us (the worst of N = 16, 22 and 28 with targets between band centres
-    and residuals of both signs) and relock_us (the worst of the relock runs).
+    and residuals of both signs), relock_us (the worst of the relock runs) and searches
+    (each cold start's counts at the preset and the band the controller kept).
     """
     if not Path(parameters_json_path).is_file():
         raise BenchError(f"no parameter file {parameters_json_path}")
@@ -229,7 +230,7 @@ def scenario_figures(results):
     A scenario whose only miss is its time limit still gives its time, which the
     specification's rows judge. Any other miss leaves no trustworthy time, so it fails.
     """
-    cold, relock = {}, {}
+    cold, relock, searches = {}, {}, {}
     for name, result in results.items():
         timed_out = result["detail"].startswith(("cold start took", "relock took"))
         if not result["passed"] and not timed_out:
@@ -239,7 +240,11 @@ def scenario_figures(results):
             cold[name] = figures["cold_lock_us"]
         if "relock_us" in figures:
             relock[name] = figures["relock_us"]
-    return {"cold_lock_us": worst(cold), "relock_us": worst(relock), "scenarios": results}
+        if "preset_counts" in figures:
+            if "search_band" not in figures:
+                raise BenchError(f"scenario {name} gives the search's counts but not the band it kept")
+            searches[name] = (figures["preset_counts"], figures["search_band"])
+    return {"cold_lock_us": worst(cold), "relock_us": worst(relock), "searches": searches, "scenarios": results}
 
 
 def nominal_parameters():

@@ -217,10 +217,19 @@ def scenarios(json_path, folder):
         results = logicbench.run_scenarios(json_path, folder)
     except logicbench.BenchError as error:
         raise MeasurementError(f"the logic bench failed: {error}") from None
-    missing = [name for name in SCENARIO_FIGURES if name not in results]
+    missing = [name for name in SCENARIO_FIGURES + ("searches",) if name not in results]
     if missing:
         raise MeasurementError(f"the logic bench gave no {', '.join(missing)}")
-    return {name: float(results[name]) for name in SCENARIO_FIGURES}
+    figures = {name: float(results[name]) for name in SCENARIO_FIGURES}
+    figures["search_mismatches"] = float(len(search_mismatches(results["searches"])))
+    return figures
+
+
+def search_mismatches(searches):
+    """Cold starts in which the controller kept a band that search_choices does not give."""
+    if not searches:
+        raise MeasurementError("the logic bench gave no search to compare")
+    return sorted(name for name, (counts, band) in searches.items() if band not in search_choices(counts))
 
 
 def run(setting):
@@ -263,8 +272,11 @@ def run(setting):
     print(f"pfd_reset_ns = {parameters.pfd_reset_s * 1e9:.3f}")
     print(f"divider_delay_ns = {parameters.divider_delay_s * 1e9:.3f}")
     print(f"vctrl_preset_v = {parameters.vctrl_preset_v:.4f}")
-    for name, value in extra.items():
-        print(f"{name} = {value:.3f}")
+    for name in SCENARIO_FIGURES:
+        if name in extra:
+            print(f"{name} = {extra[name]:.3f}")
+    if "search_mismatches" in extra:
+        print(f"search_mismatches = {extra['search_mismatches']:.0f}")
     print(f"unstable_points = {len(worst['unstable'])}")
     print(f"grid_unstable_points = {len(worst['unstable_grid'])}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
@@ -272,6 +284,9 @@ def run(setting):
     # the rows hold for the window only if the search never leaves the loop outside it,
     # and an unstable point has no bandwidth or peaking, so the rows must not pass on the rest
     failures = []
+    if extra.get("search_mismatches"):
+        failures.append(f"the controller kept a band that the bench's search does not give in "
+                        f"{extra['search_mismatches']:.0f} cold starts, so the window check can't be trusted")
     for divide in worst["uncovered"]:
         print(f"model bench: no band has its lock point for N = {divide} inside its window", file=sys.stderr)
     for point in worst["outside"]:

@@ -353,13 +353,27 @@ def test_scenarios_wait_for_the_logic_bench(monkeypatch, tmp_path, capsys):
     assert "not printed" in capsys.readouterr().err
 
 
+SEARCHES = {"low": ((12, 13, 14, 14, 17, 18, 19, 20), 4), "high": ((12, 13, 14, 15, 18, 19, 20, 21), 3)}
+
+
 def test_scenarios_need_both_figures(monkeypatch, tmp_path):
-    bench = types.SimpleNamespace(run_scenarios=lambda path, folder: {"cold_lock_us": 7.1, "relock_us": 1.3})
+    bench = types.SimpleNamespace(BenchError=RuntimeError, run_scenarios=lambda path, folder: {
+        "cold_lock_us": 7.1, "relock_us": 1.3, "searches": SEARCHES})
     monkeypatch.setattr(modelbench.importlib, "import_module", lambda name: bench)
-    assert modelbench.scenarios(tmp_path / "p.json", tmp_path) == {"cold_lock_us": 7.1, "relock_us": 1.3}
-    bench.run_scenarios = lambda path, folder: {"cold_lock_us": 7.1}
+    assert modelbench.scenarios(tmp_path / "p.json", tmp_path) == {"cold_lock_us": 7.1, "relock_us": 1.3,
+                                                                   "search_mismatches": 0}
+    bench.run_scenarios = lambda path, folder: {"cold_lock_us": 7.1, "searches": SEARCHES}
     with pytest.raises(MeasurementError, match="relock_us"):
         modelbench.scenarios(tmp_path / "p.json", tmp_path)
+
+
+def test_search_mismatches_name_the_cold_starts_that_disagree():
+    assert modelbench.search_mismatches(SEARCHES) == []
+    swapped = {"low": (SEARCHES["low"][0], 3), "high": (SEARCHES["high"][0], 4)}
+    assert modelbench.search_mismatches(swapped) == ["high", "low"]
+    assert modelbench.search_mismatches({**SEARCHES, "low": (SEARCHES["low"][0], 3)}) == ["low"]
+    with pytest.raises(MeasurementError):
+        modelbench.search_mismatches({})
 
 
 def test_nominal_is_written_from_a_tt_fit_only(tmp_path):

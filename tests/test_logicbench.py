@@ -183,3 +183,13 @@ def test_scenario_with_another_miss_fails():
     results = {"scenario_relock_a": scenario(False, "the band changed during relock", relock_us=0.8)}
     with pytest.raises(logicbench.BenchError):
         logicbench.scenario_figures(results)
+
+
+def test_cold_scenarios_give_the_search_they_saw():
+    counts = [12, 13, 14, 14, 17, 18, 19, 20]
+    results = {"scenario_cold_a": scenario(True, "", cold_lock_us=6.5, preset_counts=counts, search_band=4),
+               "scenario_relock_a": scenario(True, "", relock_us=0.8)}
+    assert logicbench.scenario_figures(results)["searches"] == {"scenario_cold_a": (counts, 4)}
+    del results["scenario_cold_a"]["figures"]["search_band"]
+    with pytest.raises(logicbench.BenchError, match="not the band"):
+        logicbench.scenario_figures(results)

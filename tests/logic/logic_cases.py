@@ -312,10 +312,12 @@ def gap_cycles(harness):
 async def cold(dut, figures, divide, parameters=None):
     harness = Harness(dut, parameters or load_parameters())
     time = await harness.cold_start(divide)
-    release = [record for record in harness.records if record["state"] == REALIGN][-1]
+    realigned = [record for record in harness.records if record["state"] == REALIGN]
+    release = realigned[-1]
     target = divide * harness.parameters.f_ref_hz
     figures["cold_lock_us"] = time * 1e6
     figures["band"] = harness.records[-1]["band"]
+    figures["search_band"] = realigned[0]["band"]
     figures["residual_pct"] = 100 * (release["f_hz"] / target - 1)
     figures["cal_fail"] = int(bool(await harness.access(STATUS) & CAL_FAIL))
     check(time <= COLD_LIMIT_S, f"cold start took {time * 1e6:.2f} us")
@@ -593,8 +595,15 @@ case("case_duty_flags", duty_flags)
 # Scenarios for the model bench
 # -----------------------------------------------------------------------------
 
+async def cold_between_centres(dut, figures, divide, share):
+    """A cold start with the target between band centres, with the counts the search will see."""
+    parameters = between_centres(load_parameters(), divide, share)
+    target = divide * parameters.f_ref_hz
+    figures["preset_counts"] = [16 * centre(parameters, band) / target for band in range(model.BANDS)]
+    return await cold(dut, figures, divide, parameters)
+
+
 for divide in (16, 22, 28):
     for share, sign in ((0.3, "low"), (0.7, "high")):
-        case(f"scenario_cold_n{divide}_{sign}", lambda dut, figures, divide=divide, share=share:
-             cold(dut, figures, divide, between_centres(load_parameters(), divide, share)))
+        case(f"scenario_cold_n{divide}_{sign}", cold_between_centres, divide=divide, share=share)
     case(f"scenario_relock_n{divide}", relock, divide=divide, point=8)
