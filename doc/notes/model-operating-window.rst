@@ -41,7 +41,14 @@ as either integer next to the exact count, three binary steps from band 4 and th
 neighbour comparison, with a tie keeping the lower band. A choice whose lock point is
 outside its band's window, or out of the band's reach, fails the bench
 (search_outside_window), and an N with no in-window lock point in any band is printed as
-uncovered_n. Both have rows of the project's own. The worst bandwidth ratios and peaking
+uncovered_n. Both have rows of the project's own. Every cold-start scenario records the
+counts that the controller saw at the preset and the band it kept, and the bench fails
+when that band is not among the choices it computes from the same counts
+(search_mismatches). In the 18 cold starts of the second runs at tt, ss and ff the
+controller's band was always among them, and where a count sits near an integer the
+set holds both neighbours. In the ff cold start with the target 0.7 of the way from band
+0's centre to band 1's, band 0 counts 14.11 and band 1 counts 16.88, and when they read
+15 and 17 the tie keeps band 0 with a residual of -11.8% where band 1 would leave +5.5%. The worst bandwidth ratios and peaking
 over the whole grid are still printed (grid_ref_over_bw_min, grid_ref_over_bw_max,
 grid_peaking_db), and no row reads them.
 
