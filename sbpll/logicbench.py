@@ -214,8 +214,8 @@ def run_cocotb(folder, prefix, parameters_path=None):
 def run_scenarios(parameters_json_path, folder):
     """Cold start and relock of the controller around the model with the given parameters.
 
-    Returns cold_lock_us (the worst of N = 16, 22 and 28 with targets between band centres
-    and residuals of both signs), relock_us (the worst of the relock runs) and searches
+    Returns cold_lock_us (the worst of every N on the fitted curves, and of N = 16, 22 and
+    28 with targets between band centres and residuals of both signs), relock_us (the worst of the relock runs) and searches
     (each cold start's counts at the preset and the band the controller kept).
     """
     if not Path(parameters_json_path).is_file():

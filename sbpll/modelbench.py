@@ -31,17 +31,17 @@ def window_top(parameters, band, stop_v):
 
     None when even the floor does not, so the band has no window.
     """
-    def inside(vctrl):
+    def clear(vctrl):
         return vctrl + model.kick(parameters, band, vctrl) + KICK_MARGIN_V <= stop_v
 
     low, high = FLOOR_V, parameters.vdd_v
-    if not inside(low):
+    if not clear(low):
         return None
-    if inside(high):
+    if clear(high):
         return high
     for _ in range(50):
         middle = (low + high) / 2
-        if inside(middle):
+        if clear(middle):
             low = middle
         else:
             high = middle

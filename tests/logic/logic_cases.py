@@ -595,15 +595,22 @@ case("case_duty_flags", duty_flags)
 # Scenarios for the model bench
 # -----------------------------------------------------------------------------
 
-async def cold_between_centres(dut, figures, divide, share):
-    """A cold start with the target between band centres, with the counts the search will see."""
-    parameters = between_centres(load_parameters(), divide, share)
+async def cold_with_counts(dut, figures, divide, share=None):
+    """A cold start on the fitted curves, or with the target at a share between band centres.
+
+    The counts that the search will see at the preset are recorded beside its figures.
+    """
+    parameters = load_parameters()
+    if share is not None:
+        parameters = between_centres(parameters, divide, share)
     target = divide * parameters.f_ref_hz
     figures["preset_counts"] = [16 * centre(parameters, band) / target for band in range(model.BANDS)]
     return await cold(dut, figures, divide, parameters)
 
 
+for divide in range(16, 29):
+    case(f"scenario_cold_n{divide}_fit", cold_with_counts, divide=divide)
 for divide in (16, 22, 28):
     for share, sign in ((0.3, "low"), (0.7, "high")):
-        case(f"scenario_cold_n{divide}_{sign}", cold_between_centres, divide=divide, share=share)
+        case(f"scenario_cold_n{divide}_{sign}", cold_with_counts, divide=divide, share=share)
     case(f"scenario_relock_n{divide}", relock, divide=divide, point=8)
