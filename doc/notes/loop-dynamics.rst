@@ -79,8 +79,30 @@ about a / b cycles, which grows with C1, and the error re-enters the 0.25 ns win
 At ff in band 4, N = 28, the lock cycle moves from 29 to 31 (reference late) and 32
 (reference early) with seven units. A larger C1 does not shorten the lock.
 
+2.4 Cold start at every N
+-------------------------
+
+The cold-start scenarios first placed each target between two band centres by scaling
+the fitted curves, at N = 16, 22 and 28 only. They now also start at every N from 16 to
+28 on the fitted curves as they are. The slowest of these are given in the following
+table (model bench, five units, the last runs of Section 4).
+
+======  ==  ====  ========  ========  ==========
+Corner  N   Band  Residual  cal_fail  Cold start
+======  ==  ====  ========  ========  ==========
+tt      16  0     +19.9%    set       9.17 us
+ss      19  0     -5.1%     clear     9.93 us
+ss      20  0     -9.9%     clear     9.81 us
+ff      16  0     +46.3%    set       9.13 us
+ff      17  0     +37.7%    set       8.49 us
+======  ==  ====  ========  ========  ==========
+
+At tt and ff band 0 runs far above 400 MHz at the preset VCTRL (480 MHz and 585 MHz), so
+the search sets cal_fail for N = 16 and the loop pulls the whole residual in by itself.
+It still locks within the row, but every corner now has less than 1 us of margin.
+
 3. Attempts
-===========
+============
 
 Each attempt was run with ``signoff sim signoff/sbpll.toml model --corner X`` at tt, ss
 and ff on the schematic. The figures are given in the following table.
@@ -167,6 +189,19 @@ had an in-window band.
 
 4. Fix
 ======
+
+The bench at the final state (``signoff sim signoff/sbpll.toml model --corner X``,
+schematic, C1 of five units, each band's own leakage, cold starts at every N) gave the
+figures in the following table.
+
+======  ===============  ==========  =======  ==========  =======  =======
+Corner  fref / BW        Peaking     Cold     Relock      Search   CPU
+======  ===============  ==========  =======  ==========  =======  =======
+tt      13.6 to 19.2     1.80 dB     9.17 us  0.76 us     inside   572 s
+ss      13.7 to 24.3     1.67 dB     9.97 us  11.4 us     inside   545 s
+ff      16.9 to 39.6     2.38 dB     9.13 us  0.72 us     inside   711 s
+======  ===============  ==========  =======  ==========  =======  =======
+
 
 C1 stays at five units (14.4 pF). Seven units meet the peaking row at ff but break the
 cold start at ss (12.6 us) and move the model's lock from a 3 ns step past cycle 30 at
