@@ -6,11 +6,12 @@ loop dynamics: leakage into C1 holds ss off lock
 ==========
 
 The model bench at ss stopped on its relock scenario: at N = 16 lock never rose within
-the controller's 64-cycle relock window, and an earlier run gave a cold start of
-11.7 us at N = 16 from the low side (``signoff sim signoff/sbpll.toml model --corner
-ss``, schematic, C1 of five units). At ff the peaking row read 2.38 dB. The transistor
-settling run at ss with the reference 3 ns late locked at cycle 31 against the limit of
-cycle 30, after an overshoot of +0.43 ns at cycle 14 and a slow tail.
+the controller's 64-cycle relock window, and the same run gave a cold start of 11.7 us
+at N = 16 from the low side (``signoff sim signoff/sbpll.toml model --corner ss`` in the
+last sign-off run, schematic, C1 of five units). At ff the peaking row read 2.38 dB. The
+loop bench's settling run at ss with the reference 3 ns late (transistor fallback, not
+rerun here) locked at cycle 31 against the limit of cycle 30, after an overshoot of
++0.43 ns at cycle 14 and a slow tail.
 
 2. Cause
 ========
@@ -48,7 +49,7 @@ the controller allows.
 Over the 5 us holdover the same 8.9 nA droops VCTRL by 2.8 mV on C1 (16.0 pF at ss), and
 the ring moves from 399.4 MHz to 396.9 MHz (0.63%). On realignment the first divider
 edge lands 1.30 ns after the reference edge: 1.0 ns of divider delay and 0.3 ns from the
-droop. The error then falls along the slow pole (1.30 ns, 1.04 ns after 5 cycles, 0.70
+droop. The error then falls along the slow pole (1.30 ns, 1.00 ns after 5 cycles, 0.70
 ns after 20, 0.39 ns after 60) toward the static 0.233 ns, so lock has not risen when
 the 64-cycle relock timer starts a band search. The relock scenario now runs long enough
 to see the loop lock after that search, which gives 11.4 us.
@@ -202,12 +203,12 @@ ss      13.7 to 24.3     1.67 dB     9.97 us  11.4 us     inside   545 s
 ff      16.9 to 39.6     2.38 dB     9.13 us  0.72 us     inside   711 s
 ======  ===============  ==========  =======  ==========  =======  =======
 
-
 C1 stays at five units (14.4 pF). Seven units meet the peaking row at ff but break the
-cold start at ss (12.6 us) and move the model's lock from a 3 ns step past cycle 30 at
-ss and ff, while six units still peak by 2.09 dB at ff and take 11.3 us to cold start at ss
-(model on the fits of attempts 1 and 2 with C1 scaled by 1.2, outside the bench). The ff peaking therefore trades
-against the ss cold start through C1 alone, and no value meets both.
+cold start at ss (12.6 us in attempt 3) and move the model's lock from a 3 ns step past
+cycle 30 at ss and ff. Six units still peak by 2.09 dB at ff and take 11.3 us to cold
+start at ss (model on the fits of attempts 1 and 2 with C1 scaled by 1.2, outside the
+bench). The ff peaking therefore trades against the ss cold start through C1 alone, and
+no value meets both.
 
 The rows still missed are the following, each with its best figure.
 
@@ -220,5 +221,6 @@ The rows still missed are the following, each with its best figure.
 * bandwidth_low at ff, fref/39.6 with five units at band 7, N = 20, VCTRL 1.086 V, where
   a = 0.122. b is 0.003 there, so C1 hardly moves it. It needs the same higher a.
 
-The cold start at ss (9.97 us) meets its row by 0.03 us, and with the leakage at budget
-it falls to 8.21 us.
+The cold start at ss (9.97 us) meets its row by 0.03 us. With the leakage at budget the
+slowest of the cases between band centres falls to 8.21 us, and the cases at every N
+were not run that way.
