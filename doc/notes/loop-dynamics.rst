@@ -221,6 +221,7 @@ The rows still missed are the following, each with its best figure.
 * bandwidth_low at ff, fref/39.6 with five units at band 7, N = 20, VCTRL 1.086 V, where
   a = 0.122. b is 0.003 there, so C1 hardly moves it. It needs the same higher a.
 
-The cold start at ss (9.97 us) meets its row by 0.03 us. With the leakage at budget the
-slowest of the cases between band centres falls to 8.21 us, and the cases at every N
-were not run that way.
+The cold start at ss (9.97 us) meets its row by 0.03 us. With every point's leakage
+scaled to the 2 nA budget, the scenarios of the final state on the same ss fit give a
+worst cold start of 9.81 us (N = 16 on the fitted curves, where the leakage had helped
+to pull band 0 down) and a worst relock of 0.88 us (outside the bench).
