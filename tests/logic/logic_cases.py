@@ -48,9 +48,10 @@ def architecture_parameters():
         centre = 300e6 * 1.2**band
         f = tuple(centre * (1 + 2.0 * (0.75 - v)) for v in vctrl)
         bands.append(model.BandCurve(vctrl_v=vctrl, f_hz=f, id_a=tuple(883e-6 * value / 700e6 for value in f),
-                                     r_ohm=(421.0,) * len(vctrl), kvbp_hz_per_v=tuple(-1.16 * value for value in f)))
+                                     r_ohm=(421.0,) * len(vctrl), kvbp_hz_per_v=tuple(-1.16 * value for value in f),
+                                     leak_a=(1e-9,) * len(vctrl)))
     return model.Parameters(corner="tt", vdd_v=1.8, bands=tuple(bands), x=0.0032, y=0.58, c1_f=22.8e-12,
-                            tau_vbp_s=2e-9, leakage_a=1e-9, pfd_reset_s=0.3e-9, divider_delay_s=0.3e-9,
+                            tau_vbp_s=2e-9, pfd_reset_s=0.3e-9, divider_delay_s=0.3e-9,
                             vctrl_preset_v=0.75, source="architecture figures, not a fit")
 
 
@@ -264,8 +265,10 @@ class Harness:
             await self.cycle(reference=False)
 
     async def relock(self, name):
+        # The run lasts long enough for a relock that falls back to a search to lock
+        # again, so that its time is measured rather than lost.
         start = self.now_ps * PS
-        return start, await self.lock(start, RELOCK_LIMIT_S, name)
+        return start, await self.lock(start, RELOCK_LIMIT_S + COLD_LIMIT_S, name)
 
 
 # -----------------------------------------------------------------------------
@@ -309,10 +312,12 @@ def gap_cycles(harness):
 async def cold(dut, figures, divide, parameters=None):
     harness = Harness(dut, parameters or load_parameters())
     time = await harness.cold_start(divide)
-    release = [record for record in harness.records if record["state"] == REALIGN][-1]
+    realigned = [record for record in harness.records if record["state"] == REALIGN]
+    release = realigned[-1]
     target = divide * harness.parameters.f_ref_hz
     figures["cold_lock_us"] = time * 1e6
     figures["band"] = harness.records[-1]["band"]
+    figures["search_band"] = realigned[0]["band"]
     figures["residual_pct"] = 100 * (release["f_hz"] / target - 1)
     figures["cal_fail"] = int(bool(await harness.access(STATUS) & CAL_FAIL))
     check(time <= COLD_LIMIT_S, f"cold start took {time * 1e6:.2f} us")
@@ -331,9 +336,9 @@ async def relock(dut, figures, divide, point, parameters=None):
     after = harness.records[first:]
     figures["relock_us"] = time * 1e6
     figures["window"] = point
+    check(time <= RELOCK_LIMIT_S, f"relock took {time * 1e6:.2f} us")
     check(all(record["band"] == band for record in after), "the band changed during relock")
     check(all(record["state"] != SEARCH for record in after), "a band search ran during relock")
-    check(time <= RELOCK_LIMIT_S, f"relock took {time * 1e6:.2f} us")
     return harness
 
 
@@ -590,8 +595,22 @@ case("case_duty_flags", duty_flags)
 # Scenarios for the model bench
 # -----------------------------------------------------------------------------
 
+async def cold_with_counts(dut, figures, divide, share=None):
+    """A cold start on the fitted curves, or with the target at a share between band centres.
+
+    The counts that the search will see at the preset are recorded beside its figures.
+    """
+    parameters = load_parameters()
+    if share is not None:
+        parameters = between_centres(parameters, divide, share)
+    target = divide * parameters.f_ref_hz
+    figures["preset_counts"] = [16 * centre(parameters, band) / target for band in range(model.BANDS)]
+    return await cold(dut, figures, divide, parameters)
+
+
+for divide in range(16, 29):
+    case(f"scenario_cold_n{divide}_fit", cold_with_counts, divide=divide)
 for divide in (16, 22, 28):
     for share, sign in ((0.3, "low"), (0.7, "high")):
-        case(f"scenario_cold_n{divide}_{sign}", lambda dut, figures, divide=divide, share=share:
-             cold(dut, figures, divide, between_centres(load_parameters(), divide, share)))
+        case(f"scenario_cold_n{divide}_{sign}", cold_with_counts, divide=divide, share=share)
     case(f"scenario_relock_n{divide}", relock, divide=divide, point=8)
