@@ -36,6 +36,7 @@ INJECT_A           = 50e-6
 CHECK_STEP_NS      = 0.2
 CHECK_CYCLES       = 11
 SETTLE_MAX_STEP_NS = 0.1
+PRESET_TOLERANCE_V = 0.005
 BLOCKS = ("pfd", "lockdet", "cp1", "cp2", "lpf", "biasgen", "vbuf", "ring", "d2s", "outbuf", "divider", "dutymon")
 
 # a step of +3 ns puts the reference 3 ns after the first fb edge
@@ -73,7 +74,8 @@ def setup_text(setting, behavioural, parameters, fit=None, options=""):
         if fit is None:
             raise MeasurementError("the behavioural ring needs a fit")
         parameters = dict(parameters, fit_f0=fit["f0"], fit_v0=fit["v0"], fit_kvco=fit["kvco"])
-    lines.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
+    if parameters:
+        lines.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
     if options:
         lines.append(options)
     return "\n".join(lines) + "\n"
@@ -297,8 +299,10 @@ def lock_task(setting, behavioural, point, fit, name, first_reference_ns, stop_n
                   "vbp0": f"{point['vbp']:.6f}", "vbn0": f"{point['vbn']:.6f}", "release": f"{RELEASE_NS}n",
                   "tref": f"{first_reference_ns:.4f}n", "tstop": f"{stop_ns:.4f}n", "tmax": f"{max_step_ns:.4f}n",
                   "aligning": int(aligning)}
-    # KLU takes a fifth off a transistor run but runs out of memory with the XSPICE models
-    options = ".option method=trap" + ("" if behavioural else " klu")
+    # KLU takes a fifth off a transistor run but runs out of memory with the XSPICE models.
+    # The settling deck's operating point at ff needs more than the default 100 iterations,
+    # and where it fails ngspice drops the .ic values and starts from its own solution.
+    options = ".option method=trap itl1=500" + ("" if behavioural else " klu")
     includes = [options, ".include core.spice"]
     if core is not None and not behavioural:
         includes.insert(0, f".include {spice.ROOT / 'spice' / 'behavioural.spice'}")
@@ -312,6 +316,32 @@ def lock_columns(folder):
     columns = read_columns(folder / "lock.txt", names)
     return {"time": columns["time"], "ref": columns[names[0]], "fb": columns[names[1]], "supply": columns[names[2]],
             "vctrl": columns[names[3]], "vbp": columns[names[4]], "clk": columns[names[5]]}
+
+
+def check_preset(columns, point, run, tolerance=PRESET_TOLERANCE_V):
+    """A lock run must start at its preset VCTRL and VBP.
+
+    Where the operating point fails to converge, ngspice drops the .ic values and starts
+    the run from its own solution, which can leave the oscillator stopped.
+    """
+    if columns["time"][0] != 0:
+        raise MeasurementError(f"{run} has no point at t = 0 (first at {columns['time'][0] * 1e9:.3f} ns)")
+    for name in ("vctrl", "vbp"):
+        start = float(columns[name][0])
+        if not abs(start - point[name]) <= tolerance:
+            raise MeasurementError(f"{run} starts with {name.upper()} at {start:.4f} V, not at its preset "
+                                   f"{point[name]:.4f} V")
+
+
+def reference_delay(setting, behavioural=()):
+    """Delay from the lock bench's reference source to ref_buf at this corner (ns) and its CPU time."""
+    deck = swap_blocks(spice.bench_deck("ref_delay"), behavioural, once=False)
+    files = {"ref_delay_setup.spice": setup_text(setting, behavioural, {})}
+    result = spice.finish(spice.start(deck, setting.folder / "ref_delay", "ref_delay", files))
+    delay = spice.parse(result.log, ("ref_delay_ns",))["ref_delay_ns"]
+    if not 0 < delay < 2:
+        raise MeasurementError(f"the reference path's delay reads {delay} ns")
+    return delay, result.cpu_s
 
 
 def first_feedback_edge(columns, vdd, release_s):
@@ -429,19 +459,25 @@ def check_correction(late_ns, early_ns):
                                "a correction of the wrong sign")
 
 
-def paired_runs(setting, behavioural, point, fit, prefix, signs, cycles, core=None, max_step_ns=MAX_STEP_NS,
-                checked=False):
-    """An alignment run, then one run a sign, side by side. Returns the runs, failures and their results."""
+def paired_runs(setting, behavioural, point, fit, prefix, signs, cycles, delay_ns, core=None,
+                max_step_ns=MAX_STEP_NS, checked=False):
+    """An alignment run, then one run a sign, side by side. Returns the runs, failures and their results.
+
+    The source's edge is placed delay_ns ahead, so that ref_buf, where the error is read,
+    lands exactly the step from the first fb edge.
+    """
     release_s = RELEASE_NS * 1e-9
     stop = RELEASE_NS + 2e9 * N_DIVIDE / F_TARGET
     alignment = spice.finish(spice.start(*lock_task(setting, behavioural, point, fit, f"{prefix}align", stop + 100,
                                                     stop, True, core, max_step_ns)))
-    first_feedback = first_feedback_edge(lock_columns(setting.folder / f"{prefix}align"), setting.vdd, release_s) * 1e9
+    columns = lock_columns(setting.folder / f"{prefix}align")
+    check_preset(columns, point, f"{prefix}align")
+    first_feedback = first_feedback_edge(columns, setting.vdd, release_s) * 1e9
     folder = prefix or "lock_"
 
     tasks = {}
     for sign, step in signs.items():
-        first_reference = first_feedback + step
+        first_reference = first_feedback + step - delay_ns
         tasks[sign] = lock_task(setting, behavioural, point, fit, f"{folder}{sign}", first_reference,
                                 first_reference + (cycles - 0.5) * PERIOD_NS, False, core, max_step_ns)
     results = dict(zip(tasks, spice.finish_all([spice.start(*task) for task in tasks.values()])))
@@ -450,6 +486,7 @@ def paired_runs(setting, behavioural, point, fit, prefix, signs, cycles, core=No
     for sign, task in tasks.items():
         try:
             columns = lock_columns(task[1])
+            check_preset(columns, point, f"{folder}{sign}")
             runs[sign] = analyse(columns, setting.vdd, signs[sign], release_s, cycles)
             if checked:
                 feedbacks = rising_edges(columns["time"], columns["fb"], setting.vdd / 2)
@@ -504,7 +541,7 @@ def model_responses(setting, band, signs, cycles=CYCLES):
 # -----------------------------------------------------------------------------
 
 def report_run(name, title, step, run, result, powered=True):
-    print(f"# {title}: reference {step:+.2f} ns from the first fb edge")
+    print(f"# {title}: reference at the PFD {step:+.2f} ns from the first fb edge")
     for error in run["errors"]:
         print(f"phase_error_{name}_ns = {error:.4f}")
     if run["lock_cycle"] is None:
@@ -533,38 +570,50 @@ def report_pair(prefix, signs, alignment, runs, failures, results):
         print(f"wall_{prefix}{sign}_s = {results[sign].wall_s:.0f}")
 
 
-def locked_figures(settling, locked_runs, stop, source):
-    """The lock cycle, power, ripple and kick margin, each from the runs that the row assumes."""
+def largest_locked(runs, key):
+    """The name and value of the largest figure among the runs that locked, or None."""
+    found = {name: run[key] for name, run in runs.items() if run["lock_cycle"] is not None and run[key] is not None}
+    if not found:
+        return None
+    name = max(found, key=found.get)
+    return name, found[name]
+
+
+def locked_figures(settling, locked_runs, stop):
+    """The lock cycle, power, ripple and kick margin, each from the runs that the row assumes.
+
+    settling holds the runs from the 3 ns step and locked_runs those that may give power
+    and ripple once locked, both by run name.
+    """
     if settling:
-        worst_peak = max(run["vbp_peak"] for run in settling.values())
-        print(f"# vbp_peak_v and kick_margin_v from the {source}")
-        print(f"vbp_peak_v = {worst_peak:.4f}")
-        print(f"kick_margin_v = {stop - worst_peak:.4f}")
+        name = max(settling, key=lambda name: settling[name]["vbp_peak"])
+        print(f"# vbp_peak_v and kick_margin_v from {name}")
+        print(f"vbp_peak_v = {settling[name]['vbp_peak']:.4f}")
+        print(f"kick_margin_v = {stop - settling[name]['vbp_peak']:.4f}")
     cycle = later_cycle(settling) if len(settling) == len(SIGNS) else None
     if cycle is not None:
-        print(f"# lock_cycle from the {source}")
+        print(f"# lock_cycle from {' and '.join(settling)}")
         print(f"lock_cycle = {cycle}")
-    locked = [run for run in locked_runs.values() if run["lock_cycle"] is not None]
-    powers = [run["power"] for run in locked if run["power"] is not None]
-    if powers:
-        print(f"power_mw = {max(powers) * 1e3:.3f}")
-    ripples = [run["ripple"] for run in locked if run["ripple"] is not None]
-    if ripples:
-        print(f"vbp_ripple_mv = {max(ripples) * 1e3:.2f}")
+    for key, figure, digits in (("power", "power_mw", 3), ("ripple", "vbp_ripple_mv", 2)):
+        found = largest_locked(locked_runs, key)
+        if found:
+            print(f"# {figure} from {found[0]}, which locked")
+            print(f"{figure} = {found[1] * 1e3:.{digits}f}")
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Lock runs of the whole loop from preset codes")
     parser.add_argument("--behavioural", default="", help="blocks swapped for their models, comma separated")
     parser.add_argument("--fit", default="", help="F0,V0,KVCO of the behavioural ring in place of a fit to the transistors")
-    parser.add_argument("--fallback", default="", help="corners that take the two-run fallback, comma separated")
+    parser.add_argument("--whole", action="store_true",
+                        help="one 40-cycle run of the whole loop a sign in place of the two-run fallback")
     options = parser.parse_args(arguments)
     behavioural = tuple(block for block in options.behavioural.split(",") if block)
     try:
         setting = spice.Setting()
-        fallback = setting.corner in options.fallback.split(",")
+        fallback = not options.whole
         if fallback and behavioural:
-            raise MeasurementError("the fallback fits its own oscillator model, so it takes no --behavioural")
+            raise MeasurementError("the fallback fits its own oscillator model, so --behavioural needs --whole")
         fit = None
         if options.fit:
             fit = dict(zip(("f0", "v0", "kvco"), map(float, options.fit.split(","))))
@@ -577,18 +626,19 @@ def main(arguments=None):
         stop, stopped = stop_point(lambda values: oscillator.running(point["band"], point["vbn"], values),
                                    point["vbp"], min(setting.vdd, point["vbp"] + STOP_SPAN_V))
         stop_runs, stop_cpu = oscillator.runs - search_runs, oscillator.cpu_s - search_cpu
+        delay, delay_cpu = reference_delay(setting, behavioural)
         if fallback:
             kicked = oscillator.points([(point["band"], point["vctrl"], current) for current in (-INJECT_A, INJECT_A)])
             moved = oscillator.points([(point["band"], point["vctrl"] + delta) for delta in (-0.02, 0.02)])
             model = oscillator_plane(point, kicked, moved)
             cvbn, cvbp, load_cpu = ring_load(setting, point)
             model.update(vstop=stop, cvbn=cvbn, cvbp=cvbp)
-            settle = paired_runs(setting, (), point, None, "settle_", SIGNS, CYCLES, settle_core_text(model),
+            settle = paired_runs(setting, (), point, None, "settle_", SIGNS, CYCLES, delay, settle_core_text(model),
                                  SETTLE_MAX_STEP_NS)
-            check = paired_runs(setting, (), point, None, "check_", CHECK_SIGNS, CHECK_CYCLES, checked=True)
+            check = paired_runs(setting, (), point, None, "check_", CHECK_SIGNS, CHECK_CYCLES, delay, checked=True)
             pairs = {"settle_": (SIGNS, settle), "check_": (CHECK_SIGNS, check)}
         else:
-            pairs = {"": (SIGNS, paired_runs(setting, behavioural, point, fit, "", SIGNS, CYCLES))}
+            pairs = {"": (SIGNS, paired_runs(setting, behavioural, point, fit, "", SIGNS, CYCLES, delay))}
     except MeasurementError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
@@ -604,6 +654,9 @@ def main(arguments=None):
     print(f"cpu_search_s = {search_cpu:.0f}")
     print(f"stop_runs = {stop_runs}")
     print(f"cpu_stop_s = {stop_cpu:.0f}")
+    print("# reference source to ref_buf, taken off the placed edge so that the step lands at the PFD")
+    print(f"ref_delay_ns = {delay:.4f}")
+    print(f"cpu_ref_delay_s = {delay_cpu:.0f}")
     if fallback:
         print("# two-run fallback: settling runs with the oscillator and divider as a model fitted at this corner,")
         print("# then ten reference cycles on transistors alone started inside the lock window")
@@ -626,13 +679,13 @@ def main(arguments=None):
         longest += [alignment.cpu_s] + [result.cpu_s for result in results.values()]
         failed = failed or bool(failures)
 
-    if fallback:
-        settling, check = pairs["settle_"][1][2], pairs["check_"][1][2]
-        if not failed:
-            locked_figures(settling, check, stop, "settling runs (behavioural oscillator and divider)")
-    else:
-        runs = pairs[""][1][2] if not failed else {}
-        locked_figures(runs, runs, stop, f"lock runs ({kind})")
+    named = {prefix: {f"{prefix or 'lock_'}{sign}": run for sign, run in pair[1][2].items()}
+             for prefix, pair in pairs.items()}
+    if not failed:
+        if fallback:
+            locked_figures(named["settle_"], named["check_"], stop)
+        else:
+            locked_figures(named[""], named[""], stop)
     print(f"cpu_max_s = {max(longest):.0f}")
 
     # the model last, so that the runs' own figures are printed even if its fit fails
