@@ -7,7 +7,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test lock tuning crossings rtl signoff clean FORCE
+.PHONY: all netlists test lock loop-full tuning crossings rtl signoff clean FORCE
 all: netlists
 
 # -----------------------------------------------------------------------------
@@ -34,11 +34,17 @@ build/netlist/%.spice: xschem/%.sch
 test: netlists rtl
 	$(PYTHON) -m pytest -q tests
 
-# Lock run of the whole transistor loop at tt, and its plot
+# Whole transistor loop for 40 cycles a sign at one corner, outside CI
+# because a run takes over 30 CPU minutes (results in the loop-whole-run note)
+CORNER ?= tt
+loop-full: netlists
+	signoff sim signoff/sbpll.toml loop_full --corner $(CORNER) --out build/loop-full/$(CORNER)
+
+# Lock runs of the whole transistor loop at tt, and their plot
 lock: netlists
-	signoff sim signoff/sbpll.toml loop --corner tt --out build/lock
-	$(PYTHON) -m sbpll.plots lock doc/img/lock_tt.png build/lock/spec/loop/tt \
-	    --title "Lock from a 3 ns step, N = 28, 700 MHz, tt (schematic, bench loop)"
+	$(MAKE) loop-full CORNER=tt
+	$(PYTHON) -m sbpll.plots lock doc/img/lock_tt.png build/loop-full/tt/spec/loop_full/tt \
+	    --title "Lock from a 3 ns step, N = 28, 700 MHz, tt (schematic, bench loop_full)"
 
 # Tuning curves at the three corners, and their plot
 tuning: netlists

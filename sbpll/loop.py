@@ -344,6 +344,11 @@ def reference_delay(setting, behavioural=()):
     return delay, result.cpu_s
 
 
+def source_edge(first_feedback_ns, step_ns, delay_ns):
+    """Where the source's edge goes so that ref_buf rises step_ns after the first fb edge."""
+    return first_feedback_ns + step_ns - delay_ns
+
+
 def first_feedback_edge(columns, vdd, release_s):
     edges = rising_edges(columns["time"], columns["fb"], vdd / 2)
     edges = edges[edges > release_s]
@@ -477,7 +482,7 @@ def paired_runs(setting, behavioural, point, fit, prefix, signs, cycles, delay_n
 
     tasks = {}
     for sign, step in signs.items():
-        first_reference = first_feedback + step - delay_ns
+        first_reference = source_edge(first_feedback, step, delay_ns)
         tasks[sign] = lock_task(setting, behavioural, point, fit, f"{folder}{sign}", first_reference,
                                 first_reference + (cycles - 0.5) * PERIOD_NS, False, core, max_step_ns)
     results = dict(zip(tasks, spice.finish_all([spice.start(*task) for task in tasks.values()])))

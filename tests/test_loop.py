@@ -377,6 +377,118 @@ def test_later_cycle_of_both_signs():
     assert loop.later_cycle({}) is None
 
 
+def test_run_must_start_at_its_preset():
+    columns = lock_table(settling(-3.0))
+    loop.check_preset(columns, {"vctrl": 0.764, "vbp": 0.756}, "settle_align")
+    with pytest.raises(MeasurementError, match="settle_align starts with VCTRL at 0.7600 V, not at its preset 0.7540 V"):
+        loop.check_preset(columns, {"vctrl": 0.754, "vbp": 0.76}, "settle_align")
+    with pytest.raises(MeasurementError, match="check_early starts with VBP"):
+        loop.check_preset(columns, {"vctrl": 0.76, "vbp": 0.766}, "check_early")
+
+
+def test_preset_is_read_at_time_zero():
+    columns = lock_table(settling(-3.0))
+    columns["vctrl"] = np.where(columns["time"] > 0, 1.362, 0.76)
+    loop.check_preset(columns, {"vctrl": 0.76, "vbp": 0.76}, "lock_late")
+    columns["vctrl"] = np.full_like(columns["time"], 1.362)
+    with pytest.raises(MeasurementError, match="lock_late starts with VCTRL at 1.3620 V"):
+        loop.check_preset(columns, {"vctrl": 0.76, "vbp": 0.76}, "lock_late")
+    shifted = dict(columns, time=columns["time"] + 1e-12)
+    with pytest.raises(MeasurementError, match="no point at t = 0"):
+        loop.check_preset(shifted, {"vctrl": 1.362, "vbp": 0.76}, "lock_late")
+
+
+def test_source_edge_leads_by_the_reference_delay():
+    assert loop.source_edge(50.0, 3.0, 0.22) == pytest.approx(52.78)
+    assert loop.source_edge(50.0, -3.0, 0.22) == pytest.approx(46.78)
+    assert loop.source_edge(50.0, 0.2, 0.0) == pytest.approx(50.2)
+
+
+def fake_delay_run(monkeypatch, tmp_path, log):
+    started = {}
+
+    def start(deck, folder, name, files):
+        started.update(deck=deck, name=name, files=files)
+        return None
+
+    monkeypatch.setattr(loop.spice, "start", start)
+    monkeypatch.setattr(loop.spice, "finish", lambda job: spice.Result(log, 4.0, 4.5))
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    setting = spice.Setting({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+                             "SIGNOFF_VDD": "1.71", "SIGNOFF_CORNER": "ss"})
+    return setting, started
+
+
+def test_reference_delay_is_read_from_its_deck(monkeypatch, tmp_path):
+    setting, started = fake_delay_run(monkeypatch, tmp_path, "buffered = 2.222e-09\nref_delay_ns = 2.2217e-01\n")
+    assert loop.reference_delay(setting) == (pytest.approx(0.22217), 4.0)
+    assert started["name"] == "ref_delay"
+    assert ".param" not in started["files"]["ref_delay_setup.spice"]
+    assert re_line("xpfd", started["deck"]).endswith(" pfd")
+    loop.reference_delay(setting, ("pfd",))
+    assert re_line("xpfd", started["deck"]).endswith(" pfd_model")
+
+
+def re_line(start, text):
+    return next(line.strip() for line in text.splitlines() if line.startswith(start))
+
+
+@pytest.mark.parametrize("log", ["buffered = 2.2e-09\n", "ref_delay_ns = -2.0e-01\n", "ref_delay_ns = 2.2e+00\n",
+                                 "ref_delay_ns = nan(ind)\n", "ref_delay_ns = 0.2\nref_delay_ns = 0.2\n"])
+def test_reference_delay_missing_or_garbled_fails(monkeypatch, tmp_path, log):
+    setting, _ = fake_delay_run(monkeypatch, tmp_path, log)
+    with pytest.raises(MeasurementError):
+        loop.reference_delay(setting)
+
+
+def test_reference_delay_deck_matches_the_lock_bench():
+    lock, delay = spice.bench_deck("lock"), spice.bench_deck("ref_delay")
+    assert re_line("vref", lock) == re_line("vref", delay)
+    assert re_line("rref", lock) == re_line("rref", delay)
+    core = (spice.ROOT / "spice" / "sbpll_core.spice").read_text()
+    assert re_line("cw_ref_buf", core).split()[-1] == re_line("cw_ref_buf", delay).split()[-1]
+    assert re_line("xrefbuf", core).split()[-1] == re_line("xrefbuf", delay).split()[-1]
+
+
+def run_result(cycle, power=None, ripple=None, peak=0.85):
+    return {"lock_cycle": cycle, "power": power, "ripple": ripple, "vbp_peak": peak}
+
+
+def test_largest_locked_figure_in_either_order():
+    first = {"check_late": run_result(4, 11e-3), "check_early": run_result(1, 12e-3)}
+    second = {"check_late": run_result(4, 12e-3), "check_early": run_result(1, 11e-3)}
+    assert loop.largest_locked(first, "power") == ("check_early", 12e-3)
+    assert loop.largest_locked(second, "power") == ("check_late", 12e-3)
+    unlocked = {"check_late": run_result(None, 20e-3), "check_early": run_result(1, 11e-3)}
+    assert loop.largest_locked(unlocked, "power") == ("check_early", 11e-3)
+    assert loop.largest_locked({"check_late": run_result(None, 20e-3)}, "power") is None
+
+
+def test_locked_figures_name_their_runs(capsys):
+    settle = {"settle_late": run_result(31, peak=0.8533), "settle_early": run_result(23, peak=0.8238)}
+    check = {"check_late": run_result(4, 10.98e-3), "check_early": run_result(None, 25e-3, 5e-3)}
+    loop.locked_figures(settle, check, 1.0991)
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == ["# vbp_peak_v and kick_margin_v from settle_late", "vbp_peak_v = 0.8533",
+                       "kick_margin_v = 0.2458", "# lock_cycle from settle_late and settle_early", "lock_cycle = 31",
+                       "# power_mw from check_late, which locked", "power_mw = 10.980"]
+    loop.locked_figures({"settle_late": settle["settle_late"]}, {}, 1.0991)
+    assert "lock_cycle" not in capsys.readouterr().out
+
+
+def test_fallback_is_the_default_and_takes_no_behavioural_block(monkeypatch, tmp_path, capsys):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+    assert loop.main(["--behavioural", "ring"]) == 1
+    assert "--behavioural needs --whole" in capsys.readouterr().err
+
+
 def test_both_signs_are_run():
     assert loop.SIGNS == {"late": 3.0, "early": -3.0}
 
@@ -395,7 +507,7 @@ def test_setup_carries_the_parameters(tmp_path):
 
 
 def test_bench_decks_read_their_setup():
-    for name in ("lock", "oscillator", "ring_stop"):
+    for name in ("lock", "oscillator", "ring_stop", "ring_load", "ref_delay"):
         text = spice.bench_deck(name)
         assert text.startswith(f"* {name}: ")
         assert f".include {name}_setup.spice" in text
