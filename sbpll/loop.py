@@ -648,8 +648,11 @@ def main(arguments=None):
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
-    kind = "behavioural " + "+".join(behavioural) if behavioural else "transistors"
-    print(f"# lock runs at {setting.corner} on {kind}, N = {N_DIVIDE}")
+    if fallback:
+        print(f"# lock runs at {setting.corner}, two-run fallback, N = {N_DIVIDE}")
+    else:
+        kind = "behavioural " + "+".join(behavioural) if behavioural else "transistors"
+        print(f"# lock runs at {setting.corner} on {kind}, N = {N_DIVIDE}")
     print(f"band = {point['band']}")
     print(f"vctrl_v = {point['vctrl']:.4f}")
     print(f"vbp_v = {point['vbp']:.4f}")
