@@ -398,6 +398,19 @@ def test_preset_is_read_at_time_zero():
         loop.check_preset(shifted, {"vctrl": 1.362, "vbp": 0.76}, "lock_late")
 
 
+def test_every_lock_run_allows_the_operating_point_its_iterations(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    setting = spice.Setting({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+                             "SIGNOFF_VDD": "1.89", "SIGNOFF_CORNER": "ff"})
+    point = {"band": 4, "vctrl": 0.791261, "vbp": 0.790923, "vbn": 0.850131}
+    for behavioural, core in (((), None), ((), "* settling core\n"), (("pfd",), None)):
+        _, _, _, files = loop.lock_task(setting, behavioural, point, None, "run", 60.0, 90.0, True, core)
+        options = [line for line in files["lock_setup.spice"].splitlines() if line.startswith(".option")]
+        assert len(options) == 1 and "itl1=500" in options[0].split()
+
+
 def test_source_edge_leads_by_the_reference_delay():
     assert loop.source_edge(50.0, 3.0, 0.22) == pytest.approx(52.78)
     assert loop.source_edge(50.0, -3.0, 0.22) == pytest.approx(46.78)
