@@ -17,45 +17,75 @@ each corner is kept below, failures too.
 2. Last result at tt
 ====================
 
-The last whole run at tt is the sign-off run of .ci/run on a fresh clone of
-commit ad91869 (bench loop, tt, schematic), when the bench still took the
-whole run at tt. The operating point was band 7 at VCTRL 0.7535 V,
+The last whole run at tt is ``make loop-full CORNER=tt`` (bench loop_full,
+tt, schematic), with the source placed 0.185 ns ahead so that the step at
+the PFD is exactly 3 ns. The operating point was band 7 at VCTRL 0.7535 V,
 VBP 0.7593 V and VBN 0.8346 V (700.98 MHz), and the ring stopped at a VBP
-of 1.1019 V with VBN held. The figures are given in the following table.
+of 1.1019 V with VBN held. The figures are given in the following table,
+beside those of the sign-off run of .ci/run on a fresh clone of commit
+ad91869 (bench loop, tt, schematic), which still placed the source the step
+from the first fb edge, so that its step at the PFD was 3.185 ns late and
+2.815 ns early.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
-   * - Figure (loop, tt, schematic)
+   * - Figure (tt, schematic)
+     - Run
      - Reference late
      - Reference early
    * - First phase error
+     - loop_full
+     - -3.000 ns
+     - +2.852 ns
+   * -
+     - ad91869
      - -3.185 ns
      - +2.701 ns
    * - Lock cycle
+     - loop_full
+     - 22
+     - 24
+   * -
+     - ad91869
      - 22
      - 23
    * - Power after lock
+     - loop_full
+     - 11.643 mW
+     - 11.639 mW
+   * -
+     - ad91869
      - 11.643 mW
      - 11.640 mW
    * - VBP peak
+     - loop_full
+     - 0.884 V
+     - 0.873 V
+   * -
+     - ad91869
      - 0.884 V
      - 0.871 V
    * - VBP ripple, last 10 cycles
+     - loop_full
+     - 44.9 mV
+     - 47.9 mV
+   * -
+     - ad91869
      - 45.4 mV
      - 50.4 mV
    * - CPU time
+     - loop_full
+     - 2207 s
+     - 2206 s
+   * -
+     - ad91869
      - 2122 s
      - 2123 s
 
-The kick margin was 0.218 V, and the model fitted at tt on band 7 differed
-from the runs by 6.1% of the step (late) and 14.4% (early).
-
-That run placed the reference's source edge the step from the first fb
-edge, while the phase error is read behind the reference's kit buffer
-(ref_buf), which adds 0.185 ns at tt. The step at the PFD was therefore
-3.185 ns with the reference late and only 2.815 ns with it early. The bench
-now places the source ahead by the measured delay, so a new whole run at tt
-is needed before the early sign's lock cycle counts for a 3 ns step. It has
-not been run yet.
+In the loop_full run the kick margin was 0.218 V, and the model fitted at
+tt on band 7 differed from the runs by 5.7% of the step (late) and 13.5%
+(early). The whole run locks at cycle 24, as the fallback's settling runs
+do at tt (loop-corners note), and misses the 20 mV of the vbp_ripple row
+as the fallback's check runs do.
