@@ -5,8 +5,9 @@ loop: two-run fallback at the fast corner
 1. Design
 =========
 
-Where the whole transistor loop takes over 30 CPU minutes a run, the loop
-bench takes the specification's two runs in its place. The settling runs
+The whole transistor loop takes over 30 CPU minutes a run, so the loop
+bench takes the specification's two runs in its place at every corner. The
+settling runs
 keep the pfd, lockdet, both pumps, lpf, biasgen and vbuf as transistors
 and replace the ring, d2s, outbuf, divider and dutymon by one quadrature
 oscillator at f/N (``oscillator_model``). Its frequency is a plane in VBN
