@@ -7,10 +7,9 @@ loop: two-run fallback at the fast corner
 
 The whole transistor loop takes over 30 CPU minutes a run, so the loop
 bench takes the specification's two runs in its place at every corner. The
-settling runs
-keep the pfd, lockdet, both pumps, lpf, biasgen and vbuf as transistors
-and replace the ring, d2s, outbuf, divider and dutymon by one quadrature
-oscillator at f/N (``oscillator_model``). Its frequency is a plane in VBN
+settling runs keep the pfd, lockdet, both pumps, lpf, biasgen and vbuf as
+transistors and replace the ring, d2s, outbuf, divider and dutymon by one
+quadrature oscillator at f/N (``oscillator_model``). Its frequency is a plane in VBN
 and VBP through the lock point, fitted from four oscillator runs at the
 corner (a test current of ±50 µA into VBP, and VCTRL ±20 mV), and falls to
 zero once VBP passes the stop point that the bench measured. The ring's
