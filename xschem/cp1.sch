@@ -18,8 +18,8 @@ C {ipin.sym} -900 -400 0 0 {name=p11 lab=band1}
 C {ipin.sym} -900 -380 0 0 {name=p12 lab=band2}
 T {Charge pump into C1, current x ID, x = 0.0032 in the loopgain bench at tt. up sinks current from VCTRL, dn sources it.} -900 -790 0 0 0.2 0.2 {}
 T {A lower VCTRL speeds the ring, so up (fb late) must pull VCTRL down.} -900 -760 0 0 0.2 0.2 {}
-T {The reference is a half-buffer replica at 0.1073 of a ring stage (tail with band fingers, pair device at VDD), so its tail sits at the} -900 -730 0 0 0.2 0.2 {}
-T {replica's drain voltage in every band. A wide mirror diode keeps the pair device above VCTRL. Two cascoded mirrors divide the reference by 27.} -900 -700 0 0 0.2 0.2 {}
+T {The reference is a half-buffer replica at a quarter of a ring stage (tail with band fingers, pair device at VDD), so its tail sits near the} -900 -730 0 0 0.2 0.2 {}
+T {replica's drain voltage in every band. Two cascoded mirrors divide the reference by 76.} -900 -700 0 0 0.2 0.2 {}
 T {Both sources are steered between out and dump, never switched off. A symmetric load driving out all cycle would leave any} -900 -670 0 0 0.2 0.2 {}
 T {load-to-tail mismatch flowing into C1 for the whole period. 1% of 40 ns is 0.4 ns of static phase offset, beyond the lock window.} -900 -640 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} -300 -600 0 0 {name=xinv0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
@@ -54,69 +54,85 @@ C {lab_pin.sym} 320 -430 0 0 {name=l31 lab=tp}
 C {lab_pin.sym} 320 -370 0 0 {name=l32 lab=dump}
 C {lab_pin.sym} 280 -400 0 0 {name=l33 lab=dn}
 C {lab_pin.sym} 320 -400 0 0 {name=l34 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -250 0 0 {name=MRp L=0.5 W=4.2917 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -250 0 0 {name=MRp L=0.5 W=3.125 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -280 0 0 {name=l35 lab=pr}
 C {lab_pin.sym} -580 -220 0 0 {name=l36 lab=rt}
 C {lab_pin.sym} -620 -250 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} -580 -250 0 0 {name=l38 lab=vss}
-T {pair device copy at VDD, 0.107 of the ring's 40 um} -560 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -100 0 0 {name=MRb L=0.5 W=2.575 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pair device copy at VDD, twice vbuf's density, which holds rt near vbuf's tail drain although pr sits above VCTRL} -560 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -250 0 0 {name=MRp0 L=0.5 W=0.9375 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -280 0 0 {name=l300 lab=pr}
+C {lab_pin.sym} -280 -220 0 0 {name=l301 lab=rt}
+C {lab_pin.sym} -320 -250 0 0 {name=l302 lab=band0}
+C {lab_pin.sym} -280 -250 0 0 {name=l303 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MRp1 L=0.5 W=1.875 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -280 0 0 {name=l304 lab=pr}
+C {lab_pin.sym} 20 -220 0 0 {name=l305 lab=rt}
+C {lab_pin.sym} -20 -250 0 0 {name=l306 lab=band1}
+C {lab_pin.sym} 20 -250 0 0 {name=l307 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -250 0 0 {name=MRp2 L=0.5 W=3.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -280 0 0 {name=l308 lab=pr}
+C {lab_pin.sym} 320 -220 0 0 {name=l309 lab=rt}
+C {lab_pin.sym} 280 -250 0 0 {name=l310 lab=band2}
+C {lab_pin.sym} 320 -250 0 0 {name=l311 lab=vss}
+T {pair finger, as vbuf's} -260 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -100 0 0 {name=MRb L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -130 0 0 {name=l39 lab=rt}
 C {lab_pin.sym} -580 -70 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} -620 -100 0 0 {name=l41 lab=vbn}
 C {lab_pin.sym} -580 -100 0 0 {name=l42 lab=vss}
-T {tail copy, 1.03 um per ring unit, same L} -560 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=MR0 L=0.5 W=0.7725 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail copy, one 6 um finger of the ring's tail. Fingers under 4 um lose up to 25% against vbuf at low current in the models.} -560 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=MR0 L=0.5 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -130 0 0 {name=l43 lab=rt}
 C {lab_pin.sym} -280 -70 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} -320 -100 0 0 {name=l45 lab=gn0}
 C {lab_pin.sym} -280 -100 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MR1 L=0.5 W=1.545 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MR1 L=0.5 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l47 lab=rt}
 C {lab_pin.sym} 20 -70 0 0 {name=l48 lab=vss}
 C {lab_pin.sym} -20 -100 0 0 {name=l49 lab=gn1}
 C {lab_pin.sym} 20 -100 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MR2 L=0.5 W=3.09 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MR2 L=0.5 W=7.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l51 lab=rt}
 C {lab_pin.sym} 320 -70 0 0 {name=l52 lab=vss}
 C {lab_pin.sym} 280 -100 0 0 {name=l53 lab=gn2}
 C {lab_pin.sym} 320 -100 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -600 50 0 0 {name=MPd L=1 W=216 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 50 0 0 {name=MPd L=1 W=608 nf=152 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 20 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} -580 80 0 0 {name=l56 lab=pa}
 C {lab_pin.sym} -620 50 0 0 {name=l57 lab=pr}
 C {lab_pin.sym} -580 50 0 0 {name=l58 lab=vdd}
-T {mirror diode, wide to stay above VCTRL at 0.45 V} -560 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 50 0 0 {name=MPs L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror diode, 76 units of two 4 um fingers} -560 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 50 0 0 {name=MPs L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 20 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} -280 80 0 0 {name=l60 lab=pc}
 C {lab_pin.sym} -320 50 0 0 {name=l61 lab=pr}
 C {lab_pin.sym} -280 50 0 0 {name=l62 lab=vdd}
-T {dn source, one finger of the diode's 27} -260 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 50 0 0 {name=MPm L=1 W=216 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {dn source, one unit. A single finger or a narrower device does not match a finger of the diode in the models (+10%).} -260 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 50 0 0 {name=MPm L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 20 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 20 80 0 0 {name=l64 lab=pn}
 C {lab_pin.sym} -20 50 0 0 {name=l65 lab=pr}
 C {lab_pin.sym} 20 50 0 0 {name=l66 lab=vdd}
 T {copies the reference to the sink mirror} 40 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -600 200 0 0 {name=MNd L=1 W=108 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 200 0 0 {name=MNd L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 170 0 0 {name=l67 lab=na}
 C {lab_pin.sym} -580 230 0 0 {name=l68 lab=vss}
 C {lab_pin.sym} -620 200 0 0 {name=l69 lab=nr}
 C {lab_pin.sym} -580 200 0 0 {name=l70 lab=vss}
 T {sink mirror diode} -560 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MNs L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MNs L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 170 0 0 {name=l71 lab=nc}
 C {lab_pin.sym} -280 230 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} -320 200 0 0 {name=l73 lab=nr}
 C {lab_pin.sym} -280 200 0 0 {name=l74 lab=vss}
 T {up sink, same ratio, saturated down to 0.3 V} -260 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 400 0 0 {name=MOt L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 400 0 0 {name=MOt L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 370 0 0 {name=l173 lab=vdd}
 C {lab_pin.sym} -580 430 0 0 {name=l174 lab=oc}
 C {lab_pin.sym} -620 400 0 0 {name=l175 lab=pr}
 C {lab_pin.sym} -580 400 0 0 {name=l176 lab=vdd}
-T {keeper tail, two fingers of the diode, so it scales with x ID} -560 380 0 0 0.2 0.2 {}
+T {keeper tail, two units of the diode, so it scales with x ID} -560 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 400 0 0 {name=MOa L=0.5 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 370 0 0 {name=l177 lab=oc}
 C {lab_pin.sym} -280 430 0 0 {name=l178 lab=om}
@@ -230,10 +246,10 @@ C {capa.sym} 2050 -450 0 0 {name=Cw_dump m=1 value=2f footprint=1206 device="cer
 C {lab_pin.sym} 2050 -480 0 0 {name=l145 lab=dump}
 C {lab_pin.sym} 2050 -420 0 0 {name=l146 lab=vss}
 T {20 um} 2065 -460 0 0 0.2 0.2 {}
-C {capa.sym} 2200 -450 0 0 {name=Cw_pr m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 2200 -450 0 0 {name=Cw_pr m=1 value=6f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2200 -480 0 0 {name=l147 lab=pr}
 C {lab_pin.sym} 2200 -420 0 0 {name=l148 lab=vss}
-T {30 um} 2215 -460 0 0 0.2 0.2 {}
+T {60 um} 2215 -460 0 0 0.2 0.2 {}
 C {capa.sym} 2350 -450 0 0 {name=Cw_nr m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2350 -480 0 0 {name=l149 lab=nr}
 C {lab_pin.sym} 2350 -420 0 0 {name=l150 lab=vss}
@@ -286,55 +302,55 @@ C {capa.sym} 2200 -150 0 0 {name=Cw_gn2 m=1 value=1f footprint=1206 device="cera
 C {lab_pin.sym} 2200 -180 0 0 {name=l171 lab=gn2}
 C {lab_pin.sym} 2200 -120 0 0 {name=l172 lab=vss}
 T {10 um} 2215 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 700 0 0 {name=MPdc L=0.5 W=216 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 700 0 0 {name=MPdc L=0.5 W=608 nf=152 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 670 0 0 {name=l195 lab=pa}
 C {lab_pin.sym} -580 730 0 0 {name=l196 lab=pr}
 C {lab_pin.sym} -620 700 0 0 {name=l197 lab=vcp}
 C {lab_pin.sym} -580 700 0 0 {name=l198 lab=vdd}
 T {diode cascode, low-voltage form} -560 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 700 0 0 {name=MPsc L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 700 0 0 {name=MPsc L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 670 0 0 {name=l199 lab=pc}
 C {lab_pin.sym} -280 730 0 0 {name=l200 lab=tp}
 C {lab_pin.sym} -320 700 0 0 {name=l201 lab=vcp}
 C {lab_pin.sym} -280 700 0 0 {name=l202 lab=vdd}
 T {dn source cascode, holds MPs at the diode's VSD} -260 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MPmc L=0.5 W=216 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MPmc L=0.5 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l203 lab=pn}
 C {lab_pin.sym} 20 730 0 0 {name=l204 lab=nr}
 C {lab_pin.sym} -20 700 0 0 {name=l205 lab=vcp}
 C {lab_pin.sym} 20 700 0 0 {name=l206 lab=vdd}
 T {cascode of the copy to the sink mirror} 40 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MNdc L=0.5 W=108 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MNdc L=0.5 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 670 0 0 {name=l207 lab=nr}
 C {lab_pin.sym} 320 730 0 0 {name=l208 lab=na}
 C {lab_pin.sym} 280 700 0 0 {name=l209 lab=vcn}
 C {lab_pin.sym} 320 700 0 0 {name=l210 lab=vss}
 T {sink diode cascode} 340 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=MNsc L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=MNsc L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 670 0 0 {name=l211 lab=tn}
 C {lab_pin.sym} 620 730 0 0 {name=l212 lab=nc}
 C {lab_pin.sym} 580 700 0 0 {name=l213 lab=vcn}
 C {lab_pin.sym} 620 700 0 0 {name=l214 lab=vss}
 T {up sink cascode, holds MNs at the diode's VDS} 640 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 900 0 0 {name=MBp L=1 W=2.67 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 900 0 0 {name=MBp L=1 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 870 0 0 {name=l215 lab=vdd}
 C {lab_pin.sym} -580 930 0 0 {name=l216 lab=vcp}
 C {lab_pin.sym} -620 900 0 0 {name=l217 lab=vcp}
 C {lab_pin.sym} -580 900 0 0 {name=l218 lab=vdd}
-T {cascode bias, a third of a unit for one VSD of margin} -560 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 900 0 0 {name=MBps L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode bias, 14 um for one VSD of margin at the current of MBps} -560 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 900 0 0 {name=MBps L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 870 0 0 {name=l219 lab=vcp}
 C {lab_pin.sym} -280 930 0 0 {name=l220 lab=vss}
-C {lab_pin.sym} -320 900 0 0 {name=l221 lab=nr}
+C {lab_pin.sym} -320 900 0 0 {name=l221 lab=vbn}
 C {lab_pin.sym} -280 900 0 0 {name=l222 lab=vss}
-T {one unit of current for MBp} -260 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MBn L=1 W=1.33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {current for MBp straight from vbn. Fed from nr, the bias had a second, dead state (pr at 0 V, vcp 1.33 V) at ff and VCTRL = 1.14 V.} -260 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MBn L=1 W=2.67 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l223 lab=vcn}
 C {lab_pin.sym} 20 930 0 0 {name=l224 lab=vss}
 C {lab_pin.sym} -20 900 0 0 {name=l225 lab=vcn}
 C {lab_pin.sym} 20 900 0 0 {name=l226 lab=vss}
 T {cascode bias, a third of a unit} 40 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=MBns L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=MBns L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 870 0 0 {name=l227 lab=vdd}
 C {lab_pin.sym} 320 930 0 0 {name=l228 lab=vcn}
 C {lab_pin.sym} 280 900 0 0 {name=l229 lab=pr}
