@@ -81,7 +81,7 @@ C {lab_pin.sym} -580 -130 0 0 {name=l39 lab=rt}
 C {lab_pin.sym} -580 -70 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} -620 -100 0 0 {name=l41 lab=vbn}
 C {lab_pin.sym} -580 -100 0 0 {name=l42 lab=vss}
-T {tail copy, one 6 um finger of the ring's tail. Fingers under 4 um lose up to 25% against vbuf at low current in the models.} -560 -120 0 0 0.2 0.2 {}
+T {tail copy, one 6 um finger of the ring's tail. Narrower fingers carry up to 23% less than their width share at low current in the models.} -560 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=MR0 L=0.5 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -130 0 0 {name=l43 lab=rt}
 C {lab_pin.sym} -280 -70 0 0 {name=l44 lab=vss}
@@ -108,7 +108,7 @@ C {lab_pin.sym} -280 20 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} -280 80 0 0 {name=l60 lab=pc}
 C {lab_pin.sym} -320 50 0 0 {name=l61 lab=pr}
 C {lab_pin.sym} -280 50 0 0 {name=l62 lab=vdd}
-T {dn source, one unit. A single finger or a narrower device does not match a finger of the diode in the models (+10%).} -260 30 0 0 0.2 0.2 {}
+T {dn source, one unit of the diode's 76, each copy of the diode's own 4 um fingers} -260 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 50 0 0 {name=MPm L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 20 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 20 80 0 0 {name=l64 lab=pn}
@@ -127,31 +127,31 @@ C {lab_pin.sym} -280 230 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} -320 200 0 0 {name=l73 lab=nr}
 C {lab_pin.sym} -280 200 0 0 {name=l74 lab=vss}
 T {up sink, same ratio, saturated down to 0.3 V} -260 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 400 0 0 {name=MOt L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 400 0 0 {name=MOt L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 370 0 0 {name=l173 lab=vdd}
 C {lab_pin.sym} -580 430 0 0 {name=l174 lab=oc}
 C {lab_pin.sym} -620 400 0 0 {name=l175 lab=pr}
 C {lab_pin.sym} -580 400 0 0 {name=l176 lab=vdd}
-T {keeper tail, two units of the diode, so it scales with x ID} -560 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 400 0 0 {name=MOa L=0.5 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {keeper tail, eight units of the diode, so it scales with x ID. Its gm holds dump within 3 mV of VCTRL at the top of the lock window.} -560 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 400 0 0 {name=MOa L=0.5 W=256 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 370 0 0 {name=l177 lab=oc}
 C {lab_pin.sym} -280 430 0 0 {name=l178 lab=om}
 C {lab_pin.sym} -320 400 0 0 {name=l179 lab=vctrl}
 C {lab_pin.sym} -280 400 0 0 {name=l180 lab=vdd}
 T {keeper input, VCTRL side, wide and short to keep its tail in saturation up to VDD - 0.9 V} -260 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MOb L=0.5 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MOb L=0.5 W=256 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l181 lab=oc}
 C {lab_pin.sym} 20 430 0 0 {name=l182 lab=dump}
 C {lab_pin.sym} -20 400 0 0 {name=l183 lab=dump}
 C {lab_pin.sym} 20 400 0 0 {name=l184 lab=vdd}
 T {keeper input, follower side} 40 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MOm L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MOm L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l185 lab=om}
 C {lab_pin.sym} 320 430 0 0 {name=l186 lab=vss}
 C {lab_pin.sym} 280 400 0 0 {name=l187 lab=om}
 C {lab_pin.sym} 320 400 0 0 {name=l188 lab=vss}
-T {keeper mirror diode, long for a high gain} 340 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MOo L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {keeper mirror diode, long for a high gain, wide enough for the tail at VCTRL = 0.45 V} 340 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MOo L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l189 lab=dump}
 C {lab_pin.sym} 620 430 0 0 {name=l190 lab=vss}
 C {lab_pin.sym} 580 400 0 0 {name=l191 lab=om}

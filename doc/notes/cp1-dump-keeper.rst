@@ -65,3 +65,7 @@ band 7, top of window       7.2       28.0      -16.9
 The top of the window is VDD - 1.0 V (0.80 V, 0.71 V and 0.89 V). In
 band 0 at the top of the window cp1 carries its smallest current, so a
 given charge at zero phase error gives the largest offset there.
+
+The keeper's tail and input pair were later enlarged to lower its offset at
+the top of the lock window, as given in the note "cp1: static offset at the
+top of the lock window".

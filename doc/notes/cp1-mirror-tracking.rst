@@ -52,3 +52,6 @@ at tt, 1.9% at ss and 7.1% at ff).
 x still rises to 0.0039 to 0.0042 at VCTRL = 0.45 V in band 7, over the
 0.0037 of the pump_x_high row, as it did before the cascodes. The cause was
 not examined.
+
+The cause and its fix are given in the note "cp1: x rising at the bottom of
+the VCTRL range".

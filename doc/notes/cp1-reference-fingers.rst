@@ -21,20 +21,13 @@ The figures are for band 0. x_max missed the pump_x_high row at tt and ss.
 The reference's tail copy was built of narrow fingers (1.29 um in the base,
 0.77 um to 1.03 um in the band fingers), while vbuf's tail and the ring's
 are built of 6 um and 7.2 um fingers. Tail copies were placed beside vbuf in
-band 0 with their drains held at vbuf's tail node, so that only their width
-differed (DC sweep of VCTRL run by hand with the sign-off header,
-schematic). Scaled to vbuf's width, a copy of two 1.29 um fingers carried
-11% less current than vbuf at VCTRL = 0.45 V and 25% less at 1.10 V, where
-the tail's overdrive is smallest. A single 6 um finger stayed within 1.5% of
-vbuf over the whole sweep at tt, ss and ff.
-
-The mirrors had a second error of the same kind. The dn source and the up
-sink were single fingers beside 27-finger diodes. In the models a
-single-finger device does not carry the current of one finger of a wide
-device at the same bias (+10% for the PMOS, -3% for the NMOS, 4 um fingers
-at L = 1 um, op run by hand at tt), and a 4 um device of two 2 um fingers
-was 16% off its 152-finger diode. Devices of two or more fingers of 4 um or
-more match to within 0.1%.
+band 0 with their drains held at vbuf's tail node, so that only their
+fingers differed (DC sweep of VCTRL run by hand with the sign-off header
+and start-up options, schematic). Scaled to vbuf's width, a copy of two
+1.29 um fingers carried 12% less current than vbuf at VCTRL = 0.45 V and
+23% less at 1.10 V, where the tail's overdrive is smallest (tt). A single
+6 um finger stayed within 0.1% of vbuf at tt, 0.8% at ss and 1.0% at ff,
+and copies of 4 um fingers were 3% to 10% low.
 
 2. Fix
 ======
@@ -44,10 +37,12 @@ of the ring's base with band fingers of 1.8, 3.6 and 7.2 um. Its pair device
 copy has band fingers like vbuf's, at twice vbuf's density, which holds its
 tail's drain near vbuf's although the mirror diode keeps the copy's drain
 above VCTRL at the bottom of the range. With the pair copy at vbuf's own
-density, x still rose by 17% at ss in band 0.
+density, x still rose by 17% at ss in band 0 (DC run by hand without
+signoff's start-up options).
 
-Every mirror device is built from units of two 4 um fingers. The PMOS
-diode has 76 units, so that x stays at its former middle. The dn source is
+Every mirror device is built from units of two 4 um fingers, so that each
+copy has exactly its diode's fingers. The PMOS diode has 76 units, so that
+x stays at its former middle. The dn source is
 one unit, the copy into the NMOS mirror 8 units, and the keeper tail 2 units.
 The NMOS diode has 8 units and the up sink one.
 
@@ -58,7 +53,11 @@ with pr at 0 V, vcp at 1.33 V and no dn current, which halved x_min to
 
 The attempts are listed in the following table (x over bands 0, 4 and 7 and
 the usable VCTRL range, and the largest up-dn mismatch, pump testbench
-deck with the sign-off header, schematic).
+deck run by hand, schematic). These runs lacked signoff's start-up options
+(ngbehavior=hsa). Without them the models also gave a single-finger device
+10% more current (PMOS) or 3% less (NMOS) than a finger of a wide device,
+which the mismatch column shows. With the options set, as in every
+sign-off run, single and multiple fingers of one width match exactly.
 
 ==================================================  ========  ==================  ==========
 Attempt                                             Corner    x                   Mismatch
@@ -69,6 +68,9 @@ units of two 4 um fingers                           tt        0.00314 to 0.00357
 units of two 4 um fingers                           ss        0.00316 to 0.00397  1.4%
 pair copy at twice vbuf's density                   ss        0.00316 to 0.00339  1.4%
 ==================================================  ========  ==================  ==========
+
+An NMOS of 2 um fingers at L = 1 um does not load in the models (negative
+Dsub), so the NMOS units keep 4 um fingers.
 
 3. Results
 ==========
