@@ -70,13 +70,13 @@ vh2 o2 vbp 0
 .control
 set noaskquit
 set half = "$&halfvdd"
-echo "dt_ps charge_fc up_ns dn_ns early late hold cp2_fc" > pfd.dat
+echo "dt_ps charge_fc up_ns dn_ns early late hold cp2_fc vbp_mv" > pfd.dat
 
 * End times sit 3.7 ps off the 5 ps grid of the edges. A run whose 20 ps steps
 * land a few ULP short of its end otherwise aborts on a vanishing last step.
 * The charge runs use a 10 ns reference period to keep the bench short. cp2's
 * idle current is taken over 5 ns before the second edge and removed from
-* the 9 ns after it.
+* the 9 ns after it. VBP's peak-to-peak is taken over the same 9 ns.
 
 * phase error sweep, 10 ns reference period
 alterparam period = 10n
@@ -92,11 +92,14 @@ foreach delay 0 5 -5 10 -10 20 -20 50 -50 100 -100 500 -500
   meas tran holdv max v(hold) from=5n to=19.5n
   meas tran idle2 integ i(vh2) from=6n to=11n
   meas tran kick2 integ i(vh2) from=11n to=20n
+  meas tran vbptop max v(vbp) from=11n to=20n
+  meas tran vbpbottom min v(vbp) from=11n to=20n
   let qfc = charge*1e15
   let q2fc = (kick2 - idle2*1.8)*1e15
+  let vbpmv = (vbptop - vbpbottom)*1e3
   let upns = upw*1e9
   let dnns = dnw*1e9
-  echo "$delay $&qfc $&upns $&dnns $&earlyv $&latev $&holdv $&q2fc" >> pfd.dat
+  echo "$delay $&qfc $&upns $&dnns $&earlyv $&latev $&holdv $&q2fc $&vbpmv" >> pfd.dat
 end
 alterparam period = 40n
 
@@ -141,7 +144,7 @@ echo "enable $&upmax $&dnmax" > pfden.dat
 * The kick margin keeps every lock point below VDD - 1.0 V, which is the top
 * of the sweep.
 
-echo "band vctrl dt_ps charge_fc cp2_fc" > pfdoff.dat
+echo "band vctrl dt_ps charge_fc cp2_fc vbp_mv" > pfdoff.dat
 set supplyv = "$&supply"
 alterparam penable = 1
 alterparam period = 10n
@@ -171,9 +174,12 @@ foreach band 0 7
       meas tran idle2 integ i(vh2) from=6n to=11n
       meas tran kick2 integ i(vh2) from=11n to=20n
       meas tran vheld find v(vctrl) at=10n
+      meas tran vbptop max v(vbp) from=11n to=20n
+      meas tran vbpbottom min v(vbp) from=11n to=20n
       let qfc = charge*1e15
       let q2fc = (kick2 - idle2*1.8)*1e15
-      echo "$band $&vheld $delay $&qfc $&q2fc" >> pfdoff.dat
+      let vbpmv = (vbptop - vbpbottom)*1e3
+      echo "$band $&vheld $delay $&qfc $&q2fc $&vbpmv" >> pfdoff.dat
     end
   end
 end

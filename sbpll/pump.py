@@ -123,9 +123,9 @@ def evaluate(points):
 # Phase detector and lock detector
 # -----------------------------------------------------------------------------
 
-PFD_COLUMNS = ["dt_ps", "charge_fc", "up_ns", "dn_ns", "early", "late", "hold", "cp2_fc"]
+PFD_COLUMNS = ["dt_ps", "charge_fc", "up_ns", "dn_ns", "early", "late", "hold", "cp2_fc", "vbp_mv"]
 WINDOW_COLUMNS = ["dt_ps", "early", "late", "hold"]
-OFFSET_COLUMNS = ["band", "vctrl", "dt_ps", "charge_fc", "cp2_fc"]
+OFFSET_COLUMNS = ["band", "vctrl", "dt_ps", "charge_fc", "cp2_fc", "vbp_mv"]
 MAIN_BAND = 4
 LOGIC_HIGH = 0.8
 LINEAR_TOLERANCE = 0.3
@@ -223,7 +223,7 @@ def offset_points(rows):
         fraction = zero["charge_fc"] / (zero["charge_fc"] - other["charge_fc"])
         offset = fraction * other["dt_ps"]
         points.append({"band": band, "vctrl": vctrl, "offset_ps": offset,
-                       "cp2_zero_fc": zero["cp2_fc"],
+                       "cp2_zero_fc": zero["cp2_fc"], "vbp_zero_mv": zero["vbp_mv"],
                        "cp2_lock_fc": zero["cp2_fc"] + fraction * (other["cp2_fc"] - zero["cp2_fc"])})
     return points
 
@@ -272,7 +272,10 @@ def evaluate_pfd(rows, stop, enable, window=(), sweep=()):
     main_offset = offset / -slope
     slope2 = cp2_slope(rows)
     points = [{"band": MAIN_BAND, "vctrl": None, "offset_ps": main_offset, "cp2_zero_fc": zero[0]["cp2_fc"],
+               "vbp_zero_mv": zero[0]["vbp_mv"],
                "cp2_lock_fc": zero[0]["cp2_fc"] + slope2 * main_offset}] + offset_points(sweep)
+    if any(point["vbp_zero_mv"] < 0 for point in points):
+        raise PumpDataError("VBP peak-to-peak below zero")
     flags = list(rows) + [dict(row) for row in window]
     figures = {
         "reset_delay_ps": zero[0]["up_ns"] * 1e3,
@@ -285,6 +288,8 @@ def evaluate_pfd(rows, stop, enable, window=(), sweep=()):
         "cp2_charge_band4_fc": zero[0]["cp2_fc"],
         "cp2_charge_fc": largest([point["cp2_zero_fc"] for point in points]),
         "cp2_lock_charge_fc": largest([point["cp2_lock_fc"] for point in points]),
+        "vbp_zero_pp_band4_mv": zero[0]["vbp_mv"],
+        "vbp_zero_pp_mv": max(point["vbp_zero_mv"] for point in points),
         "enable_low_peak_v": max(enable),
         "lockdet_hold_ns": stop[0],
         "lockdet_holdover_dn_ns": stop[1],
@@ -296,6 +301,7 @@ def evaluate_pfd(rows, stop, enable, window=(), sweep=()):
         where = "band%d_%dmv" % (point["band"], round(point["vctrl"] * 1000))
         figures["static_offset_%s_ps" % where] = point["offset_ps"]
         figures["cp2_charge_%s_fc" % where] = point["cp2_zero_fc"]
+        figures["vbp_zero_pp_%s_mv" % where] = point["vbp_zero_mv"]
     return figures
 
 

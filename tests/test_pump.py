@@ -103,7 +103,7 @@ def test_missing_or_garbled_pump_data(tmp_path):
 # Phase detector data
 # -----------------------------------------------------------------------------
 
-def pfd_rows(slope_fc_per_ps=-2.8e-3, offset=0.3, dead=0, flags=None, bump=1.0, cp2=(2.0, -0.5)):
+def pfd_rows(slope_fc_per_ps=-2.8e-3, offset=0.3, dead=0, flags=None, bump=1.0, cp2=(2.0, -0.5), vbp=30.0):
     """cp1 charge with a dead zone or a gain bump below 25 ps, cp2 charge as (at zero, per ps)"""
     flags = flags or {}
     lines = [PFD_HEADER]
@@ -111,16 +111,19 @@ def pfd_rows(slope_fc_per_ps=-2.8e-3, offset=0.3, dead=0, flags=None, bump=1.0, 
         gain = bump if abs(dt) < 25 else 1.0
         charge = offset + (slope_fc_per_ps * gain * dt if abs(dt) > dead else 0.0)
         early, late = flags.get(dt, (1.8 if dt <= -250 else 0.0, 1.8 if dt >= 250 else 0.0))
-        lines.append("%d %g 0.46 0.46 %g %g 0.01 %g" % (dt, charge, early, late, cp2[0] + cp2[1] * dt))
+        lines.append("%d %g 0.46 0.46 %g %g 0.01 %g %g" % (dt, charge, early, late, cp2[0] + cp2[1] * dt,
+                                                          vbp + abs(dt) * 0.1))
     return lines
 
 
-def sweep_rows(points, errors=(-60, 0, 60)):
-    """runs at -60, 0 and +60 ps for each (band, vctrl, cp1 offset in ps, cp1 fC/ps, cp2 at zero, cp2 fC/ps)"""
+def sweep_rows(points, errors=(-60, 0, 60), vbp=None):
+    """runs at -60, 0 and +60 ps for each (band, vctrl, cp1 offset in ps, cp1 fC/ps, cp2 at zero, cp2 fC/ps),
+    with VBP's peak-to-peak at zero error from vbp, one value per point"""
     lines = [" ".join(pump.OFFSET_COLUMNS)]
-    for band, vctrl, offset, slope, cp2, slope2 in points:
+    for number, (band, vctrl, offset, slope, cp2, slope2) in enumerate(points):
         for dt in errors:
-            lines.append("%d %g %d %g %g" % (band, vctrl, dt, slope * (dt - offset), cp2 + slope2 * dt))
+            ripple = (vbp[number] if vbp else 20.0) + abs(dt) * 0.5
+            lines.append("%d %g %d %g %g %g" % (band, vctrl, dt, slope * (dt - offset), cp2 + slope2 * dt, ripple))
     return lines
 
 
@@ -128,9 +131,9 @@ SWEEP = [(0, 0.45, 20, -4e-3, 5.0, -0.9), (0, 0.84, 40, -0.5e-3, -3.0, -0.2),
          (7, 0.45, -10, -9e-3, 1.0, -2.0), (7, 0.84, -30, -1e-3, 2.0, -0.4)]
 
 
-def evaluate(tmp_path, rows=None, sweep=None, window=()):
+def evaluate(tmp_path, rows=None, sweep=None, window=(), vbp=None):
     rows = pump.read_table(write(tmp_path / "pfd.dat", rows or pfd_rows()), pump.PFD_COLUMNS)
-    sweep = pump.read_table(write(tmp_path / "pfdoff.dat", sweep_rows(sweep or SWEEP)), pump.OFFSET_COLUMNS)
+    sweep = pump.read_table(write(tmp_path / "pfdoff.dat", sweep_rows(sweep or SWEEP, vbp=vbp)), pump.OFFSET_COLUMNS)
     return pump.evaluate_pfd(rows, [1.9, 2.0, 0.0], [0.01, 0.02], window, sweep)
 
 
@@ -148,6 +151,24 @@ def test_pfd_known_answer(tmp_path):
     assert figures["cp2_lock_charge_fc"] == pytest.approx(-23.0)
     assert figures["lockdet_wrong_flags"] == 0
     assert figures["lockdet_hold_ns"] == pytest.approx(1.9)
+    assert figures["vbp_zero_pp_band4_mv"] == pytest.approx(30.0)
+    assert figures["vbp_zero_pp_mv"] == pytest.approx(30.0)
+    assert figures["vbp_zero_pp_band0_450mv_mv"] == pytest.approx(20.0)
+
+
+def test_vbp_ripple_worst_either_order(tmp_path):
+    for vbp in ((45.0, 12.0, 3.0, 8.0), (3.0, 8.0, 12.0, 45.0)):
+        figures = evaluate(tmp_path, vbp=vbp)
+        assert figures["vbp_zero_pp_mv"] == pytest.approx(45.0)
+    figures = evaluate(tmp_path, rows=pfd_rows(vbp=60.0), vbp=(45.0, 12.0, 3.0, 8.0))
+    assert figures["vbp_zero_pp_mv"] == pytest.approx(60.0)
+
+
+def test_vbp_ripple_below_zero_fails(tmp_path):
+    with pytest.raises(pump.PumpDataError):
+        evaluate(tmp_path, rows=pfd_rows(vbp=-5.0))
+    with pytest.raises(pump.PumpDataError):
+        evaluate(tmp_path, vbp=(10.0, -40.0, 3.0, 8.0))
 
 
 def test_static_offset_worst_either_order(tmp_path):
