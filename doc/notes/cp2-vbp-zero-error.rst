@@ -30,18 +30,24 @@ band 7, 0.45 V                  19.1      21.8      21.9
 band 7, top of the window       25.3      25.0      23.6
 ==============================  ========  ========  ========
 
+The worst point at ss is band 0 in the middle of the window (37.9 mV).
+
 3. Cause
 ========
 
 A run of the testbench's zero-error point in band 0 at 0.45 V (tt, sign-off
-header and start-up options, schematic) shows a single spike at the start
-of each pulse pair. up and dn cross mid supply 9 ps apart (up first), and
+header and start-up options, schematic) shows its largest spike at the
+start of each pulse pair. up and dn cross mid supply 9 ps apart (up first), and
 about 40 ps later cp2 sends 145 uA into VBP and then draws 111 uA out of
 it. VBP rises by 32 mV at 12.62 ns and falls 10 mV below its rest at
 12.74 ns. The end of the pulse pair gives a second spike (+20 mV, -5 mV),
-and from 13.6 ns VBP stays within 0.2 mV of its rest. So the source arm of cp2 takes
-over out before the sink arm at the turn-on, although dn arrives later,
-and the charge of that handover, not cp2's net charge (2 fC), sets the
-disturbance. Matching the turn-on of cp2's two arms was not attempted.
+and from 13.6 ns VBP stays within 0.2 mV of its rest.
 
-The worst point at ss is band 0 in the middle of the window (37.9 mV).
+The up arm hands over (su crossing sub) 6 ps before the dn arm (sdb crossing
+sd), which alone would pull VBP down first. VBP rises first, so the spike
+more likely comes through the switches' gate overlap on out, where su rises
+fast through its strong pull-up while sdb falls slowly through its weak
+pull-down. This was not verified. Widening the four driver pull-downs from
+0.42 um to 2 um (same run) left the peak-to-peak at 41 mV and only moved the
+spike. The net charge per cycle (2 fC) is small against the charge of this
+spike (145 uA for about 40 ps, or 6 fC), so the cp2_charge row does not see it.
