@@ -43,11 +43,12 @@ it. VBP rises by 32 mV at 12.62 ns and falls 10 mV below its rest at
 12.74 ns. The end of the pulse pair gives a second spike (+20 mV, -5 mV),
 and from 13.6 ns VBP stays within 0.2 mV of its rest.
 
-The up arm hands over (su crossing sub) 6 ps before the dn arm (sdb crossing
-sd), which alone would pull VBP down first. VBP rises first, so the spike
-more likely comes through the switches' gate overlap on out, where su rises
-fast through its strong pull-up while sdb falls slowly through its weak
-pull-down. This was not verified. Widening the four driver pull-downs from
-0.42 um to 2 um (same run) left the peak-to-peak at 41 mV and only moved the
-spike. The net charge per cycle (2 fC) is small against the charge of this
-spike (145 uA for about 40 ps, or 6 fC), so the cp2_charge row does not see it.
+The up arm hands over (su crossing sub) 6 ps before the dn arm (sdb
+crossing sd), which alone would pull VBP down first. VBP rises first, so
+the spike more likely comes through the switches' gate overlap on out,
+where su rises fast through its strong pull-up while sdb falls slowly
+through its weak pull-down. This was not verified. Widening the four driver
+pull-downs from 0.42 um to 2 um (same run) left the peak-to-peak at 41 mV
+and only moved the spike. The net charge per cycle (2 fC) is small against
+the charge of this spike (145 uA for about 40 ps, or 6 fC), so the
+cp2_charge row does not see it.
