@@ -21,3 +21,5 @@ The whole transistor lock run takes 2123 CPU seconds at tt, so ss and ff take th
 
 * ss: the settling run with the reference 3 ns late locks only at cycle 31, and the ten-cycle check run with the reference 0.2 ns early gives a first error of -0.023 ns, outside the 0 to step + 0.3 ns that the bench allows the early sign, so the bench exits before its figures count.
 * ff: the fallback's alignment run holds VCTRL at 1.36 V instead of the 0.79 V it starts from, so the behavioural oscillator sits above its stop point and no fb edge comes.
+
+Both causes were mended afterwards. The ff operating point needed more Newton iterations, and the reference edge is now placed so that the step lands at the PFD rather than at the source, as the loop corners note records. The ss relock was held off by cp2's finger switches leaking into C1, which the holdover leakage note records with its fix.
