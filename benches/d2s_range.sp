@@ -11,7 +11,7 @@
 * ----------------------------------------------------------------------------
 vdd      vdd      0        {vdd}
 
-* VBN comes from biasgen at the preset VCTRL (4/12 of vdd), the middle of the
+* VBN comes from biasgen at the preset VCTRL (5/14 of vdd), the middle of the
 * window where the lock point lies. VBP is held by a source through vbuf's
 * output resistance so that it can be raised above its lock value.
 vctl     vctl_src 0        {vc}
@@ -47,7 +47,7 @@ set noaskquit
 option numdgt=7
 
 let vd    = vsupply
-let vctl  = vd / 3
+let vctl  = vd * 5 / 14
 let coarse = 0.04
 let fine   = 0.01
 let vmax  = 1.30

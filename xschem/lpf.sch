@@ -47,10 +47,10 @@ C {lab_pin.sym} 2780 540 0 0 {name=l30 lab=preset}
 C {lab_pin.sym} 2820 570 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 2820 540 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 100 760 0 0 {name=R1 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 100 730 0 1 {name=l33 lab=rtop}
+C {lab_pin.sym} 100 730 0 1 {name=l33 lab=rd0}
 C {lab_pin.sym} 100 790 0 1 {name=l34 lab=rd1}
 C {lab_pin.sym} 80 760 0 0 {name=l35 lab=vss}
-T {12 equal units of about 390 ohm. The tap at 4/12 vdd puts vctrl near the middle of the kick-limited window, 0.60 V at tt} 170 720 0 0 0.2 0.2 {}
+T {14 equal units of about 390 ohm. The tap at 5/14 vdd (0.64 V at tt) leaves the search's band within 9% of its target at tt and ss. At ff band 0 still runs 34% fast at N = 16. Band 0's kick margin does not depend on the tap} 170 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 760 0 0 {name=R2 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 730 0 1 {name=l36 lab=rd1}
 C {lab_pin.sym} 1000 790 0 1 {name=l37 lab=rd2}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1900 1230 0 1 {name=l64 lab=rd11}
 C {lab_pin.sym} 1880 1200 0 0 {name=l65 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2800 1200 0 0 {name=R12 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 1170 0 1 {name=l66 lab=rd11}
-C {lab_pin.sym} 2800 1230 0 1 {name=l67 lab=rbot}
+C {lab_pin.sym} 2800 1230 0 1 {name=l67 lab=rd12}
 C {lab_pin.sym} 2780 1200 0 0 {name=l68 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1420 0 0 {name=MSW L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1390 0 1 {name=l69 lab=vctrl}
@@ -165,3 +165,19 @@ C {capa.sym} 100 2300 0 0 {name=Cw_rd11 m=1 value=0.5f footprint=1206 device="wi
 C {lab_pin.sym} 100 2270 0 1 {name=l103 lab=rd11}
 C {lab_pin.sym} 100 2330 0 1 {name=l104 lab=vss}
 T {divider, about 5 um} 140 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 2520 0 0 {name=R13 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 2490 0 1 {name=l105 lab=rtop}
+C {lab_pin.sym} 1000 2550 0 1 {name=l106 lab=rd0}
+C {lab_pin.sym} 980 2520 0 0 {name=l107 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1900 2520 0 0 {name=R14 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1900 2490 0 1 {name=l108 lab=rd12}
+C {lab_pin.sym} 1900 2550 0 1 {name=l109 lab=rbot}
+C {lab_pin.sym} 1880 2520 0 0 {name=l110 lab=vss}
+C {capa.sym} 100 2740 0 0 {name=Cw_rd0 m=1 value=0.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 100 2710 0 1 {name=l111 lab=rd0}
+C {lab_pin.sym} 100 2770 0 1 {name=l112 lab=vss}
+T {divider, about 5 um} 140 2700 0 0 0.2 0.2 {}
+C {capa.sym} 1000 2740 0 0 {name=Cw_rd12 m=1 value=0.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 2710 0 1 {name=l113 lab=rd12}
+C {lab_pin.sym} 1000 2770 0 1 {name=l114 lab=vss}
+T {divider, about 5 um} 1040 2700 0 0 0.2 0.2 {}
