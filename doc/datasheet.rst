@@ -9,7 +9,7 @@ sbpll multiplies a 25 MHz reference by N = 16 to 28 to clock the sampling of a d
 
 The ring's tails take their current from VBP inside the ring. A PFET copy of two load units, gated by VBP, feeds an NFET diode of two tail units whose gate drives every tail of the four stages. The ring's current is then the replica's current at VBP, so a kick from the second pump moves the ring along its own tuning curve, and the proportional gain acts on the ring's whole gain from VCTRL. With the tails on VBN, a kick on VBP alone moved the frequency by only 0.38 of the same step on VCTRL, and a kick of more than about 60 mV reversed it. biasgen, vbuf and both pumps keep VBN.
 
-C1 (14.4 pF, five MIM units) is returned to vdd. The ring's symmetric PMOS loads see VDD - VCTRL, so a capacitor to vdd holds the ring's speed when the supply moves. While preset is high, C1 is held at the tap at 4/12 of VDD of a res_high_po divider (0.60 V at tt), near the middle of the usable window.
+C1 (14.4 pF, five MIM units) is returned to vdd. The ring's symmetric PMOS loads see VDD - VCTRL, so a capacitor to vdd holds the ring's speed when the supply moves. While preset is high, C1 is held at the tap at 5/14 of VDD of a res_high_po divider (0.64 V at tt), so that the band the search keeps runs within 9% of its target at tt and ss. The band fingers of cp2 take VCTRL through transmission gates whose PFETs have L = 0.5 um, so an idle finger does not leak into C1 at 125 °C.
 
 A three-bit band code switches fingers of 0.75, 1.5 and 3 units over a base of 2.5 units in the ring, vbuf and both pumps, so that the step between adjacent band centres is at most about a quarter of the centre frequency. The replica in biasgen has a fixed 4 units, because it sets the current density of one unit whatever the band. Fingers are switched at their gates only, so no switch lies in the signal path, and x and y hold in every band.
 
@@ -297,7 +297,7 @@ Every case also checks that arm and pump_en are low and preset is high in every 
 4. Loop parameters
 ==================
 
-The model bench measures every block at the corner (each band's tuning curve, the ring's gain from VBP alone, x, y, the 1/gm of vbuf, the VBP pole, C1, the PFD's reset and the divider's delay, and the leakage into C1), fits the sampled loop L(z) = a/(z-1) + b z/(z-1)^2 to them, and sweeps every band and divide ratio whose target lies on that band's curve. Its fit at each corner on the schematic (``signoff sim signoff/sbpll.toml model``, before the sign-off run of Section 5) is given in the following table.
+The model bench measures every block at the corner (each band's tuning curve, the ring's gain from VBP alone, x, y, the 1/gm of vbuf, the VBP pole, C1, the PFD's reset and the divider's delay, each band's leakage into C1, and the VBP at which each band's ring and d2s stop), fits the sampled loop L(z) = a/(z-1) + b z/(z-1)^2 to them, and sweeps every band and divide ratio whose lock point lies in that band's VCTRL window. The window runs from the replica's floor (0.45 V) to the stop less the full kick and 0.1 V. The bench also works out the band that the controller's search keeps for each N from the fitted curves, and fails if its lock point leaves the window. The fit at each corner on the schematic (``signoff sim signoff/sbpll.toml model``, present cells) is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -307,49 +307,41 @@ The model bench measures every block at the corner (each band's tuning curve, th
      - tt
      - ss
      - ff
-   * - x = ICP1 / ID
-     - 0.00326
-     - see Section 5
-     - 0.00297
-   * - y = ICP2 / ID
+   * - x = ICP1 / ID, mean over the bands and grid
+     - 0.00311
+     - 0.00313
+     - 0.00281
+   * - y = ICP2 / ID, mean over the bands and grid
      - 0.340
-     - see Section 5
+     - 0.343
      - 0.307
-   * - C1
-     - 14.27 pF
-     - see Section 5
-     - 12.64 pF
-   * - VBP pole
-     - 336 ps
-     - see Section 5
-     - 311 ps
-   * - Leakage into C1 at holdover
-     - 0.41 nA
-     - see Section 5
-     - 0.05 nA
-   * - Proportional gain a, over every band and N
+   * - Window top, band 0 to band 7
+     - 0.766 to 0.991 V
+     - 0.733 to 0.953 V
+     - 0.929 to 1.122 V
+   * - Proportional gain a, in the windows
      - 0.229 to 0.336
-     - see Section 5
+     - 0.177 to 0.333
      - 0.113 to 0.264
-   * - Integral gain b, over every band and N
-     - 0.0109 to 0.0250
-     - see Section 5
-     - 0.0026 to 0.0194
-   * - fref / bandwidth, over every band and N
-     - 13.6 to 19.2
-     - see Section 5
-     - 16.9 to 40.9
+   * - Integral gain b, in the windows
+     - 0.0105 to 0.0239
+     - 0.0077 to 0.0178
+     - 0.0030 to 0.0184
+   * - fref / bandwidth, in the windows
+     - 13.7 to 19.3
+     - 13.7 to 24.5
+     - 17.1 to 39.9
    * - Greatest peaking
-     - 1.80 dB
-     - see Section 5
-     - 2.38 dB
+     - 1.74 dB
+     - 1.61 dB
+     - 2.29 dB
 
-cp2 is drawn at yr = 0.35 of a ring stage, between the 0.30 that the review of the loop plan found for the lowest lock points and the 0.44 that gives a = 0.27 at the 700 MHz lock point at tt. With the gain now acting on the whole ring, a kick of about 0.08 V gives a = 0.25. At ff the lowest lock points of band 0 sit at low VCTRL, where the ring's gain falls, so a and b both drop and the bandwidth falls below fref/30. That case is open.
+cp2 is drawn at yr = 0.35 of a ring stage, between the 0.30 that the review of the loop plan found for the lowest lock points and the 0.44 that gives a = 0.27 at the 700 MHz lock point at tt. With the gain acting on the whole ring, a kick of about 0.08 V gives a = 0.25. At ff band 7 reaches down to its lowest targets only near the top of its window, where the ring's gain from VBP falls, so a drops to 0.12 and the bandwidth falls to fref/39.9 at N = 20, and the peaking reaches 2.29 dB at N = 28. A larger C1 lowers the peaking but lengthens the settling tail and the cold start, as the loop dynamics note records.
 
 5. Results
 ==========
 
-Every figure below comes from the schematic with estimated wire loads, printed by the sign-off run of ``.ci/run`` on a fresh clone of the commit that brought the pending list to the rebuilt core. The rows on cold start, relock, bandwidth and peaking come from the sampled model fitted at each corner. A dash marks a run that gave no figure, for the reason on the sign-off pending list. The rows of the specification are given in the following table.
+Every figure below comes from the schematic with estimated wire loads. The tuning, duty and duty monitor rows were printed by the sign-off run of ``.ci/run`` on a fresh clone of commit ad91869, with the same ring, d2s, outbuf and dutymon as now. The model and loop rows come from ``signoff sim`` runs of those benches at tt, ss and ff on the present cells. The rows on cold start, relock, bandwidth and peaking come from the sampled model fitted at each corner. The rows of the specification are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -381,27 +373,27 @@ Every figure below comes from the schematic with estimated wire loads, printed b
      - tuning
    * - Cold start with band search (model)
      - at most 10 us
-     - 7.21 us
-     - -
-     - 6.49 us
+     - 8.73 us
+     - 9.21 us
+     - 9.09 us
      - model
    * - Relock after a 5 us reference loss (model)
      - at most 2 us
-     - 0.80 us
-     - -
+     - 0.76 us
+     - 0.84 us
      - 0.72 us
      - model
-   * - fref over closed-loop bandwidth, every band and N (model)
+   * - fref over closed-loop bandwidth, every band and N in its window (model)
      - 12 to 30
-     - 13.6 to 19.2
-     - -
-     - 16.9 to 40.9
+     - 13.7 to 19.3
+     - 13.7 to 24.5
+     - 17.1 to 39.9
      - model
-   * - Greatest peaking, every band and N (model)
+   * - Greatest peaking, every band and N in its window (model)
      - at most 2 dB
-     - 1.80 dB
-     - -
-     - 2.38 dB
+     - 1.74 dB
+     - 1.61 dB
+     - 2.29 dB
      - model
    * - Output duty cycle, 20 mismatch samples, 400 and 700 MHz
      - 47 to 53%
@@ -421,23 +413,23 @@ Every figure below comes from the schematic with estimated wire loads, printed b
      - 55.74, 55.26%
      - 55.63, 55.20%
      - dutymon
-   * - Lock cycle, 3 ns step of either sign, N = 28, 700 MHz
+   * - Lock cycle, 3 ns step of either sign, N = 28, 700 MHz (settling runs)
      - at most 30
-     - 23 (late 22, early 23)
-     - 31 (settling run)
-     - -
+     - 24 (late 20, early 24)
+     - 27 (late 27, early 26)
+     - 27 (late 27, early 27)
      - loop
-   * - Supply power of the locked loop
+   * - Supply power of the locked loop (check runs on transistors)
      - at most 28 mW
-     - 11.64 mW
-     - 
-     - 
+     - 11.86 mW
+     - 11.20 mW
+     - 11.83 mW
      - loop
-   * - Model against the loop, share of the step
+   * - Model against the settling runs, share of the step
      - at most 20%
-     - 14.4%
-     - 9.1% (settling runs, bench failed its check run)
-     - -
+     - 9.3%
+     - 8.7%
+     - 9.8%
      - loop
    * - Self-checking logic bench, failed cases
      - 0
@@ -452,9 +444,9 @@ Every figure below comes from the schematic with estimated wire loads, printed b
      - 
      - reset
 
-The tt lock runs are the whole transistor loop. ss and ff take the two-run arrangement of the specification, because a whole transistor run takes 2123 CPU seconds at tt. The block budgets and the own rows of the project are judged by the same run, and their figures are in the design review's table of runs.
+The loop bench takes the specification's two-run arrangement at every corner, because a whole transistor run takes about 2200 CPU seconds at tt. The settling runs keep the pfd, lockdet, both pumps, lpf, biasgen and vbuf as transistors and replace the ring, d2s, outbuf and divider by an oscillator model fitted at the corner. Ten reference cycles on transistors alone, started in lock with the reference 0.2 ns either side, then show N clock edges in every fb period and a correction of the right sign, and give the power. The reference's source edge is placed ahead by the delay of its kit buffer (0.19, 0.22 and 0.16 ns at tt, ss and ff), so that the step lands exactly at the PFD. VBP peaks 0.22 to 0.27 V below the stop point of its own corner, and the longest run took 987 CPU seconds (ff). The whole transistor run is ``make loop-full``, outside CI, and its last run is recorded in the loop whole-run note. The block budgets and the own rows of the project are judged by the same runs, and their figures are in the design review's table of runs.
 
 6. Open items
 =============
 
-The model's rows at ss and ff, the lock runs at ss and ff, the jitter estimate, the controller's flow, the stretch rows and the parts not built yet stand on the sign-off pending list with their reasons. The slow and cold crossing (ss, 1.71 V, -40 °C) stops the ring above VCTRL of about 0.6 V and saturates the replica bias, as the crossings note records. Every design failure met so far has its own design note.
+The bandwidth and peaking rows at ff, the jitter estimate, the controller's flow, the stretch rows and the parts not built yet stand on the sign-off pending list with their reasons. At ff band 0 runs at about 520 MHz at the preset, so a cold start at N = 16 to 18 sets cal_fail although the loop locks. VBP moves by 93 to 122 mV over the ten-cycle check runs, against the project's own 20 mV row, because cp2 disturbs VBP at every reference edge. The slow and cold crossing (ss, 1.71 V, -40 °C) stops the ring above VCTRL of about 0.6 V and saturates the replica bias, as the crossings note records. Every design failure met so far has its own design note.

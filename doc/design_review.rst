@@ -298,22 +298,22 @@ The runs that cover the cases above, and their results on the schematic, are giv
      - FERR reads +51 and +127 at +5% and +25%, and -51 and -128 at -5% and -25%. The planted wrap of tests/faults/ferr_wraps.patch reads 0 at both ±25% points and fails both cases.
    * - L-1, P-2, Q-4
      - model, tt ss ff
-     - With the ring following VBP, a runs from 0.229 to 0.336 and b from 0.011 to 0.025 over every band and N at tt, with 1.80 dB of peaking and fref/13.6 to fref/19.2. At ff the lowest lock points of band 0 give a = 0.11 and b = 0.0026, so the peaking is 2.38 dB and the bandwidth falls to fref/40.9. At ss the bench stops on its relock scenario (pending).
+     - With the ring following VBP, a runs from 0.229 to 0.336 and b from 0.0105 to 0.024 over every band and N in its window at tt, with 1.74 dB of peaking and fref/13.7 to fref/19.3, and ss gives 1.61 dB and fref/13.7 to fref/24.5. At ff band 7 near the top of its window gives a = 0.12, so the bandwidth falls to fref/39.9 and the peaking reaches 2.29 dB (pending, present cells).
    * - L-2, P-1, Q-1
      - kick, tt ss ff; loop, tt
-     - The kick margin is 0.14, 0.14 and 0.20 V (tt, ss, ff, signoff sim before the sign-off run). In the whole transistor loop at tt VBP peaks at 0.884 V against the 1.102 V at which the oscillator stops, and both step signs lock (cycles 22 and 23).
+     - The kick margin is 0.14, 0.14 and 0.20 V (tt, ss, ff, present cells and the 5/14 preset). In the settling runs VBP peaks 0.22, 0.25 and 0.27 V below the stop point of its corner, and both step signs lock at every corner.
    * - L-3
      - pfd, tt ss ff; loop, tt
-     - cp2 puts 1.98, -9.13 and 2.53 fC on VBP per cycle at zero phase error, within the ±10 fC row. VBP still moves by 45 to 50 mV peak to peak in the locked tt runs, over the project's 20 mV row (pending).
+     - cp2 puts 2.0, -9.1 and 2.5 fC on VBP per cycle at zero phase error, within the ±10 fC row, but spikes VBP by 38 to 43 mV at each reference edge. VBP moves by 93 to 122 mV over the ten-cycle check runs and by 48 mV in the whole transistor run at tt, over the project's 20 mV row (pending).
    * - L-4
      - pfd, tt ss ff
-     - The static offset is -45.7, 26.3 and -109.7 ps. The ff figure, in band 0 at the top of the window, misses the ±100 ps row (pending).
+     - After cp1's reference was rebuilt from the ring's own finger widths and its keeper widened, the static offset is -33, 22 and -81 ps (tt, ss, ff), within the ±100 ps row.
    * - L-6
      - duty, 20 samples, tt ss ff; dutymon, tt ss ff
      - Duty from the ring, d2s and outbuf lies within 49.4 to 51.9%, 49.8 to 52.7% and 49.1 to 51.5%. The duty monitor fed from outbuf trips at 45.2 to 45.7% and 55.2 to 55.8%.
    * - L-7
      - loop, tt
-     - Late and early runs lock at cycles 22 and 23 with 11.64 mW, and the model differs from them by at most 14.4% of the step. At ss the settling runs lock at cycles 31 and 23, and the ten-cycle check run fails the early sign's first-error rule (-0.023 ns for a 0.2 ns step), so that bench fails (pending).
+     - With the reference's source edge placed ahead by its buffer's delay, the settling runs lock at cycles 20 and 24 (tt), 27 and 26 (ss) and 27 and 27 (ff), every check run shows N clock edges a period and a correction of the right sign, and the model differs from the settling runs by at most 9.3, 8.7 and 9.8% of the step.
    * - L-8
      - biasgen_startup, tt ss ff
      - VBN ends 0.23, 0.23 and 0.25% from the DC value of the same bias at the preset, with 83, 77 and 102 clock edges in the last 100 ns.
@@ -322,13 +322,13 @@ The runs that cover the cases above, and their results on the schematic, are giv
      - The divider counts every N at 1.3 times band 7's top of the same corner (1718, 1471 and 2141 MHz), and the first fb edge moves by 0.917 VCO periods over the release phases.
    * - L-10
      - loop, tt ss ff
-     - A whole transistor lock run at tt takes 2123 CPU seconds, over the 1800 s row (pending), so ss and ff take the two-run arrangement, whose longest run took 586 s at ss.
+     - A whole transistor lock run at tt takes about 2200 CPU seconds, so every corner takes the two-run arrangement, whose longest run took 613, 548 and 987 CPU seconds (tt, ss, ff). The whole run is make loop-full, outside CI.
    * - Q-2
      - tuning, tt ss ff
      - The least overlap of adjacent bands is 85.6, 87.4 and 95.2%, and every band covers its part of 400 to 700 MHz.
    * - Q-3
      - model, tt ff
-     - Cold start takes 7.21 and 6.49 us. At ss a cold start at N = 16 took 11.7 us in a model run before the sign-off run (pending).
+     - Cold start takes 8.73, 9.21 and 9.09 us and relock 0.76, 0.84 and 0.72 us (tt, ss, ff) with the preset at 5/14 of VDD and cp2's finger switches at L = 0.5 um. At ff a cold start at N = 16 to 18 sets cal_fail although it locks.
    * - Q-6
      - loop, tt
-     - The locked loop draws 11.64 mW at 700 MHz.
+     - The locked loop draws 11.86, 11.20 and 11.83 mW at 700 MHz in the transistor check runs (tt, ss, ff).

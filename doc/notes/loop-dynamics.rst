@@ -225,3 +225,46 @@ The cold start at ss (9.97 us) meets its row by 0.03 us. With every point's leak
 scaled to the 2 nA budget, the scenarios of the final state on the same ss fit give a
 worst cold start of 9.81 us (N = 16 on the fitted curves, where the leakage had helped
 to pull band 0 down) and a worst relock of 0.88 us (outside the bench).
+
+5. Leakage and preset mended
+============================
+
+The leakage into C1 at ss came from cp2's finger switches, whose PFETs now have
+L = 0.5 um (holdover leakage note). With that change and cp1's rebuilt reference, the
+model bench at ss gave a relock of 0.84 us and a cold start of 10.37 us (``signoff sim
+signoff/sbpll.toml loop model kick --corner tt,ss,ff``, schematic). The cold start now
+missed by the preset alone. The 4/12 tap left band 0 at 451 MHz at ss, 480 MHz at tt and
+585 MHz at ff, so N = 16 started 12.7%, 19.9% and 46% fast, and the slow pole of band 0
+(b / a = 0.026 a cycle at ss) set the time.
+
+The preset was swept in the controller's scenarios on the fits of that run (Icarus and
+cocotb around the model, outside the bench). The worst cold starts are given in the
+following table.
+
+=========  ========  ========  ========
+Tap        tt        ss        ff
+=========  ========  ========  ========
+4/12       9.45 us   10.37 us  9.45 us
+0.35       8.97 us   9.49 us   9.17 us
+5/14       8.61 us   9.09 us   9.09 us
+0.375      7.89 us   9.65 us   8.85 us
+5/12       7.93 us   9.09 us   7.41 us
+=========  ========  ========  ========
+
+The kick bench holds band 0 at 400 MHz less 9% whatever the preset, and only the
+other bands' lowest lock points rise with it, so band 0's kick margin stays at 0.14 V
+while band 1's falls by about the preset's rise. The tap is now 5/14 of VDD (14 units).
+The model bench then gave the figures in the following table (``signoff sim
+signoff/sbpll.toml model kick biasgen_startup d2s_range --corner tt,ss,ff``, schematic).
+
+======  ===============  ==========  =======  ==========  ============
+Corner  fref / BW        Peaking     Cold     Relock      Kick margin
+======  ===============  ==========  =======  ==========  ============
+tt      13.7 to 19.3     1.74 dB     8.73 us  0.76 us     0.14 V
+ss      13.7 to 24.5     1.61 dB     9.21 us  0.84 us     0.14 V
+ff      17.1 to 39.9     2.29 dB     9.09 us  0.72 us     0.20 V
+======  ===============  ==========  =======  ==========  ============
+
+At ff band 0 still runs at about 520 MHz at the preset, so a cold start at N = 16 to 18
+sets cal_fail (residual 19 to 34%) although the loop locks. The peaking and the low
+bandwidth at ff remain, as Section 4 gives.
