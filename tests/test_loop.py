@@ -19,6 +19,16 @@ VDD = 1.8
 # Sampled gains
 # -----------------------------------------------------------------------------
 
+
+def signoff_files(tmp_path, vdd, corner):
+    """A header, a netlist and the environment that signoff gives a bench."""
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+                   "SIGNOFF_VDD": vdd, "SIGNOFF_CORNER": corner}
+    return header, netlist, environment
+
 def test_gains_of_known_values():
     # 1 GHz/V, 7 uA, 770 uA, 250 ohm, 23 pF at 700 MHz from 25 MHz
     a, b = loopgain.gains(-1e9, 7e-6, 770e-6, 250, 23e-12, 700e6, 25e6)
@@ -399,11 +409,8 @@ def test_preset_is_read_at_time_zero():
 
 
 def test_every_lock_run_allows_the_operating_point_its_iterations(tmp_path):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    setting = spice.Setting({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
-                             "SIGNOFF_VDD": "1.89", "SIGNOFF_CORNER": "ff"})
+    header, netlist, environment = signoff_files(tmp_path, "1.89", "ff")
+    setting = spice.Setting(environment)
     point = {"band": 4, "vctrl": 0.791261, "vbp": 0.790923, "vbn": 0.850131}
     for behavioural, core in (((), None), ((), "* settling core\n"), (("pfd",), None)):
         _, _, _, files = loop.lock_task(setting, behavioural, point, None, "run", 60.0, 90.0, True, core)
@@ -426,11 +433,8 @@ def fake_delay_run(monkeypatch, tmp_path, log):
 
     monkeypatch.setattr(loop.spice, "start", start)
     monkeypatch.setattr(loop.spice, "finish", lambda job: spice.Result(log, 4.0, 4.5))
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    setting = spice.Setting({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
-                             "SIGNOFF_VDD": "1.71", "SIGNOFF_CORNER": "ss"})
+    header, netlist, environment = signoff_files(tmp_path, "1.71", "ss")
+    setting = spice.Setting(environment)
     return setting, started
 
 
@@ -492,12 +496,9 @@ def test_locked_figures_name_their_runs(capsys):
 
 
 def test_fallback_is_the_default_and_takes_no_behavioural_block(monkeypatch, tmp_path, capsys):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path),
-                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
-        monkeypatch.setenv(name, str(value))
+    _, _, environment = signoff_files(tmp_path, "1.8", "tt")
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
     assert loop.main(["--behavioural", "ring"]) == 1
     assert "--behavioural needs --whole" in capsys.readouterr().err
 
@@ -507,11 +508,8 @@ def test_both_signs_are_run():
 
 
 def test_setup_carries_the_parameters(tmp_path):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    setting = spice.Setting({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
-                             "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"})
+    header, netlist, environment = signoff_files(tmp_path, "1.8", "tt")
+    setting = spice.Setting(environment)
     text = loop.setup_text(setting, (), {"band": 4, "vc": 0.75})
     assert f".include {header}" in text and f".include {netlist}" in text
     assert ".param band=4 vc=0.75" in text
