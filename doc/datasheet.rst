@@ -297,7 +297,7 @@ Every case also checks that arm and pump_en are low and preset is high in every 
 4. Loop parameters
 ==================
 
-The model bench measures every block at the corner (each band's tuning curve, the ring's gain from VBP alone, x, y, the 1/gm of vbuf, the VBP pole, C1, the PFD's reset and the divider's delay, each band's leakage into C1, and the VBP at which each band's ring and d2s stop), fits the sampled loop L(z) = a/(z-1) + b z/(z-1)^2 to them, and sweeps every band and divide ratio whose lock point lies in that band's VCTRL window. The window runs from the replica's floor (0.45 V) to the stop less the full kick and 0.1 V. The bench also works out the band that the controller's search keeps for each N from the fitted curves, and fails if its lock point leaves the window. The fit at each corner on the schematic (``signoff sim signoff/sbpll.toml model``, present cells) is given in the following table.
+The model bench measures every block at the corner (each band's tuning curve, the ring's gain from VBP alone, x, y, the 1/gm of vbuf, the VBP pole, C1, the PFD's reset and the divider's delay, each band's leakage into C1, and the VBP at which each band's ring and d2s stop), fits the sampled loop L(z) = a/(z-1) + b z/(z-1)^2 to them, and sweeps every band and divide ratio whose lock point lies in that band's VCTRL window. The window runs from the replica's floor (0.45 V) to the stop less the full kick and 0.1 V. The bench also works out the band that the controller's search keeps for each N from the fitted curves, and fails if its lock point leaves the window. The fit at each corner on the schematic (``signoff sim signoff/sbpll.toml model`` on commit 62ff36f) is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +341,7 @@ cp2 is drawn at yr = 0.35 of a ring stage, between the 0.30 that the review of t
 5. Results
 ==========
 
-Every figure below comes from the schematic with estimated wire loads. The tuning, duty and duty monitor rows were printed by the sign-off run of ``.ci/run`` on a fresh clone of commit ad91869, with the same ring, d2s, outbuf and dutymon as now. The model and loop rows come from ``signoff sim`` runs of those benches at tt, ss and ff on the present cells. The rows on cold start, relock, bandwidth and peaking come from the sampled model fitted at each corner. The rows of the specification are given in the following table.
+Every figure below comes from the schematic with estimated wire loads. The tuning, duty and duty monitor rows were printed by the sign-off run of ``.ci/run`` on a fresh clone of commit ad91869, with the same ring, d2s, outbuf and dutymon as now. The model and loop rows come from ``signoff sim`` runs of those benches at tt, ss and ff: the loop bench on commit 6f0bf30 (cp1's rebuilt reference and cp2's longer finger switches), and the model bench on commit 62ff36f, which adds only the 5/14 preset that the loop bench does not use. The rows on cold start, relock, bandwidth and peaking come from the sampled model fitted at each corner. The rows of the specification are given in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,7 @@ The ring's tails take their current from a mirror of its load at VBP, so the sec
 
 ## 2. Results
 
-The figures below come from the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The rows on cold start, relock, bandwidth and peaking come from the sampled model, fitted at each corner to the blocks by the model bench. The tuning, duty and duty monitor figures were printed by the sign-off run of `.ci/run` on a fresh clone of commit ad91869, and the ring, d2s, outbuf and dutymon have not changed since. The model and loop figures come from `signoff sim` runs of those benches at tt, ss and ff on the present cells (cp1's rebuilt reference, cp2's longer finger switches and the 5/14 preset). CI repeats each of them in `signoff run`.
+The figures below come from the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The rows on cold start, relock, bandwidth and peaking come from the sampled model, fitted at each corner to the blocks by the model bench. The tuning, duty and duty monitor figures were printed by the sign-off run of `.ci/run` on a fresh clone of commit ad91869, and the ring, d2s, outbuf and dutymon have not changed since. The model and loop figures come from `signoff sim` runs of those benches at tt, ss and ff: the loop bench on commit 6f0bf30 (cp1's rebuilt reference and cp2's longer finger switches), and the model bench on commit 62ff36f, which adds only the 5/14 preset that the loop bench does not use. CI repeats each of them in `signoff run`.
 
 The rows of the specification are given in the following table.
 
