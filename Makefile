@@ -7,7 +7,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test lock loop-full tuning crossings rtl signoff clean FORCE
+.PHONY: all netlists layout test lock loop-full tuning crossings rtl signoff clean FORCE
 all: netlists
 
 # -----------------------------------------------------------------------------
@@ -26,6 +26,21 @@ build/netlist/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	    build/netlist/raw/$*.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Layout of the ring from its Magic script
+# -----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ring.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@! grep -e 'problems occurred' -e '^Error' build/layout/magic.log
+	@test -s $@
 
 # -----------------------------------------------------------------------------
 # Runs
