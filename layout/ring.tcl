@@ -161,8 +161,10 @@ proc tap_ring {type x0 y0 x1 y1} {
     if {$type eq "nfet"} {
         set diff psd; set cont psc
     } else {
+        global width
         set diff nsd; set cont nsc
-        draw nwell [expr {$x0 - 0.2}] [expr {$y0 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
+        # wells run to the cell's sides, so abutted stages share one well
+        draw nwell 0 [expr {$y0 - 0.2}] $width [expr {$y1 + 0.2}]
     }
     set t 0.17
     foreach {ax0 ay0 ax1 ay1} [list $x0 $y0 $x1 [expr {$y0 + $t}]  $x0 [expr {$y1 - $t}] $x1 $y1 \
@@ -243,6 +245,10 @@ proc cell_end {width full_nets} {
         set x [dict get $colx $net]
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [tcl::mathfunc::max {*}$ys]
+        if {$y2 - $y1 < 0.3} {
+            # one via alone is under the third-metal minimum area
+            set y1 [expr {$y1 - 0.15}]; set y2 [expr {$y2 + 0.15}]
+        }
         draw m3 [expr {$x - 0.19}] [expr {$y1 - 0.19}] [expr {$x + 0.19}] [expr {$y2 + 0.19}]
         foreach y $ys { drop_via2 $x $y }
     }
