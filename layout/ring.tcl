@@ -261,7 +261,9 @@ proc cell_end {width full_nets} {
 
 # Inputs a (gate of the on side) and b enter on lanes xa and xb at the left
 # edge; op and on leave on the same lanes at the right edge, so abutted stages
-# join. fbp and fbn carry the last stage's outputs back to the first.
+# join. fbp and fbn carry the last stage's outputs back to the first. Channel
+# names starting with x hold no wire of their own: spacers keep the two sides
+# of a differential signal a track apart, since their coupling counts twice.
 
 proc side_units {side} {
     # band fingers of one side, outermost first
@@ -287,7 +289,7 @@ proc stage {width} {
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
     # input pair, ABBA ABBA
-    set sd {op on t vss}; set g {a b fbp fbn xa xb}
+    set sd {op x1 on x2 t vss}; set g {a x1 b x2 fbp x3 fbn x4 xa x5 xb}
     set y [expr {$y + [channel_height [llength $sd]] + 0.77}]
     set A {t a on 5 2 0.5}; set B {t b op 5 2 0.5}
     set r [draw_row pair nfet $y $xc [list $A $B $B $A $A $B $B $A] $sd $g]
@@ -302,14 +304,14 @@ proc stage {width} {
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
     # nmos halves of the finger gates, p side left and n side right
-    set sd {op on gp0 gp1 gp2 gn0 gn1 gn2 vss}; set g {band0 band1 band2}
+    set sd {op x1 on x2 gp0 gp1 gp2 gn0 gn1 gn2 vss}; set g {band0 band1 band2}
     set y [expr {$y + [channel_height [llength $sd]] + 0.77}]
     set units [concat [side_units p] [lreverse [side_units n]]]
     set r [draw_row gates nfet $y $xc $units $sd $g]
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
     # pmos halves and pull-ups of the finger gates
-    set sd {op on gp0 gp1 gp2 gn0 gn1 gn2 vdd}; set g {band0 band1 band2 bandb0 bandb1 bandb2}
+    set sd {op x1 on x2 gp0 gp1 gp2 gn0 gn1 gn2 vdd}; set g {band0 band1 band2 bandb0 bandb1 bandb2}
     set y [expr {$y + [channel_height [llength $sd]] + 1.0}]
     set units {}
     foreach unit [side_units p] { lset unit 1 bandb[string index [lindex $unit 2] end]; lappend units $unit }
@@ -320,7 +322,7 @@ proc stage {width} {
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
     # loads: diode and vbp device common-centroid in the middle, fingers outside
-    set sd {op on vdd}; set g {op on gp0 gn0 gp1 gn1 gp2 gn2 vbp vbp0 vbp1 vbp2}
+    set sd {op x1 on x2 vdd}; set g {op x1 on x2 gp0 gn0 gp1 gn1 gp2 gn2 vbp vbp0 vbp1 vbp2}
     set y [expr {$y + [channel_height [llength $sd]] + 1.0}]
     set DP {vdd op op 3 1 0.15}; set CP {vdd vbp op 3 1 0.15}
     set DN {vdd on on 3 1 0.15}; set CN {vdd vbp on 3 1 0.15}
@@ -390,7 +392,7 @@ foreach net {bandb0 bandb1 bandb2 vbp vbp0 vbp1 vbp2} {
     set x [expr {$x - 0.8}]
 }
 set x [expr {$width / 2.0 - 3.6}]
-foreach net {gp2 gp1 gp0 op on t gn0 gn1 gn2} {
+foreach net {gp2 gp1 gp0 op t on gn0 gn1 gn2} {
     dict set colx $net $x
     set x [expr {$x + 0.8}]
 }
