@@ -7,7 +7,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout test lock loop-full tuning crossings rtl signoff clean FORCE
+.PHONY: all netlists layout layout-plot test lock loop-full tuning crossings rtl signoff clean FORCE
 all: netlists
 
 # -----------------------------------------------------------------------------
@@ -41,6 +41,10 @@ build/layout/ring.gds: layout/ring.tcl
 	    || { tail -20 magic.log; exit 1; }
 	@! grep -e 'problems occurred' -e '^Error' build/layout/magic.log
 	@test -s $@
+
+# Picture of the drawn ring for the layout note
+layout-plot: build/layout/ring.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/ring.gds doc/img/ring_layout.png
 
 # -----------------------------------------------------------------------------
 # Runs
