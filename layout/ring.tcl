@@ -130,7 +130,17 @@ proc draw_row {name type y0 xc units sd_nets gate_nets} {
                 draw m1 [expr {$xs0 + $pitch / 2.0 - $padhalf}] $pad0 \
                     [expr {$xs0 + ($nf - 0.5) * $pitch + $padhalf}] [expr {$pad0 + 0.23}]
             }
-            lappend stubs [list $name.g $gate $cx [expr {$pad0 + 0.05}]]
+            if {$gate ne $right} {
+                lappend stubs [list $name.g $gate $cx [expr {$pad0 + 0.05}]]
+            } elseif {$nf == 1} {
+                # diode: gate pad to drain strip in first metal
+                draw m1 [expr {$cx + 0.04}] [expr {$top - 0.1}] [expr {$cx + $pitch / 2.0 + 0.115}] [expr {$pad0 + 0.23}]
+            } else {
+                for {set i 1} {$i <= $nf} {incr i 2} {
+                    set xs [expr {$xs0 + $i * $pitch}]
+                    draw m1 [expr {$xs - 0.115}] [expr {$top - 0.1}] [expr {$xs + 0.115}] [expr {$pad0 + 0.23}]
+                }
+            }
         }
         set x [expr {$x + 2 * $half + $gap}]
     }
@@ -289,7 +299,7 @@ proc stage {width} {
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
     # input pair, ABBA ABBA
-    set sd {op x1 on x2 t vss}; set g {a x1 b x2 fbp x3 fbn x4 xa x5 xb}
+    set sd {op x1 on x2 t vss}; set g {a x1 b x2 fbp x3 xa x4 xb x5 fbn}
     set y [expr {$y + [channel_height [llength $sd]] + 0.77}]
     set A {t a on 5 2 0.5}; set B {t b op 5 2 0.5}
     set r [draw_row pair nfet $y $xc [list $A $B $B $A $A $B $B $A] $sd $g]
@@ -322,7 +332,7 @@ proc stage {width} {
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
     # loads: diode and vbp device common-centroid in the middle, fingers outside
-    set sd {op x1 on x2 vdd}; set g {op x1 on x2 gp0 gn0 gp1 gn1 gp2 gn2 vbp vbp0 vbp1 vbp2}
+    set sd {op x1 on x2 vdd}; set g {gp0 gn0 gp1 gn1 gp2 gn2 vbp vbp0 vbp1 vbp2}
     set y [expr {$y + [channel_height [llength $sd]] + 1.0}]
     set DP {vdd op op 3 1 0.15}; set CP {vdd vbp op 3 1 0.15}
     set DN {vdd on on 3 1 0.15}; set CN {vdd vbp on 3 1 0.15}
@@ -349,7 +359,7 @@ proc bandcell {width} {
     set nets {vss vdd vbnr vbp bandb0 bandb1 bandb2 vbn0 vbn1 vbn2 vbp0 vbp1 vbp2}
     set y 0
 
-    set sd [lsearch -all -inline -not -exact $nets vdd]; set g {band0 band1 band2 bandb0 bandb1 bandb2 vbnr}
+    set sd [lsearch -all -inline -not -exact $nets vdd]; set g {band0 band1 band2 bandb0 bandb1 bandb2}
     set y [expr {$y + [channel_height [llength $sd]] + 0.77}]
     set units {}
     foreach k {0 1 2} {
@@ -422,7 +432,8 @@ dict for {net ys} $band_ys {
 }
 
 # crossed pair: op4 and on4 go to fbp and fbn at the right end, and come back
-# to b1 and a1 at the left end
+# to b1 and a1 at the left end. With fbp and fbn outside the lanes, both
+# sides climb the same height and run the same length of second metal.
 proc draw_link {x y1 y2 x0} {
     foreach y [list $y1 $y2] {
         draw m2 [expr {min($x, $x0) - 0.19}] [expr {$y - 0.14}] [expr {max($x, $x0) + 0.19}] [expr {$y + 0.14}]
@@ -433,8 +444,8 @@ proc draw_link {x y1 y2 x0} {
 set right [expr {4 * $width}]
 draw_link [expr {$right + 1.0}] $lane_a $track_fbp $right
 draw_link [expr {$right + 1.8}] $lane_b $track_fbn $right
-draw_link -1.0 $track_fbp $lane_b 0
-draw_link -1.8 $track_fbn $lane_a 0
+draw_link -1.8 $track_fbp $lane_b 0
+draw_link -1.0 $track_fbn $lane_a 0
 
 # ports
 proc draw_port {name layer x y} {
