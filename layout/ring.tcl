@@ -72,8 +72,12 @@ proc cell_begin {name} {
 
 proc channel_y {chan net} {
     global chan_nets chan_side chan_base pitch_track
-    set index [lsearch -exact [dict get $chan_nets $chan] $net]
-    if {$index < 0} { error "net $net not in channel $chan" }
+    set index -1
+    foreach entry [dict get $chan_nets $chan] {
+        incr index
+        if {[lsearch -exact [split $entry /] $net] >= 0} break
+    }
+    if {[lsearch -exact [split $entry /] $net] < 0} { error "net $net not in channel $chan" }
     return [expr {[dict get $chan_base $chan] + [dict get $chan_side $chan] * $index * $pitch_track}]
 }
 
@@ -130,11 +134,13 @@ proc draw_row {name type y0 xc units sd_nets gate_nets} {
                 draw m1 [expr {$xs0 + $pitch / 2.0 - $padhalf}] $pad0 \
                     [expr {$xs0 + ($nf - 0.5) * $pitch + $padhalf}] [expr {$pad0 + 0.23}]
             }
-            if {$gate ne $right} {
+            if {$gate ne $right && !($gate eq $left && $nf == 1)} {
                 lappend stubs [list $name.g $gate $cx [expr {$pad0 + 0.05}]]
-            } elseif {$nf == 1} {
+            } elseif {$nf == 1 && $gate eq $right} {
                 # diode: gate pad to drain strip in first metal
                 draw m1 [expr {$cx + 0.04}] [expr {$top - 0.1}] [expr {$cx + $pitch / 2.0 + 0.115}] [expr {$pad0 + 0.23}]
+            } elseif {$nf == 1} {
+                draw m1 [expr {$cx - $pitch / 2.0 - 0.115}] [expr {$top - 0.1}] [expr {$cx - 0.04}] [expr {$pad0 + 0.23}]
             } else {
                 for {set i 1} {$i <= $nf} {incr i 2} {
                     set xs [expr {$xs0 + $i * $pitch}]
@@ -215,7 +221,7 @@ proc cell_end {width full_nets} {
     # every net's tracks, by y
     set net_ys [dict create]
     dict for {chan nets} $chan_nets {
-        foreach net $nets {
+        foreach net [split [join $nets /] /] {
             if {[string match x* $net]} continue
             dict lappend net_ys $net [channel_y $chan $net]
         }
@@ -227,7 +233,7 @@ proc cell_end {width full_nets} {
 
     # tracks
     dict for {chan nets} $chan_nets {
-        foreach net $nets {
+        foreach net [split [join $nets /] /] {
             if {[string match x* $net]} continue
             set y [channel_y $chan $net]
             set xs {}
@@ -274,13 +280,19 @@ proc cell_end {width full_nets} {
 # join. fbp and fbn carry the last stage's outputs back to the first. Channel
 # names starting with x hold no wire of their own: spacers keep the two sides
 # of a differential signal a track apart, since their coupling counts twice.
+# Nets joined by a slash share a track, the p side left of the centre and the
+# n side right of it. Where both sides spread over the whole row, op lies
+# nearest the pair and on nearest the loads, so their stubs are equally long.
 
-proc side_units {side} {
-    # band fingers of one side, outermost first
-    set o o$side; set g g$side
-    return [list \
-        [list $o band2 ${g}2 2.52 1 0.15] [list $o band2 ${g}2 2.52 1 0.15] \
-        [list $o band1 ${g}1 2.52 1 0.15] [list $o band0 ${g}0 1.26 1 0.15]]
+# The n side of every row is the mirror of its p side, strips included, so
+# op and on see the same wiring.
+proc with_mirror {units} {
+    set mirror {}
+    foreach unit [lreverse $units] {
+        lassign $unit left gate right
+        lappend mirror [string map {op on on op gp gn gn gp} [lreplace $unit 0 2 $right $gate $left]]
+    }
+    return [concat $units $mirror]
 }
 
 proc stage {width} {
@@ -298,11 +310,11 @@ proc stage {width} {
         {vss vbnr t 6 2 0.5} {vss vbn1 t 7.2 1 0.5} {vss vbn2 t 7.2 2 0.5}] $sd $g]
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
-    # input pair, ABBA ABBA
+    # input pair ABBA BAAB: one centroid, and the n side the mirror of the p side
     set sd {op x1 on x2 t vss}; set g {a x1 b x2 fbp x3 xa x4 xb x5 fbn}
     set y [expr {$y + [channel_height [llength $sd]] + 0.77}]
     set A {t a on 5 2 0.5}; set B {t b op 5 2 0.5}
-    set r [draw_row pair nfet $y $xc [list $A $B $B $A $A $B $B $A] $sd $g]
+    set r [draw_row pair nfet $y $xc [list $A $B $B $A $B $A $A $B] $sd $g]
     global lane_a lane_b track_fbp track_fbn
     set ya [channel_y pair.g xa]; set yb [channel_y pair.g xb]
     set lane_a $ya; set lane_b $yb
@@ -313,35 +325,34 @@ proc stage {width} {
     lappend lanes [list on $yb [expr {[dict get $colx on] - 0.19}] $width]
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
-    # nmos halves of the finger gates, p side left and n side right
-    set sd {op x1 on x2 gp0 gp1 gp2 gn0 gn1 gn2 vss}; set g {band0 band1 band2}
+    # nmos halves of the finger gates
+    set sd {op/on gp0/gn0 gp1/gn1 gp2/gn2 vss}; set g {band0 band1 band2}
     set y [expr {$y + [channel_height [llength $sd]] + 0.77}]
-    set units [concat [side_units p] [lreverse [side_units n]]]
-    set r [draw_row gates nfet $y $xc $units $sd $g]
+    set r [draw_row gates nfet $y $xc [with_mirror {
+        {op band2 gp2 2.52 1 0.15} {op band2 gp2 2.52 1 0.15}
+        {op band1 gp1 2.52 1 0.15} {op band0 gp0 1.26 1 0.15}}] $sd $g]
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
-    # pmos halves and pull-ups of the finger gates
-    set sd {op x1 on x2 gp0 gp1 gp2 gn0 gn1 gn2 vdd}; set g {band0 band1 band2 bandb0 bandb1 bandb2}
+    # pmos halves and pull-ups of the finger gates, beside the band 2 fingers
+    set sd {op/on gp0/gn0 gp1/gn1 gp2/gn2 vdd}
+    set g {gp2/gn2 vbp2 band0 band1 band2 bandb0 bandb1 bandb2}
     set y [expr {$y + [channel_height [llength $sd]] + 1.0}]
-    set units {}
-    foreach unit [side_units p] { lset unit 1 bandb[string index [lindex $unit 2] end]; lappend units $unit }
-    foreach k {0 1 2} { lappend units [list gp$k band$k vdd 0.42 1 0.15] }
-    foreach k {2 1 0} { lappend units [list vdd band$k gn$k 0.42 1 0.15] }
-    foreach unit [lreverse [side_units n]] { lset unit 1 bandb[string index [lindex $unit 2] end]; lappend units $unit }
-    set r [draw_row switches pfet $y $xc $units $sd $g]
+    set r [draw_row switches pfet $y $xc [with_mirror {
+        {vdd vbp2 op 3.6 1 0.15} {vdd gp2 op 3.6 1 0.15} {vdd vbp2 op 3.6 1 0.15} {vdd gp2 op 3.6 1 0.15}
+        {op bandb2 gp2 2.52 1 0.15} {op bandb2 gp2 2.52 1 0.15}
+        {op bandb1 gp1 2.52 1 0.15} {op bandb0 gp0 1.26 1 0.15}
+        {vdd band0 gp0 0.42 1 0.15} {vdd band1 gp1 0.42 1 0.15} {vdd band2 gp2 0.42 1 0.15}}] $sd $g]
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
-    # loads: diode and vbp device common-centroid in the middle, fingers outside
-    set sd {op x1 on x2 vdd}; set g {gp0 gn0 gp1 gn1 gp2 gn2 vbp vbp0 vbp1 vbp2}
+    # loads: diode (D) and vbp device (C) of each side in four units, on one
+    # centroid, with the band 0 and 1 fingers outside
+    set sd {on x1 op x2 vdd}; set g {gp0/gn0 gp1/gn1 vbp vbp0 vbp1}
     set y [expr {$y + [channel_height [llength $sd]] + 1.0}]
-    set DP {vdd op op 3 1 0.15}; set CP {vdd vbp op 3 1 0.15}
-    set DN {vdd on on 3 1 0.15}; set CN {vdd vbp on 3 1 0.15}
-    set units [list \
-        {vdd vbp2 op 3.6 1 0.15} {vdd gp2 op 3.6 1 0.15} {vdd vbp2 op 3.6 1 0.15} {vdd gp2 op 3.6 1 0.15} \
+    set DP {vdd op op 1.5 1 0.15}; set CP {vdd vbp op 1.5 1 0.15}
+    set DN {on on vdd 1.5 1 0.15}; set CN {on vbp vdd 1.5 1 0.15}
+    set units [with_mirror [list \
         {vdd vbp1 op 3.6 1 0.15} {vdd gp1 op 3.6 1 0.15} {vdd vbp0 op 1.8 1 0.15} {vdd gp0 op 1.8 1 0.15} \
-        $DP $DN $CN $CP $CP $CN $DN $DP \
-        {vdd gn0 on 1.8 1 0.15} {vdd vbp0 on 1.8 1 0.15} {vdd gn1 on 3.6 1 0.15} {vdd vbp1 on 3.6 1 0.15} \
-        {vdd gn2 on 3.6 1 0.15} {vdd vbp2 on 3.6 1 0.15} {vdd gn2 on 3.6 1 0.15} {vdd vbp2 on 3.6 1 0.15}]
+        $DP $CP $CN $DN $DN $CN $CP $DP]]
     set r [draw_row loads pfet $y $xc $units $sd $g]
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
