@@ -108,26 +108,33 @@ cell extracted alone shows 0.5 fF between its source and drain strips,
 which puts about 6 fF of each output's coupling to vdd in the load units.
 Stage 4 carries the 135 um of feedback tracks.
 
-A scratch copy of the tuning testbench in band 7 (the bench's ring
-replaced by the extracted one, biasgen, vbuf and d2s as schematics,
-``signoff sim`` at one corner, frequency from five cycles of the
-differential output, without the d2s swing check of the tuning bench)
-gave the following frequencies.
+The ringosc testbench and its script, taken from commit 96a2f10 of the main
+line and run through ``signoff sim`` at each corner from a scratch
+configuration with this layout, gave the ends of bands 0 and 7 in the
+following table. The schematic column is the same bench on the ring's
+schematic, which has no wire loads.
 
-==========  =======  ==================  ==================
-VCTRL       Corner   Extracted ring      Schematic ring
-==========  =======  ==================  ==================
-0.45 V      ss       1170 MHz            1502 MHz
-0.60 V      ss       878 MHz             1175 MHz
-0.45 V      tt       1208 MHz            not run
-0.60 V      tt       981 MHz             not run
-==========  =======  ==================  ==================
+=======  ===================  ===================  ===================
+Corner   Figure               Extracted ring       Schematic ring
+=======  ===================  ===================  ===================
+ss       f_high (band 7)      892 MHz              1164 MHz
+ss       f_low (band 0)       227 MHz              309 MHz
+tt       f_high (band 7)      1052 MHz             1361 MHz
+tt       f_low (band 0)       290 MHz              273 MHz
+ff       f_high (band 7)      1342 MHz             1697 MHz
+ff       f_low (band 0)       245 MHz              231 MHz
+=======  ===================  ===================  ===================
 
-The schematic column is the ring without wire loads. On the first
-revision of the layout (1202 MHz at ss and 0.45 V) the same extracted
-devices with every capacitor removed ran at 1505 MHz, so the loss comes from
-the capacitance above, not from the devices split into units.
-These runs are no sign-off figure: the ringosc bench gives those.
+The extracted ring reaches 0.77 to 0.79 of the schematic's top frequency.
+At tt and ff the extracted ring stops oscillating at the top of the VCTRL
+window in band 0 where the schematic still runs, so its lowest running point
+lies higher. Every band moves down by about the same share, so band 0 reaches only
+423 MHz at ss, at VCTRL 0.45 V. A scratch copy of the tuning testbench on
+the first revision of the layout (band 7, ss, VCTRL 0.45 V) ran at
+1202 MHz, at 1505 MHz with every capacitor of the extracted netlist removed,
+and at 1502 MHz as a schematic, so the loss comes from the capacitance
+above, not from the devices split into units. These runs are no sign-off
+figure.
 
 The planted fault ``tests/faults/ring_layout_finger_drain.patch`` straps the
 drains of the band 1 diode fingers to vdd. ``signoff run signoff/ring.toml
