@@ -59,7 +59,7 @@ proc kit_device {type w l nf} {
 set pitch_track 0.46
 set width_track 0.28
 
-# Per cell: stubs {channel net x y}, channel nets, column x of each net
+# Per cell: stubs {channel net x y}, the nets of each channel, extra lanes
 proc cell_begin {name} {
     global stubs chan_nets chan_side lanes current_cell
     set current_cell $name
@@ -84,7 +84,7 @@ proc channel_y {chan net} {
 # A row of units {left gate right w nf l} drawn left to right, centred on xc,
 # with a shorted dummy at each end. Strips of a unit alternate left, right.
 proc draw_row {name type y0 xc units sd_nets gate_nets} {
-    global stubs chan_nets chan_side chan_base pitch_track rings
+    global stubs chan_nets chan_side chan_base
     if {$type eq "nfet"} {
         set rail vss; set off 0.155; set padgap 0.16
     } else {
