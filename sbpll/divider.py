@@ -129,7 +129,7 @@ def main(arguments=None):
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"# band 7's top over {POINTS} VCTRL points at {setting.corner}, schematic")
+    print(f"# band 7's top over {POINTS} VCTRL points at {setting.corner}, on {spice.describe_cells(setting.netlist)}")
     try:
         lines = report(top, printed)
     except MeasurementError as error:

@@ -565,7 +565,7 @@ def measure(setting, bands=range(BANDS), with_stops=False):
               for band in bands for index in range(len(grid))}
     fixed = {"pfd_reset_s": reset, "divider_delay_s": delay, "vctrl_preset_v": preset,
              "c1_f": c1_capacitance(setting, folder)}
-    source = f"fit.measure at {setting.corner}, bands {','.join(map(str, bands))}, cells of {setting.netlist.name}"
+    source = f"fit.measure at {setting.corner}, bands {','.join(map(str, bands))}, on {spice.describe_cells(setting.netlist)}"
     parameters = combine(setting.corner, setting.vdd, grid, bias, points, poles, fixed, source)
     if not with_stops:
         return parameters

@@ -44,6 +44,23 @@ class Setting:
                 raise MeasurementError(f"{path} does not exist")
 
 
+def extracted_cells(netlist):
+    """Cells that signoff hands over as extracted layout, from its comment line above each."""
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise MeasurementError(f"cannot read {netlist}: {error}") from None
+    return sorted(re.findall(r"(?m)^\*\s+(\w+), extracted by ", text))
+
+
+def describe_cells(netlist):
+    """Where the cells of a run come from, for the bench's printed notes."""
+    drawn = extracted_cells(netlist)
+    if not drawn:
+        return "the schematic"
+    return f"the extracted {', '.join(drawn)} and the schematic of the rest"
+
+
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
