@@ -1,0 +1,1015 @@
+# =============================================================================
+# jitter.py  Integrated jitter estimate from the ISF and .noise
+# =============================================================================
+
+"""Integrated jitter of the locked PLL at 700 MHz, from 10 kHz to 12.5 MHz.
+
+The figure is an estimate from simulated sensitivities and device noise, never a
+simulated random jitter: ngspice's devices are silent in transient. The ring's
+impulse sensitivity function comes from small charge kicks in a running ring, each
+device's drain current noise from .noise at the bias points of one cycle, and the
+two give the free-running phase noise (Hajimiri and Lee, A general theory of phase
+noise in electrical oscillators). Bias and pump noise go through the measured
+oscillator gains, and the loop model fitted at the same corner shapes every source.
+"""
+
+import argparse
+import math
+import re
+import struct
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import fit as block_fit
+from . import loop
+from . import model as loop_model
+from . import spice
+from .edges import MeasurementError, read_columns, rising_edges
+
+# loop and band of integration
+F_TARGET_HZ      = 700e6
+DIVIDE           = 28
+F_LOW_HZ         = 10e3
+F_HIGH_HZ        = 12.5e6
+
+# crystal reference, assumed flat at 25 MHz (not simulated)
+REFERENCE_DBC_HZ = -150.0
+
+# charge kicks
+KICKS            = 24
+SPACING_CYCLES   = 3
+START_CYCLES     = 8
+KICK_A           = 100e-6
+KICK_EDGE_S      = 5e-12
+KICK_FLAT_S      = 10e-12
+KICK_CHARGE_C    = KICK_A * (KICK_FLAT_S + KICK_EDGE_S)
+STEPS_PER_CYCLE  = 200
+WINDOW_CYCLES    = 1.5
+LINEAR_LIMITS    = (1.8, 2.2)
+PARALLEL         = 3
+
+# bias points over a cycle and the noise sweep
+PHASES           = 16
+SENSE_OHM        = 1.0
+NOISE_START_HZ   = 1e3
+NOISE_STOP_HZ    = 1e8
+NOISE_PER_DECADE = 4
+
+# oscillator gains from test currents into the bias nodes
+GAIN_INJECT_A    = 20e-6
+GAIN_WINDOW_NS   = 12.0
+GAIN_SETTLE_NS   = 4.0
+
+# edge noise of the output buffer at its threshold
+EDGE_NOISE_START = 1e3
+EDGE_NOISE_STOP  = 1e11
+
+OUTBUF_LOAD_F    = 200e-15
+DIVIDER_P        = DIVIDE - 16
+SOURCES          = ("ring", "pumps_bias", "pfd_divider", "d2s_outbuf", "reference")
+
+
+# -----------------------------------------------------------------------------
+# Ring topology from the netlist
+# -----------------------------------------------------------------------------
+
+def subcircuit_lines(text, name):
+    """Lines of one .subckt in a SPICE text, continuations joined, lower case."""
+    joined = re.sub(r"\n\+", " ", text.lower())
+    lines, inside = [], False
+    for line in joined.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+            lines = [line]
+            continue
+        if inside:
+            if words[0] == ".ends":
+                return lines
+            if not words[0].startswith("*"):
+                lines.append(line)
+    raise MeasurementError(f"the netlist holds no complete .subckt {name}")
+
+
+def devices(lines):
+    """Transistors of a subcircuit: name, drain, gate, source, bulk, kind and width (um)."""
+    found = []
+    for line in lines[1:]:
+        words = line.split()
+        if words[0][0] not in "xm" or len(words) < 6:
+            continue
+        model = words[5]
+        if "nfet" not in model and "pfet" not in model:
+            continue
+        width = re.search(r"\bw\s*=\s*'?([0-9.eE+-]+)", line)
+        found.append({"name": words[0], "d": words[1], "g": words[2], "s": words[3], "b": words[4],
+                      "kind": "n" if "nfet" in model else "p", "w": float(width[1]) if width else 0.0})
+    if not found:
+        raise MeasurementError("the ring holds no transistors")
+    return found
+
+
+def ring_topology(text):
+    """Stages, tails and bias nodes of the ring, found from its ports alone.
+
+    The first stage's pair has its gates on outp and outn, each next stage's pair its
+    gates on the last stage's outputs, until the pairs come back to outp and outn.
+    """
+    lines = subcircuit_lines(text, "ring")
+    ports = lines[0].split()[2:]
+    if len(ports) != 9:
+        raise MeasurementError(f"the ring has ports {ports}, not nine")
+    vdd, vss, _, vbp, _, _, _, outp, outn = ports
+    transistors = devices(lines)
+    supplies = {vdd, vss}
+    stages, inputs = [], (outp, outn)
+    while True:
+        pair = [device for device in transistors if device["kind"] == "n" and device["g"] in inputs
+                and device["d"] not in supplies and device["s"] not in supplies]
+        outputs = {gate: sorted({device["d"] for device in pair if device["g"] == gate}) for gate in inputs}
+        tails = sorted({device["s"] for device in pair})
+        if any(len(nodes) != 1 for nodes in outputs.values()) or len(tails) != 1:
+            raise MeasurementError(f"the stage driven by {inputs} has outputs {outputs} and tails {tails}")
+        # p is the drain under the first input's gate, so the labels alternate along the ring
+        stage = {"inputs": inputs, "p": outputs[inputs[0]][0], "n": outputs[inputs[1]][0], "tail": tails[0]}
+        stages.append(stage)
+        if {stage["p"], stage["n"]} == {outp, outn}:
+            break
+        if len(stages) > 8:
+            raise MeasurementError("the ring's stages do not close on outp and outn")
+        inputs = (stage["p"], stage["n"])
+    tail = stages[0]["tail"]
+    gates = {}
+    for device in transistors:
+        if device["d"] == tail and device["s"] == vss:
+            gates[device["g"]] = gates.get(device["g"], 0.0) + device["w"]
+    if not gates:
+        raise MeasurementError("the first stage's tail has no device to vss")
+    stage_nodes = {node for stage in stages for node in (stage["p"], stage["n"], stage["tail"])}
+    # the mirror's diode-connected reference is the tail bias in every band, where one is found
+    diodes = [node for node in gates if any(device["kind"] == "n" and device["d"] == node and device["g"] == node
+                                            and device["s"] == vss for device in transistors)]
+    return {"ports": ports, "vdd": vdd, "vss": vss, "vbp": vbp, "stages": stages, "devices": transistors,
+            "tail_bias": diodes[0] if diodes else max(gates, key=gates.get), "stage_nodes": stage_nodes}
+
+
+def stage_devices(topology):
+    """Devices of the first stage, each with the stage node where its noise is sensed."""
+    first = topology["stages"][0]
+    nodes = (first["p"], first["n"], first["tail"])
+    chosen = []
+    for device in topology["devices"]:
+        touched = [node for node in nodes if node in (device["d"], device["s"])]
+        if touched:
+            chosen.append(dict(device, sensed=touched[0]))
+    return chosen
+
+
+def bias_devices(topology):
+    """Ring devices with neither drain nor source on any stage node (bias mirror, band switches)."""
+    return [device["name"] for device in topology["devices"]
+            if device["d"] not in topology["stage_nodes"] and device["s"] not in topology["stage_nodes"]]
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def band_lines(band, vdd):
+    return block_fit.band_code(band, vdd)
+
+
+def core_lines(setting, band, held_vctrl):
+    """Bias, ring and the ring's loads as in the core, with idle pumps."""
+    vdd = setting.vdd
+    if held_vctrl:
+        control = f"vctl vctrl 0 {held_vctrl:.6f}"
+    else:
+        control = "vctl vctl_src 0 {vc}\nrctl vctl_src vctrl 1k\ncctl vctrl vdd 23p"
+    divide = "\n".join(f"vp{bit} p{bit} 0 {vdd if DIVIDER_P >> bit & 1 else 0}" for bit in range(4))
+    return f""".include {setting.header}
+.include {setting.netlist}
+vdd vdd 0 {vdd}
+{band_lines(band, vdd)}
+{control}
+xbias vdd 0 vctrl vbn band0 band1 band2 biasgen
+xbuf vdd 0 vctrl vbn vbp band0 band1 band2 vbuf
+xring vdd 0 vbn vbp band0 band1 band2 outp outn ring
+
+* next stages: converter, output buffer into the converter's clock pin, divider
+xd2s vdd 0 outp outn clk d2s
+xout vdd 0 clk clk_out outbuf
+cout clk_out 0 {OUTBUF_LOAD_F}
+{divide}
+vrst rst 0 0
+xdivider vdd 0 clk p0 p1 p2 p3 rst fb divider
+cfb fb 0 10f
+
+* idle pumps on VCTRL and VBP
+{block_fit.pump_drivers("hold", 0, 0, vdd)}
+xcp1 vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vctrl band0 band1 band2 cp1
+xcp2 vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vbp band0 band1 band2 cp2
+"""
+
+
+def kick_times(f0, kicks=KICKS, spacing=SPACING_CYCLES, start=START_CYCLES):
+    """Kick centres, one a spacing, each a further 1/kicks of a cycle on, and the two doubled ones.
+
+    The doubled kicks repeat the phases of kicks kicks/4 and 3 kicks/4 after the last.
+    """
+    period = 1 / f0
+    times = [(start + index * spacing + index / kicks) * period for index in range(kicks)]
+    for repeat, index in enumerate((kicks // 4, 3 * kicks // 4)):
+        times.append((start + (kicks + repeat) * spacing + index / kicks) * period)
+    return np.array(times)
+
+
+def kick_pwl(times, amplitudes):
+    points = ["0 0"]
+    for time, amplitude in zip(times, amplitudes):
+        start = time - KICK_FLAT_S / 2 - KICK_EDGE_S
+        points += [f"{start:.6e} 0", f"{start + KICK_EDGE_S:.6e} {amplitude:.4e}",
+                   f"{start + KICK_EDGE_S + KICK_FLAT_S:.6e} {amplitude:.4e}",
+                   f"{start + 2 * KICK_EDGE_S + KICK_FLAT_S:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def isf_deck(setting, band, vctrl, f0, topology, kicked):
+    """The running ring with kicks on one node kind (or none), identical breakpoints in every run."""
+    first = topology["stages"][0]
+    nodes = {"p": first["p"], "n": first["n"], "tail": first["tail"]}
+    times = kick_times(f0)
+    amplitudes = [KICK_A] * KICKS + [2 * KICK_A] * (len(times) - KICKS)
+    sources = []
+    for kind, node in nodes.items():
+        scale = 1.0 if kind == kicked else 0.0
+        sources.append(f"ikick_{kind} 0 xring.{node} {kick_pwl(times, [scale * a for a in amplitudes])}")
+    stop = times[-1] + SPACING_CYCLES / f0
+    step = 1 / f0 / STEPS_PER_CYCLE
+    probes = " ".join(f"v(xring.{node})" for node in nodes.values())
+    return f"""* jitter: running ring, charge kicks on {kicked or 'no node'}
+.param vc={vctrl:.6f}
+{core_lines(setting, band, None)}
+{chr(10).join(sources)}
+.ic v(outp)={setting.vdd} v(outn)={vctrl:.6f} v(vctrl)={vctrl:.6f}
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
+let diff = v(outp) - v(outn)
+wrdata isf.txt diff v(outp) v(outn) {probes} v(clk) v(clk_out) v(vbp) v(xring.{topology['tail_bias']})
+.endc
+.end
+"""
+
+
+def gain_deck(setting, band, vctrl, f0, topology):
+    """Test currents into VBP, then into the tail bias, each of both signs in turn."""
+    window = GAIN_WINDOW_NS * 1e-9
+    levels = [0.0, GAIN_INJECT_A, -GAIN_INJECT_A, 0.0, 0.0]
+    tail_levels = [0.0, 0.0, 0.0, GAIN_INJECT_A, -GAIN_INJECT_A]
+
+    def pwl(values):
+        points = []
+        for index, value in enumerate(values):
+            points += [f"{index * window + (50e-12 if index else 0):.4e} {value:.4e}",
+                       f"{(index + 1) * window:.4e} {value:.4e}"]
+        return "pwl(" + " ".join(points) + ")"
+
+    step = 1 / f0 / 50
+    return f"""* jitter: oscillator gains from VBP and the ring's tail bias
+.param vc={vctrl:.6f}
+{core_lines(setting, band, None)}
+iinject_vbp 0 vbp {pwl(levels)}
+iinject_tail 0 xring.{topology['tail_bias']} {pwl(tail_levels)}
+.ic v(outp)={setting.vdd} v(outn)={vctrl:.6f} v(vctrl)={vctrl:.6f}
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step:.4e} {len(levels) * window:.4e} 0 {step:.4e}
+let diff = v(outp) - v(outn)
+wrdata gain.txt diff v(vbp) v(xring.{topology['tail_bias']})
+.endc
+.end
+"""
+
+
+def noise_sweep(output, source):
+    return f"noise v({output}) {source} dec {NOISE_PER_DECADE} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}"
+
+
+def noise_deck(setting, band, vctrl, topology, points):
+    """The first stage held at each bias point of the cycle, its nodes sensed through 1 ohm.
+
+    points holds, for each phase, the stage's inputs, outputs and tail. Every analysis
+    writes its spectra, each device's own among them, to a raw file.
+    """
+    first = topology["stages"][0]
+    inputs = first["inputs"]
+    held = {"p": first["p"], "n": first["n"], "tail": first["tail"]}
+    if inputs != (topology["ports"][7], topology["ports"][8]):
+        raise MeasurementError(f"the first stage is driven from {inputs}, not the ring's outputs")
+    lines = ["vin_p outp 0 dc 0", "vin_n outn 0 dc 0"]
+    for kind, node in held.items():
+        lines += [f"vhold_{kind} hold_{kind} 0 dc 0 ac 1", f"rsense_{kind} hold_{kind} xring.{node} {SENSE_OHM} noisy=0"]
+    runs = []
+    for index, point in enumerate(points):
+        runs += [f"alter vin_p dc = {point['in_p']:.6f}", f"alter vin_n dc = {point['in_n']:.6f}"]
+        runs += [f"alter vhold_{kind} dc = {point[kind]:.6f}" for kind in held]
+        for kind, node in held.items():
+            runs += [noise_sweep(f"xring.{node}", f"vhold_{kind}"), f"write noise_{index}_{kind}.raw"]
+    # bias nodes with the stage at its first point
+    runs += [f"alter vin_p dc = {points[0]['in_p']:.6f}", f"alter vin_n dc = {points[0]['in_n']:.6f}"]
+    runs += [f"alter vhold_{kind} dc = {points[0][kind]:.6f}" for kind in held]
+    runs += [noise_sweep("vbp", "vhold_p"), "write noise_vbp.raw",
+             noise_sweep(f"xring.{topology['tail_bias']}", "vhold_p"), "write noise_tail_bias.raw"]
+    return f"""* jitter: device noise of the first stage over one cycle, and of the bias nodes
+{core_lines(setting, band, vctrl)}
+{chr(10).join(lines)}
+.control
+set filetype=binary
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def pump_noise_deck(setting, band, vctrl, vbp):
+    """Both pumps with UP and DN on, as in the reset pulse at lock, outputs sensed through 1 ohm."""
+    vdd = setting.vdd
+    return f"""* jitter: pump current noise with UP and DN on
+.include {setting.header}
+.include {setting.netlist}
+vdd vdd 0 {vdd}
+{band_lines(band, vdd)}
+vctl vctrl 0 {vctrl:.6f}
+xbias vdd 0 vctrl vbn band0 band1 band2 biasgen
+xbuf vdd 0 vctrl vbn vbp band0 band1 band2 vbuf
+{block_fit.pump_drivers("on", 1, 1, vdd)}
+xcp1 vdd 0 up_on upb_on dn_on dnb_on vbn vctrl out1 band0 band1 band2 cp1
+xcp2 vdd 0 up_on upb_on dn_on dnb_on vbn vctrl out2 band0 band1 band2 cp2
+vhold1 hold1 0 dc {vctrl:.6f} ac 1
+rsense1 hold1 out1 {SENSE_OHM} noisy=0
+vhold2 hold2 0 dc {vbp:.6f} ac 1
+rsense2 hold2 out2 {SENSE_OHM} noisy=0
+.control
+set filetype=binary
+{noise_sweep("out1", "vhold1")}
+write noise_cp1.raw
+{noise_sweep("out2", "vhold2")}
+write noise_cp2.raw
+.endc
+.end
+"""
+
+
+def edge_noise_deck(setting, threshold):
+    """The output buffer with its input at its threshold, loaded as in the core."""
+    vdd = setting.vdd
+    return f"""* jitter: output buffer noise at its switching threshold
+.include {setting.header}
+.include {setting.netlist}
+vdd vdd 0 {vdd}
+vin in 0 dc {threshold:.6f} ac 1
+xout vdd 0 in out outbuf
+cout out 0 {OUTBUF_LOAD_F}
+.control
+set filetype=binary
+noise v(out) vin dec 10 {EDGE_NOISE_START:g} {EDGE_NOISE_STOP:g}
+write noise_outbuf.raw
+.endc
+.end
+"""
+
+
+def threshold_deck(setting):
+    vdd = setting.vdd
+    return f"""* jitter: output buffer transfer curve
+.include {setting.header}
+.include {setting.netlist}
+vdd vdd 0 {vdd}
+vin in 0 dc 0
+xout vdd 0 in out outbuf
+cout out 0 {OUTBUF_LOAD_F}
+.control
+set wr_singlescale
+set wr_vecnames
+dc vin 0 {vdd} 0.001
+wrdata threshold.txt v(out)
+.endc
+.end
+"""
+
+
+# -----------------------------------------------------------------------------
+# Raw files and noise tables
+# -----------------------------------------------------------------------------
+
+def read_raw(path):
+    """Vectors of an ngspice raw file of real data, binary or ASCII, by name."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    names, count, points, flags = [], None, None, ""
+    offset = 0
+    while True:
+        end = data.find(b"\n", offset)
+        if end < 0:
+            raise MeasurementError(f"{path} has no data section")
+        line = data[offset:end].decode(errors="replace")
+        offset = end + 1
+        key = line.split(":", 1)[0].strip().lower()
+        if key == "flags":
+            flags = line.split(":", 1)[1].strip().lower()
+        elif key == "no. variables":
+            count = int(line.split(":", 1)[1])
+        elif key == "no. points":
+            points = int(line.split(":", 1)[1])
+        elif key == "variables":
+            if count is None:
+                raise MeasurementError(f"{path} lists variables before their count")
+            for _ in range(count):
+                end = data.find(b"\n", offset)
+                words = data[offset:end].decode(errors="replace").split()
+                offset = end + 1
+                if len(words) < 2:
+                    raise MeasurementError(f"{path} has a garbled variable line")
+                names.append(words[1])
+        elif key in ("binary", "values"):
+            break
+    if count is None or points is None or len(names) != count or "complex" in flags:
+        raise MeasurementError(f"{path} is not a raw file of real vectors")
+    if key == "binary":
+        size = 8 * count * points
+        if len(data) - offset < size:
+            raise MeasurementError(f"{path} ends before its {points} points")
+        values = np.array(struct.unpack(f"<{count * points}d", data[offset:offset + size]))
+    else:
+        words = data[offset:].decode(errors="replace").split()
+        try:
+            numbers = [float(word) for index, word in enumerate(words) if index % (count + 1) != 0]
+        except ValueError:
+            raise MeasurementError(f"{path} holds a value that is not a number") from None
+        if len(numbers) != count * points:
+            raise MeasurementError(f"{path} holds {len(numbers)} values, not {count * points}")
+        values = np.array(numbers)
+    table = values.reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+COMPONENTS = {"id", "1overf", "rd", "rs", "rg", "igs", "igd", "igb", "rbpb", "rbpd", "rbps", "rbdb", "rbsb"}
+
+
+def device_spectra(vectors, instance):
+    """Total and flicker output noise (V^2/Hz) of each device under one instance, by device name."""
+    spectra = {}
+    prefix = f"onoise.m.{instance}."
+    for name, values in vectors.items():
+        if not name.startswith(prefix):
+            continue
+        parts = name[len(prefix):].split(".")
+        component = parts[-1] if len(parts) > 1 and parts[-1] in COMPONENTS else ""
+        device = parts[0]
+        entry = spectra.setdefault(device, {"total": None, "flicker": None})
+        if component == "":
+            entry["total"] = values ** 2
+        elif component == "1overf":
+            entry["flicker"] = values ** 2
+    for device, entry in spectra.items():
+        if entry["total"] is None or entry["flicker"] is None:
+            raise MeasurementError(f"the noise of {instance}.{device} lacks its total or flicker part")
+    return spectra
+
+
+def frequency(vectors, path=""):
+    if "frequency" not in vectors:
+        raise MeasurementError(f"{path} holds no frequency vector")
+    return vectors["frequency"]
+
+
+# -----------------------------------------------------------------------------
+# ISF from charge kicks
+# -----------------------------------------------------------------------------
+
+def zero_crossings(time, signal):
+    return block_fit.crossings(np.asarray(time, float), np.asarray(signal, float))
+
+
+def settled_shifts(reference, kicked, times, period, window=WINDOW_CYCLES):
+    """Edge shift of the kicked run (s) just before each kick and at the end of the run."""
+    count = min(reference.size, kicked.size)
+    if count < 4:
+        raise MeasurementError("too few output crossings to compare the runs")
+    if np.max(np.abs(kicked[:count] - reference[:count])) > period / 4:
+        raise MeasurementError("the kicked run's crossings drift over a quarter period from the reference's")
+    shift = kicked[:count] - reference[:count]
+    ends = list(times) + [reference[count - 1] + period / 10]
+    settled = []
+    for end in ends:
+        inside = (reference[:count] > end - window * period) & (reference[:count] < end - period / 10)
+        if not np.any(inside):
+            raise MeasurementError(f"no crossing in the window before {end * 1e9:.3f} ns")
+        settled.append(float(np.mean(shift[inside])))
+    return np.array(settled)
+
+
+def kick_phases(rising, times, period):
+    """Phase of each kick after the last rising crossing of outp - outn before it (rad)."""
+    phases = []
+    for time in times:
+        before = rising[rising <= time]
+        if before.size == 0:
+            raise MeasurementError(f"no rising crossing before the kick at {time * 1e9:.3f} ns")
+        phases.append(2 * np.pi * ((time - before[-1]) / period % 1.0))
+    return np.array(phases)
+
+
+def isf_from_runs(reference_time, reference_signal, kicked_time, kicked_signal, times, charge, f0):
+    """Phase of each kick and the phase step per charge (rad/C), advance positive.
+
+    times are the kick centres in order. The step of each kick is the change of the
+    settled edge shift between it and the next kick (or the run's end).
+    """
+    period = 1 / f0
+    reference = zero_crossings(reference_time, reference_signal)
+    kicked = zero_crossings(kicked_time, kicked_signal)
+    shifts = settled_shifts(reference, kicked, times, period)
+    steps = -2 * np.pi * f0 * np.diff(shifts)
+    # phases from the kicked run's own edges, since its earlier kicks have moved it
+    rising = rising_edges(np.asarray(kicked_time, float), np.asarray(kicked_signal, float), 0.0)
+    return kick_phases(rising, times, period), steps / charge
+
+
+def isf_on_grid(phases, sensitivity, grid):
+    """Sensitivity interpolated on a phase grid, periodic in 2 pi."""
+    order = np.argsort(phases)
+    x, y = np.asarray(phases)[order], np.asarray(sensitivity)[order]
+    return np.interp(grid, np.concatenate([x - 2 * np.pi, x, x + 2 * np.pi]), np.concatenate([y, y, y]))
+
+
+def node_capacitance(reference_time, reference_node, kicked_time, kicked_node, times, charge):
+    """Capacitance of a kicked node from its voltage step right after each kick (median, F)."""
+    steps = []
+    for time in times:
+        after = time + KICK_FLAT_S / 2 + KICK_EDGE_S
+        step = np.interp(after, kicked_time, kicked_node) - np.interp(after, reference_time, reference_node)
+        if step > 0:
+            steps.append(charge / step)
+    if len(steps) < len(times) // 2:
+        raise MeasurementError("the kicks did not lift their node")
+    return float(np.median(steps))
+
+
+# -----------------------------------------------------------------------------
+# Phase noise
+# -----------------------------------------------------------------------------
+
+def ring_phase_noise(freqs, sensitivities, currents):
+    """Free-running S_phi (rad^2/Hz, one-sided) of cyclostationary sources through their ISF.
+
+    sensitivities[k] is a device's ISF per charge (rad/C) on the phase grid, and
+    currents[k] its (white, flicker) drain current noise (A^2/Hz) on the same grid,
+    flicker with a column for each frequency. White noise goes through the rms of the
+    product, flicker through its mean over the cycle.
+    """
+    omega = 2 * np.pi * np.asarray(freqs, float)
+    total = np.zeros_like(omega)
+    for sensitivity, (white, flicker) in zip(sensitivities, currents):
+        sensitivity = np.asarray(sensitivity, float)
+        white_part = float(np.mean(sensitivity ** 2 * np.asarray(white, float)))
+        flicker_part = np.mean(sensitivity[:, None] * np.sqrt(np.asarray(flicker, float)), axis=0) ** 2
+        total += (white_part + flicker_part) / omega ** 2
+    return total
+
+
+def bias_phase_noise(freqs, gain_hz_per_v, voltage_noise):
+    """S_phi of a bias voltage noise (V^2/Hz) through an oscillator gain (Hz/V)."""
+    return gain_hz_per_v ** 2 * np.asarray(voltage_noise, float) / np.asarray(freqs, float) ** 2
+
+
+def dbc(phase_noise):
+    """L(f) in dBc/Hz of a one-sided S_phi."""
+    return 10 * np.log10(np.asarray(phase_noise, float) / 2)
+
+
+def integrated_jitter(freqs, phase_noise, f0, low=F_LOW_HZ, high=F_HIGH_HZ, points=2000):
+    """rms jitter (s) of a one-sided S_phi (rad^2/Hz) between low and high.
+
+    S_phi is interpolated on a log grid in log-log, so that 1/f^n spectra integrate
+    exactly between its points. sigma = sqrt(2 int L df) / (2 pi f0), L = S_phi / 2.
+    """
+    freqs, phase_noise = np.asarray(freqs, float), np.asarray(phase_noise, float)
+    if freqs.size < 2 or freqs.shape != phase_noise.shape or np.any(np.diff(freqs) <= 0):
+        raise MeasurementError("a phase noise spectrum needs rising frequencies and one value each")
+    if freqs[0] > low * 1.0001 or freqs[-1] < high * 0.9999:
+        raise MeasurementError(f"the spectrum spans {freqs[0]:.3g} to {freqs[-1]:.3g} Hz, "
+                               f"not {low:.3g} to {high:.3g} Hz")
+    if np.any(phase_noise <= 0) or not np.all(np.isfinite(phase_noise)):
+        raise MeasurementError("a phase noise spectrum must be positive and finite")
+    grid = np.geomspace(low, high, points)
+    level = np.exp(np.interp(np.log(grid), np.log(freqs), np.log(phase_noise)))
+    variance = float(np.trapezoid(level, grid))
+    return math.sqrt(variance) / (2 * math.pi * f0)
+
+
+def loop_transfers(freqs, a, b, pole, f_ref):
+    """|1/(1+L)|^2, |L/(1+L)|^2 and each pump path's |L_k/(1+L)|^2 on the unit circle."""
+    z = np.exp(2j * np.pi * np.asarray(freqs, float) / f_ref)
+    whole = loop_model.open_loop(z, a, b, pole)
+    proportional = loop_model.open_loop(z, a, 0.0, pole)
+    integral = loop_model.open_loop(z, 0.0, b, pole)
+    return {"ring": np.abs(1 / (1 + whole)) ** 2, "input": np.abs(whole / (1 + whole)) ** 2,
+            "cp1": np.abs(integral / (1 + whole)) ** 2, "cp2": np.abs(proportional / (1 + whole)) ** 2}
+
+
+def pump_time_noise(freqs, white, flicker, current, on_time, f_ref):
+    """One-sided edge-time noise (s^2/Hz) at the PFD of a pump's current noise while it is on.
+
+    White noise leaves a charge of variance S t_on / 2 each reference period, sampled at
+    f_ref. Flicker is slow against t_on, so the charge follows it as S t_on^2.
+    """
+    return (np.asarray(white, float) * on_time / f_ref + np.asarray(flicker, float) * on_time ** 2) / current ** 2
+
+
+def sampled_time_noise(sigma, rate):
+    """One-sided spectrum (s^2/Hz) of a white timing error of rms sigma sampled at rate."""
+    return 2 * sigma ** 2 / rate
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
+class Runs:
+    """ngspice runs in the bench's folder, at most PARALLEL at once, with their CPU time."""
+
+    def __init__(self, setting):
+        self.setting = setting
+        self.cpu_s = 0.0
+        self.longest_s = 0.0
+
+    def run(self, decks):
+        results = {}
+        items = list(decks.items())
+        for first in range(0, len(items), PARALLEL):
+            batch = items[first:first + PARALLEL]
+            jobs = [spice.start(text, self.setting.folder / "jitter" / name, name) for name, text in batch]
+            for (name, _), result in zip(batch, spice.finish_all(jobs)):
+                self.cpu_s += result.cpu_s
+                self.longest_s = max(self.longest_s, result.cpu_s)
+                results[name] = result
+        return results
+
+    def folder(self, name):
+        return self.setting.folder / "jitter" / name
+
+
+ISF_KINDS = ("p", "n", "tail")
+
+
+def waveform(folder, topology):
+    first = topology["stages"][0]
+    names = ["diff", "v(outp)", "v(outn)"] + [f"v(xring.{first[kind]})" for kind in ISF_KINDS] + \
+            ["v(clk)", "v(clk_out)", "v(vbp)", f"v(xring.{topology['tail_bias']})"]
+    columns = read_columns(folder / "isf.txt", names)
+    return columns, names
+
+
+def measure_isf(runs, setting, point, topology):
+    """ISF per charge of each node kind on the phase grid, the reference run's columns and f0."""
+    f_guess = point["f"]
+    decks = {"isf_reference": isf_deck(setting, point["band"], point["vctrl"], f_guess, topology, None)}
+    for kind in ISF_KINDS:
+        decks[f"isf_{kind}"] = isf_deck(setting, point["band"], point["vctrl"], f_guess, topology, kind)
+    runs.run(decks)
+    first = topology["stages"][0]
+    reference, names = waveform(runs.folder("isf_reference"), topology)
+    time = reference["time"]
+    rising = rising_edges(time, reference["diff"], 0.0)
+    late = rising[rising > time[-1] / 2]
+    if late.size < 4:
+        raise MeasurementError("the reference run's ring does not oscillate")
+    f0 = (late.size - 1) / (late[-1] - late[0])
+    times = kick_times(f_guess)
+    grid = 2 * np.pi * np.arange(PHASES * 4) / (PHASES * 4)
+    result = {"grid": grid, "f0": f0, "reference": reference, "names": names}
+    for kind in ISF_KINDS:
+        kicked, _ = waveform(runs.folder(f"isf_{kind}"), topology)
+        phases, sensitivity = isf_from_runs(time, reference["diff"], kicked["time"], kicked["diff"], times,
+                                            KICK_CHARGE_C, f0)
+        single, doubled = sensitivity[:KICKS], sensitivity[KICKS:]
+        ratios = [2 * doubled[index] / single[repeat] if abs(single[repeat]) > 0 else math.nan
+                  for index, repeat in enumerate((KICKS // 4, 3 * KICKS // 4))]
+        # the doubled kick of larger effect checks linearity, the smaller may sit near a zero
+        check = ratios[int(np.argmax(np.abs(doubled)))]
+        node = f"v(xring.{first[kind]})"
+        capacitance = node_capacitance(time, reference[node], kicked["time"], kicked[node], times[:KICKS],
+                                       KICK_CHARGE_C)
+        swing = (np.max(reference[node][time > time[-1] / 2]) - np.min(reference[node][time > time[-1] / 2])) / 2
+        result[kind] = {"phases": phases[:KICKS], "sensitivity": single, "ratio": check,
+                        "grid": isf_on_grid(phases[:KICKS], single, grid), "qmax": capacitance * swing,
+                        "capacitance": capacitance}
+    return result
+
+
+def bias_points(isf, topology, phases=PHASES):
+    """The first stage's inputs, outputs and tail at evenly spaced phases of the last whole cycle."""
+    reference = isf["reference"]
+    time = reference["time"]
+    rising = rising_edges(time, reference["diff"], 0.0)
+    start, period = rising[-2], 1 / isf["f0"]
+    first = topology["stages"][0]
+    column = {"in_p": "v(outp)", "in_n": "v(outn)", "p": f"v(xring.{first['p']})", "n": f"v(xring.{first['n']})",
+              "tail": f"v(xring.{first['tail']})"}
+    points = []
+    for index in range(phases):
+        moment = start + index * period / phases
+        points.append({key: float(np.interp(moment, time, reference[name])) for key, name in column.items()})
+    return points, 2 * np.pi * np.arange(phases) / phases
+
+
+def oscillator_gains(runs, setting, point, topology, f0):
+    runs.run({"gain": gain_deck(setting, point["band"], point["vctrl"], f0, topology)})
+    columns = read_columns(runs.folder("gain") / "gain.txt",
+                           ("diff", "v(vbp)", f"v(xring.{topology['tail_bias']})"))
+    window = GAIN_WINDOW_NS * 1e-9
+    values = []
+    for index in range(5):
+        inside = (columns["time"] > index * window + GAIN_SETTLE_NS * 1e-9) & (columns["time"] < (index + 1) * window)
+        edges = rising_edges(columns["time"][inside], columns["diff"][inside], 0.0)
+        if edges.size < 4:
+            raise MeasurementError(f"the ring stops in window {index} of the gain run")
+        values.append(((edges.size - 1) / (edges[-1] - edges[0]), float(np.mean(columns["v(vbp)"][inside])),
+                       float(np.mean(columns[f"v(xring.{topology['tail_bias']})"][inside]))))
+    (f_up, vbp_up, _), (f_down, vbp_down, _) = values[1], values[2]
+    (f_tail_up, _, tail_up), (f_tail_down, _, tail_down) = values[3], values[4]
+    if abs(vbp_up - vbp_down) < 1e-4 or abs(tail_up - tail_down) < 1e-4:
+        raise MeasurementError("the test currents do not move the bias nodes")
+    return (f_up - f_down) / (vbp_up - vbp_down), (f_tail_up - f_tail_down) / (tail_up - tail_down)
+
+
+def device_currents(runs, topology, phases):
+    """White and flicker drain current noise (A^2/Hz) of each first-stage device at each phase."""
+    chosen = stage_devices(topology)
+    first = topology["stages"][0]
+    kind_of = {first["p"]: "p", first["n"]: "n", first["tail"]: "tail"}
+    folder = runs.folder("noise")
+    tables = {}
+    freqs = None
+    for index in range(phases):
+        for kind in ISF_KINDS:
+            path = folder / f"noise_{index}_{kind}.raw"
+            vectors = read_raw(path)
+            tables[index, kind] = device_spectra(vectors, "xring")
+            freqs = frequency(vectors, path)
+    currents = {}
+    for device in chosen:
+        kind = kind_of[device["sensed"]]
+        white, flicker = [], []
+        for index in range(phases):
+            entry = tables[index, kind].get(device["name"])
+            if entry is None:
+                raise MeasurementError(f"the noise run lists no {device['name']}")
+            thermal = np.maximum(entry["total"] - entry["flicker"], 0.0) / SENSE_OHM ** 2
+            white.append(float(np.median(thermal)))
+            flicker.append(entry["flicker"] / SENSE_OHM ** 2)
+        currents[device["name"]] = (np.array(white), np.array(flicker))
+    return freqs, chosen, currents
+
+
+def bias_voltage_noise(runs, topology):
+    """Noise on VBP from every block outside the ring, and on the tail bias from the ring's own bias devices."""
+    folder = runs.folder("noise")
+    vbp = read_raw(folder / "noise_vbp.raw")
+    tail = read_raw(folder / "noise_tail_bias.raw")
+    outside = np.zeros_like(frequency(vbp))
+    for instance in ("xbias", "xbuf", "xcp1", "xcp2"):
+        for entry in device_spectra(vbp, instance).values():
+            outside += entry["total"]
+    inside = np.zeros_like(frequency(tail))
+    own = device_spectra(tail, "xring")
+    for name in bias_devices(topology):
+        if name in own:
+            inside += own[name]["total"]
+    return frequency(vbp), outside, inside
+
+
+def edge_jitter(runs, setting, isf):
+    """rms jitter of one output buffer edge, and kappa^2 (s) of its delay, from its noise at threshold."""
+    runs.run({"threshold": threshold_deck(setting)})
+    columns = read_columns(runs.folder("threshold") / "threshold.txt", ("v(out)",))
+    vin, vout = columns["time"], columns["v(out)"]
+    crossing = rising_edges(vin, -vout, -setting.vdd / 2)
+    if crossing.size != 1:
+        raise MeasurementError(f"the output buffer crosses mid-supply {crossing.size} times, not once")
+    runs.run({"edge": edge_noise_deck(setting, float(crossing[0]))})
+    vectors = read_raw(runs.folder("edge") / "noise_outbuf.raw")
+    freqs = frequency(vectors)
+    if "onoise_spectrum" not in vectors:
+        raise MeasurementError("the edge noise run gave no output spectrum")
+    voltage = math.sqrt(float(np.trapezoid(vectors["onoise_spectrum"] ** 2, freqs)))
+
+    reference = isf["reference"]
+    time = reference["time"]
+    late = time > time[-1] / 2
+    clk_out, clk = reference["v(clk_out)"][late], reference["v(clk)"][late]
+    slopes = np.gradient(clk_out, time[late])
+    middle = np.abs(clk_out - setting.vdd / 2) < setting.vdd * 0.1
+    if not np.any(middle):
+        raise MeasurementError("the output buffer does not toggle in the reference run")
+    slope = float(np.median(np.abs(slopes[middle])))
+    sigma = voltage / slope
+    outbuf_delay = edge_delay(time[late], clk, clk_out, setting.vdd)
+    d2s_delay = edge_delay(time[late], reference["diff"][late], clk, setting.vdd, 0.0)
+    return sigma, sigma ** 2 / outbuf_delay, outbuf_delay, d2s_delay
+
+
+def edge_delay(time, source, target, vdd, threshold=None):
+    """Median delay from each rising edge of source to the next edge of target, either sense."""
+    level = vdd / 2 if threshold is None else threshold
+    starts = rising_edges(time, source, level)
+    ends = np.sort(np.concatenate([rising_edges(time, target, vdd / 2), rising_edges(time, -target, -vdd / 2)]))
+    delays = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+    if not delays:
+        raise MeasurementError("no edge follows its source edge")
+    return float(np.median(delays))
+
+
+def pump_noise(runs, setting, point):
+    runs.run({"pumps": pump_noise_deck(setting, point["band"], point["vctrl"], point["vbp"])})
+    spectra = {}
+    for pump in ("cp1", "cp2"):
+        path = runs.folder("pumps") / f"noise_{pump}.raw"
+        vectors = read_raw(path)
+        white = np.zeros_like(frequency(vectors, path))
+        flicker = np.zeros_like(white)
+        for instance in ("xcp1", "xcp2", "xbias", "xbuf"):
+            for entry in device_spectra(vectors, instance).values():
+                white += np.maximum(entry["total"] - entry["flicker"], 0.0)
+                flicker += entry["flicker"]
+        spectra[pump] = (frequency(vectors, path), white / SENSE_OHM ** 2, flicker / SENSE_OHM ** 2)
+    return spectra
+
+
+def on_grid(freqs, values, grid):
+    return np.exp(np.interp(np.log(grid), np.log(freqs), np.log(np.maximum(values, 1e-300))))
+
+
+def write_table(path, freqs, spectra):
+    """L(f) of each source and the total, in dBc/Hz, one row a frequency."""
+    names = list(spectra)
+    with open(path, "w") as table:
+        table.write("frequency_hz " + " ".join(names) + "\n")
+        for index, value in enumerate(freqs):
+            table.write(f"{value:.6e} " + " ".join(f"{dbc(spectra[name][index]):.3f}" for name in names) + "\n")
+
+
+def read_table(path):
+    """A table written by write_table, as frequencies and L(f) columns by name."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    if len(lines) < 3 or not lines[0].startswith("frequency_hz "):
+        raise MeasurementError(f"{path} is not a phase noise table")
+    names = lines[0].split()[1:]
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise MeasurementError(f"{path} holds a value that is not a number") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names) + 1 or not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path} has rows that do not match its header")
+    return rows[:, 0], {name: rows[:, index + 1] for index, name in enumerate(names)}
+
+
+def run(setting):
+    """Every simulation and the estimate; returns the figures to print and the spectra."""
+    runs = Runs(setting)
+    topology = ring_topology(setting.netlist.read_text())
+
+    # operating point as the loop bench finds it
+    oscillator = loop.Oscillator(setting)
+    point = loop.operating_point(oscillator, setting.vdd, F_TARGET_HZ)
+    runs.cpu_s += oscillator.cpu_s
+    runs.longest_s = max(runs.longest_s, oscillator.longest_s)
+
+    # ISF, bias points, device and bias noise, gains
+    isf = measure_isf(runs, setting, point, topology)
+    f0 = isf["f0"]
+    points, point_phases = bias_points(isf, topology)
+    runs.run({"noise": noise_deck(setting, point["band"], point["vctrl"], topology, points)})
+    freqs, chosen, currents = device_currents(runs, topology, PHASES)
+    kvbp, ktail = oscillator_gains(runs, setting, point, topology, f0)
+    bias_freqs, vbp_noise, tail_noise = bias_voltage_noise(runs, topology)
+
+    # device ISF: drain node less source node, supplies and unkicked nodes still
+    first = topology["stages"][0]
+    node_isf = {first[kind]: isf_on_grid(isf[kind]["phases"], isf[kind]["sensitivity"], point_phases)
+                for kind in ISF_KINDS}
+    zero = np.zeros(PHASES)
+    sensitivities = [node_isf.get(device["d"], zero) - node_isf.get(device["s"], zero) for device in chosen]
+    stages = len(topology["stages"])
+    ring_free = stages * ring_phase_noise(freqs, sensitivities, [currents[device["name"]] for device in chosen])
+    ring_bias = bias_phase_noise(bias_freqs, ktail, tail_noise)
+    bias_free = bias_phase_noise(bias_freqs, kvbp, vbp_noise)
+
+    # loop fitted at this corner on the band in use
+    parameters = block_fit.measure(setting, bands=[point["band"]])
+    a, b = loop_model.loop_gains(parameters, point["band"], DIVIDE)
+    pole = loop_model.vbp_pole(parameters)
+    tuning = loop_model.curve(parameters, point["band"])
+    vctrl_lock = loop_model.lock_point(parameters, point["band"], DIVIDE)
+    stage_current = tuning.linear(tuning.id, vctrl_lock)
+    pumps = pump_noise(runs, setting, point)
+    sigma_edge, kappa2, outbuf_delay, d2s_delay = edge_jitter(runs, setting, isf)
+
+    grid = np.geomspace(F_LOW_HZ, F_HIGH_HZ, 200)
+    shaping = loop_transfers(grid, a, b, pole, parameters.f_ref_hz)
+    f_ref = parameters.f_ref_hz
+    output_rad = (2 * math.pi * f0) ** 2
+    ring_free_grid = on_grid(freqs, ring_free, grid) + on_grid(bias_freqs, ring_bias, grid)
+    spectra = {"ring_free": ring_free_grid}
+    spectra["ring"] = ring_free_grid * shaping["ring"]
+
+    pump_phase = np.zeros_like(grid)
+    for pump, current in (("cp1", parameters.x * stage_current), ("cp2", parameters.y * stage_current)):
+        pump_freqs, white, flicker = pumps[pump]
+        time_noise = pump_time_noise(grid, on_grid(pump_freqs, white, grid), on_grid(pump_freqs, flicker, grid),
+                                     current, parameters.pfd_reset_s, f_ref)
+        pump_phase += output_rad * time_noise * shaping[pump]
+    spectra["pumps_bias"] = pump_phase + on_grid(bias_freqs, bias_free, grid) * shaping["ring"]
+
+    path_delay = parameters.pfd_reset_s + parameters.divider_delay_s
+    if path_delay <= 0:
+        raise MeasurementError(f"the PFD and divider path delay reads {path_delay * 1e9:.3f} ns")
+    sigma_pfd = math.sqrt(kappa2 * path_delay)
+    spectra["pfd_divider"] = output_rad * sampled_time_noise(sigma_pfd, f_ref) * shaping["input"]
+    sigma_out = math.sqrt(kappa2 * d2s_delay + sigma_edge ** 2)
+    spectra["d2s_outbuf"] = output_rad * np.full_like(grid, sampled_time_noise(sigma_out, f0))
+    reference_phase = 2 * 10 ** (REFERENCE_DBC_HZ / 10) * DIVIDE ** 2
+    spectra["reference"] = reference_phase * shaping["input"]
+    spectra["total"] = sum(spectra[name] for name in SOURCES)
+
+    jitter = {name: integrated_jitter(grid, spectra[name], f0) for name in SOURCES + ("total",)}
+    at_1mhz = float(on_grid(freqs, ring_free, np.array([1e6]))[0] + on_grid(bias_freqs, ring_bias, np.array([1e6]))[0])
+    figures = {
+        "band": point["band"], "vctrl_v": point["vctrl"], "f0_mhz": f0 / 1e6,
+        "stages": stages, "loop_a": a, "loop_b": b, "vbp_pole": pole,
+        "kvbp_mhz_per_v": kvbp / 1e6, "ktail_mhz_per_v": ktail / 1e6,
+        "sigma_edge_ps": sigma_edge * 1e12, "kappa_fs_per_sqrt_ns": math.sqrt(kappa2 * 1e-9) * 1e15,
+        "outbuf_delay_ps": outbuf_delay * 1e12, "d2s_delay_ps": d2s_delay * 1e12,
+        "pfd_divider_delay_ps": path_delay * 1e12,
+    }
+    for kind in ISF_KINDS:
+        gamma = isf[kind]["sensitivity"] * isf[kind]["qmax"]
+        figures[f"gamma_rms_{kind}"] = math.sqrt(float(np.mean(gamma ** 2)))
+        figures[f"gamma_dc_{kind}"] = float(np.mean(gamma))
+        figures[f"isf_doubling_ratio_{kind}"] = isf[kind]["ratio"]
+        figures[f"node_c_{kind}_ff"] = isf[kind]["capacitance"] * 1e15
+    figures["ring_pn_1mhz_dbc"] = float(dbc(at_1mhz))
+    for name in SOURCES:
+        figures[f"{name}_ps"] = jitter[name] * 1e12
+    figures["rms_ps"] = jitter["total"] * 1e12
+    figures["cpu_longest_s"] = runs.longest_s
+    return figures, grid, spectra, isf
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.parse_args(arguments)
+    try:
+        setting = spice.Setting()
+        before = spice.cpu_seconds()
+        figures, grid, spectra, isf = run(setting)
+        figures["cpu_s"] = spice.cpu_seconds() - before
+        write_table(setting.folder / "phase_noise.txt", grid, spectra)
+    except (MeasurementError, loop_model.ModelError) as error:
+        print(f"jitter bench failed: {error}", file=sys.stderr)
+        return 1
+
+    for kind in ISF_KINDS:
+        ratio = figures[f"isf_doubling_ratio_{kind}"]
+        if not LINEAR_LIMITS[0] <= ratio <= LINEAR_LIMITS[1]:
+            print(f"jitter bench failed: a doubled kick on the {kind} node gives {ratio:.2f} times the single one",
+                  file=sys.stderr)
+            return 1
+    print(f"# integrated jitter at {setting.corner}, {F_LOW_HZ / 1e3:.0f} kHz to {F_HIGH_HZ / 1e6:.1f} MHz, "
+          f"N = {DIVIDE}: an estimate from simulated sensitivities (ISF) and device noise (.noise),")
+    print("# never a simulated random jitter; ngspice's devices are silent in transient")
+    print(f"# reference: assumed crystal at {REFERENCE_DBC_HZ:.0f} dBc/Hz flat at 25 MHz, not simulated")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,244 @@
+# =============================================================================
+# test_jitter.py  ISF, phase noise and jitter sums against known answers
+# =============================================================================
+
+import math
+import struct
+
+import numpy as np
+import pytest
+
+from sbpll import jitter
+from sbpll.edges import MeasurementError
+
+F0 = 700e6
+QMAX = 100e-15
+CHARGE = 1e-15
+
+
+# -----------------------------------------------------------------------------
+# ISF of a sinusoid
+# -----------------------------------------------------------------------------
+
+def kicked_sine(times, isf, step=1e-12, stop=None):
+    """sin(2 pi f0 t + phi), phi jumping by isf(x) q / qmax at each kick of phase x."""
+    stop = stop or times[-1] + 4 / F0
+    time = np.arange(0, stop, step)
+    phase = np.zeros_like(time)
+    excess = 0.0
+    for kick in times:
+        x = (2 * np.pi * F0 * kick + excess) % (2 * np.pi)
+        excess += isf(x) * CHARGE / QMAX
+        phase[time >= kick] = excess
+    return time, np.sin(2 * np.pi * F0 * time), np.sin(2 * np.pi * F0 * time + phase)
+
+
+def test_sine_isf_is_its_cosine():
+    # V = sin(x) carries Gamma(x) = cos(x): a kick at the rising crossing advances it most
+    times = jitter.kick_times(F0, kicks=24, spacing=3, start=2)[:24]
+    time, reference, kicked = kicked_sine(times, np.cos)
+    phases, sensitivity = jitter.isf_from_runs(time, reference, time, kicked, times, CHARGE, F0)
+    gamma = sensitivity * QMAX
+    # each kick lands later in the cycle by 1/24, less what the earlier kicks advanced it
+    assert phases == pytest.approx(2 * np.pi * np.arange(24) / 24, abs=0.1)
+    assert gamma == pytest.approx(np.cos(phases), abs=0.02)
+    assert math.sqrt(np.mean(gamma ** 2)) == pytest.approx(1 / math.sqrt(2), rel=0.03)
+
+
+def test_isf_sign_follows_the_advance():
+    times = jitter.kick_times(F0, kicks=24, spacing=3, start=2)[:24]
+    time, reference, kicked = kicked_sine(times, lambda x: -np.cos(x))
+    phases, sensitivity = jitter.isf_from_runs(time, reference, time, kicked, times, CHARGE, F0)
+    assert sensitivity[0] * QMAX == pytest.approx(-1.0, abs=0.02)
+
+
+def test_isf_grid_is_periodic():
+    phases = np.array([0.5, 2.0, 4.0, 6.0])
+    values = np.array([1.0, 2.0, 3.0, 4.0])
+    grid = jitter.isf_on_grid(phases, values, np.array([0.5, 6.0, 0.0]))
+    assert grid[:2] == pytest.approx([1.0, 4.0])
+    # between 6.0 and 0.5 + 2 pi the value runs from 4 back to 1
+    share = (2 * np.pi - 6.0) / (0.5 + 2 * np.pi - 6.0)
+    assert grid[2] == pytest.approx(4.0 + share * (1.0 - 4.0))
+
+
+def test_runs_that_drift_apart_fail():
+    times = jitter.kick_times(F0, kicks=24, spacing=3, start=2)[:24]
+    time, reference, _ = kicked_sine(times, np.cos)
+    slower = np.sin(2 * np.pi * F0 * 0.9 * time)
+    with pytest.raises(MeasurementError):
+        jitter.isf_from_runs(time, reference, time, slower, times, CHARGE, F0)
+
+
+# -----------------------------------------------------------------------------
+# Phase noise of a device through its ISF
+# -----------------------------------------------------------------------------
+
+def test_white_noise_through_a_flat_isf():
+    # Gamma constant h per coulomb and white S_i: S_phi = h^2 S_i / (2 pi f)^2
+    grid = np.linspace(0, 2 * np.pi, 16, endpoint=False)
+    freqs = np.array([1e4, 1e6])
+    spectrum = jitter.ring_phase_noise(freqs, [np.full(16, 1e13)], [(np.full(16, 1e-23), np.zeros((16, 2)))])
+    assert spectrum == pytest.approx(1e26 * 1e-23 / (2 * np.pi * freqs) ** 2, rel=1e-9)
+
+
+def test_flicker_sees_only_the_mean_of_the_isf():
+    # a sinusoidal ISF has no mean, so unmodulated flicker noise gives no phase noise
+    grid = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+    freqs = np.array([1e4, 1e6])
+    flicker = np.full((64, 2), 1e-20)
+    none = jitter.ring_phase_noise(freqs, [1e13 * np.cos(grid)], [(np.zeros(64), flicker)])
+    offset = jitter.ring_phase_noise(freqs, [1e13 * (np.cos(grid) + 0.5)], [(np.zeros(64), flicker)])
+    assert np.max(none) < 1e-12 * np.max(offset)
+    assert offset == pytest.approx((0.5e13) ** 2 * 1e-20 / (2 * np.pi * freqs) ** 2, rel=1e-9)
+
+
+def test_bias_noise_through_the_gain():
+    freqs = np.array([1e5, 1e6])
+    spectrum = jitter.bias_phase_noise(freqs, -2e9, np.array([1e-16, 1e-16]))
+    assert spectrum == pytest.approx(4e18 * 1e-16 / freqs ** 2)
+
+
+# -----------------------------------------------------------------------------
+# Integrated jitter of known spectra
+# -----------------------------------------------------------------------------
+
+def test_flat_spectrum_integrates_by_hand():
+    level = -120.0
+    freqs = np.array([1e3, 1e8])
+    phase_noise = np.full(2, 2 * 10 ** (level / 10))
+    sigma = jitter.integrated_jitter(freqs, phase_noise, F0)
+    by_hand = math.sqrt(2 * 10 ** (level / 10) * (jitter.F_HIGH_HZ - jitter.F_LOW_HZ)) / (2 * math.pi * F0)
+    assert sigma == pytest.approx(by_hand, rel=1e-4)
+
+
+def test_falling_spectrum_integrates_by_hand():
+    # L = A / f^2 from 10 kHz to 12.5 MHz gives int L df = A (1/f1 - 1/f2)
+    amplitude = 1e-3
+    freqs = np.geomspace(1e3, 1e8, 6)
+    sigma = jitter.integrated_jitter(freqs, 2 * amplitude / freqs ** 2, F0)
+    by_hand = math.sqrt(2 * amplitude * (1 / jitter.F_LOW_HZ - 1 / jitter.F_HIGH_HZ)) / (2 * math.pi * F0)
+    assert sigma == pytest.approx(by_hand, rel=1e-4)
+
+
+def test_spectrum_short_of_the_band_fails():
+    with pytest.raises(MeasurementError):
+        jitter.integrated_jitter(np.array([1e5, 1e8]), np.array([1e-10, 1e-12]), F0)
+    with pytest.raises(MeasurementError):
+        jitter.integrated_jitter(np.array([1e3, 1e8]), np.array([1e-10, 0.0]), F0)
+
+
+def test_loop_passes_the_ring_at_high_offsets_and_the_input_at_low():
+    freqs = np.array([1e3, 12.4e6])
+    shaping = jitter.loop_transfers(freqs, 0.27, 0.017, 0.0, 25e6)
+    assert shaping["input"][0] == pytest.approx(1.0, abs=1e-3)
+    assert shaping["ring"][0] < 1e-6
+    assert shaping["ring"][1] > 0.5
+    # the two pumps' paths add up to the whole loop
+    whole = jitter.loop_transfers(freqs, 0.27, 0.017, 0.3, 25e6)
+    assert whole["input"][0] == pytest.approx(whole["cp1"][0], rel=0.05)
+
+
+def test_sampled_white_timing_noise_keeps_its_variance():
+    sigma = 1e-12
+    level = jitter.sampled_time_noise(sigma, 25e6)
+    assert level * 12.5e6 == pytest.approx(sigma ** 2)
+
+
+# -----------------------------------------------------------------------------
+# Ring topology and inputs
+# -----------------------------------------------------------------------------
+
+RING = """.subckt ring vdd vss vbn vbp band0 band1 band2 outp outn
+XA a outp t1 vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
+XB b outn t1 vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
+XT t1 bias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
+XR bias bias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
+XC outn a t2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
+XD outp b t2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
+XU t2 bias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4
++ nf=1
+XL a vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
+.ends
+"""
+
+
+def test_topology_walks_the_stages_from_the_ports():
+    topology = jitter.ring_topology(RING)
+    assert [stage["tail"] for stage in topology["stages"]] == ["t1", "t2"]
+    assert topology["stages"][0]["p"] == "a" and topology["stages"][0]["n"] == "b"
+    assert topology["tail_bias"] == "bias"
+    assert {device["name"] for device in jitter.stage_devices(topology)} == {"xa", "xb", "xt", "xl"}
+    assert jitter.bias_devices(topology) == ["xr"]
+
+
+def test_ring_that_does_not_close_fails():
+    with pytest.raises(MeasurementError):
+        jitter.ring_topology(RING.replace("XC outn a t2", "XC other a t2"))
+    with pytest.raises(MeasurementError):
+        jitter.ring_topology(RING.replace(".ends", ""))
+
+
+def raw_file(path, names, rows, binary=True):
+    header = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    if binary:
+        body = struct.pack(f"<{len(names) * len(rows)}d", *[value for row in rows for value in row])
+        path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+    else:
+        lines = [f" {index}\t" + "\n\t".join(f"{value:.6e}" for value in row) for index, row in enumerate(rows)]
+        path.write_text("\n".join(header) + "\nValues:\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def test_raw_file_gives_each_device_its_parts(tmp_path):
+    names = ["frequency", "onoise.m.xring.xa.msky130_fd_pr__nfet_01v8",
+             "onoise.m.xring.xa.msky130_fd_pr__nfet_01v8.1overf", "onoise.m.xring.xa.msky130_fd_pr__nfet_01v8.id"]
+    rows = [[1e3, 3e-9, 2e-9, 1e-9], [1e4, 2e-9, 1e-9, 1e-9]]
+    for binary in (True, False):
+        vectors = jitter.read_raw(raw_file(tmp_path / f"n{binary}.raw", names, rows, binary))
+        spectra = jitter.device_spectra(vectors, "xring")
+        assert spectra["xa"]["total"] == pytest.approx([9e-18, 4e-18])
+        assert spectra["xa"]["flicker"] == pytest.approx([4e-18, 1e-18])
+
+
+def test_missing_or_garbled_raw_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        jitter.read_raw(tmp_path / "absent.raw")
+    empty = tmp_path / "empty.raw"
+    empty.write_text("")
+    with pytest.raises(MeasurementError):
+        jitter.read_raw(empty)
+    short = raw_file(tmp_path / "short.raw", ["frequency", "x"], [[1.0, 2.0], [3.0, 4.0]])
+    short.write_bytes(short.read_bytes()[:-8])
+    with pytest.raises(MeasurementError):
+        jitter.read_raw(short)
+    garbled = raw_file(tmp_path / "garbled.raw", ["frequency", "x"], [[1.0, 2.0]], binary=False)
+    garbled.write_text(garbled.read_text().replace("2.000000e+00", "two"))
+    with pytest.raises(MeasurementError):
+        jitter.read_raw(garbled)
+
+
+def test_device_without_its_flicker_part_fails():
+    vectors = {"frequency": np.array([1.0]), "onoise.m.xring.xa.msky130_fd_pr__nfet_01v8": np.array([1e-9])}
+    with pytest.raises(MeasurementError):
+        jitter.device_spectra(vectors, "xring")
+
+
+def test_phase_noise_table_round_trip_and_garbled(tmp_path):
+    freqs = np.array([1e4, 1e5, 1e6])
+    spectra = {"ring": np.array([2e-8, 2e-10, 2e-12]), "total": np.array([4e-8, 4e-10, 4e-12])}
+    path = tmp_path / "phase_noise.txt"
+    jitter.write_table(path, freqs, spectra)
+    read_freqs, columns = jitter.read_table(path)
+    assert read_freqs == pytest.approx(freqs)
+    assert columns["ring"] == pytest.approx([-80.0, -100.0, -120.0], abs=1e-3)
+    with pytest.raises(MeasurementError):
+        jitter.read_table(tmp_path / "absent.txt")
+    path.write_text(path.read_text().replace("-100.000", "nan"))
+    with pytest.raises(MeasurementError):
+        jitter.read_table(path)
+    path.write_text("")
+    with pytest.raises(MeasurementError):
+        jitter.read_table(path)
