@@ -7,7 +7,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test lock loop-full tuning crossings rtl signoff clean FORCE
+.PHONY: all netlists test lock loop-full tuning phase-noise crossings rtl signoff clean FORCE
 all: netlists
 
 # -----------------------------------------------------------------------------
@@ -52,6 +52,12 @@ tuning: netlists
 	$(PYTHON) -m sbpll.plots tuning doc/img/tuning.png \
 	    tt=build/tuning/spec/tuning/tt ss=build/tuning/spec/tuning/ss ff=build/tuning/spec/tuning/ff \
 	    --title "Tuning curves of every band (schematic, bench tuning)"
+
+# Jitter estimate at ss and its phase noise by source
+phase-noise: netlists
+	signoff sim signoff/sbpll.toml jitter --corner ss --out build/jitter
+	$(PYTHON) -m sbpll.plots phase-noise doc/img/phase_noise.png build/jitter/spec/jitter/ss \
+	    --title "Phase noise by source at 700 MHz, ss (schematic, bench jitter, estimate from ISF and .noise)"
 
 # Lint and generic synthesis of the controller, failing on any inferred latch
 rtl:

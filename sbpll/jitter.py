@@ -67,7 +67,7 @@ EDGE_NOISE_START = 1e3
 EDGE_NOISE_STOP  = 1e11
 
 OUTBUF_LOAD_F    = 200e-15
-DIVIDER_P        = DIVIDE - 16
+DIVIDER_INPUT_F  = 10e-15
 SOURCES          = ("ring", "pumps_bias", "pfd_divider", "d2s_outbuf", "reference")
 
 
@@ -183,14 +183,23 @@ def band_lines(band, vdd):
     return block_fit.band_code(band, vdd)
 
 
-def core_lines(setting, band, held_vctrl):
-    """Bias, ring and the ring's loads as in the core, with idle pumps."""
+def core_lines(setting, band, held_vctrl, pumps=False):
+    """Bias, ring and the ring's loads as in the core, and the idle pumps where asked.
+
+    The transient decks leave the pumps out, since their idle leakage moves no edge within
+    a run and they hold more devices than the ring.
+    """
     vdd = setting.vdd
     if held_vctrl:
         control = f"vctl vctrl 0 {held_vctrl:.6f}"
     else:
         control = "vctl vctl_src 0 {vc}\nrctl vctl_src vctrl 1k\ncctl vctrl vdd 23p"
-    divide = "\n".join(f"vp{bit} p{bit} 0 {vdd if DIVIDER_P >> bit & 1 else 0}" for bit in range(4))
+    idle = f"""
+* idle pumps on VCTRL and VBP
+{block_fit.pump_drivers("hold", 0, 0, vdd)}
+xcp1 vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vctrl band0 band1 band2 cp1
+xcp2 vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vbp band0 band1 band2 cp2
+"""
     return f""".include {setting.header}
 .include {setting.netlist}
 vdd vdd 0 {vdd}
@@ -200,32 +209,29 @@ xbias vdd 0 vctrl vbn band0 band1 band2 biasgen
 xbuf vdd 0 vctrl vbn vbp band0 band1 band2 vbuf
 xring vdd 0 vbn vbp band0 band1 band2 outp outn ring
 
-* next stages: converter, output buffer into the converter's clock pin, divider
+* next stages: converter, output buffer into the converter's clock pin. The divider's
+* clock pin is a capacitor, since its switching would slow every run and moves no edge here.
 xd2s vdd 0 outp outn clk d2s
 xout vdd 0 clk clk_out outbuf
 cout clk_out 0 {OUTBUF_LOAD_F}
-{divide}
-vrst rst 0 0
-xdivider vdd 0 clk p0 p1 p2 p3 rst fb divider
-cfb fb 0 10f
-
-* idle pumps on VCTRL and VBP
-{block_fit.pump_drivers("hold", 0, 0, vdd)}
-xcp1 vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vctrl band0 band1 band2 cp1
-xcp2 vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vbp band0 band1 band2 cp2
-"""
+cdivider clk 0 {DIVIDER_INPUT_F}
+{idle if pumps else ""}"""
 
 
 def kick_times(f0, kicks=KICKS, spacing=SPACING_CYCLES, start=START_CYCLES):
-    """Kick centres, one a spacing, each a further 1/kicks of a cycle on, and the two doubled ones.
+    """Kick centres, one a spacing, each a further 1/kicks of a cycle on, and which are doubled.
 
-    The doubled kicks repeat the phases of kicks kicks/4 and 3 kicks/4 after the last.
+    Kicks kicks/4 and 3 kicks/4 are repeated at twice the charge one spacing later, at
+    the same phase, so that linearity is checked where the phase has not slipped.
     """
     period = 1 / f0
-    times = [(start + index * spacing + index / kicks) * period for index in range(kicks)]
-    for repeat, index in enumerate((kicks // 4, 3 * kicks // 4)):
-        times.append((start + (kicks + repeat) * spacing + index / kicks) * period)
-    return np.array(times)
+    times, doubled, slot = [], [], 0
+    for index in range(kicks):
+        for repeat in range(2 if index in (kicks // 4, 3 * kicks // 4) else 1):
+            times.append((start + slot * spacing + index / kicks) * period)
+            doubled.append(repeat == 1)
+            slot += 1
+    return np.array(times), np.array(doubled)
 
 
 def kick_pwl(times, amplitudes):
@@ -241,16 +247,16 @@ def kick_pwl(times, amplitudes):
 def isf_deck(setting, band, vctrl, f0, topology, kicked):
     """The running ring with kicks on one node kind (or none), identical breakpoints in every run."""
     first = topology["stages"][0]
-    nodes = {"p": first["p"], "n": first["n"], "tail": first["tail"]}
-    times = kick_times(f0)
-    amplitudes = [KICK_A] * KICKS + [2 * KICK_A] * (len(times) - KICKS)
+    nodes = {kind: first[kind] for kind in KICKED}
+    times, doubled = kick_times(f0)
+    amplitudes = np.where(doubled, 2 * KICK_A, KICK_A)
     sources = []
     for kind, node in nodes.items():
         scale = 1.0 if kind == kicked else 0.0
         sources.append(f"ikick_{kind} 0 xring.{node} {kick_pwl(times, [scale * a for a in amplitudes])}")
     stop = times[-1] + SPACING_CYCLES / f0
     step = 1 / f0 / STEPS_PER_CYCLE
-    probes = " ".join(f"v(xring.{node})" for node in nodes.values())
+    probes = " ".join(f"v(xring.{first[kind]})" for kind in ISF_KINDS)
     return f"""* jitter: running ring, charge kicks on {kicked or 'no node'}
 .param vc={vctrl:.6f}
 {core_lines(setting, band, None)}
@@ -300,8 +306,14 @@ wrdata gain.txt diff v(vbp) v(xring.{topology['tail_bias']})
 """
 
 
-def noise_sweep(output, source):
-    return f"noise v({output}) {source} dec {NOISE_PER_DECADE} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}"
+def noise_sweep(output, source, name, per_decade=NOISE_PER_DECADE, start=NOISE_START_HZ, stop=NOISE_STOP_HZ):
+    """A noise analysis that writes its spectra to a raw file.
+
+    Each device's own spectra are kept only with a summary count, and ngspice then leaves the
+    integrated noise as the current plot, so the spectra are the plot before it.
+    """
+    return (f"noise v({output}) {source} dec {per_decade} {start:g} {stop:g} 1\n"
+            f"setplot previous\nwrite {name}")
 
 
 def noise_deck(setting, band, vctrl, topology, points):
@@ -323,14 +335,14 @@ def noise_deck(setting, band, vctrl, topology, points):
         runs += [f"alter vin_p dc = {point['in_p']:.6f}", f"alter vin_n dc = {point['in_n']:.6f}"]
         runs += [f"alter vhold_{kind} dc = {point[kind]:.6f}" for kind in held]
         for kind, node in held.items():
-            runs += [noise_sweep(f"xring.{node}", f"vhold_{kind}"), f"write noise_{index}_{kind}.raw"]
+            runs.append(noise_sweep(f"xring.{node}", f"vhold_{kind}", f"noise_{index}_{kind}.raw"))
     # bias nodes with the stage at its first point
     runs += [f"alter vin_p dc = {points[0]['in_p']:.6f}", f"alter vin_n dc = {points[0]['in_n']:.6f}"]
     runs += [f"alter vhold_{kind} dc = {points[0][kind]:.6f}" for kind in held]
-    runs += [noise_sweep("vbp", "vhold_p"), "write noise_vbp.raw",
-             noise_sweep(f"xring.{topology['tail_bias']}", "vhold_p"), "write noise_tail_bias.raw"]
+    runs += [noise_sweep("vbp", "vhold_p", "noise_vbp.raw"),
+             noise_sweep(f"xring.{topology['tail_bias']}", "vhold_p", "noise_tail_bias.raw")]
     return f"""* jitter: device noise of the first stage over one cycle, and of the bias nodes
-{core_lines(setting, band, vctrl)}
+{core_lines(setting, band, vctrl, pumps=True)}
 {chr(10).join(lines)}
 .control
 set filetype=binary
@@ -360,10 +372,8 @@ vhold2 hold2 0 dc {vbp:.6f} ac 1
 rsense2 hold2 out2 {SENSE_OHM} noisy=0
 .control
 set filetype=binary
-{noise_sweep("out1", "vhold1")}
-write noise_cp1.raw
-{noise_sweep("out2", "vhold2")}
-write noise_cp2.raw
+{noise_sweep("out1", "vhold1", "noise_cp1.raw")}
+{noise_sweep("out2", "vhold2", "noise_cp2.raw")}
 .endc
 .end
 """
@@ -381,8 +391,7 @@ xout vdd 0 in out outbuf
 cout out 0 {OUTBUF_LOAD_F}
 .control
 set filetype=binary
-noise v(out) vin dec 10 {EDGE_NOISE_START:g} {EDGE_NOISE_STOP:g}
-write noise_outbuf.raw
+{noise_sweep("out", "vin", "noise_outbuf.raw", 10, EDGE_NOISE_START, EDGE_NOISE_STOP)}
 .endc
 .end
 """
@@ -675,6 +684,10 @@ class Runs:
 
 ISF_KINDS = ("p", "n", "tail")
 
+# The n output's ISF is the p output's half a cycle on, by the ring's differential symmetry,
+# so it is not kicked.
+KICKED = ("p", "tail")
+
 
 def waveform(folder, topology):
     first = topology["stages"][0]
@@ -688,7 +701,7 @@ def measure_isf(runs, setting, point, topology):
     """ISF per charge of each node kind on the phase grid, the reference run's columns and f0."""
     f_guess = point["f"]
     decks = {"isf_reference": isf_deck(setting, point["band"], point["vctrl"], f_guess, topology, None)}
-    for kind in ISF_KINDS:
+    for kind in KICKED:
         decks[f"isf_{kind}"] = isf_deck(setting, point["band"], point["vctrl"], f_guess, topology, kind)
     runs.run(decks)
     first = topology["stages"][0]
@@ -699,26 +712,38 @@ def measure_isf(runs, setting, point, topology):
     if late.size < 4:
         raise MeasurementError("the reference run's ring does not oscillate")
     f0 = (late.size - 1) / (late[-1] - late[0])
-    times = kick_times(f_guess)
+    times, doubled = kick_times(f_guess)
     grid = 2 * np.pi * np.arange(PHASES * 4) / (PHASES * 4)
     result = {"grid": grid, "f0": f0, "reference": reference, "names": names}
-    for kind in ISF_KINDS:
+    for kind in KICKED:
         kicked, _ = waveform(runs.folder(f"isf_{kind}"), topology)
         phases, sensitivity = isf_from_runs(time, reference["diff"], kicked["time"], kicked["diff"], times,
                                             KICK_CHARGE_C, f0)
-        single, doubled = sensitivity[:KICKS], sensitivity[KICKS:]
-        ratios = [2 * doubled[index] / single[repeat] if abs(single[repeat]) > 0 else math.nan
-                  for index, repeat in enumerate((KICKS // 4, 3 * KICKS // 4))]
-        # the doubled kick of larger effect checks linearity, the smaller may sit near a zero
-        check = ratios[int(np.argmax(np.abs(doubled)))]
+        single = sensitivity[~doubled]
+        check = doubling_ratio(sensitivity, doubled)
         node = f"v(xring.{first[kind]})"
-        capacitance = node_capacitance(time, reference[node], kicked["time"], kicked[node], times[:KICKS],
+        capacitance = node_capacitance(time, reference[node], kicked["time"], kicked[node], times[~doubled],
                                        KICK_CHARGE_C)
         swing = (np.max(reference[node][time > time[-1] / 2]) - np.min(reference[node][time > time[-1] / 2])) / 2
-        result[kind] = {"phases": phases[:KICKS], "sensitivity": single, "ratio": check,
-                        "grid": isf_on_grid(phases[:KICKS], single, grid), "qmax": capacitance * swing,
+        result[kind] = {"phases": phases[~doubled], "sensitivity": single, "ratio": check,
+                        "grid": isf_on_grid(phases[~doubled], single, grid), "qmax": capacitance * swing,
                         "capacitance": capacitance}
     return result
+
+
+def doubling_ratio(sensitivity, doubled):
+    """Step of a doubled kick over its single kick's, for the pair of larger effect.
+
+    Both are per unit of the single kick's charge, so a linear node gives 2. The pair of
+    smaller effect may sit near a zero of the ISF, where the ratio means nothing.
+    """
+    pairs = [(index - 1, index) for index in np.nonzero(doubled)[0]]
+    if not pairs or any(single < 0 or doubled[single] for single, _ in pairs):
+        raise MeasurementError("every doubled kick must follow its single kick")
+    single, double = max(pairs, key=lambda pair: abs(sensitivity[pair[0]]))
+    if sensitivity[single] == 0:
+        raise MeasurementError("the single kicks moved nothing at the doubled kicks' phases")
+    return float(sensitivity[double] / sensitivity[single])
 
 
 def bias_points(isf, topology, phases=PHASES):
@@ -804,19 +829,28 @@ def bias_voltage_noise(runs, topology):
 
 
 def edge_jitter(runs, setting, isf):
-    """rms jitter of one output buffer edge, and kappa^2 (s) of its delay, from its noise at threshold."""
+    """Edge noise of the output buffer from its noise at threshold over its output slope.
+
+    The white part gives one edge's rms jitter, and kappa^2 = sigma^2 / delay (s) scales it
+    to the other edge paths by their delay (McNeill, Jitter in ring oscillators). The
+    flicker part is slow against a cycle, so it moves every edge alike and is kept as a
+    spectrum of edge time (s^2/Hz).
+    """
     runs.run({"threshold": threshold_deck(setting)})
-    columns = read_columns(runs.folder("threshold") / "threshold.txt", ("v(out)",))
-    vin, vout = columns["time"], columns["v(out)"]
-    crossing = rising_edges(vin, -vout, -setting.vdd / 2)
+    sweep = read_sweep(runs.folder("threshold") / "threshold.txt")
+    crossing = rising_edges(sweep[:, 0], sweep[:, 1], setting.vdd / 2)
     if crossing.size != 1:
         raise MeasurementError(f"the output buffer crosses mid-supply {crossing.size} times, not once")
     runs.run({"edge": edge_noise_deck(setting, float(crossing[0]))})
-    vectors = read_raw(runs.folder("edge") / "noise_outbuf.raw")
-    freqs = frequency(vectors)
-    if "onoise_spectrum" not in vectors:
-        raise MeasurementError("the edge noise run gave no output spectrum")
-    voltage = math.sqrt(float(np.trapezoid(vectors["onoise_spectrum"] ** 2, freqs)))
+    path = runs.folder("edge") / "noise_outbuf.raw"
+    vectors = read_raw(path)
+    freqs = frequency(vectors, path)
+    white, flicker = np.zeros_like(freqs), np.zeros_like(freqs)
+    for entry in device_spectra(vectors, "xout").values():
+        white += np.maximum(entry["total"] - entry["flicker"], 0.0)
+        flicker += entry["flicker"]
+    if not np.any(white > 0):
+        raise MeasurementError("the output buffer's noise run lists no device noise")
 
     reference = isf["reference"]
     time = reference["time"]
@@ -827,10 +861,22 @@ def edge_jitter(runs, setting, isf):
     if not np.any(middle):
         raise MeasurementError("the output buffer does not toggle in the reference run")
     slope = float(np.median(np.abs(slopes[middle])))
-    sigma = voltage / slope
+    sigma = math.sqrt(float(np.trapezoid(white, freqs))) / slope
     outbuf_delay = edge_delay(time[late], clk, clk_out, setting.vdd)
     d2s_delay = edge_delay(time[late], reference["diff"][late], clk, setting.vdd, 0.0)
-    return sigma, sigma ** 2 / outbuf_delay, outbuf_delay, d2s_delay
+    return {"sigma": sigma, "kappa2": sigma ** 2 / outbuf_delay, "outbuf_delay": outbuf_delay,
+            "d2s_delay": d2s_delay, "freqs": freqs, "flicker_time": flicker / slope ** 2, "slope": slope}
+
+
+def read_sweep(path):
+    """A DC sweep written by wrdata with its header: the swept value, then one vector."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds {data.shape} values, not a sweep of one vector")
+    return data
 
 
 def edge_delay(time, source, target, vdd, threshold=None):
@@ -914,7 +960,8 @@ def run(setting):
     # device ISF: drain node less source node, supplies and unkicked nodes still
     first = topology["stages"][0]
     node_isf = {first[kind]: isf_on_grid(isf[kind]["phases"], isf[kind]["sensitivity"], point_phases)
-                for kind in ISF_KINDS}
+                for kind in KICKED}
+    node_isf[first["n"]] = isf_on_grid(isf["p"]["phases"], isf["p"]["sensitivity"], point_phases + np.pi)
     zero = np.zeros(PHASES)
     sensitivities = [node_isf.get(device["d"], zero) - node_isf.get(device["s"], zero) for device in chosen]
     stages = len(topology["stages"])
@@ -930,7 +977,8 @@ def run(setting):
     vctrl_lock = loop_model.lock_point(parameters, point["band"], DIVIDE)
     stage_current = tuning.linear(tuning.id, vctrl_lock)
     pumps = pump_noise(runs, setting, point)
-    sigma_edge, kappa2, outbuf_delay, d2s_delay = edge_jitter(runs, setting, isf)
+    edges = edge_jitter(runs, setting, isf)
+    kappa2 = edges["kappa2"]
 
     grid = np.geomspace(F_LOW_HZ, F_HIGH_HZ, 200)
     shaping = loop_transfers(grid, a, b, pole, parameters.f_ref_hz)
@@ -953,8 +1001,9 @@ def run(setting):
         raise MeasurementError(f"the PFD and divider path delay reads {path_delay * 1e9:.3f} ns")
     sigma_pfd = math.sqrt(kappa2 * path_delay)
     spectra["pfd_divider"] = output_rad * sampled_time_noise(sigma_pfd, f_ref) * shaping["input"]
-    sigma_out = math.sqrt(kappa2 * d2s_delay + sigma_edge ** 2)
-    spectra["d2s_outbuf"] = output_rad * np.full_like(grid, sampled_time_noise(sigma_out, f0))
+    sigma_out = math.sqrt(kappa2 * edges["d2s_delay"] + edges["sigma"] ** 2)
+    spectra["d2s_outbuf"] = output_rad * (sampled_time_noise(sigma_out, f0)
+                                          + on_grid(edges["freqs"], edges["flicker_time"], grid))
     reference_phase = 2 * 10 ** (REFERENCE_DBC_HZ / 10) * DIVIDE ** 2
     spectra["reference"] = reference_phase * shaping["input"]
     spectra["total"] = sum(spectra[name] for name in SOURCES)
@@ -965,11 +1014,12 @@ def run(setting):
         "band": point["band"], "vctrl_v": point["vctrl"], "f0_mhz": f0 / 1e6,
         "stages": stages, "loop_a": a, "loop_b": b, "vbp_pole": pole,
         "kvbp_mhz_per_v": kvbp / 1e6, "ktail_mhz_per_v": ktail / 1e6,
-        "sigma_edge_ps": sigma_edge * 1e12, "kappa_fs_per_sqrt_ns": math.sqrt(kappa2 * 1e-9) * 1e15,
-        "outbuf_delay_ps": outbuf_delay * 1e12, "d2s_delay_ps": d2s_delay * 1e12,
+        "outbuf_edge_fs": edges["sigma"] * 1e15, "kappa_fs_per_sqrt_ns": math.sqrt(kappa2 * 1e-9) * 1e15,
+        "outbuf_delay_ps": edges["outbuf_delay"] * 1e12, "d2s_delay_ps": edges["d2s_delay"] * 1e12,
+        "outbuf_slope_v_per_ns": edges["slope"] * 1e-9,
         "pfd_divider_delay_ps": path_delay * 1e12,
     }
-    for kind in ISF_KINDS:
+    for kind in KICKED:
         gamma = isf[kind]["sensitivity"] * isf[kind]["qmax"]
         figures[f"gamma_rms_{kind}"] = math.sqrt(float(np.mean(gamma ** 2)))
         figures[f"gamma_dc_{kind}"] = float(np.mean(gamma))
@@ -996,7 +1046,7 @@ def main(arguments=None):
         print(f"jitter bench failed: {error}", file=sys.stderr)
         return 1
 
-    for kind in ISF_KINDS:
+    for kind in KICKED:
         ratio = figures[f"isf_doubling_ratio_{kind}"]
         if not LINEAR_LIMITS[0] <= ratio <= LINEAR_LIMITS[1]:
             print(f"jitter bench failed: a doubled kick on the {kind} node gives {ratio:.2f} times the single one",

@@ -60,9 +60,34 @@ def tuning_curves(folders, output, title):
     plt.close(figure)
 
 
+def phase_noise(folder, output, title):
+    """L(f) of each source at the output of the locked loop, and the free-running ring."""
+    from .jitter import read_table
+
+    freqs, columns = read_table(Path(folder) / "phase_noise.txt")
+    labels = {"ring_free": "ring, free-running", "ring": "ring", "pumps_bias": "pumps and bias",
+              "pfd_divider": "PFD and divider", "d2s_outbuf": "d2s and outbuf", "reference": "reference (assumed)",
+              "total": "total"}
+    missing = set(labels) - set(columns)
+    if missing:
+        raise MeasurementError(f"{folder}/phase_noise.txt lacks {', '.join(sorted(missing))}")
+    figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    for name, label in labels.items():
+        style = {"ring_free": dict(linestyle="--", color="grey"), "total": dict(color="black", linewidth=1.6)}
+        axis.semilogx(freqs, columns[name], label=label, **style.get(name, dict(linewidth=1.0)))
+    axis.set_xlabel("offset from 700 MHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, loc="lower left")
+    axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, metadata={"Software": "written by sbpll.plots through make phase-noise"})
+    plt.close(figure)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Write a datasheet plot")
-    parser.add_argument("kind", choices=["lock", "tuning"])
+    parser.add_argument("kind", choices=["lock", "tuning", "phase-noise"])
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("folders", nargs="+", help="run folder of the bench, as CORNER=FOLDER for tuning")
     parser.add_argument("--title", default="")
@@ -70,6 +95,8 @@ def main(arguments=None):
     try:
         if options.kind == "lock":
             lock_transient(options.folders[0], options.output, options.title)
+        elif options.kind == "phase-noise":
+            phase_noise(options.folders[0], options.output, options.title)
         else:
             tuning_curves([folder.split("=", 1) for folder in options.folders], options.output, options.title)
     except (MeasurementError, TuningError, OSError, ValueError) as error:

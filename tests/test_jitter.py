@@ -20,36 +20,52 @@ CHARGE = 1e-15
 # ISF of a sinusoid
 # -----------------------------------------------------------------------------
 
-def kicked_sine(times, isf, step=1e-12, stop=None):
+def kicked_sine(times, doubled, isf, step=1e-12):
     """sin(2 pi f0 t + phi), phi jumping by isf(x) q / qmax at each kick of phase x."""
-    stop = stop or times[-1] + 4 / F0
-    time = np.arange(0, stop, step)
+    time = np.arange(0, times[-1] + 4 / F0, step)
     phase = np.zeros_like(time)
     excess = 0.0
-    for kick in times:
+    for kick, twice in zip(times, doubled):
         x = (2 * np.pi * F0 * kick + excess) % (2 * np.pi)
-        excess += isf(x) * CHARGE / QMAX
+        excess += isf(x) * CHARGE * (2 if twice else 1) / QMAX
         phase[time >= kick] = excess
     return time, np.sin(2 * np.pi * F0 * time), np.sin(2 * np.pi * F0 * time + phase)
 
 
+def sine_isf(isf):
+    # off the zero crossings, where a sampled jump would cross zero twice
+    times, doubled = jitter.kick_times(F0, kicks=24, spacing=3, start=2.013)
+    time, reference, kicked = kicked_sine(times, doubled, isf)
+    phases, sensitivity = jitter.isf_from_runs(time, reference, time, kicked, times, CHARGE, F0)
+    return phases, sensitivity, doubled
+
+
 def test_sine_isf_is_its_cosine():
     # V = sin(x) carries Gamma(x) = cos(x): a kick at the rising crossing advances it most
-    times = jitter.kick_times(F0, kicks=24, spacing=3, start=2)[:24]
-    time, reference, kicked = kicked_sine(times, np.cos)
-    phases, sensitivity = jitter.isf_from_runs(time, reference, time, kicked, times, CHARGE, F0)
-    gamma = sensitivity * QMAX
+    phases, sensitivity, doubled = sine_isf(np.cos)
+    phases, gamma = phases[~doubled], sensitivity[~doubled] * QMAX
     # each kick lands later in the cycle by 1/24, less what the earlier kicks advanced it
-    assert phases == pytest.approx(2 * np.pi * np.arange(24) / 24, abs=0.1)
+    assert phases == pytest.approx(2 * np.pi * (np.arange(24) / 24 + 0.013), abs=0.1)
     assert gamma == pytest.approx(np.cos(phases), abs=0.02)
     assert math.sqrt(np.mean(gamma ** 2)) == pytest.approx(1 / math.sqrt(2), rel=0.03)
 
 
 def test_isf_sign_follows_the_advance():
-    times = jitter.kick_times(F0, kicks=24, spacing=3, start=2)[:24]
-    time, reference, kicked = kicked_sine(times, lambda x: -np.cos(x))
-    phases, sensitivity = jitter.isf_from_runs(time, reference, time, kicked, times, CHARGE, F0)
+    _, sensitivity, _ = sine_isf(lambda x: -np.cos(x))
     assert sensitivity[0] * QMAX == pytest.approx(-1.0, abs=0.02)
+
+
+def test_doubled_kick_of_a_linear_node_gives_two():
+    _, sensitivity, doubled = sine_isf(np.cos)
+    assert jitter.doubling_ratio(sensitivity, doubled) == pytest.approx(2.0, abs=0.02)
+
+
+def test_doubling_ratio_takes_the_pair_of_larger_effect_in_either_order():
+    doubled = np.array([False, True, False, False, True])
+    assert jitter.doubling_ratio(np.array([1.0, 2.2, 0.0, 0.01, 0.05]), doubled) == pytest.approx(2.2)
+    assert jitter.doubling_ratio(np.array([0.01, 0.05, 0.0, 1.0, 1.8]), doubled) == pytest.approx(1.8)
+    with pytest.raises(MeasurementError):
+        jitter.doubling_ratio(np.array([1.0, 2.0]), np.array([True, False]))
 
 
 def test_isf_grid_is_periodic():
@@ -63,8 +79,8 @@ def test_isf_grid_is_periodic():
 
 
 def test_runs_that_drift_apart_fail():
-    times = jitter.kick_times(F0, kicks=24, spacing=3, start=2)[:24]
-    time, reference, _ = kicked_sine(times, np.cos)
+    times, doubled = jitter.kick_times(F0, kicks=24, spacing=3, start=2)
+    time, reference, _ = kicked_sine(times, doubled, np.cos)
     slower = np.sin(2 * np.pi * F0 * 0.9 * time)
     with pytest.raises(MeasurementError):
         jitter.isf_from_runs(time, reference, time, slower, times, CHARGE, F0)
