@@ -316,6 +316,23 @@ def noise_sweep(output, source, name, per_decade=NOISE_PER_DECADE, start=NOISE_S
             f"setplot previous\nwrite {name}")
 
 
+def held_stage(topology, points):
+    """Sources that hold the first stage's inputs, and its outputs and tail through 1 ohm each."""
+    first = topology["stages"][0]
+    if first["inputs"] != (topology["ports"][7], topology["ports"][8]):
+        raise MeasurementError(f"the first stage is driven from {first['inputs']}, not the ring's outputs")
+    lines = ["vin_p outp 0 dc 0", "vin_n outn 0 dc 0"]
+    for kind in ISF_KINDS:
+        lines += [f"vhold_{kind} hold_{kind} 0 dc 0 ac 1",
+                  f"rsense_{kind} hold_{kind} xring.{first[kind]} {SENSE_OHM} noisy=0"]
+    return "\n".join(lines)
+
+
+def hold_at(point):
+    return [f"alter vin_p dc = {point['in_p']:.6f}", f"alter vin_n dc = {point['in_n']:.6f}"] + \
+           [f"alter vhold_{kind} dc = {point[kind]:.6f}" for kind in ISF_KINDS]
+
+
 def noise_deck(setting, band, vctrl, topology, points):
     """The first stage held at each bias point of the cycle, its nodes sensed through 1 ohm.
 
@@ -323,27 +340,29 @@ def noise_deck(setting, band, vctrl, topology, points):
     writes its spectra, each device's own among them, to a raw file.
     """
     first = topology["stages"][0]
-    inputs = first["inputs"]
-    held = {"p": first["p"], "n": first["n"], "tail": first["tail"]}
-    if inputs != (topology["ports"][7], topology["ports"][8]):
-        raise MeasurementError(f"the first stage is driven from {inputs}, not the ring's outputs")
-    lines = ["vin_p outp 0 dc 0", "vin_n outn 0 dc 0"]
-    for kind, node in held.items():
-        lines += [f"vhold_{kind} hold_{kind} 0 dc 0 ac 1", f"rsense_{kind} hold_{kind} xring.{node} {SENSE_OHM} noisy=0"]
     runs = []
     for index, point in enumerate(points):
-        runs += [f"alter vin_p dc = {point['in_p']:.6f}", f"alter vin_n dc = {point['in_n']:.6f}"]
-        runs += [f"alter vhold_{kind} dc = {point[kind]:.6f}" for kind in held]
-        for kind, node in held.items():
-            runs.append(noise_sweep(f"xring.{node}", f"vhold_{kind}", f"noise_{index}_{kind}.raw"))
-    # bias nodes with the stage at its first point
-    runs += [f"alter vin_p dc = {points[0]['in_p']:.6f}", f"alter vin_n dc = {points[0]['in_n']:.6f}"]
-    runs += [f"alter vhold_{kind} dc = {points[0][kind]:.6f}" for kind in held]
-    runs += [noise_sweep("vbp", "vhold_p", "noise_vbp.raw"),
-             noise_sweep(f"xring.{topology['tail_bias']}", "vhold_p", "noise_tail_bias.raw")]
-    return f"""* jitter: device noise of the first stage over one cycle, and of the bias nodes
+        runs += hold_at(point)
+        runs += [noise_sweep(f"xring.{first[kind]}", f"vhold_{kind}", f"noise_{index}_{kind}.raw")
+                 for kind in ISF_KINDS]
+    return f"""* jitter: device noise of the first stage over one cycle
+{core_lines(setting, band, vctrl)}
+{held_stage(topology, points)}
+.control
+set filetype=binary
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def bias_noise_deck(setting, band, vctrl, topology, points):
+    """Noise on VBP and on the ring's tail bias, the stage held at its first point, idle pumps on."""
+    runs = hold_at(points[0]) + [noise_sweep("vbp", "vhold_p", "noise_vbp.raw"),
+                                 noise_sweep(f"xring.{topology['tail_bias']}", "vhold_p", "noise_tail_bias.raw")]
+    return f"""* jitter: noise of the bias nodes
 {core_lines(setting, band, vctrl, pumps=True)}
-{chr(10).join(lines)}
+{held_stage(topology, points)}
 .control
 set filetype=binary
 {chr(10).join(runs)}
@@ -720,7 +739,7 @@ def measure_isf(runs, setting, point, topology):
         phases, sensitivity = isf_from_runs(time, reference["diff"], kicked["time"], kicked["diff"], times,
                                             KICK_CHARGE_C, f0)
         single = sensitivity[~doubled]
-        check = doubling_ratio(sensitivity, doubled)
+        check = doubling_ratio(phases, sensitivity, doubled)
         node = f"v(xring.{first[kind]})"
         capacitance = node_capacitance(time, reference[node], kicked["time"], kicked[node], times[~doubled],
                                        KICK_CHARGE_C)
@@ -731,19 +750,23 @@ def measure_isf(runs, setting, point, topology):
     return result
 
 
-def doubling_ratio(sensitivity, doubled):
-    """Step of a doubled kick over its single kick's, for the pair of larger effect.
+def doubling_ratio(phases, sensitivity, doubled):
+    """Step of a doubled kick over the single kicks' ISF at its phase, for the larger of the two.
 
-    Both are per unit of the single kick's charge, so a linear node gives 2. The pair of
-    smaller effect may sit near a zero of the ISF, where the ratio means nothing.
+    Both are per unit of the single kick's charge, so a linear node gives 2. A doubled
+    kick follows its single kick by a few cycles, and the ring's frequency differs a
+    little from the plan's, so it lands a few hundredths of a radian off and the single
+    kicks' ISF is interpolated there. The doubled kick of smaller effect may sit near a
+    zero of the ISF, where the ratio means nothing.
     """
-    pairs = [(index - 1, index) for index in np.nonzero(doubled)[0]]
-    if not pairs or any(single < 0 or doubled[single] for single, _ in pairs):
-        raise MeasurementError("every doubled kick must follow its single kick")
-    single, double = max(pairs, key=lambda pair: abs(sensitivity[pair[0]]))
-    if sensitivity[single] == 0:
+    phases, sensitivity, doubled = np.asarray(phases), np.asarray(sensitivity), np.asarray(doubled, bool)
+    if not np.any(doubled) or np.all(doubled):
+        raise MeasurementError("the kicks hold no doubled kick or no single kicks")
+    expected = isf_on_grid(phases[~doubled], sensitivity[~doubled], phases[doubled])
+    chosen = int(np.argmax(np.abs(expected)))
+    if expected[chosen] == 0:
         raise MeasurementError("the single kicks moved nothing at the doubled kicks' phases")
-    return float(sensitivity[double] / sensitivity[single])
+    return float(sensitivity[doubled][chosen] / expected[chosen])
 
 
 def bias_points(isf, topology, phases=PHASES):
@@ -762,8 +785,8 @@ def bias_points(isf, topology, phases=PHASES):
     return points, 2 * np.pi * np.arange(phases) / phases
 
 
-def oscillator_gains(runs, setting, point, topology, f0):
-    runs.run({"gain": gain_deck(setting, point["band"], point["vctrl"], f0, topology)})
+def oscillator_gains(runs, topology):
+    """Gains (Hz/V) from VBP, with the ring's own mirror following, and from the tail bias alone."""
     columns = read_columns(runs.folder("gain") / "gain.txt",
                            ("diff", "v(vbp)", f"v(xring.{topology['tail_bias']})"))
     window = GAIN_WINDOW_NS * 1e-9
@@ -813,7 +836,7 @@ def device_currents(runs, topology, phases):
 
 def bias_voltage_noise(runs, topology):
     """Noise on VBP from every block outside the ring, and on the tail bias from the ring's own bias devices."""
-    folder = runs.folder("noise")
+    folder = runs.folder("bias_noise")
     vbp = read_raw(folder / "noise_vbp.raw")
     tail = read_raw(folder / "noise_tail_bias.raw")
     outside = np.zeros_like(frequency(vbp))
@@ -836,7 +859,6 @@ def edge_jitter(runs, setting, isf):
     flicker part is slow against a cycle, so it moves every edge alike and is kept as a
     spectrum of edge time (s^2/Hz).
     """
-    runs.run({"threshold": threshold_deck(setting)})
     sweep = read_sweep(runs.folder("threshold") / "threshold.txt")
     crossing = rising_edges(sweep[:, 0], sweep[:, 1], setting.vdd / 2)
     if crossing.size != 1:
@@ -890,8 +912,8 @@ def edge_delay(time, source, target, vdd, threshold=None):
     return float(np.median(delays))
 
 
-def pump_noise(runs, setting, point):
-    runs.run({"pumps": pump_noise_deck(setting, point["band"], point["vctrl"], point["vbp"])})
+def pump_noise(runs):
+    """White and flicker output current noise (A^2/Hz) of each pump with UP and DN on."""
     spectra = {}
     for pump in ("cp1", "cp2"):
         path = runs.folder("pumps") / f"noise_{pump}.raw"
@@ -952,9 +974,11 @@ def run(setting):
     isf = measure_isf(runs, setting, point, topology)
     f0 = isf["f0"]
     points, point_phases = bias_points(isf, topology)
-    runs.run({"noise": noise_deck(setting, point["band"], point["vctrl"], topology, points)})
+    runs.run({"noise": noise_deck(setting, point["band"], point["vctrl"], topology, points),
+              "bias_noise": bias_noise_deck(setting, point["band"], point["vctrl"], topology, points),
+              "gain": gain_deck(setting, point["band"], point["vctrl"], f0, topology)})
     freqs, chosen, currents = device_currents(runs, topology, PHASES)
-    kvbp, ktail = oscillator_gains(runs, setting, point, topology, f0)
+    kvbp, ktail = oscillator_gains(runs, topology)
     bias_freqs, vbp_noise, tail_noise = bias_voltage_noise(runs, topology)
 
     # device ISF: drain node less source node, supplies and unkicked nodes still
@@ -976,7 +1000,9 @@ def run(setting):
     tuning = loop_model.curve(parameters, point["band"])
     vctrl_lock = loop_model.lock_point(parameters, point["band"], DIVIDE)
     stage_current = tuning.linear(tuning.id, vctrl_lock)
-    pumps = pump_noise(runs, setting, point)
+    runs.run({"pumps": pump_noise_deck(setting, point["band"], point["vctrl"], point["vbp"]),
+              "threshold": threshold_deck(setting)})
+    pumps = pump_noise(runs)
     edges = edge_jitter(runs, setting, isf)
     kappa2 = edges["kappa2"]
 

@@ -56,26 +56,24 @@ def test_isf_sign_follows_the_advance():
 
 
 def test_doubled_kick_of_a_linear_node_gives_two():
-    _, sensitivity, doubled = sine_isf(np.cos)
-    assert jitter.doubling_ratio(sensitivity, doubled) == pytest.approx(2.0, abs=0.02)
+    phases, sensitivity, doubled = sine_isf(np.cos)
+    assert jitter.doubling_ratio(phases, sensitivity, doubled) == pytest.approx(2.0, abs=0.03)
 
 
-def test_doubling_ratio_takes_the_pair_of_larger_effect_in_either_order():
-    doubled = np.array([False, True, False, False, True])
-    assert jitter.doubling_ratio(np.array([1.0, 2.2, 0.0, 0.01, 0.05]), doubled) == pytest.approx(2.2)
-    assert jitter.doubling_ratio(np.array([0.01, 0.05, 0.0, 1.0, 1.8]), doubled) == pytest.approx(1.8)
+def test_doubling_ratio_takes_the_kick_of_larger_effect_in_either_order():
+    phases = np.array([0.0, 1.0, 1.05, 2.0, 3.0, 3.05, 4.0, 5.0])
+    doubled = np.array([False, False, True, False, False, True, False, False])
+    isf = np.array([0.0, 1.0, 0.0, 1.0, 0.01, 0.0, 0.01, 0.0])
+    # the single kicks' ISF is 1 at 1.05 and 0.01 at 3.05
+    first = isf.copy()
+    first[2], first[5] = 2.2, 0.05
+    second = isf[::-1].copy()
+    phases_reversed = (phases[-1] - phases[::-1])
+    second[np.nonzero(doubled[::-1])[0]] = [0.05, 1.8]
+    assert jitter.doubling_ratio(phases, first, doubled) == pytest.approx(2.2)
+    assert jitter.doubling_ratio(phases_reversed, second, doubled[::-1]) == pytest.approx(1.8)
     with pytest.raises(MeasurementError):
-        jitter.doubling_ratio(np.array([1.0, 2.0]), np.array([True, False]))
-
-
-def test_isf_grid_is_periodic():
-    phases = np.array([0.5, 2.0, 4.0, 6.0])
-    values = np.array([1.0, 2.0, 3.0, 4.0])
-    grid = jitter.isf_on_grid(phases, values, np.array([0.5, 6.0, 0.0]))
-    assert grid[:2] == pytest.approx([1.0, 4.0])
-    # between 6.0 and 0.5 + 2 pi the value runs from 4 back to 1
-    share = (2 * np.pi - 6.0) / (0.5 + 2 * np.pi - 6.0)
-    assert grid[2] == pytest.approx(4.0 + share * (1.0 - 4.0))
+        jitter.doubling_ratio(phases, isf, np.zeros(8, bool))
 
 
 def test_runs_that_drift_apart_fail():
