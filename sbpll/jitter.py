@@ -69,6 +69,7 @@ EDGE_NOISE_STOP  = 1e11
 OUTBUF_LOAD_F    = 200e-15
 DIVIDER_INPUT_F  = 10e-15
 SOURCES          = ("ring", "pumps_bias", "pfd_divider", "d2s_outbuf", "reference")
+PARTS            = ("pumps", "bias")
 
 
 # -----------------------------------------------------------------------------
@@ -399,18 +400,19 @@ set filetype=binary
 
 
 def edge_noise_deck(setting, threshold):
-    """The output buffer with its input at its threshold, loaded as in the core."""
+    """The output buffer with its input at its threshold and its output held at mid-supply through 1 ohm."""
     vdd = setting.vdd
     return f"""* jitter: output buffer noise at its switching threshold
 .include {setting.header}
 .include {setting.netlist}
 vdd vdd 0 {vdd}
-vin in 0 dc {threshold:.6f} ac 1
+vin in 0 dc {threshold:.6f}
 xout vdd 0 in out outbuf
-cout out 0 {OUTBUF_LOAD_F}
+vhold hold 0 dc {vdd / 2:.6f} ac 1
+rsense hold out {SENSE_OHM} noisy=0
 .control
 set filetype=binary
-{noise_sweep("out", "vin", "noise_outbuf.raw", 10, EDGE_NOISE_START, EDGE_NOISE_STOP)}
+{noise_sweep("out", "vhold", "noise_outbuf.raw")}
 .endc
 .end
 """
@@ -851,13 +853,22 @@ def bias_voltage_noise(runs, topology):
     return frequency(vbp), outside, inside
 
 
-def edge_jitter(runs, setting, isf):
-    """Edge noise of the output buffer from its noise at threshold over its output slope.
+def output_devices(text, cell="outbuf"):
+    """Devices of a cell with drain or source on its output port (the last port)."""
+    lines = subcircuit_lines(text, cell)
+    output = lines[0].split()[-1]
+    return [device["name"] for device in devices(lines) if output in (device["d"], device["s"])]
 
-    The white part gives one edge's rms jitter, and kappa^2 = sigma^2 / delay (s) scales it
-    to the other edge paths by their delay (McNeill, Jitter in ring oscillators). The
-    flicker part is slow against a cycle, so it moves every edge alike and is kept as a
-    spectrum of edge time (s^2/Hz).
+
+def edge_jitter(runs, setting, isf):
+    """Edge noise of the output buffer's last stage, from its drain current noise at threshold.
+
+    The load C is charged by I = C SR through the edge, and the stage's current noise
+    acts over the half swing it takes to reach mid-supply, dt = VDD / (2 SR). White noise
+    leaves a charge of variance S dt / 2, so sigma^2 = S dt / (2 I^2). Flicker is slow
+    against dt, so the edge moves by i dt / I, a spectrum of S dt^2 / I^2 (s^2/Hz). kappa^2
+    = sigma^2 / delay scales the white part to the other edge paths by their delay
+    (McNeill, Jitter in ring oscillators).
     """
     sweep = read_sweep(runs.folder("threshold") / "threshold.txt")
     crossing = rising_edges(sweep[:, 0], sweep[:, 1], setting.vdd / 2)
@@ -867,12 +878,13 @@ def edge_jitter(runs, setting, isf):
     path = runs.folder("edge") / "noise_outbuf.raw"
     vectors = read_raw(path)
     freqs = frequency(vectors, path)
-    white, flicker = np.zeros_like(freqs), np.zeros_like(freqs)
-    for entry in device_spectra(vectors, "xout").values():
-        white += np.maximum(entry["total"] - entry["flicker"], 0.0)
-        flicker += entry["flicker"]
-    if not np.any(white > 0):
-        raise MeasurementError("the output buffer's noise run lists no device noise")
+    spectra = device_spectra(vectors, "xout")
+    chosen = output_devices(setting.netlist.read_text())
+    if not chosen or any(name not in spectra for name in chosen):
+        raise MeasurementError(f"the output buffer's noise run lacks its output devices {chosen}")
+    white = sum(np.maximum(spectra[name]["total"] - spectra[name]["flicker"], 0.0) for name in chosen)
+    flicker = sum(spectra[name]["flicker"] for name in chosen)
+    white_level = float(np.median(white)) / SENSE_OHM ** 2
 
     reference = isf["reference"]
     time = reference["time"]
@@ -883,11 +895,14 @@ def edge_jitter(runs, setting, isf):
     if not np.any(middle):
         raise MeasurementError("the output buffer does not toggle in the reference run")
     slope = float(np.median(np.abs(slopes[middle])))
-    sigma = math.sqrt(float(np.trapezoid(white, freqs))) / slope
+    current = OUTBUF_LOAD_F * slope
+    span = setting.vdd / (2 * slope)
+    sigma = math.sqrt(white_level * span / 2) / current
     outbuf_delay = edge_delay(time[late], clk, clk_out, setting.vdd)
     d2s_delay = edge_delay(time[late], reference["diff"][late], clk, setting.vdd, 0.0)
     return {"sigma": sigma, "kappa2": sigma ** 2 / outbuf_delay, "outbuf_delay": outbuf_delay,
-            "d2s_delay": d2s_delay, "freqs": freqs, "flicker_time": flicker / slope ** 2, "slope": slope}
+            "d2s_delay": d2s_delay, "freqs": freqs,
+            "flicker_time": flicker / SENSE_OHM ** 2 * span ** 2 / current ** 2, "slope": slope}
 
 
 def read_sweep(path):
@@ -1020,7 +1035,9 @@ def run(setting):
         time_noise = pump_time_noise(grid, on_grid(pump_freqs, white, grid), on_grid(pump_freqs, flicker, grid),
                                      current, parameters.pfd_reset_s, f_ref)
         pump_phase += output_rad * time_noise * shaping[pump]
-    spectra["pumps_bias"] = pump_phase + on_grid(bias_freqs, bias_free, grid) * shaping["ring"]
+    spectra["pumps"] = pump_phase
+    spectra["bias"] = on_grid(bias_freqs, bias_free, grid) * shaping["ring"]
+    spectra["pumps_bias"] = spectra["pumps"] + spectra["bias"]
 
     path_delay = parameters.pfd_reset_s + parameters.divider_delay_s
     if path_delay <= 0:
@@ -1034,7 +1051,7 @@ def run(setting):
     spectra["reference"] = reference_phase * shaping["input"]
     spectra["total"] = sum(spectra[name] for name in SOURCES)
 
-    jitter = {name: integrated_jitter(grid, spectra[name], f0) for name in SOURCES + ("total",)}
+    jitter = {name: integrated_jitter(grid, spectra[name], f0) for name in SOURCES + PARTS + ("total",)}
     at_1mhz = float(on_grid(freqs, ring_free, np.array([1e6]))[0] + on_grid(bias_freqs, ring_bias, np.array([1e6]))[0])
     figures = {
         "band": point["band"], "vctrl_v": point["vctrl"], "f0_mhz": f0 / 1e6,
@@ -1052,7 +1069,9 @@ def run(setting):
         figures[f"isf_doubling_ratio_{kind}"] = isf[kind]["ratio"]
         figures[f"node_c_{kind}_ff"] = isf[kind]["capacitance"] * 1e15
     figures["ring_pn_1mhz_dbc"] = float(dbc(at_1mhz))
-    for name in SOURCES:
+    figures["bias_pn_1mhz_dbc"] = float(dbc(on_grid(bias_freqs, bias_free, np.array([1e6]))[0]))
+    figures["vbp_noise_1mhz_nv"] = math.sqrt(float(on_grid(bias_freqs, vbp_noise, np.array([1e6]))[0])) * 1e9
+    for name in SOURCES + PARTS:
         figures[f"{name}_ps"] = jitter[name] * 1e12
     figures["rms_ps"] = jitter["total"] * 1e12
     figures["cpu_longest_s"] = runs.longest_s

@@ -65,7 +65,7 @@ def phase_noise(folder, output, title):
     from .jitter import read_table
 
     freqs, columns = read_table(Path(folder) / "phase_noise.txt")
-    labels = {"ring_free": "ring, free-running", "ring": "ring", "pumps_bias": "pumps and bias",
+    labels = {"ring_free": "ring, free-running", "ring": "ring", "bias": "biasgen and vbuf on VBP", "pumps": "pumps",
               "pfd_divider": "PFD and divider", "d2s_outbuf": "d2s and outbuf", "reference": "reference (assumed)",
               "total": "total"}
     missing = set(labels) - set(columns)
