@@ -57,7 +57,7 @@ tuning: netlists
 phase-noise: netlists
 	signoff sim signoff/sbpll.toml jitter --corner ss --out build/jitter
 	$(PYTHON) -m sbpll.plots phase-noise doc/img/phase_noise.png build/jitter/spec/jitter/ss \
-	    --title "Phase noise by source at 700 MHz, ss (schematic, bench jitter, estimate from ISF and .noise)"
+	    --title "Phase noise by source at 700 MHz, ss, N = 28 (schematic, bench jitter)\nestimate from ISF and .noise, not a simulated random jitter"
 
 # Lint and generic synthesis of the controller, failing on any inferred latch
 rtl:

@@ -62,10 +62,6 @@ GAIN_INJECT_A    = 20e-6
 GAIN_WINDOW_NS   = 12.0
 GAIN_SETTLE_NS   = 4.0
 
-# edge noise of the output buffer at its threshold
-EDGE_NOISE_START = 1e3
-EDGE_NOISE_STOP  = 1e11
-
 OUTBUF_LOAD_F    = 200e-15
 DIVIDER_INPUT_F  = 10e-15
 SOURCES          = ("ring", "pumps_bias", "pfd_divider", "d2s_outbuf", "reference")
@@ -222,13 +218,15 @@ cdivider clk 0 {DIVIDER_INPUT_F}
 def kick_times(f0, kicks=KICKS, spacing=SPACING_CYCLES, start=START_CYCLES):
     """Kick centres, one a spacing, each a further 1/kicks of a cycle on, and which are doubled.
 
-    Kicks kicks/4 and 3 kicks/4 are repeated at twice the charge one spacing later, at
-    the same phase, so that linearity is checked where the phase has not slipped.
+    Four kicks, an eighth of the kicks plus a quarter apart, are repeated at twice the
+    charge one spacing later, at the same phase, so that linearity is checked where the
+    phase has hardly slipped.
     """
     period = 1 / f0
+    repeated = {(2 * eighth + 1) * kicks // 8 for eighth in range(4)}
     times, doubled, slot = [], [], 0
     for index in range(kicks):
-        for repeat in range(2 if index in (kicks // 4, 3 * kicks // 4) else 1):
+        for repeat in range(2 if index in repeated else 1):
             times.append((start + slot * spacing + index / kicks) * period)
             doubled.append(repeat == 1)
             slot += 1
@@ -753,13 +751,13 @@ def measure_isf(runs, setting, point, topology):
 
 
 def doubling_ratio(phases, sensitivity, doubled):
-    """Step of a doubled kick over the single kicks' ISF at its phase, for the larger of the two.
+    """Step of a doubled kick over the single kicks' ISF at its phase, for the largest.
 
     Both are per unit of the single kick's charge, so a linear node gives 2. A doubled
     kick follows its single kick by a few cycles, and the ring's frequency differs a
     little from the plan's, so it lands a few hundredths of a radian off and the single
-    kicks' ISF is interpolated there. The doubled kick of smaller effect may sit near a
-    zero of the ISF, where the ratio means nothing.
+    kicks' ISF is interpolated there. The others may sit near a zero or on a steep flank
+    of the ISF, where the ratio means little.
     """
     phases, sensitivity, doubled = np.asarray(phases), np.asarray(sensitivity), np.asarray(doubled, bool)
     if not np.any(doubled) or np.all(doubled):

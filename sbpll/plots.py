@@ -79,7 +79,7 @@ def phase_noise(folder, output, title):
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, loc="lower left")
-    axis.set_title(title, fontsize=9)
+    axis.set_title(title.replace("\\n", "\n"), fontsize=8)
     figure.tight_layout()
     figure.savefig(output, metadata={"Software": "written by sbpll.plots through make phase-noise"})
     plt.close(figure)
