@@ -1,0 +1,126 @@
+=======================================================
+jitter: integrated jitter estimate at the slow corner
+=======================================================
+
+1. Method
+=========
+
+The bench ``jitter`` (``python3 -m sbpll.jitter``) gives the integrated
+jitter from 10 kHz to 12.5 MHz at 700 MHz, N = 28. The figure is an estimate
+from simulated sensitivities and device noise. ngspice's devices are silent
+in transient, so no run of the bench is a simulated random jitter.
+
+The operating point is found as the loop bench finds it, by its band choice
+and secant search on the oscillator deck. The ring, biasgen, vbuf, d2s and
+outbuf (200 fF load) then run at that point, with the divider's clock pin as
+10 fF. Three transients of 200 steps a cycle are compared: one without kicks,
+one with charge kicks of 1.5 fC on the first stage's p output and one with
+kicks on its tail. Each holds 24 kicks spread over a cycle, each followed by
+three cycles, and the phase step of a kick is the change of the settled shift
+of the outp - outn crossings against the unkicked run. Four kicks are
+repeated at twice the charge at the same phase to check that the steps stay
+linear. The n output's ISF is the p output's half a cycle on, by the ring's
+differential symmetry. The stages are found from the ring's ports in the
+netlist, so the extracted ring needs no change.
+
+The first stage is then held at 16 points of the unkicked run's last cycle,
+its inputs by sources and its outputs and tail through noiseless 1 ohm sense
+resistors. .noise at each point gives every device's drain current noise,
+white and flicker, at the node that senses it. A device between two stage
+nodes takes the difference of their ISFs. White noise goes through the
+cycle's mean of ISF squared times the noise, and flicker through the square
+of the cycle's mean of ISF times the noise's square root (Hajimiri and Lee, A
+general theory of phase noise in electrical oscillators). The four stages
+add alike.
+
+Noise on VBP from biasgen, vbuf and the idle pumps, and on the ring's own
+tail bias from its mirror, goes through the oscillator gains that test
+currents of 20 uA into each node give. The loop model is fitted at the same
+corner on the band in use. The ring and VBP noise are shaped by 1/(1+L), each
+pump by its own path over 1 + L, and the PFD, divider and reference by
+L/(1+L), times N squared in phase. Pump noise is taken with UP and DN on for
+the PFD's reset delay. The edge noise of outbuf's last stage at its threshold,
+over its charging current, gives one edge's jitter, and its square over the
+buffer's delay scales it to d2s and to the PFD and divider path by their
+delays. The PFD's and divider's gates are not simulated for noise. The
+reference is an assumed crystal at -150 dBc/Hz, flat, at 25 MHz.
+
+2. Figures at ss
+================
+
+The figures below come from ``signoff sim signoff/sbpll.toml jitter --corner
+ss`` on the schematic ring (1.71 V, 125 C, high resistance and capacitance),
+band 6, VCTRL 0.7185 V, at commit 03fc9e1. The bench took 496 CPU s, 103 s
+in its longest run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Source
+     - Estimate
+     - Budget
+   * - Ring (stages and own mirror)
+     - 7.6 ps
+     - 11 ps
+   * - Pumps
+     - 2.6 ps
+     -
+   * - Bias on VBP (biasgen, vbuf)
+     - 27.1 ps
+     -
+   * - Pumps and bias
+     - 27.3 ps
+     - 5 ps
+   * - PFD and divider
+     - 0.05 ps
+     - 3 ps
+   * - d2s and outbuf
+     - 0.01 ps
+     - 3 ps
+   * - Reference (assumed)
+     - 0.4 ps
+     -
+   * - Total
+     - 28.3 ps
+     - 13 ps (limit 15 ps)
+
+The free-running ring reads -95.4 dBc/Hz at 1 MHz against the -92 dBc/Hz of
+the plan. The ISF of the p output has an rms of 0.125 and a mean of 0.033,
+the tail's 0.041 and -0.018, normalised to the node's charge swing. The
+doubled kicks gave 2.11 and 2.13 times the single kicks' steps. The phase
+noise by source is plotted in doc/img/phase_noise.png (``make phase-noise``).
+
+3. Bias noise on VBP misses the row
+===================================
+
+VBP carries 53 nV/rtHz at 1 MHz, and the ring's gain from VBP is
+-1619 MHz/V, so the bias alone reads -84.3 dBc/Hz at 1 MHz free-running.
+biasgen's amplifier mirror (MAM1, MAM2, 2 by 1 um) gives 55% of that noise
+and its replica tail (MTR) 18%, mostly flicker. The replica loop puts the
+amplifier's input noise on VBN, and vbuf copies it onto VBP. The loop
+removes it only below its bandwidth, so the total of 28.3 ps misses the
+15 ps limit. Larger amplifier devices in biasgen, or a low-pass on the VBN
+that feeds vbuf, would lower it. Neither was tried here.
+
+4. Failures on the way
+======================
+
+- .noise keeps each device's spectra only with a summary count, and ngspice
+  then leaves the integrated noise as the current plot, so the bench writes
+  the plot before it.
+- The first ISF decks held the idle pumps and a switching divider and took
+  1293 CPU s for four runs. Without them a run takes 83 s, and the idle
+  pumps stay in the noise deck of the bias nodes alone.
+- Kick phases read from the unkicked run's edges were off by what earlier
+  kicks had advanced the ring. They are read from the kicked run's own edges.
+- Doubled kicks placed after the last single kick landed 0.08 rad off their
+  single kick's phase on a steep flank of the ISF, and the ratio read 1.45.
+  Each is now placed right after its single kick, and the single kicks' ISF
+  is interpolated at its phase.
+- outbuf's output noise at its threshold, over its slope, gave 1.7 ps an
+  edge, because the buffer's gain at a held threshold exceeds its gain
+  through a real edge. The output stage's current noise over its charging
+  current gives 36 fs.
+- The oscillator deck that sets the operating point holds the idle pumps,
+  which the ISF decks leave out, so the ring runs at 703.2 MHz there.
