@@ -100,8 +100,17 @@ biasgen's amplifier mirror (MAM1, MAM2, 2 by 1 um) gives 55% of that noise
 and its replica tail (MTR) 18%, mostly flicker. The replica loop puts the
 amplifier's input noise on VBN, and vbuf copies it onto VBP. The loop
 removes it only below its bandwidth, so the total of 28.3 ps misses the
-15 ps limit. Larger amplifier devices in biasgen, or a low-pass on the VBN
-that feeds vbuf, would lower it. Neither was tried here.
+15 ps limit.
+
+Larger devices were tried in scratch copies of the cells netlist, with the
+bias noise deck of the same bench and operating point (ss, schematic; the
+schematics are unchanged). The mirror at 8 by 4 um gave 44 nV/rtHz and
+22.4 ps from the bias. With the amplifier's input pair at 16 by 1 um and the
+replica and vbuf tails at four times their width and length as well, it gave
+42 nV/rtHz and 21.6 ps, and the mirror's white noise then led. A larger
+input pair against a weaker mirror, or a low-pass on the VBN that feeds
+vbuf, was not tried. A low-pass slow enough to matter would hold VBN far
+longer than the 320 ns the bias may take to settle.
 
 4. Failures on the way
 ======================
