@@ -127,8 +127,12 @@ def ring_topology(text):
     while True:
         pair = [device for device in transistors if device["kind"] == "n" and device["g"] in inputs
                 and device["d"] not in supplies and device["s"] not in supplies]
-        outputs = {gate: sorted({device["d"] for device in pair if device["g"] == gate}) for gate in inputs}
-        tails = sorted({device["s"] for device in pair})
+        # an extracted netlist may name either end of a device its drain, so the tail is
+        # the end that both halves of the pair share
+        ends = {gate: {node for device in pair if device["g"] == gate for node in (device["d"], device["s"])}
+                for gate in inputs}
+        tails = sorted(ends[inputs[0]] & ends[inputs[1]])
+        outputs = {gate: sorted(ends[gate] - set(tails)) for gate in inputs}
         if any(len(nodes) != 1 for nodes in outputs.values()) or len(tails) != 1:
             raise MeasurementError(f"the stage driven by {inputs} has outputs {outputs} and tails {tails}")
         # p is the drain under the first input's gate, so the labels alternate along the ring
@@ -142,14 +146,14 @@ def ring_topology(text):
     tail = stages[0]["tail"]
     gates = {}
     for device in transistors:
-        if device["d"] == tail and device["s"] == vss:
+        if {device["d"], device["s"]} == {tail, vss}:
             gates[device["g"]] = gates.get(device["g"], 0.0) + device["w"]
     if not gates:
         raise MeasurementError("the first stage's tail has no device to vss")
     stage_nodes = {node for stage in stages for node in (stage["p"], stage["n"], stage["tail"])}
     # the mirror's diode-connected reference is the tail bias in every band, where one is found
-    diodes = [node for node in gates if any(device["kind"] == "n" and device["d"] == node and device["g"] == node
-                                            and device["s"] == vss for device in transistors)]
+    diodes = [node for node in gates if any(device["kind"] == "n" and device["g"] == node
+                                            and {device["d"], device["s"]} == {node, vss} for device in transistors)]
     return {"ports": ports, "vdd": vdd, "vss": vss, "vbp": vbp, "stages": stages, "devices": transistors,
             "tail_bias": diodes[0] if diodes else max(gates, key=gates.get), "stage_nodes": stage_nodes}
 

@@ -186,6 +186,13 @@ def test_topology_walks_the_stages_from_the_ports():
     assert jitter.bias_devices(topology) == ["xr"]
 
 
+def test_topology_takes_either_end_of_a_device_as_its_drain():
+    swapped = RING.replace("XB b outn t1 vss", "XB t1 outn b vss").replace("XR bias bias vss vss", "XR vss bias bias vss")
+    topology = jitter.ring_topology(swapped)
+    assert topology["stages"][0]["n"] == "b" and topology["stages"][0]["tail"] == "t1"
+    assert topology["tail_bias"] == "bias"
+
+
 def test_ring_that_does_not_close_fails():
     with pytest.raises(MeasurementError):
         jitter.ring_topology(RING.replace("XC outn a t2", "XC other a t2"))
