@@ -53,9 +53,11 @@ tuning: netlists
 	    tt=build/tuning/spec/tuning/tt ss=build/tuning/spec/tuning/ss ff=build/tuning/spec/tuning/ff \
 	    --title "Tuning curves of every band (schematic, bench tuning)"
 
-# Jitter estimate at ss and its phase noise by source
+# Jitter estimate at ss and its phase noise by source. signoff sim exits 1 on a
+# missed row, so its status is dropped, and the plot fails if the run left no table.
 phase-noise: netlists
-	signoff sim signoff/sbpll.toml jitter --corner ss --out build/jitter
+	rm -rf build/jitter
+	-signoff sim signoff/sbpll.toml jitter --corner ss --out build/jitter
 	$(PYTHON) -m sbpll.plots phase-noise doc/img/phase_noise.png build/jitter/spec/jitter/ss \
 	    --title "Phase noise by source at 700 MHz, ss, N = 28 (schematic, bench jitter)\nestimate from ISF and .noise, not a simulated random jitter"
 

@@ -319,7 +319,7 @@ def noise_sweep(output, source, name, per_decade=NOISE_PER_DECADE, start=NOISE_S
             f"setplot previous\nwrite {name}")
 
 
-def held_stage(topology, points):
+def held_stage(topology):
     """Sources that hold the first stage's inputs, and its outputs and tail through 1 ohm each."""
     first = topology["stages"][0]
     if first["inputs"] != (topology["ports"][7], topology["ports"][8]):
@@ -350,7 +350,7 @@ def noise_deck(setting, band, vctrl, topology, points):
                  for kind in ISF_KINDS]
     return f"""* jitter: device noise of the first stage over one cycle
 {core_lines(setting, band, vctrl)}
-{held_stage(topology, points)}
+{held_stage(topology)}
 .control
 set filetype=binary
 {chr(10).join(runs)}
@@ -365,7 +365,7 @@ def bias_noise_deck(setting, band, vctrl, topology, points):
                                  noise_sweep(f"xring.{topology['tail_bias']}", "vhold_p", "noise_tail_bias.raw")]
     return f"""* jitter: noise of the bias nodes
 {core_lines(setting, band, vctrl, pumps=True)}
-{held_stage(topology, points)}
+{held_stage(topology)}
 .control
 set filetype=binary
 {chr(10).join(runs)}
@@ -663,7 +663,7 @@ def loop_transfers(freqs, a, b, pole, f_ref):
             "cp1": np.abs(integral / (1 + whole)) ** 2, "cp2": np.abs(proportional / (1 + whole)) ** 2}
 
 
-def pump_time_noise(freqs, white, flicker, current, on_time, f_ref):
+def pump_time_noise(white, flicker, current, on_time, f_ref):
     """One-sided edge-time noise (s^2/Hz) at the PFD of a pump's current noise while it is on.
 
     White noise leaves a charge of variance S t_on / 2 each reference period, sampled at
@@ -1034,7 +1034,7 @@ def run(setting):
     pump_phase = np.zeros_like(grid)
     for pump, current in (("cp1", parameters.x * stage_current), ("cp2", parameters.y * stage_current)):
         pump_freqs, white, flicker = pumps[pump]
-        time_noise = pump_time_noise(grid, on_grid(pump_freqs, white, grid), on_grid(pump_freqs, flicker, grid),
+        time_noise = pump_time_noise(on_grid(pump_freqs, white, grid), on_grid(pump_freqs, flicker, grid),
                                      current, parameters.pfd_reset_s, f_ref)
         pump_phase += output_rad * time_noise * shaping[pump]
     spectra["pumps"] = pump_phase

@@ -153,6 +153,22 @@ def test_loop_passes_the_ring_at_high_offsets_and_the_input_at_low():
     assert whole["input"][0] == pytest.approx(whole["cp1"][0], rel=0.05)
 
 
+def test_pump_noise_becomes_edge_time_by_its_charge():
+    # white: charge variance S t_on / 2 a period, sampled at f_ref; flicker: (i t_on / I)^2
+    white = jitter.pump_time_noise(np.array([1e-22]), np.zeros(1), 100e-6, 1e-9, 25e6)
+    flicker = jitter.pump_time_noise(np.zeros(1), np.array([1e-20]), 100e-6, 1e-9, 25e6)
+    assert white[0] == pytest.approx(1e-22 * 1e-9 / 25e6 / 1e-8)
+    assert flicker[0] == pytest.approx(1e-20 * 1e-18 / 1e-8)
+
+
+def test_edge_delay_reads_the_next_edge_of_either_sense():
+    time = np.arange(0, 10e-9, 1e-12)
+    source = np.sin(2 * np.pi * 500e6 * time)
+    # the target is inverted and late by 200 ps, so each source rising edge meets a falling edge
+    target = 0.9 * (1 - np.sin(2 * np.pi * 500e6 * (time - 200e-12)))
+    assert jitter.edge_delay(time, source, target, 1.8, 0.0) == pytest.approx(200e-12, abs=2e-12)
+
+
 def test_sampled_white_timing_noise_keeps_its_variance():
     sigma = 1e-12
     level = jitter.sampled_time_noise(sigma, 25e6)
@@ -191,6 +207,17 @@ def test_topology_takes_either_end_of_a_device_as_its_drain():
     topology = jitter.ring_topology(swapped)
     assert topology["stages"][0]["n"] == "b" and topology["stages"][0]["tail"] == "t1"
     assert topology["tail_bias"] == "bias"
+
+
+def test_output_devices_are_those_on_the_last_port():
+    cell = """.subckt outbuf vdd vss in out
+XM1 mid in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+XM2 mid in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1
+XM3 vss mid out vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4
+XM4 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4
+.ends
+"""
+    assert jitter.output_devices(cell) == ["xm3", "xm4"]
 
 
 def test_ring_that_does_not_close_fails():
