@@ -51,7 +51,8 @@ reference is an assumed crystal at -150 dBc/Hz, flat, at 25 MHz.
 The figures below come from ``signoff sim signoff/sbpll.toml jitter --corner
 ss`` on the schematic ring (1.71 V, 125 C, high resistance and capacitance),
 band 6, VCTRL 0.7185 V, at commit 03fc9e1. The bench took 496 CPU s, 103 s
-in its longest run.
+in its longest run. ``make phase-noise`` at commit 61b9c08 gave the same
+figures in 562 CPU s.
 
 .. list-table::
    :header-rows: 1
