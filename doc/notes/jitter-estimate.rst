@@ -92,6 +92,31 @@ the tail's 0.041 and -0.018, normalised to the node's charge swing. The
 doubled kicks gave 2.11 and 2.13 times the single kicks' steps. The phase
 noise by source is plotted in doc/img/phase_noise.png (``make phase-noise``).
 
+The same bench ran once on the extracted ring, in a scratch copy of the
+project with the drawn ring in place (commit 168b7b5 of the main line with
+this bench added). It found the ring's stages from the extracted netlist
+unchanged and gave the figures below, 1079 CPU s in all and 238 s in its
+longest run, so the bench's minutes allow for the extracted ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Figure (jitter, ss, extracted ring)
+     - Estimate
+   * - Band, VCTRL at 700 MHz
+     - 7, 0.605 V
+   * - Ring
+     - 4.4 ps
+   * - Pumps
+     - 2.4 ps
+   * - Bias on VBP
+     - 19.2 ps
+   * - Total
+     - 19.8 ps
+   * - Ring free-running at 1 MHz
+     - -100.6 dBc/Hz
+
 3. Bias noise on VBP misses the row
 ===================================
 
@@ -101,7 +126,9 @@ biasgen's amplifier mirror (MAM1, MAM2, 2 by 1 um) gives 55% of that noise
 and its replica tail (MTR) 18%, mostly flicker. The replica loop puts the
 amplifier's input noise on VBN, and vbuf copies it onto VBP. The loop
 removes it only below its bandwidth, so the total of 28.3 ps misses the
-15 ps limit.
+15 ps limit. With the extracted ring the lock point falls to band 7, where
+VBP carries 47 nV/rtHz and its gain is -1238 MHz/V, and the total of
+19.8 ps still misses it.
 
 Larger devices were tried in scratch copies of the cells netlist, with the
 bias noise deck of the same bench and operating point (ss, schematic; the
