@@ -7,7 +7,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout layout-plot test lock loop-full tuning crossings rtl signoff clean FORCE
+.PHONY: all netlists layout layout-plot test lock loop-full tuning phase-noise crossings rtl signoff clean FORCE
 all: netlists
 
 # -----------------------------------------------------------------------------
@@ -71,6 +71,14 @@ tuning: netlists
 	$(PYTHON) -m sbpll.plots tuning doc/img/tuning.png \
 	    tt=build/tuning/spec/tuning/tt ss=build/tuning/spec/tuning/ss ff=build/tuning/spec/tuning/ff \
 	    --title "Tuning curves of every band (schematic, bench tuning)"
+
+# Jitter estimate at ss and its phase noise by source. signoff sim exits 1 on a
+# missed row, so its status is dropped, and the plot fails if the run left no table.
+phase-noise: netlists
+	rm -rf build/jitter
+	-signoff sim signoff/sbpll.toml jitter --corner ss --out build/jitter
+	$(PYTHON) -m sbpll.plots phase-noise doc/img/phase_noise.png build/jitter/spec/jitter/ss \
+	    --title "Phase noise by source at 700 MHz, ss, N = 28 (schematic, bench jitter)\nestimate from ISF and .noise, not a simulated random jitter"
 
 # Lint and generic synthesis of the controller, failing on any inferred latch
 rtl:
