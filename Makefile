@@ -56,17 +56,17 @@ test: netlists rtl
 # Whole transistor loop for 40 cycles a sign at one corner, outside CI
 # because a run takes over 30 CPU minutes (results in the loop-whole-run note)
 CORNER ?= tt
-loop-full: netlists
+loop-full: netlists layout
 	signoff sim signoff/sbpll.toml loop_full --corner $(CORNER) --out build/loop-full/$(CORNER)
 
 # Lock runs of the whole transistor loop at tt, and their plot
-lock: netlists
+lock: netlists layout
 	$(MAKE) loop-full CORNER=tt
 	$(PYTHON) -m sbpll.plots lock doc/img/lock_tt.png build/loop-full/tt/spec/loop_full/tt \
 	    --title "Lock from a 3 ns step, N = 28, 700 MHz, tt (schematic, bench loop_full)"
 
 # Tuning curves at the three corners, and their plot
-tuning: netlists
+tuning: netlists layout
 	signoff sim signoff/sbpll.toml tuning --corner tt,ss,ff --out build/tuning
 	$(PYTHON) -m sbpll.plots tuning doc/img/tuning.png \
 	    tt=build/tuning/spec/tuning/tt ss=build/tuning/spec/tuning/ss ff=build/tuning/spec/tuning/ff \
@@ -74,7 +74,7 @@ tuning: netlists
 
 # Jitter estimate at ss and its phase noise by source. signoff sim exits 1 on a
 # missed row, so its status is dropped, and the plot fails if the run left no table.
-phase-noise: netlists
+phase-noise: netlists layout
 	rm -rf build/jitter
 	-signoff sim signoff/sbpll.toml jitter --corner ss --out build/jitter
 	$(PYTHON) -m sbpll.plots phase-noise doc/img/phase_noise.png build/jitter/spec/jitter/ss \
@@ -97,7 +97,7 @@ cross_logs      = $(foreach bench,$(1),$(foreach corner,$(CROSSINGS),build/cross
 
 # Each run keeps its exit status in its log, so one miss does not stop the
 # others. The summary then fails on any miss, unmeasured row or lost run.
-crossings: netlists
+crossings: netlists layout
 	$(MAKE) -j 4 $(call cross_logs,$(CROSS_SHORT))
 	$(MAKE) -j 4 $(call cross_logs,$(CROSS_LONG))
 	@status=0; \
