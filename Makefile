@@ -115,7 +115,7 @@ build/crossings/%.log: FORCE
 
 FORCE:
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/sbpll.toml
 
 clean:
