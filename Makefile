@@ -70,7 +70,7 @@ tuning: netlists layout
 	signoff sim signoff/sbpll.toml tuning --corner tt,ss,ff --out build/tuning
 	$(PYTHON) -m sbpll.plots tuning doc/img/tuning.png \
 	    tt=build/tuning/spec/tuning/tt ss=build/tuning/spec/tuning/ss ff=build/tuning/spec/tuning/ff \
-	    --title "Tuning curves of every band (schematic, bench tuning)"
+	    --title "Tuning curves of every band (extracted ring, bench tuning)"
 
 # Jitter estimate at ss and its phase noise by source. signoff sim exits 1 on a
 # missed row, so its status is dropped, and the plot fails if the run left no table.
@@ -78,7 +78,7 @@ phase-noise: netlists layout
 	rm -rf build/jitter
 	-signoff sim signoff/sbpll.toml jitter --corner ss --out build/jitter
 	$(PYTHON) -m sbpll.plots phase-noise doc/img/phase_noise.png build/jitter/spec/jitter/ss \
-	    --title "Phase noise by source at 700 MHz, ss, N = 28 (schematic, bench jitter)\nestimate from ISF and .noise, not a simulated random jitter"
+	    --title "Phase noise by source at 700 MHz, ss, N = 28 (extracted ring, bench jitter)\nestimate from ISF and .noise, not a simulated random jitter"
 
 # Lint and generic synthesis of the controller, failing on any inferred latch
 rtl:

@@ -64,6 +64,45 @@ The leaf cells are xschem schematics, and the analog top is the hand-written SPI
 
 The pump polarity follows the ring: a lower VCTRL or VBP makes the ring faster, so UP sinks current from a pump's output and DN sources it.
 
+2.1 Drawn ring
+--------------
+
+The ring is the one drawn block. The Magic script ``layout/ring.tcl`` (``make layout``) draws one stage with its band fingers, places it four times with the crossed pair from the last stage back to the first, and puts the band switches below stage 1. Input pairs and loads are common-centroid, every row has a dummy at each end and its own tap ring, and every port is labelled on metal in the top cell. The cell measures 137.2 by 93.4 um. ``signoff/ring.toml`` signs it off as a block of kind analog, and every bench of ``signoff/sbpll.toml`` simulates its extracted netlist (capacitance only) in place of the schematic. The extracted wiring loads each stage output with 59 fF, and stage 4's with 73 fF, so the drawn ring runs at 0.77 to 0.79 of the schematic. The figures of the drawn ring's own configuration are given in the following table (sign-off run of ``signoff/ring.toml`` on commit 6da7298, extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 13 13 14
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Highest frequency of band 7 (ringosc)
+     - at least 700 MHz
+     - 1052 MHz
+     - 892 MHz
+     - 1342 MHz
+   * - Band 7's top at the slow corner (own row)
+     - at least 770 MHz
+     -
+     - 892 MHz
+     -
+   * - Band 0's bottom at the fast corner (own row)
+     - at most 360 MHz
+     -
+     -
+     - 245 MHz
+   * - drc, lvs, pex
+     - pass
+     - pass
+     - pass
+     - pass
+
+.. figure:: img/ring_layout.png
+
+   The drawn ring, plotted by ``layout/plot.py`` through ``make layout-plot``.
+
 3. Control
 ==========
 

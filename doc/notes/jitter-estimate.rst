@@ -117,6 +117,11 @@ longest run, so the bench's minutes allow for the extracted ring.
    * - Ring free-running at 1 MHz
      - -100.6 dBc/Hz
 
+The bench ran again on the main line once the drawn ring was signed off, with
+``signoff sim signoff/sbpll.toml jitter --corner ss`` on commit 97099ae, and
+gave the same figures (19.8 ps, ring 4.4 ps, pumps and bias 19.3 ps, ring
+-100.6 dBc/Hz at 1 MHz). doc/img/phase_noise.png is plotted from that run.
+
 3. Bias noise on VBP misses the row
 ===================================
 
