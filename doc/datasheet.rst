@@ -336,7 +336,7 @@ Every case also checks that arm and pump_en are low and preset is high in every 
 4. Loop parameters
 ==================
 
-The model bench measures every block at the corner (each band's tuning curve, the ring's gain from VBP alone, x, y, the 1/gm of vbuf, the VBP pole, C1, the PFD's reset and the divider's delay, each band's leakage into C1, and the VBP at which each band's ring and d2s stop), fits the sampled loop L(z) = a/(z-1) + b z/(z-1)^2 to them, and sweeps every band and divide ratio whose lock point lies in that band's VCTRL window. The window runs from the replica's floor (0.45 V) to the stop less the full kick and 0.1 V. The bench also works out the band that the controller's search keeps for each N from the fitted curves, and fails if its lock point leaves the window. The fit at each corner on the schematic (``signoff sim signoff/sbpll.toml model`` on commit 62ff36f) is given in the following table.
+The model bench measures every block at the corner (each band's tuning curve, the ring's gain from VBP alone, x, y, the 1/gm of vbuf, the VBP pole, C1, the PFD's reset and the divider's delay, each band's leakage into C1, and the VBP at which each band's ring and d2s stop), fits the sampled loop L(z) = a/(z-1) + b z/(z-1)^2 to them, and sweeps every band and divide ratio whose lock point lies in that band's VCTRL window. The window runs from the replica's floor (0.45 V) to the stop less the full kick and 0.1 V. The bench also works out the band that the controller's search keeps for each N from the fitted curves, and fails if its lock point leaves the window. The fit at each corner on the extracted ring (sign-off run of ``signoff/sbpll.toml`` on commit 168b7b5) is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -347,40 +347,40 @@ The model bench measures every block at the corner (each band's tuning curve, th
      - ss
      - ff
    * - x = ICP1 / ID, mean over the bands and grid
+     - 0.00306
      - 0.00311
-     - 0.00313
-     - 0.00281
+     - 0.00271
    * - y = ICP2 / ID, mean over the bands and grid
-     - 0.340
-     - 0.343
-     - 0.307
+     - 0.334
+     - 0.341
+     - 0.296
    * - Window top, band 0 to band 7
-     - 0.766 to 0.991 V
-     - 0.733 to 0.953 V
-     - 0.929 to 1.122 V
+     - 0.673 to 0.954 V
+     - 0.657 to 0.887 V
+     - 0.852 to 1.091 V
    * - Proportional gain a, in the windows
-     - 0.229 to 0.336
-     - 0.177 to 0.333
-     - 0.113 to 0.264
+     - 0.219 to 0.324
+     - 0.167 to 0.306
+     - 0.102 to 0.274
    * - Integral gain b, in the windows
-     - 0.0105 to 0.0239
-     - 0.0077 to 0.0178
-     - 0.0030 to 0.0184
+     - 0.0122 to 0.0289
+     - 0.0090 to 0.0191
+     - 0.0027 to 0.0257
    * - fref / bandwidth, in the windows
-     - 13.7 to 19.3
-     - 13.7 to 24.5
-     - 17.1 to 39.9
+     - 13.6 to 18.2
+     - 14.8 to 23.2
+     - 16.1 to 43.7
    * - Greatest peaking
-     - 1.74 dB
-     - 1.61 dB
-     - 2.29 dB
+     - 2.12 dB
+     - 2.30 dB
+     - 2.64 dB
 
-cp2 is drawn at yr = 0.35 of a ring stage, between the 0.30 that the review of the loop plan found for the lowest lock points and the 0.44 that gives a = 0.27 at the 700 MHz lock point at tt. With the gain acting on the whole ring, a kick of about 0.08 V gives a = 0.25. At ff band 7 reaches down to its lowest targets only near the top of its window, where the ring's gain from VBP falls, so a drops to 0.12 and the bandwidth falls to fref/39.9 at N = 20, and the peaking reaches 2.29 dB at N = 28. A larger C1 lowers the peaking but lengthens the settling tail and the cold start, as the loop dynamics note records.
+cp2 is drawn at yr = 0.35 of a ring stage, between the 0.30 that the review of the loop plan found for the lowest lock points and the 0.44 that gives a = 0.27 at the 700 MHz lock point at tt. The drawn ring runs at 0.77 to 0.79 of its schematic, so 700 MHz lies in band 7 at VCTRL 0.66 V at tt and 0.61 V at ss, low in the window where the ring's gain from VCTRL is steep. b reaches 0.029 there, and the peaking rises to 2.12, 2.30 and 2.64 dB. A larger y would lift a, but cp2 then passes the pump rows' 0.40, and a larger C1 lowers b but delays the lock past cycle 30 (loop on the extracted ring note). At ff band 7 reaches down to its lowest targets only near the top of its window, where the ring's gain from VBP falls, so a drops to 0.11 and the bandwidth falls to fref/43.7 at N = 18.
 
 5. Results
 ==========
 
-Every figure below comes from the schematic with estimated wire loads. The tuning, duty and duty monitor rows were printed by the sign-off run of ``.ci/run`` on a fresh clone of commit ad91869, with the same ring, d2s, outbuf and dutymon as now. The model and loop rows come from ``signoff sim`` runs of those benches at tt, ss and ff: the loop bench on commit 6f0bf30 (cp1's rebuilt reference and cp2's longer finger switches), and the model bench on commit 62ff36f, which adds only the 5/14 preset that the loop bench does not use. The rows on cold start, relock, bandwidth and peaking come from the sampled model fitted at each corner. The rows of the specification are given in the following table.
+Every figure below comes from the extracted ring and the schematics of the other blocks, printed by the sign-off run of ``signoff/sbpll.toml`` on commit 168b7b5, except the jitter estimate, which ``signoff sim`` printed at ss on commit 97099ae. The rows on cold start, relock, bandwidth and peaking come from the sampled model fitted at each corner. The rows of the specification are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -394,51 +394,51 @@ Every figure below comes from the schematic with estimated wire loads. The tunin
      - Bench
    * - Lowest frequency of band 0
      - at most 400 MHz
-     - 263 MHz
-     - 299 MHz
-     - 331 MHz
+     - 290 MHz
+     - 227 MHz
+     - 245 MHz
      - tuning
    * - Highest frequency of band 7
      - at least 700 MHz
-     - 1320 MHz
-     - 1131 MHz
-     - 1643 MHz
+     - 1052 MHz
+     - 892 MHz
+     - 1342 MHz
      - tuning
    * - Least overlap of adjacent bands
      - at least 10%
-     - 85.6%
-     - 87.4%
-     - 95.2%
+     - 87.5%
+     - 76.8%
+     - 84.0%
      - tuning
    * - Cold start with band search (model)
      - at most 10 us
-     - 8.73 us
-     - 9.21 us
-     - 9.09 us
+     - 7.65 us
+     - 7.45 us
+     - 7.01 us
      - model
    * - Relock after a 5 us reference loss (model)
      - at most 2 us
+     - 0.80 us
+     - 0.88 us
      - 0.76 us
-     - 0.84 us
-     - 0.72 us
      - model
    * - fref over closed-loop bandwidth, every band and N in its window (model)
      - 12 to 30
-     - 13.7 to 19.3
-     - 13.7 to 24.5
-     - 17.1 to 39.9
+     - 13.6 to 18.2
+     - 14.8 to 23.2
+     - 16.1 to 43.7
      - model
    * - Greatest peaking, every band and N in its window (model)
      - at most 2 dB
-     - 1.74 dB
-     - 1.61 dB
-     - 2.29 dB
+     - 2.12 dB
+     - 2.30 dB
+     - 2.64 dB
      - model
    * - Output duty cycle, 20 mismatch samples, 400 and 700 MHz
      - 47 to 53%
-     - 49.4 to 51.9%
-     - 49.8 to 52.7%
-     - 49.1 to 51.5%
+     - 49.6 to 51.6%
+     - 50.0 to 52.3%
+     - 49.1 to 51.6%
      - duty
    * - Duty monitor low trip, rising and falling
      - 44 to 46%
@@ -454,21 +454,21 @@ Every figure below comes from the schematic with estimated wire loads. The tunin
      - dutymon
    * - Lock cycle, 3 ns step of either sign, N = 28, 700 MHz (settling runs)
      - at most 30
-     - 24 (late 20, early 24)
-     - 27 (late 27, early 26)
-     - 27 (late 27, early 27)
+     - 22 (late 21, early 22)
+     - 27 (late 26, early 27)
+     - 25 (late 24, early 25)
      - loop
    * - Supply power of the locked loop (check runs on transistors)
      - at most 28 mW
-     - 11.86 mW
-     - 11.20 mW
-     - 11.83 mW
+     - 16.65 mW
+     - 16.13 mW
+     - 15.72 mW
      - loop
    * - Model against the settling runs, share of the step
      - at most 20%
-     - 9.3%
-     - 8.7%
-     - 9.8%
+     - 13.2%
+     - 7.8%
+     - 14.2%
      - loop
    * - Self-checking logic bench, failed cases
      - 0
@@ -482,10 +482,22 @@ Every figure below comes from the schematic with estimated wire loads. The tunin
      - 
      - 
      - reset
+   * - Integrated jitter, 10 kHz to 12.5 MHz at 700 MHz (estimate from ISF and .noise)
+     - at most 15 ps
+     - 
+     - 19.8 ps
+     - 
+     - jitter
 
-The loop bench takes the specification's two-run arrangement at every corner, because a whole transistor run takes about 2200 CPU seconds at tt. The settling runs keep the pfd, lockdet, both pumps, lpf, biasgen and vbuf as transistors and replace the ring, d2s, outbuf and divider by an oscillator model fitted at the corner. Ten reference cycles on transistors alone, started in lock with the reference 0.2 ns either side, then show N clock edges in every fb period and a correction of the right sign, and give the power. The reference's source edge is placed ahead by the delay of its kit buffer (0.19, 0.22 and 0.16 ns at tt, ss and ff), so that the step lands exactly at the PFD. VBP peaks 0.22 to 0.27 V below the stop point of its own corner, and the longest run took 987 CPU seconds (ff). The whole transistor run is ``make loop-full``, outside CI, and its last run is recorded in the loop whole-run note. The block budgets and the own rows of the project are judged by the same runs, and their figures are in the design review's table of runs.
+The loop bench takes the specification's two-run arrangement at every corner, because a whole transistor run took about 2200 CPU seconds at tt on the schematic ring. The settling runs keep the pfd, lockdet, both pumps, lpf, biasgen and vbuf as transistors and replace the ring, d2s, outbuf and divider by an oscillator model fitted at the corner. Ten reference cycles on transistors alone, started in lock with the reference 0.2 ns either side, then show N clock edges in every fb period and a correction of the right sign, and give the power. The reference's source edge is placed ahead by the delay of its kit buffer (0.19, 0.22 and 0.16 ns at tt, ss and ff), so that the step lands exactly at the PFD. VBP peaks 0.26, 0.28 and 0.27 V below the stop point of its own corner, and the longest run took 1150 CPU seconds (ff). The loop draws more than on the schematic ring (11.9 mW at tt) because 700 MHz now needs a lower VCTRL and so more ring current. The whole transistor run is ``make loop-full``, outside CI, and its last run, on the schematic ring, is recorded in the loop whole-run note.
+
+The jitter estimate integrates the phase noise of every source, shaped by the model fitted at ss, from 10 kHz to 12.5 MHz. The ring gives 4.4 ps (-100.6 dBc/Hz at 1 MHz, free-running), the pumps and the bias on VBP 19.3 ps, and the PFD, divider, d2s and outbuf well under 0.1 ps. The bias part is the flicker noise of biasgen's amplifier, which the replica loop puts on VBN and vbuf copies onto VBP, and the loop removes it only below its bandwidth (jitter estimate note). The figure is an estimate from simulated sensitivities and device noise, not a simulated random jitter.
+
+.. figure:: img/phase_noise.png
+
+   Phase noise by source at ss, from the jitter bench (``make phase-noise``).
 
 6. Open items
 =============
 
-The bandwidth and peaking rows at ff, the jitter estimate, the controller's flow, the stretch rows and the parts not built yet stand on the sign-off pending list with their reasons. At ff band 0 runs at about 520 MHz at the preset, so a cold start at N = 16 to 18 sets cal_fail although the loop locks. VBP moves by 93 to 122 mV over the ten-cycle check runs, against the project's own 20 mV row, because cp2 disturbs VBP at every reference edge. The slow and cold crossing (ss, 1.71 V, -40 °C) stops the ring above VCTRL of about 0.6 V and saturates the replica bias, as the crossings note records. Every design failure met so far has its own design note.
+The peaking row at every corner, the bandwidth row at ff, the jitter estimate, the controller's flow, the stretch rows and the parts not built yet stand on the sign-off pending list with their reasons. The peaking and the jitter both call for changes in a block: the ring's output wiring, so that it regains its speed, and biasgen's amplifier, whose flicker noise reaches VBP. VBP moves by 88 to 170 mV over the ten-cycle check runs, against the project's own 20 mV row, because cp2 disturbs VBP at every reference edge. The crossings of the corners on the extracted ring are recorded in the crossings note. Every design failure met so far has its own design note.
