@@ -257,7 +257,7 @@ The revised loop plan (the ring's tails following VBP, new band placement, prese
 5. Runs
 =======
 
-The runs that cover the cases above, and their results on the schematic, are given in the following table. Each is a bench of ``signoff/sbpll.toml``, run with ``signoff sim`` or by the sign-off run of ``.ci/run`` at the corners named. The DR rows above L-1 give the first transistor loop, before the core was rebuilt.
+The runs that cover the cases above, and their results, are given in the following table. Each is a bench of ``signoff/sbpll.toml``, run with ``signoff sim`` or by a sign-off run at the corners named. The DR rows above L-1 give the first transistor loop, before the core was rebuilt, on the schematic. The rows from L-1 on come from the sign-off run on commit 168b7b5, in which every bench simulates the extracted ring and the schematics of the other blocks, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -298,22 +298,22 @@ The runs that cover the cases above, and their results on the schematic, are giv
      - FERR reads +51 and +127 at +5% and +25%, and -51 and -128 at -5% and -25%. The planted wrap of tests/faults/ferr_wraps.patch reads 0 at both ±25% points and fails both cases.
    * - L-1, P-2, Q-4
      - model, tt ss ff
-     - With the ring following VBP, a runs from 0.229 to 0.336 and b from 0.0105 to 0.024 over every band and N in its window at tt, with 1.74 dB of peaking and fref/13.7 to fref/19.3, and ss gives 1.61 dB and fref/13.7 to fref/24.5. At ff band 7 near the top of its window gives a = 0.12, so the bandwidth falls to fref/39.9 and the peaking reaches 2.29 dB (pending, present cells).
+     - On the extracted ring a runs from 0.219 to 0.324 and b from 0.012 to 0.029 over every band and N in its window at tt, with fref/13.6 to fref/18.2 and 2.12 dB of peaking. ss gives fref/14.8 to fref/23.2 and 2.30 dB, ff fref/16.1 to fref/43.7 and 2.64 dB (pending). On the schematic ring the peaking was 1.74, 1.61 and 2.29 dB. The drawn ring puts 700 MHz low in band 7's window, where b is high, and the three tries against it are in the note on the loop on the extracted ring.
    * - L-2, P-1, Q-1
      - kick, tt ss ff; loop, tt
-     - The kick margin is 0.14, 0.14 and 0.20 V (tt, ss, ff, present cells and the 5/14 preset). In the settling runs VBP peaks 0.22, 0.25 and 0.27 V below the stop point of its corner, and both step signs lock at every corner.
+     - In the settling runs VBP peaks 0.26, 0.28 and 0.27 V below the stop point of its corner (tt, ss, ff), and both step signs lock at every corner. The kick bench's margin is given with the other block rows in the datasheet.
    * - L-3
      - pfd, tt ss ff; loop, tt
-     - cp2 puts 2.0, -9.1 and 2.5 fC on VBP per cycle at zero phase error, within the ±10 fC row, but spikes VBP by 38 to 43 mV at each reference edge. VBP moves by 93 to 122 mV over the ten-cycle check runs and by 48 mV in the whole transistor run at tt, over the project's 20 mV row (pending).
+     - cp2 puts 2.0 and -9.1 fC on VBP per cycle at zero phase error at tt and ss, within the ±10 fC row, but spikes VBP by 38 to 42 mV at each reference edge. VBP moves by 88 to 170 mV over the ten-cycle check runs, over the project's 20 mV row (pending).
    * - L-4
      - pfd, tt ss ff
      - After cp1's reference was rebuilt from the ring's own finger widths and its keeper widened, the static offset is -33, 22 and -81 ps (tt, ss, ff), within the ±100 ps row.
    * - L-6
      - duty, 20 samples, tt ss ff; dutymon, tt ss ff
-     - Duty from the ring, d2s and outbuf lies within 49.4 to 51.9%, 49.8 to 52.7% and 49.1 to 51.5%. The duty monitor fed from outbuf trips at 45.2 to 45.7% and 55.2 to 55.8%.
+     - Duty from the extracted ring, d2s and outbuf lies within 49.6 to 51.6%, 50.0 to 52.3% and 49.1 to 51.6% (tt, ss, ff). The duty monitor fed from outbuf trips at 45.2 to 45.7% and 55.2 to 55.8%.
    * - L-7
      - loop, tt
-     - With the reference's source edge placed ahead by its buffer's delay, the settling runs lock at cycles 20 and 24 (tt), 27 and 26 (ss) and 27 and 27 (ff), every check run shows N clock edges a period and a correction of the right sign, and the model differs from the settling runs by at most 9.3, 8.7 and 9.8% of the step.
+     - With the reference's source edge placed ahead by its buffer's delay, the settling runs lock at cycles 21 and 22 (tt), 26 and 27 (ss) and 24 and 25 (ff), every check run shows N clock edges a period and a correction of the right sign, and the model differs from the settling runs by at most 13.2, 7.8 and 14.2% of the step.
    * - L-8
      - biasgen_startup, tt ss ff
      - VBN ends 0.23, 0.23 and 0.25% from the DC value of the same bias at the preset, with 83, 77 and 102 clock edges in the last 100 ns.
@@ -322,13 +322,19 @@ The runs that cover the cases above, and their results on the schematic, are giv
      - The divider counts every N at 1.3 times band 7's top of the same corner (1718, 1471 and 2141 MHz), and the first fb edge moves by 0.917 VCO periods over the release phases.
    * - L-10
      - loop, tt ss ff
-     - A whole transistor lock run at tt takes about 2200 CPU seconds, so every corner takes the two-run arrangement, whose longest run took 613, 548 and 987 CPU seconds (tt, ss, ff). The whole run is make loop-full, outside CI.
+     - A whole transistor lock run took about 2200 CPU seconds at tt on the schematic ring, so every corner takes the two-run arrangement, whose longest run took 686, 597 and 1150 CPU seconds (tt, ss, ff) on the extracted ring. The whole run is make loop-full, outside CI.
    * - Q-2
      - tuning, tt ss ff
-     - The least overlap of adjacent bands is 85.6, 87.4 and 95.2%, and every band covers its part of 400 to 700 MHz.
+     - The least overlap of adjacent bands on the extracted ring is 87.5, 76.8 and 84.0%, and every band covers its part of 400 to 700 MHz.
    * - Q-3
      - model, tt ff
-     - Cold start takes 8.73, 9.21 and 9.09 us and relock 0.76, 0.84 and 0.72 us (tt, ss, ff) with the preset at 5/14 of VDD and cp2's finger switches at L = 0.5 um. At ff a cold start at N = 16 to 18 sets cal_fail although it locks.
+     - Cold start takes 7.65, 7.45 and 7.01 us and relock 0.80, 0.88 and 0.76 us (tt, ss, ff) on the extracted ring, and no cold start sets cal_fail. On the schematic ring a cold start at ff at N = 16 to 18 set cal_fail.
    * - Q-6
      - loop, tt
-     - The locked loop draws 11.86, 11.20 and 11.83 mW at 700 MHz in the transistor check runs (tt, ss, ff).
+     - The locked loop draws 16.65, 16.13 and 15.72 mW at 700 MHz in the transistor check runs (tt, ss, ff), against 11.86 mW at tt on the schematic ring, because 700 MHz now needs a lower VCTRL and more ring current.
+   * - Ring loads (section 3)
+     - jitter, ss
+     - The ring's loads stay at L = 0.15 um. On the extracted ring the ring gives 4.4 ps of the 19.8 ps estimate at ss (-100.6 dBc/Hz at 1 MHz, free-running), and the flicker noise of biasgen's amplifier on VBP gives 19.3 ps, so the loads are not what misses the row (signoff sim on commit 97099ae, pending).
+   * - Drawn ring
+     - ringosc, tt ss ff (signoff/ring.toml)
+     - drc, lvs and pex pass, and band 7 of the extracted ring reaches 1052, 892 and 1342 MHz, 0.77 to 0.79 of the schematic (commit 6da7298).
