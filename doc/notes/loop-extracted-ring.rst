@@ -55,6 +55,18 @@ and the VBP pole. Each was tried against the extracted ring.
    period.
 
 The loop keeps yr = 0.35 and five C1 units, and the peaking row stays
-pending. The fix lies in the ring: with its output wiring nearer the
-schematic's estimate, 700 MHz would sit higher in band 7's window, where b
-is smaller.
+pending.
+
+3. The ring's wiring
+====================
+
+A side branch (h-layout2, commit 7843dfc) cut the stage outputs' load by a
+fifth, to 48 fF (60 fF on stage 4), by covering only part of each device
+strip with first metal, narrowing straps and tracks and spreading the output
+columns. drc, lvs, pex and the ringosc rows pass there, and band 7's top at
+ss rises only from 892 to 927 MHz, because the devices' own capacitance
+dominates each node. The shortened strips add local-interconnect resistance
+that the capacitance-only extraction does not see, so that gain is an upper
+bound, and the branch was not merged. The speed that moves 700 MHz up in
+band 7's window has to come from the ring's devices and bands, not from its
+wiring.
