@@ -63,11 +63,15 @@ marks a run that printed no figure.
    d2s_range        d2s_top band 7      see text    0.73 V       1.29 V       1.02 V       1.20 V
    dutymon          duty_monitor_low    44 to 46    46.12 %      45.52 %      45.61 %      45.68 %
    dutymon          duty_monitor_high   54 to 56    55.75 %      55.49 %      55.57 %      55.69 %
+   divider          divider_count       max 0       0            0            0            0
+   divider          divider_release     max 1       0.917        0.916        0.917        0.917
+   divider          divider_power       max 2000    138 uW       153 uW       147 uW       173 uW
    ===============  ==================  ==========  ===========  ===========  ===========  ===========
 
 The d2s rows ask 1.10 V at ss, 1.08 V at tt and 1.05 V at ff. pump_x_low
 and pump_y_low are met at every crossing (x at least 0.00297, y at least
-0.330).
+0.330). The divider counts every N at 1.3 times band 7's top of its own
+run, which at slow_cold is only 675 MHz, since band 7 reaches 519 MHz there.
 
 3. slow_cold
 ============
@@ -114,5 +118,6 @@ the extracted ring and d2s stop at VBP 0.84 V in band 0 and 1.02 V in band
 ==================
 
 The pfd, kick, duty, dutymon_offset, loopgain, loop, model, logic and
-jitter benches are not part of the crossings. Mismatch samples were left
+jitter benches are not part of the crossings, so the loop itself was not
+run at any crossing. Mismatch samples were left
 out (``--samples 0``).
