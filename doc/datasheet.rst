@@ -266,7 +266,7 @@ The cocotb bench (bench ``logic``) runs the controller in Icarus and closes the 
 
 The model bench calls ``logicbench.run_scenarios`` with its own fitted parameters. It runs cold starts at N = 16, 22 and 28 with the band curves scaled so that N f_ref lies 30% and 70% of the way (in log frequency) from one band centre to the next, which gives residuals of both signs, and one relock at each N.
 
-The bench's cases and their results are given in the following table. The fitted nominal parameters of the model are not committed yet, so the figures come from two other parameter sets, both through ``python3 -m sbpll.logicbench logic --parameters FILE``. The first is a stand-in built from the architecture's tt figures (``--parameters architecture``, band centres stepping by 1.2 from 300 MHz at the preset, a near 0.25). The second is the fit that the model bench wrote at tt from the schematic blocks (``signoff sim signoff/sbpll.toml model --corner tt``, its model_parameters.json). All are model figures. Neither run is the logic bench's row, which runs on the committed nominal fit.
+The bench's cases and their results are given in the following table. The figures come from two parameter sets other than the nominal fit that the bench's row runs on (``tests/cases/model_nominal.json``, fitted at tt on the schematic ring), both through ``python3 -m sbpll.logicbench logic --parameters FILE``. The first is a stand-in built from the architecture's tt figures (``--parameters architecture``, band centres stepping by 1.2 from 300 MHz at the preset, a near 0.25). The second is the fit that the model bench wrote at tt from the schematic blocks (``signoff sim signoff/sbpll.toml model --corner tt``, its model_parameters.json). All are model figures. Neither run is the logic bench's row, which runs on the committed nominal fit.
 
 .. list-table::
    :header-rows: 1

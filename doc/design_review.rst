@@ -307,7 +307,7 @@ The runs that cover the cases above, and their results, are given in the followi
      - cp2 puts 2.0 and -9.1 fC on VBP per cycle at zero phase error at tt and ss, within the ±10 fC row, but spikes VBP by 38 to 42 mV at each reference edge. VBP moves by 88 to 170 mV over the ten-cycle check runs, over the project's 20 mV row (pending).
    * - L-4
      - pfd, tt ss ff
-     - After cp1's reference was rebuilt from the ring's own finger widths and its keeper widened, the static offset is -33, 22 and -81 ps (tt, ss, ff), within the ±100 ps row.
+     - After cp1's reference was rebuilt from the ring's own finger widths and its keeper widened, the static offset is -33, 23 and -81 ps (tt, ss, ff), within the ±100 ps row.
    * - L-6
      - duty, 20 samples, tt ss ff; dutymon, tt ss ff
      - Duty from the extracted ring, d2s and outbuf lies within 49.6 to 51.6%, 50.0 to 52.3% and 49.1 to 51.6% (tt, ss, ff). The duty monitor fed from outbuf trips at 45.2 to 45.7% and 55.2 to 55.8%.
@@ -316,10 +316,10 @@ The runs that cover the cases above, and their results, are given in the followi
      - With the reference's source edge placed ahead by its buffer's delay, the settling runs lock at cycles 21 and 22 (tt), 26 and 27 (ss) and 24 and 25 (ff), every check run shows N clock edges a period and a correction of the right sign, and the model differs from the settling runs by at most 13.2, 7.8 and 14.2% of the step.
    * - L-8
      - biasgen_startup, tt ss ff
-     - VBN ends 0.23, 0.23 and 0.25% from the DC value of the same bias at the preset, with 83, 77 and 102 clock edges in the last 100 ns.
+     - VBN ends 0.22, 0.21 and 0.23% from the DC value of the same bias at the preset (tt, ss, ff), settling in 99, 126 and 88 ns, with 59.5, 55.5 and 74 clock edges in the last 100 ns.
    * - L-9
      - divider, tt ss ff
-     - The divider counts every N at 1.3 times band 7's top of the same corner (1718, 1471 and 2141 MHz), and the first fb edge moves by 0.917 VCO periods over the release phases.
+     - The divider counts every N at 1.3 times band 7's top of the same corner on the extracted ring (1368, 1160 and 1747 MHz at tt, ss and ff), and the first fb edge moves by 0.917 VCO periods over the release phases.
    * - L-10
      - loop, tt ss ff
      - A whole transistor lock run took about 2200 CPU seconds at tt on the schematic ring, so every corner takes the two-run arrangement, whose longest run took 686, 597 and 1150 CPU seconds (tt, ss, ff) on the extracted ring. The whole run is make loop-full, outside CI.
