@@ -348,27 +348,26 @@ def noise_deck(setting, band, vctrl, topology, points):
         runs += hold_at(point)
         runs += [noise_sweep(f"xring.{first[kind]}", f"vhold_{kind}", f"noise_{index}_{kind}.raw")
                  for kind in ISF_KINDS]
-    return f"""* jitter: device noise of the first stage over one cycle
-{core_lines(setting, band, vctrl)}
-{held_stage(topology)}
-.control
-set filetype=binary
-{chr(10).join(runs)}
-.endc
-.end
-"""
+    return held_noise_deck("device noise of the first stage over one cycle", core_lines(setting, band, vctrl),
+                           topology, runs)
 
 
 def bias_noise_deck(setting, band, vctrl, topology, points):
     """Noise on VBP and on the ring's tail bias, the stage held at its first point, idle pumps on."""
     runs = hold_at(points[0]) + [noise_sweep("vbp", "vhold_p", "noise_vbp.raw"),
                                  noise_sweep(f"xring.{topology['tail_bias']}", "vhold_p", "noise_tail_bias.raw")]
-    return f"""* jitter: noise of the bias nodes
-{core_lines(setting, band, vctrl, pumps=True)}
+    return held_noise_deck("noise of the bias nodes", core_lines(setting, band, vctrl, pumps=True), topology, runs)
+
+
+def held_noise_deck(title, core, topology, runs):
+    """A deck of the core with its first stage held, running the given noise analyses."""
+    runs_text = "\n".join(runs)
+    return f"""* jitter: {title}
+{core}
 {held_stage(topology)}
 .control
 set filetype=binary
-{chr(10).join(runs)}
+{runs_text}
 .endc
 .end
 """
