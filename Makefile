@@ -7,7 +7,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout layout-plot test lock loop-full tuning phase-noise crossings rtl signoff clean FORCE
+.PHONY: all netlists layout extract layout-plot test lock loop-full tuning phase-noise crossings rtl signoff clean FORCE
 all: netlists
 
 # -----------------------------------------------------------------------------
@@ -42,6 +42,14 @@ build/layout/ring.gds: layout/ring.tcl
 	@! grep -e 'problems occurred' -e '^Error' build/layout/magic.log
 	@test -s $@
 
+# Magic writes every finger and dummy as a device, which doubled the benches'
+# time, so sbpll simulates this copy with parallel fingers merged into m.
+extract: build/layout/ring_merged.spice
+
+build/layout/ring_merged.spice: build/layout/ring.gds $(NETLISTS)
+	signoff extract signoff/ring.toml ring
+	$(PYTHON) -m sbpll.fingers build/extracted/ring.spice $@
+
 # Picture of the drawn ring for the layout note
 layout-plot: build/layout/ring.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/ring.gds doc/img/ring_layout.png
@@ -56,17 +64,17 @@ test: netlists rtl
 # Whole transistor loop for 40 cycles a sign at one corner, outside CI
 # because a run takes over 30 CPU minutes (results in the loop-whole-run note)
 CORNER ?= tt
-loop-full: netlists layout
+loop-full: netlists extract
 	signoff sim signoff/sbpll.toml loop_full --corner $(CORNER) --out build/loop-full/$(CORNER)
 
 # Lock runs of the whole transistor loop at tt, and their plot
-lock: netlists layout
+lock: netlists extract
 	$(MAKE) loop-full CORNER=tt
 	$(PYTHON) -m sbpll.plots lock doc/img/lock_tt.png build/loop-full/tt/spec/loop_full/tt \
 	    --title "Lock from a 3 ns step, N = 28, 700 MHz, tt (schematic, bench loop_full)"
 
 # Tuning curves at the three corners, and their plot
-tuning: netlists layout
+tuning: netlists extract
 	signoff sim signoff/sbpll.toml tuning --corner tt,ss,ff --out build/tuning
 	$(PYTHON) -m sbpll.plots tuning doc/img/tuning.png \
 	    tt=build/tuning/spec/tuning/tt ss=build/tuning/spec/tuning/ss ff=build/tuning/spec/tuning/ff \
@@ -74,7 +82,7 @@ tuning: netlists layout
 
 # Jitter estimate at ss and its phase noise by source. signoff sim exits 1 on a
 # missed row, so its status is dropped, and the plot fails if the run left no table.
-phase-noise: netlists layout
+phase-noise: netlists extract
 	rm -rf build/jitter
 	-signoff sim signoff/sbpll.toml jitter --corner ss --out build/jitter
 	$(PYTHON) -m sbpll.plots phase-noise doc/img/phase_noise.png build/jitter/spec/jitter/ss \
@@ -97,7 +105,7 @@ cross_logs      = $(foreach bench,$(1),$(foreach corner,$(CROSSINGS),build/cross
 
 # Each run keeps its exit status in its log, so one miss does not stop the
 # others. The summary then fails on any miss, unmeasured row or lost run.
-crossings: netlists layout
+crossings: netlists extract
 	$(MAKE) -j 4 $(call cross_logs,$(CROSS_SHORT))
 	$(MAKE) -j 4 $(call cross_logs,$(CROSS_LONG))
 	@status=0; \
@@ -115,7 +123,7 @@ build/crossings/%.log: FORCE
 
 FORCE:
 
-signoff: netlists layout
+signoff: netlists extract
 	signoff run signoff/sbpll.toml
 
 clean:

@@ -6,6 +6,7 @@ import argparse
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -638,9 +639,13 @@ def main(arguments=None):
             model = oscillator_plane(point, kicked, moved)
             cvbn, cvbp, load_cpu = ring_load(setting, point)
             model.update(vstop=stop, cvbn=cvbn, cvbp=cvbp)
-            settle = paired_runs(setting, (), point, None, "settle_", SIGNS, CYCLES, delay, settle_core_text(model),
-                                 SETTLE_MAX_STEP_NS)
-            check = paired_runs(setting, (), point, None, "check_", CHECK_SIGNS, CHECK_CYCLES, delay, checked=True)
+            # the settling and check runs share nothing, so both pairs run at once
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                settling = pool.submit(paired_runs, setting, (), point, None, "settle_", SIGNS, CYCLES, delay,
+                                       settle_core_text(model), SETTLE_MAX_STEP_NS)
+                checking = pool.submit(paired_runs, setting, (), point, None, "check_", CHECK_SIGNS, CHECK_CYCLES,
+                                       delay, checked=True)
+                settle, check = settling.result(), checking.result()
             pairs = {"settle_": (SIGNS, settle), "check_": (CHECK_SIGNS, check)}
         else:
             pairs = {"": (SIGNS, paired_runs(setting, behavioural, point, fit, "", SIGNS, CYCLES, delay))}
