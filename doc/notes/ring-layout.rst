@@ -163,12 +163,43 @@ Magic's ``cellname list self`` does not name the edit cell after the
 device generator has run, and placing devices through it nested a cell
 in itself. The script now keeps the name of the cell it draws.
 
-7. Open
+7. Netlist for the benches
+==========================
+
+Magic writes every finger and every end dummy as a transistor, 400 in all
+(356 fingers and 44 dummies) against 186 in the schematic, and every bench
+that holds the ring ran about twice as long on it. ``make extract`` takes
+the netlist that ``signoff extract signoff/ring.toml ring`` writes and passes
+it through ``sbpll/fingers.py``, which drops the dummies and writes the k
+fingers of one size between the same nets as one device with ``m`` and
+``mult`` equal to k. The kit's model reads ``mult`` for the mismatch sigma,
+so the merged device varies as k independent fingers would, and each net
+keeps the sum of its fingers' junction areas and perimeters. The wire
+capacitors are copied unchanged. signoff/sbpll.toml hands this file to
+every bench through the ring's ``extracted`` key, and signoff matches it to
+the schematic, as signoff requires of a netlist given that way.
+
+The following table compares the two netlists on single runs at tt, each
+taken from a folder of a whole sign-off run (commit 168b7b5) and re-run outside
+signoff with only the ring's subcircuit replaced. The last column is the largest
+difference of any saved waveform between the two runs.
+
+===============================  =========  =========  =================
+Run                              Unmerged   Merged     Largest change
+===============================  =========  =========  =================
+kick bench, ring run (40 ns)     31.7 s     14.9 s     2.4 nV
+loop bench, check_early (470 ns) 882 s      725 s      13 uV (clk)
+===============================  =========  =========  =================
+
+The ring alone (the kick bench's run) runs 2.1 times faster, and the whole
+loop 1.2 times, because the rest of the loop's devices are unchanged. The
+tuning bench at tt through ``signoff sim`` gave the same band ends on the
+merged netlist (290.04 and 1051.9 MHz, overlap 87.49%).
+
+8. Open
 =======
 
 Stage 4 carries about 14 fF more on each output than the others, from the
 feedback tracks along the whole ring. Folding the ring into two rows of two
 stages would shorten them, at the cost of joining every bias track between
-the rows. The extracted netlist holds 368 transistors (one per finger, 44
-of them dummies) against 186 in the schematic, and a run of the scratch
-testbench took about twice as long.
+the rows.
