@@ -7,7 +7,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout extract layout-plot test lock loop-full tuning phase-noise crossings rtl signoff clean FORCE
+.PHONY: all netlists layout extract datasheet layout-plot test lock loop-full tuning phase-noise crossings rtl signoff clean FORCE
 all: netlists
 
 # -----------------------------------------------------------------------------
@@ -125,6 +125,11 @@ FORCE:
 
 signoff: netlists extract
 	signoff run signoff/sbpll.toml
+
+# Results table of the datasheet from the last sign-off run, named by RUN
+datasheet:
+	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN='the sign-off run on commit ...'"; exit 1; }
+	$(PYTHON) -m sbpll.datasheet build/signoff/sbpll/spec/values.csv "$(RUN)" doc/results.rst
 
 clean:
 	rm -rf build
