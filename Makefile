@@ -7,7 +7,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout extract layout-plot test lock loop-full tuning phase-noise crossings rtl signoff clean FORCE
+.PHONY: all netlists layout extract layout-plot test lock loop-full tuning phase-noise crossings rtl flow signoff clean FORCE
 all: netlists
 
 # -----------------------------------------------------------------------------
@@ -93,6 +93,10 @@ rtl:
 	verilator --lint-only -Wall rtl/sbpll_ctrl.sv
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -p 'read_slang rtl/sbpll_ctrl.sv; synth -top sbpll_ctrl; select -assert-none t:$$dlatch t:$$_DLATCH*; tee -o build/rtl_stat.txt stat'
+
+# Controller through the stock OpenROAD flow, with its slow and fast timing
+flow:
+	$(PYTHON) -m sbpll.flow
 
 # -----------------------------------------------------------------------------
 # Corner crossings
