@@ -260,7 +260,7 @@ The registers are given in the following table. Sticky bits are cleared by writi
 3.4 Verification
 ----------------
 
-The reset test (bench ``reset``) holds rst_n low in Icarus, releases it and runs 400 reference cycles with every input known, and counts samples in which any output is X or Z. It gives unknown_outputs = 0 (``signoff sim signoff/sbpll.toml reset``). Verilator's lint with -Wall gives no warning, and Yosys (``read_slang``, ``synth -top sbpll_ctrl``) infers no latch and gives 953 generic cells with 177 flip-flops (``make rtl`` runs both). The controller has not been through the OpenROAD flow yet.
+The reset test (bench ``reset``) holds rst_n low in Icarus, releases it and runs 400 reference cycles with every input known, and counts samples in which any output is X or Z. It gives unknown_outputs = 0 (``signoff sim signoff/sbpll.toml reset``). Verilator's lint with -Wall gives no warning, and Yosys (``read_slang``, ``synth -top sbpll_ctrl``) infers no latch and gives 953 generic cells with 177 flip-flops (``make rtl`` runs both). The flow bench (``python3 -m sbpll.flow``, ``make flow``) takes the controller through the stock OpenROAD flow for sky130hd and times the routed layout with extracted parasitics at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. It gives 1040 cells in 11709 um\ :sup:`2`, no routing violation, and a least setup and hold slack of 8.89 ns (slow) and 0.109 ns (fast) with fb_clk at 83.9 MHz (``signoff sim signoff/sbpll.toml flow``).
 
 The cocotb bench (bench ``logic``) runs the controller in Icarus and closes the loop around the sampled model. At each reference edge it reads the controls, advances the model by one reference period, and drives fb_clk edges at the times the model returns and early, late and hold as the lock detector would set them. A missing reference is a period in which ref_clk does not rise. The FERR cases drive fb_clk from a clean bench clock in place of the model, and the register and duty cases do the same. Lock and relock times are measured as the architecture defines lock, to the later of the rising edge of lock and the first reference edge after which the phase error stays within ±0.25 ns. Cold start is timed from the release of rst_n and relock from the first returning reference edge.
 
