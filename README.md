@@ -64,7 +64,7 @@ The tuning and lock plots are written by `sbpll/plots.py` through `make tuning` 
 
 ## 3. Use
 
-The project needs ngspice, xschem, Magic, Netgen, Icarus Verilog, Verilator, Yosys, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`, which are installed on the design machine, and the Python packages of `pyproject.toml` (cocotb among them). Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run ends in `SIGNOFF OPEN`.
+The project needs ngspice, xschem, Magic, Netgen, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`, which are installed on the design machine, and the Python packages of `pyproject.toml` (cocotb among them). Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run ends in `SIGNOFF OPEN`.
 
 Set-up and the two main commands are:
 
@@ -74,6 +74,6 @@ make lock      # whole transistor lock runs at tt (make loop-full), both step si
 make test      # netlists every schematic, lints and synthesises the controller, and runs the project's own tests
 ```
 
-`make crossings` runs the short block benches at the crossings of the corners (slow and cold, fast and hot at low supply, and passives against transistors) through `crossings/crossings.toml`, outside CI. Its last run is recorded in `doc/notes/crossings.rst`. `make rtl` lints the controller with Verilator and synthesises it with Yosys, failing on an inferred latch.
+`make crossings` runs the short block benches at the crossings of the corners (slow and cold, fast and hot at low supply, and passives against transistors) through `crossings/crossings.toml`, outside CI. Its last run is recorded in `doc/notes/crossings.rst`. `make rtl` lints the controller with Verilator and synthesises it with Yosys, failing on an inferred latch. `make flow` takes the controller through the stock OpenROAD flow (`flow/config.mk`, `flow/sbpll_ctrl.sdc`) into `build/flow` and times the routed layout at the slow and fast corners, as the flow bench does (flow note).
 
 `make signoff` draws the ring and runs `signoff run signoff/sbpll.toml`, which simulates every bench at the typical, slow and fast corners and holds each figure to its limit. `.ci/run` installs what the project uses, builds everything from source, runs `make test` and then `signoff run` on each configuration in `signoff/`.
