@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -91,7 +92,7 @@ def number(text, what):
 # -----------------------------------------------------------------------------
 
 def route_violations(route_log, drc_report):
-    """Routing DRC and antenna violations after the last detailed routing pass."""
+    """Routing DRC violations and antenna nets after the last detailed routing pass."""
     counts = VIOLATIONS.findall(route_log)
     if not counts:
         raise FlowError("the routing log gives no DRC violation count")
@@ -104,7 +105,22 @@ def route_violations(route_log, drc_report):
     entries = len(DRC_ENTRY.findall(drc_report))
     if entries != drc:
         raise FlowError(f"the DRC report holds {entries} violations, the routing log {drc}")
-    return drc + int(antenna[-1])
+    return drc, int(antenna[-1])
+
+
+def layout_violations(database):
+    """Markers in KLayout's report database of the final layout's DRC."""
+    try:
+        root = ElementTree.fromstring(database)
+    except ElementTree.ParseError as error:
+        raise FlowError(f"the layout DRC report cannot be read: {error}") from None
+    if root.tag != "report-database" or root.find("items") is None:
+        raise FlowError("the layout DRC report is not a KLayout report database")
+
+    # A deck that stopped early lists no rule
+    if not root.findall("categories/category"):
+        raise FlowError("the layout DRC report lists no rule")
+    return len(root.findall("items/item"))
 
 
 def corner_timing(report):
@@ -179,6 +195,12 @@ def run_flow(folder):
         tail = read(folder / "flow.log").splitlines()[-15:]
         raise FlowError(f"the flow exited {result.returncode}:\n" + "\n".join(tail))
 
+    with open(folder / "drc.log", "w") as log:
+        result = subprocess.run(flow_command(folder, "drc"), env=environment, stdout=log, stderr=subprocess.STDOUT,
+                                cwd=ROOT)
+    if result.returncode != 0:
+        raise FlowError(f"the layout DRC exited {result.returncode}, see {folder / 'drc.log'}")
+
 
 def time_corner(folder, corner, liberty, results):
     script = folder / f"timing_{corner}.tcl"
@@ -205,19 +227,23 @@ def main(argv=None):
         variables = flow_variables(folder, "RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", *names)
         results, reports, logs = (Path(variables[name]) for name in ("RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"))
 
-        violations = route_violations(read(logs / "5_2_route.log"), read(reports / "5_route_drc.rpt"))
+        route_drc, antenna_nets = route_violations(read(logs / "5_2_route.log"), read(reports / "5_route_drc.rpt"))
+        layout_drc = layout_violations(read(reports / "6_drc.lyrdb"))
         timings = {corner: time_corner(folder, corner, variables[name], results) for corner, name in zip(CORNERS, names)}
         setup, hold = worst(timings)
     except FlowError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print(f"route_violations = {violations}")
+    print(f"route_violations = {route_drc + antenna_nets + layout_drc}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     for corner, timing in timings.items():
         print(f"setup_slack_{corner}_ns = {timing['setup_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {timing['hold_ns']:.4f}")
+    print(f"route_drc = {route_drc}")
+    print(f"antenna_nets = {antenna_nets}")
+    print(f"layout_drc = {layout_drc}")
     print(f"cells = {timings[CORNERS[0]]['cells']}")
     print(f"area_um2 = {timings[CORNERS[0]]['area_um2']:.0f}")
     return 0

@@ -21,13 +21,13 @@ def case(name):
 # -----------------------------------------------------------------------------
 
 def test_clean_route_takes_the_last_pass():
-    assert flow.route_violations(case("flow_route_clean.log"), "") == 0
+    assert flow.route_violations(case("flow_route_clean.log"), "") == (0, 0)
 
 
-def test_route_violations_add_drc_and_antenna_nets():
+def test_route_violations_count_drc_and_antenna_nets():
     # 3 DRC violations after the last pass, 2 antenna nets after the last repair
     violations = flow.route_violations(case("flow_route_dirty.log"), case("flow_route_dirty.rpt"))
-    assert violations == 5
+    assert violations == (3, 2)
 
 
 def test_route_log_without_a_count_fails():
@@ -45,6 +45,29 @@ def test_route_log_without_an_antenna_check_fails():
 def test_drc_report_that_disagrees_with_the_log_fails():
     with pytest.raises(FlowError, match="DRC report"):
         flow.route_violations(case("flow_route_clean.log"), case("flow_route_dirty.rpt"))
+
+
+# -----------------------------------------------------------------------------
+# Layout DRC
+# -----------------------------------------------------------------------------
+
+def test_clean_layout_has_no_marker():
+    assert flow.layout_violations(case("flow_layout_clean.lyrdb")) == 0
+
+
+def test_layout_markers_are_counted():
+    assert flow.layout_violations(case("flow_layout_dirty.lyrdb")) == 2
+
+
+@pytest.mark.parametrize("broken, message", [
+    (lambda text: text[: len(text) // 2], "cannot be read"),
+    (lambda text: text.replace("report-database", "drc-results"), "not a KLayout"),
+    (lambda text: text.replace(" <items>\n </items>\n", ""), "not a KLayout"),
+    (lambda text: text.replace("<category>", "<rule>").replace("</category>", "</rule>"), "no rule"),
+])
+def test_garbled_layout_report_fails(broken, message):
+    with pytest.raises(FlowError, match=message):
+        flow.layout_violations(broken(case("flow_layout_clean.lyrdb")))
 
 
 # -----------------------------------------------------------------------------
