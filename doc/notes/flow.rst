@@ -10,7 +10,10 @@ stock OpenROAD flow for sky130hd (``flow/config.mk``), with Yosys reading the
 RTL through its built-in slang front end. ``python3 -m sbpll.flow`` (``make
 flow``, bench ``flow``) empties ``build/flow``, runs the whole flow there and
 then times the routed database at each corner in its own OpenROAD session.
-The routed block is given in the following table.
+Its violation count adds three figures: the router's DRC violations after its
+last pass, the nets that the antenna check flags after the last repair, and
+the markers of the stock flow's KLayout DRC deck (``make drc``, 145 rules) on
+``6_final.gds``. The routed block is given in the following table.
 
 ====================  ======================================================
 Item                  Value
@@ -20,7 +23,7 @@ Core                  180 um by 180 um, inset 10 um
 Standard cells        1040 (fill, tap and decap cells left out)
 Flip-flops            177 after synthesis
 Cell area             11709 um\ :sup:`2`, 37% of the core
-Routing violations    0 (DRC after the last detailed pass, and antenna nets)
+Violations            0 (routing DRC, antenna nets and layout DRC)
 ====================  ======================================================
 
 Synthesis merges the top bit of the Gray count with the top bit of the
@@ -79,8 +82,8 @@ with setup and hold.
 
 The slacks of the routed block are given in the following table. They come
 from ``signoff sim signoff/sbpll.toml flow`` (bench ``flow``, its slow and
-fast corners, routed layout with extracted parasitics), whose figures equal
-those of an earlier run of the same flow.
+fast corners, routed layout with extracted parasitics). Two earlier runs of
+the same flow gave the same figures.
 
 ======  ===========  ==========  =================================================
 Corner  Setup (ns)   Hold (ns)   Least-slack paths
@@ -100,8 +103,9 @@ flow covers with a delay buffer (``clkdlybuf4s15_1``).
 5. Run time
 ===========
 
-The bench took 9 min 38 s of wall time and 13.3 CPU minutes with two threads,
-on a machine whose load average was 11 to 12 on 8 cores. Pin access (135 s)
-and detailed routing (373 s, clean after the fourth pass) take most of it.
-The bench's limit is 40 minutes. No failure was met in the flow. The stream
-of ``6_final.gds`` was not checked by a separate DRC deck.
+The bench took 11 min 0 s of wall time and 13.7 CPU minutes with two
+threads, on a machine whose load average was 11 to 13 on 8 cores. Pin access
+(135 s) and detailed routing (373 s, clean after the fourth pass) take most
+of it, and the layout DRC about 50 s. The bench's limit is 40 minutes. No
+failure was met in the flow. The final layout was not checked with Magic's
+deck.
