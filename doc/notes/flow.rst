@@ -105,7 +105,7 @@ flow covers with a delay buffer (``clkdlybuf4s15_1``).
 
 The bench took 11 min 0 s of wall time and 13.7 CPU minutes with two
 threads, on a machine whose load average was 11 to 13 on 8 cores. Pin access
-(135 s) and detailed routing (373 s, clean after the fourth pass) take most
-of it, and the layout DRC about 50 s. The bench's limit is 40 minutes. No
+(118 s) and detailed routing (327 s, clean after the fourth pass) take most
+of it, and the layout DRC 41 s. The bench's limit is 40 minutes. No
 failure was met in the flow. The final layout was not checked with Magic's
 deck.
