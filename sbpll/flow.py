@@ -50,7 +50,7 @@ report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_design_area
 
-# Fill, tap and decap cells are left out of the count
+# Fill and tap cells are left out of the count
 set cells 0
 foreach instance [[ord::get_db_block] getInsts] {{
     if {{[[$instance getMaster] getType] eq "CORE"}} {{ incr cells }}

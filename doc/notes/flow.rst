@@ -20,7 +20,7 @@ Item                  Value
 ====================  ======================================================
 Die                   200 um by 200 um
 Core                  180 um by 180 um, inset 10 um
-Standard cells        1040 (fill, tap and decap cells left out)
+Standard cells        1040 (fill and tap cells left out)
 Flip-flops            177 after synthesis
 Cell area             11709 um\ :sup:`2`, 37% of the core
 Violations            0 (routing DRC, antenna nets and layout DRC)
