@@ -12,9 +12,13 @@ from .edges import MeasurementError, check_one_edge, phase_errors, read_columns,
 RIPPLE_V      = 0.05
 RIPPLE_HZ     = 1e6
 PAD_OHM       = 1.0
-SETTLE_CYCLES = 7
-LOCK_BOUND_NS = 0.25
+SETTLE_CYCLES = 5
+LOCK_WINDOW_NS = 0.25
+LOST_CYCLES   = 4
 START_NS      = 0.3
+TRIM_V        = 0.005
+TRIM_MAX_V    = 0.02
+CLOCK_EDGES   = 20
 SOURCE_SHARE  = 0.02
 QUIET_V       = 0.001
 RUNS          = {"ripple": RIPPLE_V, "quiet": 0.0}
@@ -55,6 +59,26 @@ def peak_to_peak(values):
     return float(np.max(values) - np.min(values))
 
 
+def longest_outside(errors_ns, window_ns=LOCK_WINDOW_NS):
+    """The longest run of consecutive phase errors outside the lock window."""
+    errors_ns = np.asarray(errors_ns, float)
+    if errors_ns.size == 0 or not np.all(np.isfinite(errors_ns)):
+        raise MeasurementError("phase errors are missing or not numbers")
+    longest = count = 0
+    for outside in np.abs(errors_ns) > window_ns:
+        count = count + 1 if outside else 0
+        longest = max(longest, count)
+    return longest
+
+
+def end_frequency(time, clock, vdd, count=CLOCK_EDGES):
+    """Mean frequency of the clock over its last count periods."""
+    edges = rising_edges(time, clock, vdd / 2)
+    if edges.size < count + 1:
+        raise MeasurementError(f"the clock gave {edges.size} edges, fewer than {count + 1}")
+    return count / (edges[-1] - edges[-count - 1])
+
+
 def last_period(edges, stop, length):
     """The edges of the last whole window of the given length before stop."""
     edges = np.asarray(edges, float)
@@ -85,8 +109,9 @@ def ripple_columns(folder):
 def measure(columns, vdd, release_s, ripple_v, stop_s):
     """Lock, supply ripple and TIE of one run over its last whole ripple period.
 
-    Fails unless every reference period holds one fb edge, every fb period N clock edges,
-    the first error starts in lock and every error of the window stays within the bound.
+    Fails unless every reference period holds one fb edge, every fb period of the window N
+    clock edges, the first error starts in lock, and the error never leaves the lock window
+    for as many consecutive cycles as make the controller drop lock.
     """
     time = columns["time"]
     window = 1 / RIPPLE_HZ
@@ -103,11 +128,11 @@ def measure(columns, vdd, release_s, ripple_v, stop_s):
     errors = phase_errors(references, feedbacks, period) * 1e9
     if not abs(errors[0]) <= START_NS:
         raise MeasurementError(f"the first phase error is {errors[0]:.3f} ns, so the run did not start in lock")
-    inside = references >= stop_s - window
-    worst = float(np.max(np.abs(errors[inside])))
-    if not worst <= LOCK_BOUND_NS:
-        raise MeasurementError(f"the phase error reaches {worst:.3f} ns in the last ripple period, "
-                               f"outside {LOCK_BOUND_NS} ns, so the loop did not hold lock")
+    outside = longest_outside(errors)
+    if outside >= LOST_CYCLES:
+        raise MeasurementError(f"the phase error stays outside {LOCK_WINDOW_NS} ns for {outside} cycles, "
+                               "so the loop lost lock")
+    worst = float(np.max(np.abs(errors[references >= stop_s - window])))
 
     outputs = rising_edges(time, columns["clk_out"], vdd / 2)
     loop.check_count(outputs, feedbacks[feedbacks >= stop_s - window], loop.N_DIVIDE)
@@ -125,6 +150,23 @@ def measure(columns, vdd, release_s, ripple_v, stop_s):
             "source_pp": source, "core_pp": peak_to_peak(columns["vdd"][settled]),
             "core_mean": mean_value(time, columns["vdd"], start, stop_s),
             "vctrl_pp": peak_to_peak(columns["vctrl"][settled])}
+
+
+def shifted(point, volts):
+    """The preset with VCTRL and VBP moved alike. VBN is left, since biasgen sets it within nanoseconds."""
+    return dict(point, vctrl=point["vctrl"] + volts, vbp=point["vbp"] + volts)
+
+
+def trimmed(speeds, step_v, target, limit_v=TRIM_MAX_V):
+    """The VCTRL shift that brings the clock to the target, by a line through two runs step_v apart."""
+    slope = (speeds[1] - speeds[0]) / step_v
+    if not abs(speeds[1] - speeds[0]) > 1e-4 * target:
+        raise MeasurementError(f"the clock moves from {speeds[0] / 1e6:.3f} to {speeds[1] / 1e6:.3f} MHz "
+                               f"for {step_v * 1e3:.0f} mV of VCTRL")
+    shift = (target - speeds[0]) / slope
+    if not abs(shift) <= limit_v:
+        raise MeasurementError(f"the trim asks for {shift * 1e3:.1f} mV of VCTRL, more than {limit_v * 1e3:.0f} mV")
+    return shift
 
 
 def mean_value(time, values, start, stop):
@@ -146,25 +188,41 @@ def main():
         point = loop.operating_point(oscillator, setting.vdd)
         delay, delay_cpu = loop.reference_delay(setting)
 
-        # the pad's drop from a first alignment run, then the alignment that both runs take their edge from
+        # the pad's mean drop, from an alignment run on the corner's supply
         release_s = loop.RELEASE_NS * 1e-9
         stop = loop.RELEASE_NS + 2e9 * loop.N_DIVIDE / loop.F_TARGET
-        drop_run = spice.finish(spice.start(*ripple_task(setting, point, "ripple_drop", stop + 100, stop, 0.0, 0.0,
-                                                         True)))
+        parked = stop + 100
+        drop_run = spice.finish(spice.start(*ripple_task(setting, point, "ripple_drop", parked, stop, 0.0, 0.0, True)))
         columns = ripple_columns(setting.folder / "ripple_drop")
         current = mean_value(columns["time"], columns["supply"], release_s, columns["time"][-1])
         if not 0 < current < 0.1:
             raise MeasurementError(f"the supply current after release reads {current} A")
         drop = current * PAD_OHM
-        alignment = spice.finish(spice.start(*ripple_task(setting, point, "ripple_align", stop + 100, stop, 0.0, drop,
+
+        # VCTRL trimmed on the whole loop, which runs slower than the oscillator bench at the preset
+        moved = shifted(point, TRIM_V)
+        tasks = [ripple_task(setting, point, "ripple_preset", parked, stop, 0.0, drop, True),
+                 ripple_task(setting, moved, "ripple_trim", parked, stop, 0.0, drop, True)]
+        trim_runs = spice.finish_all([spice.start(*task) for task in tasks])
+        speeds = []
+        for task, start in zip(tasks, (point, moved)):
+            columns = ripple_columns(task[1])
+            loop.check_preset(columns, start, task[1].name)
+            speeds.append(end_frequency(columns["time"], columns["clk_out"], setting.vdd))
+        trim = trimmed(speeds, TRIM_V, loop.F_TARGET)
+        locked = shifted(point, trim)
+
+        # the alignment that both runs take their reference edge from
+        alignment = spice.finish(spice.start(*ripple_task(setting, locked, "ripple_align", parked, stop, 0.0, drop,
                                                           True)))
         columns = ripple_columns(setting.folder / "ripple_align")
-        loop.check_preset(columns, point, "ripple_align")
+        loop.check_preset(columns, locked, "ripple_align")
+        aligned = end_frequency(columns["time"], columns["clk_out"], setting.vdd)
         first_feedback = loop.first_feedback_edge(columns, setting.vdd, release_s) * 1e9
 
         first_reference = loop.source_edge(first_feedback, 0.0, delay)
-        stop_ns = first_reference + SETTLE_CYCLES * loop.PERIOD_NS + 1e9 / RIPPLE_HZ + loop.PERIOD_NS / 4
-        tasks = {name: ripple_task(setting, point, f"ripple_{name}", first_reference, stop_ns, volts, drop, False)
+        stop_ns = first_reference + SETTLE_CYCLES * loop.PERIOD_NS + 1e9 / RIPPLE_HZ + loop.PERIOD_NS / 8
+        tasks = {name: ripple_task(setting, locked, f"ripple_{name}", first_reference, stop_ns, volts, drop, False)
                  for name, volts in RUNS.items()}
         results = dict(zip(tasks, spice.finish_all([spice.start(*task) for task in tasks.values()])))
     except MeasurementError as error:
@@ -183,6 +241,13 @@ def main():
     print(f"current_align_ma = {current * 1e3:.3f}")
     print(f"vdrop_mv = {drop * 1e3:.2f}")
     print(f"cpu_drop_s = {drop_run.cpu_s:.0f}")
+    print("# clk_out over the last 20 periods of the alignment runs, at the preset and 5 mV above it")
+    print(f"f_preset_mhz = {speeds[0] / 1e6:.3f}")
+    print(f"f_trim_mhz = {speeds[1] / 1e6:.3f}")
+    print(f"vctrl_trim_mv = {trim * 1e3:.2f}")
+    print(f"vctrl_locked_v = {locked['vctrl']:.4f}")
+    print(f"f_aligned_mhz = {aligned / 1e6:.3f}")
+    print(f"cpu_trim_s = {max(run.cpu_s for run in trim_runs):.0f}")
     print(f"cpu_align_s = {alignment.cpu_s:.0f}")
     print(f"# {RIPPLE_V * 1e3:.0f} mV peak-to-peak at {RIPPLE_HZ / 1e6:.0f} MHz behind {PAD_OHM:.1f} ohm of pad, "
           f"from the first reference edge at {first_reference:.3f} ns")
@@ -214,7 +279,8 @@ def main():
         print(f"vctrl_pp_{name}_mv = {run['vctrl_pp'] * 1e3:.2f}")
         print(f"vdd_mean_{name}_v = {run['core_mean']:.4f}")
         print(f"tie_pp_{name}_ps = {run['tie_pp'] * 1e12:.2f}")
-    print(f"cpu_max_s = {max([drop_run.cpu_s, alignment.cpu_s] + [result.cpu_s for result in results.values()]):.0f}")
+    longest = [drop_run.cpu_s, alignment.cpu_s] + [run.cpu_s for run in trim_runs] + [run.cpu_s for run in results.values()]
+    print(f"cpu_max_s = {max(longest):.0f}")
     if failed:
         return 1
     print("# jitter_pp_ps from ripple_run, which held lock; quiet_pp_ps from the run without ripple")

@@ -81,3 +81,33 @@ def test_too_few_or_garbled_edges_fail():
         ripple.time_interval_error(modulated(5e-12), 0.0)
     with pytest.raises(MeasurementError):
         ripple.peak_to_peak([])
+
+
+# -----------------------------------------------------------------------------
+# Lock rule and trim
+# -----------------------------------------------------------------------------
+
+def test_longest_outside_counts_consecutive_cycles():
+    errors = [0.0, 0.3, -0.3, 0.1, 0.3, 0.3, -0.4, 0.0]
+    assert ripple.longest_outside(errors) == 3
+    assert ripple.longest_outside(errors[::-1]) == 3
+    assert ripple.longest_outside([0.1, -0.2]) == 0
+    with pytest.raises(MeasurementError):
+        ripple.longest_outside([])
+
+
+def test_end_frequency_of_a_known_clock():
+    time = np.linspace(0, 50e-9, 20001)
+    clock = 0.9 + 0.9 * np.sin(2 * math.pi * 700e6 * time)
+    assert ripple.end_frequency(time, clock, 1.8) == pytest.approx(700e6, rel=1e-4)
+    with pytest.raises(MeasurementError):
+        ripple.end_frequency(time[:2000], clock[:2000], 1.8)
+
+
+def test_trim_moves_towards_the_target_for_either_gain_sign():
+    assert ripple.trimmed([697e6, 707e6], 0.005, 700e6) == pytest.approx(0.0015)
+    assert ripple.trimmed([697e6, 687e6], 0.005, 700e6) == pytest.approx(-0.0015)
+    with pytest.raises(MeasurementError):
+        ripple.trimmed([697e6, 697e6], 0.005, 700e6)
+    with pytest.raises(MeasurementError):
+        ripple.trimmed([600e6, 601e6], 0.005, 700e6)
