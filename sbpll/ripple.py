@@ -131,7 +131,7 @@ def measure(columns, vdd, release_s, ripple_v, stop_s):
     outside = longest_outside(errors)
     if outside >= LOST_CYCLES:
         raise MeasurementError(f"the phase error stays outside {LOCK_WINDOW_NS} ns for {outside} cycles, "
-                               "so the loop lost lock")
+                               "so the controller would drop lock")
     worst = float(np.max(np.abs(errors[references >= stop_s - window])))
 
     outputs = rising_edges(time, columns["clk_out"], vdd / 2)
