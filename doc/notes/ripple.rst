@@ -1,6 +1,6 @@
-=============================================
+==============================================
 ripple: jitter of the locked loop under ripple
-=============================================
+==============================================
 
 1. Design
 =========
@@ -41,7 +41,8 @@ corner's supply on average.
 With the drop compensated, the whole loop still ran at 697.1 MHz at the
 preset VCTRL, against 700.25 MHz in the oscillator bench that found it. The
 phase error then grew by 0.18 ns a cycle from the start (a shortened trial
-of the bench at tt, with one cycle to settle and two in all), and the loop needs about 20 cycles to pull
+of the bench at tt, two reference cycles with the ripple's period cut to
+one reference period), and the loop needs about 20 cycles to pull
 that in, which a run of 35 CPU minutes cannot hold beside a whole ripple
 period. The bench now trims VCTRL on the whole loop: two alignment runs at
 the preset and 5 mV above it give the clock's slope, and VCTRL and VBP move
@@ -121,6 +122,6 @@ the locked loop draws 9.2 mA against the 7.14 mA of the alignment run that
 set the source's offset. The run without ripple stayed within 25 ps of
 zero phase error, so the trim held well enough to start in lock.
 
-Each run took under 30 CPU minutes, and the whole bench about 46 minutes
+Each run took under 30 CPU minutes, and the whole bench about 45 minutes
 of wall time, of which the oscillator search took 197 CPU seconds and
 each alignment run about 85.
