@@ -24,6 +24,9 @@ while it holds lock: one fb edge in every reference period, 28 clock edges
 in every fb period of the window, a first phase error within 0.3 ns, and
 never 4 cycles running outside the ±0.25 ns lock window, the rule by which
 the controller drops lock. Otherwise the bench fails and prints no figure.
+The runs take steps of at most 28.6 ps (50 a clock period) with trap, as
+the lock runs do, because 200 a period would not fit a whole ripple period
+into the run's CPU time.
 
 2. Failures met on the way
 ==========================
@@ -42,9 +45,9 @@ With the drop compensated, the whole loop still ran at 697.1 MHz at the
 preset VCTRL, against 700.25 MHz in the oscillator bench that found it. The
 phase error then grew by 0.18 ns a cycle from the start (a shortened trial
 of the bench at tt, two reference cycles with the ripple's period cut to
-one reference period), and the loop needs about 20 cycles to pull
-that in, which a run of 35 CPU minutes cannot hold beside a whole ripple
-period. The bench now trims VCTRL on the whole loop: two alignment runs at
+one reference period). The whole loop takes 22 to 24 cycles to lock from a
+3 ns step (loop whole-run note), and a run of 35 CPU minutes cannot hold
+that many beside a whole ripple period. The bench now trims VCTRL on the whole loop: two alignment runs at
 the preset and 5 mV above it give the clock's slope, and VCTRL and VBP move
 together by the shift that brings clk_out to 700 MHz. At tt the slope was
 -1.47 GHz/V and the trim -1.99 mV, and the alignment run at the trimmed
