@@ -7,7 +7,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout extract datasheet layout-plot test lock loop-full tuning phase-noise crossings rtl flow signoff clean FORCE
+.PHONY: all netlists layout extract datasheet layout-plot test lock loop-full tuning phase-noise crossings rtl flow ripple signoff clean FORCE
 all: netlists
 
 # -----------------------------------------------------------------------------
@@ -67,11 +67,16 @@ CORNER ?= tt
 loop-full: netlists extract
 	signoff sim signoff/sbpll.toml loop_full --corner $(CORNER) --out build/loop-full/$(CORNER)
 
+# Whole transistor loop in lock under 50 mV of 1 MHz supply ripple at tt, outside
+# CI because each of its two runs takes about 30 CPU minutes (ripple note)
+ripple: netlists extract
+	signoff sim signoff/sbpll.toml ripple_run --corner tt --out build/ripple
+
 # Lock runs of the whole transistor loop at tt, and their plot
 lock: netlists extract
 	$(MAKE) loop-full CORNER=tt
 	$(PYTHON) -m sbpll.plots lock doc/img/lock_tt.png build/loop-full/tt/spec/loop_full/tt \
-	    --title "Lock from a 3 ns step, N = 28, 700 MHz, tt (schematic, bench loop_full)"
+	    --title "Lock from a 3 ns step, N = 28, 700 MHz, tt (extracted ring, bench loop_full)"
 
 # Tuning curves at the three corners, and their plot
 tuning: netlists extract
