@@ -17,6 +17,51 @@ each corner is kept below, failures too.
 2. Last result at tt
 ====================
 
+The last whole run at tt is ``make lock`` (bench loop_full, tt, extracted
+ring and schematic of the rest, on commit a074bc1 with the ring's fingers
+merged), with the source placed 0.185 ns ahead so that the step at the PFD
+is exactly 3 ns. The operating point was band 7 at VCTRL 0.6612 V, VBP
+0.6676 V and VBN 0.8907 V (700.25 MHz), and the ring stopped at a VBP of
+1.075 V with VBN held. The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (tt, extracted ring)
+     - Reference late
+     - Reference early
+   * - Phase error, first and last of 40 cycles
+     - -2.999 to 0.537 ns (extremes)
+     - -0.609 to 2.845 ns (extremes)
+   * - Lock cycle
+     - 22
+     - 22
+   * - Power once locked
+     - 16.64 mW
+     - 16.63 mW
+   * - VBP peak
+     - 0.817 V
+     - 0.798 V
+   * - VBP ripple, last 10 cycles
+     - 32.9 mV
+     - 38.7 mV
+   * - CPU time
+     - 2386 s
+     - 2378 s
+
+The kick margin was 0.258 V, and the model fitted at tt on band 7 differed
+from the runs by 8.3% of the step (late) and 10.7% (early). The whole run
+locks at cycle 22, as the fallback's settling runs do at tt, and its VBP
+ripple over the last 10 cycles, 33 to 39 mV, misses the 20 mV of the
+vbp_ripple row by less than the fallback's ten-cycle check runs (94 to
+104 mV), which start inside the lock window and are still correcting.
+Each run took about 55 minutes of wall time on a machine loaded to 10 to 13
+of its 8 cores. doc/img/lock_tt.png is plotted from this run.
+
+3. Earlier result at tt on the schematic ring
+=============================================
+
 The last whole run at tt is ``make loop-full CORNER=tt`` (bench loop_full,
 tt, schematic), with the source placed 0.185 ns ahead so that the step at
 the PFD is exactly 3 ns. The operating point was band 7 at VCTRL 0.7535 V,

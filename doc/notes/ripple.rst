@@ -5,7 +5,8 @@ ripple: jitter of the locked loop under ripple
 1. Design
 =========
 
-The ripple bench (``python3 -m sbpll.ripple``, bench ripple) runs the whole
+The ripple bench (``python3 -m sbpll.ripple``, bench ripple_run, ``make
+ripple``) runs the whole
 loop with every analog block as transistors and the extracted ring, at
 N = 28 and 700 MHz, started in lock from preset codes and voltages as the
 loop bench's check runs are. The specification gives 50 mV of supply ripple
@@ -14,7 +15,9 @@ peak-to-peak. The sine sits on the supply source behind 1 ohm, which stands
 for the pad, the bond wire and the package. The specification gives no
 value for it, so 1 ohm is the bench's own assumption. The sine starts at the
 first reference edge, and a second run alike has no ripple, so the ripple's
-share of the figure can be seen. Both runs go side by side.
+share of the figure can be seen. Both runs go side by side. Each takes about
+30 CPU minutes, so the bench runs outside CI and no row reads it, and the
+stretch row ripple_jitter gets no figure from a sign-off run.
 
 The figure ``jitter_pp_ps`` is the peak-to-peak time-interval error of
 clk_out's rising edges against an ideal 700 MHz clock, with the best-fit
@@ -57,7 +60,7 @@ point ran at 700.09 MHz.
 ================
 
 The bench was run once at tt (``signoff sim signoff/sbpll.toml ripple
---corner tt``, the extracted ring and the schematic of the rest) on a
+--corner tt``, when the bench was still named ripple, the extracted ring and the schematic of the rest) on a
 machine loaded to 6 to 14 runnable processes on 8 cores. The operating
 point was band 7 at VCTRL 0.6612 V (700.25 MHz in the oscillator bench),
 trimmed to 0.6592 V on the whole loop. The first reference edge came at

@@ -51,7 +51,7 @@ The whole transistor lock run takes about 2200 CPU seconds at tt, over the 30 mi
 
 The bandwidth and peaking rows read each band's lock points inside its VCTRL window, from the replica's floor to the ring's stop less the full kick and 0.1 V, measured at the corner. The drawn ring runs at 0.77 to 0.79 of its schematic, so 700 MHz now lies low in band 7's window, where the ring's gain from VCTRL is steep, and the peaking exceeds 2 dB at every corner. y is held by the pump rows and more C1 delays the lock past cycle 30, as `doc/notes/loop-extracted-ring.rst` records, so the ring must regain its speed from its layout. The bandwidth misses at ff in band 7 near the top of its window, where the ring's gain from VBP falls. The jitter estimate misses because the flicker noise of biasgen's amplifier reaches VBP (`doc/notes/jitter-estimate.rst`). The controller's flow and the stretch rows are not built. The pending list (`signoff/pending`) gives every row that is missed or not built, with its reason, and the crossings of the corners are recorded in `doc/notes/crossings.rst`.
 
-The tuning and lock plots are written by `sbpll/plots.py` through `make tuning` and `make lock`, the phase noise plot through `make phase-noise`, and the layout plot by `layout/plot.py` through `make layout-plot`. The tuning plot comes from the extracted ring (bench tuning on commit 6da7298). The lock plot was made on the schematic ring and has not been redrawn.
+The tuning and lock plots are written by `sbpll/plots.py` through `make tuning` and `make lock`, the phase noise plot through `make phase-noise`, and the layout plot by `layout/plot.py` through `make layout-plot`. The tuning plot comes from the extracted ring (bench tuning on commit 6da7298). The lock plot comes from the whole transistor loop on the extracted ring at tt (`make lock`, bench loop_full on commit a074bc1).
 
 ![Tuning curves of the extracted ring](doc/img/tuning.png)
 
