@@ -7,7 +7,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout extract layout-plot test lock loop-full tuning phase-noise crossings rtl signoff clean FORCE
+.PHONY: all netlists layout extract layout-plot test lock loop-full tuning phase-noise ferr crossings rtl signoff clean FORCE
 all: netlists
 
 # -----------------------------------------------------------------------------
@@ -87,6 +87,15 @@ phase-noise: netlists extract
 	-signoff sim signoff/sbpll.toml jitter --corner ss --out build/jitter
 	$(PYTHON) -m sbpll.plots phase-noise doc/img/phase_noise.png build/jitter/spec/jitter/ss \
 	    --title "Phase noise by source at 700 MHz, ss, N = 28 (extracted ring, bench jitter)\nestimate from ISF and .noise, not a simulated random jitter"
+
+# FERR against the true error from the model sweep and the extracted ring at tt,
+# its table and its plot
+ferr: netlists extract
+	rm -rf build/ferr
+	signoff sim signoff/sbpll.toml ferr --corner tt --out build/ferr
+	cp build/ferr/spec/ferr/tt/ferr_table.txt doc/ferr_table.txt
+	$(PYTHON) -m sbpll.plots ferr doc/img/ferr.png build/ferr/spec/ferr/tt \
+	    --title "FERR against the true error (controller in Icarus with the model, N = 16 and 28;\nextracted ring and divider at tt, N = 28, bench ferr)"
 
 # Lint and generic synthesis of the controller, failing on any inferred latch
 rtl:

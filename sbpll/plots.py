@@ -85,9 +85,39 @@ def phase_noise(folder, output, title):
     plt.close(figure)
 
 
+def frequency_monitor(folder, output, title):
+    """FERR against the true frequency error, from the model sweep and the transistor points."""
+    from .ferr import FERR_HIGH, FERR_LOW, TABLE_FILE, WINDOW_CYCLES, read_table
+
+    model, extracted = read_table(Path(folder) / TABLE_FILE)
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    errors = np.linspace(-30, 30, 601)
+    axis.plot(errors, np.clip(np.round(WINDOW_CYCLES * errors / 100), FERR_LOW, FERR_HIGH), color="grey",
+              linewidth=0.8, label="count less 1024, saturated")
+    for divide, marker in ((16, "o"), (28, "s")):
+        rows = [row for row in model if row[0] == divide]
+        if rows:
+            axis.plot([row[1] for row in rows], [row[2] for row in rows], marker, markersize=3.5, fillstyle="none",
+                      label=f"controller in Icarus, model, N = {divide}")
+    if extracted:
+        axis.errorbar([row[1] for row in extracted], [(row[2] + row[3]) / 2 for row in extracted],
+                      yerr=[(row[3] - row[2]) / 2 for row in extracted], fmt="x", color="red", markersize=6,
+                      label="extracted ring and divider, N = 28")
+    for level in (FERR_LOW, FERR_HIGH):
+        axis.axhline(level, color="black", linestyle=":", linewidth=0.6)
+    axis.set_xlabel("true frequency error (%)")
+    axis.set_ylabel("FERR")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, loc="upper left")
+    axis.set_title(title.replace("\\n", "\n"), fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, metadata={"Software": "written by sbpll.plots through make ferr"})
+    plt.close(figure)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Write a datasheet plot")
-    parser.add_argument("kind", choices=["lock", "tuning", "phase-noise"])
+    parser.add_argument("kind", choices=["lock", "tuning", "phase-noise", "ferr"])
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("folders", nargs="+", help="run folder of the bench, as CORNER=FOLDER for tuning")
     parser.add_argument("--title", default="")
@@ -95,6 +125,8 @@ def main(arguments=None):
     try:
         if options.kind == "lock":
             lock_transient(options.folders[0], options.output, options.title)
+        elif options.kind == "ferr":
+            frequency_monitor(options.folders[0], options.output, options.title)
         elif options.kind == "phase-noise":
             phase_noise(options.folders[0], options.output, options.title)
         else:

@@ -10,7 +10,7 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
-from sbpll import model
+from sbpll import ferr, model
 from sbpll.logicbench import lock_time_s
 
 PS = 1e-12
@@ -119,6 +119,7 @@ class Harness:
         self.faults = []
         self.carried = []
         self.duty = (False, False)
+        self.held_controls = None
         Harness.last = self
 
     # ---- one reference period --------------------------------------------
@@ -140,7 +141,7 @@ class Harness:
         lock = bool(dut.lock.value)
 
         if self.direct_hz is None:
-            result = self.loop.reference_cycle(model.Controls(**controls), reference)
+            result = self.loop.reference_cycle(self.held_controls or model.Controls(**controls), reference)
             edges, flags = result.fb_edges_s, (result.early, result.late, result.hold)
             error, hold, frequency = result.phase_error_s, result.hold, result.f_hz
         else:
@@ -148,7 +149,7 @@ class Harness:
 
         self.records.append(dict(time_s=self.now_ps * PS, reference=reference, phase_error_s=error, lock=lock,
                                  state=state, hold=hold, window=int(dut.window_timer.value), f_hz=frequency,
-                                 **controls))
+                                 ferr_timer=int(dut.ferr_timer.value), fb=len(edges), **controls))
         if state == SEARCH and (controls["arm"] or controls["pump_en"] or not controls["preset"]):
             self.faults.append(f"search at {self.now_ps * PS * 1e6:.3f} us with arm, pump_en or preset wrong")
 
@@ -527,6 +528,57 @@ async def frequency_error(dut, figures, sign):
 
 case("case_ferr_plus_25pct", frequency_error, sign=+1)
 case("case_ferr_minus_25pct", frequency_error, sign=-1)
+
+
+async def ferr_sweep(dut, figures, divide):
+    """FERR over the sweep's errors, with the model's oscillator set to each error in turn.
+
+    The model runs with its pump off and VCTRL at the preset, whatever the sequencer
+    asks, so that div_rst never stops the count. Each error starts on the first cycle of
+    a window, which is two cycles before the edge that ends the window before it, because
+    the edge counts reach the reference domain that late. The band curves are swapped in
+    place, so the divider's phase runs on across the change. FERR is read on the bus after
+    the window ends, while the next error runs.
+    """
+    nominal = load_parameters()
+    harness = Harness(dut, nominal)
+    band = 4
+    last = ferr.WINDOW_CYCLES - 3
+
+    def set_error(error):
+        target = divide * nominal.f_ref_hz * (1 + error)
+        parameters = scaled(nominal, target / centre(nominal, band))
+        harness.loop.parameters = parameters
+        harness.loop.curves = [model.Curve(curve) for curve in parameters.bands]
+
+    errors = ferr.sweep_errors()
+    await harness.reset()
+    harness.held_controls = model.Controls(band=band, divide=divide, pump_en=False, preset=True, div_rst=False,
+                                           arm=False, clear=False)
+    set_error(errors[0])
+    check(await harness.until(lambda record: record["ferr_timer"] == last, ferr.WINDOW_CYCLES + 8),
+          "the FERR window never turned")
+    points, pending = [], None
+    for error in errors:
+        set_error(error)
+        first = len(harness.records)
+        check(await harness.until(lambda record: record["ferr_timer"] == 0, 4), "the window did not end")
+        if pending is not None:
+            points.append(dict(pending, ferr=signed(await harness.access(FERR))))
+        check(await harness.until(lambda record: record["ferr_timer"] == last, ferr.WINDOW_CYCLES),
+              "the window did not reach its last cycle")
+        window = harness.records[first:]
+        check(len(window) == ferr.WINDOW_CYCLES, f"the window held {len(window)} cycles")
+        pending = dict(divide=divide, error=window[-1]["f_hz"] / (divide * nominal.f_ref_hz) - 1,
+                       count=sum(record["fb"] for record in window))
+    check(await harness.until(lambda record: record["ferr_timer"] == 0, 4), "the last window did not end")
+    points.append(dict(pending, ferr=signed(await harness.access(FERR))))
+    figures["points"] = points
+    return harness
+
+
+for divide in (16, 28):
+    case(f"sweep_ferr_n{divide}", ferr_sweep, divide=divide)
 
 
 async def register_writes(dut, figures):

@@ -1,0 +1,282 @@
+# =============================================================================
+# spur.py  Reference spur from the pump charge and the oscillator gain
+# =============================================================================
+
+import math
+import sys
+import time
+
+import numpy as np
+
+from . import spice
+from .edges import MeasurementError, read_columns
+from .loop import INJECT_A, Oscillator, operating_point
+
+F_REF_HZ     = 25e6
+F_TARGET_HZ  = 700e6
+PERIOD_NS    = 1e9 / F_REF_HZ
+EDGE_NS      = 2.0
+CYCLES       = 3
+GAIN_STEP_V  = 0.02
+BIAS_OHM     = 1e6
+NARROWBAND   = 0.2
+
+
+# -----------------------------------------------------------------------------
+# Narrowband FM
+# -----------------------------------------------------------------------------
+
+def sinc(x):
+    return 1.0 if x == 0 else math.sin(math.pi * x) / (math.pi * x)
+
+
+def pulse_fundamental(charge_c, width_s, f_ref_hz=F_REF_HZ):
+    """Amplitude of the f_ref line of a pulse train, one pulse of charge_c and width_s a period."""
+    for name, value in (("charge", charge_c), ("width", width_s), ("f_ref", f_ref_hz)):
+        if value is None or not math.isfinite(value):
+            raise MeasurementError(f"the pulse's {name} is {value!r}, not a number")
+    if width_s < 0 or f_ref_hz <= 0 or width_s >= 1 / f_ref_hz:
+        raise MeasurementError(f"a pulse of {width_s:.3g} s does not fit a {1 / f_ref_hz:.3g} s period")
+    return 2 * abs(charge_c) * f_ref_hz * abs(sinc(f_ref_hz * width_s))
+
+
+def spur_dbc(paths, f_ref_hz=F_REF_HZ):
+    """Reference spur of narrowband FM from ripple on each control path.
+
+    paths holds (gain_hz_per_v, ripple_a, impedance_ohm) for each path, with the ripple
+    current's f_ref line and the node's impedance at f_ref. The paths' deviations are added
+    in magnitude, which is the worst phase between them.
+
+        V    = I1 |Z(f_ref)|
+        df   = K V
+        beta = sum(df) / f_ref
+        spur = 20 log10(beta / 2)
+    """
+    if not paths:
+        raise MeasurementError("no control path to add")
+    deviation = 0.0
+    for path in paths:
+        if len(path) != 3 or any(value is None or not math.isfinite(value) for value in path):
+            raise MeasurementError(f"path {path!r} needs a gain, a ripple current and an impedance")
+        gain, ripple, impedance = path
+        if ripple < 0 or impedance < 0:
+            raise MeasurementError(f"path {path!r} has a negative ripple or impedance")
+        deviation += abs(gain) * ripple * impedance
+    if deviation <= 0:
+        raise MeasurementError("the paths give no frequency deviation, so no spur can be worked out")
+    beta = deviation / f_ref_hz
+    return 20 * math.log10(beta / 2), beta
+
+
+# -----------------------------------------------------------------------------
+# Pump current at zero phase error
+# -----------------------------------------------------------------------------
+
+def band_sources(band, vdd):
+    return "\n".join(f"vbd{bit} bd{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
+
+
+def charge_deck(setting, band, vctrl):
+    vdd = setting.vdd
+    stop = EDGE_NS + CYCLES * PERIOD_NS - 5.0
+    return f"""* spur: pump currents at zero phase error, {PERIOD_NS:.0f} ns reference
+.include {setting.header}
+.include {setting.netlist}
+vdd vdd 0 {vdd}
+
+* ref and fb together through kit buffers
+vref rs 0 pulse(0 {vdd} {EDGE_NS}n 50p 50p {PERIOD_NS / 2}n {PERIOD_NS}n)
+vfb  fs 0 pulse(0 {vdd} {EDGE_NS}n 50p 50p {PERIOD_NS / 2}n {PERIOD_NS}n)
+rref rs r0 50
+rfb  fs f0 50
+xbr r0 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+xbf f0 0 0 vdd vdd fb  sky130_fd_sc_hd__buf_2
+
+* phase detector, lock detector and enable gate, hold latch cleared at the start
+vpen pens 0 {vdd}
+varm arms 0 {vdd}
+vclr clrs 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+rpen pens pen 1k
+rarm arms arm 1k
+rclr clrs clear 1k
+xen hold pen 0 0 vdd vdd en sky130_fd_sc_hd__and2b_1
+xpfd vdd 0 ref fb en up upb dn dnb pfd
+xld  vdd 0 ref fb up dn arm clear early late hold lockdet
+
+* VCTRL held at the lock point through {BIAS_OHM:.0e} ohm onto C1, cp2 into vbuf's VBP
+vctl vcs 0 {vctrl:.5f}
+rctl vcs vctrl {BIAS_OHM:.0f}
+{band_sources(band, vdd)}
+xlpf vdd 0 vctrl 0 lpf
+xbg  vdd 0 vctrl vbn bd0 bd1 bd2 biasgen
+xvb  vdd 0 vctrl vbn vbp bd0 bd1 bd2 vbuf
+xcp1 vdd 0 up upb dn dnb vbn vctrl o1 bd0 bd1 bd2 cp1
+xcp2 vdd 0 up upb dn dnb vbn vctrl o2 bd0 bd1 bd2 cp2
+vh1 o1 vctrl 0
+vh2 o2 vbp 0
+
+.option method=trap
+.ic v(vctrl)={vctrl:.5f}
+.tran 5p {stop:.4f}n 0 20p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata charge.txt i(vh1) i(vh2)
+.endc
+.end
+"""
+
+
+def pulse(time_s, current_a, start_s, stop_s):
+    """Area and width of the current pulse over one period, about its idle current.
+
+    The idle current is the median over the period. The width is that of a rectangle of the
+    pulse's peak that holds the same absolute charge.
+    """
+    keep = (time_s >= start_s) & (time_s <= stop_s)
+    if np.count_nonzero(keep) < 10:
+        raise MeasurementError("the period holds fewer than 10 time points")
+    time_s, current_a = time_s[keep], current_a[keep]
+    idle = float(np.median(current_a))
+    excess = current_a - idle
+    peak = float(np.max(np.abs(excess)))
+    if peak == 0:
+        raise MeasurementError("the pump current has no pulse")
+    charge = float(np.trapezoid(excess, time_s))
+    width = float(np.trapezoid(np.abs(excess), time_s)) / peak
+    phasor = np.trapezoid(current_a * np.exp(-2j * np.pi * F_REF_HZ * time_s), time_s)
+    direct = float(2 * abs(phasor) / (stop_s - start_s))
+    return {"charge_c": charge, "width_s": width, "idle_a": idle, "peak_a": peak, "direct_a": direct}
+
+
+def pump_pulses(path):
+    """cp1's and cp2's pulses over the last whole period, centred on its reference edge."""
+    columns = read_columns(path, ("i(vh1)", "i(vh2)"))
+    edge = (EDGE_NS + (CYCLES - 1) * PERIOD_NS) * 1e-9
+    start, stop = edge - PERIOD_NS * 0.5e-9 + 1e-9, edge + PERIOD_NS * 0.5e-9 + 1e-9
+    if columns["time"][-1] < stop - 1e-12:
+        raise MeasurementError(f"{path} ends at {columns['time'][-1] * 1e9:.2f} ns, before its last period")
+    return {name: pulse(columns["time"], columns[vector], start, stop)
+            for name, vector in (("cp1", "i(vh1)"), ("cp2", "i(vh2)"))}
+
+
+# -----------------------------------------------------------------------------
+# Impedance of VCTRL and VBP at f_ref
+# -----------------------------------------------------------------------------
+
+def impedance_deck(setting, band, vctrl):
+    vdd = setting.vdd
+    return f"""* spur: impedance of VCTRL and VBP at {F_REF_HZ / 1e6:.0f} MHz
+.include {setting.header}
+.include {setting.netlist}
+vdd vdd 0 {vdd}
+vctl vcs 0 {vctrl:.5f}
+rctl vcs vctrl {BIAS_OHM:.0f}
+{band_sources(band, vdd)}
+xlpf vdd 0 vctrl 0 lpf
+xbg  vdd 0 vctrl vbn bd0 bd1 bd2 biasgen
+xvb  vdd 0 vctrl vbn vbp bd0 bd1 bd2 vbuf
+xring vdd 0 vbn vbp bd0 bd1 bd2 outp outn ring
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xcp1 vdd 0 up upb dn dnb vbn vctrl vctrl bd0 bd1 bd2 cp1
+xcp2 vdd 0 up upb dn dnb vbn vctrl vbp bd0 bd1 bd2 cp2
+i1 0 vctrl dc 0 ac 0
+i2 0 vbp dc 0 ac 0
+
+* The ring at rest sits on its balance point, so one stage is held at the ends of its
+* swing, as the model fit does for the VBP pole.
+vholdp xring.o1p 0 {vdd}
+vholdn xring.o1n 0 {vctrl:.5f}
+.control
+option numdgt=7
+alter i1 ac = 1
+ac lin 1 {F_REF_HZ} {F_REF_HZ}
+let zvctrl = abs(v(vctrl))
+echo "zvctrl = $&zvctrl"
+alter i1 ac = 0
+alter i2 ac = 1
+ac lin 1 {F_REF_HZ} {F_REF_HZ}
+let zvbp = abs(v(vbp))
+echo "zvbp = $&zvbp"
+.endc
+.end
+"""
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
+def gains(oscillator, point):
+    """Gain from VCTRL (VBP following through vbuf) and from VBP alone, around the lock point."""
+    band, vctrl = point["band"], point["vctrl"]
+    low, high, injected = oscillator.points([(band, vctrl - GAIN_STEP_V), (band, vctrl + GAIN_STEP_V),
+                                             (band, vctrl, INJECT_A)])
+    if None in (low, high, injected):
+        raise MeasurementError("the ring stops beside its lock point")
+    kvco = (high["f"] - low["f"]) / (high["vctrl"] - low["vctrl"])
+    if injected["vbp"] == point["vbp"]:
+        raise MeasurementError("the test current does not move VBP")
+    kvbp = (injected["f"] - point["f"]) / (injected["vbp"] - point["vbp"])
+    return kvco, kvbp
+
+
+def measure(setting):
+    started = time.monotonic()
+    oscillator = Oscillator(setting)
+    point = operating_point(oscillator, setting.vdd, F_TARGET_HZ)
+    kvco, kvbp = gains(oscillator, point)
+    folder = setting.folder / "spur"
+    jobs = [spice.start(charge_deck(setting, point["band"], point["vctrl"]), folder / "charge", "charge"),
+            spice.start(impedance_deck(setting, point["band"], point["vctrl"]), folder / "impedance", "impedance")]
+    results = spice.finish_all(jobs)
+    pulses = pump_pulses(folder / "charge" / "charge.txt")
+    impedance = spice.parse(results[1].log, ("zvctrl", "zvbp"))
+
+    ripple = {name: pulse_fundamental(found["charge_c"], found["width_s"]) for name, found in pulses.items()}
+    dbc, beta = spur_dbc([(kvco, ripple["cp1"], impedance["zvctrl"]), (kvbp, ripple["cp2"], impedance["zvbp"])])
+    direct, _ = spur_dbc([(kvco, pulses["cp1"]["direct_a"], impedance["zvctrl"]),
+                          (kvbp, pulses["cp2"]["direct_a"], impedance["zvbp"])])
+    cpu = oscillator.cpu_s + sum(result.cpu_s for result in results)
+    return {"point": point, "kvco": kvco, "kvbp": kvbp, "pulses": pulses, "ripple": ripple, "impedance": impedance,
+            "dbc": dbc, "beta": beta, "direct_dbc": direct, "cpu_s": cpu, "runs": oscillator.runs + len(results),
+            "wall_s": time.monotonic() - started}
+
+
+def main():
+    try:
+        setting = spice.Setting()
+        found = measure(setting)
+    except MeasurementError as error:
+        print(f"spur: {error}", file=sys.stderr)
+        return 1
+    point, pulses = found["point"], found["pulses"]
+    print(f"* {setting.corner} on {spice.describe_cells(setting.netlist)}: band {point['band']}, "
+          f"VCTRL {point['vctrl']:.4f} V, {point['f'] / 1e6:.1f} MHz")
+    print("* pulse model: I1 = 2 Q fref sinc(fref w), V = I1 |Z(fref)|, beta = sum(K V) / fref, spur = 20 log10(beta / 2)")
+    print(f"f_mhz = {point['f'] / 1e6:.3f}")
+    print(f"kvco_mhz_per_v = {found['kvco'] / 1e6:.2f}")
+    print(f"kvbp_mhz_per_v = {found['kvbp'] / 1e6:.2f}")
+    for name in ("cp1", "cp2"):
+        print(f"{name}_charge_fc = {pulses[name]['charge_c'] * 1e15:.3f}")
+        print(f"{name}_width_ps = {pulses[name]['width_s'] * 1e12:.1f}")
+        print(f"{name}_ripple_ua = {found['ripple'][name] * 1e6:.4f}")
+        print(f"{name}_direct_ua = {pulses[name]['direct_a'] * 1e6:.4f}")
+    print(f"z_vctrl_ohm = {found['impedance']['zvctrl']:.2f}")
+    print(f"z_vbp_ohm = {found['impedance']['zvbp']:.2f}")
+    print(f"beta = {found['beta']:.5f}")
+    if found["beta"] > NARROWBAND:
+        print(f"* beta is above {NARROWBAND}, so narrowband FM understates the spur")
+    print(f"direct_dbc = {found['direct_dbc']:.2f}")
+    print(f"cpu_s = {found['cpu_s']:.1f}")
+    print(f"ref_dbc = {found['dbc']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
