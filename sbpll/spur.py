@@ -4,7 +4,6 @@
 
 import math
 import sys
-import time
 
 import numpy as np
 
@@ -16,10 +15,12 @@ F_REF_HZ     = 25e6
 F_TARGET_HZ  = 700e6
 PERIOD_NS    = 1e9 / F_REF_HZ
 EDGE_NS      = 2.0
-CYCLES       = 3
+CYCLES       = 2
 GAIN_STEP_V  = 0.02
+GAIN_SPAN_V  = (0.005, 0.06)
 BIAS_OHM     = 1e6
 NARROWBAND   = 0.2
+OFFSET_PS    = 60
 
 
 # -----------------------------------------------------------------------------
@@ -76,17 +77,17 @@ def band_sources(band, vdd):
     return "\n".join(f"vbd{bit} bd{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
 
 
-def charge_deck(setting, band, vctrl):
+def charge_deck(setting, band, vctrl, offset_ps=0):
     vdd = setting.vdd
-    stop = EDGE_NS + CYCLES * PERIOD_NS - 5.0
-    return f"""* spur: pump currents at zero phase error, {PERIOD_NS:.0f} ns reference
+    stop = EDGE_NS + (CYCLES - 0.5) * PERIOD_NS + 2.0
+    return f"""* spur: pump currents with fb {offset_ps} ps after ref, {PERIOD_NS:.0f} ns reference
 .include {setting.header}
 .include {setting.netlist}
 vdd vdd 0 {vdd}
 
 * ref and fb together through kit buffers
 vref rs 0 pulse(0 {vdd} {EDGE_NS}n 50p 50p {PERIOD_NS / 2}n {PERIOD_NS}n)
-vfb  fs 0 pulse(0 {vdd} {EDGE_NS}n 50p 50p {PERIOD_NS / 2}n {PERIOD_NS}n)
+vfb  fs 0 pulse(0 {vdd} {EDGE_NS + offset_ps * 1e-3:.4f}n 50p 50p {PERIOD_NS / 2}n {PERIOD_NS}n)
 rref rs r0 50
 rfb  fs f0 50
 xbr r0 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
@@ -162,6 +163,29 @@ def pump_pulses(path):
             for name, vector in (("cp1", "i(vh1)"), ("cp2", "i(vh2)"))}
 
 
+def lock_pulses(runs):
+    """Pulses at the phase error where cp1 puts no net charge on C1, from a run at zero and one beside it.
+
+    runs maps the fb offset in ps to pump_pulses(). The run beside zero lies on the side to
+    which cp1's charge at zero points (fb later where cp1 adds charge). cp2's charge and
+    width are interpolated linearly on cp1's charge. cp1 keeps its zero-error pulse, since
+    in lock its net charge only balances C1's leakage.
+    """
+    if 0 not in runs or len(runs) != 2:
+        raise MeasurementError(f"lock needs a run at zero and one beside it, not at {sorted(runs)} ps")
+    zero = runs[0]
+    side = max(runs, key=abs)
+    other = runs[side]
+    span = zero["cp1"]["charge_c"] - other["cp1"]["charge_c"]
+    if span * side <= 0:
+        raise MeasurementError("cp1's charge does not fall with a late fb, so no lock offset can be found")
+    share = zero["cp1"]["charge_c"] / span
+    if share < 0:
+        raise MeasurementError(f"cp1's charge at zero points away from the run at {side} ps")
+    cp2 = {key: zero["cp2"][key] + share * (other["cp2"][key] - zero["cp2"][key]) for key in ("charge_c", "width_s")}
+    return {"offset_ps": share * side, "extrapolated": share > 1, "cp1": zero["cp1"], "cp2": cp2}
+
+
 # -----------------------------------------------------------------------------
 # Impedance of VCTRL and VBP at f_ref
 # -----------------------------------------------------------------------------
@@ -212,14 +236,41 @@ echo "zvbp = $&zvbp"
 # Bench
 # -----------------------------------------------------------------------------
 
+class Recording(Oscillator):
+    """Oscillator runs that keep every point, so the gain can be read from the search's own runs."""
+
+    def __init__(self, setting):
+        super().__init__(setting)
+        self.found = []
+
+    def points(self, requests):
+        points = super().points(requests)
+        self.found += [(tuple(request)[0], point) for request, point in zip(requests, points)
+                       if point is not None and len(request) == 2]
+        return points
+
+
 def gains(oscillator, point):
-    """Gain from VCTRL (VBP following through vbuf) and from VBP alone, around the lock point."""
+    """Gain from VCTRL (VBP following through vbuf) and from VBP alone, at the lock point.
+
+    The gain from VCTRL comes from the nearest point of the search in the same band that lies
+    5 to 60 mV from the lock point, or from two more runs either side where there is none.
+    """
     band, vctrl = point["band"], point["vctrl"]
-    low, high, injected = oscillator.points([(band, vctrl - GAIN_STEP_V), (band, vctrl + GAIN_STEP_V),
-                                             (band, vctrl, INJECT_A)])
-    if None in (low, high, injected):
+    low_span, high_span = GAIN_SPAN_V
+    near = [found for found_band, found in oscillator.found
+            if found_band == band and low_span <= abs(found["vctrl"] - vctrl) <= high_span]
+    if near:
+        other = min(near, key=lambda found: abs(found["vctrl"] - vctrl))
+        (injected,) = oscillator.points([(band, vctrl, INJECT_A)])
+        pair = (point, other)
+    else:
+        low, high, injected = oscillator.points([(band, vctrl - GAIN_STEP_V), (band, vctrl + GAIN_STEP_V),
+                                                 (band, vctrl, INJECT_A)])
+        pair = (low, high)
+    if None in pair or injected is None:
         raise MeasurementError("the ring stops beside its lock point")
-    kvco = (high["f"] - low["f"]) / (high["vctrl"] - low["vctrl"])
+    kvco = (pair[1]["f"] - pair[0]["f"]) / (pair[1]["vctrl"] - pair[0]["vctrl"])
     if injected["vbp"] == point["vbp"]:
         raise MeasurementError("the test current does not move VBP")
     kvbp = (injected["f"] - point["f"]) / (injected["vbp"] - point["vbp"])
@@ -227,25 +278,33 @@ def gains(oscillator, point):
 
 
 def measure(setting):
-    started = time.monotonic()
-    oscillator = Oscillator(setting)
+    oscillator = Recording(setting)
     point = operating_point(oscillator, setting.vdd, F_TARGET_HZ)
     kvco, kvbp = gains(oscillator, point)
+    gain = {"kvco": kvco, "kvbp": kvbp}
+    band, vctrl = point["band"], point["vctrl"]
     folder = setting.folder / "spur"
-    jobs = [spice.start(charge_deck(setting, point["band"], point["vctrl"]), folder / "charge", "charge"),
-            spice.start(impedance_deck(setting, point["band"], point["vctrl"]), folder / "impedance", "impedance")]
-    results = spice.finish_all(jobs)
-    pulses = pump_pulses(folder / "charge" / "charge.txt")
-    impedance = spice.parse(results[1].log, ("zvctrl", "zvbp"))
 
-    ripple = {name: pulse_fundamental(found["charge_c"], found["width_s"]) for name, found in pulses.items()}
-    dbc, beta = spur_dbc([(kvco, ripple["cp1"], impedance["zvctrl"]), (kvbp, ripple["cp2"], impedance["zvbp"])])
-    direct, _ = spur_dbc([(kvco, pulses["cp1"]["direct_a"], impedance["zvctrl"]),
-                          (kvbp, pulses["cp2"]["direct_a"], impedance["zvbp"])])
+    # the zero-error run tells on which side cp1's charge crosses zero
+    first = [spice.start(charge_deck(setting, band, vctrl, 0), folder / "charge0", "charge"),
+             spice.start(impedance_deck(setting, band, vctrl), folder / "impedance", "impedance")]
+    results = spice.finish_all(first)
+    runs = {0: pump_pulses(folder / "charge0" / "charge.txt")}
+    impedance = spice.parse(results[1].log, ("zvctrl", "zvbp"))
+    side = OFFSET_PS if runs[0]["cp1"]["charge_c"] > 0 else -OFFSET_PS
+    results.append(spice.finish(spice.start(charge_deck(setting, band, vctrl, side), folder / f"charge{side}",
+                                            "charge")))
+    runs[side] = pump_pulses(folder / f"charge{side}" / "charge.txt")
+
+    zero = spur_at(gain, impedance, runs[0])
+    locked = lock_pulses(runs)
+    lock = spur_at(gain, impedance, locked)
+    direct, _ = spur_dbc([(kvco, runs[0]["cp1"]["direct_a"], impedance["zvctrl"]),
+                          (kvbp, runs[0]["cp2"]["direct_a"], impedance["zvbp"])])
     cpu = oscillator.cpu_s + sum(result.cpu_s for result in results)
-    return {"point": point, "kvco": kvco, "kvbp": kvbp, "pulses": pulses, "ripple": ripple, "impedance": impedance,
-            "dbc": dbc, "beta": beta, "direct_dbc": direct, "cpu_s": cpu, "runs": oscillator.runs + len(results),
-            "wall_s": time.monotonic() - started}
+    return {"point": point, "gain": gain, "zero_pulses": runs[0], "lock_pulses": locked, "impedance": impedance,
+            "zero": zero, "lock": lock, "direct_dbc": direct, "cpu_s": cpu,
+            "longest_s": max([oscillator.longest_s] + [result.cpu_s for result in results])}
 
 
 def main():
@@ -255,26 +314,36 @@ def main():
     except MeasurementError as error:
         print(f"spur: {error}", file=sys.stderr)
         return 1
-    point, pulses = found["point"], found["pulses"]
+    point, zero, lock = found["point"], found["zero_pulses"], found["lock_pulses"]
     print(f"* {setting.corner} on {spice.describe_cells(setting.netlist)}: band {point['band']}, "
           f"VCTRL {point['vctrl']:.4f} V, {point['f'] / 1e6:.1f} MHz")
-    print("* pulse model: I1 = 2 Q fref sinc(fref w), V = I1 |Z(fref)|, beta = sum(K V) / fref, spur = 20 log10(beta / 2)")
+    print("* I1 = 2 Q fref sinc(fref w), V = I1 |Z(fref)|, beta = sum(K V) / fref, spur = 20 log10(beta / 2)")
+    if lock["extrapolated"]:
+        print(f"* the lock offset lies beyond the {OFFSET_PS} ps run, so cp2's charge there is extrapolated")
     print(f"f_mhz = {point['f'] / 1e6:.3f}")
-    print(f"kvco_mhz_per_v = {found['kvco'] / 1e6:.2f}")
-    print(f"kvbp_mhz_per_v = {found['kvbp'] / 1e6:.2f}")
-    for name in ("cp1", "cp2"):
-        print(f"{name}_charge_fc = {pulses[name]['charge_c'] * 1e15:.3f}")
-        print(f"{name}_width_ps = {pulses[name]['width_s'] * 1e12:.1f}")
-        print(f"{name}_ripple_ua = {found['ripple'][name] * 1e6:.4f}")
-        print(f"{name}_direct_ua = {pulses[name]['direct_a'] * 1e6:.4f}")
+    print(f"kvco_mhz_per_v = {found['gain']['kvco'] / 1e6:.2f}")
+    print(f"kvbp_mhz_per_v = {found['gain']['kvbp'] / 1e6:.2f}")
     print(f"z_vctrl_ohm = {found['impedance']['zvctrl']:.2f}")
     print(f"z_vbp_ohm = {found['impedance']['zvbp']:.2f}")
-    print(f"beta = {found['beta']:.5f}")
-    if found["beta"] > NARROWBAND:
+    for name in ("cp1", "cp2"):
+        print(f"{name}_zero_charge_fc = {zero[name]['charge_c'] * 1e15:.3f}")
+        print(f"{name}_zero_width_ps = {zero[name]['width_s'] * 1e12:.1f}")
+        print(f"{name}_zero_direct_ua = {zero[name]['direct_a'] * 1e6:.4f}")
+    print(f"lock_offset_ps = {lock['offset_ps']:.1f}")
+    print(f"cp2_lock_charge_fc = {lock['cp2']['charge_c'] * 1e15:.3f}")
+    print(f"cp2_lock_width_ps = {lock['cp2']['width_s'] * 1e12:.1f}")
+    for name, result in (("zero", found["zero"]), ("lock", found["lock"])):
+        print(f"{name}_cp1_ripple_ua = {result['ripple']['cp1'] * 1e6:.4f}")
+        print(f"{name}_cp2_ripple_ua = {result['ripple']['cp2'] * 1e6:.4f}")
+        print(f"{name}_beta = {result['beta']:.5f}")
+        print(f"{name}_dbc = {result['dbc']:.2f}")
+    worst = max(found["zero"], found["lock"], key=lambda result: result["dbc"])
+    if worst["beta"] > NARROWBAND:
         print(f"* beta is above {NARROWBAND}, so narrowband FM understates the spur")
-    print(f"direct_dbc = {found['direct_dbc']:.2f}")
+    print(f"direct_zero_dbc = {found['direct_dbc']:.2f}")
     print(f"cpu_s = {found['cpu_s']:.1f}")
-    print(f"ref_dbc = {found['dbc']:.2f}")
+    print(f"longest_run_cpu_s = {found['longest_s']:.1f}")
+    print(f"ref_dbc = {worst['dbc']:.2f}")
     return 0
 
 

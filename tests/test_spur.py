@@ -91,3 +91,42 @@ def test_flat_current_has_no_pulse():
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(MeasurementError):
         spur.pump_pulses(tmp_path / "charge.txt")
+
+
+# -----------------------------------------------------------------------------
+# Lock offset
+# -----------------------------------------------------------------------------
+
+def run(cp1_fc, cp2_fc, width_ps=100.0):
+    return {"cp1": {"charge_c": cp1_fc * 1e-15, "width_s": width_ps * 1e-12},
+            "cp2": {"charge_c": cp2_fc * 1e-15, "width_s": width_ps * 1e-12}}
+
+
+def test_lock_offset_on_the_late_side():
+    locked = spur.lock_pulses({0: run(3.0, 1.0), 60: run(-3.0, -15.0, 200.0)})
+    assert locked["offset_ps"] == pytest.approx(30.0)
+    assert locked["cp2"]["charge_c"] == pytest.approx(-7e-15)
+    assert locked["cp2"]["width_s"] == pytest.approx(150e-12)
+    assert locked["cp1"]["charge_c"] == pytest.approx(3e-15)
+    assert not locked["extrapolated"]
+
+
+def test_lock_offset_on_the_early_side():
+    locked = spur.lock_pulses({-60: run(1.0, 17.0), 0: run(-3.0, 1.0)})
+    assert locked["offset_ps"] == pytest.approx(-45.0)
+    assert locked["cp2"]["charge_c"] == pytest.approx(13e-15)
+
+
+def test_lock_offset_beyond_the_run_is_marked():
+    assert spur.lock_pulses({0: run(3.0, 1.0), 60: run(1.0, -15.0)})["extrapolated"]
+
+
+@pytest.mark.parametrize("runs", [
+    {0: run(3.0, 1.0)},
+    {60: run(-3.0, 1.0), -60: run(3.0, 1.0)},
+    {0: run(3.0, 1.0), 60: run(5.0, -15.0)},
+    {0: run(-3.0, 1.0), 60: run(-5.0, -15.0)},
+])
+def test_lock_offset_garbled_fails(runs):
+    with pytest.raises(MeasurementError):
+        spur.lock_pulses(runs)
