@@ -25,7 +25,7 @@ SWEEP_PREFIX  = "sweep_ferr"
 DIVIDE        = 28
 BAND          = 7
 VCTRL_POINTS  = (0.700, 0.660, 0.625)
-RUN_CYCLES    = 8
+RUN_CYCLES    = 4
 SETTLE_NS     = 40.0
 STEPS_A_CYCLE = 50
 PARALLEL      = 2
@@ -203,18 +203,22 @@ def transistor_figures(point, divide=DIVIDE):
                 divider_ratio=point["f_ring_hz"] / point["f_fb_hz"])
 
 
-def run_transistor(setting):
+def run_transistor(setting, meanwhile=None):
+    """The three held points, two ngspice runs at a time, with meanwhile() run beside the first two."""
     folder = setting.folder / "transistor"
     tasks = [(transistor_deck(setting, vctrl), folder / f"p{index}", "ferr") for index, vctrl in enumerate(VCTRL_POINTS)]
-    results, cpu = [], 0.0
+    longest, other = 0.0, None
     for first in range(0, len(tasks), PARALLEL):
         jobs = [spice.start(*task) for task in tasks[first:first + PARALLEL]]
-        for result in spice.finish_all(jobs):
-            cpu = max(cpu, result.cpu_s)
-    for (_, run_folder, _), vctrl in zip(tasks, VCTRL_POINTS):
-        point = transistor_figures(transistor_point(run_folder / "ferr.txt", setting.vdd))
-        results.append(dict(point, vctrl=vctrl))
-    return results, cpu
+        try:
+            if first == 0 and meanwhile is not None:
+                other = meanwhile()
+        finally:
+            results = spice.finish_all(jobs)
+        longest = max([longest] + [result.cpu_s for result in results])
+    points = [dict(transistor_figures(transistor_point(task[1] / "ferr.txt", setting.vdd)), vctrl=vctrl)
+              for task, vctrl in zip(tasks, VCTRL_POINTS)]
+    return points, longest, other
 
 
 # -----------------------------------------------------------------------------
@@ -275,13 +279,13 @@ def main(argv=None):
         if arguments.model_only:
             folder = Path(arguments.folder or "build/ferr")
             transistor, corner, cells = [], "none", "no transistor run"
+            sweep = run_sweep(folder / "logic")
         else:
             setting = spice.Setting()
             folder = setting.folder
-            transistor, cpu = run_transistor(setting)
+            transistor, longest, sweep = run_transistor(setting, lambda: run_sweep(folder / "logic"))
             corner, cells = setting.corner, spice.describe_cells(setting.netlist)
-            print(f"transistor_cpu_s = {cpu:.1f}")
-        sweep = run_sweep(folder / "logic")
+            print(f"longest_run_cpu_s = {longest:.1f}")
     except MeasurementError as error:
         print(f"ferr: {error}", file=sys.stderr)
         return 1
@@ -306,7 +310,7 @@ def main(argv=None):
         print(f"extracted_p{index}_divider_ratio = {point['divider_ratio']:.4f}")
     print(f"sweep_points = {len(sweep)}")
     print(f"sweep_disagreements = {len(misses)}")
-    return 0
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

@@ -94,10 +94,10 @@ def frequency_monitor(folder, output, title):
     errors = np.linspace(-30, 30, 601)
     axis.plot(errors, np.clip(np.round(WINDOW_CYCLES * errors / 100), FERR_LOW, FERR_HIGH), color="grey",
               linewidth=0.8, label="count less 1024, saturated")
-    for divide, marker in ((16, "o"), (28, "s")):
+    for divide, marker, size in ((16, "o", 6), (28, "s", 3)):
         rows = [row for row in model if row[0] == divide]
         if rows:
-            axis.plot([row[1] for row in rows], [row[2] for row in rows], marker, markersize=3.5, fillstyle="none",
+            axis.plot([row[1] for row in rows], [row[2] for row in rows], marker, markersize=size, fillstyle="none",
                       label=f"controller in Icarus, model, N = {divide}")
     if extracted:
         axis.errorbar([row[1] for row in extracted], [(row[2] + row[3]) / 2 for row in extracted],

@@ -245,8 +245,10 @@ class Recording(Oscillator):
 
     def points(self, requests):
         points = super().points(requests)
-        self.found += [(tuple(request)[0], point) for request, point in zip(requests, points)
-                       if point is not None and len(request) == 2]
+        for request, point in zip(requests, points):
+            request = tuple(request) + (0.0,) * (3 - len(request))
+            if point is not None and request[2] == 0:
+                self.found.append((request[0], point))
         return points
 
 
@@ -275,6 +277,14 @@ def gains(oscillator, point):
         raise MeasurementError("the test current does not move VBP")
     kvbp = (injected["f"] - point["f"]) / (injected["vbp"] - point["vbp"])
     return kvco, kvbp
+
+
+def spur_at(gain, impedance, pulses):
+    """Spur from both pumps' pulses through their own node and gain."""
+    ripple = {name: pulse_fundamental(pulses[name]["charge_c"], pulses[name]["width_s"]) for name in ("cp1", "cp2")}
+    dbc, beta = spur_dbc([(gain["kvco"], ripple["cp1"], impedance["zvctrl"]),
+                          (gain["kvbp"], ripple["cp2"], impedance["zvbp"])])
+    return {"dbc": dbc, "beta": beta, "ripple": ripple}
 
 
 def measure(setting):

@@ -92,7 +92,7 @@ def test_sweep_garbled_fails(points):
 # -----------------------------------------------------------------------------
 
 def test_transistor_figures_scale_the_count():
-    run = {"f_ring_hz": 770e6, "f_fb_hz": 770e6 / 28, "fb_edges": 9, "cycles": 8}
+    run = {"f_ring_hz": 770e6, "f_fb_hz": 770e6 / 28, "fb_edges": 5, "cycles": 4}
     figures = ferr.transistor_figures(run)
     assert figures["error"] == pytest.approx(0.10)
     assert figures["scaled_count"] == pytest.approx(1126.4)
@@ -102,7 +102,7 @@ def test_transistor_figures_scale_the_count():
 
 def test_table_reads_back(tmp_path):
     sweep = ferr.check_sweep([point(0.05, 1075, 51), point(-0.30, 717, -128, divide=28)])
-    run = ferr.transistor_figures({"f_ring_hz": 630e6, "f_fb_hz": 630e6 / 28, "fb_edges": 8, "cycles": 8})
+    run = ferr.transistor_figures({"f_ring_hz": 630e6, "f_fb_hz": 630e6 / 28, "fb_edges": 4, "cycles": 4})
     path = tmp_path / "table.txt"
     path.write_text(ferr.table(sweep, [run], "tt", "the schematic"))
     model, extracted = ferr.read_table(path)

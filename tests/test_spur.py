@@ -130,3 +130,81 @@ def test_lock_offset_beyond_the_run_is_marked():
 def test_lock_offset_garbled_fails(runs):
     with pytest.raises(MeasurementError):
         spur.lock_pulses(runs)
+
+
+# -----------------------------------------------------------------------------
+# Gains at the lock point
+# -----------------------------------------------------------------------------
+
+class Line:
+    """An oscillator with f = 700 MHz - 2 GHz/V (VCTRL - 0.66 V), and VBP 10 mV higher under the test current."""
+
+    def __init__(self, found):
+        self.found = found
+        self.requests = []
+
+    def at(self, band, vctrl, inject=0.0):
+        vbp = 0.9 + (0.01 if inject else 0.0)
+        return {"vctrl": vctrl, "vbp": vbp, "f": 700e6 - 2e9 * (vctrl - 0.66) - (3e6 if inject else 0.0)}
+
+    def points(self, requests):
+        self.requests += requests
+        return [self.at(*request) for request in requests]
+
+
+def test_gains_from_a_search_point_beside_the_lock():
+    oscillator = Line([(7, Line([]).at(7, 0.65)), (6, Line([]).at(6, 0.67)), (7, Line([]).at(7, 0.6601))])
+    point = dict(Line([]).at(7, 0.66), band=7)
+    kvco, kvbp = spur.gains(oscillator, point)
+    assert kvco == pytest.approx(-2e9)
+    assert kvbp == pytest.approx(-300e6)
+    assert len(oscillator.requests) == 1
+
+
+def test_gains_run_either_side_without_a_search_point():
+    oscillator = Line([(7, Line([]).at(7, 0.75))])
+    kvco, _ = spur.gains(oscillator, dict(Line([]).at(7, 0.66), band=7))
+    assert kvco == pytest.approx(-2e9)
+    assert len(oscillator.requests) == 3
+
+
+def test_spur_from_both_pumps():
+    # cp2's 100 fC gives 5 uA into 1 kohm, 5 mV, at 100 MHz/V beta = 0.02; cp1 adds a tenth of that
+    pulses = {"cp1": {"charge_c": 10e-15, "width_s": 0.0}, "cp2": {"charge_c": -100e-15, "width_s": 0.0}}
+    found = spur.spur_at({"kvco": 100e6, "kvbp": -100e6}, {"zvctrl": 1000.0, "zvbp": 1000.0}, pulses)
+    assert found["beta"] == pytest.approx(0.022)
+    assert found["dbc"] == pytest.approx(20 * math.log10(0.011))
+    with pytest.raises(KeyError):
+        spur.spur_at({"kvco": 100e6}, {"zvctrl": 1000.0, "zvbp": 1000.0}, pulses)
+
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
+
+def test_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert spur.main() == 1
+
+
+def test_command_prints_the_worse_of_zero_error_and_lock(monkeypatch, capsys, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", header), ("SIGNOFF_DIR", tmp_path),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+    pulses = {"cp1": {"charge_c": 1e-16, "width_s": 1e-10, "direct_a": 5e-9},
+              "cp2": {"charge_c": 1e-15, "width_s": 1e-10, "direct_a": 5e-8}}
+    gain, impedance = {"kvco": -1.7e9, "kvbp": -1.7e9}, {"zvctrl": 430.0, "zvbp": 256.0}
+    locked = {"offset_ps": 10.0, "extrapolated": False, "cp1": pulses["cp1"],
+              "cp2": {"charge_c": -4e-15, "width_s": 1.5e-10}}
+    found = {"point": {"band": 7, "vctrl": 0.66, "f": 700e6}, "gain": gain, "impedance": impedance,
+             "zero_pulses": pulses, "lock_pulses": locked, "zero": spur.spur_at(gain, impedance, pulses),
+             "lock": spur.spur_at(gain, impedance, locked), "direct_dbc": -70.0, "cpu_s": 1.0, "longest_s": 1.0}
+    monkeypatch.setattr(spur, "measure", lambda setting: found)
+    assert spur.main() == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("ref_dbc = ")]
+    assert len(lines) == 1
+    assert float(lines[0].split("=")[1]) == pytest.approx(found["lock"]["dbc"], abs=0.01)
+    assert found["lock"]["dbc"] > found["zero"]["dbc"]
