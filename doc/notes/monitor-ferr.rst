@@ -54,7 +54,31 @@ The sweep took 321 CPU s in Icarus.
 3. Transistor points
 ====================
 
-TRANSISTOR
+Three points run the extracted ring with schematic biasgen, vbuf, d2s and
+the transistor divider at N = 28 in band 7, with VCTRL held at 0.700,
+0.660 and 0.625 V (bench ferr at tt, ``signoff sim signoff/sbpll.toml ferr
+--corner tt``). The divider's reset falls at 20 ns, and the run then
+counts and times the fb edges over 4 reference cycles from 40 ns. A 1024
+cycle run of the ring would take hours, so the count that the controller
+would hold is scaled from the mean fb period over those 4 cycles. Either
+neighbour of the scaled count is a count a window can hold, so both FERR
+values are given. The true error is that of the ring's own frequency
+against 28 times 25 MHz. The results are given in the following table
+(extracted ring, tt).
+
+==========  ===========  ===========  ============  =============  ===========
+VCTRL       Ring         True error   Ring over fb  Scaled count   FERR
+==========  ===========  ===========  ============  =============  ===========
+0.700 V     636.40 MHz   -9.085%      27.999        931.0          -93 or -92
+0.660 V     705.76 MHz   +0.823%      28.000        1032.4         8 or 9
+0.625 V     765.97 MHz   +9.424%      28.000        1120.5         96 or 97
+==========  ===========  ===========  ============  =============  ===========
+
+In each run the ring's frequency is 28 times that of fb within 0.004%, and
+the FERR that the controller would report lies within one count of 1024
+times the true error. The longest of the three runs took 301 CPU s, and
+the whole bench, with the Icarus sweep beside the first two runs, took
+17 minutes of wall time on a shared machine.
 
 4. Plot and table
 =================
