@@ -30,8 +30,8 @@ on the register bus after the window ends. The sweep runs from -30% to
 41 errors at each N.
 
 At all 82 points FERR equals the Python arithmetic applied to the number of
-fb edges that the bench drove in the window (``python3 -m sbpll.ferr
---model-only``, model). The first points that read +127 and -128 are at
+fb edges that the bench drove in the window (bench ferr at tt on commit
+a6696f9, model). The first points that read +127 and -128 are at
 +12.5% and -12.5% at both N, and every point beyond them reads the same
 value. The points next to them are given in the following table (model,
 N = 16 and N = 28 alike).
@@ -49,15 +49,16 @@ Error      Count  FERR
 +13.0%     1157   127
 =========  =====  =====
 
-The sweep took 321 CPU s in Icarus.
+A run of the sweep alone (``python3 -m sbpll.ferr --model-only``) took 321 CPU s in
+Icarus.
 
 3. Transistor points
 ====================
 
 Three points run the extracted ring with schematic biasgen, vbuf, d2s and
 the transistor divider at N = 28 in band 7, with VCTRL held at 0.700,
-0.660 and 0.625 V (bench ferr at tt, ``signoff sim signoff/sbpll.toml ferr
---corner tt``). The divider's reset falls at 20 ns, and the run then
+0.660 and 0.625 V (bench ferr at tt on commit a6696f9, ``signoff sim signoff/sbpll.toml
+ferr --corner tt``). The divider's reset falls at 20 ns, and the run then
 counts and times the fb edges over 4 reference cycles from 40 ns. A 1024
 cycle run of the ring would take hours, so the count that the controller
 would hold is scaled from the mean fb period over those 4 cycles. Either
