@@ -20,6 +20,7 @@ FERR_HIGH     = 127
 SWEEP_FILE    = "ferr_sweep.json"
 TABLE_FILE    = "ferr_table.txt"
 SWEEP_PREFIX  = "sweep_ferr"
+SWEEP_DIVIDES = (16, 28)
 
 # transistor points: band 7 at N = 28, VCTRL held near 630, 700 and 770 MHz at tt
 DIVIDE        = 28
@@ -114,6 +115,9 @@ def run_sweep(folder):
         if not found:
             raise MeasurementError(f"{name} recorded no point")
         points += found
+    divides = sorted({point.get("divide") for point in points})
+    if divides != list(SWEEP_DIVIDES):
+        raise MeasurementError(f"the sweep ran at N = {divides}, not at {list(SWEEP_DIVIDES)}")
     return check_sweep(points)
 
 

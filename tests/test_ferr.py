@@ -120,3 +120,30 @@ def test_table_garbled_fails(tmp_path):
     path.write_text("source N error_pct count ferr from_count\n")
     with pytest.raises(MeasurementError):
         ferr.read_table(path)
+
+
+def test_sweep_without_its_cases_fails(tmp_path, monkeypatch):
+    from sbpll import logicbench
+
+    def one_case(folder, prefix):
+        points = [point(0.05, 1075, 51)]
+        return {"sweep_ferr_n16": {"passed": True, "detail": "", "figures": {"points": points}}}
+
+    monkeypatch.setattr(logicbench, "run_cocotb", one_case)
+    with pytest.raises(MeasurementError, match="N = "):
+        ferr.run_sweep(tmp_path)
+
+    def failed(folder, prefix):
+        return {"sweep_ferr_n16": {"passed": False, "detail": "the window did not end", "figures": {}}}
+
+    monkeypatch.setattr(logicbench, "run_cocotb", failed)
+    with pytest.raises(MeasurementError, match="did not end"):
+        ferr.run_sweep(tmp_path)
+
+
+def test_outside_signoff_or_without_icarus_fails(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert ferr.main([]) == 1
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert ferr.main(["--model-only", "--folder", str(tmp_path)]) == 1

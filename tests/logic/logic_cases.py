@@ -577,7 +577,7 @@ async def ferr_sweep(dut, figures, divide):
     return harness
 
 
-for divide in (16, 28):
+for divide in ferr.SWEEP_DIVIDES:
     case(f"sweep_ferr_n{divide}", ferr_sweep, divide=divide)
 
 
