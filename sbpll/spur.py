@@ -1,5 +1,5 @@
 # =============================================================================
-# spur.py  Reference spur from the pump charge and the oscillator gain
+# spur.py  Reference spur from pump charge and oscillator gain
 # =============================================================================
 
 import math
