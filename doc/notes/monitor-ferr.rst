@@ -86,6 +86,7 @@ the whole bench, with the Icarus sweep beside the first two runs, took
 
 ``make ferr`` runs the bench at tt, copies its table to
 ``doc/ferr_table.txt`` and draws ``doc/img/ferr.png`` (``sbpll.plots
-ferr``).
+ferr``). Its run on commit 610d4af gave every figure above again, with the
+longest transistor run at 279 CPU s and 15 minutes of wall time.
 
 .. image:: ../img/ferr.png
