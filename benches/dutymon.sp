@@ -60,6 +60,11 @@ Cw_hi    hi       0       10f
 set noaskquit
 run
 
+* Flags and clk_out over the whole sweep, for the trip curves of make dutymon-trips
+set wr_singlescale
+set wr_vecnames
+wrdata dutymon_trace.txt v(clk_out) v(lo) v(hi) v(vdd)
+
 * ============================================================================
 * Flag edges, then the duty of clk_out just after each
 * ============================================================================

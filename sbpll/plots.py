@@ -85,9 +85,37 @@ def phase_noise(folder, output, title):
     plt.close(figure)
 
 
+def dutymon_trips(folder, output, title):
+    """Both flags against the duty of clk_out over the sweep at each corner, and every run's trips."""
+    from .dutymon import CORNERS, LIMITS, collect, load_curve
+
+    records = collect(folder)
+    figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.4), sharey=True, dpi=100)
+    colours = dict(zip(CORNERS, ("black", "tab:blue", "tab:red")))
+    for axis, flag, name in ((axes[0], "lo", "low"), (axes[1], "hi", "high")):
+        axis.axvspan(*LIMITS[name], color="grey", alpha=0.2)
+        for corner in CORNERS:
+            curve = load_curve(Path(folder) / corner)
+            for direction, style in (("up", "-"), ("down", "--")):
+                axis.plot(curve[direction]["duty"], curve[direction][flag], style, color=colours[corner], linewidth=0.9,
+                          label=f"{corner}, duty {direction}")
+            trips = [trips[f"{name}_{direction}"] for run, _, trips in records if run == corner
+                     for direction in ("up", "down")]
+            axis.plot(trips, [0.5] * len(trips), "|", color=colours[corner], markersize=10)
+        axis.set_xlim(LIMITS[name][0] - 1.5, LIMITS[name][1] + 1.5)
+        axis.set_xlabel("duty of clk_out (%)")
+        axis.set_title(f"duty_{flag}", fontsize=9)
+    axes[0].set_ylabel("flag / VDD")
+    axes[1].legend(fontsize=6, loc="center right")
+    figure.suptitle(title.replace("\\n", "\n"), fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, metadata={"Software": "written by sbpll.plots through make dutymon-trips"})
+    plt.close(figure)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Write a datasheet plot")
-    parser.add_argument("kind", choices=["lock", "tuning", "phase-noise"])
+    parser.add_argument("kind", choices=["lock", "tuning", "phase-noise", "dutymon-trips"])
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("folders", nargs="+", help="run folder of the bench, as CORNER=FOLDER for tuning")
     parser.add_argument("--title", default="")
@@ -97,6 +125,8 @@ def main(arguments=None):
             lock_transient(options.folders[0], options.output, options.title)
         elif options.kind == "phase-noise":
             phase_noise(options.folders[0], options.output, options.title)
+        elif options.kind == "dutymon-trips":
+            dutymon_trips(options.folders[0], options.output, options.title)
         else:
             tuning_curves([folder.split("=", 1) for folder in options.folders], options.output, options.title)
     except (MeasurementError, TuningError, OSError, ValueError) as error:

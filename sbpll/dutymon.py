@@ -1,0 +1,181 @@
+# =============================================================================
+# dutymon.py  Trip points and trip curves of the duty monitor
+# =============================================================================
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .edges import MeasurementError, read_columns, rising_edges
+
+TRACE = "dutymon_trace.txt"
+TRACE_COLUMNS = ("v(clk_out)", "v(lo)", "v(hi)", "v(vdd)")
+CORNERS = ("tt", "ss", "ff")
+TRIPS = ("low_up", "low_down", "high_up", "high_down")
+WINDOW_CYCLES = 16
+
+# The deck's duty schedule holds its top from 7.1 to 7.4 us, so the sweep
+# turns from up to down at the middle of that hold.
+TURN_S = 7.25e-6
+
+LIMITS = {"low": (44.0, 46.0), "high": (54.0, 56.0)}
+
+# A cycle this far from the median period has lost or gained an edge.
+PERIOD_TOLERANCE = 0.25
+
+
+# -----------------------------------------------------------------------------
+# Trip points printed by the deck
+# -----------------------------------------------------------------------------
+
+def read_trips(text):
+    """The four trips of one run, in the deck's order: each flag up the sweep, then down."""
+    found = {}
+    for flag in ("low", "high"):
+        name = f"trip_{flag}_pct"
+        values = [line.split("=", 1)[1].strip() for line in text.splitlines() if line.strip().startswith(f"{name} =")]
+        if len(values) != 2:
+            raise MeasurementError(f"the run printed {len(values)} values of {name}, not two")
+        try:
+            found[f"{flag}_up"], found[f"{flag}_down"] = (float(value) for value in values)
+        except ValueError:
+            raise MeasurementError(f"{name} = {values} holds a value that is not a number") from None
+    if not all(np.isfinite(list(found.values()))):
+        raise MeasurementError(f"a trip is not a number: {found}")
+    return found
+
+
+def run_name(folder):
+    """Corner and sample of a run folder that signoff names CORNER or CORNER_sample_N."""
+    match = re.fullmatch(r"([a-z]+)(?:_sample_(\d+))?", Path(folder).name)
+    if not match:
+        raise MeasurementError(f"{folder} is not a run folder of one corner")
+    return match.group(1), int(match.group(2)) if match.group(2) else 0
+
+
+def collect(folder, corners=CORNERS):
+    """Trips of every run under the bench's folder, as (corner, sample, trips), nominal first.
+
+    Every corner must have its nominal run and at least two samples.
+    """
+    records = []
+    runs = sorted(path for path in Path(folder).iterdir() if path.is_dir()) if Path(folder).is_dir() else []
+    for run in runs:
+        corner, sample = run_name(run)
+        try:
+            text = (run / "run.log").read_text(errors="replace")
+        except OSError as error:
+            raise MeasurementError(f"cannot read the log of {run}: {error}") from None
+        try:
+            records.append((corner, sample, read_trips(text)))
+        except MeasurementError as error:
+            raise MeasurementError(f"{run}: {error}") from None
+    for corner in corners:
+        samples = [sample for name, sample, _ in records if name == corner]
+        if 0 not in samples or len(samples) < 3:
+            raise MeasurementError(f"{folder} holds {len(samples)} runs at {corner}, not the nominal run and two samples")
+    order = {corner: index for index, corner in enumerate(corners)}
+    return sorted((record for record in records if record[0] in order), key=lambda record: (order[record[0]], record[1]))
+
+
+def spread(records, flag):
+    """Lowest and highest trip of one flag over both directions and every run of the records."""
+    values = [trips[f"{flag}_{direction}"] for _, _, trips in records for direction in ("up", "down")]
+    if not values:
+        raise MeasurementError(f"no trip of the {flag} flag")
+    return min(values), max(values)
+
+
+# -----------------------------------------------------------------------------
+# Trip curve from the trace
+# -----------------------------------------------------------------------------
+
+def cycle_duty(time, clk, threshold):
+    """Middle time and duty (%) of each whole cycle of the clock, rising edge to rising edge."""
+    time, clk = np.asarray(time, float), np.asarray(clk, float)
+    rises = rising_edges(time, clk, threshold)
+    falls = rising_edges(time, -clk, -threshold)
+    if rises.size < 2:
+        raise MeasurementError(f"the clock rises {rises.size} times, too few for one cycle")
+    periods = np.diff(rises)
+    odd = np.abs(periods / np.median(periods) - 1) > PERIOD_TOLERANCE
+    if odd.any():
+        raise MeasurementError(f"{odd.sum()} clock cycles differ from the median period by more than "
+                               f"{PERIOD_TOLERANCE:.0%}, first at {rises[np.argmax(odd)] * 1e9:.3f} ns")
+    after = np.searchsorted(falls, rises[:-1])
+    duty = 100 * (falls[after] - rises[:-1]) / periods
+    return rises[:-1] + periods / 2, duty
+
+
+def sweep_curve(columns, window=WINDOW_CYCLES, turn=TURN_S):
+    """Duty of clk_out over windows of cycles, with each flag's level as a share of vdd at the window's end.
+
+    Returns one dict of arrays for each direction of the sweep.
+    """
+    threshold = float(np.median(columns["v(vdd)"])) / 2
+    if not threshold > 0:
+        raise MeasurementError("the trace's supply is not positive")
+    middles, duty = cycle_duty(columns["time"], columns["v(clk_out)"], threshold)
+    count = duty.size // window
+    if count < 2:
+        raise MeasurementError(f"{duty.size} cycles make fewer than two windows of {window}")
+    duty = duty[:count * window].reshape(count, window).mean(axis=1)
+    ends = middles[:count * window].reshape(count, window)[:, -1]
+    curve = {"time": ends, "duty": duty}
+    for flag in ("lo", "hi"):
+        curve[flag] = np.interp(ends, columns["time"], columns[f"v({flag})"]) / (2 * threshold)
+    up = ends < turn
+    if not up.any() or up.all():
+        raise MeasurementError("the trace does not hold both directions of the sweep")
+    return {"up": {name: values[up] for name, values in curve.items()},
+            "down": {name: values[~up] for name, values in curve.items()}}
+
+
+def load_curve(folder):
+    return sweep_curve(read_columns(Path(folder) / TRACE, TRACE_COLUMNS))
+
+
+# -----------------------------------------------------------------------------
+# Generated table
+# -----------------------------------------------------------------------------
+
+def table(records, command):
+    """reStructuredText of every run's trips, and the spread of each corner."""
+    lines = [f".. Generated by {command}; do not edit.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Corner", "     - Run", "     - Low, up (%)", "     - Low, down (%)",
+             "     - High, up (%)", "     - High, down (%)"]
+    for corner, sample, trips in records:
+        lines += [f"   * - {corner}", f"     - {'nominal' if sample == 0 else f'sample {sample}'}"]
+        lines += [f"     - {trips[name]:.2f}" for name in TRIPS]
+    lines += ["", "The spread of each corner over both directions and every run is given below.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Corner", "     - Runs", "     - Low trip (%)", "     - High trip (%)"]
+    for corner in dict.fromkeys(corner for corner, _, _ in records):
+        runs = [record for record in records if record[0] == corner]
+        low, high = spread(runs, "low"), spread(runs, "high")
+        lines += [f"   * - {corner}", f"     - {len(runs)}",
+                  f"     - {low[0]:.2f} to {low[1]:.2f}", f"     - {high[0]:.2f} to {high[1]:.2f}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Write the table of the duty monitor's trips")
+    parser.add_argument("output", help="reStructuredText file to write")
+    parser.add_argument("folder", help="run folder of the dutymon bench (spec/dutymon under signoff sim's --out)")
+    parser.add_argument("--command", default="make dutymon-trips (sbpll.dutymon)")
+    options = parser.parse_args(arguments)
+    try:
+        text = table(collect(options.folder), options.command)
+    except (MeasurementError, OSError) as error:
+        print(f"dutymon: {error}", file=sys.stderr)
+        return 1
+    Path(options.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
