@@ -89,11 +89,11 @@ phase-noise: netlists extract
 	    --title "Phase noise by source at 700 MHz, ss, N = 28 (extracted ring, bench jitter)\nestimate from ISF and .noise, not a simulated random jitter"
 
 # Trip points of the duty monitor at three corners, each with its nominal run
-# and three mismatch samples, and their table and plot. signoff sim exits 1 on
+# and two mismatch samples, and their table and plot. signoff sim exits 1 on
 # a missed row, so its status is dropped, and the table fails if a run printed no trips.
 dutymon-trips: netlists extract
 	rm -rf build/dutymon-trips
-	-signoff sim signoff/sbpll.toml dutymon --corner tt,ss,ff --samples 3 -j 2 --out build/dutymon-trips
+	-signoff sim signoff/sbpll.toml dutymon --corner tt,ss,ff --samples 2 -j 2 --out build/dutymon-trips
 	$(PYTHON) -m sbpll.dutymon doc/dutymon_trips.rst build/dutymon-trips/spec/dutymon
 	$(PYTHON) -m sbpll.plots dutymon-trips doc/img/dutymon_trips.png build/dutymon-trips/spec/dutymon \
 	    --title "Duty monitor flags against the duty of clk_out, nominal runs, ticks at every run's trips\n(schematic dutymon, d2s and outbuf, bench dutymon, tt, ss, ff)"

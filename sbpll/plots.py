@@ -93,13 +93,13 @@ def dutymon_trips(folder, output, title):
     figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.4), sharey=True, dpi=100)
     colours = dict(zip(CORNERS, ("black", "tab:blue", "tab:red")))
     for axis, flag, name in ((axes[0], "lo", "low"), (axes[1], "hi", "high")):
-        axis.axvspan(*LIMITS[name], color="grey", alpha=0.2)
+        axis.axvspan(*LIMITS[name], color="grey", alpha=0.2, label="limits")
         for corner in CORNERS:
             curve = load_curve(Path(folder) / corner)
             for direction, style in (("up", "-"), ("down", "--")):
                 axis.plot(curve[direction]["duty"], curve[direction][flag], style, color=colours[corner], linewidth=0.9,
                           label=f"{corner}, duty {direction}")
-            trips = [trips[f"{name}_{direction}"] for run, _, trips in records if run == corner
+            trips = [record[2][f"{name}_{direction}"] for record in records if record[0] == corner
                      for direction in ("up", "down")]
             axis.plot(trips, [0.5] * len(trips), "|", color=colours[corner], markersize=10)
         axis.set_xlim(LIMITS[name][0] - 1.5, LIMITS[name][1] + 1.5)

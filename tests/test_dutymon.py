@@ -68,27 +68,36 @@ def test_run_name():
 def test_spread_in_both_orders():
     low = {"low_up": 45.6, "low_down": 45.1, "high_up": 55.7, "high_down": 55.2}
     high = {"low_up": 45.9, "low_down": 44.4, "high_up": 56.2, "high_down": 54.9}
-    for records in ([("tt", 0, low), ("tt", 1, high)], [("tt", 1, high), ("tt", 0, low)]):
+    for records in ([("tt", 0, low, high), ("tt", 1, high, low)], [("tt", 1, high, low), ("tt", 0, low, high)]):
         assert dutymon.spread(records, "low") == (44.4, 45.9)
         assert dutymon.spread(records, "high") == (54.9, 56.2)
+        assert dutymon.spread(records, "low", source=3) == (44.4, 45.9)
     with pytest.raises(MeasurementError):
         dutymon.spread([], "low")
 
 
 def write_runs(folder, names, text=LOG):
+    """Runs as signoff leaves them, each with the deck's log and a trace of the sweep."""
+    columns, _ = sweep_trace(period=dutymon.TURN_S / (21 * 4))
+    names_in_order = ["time", *dutymon.TRACE_COLUMNS]
+    trace = "\n".join([" ".join(names_in_order)] + [" ".join(f"{value:.6e}" for value in row)
+                                                    for row in zip(*(columns[name] for name in names_in_order))])
     for name in names:
         (folder / name).mkdir()
         (folder / name / "run.log").write_text(text)
+        (folder / name / dutymon.TRACE).write_text(trace + "\n")
 
 
 def test_collect_orders_corners_and_samples(tmp_path):
     write_runs(tmp_path, ["ff", "ff_sample_1", "ff_sample_2", "ss_sample_2", "ss", "ss_sample_1",
                           "tt_sample_2", "tt", "tt_sample_1"])
     records = dutymon.collect(tmp_path)
-    assert [(corner, sample) for corner, sample, _ in records] == [
+    assert [record[:2] for record in records] == [
         ("tt", 0), ("tt", 1), ("tt", 2), ("ss", 0), ("ss", 1), ("ss", 2), ("ff", 0), ("ff", 1), ("ff", 2)]
+    assert 43 < records[0][3]["low_up"] < 46 and 54 < records[0][3]["high_up"] < 58
     text = dutymon.table(records, "a test")
     assert "45.62" in text and "55.24" in text and "45.10 to 45.62" in text and "55.24 to 55.77" in text
+    assert "read from the trace" in text and text.count("   * - tt") == 7
 
 
 @pytest.mark.parametrize("names", [
@@ -109,6 +118,14 @@ def test_collect_fails_on_a_run_without_trips(tmp_path):
     with pytest.raises(MeasurementError):
         dutymon.collect(tmp_path)
     (tmp_path / "ss_sample_1" / "run.log").unlink()
+    with pytest.raises(MeasurementError):
+        dutymon.collect(tmp_path)
+
+
+def test_collect_fails_on_a_run_without_its_trace(tmp_path):
+    names = ["tt", "tt_sample_1", "tt_sample_2", "ss", "ss_sample_1", "ss_sample_2", "ff", "ff_sample_1", "ff_sample_2"]
+    write_runs(tmp_path, names)
+    (tmp_path / "ff_sample_2" / dutymon.TRACE).unlink()
     with pytest.raises(MeasurementError):
         dutymon.collect(tmp_path)
 
@@ -147,15 +164,22 @@ def test_cycle_duty_fails_on_a_stuck_clock():
         dutymon.cycle_duty(time, stuck, 0.9)
 
 
-def sweep_trace(vdd=1.8):
-    """Duty up from 40% to 60% and back in steps of 1%, four cycles a step, with ideal flags."""
+def sweep_trace(vdd=1.8, period=2.5e-9):
+    """Duty up from 40% to 60% and back in steps of 1%, four cycles a step.
+
+    The flags are ideal, with the low flag set below 45% going up and 43% going down,
+    and the high flag above 55% going up and 57% going down.
+    """
     steps = list(range(40, 61)) + list(range(60, 39, -1))
     duties = [duty for duty in steps for _ in range(4)]
-    time, volts = clock(duties, vdd=vdd, points=200)
-    cycle = np.minimum((time / 2.5e-9).astype(int), len(duties) - 1)
+    time, volts = clock(duties, period=period, vdd=vdd, points=200)
+    cycle = np.minimum((time / period).astype(int), len(duties) - 1)
     applied = np.array(duties)[cycle]
-    return {"time": time, "v(clk_out)": volts, "v(lo)": np.where(applied < 45, vdd, 0.0),
-            "v(hi)": np.where(applied > 55, vdd, 0.0), "v(vdd)": np.full_like(time, vdd)}, 21 * 4 * 2.5e-9
+    up = cycle < 21 * 4
+    low = np.where(up, applied < 45, applied < 43)
+    high = np.where(up, applied > 55, applied > 57)
+    return {"time": time, "v(clk_out)": volts, "v(lo)": np.where(low, vdd, 0.0),
+            "v(hi)": np.where(high, vdd, 0.0), "v(vdd)": np.full_like(time, vdd)}, 21 * 4 * period
 
 
 def test_sweep_curve_splits_the_directions_and_follows_the_flags():
@@ -165,7 +189,27 @@ def test_sweep_curve_splits_the_directions_and_follows_the_flags():
     assert np.all(np.diff(up["duty"]) > 0) and np.all(np.diff(down["duty"]) < 0)
     assert np.allclose(up["duty"][:3], [40, 41, 42], atol=0.1)
     assert np.all(up["lo"][up["duty"] < 44.5] == 1) and np.all(up["lo"][up["duty"] > 45.5] == 0)
-    assert np.all(down["hi"][down["duty"] > 55.5] == 1) and np.all(down["hi"][down["duty"] < 54.5] == 0)
+    assert np.all(down["hi"][down["duty"] > 57.5] == 1) and np.all(down["hi"][down["duty"] < 56.5] == 0)
+
+
+def test_curve_trips_by_flag_and_direction():
+    columns, turn = sweep_trace()
+    trips = dutymon.curve_trips(dutymon.sweep_curve(columns, window=4, turn=turn))
+    expected = {"low_up": 44.5, "low_down": 42.5, "high_up": 55.5, "high_down": 57.5}
+    assert trips.keys() == expected.keys()
+    for name, value in expected.items():
+        assert trips[name] == pytest.approx(value, abs=0.1), name
+
+
+def test_crossing_takes_the_first_or_last_edge():
+    duty = np.array([40.0, 41.0, 42.0, 43.0, 44.0, 45.0])
+    level = np.array([0.0, 1.0, 1.0, 0.0, 1.0, 0.0])
+    assert dutymon.crossing(duty, level, rising=False, last=False) == pytest.approx(42.5)
+    assert dutymon.crossing(duty, level, rising=False, last=True) == pytest.approx(44.5)
+    assert dutymon.crossing(duty, level, rising=True, last=False) == pytest.approx(40.5)
+    assert dutymon.crossing(duty, level, rising=True, last=True) == pytest.approx(43.5)
+    with pytest.raises(MeasurementError):
+        dutymon.crossing(duty, np.ones_like(duty), rising=True, last=False)
 
 
 def test_sweep_curve_fails_without_both_directions_or_a_supply():

@@ -74,6 +74,6 @@ make lock      # whole transistor lock runs at tt (make loop-full), both step si
 make test      # netlists every schematic, lints and synthesises the controller, and runs the project's own tests
 ```
 
-`make crossings` runs the short block benches at the crossings of the corners (slow and cold, fast and hot at low supply, and passives against transistors) through `crossings/crossings.toml`, outside CI. Its last run is recorded in `doc/notes/crossings.rst`. `make rtl` lints the controller with Verilator and synthesises it with Yosys, failing on an inferred latch.
+`make crossings` runs the short block benches at the crossings of the corners (slow and cold, fast and hot at low supply, and passives against transistors) through `crossings/crossings.toml`, outside CI. Its last run is recorded in `doc/notes/crossings.rst`. `make dutymon-trips` runs the duty monitor's bench at tt, ss and ff, each with its nominal run and two mismatch samples, outside CI, and writes the table `doc/dutymon_trips.rst` and the plot `doc/img/dutymon_trips.png` (duty monitor trips note). `make rtl` lints the controller with Verilator and synthesises it with Yosys, failing on an inferred latch.
 
 `make signoff` draws the ring and runs `signoff run signoff/sbpll.toml`, which simulates every bench at the typical, slow and fast corners and holds each figure to its limit. `.ci/run` installs what the project uses, builds everything from source, runs `make test` and then `signoff run` on each configuration in `signoff/`.
