@@ -145,6 +145,63 @@ input pair against a weaker mirror, or a low-pass on the VBN that feeds
 vbuf, was not tried. A low-pass slow enough to matter would hold VBN far
 longer than the 320 ns the bias may take to settle.
 
+A third attempt took a wider input pair against a weaker mirror, since the
+mirror's noise reaches the amplifier's input as the square of its gm over the
+pair's. The bias noise deck of the bench's run at ss on the extracted ring
+(band 7, VCTRL 0.605 V) was split by device first. The mirror gave 54% of the
+bias part's jitter squared (41% flicker, 13% white), the replica tail 20%,
+the input pair 9%, vbuf's tails 7% and cp2's idle tails 4%. That run also
+showed the amplifier's tail at its limit. The pair's source sat at 1.588 V,
+0.12 V below VDD, so the tail carried 24 uA where its mirror asks for about
+80 uA.
+
+The sizes below were tried in scratch copies of that deck. Each bias figure
+is the deck's VBP noise weighted by the bench's own loop shaping and gain, so
+that the unchanged deck reads the bench's 19.2 ps. A 50 mV step of VCTRL in
+the same copies checked the replica loop. VBN overshot by 34% of the step
+with the old sizes and settled to 2% within 23 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 26
+
+   * - Sizes (ss, scratch, extracted ring)
+     - VBP at 1 MHz
+     - Bias part
+     - Step of VCTRL
+   * - Unchanged
+     - 46.9 nV/rtHz
+     - 19.2 ps
+     - 34% overshoot, 23 ns
+   * - Pair 32 by 0.5 um, mirror 4 by 8 um
+     - 30.8 nV/rtHz
+     - 12.6 ps
+     -
+   * - Pair 32 by 0.5 um, mirror 8 by 8 um
+     - 31.1 nV/rtHz
+     - 12.7 ps
+     - 16% overshoot, 28 ns
+   * - As above, amplifier tail and its diode twice as wide
+     - 30.7 nV/rtHz
+     - 12.6 ps
+     -
+   * - Pair 32 by 0.5 um, mirror 8 by 8 um, replica at 8 units
+     - 27.2 nV/rtHz
+     - 11.1 ps
+     - 21% overshoot, 35 ns
+   * - As above, compensation 17 by 17 um
+     - 27.2 nV/rtHz
+     - 11.1 ps
+     - 18% overshoot, 33 ns
+
+With the mirror at 4 by 8 um its gate sat at 1.18 V against 0.86 V at the
+amplifier's output, and the replica read 4 mV off VCTRL. At 8 by 8 um the
+two sit within 0.1 V. The wider pair lowered the source to 1.52 V and raised
+the tail to 35 uA. The replica tail then led with 45%, and doubling the
+whole replica (tail, pair device and loads, same current density) halves its
+share of VBP's noise for 0.76 mA more at ss. The compensation was left at
+12 by 12 um, since the step settled as well without more.
+
 4. Failures on the way
 ======================
 
