@@ -202,6 +202,17 @@ whole replica (tail, pair device and loads, same current density) halves its
 share of VBP's noise for 0.76 mA more at ss. The compensation was left at
 12 by 12 um, since the step settled as well without more.
 
+The pair at 32 by 0.5 um, the mirror at 8 by 8 um and the replica at 8 units
+then went into the schematic (commit 79370e0). biasgen_dc gave a replica
+error of 5.1, 5.6 and 5.6 mV and a VBP error of 5.7, 5.5 and 9.2 mV at tt, ss
+and ff (9.0 and 9.0 mV at ff before the change), and biasgen_startup at ss
+settled in 129 ns with a dc error of 0.24%. The jitter bench at ss then
+stopped on its own linearity check. Its bias noise deck read 27.2 nV/rtHz
+at 1 MHz, as in the scratch copy, but a doubled kick on the first stage's
+tail gave 2.21 times the single one, outside 1.8 to 2.2 (2.04 before the
+change). A tail kick moves VBN through the tail device, and the larger
+replica changes how VBN recovers within the three cycles after each kick.
+
 4. Failures on the way
 ======================
 
