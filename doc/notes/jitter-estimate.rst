@@ -210,8 +210,9 @@ settled in 129 ns with a dc error of 0.24%. The jitter bench at ss then
 stopped on its own linearity check. Its bias noise deck read 27.2 nV/rtHz
 at 1 MHz, as in the scratch copy, but a doubled kick on the first stage's
 tail gave 2.21 times the single one, outside 1.8 to 2.2 (2.04 before the
-change). A tail kick moves VBN through the tail device, and the larger
-replica changes how VBN recovers within the three cycles after each kick.
+change). A tail kick also moves VBN through the tail device, so a changed
+recovery of the replica loop within the three cycles after each kick is the
+likely cause. That was not checked.
 
 4. Failures on the way
 ======================
