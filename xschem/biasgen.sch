@@ -11,25 +11,25 @@ C {opin.sym} -300 -340 0 0 {name=p4 lab=vbn}
 C {ipin.sym} -300 -320 0 0 {name=p5 lab=band0}
 C {ipin.sym} -300 -300 0 0 {name=p6 lab=band1}
 C {ipin.sym} -300 -280 0 0 {name=p7 lab=band2}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MRP L=0.5 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MRP L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l1 lab=a}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 120 130 0 1 {name=l3 lab=rt}
 C {lab_pin.sym} 120 100 0 1 {name=l4 lab=vss}
-T {replica pair device, gate at vdd so the whole tail current flows in one load, 8 units like the tail} 170 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MTR L=0.5 W=76.8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {replica pair device, gate at vdd so the whole tail current flows in one load} 170 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MTR L=0.5 W=38.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 1 {name=l5 lab=rt}
 C {lab_pin.sym} 980 100 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 1020 130 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 1020 100 0 1 {name=l8 lab=vss}
-T {replica tail, 8 ring tail units, no band fingers because vbn sets a current density. Its flicker reaches vbp as a share of the replica current, so 8 units halve its noise power against 4} 1070 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 100 0 0 {name=MLDR L=0.15 W=19.2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {replica tail, 4 ring tail units, no band fingers because vbn sets a current density} 1070 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 100 0 0 {name=MLDR L=0.15 W=9.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 70 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 1880 100 0 0 {name=l10 lab=a}
 C {lab_pin.sym} 1920 130 0 1 {name=l11 lab=a}
 C {lab_pin.sym} 1920 100 0 1 {name=l12 lab=vdd}
-T {diode load, 8 load units, L=0.15 because pfet Vt rises to 0.9 V at L=0.3} 1970 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 100 0 0 {name=MLCR L=0.15 W=19.2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {diode load, 4 load units, L=0.15 because pfet Vt rises to 0.9 V at L=0.3} 1970 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 100 0 0 {name=MLCR L=0.15 W=9.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 70 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 2780 100 0 0 {name=l14 lab=vctrl}
 C {lab_pin.sym} 2820 130 0 1 {name=l15 lab=a}
@@ -47,13 +47,13 @@ C {lab_pin.sym} 980 320 0 0 {name=l22 lab=a}
 C {lab_pin.sym} 1020 350 0 1 {name=l23 lab=ao}
 C {lab_pin.sym} 1020 320 0 1 {name=l24 lab=vdd}
 T {amp input on the replica output} 1070 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 320 0 0 {name=MAM1 L=8 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 320 0 0 {name=MAM1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 290 0 1 {name=l25 lab=am}
 C {lab_pin.sym} 1880 320 0 0 {name=l26 lab=am}
 C {lab_pin.sym} 1920 350 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1920 320 0 1 {name=l28 lab=vss}
-T {mirror load, L=8 for a low gm and little flicker, since the mirror's noise reaches the input as (gm_mirror/gm_input)^2. VGS sits near ao, so the offset stays small} 1970 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 320 0 0 {name=MAM2 L=8 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror load, W/L=1 for a low gm, since its noise reaches the input as (gm_mirror/gm_input)^2. L=4 keeps its flicker small with less gate load on am than L=8} 1970 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 320 0 0 {name=MAM2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 290 0 1 {name=l29 lab=ao}
 C {lab_pin.sym} 2780 320 0 0 {name=l30 lab=am}
 C {lab_pin.sym} 2820 350 0 1 {name=l31 lab=vss}
@@ -111,10 +111,10 @@ C {lab_pin.sym} 80 980 0 0 {name=l64 lab=su}
 C {lab_pin.sym} 120 1010 0 1 {name=l65 lab=vbn}
 C {lab_pin.sym} 120 980 0 1 {name=l66 lab=vdd}
 T {injects into vbn while the replica carries no current} 170 940 0 0 0.2 0.2 {}
-C {capa.sym} 1000 980 0 0 {name=Cw_a m=1 value=3f footprint=1206 device="wire load"}
+C {capa.sym} 1000 980 0 0 {name=Cw_a m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1000 950 0 1 {name=l67 lab=a}
 C {lab_pin.sym} 1000 1010 0 1 {name=l68 lab=vss}
-T {replica output, about 30 um} 1040 940 0 0 0.2 0.2 {}
+T {replica output, about 20 um} 1040 940 0 0 0.2 0.2 {}
 C {capa.sym} 1900 980 0 0 {name=Cw_rt m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1900 950 0 1 {name=l69 lab=rt}
 C {lab_pin.sym} 1900 1010 0 1 {name=l70 lab=vss}
@@ -123,10 +123,10 @@ C {capa.sym} 2800 980 0 0 {name=Cw_as m=1 value=2f footprint=1206 device="wire l
 C {lab_pin.sym} 2800 950 0 1 {name=l71 lab=as}
 C {lab_pin.sym} 2800 1010 0 1 {name=l72 lab=vss}
 T {amp tail, about 20 um} 2840 940 0 0 0.2 0.2 {}
-C {capa.sym} 100 1200 0 0 {name=Cw_am m=1 value=3f footprint=1206 device="wire load"}
+C {capa.sym} 100 1200 0 0 {name=Cw_am m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 100 1170 0 1 {name=l73 lab=am}
 C {lab_pin.sym} 100 1230 0 1 {name=l74 lab=vss}
-T {mirror gate, about 30 um} 140 1160 0 0 0.2 0.2 {}
+T {mirror gate, about 20 um} 140 1160 0 0 0.2 0.2 {}
 C {capa.sym} 1000 1200 0 0 {name=Cw_ao m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1000 1170 0 1 {name=l75 lab=ao}
 C {lab_pin.sym} 1000 1230 0 1 {name=l76 lab=vss}
