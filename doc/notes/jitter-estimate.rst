@@ -193,6 +193,10 @@ with the old sizes and settled to 2% within 23 ns.
      - 27.2 nV/rtHz
      - 11.1 ps
      - 18% overshoot, 33 ns
+   * - Pair 32 by 0.5 um, mirror 4 by 4 um
+     - 31.5 nV/rtHz
+     - 12.9 ps
+     -
 
 With the mirror at 4 by 8 um its gate sat at 1.18 V against 0.86 V at the
 amplifier's output, and the replica read 4 mV off VCTRL. At 8 by 8 um the
@@ -213,6 +217,15 @@ tail gave 2.21 times the single one, outside 1.8 to 2.2 (2.04 before the
 change). A tail kick also moves VBN through the tail device, so a changed
 recovery of the replica loop within the three cycles after each kick is the
 likely cause. That was not checked.
+
+With the replica back at 4 units and the rest unchanged, the bench stopped
+in the same way (2.22, VBP 31.1 nV/rtHz at 1 MHz in its bias noise deck). The
+mirror at 8 by 8 um puts about 0.75 pF of gate on its own node. With the
+mirror at 4 by 4 um (same W/L), the reference and tail kick runs of that
+bench, repeated in a scratch copy on the new cells, gave 2.16, and the bias
+noise deck 31.5 nV/rtHz and 13.0 ps (mirror 10% of it, 3% flicker). The old
+cells read 2.05 in the bench's run before the change, whose operating point
+put the kicks 0.3% of a cycle later.
 
 4. Failures on the way
 ======================
