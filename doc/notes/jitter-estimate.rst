@@ -223,9 +223,10 @@ in the same way (2.22, VBP 31.1 nV/rtHz at 1 MHz in its bias noise deck). The
 mirror at 8 by 8 um puts about 0.75 pF of gate on its own node. With the
 mirror at 4 by 4 um (same W/L), the reference and tail kick runs of that
 bench, repeated in a scratch copy on the new cells, gave 2.16, and the bias
-noise deck 31.5 nV/rtHz and 13.0 ps (mirror 10% of it, 3% flicker). The old
-cells read 2.05 in the bench's run before the change, whose operating point
-put the kicks 0.3% of a cycle later.
+noise deck 31.5 nV/rtHz and 12.9 ps (mirror 10% of it, 3% flicker). The old
+cells read 2.05 in the bench's run before the change. The kick times follow
+the bench's operating point, which moves a little with biasgen (kicks planned
+for 701.2 MHz before the change, 699.3 MHz after it).
 
 4. Failures on the way
 ======================
