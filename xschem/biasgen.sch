@@ -35,25 +35,25 @@ C {lab_pin.sym} 2780 100 0 0 {name=l14 lab=vctrl}
 C {lab_pin.sym} 2820 130 0 1 {name=l15 lab=a}
 C {lab_pin.sym} 2820 100 0 1 {name=l16 lab=vdd}
 T {second load device on vctrl, equal to the diode} 2870 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 320 0 0 {name=MA1 L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 320 0 0 {name=MA1 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 290 0 1 {name=l17 lab=as}
 C {lab_pin.sym} 80 320 0 0 {name=l18 lab=vctrl}
 C {lab_pin.sym} 120 350 0 1 {name=l19 lab=am}
 C {lab_pin.sym} 120 320 0 1 {name=l20 lab=vdd}
-T {amp input on vctrl, L=0.5 for gain, wide so its gm is about three times the mirror's and its VSG leaves the tail in saturation} 170 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 320 0 0 {name=MA2 L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {amp input on vctrl, L=0.5 for gain} 170 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 320 0 0 {name=MA2 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 290 0 1 {name=l21 lab=as}
 C {lab_pin.sym} 980 320 0 0 {name=l22 lab=a}
 C {lab_pin.sym} 1020 350 0 1 {name=l23 lab=ao}
 C {lab_pin.sym} 1020 320 0 1 {name=l24 lab=vdd}
 T {amp input on the replica output} 1070 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 320 0 0 {name=MAM1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 320 0 0 {name=MAM1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 290 0 1 {name=l25 lab=am}
 C {lab_pin.sym} 1880 320 0 0 {name=l26 lab=am}
 C {lab_pin.sym} 1920 350 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1920 320 0 1 {name=l28 lab=vss}
-T {mirror load, W/L=1 for a low gm, since its noise reaches the input as (gm_mirror/gm_input)^2. L=4 keeps its flicker small with less gate load on am than L=8} 1970 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 320 0 0 {name=MAM2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror load, L=1 for gain} 1970 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 320 0 0 {name=MAM2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 290 0 1 {name=l29 lab=ao}
 C {lab_pin.sym} 2780 320 0 0 {name=l30 lab=am}
 C {lab_pin.sym} 2820 350 0 1 {name=l31 lab=vss}
@@ -119,14 +119,14 @@ C {capa.sym} 1900 980 0 0 {name=Cw_rt m=1 value=1f footprint=1206 device="wire l
 C {lab_pin.sym} 1900 950 0 1 {name=l69 lab=rt}
 C {lab_pin.sym} 1900 1010 0 1 {name=l70 lab=vss}
 T {tail node, about 10 um} 1940 940 0 0 0.2 0.2 {}
-C {capa.sym} 2800 980 0 0 {name=Cw_as m=1 value=2f footprint=1206 device="wire load"}
+C {capa.sym} 2800 980 0 0 {name=Cw_as m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2800 950 0 1 {name=l71 lab=as}
 C {lab_pin.sym} 2800 1010 0 1 {name=l72 lab=vss}
-T {amp tail, about 20 um} 2840 940 0 0 0.2 0.2 {}
-C {capa.sym} 100 1200 0 0 {name=Cw_am m=1 value=2f footprint=1206 device="wire load"}
+T {amp tail, about 10 um} 2840 940 0 0 0.2 0.2 {}
+C {capa.sym} 100 1200 0 0 {name=Cw_am m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 100 1170 0 1 {name=l73 lab=am}
 C {lab_pin.sym} 100 1230 0 1 {name=l74 lab=vss}
-T {mirror gate, about 20 um} 140 1160 0 0 0.2 0.2 {}
+T {mirror gate, about 10 um} 140 1160 0 0 0.2 0.2 {}
 C {capa.sym} 1000 1200 0 0 {name=Cw_ao m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1000 1170 0 1 {name=l75 lab=ao}
 C {lab_pin.sym} 1000 1230 0 1 {name=l76 lab=vss}
