@@ -228,6 +228,20 @@ cells read 2.05 in the bench's run before the change. The kick times follow
 the bench's operating point, which moves a little with biasgen (kicks planned
 for 701.2 MHz before the change, 699.3 MHz after it).
 
+The whole bench on the 4 by 4 um mirror planned its kicks for 699.2 MHz and
+read 2.21 on the tail and 2.13 on the p output (2.04 and 2.04 before), read
+from its run folder before it finished. Its two kick runs were repeated in a
+scratch copy with VCTRL driven through 1 ohm rather than 1 kohm and 23 pF,
+and the tail still read 2.16, so the charge that the wider pair couples onto
+VCTRL is not the cause. With no size set that the bench measures, biasgen
+keeps its former sizes and the jitter row still misses at 19.8 ps
+(``signoff sim signoff/sbpll.toml jitter --corner ss`` on commit a074bc1,
+extracted ring, bias part 19.2 ps, 839 CPU s). The best estimate found is
+the 8-unit replica with the wider pair and the 8 by 8 um mirror, 11.1 ps
+from the bias in the scratch copy, which with the ring's 4.4 ps and the
+pumps' 2.4 ps would give about 12.2 ps. The kick check needs to be
+understood first.
+
 4. Failures on the way
 ======================
 
