@@ -214,9 +214,7 @@ settled in 129 ns with a dc error of 0.24%. The jitter bench at ss then
 stopped on its own linearity check. Its bias noise deck read 27.2 nV/rtHz
 at 1 MHz, as in the scratch copy, but a doubled kick on the first stage's
 tail gave 2.21 times the single one, outside 1.8 to 2.2 (2.04 before the
-change). A tail kick also moves VBN through the tail device, so a changed
-recovery of the replica loop within the three cycles after each kick is the
-likely cause. That was not checked.
+change).
 
 With the replica back at 4 units and the rest unchanged, the bench stopped
 in the same way (2.22, VBP 31.1 nV/rtHz at 1 MHz in its bias noise deck). The
@@ -233,14 +231,19 @@ read 2.21 on the tail and 2.13 on the p output (2.04 and 2.04 before), read
 from its run folder before it finished. Its two kick runs were repeated in a
 scratch copy with VCTRL driven through 1 ohm rather than 1 kohm and 23 pF,
 and the tail still read 2.16, so the charge that the wider pair couples onto
-VCTRL is not the cause. With no size set that the bench measures, biasgen
+VCTRL is not the cause. The compensation at 17 by 17 um gave 2.16 as well.
+The old cells, run on the same two decks, read 2.80. The tail's ratio
+therefore follows where the kicks land against the ring's own frequency
+(699.3 MHz planned, 704.9 MHz running) far more than biasgen's sizes, and
+the check of the tail cannot tell the sizes apart. With no size set that the
+bench measures, biasgen
 keeps its former sizes and the jitter row still misses at 19.8 ps
 (``signoff sim signoff/sbpll.toml jitter --corner ss`` on commit a074bc1,
 extracted ring, bias part 19.2 ps, 839 CPU s). The best estimate found is
 the 8-unit replica with the wider pair and the 8 by 8 um mirror, 11.1 ps
 from the bias in the scratch copy, which with the ring's 4.4 ps and the
-pumps' 2.4 ps would give about 12.2 ps. The kick check needs to be
-understood first.
+pumps' 2.4 ps would give about 12.2 ps. The tail's kick check has to
+hold at any kick timing before these sizes can be measured by the bench.
 
 4. Failures on the way
 ======================
