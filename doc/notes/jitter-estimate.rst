@@ -210,7 +210,12 @@ The pair at 32 by 0.5 um, the mirror at 8 by 8 um and the replica at 8 units
 then went into the schematic (commit 79370e0). biasgen_dc gave a replica
 error of 5.1, 5.6 and 5.6 mV and a VBP error of 5.7, 5.5 and 9.2 mV at tt, ss
 and ff (9.0 and 9.0 mV at ff before the change), and biasgen_startup at ss
-settled in 129 ns with a dc error of 0.24%. The jitter bench at ss then
+settled in 129 ns with a dc error of 0.24%. On the same commit, in a scratch
+copy of the project, biasgen_startup settled in 101 and 90 ns at tt and ff
+(dc error 0.24% and 0.26%), kick at ss gave a margin of 0.141 V (band 1)
+and tuning at ss met every row (band 7 reaches 891.5 MHz, band 0 226.3 MHz).
+kick at tt and ff, and every bench before the change other than jitter and
+biasgen_dc at ff, were not run. The jitter bench at ss then
 stopped on its own linearity check. Its bias noise deck read 27.2 nV/rtHz
 at 1 MHz, as in the scratch copy, but a doubled kick on the first stage's
 tail gave 2.21 times the single one, outside 1.8 to 2.2 (2.04 before the
