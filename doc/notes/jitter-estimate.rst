@@ -223,7 +223,7 @@ change).
 
 With the replica back at 4 units and the rest unchanged, the bench stopped
 in the same way (2.22, VBP 31.1 nV/rtHz at 1 MHz in its bias noise deck). The
-mirror at 8 by 8 um puts about 0.75 pF of gate on its own node. With the
+mirror at 8 by 8 um puts about 0.75 pF of gate on its own node, by its area. With the
 mirror at 4 by 4 um (same W/L), the reference and tail kick runs of that
 bench, repeated in a scratch copy on the new cells, gave 2.16, and the bias
 noise deck 31.5 nV/rtHz and 12.9 ps (mirror 10% of it, 3% flicker). The old
@@ -241,8 +241,7 @@ The old cells, run on the same two decks, read 2.80. The tail's ratio
 therefore follows where the kicks land against the ring's own frequency
 (699.3 MHz planned, 704.9 MHz running) far more than biasgen's sizes, and
 the check of the tail cannot tell the sizes apart. With no size set that the
-bench measures, biasgen
-keeps its former sizes and the jitter row still misses at 19.8 ps
+bench measures, biasgen keeps its former sizes and the jitter row still misses at 19.8 ps
 (``signoff sim signoff/sbpll.toml jitter --corner ss`` on commit a074bc1,
 extracted ring, bias part 19.2 ps, 839 CPU s). The best estimate found is
 the 8-unit replica with the wider pair and the 8 by 8 um mirror, 11.1 ps
