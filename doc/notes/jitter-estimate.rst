@@ -145,6 +145,110 @@ input pair against a weaker mirror, or a low-pass on the VBN that feeds
 vbuf, was not tried. A low-pass slow enough to matter would hold VBN far
 longer than the 320 ns the bias may take to settle.
 
+A third attempt took a wider input pair against a weaker mirror, since the
+mirror's noise reaches the amplifier's input as the square of its gm over the
+pair's. The bias noise deck of the bench's run at ss on the extracted ring
+(band 7, VCTRL 0.605 V) was split by device first. The mirror gave 54% of the
+bias part's jitter squared (41% flicker, 13% white), the replica tail 20%,
+the input pair 9%, vbuf's tails 7% and cp2's idle tails 4%. That run also
+showed the amplifier's tail at its limit. The pair's source sat at 1.588 V,
+0.12 V below VDD, so the tail carried 24 uA where its mirror asks for about
+80 uA.
+
+The sizes below were tried in scratch copies of that deck. Each bias figure
+is the deck's VBP noise weighted by the bench's own loop shaping and gain, so
+that the unchanged deck reads the bench's 19.2 ps. A 50 mV step of VCTRL in
+the same copies checked the replica loop. VBN overshot by 34% of the step
+with the old sizes and settled to 2% within 23 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 26
+
+   * - Sizes (ss, scratch, extracted ring)
+     - VBP at 1 MHz
+     - Bias part
+     - Step of VCTRL
+   * - Unchanged
+     - 46.9 nV/rtHz
+     - 19.2 ps
+     - 34% overshoot, 23 ns
+   * - Pair 32 by 0.5 um, mirror 4 by 8 um
+     - 30.8 nV/rtHz
+     - 12.6 ps
+     -
+   * - Pair 32 by 0.5 um, mirror 8 by 8 um
+     - 31.1 nV/rtHz
+     - 12.7 ps
+     - 16% overshoot, 28 ns
+   * - As above, amplifier tail and its diode twice as wide
+     - 30.7 nV/rtHz
+     - 12.6 ps
+     -
+   * - Pair 32 by 0.5 um, mirror 8 by 8 um, replica at 8 units
+     - 27.2 nV/rtHz
+     - 11.1 ps
+     - 21% overshoot, 35 ns
+   * - As above, compensation 17 by 17 um
+     - 27.2 nV/rtHz
+     - 11.1 ps
+     - 18% overshoot, 33 ns
+   * - Pair 32 by 0.5 um, mirror 4 by 4 um
+     - 31.5 nV/rtHz
+     - 12.9 ps
+     -
+
+With the mirror at 4 by 8 um its gate sat at 1.18 V against 0.86 V at the
+amplifier's output, and the replica read 4 mV off VCTRL. At 8 by 8 um the
+two sit within 0.1 V. The wider pair lowered the source to 1.52 V and raised
+the tail to 35 uA. The replica tail then led with 45%, and doubling the
+whole replica (tail, pair device and loads, same current density) halves its
+share of VBP's noise for 0.76 mA more at ss. The compensation was left at
+12 by 12 um, since the step settled as well without more.
+
+The pair at 32 by 0.5 um, the mirror at 8 by 8 um and the replica at 8 units
+then went into the schematic (commit 79370e0). biasgen_dc gave a replica
+error of 5.1, 5.6 and 5.6 mV and a VBP error of 5.7, 5.5 and 9.2 mV at tt, ss
+and ff (9.0 and 9.0 mV at ff before the change), and biasgen_startup at ss
+settled in 129 ns with a dc error of 0.24%. On the same commit, in a scratch
+copy of the project, biasgen_startup settled in 101 and 90 ns at tt and ff
+(dc error 0.24% and 0.26%), kick at ss gave a margin of 0.141 V (band 1)
+and tuning at ss met every row (band 7 reaches 891.5 MHz, band 0 226.3 MHz).
+kick at tt and ff, and every bench before the change other than jitter and
+biasgen_dc at ff, were not run. The jitter bench at ss then
+stopped on its own linearity check. Its bias noise deck read 27.2 nV/rtHz
+at 1 MHz, as in the scratch copy, but a doubled kick on the first stage's
+tail gave 2.21 times the single one, outside 1.8 to 2.2 (2.04 before the
+change).
+
+With the replica back at 4 units and the rest unchanged, the bench stopped
+in the same way (2.22, VBP 31.1 nV/rtHz at 1 MHz in its bias noise deck). The
+mirror at 8 by 8 um puts about 0.75 pF of gate on its own node, by its area. With the
+mirror at 4 by 4 um (same W/L), the reference and tail kick runs of that
+bench, repeated in a scratch copy on the new cells, gave 2.16, and the bias
+noise deck 31.5 nV/rtHz and 12.9 ps (mirror 10% of it, 3% flicker). The old
+cells read 2.05 in the bench's run before the change. The kick times follow
+the bench's operating point, which moves a little with biasgen (kicks planned
+for 701.2 MHz before the change, 699.3 MHz after it).
+
+The whole bench on the 4 by 4 um mirror planned its kicks for 699.2 MHz and
+read 2.21 on the tail and 2.13 on the p output (2.04 and 2.04 before), read
+from its run folder before it finished. Its two kick runs were repeated in a
+scratch copy with VCTRL driven through 1 ohm rather than 1 kohm and 23 pF,
+and the tail still read 2.16, so the charge that the wider pair couples onto
+VCTRL is not the cause. The compensation at 17 by 17 um gave 2.16 as well.
+The old cells, run on the same two decks, read 2.80. The tail's ratio
+therefore follows where the kicks land against the ring's own frequency
+(699.3 MHz planned, 704.9 MHz running) far more than biasgen's sizes, and
+the check of the tail cannot tell the sizes apart. With no size set that the
+bench measures, biasgen keeps its former sizes and the jitter row still misses at 19.8 ps
+(``signoff sim signoff/sbpll.toml jitter --corner ss`` on commit a074bc1,
+extracted ring, bias part 19.2 ps, 839 CPU s). The best estimate found is
+the 8-unit replica with the wider pair and the 8 by 8 um mirror, 11.1 ps
+from the bias in the scratch copy, which with the ring's 4.4 ps and the
+pumps' 2.4 ps would give about 12.2 ps. The tail's kick check has to
+hold at any kick timing before these sizes can be measured by the bench.
+
 4. Failures on the way
 ======================
 
