@@ -67,7 +67,7 @@ The pump polarity follows the ring: a lower VCTRL or VBP makes the ring faster, 
 2.1 Drawn ring
 --------------
 
-The ring is the one drawn block. The Magic script ``layout/ring.tcl`` (``make layout``) draws one stage with its band fingers, places it four times with the crossed pair from the last stage back to the first, and puts the band switches below stage 1. Input pairs and loads are common-centroid, every row has a dummy at each end and its own tap ring, and every port is labelled on metal in the top cell. The cell measures 137.2 by 93.4 um. ``signoff/ring.toml`` signs it off as a block of kind analog, and every bench of ``signoff/sbpll.toml`` simulates its extracted netlist (capacitance only) in place of the schematic. The extracted wiring loads each stage output with 59 fF, and stage 4's with 73 fF, so the drawn ring runs at 0.77 to 0.79 of the schematic. The figures of the drawn ring's own configuration are given in the following table (sign-off run of ``signoff/ring.toml`` on commit 6da7298, extracted).
+The ring is the one drawn block. The Magic script ``layout/ring.tcl`` (``make layout``) draws one stage with its band fingers, places it four times with the crossed pair from the last stage back to the first, and puts the band switches below stage 1. Input pairs and loads are common-centroid, every row has a dummy at each end and its own tap ring, and every port is labelled on metal in the top cell. The cell measures 137.2 by 93.4 um. ``signoff/ring.toml`` signs it off as a block of kind analog, and every bench of ``signoff/sbpll.toml`` simulates its extracted netlist (capacitance only) in place of the schematic. The extracted wiring loads each stage output with 59 fF, and stage 4's with 73 fF, so the drawn ring runs at 0.77 to 0.79 of the schematic. Magic writes every finger and end dummy as a device, so ``make extract`` merges the parallel fingers of that netlist into multiplied devices and drops the dummies (``sbpll/fingers.py``), which leaves every waveform the same and runs the ring alone twice as fast (ring layout note). The figures of the drawn ring's own configuration are given in the following table (sign-off run of ``signoff/ring.toml`` on commit 6da7298, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ The ring is the one drawn block. The Magic script ``layout/ring.tcl`` (``make la
 
 .. figure:: img/ring_layout.png
 
-   The drawn ring, plotted by ``layout/plot.py`` through ``make layout-plot``.
+   Figure 1. The drawn ring, plotted by ``layout/plot.py`` through ``make layout-plot``.
 
 3. Control
 ==========
@@ -145,7 +145,45 @@ The ports are given in the following table.
      - out
      - Lock indicator. It is gated by the raw hold input, because the reference domain stops with the reference.
 
-3.2 Sequence
+3.2 Registers
+-------------
+
+The registers are given in the following table. Sticky bits are cleared by writing a one to them. A write of DIV outside 16 to 28, or of BAND above 7, is refused, sets STATUS.refused and leaves the old value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 60 20
+
+   * - Addr
+     - Name
+     - Bits
+     - Reset
+   * - 0
+     - CTRL
+     - 0 enable, 1 manual_band, 2 restart (write only, reads 0), 3 duty_en
+     - 0x01
+   * - 1
+     - DIV
+     - 4:0 n, 16 to 28
+     - 28
+   * - 2
+     - BAND
+     - 2:0 band override on write, band in use on read
+     - 4
+   * - 3
+     - STATUS
+     - 0 lock, 1 lock_lost (sticky), 2 ref_lost (sticky), 3 cal_fail, 4 refused (sticky), 7:5 state
+     - 0x00
+   * - 4
+     - FERR
+     - Divider edges over 1024 reference cycles less 1024, two's complement, saturating at -128 and +127
+     - 0x00
+   * - 5
+     - DUTY
+     - 0 duty_lo, 1 duty_hi (both sticky)
+     - 0x00
+
+3.3 Sequence
 ------------
 
 After reset the sequencer holds the pumps off, preset and div_rst high and band 4 for 8 reference cycles while the bias settles. The band search then runs with VCTRL at the preset and the divider running. It is a binary search over three steps. Each step sets a trial band, waits 2 cycles and counts divider edges over the next 16 cycles, and keeps the trial bit when the count is below 16. A fourth count measures the neighbour of the last trial, so that both the band below the target and the band above it have a count, and the band whose count is nearer 16 is kept. Each step takes 20 cycles because the counts arrive two cycles late, so the search takes 80 cycles. div_rst is then held for 2 cycles, and preset falls, div_rst is released and pump_en rises on one edge, which starts the loop with the phase aligned.
@@ -218,44 +256,6 @@ The states and the controls they drive are given in the following table. The cod
      - 0
      - 1
      - LOCKED, HOLD on hold, SEARCH when the relock timer ends
-
-3.3 Registers
--------------
-
-The registers are given in the following table. Sticky bits are cleared by writing a one to them. A write of DIV outside 16 to 28, or of BAND above 7, is refused, sets STATUS.refused and leaves the old value.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 12 60 20
-
-   * - Addr
-     - Name
-     - Bits
-     - Reset
-   * - 0
-     - CTRL
-     - 0 enable, 1 manual_band, 2 restart (write only, reads 0), 3 duty_en
-     - 0x01
-   * - 1
-     - DIV
-     - 4:0 n, 16 to 28
-     - 28
-   * - 2
-     - BAND
-     - 2:0 band override on write, band in use on read
-     - 4
-   * - 3
-     - STATUS
-     - 0 lock, 1 lock_lost (sticky), 2 ref_lost (sticky), 3 cal_fail, 4 refused (sticky), 7:5 state
-     - 0x00
-   * - 4
-     - FERR
-     - Divider edges over 1024 reference cycles less 1024, two's complement, saturating at -128 and +127
-     - 0x00
-   * - 5
-     - DUTY
-     - 0 duty_lo, 1 duty_hi (both sticky)
-     - 0x00
 
 3.4 Verification
 ----------------
@@ -380,124 +380,173 @@ cp2 is drawn at yr = 0.35 of a ring stage, between the 0.30 that the review of t
 5. Results
 ==========
 
-Every figure below comes from the extracted ring and the schematics of the other blocks, printed by the sign-off run of ``signoff/sbpll.toml`` on commit 168b7b5, except the jitter estimate, which ``signoff sim`` printed at ss on commit 97099ae. The rows on cold start, relock, bandwidth and peaking come from the sampled model fitted at each corner. The rows of the specification are given in the following table.
+5.1 Specification rows
+----------------------
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 14 14 14 14
+Every figure of this section comes from the extracted ring and the schematics of the other blocks, except where a row names the model. The rows on cold start, relock, bandwidth and peaking come from the sampled model fitted at each corner to the blocks by the model bench, and the jitter is an estimate from simulated sensitivities and device noise. The sign-off verdict of each row is printed by ``signoff run signoff/sbpll.toml``, and the rows that are not met stand on the pending list with their reasons (section 6).
 
-   * - Row
-     - Limit
-     - tt
-     - ss
-     - ff
-     - Bench
-   * - Lowest frequency of band 0
-     - at most 400 MHz
-     - 290 MHz
-     - 227 MHz
-     - 245 MHz
-     - tuning
-   * - Highest frequency of band 7
-     - at least 700 MHz
-     - 1052 MHz
-     - 892 MHz
-     - 1342 MHz
-     - tuning
-   * - Least overlap of adjacent bands
-     - at least 10%
-     - 87.5%
-     - 76.8%
-     - 84.0%
-     - tuning
-   * - Cold start with band search (model)
-     - at most 10 us
-     - 7.65 us
-     - 7.45 us
-     - 7.01 us
-     - model
-   * - Relock after a 5 us reference loss (model)
-     - at most 2 us
-     - 0.80 us
-     - 0.88 us
-     - 0.76 us
-     - model
-   * - fref over closed-loop bandwidth, every band and N in its window (model)
-     - 12 to 30
-     - 13.6 to 18.2
-     - 14.8 to 23.2
-     - 16.1 to 43.7
-     - model
-   * - Greatest peaking, every band and N in its window (model)
-     - at most 2 dB
-     - 2.12 dB
-     - 2.30 dB
-     - 2.64 dB
-     - model
-   * - Output duty cycle, 20 mismatch samples, 400 and 700 MHz
-     - 47 to 53%
-     - 49.6 to 51.6%
-     - 50.0 to 52.3%
-     - 49.1 to 51.6%
-     - duty
-   * - Duty monitor low trip, rising and falling
-     - 44 to 46%
-     - 45.62, 45.50%
-     - 45.72, 45.30%
-     - 45.51, 45.20%
-     - dutymon
-   * - Duty monitor high trip, rising and falling
-     - 54 to 56%
-     - 55.77, 55.24%
-     - 55.74, 55.26%
-     - 55.63, 55.20%
-     - dutymon
-   * - Lock cycle, 3 ns step of either sign, N = 28, 700 MHz (settling runs)
-     - at most 30
-     - 22 (late 21, early 22)
-     - 27 (late 26, early 27)
-     - 25 (late 24, early 25)
-     - loop
-   * - Supply power of the locked loop (check runs on transistors)
-     - at most 28 mW
-     - 16.65 mW
-     - 16.13 mW
-     - 15.72 mW
-     - loop
-   * - Model against the settling runs, share of the step
-     - at most 20%
-     - 13.2%
-     - 7.8%
-     - 14.2%
-     - loop
-   * - Self-checking logic bench, failed cases
-     - 0
-     - 0
-     - 
-     - 
-     - logic
-   * - Unknown outputs after reset
-     - 0
-     - 0
-     - 
-     - 
-     - reset
-   * - Integrated jitter, 10 kHz to 12.5 MHz at 700 MHz (estimate from ISF and .noise)
-     - at most 15 ps
-     - 
-     - 19.8 ps
-     - 
-     - jitter
+.. include:: results.rst
 
-The loop bench takes the specification's two-run arrangement at every corner, because a whole transistor run took about 2200 CPU seconds at tt on the schematic ring. The settling runs keep the pfd, lockdet, both pumps, lpf, biasgen and vbuf as transistors and replace the ring, d2s, outbuf and divider by an oscillator model fitted at the corner. Ten reference cycles on transistors alone, started in lock with the reference 0.2 ns either side, then show N clock edges in every fb period and a correction of the right sign, and give the power. The reference's source edge is placed ahead by the delay of its kit buffer (0.19, 0.22 and 0.16 ns at tt, ss and ff), so that the step lands exactly at the PFD. VBP peaks 0.26, 0.28 and 0.27 V below the stop point of its own corner, and the longest run took 1150 CPU seconds (ff). The loop draws more than on the schematic ring (11.9 mW at tt) because 700 MHz now needs a lower VCTRL and so more ring current. The whole transistor run is ``make loop-full``, outside CI, and its last run, on the schematic ring, is recorded in the loop whole-run note.
+5.2 Tuning
+----------
 
-The jitter estimate integrates the phase noise of every source, shaped by the model fitted at ss, from 10 kHz to 12.5 MHz. The ring gives 4.4 ps (-100.6 dBc/Hz at 1 MHz, free-running), the pumps and the bias on VBP 19.3 ps, and the PFD, divider, d2s and outbuf well under 0.1 ps. The bias part is the flicker noise of biasgen's amplifier, which the replica loop puts on VBN and vbuf copies onto VBP, and the loop removes it only below its bandwidth (jitter estimate note). The figure is an estimate from simulated sensitivities and device noise, not a simulated random jitter.
+The tuning bench starts the ring from rest at every point of VCTRL in every band and counts a band as running only where d2s toggles rail to rail. Figure 2 shows the curves of the extracted ring at the three corners.
+
+.. figure:: img/tuning.png
+
+   Figure 2. Tuning curves of every band at tt, ss and ff (extracted ring, bench tuning, ``make tuning``).
+
+5.3 Lock
+--------
+
+The loop bench takes the specification's two-run arrangement at every corner, because a whole transistor run takes about 2400 CPU seconds at tt on the extracted ring. The settling runs keep the pfd, lockdet, both pumps, lpf, biasgen and vbuf as transistors and replace the ring, d2s, outbuf and divider by an oscillator model fitted at the corner. Ten reference cycles on transistors alone, started in lock with the reference 0.2 ns either side, then show N clock edges in every fb period and a correction of the right sign, and give the power. The reference's source edge is placed ahead by the delay of its kit buffer (0.19, 0.22 and 0.16 ns at tt, ss and ff), so that the step lands exactly at the PFD. The loop draws more than on the schematic ring (11.9 mW at tt) because 700 MHz needs a lower VCTRL on the extracted ring and so more ring current.
+
+The whole transistor loop ran outside CI at tt (``make lock``, bench loop_full, extracted ring, commit a074bc1). It locked at cycle 22 from both signs of the 3 ns step, drew 16.64 mW once locked, and its VBP peaked 0.258 V below the stop point. The model fitted at tt followed it within 10.7% of the step. Figure 3 shows both runs.
+
+.. figure:: img/lock_tt.png
+
+   Figure 3. VBP and the phase error at the PFD after a 3 ns step of either sign, N = 28, 700 MHz, tt (extracted ring, bench loop_full, ``make lock``).
+
+5.4 Jitter
+----------
+
+The jitter estimate integrates the phase noise of every source, shaped by the model fitted at ss, from 10 kHz to 12.5 MHz. The ring gives 4.4 ps (-100.5 dBc/Hz at 1 MHz, free-running), the pumps 2.4 ps and the bias on VBP 19.2 ps, and the PFD, divider, d2s and outbuf well under 0.1 ps, for 19.8 ps in all against the 15 ps of the row. Most of the bias part is the flicker noise of biasgen's amplifier mirror and the white and flicker noise of its replica tail, which the replica loop puts on VBN and vbuf copies onto VBP. The loop removes it only below its bandwidth. Three sets of larger biasgen devices are recorded in the jitter estimate note. The best of them brought the bias part to 11.1 ps in scratch runs of the bench's bias noise deck, but the bench's own check of a doubled tail kick stopped on it, and that check was found to follow the kick timing, so the schematic keeps its sizes until the check is mended. Figure 4 shows the phase noise by source. The figure is an estimate from simulated sensitivities and device noise, not a simulated random jitter.
 
 .. figure:: img/phase_noise.png
 
-   Phase noise by source at ss, from the jitter bench (``make phase-noise``).
+   Figure 4. Phase noise by source at ss (extracted ring, bench jitter, ``make phase-noise``).
+
+5.5 Monitors
+------------
+
+FERR counts divider edges over 1024 reference cycles and reads the count less 1024, saturating at -128 and +127. The controller in Icarus, driven by the model's oscillator with its controls held, gave exactly that count at every point from -30% to +30% at N = 16 and 28, and saturates from 12.5% either side. Three points from the extracted ring and the transistor divider at tt, N = 28 (bench ferr, ``make ferr``, four reference cycles scaled to 1024), gave the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - VCTRL
+     - True error
+     - FERR from the scaled count
+   * - 0.700 V
+     - -9.09%
+     - -93 or -92
+   * - 0.660 V
+     - +0.82%
+     - 8 or 9
+   * - 0.625 V
+     - +9.42%
+     - 96 or 97
+
+.. figure:: img/ferr.png
+
+   Figure 5. FERR against the true frequency error (model in Icarus at N = 16 and 28, extracted ring and divider at tt, ``make ferr``).
+
+The duty monitor's trips were taken at tt, ss and ff on the nominal run and two mismatch samples a corner, sweeping the duty of clk_out from 40% to 60% and back (bench dutymon, ``make dutymon-trips``, schematic dutymon, d2s and outbuf). The ranges are given in the following table, and every run is listed in ``doc/dutymon_trips.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Trip
+     - tt
+     - ss
+     - ff
+   * - duty_lo, both directions (44 to 46%)
+     - 45.40 to 45.75%
+     - 45.10 to 45.76%
+     - 44.76 to 45.60%
+   * - duty_hi, both directions (54 to 56%)
+     - 55.17 to 55.97%
+     - 55.13 to 55.74%
+     - 55.16 to 55.63%
+
+.. figure:: img/dutymon_trips.png
+
+   Figure 6. Duty monitor flags against the duty of clk_out at tt, ss and ff, with the trips of every run (schematic, bench dutymon).
+
+5.6 Stretch rows
+----------------
+
+The reference spur is worked out by the spur bench at each corner from the pumps' net charge per reference cycle at the loop's lock offset, the loop filter's impedance at 25 MHz and the oscillator gains from VCTRL and VBP, as narrowband FM with both paths added in magnitude. It is given in section 5.1. The supply-ripple bench runs the whole transistor loop in lock with 50 mV peak-to-peak of 1 MHz on the supply behind 1 ohm (bench ripple_run, ``make ripple``, outside CI). At tt the loop lost lock under the ripple, with the phase error at the PFD swinging from -1.21 to +1.98 ns, so the bench printed no ripple figure. Without ripple the TIE of clk_out over one microsecond was 13.9 ps peak-to-peak, most of it a slow creep of the start-up (ripple note). The ring's speed follows the supply through its open-loop VBP mirror, as the supply step row also shows.
+
+5.7 Budgets
+-----------
+
+The budgets of the plan are set against the measured figures in the following table. The measured power of each block is taken at tt near 700 MHz from the bench named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Quantity
+     - Budget
+     - Measured
+   * - Ring power, tt
+     - 8 mW
+     - 9.65 mW (tuning, band 7 at 700 MHz)
+   * - biasgen and vbuf power, tt
+     - 4 mW
+     - 2.70 mW (tuning)
+   * - Pump power, tt
+     - 3 mW
+     - 2.24 mW (pump, band 7)
+   * - d2s and outbuf power, tt
+     - 5 mW
+     - 1.59 mW (duty)
+   * - Divider power, tt
+     - 2 mW
+     - 0.16 mW (divider, at 1.3 times band 7's top)
+   * - Whole loop power, tt, locked
+     - 23 mW
+     - 16.65 mW (loop, check runs)
+   * - Jitter, ring, ss
+     - 11 ps
+     - 4.4 ps (jitter)
+   * - Jitter, pumps and bias, ss
+     - 5 ps
+     - 19.3 ps (jitter)
+   * - Jitter, divider and PFD, ss
+     - 3 ps
+     - 0.05 ps (jitter)
+   * - Jitter, d2s and outbuf, ss
+     - 3 ps
+     - 0.01 ps (jitter)
+   * - Ring phase noise at 1 MHz, ss
+     - -92 dBc/Hz
+     - -100.5 dBc/Hz (jitter)
+   * - Band 7 top at ss, band 0 bottom at ff
+     - 770 MHz, 360 MHz
+     - 892 MHz, 245 MHz (tuning)
+   * - Kick margin, every corner
+     - 0.1 V
+     - 0.14, 0.14, 0.25 V at tt, ss, ff (kick)
+   * - Peaking over bands (model)
+     - 1.6 dB
+     - 2.12 to 2.64 dB (model)
+   * - Bandwidth over bands and corners (model)
+     - fref/18 to fref/14.5
+     - fref/13.6 to fref/43.7 (model)
+   * - Lock from a 3 ns step, either sign
+     - cycle 23
+     - cycle 22 to 27 (loop, settling runs)
+   * - Cold start (model)
+     - 7.0 us
+     - 7.01 to 7.65 us (model)
+   * - Relock (model)
+     - 1.4 us
+     - 0.76 to 0.88 us (model)
+   * - Holdover DN pulse
+     - 2 ns
+     - 1.26 to 1.85 ns (pfd)
+   * - Duty cycle, systematic and mismatch
+     - ±2.5%
+     - 49.1 to 52.3% (duty)
+   * - Duty monitor trip error
+     - ±1%
+     - 44.76 to 45.76% and 55.13 to 55.97% (dutymon trips)
 
 6. Open items
 =============
 
-The peaking row at every corner, the bandwidth row at ff, the jitter estimate, the controller's flow, the stretch rows and the parts not built yet stand on the sign-off pending list with their reasons. The peaking and the jitter both call for changes in a block: the ring's output wiring, so that it regains its speed, and biasgen's amplifier, whose flicker noise reaches VBP. VBP moves by 88 to 170 mV over the ten-cycle check runs, against the project's own 20 mV row, because cp2 disturbs VBP at every reference edge. The crossings of the corners on the extracted ring are recorded in the crossings note. Every design failure met so far has its own design note.
+The peaking row at every corner, the bandwidth row at ff, the jitter estimate, the vbp_ripple, supply_step and d2s rows of the project's own, and the crossings of the corners stand on the sign-off pending list with their reasons. The peaking calls for the ring to regain the speed that its wiring took, so that 700 MHz sits in the middle of band 7's window, and the jitter for the bias noise on VBP (section 5.4). VBP moves by 88 to 170 mV over the ten-cycle check runs, against the project's own 20 mV row, because cp2 disturbs VBP at every reference edge and the check runs still correct, and by 33 to 39 mV over the last 10 cycles of the whole run at tt. The loop loses lock under 50 mV of 1 MHz supply ripple at tt (section 5.6). The whole transistor loop, the supply-ripple bench and the frequency monitor's bench run outside CI as make targets. Every design failure met so far has its own design note.

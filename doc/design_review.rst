@@ -79,8 +79,8 @@ A second reading of the plan and the specification gave the cases below. Each wa
      - C1 returned to vss while the ring's frequency follows VDD - VCTRL, so 50 mV of supply ripple moves the frequency by about 6% and the phase by nanoseconds.
      - high
      - C1 is connected between VCTRL and vdd in lpf, so VDD - VCTRL holds under ripple.
-     - Bench supply, a 50 mV step with VCTRL held on C1, beside the same core held by a capacitor to vss. The ripple bench on the locked loop is not built.
-     - Step: yes, see Section 5. Ripple: no, pending.
+     - Bench supply, a 50 mV step with VCTRL held on C1, beside the same core held by a capacitor to vss. Bench ripple_run (``make ripple``, outside CI) runs the whole transistor loop in lock with 50 mV peak-to-peak of 1 MHz on the supply. At tt the loop lost lock under it (phase error -1.21 to +1.98 ns), because the ring's open-loop VBP mirror still passes the supply (ripple note).
+     - Step: yes, see Section 5. Ripple: yes, outside CI, and the loop loses lock (pending).
    * - R2-2
      - Nothing lowers arm, so after a loss of lock a new search that leaves the ring 8% fast trips hold on the first fb edge and keeps the loop in false holdover.
      - high

@@ -17,7 +17,7 @@ sbpll is a self-biased ring PLL on SKY130 that clocks the sampling of a data con
  lockdet: early, late (lock window) and hold (missing reference), hold gates the PFD at once
 ```
 
-The leaf cells are xschem schematics in `xschem/`, netlisted by the Makefile into `build/netlist/`. The ring is also drawn, by the Magic script `layout/ring.tcl` (`make layout` writes `build/layout/ring.gds`), signed off on its own by `signoff/ring.toml`, and simulated from its extracted netlist in every bench. `make extract` writes that netlist with each group of parallel fingers merged into one multiplied device and the dummies dropped (`sbpll/fingers.py`), which halves the time of a bench that holds the ring. The analog top `spice/sbpll_core.spice` is hand-written SPICE. The benches are ngspice decks in `benches/` and Python scripts in `sbpll/`. The controller `sbpll_ctrl` is SystemVerilog in `rtl/`, with its Icarus reset test and cocotb bench in `tests/logic/`. The sampled z-domain loop model is `sbpll/model.py`, fitted to the blocks at each corner by `sbpll/fit.py` (see `doc/model.rst`).
+The leaf cells are xschem schematics in `xschem/`, netlisted by the Makefile into `build/netlist/`. The ring is also drawn, by the Magic script `layout/ring.tcl` (`make layout` writes `build/layout/ring.gds`), signed off on its own by `signoff/ring.toml`, and simulated from its extracted netlist in every bench. `make extract` writes that netlist with each group of parallel fingers merged into one multiplied device and the dummies dropped (`sbpll/fingers.py`), which runs the ring alone twice as fast and the whole loop 1.2 times as fast with the same waveforms. The analog top `spice/sbpll_core.spice` is hand-written SPICE. The benches are ngspice decks in `benches/` and Python scripts in `sbpll/`. The controller `sbpll_ctrl` is SystemVerilog in `rtl/`, with its Icarus reset test and cocotb bench in `tests/logic/`. The sampled z-domain loop model is `sbpll/model.py`, fitted to the blocks at each corner by `sbpll/fit.py` (see `doc/model.rst`).
 
 The ring's tails take their current from a mirror of its load at VBP, so the second pump's kick on VBP moves the ring along its own tuning curve and the proportional path is linear. The loop plan after its review is in `doc/notes/loop-linear-plan.rst`, and the review tables are in `doc/design_review.rst`.
 
