@@ -43,6 +43,9 @@ FB_AFTER_REF_NS  = 1.0
 DIVIDER_HZ       = 700e6
 DIVIDER_N        = 16
 
+# decks run side by side, each band in its own folder
+PARALLEL         = 4
+
 
 def vctrl_grid(vdd, points=POINTS):
     return [VCTRL_LOW + (vdd - VCTRL_TOP_MARGIN - VCTRL_LOW) * k / (points - 1) for k in range(points)]
@@ -390,11 +393,9 @@ def stop_points(setting, bias, bands, grid):
     """The stop VBP of each band, each ramp started at the grid's middle point."""
     folder = setting.folder / "fit"
     middle = len(grid) // 2
-    stops = {}
-    for band in bands:
-        spice.run(stop_deck(setting, band, bias[band, middle]["vbn"], grid[middle]), folder, f"stop_b{band}")
-        stops[band] = parse_stop(folder / f"stop_b{band}.txt", setting.vdd)
-    return stops
+    spice.run_many([(stop_deck(setting, band, bias[band, middle]["vbn"], grid[middle]), folder, f"stop_b{band}")
+                    for band in bands], PARALLEL)
+    return {band: parse_stop(folder / f"stop_b{band}.txt", setting.vdd) for band in bands}
 
 
 # -----------------------------------------------------------------------------
@@ -550,21 +551,24 @@ def measure(setting, bands=range(BANDS), with_stops=False):
     grid = vctrl_grid(setting.vdd)
     folder = setting.folder / "fit"
 
-    spice.run(bias_deck(setting, bands, grid), folder, "bias")
-    bias = parse_bias(folder / "bias.txt", bands, grid)
-    spice.run(pole_deck(setting, bands, grid[len(grid) // 2]), folder, "pole")
+    spice.run_many([(bias_deck(setting, [band], grid), folder / f"b{band}", "bias") for band in bands] +
+                   [(pole_deck(setting, bands, grid[len(grid) // 2]), folder, "pole")], PARALLEL)
+    bias = {}
+    for band in bands:
+        bias.update(parse_bias(folder / f"b{band}" / "bias.txt", [band], grid))
     poles = parse_pole(folder / "pole.txt", bands)
-    spice.run(oscillator_deck(setting, bias, bands, grid), folder, "oscillator")
-    spice.run(pfd_deck(setting), folder, "pfd")
-    reset = parse_pfd(folder / "pfd.txt", setting.vdd)
-    spice.run(divider_deck(setting), folder, "divider")
-    delay = parse_divider(folder / "divider.txt", setting.vdd)
-    preset = parse_number(spice.run(preset_deck(setting), folder, "preset"), "preset")
 
-    points = {(band, index): oscillator_point(folder / f"oscillator_b{band}_p{index}.txt")
+    logs = spice.run_many([(oscillator_deck(setting, bias, [band], grid), folder / f"b{band}", "oscillator")
+                           for band in bands] +
+                          [(pfd_deck(setting), folder, "pfd"), (divider_deck(setting), folder, "divider"),
+                           (preset_deck(setting), folder, "preset"), (c1_deck(setting), folder, "c1")], PARALLEL)
+    reset = parse_pfd(folder / "pfd.txt", setting.vdd)
+    delay = parse_divider(folder / "divider.txt", setting.vdd)
+    preset = parse_number(logs[-2], "preset")
+    points = {(band, index): oscillator_point(folder / f"b{band}" / f"oscillator_b{band}_p{index}.txt")
               for band in bands for index in range(len(grid))}
     fixed = {"pfd_reset_s": reset, "divider_delay_s": delay, "vctrl_preset_v": preset,
-             "c1_f": c1_capacitance(setting, folder)}
+             "c1_f": parse_number(logs[-1], "c1")}
     source = f"fit.measure at {setting.corner}, bands {','.join(map(str, bands))}, on {spice.describe_cells(setting.netlist)}"
     parameters = combine(setting.corner, setting.vdd, grid, bias, points, poles, fixed, source)
     if not with_stops:
@@ -609,8 +613,8 @@ def combine(corner, vdd, grid, bias, points, poles, fixed, source):
         raise MeasurementError(f"the fit gives no usable parameters: {error}") from None
 
 
-def c1_capacitance(setting, folder):
-    text = spice.run(f"""* model fit: C1 from its admittance at 1 MHz
+def c1_deck(setting):
+    return f"""* model fit: C1 from its admittance at 1 MHz
 .include {setting.header}
 .include {setting.netlist}
 vdd vdd 0 {setting.vdd}
@@ -622,5 +626,4 @@ let c1 = abs(imag(i(vc1))) / (2 * pi * {AC_LOW_HZ})
 echo "c1 $&c1"
 .endc
 .end
-""", folder, "c1")
-    return parse_number(text, "c1")
+"""

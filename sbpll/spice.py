@@ -140,6 +140,16 @@ def run(deck_text, folder, name, files=None):
     return finish(start(deck_text, folder, name, files)).log
 
 
+def run_many(tasks, parallel):
+    """Run (deck, folder, name) tasks, at most parallel at once, and return their logs in order."""
+    if parallel < 1:
+        raise MeasurementError(f"cannot run {parallel} decks at once")
+    logs = []
+    for first in range(0, len(tasks), parallel):
+        logs += [result.log for result in finish_all([start(*task) for task in tasks[first:first + parallel]])]
+    return logs
+
+
 def parse(text, names):
     """Values that a deck printed as "name = number", exactly one of each."""
     values = {}

@@ -1,10 +1,11 @@
 # =============================================================================
-# test_spice.py  Netlists handed over by signoff
+# test_spice.py  Netlists handed over by signoff, and runs side by side
 # =============================================================================
 
 import pytest
 
 from sbpll.edges import MeasurementError
+from sbpll import spice
 from sbpll.spice import describe_cells, extracted_cells
 
 CELLS = """* The cells of bench model
@@ -32,3 +33,15 @@ def test_schematic_only(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasurementError):
         extracted_cells(tmp_path / "absent.spice")
+
+
+def test_run_many_keeps_the_order_of_its_tasks(tmp_path):
+    decks = [(f"* deck {index}\nv1 a 0 {index}\nr1 a 0 1k\n.control\nop\necho value = {index}\n.endc\n.end\n",
+              tmp_path / f"run{index}", "deck") for index in range(3)]
+    logs = spice.run_many(decks, 2)
+    assert [spice.parse(log, ["value"])["value"] for log in logs] == [0, 1, 2]
+
+
+def test_run_many_needs_a_slot(tmp_path):
+    with pytest.raises(MeasurementError):
+        spice.run_many([], 0)

@@ -1,0 +1,45 @@
+* dutymon_dc: static trips of the duty monitor's ladder and comparators
+* ============================================================================
+* dutymon_dc.sp  Duty monitor flags against a DC level at its input
+* ============================================================================
+* clk_out swings rail to rail, so its average is the duty times VDD. A DC
+* level in its place, held through outbuf's output resistance, gives the
+* trips of the ladder and the comparators alone, without the clock's ripple
+* or the averager's lag. The dutymon bench judges the whole path.
+
+.param rout   = 200
+.csparam vsup = {vdd}
+
+* ----------------------------------------------------------------------------
+* Supply, enable and input level
+* ----------------------------------------------------------------------------
+Vdd      vdd      0       {vdd}
+Ven      ven      0       {vdd}
+Ren      ven      en      1k
+Vlevel   level    0       0
+Rout     level    clk_out {rout}
+Cpin     clk_out  0       200f
+
+Xmon     vdd 0 clk_out en lo hi                 dutymon
+Cw_lo    lo       0       10f
+Cw_hi    hi       0       10f
+
+.control
+set noaskquit
+let step = vsup/5000
+let lower = 0.40*vsup
+let upper = 0.60*vsup
+dc vlevel $&lower $&upper $&step
+
+* ============================================================================
+* Level at which each flag changes, as a share of VDD
+* ============================================================================
+let vh = vsup/2
+meas dc vlo when v(lo)=$&vh fall=1
+meas dc vhi when v(hi)=$&vh rise=1
+let trip_low  = 100*vlo/vsup
+let trip_high = 100*vhi/vsup
+echo "trip_low_pct = $&trip_low"
+echo "trip_high_pct = $&trip_high"
+.endc
+.end
