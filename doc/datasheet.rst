@@ -387,6 +387,8 @@ Every figure of this section comes from the extracted ring and the schematics of
 
 .. include:: results.rst
 
+The two DC rows of the duty monitor were added after that run. ``signoff sim signoff/sbpll.toml dutymon_dc --corner tt,ss,ff`` on commit 7c03c6c gave 44.97, 45.01 and 44.95% for the low trip and 55.01, 54.98 and 55.01% for the high trip (tt, ss, ff, schematic). The supply-ripple row has no bench in CI (section 5.6). The table is written by ``make datasheet`` from the run's values.
+
 5.2 Tuning
 ----------
 
@@ -541,7 +543,7 @@ The budgets of the plan are set against the measured figures in the following ta
      - 1.26 to 1.85 ns (pfd)
    * - Duty cycle, systematic and mismatch
      - ±2.5%
-     - 49.1 to 52.3% (duty)
+     - 49.26 to 52.54% (duty, 20 mismatch samples a corner)
    * - Duty monitor trip error
      - ±1%
      - 44.76 to 45.76% and 55.13 to 55.97% (dutymon trips)

@@ -125,6 +125,8 @@ def limit_text(row):
 def source(bench, holds_ring):
     if bench in SOURCES:
         return SOURCES[bench]
+    if bench not in holds_ring:
+        return "no bench of that name"
     if holds_ring.get(bench):
         return "extracted ring, schematic"
     return "schematic"

@@ -37,6 +37,7 @@ def test_table_places_each_corner_in_its_column():
     rows = [{"name": "band_low", "figure": "tuning.f_low_mhz", "max": 400, "unit": "MHz", "about": "Band 0 bottom"},
             {"name": "cold_start", "figure": "model.cold_start_us", "max": 10, "unit": "us", "about": "Cold start"}]
     text = datasheet.table(rows, datasheet.load_values(CASE), {"tuning": True}, "run X")
+    assert datasheet.source("ripple", {"tuning": True}) == "no bench of that name"
     assert block(text, "Band 0 bottom") == ["at most 400 MHz", "290", "227.1", "245.3", "tuning (extracted ring, schematic)"]
     assert block(text, "Cold start") == ["at most 10 us", "7.65", "", "", "model (model)"]
 
