@@ -551,4 +551,4 @@ The budgets of the plan are set against the measured figures in the following ta
 6. Open items
 =============
 
-The peaking row at every corner, the bandwidth row at ff, the jitter estimate, the vbp_ripple, supply_step and d2s rows of the project's own, and the crossings of the corners stand on the sign-off pending list with their reasons. The peaking calls for the ring to regain the speed that its wiring took, so that 700 MHz sits in the middle of band 7's window, and the jitter for the bias noise on VBP (section 5.4). VBP moves by 88 to 170 mV over the ten-cycle check runs, against the project's own 20 mV row, because cp2 disturbs VBP at every reference edge and the check runs still correct, and by 33 to 39 mV over the last 10 cycles of the whole run at tt. The loop loses lock under 50 mV of 1 MHz supply ripple at tt (section 5.6). The whole transistor loop, the supply-ripple bench and the frequency monitor's bench run outside CI as make targets. Every design failure met so far has its own design note.
+The peaking row at every corner, the bandwidth row at ff, the jitter estimate, the vbp_ripple, supply_step and d2s rows of the project's own, and the crossings of the corners stand on the sign-off pending list with their reasons. The peaking calls for the ring to regain the speed that its wiring took, so that 700 MHz sits in the middle of band 7's window, and the jitter for the bias noise on VBP (section 5.4). VBP moves by 88 to 170 mV over the ten-cycle check runs, against the project's own 20 mV row, because cp2 disturbs VBP at every reference edge and the check runs still correct, and by 33 to 39 mV over the last 10 cycles of the whole run at tt. The loop loses lock under 50 mV of 1 MHz supply ripple at tt (section 5.6). The whole transistor loop, the supply-ripple bench and the frequency monitor's bench run outside CI as make targets. ``signoff run --release`` passes on the ring's configuration (commit 1c4b4f8). On sbpll's it was not run whole, because a release runs every check (signoff refuses it with ``--only``), and it admits no open item, so the rows above refuse it. Every design failure met so far has its own design note.
