@@ -98,7 +98,11 @@ def start(deck_text, folder, name, files=None):
     deck.write_text(deck_text)
     for file_name, text in (files or {}).items():
         (folder / file_name).write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    # decks that share a folder start side by side, so the init file is replaced
+    # whole; one rewritten in place was read empty by a starting ngspice
+    staged = folder / f".spiceinit.{name}"
+    staged.write_text(SPICEINIT)
+    os.replace(staged, folder / ".spiceinit")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     output = open(log, "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,

@@ -45,3 +45,10 @@ def test_run_many_keeps_the_order_of_its_tasks(tmp_path):
 def test_run_many_needs_a_slot(tmp_path):
     with pytest.raises(MeasurementError):
         spice.run_many([], 0)
+
+
+def test_decks_sharing_a_folder_all_read_the_init_file(tmp_path):
+    decks = [(f"* deck {index}\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho value = {index}\n.endc\n.end\n",
+              tmp_path, f"deck{index}") for index in range(6)]
+    logs = spice.run_many(decks, 6)
+    assert all("Compatibility modes selected: hs a" in log for log in logs)
