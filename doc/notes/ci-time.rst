@@ -32,7 +32,19 @@ bench that holds the ring ran about twice as long.
   mismatch samples of dutymon_offset, which filled the end of the last run
   at a load of 3 to 4 on 8 cores.
 
-3. Measured
+3. Failure on the way
+=====================
+
+In a CI run of commit f2ee329 the model bench at ff gave band 0's stop
+3.8 mV higher and the divider's delay 3 ps longer than the run before. The
+fit's PFD, divider, preset, C1 and stop decks share one folder, and each
+start rewrote ngspice's init file there, so a deck that started meanwhile
+read it empty and ran without the kit's compatibility mode (its log lacks
+"Compatibility modes selected: hs a"). The init file is now written aside
+and moved into place whole, and a test starts six decks in one folder and
+checks every log for that line.
+
+4. Measured
 ===========
 
 ``.ci/run`` on a fresh clone of commit 49f568e (fingers merged, flow, spur
