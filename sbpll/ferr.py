@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
+from .fit import band_bits
 from .edges import MeasurementError, read_columns, rising_edges
 
 F_REF_HZ      = 25e6
@@ -124,10 +125,6 @@ def run_sweep(folder):
 # -----------------------------------------------------------------------------
 # Transistor divider and ring at a held VCTRL
 # -----------------------------------------------------------------------------
-
-def band_bits(band):
-    return [band >> bit & 1 for bit in range(3)]
-
 
 def transistor_deck(setting, vctrl, divide=DIVIDE, band=BAND):
     vdd = setting.vdd

@@ -558,17 +558,17 @@ def measure(setting, bands=range(BANDS), with_stops=False):
         bias.update(parse_bias(folder / f"b{band}" / "bias.txt", [band], grid))
     poles = parse_pole(folder / "pole.txt", bands)
 
-    logs = spice.run_many([(oscillator_deck(setting, bias, [band], grid), folder / f"b{band}", "oscillator")
-                           for band in bands] +
-                          [(pfd_deck(setting), folder, "pfd"), (divider_deck(setting), folder, "divider"),
-                           (preset_deck(setting), folder, "preset"), (c1_deck(setting), folder, "c1")], PARALLEL)
+    results = spice.run_many([(oscillator_deck(setting, bias, [band], grid), folder / f"b{band}", "oscillator")
+                              for band in bands] +
+                             [(pfd_deck(setting), folder, "pfd"), (divider_deck(setting), folder, "divider"),
+                              (preset_deck(setting), folder, "preset"), (c1_deck(setting), folder, "c1")], PARALLEL)
     reset = parse_pfd(folder / "pfd.txt", setting.vdd)
     delay = parse_divider(folder / "divider.txt", setting.vdd)
-    preset = parse_number(logs[-2], "preset")
+    preset = parse_number(results[-2].log, "preset")
     points = {(band, index): oscillator_point(folder / f"b{band}" / f"oscillator_b{band}_p{index}.txt")
               for band in bands for index in range(len(grid))}
     fixed = {"pfd_reset_s": reset, "divider_delay_s": delay, "vctrl_preset_v": preset,
-             "c1_f": parse_number(logs[-1], "c1")}
+             "c1_f": parse_number(results[-1].log, "c1")}
     source = f"fit.measure at {setting.corner}, bands {','.join(map(str, bands))}, on {spice.describe_cells(setting.netlist)}"
     parameters = combine(setting.corner, setting.vdd, grid, bias, points, poles, fixed, source)
     if not with_stops:

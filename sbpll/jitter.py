@@ -689,15 +689,11 @@ class Runs:
         self.longest_s = 0.0
 
     def run(self, decks):
-        results = {}
-        items = list(decks.items())
-        for first in range(0, len(items), PARALLEL):
-            batch = items[first:first + PARALLEL]
-            jobs = [spice.start(text, self.setting.folder / "jitter" / name, name) for name, text in batch]
-            for (name, _), result in zip(batch, spice.finish_all(jobs)):
-                self.cpu_s += result.cpu_s
-                self.longest_s = max(self.longest_s, result.cpu_s)
-                results[name] = result
+        results = dict(zip(decks, spice.run_many([(text, self.folder(name), name) for name, text in decks.items()],
+                                                 PARALLEL)))
+        for result in results.values():
+            self.cpu_s += result.cpu_s
+            self.longest_s = max(self.longest_s, result.cpu_s)
         return results
 
     def folder(self, name):

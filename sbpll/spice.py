@@ -145,13 +145,13 @@ def run(deck_text, folder, name, files=None):
 
 
 def run_many(tasks, parallel):
-    """Run (deck, folder, name) tasks, at most parallel at once, and return their logs in order."""
+    """Run (deck, folder, name) tasks, at most parallel at once, and return their results in order."""
     if parallel < 1:
         raise MeasurementError(f"cannot run {parallel} decks at once")
-    logs = []
+    results = []
     for first in range(0, len(tasks), parallel):
-        logs += [result.log for result in finish_all([start(*task) for task in tasks[first:first + parallel]])]
-    return logs
+        results += finish_all([start(*task) for task in tasks[first:first + parallel]])
+    return results
 
 
 def parse(text, names):

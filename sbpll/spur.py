@@ -27,10 +27,6 @@ OFFSET_PS    = 60
 # Narrowband FM
 # -----------------------------------------------------------------------------
 
-def sinc(x):
-    return 1.0 if x == 0 else math.sin(math.pi * x) / (math.pi * x)
-
-
 def pulse_fundamental(charge_c, width_s, f_ref_hz=F_REF_HZ):
     """Amplitude of the f_ref line of a pulse train, one pulse of charge_c and width_s a period."""
     for name, value in (("charge", charge_c), ("width", width_s), ("f_ref", f_ref_hz)):
@@ -38,7 +34,7 @@ def pulse_fundamental(charge_c, width_s, f_ref_hz=F_REF_HZ):
             raise MeasurementError(f"the pulse's {name} is {value!r}, not a number")
     if width_s < 0 or f_ref_hz <= 0 or width_s >= 1 / f_ref_hz:
         raise MeasurementError(f"a pulse of {width_s:.3g} s does not fit a {1 / f_ref_hz:.3g} s period")
-    return 2 * abs(charge_c) * f_ref_hz * abs(sinc(f_ref_hz * width_s))
+    return 2 * abs(charge_c) * f_ref_hz * abs(float(np.sinc(f_ref_hz * width_s)))
 
 
 def spur_dbc(paths, f_ref_hz=F_REF_HZ):
@@ -77,6 +73,16 @@ def band_sources(band, vdd):
     return "\n".join(f"vbd{bit} bd{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
 
 
+def bias_lines(band, vctrl, vdd):
+    """VCTRL held on C1 through a large resistor, and the bias that follows it."""
+    return f"""vctl vcs 0 {vctrl:.5f}
+rctl vcs vctrl {BIAS_OHM:.0f}
+{band_sources(band, vdd)}
+xlpf vdd 0 vctrl 0 lpf
+xbg  vdd 0 vctrl vbn bd0 bd1 bd2 biasgen
+xvb  vdd 0 vctrl vbn vbp bd0 bd1 bd2 vbuf"""
+
+
 def charge_deck(setting, band, vctrl, offset_ps=0):
     vdd = setting.vdd
     stop = EDGE_NS + (CYCLES - 0.5) * PERIOD_NS + 2.0
@@ -105,12 +111,7 @@ xpfd vdd 0 ref fb en up upb dn dnb pfd
 xld  vdd 0 ref fb up dn arm clear early late hold lockdet
 
 * VCTRL held at the lock point through {BIAS_OHM:.0e} ohm onto C1, cp2 into vbuf's VBP
-vctl vcs 0 {vctrl:.5f}
-rctl vcs vctrl {BIAS_OHM:.0f}
-{band_sources(band, vdd)}
-xlpf vdd 0 vctrl 0 lpf
-xbg  vdd 0 vctrl vbn bd0 bd1 bd2 biasgen
-xvb  vdd 0 vctrl vbn vbp bd0 bd1 bd2 vbuf
+{bias_lines(band, vctrl, vdd)}
 xcp1 vdd 0 up upb dn dnb vbn vctrl o1 bd0 bd1 bd2 cp1
 xcp2 vdd 0 up upb dn dnb vbn vctrl o2 bd0 bd1 bd2 cp2
 vh1 o1 vctrl 0
@@ -196,12 +197,7 @@ def impedance_deck(setting, band, vctrl):
 .include {setting.header}
 .include {setting.netlist}
 vdd vdd 0 {vdd}
-vctl vcs 0 {vctrl:.5f}
-rctl vcs vctrl {BIAS_OHM:.0f}
-{band_sources(band, vdd)}
-xlpf vdd 0 vctrl 0 lpf
-xbg  vdd 0 vctrl vbn bd0 bd1 bd2 biasgen
-xvb  vdd 0 vctrl vbn vbp bd0 bd1 bd2 vbuf
+{bias_lines(band, vctrl, vdd)}
 xring vdd 0 vbn vbp bd0 bd1 bd2 outp outn ring
 vup up 0 0
 vupb upb 0 {vdd}

@@ -38,8 +38,8 @@ def test_missing_netlist_fails(tmp_path):
 def test_run_many_keeps_the_order_of_its_tasks(tmp_path):
     decks = [(f"* deck {index}\nv1 a 0 {index}\nr1 a 0 1k\n.control\nop\necho value = {index}\n.endc\n.end\n",
               tmp_path / f"run{index}", "deck") for index in range(3)]
-    logs = spice.run_many(decks, 2)
-    assert [spice.parse(log, ["value"])["value"] for log in logs] == [0, 1, 2]
+    results = spice.run_many(decks, 2)
+    assert [spice.parse(result.log, ["value"])["value"] for result in results] == [0, 1, 2]
 
 
 def test_run_many_needs_a_slot(tmp_path):
@@ -50,5 +50,5 @@ def test_run_many_needs_a_slot(tmp_path):
 def test_decks_sharing_a_folder_all_read_the_init_file(tmp_path):
     decks = [(f"* deck {index}\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho value = {index}\n.endc\n.end\n",
               tmp_path, f"deck{index}") for index in range(6)]
-    logs = spice.run_many(decks, 6)
-    assert all("Compatibility modes selected: hs a" in log for log in logs)
+    results = spice.run_many(decks, 6)
+    assert all("Compatibility modes selected: hs a" in result.log for result in results)
