@@ -27,6 +27,11 @@ set_clock_uncertainty -hold  0.05 [all_clocks]
 set_max_delay -from [get_clocks fb_clk] -to [get_clocks ref_clk] -ignore_clock_latency $fb_period
 set_false_path -hold -from [get_clocks fb_clk] -to [get_clocks ref_clk]
 
+# The reference tick that the fb domain watches for a stall crosses back the
+# same way, Gray coded through two flip-flops.
+set_max_delay -from [get_clocks ref_clk] -to [get_clocks fb_clk] -ignore_clock_latency $fb_period
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb_clk]
+
 # rst_n rises while div_rst holds the divider, so fb_clk is quiet at its release.
 set_false_path -from [get_ports rst_n] -to [get_clocks fb_clk]
 

@@ -45,7 +45,8 @@ module sbpll_ctrl (
     // Divider edges
     localparam int WINDOW_EDGES   = 16;
     localparam int LOSS_EDGES     = 2;
-    localparam int REACH_EDGES    = 2;
+    localparam int CYCLE_EDGES    = 4;
+    localparam int STALL_EDGES    = 16;
     localparam int FERR_EDGES     = 1024;
 
     // Register addresses
@@ -113,14 +114,56 @@ module sbpll_ctrl (
         end
 
     // -------------------------------------------------------------------------
+    // Reference stall seen from the fb_clk domain
+    // -------------------------------------------------------------------------
+
+    // A 3-bit Gray tick of the reference domain changes between any two fb edges
+    // less than 8 reference cycles apart, so with a live reference the fb domain
+    // never counts STALL_EDGES edges without a change.
+    logic [2:0] ref_tick, ref_gray;
+    logic [2:0] tick_meta, tick_sync, tick_last;
+    logic [3:0] idle_edges;
+    logic       stall;
+
+    always_ff @(posedge ref_clk or negedge rst_ref_n)
+        if (!rst_ref_n) begin
+            ref_tick <= '0;
+            ref_gray <= '0;
+        end else begin
+            ref_tick <= ref_tick + 3'd1;
+            ref_gray <= (ref_tick + 3'd1) ^ ((ref_tick + 3'd1) >> 1);
+        end
+
+    always_ff @(posedge fb_clk or negedge rst_n)
+        if (!rst_n) begin
+            tick_meta  <= '0;
+            tick_sync  <= '0;
+            tick_last  <= '0;
+            idle_edges <= '0;
+            stall      <= 1'b0;
+        end else begin
+            tick_meta <= ref_gray;
+            tick_sync <= tick_meta;
+            tick_last <= tick_sync;
+            if (tick_sync != tick_last) begin
+                idle_edges <= '0;
+                stall      <= 1'b0;
+            end else if (idle_edges == 4'(STALL_EDGES - 1)) begin
+                stall      <= 1'b1;
+            end else begin
+                idle_edges <= idle_edges + 4'd1;
+            end
+        end
+
+    // -------------------------------------------------------------------------
     // Synchronisers
     // -------------------------------------------------------------------------
 
     logic [4:0] gray_meta, gray_sync;
-    logic [4:0] flag_meta, flag_sync;
+    logic [5:0] flag_meta, flag_sync;
     logic [4:0] count_seen;
     logic [4:0] fb_delta;
-    logic       early_sync, late_sync, hold_sync, duty_lo_sync, duty_hi_sync;
+    logic       early_sync, late_sync, hold_sync, duty_lo_sync, duty_hi_sync, stall_sync;
 
     always_ff @(posedge ref_clk or negedge rst_ref_n)
         if (!rst_ref_n) begin
@@ -132,26 +175,27 @@ module sbpll_ctrl (
         end else begin
             gray_meta  <= fb_gray;
             gray_sync  <= gray_meta;
-            flag_meta  <= {duty_hi, duty_lo, hold, late, early};
+            flag_meta  <= {stall, duty_hi, duty_lo, hold, late, early};
             flag_sync  <= flag_meta;
             count_seen <= gray_to_binary(gray_sync);
         end
 
     assign fb_delta = gray_to_binary(gray_sync) - count_seen;
-    assign {duty_hi_sync, duty_lo_sync, hold_sync, late_sync, early_sync} = flag_sync;
+    assign {stall_sync, duty_hi_sync, duty_lo_sync, hold_sync, late_sync, early_sync} = flag_sync;
 
     // -------------------------------------------------------------------------
     // Register fields
     // -------------------------------------------------------------------------
 
-    logic       enable, manual, restart;
+    logic       enable, manual, restart, divide_taken, restart_request;
     logic [4:0] divide;
     logic [2:0] manual_band;
     logic       lock_lost, ref_lost, refused, cal_fail;
     logic       duty_lo_seen, duty_hi_seen;
     logic [7:0] ferr;
 
-    assign restart = reg_we && reg_addr == ADDR_CTRL && reg_wdata[2];
+    assign restart      = reg_we && reg_addr == ADDR_CTRL && reg_wdata[2];
+    assign divide_taken = reg_we && reg_addr == ADDR_DIV && reg_wdata >= 8'd16 && reg_wdata <= 8'd28;
 
     // -------------------------------------------------------------------------
     // Lock window and count window
@@ -222,12 +266,22 @@ module sbpll_ctrl (
     logic [2:0] result;
     logic [8:0] step_count, step_total;
     logic [8:0] count_low, count_high;
-    logic       step_done, relock_expired, lost_now;
+    logic       step_done, step_spoiled, relock_expired, acquire_expired, lost_now;
 
-    assign step_total     = step_count + 9'(fb_delta);
-    assign step_done      = timer == 9'(STEP_CYCLES - 1);
-    assign relock_expired = relock_timer == 7'(RELOCK_CYCLES - 1);
-    assign lost_now       = state == LOCKED && !hold_seen && (flags_lost || window_lost);
+    assign step_total      = step_count + 9'(fb_delta);
+    assign step_done       = timer == 9'(STEP_CYCLES - 1);
+    assign relock_expired  = relock_timer == 7'(RELOCK_CYCLES - 1);
+    assign acquire_expired = state == ACQUIRE && !lock_gained && timer == 9'(ACQUIRE_CYCLES - 1);
+    assign lost_now        = state == LOCKED && !hold_seen && (flags_lost || window_lost);
+
+    // A new ratio restarts the sequence, so a search never runs on the old one.
+    // In RESET the search has not started and follows with the new ratio anyway.
+    assign restart_request = (restart || divide_taken) && state != RESET;
+
+    // The fb counter runs on while the reference is missing, so the first cycle
+    // after a gap carries the gap's edges modulo 32. A cycle with more edges than
+    // the fastest fb can give, or a stall seen by the fb domain, restarts the step.
+    assign step_spoiled = state == SEARCH && !manual && (fb_delta > 5'(CYCLE_EDGES) || stall_sync);
 
     always_comb begin
         state_next = state;
@@ -248,7 +302,7 @@ module sbpll_ctrl (
         endcase
         if (!enable)
             state_next = RESET;
-        else if (restart && state != RESET)
+        else if (restart_request)
             state_next = SEARCH;
     end
 
@@ -291,7 +345,7 @@ module sbpll_ctrl (
             state <= state_next;
 
             // Timers
-            if (state_next != state || !enable || (state == SEARCH && (step_done || restart)))
+            if (state_next != state || !enable || (state == SEARCH && (step_done || step_spoiled || restart_request)))
                 timer <= '0;
             else
                 timer <= timer + 9'd1;
@@ -304,14 +358,15 @@ module sbpll_ctrl (
             // Search
             if (state_next == RESET) begin
                 band       <= 3'd4;
-            end else if (state_next == SEARCH && (state != SEARCH || restart)) begin
+            end else if (state_next == SEARCH && (state != SEARCH || restart_request)) begin
                 step       <= '0;
                 result     <= '0;
                 step_count <= '0;
-                cal_fail   <= 1'b0;
                 band       <= manual ? manual_band : 3'd4;
             end else if (state == SEARCH && manual) begin
                 band       <= manual_band;
+            end else if (step_spoiled) begin
+                step_count <= '0;
             end else if (state == SEARCH) begin
                 step_count <= (timer < 9'(COUNT_START)) ? '0 : step_total;
                 if (step_done) begin
@@ -324,15 +379,18 @@ module sbpll_ctrl (
                     case (step)
                         2'd0, 2'd1: band <= kept | (trial_bit >> 1);
                         2'd2:       band <= neighbour;
-                        default: begin
-                            band     <= chosen;
-                            cal_fail <= (pick_high ? distance(high) : distance(low)) > 9'(REACH_EDGES);
-                        end
+                        default:    band <= chosen;
                     endcase
                 end
             end else if (manual) begin
                 band <= manual_band;
             end
+
+            // Target out of reach
+            if (state_next == RESET || state_next == LOCKED || divide_taken)
+                cal_fail <= 1'b0;
+            else if (acquire_expired)
+                cal_fail <= 1'b1;
 
             // Analog controls
             pump_en <= state_next == ACQUIRE || state_next == LOCKED || state_next == RELOCK;

@@ -380,18 +380,29 @@ def test_nominal_is_written_from_a_tt_fit_only(tmp_path):
     source = tmp_path / "fit.json"
     source.write_text(synthetic(source="fit.measure at tt").to_json())
     target = tmp_path / "nominal.json"
-    modelbench.write_nominal(source, target)
+    modelbench.write_fit(source, target, corner="tt")
     written = Parameters.from_json(target.read_text())
     assert "python3 -m sbpll.modelbench --nominal" in written.source
     assert written.bands == synthetic().bands
     source.write_text(synthetic(corner="ss").to_json())
     with pytest.raises(ModelError, match="tt"):
-        modelbench.write_nominal(source, target)
+        modelbench.write_fit(source, target, corner="tt")
     source.write_text("{}")
     with pytest.raises(ModelError):
-        modelbench.write_nominal(source, target)
+        modelbench.write_fit(source, target, corner="tt")
     with pytest.raises(ModelError):
-        modelbench.write_nominal(tmp_path / "absent.json", target)
+        modelbench.write_fit(tmp_path / "absent.json", target, corner="tt")
+
+
+def test_corner_fit_names_its_corner_and_generator(tmp_path):
+    source = tmp_path / "fit.json"
+    source.write_text(synthetic(corner="ss", source="fit.measure at ss").to_json())
+    target = tmp_path / "model_fit_ss.json"
+    assert modelbench.main(["--fit", str(source), str(target)]) == 0
+    written = Parameters.from_json(target.read_text())
+    assert written.corner == "ss"
+    assert "--fit" in written.source and "--corner ss" in written.source
+    assert modelbench.main(["--fit", str(tmp_path / "absent.json"), str(target)]) == 1
 
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):

@@ -24,11 +24,20 @@ NOISE_CYCLES = 10_000
 
 # Register map
 CTRL, DIV, BAND, STATUS, FERR, DUTY = range(6)
-ENABLE, MANUAL = 0x01, 0x02
-LOCK_LOST, REF_LOST, CAL_FAIL, REFUSED = 0x02, 0x04, 0x08, 0x10
+ENABLE, MANUAL, RESTART = 0x01, 0x02, 0x04
+LOCKED_BIT, LOCK_LOST, REF_LOST, CAL_FAIL, REFUSED = 0x01, 0x02, 0x04, 0x08, 0x10
 
 # Sequencer states as STATUS reads them
 RESET, SEARCH, REALIGN, ACQUIRE, LOCKED, HOLD, RELOCK = range(7)
+STATE_NAMES = ("reset", "search", "realign", "acquire", "locked", "hold", "relock")
+SEARCH_CYCLES = 80
+STALL_CLEAR_CYCLES = 4
+BIAS_CYCLES = 8
+
+# Fastest fb is band 7's top at ff (1342 MHz, bench ringosc) over the least ratio,
+# and the slowest sits below band 0's bottom at ss (227 MHz, bench tuning) over 28.
+FB_FASTEST_HZ = 1342e6 / 16
+FB_SLOWEST_HZ = 7e6
 
 
 # -----------------------------------------------------------------------------
@@ -63,6 +72,12 @@ def load_parameters():
         with open(choice) as file:
             return model.Parameters.from_json(file.read())
     return model.nominal()
+
+
+def corner_parameters(corner):
+    """The model bench's fit at a corner, committed beside the nominal fit."""
+    with open(model.NOMINAL.parent / f"model_fit_{corner}.json") as file:
+        return model.Parameters.from_json(file.read())
 
 
 def centre(parameters, band):
@@ -120,6 +135,10 @@ class Harness:
         self.carried = []
         self.duty = (False, False)
         self.held_controls = None
+        self.poll = None
+        self.armed = None
+        self.once = None
+        self.write_index = None
         Harness.last = self
 
     # ---- one reference period --------------------------------------------
@@ -149,7 +168,14 @@ class Harness:
 
         self.records.append(dict(time_s=self.now_ps * PS, reference=reference, phase_error_s=error, lock=lock,
                                  state=state, hold=hold, window=int(dut.window_timer.value), f_hz=frequency,
-                                 ferr_timer=int(dut.ferr_timer.value), fb=len(edges), **controls))
+                                 ferr_timer=int(dut.ferr_timer.value), fb=len(edges), rdata=self.rdata,
+                                 step=int(dut.step.value), timer=int(dut.timer.value), **controls))
+
+        # A write armed for a state goes out in a period that starts in it, so the
+        # next reference edge samples it while the sequencer is still there.
+        if self.armed is not None and reference and self.armed[0] == state:
+            _, addr, value = self.armed
+            self.armed, self.once, self.write_index = None, (addr, value), len(self.records)
         if state == SEARCH and (controls["arm"] or controls["pump_en"] or not controls["preset"]):
             self.faults.append(f"search at {self.now_ps * PS * 1e6:.3f} us with arm, pump_en or preset wrong")
 
@@ -203,11 +229,13 @@ class Harness:
 
     def drive_bus(self):
         dut = self.dut
-        addr, value = self.bus if self.bus else (0, None)
+        bus = self.bus or self.once or ((self.poll, None) if self.poll is not None else None)
+        self.once = None
+        addr, value = bus if bus else (0, None)
         dut.reg_addr.value = addr
         dut.reg_wdata.value = value or 0
-        dut.reg_we.value = int(self.bus is not None and value is not None)
-        dut.reg_re.value = int(self.bus is not None and value is None)
+        dut.reg_we.value = int(bus is not None and value is not None)
+        dut.reg_re.value = int(bus is not None and value is None)
 
     # ---- sequences -------------------------------------------------------
 
@@ -244,6 +272,29 @@ class Harness:
             if predicate(await self.cycle()):
                 return True
         return False
+
+    async def write_in(self, state, addr, value, limit):
+        """Write a register while the sequencer is in state. Returns the index of the
+        first record after the write, or None when the state never came."""
+        self.armed, self.write_index = (state, addr, value), None
+        for _ in range(limit):
+            await self.cycle()
+            if self.write_index is not None:
+                await self.cycle()
+                return self.write_index
+        self.armed = None
+        return None
+
+    async def search_band(self, divide):
+        """Reset, set the ratio in RESET and run the search alone. Returns the band it kept."""
+        await self.reset()
+        if divide != 28:
+            await self.access(DIV, divide)
+        check(await self.until(lambda record: record["state"] == REALIGN, 200), "the search never ended")
+        return self.records[-1]["band"]
+
+    async def status(self):
+        return await self.access(STATUS)
 
     async def lock(self, start_s, limit_s, name):
         """Run until lock rises and then TAIL_CYCLES more, and give the lock time."""
@@ -310,6 +361,16 @@ def gap_cycles(harness):
 # Cold start and relock
 # -----------------------------------------------------------------------------
 
+def first_search_cycles(records):
+    """Length of the first run of SEARCH records."""
+    states = [record["state"] for record in records]
+    if SEARCH not in states:
+        return 0
+    start = states.index(SEARCH)
+    end = next((index for index in range(start, len(states)) if states[index] != SEARCH), len(states))
+    return end - start
+
+
 async def cold(dut, figures, divide, parameters=None):
     harness = Harness(dut, parameters or load_parameters())
     time = await harness.cold_start(divide)
@@ -320,7 +381,11 @@ async def cold(dut, figures, divide, parameters=None):
     figures["band"] = harness.records[-1]["band"]
     figures["search_band"] = realigned[0]["band"]
     figures["residual_pct"] = 100 * (release["f_hz"] / target - 1)
-    figures["cal_fail"] = int(bool(await harness.access(STATUS) & CAL_FAIL))
+    figures["search_cycles"] = first_search_cycles(harness.records)
+    figures["cal_fail"] = int(bool(await harness.status() & CAL_FAIL))
+    check(figures["search_cycles"] == SEARCH_CYCLES,
+          f"the first search took {figures['search_cycles']} cycles with a live reference, not {SEARCH_CYCLES}")
+    check(not figures["cal_fail"], "cal_fail is set after a cold start that locked")
     check(time <= COLD_LIMIT_S, f"cold start took {time * 1e6:.2f} us")
     return harness
 
@@ -343,10 +408,17 @@ async def relock(dut, figures, divide, point, parameters=None):
     return harness
 
 
+async def cold_at_corner(dut, figures, divide, corner):
+    return await cold(dut, figures, divide, corner_parameters(corner))
+
+
 for divide in (16, 22, 28):
     case(f"case_cold_start_n{divide}", cold, divide=divide)
     for point in (0, 5, 10):
         case(f"case_relock_n{divide}_window{point}", relock, divide=divide, point=point)
+for corner in ("tt", "ss", "ff"):
+    for divide in (16, 22, 28):
+        case(f"case_cold_start_n{divide}_{corner}_fit", cold_at_corner, divide=divide, corner=corner)
 
 
 # -----------------------------------------------------------------------------
@@ -359,16 +431,23 @@ async def calibration_fails(dut, figures):
     parameters = scaled(nominal, 0.6 * 28 * nominal.f_ref_hz / top)
     harness = Harness(dut, parameters)
     await harness.reset()
-    found = await harness.until(lambda record: record["state"] == ACQUIRE, 200)
-    check(found, "the search never ended")
-    status = await harness.access(STATUS)
+    check(await harness.until(lambda record: record["state"] == ACQUIRE, 200), "the search never ended")
+    acquiring = await harness.status()
     figures["band"] = harness.records[-1]["band"]
-    figures["status"] = status
-    check(status & CAL_FAIL, "cal_fail is clear although band 7 can't reach the target")
     check(harness.records[-1]["band"] == 7, "the nearest band, 7, was not kept")
     check(harness.records[-1]["pump_en"] and not harness.records[-1]["preset"], "the loop does not try to lock")
-    restarted = await harness.until(lambda record: record["state"] == SEARCH, 300)
-    check(restarted, "no new search after the 256-cycle timeout")
+    check(not acquiring & CAL_FAIL, "cal_fail is set before the acquisition has run out")
+    check(await harness.until(lambda record: record["state"] == SEARCH, 300),
+          "no new search after the 256-cycle acquisition")
+    acquire_cycles = sum(record["state"] == ACQUIRE for record in harness.records)
+    figures["acquire_cycles"] = acquire_cycles
+    check(250 <= acquire_cycles <= 260, f"the acquisition lasted {acquire_cycles} cycles, not 256")
+    searching = await harness.status()
+    figures["status"] = searching
+    check(searching & CAL_FAIL, "cal_fail is clear after the kept band failed to lock")
+    check(searching >> 5 == SEARCH, f"STATUS reads state {searching >> 5} in the new search")
+    check(await harness.until(lambda record: record["state"] == ACQUIRE, 200), "the second search never ended")
+    check(await harness.status() & CAL_FAIL, "cal_fail fell while the loop still tries")
     return harness
 
 
@@ -447,18 +526,42 @@ case("case_reference_dropout", dropout)
 # arm sequences
 # -----------------------------------------------------------------------------
 
+def jump(harness, factor):
+    """Move every band's frequency by factor at once, as a supply or temperature jump would."""
+    parameters = scaled(harness.loop.parameters, factor)
+    harness.loop.parameters = parameters
+    harness.loop.curves = [model.Curve(curve) for curve in parameters.bands]
+
+
 async def arm_after_loss(dut, figures):
     harness = Harness(dut, load_parameters())
     await harness.cold_start(22)
     first = len(harness.records)
-    await harness.access(DIV, 24)
+    jump(harness, 0.87)
     check(await harness.until(lambda record: record["state"] == SEARCH, 64), "no search after loss of lock")
     time = await harness.lock(harness.records[first]["time_s"], COLD_LIMIT_S, "lock after the search")
     after = harness.records[first:]
-    status = await harness.access(STATUS)
+    status = await harness.status()
     figures["lock_us"] = time * 1e6
     check(status & LOCK_LOST, "lock_lost is not set")
+    check(not status & REF_LOST, "ref_lost is set although the reference never stopped")
     check(not any(record["hold"] for record in after), "hold set after the loss of lock")
+    return harness
+
+
+async def divide_in_lock(dut, figures):
+    harness = Harness(dut, load_parameters())
+    await harness.cold_start(22)
+    first = len(harness.records)
+    await harness.access(DIV, 24)
+    check(harness.records[-1]["state"] == SEARCH, "a DIV write in lock did not restart the search")
+    check(harness.records[-1]["divide"] == 24, "the divider does not run at the new ratio")
+    time = await harness.lock(harness.records[first]["time_s"], COLD_LIMIT_S, "lock at the new ratio")
+    status = await harness.status()
+    figures["lock_us"] = time * 1e6
+    check(not status & LOCK_LOST, "a DIV write set lock_lost, which belongs to a loss of lock")
+    check(not status & CAL_FAIL, "cal_fail is set after the new ratio locked")
+    check(status & LOCKED_BIT and status >> 5 == LOCKED, f"STATUS reads {status:#04x} after relock at N = 24")
     return harness
 
 
@@ -501,8 +604,279 @@ async def arm_relock_timer(dut, figures):
 
 
 case("case_arm_loss_of_lock", arm_after_loss)
+case("case_divide_write_in_lock", divide_in_lock)
 case("case_arm_repeated_holds", arm_repeated_holds)
 case("case_arm_relock_timer", arm_relock_timer)
+
+
+# -----------------------------------------------------------------------------
+# Search under a missing reference
+# -----------------------------------------------------------------------------
+
+# fb 10% below the reference counts 14 or 15 in every step, so every trial bit is
+# kept. A gap of 145 cycles and its returning cycle carry about 131 fb edges,
+# which wrap to 3 or 4: too few for the rate check, so only the stall flag sees
+# them. A gap of 12 cycles holds fewer edges than the stall flag needs, so only
+# the rate check sees it.
+DIRECT_SHARE = 0.9
+WRAP_GAP_CYCLES = 145
+SHORT_GAP_CYCLES = 12
+GAP_TIMER = 10
+
+
+def in_step(step):
+    return lambda record: record["state"] == SEARCH and record["step"] == step and record["timer"] == GAP_TIMER
+
+
+async def search_dropout(dut, figures, divide, step):
+    parameters = load_parameters()
+    undisturbed = await Harness(dut, parameters).search_band(divide)
+    harness = Harness(dut, parameters)
+    await harness.reset()
+    if divide != 28:
+        await harness.access(DIV, divide)
+    check(await harness.until(in_step(step), 200), f"the search never reached step {step}")
+    await harness.gap(gap_cycles(harness))
+    check(await harness.until(lambda record: record["state"] == REALIGN, 400), "the search never ended after the gap")
+    kept = harness.records[-1]["band"]
+    figures["undisturbed_band"] = undisturbed
+    figures["kept_band"] = kept
+    figures["search_cycles"] = sum(record["state"] == SEARCH and record["reference"] for record in harness.records)
+    check(kept == undisturbed, f"the search kept band {kept} after the gap and band {undisturbed} without it")
+    await harness.lock(harness.start_s, COLD_LIMIT_S + GAP_S, f"lock after a gap at step {step}")
+    check(not await harness.status() & CAL_FAIL, "cal_fail is set after a cold start that locked")
+    return harness
+
+
+for divide in (16, 22, 28):
+    for step in range(4):
+        case(f"case_search_dropout_n{divide}_step{step}", search_dropout, divide=divide, step=step)
+
+
+async def search_gap_direct(dut, figures, gap):
+    parameters = load_parameters()
+    reference = Harness(dut, parameters)
+    reference.direct_hz = DIRECT_SHARE * parameters.f_ref_hz
+    undisturbed = await reference.search_band(28)
+    harness = Harness(dut, parameters)
+    harness.direct_hz = DIRECT_SHARE * parameters.f_ref_hz
+    await harness.reset()
+    check(await harness.until(in_step(1), 200), "the search never reached step 1")
+    await harness.gap(gap)
+    check(await harness.until(lambda record: record["state"] == REALIGN, 400), "the search never ended after the gap")
+    kept = harness.records[-1]["band"]
+    figures["undisturbed_band"] = undisturbed
+    figures["kept_band"] = kept
+    check(undisturbed == 7, f"fb below the reference kept band {undisturbed}, not 7")
+    check(kept == undisturbed, f"the search kept band {kept} after a {gap}-cycle gap and band {undisturbed} without it")
+    return harness
+
+
+case("case_search_gap_wraps_low", search_gap_direct, gap=WRAP_GAP_CYCLES)
+case("case_search_gap_short", search_gap_direct, gap=SHORT_GAP_CYCLES)
+
+
+async def search_live_reference(dut, figures, fb_hz):
+    harness = Harness(dut, load_parameters())
+    harness.direct_hz = fb_hz
+    await harness.reset()
+    check(await harness.until(lambda record: record["state"] == REALIGN, 200), "the search never ended")
+    figures["fb_mhz"] = fb_hz / 1e6
+    figures["search_cycles"] = first_search_cycles(harness.records)
+    check(figures["search_cycles"] == SEARCH_CYCLES,
+          f"the search took {figures['search_cycles']} cycles with a live reference, not {SEARCH_CYCLES}")
+    return harness
+
+
+case("case_search_live_fastest_fb", search_live_reference, fb_hz=FB_FASTEST_HZ)
+case("case_search_live_slowest_fb", search_live_reference, fb_hz=FB_SLOWEST_HZ)
+
+
+# -----------------------------------------------------------------------------
+# Restarts
+# -----------------------------------------------------------------------------
+
+def search_after(records, index):
+    """SEARCH records from index up to the first record in another state."""
+    count = 0
+    for record in records[index:]:
+        if record["state"] != SEARCH:
+            break
+        count += 1
+    return count
+
+
+async def divide_during_search(dut, figures, step):
+    parameters = load_parameters()
+    undisturbed = await Harness(dut, parameters).search_band(16)
+    harness = Harness(dut, parameters)
+    await harness.reset()
+    check(await harness.until(in_step(step), 200), f"the search never reached step {step}")
+    write = len(harness.records) + 1
+    await harness.access(DIV, 16)
+    check(await harness.until(lambda record: record["state"] == REALIGN, 200), "the search never ended")
+    kept = harness.records[-1]["band"]
+    figures["search_cycles_after_write"] = search_after(harness.records, write)
+    figures["kept_band"] = kept
+    check(figures["search_cycles_after_write"] == SEARCH_CYCLES,
+          f"the search ran {figures['search_cycles_after_write']} cycles after the DIV write, not a whole search")
+    check(kept == undisturbed, f"the search kept band {kept} after the DIV write and band {undisturbed} at N = 16")
+    await harness.lock(harness.start_s, COLD_LIMIT_S + 4e-6, "lock at N = 16")
+    status = await harness.status()
+    check(not status & CAL_FAIL, "cal_fail is set after the new ratio locked")
+    check(status >> 5 == LOCKED, f"STATUS reads state {status >> 5} after lock")
+    return harness
+
+
+for step in range(4):
+    case(f"case_divide_write_search_step{step}", divide_during_search, step=step)
+
+
+async def reach(harness, state):
+    """Start the sequence that passes through state. Returns how many cycles it may take to come."""
+    if state in (RESET, SEARCH, REALIGN, ACQUIRE):
+        await harness.reset()
+        return 300
+    await harness.cold_start(22)
+    if state in (HOLD, RELOCK):
+        await harness.gap(gap_cycles(harness))
+    return 8
+
+
+async def restart_in(dut, figures, state):
+    parameters = load_parameters()
+    undisturbed = Harness(dut, parameters)
+    await undisturbed.reset()
+    check(await undisturbed.until(lambda record: record["state"] == SEARCH, 40), "no search after reset")
+    reset_cycles = sum(record["state"] == RESET for record in undisturbed.records)
+
+    harness = Harness(dut, parameters)
+    limit = await reach(harness, state)
+    if state == SEARCH:
+        check(await harness.until(in_step(2), 200), "the search never reached step 2")
+        index = await harness.write_in(SEARCH, CTRL, ENABLE | RESTART, 1)
+    else:
+        index = await harness.write_in(state, CTRL, ENABLE | RESTART, limit)
+    check(index is not None, f"the sequencer never entered {STATE_NAMES[state]}")
+    written = harness.records[index - 1]["state"]
+    check(written == state, f"the write landed in {STATE_NAMES[written]}, not {STATE_NAMES[state]}")
+
+    if state == RESET:
+        check(await harness.until(lambda record: record["state"] == SEARCH, 40), "no search after reset")
+        figures["reset_cycles"] = sum(record["state"] == RESET for record in harness.records)
+        check(figures["reset_cycles"] == reset_cycles,
+              f"restart in RESET left {figures['reset_cycles']} cycles of bias settling, not {reset_cycles}")
+    else:
+        check(harness.records[index]["state"] == SEARCH,
+              f"restart in {STATE_NAMES[state]} led to {STATE_NAMES[harness.records[index]['state']]}, not a search")
+        status = await harness.status()
+        check(status >> 5 == SEARCH, f"STATUS reads state {status >> 5} after the restart")
+        check(not status & LOCK_LOST, "a restart set lock_lost, which belongs to a loss of lock")
+    time = await harness.lock(harness.records[index]["time_s"], COLD_LIMIT_S, "lock after the restart")
+    figures["lock_us"] = time * 1e6
+    searching = [record for record in harness.records[index:] if record["state"] == SEARCH]
+    check(not any(record["arm"] for record in searching), "arm is high in the search after the restart")
+    # Just after a gap the fb domain still flags the stall until fb_clk runs again,
+    # so the first step may restart once, which costs up to STALL_CLEAR_CYCLES.
+    if state != RESET:
+        figures["search_cycles"] = search_after(harness.records, index)
+        longest = SEARCH_CYCLES + (STALL_CLEAR_CYCLES if state in (HOLD, RELOCK) else 0)
+        check(SEARCH_CYCLES <= figures["search_cycles"] <= longest,
+              f"the search after the restart took {figures['search_cycles']} cycles, not {SEARCH_CYCLES} to {longest}")
+    check(not await harness.status() & CAL_FAIL, "cal_fail is set after the restart locked")
+    return harness
+
+
+for state in (RESET, SEARCH, REALIGN, ACQUIRE, LOCKED, HOLD, RELOCK):
+    case(f"case_restart_in_{STATE_NAMES[state]}", restart_in, state=state)
+
+
+# -----------------------------------------------------------------------------
+# Sticky flags and STATUS
+# -----------------------------------------------------------------------------
+
+async def sticky_lock_lost(dut, figures):
+    harness = Harness(dut, load_parameters())
+    await harness.cold_start(22)
+    check(not await harness.status() & LOCK_LOST, "lock_lost is set after a cold start")
+    first = len(harness.records)
+    jump(harness, 0.87)
+    check(await harness.until(lambda record: record["state"] == SEARCH, 64), "no search after loss of lock")
+    await harness.lock(harness.records[first]["time_s"], COLD_LIMIT_S, "lock after the loss")
+    check(await harness.status() & LOCK_LOST, "lock_lost is not set after a loss of lock")
+    await harness.access(STATUS, 0x00)
+    check(await harness.status() & LOCK_LOST, "lock_lost cleared on a written zero")
+    await harness.access(STATUS, LOCK_LOST)
+    status = await harness.status()
+    figures["status"] = status
+    check(not status & LOCK_LOST, "lock_lost did not clear on a written one")
+    check(status & LOCKED_BIT, "the lock bit fell on clearing lock_lost")
+    return harness
+
+
+async def sticky_ref_lost(dut, figures):
+    harness = Harness(dut, load_parameters())
+    await harness.cold_start(22)
+    check(not await harness.status() & REF_LOST, "ref_lost is set after a cold start")
+    await harness.gap(gap_cycles(harness))
+    await harness.relock("relock after the gap")
+    status = await harness.status()
+    check(status & REF_LOST, "ref_lost is not set after a dropout")
+    check(not status & LOCK_LOST, "a dropout set lock_lost")
+    await harness.access(STATUS, LOCK_LOST)
+    check(await harness.status() & REF_LOST, "ref_lost cleared on a one written to lock_lost")
+    await harness.access(STATUS, REF_LOST)
+    status = await harness.status()
+    figures["status"] = status
+    check(not status & REF_LOST, "ref_lost did not clear on a written one")
+    return harness
+
+
+case("case_sticky_lock_lost", sticky_lock_lost)
+case("case_sticky_ref_lost", sticky_ref_lost)
+
+
+def port_states(records):
+    """STATUS as read over the port, beside the record of the cycle it describes.
+
+    reg_rdata is registered on the edge that samples reg_re, so the value read in a
+    period describes the state of the period before it.
+    """
+    pairs = []
+    for before, after in zip(records, records[1:]):
+        if after["reference"]:
+            pairs.append((before, after["rdata"] >> 5, after["rdata"] & LOCKED_BIT))
+    return pairs
+
+
+def distinct(values):
+    return [value for index, value in enumerate(values) if index == 0 or values[index - 1] != value]
+
+
+async def status_over_port(dut, figures):
+    harness = Harness(dut, load_parameters())
+    harness.poll = STATUS
+    await harness.cold_start(28)
+    cold = port_states(harness.records)
+    first = len(harness.records)
+    await harness.gap(gap_cycles(harness))
+    await harness.relock("relock with STATUS polled")
+    relock = port_states(harness.records[first - 1:])
+    sequence = distinct([state for _, state, _ in cold])
+    figures["cold_states"] = "-".join(STATE_NAMES[state] for state in sequence)
+    figures["relock_states"] = "-".join(STATE_NAMES[state] for state in distinct([state for _, state, _ in relock]))
+    check(sequence == [RESET, SEARCH, REALIGN, ACQUIRE, LOCKED], f"STATUS read {figures['cold_states']} in a cold start")
+    check(distinct([state for _, state, _ in relock]) == [LOCKED, HOLD, RELOCK, LOCKED],
+          f"STATUS read {figures['relock_states']} through a dropout")
+    pairs = cold + relock
+    check(all(state == LOCKED for _, state, lock in pairs if lock), "STATUS.lock is set outside LOCKED")
+    check(all(lock == int(record["lock"]) for record, _, lock in pairs if not record["hold"]),
+          "STATUS.lock differs from the lock output")
+    check(all(lock for _, _, lock in cold[-TAIL_CYCLES:]), "STATUS.lock is clear at the end of the cold start")
+    return harness
+
+
+case("case_status_over_port", status_over_port)
 
 
 # -----------------------------------------------------------------------------
