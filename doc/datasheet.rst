@@ -106,7 +106,7 @@ The ring is the one drawn block. The Magic script ``layout/ring.tcl`` (``make la
 3. Control
 ==========
 
-The controller ``sbpll_ctrl`` is synthesisable SystemVerilog clocked at the reference (``rtl/sbpll_ctrl.sv``). rst_n is asserted asynchronously and released on the second reference edge after it rises, so the register port takes its first access on the third edge. A small fb_clk domain holds a 5-bit Gray-coded divider-edge counter, which is synchronised into the reference domain by two flip-flops, so every edge count arrives two reference cycles late. early, late, hold, duty_lo and duty_hi pass through two-flip-flop synchronisers. The counter's reset is released while div_rst holds the divider, so fb_clk is quiet at that moment.
+The controller ``sbpll_ctrl`` is synthesisable SystemVerilog clocked at the reference (``rtl/sbpll_ctrl.sv``). rst_n is asserted asynchronously and released on the second reference edge after it rises, so the register port takes its first access on the third edge. A small fb_clk domain holds a 5-bit Gray-coded divider-edge counter, which is synchronised into the reference domain by two flip-flops, so every edge count arrives two reference cycles late. The same domain watches a 3-bit Gray tick of the reference domain and raises a stall flag after 16 fb edges without a change of it. early, late, hold, duty_lo, duty_hi and the stall flag pass through two-flip-flop synchronisers. The counter's reset is released while div_rst holds the divider, so fb_clk is quiet at that moment.
 
 3.1 Ports
 ---------
@@ -148,7 +148,7 @@ The ports are given in the following table.
 3.2 Registers
 -------------
 
-The registers are given in the following table. Sticky bits are cleared by writing a one to them. A write of DIV outside 16 to 28, or of BAND above 7, is refused, sets STATUS.refused and leaves the old value.
+The registers are given in the following table. Sticky bits are cleared by writing a one to them, and a written zero leaves them. A write of DIV outside 16 to 28, or of BAND above 7, is refused, sets STATUS.refused and leaves the old value. DIV may be written at any time. An accepted write in RESET takes effect before the search starts, and one in any other state restarts the sequence at the new ratio (section 3.3).
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +172,7 @@ The registers are given in the following table. Sticky bits are cleared by writi
      - 4
    * - 3
      - STATUS
-     - 0 lock, 1 lock_lost (sticky), 2 ref_lost (sticky), 3 cal_fail, 4 refused (sticky), 7:5 state
+     - 0 lock, 1 lock_lost (sticky), 2 ref_lost (sticky), 3 cal_fail (target out of reach), 4 refused (sticky), 7:5 state
      - 0x00
    * - 4
      - FERR
@@ -188,13 +188,17 @@ The registers are given in the following table. Sticky bits are cleared by writi
 
 After reset the sequencer holds the pumps off, preset and div_rst high and band 4 for 8 reference cycles while the bias settles. The band search then runs with VCTRL at the preset and the divider running. It is a binary search over three steps. Each step sets a trial band, waits 2 cycles and counts divider edges over the next 16 cycles, and keeps the trial bit when the count is below 16. A fourth count measures the neighbour of the last trial, so that both the band below the target and the band above it have a count, and the band whose count is nearer 16 is kept. Each step takes 20 cycles because the counts arrive two cycles late, so the search takes 80 cycles. div_rst is then held for 2 cycles, and preset falls, div_rst is released and pump_en rises on one edge, which starts the loop with the phase aligned.
 
+The divider-edge counter runs on while the reference is missing, so the first count after a gap carries the gap's edges modulo 32. A search step is therefore restarted, with its trial band kept, when a reference cycle counts more than 4 edges, more than the fastest fb can give (band 7's top at ff over N = 16, 3.4 edges a cycle), or when the stall flag is seen, which catches a gap whose count wraps to 4 or fewer. With a live reference neither trips, because the tick changes between any two fb edges less than 8 reference cycles apart. The stall flag stays set while div_rst holds the divider, so a search that starts just after holdover restarts its first step once, which costs at most 4 cycles.
+
 lock rises after 8 consecutive cycles in which neither early nor late was set, and arm rises with it. The first three cycles after a release are not counted, since the synchronisers still hold flags from before it. In lock, lock falls after 4 consecutive cycles out of the window, or when a 16-cycle count of divider edges differs from 16 by 2 or more. Either sets lock_lost, lowers arm and starts a new search. If lock has not risen 256 cycles after a release, the search runs again.
 
 When hold is seen in lock, lock falls, ref_lost is set and the sequencer enters holdover with arm still high. Two cycles after the reference returns (the synchroniser's delay) div_rst is raised for 2 cycles, then released together with pump_en rising and a one-cycle clear pulse. The count window and the out-of-window counter restart on that edge. The window skips the two late counts before it, so it counts exactly the 16 cycles from the release. Both loss rules are masked until lock rises again. A relock timer starts at the first hold and runs on through repeated holds. If lock has not risen 64 reference cycles after the first hold, arm falls and a band search starts. Before the first lock arm is low, so hold can't be set, and a missing reference only stalls the sequence.
 
-cal_fail is set when the band kept by the search has a count more than 2 edges from 16. The sequencer keeps that band and still releases the loop. A manual band (CTRL.manual_band) skips the counts and uses BAND, and CTRL.restart starts a new search from any state. Clearing CTRL.enable returns the sequencer to its reset state.
+cal_fail means that the target is out of reach. It is set when the band kept by the search does not lock within the 256-cycle acquisition, and the search then runs again with cal_fail still set, so the loop keeps trying. It is cleared when lock rises, by an accepted DIV write and in RESET, so it is clear after every cold start that locks. The counts at the preset do not decide it, because the bands tune far wider than their preset points (at ff band 0 runs near 520 MHz at the preset and still locks N = 16 to 18).
 
-The states and the controls they drive are given in the following table. The code is read in STATUS.
+CTRL.restart and an accepted DIV write start a new search from every state but RESET, where the search follows the bias wait anyway. arm and pump_en fall and preset rises on the next edge, and the search runs at the register's ratio. A restart is not a loss of lock and leaves lock_lost as it was. A manual band (CTRL.manual_band) skips the counts and uses BAND. Clearing CTRL.enable returns the sequencer to its reset state.
+
+The states and the controls they drive are given in the following table. The code is read in STATUS. Every state but RESET also leaves for SEARCH on a restart, and every state leaves for RESET when enable is cleared.
 
 .. list-table::
    :header-rows: 1
@@ -260,78 +264,89 @@ The states and the controls they drive are given in the following table. The cod
 3.4 Verification
 ----------------
 
-The reset test (bench ``reset``) holds rst_n low in Icarus, releases it and runs 400 reference cycles with every input known, and counts samples in which any output is X or Z. It gives unknown_outputs = 0 (``signoff sim signoff/sbpll.toml reset``). Verilator's lint with -Wall gives no warning, and Yosys (``read_slang``, ``synth -top sbpll_ctrl``) infers no latch and gives 953 generic cells with 177 flip-flops (``make rtl`` runs both). The flow bench (``python3 -m sbpll.flow``, ``make flow``) takes the controller through the stock OpenROAD flow for sky130hd and times the routed layout with extracted parasitics at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. It gives 1040 cells in 11709 um\ :sup:`2`, no routing violation, and a least setup and hold slack of 8.89 ns (slow) and 0.109 ns (fast) with fb_clk at 83.9 MHz (``signoff sim signoff/sbpll.toml flow``).
+The reset test (bench ``reset``) holds rst_n low in Icarus, releases it and runs 400 reference cycles with every input known, and counts samples in which any output is X or Z. It gives unknown_outputs = 0 (``python3 -m sbpll.logicbench reset`` on commit 24db757). Verilator's lint with -Wall gives no warning, and Yosys (``read_slang``, ``synth -top sbpll_ctrl``) infers no latch and gives 990 generic cells with 198 flip-flops (``make rtl`` on commit 24db757). The flow bench (``python3 -m sbpll.flow``, ``make flow``) takes the controller through the stock OpenROAD flow for sky130hd and times the routed layout with extracted parasitics at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. The kit's Liberty files stop at 100 C, so the slow corner is set there, in flow/config.mk. It gives 1049 cells in 12359 um\ :sup:`2`, no routing violation, and a least setup and hold slack of 8.95 ns (slow) and 0.118 ns (fast) with fb_clk at 83.9 MHz (``signoff sim signoff/sbpll.toml flow`` on commit 24db757).
 
-The cocotb bench (bench ``logic``) runs the controller in Icarus and closes the loop around the sampled model. At each reference edge it reads the controls, advances the model by one reference period, and drives fb_clk edges at the times the model returns and early, late and hold as the lock detector would set them. A missing reference is a period in which ref_clk does not rise. The FERR cases drive fb_clk from a clean bench clock in place of the model, and the register and duty cases do the same. Lock and relock times are measured as the architecture defines lock, to the later of the rising edge of lock and the first reference edge after which the phase error stays within ±0.25 ns. Cold start is timed from the release of rst_n and relock from the first returning reference edge.
+The cocotb bench (bench ``logic``) runs the controller in Icarus and closes the loop around the sampled model. At each reference edge it reads the controls, advances the model by one reference period, and drives fb_clk edges at the times the model returns and early, late and hold as the lock detector would set them. A missing reference is a period in which ref_clk does not rise. The FERR, register, duty and direct search cases drive fb_clk from a clean bench clock in place of the model. Register writes and reads go through the register port, and the sticky flags, cal_fail and the state are read in STATUS over that port. Lock and relock times are measured as the architecture defines lock, to the later of the rising edge of lock and the first reference edge after which the phase error stays within ±0.25 ns. Cold start is timed from the release of rst_n and relock from the first returning reference edge. Every case also checks that arm and pump_en are low and preset is high in every search cycle.
 
-The model bench calls ``logicbench.run_scenarios`` with its own fitted parameters. It runs cold starts at N = 16, 22 and 28 with the band curves scaled so that N f_ref lies 30% and 70% of the way (in log frequency) from one band centre to the next, which gives residuals of both signs, and one relock at each N.
-
-The bench's cases and their results are given in the following table. The figures come from two parameter sets other than the nominal fit that the bench's row runs on (``tests/cases/model_nominal.json``, fitted at tt on the schematic ring), both through ``python3 -m sbpll.logicbench logic --parameters FILE``. The first is a stand-in built from the architecture's tt figures (``--parameters architecture``, band centres stepping by 1.2 from 300 MHz at the preset, a near 0.25). The second is the fit that the model bench wrote at tt from the schematic blocks (``signoff sim signoff/sbpll.toml model --corner tt``, its model_parameters.json). All are model figures. Neither run is the logic bench's row, which runs on the committed nominal fit.
+The bench runs on the nominal fit (``tests/cases/model_nominal.json``, fitted at tt on the schematic ring), and its cold starts also on the model bench's fits at tt, ss and ff on the extracted ring (``tests/cases/model_fit_tt.json``, ``model_fit_ss.json`` and ``model_fit_ff.json``, written by ``python3 -m sbpll.modelbench --fit`` from ``signoff sim signoff/sbpll.toml model`` on commit 7f1691c). The cases and their results are given in the following table, from ``python3 -m sbpll.logicbench logic`` on commit 24db757 (model figures). All 64 cases pass.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 42 17 17
+   :widths: 26 46 28
 
    * - Case
      - Checks
-     - Stand-in
-     - tt fit
+     - Result
    * - cold_start_n16, n22, n28
-     - Lock within 10 us of reset
-     - 7.89, 7.65, 7.37 us
-     - 7.73, 5.93, 5.21 us
+     - Lock within 10 us of reset, a search of exactly 80 cycles, cal_fail clear (nominal fit)
+     - 8.73, 6.61, 5.21 us
+   * - cold_start_n16, n22, n28 on the tt, ss and ff fits
+     - The same on each corner's fit
+     - 4.73 to 7.17 us, cal_fail clear in all nine
    * - relock_n16, n22, n28, each at window points 0, 5 and 10
      - After 5 us without reference, relock within 2 us, band unchanged, no search
-     - 0.80, 0.76, 0.72 us at every point
-     - 1.04, 1.00, 0.96 us at every point
+     - 0.72, 0.76, 0.76 us at every point
    * - calibration_out_of_reach
-     - Bands scaled so that band 7 tops out at 60% of 700 MHz: cal_fail set, band 7 kept, pump_en raised, search again after 256 cycles
+     - Bands scaled so that band 7 tops out at 60% of 700 MHz: band 7 kept, pump_en raised, cal_fail clear until the 256-cycle acquisition runs out, then set, read in STATUS in the new search, and still set in the next acquisition
+     - pass, 256 cycles
+   * - search_dropout at N = 16, 22 and 28, steps 0 to 3
+     - A 5 us gap in the middle of each search step: the band kept equals that of the undisturbed search, lock, cal_fail clear
+     - pass, bands 0, 1 and 3
+   * - search_gap_wraps_low, search_gap_short
+     - Clean fb 10% below the reference (band 7 kept): a 145-cycle gap whose count wraps to 3 or 4, and a 12-cycle gap under the stall flag's count
+     - pass, band 7 kept
+   * - search_live_fastest_fb, search_live_slowest_fb
+     - Clean fb at 83.9 MHz (band 7's top at ff over 16) and 7 MHz: no step restarted, a search of 80 cycles
      - pass
+   * - divide_write_search_step0 to step3
+     - DIV = 16 written in each step of a search at N = 28: a whole new search of 80 cycles, the band of an undisturbed search at N = 16, lock, cal_fail clear
+     - pass, band 0
+   * - divide_write_in_lock
+     - DIV changed from 22 to 24 in lock: a new search, lock at N = 24, lock_lost and cal_fail clear
+     - pass, 5.72 us
+   * - restart_in_reset, search, realign, acquire, locked, hold, relock
+     - CTRL.restart written in each state: in RESET the bias wait is unchanged, elsewhere the next state is SEARCH (read in STATUS too), arm low in the search, lock_lost clear, lock and cal_fail clear after it
+     - pass, the search takes 80 cycles (82 after HOLD and RELOCK)
+   * - sticky_lock_lost, sticky_ref_lost
+     - A loss of lock (a 13% step of the oscillator) sets lock_lost and a dropout sets ref_lost. lock_lost survives a written zero, ref_lost survives a one written to lock_lost, and each clears on a written one
+     - pass
+   * - status_over_port
+     - STATUS polled every cycle through a cold start and a dropout: states reset, search, realign, acquire, locked and then locked, hold, relock, locked, lock bit set only in LOCKED and equal to the lock output
      - pass
    * - search_n16_from_band4
      - Search at N = 16 starting in band 4, whose fb runs faster than the reference: hold never set, lock
-     - pass, 7.89 us
-     - pass, 7.73 us
+     - pass, 8.73 us
    * - fast_residual_6pct
      - Manual band 6% fast at N = 22: hold never set, lock
-     - pass, 4.21 us
-     - pass, 2.97 us
+     - pass, 3.93 us
    * - locked_edge_noise
      - 10,000 locked cycles with 20 ps rms of fb edge noise: hold never set, lock never falls
-     - pass, largest error 104 ps
-     - pass, largest error 112 ps
+     - pass, largest error 91 ps
    * - reference_dropout
      - 5 us without reference in lock: hold set, lock low, ref_lost set, relock
      - pass, 0.76 us
-     - pass, 1.00 us
    * - arm_loss_of_lock
-     - DIV changed from 22 to 24 in lock: lock_lost set, arm low in every search cycle, hold never set, lock again
-     - pass
-     - pass
+     - A 13% step of the oscillator in lock: lock_lost set, ref_lost clear, arm low in every search cycle, hold never set, lock again
+     - pass, 5.52 us
    * - arm_repeated_holds
      - Two 5 us gaps 12 cycles apart: arm high from the first hold to relock, no search
-     - pass, 0.92 us
-     - pass, 1.16 us
+     - pass, 0.76 us
    * - arm_relock_timer
      - 5 us gaps 12 cycles apart until a search starts: search 64 returned cycles after the first hold, arm low in it
-     - pass, 64 cycles
      - pass, 64 cycles
    * - ferr_plus_25pct, ferr_minus_25pct
      - FERR at ±5% and ±25% frequency error
      - +51 and +127, -51 and -128
-     - the same
    * - register_writes
      - DIV = 15, 29 and 255 and BAND = 8 refused and flagged, old values kept, and a new search after enable is cleared and set again
-     - pass
      - pass
    * - duty_flags
      - duty_lo and duty_hi pulses stick in DUTY and clear one at a time on a written one, and CTRL.duty_en drives duty_en
      - pass
-     - pass
 
-With the tt fit, the search at N = 16 keeps band 0, whose preset frequency is 489 MHz, 22% above the target. cal_fail is set although the loop locks, because the count is more than 2 edges from 16. The fit's band 0 curve ends at 454 MHz, so the model reaches 400 MHz only by extrapolating it.
+The model bench calls ``logicbench.run_scenarios`` with its own fitted parameters. It runs cold starts at every N from 16 to 28 on the fitted curves, and at N = 16, 22 and 28 with the band curves scaled so that N f_ref lies 30% and 70% of the way (in log frequency) from one band centre to the next, which gives residuals of both signs, and one relock at each N. Each cold start there must also show an 80-cycle search and cal_fail clear, or the bench stops.
 
-Every case also checks that arm and pump_en are low and preset is high in every search cycle. The planted bug ``tests/faults/ferr_wraps.patch`` makes FERR wrap instead of saturating, and both FERR cases then read 0 at ±25%.
+Two planted bugs aim at the logic bench. ``tests/faults/ferr_wraps.patch`` makes FERR wrap instead of saturating, and both FERR cases then read 0 at ±25%. ``tests/faults/div_write_no_restart.patch`` stops an accepted DIV write from restarting the sequence, and the five DIV write cases then fail (logic bench on a patched copy of commit 24db757).
 
 4. Loop parameters
 ==================
@@ -421,7 +436,7 @@ The jitter estimate integrates the phase noise of every source, shaped by the mo
 5.5 Monitors
 ------------
 
-FERR counts divider edges over 1024 reference cycles and reads the count less 1024, saturating at -128 and +127. The controller in Icarus, driven by the model's oscillator with its controls held, gave exactly that count at every point from -30% to +30% at N = 16 and 28, and saturates from 12.5% either side. Three points from the extracted ring and the transistor divider at tt, N = 28 (bench ferr, ``make ferr``, four reference cycles scaled to 1024), gave the figures in the following table.
+FERR counts divider edges over 1024 reference cycles and reads the count less 1024, saturating at -128 and +127. The controller in Icarus, driven by the model's oscillator with its controls held, gave exactly that count at every point from -30% to +30% at N = 16 and 28, and saturates from 12.5% either side. Three points from the extracted ring and the transistor divider at tt, N = 28 (bench ferr, ``make ferr``, four reference cycles scaled to 1024), gave the figures in the following table. The sweep and the three points were run by ``make ferr`` on commit 29fe581 and recorded by commit b4cd721 (``doc/ferr_table.txt``).
 
 .. list-table::
    :header-rows: 1

@@ -187,7 +187,7 @@ The smaller points were handled as follows. pump_en, div_rst and clear reach the
 4. Review of the revised loop plan
 ==================================
 
-The revised loop plan (the ring's tails following VBP, new band placement, preset and gains) was given with the specification to a reviewer who had no part in it, who worked concrete cases at the worst corner by hand and in a sampled loop, with two short operating-point runs on kit devices. The plan was then changed as given in the following table.
+The revised loop plan (the ring's tails following VBP, new band placement, preset and gains) was reviewed apart from its design, against the specification alone. Concrete cases at the worst corner were worked with hand arithmetic and in a sampled loop, with two short operating-point runs on kit devices. The plan was then changed as given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -338,3 +338,59 @@ The runs that cover the cases above, and their results, are given in the followi
    * - Drawn ring
      - ringosc, tt ss ff (signoff/ring.toml)
      - drc, lvs and pex pass, and band 7 of the extracted ring reaches 1052, 892 and 1342 MHz, 0.77 to 0.79 of the schematic (commit 6da7298).
+
+6. Review of the drawn-ring loop
+================================
+
+The design with the drawn ring was read as a whole, with DC sweeps of the bias and the extracted ring at the slow corner's hot and cold ends, a rerun of the whole transistor loop at tt and a mutated copy of the controller put through the logic bench. The controller's findings, their fixes and the cases that cover them are given in the following table. The findings on the bias core, the ring and the loop bench (S-1 to S-7) are not covered in this table yet, and the rows they affect stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - S-8
+     - The fb counter runs on while the reference is missing, and the first cycle after a 5 us gap adds the gap's edges modulo 32 to the search step, so the search keeps the wrong band (band 0 for band 1 at N = 22).
+     - high
+     - A step is restarted when one reference cycle counts more than 4 fb edges or when the fb domain's stall flag (16 fb edges with no change of a reference-domain Gray tick) is seen.
+     - Logic bench cases search_dropout at N = 16, 22 and 28 and each of the four steps, search_gap_wraps_low, search_gap_short, search_live_fastest_fb and search_live_slowest_fb, and the 80-cycle search checked in every cold start.
+     - Yes
+   * - S-9
+     - A DIV write after the search has started leaves it running on counts taken at the old ratio (band 3 kept for band 0 at N = 16).
+     - high
+     - An accepted DIV write outside RESET restarts the sequence. The rule is in the datasheet's control section.
+     - Logic bench cases divide_write_search_step0 to step3 and divide_write_in_lock, and the planted bug tests/faults/div_write_no_restart.patch.
+     - Yes
+   * - S-10
+     - cal_fail is set on good locks, and a copy with cal_fail forced high, restart tied low and the sticky flags never cleared passes every case of the bench.
+     - high
+     - cal_fail is set only when the kept band does not lock within the 256-cycle acquisition, and cleared when lock rises. Cases for restart, cal_fail, the sticky flags and STATUS over the port.
+     - Logic bench cases cold_start at N = 16, 22 and 28 on the nominal fit and the tt, ss and ff fits, calibration_out_of_reach, restart_in each of the seven states, sticky_lock_lost, sticky_ref_lost, duty_flags and status_over_port.
+     - Yes
+
+The runs that cover these cases are given in the following table. Each ran the logic bench (``python3 -m sbpll.logicbench logic``, no corners, model figures) on commit 24db757, on that commit's controller or on a scratch copy of it named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - Case
+     - Run
+     - Result
+   * - S-8
+     - logic, commit 24db757
+     - Every gap case keeps the band of the undisturbed search (band 0, 1 and 3 at N = 16, 22 and 28, band 7 on the clean fb 10% below the reference) and locks with cal_fail clear. The search takes exactly 80 cycles with a clean fb at 83.9 and 7 MHz.
+   * - S-8
+     - logic, controller of commit 7f1691c
+     - search_dropout fails at N = 16 step 3, N = 22 step 2 and N = 28 steps 1 and 2, and both direct gap cases keep band 5 for band 7. A copy without the stall flag fails search_gap_wraps_low alone, and one without the count limit fails search_gap_short alone.
+   * - S-9
+     - logic, commit 24db757 and the planted bug
+     - After a DIV write in any step the search runs 80 cycles and keeps band 0, the band of a search at N = 16. With the planted bug the five DIV write cases fail, and with the controller of commit 7f1691c they fail too.
+   * - S-10
+     - logic, commit 24db757 and a scratch mutation
+     - All 64 cases pass. cal_fail is clear after every cold start (N = 16, 22 and 28 on four fits) and set after the 256-cycle acquisition of the out-of-reach target, where it stays while the search runs again. The copy with cal_fail forced high, restart tied low and lock_lost and ref_lost never cleared fails 39 cases.

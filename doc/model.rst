@@ -7,11 +7,11 @@ sbpll sampled loop model
 
 The model (``sbpll/model.py``) advances the loop one reference period at a time. Its state is VCTRL on C1, the kick v on VBP, the divider's count of VCO cycles, the tri-state PFD's two latches and the lock detector's flags. Inside a period the state is integrated in steps of 1 ns, or a quarter of the VBP pole while a pump runs or the kick decays, and events are taken in time order.
 
-The ring runs at
+The ring runs at::
 
     f = f_band(VCTRL) + kvbp(VCTRL) v, held at zero where the kick stops it
 
-where f_band is a monotone cubic through the band's measured points and kvbp is the frequency change per volt of VBP alone. While DN alone is on, cp1 and cp2 raise VCTRL and VBP, and while UP alone is on they lower them:
+where f_band is a monotone cubic through the band's measured points and kvbp is the frequency change per volt of VBP alone. While DN alone is on, cp1 and cp2 raise VCTRL and VBP, and while UP alone is on they lower them::
 
     C1 dVCTRL/dt = ±x ID(VCTRL) + I_leak
     tau_VBP dv/dt = -v ± y ID(VCTRL) R(VCTRL)
@@ -20,7 +20,7 @@ The divider gives an fb edge a fixed delay after each count of N cycles. The PFD
 
 The controls of a period act just after its reference edge, so a PFD enabled on an edge does not see that edge. A released divider gives its first fb edge N VCO cycles and the divider delay after the release, and preset forces VCTRL to the preset tap.
 
-The linear analysis takes the gains at the lock point of a band and N:
+The linear analysis takes the gains at the lock point of a band and N::
 
     a = |kvbp| y ID R / f        b = |dF/dVCTRL| x ID / (C1 f f_ref)        f = N f_ref
     L(z) = a/(z-1) - a p/(z-p) + b z/(z-1)^2,    p = exp(-1 / (f_ref tau_VBP))
