@@ -344,7 +344,7 @@ The bench runs on the nominal fit (``tests/cases/model_nominal.json``, fitted at
      - duty_lo and duty_hi pulses stick in DUTY and clear one at a time on a written one, and CTRL.duty_en drives duty_en
      - pass
 
-The model bench calls ``logicbench.run_scenarios`` with its own fitted parameters. It runs cold starts at every N from 16 to 28 on the fitted curves, and at N = 16, 22 and 28 with the band curves scaled so that N f_ref lies 30% and 70% of the way (in log frequency) from one band centre to the next, which gives residuals of both signs, and one relock at each N. Each cold start there must also show an 80-cycle search and cal_fail clear, or the bench stops.
+The model bench calls ``logicbench.run_scenarios`` with its own fitted parameters. It runs cold starts at every N from 16 to 28 on the fitted curves, and at N = 16, 22 and 28 with the band curves scaled so that N f_ref lies 30% and 70% of the way (in log frequency) from one band centre to the next, which gives residuals of both signs, and one relock at each N. Each cold start there must also show an 80-cycle search and cal_fail clear, or the bench stops. On the controller of commit 24db757 the model bench (``signoff sim signoff/sbpll.toml model`` at tt, ss and ff, extracted ring) gave cold starts of 7.65, 7.45 and 7.01 us and relocks of 0.80, 0.88 and 0.76 us, as on the controller before it.
 
 Two planted bugs aim at the logic bench. ``tests/faults/ferr_wraps.patch`` makes FERR wrap instead of saturating, and both FERR cases then read 0 at ±25%. ``tests/faults/div_write_no_restart.patch`` stops an accepted DIV write from restarting the sequence, and the five DIV write cases then fail (logic bench on a patched copy of commit 24db757).
 
