@@ -90,6 +90,51 @@ def bench_deck(name):
     return path.read_text()
 
 
+# the corner's header sets these for every deck
+HEADER_PARAMETERS = frozenset({"vdd"})
+
+
+def deck_parameters(text):
+    """Parameters that a deck's expressions use and that its own .param lines leave unset."""
+    netlist = re.sub(r"(?ims)^\s*\.control\b.*?^\s*\.endc\b", "", text)
+    lines = [line.split("$")[0] for line in netlist.splitlines() if not line.lstrip().startswith("*")]
+    defined, statement = set(), None
+    for line in lines:
+        words = line.split(maxsplit=1)
+        if words and words[0] != "+":
+            statement = words[0].lower()
+        if statement == ".param":
+            defined.update(re.findall(r"(\w+)\s*=", re.sub(r"\{[^{}]*\}", "", line)))
+    used = set()
+    for expression in re.findall(r"\{([^{}]*)\}", "\n".join(lines)):
+        used.update(re.findall(r"(?<![\w.])([A-Za-z_]\w*)\b(?!\s*\()", expression))
+    return used - defined - HEADER_PARAMETERS
+
+
+def setup_text(setting, parameters, lines=()):
+    """Models, cells and the deck's .param values, as the side file that a bench deck includes."""
+    text = [f".include {setting.header}", f".include {setting.netlist}", *lines]
+    if parameters:
+        text.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
+    return "\n".join(text) + "\n"
+
+
+def bench_task(name, setting, parameters, folder, run_name=None):
+    """A deck under benches/ with its setup file, as a task of run_many.
+
+    The parameters must be exactly those that the deck leaves to its setup file,
+    so a deck and its script that drift apart fail before ngspice starts.
+    """
+    deck = bench_deck(name)
+    needed = deck_parameters(deck)
+    missing, unused = sorted(needed - set(parameters)), sorted(set(parameters) - needed)
+    if missing:
+        raise MeasurementError(f"{name}.sp needs {', '.join(missing)}, which the bench leaves unset")
+    if unused:
+        raise MeasurementError(f"{name}.sp does not use {', '.join(unused)}")
+    return deck, folder, run_name or name, {f"{name}_setup.spice": setup_text(setting, parameters)}
+
+
 def start(deck_text, folder, name, files=None):
     """Write the deck and its side files into the folder and start ngspice on it."""
     folder.mkdir(parents=True, exist_ok=True)

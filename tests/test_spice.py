@@ -2,6 +2,10 @@
 # test_spice.py  Netlists handed over by signoff, and runs side by side
 # =============================================================================
 
+import math
+import re
+import types
+
 import pytest
 
 from sbpll.edges import MeasurementError
@@ -52,3 +56,61 @@ def test_decks_sharing_a_folder_all_read_the_init_file(tmp_path):
               tmp_path, f"deck{index}") for index in range(6)]
     results = spice.run_many(decks, 6)
     assert all("Compatibility modes selected: hs a" in result.log for result in results)
+
+
+# -----------------------------------------------------------------------------
+# Bench decks and their setup files
+# -----------------------------------------------------------------------------
+
+DECK = """* test deck
+.include test_setup.spice
+.param bit0={band-2*floor(band/2)} half={vdd/2}
++ late={tref+100p}
+.csparam supply={vdd} span={tstop-tref}
+v1 a 0 pulse(0 {vdd} {tref} 1e-9 1e-9 {width} {2*width})
+* {commented} out
+r1 a 0 1k $ {after} the line
+.control
+wrdata out{$index}.txt v(a)
+.endc
+.end
+"""
+
+
+def test_deck_parameters_are_those_its_expressions_leave_unset():
+    assert spice.deck_parameters(DECK) == {"band", "tref", "tstop", "width"}
+
+
+def test_bench_task_fills_the_setup_file(tmp_path, monkeypatch):
+    (tmp_path / "test.sp").write_text(DECK)
+    monkeypatch.setattr(spice, "BENCHES", tmp_path)
+    setting = types.SimpleNamespace(header="/corner/header.spice", netlist="/corner/cells.spice")
+    parameters = {"band": 5, "tref": "3n", "tstop": "40n", "width": 2e-9}
+    deck, folder, name, files = spice.bench_task("test", setting, parameters, tmp_path / "run")
+    assert (deck, folder, name) == (DECK, tmp_path / "run", "test")
+    assert files == {"test_setup.spice": ".include /corner/header.spice\n.include /corner/cells.spice\n"
+                                         ".param band=5 tref=3n tstop=40n width=2e-09\n"}
+    assert spice.bench_task("test", setting, parameters, tmp_path, "run3")[2] == "run3"
+
+
+def test_bench_task_refuses_a_missing_or_unused_parameter(tmp_path, monkeypatch):
+    (tmp_path / "test.sp").write_text(DECK)
+    monkeypatch.setattr(spice, "BENCHES", tmp_path)
+    setting = types.SimpleNamespace(header="h", netlist="n")
+    parameters = {"band": 5, "tref": "3n", "tstop": "40n", "width": 2e-9}
+    with pytest.raises(MeasurementError, match="needs tstop"):
+        spice.bench_task("test", setting, {key: value for key, value in parameters.items() if key != "tstop"}, tmp_path)
+    with pytest.raises(MeasurementError, match="does not use vdd"):
+        spice.bench_task("test", setting, dict(parameters, vdd=1.8), tmp_path)
+    with pytest.raises(MeasurementError, match="does not exist"):
+        spice.bench_task("absent", setting, parameters, tmp_path)
+
+
+@pytest.mark.parametrize("name", ["fit_bias", "fit_oscillator", "fit_stop", "kick_bias", "kick_ring", "loopgain"])
+def test_band_bits_of_a_deck_follow_the_code(name):
+    lines = [line for line in spice.bench_deck(name).splitlines() if line.startswith(".param bit0=")]
+    assert len(lines) == 1
+    expressions = dict(re.findall(r"(\w+)=\{([^{}]*)\}", lines[0]))
+    for band in range(8):
+        bits = [eval(expressions[f"bit{bit}"], {"floor": math.floor, "band": band}) for bit in range(3)]
+        assert bits == [band & 1, band >> 1 & 1, band >> 2 & 1]

@@ -1,0 +1,58 @@
+# =============================================================================
+# conftest.py  Shared fixtures for building bench decks
+# =============================================================================
+
+import re
+from types import SimpleNamespace
+
+import pytest
+
+from sbpll import spice
+from sbpll.edges import MeasurementError
+
+
+@pytest.fixture
+def setting(tmp_path):
+    """A corner as signoff hands it over, enough to build decks without running them."""
+    return SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path / "runs",
+                           vdd=1.8, corner="tt")
+
+
+def setup_values(text):
+    """The .param values of a setup file, by name."""
+    lines = [line for line in text.splitlines() if line.startswith(".param ")]
+    assert len(lines) <= 1
+    return dict(re.findall(r"(\w+)=(\S+)", lines[0])) if lines else {}
+
+
+@pytest.fixture
+def filled(setting, tmp_path, monkeypatch):
+    """Check that a bench's task fills exactly the parameters that its deck leaves unset.
+
+    build() must return the task. The deck is then given one more parameter, which the
+    task must refuse, and each of its own parameters left out must fail too.
+    """
+    def check(build, name):
+        deck, folder, _, files = build()
+        assert deck == spice.bench_deck(name)
+        assert f".include {name}_setup.spice" in deck
+        setup = files[f"{name}_setup.spice"]
+        assert setup.startswith(f".include {setting.header}\n.include {setting.netlist}\n")
+        values = setup_values(setup)
+        assert set(values) == spice.deck_parameters(deck)
+
+        for left_out in values:
+            with pytest.raises(MeasurementError, match=left_out):
+                spice.bench_task(name, setting, {key: value for key, value in values.items() if key != left_out}, folder)
+
+        benches = tmp_path / "benches"
+        benches.mkdir(exist_ok=True)
+        (benches / f"{name}.sp").write_text(deck.replace(f".include {name}_setup.spice",
+                                                         f".include {name}_setup.spice\n.param spare={{spare_value}}"))
+        with monkeypatch.context() as patch:
+            patch.setattr(spice, "BENCHES", benches)
+            with pytest.raises(MeasurementError, match="spare_value"):
+                build()
+        return values
+
+    return check
