@@ -64,65 +64,16 @@ def worst_margin(margins):
 # Decks
 # -----------------------------------------------------------------------------
 
-def band_sources(band, vdd):
-    return "\n".join(f"vbit{bit} bit{bit} 0 {vdd if band >> bit & 1 else 0}\nrbit{bit} bit{bit} band{bit} 1k"
-                     for bit in range(3))
-
-
-def pump_sources(vdd, down):
-    up, upb = 0, vdd
-    dn, dnb = (vdd, 0) if down else (0, vdd)
-    return "\n".join(f"v{name} {name}_src 0 {level}\nr{name} {name}_src {name} 1k"
-                     for name, level in (("up", up), ("upb", upb), ("dn", dn), ("dnb", dnb)))
-
-
-def bias_deck(setting, band, vctrl, down):
+def bias_task(setting, band, vctrl, down):
     """VCTRL held, biasgen and vbuf with both pumps, cp2's DN on or off, read at dc."""
-    vdd = setting.vdd
-    return f"""* bias at one vctrl with the pumps idle or cp2 down
-.include {setting.header}
-.include {setting.netlist}
-vdd vdd 0 {vdd}
-{band_sources(band, vdd)}
-vctrl vctrl 0 {vctrl}
-{pump_sources(vdd, down)}
-xbias vdd 0 vctrl vbn band0 band1 band2 biasgen
-xbuf vdd 0 vctrl vbn vbp band0 band1 band2 vbuf
-xring vdd 0 vbn vbp band0 band1 band2 outp outn ring
-xcp1 vdd 0 up upb dn dnb vbn vctrl vctrl band0 band1 band2 cp1
-xcp2 vdd 0 up upb dn dnb vbn vctrl vbp band0 band1 band2 cp2
-.control
-op
-print v(vbn) v(vbp)
-.endc
-.end
-"""
+    return spice.bench_task("kick_bias", setting, {"band": band, "vctrl": vctrl, "down": int(down)},
+                            setting.folder / "bias", "bias")
 
 
-def ring_deck(setting, band, vbn, vbp):
+def ring_task(setting, band, vbn, vbp):
     """The ring and d2s with VBN and VBP held by sources."""
-    vdd = setting.vdd
-    return f"""* ring and d2s with vbn and vbp held
-.include {setting.header}
-.include {setting.netlist}
-vdd vdd 0 {vdd}
-{band_sources(band, vdd)}
-vbn vbn_src 0 {vbn}
-rbn vbn_src vbn 100
-vbp vbp_src 0 {vbp}
-rbp vbp_src vbp 100
-xring vdd 0 vbn vbp band0 band1 band2 outp outn ring
-xd2s vdd 0 outp outn clk d2s
-cclk clk 0 20f
-ikick 0 xring.o1p pulse(0 200u 0.1n 50p 50p 0.3n 1)
-.option method=trap
-.tran 5p {RUN_NS}n 0 20p
-.control
-run
-wrdata ring.txt v(clk)
-.endc
-.end
-"""
+    return spice.bench_task("kick_ring", setting, {"band": band, "vbn": vbn, "vbp": vbp, "tstop": f"{RUN_NS}n"},
+                            setting.folder / "ring", "ring")
 
 
 def parse_bias(text):
@@ -135,13 +86,13 @@ def parse_bias(text):
 # -----------------------------------------------------------------------------
 
 def bias(setting, band, vctrl, down=False):
-    text = spice.run(bias_deck(setting, band, vctrl, down), setting.folder / "bias", "bias")
-    return parse_bias(text)
+    deck, folder, name, files = bias_task(setting, band, vctrl, down)
+    return parse_bias(spice.run(deck, folder, name, files))
 
 
 def ring_frequency(setting, band, vbn, vbp):
-    folder = setting.folder / "ring"
-    spice.run(ring_deck(setting, band, vbn, vbp), folder, "ring")
+    deck, folder, name, files = ring_task(setting, band, vbn, vbp)
+    spice.run(deck, folder, name, files)
     data = read_table(folder / "ring.txt", 2)
     return clock_frequency(data[:, 0], data[:, 1], setting.vdd / 2, RUN_NS * 1e-9 / 4)
 

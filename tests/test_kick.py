@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from sbpll.edges import MeasurementError
+from sbpll import kick
 from sbpll.kick import clock_frequency, lowest_target, parse_bias, worst_margin
 
 
@@ -93,3 +94,18 @@ def test_missing_bias_value_fails():
 def test_garbled_bias_value_fails():
     with pytest.raises(MeasurementError):
         parse_bias("v(vbn) = 8.41e-01\nv(vbp) = nan?\n")
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def test_bias_deck_is_filled(setting, filled):
+    values = filled(lambda: kick.bias_task(setting, 6, 0.7125, True), "kick_bias")
+    assert values == {"band": "6", "vctrl": "0.7125", "down": "1"}
+    assert filled(lambda: kick.bias_task(setting, 6, 0.7125, False), "kick_bias")["down"] == "0"
+
+
+def test_ring_deck_is_filled(setting, filled):
+    values = filled(lambda: kick.ring_task(setting, 3, 0.61, 1.02), "kick_ring")
+    assert values == {"band": "3", "vbn": "0.61", "vbp": "1.02", "tstop": "40.0n"}
