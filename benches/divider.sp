@@ -4,10 +4,14 @@
 * divider.sp  Count, first edge and power of the feedback divider
 * =============================================================================
 
-* The test frequency is 1.3 times band 7's top, which the divider command
-* measures first at the same corner and sets as band7_top. The low pass at
-* 300 MHz checks the dynamic nodes and gives each N its clock-to-fb delay,
-* against which the fast pass is counted.
+* divider_setup.spice includes the models and cells and sets the .param
+* value band7_top, band 7's top frequency, which the divider command measures
+* first at the same corner. The test frequency is 1.3 times band 7's top. The
+* low pass at 300 MHz checks the dynamic nodes and gives each N its
+* clock-to-fb delay, against which the fast pass is counted.
+
+.include divider_setup.spice
+
 .param ftest = {1.3*band7_top}
 .param flow  = 300e6
 .param phase = 0

@@ -11,7 +11,6 @@ from .edges import MeasurementError, read_table
 from .tuning import VCTRL_LOW, VCTRL_TOP_MARGIN, TuningError, frequency
 
 POINTS = 6
-DECK = spice.ROOT / "benches" / "divider.sp"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 PASSED_ON = ("f_test_mhz", "f_low_mhz", "miscounts", "miscounts_low", "delay_ps", "power_uw", "duty_pct",
              "release_spread_periods")
@@ -22,41 +21,10 @@ REQUIRED = ("f_test_mhz", "miscounts", "miscounts_low")
 # Band 7's top on the oscillator core
 # -----------------------------------------------------------------------------
 
-def band7_deck(setting):
-    vdd = setting.vdd
-    return f"""* band 7's tuning points of the oscillator core
-.include {setting.header}
-.include {setting.netlist}
-.param vc = {VCTRL_LOW}
-vdd      vdd      0        {vdd}
-vctl     vctl_src 0        {{vc}}
-rctl     vctl_src vctrl    1k
-rbit0    vdd      band0    1k
-rbit1    vdd      band1    1k
-rbit2    vdd      band2    1k
-xbias    vdd 0 vctrl vbn band0 band1 band2                   biasgen
-xvbuf    vdd 0 vctrl vbn vbp band0 band1 band2               vbuf
-xring    vdd 0 vbn vbp band0 band1 band2 outp outn           ring
-xd2s     vdd 0 outp outn clk                                 d2s
-xdivin   clk 0 0 vdd vdd clkb                                sky130_fd_sc_hd__inv_2
-cw_clk   clk      0        6f
-.ic v(outp)={vdd} v(outn)={{vc}} v(vctrl)={{vc}}
-.options method=trap
-.control
-set wr_singlescale
-let k = 0
-while k < {POINTS}
-  let v = {VCTRL_LOW} + k*{(vdd - VCTRL_TOP_MARGIN - VCTRL_LOW) / (POINTS - 1)}
-  alterparam vc = $&v
-  reset
-  tran 20p 12n 0 20p
-  set index = $&k
-  wrdata band7_p{{$index}}.txt v(outp)-v(outn) v(clk)
-  let k = k + 1
-end
-.endc
-.end
-"""
+def band7_task(setting):
+    step = (setting.vdd - VCTRL_TOP_MARGIN - VCTRL_LOW) / (POINTS - 1)
+    return spice.bench_task("divider_band7", setting, {"vc_low": VCTRL_LOW, "vc_step": step, "points": POINTS},
+                            setting.folder / "band7", "band7")
 
 
 def band7_top(folder, vdd, points=None):
@@ -91,16 +59,11 @@ def figures(text):
 # Divider deck at the measured test frequency
 # -----------------------------------------------------------------------------
 
-def divider_deck(setting, band7_top_hz, template=None):
-    """The divider bench with the includes of this corner and band 7's top set."""
-    text = DECK.read_text() if template is None else template
+def divider_task(setting, band7_top_hz):
+    """The divider bench with band 7's top of this corner set."""
     if band7_top_hz <= 0 or not math.isfinite(band7_top_hz):
         raise MeasurementError(f"band 7's top of {band7_top_hz} Hz gives no test frequency")
-    if text.count("{1.3*band7_top}") != 1:
-        raise MeasurementError("the divider deck does not set ftest from band7_top exactly once")
-    title, _, body = text.partition("\n")
-    return (f"{title}\n.include {setting.header}\n.include {setting.netlist}\n"
-            f".param band7_top = {band7_top_hz:.6g}\n{body}")
+    return spice.bench_task("divider", setting, {"band7_top": f"{band7_top_hz:.6g}"}, setting.folder / "divider")
 
 
 def report(top_hz, printed):
@@ -121,9 +84,9 @@ def report(top_hz, printed):
 def main(arguments=None):
     try:
         setting = spice.Setting()
-        spice.run(band7_deck(setting), setting.folder / "band7", "band7")
+        spice.run(*band7_task(setting))
         top = band7_top(setting.folder / "band7", setting.vdd)
-        text = spice.run(divider_deck(setting, top), setting.folder / "divider", "divider")
+        text = spice.run(*divider_task(setting, top))
         printed = figures(text)
     except (MeasurementError, TuningError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)

@@ -56,3 +56,11 @@ def filled(setting, tmp_path, monkeypatch):
         return values
 
     return check
+
+
+@pytest.fixture
+def stub_setting(tmp_path):
+    """A corner whose cells are resistive stand-ins, so that a deck's control lines can run in a second."""
+    cases = spice.ROOT / "tests" / "cases"
+    return SimpleNamespace(header=cases / "stub_header.spice", netlist=cases / "stub_cells.spice",
+                           folder=tmp_path / "runs", vdd=1.8, corner="tt")

@@ -5,15 +5,11 @@
 import numpy as np
 import pytest
 
-from sbpll.divider import band7_top, divider_deck, figures, report
-from sbpll.edges import MeasurementError
+from sbpll.divider import band7_task, band7_top, divider_task, figures, report
+from sbpll import spice
+from sbpll.edges import MeasurementError, read_table
 
 VDD = 1.8
-
-
-class Corner:
-    header = "/runs/tt/header.spice"
-    netlist = "/runs/tt/cells.spice"
 
 
 LOG = """
@@ -110,24 +106,29 @@ def test_a_missing_or_garbled_band_7_table_fails(tmp_path):
 # Deck
 # -----------------------------------------------------------------------------
 
-def test_deck_gets_the_corner_includes_and_band_7s_top():
-    template = "* divider test\n.param ftest = {1.3*band7_top}\n.end\n"
-    deck = divider_deck(Corner(), 1.56842e9, template).splitlines()
-    assert deck[0] == "* divider test"
-    assert deck[1:4] == [".include /runs/tt/header.spice", ".include /runs/tt/cells.spice",
-                         ".param band7_top = 1.56842e+09"]
+def test_divider_deck_is_filled_with_band_7s_top(setting, filled):
+    values = filled(lambda: divider_task(setting, 1.56842e9), "divider")
+    assert values == {"band7_top": "1.56842e+09"}
 
 
-def test_a_deck_that_does_not_use_band_7s_top_fails():
-    with pytest.raises(MeasurementError, match="exactly once"):
-        divider_deck(Corner(), 1.5e9, "* divider test\n.param ftest = 2.1e9\n.end\n")
+def test_a_dead_band_7_gives_no_test_frequency(setting):
+    for top in (0.0, -1e9, float("nan")):
+        with pytest.raises(MeasurementError, match="no test frequency"):
+            divider_task(setting, top)
 
 
-def test_a_dead_band_7_gives_no_test_frequency():
-    with pytest.raises(MeasurementError, match="no test frequency"):
-        divider_deck(Corner(), 0.0, "* divider test\n.param ftest = {1.3*band7_top}\n.end\n")
+def test_band_7_deck_is_filled(setting, filled):
+    values = filled(lambda: band7_task(setting), "divider_band7")
+    # six points from 0.45 V to 1.05 V at 1.8 V
+    assert values["points"] == "6"
+    assert float(values["vc_low"]) == pytest.approx(0.45)
+    assert float(values["vc_step"]) == pytest.approx(0.12)
 
 
-def test_the_project_deck_takes_band_7s_top():
-    deck = divider_deck(Corner(), 1.5e9)
-    assert ".param band7_top = 1.5e+09" in deck
+def test_band_7_deck_runs_each_vctrl_point(stub_setting):
+    # the stub ring's differential output follows VCTRL
+    spice.run(*band7_task(stub_setting))
+    for index in range(6):
+        data = read_table(stub_setting.folder / "band7" / f"band7_p{index}.txt", 3)
+        assert data[-1, 1] == pytest.approx(0.45 + 0.12 * index, abs=1e-6)
+    assert not (stub_setting.folder / "band7" / "band7_p6.txt").exists()
