@@ -35,63 +35,9 @@ def effective_cb(b, x, divide, c1):
     return b * c1 / (x * divide)
 
 
-def band_sources(band, vdd):
-    return "\n".join(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
-
-
-def gain_deck(setting, point):
-    vdd, band = setting.vdd, point["band"]
-    bits = " ".join(f"band{bit}" for bit in range(3))
-    return f"""* pump currents, C1 and the 1/gm resistance at the operating point
-.include {setting.header}
-.include {setting.netlist}
-vdd vdd 0 {vdd}
-{band_sources(band, vdd)}
-vctrl vctrl 0 {point['vctrl']}
-
-* bias, and the ring at rest as the load of VBP
-xbiasgen vdd 0 vctrl vbn {bits} biasgen
-xvbuf vdd 0 vctrl vbn vbp {bits} vbuf
-xring vdd 0 vbn vbp {bits} outp outn ring
-
-* pumps with UP on, each output held where the loop holds it
-vup up_in 0 {vdd}
-vdn dn_in 0 0
-xupb up_in 0 0 vdd vdd upb sky130_fd_sc_hd__inv_2
-xup  upb   0 0 vdd vdd up  sky130_fd_sc_hd__inv_2
-xdnb dn_in 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_2
-xdn  dnb   0 0 vdd vdd dn  sky130_fd_sc_hd__inv_2
-xcp1 vdd 0 up upb dn dnb vbn vctrl out1 {bits} cp1
-xcp2 vdd 0 up upb dn dnb vbn vctrl out2 {bits} cp2
-vout1 out1 vctrl 0
-vout2 out2 0 {point['vbp']}
-
-* C1 alone, and the VBP node driven by a test current
-xlpf vdd 0 c1_node 0 lpf
-vc1 c1_node 0 dc {point['vctrl']} ac 1
-itest 0 vbp dc 0 ac 1
-
-.control
-op
-let icp1_up = i(vout1)
-let icp2_up = i(vout2)
-print icp1_up
-print icp2_up
-alter vup dc=0
-alter vdn dc={vdd}
-op
-let icp1_dn = i(vout1)
-let icp2_dn = i(vout2)
-print icp1_dn
-print icp2_dn
-ac lin 1 {AC_HZ} {AC_HZ}
-let c1 = abs(imag(i(vc1)))/(2*pi*{AC_HZ})
-let r = abs(v(vbp))
-print c1
-print r
-.endc
-.end
-"""
+def gain_task(setting, point):
+    parameters = {"band": point["band"], "vctrl": point["vctrl"], "vbp": point["vbp"], "ac_hz": AC_HZ}
+    return spice.bench_task("loopgain", setting, parameters, setting.folder / "gain", "gain")
 
 
 def main():
@@ -104,7 +50,7 @@ def main():
         if None in kicked:
             raise MeasurementError("the oscillator stops under the test current into VBP")
         proportional = (kicked[1]["f"] - kicked[0]["f"]) / (2 * KICK_A)
-        text = spice.run(gain_deck(setting, point), setting.folder / "gain", "gain")
+        text = spice.run(*gain_task(setting, point))
         values = parse(text, ("icp1_up", "icp1_dn", "icp2_up", "icp2_dn", "c1", "r"))
         # ngspice gives a source's current flowing in at its positive node, so a
         # pump that sinks from its output draws a negative current there

@@ -94,11 +94,22 @@ def test_core_refuses_an_unknown_block():
         loop.core_text(("nokit",))
 
 
-def test_band_sources_follow_the_code():
-    text = loopgain.band_sources(6, 1.8)
-    assert "vband0 band0 0 0" in text
-    assert "vband1 band1 0 1.8" in text
-    assert "vband2 band2 0 1.8" in text
+def test_gain_deck_is_filled(setting, filled):
+    point = {"band": 6, "vctrl": 0.7125, "vbp": 1.0375, "f": 560e6}
+    values = filled(lambda: loopgain.gain_task(setting, point), "loopgain")
+    assert values == {"band": "6", "vctrl": "0.7125", "vbp": "1.0375", "ac_hz": "1000000.0"}
+
+
+def test_gain_deck_reads_both_pumps_both_ways_c1_and_r(stub_setting):
+    # each stub pump sinks 10 uA with UP on and sources it with DN on, C1 is 20 pF and
+    # VBP sees 8 kohm over 1 + band
+    point = {"band": 6, "vctrl": 0.7125, "vbp": 1.0375}
+    values = spice.parse(spice.run(*loopgain.gain_task(stub_setting, point)),
+                         ("icp1_up", "icp1_dn", "icp2_up", "icp2_dn", "c1", "r"))
+    assert values["icp1_up"] == pytest.approx(-10e-6) and values["icp2_up"] == pytest.approx(-10e-6)
+    assert values["icp1_dn"] == pytest.approx(10e-6) and values["icp2_dn"] == pytest.approx(10e-6)
+    assert values["c1"] == pytest.approx(20e-12, rel=1e-3)
+    assert values["r"] == pytest.approx(8000 / 7, rel=1e-4)
 
 
 def test_setting_needs_signoff_environment(tmp_path):
