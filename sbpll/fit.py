@@ -36,10 +36,7 @@ RAMP_V_PER_NS    = 0.008
 RAMP_TOP_MARGIN  = 0.45
 STOP_HZ          = kick.LEAST_EDGES / (kick.RUN_NS * 0.75 * 1e-9)
 
-# edge timing decks
-EDGE_PS          = 100
-SOURCE_OHM       = 50
-FB_AFTER_REF_NS  = 1.0
+# divider deck
 DIVIDER_HZ       = 700e6
 DIVIDER_N        = 16
 
@@ -55,34 +52,20 @@ def band_bits(band):
     return [band >> bit & 1 for bit in range(3)]
 
 
-def band_loop(body, bands, grid, vdd):
-    """Control lines that run body at every band and VCTRL point, with {band} filled in and $k set."""
-    step = (grid[-1] - grid[0]) / (len(grid) - 1)
-    lines = []
-    for band in bands:
-        lines += [f"alter vband{bit} dc = {vdd if bit_set else 0}" for bit, bit_set in enumerate(band_bits(band))]
-        lines += [f"foreach k {' '.join(str(index) for index in range(len(grid)))}",
-                  f"  let vnow = {grid[0]:.6f} + $k * {step:.6f}",
-                  "  alter vctl dc = $&vnow",
-                  body.replace("{band}", str(band)),
-                  "end"]
-    return "\n".join(lines)
+def band_mask(bands):
+    """The pole deck's set of bands, bit K for band K."""
+    return sum(1 << band for band in bands)
 
 
-BAND_SOURCES = "\n".join(f"vband{bit} band{bit}_source 0 0\nrband{bit} band{bit}_source band{bit} 1k"
-                         for bit in range(3))
-BITS = "band0 band1 band2"
-
+# -----------------------------------------------------------------------------
+# Deck lines of the jitter bench
+# -----------------------------------------------------------------------------
 
 def band_code(band, vdd):
     """Band sources held at one band's code."""
     return "\n".join(f"vband{bit} band{bit}_source 0 {vdd if bit_set else 0}\nrband{bit} band{bit}_source band{bit} 1k"
                      for bit, bit_set in enumerate(band_bits(band)))
 
-
-# -----------------------------------------------------------------------------
-# Bias points, pump currents, R, the VBP pole and leakage
-# -----------------------------------------------------------------------------
 
 def pump_drivers(name, up, dn, vdd):
     """Kit inverter pairs that give one pump copy its UP and DN state."""
@@ -94,96 +77,21 @@ def pump_drivers(name, up, dn, vdd):
     return "\n".join(lines)
 
 
-def bias_deck(setting, bands, grid):
-    vdd = setting.vdd
-    names = BIAS_NAMES[:-1]
-    body = f"""  op
-{chr(10).join(f'  let {name} = {vector}' for name, vector in zip(names, BIAS_VECTORS))}
-{chr(10).join(f'  set {name} = "$&{name}"' for name in names)}
-  ac lin 1 {AC_LOW_HZ} {AC_LOW_HZ}
-  let zlow = abs(v(vbp))
-  set zlow = "$&zlow"
-  echo {{band}} $k {' '.join(f'${name}' for name in names)} $zlow >> bias.txt"""
-    copies = []
-    for pump, held in (("1", "vctrl"), ("2", "vbp")):
-        for state, up, dn in (("up", 1, 0), ("dn", 0, 1)):
-            name = f"{state}{pump}"
-            copies += [pump_drivers(name, up, dn, vdd),
-                       f"x{name} vdd 0 up_{name} upb_{name} dn_{name} dnb_{name} vbn vctrl_copy out_{name} {BITS} "
-                       f"cp{pump}",
-                       f"e{name} copy_{name} 0 {held} 0 1",
-                       f"v{name} out_{name} copy_{name} 0"]
-    return f"""* model fit: bias, pump currents, VBP resistance and leakage into C1
-.include {setting.header}
-.include {setting.netlist}
-vdd vdd 0 {vdd}
-vctl vctrl 0 {grid[0]}
-{BAND_SOURCES}
+# -----------------------------------------------------------------------------
+# Bias points, pump currents, R, the VBP pole and leakage
+# -----------------------------------------------------------------------------
 
-* bias with idle pumps on VCTRL and VBP as in holdover. The ring's gates add no DC
-* load on VBP and slow every operating point twofold, so the pole deck alone has them.
-xbias vdd 0 vctrl vbn {BITS} biasgen
-xbuf vdd 0 vctrl vbn vbp {BITS} vbuf
-xlpf vdd 0 vctrl 0 lpf
-{pump_drivers("hold", 0, 0, vdd)}
-xcp1 vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vctrl {BITS} cp1
-xcp2 vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vbp {BITS} cp2
-
-* pump copies in each state, outputs held at a copy of VCTRL or VBP. Their own VCTRL
-* pins see a copy too, so that their leakage stays out of the holdover figure.
-ecopy vctrl_copy 0 vctrl 0 1
-{chr(10).join(copies)}
-
-* test current for the VBP resistance
-itest 0 vbp dc 0 ac 1
-.control
-option numdgt=7
-echo band point {' '.join(BIAS_NAMES)} > bias.txt
-{band_loop(body, bands, grid, vdd)}
-.endc
-.end
-"""
+def bias_task(setting, band, grid, folder):
+    parameters = {"band": band, "vc_first": f"{grid[0]:.6f}", "vc_step": f"{(grid[-1] - grid[0]) / (len(grid) - 1):.6f}",
+                  "points": len(grid), "ac_low": AC_LOW_HZ}
+    return spice.bench_task("fit_bias", setting, parameters, folder, "bias")
 
 
-def pole_deck(setting, bands, vctrl):
-    vdd = setting.vdd
-    runs = []
-    for band in bands:
-        runs += [f"alter vband{bit} dc = {vdd if bit_set else 0}" for bit, bit_set in enumerate(band_bits(band))]
-        runs += [f"ac lin 1 {AC_LOW_HZ} {AC_LOW_HZ}",
-                 "let zlow = abs(v(vbp))",
-                 'set zlow = "$&zlow"',
-                 f"ac lin 1 {AC_HZ} {AC_HZ}",
-                 "let zhigh = abs(v(vbp))",
-                 'set zhigh = "$&zhigh"',
-                 f"echo {band} $zlow $zhigh >> pole.txt"]
-    return f"""* model fit: pole of the VBP node, loaded by the ring's gates
-.include {setting.header}
-.include {setting.netlist}
-vdd vdd 0 {vdd}
-vctl vctrl 0 {vctrl:.5f}
-{BAND_SOURCES}
-xbias vdd 0 vctrl vbn {BITS} biasgen
-xbuf vdd 0 vctrl vbn vbp {BITS} vbuf
-xring vdd 0 vbn vbp {BITS} outp outn ring
-{pump_drivers("hold", 0, 0, vdd)}
-xcp2 vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vbp {BITS} cp2
-itest 0 vbp dc 0 ac 1
-
-* The ring at rest sits on its unstable balance point, where VBP's impedance shows the
-* ring's gain. One stage is held at the ends of its swing to open the loop.
-vholdp xring.o1p 0 {vdd}
-vholdn xring.o1n 0 {vctrl:.5f}
-.control
-option numdgt=7
-echo band zlow zhigh > pole.txt
-{chr(10).join(runs)}
-.endc
-.end
-"""
+def pole_task(setting, bands, vctrl, folder):
+    parameters = {"vctrl": f"{vctrl:.5f}", "bands": band_mask(bands), "ac_low": AC_LOW_HZ, "ac_high": AC_HZ}
+    return spice.bench_task("fit_pole", setting, parameters, folder, "pole")
 
 
-BIAS_VECTORS = ("v(vbn)", "v(vbp)", "i(vctl)", "i(vup1)", "i(vdn1)", "i(vup2)", "i(vdn2)")
 BIAS_NAMES = ("vbn", "vbp", "leak", "up1", "dn1", "up2", "dn2", "zlow")
 
 
@@ -250,45 +158,15 @@ def pump_currents(row):
 # Oscillator at its DC bias, with a step on VBP alone
 # -----------------------------------------------------------------------------
 
-def oscillator_deck(setting, bias, bands, grid):
-    vdd = setting.vdd
-    runs = []
-    for band in bands:
-        runs += [f"alter vband{bit} dc = {vdd if bit_set else 0}" for bit, bit_set in enumerate(band_bits(band))]
-        for index in range(len(grid)):
-            row = bias[band, index]
-            runs += [f"alter vbn dc = {row['vbn']:.6f}",
-                     f"alter vbp dc = {row['vbp']:.6f}",
-                     f"tran {MAX_STEP_PS}p {STOP_NS}n 0 {MAX_STEP_PS}p",
-                     "let diff = v(outp) - v(outn)",
-                     "let iring = i(vsring)",
-                     f"wrdata oscillator_b{band}_p{index}.txt diff v(vbp_ring) v(vbn) iring"]
-    step = VBP_STEP_V
-    return f"""* model fit: oscillator at its DC bias, with a step on VBP alone
-.include {setting.header}
-.include {setting.netlist}
-vdd vdd 0 {vdd}
-vsring vdd vdd_ring 0
-{BAND_SOURCES}
-
-* VBN held, VBP stepped up and down around its DC value
-vbn vbn 0 {grid[0]}
-vbp vbp 0 {grid[0]}
-vstep vbp_ring vbp pwl(0 0 {STEP_UP_NS}n 0 {STEP_UP_NS + 0.05}n {step} {STEP_DOWN_NS}n {step} {STEP_DOWN_NS + 0.05}n {-step})
-
-* ring with its next stage, started by a 60 fC kick
-xring vdd_ring 0 vbn vbp_ring {BITS} outp outn ring
-xd2s vdd 0 outp outn clk d2s
-cclk clk 0 10f
-ikick 0 xring.o1p pulse(0 200u 0.1n 50p 50p 0.3n 1)
-.option method=trap
-.control
-set wr_singlescale
-option numdgt=7
-{chr(10).join(runs)}
-.endc
-.end
-"""
+def oscillator_task(setting, bias, band, grid, folder):
+    parameters = {"band": band}
+    for index in range(len(grid)):
+        parameters[f"vbn{index}"] = f"{bias[band, index]['vbn']:.6f}"
+    for index in range(len(grid)):
+        parameters[f"vbp{index}"] = f"{bias[band, index]['vbp']:.6f}"
+    parameters.update(step_up=f"{STEP_UP_NS}n", step_down=f"{STEP_DOWN_NS}n", vbp_step=VBP_STEP_V,
+                      tstep=f"{MAX_STEP_PS}p", tstop=f"{STOP_NS}n")
+    return spice.bench_task("fit_oscillator", setting, parameters, folder, "oscillator")
 
 
 def crossings(time, signal):
@@ -332,32 +210,14 @@ def oscillator_point(path):
 # Stop point of the ring and d2s under a rising VBP
 # -----------------------------------------------------------------------------
 
-def stop_deck(setting, band, vbn, start):
+def stop_task(setting, band, vbn, start, folder):
     """The ring and d2s running while VBP alone ramps up from start."""
-    vdd = setting.vdd
-    top = vdd - RAMP_TOP_MARGIN
+    top = setting.vdd - RAMP_TOP_MARGIN
     ramp_ns = (top - start) / RAMP_V_PER_NS
-    return f"""* model fit: VBP at which the ring and d2s stop, band {band}
-.include {setting.header}
-.include {setting.netlist}
-vdd vdd 0 {vdd}
-{band_code(band, vdd)}
-vbn vbn 0 {vbn:.6f}
-vbp vbp_source 0 pwl(0 {start:.6f} {RAMP_START_NS}n {start:.6f} {RAMP_START_NS + ramp_ns:.3f}n {top:.6f})
-rbp vbp_source vbp 100
-xring vdd 0 vbn vbp {BITS} outp outn ring
-xd2s vdd 0 outp outn clk d2s
-cclk clk 0 10f
-ikick 0 xring.o1p pulse(0 200u 0.1n 50p 50p 0.3n 1)
-.option method=trap
-.control
-set wr_singlescale
-option numdgt=7
-tran {MAX_STEP_PS}p {RAMP_START_NS + ramp_ns + 2:.3f}n 0 {MAX_STEP_PS}p
-wrdata stop_b{band}.txt v(vbp_source) v(clk)
-.endc
-.end
-"""
+    parameters = {"band": band, "vbn": f"{vbn:.6f}", "vbp_start": f"{start:.6f}", "ramp_start": f"{RAMP_START_NS}n",
+                  "ramp_end": f"{RAMP_START_NS + ramp_ns:.3f}n", "vbp_top": f"{top:.6f}", "tstep": f"{MAX_STEP_PS}p",
+                  "tstop": f"{RAMP_START_NS + ramp_ns + 2:.3f}n"}
+    return spice.bench_task("fit_stop", setting, parameters, folder, "stop")
 
 
 def parse_stop(path, vdd):
@@ -393,75 +253,25 @@ def stop_points(setting, bias, bands, grid):
     """The stop VBP of each band, each ramp started at the grid's middle point."""
     folder = setting.folder / "fit"
     middle = len(grid) // 2
-    spice.run_many([(stop_deck(setting, band, bias[band, middle]["vbn"], grid[middle]), folder, f"stop_b{band}")
+    spice.run_many([stop_task(setting, band, bias[band, middle]["vbn"], grid[middle], folder / f"b{band}")
                     for band in bands], PARALLEL)
-    return {band: parse_stop(folder / f"stop_b{band}.txt", setting.vdd) for band in bands}
+    return {band: parse_stop(folder / f"b{band}" / "stop.txt", setting.vdd) for band in bands}
 
 
 # -----------------------------------------------------------------------------
 # PFD reset delay and divider delay
 # -----------------------------------------------------------------------------
 
-def pfd_deck(setting):
-    vdd = setting.vdd
-    ref_ns, fb_ns = 1.0, 1.0 + FB_AFTER_REF_NS
-    return f"""* model fit: PFD reset delay
-.include {setting.header}
-.include {setting.netlist}
-vdd vdd 0 {vdd}
-vctl vctrl 0 {(VCTRL_LOW + vdd - VCTRL_TOP_MARGIN) / 2}
-xbias vdd 0 vctrl vbn 0 0 {vdd} biasgen
-
-* PFD with its pumps as load, ref then fb through 50 ohm
-vref ref_source 0 pwl(0 0 {ref_ns}n 0 {ref_ns + EDGE_PS / 1000}n {vdd})
-vfb fb_source 0 pwl(0 0 {fb_ns}n 0 {fb_ns + EDGE_PS / 1000}n {vdd})
-rref ref_source ref {SOURCE_OHM}
-rfb fb_source fb {SOURCE_OHM}
-xpfd vdd 0 ref fb vdd up upb dn dnb pfd
-xcp1 vdd 0 up upb dn dnb vbn vctrl vctrl 0 0 {vdd} cp1
-xcp2 vdd 0 up upb dn dnb vbn vctrl vbp 0 0 {vdd} cp2
-xbuf vdd 0 vctrl vbn vbp 0 0 {vdd} vbuf
-.option method=trap
-.tran 5p {fb_ns + 3}n 0 10p
-.control
-run
-wrdata pfd.txt v(fb) v(up)
-.endc
-.end
-"""
+def middle_vctrl(vdd):
+    return (VCTRL_LOW + vdd - VCTRL_TOP_MARGIN) / 2
 
 
-def divider_deck(setting):
-    vdd = setting.vdd
-    period_ns = 1e9 / DIVIDER_HZ
-    release_ns = 2.3 * period_ns
-    divide = DIVIDER_N - 16
-    return f"""* model fit: divider delay from the release of its reset
-.include {setting.header}
-.include {setting.netlist}
-vdd vdd 0 {vdd}
+def pfd_task(setting, folder):
+    return spice.bench_task("fit_pfd", setting, {"vctrl": middle_vctrl(setting.vdd)}, folder, "pfd")
 
-* clock through kit inverters, reset released by a kit inverter
-vclock clock_source 0 pulse(0 {vdd} 0 30p 30p {period_ns / 2 - 0.03}n {period_ns}n)
-xc1 clock_source 0 0 vdd vdd clock_inv sky130_fd_sc_hd__inv_2
-xc2 clock_inv 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
-vrelease release 0 pwl(0 0 {release_ns}n 0 {release_ns + 0.05}n {vdd})
-xrs release 0 0 vdd vdd rst sky130_fd_sc_hd__inv_1
-{chr(10).join(f'vp{bit} p{bit} 0 {vdd if divide >> bit & 1 else 0}' for bit in range(4))}
-xdivider vdd 0 clk p0 p1 p2 p3 rst fb divider
 
-* fb load: PFD and lock detector clock pins
-xload1 fb 0 vdd 0 0 vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
-xload2 fb 0 vdd 0 0 vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
-cw_fb fb 0 10f
-.option method=trap
-.tran 10p {release_ns + (DIVIDER_N + 2) * period_ns}n 0 20p
-.control
-run
-wrdata divider.txt v(rst) v(fb)
-.endc
-.end
-"""
+def divider_task(setting, folder):
+    return spice.bench_task("fit_divider", setting, {"period": 1 / DIVIDER_HZ, "divide": DIVIDER_N}, folder, "divider")
 
 
 def falling_edges(time, volts, threshold):
@@ -503,22 +313,8 @@ def parse_divider(path, vdd):
 # Preset tap
 # -----------------------------------------------------------------------------
 
-def preset_deck(setting):
-    vdd = setting.vdd
-    return f"""* model fit: preset tap of the filter
-.include {setting.header}
-.include {setting.netlist}
-vdd vdd 0 {vdd}
-vpreset preset 0 {vdd}
-xlpf vdd 0 vctrl preset lpf
-xbias vdd 0 vctrl vbn 0 0 {vdd} biasgen
-.control
-op
-let preset_v = v(vctrl)
-echo "preset $&preset_v"
-.endc
-.end
-"""
+def preset_task(setting, folder):
+    return spice.bench_task("fit_preset", setting, {}, folder, "preset")
 
 
 def parse_number(text, name):
@@ -551,17 +347,16 @@ def measure(setting, bands=range(BANDS), with_stops=False):
     grid = vctrl_grid(setting.vdd)
     folder = setting.folder / "fit"
 
-    spice.run_many([(bias_deck(setting, [band], grid), folder / f"b{band}", "bias") for band in bands] +
-                   [(pole_deck(setting, bands, grid[len(grid) // 2]), folder, "pole")], PARALLEL)
+    spice.run_many([bias_task(setting, band, grid, folder / f"b{band}") for band in bands] +
+                   [pole_task(setting, bands, grid[len(grid) // 2], folder)], PARALLEL)
     bias = {}
     for band in bands:
         bias.update(parse_bias(folder / f"b{band}" / "bias.txt", [band], grid))
     poles = parse_pole(folder / "pole.txt", bands)
 
-    results = spice.run_many([(oscillator_deck(setting, bias, [band], grid), folder / f"b{band}", "oscillator")
-                              for band in bands] +
-                             [(pfd_deck(setting), folder, "pfd"), (divider_deck(setting), folder, "divider"),
-                              (preset_deck(setting), folder, "preset"), (c1_deck(setting), folder, "c1")], PARALLEL)
+    results = spice.run_many([oscillator_task(setting, bias, band, grid, folder / f"b{band}") for band in bands] +
+                             [pfd_task(setting, folder), divider_task(setting, folder), preset_task(setting, folder),
+                              c1_task(setting, folder)], PARALLEL)
     reset = parse_pfd(folder / "pfd.txt", setting.vdd)
     delay = parse_divider(folder / "divider.txt", setting.vdd)
     preset = parse_number(results[-2].log, "preset")
@@ -613,17 +408,5 @@ def combine(corner, vdd, grid, bias, points, poles, fixed, source):
         raise MeasurementError(f"the fit gives no usable parameters: {error}") from None
 
 
-def c1_deck(setting):
-    return f"""* model fit: C1 from its admittance at 1 MHz
-.include {setting.header}
-.include {setting.netlist}
-vdd vdd 0 {setting.vdd}
-xlpf vdd 0 c1_node 0 lpf
-vc1 c1_node 0 dc {(VCTRL_LOW + setting.vdd - VCTRL_TOP_MARGIN) / 2} ac 1
-.control
-ac lin 1 {AC_LOW_HZ} {AC_LOW_HZ}
-let c1 = abs(imag(i(vc1))) / (2 * pi * {AC_LOW_HZ})
-echo "c1 $&c1"
-.endc
-.end
-"""
+def c1_task(setting, folder):
+    return spice.bench_task("fit_c1", setting, {"vctrl": middle_vctrl(setting.vdd), "ac_low": AC_LOW_HZ}, folder, "c1")

@@ -10,8 +10,8 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from sbpll import fit, model, modelbench
-from sbpll.edges import MeasurementError
+from sbpll import fit, model, modelbench, spice
+from sbpll.edges import MeasurementError, read_table
 from sbpll.model import ModelError, Parameters
 
 from test_model import ID, R, Y, synthetic
@@ -193,6 +193,87 @@ def test_measure_refuses_unknown_bands():
         fit.measure(None, bands=[8])
     with pytest.raises(MeasurementError):
         fit.measure(None, bands=[])
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+GRID = fit.vctrl_grid(1.8)
+
+
+def test_bias_deck_is_filled(setting, filled):
+    values = filled(lambda: fit.bias_task(setting, 5, GRID, setting.folder), "fit_bias")
+    assert values == {"band": "5", "vc_first": "0.450000", "vc_step": "0.150000", "points": "5",
+                      "ac_low": "1000000.0"}
+
+
+def test_pole_deck_is_filled_with_the_bands_as_a_mask(setting, filled):
+    values = filled(lambda: fit.pole_task(setting, [1, 4, 7], 0.75, setting.folder), "fit_pole")
+    assert values == {"vctrl": "0.75000", "bands": "146", "ac_low": "1000000.0", "ac_high": "200000000.0"}
+    assert fit.band_mask(range(8)) == 255 and fit.band_mask([0]) == 1
+
+
+def test_oscillator_deck_is_filled_with_each_points_bias(setting, filled):
+    bias = {(2, index): {"vbn": 0.5 + 0.01 * index, "vbp": 1.0 + 0.02 * index} for index in range(len(GRID))}
+    values = filled(lambda: fit.oscillator_task(setting, bias, 2, GRID, setting.folder), "fit_oscillator")
+    assert values["band"] == "2"
+    assert [values[f"vbn{index}"] for index in range(5)] == ["0.500000", "0.510000", "0.520000", "0.530000", "0.540000"]
+    assert [values[f"vbp{index}"] for index in range(5)] == ["1.000000", "1.020000", "1.040000", "1.060000", "1.080000"]
+    assert (values["step_up"], values["step_down"], values["tstop"]) == ("7.0n", "11.9n", "16.8n")
+
+
+def test_oscillator_deck_takes_five_points_only(setting):
+    grid = fit.vctrl_grid(1.8, points=4)
+    bias = {(2, index): {"vbn": 0.5, "vbp": 1.0} for index in range(4)}
+    with pytest.raises(MeasurementError, match="vbn4"):
+        fit.oscillator_task(setting, bias, 2, grid, setting.folder)
+
+
+def test_stop_deck_is_filled(setting, filled):
+    values = filled(lambda: fit.stop_task(setting, 3, 0.55, 0.75, setting.folder), "fit_stop")
+    # from 0.75 V to 1.35 V at 8 mV/ns after 6 ns, then 2 ns more
+    assert values == {"band": "3", "vbn": "0.550000", "vbp_start": "0.750000", "ramp_start": "6.0n",
+                      "ramp_end": "81.000n", "vbp_top": "1.350000", "tstep": "25p", "tstop": "83.000n"}
+
+
+def test_edge_and_filter_decks_are_filled(setting, filled):
+    assert filled(lambda: fit.pfd_task(setting, setting.folder), "fit_pfd") == {"vctrl": "0.75"}
+    values = filled(lambda: fit.divider_task(setting, setting.folder), "fit_divider")
+    assert float(values["period"]) == pytest.approx(1 / 700e6) and values["divide"] == "16"
+    assert filled(lambda: fit.preset_task(setting, setting.folder), "fit_preset") == {}
+    assert filled(lambda: fit.c1_task(setting, setting.folder), "fit_c1") == {"vctrl": "0.75", "ac_low": "1000000.0"}
+
+
+def test_bias_deck_steps_vctrl_over_the_grid_in_its_band(stub_setting):
+    # the stub's vbn follows VCTRL and VBP sees 8 kohm over 1 + band
+    spice.run(*fit.bias_task(stub_setting, 5, GRID, stub_setting.folder))
+    rows = fit.parse_bias(stub_setting.folder / "bias.txt", [5], GRID)
+    assert [rows[5, index]["vbn"] for index in range(5)] == pytest.approx(GRID, abs=1e-6)
+    assert all(rows[5, index]["zlow"] == pytest.approx(8000 / 6, rel=1e-4) for index in range(5))
+
+
+def test_pole_deck_runs_the_masked_bands_only(stub_setting):
+    spice.run(*fit.pole_task(stub_setting, [1, 4, 6], 0.75, stub_setting.folder))
+    rows = fit.read_rows(stub_setting.folder / "pole.txt", ("band", "zlow", "zhigh"), 1)
+    assert sorted(rows) == [1, 4, 6]
+    for band, row in rows.items():
+        assert row["zlow"] == pytest.approx(8000 / (1 + band), rel=1e-4)
+        assert row["zhigh"] == pytest.approx(row["zlow"], rel=1e-4)
+
+
+def test_oscillator_deck_holds_each_points_bias_and_steps_vbp(stub_setting):
+    bias = {(3, index): {"vbn": 0.5 + 0.01 * index, "vbp": 1.0 + 0.02 * index} for index in range(len(GRID))}
+    spice.run(*fit.oscillator_task(stub_setting, bias, 3, GRID, stub_setting.folder))
+    for index in range(len(GRID)):
+        data = read_table(stub_setting.folder / f"oscillator_b3_p{index}.txt", 5)
+        time, vbp_ring, vbn = data[:, 0], data[:, 2], data[:, 3]
+        assert time[-1] == pytest.approx(fit.STOP_NS * 1e-9)
+        assert vbn == pytest.approx(0.5 + 0.01 * index)
+        # VBP rises by the step between the step times and falls below its value after
+        held = 1.0 + 0.02 * index
+        for at_ns, expected in ((5, held), (10, held + fit.VBP_STEP_V), (15, held - fit.VBP_STEP_V)):
+            assert np.interp(at_ns * 1e-9, time, vbp_ring) == pytest.approx(expected, abs=1e-6)
 
 
 # -----------------------------------------------------------------------------
