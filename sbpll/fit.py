@@ -82,8 +82,9 @@ def pump_drivers(name, up, dn, vdd):
 # -----------------------------------------------------------------------------
 
 def bias_task(setting, band, grid, folder):
-    parameters = {"band": band, "vc_first": f"{grid[0]:.6f}", "vc_step": f"{(grid[-1] - grid[0]) / (len(grid) - 1):.6f}",
-                  "points": len(grid), "ac_low": AC_LOW_HZ}
+    step = (grid[-1] - grid[0]) / (len(grid) - 1)
+    parameters = {"band": band, "vc_first": f"{grid[0]:.6f}", "vc_step": f"{step:.6f}", "points": len(grid),
+                  "ac_low": AC_LOW_HZ}
     return spice.bench_task("fit_bias", setting, parameters, folder, "bias")
 
 

@@ -42,8 +42,9 @@ def filled(setting, tmp_path, monkeypatch):
         assert set(values) == spice.deck_parameters(deck)
 
         for left_out in values:
-            with pytest.raises(MeasurementError, match=left_out):
-                spice.bench_task(name, setting, {key: value for key, value in values.items() if key != left_out}, folder)
+            kept = {key: value for key, value in values.items() if key != left_out}
+            with pytest.raises(MeasurementError, match=f"needs {left_out}, which"):
+                spice.bench_task(name, setting, kept, folder)
 
         benches = tmp_path / "benches"
         benches.mkdir(exist_ok=True)
