@@ -30,7 +30,7 @@ The bandwidth is the -3 dB point of L/(1+L) on the unit circle, and the peaking 
 2. Parameters
 =============
 
-The fit (``sbpll/fit.py``) measures the cells at the corner that signoff hands over. Its parameters and the deck that measures each are given in the following table.
+The fit (``sbpll/fit.py``) measures the cells at the corner that signoff hands over, with the decks ``benches/fit_*.sp``. Its parameters and the deck that measures each are given in the following table.
 
 .. list-table::
    :header-rows: 1
