@@ -3,8 +3,8 @@
 * kick_bias.sp  Bias voltages with the proportional pump idle or on
 * ----------------------------------------------------------------------------
 * kick_bias_setup.spice includes the models and cells and sets the .param
-* values band, vctrl and down. With down=1 cp2's DN is held on, which is the
-* full kick of the proportional path on VBP.
+* values band, vctrl and down. With down=1 both pumps' DN is held on. VCTRL is
+* held by its source, so only cp2's full kick moves VBP.
 
 .include kick_bias_setup.spice
 
