@@ -82,12 +82,31 @@ class Result:
     wall_s: float
 
 
-def bench_deck(name):
-    """The text of a deck kept under benches/."""
+def deck_parameters(text):
+    """Parameters that a deck reads in braces and leaves to its setup file (vdd comes from the header)."""
+    text = re.sub(r"\n\+", " ", text)
+    text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text)
+    lines = [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    own = {name.lower() for line in lines if line.lower().startswith(".param")
+           for name in re.findall(r"(\w+)\s*=", line)}
+    used = {name.lower() for line in lines for expression in re.findall(r"{([^{}]*)}", line)
+            for name in re.findall(r"(?<![\w.$])([A-Za-z_]\w*)\b(?!\s*\()", expression)}
+    return used - own - {"vdd"}
+
+
+def bench_deck(name, parameters=None):
+    """The text of a deck kept under benches/, checked against the parameters its bench sets where given."""
     path = BENCHES / f"{name}.sp"
     if not path.is_file():
         raise MeasurementError(f"{path} does not exist")
-    return path.read_text()
+    text = path.read_text()
+    if parameters is not None:
+        needed, given = deck_parameters(text), {key.lower() for key in parameters}
+        if needed != given:
+            missing, unread = sorted(needed - given), sorted(given - needed)
+            raise MeasurementError(f"{path} reads .param {', '.join(missing) or 'nothing'} that its bench does "
+                                   f"not set, and the bench sets {', '.join(unread) or 'nothing'} that it never reads")
+    return text
 
 
 def start(deck_text, folder, name, files=None):
