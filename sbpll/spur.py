@@ -9,7 +9,7 @@ import numpy as np
 
 from . import spice
 from .edges import MeasurementError, read_columns
-from .loop import INJECT_A, Oscillator, operating_point
+from .loop import INJECT_A, Oscillator, operating_point, setup_text
 
 F_REF_HZ     = 25e6
 F_TARGET_HZ  = 700e6
@@ -69,66 +69,12 @@ def spur_dbc(paths, f_ref_hz=F_REF_HZ):
 # Pump current at zero phase error
 # -----------------------------------------------------------------------------
 
-def band_sources(band, vdd):
-    return "\n".join(f"vbd{bit} bd{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
-
-
-def bias_lines(band, vctrl, vdd):
-    """VCTRL held on C1 through a large resistor, and the bias that follows it."""
-    return f"""vctl vcs 0 {vctrl:.5f}
-rctl vcs vctrl {BIAS_OHM:.0f}
-{band_sources(band, vdd)}
-xlpf vdd 0 vctrl 0 lpf
-xbg  vdd 0 vctrl vbn bd0 bd1 bd2 biasgen
-xvb  vdd 0 vctrl vbn vbp bd0 bd1 bd2 vbuf"""
-
-
-def charge_deck(setting, band, vctrl, offset_ps=0):
-    vdd = setting.vdd
-    stop = EDGE_NS + (CYCLES - 0.5) * PERIOD_NS + 2.0
-    return f"""* spur: pump currents with fb {offset_ps} ps after ref, {PERIOD_NS:.0f} ns reference
-.include {setting.header}
-.include {setting.netlist}
-vdd vdd 0 {vdd}
-
-* ref and fb together through kit buffers
-vref rs 0 pulse(0 {vdd} {EDGE_NS}n 50p 50p {PERIOD_NS / 2}n {PERIOD_NS}n)
-vfb  fs 0 pulse(0 {vdd} {EDGE_NS + offset_ps * 1e-3:.4f}n 50p 50p {PERIOD_NS / 2}n {PERIOD_NS}n)
-rref rs r0 50
-rfb  fs f0 50
-xbr r0 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
-xbf f0 0 0 vdd vdd fb  sky130_fd_sc_hd__buf_2
-
-* phase detector, lock detector and enable gate, hold latch cleared at the start
-vpen pens 0 {vdd}
-varm arms 0 {vdd}
-vclr clrs 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
-rpen pens pen 1k
-rarm arms arm 1k
-rclr clrs clear 1k
-xen hold pen 0 0 vdd vdd en sky130_fd_sc_hd__and2b_1
-xpfd vdd 0 ref fb en up upb dn dnb pfd
-xld  vdd 0 ref fb up dn arm clear early late hold lockdet
-
-* VCTRL held at the lock point through {BIAS_OHM:.0e} ohm onto C1, cp2 into vbuf's VBP
-{bias_lines(band, vctrl, vdd)}
-xcp1 vdd 0 up upb dn dnb vbn vctrl o1 bd0 bd1 bd2 cp1
-xcp2 vdd 0 up upb dn dnb vbn vctrl o2 bd0 bd1 bd2 cp2
-vh1 o1 vctrl 0
-vh2 o2 vbp 0
-
-.option method=trap
-.ic v(vctrl)={vctrl:.5f}
-.tran 5p {stop:.4f}n 0 20p
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata charge.txt i(vh1) i(vh2)
-.endc
-.end
-"""
+def charge_task(setting, band, vctrl, offset_ps, folder):
+    parameters = {"band": band, "vc": f"{vctrl:.5f}", "rbias": f"{BIAS_OHM:.0f}", "tref": f"{EDGE_NS}n",
+                  "tfb": f"{EDGE_NS + offset_ps * 1e-3:.4f}n", "period": f"{PERIOD_NS}n",
+                  "tstop": f"{EDGE_NS + (CYCLES - 0.5) * PERIOD_NS + 2.0:.4f}n"}
+    files = {"spur_charge_setup.spice": setup_text(setting, (), parameters)}
+    return spice.bench_deck("spur_charge", parameters), folder, "charge", files
 
 
 def pulse(time_s, current_a, start_s, stop_s):
@@ -191,41 +137,10 @@ def lock_pulses(runs):
 # Impedance of VCTRL and VBP at f_ref
 # -----------------------------------------------------------------------------
 
-def impedance_deck(setting, band, vctrl):
-    vdd = setting.vdd
-    return f"""* spur: impedance of VCTRL and VBP at {F_REF_HZ / 1e6:.0f} MHz
-.include {setting.header}
-.include {setting.netlist}
-vdd vdd 0 {vdd}
-{bias_lines(band, vctrl, vdd)}
-xring vdd 0 vbn vbp bd0 bd1 bd2 outp outn ring
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-xcp1 vdd 0 up upb dn dnb vbn vctrl vctrl bd0 bd1 bd2 cp1
-xcp2 vdd 0 up upb dn dnb vbn vctrl vbp bd0 bd1 bd2 cp2
-i1 0 vctrl dc 0 ac 0
-i2 0 vbp dc 0 ac 0
-
-* The ring at rest sits on its balance point, so one stage is held at the ends of its
-* swing, as the model fit does for the VBP pole.
-vholdp xring.o1p 0 {vdd}
-vholdn xring.o1n 0 {vctrl:.5f}
-.control
-option numdgt=7
-alter i1 ac = 1
-ac lin 1 {F_REF_HZ} {F_REF_HZ}
-let zvctrl = abs(v(vctrl))
-echo "zvctrl = $&zvctrl"
-alter i1 ac = 0
-alter i2 ac = 1
-ac lin 1 {F_REF_HZ} {F_REF_HZ}
-let zvbp = abs(v(vbp))
-echo "zvbp = $&zvbp"
-.endc
-.end
-"""
+def impedance_task(setting, band, vctrl, folder):
+    parameters = {"band": band, "vc": f"{vctrl:.5f}", "rbias": f"{BIAS_OHM:.0f}", "fref": F_REF_HZ}
+    files = {"spur_impedance_setup.spice": setup_text(setting, (), parameters)}
+    return spice.bench_deck("spur_impedance", parameters), folder, "impedance", files
 
 
 # -----------------------------------------------------------------------------
@@ -292,14 +207,13 @@ def measure(setting):
     folder = setting.folder / "spur"
 
     # the zero-error run tells on which side cp1's charge crosses zero
-    first = [spice.start(charge_deck(setting, band, vctrl, 0), folder / "charge0", "charge"),
-             spice.start(impedance_deck(setting, band, vctrl), folder / "impedance", "impedance")]
+    first = [spice.start(*charge_task(setting, band, vctrl, 0, folder / "charge0")),
+             spice.start(*impedance_task(setting, band, vctrl, folder / "impedance"))]
     results = spice.finish_all(first)
     runs = {0: pump_pulses(folder / "charge0" / "charge.txt")}
     impedance = spice.parse(results[1].log, ("zvctrl", "zvbp"))
     side = OFFSET_PS if runs[0]["cp1"]["charge_c"] > 0 else -OFFSET_PS
-    results.append(spice.finish(spice.start(charge_deck(setting, band, vctrl, side), folder / f"charge{side}",
-                                            "charge")))
+    results.append(spice.finish(spice.start(*charge_task(setting, band, vctrl, side, folder / f"charge{side}"))))
     runs[side] = pump_pulses(folder / f"charge{side}" / "charge.txt")
 
     zero = spur_at(gain, impedance, runs[0])

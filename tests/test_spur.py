@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from sbpll import spur
+from sbpll import spice, spur
 from sbpll.edges import MeasurementError
 
 PERIOD = 40e-9
@@ -176,6 +176,51 @@ def test_spur_from_both_pumps():
     assert found["dbc"] == pytest.approx(20 * math.log10(0.011))
     with pytest.raises(KeyError):
         spur.spur_at({"kvco": 100e6}, {"zvctrl": 1000.0, "zvbp": 1000.0}, pulses)
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def signoff_setting(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return spice.Setting({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                          "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"})
+
+
+def setup_parameters(bench, files):
+    """The .param values that a task's setup file gives its bench deck."""
+    setup = files[f"{bench}_setup.spice"]
+    lines = [line for line in setup.splitlines() if line.startswith(".param ")]
+    assert len(lines) == 1
+    return dict(word.split("=", 1) for word in lines[0].split()[1:])
+
+
+@pytest.mark.parametrize("bench, task", [
+    ("spur_charge", lambda setting, folder: spur.charge_task(setting, 5, 0.66122, 60, folder)),
+    ("spur_impedance", lambda setting, folder: spur.impedance_task(setting, 5, 0.66122, folder)),
+])
+def test_deck_gets_every_parameter_and_fails_without_one(tmp_path, bench, task):
+    deck, folder, name, files = task(signoff_setting(tmp_path), tmp_path / "run")
+    assert deck.startswith(f"* {bench}: ") and f".include {bench}_setup.spice" in deck
+    assert folder == tmp_path / "run" and set(files) == {f"{bench}_setup.spice"}
+    parameters = setup_parameters(bench, files)
+    assert set(parameters) == spice.deck_parameters(deck)
+    assert parameters["band"] == "5" and parameters["vc"] == "0.66122" and parameters["rbias"] == "1000000"
+    for missing in parameters:
+        with pytest.raises(MeasurementError, match=missing):
+            spice.bench_deck(bench, {key: value for key, value in parameters.items() if key != missing})
+
+
+def test_charge_deck_places_fb_after_ref(tmp_path):
+    setting = signoff_setting(tmp_path)
+    parameters = setup_parameters("spur_charge", spur.charge_task(setting, 0, 0.7, 60, tmp_path)[3])
+    assert (parameters["tref"], parameters["tfb"], parameters["period"]) == ("2.0n", "2.0600n", "40.0n")
+    assert parameters["tstop"] == "64.0000n"
+    parameters = setup_parameters("spur_charge", spur.charge_task(setting, 0, 0.7, -60, tmp_path)[3])
+    assert parameters["tfb"] == "1.9400n"
 
 
 # -----------------------------------------------------------------------------
