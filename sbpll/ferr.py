@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .fit import band_bits
+from .loop import setup_text
 from .edges import MeasurementError, read_columns, rising_edges
 
 F_REF_HZ      = 25e6
@@ -126,52 +126,13 @@ def run_sweep(folder):
 # Transistor divider and ring at a held VCTRL
 # -----------------------------------------------------------------------------
 
-def transistor_deck(setting, vctrl, divide=DIVIDE, band=BAND):
-    vdd = setting.vdd
-    code = divide - 16
-    bits = band_bits(band)
+def transistor_task(setting, vctrl, folder, divide=DIVIDE, band=BAND):
     stop_ns = SETTLE_NS + (RUN_CYCLES + 1) * 1e9 / F_REF_HZ
     step_ns = 1e9 / (DIVIDE * F_REF_HZ * 1.2) / STEPS_A_CYCLE
-    divide_bits = "\n".join(f"vp{bit} p{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4))
-    band_lines = "\n".join(f"vbit{bit} bit{bit}_src 0 {vdd * value}\nrbit{bit} bit{bit}_src band{bit} 1k"
-                           for bit, value in enumerate(bits))
-    return f"""* ferr: ring, d2s and divider at a held VCTRL
-.include {setting.header}
-.include {setting.netlist}
-vdd      vdd      0        {vdd}
-
-* VCTRL through 1 kohm onto a C1-sized capacitor, band code static
-vctl     vctl_src 0        {vctrl:.4f}
-rctl     vctl_src vctrl    1k
-cctl     vctrl    vdd      14p
-{band_lines}
-
-* oscillator core, divider and its fb load
-xbias    vdd 0 vctrl vbn band0 band1 band2                   biasgen
-xbuf     vdd 0 vctrl vbn vbp band0 band1 band2               vbuf
-xring    vdd 0 vbn vbp band0 band1 band2 outp outn           ring
-xd2s     vdd 0 outp outn clk                                 d2s
-cw_clk   clk      0        6f
-{divide_bits}
-vrsrc    rsrc     0        pwl(0 0 20n 0 20.05n {vdd})
-xrs      rsrc 0 0 vdd vdd rst                                sky130_fd_sc_hd__inv_1
-xdiv     vdd 0 clk p0 p1 p2 p3 rst fb                        divider
-xpfd     fb 0 vdd 0 0 vdd vdd q1                             sky130_fd_sc_hd__dfrtp_1
-xld      fb 0 vdd 0 0 vdd vdd q2                             sky130_fd_sc_hd__dfrtp_1
-cw_fb    fb       0        10f
-
-.ic v(outp)={vdd} v(outn)={vctrl:.4f} v(vctrl)={vctrl:.4f}
-.option method=trap
-.tran 5p {stop_ns:.3f}n 0 {step_ns:.4f}n
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata ferr.txt v(outp)-v(outn) v(fb)
-.endc
-.end
-"""
+    parameters = {"band": band, "divide": divide, "vc": f"{vctrl:.4f}", "tstop": f"{stop_ns:.3f}n",
+                  "tmax": f"{step_ns:.4f}n"}
+    files = {"ferr_setup.spice": setup_text(setting, (), parameters)}
+    return spice.bench_deck("ferr", parameters), folder, "ferr", files
 
 
 def transistor_point(path, vdd, divide=DIVIDE):
@@ -207,7 +168,7 @@ def transistor_figures(point, divide=DIVIDE):
 def run_transistor(setting, meanwhile=None):
     """The three held points, two ngspice runs at a time, with meanwhile() run beside the first two."""
     folder = setting.folder / "transistor"
-    tasks = [(transistor_deck(setting, vctrl), folder / f"p{index}", "ferr") for index, vctrl in enumerate(VCTRL_POINTS)]
+    tasks = [transistor_task(setting, vctrl, folder / f"p{index}") for index, vctrl in enumerate(VCTRL_POINTS)]
     longest, other = 0.0, None
     for first in range(0, len(tasks), PARALLEL):
         jobs = [spice.start(*task) for task in tasks[first:first + PARALLEL]]

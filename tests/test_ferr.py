@@ -4,7 +4,7 @@
 
 import pytest
 
-from sbpll import ferr
+from sbpll import ferr, spice
 from sbpll.edges import MeasurementError
 
 
@@ -147,3 +147,27 @@ def test_outside_signoff_or_without_icarus_fails(tmp_path, monkeypatch):
     assert ferr.main([]) == 1
     monkeypatch.setenv("PATH", str(tmp_path))
     assert ferr.main(["--model-only", "--folder", str(tmp_path)]) == 1
+
+
+# -----------------------------------------------------------------------------
+# Transistor deck
+# -----------------------------------------------------------------------------
+
+def test_transistor_deck_gets_every_parameter_and_fails_without_one(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    setting = spice.Setting({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                             "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"})
+    deck, folder, name, files = ferr.transistor_task(setting, 0.66, tmp_path / "p1")
+    assert deck.startswith("* ferr: ") and ".include ferr_setup.spice" in deck
+    assert (folder, name, set(files)) == (tmp_path / "p1", "ferr", {"ferr_setup.spice"})
+    lines = [line for line in files["ferr_setup.spice"].splitlines() if line.startswith(".param ")]
+    assert len(lines) == 1
+    parameters = dict(word.split("=", 1) for word in lines[0].split()[1:])
+    assert set(parameters) == spice.deck_parameters(deck)
+    # 40 ns to settle and five reference cycles, 50 steps a cycle of 840 MHz
+    assert parameters == {"band": "7", "divide": "28", "vc": "0.6600", "tstop": "240.000n", "tmax": "0.0238n"}
+    for missing in parameters:
+        with pytest.raises(MeasurementError, match=missing):
+            spice.bench_deck("ferr", {key: value for key, value in parameters.items() if key != missing})
