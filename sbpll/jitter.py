@@ -50,12 +50,9 @@ WINDOW_CYCLES    = 1.5
 LINEAR_LIMITS    = (1.8, 2.2)
 PARALLEL         = 3
 
-# bias points over a cycle and the noise sweep
+# bias points over a cycle, sensed through a resistor
 PHASES           = 16
 SENSE_OHM        = 1.0
-NOISE_START_HZ   = 1e3
-NOISE_STOP_HZ    = 1e8
-NOISE_PER_DECADE = 4
 
 # oscillator gains from test currents into the bias nodes
 GAIN_INJECT_A    = 20e-6
@@ -64,6 +61,10 @@ GAIN_SETTLE_NS   = 4.0
 
 OUTBUF_LOAD_F    = 200e-15
 DIVIDER_INPUT_F  = 10e-15
+
+# first stage and tail bias of the ring, by their names in the decks
+RING_NODES       = {"p": "o1p", "n": "o1n", "tail": "t1", "tail_bias": "vbnr"}
+
 SOURCES          = ("ring", "pumps_bias", "pfd_divider", "d2s_outbuf", "reference")
 PARTS            = ("pumps", "bias")
 
@@ -180,43 +181,23 @@ def bias_devices(topology):
 # Decks
 # -----------------------------------------------------------------------------
 
-def band_lines(band, vdd):
-    return block_fit.band_code(band, vdd)
+def check_deck_nodes(topology):
+    """The decks drive and probe the ring's first stage and tail bias by name, so the netlist must use those names."""
+    found = dict(topology["stages"][0], tail_bias=topology["tail_bias"])
+    wrong = [f"{kind} is {found[kind]}" for kind, node in RING_NODES.items() if found[kind] != node]
+    if wrong:
+        expected = ", ".join(f"{kind} {node}" for kind, node in RING_NODES.items())
+        raise MeasurementError(f"the decks expect the ring's nodes {expected}, but {', '.join(wrong)}")
 
 
-def core_lines(setting, band, held_vctrl, pumps=False):
-    """Bias, ring and the ring's loads as in the core, and the idle pumps where asked.
+def task(setting, name, parameters, files=None):
+    """A bench deck with its setup file of models, cells and .param values, and any other side files."""
+    deck = spice.bench_deck(name, parameters)
+    return deck, dict(files or {}, **{f"{name}_setup.spice": loop.setup_text(setting, (), parameters)})
 
-    The transient decks leave the pumps out, since their idle leakage moves no edge within
-    a run and they hold more devices than the ring.
-    """
-    vdd = setting.vdd
-    if held_vctrl:
-        control = f"vctl vctrl 0 {held_vctrl:.6f}"
-    else:
-        control = "vctl vctl_src 0 {vc}\nrctl vctl_src vctrl 1k\ncctl vctrl vdd 23p"
-    idle = f"""
-* idle pumps on VCTRL and VBP
-{block_fit.pump_drivers("hold", 0, 0, vdd)}
-xcp1 vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vctrl band0 band1 band2 cp1
-xcp2 vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vbp band0 band1 band2 cp2
-"""
-    return f""".include {setting.header}
-.include {setting.netlist}
-vdd vdd 0 {vdd}
-{band_lines(band, vdd)}
-{control}
-xbias vdd 0 vctrl vbn band0 band1 band2 biasgen
-xbuf vdd 0 vctrl vbn vbp band0 band1 band2 vbuf
-xring vdd 0 vbn vbp band0 band1 band2 outp outn ring
 
-* next stages: converter, output buffer into the converter's clock pin. The divider's
-* clock pin is a capacitor, since its switching would slow every run and moves no edge here.
-xd2s vdd 0 outp outn clk d2s
-xout vdd 0 clk clk_out outbuf
-cout clk_out 0 {OUTBUF_LOAD_F}
-cdivider clk 0 {DIVIDER_INPUT_F}
-{idle if pumps else ""}"""
+def core_parameters(band, vctrl):
+    return {"band": band, "vc": f"{vctrl:.6f}", "cload": OUTBUF_LOAD_F, "cdivider": DIVIDER_INPUT_F}
 
 
 def kick_times(f0, kicks=KICKS, spacing=SPACING_CYCLES, start=START_CYCLES):
@@ -247,195 +228,74 @@ def kick_pwl(times, amplitudes):
     return "pwl(" + " ".join(points) + ")"
 
 
-def isf_deck(setting, band, vctrl, f0, topology, kicked):
-    """The running ring with kicks on one node kind (or none), identical breakpoints in every run."""
-    first = topology["stages"][0]
-    nodes = {kind: first[kind] for kind in KICKED}
+def kick_sources(f0, kicked):
+    """The kick sources of jitter_isf.sp, with the kicked node kind (or none) at full charge."""
     times, doubled = kick_times(f0)
     amplitudes = np.where(doubled, 2 * KICK_A, KICK_A)
-    sources = []
-    for kind, node in nodes.items():
+    lines = []
+    for kind in KICKED:
         scale = 1.0 if kind == kicked else 0.0
-        sources.append(f"ikick_{kind} 0 xring.{node} {kick_pwl(times, [scale * a for a in amplitudes])}")
+        lines.append(f"ikick_{kind} 0 xring.{RING_NODES[kind]} {kick_pwl(times, [scale * a for a in amplitudes])}")
+    return "\n".join(lines) + "\n"
+
+
+def isf_task(setting, band, vctrl, f0, kicked):
+    """The running ring with kicks on one node kind (or none), identical breakpoints in every run."""
+    times, _ = kick_times(f0)
     stop = times[-1] + SPACING_CYCLES / f0
     step = 1 / f0 / STEPS_PER_CYCLE
-    probes = " ".join(f"v(xring.{first[kind]})" for kind in ISF_KINDS)
-    return f"""* jitter: running ring, charge kicks on {kicked or 'no node'}
-.param vc={vctrl:.6f}
-{core_lines(setting, band, None)}
-{chr(10).join(sources)}
-.ic v(outp)={setting.vdd} v(outn)={vctrl:.6f} v(vctrl)={vctrl:.6f}
-.option method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
-let diff = v(outp) - v(outn)
-wrdata isf.txt diff v(outp) v(outn) {probes} v(clk) v(clk_out) v(vbp) v(xring.{topology['tail_bias']})
-.endc
-.end
-"""
+    parameters = dict(core_parameters(band, vctrl), tstep=f"{step:.4e}", tstop=f"{stop:.6e}")
+    return task(setting, "jitter_isf", parameters, {"jitter_kicks.spice": kick_sources(f0, kicked)})
 
 
-def gain_deck(setting, band, vctrl, f0, topology):
+def gain_task(setting, band, vctrl, f0):
     """Test currents into VBP, then into the tail bias, each of both signs in turn."""
-    window = GAIN_WINDOW_NS * 1e-9
-    levels = [0.0, GAIN_INJECT_A, -GAIN_INJECT_A, 0.0, 0.0]
-    tail_levels = [0.0, 0.0, 0.0, GAIN_INJECT_A, -GAIN_INJECT_A]
-
-    def pwl(values):
-        points = []
-        for index, value in enumerate(values):
-            points += [f"{index * window + (50e-12 if index else 0):.4e} {value:.4e}",
-                       f"{(index + 1) * window:.4e} {value:.4e}"]
-        return "pwl(" + " ".join(points) + ")"
-
-    step = 1 / f0 / 50
-    return f"""* jitter: oscillator gains from VBP and the ring's tail bias
-.param vc={vctrl:.6f}
-{core_lines(setting, band, None)}
-iinject_vbp 0 vbp {pwl(levels)}
-iinject_tail 0 xring.{topology['tail_bias']} {pwl(tail_levels)}
-.ic v(outp)={setting.vdd} v(outn)={vctrl:.6f} v(vctrl)={vctrl:.6f}
-.option method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-tran {step:.4e} {len(levels) * window:.4e} 0 {step:.4e}
-let diff = v(outp) - v(outn)
-wrdata gain.txt diff v(vbp) v(xring.{topology['tail_bias']})
-.endc
-.end
-"""
+    parameters = dict(core_parameters(band, vctrl), window=f"{GAIN_WINDOW_NS}n", inject=GAIN_INJECT_A,
+                      tstep=f"{1 / f0 / 50:.4e}")
+    return task(setting, "jitter_gain", parameters)
 
 
-def noise_sweep(output, source, name, per_decade=NOISE_PER_DECADE, start=NOISE_START_HZ, stop=NOISE_STOP_HZ):
-    """A noise analysis that writes its spectra to a raw file.
+def point_lists(points):
+    """Control lists of the first stage's inputs, outputs and tail at each bias point, for jitter_noise.sp.
 
-    Each device's own spectra are kept only with a summary count, and ngspice then leaves the
-    integrated noise as the current plot, so the spectra are the plot before it.
+    The values are quoted, because ngspice keeps an unquoted number in a list as a real
+    and writes it back with six digits.
     """
-    return (f"noise v({output}) {source} dec {per_decade} {start:g} {stop:g} 1\n"
-            f"setplot previous\nwrite {name}")
+    columns = {"in_p": "in_p", "in_n": "in_n", "hold_p": "p", "hold_n": "n", "hold_tail": "tail"}
+    lines = [f"set phases = ( {' '.join(str(index) for index in range(len(points)))} )"]
+    for name, key in columns.items():
+        values = " ".join('"%.6f"' % point[key] for point in points)
+        lines.append(f"set {name} = ( {values} )")
+    return "\n".join(lines) + "\n"
 
 
-def held_stage(topology):
-    """Sources that hold the first stage's inputs, and its outputs and tail through 1 ohm each."""
-    first = topology["stages"][0]
-    if first["inputs"] != (topology["ports"][7], topology["ports"][8]):
-        raise MeasurementError(f"the first stage is driven from {first['inputs']}, not the ring's outputs")
-    lines = ["vin_p outp 0 dc 0", "vin_n outn 0 dc 0"]
-    for kind in ISF_KINDS:
-        lines += [f"vhold_{kind} hold_{kind} 0 dc 0 ac 1",
-                  f"rsense_{kind} hold_{kind} xring.{first[kind]} {SENSE_OHM} noisy=0"]
-    return "\n".join(lines)
+def noise_task(setting, band, vctrl, points):
+    """The first stage held at each bias point of the cycle, its nodes sensed through rsense."""
+    parameters = dict(core_parameters(band, vctrl), rsense=SENSE_OHM)
+    return task(setting, "jitter_noise", parameters, {"jitter_points.spice": point_lists(points)})
 
 
-def hold_at(point):
-    return [f"alter vin_p dc = {point['in_p']:.6f}", f"alter vin_n dc = {point['in_n']:.6f}"] + \
-           [f"alter vhold_{kind} dc = {point[kind]:.6f}" for kind in ISF_KINDS]
-
-
-def noise_deck(setting, band, vctrl, topology, points):
-    """The first stage held at each bias point of the cycle, its nodes sensed through 1 ohm.
-
-    points holds, for each phase, the stage's inputs, outputs and tail. Every analysis
-    writes its spectra, each device's own among them, to a raw file.
-    """
-    first = topology["stages"][0]
-    runs = []
-    for index, point in enumerate(points):
-        runs += hold_at(point)
-        runs += [noise_sweep(f"xring.{first[kind]}", f"vhold_{kind}", f"noise_{index}_{kind}.raw")
-                 for kind in ISF_KINDS]
-    return held_noise_deck("device noise of the first stage over one cycle", core_lines(setting, band, vctrl),
-                           topology, runs)
-
-
-def bias_noise_deck(setting, band, vctrl, topology, points):
+def bias_noise_task(setting, band, vctrl, points):
     """Noise on VBP and on the ring's tail bias, the stage held at its first point, idle pumps on."""
-    runs = hold_at(points[0]) + [noise_sweep("vbp", "vhold_p", "noise_vbp.raw"),
-                                 noise_sweep(f"xring.{topology['tail_bias']}", "vhold_p", "noise_tail_bias.raw")]
-    return held_noise_deck("noise of the bias nodes", core_lines(setting, band, vctrl, pumps=True), topology, runs)
+    first = points[0]
+    parameters = dict(core_parameters(band, vctrl), rsense=SENSE_OHM, in_p=f"{first['in_p']:.6f}",
+                      in_n=f"{first['in_n']:.6f}", hold_p=f"{first['p']:.6f}", hold_n=f"{first['n']:.6f}",
+                      hold_tail=f"{first['tail']:.6f}")
+    return task(setting, "jitter_bias_noise", parameters)
 
 
-def held_noise_deck(title, core, topology, runs):
-    """A deck of the core with its first stage held, running the given noise analyses."""
-    runs_text = "\n".join(runs)
-    return f"""* jitter: {title}
-{core}
-{held_stage(topology)}
-.control
-set filetype=binary
-{runs_text}
-.endc
-.end
-"""
+def pump_noise_task(setting, band, vctrl, vbp):
+    """Both pumps with UP and DN on, as in the reset pulse at lock, outputs sensed through rsense."""
+    parameters = {"band": band, "vc": f"{vctrl:.6f}", "vbp": f"{vbp:.6f}", "rsense": SENSE_OHM}
+    return task(setting, "jitter_pump_noise", parameters)
 
 
-def pump_noise_deck(setting, band, vctrl, vbp):
-    """Both pumps with UP and DN on, as in the reset pulse at lock, outputs sensed through 1 ohm."""
-    vdd = setting.vdd
-    return f"""* jitter: pump current noise with UP and DN on
-.include {setting.header}
-.include {setting.netlist}
-vdd vdd 0 {vdd}
-{band_lines(band, vdd)}
-vctl vctrl 0 {vctrl:.6f}
-xbias vdd 0 vctrl vbn band0 band1 band2 biasgen
-xbuf vdd 0 vctrl vbn vbp band0 band1 band2 vbuf
-{block_fit.pump_drivers("on", 1, 1, vdd)}
-xcp1 vdd 0 up_on upb_on dn_on dnb_on vbn vctrl out1 band0 band1 band2 cp1
-xcp2 vdd 0 up_on upb_on dn_on dnb_on vbn vctrl out2 band0 band1 band2 cp2
-vhold1 hold1 0 dc {vctrl:.6f} ac 1
-rsense1 hold1 out1 {SENSE_OHM} noisy=0
-vhold2 hold2 0 dc {vbp:.6f} ac 1
-rsense2 hold2 out2 {SENSE_OHM} noisy=0
-.control
-set filetype=binary
-{noise_sweep("out1", "vhold1", "noise_cp1.raw")}
-{noise_sweep("out2", "vhold2", "noise_cp2.raw")}
-.endc
-.end
-"""
+def edge_noise_task(setting, threshold):
+    return task(setting, "jitter_edge_noise", {"vin": f"{threshold:.6f}", "rsense": SENSE_OHM})
 
 
-def edge_noise_deck(setting, threshold):
-    """The output buffer with its input at its threshold and its output held at mid-supply through 1 ohm."""
-    vdd = setting.vdd
-    return f"""* jitter: output buffer noise at its switching threshold
-.include {setting.header}
-.include {setting.netlist}
-vdd vdd 0 {vdd}
-vin in 0 dc {threshold:.6f}
-xout vdd 0 in out outbuf
-vhold hold 0 dc {vdd / 2:.6f} ac 1
-rsense hold out {SENSE_OHM} noisy=0
-.control
-set filetype=binary
-{noise_sweep("out", "vhold", "noise_outbuf.raw")}
-.endc
-.end
-"""
-
-
-def threshold_deck(setting):
-    vdd = setting.vdd
-    return f"""* jitter: output buffer transfer curve
-.include {setting.header}
-.include {setting.netlist}
-vdd vdd 0 {vdd}
-vin in 0 dc 0
-xout vdd 0 in out outbuf
-cout out 0 {OUTBUF_LOAD_F}
-.control
-set wr_singlescale
-set wr_vecnames
-dc vin 0 {vdd} 0.001
-wrdata threshold.txt v(out)
-.endc
-.end
-"""
+def threshold_task(setting):
+    return task(setting, "jitter_threshold", {"cload": OUTBUF_LOAD_F})
 
 
 # -----------------------------------------------------------------------------
@@ -689,8 +549,9 @@ class Runs:
         self.longest_s = 0.0
 
     def run(self, decks):
-        results = dict(zip(decks, spice.run_many([(text, self.folder(name), name) for name, text in decks.items()],
-                                                 PARALLEL)))
+        """Each deck is the text and side files of a task, run in a folder of its name."""
+        tasks = [(text, self.folder(name), name, files) for name, (text, files) in decks.items()]
+        results = dict(zip(decks, spice.run_many(tasks, PARALLEL)))
         for result in results.values():
             self.cpu_s += result.cpu_s
             self.longest_s = max(self.longest_s, result.cpu_s)
@@ -718,9 +579,9 @@ def waveform(folder, topology):
 def measure_isf(runs, setting, point, topology):
     """ISF per charge of each node kind on the phase grid, the reference run's columns and f0."""
     f_guess = point["f"]
-    decks = {"isf_reference": isf_deck(setting, point["band"], point["vctrl"], f_guess, topology, None)}
+    decks = {"isf_reference": isf_task(setting, point["band"], point["vctrl"], f_guess, None)}
     for kind in KICKED:
-        decks[f"isf_{kind}"] = isf_deck(setting, point["band"], point["vctrl"], f_guess, topology, kind)
+        decks[f"isf_{kind}"] = isf_task(setting, point["band"], point["vctrl"], f_guess, kind)
     runs.run(decks)
     first = topology["stages"][0]
     reference, names = waveform(runs.folder("isf_reference"), topology)
@@ -871,7 +732,7 @@ def edge_jitter(runs, setting, isf):
     crossing = rising_edges(sweep[:, 0], sweep[:, 1], setting.vdd / 2)
     if crossing.size != 1:
         raise MeasurementError(f"the output buffer crosses mid-supply {crossing.size} times, not once")
-    runs.run({"edge": edge_noise_deck(setting, float(crossing[0]))})
+    runs.run({"edge": edge_noise_task(setting, float(crossing[0]))})
     path = runs.folder("edge") / "noise_outbuf.raw"
     vectors = read_raw(path)
     freqs = frequency(vectors, path)
@@ -975,6 +836,7 @@ def run(setting):
     """Every simulation and the estimate; returns the figures to print and the spectra."""
     runs = Runs(setting)
     topology = ring_topology(setting.netlist.read_text())
+    check_deck_nodes(topology)
 
     # operating point as the loop bench finds it
     oscillator = loop.Oscillator(setting)
@@ -986,9 +848,9 @@ def run(setting):
     isf = measure_isf(runs, setting, point, topology)
     f0 = isf["f0"]
     points, point_phases = bias_points(isf, topology)
-    runs.run({"noise": noise_deck(setting, point["band"], point["vctrl"], topology, points),
-              "bias_noise": bias_noise_deck(setting, point["band"], point["vctrl"], topology, points),
-              "gain": gain_deck(setting, point["band"], point["vctrl"], f0, topology)})
+    runs.run({"noise": noise_task(setting, point["band"], point["vctrl"], points),
+              "bias_noise": bias_noise_task(setting, point["band"], point["vctrl"], points),
+              "gain": gain_task(setting, point["band"], point["vctrl"], f0)})
     freqs, chosen, currents = device_currents(runs, topology, PHASES)
     kvbp, ktail = oscillator_gains(runs, topology)
     bias_freqs, vbp_noise, tail_noise = bias_voltage_noise(runs, topology)
@@ -1012,8 +874,8 @@ def run(setting):
     tuning = loop_model.curve(parameters, point["band"])
     vctrl_lock = loop_model.lock_point(parameters, point["band"], DIVIDE)
     stage_current = tuning.linear(tuning.id, vctrl_lock)
-    runs.run({"pumps": pump_noise_deck(setting, point["band"], point["vctrl"], point["vbp"]),
-              "threshold": threshold_deck(setting)})
+    runs.run({"pumps": pump_noise_task(setting, point["band"], point["vctrl"], point["vbp"]),
+              "threshold": threshold_task(setting)})
     pumps = pump_noise(runs)
     edges = edge_jitter(runs, setting, isf)
     kappa2 = edges["kappa2"]

@@ -3,12 +3,13 @@
 # =============================================================================
 
 import math
+import re
 import struct
 
 import numpy as np
 import pytest
 
-from sbpll import jitter
+from sbpll import jitter, spice
 from sbpll.edges import MeasurementError
 
 F0 = 700e6
@@ -290,3 +291,86 @@ def test_phase_noise_table_round_trip_and_garbled(tmp_path):
     path.write_text("")
     with pytest.raises(MeasurementError):
         jitter.read_table(path)
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def signoff_setting(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return spice.Setting({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                          "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.71", "SIGNOFF_CORNER": "ss"})
+
+
+POINTS = [{"in_p": 1.16503, "in_n": 1.16503, "p": 1.664647, "n": 0.826569, "tail": 0.270006},
+          {"in_p": 1.303269, "in_n": 0.929606, "p": 1.473429, "n": 1.025154, "tail": 0.248212}]
+
+TASKS = {
+    "jitter_isf": lambda setting: jitter.isf_task(setting, 7, 0.605, F0, "p"),
+    "jitter_gain": lambda setting: jitter.gain_task(setting, 7, 0.605, F0),
+    "jitter_noise": lambda setting: jitter.noise_task(setting, 7, 0.605, POINTS),
+    "jitter_bias_noise": lambda setting: jitter.bias_noise_task(setting, 7, 0.605, POINTS),
+    "jitter_pump_noise": lambda setting: jitter.pump_noise_task(setting, 7, 0.605, 0.812345),
+    "jitter_edge_noise": lambda setting: jitter.edge_noise_task(setting, 0.8123456),
+    "jitter_threshold": lambda setting: jitter.threshold_task(setting),
+}
+
+
+@pytest.mark.parametrize("bench", TASKS)
+def test_deck_gets_every_parameter_and_fails_without_one(tmp_path, bench):
+    deck, files = TASKS[bench](signoff_setting(tmp_path))
+    assert deck.startswith(f"* {bench}: ") and f".include {bench}_setup.spice" in deck
+    lines = [line for line in files[f"{bench}_setup.spice"].splitlines() if line.startswith(".param ")]
+    assert len(lines) == 1
+    parameters = dict(word.split("=", 1) for word in lines[0].split()[1:])
+    assert set(parameters) == spice.deck_parameters(deck)
+    for missing in parameters:
+        with pytest.raises(MeasurementError, match=missing):
+            spice.bench_deck(bench, {key: value for key, value in parameters.items() if key != missing})
+
+
+def test_decks_carry_the_bias_point_and_steps(tmp_path):
+    setting = signoff_setting(tmp_path)
+    _, files = jitter.bias_noise_task(setting, 7, 0.605, POINTS)
+    assert "in_p=1.165030 in_n=1.165030 hold_p=1.664647 hold_n=0.826569 hold_tail=0.270006" in \
+        files["jitter_bias_noise_setup.spice"]
+    # 200 steps a cycle of 700 MHz, and the run ends three cycles after the last of the 28 kicks,
+    # which comes 8 + 27 * 3 + 23/24 cycles in
+    _, files = jitter.isf_task(setting, 7, 0.605, F0, None)
+    assert "tstep=7.1429e-12 tstop=1.327976e-07" in files["jitter_isf_setup.spice"]
+
+
+def test_noise_points_keep_their_digits_in_order(tmp_path):
+    _, files = jitter.noise_task(signoff_setting(tmp_path), 7, 0.605, POINTS)
+    lines = files["jitter_points.spice"].splitlines()
+    assert lines[0] == "set phases = ( 0 1 )"
+    # ngspice would write an unquoted number back with six digits
+    assert lines[1] == 'set in_p = ( "1.165030" "1.303269" )'
+    assert lines[3] == 'set hold_p = ( "1.664647" "1.473429" )'
+    assert lines[5] == 'set hold_tail = ( "0.270006" "0.248212" )'
+
+
+def test_only_the_kicked_node_gets_charge():
+    times, doubled = jitter.kick_times(F0)
+    for kicked, charged in (("p", "ikick_p"), ("tail", "ikick_tail"), (None, None)):
+        lines = jitter.kick_sources(F0, kicked).splitlines()
+        assert [line.split()[:3] for line in lines] == [["ikick_p", "0", "xring.o1p"],
+                                                         ["ikick_tail", "0", "xring.t1"]]
+        for line in lines:
+            levels = {float(value) for value in re.findall(r"\S+ (\S+)", line.split("pwl(")[1].rstrip(")"))}
+            if line.startswith(f"{charged} "):
+                assert levels == {0.0, jitter.KICK_A, 2 * jitter.KICK_A}
+            else:
+                assert levels == {0.0}
+    assert len(times) == 28 and np.count_nonzero(doubled) == 4
+
+
+def test_ring_with_other_node_names_fails():
+    topology = jitter.ring_topology(RING)
+    with pytest.raises(MeasurementError, match="o1p"):
+        jitter.check_deck_nodes(topology)
+    renamed = RING.replace(" a ", " o1p ").replace(" b ", " o1n ").replace("bias", "vbnr")
+    jitter.check_deck_nodes(jitter.ring_topology(renamed))
