@@ -11,7 +11,6 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .loop import setup_text
 from .edges import MeasurementError, read_columns, rising_edges
 
 F_REF_HZ      = 25e6
@@ -131,8 +130,7 @@ def transistor_task(setting, vctrl, folder, divide=DIVIDE, band=BAND):
     step_ns = 1e9 / (DIVIDE * F_REF_HZ * 1.2) / STEPS_A_CYCLE
     parameters = {"band": band, "divide": divide, "vc": f"{vctrl:.4f}", "tstop": f"{stop_ns:.3f}n",
                   "tmax": f"{step_ns:.4f}n"}
-    files = {"ferr_setup.spice": setup_text(setting, (), parameters)}
-    return spice.bench_deck("ferr", parameters), folder, "ferr", files
+    return spice.bench_task("ferr", setting, parameters, folder)
 
 
 def transistor_point(path, vdd, divide=DIVIDE):

@@ -191,9 +191,9 @@ def check_deck_nodes(topology):
 
 
 def task(setting, name, parameters, files=None):
-    """A bench deck with its setup file of models, cells and .param values, and any other side files."""
-    deck = spice.bench_deck(name, parameters)
-    return deck, dict(files or {}, **{f"{name}_setup.spice": loop.setup_text(setting, (), parameters)})
+    """A bench deck and its side files, its setup file among them, for Runs.run."""
+    deck, _, _, setup = spice.bench_task(name, setting, parameters, None)
+    return deck, dict(setup, **(files or {}))
 
 
 def core_parameters(band, vctrl):

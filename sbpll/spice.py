@@ -82,31 +82,57 @@ class Result:
     wall_s: float
 
 
-def deck_parameters(text):
-    """Parameters that a deck reads in braces and leaves to its setup file (vdd comes from the header)."""
-    text = re.sub(r"\n\+", " ", text)
-    text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text)
-    lines = [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
-    own = {name.lower() for line in lines if line.lower().startswith(".param")
-           for name in re.findall(r"(\w+)\s*=", line)}
-    used = {name.lower() for line in lines for expression in re.findall(r"{([^{}]*)}", line)
-            for name in re.findall(r"(?<![\w.$])([A-Za-z_]\w*)\b(?!\s*\()", expression)}
-    return used - own - {"vdd"}
-
-
-def bench_deck(name, parameters=None):
-    """The text of a deck kept under benches/, checked against the parameters its bench sets where given."""
+def bench_deck(name):
+    """The text of a deck kept under benches/."""
     path = BENCHES / f"{name}.sp"
     if not path.is_file():
         raise MeasurementError(f"{path} does not exist")
-    text = path.read_text()
-    if parameters is not None:
-        needed, given = deck_parameters(text), {key.lower() for key in parameters}
-        if needed != given:
-            missing, unread = sorted(needed - given), sorted(given - needed)
-            raise MeasurementError(f"{path} reads .param {', '.join(missing) or 'nothing'} that its bench does "
-                                   f"not set, and the bench sets {', '.join(unread) or 'nothing'} that it never reads")
-    return text
+    return path.read_text()
+
+
+# the corner's header sets these for every deck
+HEADER_PARAMETERS = frozenset({"vdd"})
+
+
+def deck_parameters(text):
+    """Parameters that a deck's expressions use and that its own .param lines leave unset."""
+    netlist = re.sub(r"(?ims)^\s*\.control\b.*?^\s*\.endc\b", "", text)
+    lines = [line.split("$")[0] for line in netlist.splitlines() if not line.lstrip().startswith("*")]
+    defined, statement = set(), None
+    for line in lines:
+        words = line.split(maxsplit=1)
+        if words and words[0] != "+":
+            statement = words[0].lower()
+        if statement == ".param":
+            defined.update(re.findall(r"(\w+)\s*=", re.sub(r"\{[^{}]*\}", "", line)))
+    used = set()
+    for expression in re.findall(r"\{([^{}]*)\}", "\n".join(lines)):
+        used.update(re.findall(r"(?<![\w.])([A-Za-z_]\w*)\b(?!\s*\()", expression))
+    return used - defined - HEADER_PARAMETERS
+
+
+def setup_text(setting, parameters, lines=()):
+    """Models, cells and the deck's .param values, as the side file that a bench deck includes."""
+    text = [f".include {setting.header}", f".include {setting.netlist}", *lines]
+    if parameters:
+        text.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
+    return "\n".join(text) + "\n"
+
+
+def bench_task(name, setting, parameters, folder, run_name=None):
+    """A deck under benches/ with its setup file, as a task of run_many.
+
+    The parameters must be exactly those that the deck leaves to its setup file,
+    so a deck and its script that drift apart fail before ngspice starts.
+    """
+    deck = bench_deck(name)
+    needed = deck_parameters(deck)
+    missing, unused = sorted(needed - set(parameters)), sorted(set(parameters) - needed)
+    if missing:
+        raise MeasurementError(f"{name}.sp needs {', '.join(missing)}, which the bench leaves unset")
+    if unused:
+        raise MeasurementError(f"{name}.sp does not use {', '.join(unused)}")
+    return deck, folder, run_name or name, {f"{name}_setup.spice": setup_text(setting, parameters)}
 
 
 def start(deck_text, folder, name, files=None):

@@ -9,7 +9,7 @@ import numpy as np
 
 from . import spice
 from .edges import MeasurementError, read_columns
-from .loop import INJECT_A, Oscillator, operating_point, setup_text
+from .loop import INJECT_A, Oscillator, operating_point
 
 F_REF_HZ     = 25e6
 F_TARGET_HZ  = 700e6
@@ -73,8 +73,7 @@ def charge_task(setting, band, vctrl, offset_ps, folder):
     parameters = {"band": band, "vc": f"{vctrl:.5f}", "rbias": f"{BIAS_OHM:.0f}", "tref": f"{EDGE_NS}n",
                   "tfb": f"{EDGE_NS + offset_ps * 1e-3:.4f}n", "period": f"{PERIOD_NS}n",
                   "tstop": f"{EDGE_NS + (CYCLES - 0.5) * PERIOD_NS + 2.0:.4f}n"}
-    files = {"spur_charge_setup.spice": setup_text(setting, (), parameters)}
-    return spice.bench_deck("spur_charge", parameters), folder, "charge", files
+    return spice.bench_task("spur_charge", setting, parameters, folder, "charge")
 
 
 def pulse(time_s, current_a, start_s, stop_s):
@@ -139,8 +138,7 @@ def lock_pulses(runs):
 
 def impedance_task(setting, band, vctrl, folder):
     parameters = {"band": band, "vc": f"{vctrl:.5f}", "rbias": f"{BIAS_OHM:.0f}", "fref": F_REF_HZ}
-    files = {"spur_impedance_setup.spice": setup_text(setting, (), parameters)}
-    return spice.bench_deck("spur_impedance", parameters), folder, "impedance", files
+    return spice.bench_task("spur_impedance", setting, parameters, folder, "impedance")
 
 
 # -----------------------------------------------------------------------------

@@ -170,4 +170,7 @@ def test_transistor_deck_gets_every_parameter_and_fails_without_one(tmp_path):
     assert parameters == {"band": "7", "divide": "28", "vc": "0.6600", "tstop": "240.000n", "tmax": "0.0238n"}
     for missing in parameters:
         with pytest.raises(MeasurementError, match=missing):
-            spice.bench_deck("ferr", {key: value for key, value in parameters.items() if key != missing})
+            spice.bench_task("ferr", setting, {key: value for key, value in parameters.items() if key != missing},
+                             folder)
+    with pytest.raises(MeasurementError, match="inject"):
+        spice.bench_task("ferr", setting, dict(parameters, inject=0), folder)

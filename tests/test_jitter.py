@@ -321,7 +321,8 @@ TASKS = {
 
 @pytest.mark.parametrize("bench", TASKS)
 def test_deck_gets_every_parameter_and_fails_without_one(tmp_path, bench):
-    deck, files = TASKS[bench](signoff_setting(tmp_path))
+    setting = signoff_setting(tmp_path)
+    deck, files = TASKS[bench](setting)
     assert deck.startswith(f"* {bench}: ") and f".include {bench}_setup.spice" in deck
     lines = [line for line in files[f"{bench}_setup.spice"].splitlines() if line.startswith(".param ")]
     assert len(lines) == 1
@@ -329,7 +330,10 @@ def test_deck_gets_every_parameter_and_fails_without_one(tmp_path, bench):
     assert set(parameters) == spice.deck_parameters(deck)
     for missing in parameters:
         with pytest.raises(MeasurementError, match=missing):
-            spice.bench_deck(bench, {key: value for key, value in parameters.items() if key != missing})
+            spice.bench_task(bench, setting, {key: value for key, value in parameters.items() if key != missing},
+                             tmp_path)
+    with pytest.raises(MeasurementError, match="inject2"):
+        spice.bench_task(bench, setting, dict(parameters, inject2=0), tmp_path)
 
 
 def test_decks_carry_the_bias_point_and_steps(tmp_path):

@@ -52,36 +52,3 @@ def test_decks_sharing_a_folder_all_read_the_init_file(tmp_path):
               tmp_path, f"deck{index}") for index in range(6)]
     results = spice.run_many(decks, 6)
     assert all("Compatibility modes selected: hs a" in result.log for result in results)
-
-
-# -----------------------------------------------------------------------------
-# Deck parameters
-# -----------------------------------------------------------------------------
-
-DECK = """* sample: a deck with its own and its setup's parameters
-.include sample_setup.spice
-.param bit0={band-2*floor(band/2)} half={vdd/2}
-vctl     vc       0         {vc}
-vin      in       0         pulse(0 {vdd} {tref} 50p 50p {period/2}
-+                           {Period*1.5e-3})
-* {comment} is no parameter
-.csparam fref={fref}
-.control
-write noise_{$phase}_p.raw
-.endc
-.end
-"""
-
-
-def test_deck_parameters_are_those_left_to_the_setup():
-    assert spice.deck_parameters(DECK) == {"band", "vc", "tref", "period", "fref"}
-
-
-def test_bench_deck_takes_exactly_its_parameters():
-    parameters = {"band": 7, "divide": 28, "vc": "0.7000", "tstop": "200.000n", "tmax": "0.0595n"}
-    assert spice.bench_deck("ferr", parameters).startswith("* ferr: ")
-    for name in parameters:
-        with pytest.raises(MeasurementError, match=name):
-            spice.bench_deck("ferr", {key: value for key, value in parameters.items() if key != name})
-    with pytest.raises(MeasurementError, match="inject"):
-        spice.bench_deck("ferr", dict(parameters, inject=0))

@@ -203,15 +203,19 @@ def setup_parameters(bench, files):
     ("spur_impedance", lambda setting, folder: spur.impedance_task(setting, 5, 0.66122, folder)),
 ])
 def test_deck_gets_every_parameter_and_fails_without_one(tmp_path, bench, task):
-    deck, folder, name, files = task(signoff_setting(tmp_path), tmp_path / "run")
+    setting = signoff_setting(tmp_path)
+    deck, folder, name, files = task(setting, tmp_path / "run")
     assert deck.startswith(f"* {bench}: ") and f".include {bench}_setup.spice" in deck
-    assert folder == tmp_path / "run" and set(files) == {f"{bench}_setup.spice"}
+    assert (folder, name, set(files)) == (tmp_path / "run", bench[5:], {f"{bench}_setup.spice"})
     parameters = setup_parameters(bench, files)
     assert set(parameters) == spice.deck_parameters(deck)
     assert parameters["band"] == "5" and parameters["vc"] == "0.66122" and parameters["rbias"] == "1000000"
     for missing in parameters:
         with pytest.raises(MeasurementError, match=missing):
-            spice.bench_deck(bench, {key: value for key, value in parameters.items() if key != missing})
+            spice.bench_task(bench, setting, {key: value for key, value in parameters.items() if key != missing},
+                             folder)
+    with pytest.raises(MeasurementError, match="inject"):
+        spice.bench_task(bench, setting, dict(parameters, inject=0), folder)
 
 
 def test_charge_deck_places_fb_after_ref(tmp_path):
