@@ -58,26 +58,6 @@ def band_mask(bands):
 
 
 # -----------------------------------------------------------------------------
-# Deck lines of the jitter bench
-# -----------------------------------------------------------------------------
-
-def band_code(band, vdd):
-    """Band sources held at one band's code."""
-    return "\n".join(f"vband{bit} band{bit}_source 0 {vdd if bit_set else 0}\nrband{bit} band{bit}_source band{bit} 1k"
-                     for bit, bit_set in enumerate(band_bits(band)))
-
-
-def pump_drivers(name, up, dn, vdd):
-    """Kit inverter pairs that give one pump copy its UP and DN state."""
-    lines = []
-    for signal, level in (("up", up), ("dn", dn)):
-        lines += [f"v{signal}_{name} {signal}_{name}_in 0 {vdd if level else 0}",
-                  f"x{signal}b_{name} {signal}_{name}_in 0 0 vdd vdd {signal}b_{name} sky130_fd_sc_hd__inv_2",
-                  f"x{signal}_{name} {signal}b_{name} 0 0 vdd vdd {signal}_{name} sky130_fd_sc_hd__inv_2"]
-    return "\n".join(lines)
-
-
-# -----------------------------------------------------------------------------
 # Bias points, pump currents, R, the VBP pole and leakage
 # -----------------------------------------------------------------------------
 
