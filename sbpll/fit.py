@@ -48,10 +48,6 @@ def vctrl_grid(vdd, points=POINTS):
     return [VCTRL_LOW + (vdd - VCTRL_TOP_MARGIN - VCTRL_LOW) * k / (points - 1) for k in range(points)]
 
 
-def band_bits(band):
-    return [band >> bit & 1 for bit in range(3)]
-
-
 def band_mask(bands):
     """The pole deck's set of bands, bit K for band K."""
     return sum(1 << band for band in bands)
