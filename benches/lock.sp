@@ -4,9 +4,10 @@
 * ----------------------------------------------------------------------------
 * lock_setup.spice includes the models, the cells and the analog top, sets the
 * solver options and the .param values band, divide, vctrl0, vbp0, vbn0,
-* release, tref, tstop, tmax and aligning. The bench first runs this deck
+* release, tref, tstop, tmax, aligning and pumping. The bench first runs this deck
 * with aligning=1 and the reference parked, which stops at the first divider
 * edge, then places the first reference edge the step away from that edge.
+* With pumping=0 the pumps stay off, so the free loop's drift can be read.
 
 .include lock_setup.spice
 
@@ -50,7 +51,7 @@ rduty    0        duty_en   1k
 * pump_en rises and div_rst and clear fall at release, each through a kit
 * buffer as the controller's output stage. clear is held high until then
 * because the lock detector's latch powers up in either state.
-vpump    pump_src 0         pwl(0 0 {release} 0 {release+100p} {vdd})
+vpump    pump_src 0         pwl(0 0 {release} 0 {release+100p} {pumping*vdd})
 vrst     rst_src  0         pwl(0 {vdd} {release} {vdd} {release+100p} 0)
 vclear   clr_src  0         pwl(0 {vdd} {release} {vdd} {release+100p} 0)
 rpump    pump_src pump_in   1k

@@ -3,7 +3,7 @@
 * oscillator.sp  Oscillator at one band and control voltage
 * ----------------------------------------------------------------------------
 * oscillator_setup.spice includes the models and cells and sets the .param
-* values band, vc, inject, tstop and tmax.
+* values band, vc, inject, vforce, rforce, tstop and tmax.
 
 .include oscillator_setup.spice
 
@@ -43,6 +43,10 @@ xcp2     vdd 0 up upb dn dnb vbn vctrl vbp band0 band1 band2    cp2
 
 * test current into VBP for the ring's gain from VBP alone
 iinject  0        vbp       dc {inject}
+
+* VBP held against vbuf for the settling oscillator's table (rforce 1 Tohm: free)
+vforce   vbp_src  0         {vforce}
+rforce   vbp_src  vbp       {rforce}
 
 * start from an unbalanced ring so that it oscillates at once
 .ic v(outp)={vdd} v(outn)={vc} v(vctrl)={vc}

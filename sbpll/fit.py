@@ -538,7 +538,7 @@ def parse_number(text, name):
 # Fit
 # -----------------------------------------------------------------------------
 
-def measure(setting, bands=range(BANDS), with_stops=False):
+def measure(setting, bands=range(BANDS), with_stops=False, parallel=PARALLEL):
     """Parameters of the model from the cells at the setting's corner.
 
     Bands left out of bands are copied from the nearest measured band, so the result
@@ -552,7 +552,7 @@ def measure(setting, bands=range(BANDS), with_stops=False):
     folder = setting.folder / "fit"
 
     spice.run_many([(bias_deck(setting, [band], grid), folder / f"b{band}", "bias") for band in bands] +
-                   [(pole_deck(setting, bands, grid[len(grid) // 2]), folder, "pole")], PARALLEL)
+                   [(pole_deck(setting, bands, grid[len(grid) // 2]), folder, "pole")], parallel)
     bias = {}
     for band in bands:
         bias.update(parse_bias(folder / f"b{band}" / "bias.txt", [band], grid))
@@ -561,7 +561,7 @@ def measure(setting, bands=range(BANDS), with_stops=False):
     results = spice.run_many([(oscillator_deck(setting, bias, [band], grid), folder / f"b{band}", "oscillator")
                               for band in bands] +
                              [(pfd_deck(setting), folder, "pfd"), (divider_deck(setting), folder, "divider"),
-                              (preset_deck(setting), folder, "preset"), (c1_deck(setting), folder, "c1")], PARALLEL)
+                              (preset_deck(setting), folder, "preset"), (c1_deck(setting), folder, "c1")], parallel)
     reset = parse_pfd(folder / "pfd.txt", setting.vdd)
     delay = parse_divider(folder / "divider.txt", setting.vdd)
     preset = parse_number(results[-2].log, "preset")

@@ -4,8 +4,11 @@
 
 import argparse
 import math
+import os
 import re
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -32,12 +35,23 @@ BRACKET_V          = 0.1
 SECANT_STEPS       = 4
 STOP_SPAN_V        = 0.5
 STOP_RESOLUTION_V  = 0.005
-PARALLEL           = 2
 INJECT_A           = 50e-6
+JOBS               = 4
+JOBS_VARIABLE      = "SBPLL_LOOP_JOBS"
 CHECK_STEP_NS      = 0.2
 CHECK_CYCLES       = 11
+WHOLE_CYCLES       = 12
 SETTLE_MAX_STEP_NS = 0.1
 PRESET_TOLERANCE_V = 0.005
+TABLE_ABOVE        = 6
+TABLE_BELOW        = 3
+VCTRL_STEPS_V      = (-0.05, -0.025, 0.025, 0.05)
+FORCE_OHM          = 10
+FREE_OHM           = 1e12
+DRIFT_MAX_PS       = 10.0
+DRIFT_PERIODS      = 2
+TRIM_STEPS         = 3
+CORRECTION_SHARE   = 0.5
 BLOCKS = ("pfd", "lockdet", "cp1", "cp2", "lpf", "biasgen", "vbuf", "ring", "d2s", "outbuf", "divider", "dutymon")
 
 # a step of +3 ns puts the reference 3 ns after the first fb edge
@@ -83,11 +97,63 @@ def setup_text(setting, behavioural, parameters, fit=None, options=""):
 
 
 # -----------------------------------------------------------------------------
+# Simulation slots
+# -----------------------------------------------------------------------------
+
+def job_count(environment=None):
+    """How many ngspice runs the bench may keep going at once, JOBS unless lowered."""
+    environment = os.environ if environment is None else environment
+    text = environment.get(JOBS_VARIABLE, str(JOBS))
+    try:
+        count = int(text)
+    except ValueError:
+        raise MeasurementError(f"{JOBS_VARIABLE} = {text!r} is not a count") from None
+    if not 1 <= count <= JOBS:
+        raise MeasurementError(f"{JOBS_VARIABLE} = {count} is outside 1 to {JOBS}")
+    return count
+
+
+class Slots:
+    """At most count ngspice runs at once, over every thread of the bench."""
+
+    def __init__(self, count=JOBS):
+        self.limit(count)
+
+    def limit(self, count):
+        self.count = count
+        self.semaphore = threading.Semaphore(count)
+
+    def one(self, task):
+        with self.semaphore:
+            return spice.finish(spice.start(*task))
+
+    def run(self, tasks):
+        """Results in the order of the tasks. Every run ends before the first failure is raised."""
+        with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as pool:
+            futures = [pool.submit(self.one, task) for task in tasks]
+        results, failure = [], None
+        for future in futures:
+            try:
+                results.append(future.result())
+            except MeasurementError as error:
+                failure = failure or error
+                results.append(None)
+        if failure:
+            raise failure
+        return results
+
+
+slots = Slots()
+
+
+# -----------------------------------------------------------------------------
 # Oscillator runs
 # -----------------------------------------------------------------------------
 
-def oscillator_task(setting, behavioural, fit, band, vctrl, inject, name):
-    parameters = {"band": band, "vc": f"{vctrl:.6f}", "inject": inject, "tstop": f"{OSCILLATION_NS}n",
+def oscillator_task(setting, behavioural, fit, band, vctrl, inject, name, vbp=None):
+    """One oscillator run, with VBP held at vbp through FORCE_OHM where given."""
+    forced = {"vforce": 0, "rforce": FREE_OHM} if vbp is None else {"vforce": f"{vbp:.6f}", "rforce": FORCE_OHM}
+    parameters = {"band": band, "vc": f"{vctrl:.6f}", "inject": inject, **forced, "tstop": f"{OSCILLATION_NS}n",
                   "tmax": f"{MAX_STEP_NS:.4f}n"}
     deck = swap_blocks(spice.bench_deck("oscillator"), behavioural, once=False)
     files = {"oscillator_setup.spice": setup_text(setting, behavioural, parameters, fit)}
@@ -108,7 +174,7 @@ def oscillator_point(folder, vctrl):
 
 
 class Oscillator:
-    """Oscillator runs at one corner, two at a time, each in its own folder, with their CPU time."""
+    """Oscillator runs at one corner, each in its own folder, with their CPU time."""
 
     def __init__(self, setting, behavioural=(), fit=None):
         self.setting, self.behavioural, self.fit = setting, behavioural, fit
@@ -117,18 +183,17 @@ class Oscillator:
         self.longest_s = 0.0
 
     def run(self, tasks):
-        for first in range(0, len(tasks), PARALLEL):
-            jobs = [spice.start(*task) for task in tasks[first:first + PARALLEL]]
-            for result in spice.finish_all(jobs):
-                self.cpu_s += result.cpu_s
-                self.longest_s = max(self.longest_s, result.cpu_s)
-                self.runs += 1
+        for result in slots.run(tasks):
+            self.cpu_s += result.cpu_s
+            self.longest_s = max(self.longest_s, result.cpu_s)
+            self.runs += 1
 
     def points(self, requests):
-        """Each request is a band and a VCTRL, and may add a test current into VBP."""
-        requests = [tuple(request) + (0.0,) * (3 - len(request)) for request in requests]
-        tasks = [oscillator_task(self.setting, self.behavioural, self.fit, band, vctrl, inject, f"run{self.runs + index}")
-                 for index, (band, vctrl, inject) in enumerate(requests)]
+        """Each request is a band and a VCTRL, and may add a test current into VBP and a held VBP."""
+        requests = [tuple(request) + (0.0, None)[len(request) - 2:] for request in requests]
+        tasks = [oscillator_task(self.setting, self.behavioural, self.fit, band, vctrl, inject, f"run{self.runs + index}",
+                                 vbp)
+                 for index, (band, vctrl, inject, vbp) in enumerate(requests)]
         self.run(tasks)
         return [oscillator_point(task[1], request[1]) for task, request in zip(tasks, requests)]
 
@@ -295,11 +360,11 @@ def fitted_oscillator(oscillator, band, vctrl):
 # -----------------------------------------------------------------------------
 
 def lock_task(setting, behavioural, point, fit, name, first_reference_ns, stop_ns, aligning, core=None,
-              max_step_ns=MAX_STEP_NS):
+              max_step_ns=MAX_STEP_NS, pumping=True):
     parameters = {"band": point["band"], "divide": N_DIVIDE, "vctrl0": f"{point['vctrl']:.6f}",
                   "vbp0": f"{point['vbp']:.6f}", "vbn0": f"{point['vbn']:.6f}", "release": f"{RELEASE_NS}n",
                   "tref": f"{first_reference_ns:.4f}n", "tstop": f"{stop_ns:.4f}n", "tmax": f"{max_step_ns:.4f}n",
-                  "aligning": int(aligning)}
+                  "aligning": int(aligning), "pumping": int(pumping)}
     # KLU takes a fifth off a transistor run but runs out of memory with the XSPICE models.
     # The settling deck's operating point at ff needs more than the default 100 iterations,
     # and where it fails ngspice drops the .ic values and starts from its own solution.
@@ -338,7 +403,7 @@ def reference_delay(setting, behavioural=()):
     """Delay from the lock bench's reference source to ref_buf at this corner (ns) and its CPU time."""
     deck = swap_blocks(spice.bench_deck("ref_delay"), behavioural, once=False)
     files = {"ref_delay_setup.spice": setup_text(setting, behavioural, {})}
-    result = spice.finish(spice.start(deck, setting.folder / "ref_delay", "ref_delay", files))
+    result = slots.run([(deck, setting.folder / "ref_delay", "ref_delay", files)])[0]
     delay = spice.parse(result.log, ("ref_delay_ns",))["ref_delay_ns"]
     if not 0 < delay < 2:
         raise MeasurementError(f"the reference path's delay reads {delay} ns")
@@ -394,38 +459,92 @@ def ring_load(setting, point):
     """Small-signal capacitance that the ring puts on VBN and VBP at the lock point."""
     parameters = {"band": point["band"], "vbn": f"{point['vbn']:.6f}", "vbp": f"{point['vbp']:.6f}"}
     files = {"ring_load_setup.spice": setup_text(setting, (), parameters)}
-    result = spice.finish(spice.start(spice.bench_deck("ring_load"), setting.folder / "ring_load", "ring_load", files))
+    result = slots.run([(spice.bench_deck("ring_load"), setting.folder / "ring_load", "ring_load", files)])[0]
     values = spice.parse(result.log, ("cvbn_f", "cvbp_f"))
     if not all(0 < value < 1e-10 for value in values.values()):
         raise MeasurementError(f"the ring's load on its bias nodes reads {values}")
     return values["cvbn_f"], values["cvbp_f"], result.cpu_s
 
 
-def oscillator_plane(point, kicked, moved):
-    """f0 and the gains from VBN and VBP of a plane through the lock point.
+def table_voltages(vbp, stop, above=TABLE_ABOVE, below=TABLE_BELOW):
+    """VBP values at which the ring is run with VBP held, in equal steps from below the lock point up to the stop."""
+    step = (stop - vbp) / above
+    if not step > 0:
+        raise MeasurementError(f"the stop point {stop:.4f} V does not lie above the lock point's VBP {vbp:.4f} V")
+    return [vbp + index * step for index in range(-below, above + 1) if index != 0]
 
-    kicked: two runs with a test current into VBP, so VBP moves alone.
-    moved: two runs at VCTRL either side, where VBN and VBP move together.
+
+def vbp_table(point, held):
+    """(VBP, f) rows of the ring at the lock point's VCTRL, rising in VBP.
+
+    held are the runs with VBP held, None where the ring stopped. A stop above the lock
+    point ends the table there, and one below it or too few rows either side fail.
     """
-    if None in kicked or None in moved:
+    rows = [(point["vbp"], point["f"])]
+    for run in held:
+        if run is None:
+            continue
+        rows.append((run["vbp"], run["f"]))
+    rows.sort()
+    values = np.array(rows, float)
+    if not np.all(np.isfinite(values)) or np.any(values[:, 1] <= 0):
+        raise MeasurementError("the oscillator table holds a missing or garbled frequency")
+    if np.any(np.diff(values[:, 0]) < 1e-3):
+        raise MeasurementError("two runs of the oscillator table sit within 1 mV of VBP")
+    stopped = [index for index, run in enumerate(held) if run is None]
+    if stopped and min(stopped) < len(held) - len(stopped):
+        raise MeasurementError("the ring stops at a held VBP below one at which it runs")
+    below = np.count_nonzero(values[:, 0] < point["vbp"])
+    above = np.count_nonzero(values[:, 0] > point["vbp"])
+    if below < 1 or above < 2:
+        raise MeasurementError(f"the oscillator table holds {below} rows below the lock point and {above} above")
+    return values
+
+
+def vbn_table(point, moved, table):
+    """(VBN, f change) rows: what the runs at other VCTRL add to the VBP table's frequency.
+
+    moved are free runs at VCTRL either side of the lock point, where VBN and VBP both move.
+    The frequency is taken as the VBP table plus a part in VBN alone, zero at the lock point.
+    """
+    if None in moved:
         raise MeasurementError("the oscillator stops near its operating point")
-    low, high = kicked
-    if abs(high["vbp"] - low["vbp"]) < 1e-4:
-        raise MeasurementError("the test current does not move VBP")
-    kvbp = (high["f"] - low["f"]) / (high["vbp"] - low["vbp"])
-    low, high = moved
-    if abs(high["vbn"] - low["vbn"]) < 1e-4:
-        raise MeasurementError("VCTRL does not move VBN")
-    kvbn = (high["f"] - low["f"] - kvbp * (high["vbp"] - low["vbp"])) / (high["vbn"] - low["vbn"])
-    return {"f0": point["f"], "vbn0": point["vbn"], "vbp0": point["vbp"], "kvbn": kvbn, "kvbp": kvbp}
+    rows = [(point["vbn"], 0.0)]
+    for run in moved:
+        rows.append((run["vbn"], run["f"] - float(np.interp(run["vbp"], table[:, 0], table[:, 1]))))
+    rows.sort()
+    values = np.array(rows, float)
+    if not np.all(np.isfinite(values)) or np.any(np.diff(values[:, 0]) < 1e-4):
+        raise MeasurementError("VCTRL does not move VBN between the oscillator runs")
+    return values
 
 
-def settle_core_text(model):
-    """The analog top with the ring, converter, output path and divider replaced by the fitted oscillator model."""
+def frequency(table, vbn_rows, vbn, vbp):
+    """The settling oscillator's frequency, as ngspice's pwl gives it (straight on past either end)."""
+    return extend(table, vbp) + extend(vbn_rows, vbn)
+
+
+def extend(rows, value):
+    """Linear interpolation in rows, carried on past either end along the end segment."""
+    x, y = rows[:, 0], rows[:, 1]
+    if value < x[0]:
+        return float(y[0] + (y[1] - y[0]) / (x[1] - x[0]) * (value - x[0]))
+    if value > x[-1]:
+        return float(y[-1] + (y[-1] - y[-2]) / (x[-1] - x[-2]) * (value - x[-1]))
+    return float(np.interp(value, x, y))
+
+
+def pwl_text(node, rows, scale=1e-9):
+    return f"pwl(v({node}), " + ", ".join(f"{x:.6f}, {y * scale:.6f}" for x, y in rows) + ")"
+
+
+def settle_core_text(table, vbn_rows, stop, cvbn, cvbp):
+    """The analog top with the ring, converter, output path and divider replaced by the tabled oscillator."""
     text = (spice.ROOT / "spice" / "sbpll_core.spice").read_text()
-    values = " ".join(f"{name}={value:.6g}" for name, value in model.items())
     text, count = re.subn(r"(?m)^x\w+\s.*\sring\s*$",
-                          f"xoscillator vdd vss vbn vbp div_rst fb oscillator_model n={N_DIVIDE} {values}", text)
+                          f"xoscillator vdd vss vbn vbp div_rst fb ghz oscillator_model n={N_DIVIDE} "
+                          f"vstop={stop:.6f} cvbn={cvbn:.6g} cvbp={cvbp:.6g}\n"
+                          f"bghz ghz vss v={pwl_text('vbp', table)}\n+ +{pwl_text('vbn', vbn_rows)}", text)
     if count != 1:
         raise MeasurementError(f"the core instantiates ring {count} times, not once")
     for block in ("d2s", "outbuf", "divider", "dutymon"):
@@ -434,6 +553,80 @@ def settle_core_text(model):
             raise MeasurementError(f"the core instantiates {block} {count} times, not once")
     bleed = "\n".join(f"rbleed_{net} {net} vss 1meg" for net in ("outp", "outn", "clk", "clk_out", "duty_lo", "duty_hi"))
     return text.replace(".ends sbpll_core", f"* nets left without a driver\n{bleed}\n.ends sbpll_core")
+
+
+# -----------------------------------------------------------------------------
+# Settled start of the check runs
+# -----------------------------------------------------------------------------
+
+def drift_task(setting, point, name):
+    """The whole transistor loop from the preset with its pumps off, for DRIFT_PERIODS fb periods."""
+    stop = RELEASE_NS + (DRIFT_PERIODS + 1.5) * PERIOD_NS
+    return lock_task(setting, (), point, None, name, stop + 100, stop, False, pumping=False)
+
+
+def drift(time, feedback, vdd, release_s, periods=DRIFT_PERIODS):
+    """fb's mean period less the reference period over the first periods after release (ps a cycle)."""
+    edges = rising_edges(time, feedback, vdd / 2)
+    edges = edges[edges > release_s]
+    if edges.size < periods + 1:
+        raise MeasurementError(f"the free loop gave {edges.size} fb edges after release, not {periods + 1}")
+    return float((edges[periods] - edges[0]) / periods - 1 / F_REF) * 1e12
+
+
+def trim(measure, vctrl, slope, limit_ps=DRIFT_MAX_PS, steps=TRIM_STEPS):
+    """VCTRL at which the free loop drifts by less than limit_ps a cycle, by secant steps.
+
+    measure(vctrl) gives the drift (ps a cycle) and slope its first estimate of gain (ps
+    a cycle per volt). Returns the VCTRL, its drift and every (VCTRL, drift) tried.
+    """
+    tried = []
+    for _ in range(steps):
+        value = measure(vctrl)
+        if not math.isfinite(value):
+            raise MeasurementError(f"the free loop's drift at VCTRL {vctrl:.4f} V reads {value}")
+        tried.append((vctrl, value))
+        if abs(value) < limit_ps:
+            return vctrl, value, tried
+        if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
+            slope = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+        if not slope > 0:
+            raise MeasurementError(f"the free loop's drift does not rise with VCTRL (slope {slope:.4g} ps/V)")
+        vctrl -= value / slope
+    raise MeasurementError(f"the free loop still drifts by {tried[-1][1]:+.1f} ps a cycle at VCTRL "
+                           f"{tried[-1][0]:.5f} V after {steps} runs")
+
+
+def drift_slope(moved):
+    """Drift's gain in VCTRL (ps a cycle per volt) from the free runs either side of the lock point."""
+    low, high = min(moved, key=lambda run: run["vctrl"]), max(moved, key=lambda run: run["vctrl"])
+    # a slower ring makes a longer fb period, so the drift rises as f falls
+    return -N_DIVIDE * (1 / high["f"] - 1 / low["f"]) / (low["vctrl"] - high["vctrl"]) * 1e12
+
+
+def moved_point(point, moved, vctrl):
+    """The preset at another VCTRL, with VBP and VBN read off the free runs."""
+    runs = sorted(moved + [point], key=lambda run: run["vctrl"])
+    along = [run["vctrl"] for run in runs]
+    return dict(point, vctrl=vctrl, vbp=float(np.interp(vctrl, along, [run["vbp"] for run in runs])),
+                vbn=float(np.interp(vctrl, along, [run["vbn"] for run in runs])))
+
+
+def settled_point(setting, point, moved):
+    """The preset at which the free transistor loop drifts by less than DRIFT_MAX_PS a cycle."""
+    release_s = RELEASE_NS * 1e-9
+    results = []
+
+    def measure(vctrl):
+        trial = moved_point(point, moved, vctrl)
+        task = drift_task(setting, trial, f"drift{len(results)}")
+        results.append(slots.run([task])[0])
+        columns = lock_columns(task[1])
+        check_preset(columns, trial, task[1].name)
+        return drift(columns["time"], columns["fb"], setting.vdd, release_s)
+
+    vctrl, value, tried = trim(measure, point["vctrl"], drift_slope(moved))
+    return moved_point(point, moved, vctrl), value, tried, results
 
 
 def check_count(clock_edges, feedback_edges, divide):
@@ -447,22 +640,26 @@ def check_count(clock_edges, feedback_edges, divide):
             raise MeasurementError(f"the fb period from {first * 1e9:.3f} ns holds {count} clock edges, not {divide}")
 
 
-def check_correction(late_ns, early_ns):
-    """The first correction must oppose the error in both check runs.
+def check_correction(late_ns, early_ns, a, share=CORRECTION_SHARE):
+    """The late run must move later than the early run by at least share a of their starting gap.
 
-    Both runs start from the same point, so any residual drift of the free-running loop
-    moves their second error alike. Their difference removes it: the late run (fb early,
-    DN first) must move later than the early run does.
+    Both runs start from the same settled point, so a drift that both share cancels in the
+    difference. A loop whose proportional path has lost its kick corrects by the
+    integral path's b alone, an order below a. Returns the correction and its least value (ns).
     """
     if len(late_ns) < 2 or len(early_ns) < 2:
         raise MeasurementError("fewer than two phase errors in a check run")
     if not late_ns[0] < 0 < early_ns[0]:
         raise MeasurementError(f"the check runs start at {late_ns[0]:.3f} and {early_ns[0]:.3f} ns, "
                                "not either side of zero")
-    late, early = late_ns[1] - late_ns[0], early_ns[1] - early_ns[0]
-    if late <= early:
-        raise MeasurementError(f"the late run moved by {late:+.3f} ns and the early run by {early:+.3f} ns, "
-                               "a correction of the wrong sign")
+    if not (math.isfinite(a) and a > 0):
+        raise MeasurementError(f"the model's proportional gain a = {a} is no positive number")
+    moved = (late_ns[1] - late_ns[0]) - (early_ns[1] - early_ns[0])
+    least = share * a * (early_ns[0] - late_ns[0])
+    if not moved >= least:
+        raise MeasurementError(f"the check runs corrected by {moved:+.4f} ns against at least {least:.4f} ns "
+                               f"({share} of a = {a:.4f} times their gap)")
+    return moved, least
 
 
 def paired_runs(setting, behavioural, point, fit, prefix, signs, cycles, delay_ns, core=None,
@@ -474,8 +671,8 @@ def paired_runs(setting, behavioural, point, fit, prefix, signs, cycles, delay_n
     """
     release_s = RELEASE_NS * 1e-9
     stop = RELEASE_NS + 2e9 * N_DIVIDE / F_TARGET
-    alignment = spice.finish(spice.start(*lock_task(setting, behavioural, point, fit, f"{prefix}align", stop + 100,
-                                                    stop, True, core, max_step_ns)))
+    alignment = slots.run([lock_task(setting, behavioural, point, fit, f"{prefix}align", stop + 100, stop, True, core,
+                                     max_step_ns)])[0]
     columns = lock_columns(setting.folder / f"{prefix}align")
     check_preset(columns, point, f"{prefix}align")
     first_feedback = first_feedback_edge(columns, setting.vdd, release_s) * 1e9
@@ -486,7 +683,7 @@ def paired_runs(setting, behavioural, point, fit, prefix, signs, cycles, delay_n
         first_reference = source_edge(first_feedback, step, delay_ns)
         tasks[sign] = lock_task(setting, behavioural, point, fit, f"{folder}{sign}", first_reference,
                                 first_reference + (cycles - 0.5) * PERIOD_NS, False, core, max_step_ns)
-    results = dict(zip(tasks, spice.finish_all([spice.start(*task) for task in tasks.values()])))
+    results = dict(zip(tasks, slots.run(list(tasks.values()))))
 
     runs, failures = {}, {}
     for sign, task in tasks.items():
@@ -505,12 +702,6 @@ def paired_runs(setting, behavioural, point, fit, prefix, signs, cycles, delay_n
         np.savetxt(task[1] / "phase_error.txt",
                    np.column_stack([np.arange(1, cycles + 1), runs[sign]["references"] * 1e9, runs[sign]["errors"]]),
                    header="cycle reference_ns phase_error_ns")
-    if checked and not failures:
-        try:
-            check_correction(runs["late"]["errors"], runs["early"]["errors"])
-        except MeasurementError as error:
-            failures["late"] = failures["early"] = error
-            runs.clear()
     return alignment, first_feedback, runs, failures, results
 
 
@@ -532,12 +723,13 @@ def model_error(transistor_ns, model_ns, step_ns=STEP_NS):
 
 
 def model_responses(setting, band, signs, cycles=CYCLES):
-    """The model fitted to the blocks at this corner, on the band in use, and its phase steps (ns)."""
+    """The model fitted to the blocks at this corner, on the band in use, its phase steps (ns) and its a."""
     try:
-        parameters = block_fit.measure(setting, bands=[band])
+        parameters = block_fit.measure(setting, bands=[band], parallel=slots.count)
+        a, _ = loop_model.loop_gains(parameters, band, N_DIVIDE)
         return parameters, {sign: np.asarray(loop_model.step_response(parameters, band, N_DIVIDE, None, step * 1e-9,
                                                                         cycles)) * 1e9
-                            for sign, step in signs.items()}
+                            for sign, step in signs.items()}, a
     except loop_model.ModelError as error:
         raise MeasurementError(f"the model could not be fitted or run: {error}") from None
 
@@ -585,17 +777,19 @@ def largest_locked(runs, key):
     return name, found[name]
 
 
-def locked_figures(settling, locked_runs, stop):
+def locked_figures(settling, locked_runs, stop, peaked=None):
     """The lock cycle, power, ripple and kick margin, each from the runs that the row assumes.
 
-    settling holds the runs from the 3 ns step and locked_runs those that may give power
-    and ripple once locked, both by run name.
+    settling holds the runs from the 3 ns step, peaked those whose VBP peak counts
+    (settling where None) and locked_runs those that may give power and ripple once
+    locked, all by run name.
     """
-    if settling:
-        name = max(settling, key=lambda name: settling[name]["vbp_peak"])
+    peaked = settling if peaked is None else peaked
+    if peaked:
+        name = max(peaked, key=lambda name: peaked[name]["vbp_peak"])
         print(f"# vbp_peak_v and kick_margin_v from {name}")
-        print(f"vbp_peak_v = {settling[name]['vbp_peak']:.4f}")
-        print(f"kick_margin_v = {stop - settling[name]['vbp_peak']:.4f}")
+        print(f"vbp_peak_v = {peaked[name]['vbp_peak']:.4f}")
+        print(f"kick_margin_v = {stop - peaked[name]['vbp_peak']:.4f}")
     cycle = later_cycle(settling) if len(settling) == len(SIGNS) else None
     if cycle is not None:
         print(f"# lock_cycle from {' and '.join(settling)}")
@@ -607,6 +801,92 @@ def locked_figures(settling, locked_runs, stop):
             print(f"{figure} = {found[1] * 1e3:.{digits}f}")
 
 
+def settle_oscillator(setting, oscillator, point, stop):
+    """The settling oscillator's tables and the ring's load, from runs at this corner."""
+    band, vctrl = point["band"], point["vctrl"]
+    voltages = table_voltages(point["vbp"], stop)
+    requests = ([(band, vctrl, 0.0, vbp) for vbp in voltages] +
+                [(band, vctrl + step) for step in VCTRL_STEPS_V])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        loading = pool.submit(ring_load, setting, point)
+        found = oscillator.points(requests)
+        cvbn, cvbp, load_cpu = loading.result()
+    held, moved = found[:len(voltages)], found[len(voltages):]
+    table = vbp_table(point, held)
+    return {"table": table, "vbn": vbn_table(point, moved, table), "moved": moved, "cvbn": cvbn, "cvbp": cvbp,
+            "load_cpu": load_cpu, "held": held}
+
+
+def fallback(setting, point, stop, delay, oscillator_model):
+    """Settling, whole 12-cycle and check pairs, side by side within the bench's slots."""
+    core = settle_core_text(oscillator_model["table"], oscillator_model["vbn"], stop, oscillator_model["cvbn"],
+                            oscillator_model["cvbp"])
+
+    # a check that can't start from a settled loop fails alone, so the other pairs still print
+    def checking():
+        try:
+            settled, value, tried, results = settled_point(setting, point, oscillator_model["moved"])
+        except MeasurementError as error:
+            return error
+        return settled, value, tried, results, paired_runs(setting, (), settled, None, "check_", CHECK_SIGNS,
+                                                           CHECK_CYCLES, delay, checked=True)
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        check = pool.submit(checking)
+        whole = pool.submit(paired_runs, setting, (), point, None, "whole_", SIGNS, WHOLE_CYCLES, delay)
+        settle = pool.submit(paired_runs, setting, (), point, None, "settle_", SIGNS, CYCLES, delay, core,
+                             SETTLE_MAX_STEP_NS)
+        return settle.result(), whole.result(), check.result()
+
+
+def print_point(setting, point, search_runs, search_cpu, stop_runs, stop_cpu, delay, delay_cpu, stop, stopped):
+    print(f"band = {point['band']}")
+    print(f"vctrl_v = {point['vctrl']:.4f}")
+    print(f"vbp_v = {point['vbp']:.4f}")
+    print(f"vbn_v = {point['vbn']:.4f}")
+    print(f"f_free_mhz = {point['f'] / 1e6:.3f}")
+    print(f"search_runs = {search_runs}")
+    print(f"cpu_search_s = {search_cpu:.0f}")
+    print(f"stop_runs = {stop_runs}")
+    print(f"cpu_stop_s = {stop_cpu:.0f}")
+    print("# reference source to ref_buf, taken off the placed edge so that the step lands at the PFD")
+    print(f"ref_delay_ns = {delay:.4f}")
+    print(f"cpu_ref_delay_s = {delay_cpu:.0f}")
+    if stopped:
+        print(f"vbp_stop_v = {stop:.4f}")
+    else:
+        print(f"# the ring still runs at VBP = {stop:.3f} V, so the stop point lies above it")
+        print(f"vbp_stop_above_v = {stop:.4f}")
+
+
+def print_oscillator(model, table_runs, table_cpu):
+    print("# settling oscillator: f over VBP held at the lock point's VCTRL, and the part in VBN")
+    print("# from free runs at other VCTRL, all on transistors at this corner")
+    for vbp, f in model["table"]:
+        print(f"# table vbp {vbp:.4f} V  f {f / 1e6:8.3f} MHz")
+    for vbn, change in model["vbn"]:
+        print(f"# table vbn {vbn:.4f} V  df {change / 1e6:+8.3f} MHz")
+    print(f"oscillator_table_rows = {len(model['table'])}")
+    print(f"oscillator_table_top_v = {model['table'][-1, 0]:.4f}")
+    print(f"oscillator_table_stopped = {sum(run is None for run in model['held'])}")
+    print(f"oscillator_runs = {table_runs}")
+    print(f"cpu_oscillator_s = {table_cpu:.0f}")
+    print(f"ring_load_vbn_ff = {model['cvbn'] * 1e15:.1f}")
+    print(f"ring_load_vbp_ff = {model['cvbp'] * 1e15:.1f}")
+    print(f"cpu_load_s = {model['load_cpu']:.0f}")
+
+
+def print_settled(settled, value, tried, results):
+    print("# check runs' preset: whole transistor loop with its pumps off, drift of fb against the reference")
+    for index, ((vctrl, drift_ps), result) in enumerate(zip(tried, results)):
+        print(f"# drift run {index}: vctrl {vctrl:.5f} V, {drift_ps:+.2f} ps a cycle, {result.cpu_s:.0f} s CPU")
+    print(f"check_vctrl_v = {settled['vctrl']:.5f}")
+    print(f"check_drift_signed_ps = {value:+.2f}")
+    print(f"check_drift_ps = {abs(value):.2f}")
+    print(f"drift_runs = {len(results)}")
+    print(f"cpu_drift_s = {sum(result.cpu_s for result in results):.0f}")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Lock runs of the whole loop from preset codes")
     parser.add_argument("--behavioural", default="", help="blocks swapped for their models, comma separated")
@@ -615,10 +895,13 @@ def main(arguments=None):
                         help="one 40-cycle run of the whole loop a sign in place of the two-run fallback")
     options = parser.parse_args(arguments)
     behavioural = tuple(block for block in options.behavioural.split(",") if block)
+    started = time.monotonic()
+    cpu_before = spice.cpu_seconds()
     try:
         setting = spice.Setting()
-        fallback = not options.whole
-        if fallback and behavioural:
+        slots.limit(job_count())
+        fallback_mode = not options.whole
+        if fallback_mode and behavioural:
             raise MeasurementError("the fallback fits its own oscillator model, so --behavioural needs --whole")
         fit = None
         if options.fit:
@@ -633,94 +916,116 @@ def main(arguments=None):
                                    point["vbp"], min(setting.vdd, point["vbp"] + STOP_SPAN_V))
         stop_runs, stop_cpu = oscillator.runs - search_runs, oscillator.cpu_s - search_cpu
         delay, delay_cpu = reference_delay(setting, behavioural)
-        if fallback:
-            kicked = oscillator.points([(point["band"], point["vctrl"], current) for current in (-INJECT_A, INJECT_A)])
-            moved = oscillator.points([(point["band"], point["vctrl"] + delta) for delta in (-0.02, 0.02)])
-            model = oscillator_plane(point, kicked, moved)
-            cvbn, cvbp, load_cpu = ring_load(setting, point)
-            model.update(vstop=stop, cvbn=cvbn, cvbp=cvbp)
-            # the settling and check runs share nothing, so both pairs run at once
-            with ThreadPoolExecutor(max_workers=2) as pool:
-                settling = pool.submit(paired_runs, setting, (), point, None, "settle_", SIGNS, CYCLES, delay,
-                                       settle_core_text(model), SETTLE_MAX_STEP_NS)
-                checking = pool.submit(paired_runs, setting, (), point, None, "check_", CHECK_SIGNS, CHECK_CYCLES,
-                                       delay, checked=True)
-                settle, check = settling.result(), checking.result()
-            pairs = {"settle_": (SIGNS, settle), "check_": (CHECK_SIGNS, check)}
+        if fallback_mode:
+            before_runs, before_cpu = oscillator.runs, oscillator.cpu_s
+            model = settle_oscillator(setting, oscillator, point, stop)
+            table_runs, table_cpu = oscillator.runs - before_runs, oscillator.cpu_s - before_cpu
+            settle, whole, checking = fallback(setting, point, stop, delay, model)
+            pairs = {"settle_": (SIGNS, settle), "whole_": (SIGNS, whole)}
+            if not isinstance(checking, MeasurementError):
+                settled, drift_ps, tried, drift_results, check = checking
+                pairs["check_"] = (CHECK_SIGNS, check)
         else:
             pairs = {"": (SIGNS, paired_runs(setting, behavioural, point, fit, "", SIGNS, CYCLES, delay))}
     except MeasurementError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
-    if fallback:
+    if fallback_mode:
         print(f"# lock runs at {setting.corner}, two-run fallback, N = {N_DIVIDE}")
     else:
         kind = "behavioural " + "+".join(behavioural) if behavioural else "transistors"
         print(f"# lock runs at {setting.corner} on {kind}, N = {N_DIVIDE}")
-    print(f"band = {point['band']}")
-    print(f"vctrl_v = {point['vctrl']:.4f}")
-    print(f"vbp_v = {point['vbp']:.4f}")
-    print(f"vbn_v = {point['vbn']:.4f}")
-    print(f"f_free_mhz = {point['f'] / 1e6:.3f}")
-    print(f"search_runs = {search_runs}")
-    print(f"cpu_search_s = {search_cpu:.0f}")
-    print(f"stop_runs = {stop_runs}")
-    print(f"cpu_stop_s = {stop_cpu:.0f}")
-    print("# reference source to ref_buf, taken off the placed edge so that the step lands at the PFD")
-    print(f"ref_delay_ns = {delay:.4f}")
-    print(f"cpu_ref_delay_s = {delay_cpu:.0f}")
-    if fallback:
-        print("# two-run fallback: settling runs with the oscillator and divider as a model fitted at this corner,")
-        print("# then ten reference cycles on transistors alone started inside the lock window")
-        print(f"oscillator_f0_mhz = {model['f0'] / 1e6:.3f}")
-        print(f"oscillator_kvbn_mhz_per_v = {model['kvbn'] / 1e6:.1f}")
-        print(f"oscillator_kvbp_mhz_per_v = {model['kvbp'] / 1e6:.1f}")
-        print(f"ring_load_vbn_ff = {cvbn * 1e15:.1f}")
-        print(f"ring_load_vbp_ff = {cvbp * 1e15:.1f}")
-        print(f"cpu_load_s = {load_cpu:.0f}")
-    if stopped:
-        print(f"vbp_stop_v = {stop:.4f}")
-    else:
-        print(f"# the ring still runs at VBP = {stop:.3f} V, so the stop point lies above it")
-        print(f"vbp_stop_above_v = {stop:.4f}")
+    print_point(setting, point, search_runs, search_cpu, stop_runs, stop_cpu, delay, delay_cpu, stop, stopped)
     longest = [oscillator.longest_s]
+    if fallback_mode:
+        print("# two-run fallback: settling runs with the oscillator and divider as tables measured at this corner,")
+        print(f"# whole transistor runs of the first {WHOLE_CYCLES} cycles of each step, and ten reference cycles")
+        print("# on transistors alone started from the settled loop")
+        print_oscillator(model, table_runs, table_cpu)
     failed = False
+    if fallback_mode and isinstance(checking, MeasurementError):
+        print(f"check runs failed: {checking}", file=sys.stderr)
+        failed = True
+    elif fallback_mode:
+        print_settled(settled, drift_ps, tried, drift_results)
+        longest += [result.cpu_s for result in drift_results]
     for prefix, (signs, (alignment, first_feedback, runs, failures, results)) in pairs.items():
         print(f"first_fb_{prefix}ns = {first_feedback:.3f}")
         report_pair(prefix, signs, alignment, runs, failures, results)
         longest += [alignment.cpu_s] + [result.cpu_s for result in results.values()]
         failed = failed or bool(failures)
-
-    named = {prefix: {f"{prefix or 'lock_'}{sign}": run for sign, run in pair[1][2].items()}
-             for prefix, pair in pairs.items()}
-    if not failed:
-        if fallback:
-            locked_figures(named["settle_"], named["check_"], stop)
-        else:
-            locked_figures(named[""], named[""], stop)
     print(f"cpu_max_s = {max(longest):.0f}")
 
     # the model last, so that the runs' own figures are printed even if its fit fails
-    compared = pairs["settle_" if fallback else ""][1][2] if not behavioural else {}
+    named = {prefix: {f"{prefix or 'lock_'}{sign}": run for sign, run in pair[1][2].items()}
+             for prefix, pair in pairs.items()}
+    compared = pairs["whole_" if fallback_mode else ""][1][2] if not behavioural else {}
+    checked = False
     if len(compared) == len(SIGNS):
+        cycles = WHOLE_CYCLES if fallback_mode else CYCLES
         try:
             before = spice.cpu_seconds()
-            _, predicted = model_responses(setting, point["band"], SIGNS)
+            _, predicted, a = model_responses(setting, point["band"], SIGNS, cycles)
             model_cpu = spice.cpu_seconds() - before
             shares = model_error({sign: run["errors"] for sign, run in compared.items()}, predicted)
         except MeasurementError as error:
             print(f"loop bench failed: {error}", file=sys.stderr)
-            return 1
-        source = "settling runs" if fallback else "lock runs"
-        print(f"# model fitted at {setting.corner} on band {point['band']}, against the {source}")
-        for sign in SIGNS:
-            for error in predicted[sign]:
-                print(f"model_phase_error_{sign}_ns = {error:.4f}")
-            print(f"model_error_{sign}_pct = {shares[sign]:.1f}")
-        print(f"model_error_pct = {max(shares.values()):.1f}")
-        print(f"cpu_model_s = {model_cpu:.0f}")
+            failed = True
+        else:
+            source = f"whole transistor runs' first {cycles} cycles" if fallback_mode else "lock runs"
+            print(f"# model fitted at {setting.corner} on band {point['band']}, against the {source}")
+            for sign in SIGNS:
+                for error in predicted[sign]:
+                    print(f"model_phase_error_{sign}_ns = {error:.4f}")
+                print(f"model_error_{sign}_pct = {shares[sign]:.1f}")
+            print(f"model_error_pct = {max(shares.values()):.1f}")
+            print(f"model_a = {a:.4f}")
+            print(f"cpu_model_s = {model_cpu:.0f}")
+            if fallback_mode:
+                checked = judge_fallback(pairs, compared, a)
+                failed = failed or not checked
+    elif fallback_mode:
+        print("loop bench failed: no whole transistor run of both signs to compare with", file=sys.stderr)
+        failed = True
+
+    if not failed:
+        if fallback_mode:
+            locked_figures(named["settle_"], named["check_"], stop, {**named["settle_"], **named["whole_"]})
+        else:
+            locked_figures(named[""], named[""], stop)
+    print(f"jobs = {slots.count}")
+    print(f"cpu_total_s = {spice.cpu_seconds() - cpu_before:.0f}")
+    print(f"wall_total_s = {time.monotonic() - started:.0f}")
     return 1 if failed else 0
+
+
+def judge_fallback(pairs, compared, a):
+    """The settling runs against the whole transistor runs, and the check runs' correction."""
+    settle = pairs["settle_"][1][2]
+    check = pairs["check_"][1][2] if "check_" in pairs else {}
+    passed = True
+    if len(settle) == len(SIGNS):
+        shares = model_error({sign: run["errors"] for sign, run in compared.items()},
+                             {sign: run["errors"][:WHOLE_CYCLES] for sign, run in settle.items()})
+        print(f"# settling runs against the whole transistor runs' first {WHOLE_CYCLES} cycles")
+        for sign in SIGNS:
+            print(f"fallback_error_{sign}_pct = {shares[sign]:.1f}")
+        print(f"fallback_error_pct = {max(shares.values()):.1f}")
+    else:
+        passed = False
+    if len(check) == len(CHECK_SIGNS):
+        try:
+            moved, least = check_correction(check["late"]["errors"], check["early"]["errors"], a)
+        except MeasurementError as error:
+            print(f"check runs failed: {error}", file=sys.stderr)
+            return False
+        print("# check runs: late run's first move less the early run's, against half of a times their gap")
+        print(f"check_correction_ns = {moved:.4f}")
+        print(f"check_correction_min_ns = {least:.4f}")
+    else:
+        passed = False
+    return passed
 
 
 if __name__ == "__main__":

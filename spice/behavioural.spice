@@ -106,19 +106,18 @@ rhi duty_hi vss 1k
 
 * ------------------------------------------------- oscillator and divider
 * The ring and the divider as one quadrature oscillator at f/n, so the run
-* carries no VCO-rate edges and can take reference-rate steps. The frequency
-* is a plane in VBN and VBP fitted at the corner, and falls to zero within
-* about 20 mV once VBP passes the ring's measured stop point. fb is high for
-* the first 0.5 rad of each turn. While rst is high the state is held at
-* 0.6 rad with fb low, so the first edge comes 0.9 of a turn after release.
+* carries no VCO-rate edges and can take reference-rate steps. The ring's
+* frequency comes in on ghz (1 V = 1 GHz), which the bench drives from
+* tables measured at the corner, and falls to zero within about 20 mV once
+* VBP passes the ring's measured stop point. fb is high for the first
+* 0.5 rad of each turn. While rst is high the state is held at 0.6 rad
+* with fb low, so the first edge comes 0.9 of a turn after release.
 * The ring's gate load stays on VBN and VBP.
-.subckt oscillator_model vdd vss vbn vbp rst fb f0=700e6 vbn0=0.83 vbp0=0.76 kvbn=1e9 kvbp=-1e9
-+ vstop=0.9 n=28 cvbn=100f cvbp=100f
+.subckt oscillator_model vdd vss vbn vbp rst fb ghz vstop=0.9 n=28 cvbn=100f cvbp=100f
 .param held=0.6 width=0.5
 cvbn   vbn vss {cvbn}
 cvbp   vbp vss {cvbp}
-bfreq  omega vss v={2*pi/n}*max(0, {f0}+{kvbn}*(v(vbn)-{vbn0})+{kvbp}*(v(vbp)-{vbp0}))
-+      *(1-tanh(max(0, v(vbp)-{vstop})*100))
+bfreq  omega vss v={2e9*pi/n}*max(0, v(ghz))*(1-tanh(max(0, v(vbp)-{vstop})*100))
 brst   hold vss v=v(rst)/{vdd}
 bx     vss x i=(-v(omega)*v(y)+1e9*(1-v(x)*v(x)-v(y)*v(y))*v(x))*1e-9*(1-v(hold))
 +      +v(hold)*({cos(held)}-v(x))

@@ -542,55 +542,219 @@ def test_count_of_clock_edges_per_fb_period():
         loop.check_count(clock, feedbacks[:1], 28)
 
 
-def test_correction_must_oppose_the_error():
-    # a shared drift of -0.1 ns a cycle, and a correction of 0.05 ns against each error
-    loop.check_correction([-0.2, -0.25], [0.2, 0.05])
-    loop.check_correction([-0.2, -0.12], [0.2, 0.15])
-    with pytest.raises(MeasurementError, match="wrong sign"):
-        loop.check_correction([-0.2, -0.35], [0.2, 0.15])
-    with pytest.raises(MeasurementError, match="wrong sign"):
-        loop.check_correction([-0.36, -0.47], [0.03, -0.04])
+def test_correction_of_a_working_loop_passes():
+    # a = 0.25 over a 0.4 ns gap predicts 0.1 ns, and a shared drift of -8 ps cancels
+    moved, least = loop.check_correction([-0.2, -0.158], [0.2, 0.142], 0.25)
+    assert moved == pytest.approx(0.1)
+    assert least == pytest.approx(0.05)
 
 
-def test_correction_needs_both_runs_either_side_of_zero():
+def test_correction_of_a_lost_kick_fails():
+    # cp1 alone moves each run by b e, about 9 ps over the 0.4 ns gap
+    with pytest.raises(MeasurementError, match="at least 0.0500 ns"):
+        loop.check_correction([-0.2, -0.1955], [0.2, 0.1955], 0.25)
+    with pytest.raises(MeasurementError, match="corrected by"):
+        loop.check_correction([-0.2, -0.35], [0.2, 0.15], 0.25)
+    # half the least correction is not enough, the least itself is
+    with pytest.raises(MeasurementError):
+        loop.check_correction([-0.2, -0.1875], [0.2, 0.1875], 0.25)
+    loop.check_correction([-0.2, -0.175], [0.2, 0.175], 0.25)
+
+
+def test_correction_needs_both_runs_either_side_of_zero_and_a_gain():
     for late, early in (([0.2, 0.1], [0.2, 0.1]), ([-0.2, -0.1], [-0.2, -0.3]), ([-0.2], [0.2, 0.1])):
         with pytest.raises(MeasurementError):
-            loop.check_correction(late, early)
+            loop.check_correction(late, early, 0.25)
+    for a in (0.0, -0.25, float("nan")):
+        with pytest.raises(MeasurementError, match="proportional gain"):
+            loop.check_correction([-0.2, -0.1], [0.2, 0.1], a)
 
 
-def plane_point(vbn, vbp):
-    # 700 MHz at the lock point, +2.5 GHz/V from VBN, -0.7 GHz/V from VBP
-    return {"f": 700e6 + 2.5e9 * (vbn - 0.83) - 0.7e9 * (vbp - 0.76), "vbn": vbn, "vbp": vbp}
+def ring_frequency(vbn, vbp):
+    # 700 MHz at the lock point, +2.5 GHz/V from VBN, and a gain from VBP that falls off
+    return 700e6 + 2.5e9 * (vbn - 0.83) - 1.8e9 * (vbp - 0.76) + 1.5e9 * (vbp - 0.76) ** 2
 
 
-def test_oscillator_plane_separates_the_two_gains():
-    point = plane_point(0.83, 0.76)
-    kicked = [plane_point(0.83, 0.74), plane_point(0.83, 0.78)]
-    moved = [plane_point(0.81, 0.74), plane_point(0.85, 0.78)]
-    model = loop.oscillator_plane(point, kicked, moved)
-    assert model["kvbp"] == pytest.approx(-0.7e9)
-    assert model["kvbn"] == pytest.approx(2.5e9)
-    assert model["f0"] == 700e6 and model["vbn0"] == 0.83 and model["vbp0"] == 0.76
-    swapped = loop.oscillator_plane(point, kicked[::-1], moved[::-1])
-    assert swapped["kvbp"] == pytest.approx(-0.7e9) and swapped["kvbn"] == pytest.approx(2.5e9)
+def ring_run(vbn, vbp, vctrl=0.76):
+    return {"f": ring_frequency(vbn, vbp), "vbn": vbn, "vbp": vbp, "vctrl": vctrl}
 
 
-def test_oscillator_plane_refuses_a_stopped_or_unmoved_ring():
-    point = plane_point(0.83, 0.76)
+LOCK = ring_run(0.83, 0.76)
+
+
+def test_table_voltages_run_from_below_the_lock_point_to_the_stop():
+    voltages = loop.table_voltages(0.76, 1.06, above=6, below=3)
+    assert voltages == pytest.approx([0.61, 0.66, 0.71, 0.81, 0.86, 0.91, 0.96, 1.01, 1.06])
     with pytest.raises(MeasurementError):
-        loop.oscillator_plane(point, [None, point], [point, point])
+        loop.table_voltages(0.76, 0.75)
+
+
+def test_table_interpolates_the_held_runs():
+    held = [ring_run(0.83, vbp) for vbp in (0.61, 0.66, 0.71, 0.81, 0.86, 0.91, 0.96)][::-1]
+    table = loop.vbp_table(LOCK, held)
+    assert table[:, 0] == pytest.approx([0.61, 0.66, 0.71, 0.76, 0.81, 0.86, 0.91, 0.96])
+    # halfway between 0.86 and 0.91 V the straight line lies above the curve by 1.5 GHz/V^2 (25 mV)^2
+    halfway = ring_frequency(0.83, 0.885) + 1.5e9 * 0.025 ** 2
+    assert loop.extend(table, 0.885) == pytest.approx(halfway, rel=1e-9)
+    # past the top the end segment carries on
+    slope = (ring_frequency(0.83, 0.96) - ring_frequency(0.83, 0.91)) / 0.05
+    assert loop.extend(table, 1.0) == pytest.approx(ring_frequency(0.83, 0.96) + 0.04 * slope, rel=1e-9)
+    assert loop.extend(table, 0.76) == pytest.approx(700e6)
+
+
+def test_table_ends_where_the_ring_stops():
+    held = [ring_run(0.83, vbp) for vbp in (0.66, 0.71, 0.81, 0.86)] + [None, None]
+    assert loop.vbp_table(LOCK, held)[-1, 0] == pytest.approx(0.86)
+    with pytest.raises(MeasurementError, match="stops at a held VBP below"):
+        loop.vbp_table(LOCK, [ring_run(0.83, 0.66), None, ring_run(0.83, 0.81), ring_run(0.83, 0.86)])
+
+
+def test_table_refuses_too_few_or_garbled_rows():
+    with pytest.raises(MeasurementError, match="rows below"):
+        loop.vbp_table(LOCK, [ring_run(0.83, 0.81), ring_run(0.83, 0.86)])
+    with pytest.raises(MeasurementError, match="rows below"):
+        loop.vbp_table(LOCK, [ring_run(0.83, 0.71), ring_run(0.83, 0.81), None])
+    garbled = dict(ring_run(0.83, 0.81), f=float("nan"))
+    with pytest.raises(MeasurementError, match="garbled"):
+        loop.vbp_table(LOCK, [ring_run(0.83, 0.71), garbled, ring_run(0.83, 0.86)])
+    with pytest.raises(MeasurementError, match="within 1 mV"):
+        loop.vbp_table(LOCK, [ring_run(0.83, 0.71), ring_run(0.83, 0.7605), ring_run(0.83, 0.86)])
+
+
+def test_vbn_part_separates_the_two_dependences():
+    table = loop.vbp_table(LOCK, [ring_run(0.83, vbp) for vbp in np.linspace(0.56, 0.96, 41) if abs(vbp - 0.76) > 1e-6])
+    moved = [ring_run(0.83 + 0.4 * step, 0.76 + step, 0.76 + step) for step in (-0.05, -0.025, 0.025, 0.05)]
+    rows = loop.vbn_table(LOCK, moved, table)
+    assert rows[:, 0] == pytest.approx([0.81, 0.82, 0.83, 0.84, 0.85])
+    assert rows[:, 1] == pytest.approx(2.5e9 * (rows[:, 0] - 0.83), abs=0.2e6)
+    assert loop.frequency(table, rows, 0.845, 0.9) == pytest.approx(ring_frequency(0.845, 0.9), abs=0.5e6)
     with pytest.raises(MeasurementError):
-        loop.oscillator_plane(point, [point, point], [plane_point(0.81, 0.74), plane_point(0.85, 0.78)])
+        loop.vbn_table(LOCK, moved[:2] + [None], table)
+    with pytest.raises(MeasurementError, match="does not move VBN"):
+        loop.vbn_table(LOCK, [ring_run(0.83, 0.78, 0.78)], table)
 
 
-def test_settling_core_holds_the_model_in_place_of_the_oscillator_path():
-    text = loop.settle_core_text({"f0": 700e6, "kvbp": -0.7e9})
+def test_ngspice_pwl_matches_the_table(tmp_path):
+    table = np.array([[0.66, 0.8e9], [0.76, 0.7e9], [0.86, 0.55e9]])
+    deck = ("* pwl\nv1 a 0 0\nbghz y 0 v=" + loop.pwl_text("a", table) +
+            "\n.control\nforeach x 0.6 0.71 0.8 0.9\nalter v1 dc=$x\nop\nprint v(y)\nend\n.endc\n.end\n")
+    text = spice.run(deck, tmp_path, "pwl")
+    values = [float(line.split("=")[1]) for line in text.splitlines() if line.strip().startswith("v(y) =")]
+    expected = [loop.extend(table, x) * 1e-9 for x in (0.6, 0.71, 0.8, 0.9)]
+    assert values == pytest.approx(expected, rel=1e-6)
+
+
+def test_settling_core_holds_the_tables_in_place_of_the_oscillator_path():
+    table = np.array([[0.66, 0.8e9], [0.76, 0.7e9], [0.86, 0.55e9]])
+    rows = np.array([[0.82, -25e6], [0.83, 0.0], [0.84, 25e6]])
+    text = loop.settle_core_text(table, rows, 1.0, 987e-15, 209e-15)
     assert text.count("oscillator_model") == 1
-    assert "f0=7e+08" in text and "kvbp=-7e+08" in text and "n=28" in text
+    assert "vstop=1.000000" in text and "n=28" in text and "cvbn=9.87e-13" in text
+    assert "pwl(v(vbp), 0.660000, 0.800000, 0.760000, 0.700000, 0.860000, 0.550000)" in text
+    assert "pwl(v(vbn), 0.820000, -0.025000, 0.830000, 0.000000, 0.840000, 0.025000)" in text
     for block in ("ring", "d2s", "outbuf", "divider", "dutymon"):
         assert not any(line.split()[-1] == block for line in text.splitlines() if line.startswith("x"))
     assert "rbleed_clk_out clk_out vss 1meg" in text
     assert " pfd\n" in text and " cp2\n" in text
+
+
+# -----------------------------------------------------------------------------
+# Settled start
+# -----------------------------------------------------------------------------
+
+def test_drift_of_a_known_fb():
+    # fb every 40.006 ns, so 6 ps a cycle late
+    feedbacks = RELEASE + 13e-9 + 40.006e-9 * np.arange(4)
+    time = np.unique(np.concatenate([np.arange(0, 150e-9, 0.5e-9), feedbacks - 10e-12, feedbacks + 10e-12]))
+    fb = clock(time, feedbacks)
+    assert loop.drift(time, fb, VDD, RELEASE) == pytest.approx(6.0, abs=0.05)
+    faster = RELEASE + 13e-9 + 39.991e-9 * np.arange(4)
+    time = np.unique(np.concatenate([np.arange(0, 150e-9, 0.5e-9), faster - 10e-12, faster + 10e-12]))
+    assert loop.drift(time, clock(time, faster), VDD, RELEASE) == pytest.approx(-9.0, abs=0.05)
+
+
+def test_drift_needs_its_fb_edges():
+    feedbacks = RELEASE + 13e-9 + 40e-9 * np.arange(2)
+    time = np.unique(np.concatenate([np.arange(0, 150e-9, 0.5e-9), feedbacks - 10e-12, feedbacks + 10e-12]))
+    with pytest.raises(MeasurementError, match="fb edges"):
+        loop.drift(time, clock(time, feedbacks), VDD, RELEASE)
+
+
+def test_trim_reaches_a_settled_loop():
+    # 700 ps a cycle per volt, off by 60 ps a cycle, and a first slope estimate 30% low
+    tried = []
+
+    def measure(vctrl):
+        tried.append(vctrl)
+        return 60 + 700 * (vctrl - 0.76) + 200 * (vctrl - 0.76) ** 2
+
+    vctrl, value, steps = loop.trim(measure, 0.76, 490)
+    assert abs(value) < 10
+    assert len(steps) == len(tried) <= 3
+    root = 0.76 + (-700 + math.sqrt(700 ** 2 - 4 * 200 * 60)) / 400
+    assert vctrl == pytest.approx(root, abs=10 / 690)
+
+
+def test_trim_that_cannot_settle_fails():
+    with pytest.raises(MeasurementError, match="still drifts"):
+        loop.trim(lambda vctrl: 60.0 + 0 * vctrl + (vctrl > 0.7) * 1.0, 0.76, 700)
+    with pytest.raises(MeasurementError, match="does not rise"):
+        loop.trim(lambda vctrl: 60.0, 0.76, -700)
+    with pytest.raises(MeasurementError, match="reads"):
+        loop.trim(lambda vctrl: float("nan"), 0.76, 700)
+
+
+def test_drift_slope_and_moved_preset():
+    moved = [ring_run(0.83 + 0.4 * step, 0.76 + step, 0.76 + step) for step in (-0.025, 0.025)]
+    slope = loop.drift_slope(moved)
+    periods = [28 / run["f"] for run in moved]
+    assert slope == pytest.approx((periods[1] - periods[0]) / 0.05 * 1e12)
+    assert slope > 0
+    point = dict(LOCK, band=4)
+    shifted = loop.moved_point(point, moved, 0.7725)
+    assert shifted["vctrl"] == 0.7725 and shifted["band"] == 4
+    assert shifted["vbp"] == pytest.approx(0.7725) and shifted["vbn"] == pytest.approx(0.835)
+
+
+# -----------------------------------------------------------------------------
+# Simulation slots
+# -----------------------------------------------------------------------------
+
+def test_job_count_is_four_unless_lowered():
+    assert loop.job_count({}) == 4
+    assert loop.job_count({"SBPLL_LOOP_JOBS": "2"}) == 2
+    for text in ("0", "5", "two", ""):
+        with pytest.raises(MeasurementError):
+            loop.job_count({"SBPLL_LOOP_JOBS": text})
+
+
+def test_slots_hold_the_runs_to_their_count(monkeypatch):
+    import threading
+    import time
+    lock, running, most = threading.Lock(), [0], [0]
+
+    def start(deck, folder, name, files=None):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        return name
+
+    def finish(job):
+        time.sleep(0.02)
+        with lock:
+            running[0] -= 1
+        if job == "bad":
+            raise MeasurementError("bad run")
+        return job
+
+    monkeypatch.setattr(spice, "start", start)
+    monkeypatch.setattr(spice, "finish", finish)
+    slots = loop.Slots(2)
+    assert slots.run([("", None, f"run{index}") for index in range(7)]) == [f"run{index}" for index in range(7)]
+    assert most[0] == 2
+    with pytest.raises(MeasurementError, match="bad run"):
+        slots.run([("", None, "bad"), ("", None, "good")])
+    assert running[0] == 0
 
 
 # -----------------------------------------------------------------------------
@@ -606,6 +770,23 @@ def test_model_error_is_the_largest_difference_over_the_step():
     swapped = loop.model_error({"late": transistor["early"], "early": transistor["late"]},
                                {"late": model["early"], "early": model["late"]})
     assert max(swapped.values()) == max(shares.values()) == pytest.approx(20.0)
+
+
+def test_twelve_cycle_comparison_takes_the_worse_sign_in_either_order():
+    whole = {"late": list(np.linspace(-3.0, 0.0, 12)), "early": list(np.linspace(3.0, 0.0, 12))}
+    settle = {sign: errors + [0.0] * 28 for sign, errors in whole.items()}
+    settle["late"][5] += 0.15
+    settle["early"][2] -= 0.27
+    trimmed = {sign: errors[:12] for sign, errors in settle.items()}
+    expected = {sign: 100 * float(np.max(np.abs(np.array(trimmed[sign]) - whole[sign]))) / 3 for sign in whole}
+    shares = loop.model_error(whole, trimmed)
+    assert shares == pytest.approx(expected)
+    assert max(shares.values()) == pytest.approx(expected["early"]) and expected["early"] > expected["late"]
+    swapped = loop.model_error({"late": whole["early"], "early": whole["late"]},
+                               {"late": trimmed["early"], "early": trimmed["late"]})
+    assert max(swapped.values()) == pytest.approx(expected["early"])
+    with pytest.raises(MeasurementError):
+        loop.model_error(whole, settle)
 
 
 def test_model_error_refuses_missing_or_garbled_responses():
