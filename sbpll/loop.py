@@ -640,22 +640,30 @@ def check_count(clock_edges, feedback_edges, divide):
             raise MeasurementError(f"the fb period from {first * 1e9:.3f} ns holds {count} clock edges, not {divide}")
 
 
-def check_correction(late_ns, early_ns, a, share=CORRECTION_SHARE):
-    """The late run must move later than the early run by at least share a of their starting gap.
+def check_moves(late_ns, early_ns):
+    """How much later the late run moves in its first cycle than the early run, and their starting gap (ns).
 
     Both runs start from the same settled point, so a drift that both share cancels in the
-    difference. A loop whose proportional path has lost its kick corrects by the
-    integral path's b alone, an order below a. Returns the correction and its least value (ns).
+    difference.
     """
     if len(late_ns) < 2 or len(early_ns) < 2:
         raise MeasurementError("fewer than two phase errors in a check run")
     if not late_ns[0] < 0 < early_ns[0]:
         raise MeasurementError(f"the check runs start at {late_ns[0]:.3f} and {early_ns[0]:.3f} ns, "
                                "not either side of zero")
+    return (late_ns[1] - late_ns[0]) - (early_ns[1] - early_ns[0]), early_ns[0] - late_ns[0]
+
+
+def check_correction(late_ns, early_ns, a, share=CORRECTION_SHARE):
+    """The check runs' correction must be at least share a of their starting gap.
+
+    A loop whose proportional path has lost its kick corrects by the integral path's b
+    alone, an order below a. Returns the correction and its least value (ns).
+    """
+    moved, gap = check_moves(late_ns, early_ns)
     if not (math.isfinite(a) and a > 0):
         raise MeasurementError(f"the model's proportional gain a = {a} is no positive number")
-    moved = (late_ns[1] - late_ns[0]) - (early_ns[1] - early_ns[0])
-    least = share * a * (early_ns[0] - late_ns[0])
+    least = share * a * gap
     if not moved >= least:
         raise MeasurementError(f"the check runs corrected by {moved:+.4f} ns against at least {least:.4f} ns "
                                f"({share} of a = {a:.4f} times their gap)")
@@ -955,6 +963,17 @@ def main(arguments=None):
         report_pair(prefix, signs, alignment, runs, failures, results)
         longest += [alignment.cpu_s] + [result.cpu_s for result in results.values()]
         failed = failed or bool(failures)
+    if "check_" in pairs and len(pairs["check_"][1][2]) == len(CHECK_SIGNS):
+        check = pairs["check_"][1][2]
+        try:
+            moved, gap = check_moves(check["late"]["errors"], check["early"]["errors"])
+        except MeasurementError as error:
+            print(f"check runs failed: {error}", file=sys.stderr)
+            failed = True
+        else:
+            print("# check runs: late run's first move less the early run's, and their starting gap")
+            print(f"check_correction_ns = {moved:.4f}")
+            print(f"check_gap_ns = {gap:.4f}")
     print(f"cpu_max_s = {max(longest):.0f}")
 
     # the model last, so that the runs' own figures are printed even if its fit fails
@@ -1020,8 +1039,7 @@ def judge_fallback(pairs, compared, a):
         except MeasurementError as error:
             print(f"check runs failed: {error}", file=sys.stderr)
             return False
-        print("# check runs: late run's first move less the early run's, against half of a times their gap")
-        print(f"check_correction_ns = {moved:.4f}")
+        print("# check runs: least correction, half of a times their gap")
         print(f"check_correction_min_ns = {least:.4f}")
     else:
         passed = False
