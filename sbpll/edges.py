@@ -167,6 +167,7 @@ def check_first_error(errors_ns, step_ns, tolerance_ns=0.3):
     equal the step. With the reference early, UP is on until fb arrives and can only pull fb
     earlier, so the error must lie between zero and the step. Both signs share one alignment
     run, so the late sign's exact check covers the alignment edge of the early one too.
+    A reference placed on the fb edge must give an error within a sixth of the tolerance of zero.
     """
     if len(errors_ns) == 0 or not math.isfinite(errors_ns[0]):
         raise MeasurementError("no first phase error")
@@ -175,7 +176,14 @@ def check_first_error(errors_ns, step_ns, tolerance_ns=0.3):
         return
     if step_ns < 0 and 0 < first <= -step_ns + tolerance_ns:
         return
-    expected = f"{-step_ns:.3f} ns within {tolerance_ns} ns" if step_ns > 0 else f"between 0 and {-step_ns:.3f} ns"
+    if step_ns == 0 and abs(first) <= tolerance_ns / 6:
+        return
+    if step_ns == 0:
+        expected = f"within {tolerance_ns / 6:.3f} ns of zero"
+    elif step_ns > 0:
+        expected = f"{-step_ns:.3f} ns within {tolerance_ns} ns"
+    else:
+        expected = f"between 0 and {-step_ns:.3f} ns"
     raise MeasurementError(f"the first phase error is {first:.3f} ns, not {expected}, so the run was not aligned")
 
 

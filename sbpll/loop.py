@@ -56,7 +56,8 @@ BLOCKS = ("pfd", "lockdet", "cp1", "cp2", "lpf", "biasgen", "vbuf", "ring", "d2s
 
 # a step of +3 ns puts the reference 3 ns after the first fb edge
 SIGNS = {"late": STEP_NS, "early": -STEP_NS}
-CHECK_SIGNS = {"late": CHECK_STEP_NS, "early": -CHECK_STEP_NS}
+# the held run starts on the fb edge and gives power and ripple in lock
+CHECK_SIGNS = {"late": CHECK_STEP_NS, "early": -CHECK_STEP_NS, "held": 0.0}
 
 
 # -----------------------------------------------------------------------------
@@ -195,6 +196,7 @@ class Oscillator:
                                  vbp)
                  for index, (band, vctrl, inject, vbp) in enumerate(requests)]
         self.run(tasks)
+        self.folders = [task[1] for task in tasks]
         return [oscillator_point(task[1], request[1]) for task, request in zip(tasks, requests)]
 
     def point(self, band, vctrl, inject=0.0):
@@ -211,6 +213,26 @@ class Oscillator:
             tasks.append((deck, self.setting.folder / "ring_stop" / f"run{self.runs + index}", "ring_stop", files))
         self.run(tasks)
         return [toggles(task[1] / "ring_stop.txt", self.setting.vdd) for task in tasks]
+
+
+def converter_delay(path):
+    """Median delay from the ring's differential crossing to the converter's next rising edge (s).
+
+    The converter may invert, so the crossing is taken in either direction.
+    """
+    columns = read_columns(path, ("v(outp)-v(outn)", "v(clk)"))
+    time, differential, clock = columns["time"], columns["v(outp)-v(outn)"], columns["v(clk)"]
+    settled = time > time[-1] / 2
+    middle = (np.max(clock[settled]) + np.min(clock[settled])) / 2
+    crossings = np.sort(np.concatenate([rising_edges(time, differential, 0.0), rising_edges(time, -differential, 0.0)]))
+    edges = rising_edges(time, clock, middle)
+    edges = edges[edges > time[-1] / 2]
+    if crossings.size < 2 or edges.size < 3:
+        raise MeasurementError(f"{path} holds {edges.size} converter edges and {crossings.size} ring crossings")
+    before = np.searchsorted(crossings, edges) - 1
+    if np.any(before < 0):
+        raise MeasurementError(f"{path} has a converter edge before the ring's first crossing")
+    return float(np.median(edges - crossings[before]))
 
 
 def toggles(path, vdd):
@@ -538,12 +560,12 @@ def pwl_text(node, rows, scale=1e-9):
     return f"pwl(v({node}), " + ", ".join(f"{x:.6f}, {y * scale:.6f}" for x, y in rows) + ")"
 
 
-def settle_core_text(table, vbn_rows, stop, cvbn, cvbp):
+def settle_core_text(table, vbn_rows, stop, cvbn, cvbp, delay):
     """The analog top with the ring, converter, output path and divider replaced by the tabled oscillator."""
     text = (spice.ROOT / "spice" / "sbpll_core.spice").read_text()
     text, count = re.subn(r"(?m)^x\w+\s.*\sring\s*$",
                           f"xoscillator vdd vss vbn vbp div_rst fb ghz oscillator_model n={N_DIVIDE} "
-                          f"vstop={stop:.6f} cvbn={cvbn:.6g} cvbp={cvbp:.6g}\n"
+                          f"vstop={stop:.6f} cvbn={cvbn:.6g} cvbp={cvbp:.6g} delay={delay:.6g}\n"
                           f"bghz ghz vss v={pwl_text('vbp', table)}\n+ +{pwl_text('vbn', vbn_rows)}", text)
     if count != 1:
         raise MeasurementError(f"the core instantiates ring {count} times, not once")
@@ -814,21 +836,33 @@ def settle_oscillator(setting, oscillator, point, stop):
     band, vctrl = point["band"], point["vctrl"]
     voltages = table_voltages(point["vbp"], stop)
     requests = ([(band, vctrl, 0.0, vbp) for vbp in voltages] +
-                [(band, vctrl + step) for step in VCTRL_STEPS_V])
-    with ThreadPoolExecutor(max_workers=2) as pool:
+                [(band, vctrl + step) for step in VCTRL_STEPS_V] + [(band, vctrl)])
+    with ThreadPoolExecutor(max_workers=3) as pool:
         loading = pool.submit(ring_load, setting, point)
+        dividing = pool.submit(divider_delay, setting)
         found = oscillator.points(requests)
         cvbn, cvbp, load_cpu = loading.result()
-    held, moved = found[:len(voltages)], found[len(voltages):]
+        divider, divider_cpu = dividing.result()
+    if found[-1] is None:
+        raise MeasurementError("the oscillator stops at its operating point")
+    held, moved = found[:len(voltages)], found[len(voltages):-1]
     table = vbp_table(point, held)
+    converter = converter_delay(oscillator.folders[-1] / "oscillator.txt")
     return {"table": table, "vbn": vbn_table(point, moved, table), "moved": moved, "cvbn": cvbn, "cvbp": cvbp,
-            "load_cpu": load_cpu, "held": held}
+            "load_cpu": load_cpu, "held": held, "converter_s": converter, "divider_s": divider,
+            "divider_cpu": divider_cpu}
+
+
+def divider_delay(setting):
+    """The divider's delay from its clock to fb at this corner, from the model fit's own deck (s)."""
+    result = slots.run([(block_fit.divider_deck(setting), setting.folder / "divider", "divider")])[0]
+    return block_fit.parse_divider(setting.folder / "divider" / "divider.txt", setting.vdd), result.cpu_s
 
 
 def fallback(setting, point, stop, delay, oscillator_model):
     """Settling, whole 12-cycle and check pairs, side by side within the bench's slots."""
     core = settle_core_text(oscillator_model["table"], oscillator_model["vbn"], stop, oscillator_model["cvbn"],
-                            oscillator_model["cvbp"])
+                            oscillator_model["cvbp"], oscillator_model["converter_s"] + oscillator_model["divider_s"])
 
     # a check that can't start from a settled loop fails alone, so the other pairs still print
     def checking():
@@ -879,6 +913,10 @@ def print_oscillator(model, table_runs, table_cpu):
     print(f"oscillator_table_stopped = {sum(run is None for run in model['held'])}")
     print(f"oscillator_runs = {table_runs}")
     print(f"cpu_oscillator_s = {table_cpu:.0f}")
+    print("# delay from the ring's crossing to fb, converter and divider, kept in the settling oscillator")
+    print(f"converter_delay_ns = {model['converter_s'] * 1e9:.4f}")
+    print(f"divider_delay_ns = {model['divider_s'] * 1e9:.4f}")
+    print(f"cpu_divider_s = {model['divider_cpu']:.0f}")
     print(f"ring_load_vbn_ff = {model['cvbn'] * 1e15:.1f}")
     print(f"ring_load_vbp_ff = {model['cvbp'] * 1e15:.1f}")
     print(f"cpu_load_s = {model['load_cpu']:.0f}")
@@ -1010,7 +1048,8 @@ def main(arguments=None):
 
     if not failed:
         if fallback_mode:
-            locked_figures(named["settle_"], named["check_"], stop, {**named["settle_"], **named["whole_"]})
+            held = {name: run for name, run in named.get("check_", {}).items() if name == "check_held"}
+            locked_figures(named["settle_"], held, stop, {**named["settle_"], **named["whole_"]})
         else:
             locked_figures(named[""], named[""], stop)
     print(f"jobs = {slots.count}")

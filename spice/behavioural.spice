@@ -112,8 +112,10 @@ rhi duty_hi vss 1k
 * VBP passes the ring's measured stop point. fb is high for the first
 * 0.5 rad of each turn. While rst is high the state is held at 0.6 rad
 * with fb low, so the first edge comes 0.9 of a turn after release.
+* fb comes out through a matched line of the converter's and divider's
+* delay, so that the ring's last moments before an edge do not move it.
 * The ring's gate load stays on VBN and VBP.
-.subckt oscillator_model vdd vss vbn vbp rst fb ghz vstop=0.9 n=28 cvbn=100f cvbp=100f
+.subckt oscillator_model vdd vss vbn vbp rst fb ghz vstop=0.9 n=28 cvbn=100f cvbp=100f delay=0.8n
 .param held=0.6 width=0.5
 cvbn   vbn vss {cvbn}
 cvbp   vbp vss {cvbp}
@@ -125,5 +127,9 @@ by     vss y i=( v(omega)*v(x)+1e9*(1-v(x)*v(x)-v(y)*v(y))*v(y))*1e-9*(1-v(hold)
 +      +v(hold)*({sin(held)}-v(y))
 cx     x vss 1e-9
 cy     y vss 1e-9
-bfb    fb vss v={vdd}*(1+tanh(100*v(y)))*(1+tanh(100*(v(x)-{cos(width)})))/4
+bfb    fbr vss v={vdd}*(1+tanh(100*v(y)))*(1+tanh(100*(v(x)-{cos(width)})))/4
+rsend  fbr fbt 1k
+tdelay fbt vss fbd vss z0=1k td={delay}
+rend   fbd vss 1k
+bout   fb vss v=2*v(fbd)
 .ends oscillator_model

@@ -196,6 +196,14 @@ def test_first_error_must_be_the_step():
             check_first_error(errors, step)
 
 
+def test_reference_on_the_fb_edge_gives_no_first_error():
+    check_first_error([0.03, 0.02], 0.0)
+    check_first_error([-0.049, 0.0], 0.0)
+    for errors in ([0.06], [-0.2], [3.0], [float("nan")]):
+        with pytest.raises(MeasurementError):
+            check_first_error(errors, 0.0)
+
+
 def test_early_reference_may_pull_fb_in_but_not_out():
     # UP is on from the reference edge until fb, so fb can only come earlier
     check_first_error([3.0, 1.0], -3.0)

@@ -549,6 +549,13 @@ def test_correction_of_a_working_loop_passes():
     assert least == pytest.approx(0.05)
 
 
+def test_check_moves_cancel_a_shared_drift():
+    moved, gap = loop.check_moves([-0.2, -0.13], [0.2, 0.25])
+    assert moved == pytest.approx(0.02) and gap == pytest.approx(0.4)
+    swapped, _ = loop.check_moves([-0.2, -0.15], [0.2, 0.23])
+    assert swapped == pytest.approx(0.02)
+
+
 def test_correction_of_a_lost_kick_fails():
     # cp1 alone moves each run by b e, about 9 ps over the 0.4 ns gap
     with pytest.raises(MeasurementError, match="at least 0.0500 ns"):
@@ -647,15 +654,44 @@ def test_ngspice_pwl_matches_the_table(tmp_path):
 def test_settling_core_holds_the_tables_in_place_of_the_oscillator_path():
     table = np.array([[0.66, 0.8e9], [0.76, 0.7e9], [0.86, 0.55e9]])
     rows = np.array([[0.82, -25e6], [0.83, 0.0], [0.84, 25e6]])
-    text = loop.settle_core_text(table, rows, 1.0, 987e-15, 209e-15)
+    text = loop.settle_core_text(table, rows, 1.0, 987e-15, 209e-15, 0.91e-9)
     assert text.count("oscillator_model") == 1
-    assert "vstop=1.000000" in text and "n=28" in text and "cvbn=9.87e-13" in text
+    assert "vstop=1.000000" in text and "n=28" in text and "cvbn=9.87e-13" in text and "delay=9.1e-10" in text
     assert "pwl(v(vbp), 0.660000, 0.800000, 0.760000, 0.700000, 0.860000, 0.550000)" in text
     assert "pwl(v(vbn), 0.820000, -0.025000, 0.830000, 0.000000, 0.840000, 0.025000)" in text
     for block in ("ring", "d2s", "outbuf", "divider", "dutymon"):
         assert not any(line.split()[-1] == block for line in text.splitlines() if line.startswith("x"))
     assert "rbleed_clk_out clk_out vss 1meg" in text
     assert " pfd\n" in text and " cp2\n" in text
+
+
+def converter_table(path, delay, inverted=False):
+    # a 700 MHz ring and a converter edge delay after each crossing of the chosen direction
+    time = np.arange(0, 30e-9, 2e-12)
+    differential = np.sin(2 * np.pi * 700e6 * time)
+    crossings = np.arange(0, 30e-9, 1 / 700e6) + (0.5 / 700e6 if inverted else 0)
+    converter = clock(time, crossings + delay, width=0.5 / 700e6, rise=30e-12)
+    np.savetxt(path, np.column_stack([time, differential, converter]), header="time v(outp)-v(outn) v(clk)", comments="")
+
+
+def test_converter_delay_of_a_known_edge(tmp_path):
+    path = tmp_path / "oscillator.txt"
+    converter_table(path, 0.25e-9)
+    assert loop.converter_delay(path) == pytest.approx(0.25e-9, abs=3e-12)
+    converter_table(path, 0.12e-9, inverted=True)
+    assert loop.converter_delay(path) == pytest.approx(0.12e-9, abs=3e-12)
+
+
+def test_converter_delay_needs_its_columns(tmp_path):
+    path = tmp_path / "oscillator.txt"
+    time = np.arange(0, 30e-9, 2e-12)
+    np.savetxt(path, np.column_stack([time, np.sin(2e9 * time)]), header="time v(outp)-v(outn)", comments="")
+    with pytest.raises(MeasurementError):
+        loop.converter_delay(path)
+    np.savetxt(path, np.column_stack([time, np.sin(2e9 * time), np.zeros_like(time)]),
+               header="time v(outp)-v(outn) v(clk)", comments="")
+    with pytest.raises(MeasurementError):
+        loop.converter_delay(path)
 
 
 # -----------------------------------------------------------------------------
