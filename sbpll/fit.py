@@ -311,7 +311,7 @@ def parse_number(text, name):
 # Fit
 # -----------------------------------------------------------------------------
 
-def measure(setting, bands=range(BANDS), with_stops=False):
+def measure(setting, bands=range(BANDS), with_stops=False, parallel=PARALLEL):
     """Parameters of the model from the cells at the setting's corner.
 
     Bands left out of bands are copied from the nearest measured band, so the result
@@ -325,7 +325,7 @@ def measure(setting, bands=range(BANDS), with_stops=False):
     folder = setting.folder / "fit"
 
     spice.run_many([bias_task(setting, band, grid, folder / f"b{band}") for band in bands] +
-                   [pole_task(setting, bands, grid[len(grid) // 2], folder)], PARALLEL)
+                   [pole_task(setting, bands, grid[len(grid) // 2], folder)], parallel)
     bias = {}
     for band in bands:
         bias.update(parse_bias(folder / f"b{band}" / "bias.txt", [band], grid))
@@ -333,7 +333,7 @@ def measure(setting, bands=range(BANDS), with_stops=False):
 
     results = spice.run_many([oscillator_task(setting, bias, band, grid, folder / f"b{band}") for band in bands] +
                              [pfd_task(setting, folder), divider_task(setting, folder), preset_task(setting, folder),
-                              c1_task(setting, folder)], PARALLEL)
+                              c1_task(setting, folder)], parallel)
     reset = parse_pfd(folder / "pfd.txt", setting.vdd)
     delay = parse_divider(folder / "divider.txt", setting.vdd)
     preset = parse_number(results[-2].log, "preset")
