@@ -20,6 +20,20 @@ Vlevel   level    0       0
 Rout     level    clk_out {rout}
 Cpin     clk_out  0       200f
 
+* ----------------------------------------------------------------------------
+* Idle output path
+* ----------------------------------------------------------------------------
+* Each seed draws its mismatch in the order of the instances, so d2s, outbuf
+* and the divider's inverter stand first and idle, as in the clocked decks.
+* The monitor then gets the same devices for a seed as in dutymon_offset.
+Vidle    idle     0       0.8
+Xd2s     vdd 0 vdd idle clk                     d2s
+Xout     vdd 0 clk clk_idle                     outbuf
+Xdivin   clk 0 0 vdd vdd clkb                   sky130_fd_sc_hd__inv_2
+
+* ----------------------------------------------------------------------------
+* Monitor
+* ----------------------------------------------------------------------------
 Xmon     vdd 0 clk_out en lo hi                 dutymon
 Cw_lo    lo       0       10f
 Cw_hi    hi       0       10f
