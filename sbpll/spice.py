@@ -2,10 +2,12 @@
 # spice.py  Running ngspice decks from the benches' scripts
 # =============================================================================
 
+import fcntl
 import os
 import re
 import resource
 import subprocess
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -90,8 +92,64 @@ def bench_deck(name):
     return path.read_text()
 
 
+# -----------------------------------------------------------------------------
+# Shared cores
+# -----------------------------------------------------------------------------
+# signoff's -j counts benches, not the decks a bench runs side by side. Where
+# SBPLL_SLOTS names a folder of slot files, a bench runs its first deck freely
+# and each further one only with a slot locked. ngspice inherits the lock, so a
+# slot frees when its run ends, even while the bench waits for another slot.
+
+SLOT_WAIT_S = 0.5
+_live = []
+_starting = threading.Lock()
+
+
+def running_here():
+    """ngspice runs of this process that have not ended, reaped or not."""
+    count = 0
+    for job in list(_live):
+        try:
+            state = os.waitid(os.P_PID, job.process.pid, os.WEXITED | os.WNOHANG | os.WNOWAIT)
+        except ChildProcessError:
+            continue
+        count += state is None
+    return count
+
+
+def take_slot(folder):
+    """A locked slot file's descriptor, or None once this process runs no deck and needs none.
+
+    A folder without slot files runs each bench's decks one at a time.
+    """
+    if not Path(folder).is_dir():
+        raise MeasurementError(f"SBPLL_SLOTS names {folder}, which is not a folder")
+    while running_here():
+        for path in sorted(Path(folder).glob("slot*")):
+            descriptor = os.open(path, os.O_RDONLY)
+            try:
+                fcntl.flock(descriptor, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return descriptor
+            except BlockingIOError:
+                os.close(descriptor)
+        time.sleep(SLOT_WAIT_S)
+    return None
+
+
 def start(deck_text, folder, name, files=None):
     """Write the deck and its side files into the folder and start ngspice on it."""
+    with _starting:
+        slot = take_slot(os.environ["SBPLL_SLOTS"]) if os.environ.get("SBPLL_SLOTS") else None
+        try:
+            job = launch(deck_text, folder, name, files, slot)
+        finally:
+            if slot is not None:
+                os.close(slot)
+        _live.append(job)
+    return job
+
+
+def launch(deck_text, folder, name, files, slot):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -106,7 +164,7 @@ def start(deck_text, folder, name, files=None):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     output = open(log, "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                               env=environment)
+                               env=environment, pass_fds=() if slot is None else (slot,))
     return Job(deck, log, process, time.monotonic(), output)
 
 
@@ -114,6 +172,7 @@ def finish(job):
     """Wait for one job. A run whose log shows an error gives nothing."""
     # wait4 gives this process's own CPU time, which the bench prints for each run
     _, status, usage = os.wait4(job.process.pid, 0)
+    _live[:] = [live for live in _live if live is not job]
     job.process.returncode = os.waitstatus_to_exitcode(status)
     job.output.close()
     wall = time.monotonic() - job.started

@@ -2,6 +2,10 @@
 # test_spice.py  Netlists handed over by signoff, and runs side by side
 # =============================================================================
 
+import fcntl
+import os
+import time
+
 import pytest
 
 from sbpll.edges import MeasurementError
@@ -52,3 +56,54 @@ def test_decks_sharing_a_folder_all_read_the_init_file(tmp_path):
               tmp_path, f"deck{index}") for index in range(6)]
     results = spice.run_many(decks, 6)
     assert all("Compatibility modes selected: hs a" in result.log for result in results)
+
+
+# -----------------------------------------------------------------------------
+# Shared cores
+# -----------------------------------------------------------------------------
+
+def slow_deck(index, seconds):
+    return f"* deck {index}\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nshell sleep {seconds}\necho value = {index}\n.endc\n.end\n"
+
+
+def locked(path):
+    descriptor = os.open(path, os.O_RDONLY)
+    try:
+        fcntl.flock(descriptor, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        return False
+    except BlockingIOError:
+        return True
+    finally:
+        os.close(descriptor)
+
+
+def test_further_decks_wait_for_a_slot_held_by_ngspice(tmp_path, monkeypatch):
+    slots = tmp_path / "slots"
+    slots.mkdir()
+    (slots / "slot0").touch()
+    monkeypatch.setenv("SBPLL_SLOTS", str(slots))
+    begin = time.monotonic()
+    first = spice.start(slow_deck(0, 1.5), tmp_path / "run0", "deck")
+    assert not locked(slots / "slot0")
+    second = spice.start(slow_deck(1, 1.5), tmp_path / "run1", "deck")
+    assert locked(slots / "slot0")
+    third = spice.start(slow_deck(2, 0), tmp_path / "run2", "deck")
+    assert time.monotonic() - begin > 1.0
+    results = spice.finish_all([first, second, third])
+    assert [spice.parse(result.log, ["value"])["value"] for result in results] == [0, 1, 2]
+    assert not locked(slots / "slot0")
+
+
+def test_without_slot_files_a_bench_runs_one_deck_at_a_time(tmp_path, monkeypatch):
+    monkeypatch.setenv("SBPLL_SLOTS", str(tmp_path))
+    begin = time.monotonic()
+    first = spice.start(slow_deck(0, 1), tmp_path / "run0", "deck")
+    second = spice.start(slow_deck(1, 0), tmp_path / "run1", "deck")
+    assert time.monotonic() - begin > 0.8
+    assert [spice.parse(result.log, ["value"])["value"] for result in spice.finish_all([first, second])] == [0, 1]
+
+
+def test_a_missing_slot_folder_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SBPLL_SLOTS", str(tmp_path / "none"))
+    with pytest.raises(MeasurementError):
+        spice.start(slow_deck(0, 0), tmp_path / "run0", "deck")
