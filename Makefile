@@ -102,12 +102,14 @@ ferr: netlists extract
 	$(PYTHON) -m sbpll.plots ferr doc/img/ferr.png build/ferr/spec/ferr/tt \
 	    --title "FERR against the true error (controller in Icarus with the model, N = 16 and 28;\nextracted ring and divider at tt, N = 28, bench ferr)"
 
-# Trip points of the duty monitor at three corners, each with its nominal run
-# and two mismatch samples, and their table and plot. signoff sim exits 1 on
-# a missed row, so its status is dropped, and the table fails if a run printed no trips.
+# Trip points of the duty monitor at 400 and 700 MHz and three corners, each with
+# its nominal run and two mismatch samples, and their table and plot. signoff sim
+# exits 1 on a missed row, so its status is dropped, and the table fails if a run
+# printed no trips.
 dutymon-trips: netlists extract
 	rm -rf build/dutymon-trips
-	-signoff sim signoff/sbpll.toml dutymon --corner tt,ss,ff --samples 2 -j 2 --out build/dutymon-trips
+	-signoff sim signoff/sbpll.toml dutymon --corner tt,ss,ff --samples 2 --at fclk=400e6,700e6 -j 2 \
+	    --out build/dutymon-trips
 	$(PYTHON) -m sbpll.dutymon doc/dutymon_trips.rst build/dutymon-trips/spec/dutymon
 	$(PYTHON) -m sbpll.plots dutymon-trips doc/img/dutymon_trips.png build/dutymon-trips/spec/dutymon \
 	    --title "Duty monitor flags against the duty of clk_out, nominal runs, ticks at every run's trips\n(schematic dutymon, d2s and outbuf, bench dutymon, tt, ss, ff)"

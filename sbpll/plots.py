@@ -116,27 +116,31 @@ def frequency_monitor(folder, output, title):
 
 
 def dutymon_trips(folder, output, title):
-    """Both flags against the duty of clk_out over the sweep at each corner, and every run's trips."""
-    from .dutymon import CORNERS, LIMITS, collect, load_curve
+    """Both flags against the duty of clk_out over the sweep at each corner and clock, and every run's trips."""
+    from .dutymon import CORNERS, FREQUENCIES_MHZ, LIMITS, collect, load_curve, run_name
 
     records = collect(folder)
-    figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.4), sharey=True, dpi=100)
+    runs = [path for path in Path(folder).iterdir() if path.is_dir()]
+    nominal = {run_name(path)[:2]: path for path in runs if run_name(path)[2] == 0}
+    figure, axes = plt.subplots(len(FREQUENCIES_MHZ), 2, figsize=(7.2, 3.0 * len(FREQUENCIES_MHZ)), sharey=True,
+                                dpi=100, squeeze=False)
     colours = dict(zip(CORNERS, ("black", "tab:blue", "tab:red")))
-    for axis, flag, name in ((axes[0], "lo", "low"), (axes[1], "hi", "high")):
-        axis.axvspan(*LIMITS[name], color="grey", alpha=0.2, label="limits")
-        for corner in CORNERS:
-            curve = load_curve(Path(folder) / corner)
-            for direction, style in (("up", "-"), ("down", "--")):
-                axis.plot(curve[direction]["duty"], curve[direction][flag], style, color=colours[corner], linewidth=0.9,
-                          label=f"{corner}, duty {direction}")
-            trips = [record[2][f"{name}_{direction}"] for record in records if record[0] == corner
-                     for direction in ("up", "down")]
-            axis.plot(trips, [0.5] * len(trips), "|", color=colours[corner], markersize=10)
-        axis.set_xlim(LIMITS[name][0] - 1.5, LIMITS[name][1] + 1.5)
-        axis.set_xlabel("duty of clk_out (%)")
-        axis.set_title(f"duty_{flag}", fontsize=9)
-    axes[0].set_ylabel("flag / VDD")
-    axes[1].legend(fontsize=6, loc="center right")
+    for row, mhz in zip(axes, FREQUENCIES_MHZ):
+        for axis, flag, name in ((row[0], "lo", "low"), (row[1], "hi", "high")):
+            axis.axvspan(*LIMITS[name], color="grey", alpha=0.2, label="limits")
+            for corner in CORNERS:
+                curve = load_curve(nominal[(corner, mhz)])
+                for direction, style in (("up", "-"), ("down", "--")):
+                    axis.plot(curve[direction]["duty"], curve[direction][flag], style, color=colours[corner],
+                              linewidth=0.9, label=f"{corner}, duty {direction}")
+                trips = [record[3][f"{name}_{direction}"] for record in records if record[:2] == (corner, mhz)
+                         for direction in ("up", "down")]
+                axis.plot(trips, [0.5] * len(trips), "|", color=colours[corner], markersize=10)
+            axis.set_xlim(LIMITS[name][0] - 1.5, LIMITS[name][1] + 1.5)
+            axis.set_xlabel("duty of clk_out (%)")
+            axis.set_title(f"duty_{flag}, {mhz} MHz", fontsize=9)
+        row[0].set_ylabel("flag / VDD")
+    axes[0][1].legend(fontsize=6, loc="center right")
     figure.suptitle(title.replace("\\n", "\n"), fontsize=8)
     figure.tight_layout()
     figure.savefig(output, metadata={"Software": "written by sbpll.plots through make dutymon-trips"})

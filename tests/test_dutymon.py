@@ -59,19 +59,26 @@ def test_read_trips_fails_on_a_missing_or_garbled_log(text):
 
 
 def test_run_name():
-    assert dutymon.run_name("build/x/tt") == ("tt", 0)
-    assert dutymon.run_name("build/x/ss_sample_3") == ("ss", 3)
+    assert dutymon.run_name("build/x/tt_fclk_700000000.0") == ("tt", 700, 0)
+    assert dutymon.run_name("build/x/ss_fclk_400000000.0_sample_3") == ("ss", 400, 3)
+    assert dutymon.run_name("build/x/ff_sample_12_fclk_7e8") == ("ff", 700, 12)
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_sample_3", "tt_vdd=1.7", "tt_fclk_fast", "tt_fclk_700",
+                                  "tt_sample_1_fclk_7e8_sample_2"])
+def test_run_name_fails_without_a_corner_and_clock(name):
     with pytest.raises(MeasurementError):
-        dutymon.run_name("build/x/tt_vdd=1.7")
+        dutymon.run_name(f"build/x/{name}")
 
 
 def test_spread_in_both_orders():
     low = {"low_up": 45.6, "low_down": 45.1, "high_up": 55.7, "high_down": 55.2}
     high = {"low_up": 45.9, "low_down": 44.4, "high_up": 56.2, "high_down": 54.9}
-    for records in ([("tt", 0, low, high), ("tt", 1, high, low)], [("tt", 1, high, low), ("tt", 0, low, high)]):
+    for records in ([("tt", 400, 0, low, high), ("tt", 400, 1, high, low)],
+                    [("tt", 400, 1, high, low), ("tt", 400, 0, low, high)]):
         assert dutymon.spread(records, "low") == (44.4, 45.9)
         assert dutymon.spread(records, "high") == (54.9, 56.2)
-        assert dutymon.spread(records, "low", source=3) == (44.4, 45.9)
+        assert dutymon.spread(records, "low", source=4) == (44.4, 45.9)
     with pytest.raises(MeasurementError):
         dutymon.spread([], "low")
 
@@ -88,44 +95,48 @@ def write_runs(folder, names, text=LOG):
         (folder / name / dutymon.TRACE).write_text(trace + "\n")
 
 
-def test_collect_orders_corners_and_samples(tmp_path):
-    write_runs(tmp_path, ["ff", "ff_sample_1", "ff_sample_2", "ss_sample_2", "ss", "ss_sample_1",
-                          "tt_sample_2", "tt", "tt_sample_1"])
+def run_names(corners=dutymon.CORNERS, clocks=("7e8", "4e8"), samples=(0, 1, 2)):
+    return [f"{corner}_fclk_{clock}" + (f"_sample_{sample}" if sample else "")
+            for corner in corners for clock in clocks for sample in samples]
+
+
+def test_collect_orders_clocks_corners_and_samples(tmp_path):
+    write_runs(tmp_path, run_names(corners=("ff", "ss", "tt"), samples=(2, 0, 1)))
     records = dutymon.collect(tmp_path)
-    assert [record[:2] for record in records] == [
-        ("tt", 0), ("tt", 1), ("tt", 2), ("ss", 0), ("ss", 1), ("ss", 2), ("ff", 0), ("ff", 1), ("ff", 2)]
-    assert 43 < records[0][3]["low_up"] < 46 and 54 < records[0][3]["high_up"] < 58
+    assert [record[:3] for record in records] == [
+        (corner, mhz, sample) for mhz in (400, 700) for corner in ("tt", "ss", "ff") for sample in (0, 1, 2)]
+    assert 43 < records[0][4]["low_up"] < 46 and 54 < records[0][4]["high_up"] < 58
     text = dutymon.table(records, "a test")
     assert "45.62" in text and "55.24" in text and "45.10 to 45.62" in text and "55.24 to 55.77" in text
-    assert "read from the trace" in text and text.count("   * - tt") == 7
+    assert "read from the trace" in text and text.count("     - tt") == 14 and text.count("   * - 700") == 21
 
 
 @pytest.mark.parametrize("names", [
-    ["tt", "tt_sample_1", "tt_sample_2", "ss", "ss_sample_1", "ss_sample_2", "ff_sample_1", "ff_sample_2"],
-    ["tt", "tt_sample_1", "ss", "ss_sample_1", "ss_sample_2", "ff", "ff_sample_1", "ff_sample_2"],
+    [name for name in run_names() if name != "ff_fclk_4e8"],
+    [name for name in run_names() if name != "tt_fclk_7e8_sample_2"],
+    run_names(clocks=("7e8",)),
+    run_names(clocks=("4e8", "5e8")),
     [],
 ])
-def test_collect_fails_without_a_corner_or_its_samples(tmp_path, names):
+def test_collect_fails_without_a_corner_clock_or_its_samples(tmp_path, names):
     write_runs(tmp_path, names)
     with pytest.raises(MeasurementError):
         dutymon.collect(tmp_path)
 
 
 def test_collect_fails_on_a_run_without_trips(tmp_path):
-    names = ["tt", "tt_sample_1", "tt_sample_2", "ss", "ss_sample_1", "ss_sample_2", "ff", "ff_sample_1", "ff_sample_2"]
-    write_runs(tmp_path, names)
-    (tmp_path / "ss_sample_1" / "run.log").write_text("dutymon: a flag or a clk_out edge after it is missing\n")
+    write_runs(tmp_path, run_names())
+    (tmp_path / "ss_fclk_7e8_sample_1" / "run.log").write_text("dutymon: a flag or a clk_out edge after it is missing\n")
     with pytest.raises(MeasurementError):
         dutymon.collect(tmp_path)
-    (tmp_path / "ss_sample_1" / "run.log").unlink()
+    (tmp_path / "ss_fclk_7e8_sample_1" / "run.log").unlink()
     with pytest.raises(MeasurementError):
         dutymon.collect(tmp_path)
 
 
 def test_collect_fails_on_a_run_without_its_trace(tmp_path):
-    names = ["tt", "tt_sample_1", "tt_sample_2", "ss", "ss_sample_1", "ss_sample_2", "ff", "ff_sample_1", "ff_sample_2"]
-    write_runs(tmp_path, names)
-    (tmp_path / "ff_sample_2" / dutymon.TRACE).unlink()
+    write_runs(tmp_path, run_names())
+    (tmp_path / "ff_fclk_4e8_sample_2" / dutymon.TRACE).unlink()
     with pytest.raises(MeasurementError):
         dutymon.collect(tmp_path)
 
