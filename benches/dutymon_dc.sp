@@ -40,9 +40,12 @@ Cw_hi    hi       0       10f
 
 .control
 set noaskquit
-let step = vsup/5000
-let lower = 0.40*vsup
-let upper = 0.60*vsup
+
+* ngspice steps gmin at every point at ff, so the sweep holds 400 points, 0.04%
+* of VDD apart, from 42 to 58%. The swapped-taps fault still trips inside it.
+let step = vsup/2500
+let lower = 0.42*vsup
+let upper = 0.58*vsup
 dc vlevel $&lower $&upper $&step
 
 * ============================================================================
