@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -41,12 +42,25 @@ def check_seconds(report_path):
 # Jobs from the run folders
 # -----------------------------------------------------------------------------
 
+def births(paths):
+    """Creation time of each file, 0 where the file system keeps none."""
+    if not paths:
+        return []
+    done = subprocess.run(["stat", "--format=%.3W", "--", *map(str, paths)], capture_output=True, text=True)
+    values = done.stdout.split()
+    if done.returncode or len(values) != len(paths):
+        raise TimeError(f"stat gave no creation time: {done.stderr.strip()}")
+    return [float(value) for value in values]
+
+
 def job_times(folder):
     """Job time of each bench or fault, from the tools' logs under the run's folder.
 
-    signoff writes LOG.cmd as it starts a tool and closes LOG when the tool ends,
-    so the two files' times bound each job. A bench is keyed spec/NAME, a fault
-    faults/NAME. Returns {key: (runs, seconds, longest run in seconds)}.
+    signoff writes LOG.cmd, waits for a core, creates LOG as the tool starts and
+    last writes it as the tool ends. Each job runs from LOG's creation, or from
+    LOG.cmd where the file system keeps no creation time, to LOG's last write.
+    A bench is keyed spec/NAME, a fault faults/NAME.
+    Returns {key: (runs, seconds, longest run in seconds)}.
 
     A fault reruns its row through a nested signoff run, whose own jobs are
     counted, so the nested run's log (beside a folder with a report) is not.
@@ -55,16 +69,18 @@ def job_times(folder):
     commands = sorted(folder.rglob("*.cmd")) if folder.is_dir() else []
     if not commands:
         raise TimeError(f"{folder} holds no tool logs")
-    jobs = defaultdict(list)
+    pairs = []
     for command in commands:
         log = command.with_suffix("")
         if not log.is_file():
             raise TimeError(f"{command} has no log beside it, so its job did not end")
-        if (log.parent / log.stem / "report.json").is_file():
-            continue
-        seconds = log.stat().st_mtime - command.stat().st_mtime
+        if not (log.parent / log.stem / "report.json").is_file():
+            pairs.append((command, log))
+    jobs = defaultdict(list)
+    for (command, log), born in zip(pairs, births([log for _, log in pairs])):
+        seconds = log.stat().st_mtime - (born or command.stat().st_mtime)
         if seconds < 0:
-            raise TimeError(f"{log} is older than its command")
+            raise TimeError(f"{log} was last written before its job started")
         parts = command.relative_to(folder).parts
         key = "/".join(parts[:2]) if len(parts) > 2 else parts[0]
         jobs[key].append(seconds)

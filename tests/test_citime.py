@@ -4,30 +4,44 @@
 
 import json
 import os
+import time
 
 import pytest
 
 from sbpll import citime
 
 START = 1.7e9
+BORN = {}
+STAT_BIRTHS = citime.births
 
 
-def job(folder, path, start, seconds):
-    """A tool's log and its command file, as signoff leaves them, timed from START."""
+@pytest.fixture(autouse=True)
+def creation_times(monkeypatch):
+    """Creation times as the jobs below set them, since a test cannot set a file's own."""
+    BORN.clear()
+    monkeypatch.setattr(citime, "births", lambda paths: [BORN.get(str(path), 0.0) for path in paths])
+
+
+def job(folder, path, start, seconds, queued=0):
+    """A tool's log and its command file, as signoff leaves them, timed from START.
+
+    The command file is written queued seconds before the tool starts.
+    """
     log = folder / path
     log.parent.mkdir(parents=True, exist_ok=True)
     command = log.with_name(log.name + ".cmd")
     command.write_text("cd x && ngspice -b run.sp\n")
     log.write_text("done\n")
-    os.utime(command, (START + start, START + start))
+    os.utime(command, (START + start - queued, START + start - queued))
     os.utime(log, (START + start + seconds, START + start + seconds))
+    BORN[str(log)] = START + start
 
 
 def run_folder(folder, checks=None):
     checks = checks or {"spec": {"seconds": 4307.0}, "faults": {"seconds": 1167.5}}
     (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": checks}))
     job(folder, "spec/loop/tt/run.log", 0, 1500)
-    job(folder, "spec/loop/ss/run.log", 10, 1700)
+    job(folder, "spec/loop/ss/run.log", 10, 1700, queued=600)
     job(folder, "spec/dutymon_dc/tt_sample_1/run.log", 5, 4)
     job(folder, "faults/dutymon_taps_swapped/build.log", 0, 300)
     job(folder, "faults/dutymon_taps_swapped/run.log", 300, 90)
@@ -56,6 +70,21 @@ def test_summary_lists_the_longest_job_first(tmp_path):
     jobs = [line.split()[0] for line in lines if line.strip().startswith(("spec/", "faults/"))]
     assert jobs == ["spec/loop", "faults/dutymon_taps_swapped", "spec/dutymon_dc"]
     assert "3524 s" in lines[-1] and "59 core-minutes" in lines[-1]
+
+
+def test_job_times_without_creation_times_start_at_the_command(tmp_path):
+    job(tmp_path, "spec/pfd/tt/run.log", 0, 250, queued=50)
+    BORN.clear()
+    assert citime.job_times(tmp_path)["spec/pfd"] == (1, pytest.approx(300), pytest.approx(300))
+
+
+def test_births_of_real_files(tmp_path):
+    (tmp_path / "a.log").write_text("")
+    (born,) = STAT_BIRTHS([tmp_path / "a.log"])
+    assert born == 0 or abs(born - time.time()) < 60
+    assert STAT_BIRTHS([]) == []
+    with pytest.raises(citime.TimeError):
+        STAT_BIRTHS([tmp_path / "none.log"])
 
 
 def test_job_times_fail_on_a_job_that_did_not_end(tmp_path):
