@@ -75,6 +75,7 @@ class Job:
     process: subprocess.Popen
     started: float
     output: object
+    slotted: bool = False
 
 
 @dataclass
@@ -96,19 +97,19 @@ def bench_deck(name):
 # Shared cores
 # -----------------------------------------------------------------------------
 # signoff's -j counts benches, not the decks a bench runs side by side. Where
-# SBPLL_SLOTS names a folder of slot files, a bench runs its first deck freely
-# and each further one only with a slot locked. ngspice inherits the lock, so a
-# slot frees when its run ends, even while the bench waits for another slot.
+# SBPLL_SLOTS names a folder of slot files, a bench runs one deck at a time
+# freely and each further one only with a slot locked. ngspice inherits the
+# lock, so a slot frees when its run ends, even while the bench waits for another.
 
 SLOT_WAIT_S = 0.5
 _live = []
 _starting = threading.Lock()
 
 
-def running_here():
-    """ngspice runs of this process that have not ended, reaped or not."""
+def running_free():
+    """ngspice runs of this process without a slot that have not ended, reaped or not."""
     count = 0
-    for job in list(_live):
+    for job in [job for job in _live if not job.slotted]:
         try:
             state = os.waitid(os.P_PID, job.process.pid, os.WEXITED | os.WNOHANG | os.WNOWAIT)
         except ChildProcessError:
@@ -118,13 +119,13 @@ def running_here():
 
 
 def take_slot(folder):
-    """A locked slot file's descriptor, or None once this process runs no deck and needs none.
+    """A locked slot file's descriptor, or None once this process runs no deck without a slot.
 
     A folder without slot files runs each bench's decks one at a time.
     """
     if not Path(folder).is_dir():
         raise MeasurementError(f"SBPLL_SLOTS names {folder}, which is not a folder")
-    while running_here():
+    while running_free():
         for path in sorted(Path(folder).glob("slot*")):
             descriptor = os.open(path, os.O_RDONLY)
             try:
@@ -145,6 +146,7 @@ def start(deck_text, folder, name, files=None):
         finally:
             if slot is not None:
                 os.close(slot)
+        job.slotted = slot is not None
         _live.append(job)
     return job
 

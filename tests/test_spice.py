@@ -107,3 +107,18 @@ def test_a_missing_slot_folder_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SBPLL_SLOTS", str(tmp_path / "none"))
     with pytest.raises(MeasurementError):
         spice.start(slow_deck(0, 0), tmp_path / "run0", "deck")
+
+
+def test_a_deck_runs_freely_once_the_free_one_ends(tmp_path, monkeypatch):
+    slots = tmp_path / "slots"
+    slots.mkdir()
+    (slots / "slot0").touch()
+    monkeypatch.setenv("SBPLL_SLOTS", str(slots))
+    begin = time.monotonic()
+    first = spice.start(slow_deck(0, 0.5), tmp_path / "run0", "deck")
+    second = spice.start(slow_deck(1, 3), tmp_path / "run1", "deck")
+    third = spice.start(slow_deck(2, 0), tmp_path / "run2", "deck")
+    waited = time.monotonic() - begin
+    assert 0.3 < waited < 2.5
+    assert [job.slotted for job in (first, second, third)] == [False, True, False]
+    assert [spice.parse(result.log, ["value"])["value"] for result in spice.finish_all([first, second, third])] == [0, 1, 2]
