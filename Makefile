@@ -112,7 +112,7 @@ dutymon-trips: netlists extract
 	    --out build/dutymon-trips
 	$(PYTHON) -m sbpll.dutymon doc/dutymon_trips.rst build/dutymon-trips/spec/dutymon
 	$(PYTHON) -m sbpll.plots dutymon-trips doc/img/dutymon_trips.png build/dutymon-trips/spec/dutymon \
-	    --title "Duty monitor flags against the duty of clk_out, nominal runs, ticks at every run's trips\n(schematic dutymon, d2s and outbuf, bench dutymon, tt, ss, ff)"
+	    --title "Duty monitor flags against the duty of clk_out, nominal runs, ticks at every run's trips\n(schematic dutymon, d2s and outbuf, bench dutymon, 400 and 700 MHz, tt, ss, ff)"
 
 # Lint and generic synthesis of the controller, failing on any inferred latch
 rtl:
