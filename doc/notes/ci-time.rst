@@ -121,7 +121,10 @@ Measured without overload, pfd, divider, kick, duty and dutymon each take
 under 5.5 CPU minutes a corner, duty with its nominal run and the 20
 mismatch samples that its row needs. Their CI job times of 9.5 to 14
 minutes a corner came from the overload of section 1, which the slots now
-remove. None of them was shortened, and their figures are unchanged.
+remove. None of them was shortened, and their figures are unchanged. Of
+the other benches, d2s_range took 98 CPU s at tt and jitter 230 CPU s at ss,
+its one corner, running one deck at a time from an empty slot folder (commit
+2d6a42b). jitter printed the same 19.81 ps as in its note.
 
 The loop takes over 10 CPU minutes a corner. It is being reworked apart
 from this note and is not shortened here.
