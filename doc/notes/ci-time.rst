@@ -124,7 +124,7 @@ minutes a corner came from the overload of section 1, which the slots now
 remove. None of them was shortened, and their figures are unchanged. Of
 the other benches, d2s_range took 98 CPU s at tt and jitter 230 CPU s at ss,
 its one corner, running one deck at a time from an empty slot folder (commit
-2d6a42b). jitter printed the same 19.81 ps as in its note.
+a7d4491). jitter printed 19.81 ps, the 19.8 ps of its note.
 
 The loop takes over 10 CPU minutes a corner. It is being reworked apart
 from this note and is not shortened here.
