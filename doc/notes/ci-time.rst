@@ -13,10 +13,10 @@ jitter and spur run several ngspice decks at once, and in the last measured
 run (section 5) they held 8 cores at a load of 15.
 
 In CI a command bench therefore runs one deck at a time freely and every
-further deck only while it holds a slot. ``.ci/run`` makes one slot file for every
-four cores in a folder named by ``SBPLL_SLOTS``, and ``sbpll/spice.py`` locks a
-slot for each further deck and hands the lock to ngspice, so the slot frees
-when that run ends. Jobs and slots together never outnumber the cores, so no
+further deck only while it holds a slot. ``.ci/run`` makes one slot file for
+every four cores in a folder named by ``SBPLL_SLOTS``, and ``sbpll/spice.py``
+locks a slot for each further deck and hands the lock to ngspice, so the
+slot frees when that run ends. Jobs and slots together never outnumber the cores, so no
 bench runs slower for overload. The loop reaches its decks through
 ``sbpll/spice.py``, so the slots hold it too. The split is given in the
 following table.
@@ -33,8 +33,10 @@ After each configuration ``.ci/run`` prints the wall time of its
 ``signoff run``, each check's time from ``report.json`` and each bench's and
 fault's job time, summed over its runs, with the longest run. signoff's
 report holds the checks' times but none of a bench, so the job times are
-read from the tools' logs, between the time signoff writes ``LOG.cmd`` and
-the time the log was last written (``sbpll/citime.py``). A missing report,
+read from the tools' logs, from the creation of each log, as the tool
+starts, to its last write (``sbpll/citime.py``). signoff writes ``LOG.cmd``
+before the job waits for its core, so that file's time serves only where
+the file system keeps no creation time. A missing report,
 check time or log is printed as an error and fails CI. The last line gives
 the wall time of the whole CI run.
 
