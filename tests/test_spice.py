@@ -6,6 +6,11 @@ import math
 import re
 import types
 
+
+import fcntl
+import os
+import time
+
 import pytest
 
 from sbpll.edges import MeasurementError
@@ -114,3 +119,68 @@ def test_band_bits_of_a_deck_follow_the_code(name):
     for band in range(8):
         bits = [eval(expressions[f"bit{bit}"], {"floor": math.floor, "band": band}) for bit in range(3)]
         assert bits == [band & 1, band >> 1 & 1, band >> 2 & 1]
+
+
+# Shared cores
+# -----------------------------------------------------------------------------
+
+def slow_deck(index, seconds):
+    return f"* deck {index}\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nshell sleep {seconds}\necho value = {index}\n.endc\n.end\n"
+
+
+def locked(path):
+    descriptor = os.open(path, os.O_RDONLY)
+    try:
+        fcntl.flock(descriptor, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        return False
+    except BlockingIOError:
+        return True
+    finally:
+        os.close(descriptor)
+
+
+def test_further_decks_wait_for_a_slot_held_by_ngspice(tmp_path, monkeypatch):
+    slots = tmp_path / "slots"
+    slots.mkdir()
+    (slots / "slot0").touch()
+    monkeypatch.setenv("SBPLL_SLOTS", str(slots))
+    begin = time.monotonic()
+    first = spice.start(slow_deck(0, 1.5), tmp_path / "run0", "deck")
+    assert not locked(slots / "slot0")
+    second = spice.start(slow_deck(1, 1.5), tmp_path / "run1", "deck")
+    assert locked(slots / "slot0")
+    third = spice.start(slow_deck(2, 0), tmp_path / "run2", "deck")
+    assert time.monotonic() - begin > 1.0
+    results = spice.finish_all([first, second, third])
+    assert [spice.parse(result.log, ["value"])["value"] for result in results] == [0, 1, 2]
+    assert not locked(slots / "slot0")
+
+
+def test_without_slot_files_a_bench_runs_one_deck_at_a_time(tmp_path, monkeypatch):
+    monkeypatch.setenv("SBPLL_SLOTS", str(tmp_path))
+    begin = time.monotonic()
+    first = spice.start(slow_deck(0, 1), tmp_path / "run0", "deck")
+    second = spice.start(slow_deck(1, 0), tmp_path / "run1", "deck")
+    assert time.monotonic() - begin > 0.8
+    assert [spice.parse(result.log, ["value"])["value"] for result in spice.finish_all([first, second])] == [0, 1]
+
+
+def test_a_missing_slot_folder_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SBPLL_SLOTS", str(tmp_path / "none"))
+    with pytest.raises(MeasurementError):
+        spice.start(slow_deck(0, 0), tmp_path / "run0", "deck")
+
+
+def test_a_deck_runs_freely_once_the_free_one_ends(tmp_path, monkeypatch):
+    slots = tmp_path / "slots"
+    slots.mkdir()
+    (slots / "slot0").touch()
+    monkeypatch.setenv("SBPLL_SLOTS", str(slots))
+    begin = time.monotonic()
+    first = spice.start(slow_deck(0, 0.5), tmp_path / "run0", "deck")
+    second = spice.start(slow_deck(1, 3), tmp_path / "run1", "deck")
+    third = spice.start(slow_deck(2, 0), tmp_path / "run2", "deck")
+    waited = time.monotonic() - begin
+    assert 0.3 < waited < 2.5
+    assert [job.slotted for job in (first, second, third)] == [False, True, False]
+    assert [spice.parse(result.log, ["value"])["value"] for result in spice.finish_all([first, second, third])] == [0, 1, 2]
