@@ -855,7 +855,7 @@ def settle_oscillator(setting, oscillator, point, stop):
 
 def divider_delay(setting):
     """The divider's delay from its clock to fb at this corner, from the model fit's own deck (s)."""
-    result = slots.run([(block_fit.divider_deck(setting), setting.folder / "divider", "divider")])[0]
+    result = slots.run([block_fit.divider_task(setting, setting.folder / "divider")])[0]
     return block_fit.parse_divider(setting.folder / "divider" / "divider.txt", setting.vdd), result.cpu_s
 
 
