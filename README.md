@@ -52,7 +52,7 @@ The rows of the specification are given in the following table.
 | Peak-to-peak jitter under 50 mV of 1 MHz supply ripple (stretch) | at most 10 ps | lock lost | | | ripple_run, outside CI |
 | Highest frequency of band 7 of the drawn ring | at least 700 MHz | 1052 MHz | 892 MHz | 1342 MHz | ringosc |
 
-The whole transistor lock run takes about 2400 CPU seconds at tt on the extracted ring, over the 30 minutes after which the specification asks for two runs, so the loop bench takes the two-run arrangement at every corner: settling runs with the oscillator and divider as a model fitted at that corner (pfd, lockdet, pumps, lpf, biasgen and vbuf as transistors), then ten reference cycles on transistors alone started in lock, which show N clock edges in every fb period and a correction of the right sign. The whole transistor run is `make loop-full`, outside CI. Its last run at tt, on the extracted ring, locked at cycle 22 from both signs with 16.64 mW (loop whole-run note).
+The whole transistor lock run takes about 2400 CPU seconds at tt on the extracted ring, over the 30 minutes after which the specification asks for two runs, so the loop bench takes the two-run arrangement at every corner. The settling runs replace the ring, d2s, outbuf and divider by an oscillator and divider fitted at that corner, whose frequency is a table in VBP measured on the ring (pfd, lockdet, pumps, lpf, biasgen and vbuf as transistors). The first 12 cycles after the step also run on transistors alone, and both the model and the settling runs are compared with them. Three check runs on transistors then start from a trimmed preset, show N clock edges in every fb period and a correction of at least half of what the model's a predicts, and give the power from the run held in lock. The whole 40-cycle transistor run is `make loop-full`, outside CI. Its last run at tt, on the extracted ring, locked at cycle 22 from both signs with 16.64 mW (loop whole-run note).
 
 The drawn ring runs at 0.77 to 0.79 of its schematic, so 700 MHz lies low in band 7's window, where the ring's gain from VCTRL is steep, and the peaking exceeds 2 dB at every corner. y is held by the pump rows and more C1 delays the lock past cycle 30, as `doc/notes/loop-extracted-ring.rst` records, so the ring must regain its speed. The bandwidth misses at ff in band 7 near the top of its window, where the ring's gain from VBP falls. The jitter estimate misses because the noise of biasgen's amplifier mirror and replica tail reaches VBP (`doc/notes/jitter-estimate.rst`). Under 50 mV of 1 MHz supply ripple the loop loses lock at tt, because the ring's speed still follows the supply (`doc/notes/ripple.rst`). The pending list (`signoff/pending`) gives every row that is missed, with its reason, and the crossings of the corners are recorded in `doc/notes/crossings.rst`.
 
