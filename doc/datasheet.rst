@@ -402,7 +402,7 @@ Every figure of this section comes from the extracted ring and the schematics of
 
 .. include:: results.rst
 
-The two DC rows of the duty monitor were added after that run. ``signoff sim signoff/sbpll.toml dutymon_dc --corner tt,ss,ff`` on commit 7c03c6c gave 44.97, 45.01 and 44.95% for the low trip and 55.01, 54.98 and 55.01% for the high trip (tt, ss, ff, schematic). The supply-ripple row has no bench in CI (section 5.6). The table is written by ``make datasheet`` from the run's values.
+The supply-ripple row has no bench in CI (section 5.6). The table is written by ``make datasheet`` from the run's values.
 
 5.2 Tuning
 ----------

@@ -392,7 +392,7 @@ The design with the drawn ring was read as a whole, with DC sweeps of the bias a
      - CI's log and the CI time note.
      - Yes
 
-The runs that cover the controller's cases are given in the following table. Each ran the logic bench (``python3 -m sbpll.logicbench logic``, no corners, model figures) on commit 24db757, on that commit's controller or on a scratch copy of it named in the row. The loop bench's runs for S-6 and S-7 are in the datasheet's lock section and the loop fallback note (bench loop at tt, ss and ff on commit fa94203, extracted ring). Every row they feed was met at every corner, with the model within 10.7, 10.4 and 14.4% of the whole runs and the settling runs within 4.5, 4.1 and 4.7%. With cp2's kick cut in a scratch copy the check now fails, with a correction of 0.010 ns against at least 0.047 ns at tt, where the check before it passed the same copy.
+The runs that cover the controller's cases are given in the following table. Each ran the logic bench (``python3 -m sbpll.logicbench logic``, no corners, model figures) on commit 24db757, on that commit's controller or on a scratch copy of it named in the row. The loop bench's runs for S-6 and S-7 are in the datasheet's lock section and the loop fallback note (bench loop at tt, ss and ff on commit fa94203, extracted ring). Every row they feed was met at every corner, with the model within 10.7, 10.4 and 14.4% of the whole runs and the settling runs within 4.5, 4.1 and 4.7%. With cp2's kick cut in a scratch copy the check now fails, with a correction of 0.010 ns against at least 0.047 ns at tt, where the check before it passed the same copy. For R3-5, ``.ci/run`` on a fresh clone of commit bc9b9d2 took 2612 s on 8 cores, with 217 core-minutes of jobs in the rows and faults, and printed each bench's job time (CI time note).
 
 .. list-table::
    :header-rows: 1

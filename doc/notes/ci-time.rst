@@ -47,89 +47,67 @@ Rows and faults together must come under 300 core-minutes, with the aim of
 240. On 8 cores that is 37.5 minutes of perfect packing (30 with the aim),
 which leaves room for the build, the tests and the tail of the schedule
 within CI's 60 minutes, and a machine with fewer cores must still finish
-within two hours. The time of each bench
-a corner is given in the following table. The CPU times were measured with
-``signoff sim signoff/sbpll.toml BENCH --corner CORNER -j 1`` on a machine
-without overload, on commit 24db757 for duty, pfd, divider and kick, with
-the decks of 24db757 for dutymon and of 56b26de for dutymon_dc. A time
-measured at one corner stands for all three.
-The CI column is the job time of the CI run of commit 49f568e divided by
-its three corners. That run was overloaded, and its job times are 3.0 to 3.2
-times the CPU times measured alone (pfd, divider, kick).
+within two hours.
 
-==============  ========  ==============  =============  =========================================
-Bench           Corners   CPU a corner    CI a corner    Runs a corner
-==============  ========  ==============  =============  =========================================
-loop            3         see below       1545 s         search, fit and four lock runs
-duty            3         303 s (tt)      830 s          nominal and 20 mismatch samples
-dutymon         3         188 s (tt)      824 s          one clocked sweep at 400 MHz
-pfd             3         246 s (tt)      797 s          one deck of short transients
-divider         3         224 s (tt)      709 s          one command bench
-kick            3         194 s (tt)      573 s          one command bench
-model           3         510 s (tt)      549 s          fit decks four at a time, cocotb
-dutymon_dc      3         350 s (ff)      none           nominal and 10 mismatch samples
-dutymon_offset  0         933 s (tt)      2498 s         no longer in CI
-==============  ========  ==============  =============  =========================================
+``.ci/run`` on a fresh clone of commit bc9b9d2, with an empty HOME, took
+2612 s on 8 cores: 83 s for the ring's configuration and 2487 s for sbpll's,
+of which 2097 s for the rows and 388 s for the faults. Its jobs added up to
+13033 s, 217 core-minutes, against the 300. A job's time is its command's
+wall time, so the loop's figure holds the decks that its slots let it run
+beside its free one. The job times of that run, summed over the three
+corners or the samples, are given in the following table.
 
-dutymon took 166 s at ss and 324 s at ff (the 400 MHz runs of the duty
-monitor's trip note, section 2). The DC bench took 39 s at tt and 350 s at
-ff with its nominal run and ten samples, and 75 s at ss before its sweep
-was shortened. The model's figure is its 8.5 minutes of wall time with its
-decks one at a time, at tt on commit 7c03c6c. The other benches of the CI run (tuning,
-d2s_range, biasgen, supply, pump, spur, ripple, jitter, logic, reset, flow)
-took 7400 s of job time together, about 2400 CPU s at the same overload.
+==========================  =====  ========  =======
+Job                          Runs  Job time  Longest
+==========================  =====  ========  =======
+loop                            3    4655 s   1701 s
+duty                           63    1223 s     31 s
+divider                         3     825 s    304 s
+pfd                             6     801 s    274 s
+dutymon                         3     775 s    361 s
+kick                            3     658 s    257 s
+model                           3     562 s    224 s
+dutymon_dc                     33     440 s     40 s
+biasgen_startup                 3     406 s    201 s
+fault cp2_switch_leak           8     385 s    143 s
+spur                            3     366 s    137 s
+tuning                          6     364 s    144 s
+supply                          3     355 s    155 s
+d2s_range                       3     337 s    132 s
+flow                            1     252 s    252 s
+pump                            6     172 s     70 s
+jitter                          1     156 s    156 s
+fault ferr_wraps                2      66 s     66 s
+logic                           1      65 s     65 s
+biasgen_dc                      3      65 s     25 s
+fault div_write_no_restart      2      63 s     63 s
+fault dutymon_taps_swapped      5      39 s     30 s
+==========================  =====  ========  =======
 
-The loop's CPU time was not measured here. The loop's fallback note gives
-622 and 615 CPU s for its check runs and 255 and 257 s for its settling runs
-at tt, which with its fit and its searches make about 2300 CPU s a corner.
-Its rework adds about 4320 s of 12-cycle whole transistor runs over the three
-corners.
-
-The rows and faults then add up to about 360 core-minutes, over the 300,
-and 187 of them are the loop's. On 8 cores that is at least 45 minutes for
-the rows and faults, and the loop, at about 62 CPU minutes a corner with
-one deck free and a share of two slots, sets a tail of 30 to 60 minutes,
-so a CI run is expected to take 50 to 70 minutes. The shares are given in
-the following table.
-
-==================================  ============
-Part                                Core-minutes
-==================================  ============
-loop, search, fit and lock runs     115
-loop, 12-cycle whole runs           72
-model                               26
-duty                                15
-pfd                                 12
-dutymon                             11
-divider                             11
-kick                                10
-dutymon_dc                          8
-other benches                       40
-faults                              40
-total                               360
-==================================  ============
-
-The faults' share is an estimate. The cp2 fault reruns the model bench at
-three corners (26), the duty monitor fault rebuilds the netlists and the
-ring and runs the DC bench (about 5), and two logic faults rerun the logic
-bench, whose time was not measured here. The budget of 300 is met only once
-the loop comes under about 125 core-minutes, and the aim of 240 under about
-65.
+The loop's 1701 s at ff set the tail of the rows' stage. Measured alone
+through ``signoff sim`` with four decks at once (commit fa94203), the loop
+bench took 1648, 1475 and 2342 CPU s and 545, 497 and 855 s of wall at tt,
+ss and ff.
 
 3. Benches over 10 CPU minutes a corner
 =======================================
 
 Measured without overload, pfd, divider, kick, duty and dutymon each take
 under 5.5 CPU minutes a corner, duty with its nominal run and the 20
-mismatch samples that its row needs. Their CI job times of 9.5 to 14
-minutes a corner came from the overload of section 1, which the slots now
-remove. None of them was shortened, and their figures are unchanged. Of
-the other benches, d2s_range took 98 CPU s at tt and jitter 230 CPU s at ss,
-its one corner, running one deck at a time from an empty slot folder (commit
-a7d4491). jitter printed 19.81 ps, the 19.8 ps of its note.
+mismatch samples that its row needs (``signoff sim ... -j 1`` on commit
+24db757, 246, 224, 194, 303 and 188 CPU s at tt). Their CI job times of
+9.5 to 14 minutes a corner in the run of commit 49f568e came from the
+overload of section 1, which the slots now remove, and in the run above they
+took 3.8 to 6 minutes a corner. None of them was shortened, and their
+figures are unchanged. d2s_range took 98 CPU s at tt and jitter 230 CPU s at
+ss, its one corner (commit a7d4491).
 
-The loop takes over 10 CPU minutes a corner. It is being reworked apart
-from this note and is not shortened here.
+The loop is the one bench over 10 CPU minutes a corner, at 25 to 39. It
+holds the specification's two-run arrangement: the settling runs of both
+signs, the 12-cycle whole transistor runs of both signs that the model's
+agreement row needs, and the drift, late, early and held check runs. Each
+single run stays under 531 s (loop_run_cpu at most 1800 s), and the bench
+runs them side by side within its slots. It is kept whole for that reason.
 
 The DC bench took 70 to 155 s a run at ff, where ngspice steps gmin at
 every point of the sweep, against 3 to 11 s at tt and ss. Its sweep now
@@ -194,4 +172,3 @@ there, so a deck that started meanwhile read it empty and ran without the
 kit's compatibility mode. The init file is now written aside and moved into
 place whole, and a test checks the logs of six decks started in one folder.
 
-No whole CI run was made with the slots or the DC mismatch rows.

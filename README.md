@@ -23,7 +23,7 @@ The ring's tails take their current from a mirror of its load at VBP, so the sec
 
 ## 2. Results
 
-The ring is drawn (`layout/ring.tcl`) and every bench simulates its extracted netlist, with capacitance only. The other blocks are simulated from their schematics with estimated wire loads. The figures below were printed by the sign-off run of `.ci/run` on a fresh clone of commit 49f568e, which took 5622 s. The rows on cold start, relock, bandwidth and peaking come from the sampled model, fitted at each corner to the blocks by the model bench, and the jitter is an estimate from simulated sensitivities and device noise. The datasheet (`doc/datasheet.rst`, section 5) gives every row of the specification and of the project.
+The ring is drawn (`layout/ring.tcl`) and every bench simulates its extracted netlist, with capacitance only. The other blocks are simulated from their schematics with estimated wire loads. The figures below were printed by the sign-off run of `.ci/run` on a fresh clone of commit bc9b9d2, which took 2612 s on 8 cores. The rows on cold start, relock, bandwidth and peaking come from the sampled model, fitted at each corner to the blocks by the model bench, and the jitter is an estimate from simulated sensitivities and device noise. The datasheet (`doc/datasheet.rst`, section 5) gives every row of the specification and of the project.
 
 The rows of the specification are given in the following table.
 
@@ -38,23 +38,23 @@ The rows of the specification are given in the following table.
 | Greatest peaking, every band and N in its window (model) | at most 2 dB | 2.12 dB | 2.30 dB | 2.64 dB | model |
 | Integrated jitter, 10 kHz to 12.5 MHz at 700 MHz (estimate) | at most 15 ps | | 19.8 ps | | jitter |
 | Output duty cycle, 20 mismatch samples, 400 and 700 MHz | 47 to 53% | 49.5 to 51.7% | 50.1 to 52.5% | 49.3 to 51.6% | duty |
-| Duty monitor low trip, rising and falling | 44 to 46% | 45.50 to 45.62% | 45.30 to 45.72% | 45.20 to 45.51% | dutymon |
-| Duty monitor high trip, rising and falling | 54 to 56% | 55.24 to 55.77% | 55.26 to 55.74% | 55.20 to 55.63% | dutymon |
-| Supply power of the locked loop (check runs on transistors) | at most 28 mW | 16.65 mW | | | loop |
-| Lock cycle, 3 ns step of either sign, N = 28, 700 MHz (settling runs) | at most 30 | 22 | 27 | 25 | loop |
-| Model against the settling runs, share of the step | at most 20% | 13.2% | 7.8% | 14.3% | loop |
+| Duty monitor low trip at 400 MHz, rising and falling | 44 to 46% | 45.50 to 45.62% | 45.30 to 45.72% | 45.20 to 45.51% | dutymon |
+| Duty monitor high trip at 400 MHz, rising and falling | 54 to 56% | 55.24 to 55.77% | 55.26 to 55.74% | 55.20 to 55.63% | dutymon |
+| Supply power of the locked loop (held check run on transistors) | at most 28 mW | 16.63 mW | | | loop |
+| Lock cycle, 3 ns step of either sign, N = 28, 700 MHz (settling runs) | at most 30 | 22 | 27 | 26 | loop |
+| Model against the whole transistor runs of 12 cycles, share of the step | at most 20% | 10.7% | 10.4% | 14.4% | loop |
 | Self-checking logic bench, failed cases | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | reset |
 | Routing violations of the stock OpenROAD flow | 0 | 0 | | | flow |
-| Least setup slack, slow and fast Liberty corners, 5% derate | at least 0 ns | 8.89 ns | | | flow |
-| Least hold slack, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.109 ns | | | flow |
+| Least setup slack, slow and fast Liberty corners, 5% derate | at least 0 ns | 8.95 ns | | | flow |
+| Least hold slack, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.118 ns | | | flow |
 | Reference spur (stretch) | at most -35 dBc | -59.1 dBc | -54.3 dBc | -63.3 dBc | spur |
 | Peak-to-peak jitter under 50 mV of 1 MHz supply ripple (stretch) | at most 10 ps | lock lost | | | ripple_run, outside CI |
 | Highest frequency of band 7 of the drawn ring | at least 700 MHz | 1052 MHz | 892 MHz | 1342 MHz | ringosc |
 
-The whole transistor lock run takes about 2400 CPU seconds at tt on the extracted ring, over the 30 minutes after which the specification asks for two runs, so the loop bench takes the two-run arrangement at every corner. The settling runs replace the ring, d2s, outbuf and divider by an oscillator and divider fitted at that corner, whose frequency is a table in VBP measured on the ring (pfd, lockdet, pumps, lpf, biasgen and vbuf as transistors). The first 12 cycles after the step also run on transistors alone, and both the model and the settling runs are compared with them. Three check runs on transistors then start from a trimmed preset, show N clock edges in every fb period and a correction of at least half of what the model's a predicts, and give the power from the run held in lock. The whole 40-cycle transistor run is `make loop-full`, outside CI. Its last run at tt, on the extracted ring, locked at cycle 22 from both signs with 16.64 mW (loop whole-run note).
+The whole transistor lock run takes about 2400 CPU seconds at tt on the extracted ring, over the 30 minutes after which the specification asks for two runs, so the loop bench takes the two-run arrangement at every corner. The settling runs replace the ring, d2s, outbuf and divider by an oscillator and divider fitted at that corner, whose frequency is a table in VBP measured on the ring (pfd, lockdet, pumps, lpf, biasgen and vbuf as transistors). The first 12 cycles after the step also run on transistors alone, and both the model and the settling runs are compared with them. Three check runs on transistors then start from a trimmed preset, show N clock edges in every fb period and a correction of at least half of what the model's a predicts, and give the power from the run held in lock. The settling runs agree with the whole runs within 4.5, 4.1 and 4.7% of the step, and the held run's VBP ripple is 18.7, 17.6 and 16.1 mV (tt, ss, ff), within the project's 20 mV. The whole 40-cycle transistor run is `make loop-full`, outside CI. Its last run at tt, on the extracted ring, locked at cycle 22 from both signs with 16.64 mW (loop whole-run note).
 
-The drawn ring runs at 0.77 to 0.79 of its schematic, so 700 MHz lies low in band 7's window, where the ring's gain from VCTRL is steep, and the peaking exceeds 2 dB at every corner. y is held by the pump rows and more C1 delays the lock past cycle 30, as `doc/notes/loop-extracted-ring.rst` records, so the ring must regain its speed. The bandwidth misses at ff in band 7 near the top of its window, where the ring's gain from VBP falls. The jitter estimate misses because the noise of biasgen's amplifier mirror and replica tail reaches VBP (`doc/notes/jitter-estimate.rst`). Under 50 mV of 1 MHz supply ripple the loop loses lock at tt, because the ring's speed still follows the supply (`doc/notes/ripple.rst`). The pending list (`signoff/pending`) gives every row that is missed, with its reason, and the crossings of the corners are recorded in `doc/notes/crossings.rst`.
+The drawn ring runs at 0.77 to 0.79 of its schematic, so 700 MHz lies low in band 7's window, where the ring's gain from VCTRL is steep, and the peaking exceeds 2 dB at every corner. y is held by the pump rows and more C1 delays the lock past cycle 30, as `doc/notes/loop-extracted-ring.rst` records, so the ring must regain its speed. The bandwidth misses at ff in band 7 near the top of its window, where the ring's gain from VBP falls. The jitter estimate misses because the noise of biasgen's amplifier mirror and replica tail reaches VBP (`doc/notes/jitter-estimate.rst`). At 700 MHz the duty monitor's trips move outside their limits in six of nine runs (up to 56.14% and 46.10%), because its averager's error grows with frequency (`doc/notes/dutymon-trips.rst`). Under 50 mV of 1 MHz supply ripple the loop loses lock at tt, because the ring's speed still follows the supply (`doc/notes/ripple.rst`). The pending list (`signoff/pending`) gives every row that is missed, with its reason, and the crossings of the corners are recorded in `doc/notes/crossings.rst`.
 
 The tuning and lock plots are written by `sbpll/plots.py` through `make tuning` and `make lock`, the phase noise plot through `make phase-noise`, the monitor plots through `make ferr` and `make dutymon-trips`, and the layout plot by `layout/plot.py` through `make layout-plot`. The tuning plot comes from the extracted ring (bench tuning on commit 6da7298). The lock plot comes from the whole transistor loop on the extracted ring at tt (`make lock`, bench loop_full on commit a074bc1).
 
