@@ -83,18 +83,12 @@ def core_text(behavioural):
 
 def setup_text(setting, behavioural, parameters, fit=None, options=""):
     """Models, cells and the deck's .param values, as the side file that each bench deck includes."""
-    lines = [f".include {setting.header}", f".include {setting.netlist}"]
-    if behavioural:
-        lines.append(f".include {spice.ROOT / 'spice' / 'behavioural.spice'}")
+    lines = [f".include {spice.ROOT / 'spice' / 'behavioural.spice'}"] if behavioural else []
     if "ring" in behavioural:
         if fit is None:
             raise MeasurementError("the behavioural ring needs a fit")
         parameters = dict(parameters, fit_f0=fit["f0"], fit_v0=fit["v0"], fit_kvco=fit["kvco"])
-    if parameters:
-        lines.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
-    if options:
-        lines.append(options)
-    return "\n".join(lines) + "\n"
+    return spice.setup_text(setting, parameters, lines, [options] if options else [])
 
 
 # -----------------------------------------------------------------------------
@@ -132,16 +126,7 @@ class Slots:
         """Results in the order of the tasks. Every run ends before the first failure is raised."""
         with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as pool:
             futures = [pool.submit(self.one, task) for task in tasks]
-        results, failure = [], None
-        for future in futures:
-            try:
-                results.append(future.result())
-            except MeasurementError as error:
-                failure = failure or error
-                results.append(None)
-        if failure:
-            raise failure
-        return results
+        return spice.gather([future.result for future in futures])
 
 
 slots = Slots()

@@ -114,11 +114,15 @@ def deck_parameters(text):
     return used - defined - HEADER_PARAMETERS
 
 
-def setup_text(setting, parameters, lines=()):
-    """Models, cells and the deck's .param values, as the side file that a bench deck includes."""
+def setup_text(setting, parameters, lines=(), after=()):
+    """Models, cells and the deck's .param values, as the side file that a bench deck includes.
+
+    lines go ahead of the .param line and after behind it.
+    """
     text = [f".include {setting.header}", f".include {setting.netlist}", *lines]
     if parameters:
         text.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
+    text += after
     return "\n".join(text) + "\n"
 
 
@@ -231,18 +235,23 @@ def finish(job):
     return Result(text, usage.ru_utime + usage.ru_stime, wall)
 
 
-def finish_all(jobs):
-    """Wait for every job before raising the first failure, so no run is left behind."""
+def gather(waits):
+    """Call every wait in order before raising the first failure, so no run is left behind."""
     results, failure = [], None
-    for job in jobs:
+    for wait in waits:
         try:
-            results.append(finish(job))
+            results.append(wait())
         except MeasurementError as error:
             failure = failure or error
             results.append(None)
     if failure:
         raise failure
     return results
+
+
+def finish_all(jobs):
+    """Wait for every job before raising the first failure."""
+    return gather([lambda job=job: finish(job) for job in jobs])
 
 
 def run(deck_text, folder, name, files=None):

@@ -34,7 +34,7 @@ def filled(setting, tmp_path, monkeypatch):
     """
     def check(build, name):
         deck, folder, _, files = build()
-        assert deck == spice.bench_deck(name)
+        assert deck == spice.bench_deck(name) and deck.startswith(f"* {name}")
         assert f".include {name}_setup.spice" in deck
         setup = files[f"{name}_setup.spice"]
         assert setup.startswith(f".include {setting.header}\n.include {setting.netlist}\n")

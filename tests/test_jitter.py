@@ -9,7 +9,7 @@ import struct
 import numpy as np
 import pytest
 
-from sbpll import jitter, spice
+from sbpll import jitter
 from sbpll.edges import MeasurementError
 
 F0 = 700e6
@@ -297,14 +297,6 @@ def test_phase_noise_table_round_trip_and_garbled(tmp_path):
 # Decks
 # -----------------------------------------------------------------------------
 
-def signoff_setting(tmp_path):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    return spice.Setting({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                          "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.71", "SIGNOFF_CORNER": "ss"})
-
-
 POINTS = [{"in_p": 1.16503, "in_n": 1.16503, "p": 1.664647, "n": 0.826569, "tail": 0.270006},
           {"in_p": 1.303269, "in_n": 0.929606, "p": 1.473429, "n": 1.025154, "tail": 0.248212}]
 
@@ -320,24 +312,15 @@ TASKS = {
 
 
 @pytest.mark.parametrize("bench", TASKS)
-def test_deck_gets_every_parameter_and_fails_without_one(tmp_path, bench):
-    setting = signoff_setting(tmp_path)
-    deck, files = TASKS[bench](setting)
-    assert deck.startswith(f"* {bench}: ") and f".include {bench}_setup.spice" in deck
-    lines = [line for line in files[f"{bench}_setup.spice"].splitlines() if line.startswith(".param ")]
-    assert len(lines) == 1
-    parameters = dict(word.split("=", 1) for word in lines[0].split()[1:])
-    assert set(parameters) == spice.deck_parameters(deck)
-    for missing in parameters:
-        with pytest.raises(MeasurementError, match=missing):
-            spice.bench_task(bench, setting, {key: value for key, value in parameters.items() if key != missing},
-                             tmp_path)
-    with pytest.raises(MeasurementError, match="inject2"):
-        spice.bench_task(bench, setting, dict(parameters, inject2=0), tmp_path)
+def test_deck_gets_every_parameter_and_fails_without_one(filled, setting, tmp_path, bench):
+    def build():
+        deck, files = TASKS[bench](setting)
+        return deck, tmp_path, bench, files
+
+    filled(build, bench)
 
 
-def test_decks_carry_the_bias_point_and_steps(tmp_path):
-    setting = signoff_setting(tmp_path)
+def test_decks_carry_the_bias_point_and_steps(setting):
     _, files = jitter.bias_noise_task(setting, 7, 0.605, POINTS)
     assert "in_p=1.165030 in_n=1.165030 hold_p=1.664647 hold_n=0.826569 hold_tail=0.270006" in \
         files["jitter_bias_noise_setup.spice"]
@@ -347,8 +330,8 @@ def test_decks_carry_the_bias_point_and_steps(tmp_path):
     assert "tstep=7.1429e-12 tstop=1.327976e-07" in files["jitter_isf_setup.spice"]
 
 
-def test_noise_points_keep_their_digits_in_order(tmp_path):
-    _, files = jitter.noise_task(signoff_setting(tmp_path), 7, 0.605, POINTS)
+def test_noise_points_keep_their_digits_in_order(setting):
+    _, files = jitter.noise_task(setting, 7, 0.605, POINTS)
     lines = files["jitter_points.spice"].splitlines()
     assert lines[0] == "set phases = ( 0 1 )"
     # ngspice would write an unquoted number back with six digits

@@ -139,11 +139,18 @@ def locked(path):
         os.close(descriptor)
 
 
-def test_further_decks_wait_for_a_slot_held_by_ngspice(tmp_path, monkeypatch):
+@pytest.fixture
+def one_slot(tmp_path, monkeypatch):
+    """A slot folder with one slot file, named by SBPLL_SLOTS."""
     slots = tmp_path / "slots"
     slots.mkdir()
     (slots / "slot0").touch()
     monkeypatch.setenv("SBPLL_SLOTS", str(slots))
+    return slots
+
+
+def test_further_decks_wait_for_a_slot_held_by_ngspice(tmp_path, one_slot):
+    slots = one_slot
     begin = time.monotonic()
     first = spice.start(slow_deck(0, 1.5), tmp_path / "run0", "deck")
     assert not locked(slots / "slot0")
@@ -171,11 +178,7 @@ def test_a_missing_slot_folder_fails(tmp_path, monkeypatch):
         spice.start(slow_deck(0, 0), tmp_path / "run0", "deck")
 
 
-def test_a_deck_runs_freely_once_the_free_one_ends(tmp_path, monkeypatch):
-    slots = tmp_path / "slots"
-    slots.mkdir()
-    (slots / "slot0").touch()
-    monkeypatch.setenv("SBPLL_SLOTS", str(slots))
+def test_a_deck_runs_freely_once_the_free_one_ends(tmp_path, one_slot):
     begin = time.monotonic()
     first = spice.start(slow_deck(0, 0.5), tmp_path / "run0", "deck")
     second = spice.start(slow_deck(1, 3), tmp_path / "run1", "deck")

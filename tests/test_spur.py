@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from sbpll import spice, spur
+from sbpll import spur
 from sbpll.edges import MeasurementError
 
 PERIOD = 40e-9
@@ -182,14 +182,6 @@ def test_spur_from_both_pumps():
 # Decks
 # -----------------------------------------------------------------------------
 
-def signoff_setting(tmp_path):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    return spice.Setting({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                          "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"})
-
-
 def setup_parameters(bench, files):
     """The .param values that a task's setup file gives its bench deck."""
     setup = files[f"{bench}_setup.spice"]
@@ -202,24 +194,14 @@ def setup_parameters(bench, files):
     ("spur_charge", lambda setting, folder: spur.charge_task(setting, 5, 0.66122, 60, folder)),
     ("spur_impedance", lambda setting, folder: spur.impedance_task(setting, 5, 0.66122, folder)),
 ])
-def test_deck_gets_every_parameter_and_fails_without_one(tmp_path, bench, task):
-    setting = signoff_setting(tmp_path)
-    deck, folder, name, files = task(setting, tmp_path / "run")
-    assert deck.startswith(f"* {bench}: ") and f".include {bench}_setup.spice" in deck
+def test_deck_gets_every_parameter_and_fails_without_one(filled, setting, tmp_path, bench, task):
+    values = filled(lambda: task(setting, tmp_path / "run"), bench)
+    assert values["band"] == "5" and values["vc"] == "0.66122" and values["rbias"] == "1000000"
+    _, folder, name, files = task(setting, tmp_path / "run")
     assert (folder, name, set(files)) == (tmp_path / "run", bench[5:], {f"{bench}_setup.spice"})
-    parameters = setup_parameters(bench, files)
-    assert set(parameters) == spice.deck_parameters(deck)
-    assert parameters["band"] == "5" and parameters["vc"] == "0.66122" and parameters["rbias"] == "1000000"
-    for missing in parameters:
-        with pytest.raises(MeasurementError, match=missing):
-            spice.bench_task(bench, setting, {key: value for key, value in parameters.items() if key != missing},
-                             folder)
-    with pytest.raises(MeasurementError, match="inject"):
-        spice.bench_task(bench, setting, dict(parameters, inject=0), folder)
 
 
-def test_charge_deck_places_fb_after_ref(tmp_path):
-    setting = signoff_setting(tmp_path)
+def test_charge_deck_places_fb_after_ref(setting, tmp_path):
     parameters = setup_parameters("spur_charge", spur.charge_task(setting, 0, 0.7, 60, tmp_path)[3])
     assert (parameters["tref"], parameters["tfb"], parameters["period"]) == ("2.0n", "2.0600n", "40.0n")
     assert parameters["tstop"] == "64.0000n"
