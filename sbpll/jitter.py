@@ -48,6 +48,9 @@ KICK_CHARGE_C    = KICK_A * (KICK_FLAT_S + KICK_EDGE_S)
 STEPS_PER_CYCLE  = 200
 WINDOW_CYCLES    = 1.5
 LINEAR_LIMITS    = (1.8, 2.2)
+SETTLED_CYCLES   = 8
+SETTLED_SPREAD   = 0.01
+TIMING_MARGIN    = 1.05
 PARALLEL         = 3
 
 # bias points over a cycle, sensed through a resistor
@@ -200,25 +203,44 @@ def core_parameters(band, vctrl):
     return {"band": band, "vc": f"{vctrl:.6f}", "cload": OUTBUF_LOAD_F, "cdivider": DIVIDER_INPUT_F}
 
 
-def kick_times(f0, kicks=KICKS, spacing=SPACING_CYCLES, start=START_CYCLES):
-    """Kick centres, one a spacing, each a further 1/kicks of a cycle on, and which are doubled.
+def ring_cycle(time, signal, settled=SETTLED_CYCLES):
+    """Rising crossings of outp - outn and the period of the last settled cycles (s)."""
+    rising = rising_edges(np.asarray(time, float), np.asarray(signal, float), 0.0)
+    if rising.size < settled + 1:
+        raise MeasurementError(f"the unkicked run holds {rising.size} rising crossings, fewer than {settled + 1}")
+    last = np.diff(rising[-(settled + 1):])
+    period = float(np.mean(last))
+    if np.max(np.abs(last - period)) > SETTLED_SPREAD * period:
+        raise MeasurementError("the unkicked ring's last cycles differ by more than "
+                               f"{SETTLED_SPREAD:.0%} of its period, so it has not settled")
+    return rising, period
 
-    Four kicks, an eighth of the kicks plus a quarter apart, are repeated at twice the
-    charge one spacing later, at the same phase, so that linearity is checked where the
-    phase has hardly slipped.
+
+def kicks_on_edges(rising, offset=0.0, kicks=KICKS, spacing=SPACING_CYCLES, start=START_CYCLES):
+    """Kick centres at their phase of the unkicked ring's own cycles, and which are doubled.
+
+    Each kick's slot names a cycle of the unkicked run, and the kick lands at its fraction
+    of that cycle (plus offset, in cycles) between the cycle's two rising crossings. A
+    doubled kick follows its single kick one spacing later at the same fraction, so the
+    two are compared at matching phase.
     """
-    period = 1 / f0
     repeated = {(2 * eighth + 1) * kicks // 8 for eighth in range(4)}
     times, doubled, slot = [], [], 0
     for index in range(kicks):
         for repeat in range(2 if index in repeated else 1):
-            times.append((start + slot * spacing + index / kicks) * period)
+            cycle = start + slot * spacing
+            if cycle + 1 >= rising.size:
+                raise MeasurementError(f"the unkicked run ends before cycle {cycle + 1}")
+            fraction = index / kicks + offset
+            times.append(rising[cycle] + fraction * (rising[cycle + 1] - rising[cycle]))
             doubled.append(repeat == 1)
             slot += 1
     return np.array(times), np.array(doubled)
 
 
 def kick_pwl(times, amplitudes):
+    if len(times) == 0:
+        return "dc 0"
     points = ["0 0"]
     for time, amplitude in zip(times, amplitudes):
         start = time - KICK_FLAT_S / 2 - KICK_EDGE_S
@@ -228,9 +250,8 @@ def kick_pwl(times, amplitudes):
     return "pwl(" + " ".join(points) + ")"
 
 
-def kick_sources(f0, kicked):
+def kick_sources(times, doubled, kicked):
     """The kick sources of jitter_isf.sp, with the kicked node kind (or none) at full charge."""
-    times, doubled = kick_times(f0)
     amplitudes = np.where(doubled, 2 * KICK_A, KICK_A)
     lines = []
     for kind in KICKED:
@@ -239,13 +260,18 @@ def kick_sources(f0, kicked):
     return "\n".join(lines) + "\n"
 
 
-def isf_task(setting, band, vctrl, f0, kicked):
+def isf_task(setting, band, vctrl, f0, times, doubled, kicked, stop):
     """The running ring with kicks on one node kind (or none), identical breakpoints in every run."""
-    times, _ = kick_times(f0)
-    stop = times[-1] + SPACING_CYCLES / f0
     step = 1 / f0 / STEPS_PER_CYCLE
     parameters = dict(core_parameters(band, vctrl), tstep=f"{step:.4e}", tstop=f"{stop:.6e}")
-    return task(setting, "jitter_isf", parameters, {"jitter_kicks.spice": kick_sources(f0, kicked)})
+    return task(setting, "jitter_isf", parameters, {"jitter_kicks.spice": kick_sources(times, doubled, kicked)})
+
+
+def timing_task(setting, band, vctrl, f_guess):
+    """The unkicked ring without kick sources, long enough to place every kick on its cycles."""
+    cycles = START_CYCLES + (KICKS + 5) * SPACING_CYCLES + 2
+    stop = TIMING_MARGIN * cycles / f_guess
+    return isf_task(setting, band, vctrl, f_guess, [], [], None, stop)
 
 
 def gain_task(setting, band, vctrl, f0):
@@ -576,22 +602,31 @@ def waveform(folder, topology):
     return columns, names
 
 
-def measure_isf(runs, setting, point, topology):
-    """ISF per charge of each node kind on the phase grid, the reference run's columns and f0."""
-    f_guess = point["f"]
-    decks = {"isf_reference": isf_task(setting, point["band"], point["vctrl"], f_guess, None)}
+def measure_isf(runs, setting, point, topology, offset=0.0):
+    """ISF per charge of each node kind on the phase grid, the reference run's columns and f0.
+
+    The unkicked ring runs first without kick sources, and its own crossings place the
+    kicks. The reference run then carries the same kick sources at zero, so that it
+    shares the kicked runs' breakpoints.
+    """
+    band, vctrl = point["band"], point["vctrl"]
+    runs.run({"isf_timing": timing_task(setting, band, vctrl, point["f"])})
+    timing, _ = waveform(runs.folder("isf_timing"), topology)
+    rising, period = ring_cycle(timing["time"], timing["diff"])
+    times, doubled = kicks_on_edges(rising, offset)
+    stop = times[-1] + SPACING_CYCLES * period
+    decks = {"isf_reference": isf_task(setting, band, vctrl, 1 / period, times, doubled, None, stop)}
     for kind in KICKED:
-        decks[f"isf_{kind}"] = isf_task(setting, point["band"], point["vctrl"], f_guess, kind)
+        decks[f"isf_{kind}"] = isf_task(setting, band, vctrl, 1 / period, times, doubled, kind, stop)
     runs.run(decks)
     first = topology["stages"][0]
     reference, names = waveform(runs.folder("isf_reference"), topology)
     time = reference["time"]
-    rising = rising_edges(time, reference["diff"], 0.0)
-    late = rising[rising > time[-1] / 2]
-    if late.size < 4:
-        raise MeasurementError("the reference run's ring does not oscillate")
-    f0 = (late.size - 1) / (late[-1] - late[0])
-    times, doubled = kick_times(f_guess)
+    _, reference_period = ring_cycle(time, reference["diff"])
+    if abs(reference_period / period - 1) > 1e-3:
+        raise MeasurementError(f"the reference run's period {reference_period * 1e12:.2f} ps differs from "
+                               f"the unkicked run's {period * 1e12:.2f} ps")
+    f0 = 1 / period
     grid = 2 * np.pi * np.arange(PHASES * 4) / (PHASES * 4)
     result = {"grid": grid, "f0": f0, "reference": reference, "names": names}
     for kind in KICKED:
@@ -599,34 +634,33 @@ def measure_isf(runs, setting, point, topology):
         phases, sensitivity = isf_from_runs(time, reference["diff"], kicked["time"], kicked["diff"], times,
                                             KICK_CHARGE_C, f0)
         single = sensitivity[~doubled]
-        check = doubling_ratio(phases, sensitivity, doubled)
+        check = doubling_ratio(sensitivity, doubled)
         node = f"v(xring.{first[kind]})"
         capacitance = node_capacitance(time, reference[node], kicked["time"], kicked[node], times[~doubled],
                                        KICK_CHARGE_C)
         swing = (np.max(reference[node][time > time[-1] / 2]) - np.min(reference[node][time > time[-1] / 2])) / 2
         result[kind] = {"phases": phases[~doubled], "sensitivity": single, "ratio": check,
                         "grid": isf_on_grid(phases[~doubled], single, grid), "qmax": capacitance * swing,
-                        "capacitance": capacitance}
+                        "capacitance": capacitance, "period": period, "planned_f": point["f"]}
     return result
 
 
-def doubling_ratio(phases, sensitivity, doubled):
-    """Step of a doubled kick over the single kicks' ISF at its phase, for the largest.
+def doubling_ratio(sensitivity, doubled):
+    """Least-squares slope of the doubled kicks' steps against their single kicks' steps.
 
-    Both are per unit of the single kick's charge, so a linear node gives 2. A doubled
-    kick follows its single kick by a few cycles, and the ring's frequency differs a
-    little from the plan's, so it lands a few hundredths of a radian off and the single
-    kicks' ISF is interpolated there. The others may sit near a zero or on a steep flank
-    of the ISF, where the ratio means little.
+    Each doubled kick lands at its single kick's phase of the unkicked ring, so the two
+    steps are compared directly, per unit of the single charge, and a linear node gives 2.
+    The slope weighs each pair by its step, so a pair near a zero of the ISF counts little.
     """
-    phases, sensitivity, doubled = np.asarray(phases), np.asarray(sensitivity), np.asarray(doubled, bool)
-    if not np.any(doubled) or np.all(doubled):
-        raise MeasurementError("the kicks hold no doubled kick or no single kicks")
-    expected = isf_on_grid(phases[~doubled], sensitivity[~doubled], phases[doubled])
-    chosen = int(np.argmax(np.abs(expected)))
-    if expected[chosen] == 0:
+    sensitivity, doubled = np.asarray(sensitivity, float), np.asarray(doubled, bool)
+    pairs = np.nonzero(doubled)[0]
+    if pairs.size == 0 or pairs.size == doubled.size or pairs[0] == 0 or np.any(doubled[pairs - 1]):
+        raise MeasurementError("every doubled kick must follow a single kick")
+    single, twice = sensitivity[pairs - 1], sensitivity[pairs]
+    weight = float(np.sum(single ** 2))
+    if weight == 0:
         raise MeasurementError("the single kicks moved nothing at the doubled kicks' phases")
-    return float(sensitivity[doubled][chosen] / expected[chosen])
+    return float(np.sum(single * twice) / weight)
 
 
 def bias_points(isf, topology, phases=PHASES):
@@ -914,7 +948,7 @@ def run(setting):
     at_1mhz = float(on_grid(freqs, ring_free, np.array([1e6]))[0] + on_grid(bias_freqs, ring_bias, np.array([1e6]))[0])
     figures = {
         "band": point["band"], "vctrl_v": point["vctrl"], "f0_mhz": f0 / 1e6,
-        "stages": stages, "loop_a": a, "loop_b": b, "vbp_pole": pole,
+        "stages": stages, "loop_a": a, "loop_b": b, "vbp_tau_ps": parameters.tau_vbp_s * 1e12,
         "kvbp_mhz_per_v": kvbp / 1e6, "ktail_mhz_per_v": ktail / 1e6,
         "outbuf_edge_fs": edges["sigma"] * 1e15, "kappa_fs_per_sqrt_ns": math.sqrt(kappa2 * 1e-9) * 1e15,
         "outbuf_delay_ps": edges["outbuf_delay"] * 1e12, "d2s_delay_ps": edges["d2s_delay"] * 1e12,
@@ -927,9 +961,10 @@ def run(setting):
         figures[f"gamma_dc_{kind}"] = float(np.mean(gamma))
         figures[f"isf_doubling_ratio_{kind}"] = isf[kind]["ratio"]
         figures[f"node_c_{kind}_ff"] = isf[kind]["capacitance"] * 1e15
+    figures["kick_planned_mhz"] = isf["p"]["planned_f"] / 1e6
     figures["ring_pn_1mhz_dbc"] = float(dbc(at_1mhz))
     figures["bias_pn_1mhz_dbc"] = float(dbc(on_grid(bias_freqs, bias_free, np.array([1e6]))[0]))
-    figures["vbp_noise_1mhz_nv"] = math.sqrt(float(on_grid(bias_freqs, vbp_noise, np.array([1e6]))[0])) * 1e9
+    figures["vbp_1mhz_nv"] = math.sqrt(float(on_grid(bias_freqs, vbp_noise, np.array([1e6]))[0])) * 1e9
     for name in SOURCES + PARTS:
         figures[f"{name}_ps"] = jitter[name] * 1e12
     figures["rms_ps"] = jitter["total"] * 1e12

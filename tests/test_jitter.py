@@ -33,9 +33,13 @@ def kicked_sine(times, doubled, isf, step=1e-12):
     return time, np.sin(2 * np.pi * F0 * time), np.sin(2 * np.pi * F0 * time + phase)
 
 
+def rising_of(frequency, cycles=100, phase=0.0):
+    return (np.arange(cycles) + phase) / frequency
+
+
 def sine_isf(isf):
     # off the zero crossings, where a sampled jump would cross zero twice
-    times, doubled = jitter.kick_times(F0, kicks=24, spacing=3, start=2.013)
+    times, doubled = jitter.kicks_on_edges(rising_of(F0), offset=0.013, kicks=24, spacing=3, start=2)
     time, reference, kicked = kicked_sine(times, doubled, isf)
     phases, sensitivity = jitter.isf_from_runs(time, reference, time, kicked, times, CHARGE, F0)
     return phases, sensitivity, doubled
@@ -58,27 +62,72 @@ def test_isf_sign_follows_the_advance():
 
 def test_doubled_kick_of_a_linear_node_gives_two():
     phases, sensitivity, doubled = sine_isf(np.cos)
-    assert jitter.doubling_ratio(phases, sensitivity, doubled) == pytest.approx(2.0, abs=0.03)
+    assert jitter.doubling_ratio(sensitivity, doubled) == pytest.approx(2.0, abs=0.03)
 
 
-def test_doubling_ratio_takes_the_kick_of_larger_effect_in_either_order():
-    phases = np.array([0.0, 1.0, 1.05, 2.0, 3.0, 3.05, 4.0, 5.0])
+def test_doubling_ratio_weighs_each_pair_by_its_step():
     doubled = np.array([False, False, True, False, False, True, False, False])
-    isf = np.array([0.0, 1.0, 0.0, 1.0, 0.01, 0.0, 0.01, 0.0])
-    # the single kicks' ISF is 1 at 1.05 and 0.01 at 3.05
-    first = isf.copy()
-    first[2], first[5] = 2.2, 0.05
-    second = isf[::-1].copy()
-    phases_reversed = (phases[-1] - phases[::-1])
-    second[np.nonzero(doubled[::-1])[0]] = [0.05, 1.8]
-    assert jitter.doubling_ratio(phases, first, doubled) == pytest.approx(2.2)
-    assert jitter.doubling_ratio(phases_reversed, second, doubled[::-1]) == pytest.approx(1.8)
+    steps = np.array([0.3, 1.0, 2.0, 0.5, 0.01, 0.05, 0.2, 0.1])
+    # the pair near a zero of the ISF reads 5 on its own but hardly moves the slope
+    assert jitter.doubling_ratio(steps, doubled) == pytest.approx((2.0 + 0.0005) / (1.0 + 0.0001))
     with pytest.raises(MeasurementError):
-        jitter.doubling_ratio(phases, isf, np.zeros(8, bool))
+        jitter.doubling_ratio(steps, np.zeros(8, bool))
+    with pytest.raises(MeasurementError, match="follow"):
+        jitter.doubling_ratio(steps, np.roll(doubled, -2))
+
+
+# -----------------------------------------------------------------------------
+# Kick timing from the unkicked run
+# -----------------------------------------------------------------------------
+
+def test_period_comes_from_the_last_settled_cycles():
+    # the ring starts slow and settles at 704.9 MHz
+    f_run = 704.9e6
+    start = np.cumsum(np.linspace(1.1, 1.0, 10)) / f_run
+    rising = np.concatenate([start, start[-1] + np.arange(1, 40) / f_run])
+    time = np.arange(0, rising[-1] + 0.5 / f_run, 1e-12)
+    signal = np.sin(2 * np.pi * np.interp(time, rising, np.arange(rising.size)))
+    found, period = jitter.ring_cycle(time, signal)
+    assert period == pytest.approx(1 / f_run, rel=1e-5)
+    # the last crossing sits where the waveform stops, so it is not found
+    assert found[-30:] == pytest.approx(rising[-31:-1], abs=0.05e-12)
+
+
+def test_ring_that_has_not_settled_fails():
+    rising = np.cumsum(np.linspace(1.3, 1.0, 12)) / F0
+    time = np.arange(0, rising[-1], 1e-12)
+    signal = np.sin(2 * np.pi * np.interp(time, rising, np.arange(rising.size)))
+    with pytest.raises(MeasurementError, match="settled"):
+        jitter.ring_cycle(time, signal)
+    with pytest.raises(MeasurementError, match="fewer"):
+        jitter.ring_cycle(time[:2000], signal[:2000])
+
+
+def test_kicks_land_at_their_phase_of_the_running_ring():
+    # planned at 699.3 MHz, the ring runs at 704.9 MHz from a crossing 0.37 ns in
+    rising = rising_of(704.9e6, phase=0.26)
+    times, doubled = jitter.kicks_on_edges(rising)
+    period = 1 / 704.9e6
+    cycles = (times - rising[0]) / period
+    fractions = cycles % 1.0
+    assert np.count_nonzero(doubled) == 4 and len(times) == 28
+    assert fractions[~doubled] == pytest.approx(np.arange(24) / 24, abs=1e-9)
+    # each doubled kick sits one spacing after its single kick, at the same phase
+    pairs = np.nonzero(doubled)[0]
+    assert fractions[pairs] == pytest.approx(fractions[pairs - 1], abs=1e-9)
+    assert cycles[pairs] - cycles[pairs - 1] == pytest.approx(3.0)
+    assert np.floor(cycles[0]) == jitter.START_CYCLES
+    shifted, _ = jitter.kicks_on_edges(rising, offset=-0.03)
+    assert shifted - times == pytest.approx(np.full(28, -0.03 * period))
+
+
+def test_run_too_short_for_its_kicks_fails():
+    with pytest.raises(MeasurementError, match="ends before"):
+        jitter.kicks_on_edges(rising_of(F0, cycles=60))
 
 
 def test_runs_that_drift_apart_fail():
-    times, doubled = jitter.kick_times(F0, kicks=24, spacing=3, start=2)
+    times, doubled = jitter.kicks_on_edges(rising_of(F0), kicks=24, spacing=3, start=2)
     time, reference, _ = kicked_sine(times, doubled, np.cos)
     slower = np.sin(2 * np.pi * F0 * 0.9 * time)
     with pytest.raises(MeasurementError):
@@ -301,7 +350,8 @@ POINTS = [{"in_p": 1.16503, "in_n": 1.16503, "p": 1.664647, "n": 0.826569, "tail
           {"in_p": 1.303269, "in_n": 0.929606, "p": 1.473429, "n": 1.025154, "tail": 0.248212}]
 
 TASKS = {
-    "jitter_isf": lambda setting: jitter.isf_task(setting, 7, 0.605, F0, "p"),
+    "jitter_isf": lambda setting: jitter.isf_task(setting, 7, 0.605, F0, *jitter.kicks_on_edges(rising_of(F0)), "p",
+                                                  1.3e-7),
     "jitter_gain": lambda setting: jitter.gain_task(setting, 7, 0.605, F0),
     "jitter_noise": lambda setting: jitter.noise_task(setting, 7, 0.605, POINTS),
     "jitter_bias_noise": lambda setting: jitter.bias_noise_task(setting, 7, 0.605, POINTS),
@@ -324,10 +374,14 @@ def test_decks_carry_the_bias_point_and_steps(setting):
     _, files = jitter.bias_noise_task(setting, 7, 0.605, POINTS)
     assert "in_p=1.165030 in_n=1.165030 hold_p=1.664647 hold_n=0.826569 hold_tail=0.270006" in \
         files["jitter_bias_noise_setup.spice"]
-    # 200 steps a cycle of 700 MHz, and the run ends three cycles after the last of the 28 kicks,
-    # which comes 8 + 27 * 3 + 23/24 cycles in
-    _, files = jitter.isf_task(setting, 7, 0.605, F0, None)
+    # 200 steps a cycle of 700 MHz
+    times, doubled = jitter.kicks_on_edges(rising_of(F0))
+    _, files = jitter.isf_task(setting, 7, 0.605, F0, times, doubled, None, 1.327976e-07)
     assert "tstep=7.1429e-12 tstop=1.327976e-07" in files["jitter_isf_setup.spice"]
+    # the unkicked run holds no kick and spans every kick's cycle with room for a slower ring
+    _, files = jitter.timing_task(setting, 7, 0.605, F0)
+    assert files["jitter_kicks.spice"] == "ikick_p 0 xring.o1p dc 0\nikick_tail 0 xring.t1 dc 0\n"
+    assert "tstop=1.455000e-07" in files["jitter_isf_setup.spice"]
 
 
 def test_noise_points_keep_their_digits_in_order(setting):
@@ -341,9 +395,9 @@ def test_noise_points_keep_their_digits_in_order(setting):
 
 
 def test_only_the_kicked_node_gets_charge():
-    times, doubled = jitter.kick_times(F0)
+    times, doubled = jitter.kicks_on_edges(rising_of(F0))
     for kicked, charged in (("p", "ikick_p"), ("tail", "ikick_tail"), (None, None)):
-        lines = jitter.kick_sources(F0, kicked).splitlines()
+        lines = jitter.kick_sources(times, doubled, kicked).splitlines()
         assert [line.split()[:3] for line in lines] == [["ikick_p", "0", "xring.o1p"],
                                                          ["ikick_tail", "0", "xring.t1"]]
         for line in lines:

@@ -13,13 +13,19 @@ in transient, so no run of the bench is a simulated random jitter.
 The operating point is found as the loop bench finds it, by its band choice
 and secant search on the oscillator deck. The ring, biasgen, vbuf, d2s and
 outbuf (200 fF load) then run at that point, with the divider's clock pin as
-10 fF. Three transients of 200 steps a cycle are compared: one without kicks,
-one with charge kicks of 1.5 fC on the first stage's p output and one with
-kicks on its tail. Each holds 24 kicks spread over a cycle, each followed by
-three cycles, and the phase step of a kick is the change of the settled shift
-of the outp - outn crossings against the unkicked run. Four kicks are
-repeated at twice the charge at the same phase to check that the steps stay
-linear. The n output's ISF is the p output's half a cycle on, by the ring's
+10 fF. The ring first runs without kick sources, and its rising crossings of
+outp - outn place every kick at its intended phase of the ring's own cycle,
+between the two crossings of the cycle it falls in. The period of the last
+eight cycles must be settled within 1%. Three transients of 200 steps a cycle
+are then compared: one with the kick sources at zero, one with charge kicks
+of 1.5 fC on the first stage's p output and one with kicks on its tail. Each
+holds 24 kicks spread over a cycle, each followed by three cycles, and the
+phase step of a kick is the change of the settled shift of the outp - outn
+crossings against the unkicked run. Four kicks (at 1/8, 3/8, 5/8 and 7/8 of
+the cycle) are repeated at twice the charge one spacing later, at the same
+phase of the unkicked ring. The linearity check is the least-squares slope of
+the four doubled steps against their single kicks' steps, which must lie
+within 1.8 to 2.2. The n output's ISF is the p output's half a cycle on, by the ring's
 differential symmetry. The stages are found from the ring's ports in the
 netlist, so the extracted ring needs no change.
 
