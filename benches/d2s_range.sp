@@ -51,6 +51,8 @@ let vctl  = vd * 5 / 14
 let coarse = 0.04
 let fine   = 0.01
 let vmax  = 1.30
+let rtop  = 0
+let rswing = 0
 alterparam vc = $&vctl
 
 * ----------------------------------------------------------------------------
@@ -114,9 +116,46 @@ foreach band 0 7
     end
   end
 
-  * last VBP that toggled, its ring frequency, and the ring at the step that
-  * ended the sweep (the first step that failed, or the last step)
-  print top ftop fring
+  * Ring's own stop, stepped on from the converter's stop. The ring counts as
+  * swinging while outp - outn crosses zero twice and spans at least a tenth
+  * of VDD peak to peak after 6 ns.
+  let rtop   = top
+  let rswing = 0
+  let vpass  = top + fine
+  let going  = 1
+  if top = 0
+    let going = 0
+  end
+  while going > 0
+    if vpass > vmax
+      let going = 0
+    else
+      alterparam vp = $&vpass
+      reset
+      run
+      let diff = v(outp) - v(outn)
+      let tp1  = -1
+      let tp3  = -1
+      let dmax = 0
+      let dmin = 0
+      meas tran tp1 when diff=0 rise=2 from=6n
+      meas tran tp3 when diff=0 rise=4 from=6n
+      meas tran dmax max diff from=6n
+      meas tran dmin min diff from=6n
+      let rswing = dmax - dmin
+      if tp3 > 0 and rswing >= 0.1 * vd
+        let rtop  = vpass
+        let vpass = vpass + fine
+      else
+        let going = 0
+      end
+    end
+  end
+
+  * last VBP that toggled, its ring frequency, the ring at the step that
+  * ended the sweep, and the ring's own stop
+  print top ftop fring rtop
+  echo "vbp_ring_stop_b{$band}_v = $&rtop"
   echo "vbp_top_b{$band}_v = $&top"
   echo "f_top_b{$band}_mhz = $&ftop"
   echo "f_ring_next_b{$band}_mhz = $&fring"
