@@ -65,6 +65,30 @@ mirror nodes sat 0.55 V apart at 0.45 V and the error follows that offset
 over the gain. The start-up and the amplifier therefore both have to change
 before slow_cold can meet 10 mV.
 
+A second scratch variant took the inputs down to 2.4/0.15 um and the
+mirror up to 32/4 um, so that the mirror's gate sits nearer the amplifier's
+output, again with MSI held off. The operating points below come from a DC
+sweep of the same scratch deck (schematic cells, extracted ring, band 0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - Replica at VCTRL 0.45 V
+     - Replica at the window's top
+   * - tt
+     - 0.483 V (+33 mV)
+     - 0.981 V at 1.05 V (-69 mV)
+   * - slow_cold
+     - 0.472 V (+22 mV)
+     - 0.908 V at 0.96 V (-52 mV)
+
+The mirror's two nodes still sat 0.19 to 0.53 V apart over the window, so
+the pseudo-differential pair alone cannot hold the replica within 10 mV.
+It needs more gain behind it (a cascode or a second stage) or an output
+stage that balances the mirror at the operating point.
+
 4. Not done
 ===========
 
