@@ -342,7 +342,7 @@ The runs that cover the cases above, and their results, are given in the followi
 6. Review of the drawn-ring loop
 ================================
 
-The design with the drawn ring was read as a whole, with DC sweeps of the bias and the extracted ring at the slow corner's hot and cold ends, a rerun of the whole transistor loop at tt and a mutated copy of the controller put through the logic bench. The findings on the loop bench and the controller, with the review of CI's time that followed the revised core plan (R3-5), are given in the following table with their fixes and the cases that cover them. The findings on the bias core and the ring (S-1 to S-5, and R3-1 to R3-4 of the revised plan) are not covered in this table yet, and the rows they affect stand on the pending list.
+The design with the drawn ring was read as a whole, with DC sweeps of the bias and the extracted ring at the slow corner's hot and cold ends, a rerun of the whole transistor loop at tt and a mutated copy of the controller put through the logic bench. The findings on the loop bench and the controller, with the review of CI's time that followed the revised core plan (R3-5), are given in the following table with their fixes and the cases that cover them. The findings on the bias core and the ring (S-1 to S-5, and R3-1 to R3-4 of the revised plan) are not covered in this table yet, and the rows they affect stand on the pending list. For S-1 and R3-1, two tail-less amplifiers at L = 0.15 um were tried in scratch netlists and missed the replica error (biasgen amplifier note), and the jitter bench now prints VBP's noise at 1 MHz as the row vbp_noise_lock (46.9 nV/rtHz at ss on commit 571049c). The jitter bench's kick check now places its kicks on the ring's own crossings, which S-1 asked for before new sizes are judged (jitter ISF timing note). For S-2 the scratch runs showed the start-up holding VBN near 0.70 V at slow-cold, and no new start-up is built. For S-5 the d2s range bench now prints the ring's own stop beside the converter's, and at tt, ss and slow-cold both stop at the same step (d2s bias note), so the d2s_top rows wait on the ring's stop as well as on a d2s biased from VBN, which is not built.
 
 .. list-table::
    :header-rows: 1
