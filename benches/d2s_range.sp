@@ -53,6 +53,7 @@ let fine   = 0.01
 let vmax  = 1.30
 let rtop  = 0
 let rswing = 0
+let vlast = 0
 alterparam vc = $&vctl
 
 * ----------------------------------------------------------------------------
@@ -92,6 +93,7 @@ foreach band 0 7
     meas tran tf3 when v(clk)=$&vlo fall=3 from=6n
     meas tran tp1 when diff=0 rise=2 from=6n
     meas tran tp3 when diff=0 rise=4 from=6n
+    let vlast = vpass
 
     if tp3 > 0
       let fring = 2 / (tp3 - tp1) / 1e6
@@ -118,44 +120,57 @@ foreach band 0 7
 
   * Ring's own stop, stepped on from the converter's stop. The ring counts as
   * swinging while outp - outn crosses zero twice and spans at least a tenth
-  * of VDD peak to peak after 6 ns.
-  let rtop   = top
-  let rswing = 0
-  let vpass  = top + fine
-  let going  = 1
+  * of VDD peak to peak after 6 ns. The step that ended the converter's sweep
+  * is judged from its own run rather than simulated again.
+  let rtop  = top
+  let vpass = vlast
+  let going = 1
   if top = 0
     let going = 0
   end
-  while going > 0
-    if vpass > vmax
-      let going = 0
-    else
+  if vlast = top
+    let vpass = top + fine
+    let going = going * (vpass <= vmax)
+    if going > 0
       alterparam vp = $&vpass
       reset
       run
-      let diff = v(outp) - v(outn)
-      let tp1  = -1
-      let tp3  = -1
-      let dmax = 0
-      let dmin = 0
-      meas tran tp1 when diff=0 rise=2 from=6n
-      meas tran tp3 when diff=0 rise=4 from=6n
-      meas tran dmax max diff from=6n
-      meas tran dmin min diff from=6n
-      let rswing = dmax - dmin
-      if tp3 > 0 and rswing >= 0.1 * vd
-        let rtop  = vpass
-        let vpass = vpass + fine
-      else
+    end
+  end
+  while going > 0
+    let diff = v(outp) - v(outn)
+    let tp1  = -1
+    let tp3  = -1
+    let dmax = 0
+    let dmin = 0
+    meas tran tp1 when diff=0 rise=2 from=6n
+    meas tran tp3 when diff=0 rise=4 from=6n
+    meas tran dmax max diff from=6n
+    meas tran dmin min diff from=6n
+    let rswing = dmax - dmin
+    if tp3 > 0 and rswing >= 0.1 * vd
+      let rtop  = vpass
+      let vpass = vpass + fine
+      if vpass > vmax
         let going = 0
+      else
+        alterparam vp = $&vpass
+        reset
+        run
       end
+    else
+      let going = 0
     end
   end
 
   * last VBP that toggled, its ring frequency, the ring at the step that
   * ended the sweep, and the ring's own stop
   print top ftop fring rtop
-  echo "vbp_ring_stop_b{$band}_v = $&rtop"
+  if top > 0
+    echo "vbp_ring_stop_b{$band}_v = $&rtop"
+  else
+    echo "band $band: d2s never toggled, so the ring's stop was not searched"
+  end
   echo "vbp_top_b{$band}_v = $&top"
   echo "f_top_b{$band}_mhz = $&ftop"
   echo "f_ring_next_b{$band}_mhz = $&fring"

@@ -49,11 +49,15 @@ netlists as above) are given in the following table.
 At tt and ss the converter toggles up to the ring's own stop in both bands,
 so the rows below their limits (band 0 at tt, both bands at ss) are missed
 by the extracted ring. At slow_cold band 0 never toggled, and the ring's
-stop is only searched above a step where the converter toggled, so no ring
-figure was printed. In band 7 at 0.741 V, the step above the ring's stop,
+stop is only searched above a step where the converter toggled. That run
+printed 0 for the ring's stop, and the deck now prints in its place that the
+stop was not searched. In band 7 at 0.741 V, the step above the ring's stop,
 outp - outn still spanned 0.97 V but did not cross zero four times after
 6 ns, so the ring there had settled or slowed rather than lost its swing. The CPU time of the deck
-was 107 s at tt and ss and 32 s at slow_cold.
+was 107 s at tt and ss and 32 s at slow_cold. The step that ends the
+converter's sweep is now judged for the ring from its own run rather than
+simulated again, and ``signoff sim signoff/sbpll.toml d2s_range --corner tt``
+then gave the same four stops in 97 CPU s.
 
 3. Status
 =========
