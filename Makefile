@@ -129,7 +129,7 @@ flow:
 # -----------------------------------------------------------------------------
 
 CROSSINGS      := slow_cold fast_hot_low ss_low_rc ff_high_rc
-CROSS_SHORT    := tuning biasgen_dc biasgen_startup supply pump d2s_range dutymon
+CROSS_SHORT    := tuning biasgen_dc biasgen_startup bias_noise kick supply pump d2s_range duty dutymon
 CROSS_LONG     := divider
 cross_logs      = $(foreach bench,$(1),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
 

@@ -1,0 +1,94 @@
+* bias_noise: noise on VBP at 1 MHz over the VCTRL window
+* ----------------------------------------------------------------------------
+* bias_noise.sp  VBP noise from biasgen, vbuf and the idle pumps
+* ----------------------------------------------------------------------------
+
+.param bit0=0 bit1=0 bit2=0
+
+vdd      vdd      0        {vdd}
+vctl     vctrl    0        0.7 ac 1
+
+* band code, static, through 1 kohm
+vbit0    bit0_src 0        {bit0*vdd}
+vbit1    bit1_src 0        {bit1*vdd}
+vbit2    bit2_src 0        {bit2*vdd}
+rbit0    bit0_src band0    1k
+rbit1    bit1_src band1    1k
+rbit2    bit2_src band2    1k
+
+* bias, with the ring at rest as the load of VBN and VBP
+xbias    vdd 0 vctrl vbn band0 band1 band2                      biasgen
+xbuf     vdd 0 vctrl vbn vbp band0 band1 band2                  vbuf
+xring    vdd 0 vbn vbp band0 band1 band2 outp outn              ring
+
+* idle pumps on VCTRL and VBP, driven by kit inverters
+vup_hold up_hold_in 0      0
+xupb     up_hold_in 0 0 vdd vdd upb_hold                        sky130_fd_sc_hd__inv_2
+xup      upb_hold 0 0 vdd vdd up_hold                           sky130_fd_sc_hd__inv_2
+vdn_hold dn_hold_in 0      0
+xdnb     dn_hold_in 0 0 vdd vdd dnb_hold                        sky130_fd_sc_hd__inv_2
+xdn      dnb_hold 0 0 vdd vdd dn_hold                           sky130_fd_sc_hd__inv_2
+xcp1     vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vctrl band0 band1 band2 cp1
+xcp2     vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vbp band0 band1 band2   cp2
+
+.control
+set noaskquit
+
+* VCTRL held by its source, so the noise is biasgen's, vbuf's and the pumps'.
+* Vectors live in their own plot, so the running figures are kept in const.
+op
+let top = v(vdd) - 0.75
+set vtop = "$&top"
+setplot const
+let points = vector(3)
+let points[0] = 0.45
+let points[1] = (0.45 + $vtop) / 2
+let points[2] = $vtop
+let worst = 0
+let worst_band = -1
+let worst_vctrl = 0
+let runs = 0
+
+foreach b 0 4 7
+  let code = $b
+  let b2 = floor(code / 4)
+  let b1 = floor((code - 4 * b2) / 2)
+  let b0 = code - 4 * b2 - 2 * b1
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+
+  * a fresh operating point at every step, so no step starts from the last
+  foreach k 0 1 2
+    reset
+    setplot const
+    let vc = points[$k]
+    set vcv = "$&vc"
+    alter vctl dc = $vcv
+    op
+    let held = v(vctrl)
+    let bias = v(vbp)
+    echo band $b held vctrl $&held V vbp $&bias V
+    noise v(vbp) vctl dec 1 1e6 1e7 1
+    setplot previous
+    let spot = 1e9 * onoise_spectrum[0]
+    set density = "$&spot"
+    setplot const
+    let density = $density
+    echo band $b vctrl $vcv V vbp noise $&density nV/rtHz
+    let runs = runs + 1
+    if density gt worst
+      let worst = density
+      let worst_band = code
+      let worst_vctrl = vc
+    end
+  end
+end
+
+let vbp_1mhz_nv = worst
+echo runs = $&runs
+echo worst_band = $&worst_band
+echo worst_vctrl_v = $&worst_vctrl
+echo vbp_1mhz_nv = $&vbp_1mhz_nv
+.endc
+.end
