@@ -27,6 +27,10 @@ vddref   vdd_ref  0        {vdd}
 vref     vctrl_ref 0       0.6
 xbref    vdd_ref 0 vctrl_ref vbn_ref 0 0 vdd_ref                biasgen
 
+* the reference's start-up latch is bistable, so its operating point starts
+* from the power-up state and its own sense must set it
+.nodeset v(xbref.rel)=0 v(xbref.relb)={vdd}
+
 .control
 set noaskquit
 tran 50p 1.6u 0 50p
@@ -35,7 +39,9 @@ tran 50p 1.6u 0 50p
 * from the supply's 90% point so that a fast corner never reads negative
 meas tran vbn_final_v avg v(vbn) from=1.5u to=1.6u
 meas tran vbn_early_v avg v(vbn) from=1.4u to=1.5u
-meas tran startup_sense_v avg v(xbias.su) from=1.5u to=1.6u
+meas tran startup_sense_v avg v(xbias.sn) from=1.5u to=1.6u
+meas tran startup_latch_v avg v(xbias.rel) from=1.5u to=1.6u
+meas tran release_s when v(xbias.rel)=0.9 rise=1
 meas tran vctrl_preset_v avg v(vctrl) from=1.5u to=1.6u
 meas tran vdd_final avg v(vdd) from=1.5u to=1.6u
 let outside = abs(v(vbn) - vbn_final_v) gt (0.02 * vbn_final_v)
@@ -43,6 +49,10 @@ let last_outside = vecmax(time * outside)
 let settle_ns = (last_outside - 0.9u) * 1e9
 let drift_pct = 100 * (vbn_final_v - vbn_early_v) / vbn_final_v
 echo settle_ns = $&settle_ns
+let release_ns = release_s * 1e9
+let latch_released = startup_latch_v gt (vdd_final / 2)
+echo release_ns = $&release_ns
+echo latch_released = $&latch_released
 echo vbn_drift_pct = $&drift_pct
 
 * clock edges over the last 100 ns, so a dead bias or a stopped ring fails
@@ -58,6 +68,8 @@ set vbn_final = $&vbn_final_v
 alter vref dc = $&vctrl_preset_v
 op
 let vbn_dc_v = v(vbn_ref)
+let reference_released = v(xbref.rel) gt (v(vdd_ref) / 2)
+echo reference_released = $&reference_released
 let vbn_error_pct = 100 * abs($vbn_final - vbn_dc_v) / vbn_dc_v
 echo vbn_dc_v = $&vbn_dc_v
 echo vbn_error_pct = $&vbn_error_pct
