@@ -2,97 +2,218 @@
 biasgen: replica amplifier over the VCTRL window
 ===================================================
 
-1. Failure
-==========
+1. Design
+=========
 
-biasgen's replica amplifier is a PMOS pair at VCTRL (8/0.5 um) fed by a
-PMOS tail from VDD. VDD - VCTRL is one load VSG, so the tail runs out of
-VSD as VCTRL rises. At commit 29ed135 biasgen_dc gave a replica error of
-8.6 mV at tt and 228.9 mV at slow_cold (ss, 1.71 V, -40 C), with a VBP
-error of 187 mV and the start-up sense on.
+biasgen sets VBN so that the half-buffer replica (MRP over MTR, loads MLDR
+and MLCR) has its output a equal to VCTRL. The replica amplifier has two
+tail-less stages and an output device.
 
-2. First candidate
-==================
+The first stage is a pseudo-differential PMOS pair with sources at VDD.
+MA1 takes VCTRL and MA2 takes a, both 2/0.15 um, so they conduct at the
+0.75 V of VSG left at the window's top. MA2 feeds the diode MAM1 of an NMOS
+mirror (20/1 um), and MA1 feeds the output side ao. The pair's current
+follows the replica load's, because both see VDD - VCTRL.
 
-A tail-less (pseudo-differential) pair was tried in a scratch copy of the
-netlist at commit 29ed135, on the schematic cells with the extracted ring.
-The schematic was not changed. The sizes are given in the following table.
+The second stage is a second pseudo-differential pair, MN3 on am and MN4 on
+ao (40/1 um), with a PMOS mirror MP3 and MP4 (40/1 um) and its output at
+out2. MN3 and MN4 run at the mirror's current density, so the second stage
+balances only when ao equals am, and the first stage then sees equal drain
+voltages on both sides. This removes the systematic offset that a single
+L = 0.15 um stage (gain near 7) left in the replica error.
+
+The output device MO (12/0.15 um) drives the diode MD (4.8/0.5 um, an
+eighth of the replica tail) that makes VBN. The Miller capacitor CC
+(40 by 40 um MIM, about 3.2 pF) from out2 to ao sets the dominant pole.
+The second stage carries twice the first stage's width, so the Miller
+zero gm(MN4)/CC stays above the crossover. Because every current in the
+loop scales with the replica current, the ratio of zero to crossover holds
+over the window and the corners.
+
+The sizes are given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 25 25 50
 
    * - Device
-     - Before
-     - Candidate
+     - Size (um)
+     - Role
    * - MA1, MA2
-     - 8/0.5 um, source on the tail
-     - 9.6/0.15 um, source at VDD
+     - 2/0.15
+     - inputs on VCTRL and a, sources at VDD
    * - MAM1, MAM2
-     - 2/1 um
-     - 16/4 um
-   * - MAT, MAD, MAB
-     - tail and its bias
-     - tail shorted, bias left in place
+     - 20/1, 2 fingers
+     - first stage mirror
+   * - MN3, MN4
+     - 40/1, 4 fingers
+     - second stage pair, gates am and ao
+   * - MP3, MP4
+     - 40/1, 4 fingers
+     - second stage mirror
+   * - MO
+     - 12/0.15, 2 fingers
+     - output device, gate out2
+   * - MD
+     - 4.8/0.5
+     - VBN diode
+   * - CC
+     - 40 by 40 MIM
+     - Miller capacitor, out2 to ao
 
-biasgen_dc with the candidate gave the figures below (``signoff sim``,
-schematic cells, extracted ring, scratch copy of commit 29ed135).
+2. Operation over the window
+============================
+
+biasgen_dc sweeps VCTRL from 0.45 V to VDD - 0.75 V in 10 mV steps in
+bands 0, 4 and 7, and prints the least VDS - VDSAT of MA1, MA2, MAM1, MAM2,
+MN3, MN4, MP3, MP4 and MO at both ends of the window. The values are read
+from the devices (``@m.xbias.xma1.msky130_fd_pr__pfet_01v8[vds]`` and
+``[vdsat]``), saved again after each ``reset``. A device whose values cannot
+be read prints an error and no margin figure, so the row fails.
+
+The runs below are ``signoff sim`` on commit ef29356 (schematic biasgen
+and vbuf, extracted ring).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - Replica error (mV)
+     - VBP error (mV)
+     - Margin at 0.45 V (V)
+     - Margin at the top (V)
+     - Start-up on
+   * - tt
+     - 1.05
+     - 7.26
+     - 0.162
+     - 0.491
+     - 0
+   * - ss
+     - 1.03
+     - 5.75
+     - 0.141
+     - 0.391
+     - 0
+   * - ff
+     - 1.25
+     - 7.94
+     - 0.192
+     - 0.494
+     - 0
+   * - slow_cold
+     - 0.33
+     - 7.62
+     - 0.228
+     - 0.487
+     - 0
+   * - fast_hot_low
+     - 2.40
+     - 5.61
+     - 0.068
+     - 0.196
+     - 0
+   * - ss_low_rc
+     - 1.03
+     - 5.75
+     - 0.141
+     - 0.391
+     - 0
+   * - ff_high_rc
+     - 1.25
+     - 7.94
+     - 0.192
+     - 0.494
+     - 0
+
+The least margin at 0.45 V belongs to MN3 at tt (its drain is the
+diode node d3) and to MO at fast_hot_low, where VBN reaches 1.24 V. The
+saturation row (at least 0.1 V) runs at tt, ss and ff. At fast_hot_low
+the margin is 0.068 V at VCTRL 0.45 V, so MO leaves saturation there while
+the replica error stays at 2.4 mV.
+
+3. Stability
+============
+
+The loop was opened at MA2's gate (1 kH to a, 1 F injection) in scratch
+decks of the same sizes (MN3 and MN4 drawn as one finger) with the
+extracted ring. The figures are given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Corner, VCTRL
+     - DC gain (dB)
+     - Crossover
+     - Phase margin
+   * - tt, 0.6 V
+     - 66.1
+     - 46 MHz
+     - 94 deg
+   * - slow_cold, 0.6 V
+     - 71.5
+     - 31 MHz
+     - 97 deg
+   * - slow_cold, 0.9 V
+     - 54.4
+     - 0.66 MHz
+     - 100 deg
+
+A 20 mV step of VCTRL from 0.6 V settled the replica within 1 mV in 42 ns
+at slow_cold in the same decks. A nulling resistor in series with CC was
+tried first. It set the zero well at tt (93 deg), but a fixed resistor
+does not follow 1/gm(MN4), which rises a thousandfold at slow_cold's
+window top, and the loop oscillated at slow_cold.
+
+4. Current and area
+===================
+
+At tt and VCTRL 0.63 V the scratch operating point gives about 80 uA in
+each input, 160 uA in each second stage branch and 100 uA in MO, about
+0.6 mA beside the replica's 0.85 mA. The currents follow the replica's,
+so they are largest at VCTRL 0.45 V (about 1 mA at tt). CC takes about
+1600 um2, and the transistors about 300 um2 of gate.
+
+5. Earlier trials
+=================
+
+Before this change biasgen had a PMOS pair (8/0.5 um) on a PMOS tail
+from VDD. biasgen_dc over 0.45 V to 0.95 V gave the figures below
+(``signoff sim`` on commit 6a7337e).
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
    * - Corner
-     - Replica error
-     - VBP error
+     - Replica error (mV)
+     - VBP error (mV)
    * - tt
-     - 182.4 mV
-     - 108.1 mV
+     - 8.60
+     - 5.41
+   * - ss
+     - 8.22
+     - 7.12
+   * - ff
+     - 9.00
+     - 8.99
    * - slow_cold
-     - 228.9 mV
-     - 187.5 mV
+     - 228.9
+     - 187.5
 
-3. Findings
-===========
+Two tail-less single-stage pairs were tried in scratch netlists at commit
+29ed135 and missed (182 mV at tt, 22 to 69 mV with the start-up held off).
+In this change a single stage with the second-stage structure replaced by
+an L = 0.15 um PMOS copy of MA1 gave 8.5 mV at tt and 16.3 mV at ff, and a
+self-cascoded pair gave 40 to 46 mV at tt.
 
-At slow_cold the replica follows VCTRL only to about 0.70 V. Above it VBN
-stops near 0.70 V and node a stays at 0.72 V, because the start-up device
-MSI holds VBN up once its sense node falls (S-2). With MSI held off in the
-same scratch deck, the replica followed VCTRL over the whole sweep, 0.45 to
-0.95 V, with an error of 60 mV at 0.45 V and 42 mV at 0.95 V. The
-pseudo-differential pair has too little gain at L = 0.15 um, so the two
-mirror nodes sat 0.55 V apart at 0.45 V and the error follows that offset
-over the gain. The start-up and the amplifier therefore both have to change
-before slow_cold can meet 10 mV.
+6. Noise
+========
 
-A second scratch variant took the inputs down to 2.4/0.15 um and the
-mirror up to 32/4 um, so that the mirror's gate sits nearer the amplifier's
-output, again with MSI held off. The operating points below come from a DC
-sweep of the same scratch deck (schematic cells, extracted ring, band 0).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Corner
-     - Replica at VCTRL 0.45 V
-     - Replica at the window's top
-   * - tt
-     - 0.483 V (+33 mV)
-     - 0.981 V at 1.05 V (-69 mV)
-   * - slow_cold
-     - 0.472 V (+22 mV)
-     - 0.908 V at 0.96 V (-52 mV)
-
-The mirror's two nodes still sat 0.19 to 0.53 V apart over the window, so
-the pseudo-differential pair alone cannot hold the replica within 10 mV.
-It needs more gain behind it (a cascode or a second stage) or an output
-stage that balances the mirror at the operating point.
-
-4. Not done
-===========
-
-No schematic was changed. The next steps are a second gain stage or
-cascoded mirror after the tail-less pair, a start-up that senses VBN and
-latches its release, the saturation row of biasgen_dc, the bias_noise
-bench and the runs at tt, ss, ff and the four crossings.
+The inputs at L = 0.15 um have little gate area, so VBP noise at 1 MHz is
+not expected to meet 20 nV/rtHz with these sizes. Flicker noise of an
+L = 0.15 um input falls only with its width, and its current grows with
+it at the fixed VSG of VDD - VCTRL. No noise run was made on the new cell.
