@@ -213,7 +213,11 @@ self-cascoded pair gave 40 to 46 mV at tt.
 6. Noise
 ========
 
-The inputs at L = 0.15 um have little gate area, so VBP noise at 1 MHz is
-not expected to meet 20 nV/rtHz with these sizes. Flicker noise of an
-L = 0.15 um input falls only with its width, and its current grows with
-it at the fixed VSG of VDD - VCTRL. No noise run was made on the new cell.
+A scratch .noise run of VBP at ss, VCTRL 0.61 V, band 7 (schematic biasgen
+and vbuf, extracted ring, no pumps) gave 51.4 nV/rtHz at 1 MHz on the new
+cell and 44.2 nV/rtHz on the earlier one, against the project's 20 nV/rtHz.
+The inputs at L = 0.15 um have little gate area, and flicker noise of such
+an input falls only with its width while its current grows with it at the
+fixed VSG of VDD - VCTRL. Meeting the noise row needs the inputs moved
+behind a matched level shift onto longer devices, or a larger current.
+The jitter bench was not rerun.
