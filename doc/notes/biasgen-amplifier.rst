@@ -221,3 +221,52 @@ an input falls only with its width while its current grows with it at the
 fixed VSG of VDD - VCTRL. Meeting the noise row needs the inputs moved
 behind a matched level shift onto longer devices, or a larger current.
 The jitter bench was not rerun.
+
+The bias noise bench (VBP at 1 MHz with the idle pumps, bands 0, 4 and 7 at
+VCTRL 0.45 V, the middle and VDD - 0.75 V) gave 65.4, 70.0 and 70.8 nV/rtHz
+at tt, ss and ff on commit ef29356, each worst in band 0 at 0.45 V, and
+58.5, 91.6 and 58.6 nV/rtHz on the earlier cell (commit ea68ffc). The old
+cell's worst point at ss was the window's top, where its tail ran out of
+headroom. A breakdown of the same .noise run at ss, band 7, VCTRL 0.705 V
+(57.1 nV/rtHz) put 31.1 nV/rtHz on each of MAM1 and MAM2, 22.9 on the
+replica tail MTR and 13.0 on each input, with vbuf's tails and cp2 below
+9 each.
+
+The mirror's noise reaches the input multiplied by the ratio of its gm to
+the inputs', and the inputs run at the load's large overdrive, so a mirror
+with less gm for its current was tried. Three sizings were run at ss in
+scratch netlists of commit ef29356 (schematic biasgen, extracted ring) with
+the bias noise and biasgen_dc benches. The results are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Sizing (ss, scratch)
+     - VBP noise, worst (nV/rtHz)
+     - Replica error (mV)
+     - Least saturation margin (V)
+   * - As built (mirror 20/1, second pair 40/1)
+     - 70.0
+     - 1.03
+     - 0.141
+   * - Mirror 8/4, second pair 16/4
+     - 52.3
+     - 40.6
+     - -0.198
+   * - Mirror 8/2, second pair 16/2
+     - 55.5
+     - 7.46
+     - -0.058
+   * - Inputs 4/0.15, mirror 16/2, second pair 32/2
+     - 48.9
+     - 19.2
+     - -0.196
+
+A mirror with more overdrive lifts am and ao, so the inputs leave
+saturation at VCTRL 0.45 V, where they already run at 1.26 V of VSG. None
+of the three brings VBP below 48 nV/rtHz, against 20. The row needs the
+amplifier's noise taken off VBP by a different structure (inputs on longer
+devices behind a matched level shift, or more gate area at a larger
+current), so the noise rows stay on the pending list.
