@@ -18,7 +18,7 @@ xlpf     vdd 0 vctrl preset                                     lpf
 xbias    vdd 0 vctrl vbn band0 band1 band2                      biasgen
 xbuf     vdd 0 vctrl vbn vbp band0 band1 band2                  vbuf
 xring    vdd 0 vbn vbp band0 band1 band2 outp outn              ring
-xd2s     vdd 0 outp outn clk                                    d2s
+xd2s     vdd 0 vbn outp outn clk                                d2s
 cclk     clk 0 10f
 
 * the same bias on a steady supply, with vctrl held at the preset by a

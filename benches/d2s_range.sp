@@ -31,7 +31,7 @@ rbit2    bit2_src band2    1k
 * ----------------------------------------------------------------------------
 xbias    vdd 0 vctrl vbn band0 band1 band2                     biasgen
 xring    vdd 0 vbn vbp band0 band1 band2 outp outn             ring
-xd2s     vdd 0 outp outn clk                                   d2s
+xd2s     vdd 0 vbn outp outn clk                               d2s
 xbuf     vdd 0 clk pin                                         outbuf
 cdiv     clk 0 10f
 cpin     pin 0 205f
@@ -121,13 +121,11 @@ foreach band 0 7
   * Ring's own stop, stepped on from the converter's stop. The ring counts as
   * swinging while outp - outn crosses zero twice and spans at least a tenth
   * of VDD peak to peak after 6 ns. The step that ended the converter's sweep
-  * is judged from its own run rather than simulated again.
+  * is judged from its own run rather than simulated again, so a converter
+  * that never toggled still has the ring judged from the preset up.
   let rtop  = top
   let vpass = vlast
   let going = 1
-  if top = 0
-    let going = 0
-  end
   if vlast = top
     let vpass = top + fine
     let going = going * (vpass <= vmax)
@@ -166,10 +164,10 @@ foreach band 0 7
   * last VBP that toggled, its ring frequency, the ring at the step that
   * ended the sweep, and the ring's own stop
   print top ftop fring rtop
-  if top > 0
+  if rtop > 0
     echo "vbp_ring_stop_b{$band}_v = $&rtop"
   else
-    echo "band $band: d2s never toggled, so the ring's stop was not searched"
+    echo "band $band: the ring did not swing at the preset VBP either"
   end
   echo "vbp_top_b{$band}_v = $&top"
   echo "f_top_b{$band}_mhz = $&ftop"

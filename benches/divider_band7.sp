@@ -20,7 +20,7 @@ rbit2    vdd      band2    1k
 xbias    vdd 0 vctrl vbn band0 band1 band2                   biasgen
 xvbuf    vdd 0 vctrl vbn vbp band0 band1 band2               vbuf
 xring    vdd 0 vbn vbp band0 band1 band2 outp outn           ring
-xd2s     vdd 0 outp outn clk                                 d2s
+xd2s     vdd 0 vbn outp outn clk                             d2s
 xdivin   clk 0 0 vdd vdd clkb                                sky130_fd_sc_hd__inv_2
 cw_clk   clk      0        6f
 

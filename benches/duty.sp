@@ -39,7 +39,7 @@ Cw_vbp   vbp   0  10f
 * ----------------------------------------------------------------------------
 * Output path, divider input and converter pin
 * ----------------------------------------------------------------------------
-Xd2s     vdd_out 0 outp outn clk                            d2s
+Xd2s     vdd_out 0 vbn outp outn clk                        d2s
 Xout     vdd_out 0 clk clk_out                              outbuf
 Xdivin   clk 0 0 vdd vdd clkb                               sky130_fd_sc_hd__inv_2
 Cw_clk   clk      0  6f

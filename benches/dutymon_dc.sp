@@ -27,7 +27,7 @@ Cpin     clk_out  0       200f
 * and the divider's inverter stand first and idle, as in the clocked decks.
 * The monitor then gets the same devices for a seed as in dutymon_offset.
 Vidle    idle     0       0.8
-Xd2s     vdd 0 vdd idle clk                     d2s
+Xd2s     vdd 0 vbn vdd idle clk                 d2s
 Xout     vdd 0 clk clk_idle                     outbuf
 Xdivin   clk 0 0 vdd vdd clkb                   sky130_fd_sc_hd__inv_2
 
@@ -37,6 +37,17 @@ Xdivin   clk 0 0 vdd vdd clkb                   sky130_fd_sc_hd__inv_2
 Xmon     vdd 0 clk_out en lo hi                 dutymon
 Cw_lo    lo       0       10f
 Cw_hi    hi       0       10f
+
+* ----------------------------------------------------------------------------
+* Bias for d2s
+* ----------------------------------------------------------------------------
+* biasgen stands last so that the seeds draw d2s, outbuf and the monitor in
+* the same order in the three duty monitor decks.
+Vctl     vctl_src 0       {vdd*5/14}
+Rctl     vctl_src vctrl   1k
+Vband2   band2    0       {vdd}
+Xbias    vdd 0 vctrl vbn 0 0 band2              biasgen
+Cw_vbn   vbn      0       10f
 
 .control
 set noaskquit

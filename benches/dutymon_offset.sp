@@ -41,7 +41,7 @@ Cw_inn   inn      0       10f
 * ----------------------------------------------------------------------------
 * Output path, its loads and the monitor
 * ----------------------------------------------------------------------------
-Xd2s     vdd 0 inp inn clk                      d2s
+Xd2s     vdd 0 vbn inp inn clk                  d2s
 Xout     vdd 0 clk clk_out                      outbuf
 Xdivin   clk 0 0 vdd vdd clkb                   sky130_fd_sc_hd__inv_2
 Cw_clk   clk      0       6f
@@ -52,6 +52,17 @@ Cw_out   clk_out  0       10f
 Xmon     vdd 0 clk_out en lo hi                 dutymon
 Cw_lo    lo       0       10f
 Cw_hi    hi       0       10f
+
+* ----------------------------------------------------------------------------
+* Bias for d2s
+* ----------------------------------------------------------------------------
+* biasgen stands last so that the seeds draw d2s, outbuf and the monitor in
+* the same order in the three duty monitor decks.
+Vctl     vctl_src 0       {vdd*5/14}
+Rctl     vctl_src vctrl   1k
+Vband2   band2    0       {vdd}
+Xbias    vdd 0 vctrl vbn 0 0 band2              biasgen
+Cw_vbn   vbn      0       10f
 
 .options method=trap
 .tran 50p 7.1u 0 50p

@@ -30,7 +30,7 @@ rbit2    bit2_src band2     1k
 xbias    vdd 0 vctrl vbn band0 band1 band2                      biasgen
 xbuf     vdd 0 vctrl vbn vbp band0 band1 band2                  vbuf
 xring    vdd 0 vbn vbp band0 band1 band2 outp outn              ring
-xd2s     vdd 0 outp outn clk                                    d2s
+xd2s     vdd 0 vbn outp outn clk                                d2s
 cw_clk   clk      0         6f
 vp0      p0       0         {p0*vdd}
 vp1      p1       0         {p1*vdd}

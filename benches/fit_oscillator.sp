@@ -33,7 +33,7 @@ vstep    vbp_ring vbp       pwl(0 0 {step_up} 0 {step_up+50p} {vbp_step}
 
 * ring with its next stage, started by a 60 fC kick
 xring    vdd_ring 0 vbn vbp_ring band0 band1 band2 outp outn ring
-xd2s     vdd 0 outp outn clk d2s
+xd2s     vdd 0 vbn outp outn clk d2s
 cclk     clk      0         10f
 ikick    0        xring.o1p pulse(0 200u 0.1n 50p 50p 0.3n 1)
 

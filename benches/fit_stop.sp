@@ -25,7 +25,7 @@ vbp      vbp_source 0       pwl(0 {vbp_start} {ramp_start} {vbp_start} {ramp_end
 rbp      vbp_source vbp     100
 
 xring    vdd 0 vbn vbp band0 band1 band2 outp outn ring
-xd2s     vdd 0 outp outn clk d2s
+xd2s     vdd 0 vbn outp outn clk d2s
 cclk     clk      0         10f
 ikick    0        xring.o1p pulse(0 200u 0.1n 50p 50p 0.3n 1)
 

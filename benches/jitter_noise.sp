@@ -30,7 +30,7 @@ xring    vdd 0 vbn vbp band0 band1 band2 outp outn              ring
 
 * Next stages are the converter and the output buffer. The divider's clock pin is
 * a capacitor, as in the ISF runs.
-xd2s     vdd 0 outp outn clk                                    d2s
+xd2s     vdd 0 vbn outp outn clk                                d2s
 xout     vdd 0 clk clk_out                                      outbuf
 cout     clk_out  0         {cload}
 cdivider clk      0         {cdivider}

@@ -27,7 +27,7 @@ vbp      vbp_src  0         {vbp}
 rbp      vbp_src  vbp       100
 
 xring    vdd 0 vbn vbp band0 band1 band2 outp outn              ring
-xd2s     vdd 0 outp outn clk                                    d2s
+xd2s     vdd 0 vbn outp outn clk                                d2s
 cclk     clk      0         20f
 
 * 60 fC into the first stage starts the ring

@@ -30,7 +30,7 @@ rbit2    bit2_src band2     1k
 xbias    vdd      0 vctrl vbn band0 band1 band2                 biasgen
 xbuf     vdd      0 vctrl vbn vbp band0 band1 band2             vbuf
 xring    vdd_ring 0 vbn vbp band0 band1 band2 outp outn         ring
-xd2s     vdd      0 outp outn clk                               d2s
+xd2s     vdd      0 vbn outp outn clk                           d2s
 cclk     clk      0         20f
 
 * idle pumps, whose leakage into VCTRL and VBP the locked loop carries too

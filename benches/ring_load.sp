@@ -23,7 +23,7 @@ rbit1    bit1_src band1     1k
 rbit2    bit2_src band2     1k
 
 xring    vdd      0 vbn vbp band0 band1 band2 outp outn         ring
-xd2s     vdd      0 outp outn clk                               d2s
+xd2s     vdd      0 vbn outp outn clk                           d2s
 cclk     clk      0         20f
 
 .csparam fac={fac}

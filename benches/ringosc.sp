@@ -30,7 +30,7 @@ xbuf     vdd_buf  0 vctrl vbn vbp band0 band1 band2             vbuf
 xring    vdd_ring 0 vbn vbp band0 band1 band2 outp outn         ring
 
 * next stage: d2s, whose output sees the output buffer's input
-xd2s     vdd 0 outp outn clk                                    d2s
+xd2s     vdd 0 vbn outp outn clk                                d2s
 cclk     clk 0 10f
 
 * 60 fC into one ring output starts the ring from its balanced point

@@ -25,7 +25,7 @@ vpreset preset 0 0
 xbias   vdd 0 vctrl vbn  band0 band1 band2              biasgen
 xbuf    vdd 0 vctrl vbn vbp band0 band1 band2           vbuf
 xring   vdd 0 vbn vbp band0 band1 band2 outp outn       ring
-xd2s    vdd 0 outp outn clk                                   d2s
+xd2s    vdd 0 vbn outp outn clk                               d2s
 cclk    clk 0 10f
 
 * -----------------------------------------------------------------------------
@@ -42,7 +42,7 @@ xc1vss7 vctrl2 0 sky130_fd_pr__cap_mim_m3_1 w=37.6 l=37.6
 xbias2  vdd 0 vctrl2 vbn2  band0 band1 band2            biasgen
 xbuf2   vdd 0 vctrl2 vbn2 vbp2 band0 band1 band2        vbuf
 xring2  vdd 0 vbn2 vbp2 band0 band1 band2 outp2 outn2   ring
-xd2s2   vdd 0 outp2 outn2 clk2                                d2s
+xd2s2   vdd 0 vbn2 outp2 outn2 clk2                            d2s
 cclk2   clk2 0 10f
 
 .ic v(vctrl)={vhold} v(vctrl2)={vhold} v(outp)={vdd} v(outp2)={vdd}

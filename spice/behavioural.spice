@@ -85,7 +85,7 @@ aout     [dfb] [fb] pfd_out
 .ends divider_model
 
 * ------------------------------------------------------------ output path
-.subckt d2s_model vdd vss inp inn out
+.subckt d2s_model vdd vss vbn inp inn out
 bout out vss v={vdd}*(1+tanh(40*(v(inp)-v(inn))))/2
 .ends d2s_model
 

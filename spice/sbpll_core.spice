@@ -25,7 +25,7 @@ xvbuf     vdd vss vctrl vbn vbp band0 band1 band2                  vbuf
 
 * ---------------------------------------------------------- oscillator path
 xring     vdd vss vbn vbp band0 band1 band2 outp outn              ring
-xd2s      vdd vss outp outn clk                                    d2s
+xd2s      vdd vss vbn outp outn clk                                d2s
 xoutbuf   vdd vss clk clk_out                                      outbuf
 xdivider  vdd vss clk p0 p1 p2 p3 div_rst fb                       divider
 xdutymon  vdd vss clk_out duty_en duty_lo duty_hi                  dutymon

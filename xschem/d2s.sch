@@ -6,104 +6,124 @@ S {}
 E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -360 0 0 {name=p3 lab=inp}
-C {ipin.sym} -400 -340 0 0 {name=p4 lab=inn}
-C {opin.sym} -400 -320 0 0 {name=p5 lab=out}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 0 30 0 1 {name=l2 lab=vb}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {bias, about 9 kohm, 83 uA into M11} -60 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M11 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l4 lab=vb}
-C {lab_pin.sym} 320 30 0 1 {name=l5 lab=vss}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vb}
-C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vss}
-T {bias diode, mirrored 1:2 into each tail} 240 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l8 lab=xa}
-C {lab_pin.sym} 620 30 0 1 {name=l9 lab=ta}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=inp}
-C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vss}
-T {pair A on the ring outputs, no level shift, so the input common mode may fall to 0.8 V} 540 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l12 lab=a0}
-C {lab_pin.sym} 920 30 0 1 {name=l13 lab=ta}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=inn}
-C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vss}
-T {matches M1, steers the whole tail within 0.4 V of input} 840 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l16 lab=vdd}
-C {lab_pin.sym} 1220 30 0 1 {name=l17 lab=xa}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=xa}
-C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=vdd}
-T {mirror diode of A} 1140 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l20 lab=vdd}
-C {lab_pin.sym} 1520 30 0 1 {name=l21 lab=a0}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=xa}
-C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vdd}
-T {mirror output, a0 follows inp nearly rail to rail} 1440 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M5 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 1 {name=l24 lab=ta}
-C {lab_pin.sym} 1820 30 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=vb}
-C {lab_pin.sym} 1820 0 0 1 {name=l27 lab=vss}
-T {tail of A, 170 uA, L=0.5 for output resistance} 1740 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 1 {name=l28 lab=xb}
-C {lab_pin.sym} 2120 30 0 1 {name=l29 lab=tb}
-C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=inn}
-C {lab_pin.sym} 2120 0 0 1 {name=l31 lab=vss}
-T {pair B, inputs swapped against A} 2040 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M7 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l32 lab=b0}
-C {lab_pin.sym} 20 330 0 1 {name=l33 lab=tb}
-C {lab_pin.sym} -20 300 0 0 {name=l34 lab=inp}
-C {lab_pin.sym} 20 300 0 1 {name=l35 lab=vss}
-T {matches M6} -60 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 270 0 1 {name=l36 lab=vdd}
-C {lab_pin.sym} 320 330 0 1 {name=l37 lab=xb}
-C {lab_pin.sym} 280 300 0 0 {name=l38 lab=xb}
-C {lab_pin.sym} 320 300 0 1 {name=l39 lab=vdd}
-T {mirror diode of B} 240 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 270 0 1 {name=l40 lab=vdd}
-C {lab_pin.sym} 620 330 0 1 {name=l41 lab=b0}
-C {lab_pin.sym} 580 300 0 0 {name=l42 lab=xb}
-C {lab_pin.sym} 620 300 0 1 {name=l43 lab=vdd}
-T {mirror output of B, b0 follows inn} 540 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M10 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 270 0 1 {name=l44 lab=tb}
-C {lab_pin.sym} 920 330 0 1 {name=l45 lab=vss}
-C {lab_pin.sym} 880 300 0 0 {name=l46 lab=vb}
-C {lab_pin.sym} 920 300 0 1 {name=l47 lab=vss}
-T {tail of B, matches M5} 840 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M12 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l48 lab=a1}
-C {lab_pin.sym} 1220 330 0 1 {name=l49 lab=vss}
-C {lab_pin.sym} 1180 300 0 0 {name=l50 lab=a0}
-C {lab_pin.sym} 1220 300 0 1 {name=l51 lab=vss}
-T {p-heavy 1.5/6, trip above the tail node where a0 bottoms} 1140 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=M13 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 270 0 1 {name=l52 lab=vdd}
-C {lab_pin.sym} 1520 330 0 1 {name=l53 lab=a1}
-C {lab_pin.sym} 1480 300 0 0 {name=l54 lab=a0}
-C {lab_pin.sym} 1520 300 0 1 {name=l55 lab=vdd}
-T {pull-up of the a side} 1440 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M14 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 1 {name=l56 lab=b1}
-C {lab_pin.sym} 1820 330 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 1780 300 0 0 {name=l58 lab=b0}
-C {lab_pin.sym} 1820 300 0 1 {name=l59 lab=vss}
-T {matches M12} 1740 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=M15 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 270 0 1 {name=l60 lab=vdd}
-C {lab_pin.sym} 2120 330 0 1 {name=l61 lab=b1}
-C {lab_pin.sym} 2080 300 0 0 {name=l62 lab=b0}
-C {lab_pin.sym} 2120 300 0 1 {name=l63 lab=vdd}
-T {matches M13} 2040 200 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -360 0 0 {name=p6 lab=vbn}
+C {ipin.sym} -400 -340 0 0 {name=p3 lab=inp}
+C {ipin.sym} -400 -320 0 0 {name=p4 lab=inn}
+C {opin.sym} -400 -300 0 0 {name=p5 lab=out}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -1800 0 0 {name=M1 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -1830 0 1 {name=l200 lab=xa}
+C {lab_pin.sym} 20 -1770 0 1 {name=l201 lab=t}
+C {lab_pin.sym} -20 -1800 0 0 {name=l202 lab=inp}
+C {lab_pin.sym} 20 -1800 0 1 {name=l203 lab=vss}
+T {pair on the ring outputs, no level shift; 6/0.15 loads each ring output as the two 4 um gates did} -60 -1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -1800 0 0 {name=M2 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -1830 0 1 {name=l204 lab=xb}
+C {lab_pin.sym} 320 -1770 0 1 {name=l205 lab=t}
+C {lab_pin.sym} 280 -1800 0 0 {name=l206 lab=inn}
+C {lab_pin.sym} 320 -1800 0 1 {name=l207 lab=vss}
+T {matches M1} 240 -1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -1800 0 0 {name=M5 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -1830 0 1 {name=l208 lab=t}
+C {lab_pin.sym} 620 -1770 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 580 -1800 0 0 {name=l210 lab=vbn}
+C {lab_pin.sym} 620 -1800 0 1 {name=l211 lab=vss}
+T {tail on VBN at the ring tail's L = 0.5, about 120 uA at tt} 540 -1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -1800 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -1830 0 1 {name=l212 lab=vdd}
+C {lab_pin.sym} 920 -1770 0 1 {name=l213 lab=xa}
+C {lab_pin.sym} 880 -1800 0 0 {name=l214 lab=xa}
+C {lab_pin.sym} 920 -1800 0 1 {name=l215 lab=vdd}
+T {load diode of M1} 840 -1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -1800 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -1830 0 1 {name=l216 lab=vdd}
+C {lab_pin.sym} 1220 -1770 0 1 {name=l217 lab=xb}
+C {lab_pin.sym} 1180 -1800 0 0 {name=l218 lab=xb}
+C {lab_pin.sym} 1220 -1800 0 1 {name=l219 lab=vdd}
+T {load diode of M2} 1140 -1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -1800 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -1830 0 1 {name=l220 lab=vdd}
+C {lab_pin.sym} 1520 -1770 0 1 {name=l221 lab=a0}
+C {lab_pin.sym} 1480 -1800 0 0 {name=l222 lab=xa}
+C {lab_pin.sym} 1520 -1800 0 1 {name=l223 lab=vdd}
+T {pull-up of a0, 1:1 so a0 follows inp} 1440 -1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -1800 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -1830 0 1 {name=l224 lab=vdd}
+C {lab_pin.sym} 1820 -1770 0 1 {name=l225 lab=b0}
+C {lab_pin.sym} 1780 -1800 0 0 {name=l226 lab=xb}
+C {lab_pin.sym} 1820 -1800 0 1 {name=l227 lab=vdd}
+T {pull-up of b0, matches M4} 1740 -1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -1800 0 0 {name=M6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -1830 0 1 {name=l228 lab=vdd}
+C {lab_pin.sym} 2120 -1770 0 1 {name=l229 lab=ya}
+C {lab_pin.sym} 2080 -1800 0 0 {name=l230 lab=xb}
+C {lab_pin.sym} 2120 -1800 0 1 {name=l231 lab=vdd}
+T {copy of the inn side for the pull-down of a0} 2040 -1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1500 0 0 {name=M7 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -1530 0 1 {name=l232 lab=vdd}
+C {lab_pin.sym} 20 -1470 0 1 {name=l233 lab=yb}
+C {lab_pin.sym} -20 -1500 0 0 {name=l234 lab=xa}
+C {lab_pin.sym} 20 -1500 0 1 {name=l235 lab=vdd}
+T {copy of the inp side for the pull-down of b0} -60 -1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -1500 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -1530 0 1 {name=l236 lab=ya}
+C {lab_pin.sym} 320 -1470 0 1 {name=l237 lab=vss}
+C {lab_pin.sym} 280 -1500 0 0 {name=l238 lab=ya}
+C {lab_pin.sym} 320 -1500 0 1 {name=l239 lab=vss}
+T {folding diode, a0 pull-down referred to vss} 240 -1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -1500 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -1530 0 1 {name=l240 lab=a0}
+C {lab_pin.sym} 620 -1470 0 1 {name=l241 lab=vss}
+C {lab_pin.sym} 580 -1500 0 0 {name=l242 lab=ya}
+C {lab_pin.sym} 620 -1500 0 1 {name=l243 lab=vss}
+T {pull-down of a0, 1:1, so a0 swings rail to rail} 540 -1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -1500 0 0 {name=M32 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -1530 0 1 {name=l244 lab=yb}
+C {lab_pin.sym} 920 -1470 0 1 {name=l245 lab=vss}
+C {lab_pin.sym} 880 -1500 0 0 {name=l246 lab=yb}
+C {lab_pin.sym} 920 -1500 0 1 {name=l247 lab=vss}
+T {matches M10} 840 -1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -1500 0 0 {name=M33 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -1530 0 1 {name=l248 lab=b0}
+C {lab_pin.sym} 1220 -1470 0 1 {name=l249 lab=vss}
+C {lab_pin.sym} 1180 -1500 0 0 {name=l250 lab=yb}
+C {lab_pin.sym} 1220 -1500 0 1 {name=l251 lab=vss}
+T {matches M11} 1140 -1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -1500 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -1530 0 1 {name=l252 lab=a1}
+C {lab_pin.sym} 1520 -1470 0 1 {name=l253 lab=vss}
+C {lab_pin.sym} 1480 -1500 0 0 {name=l254 lab=a0}
+C {lab_pin.sym} 1520 -1500 0 1 {name=l255 lab=vss}
+T {2/4 trips near mid-rail now that a0 swings rail to rail} 1440 -1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -1500 0 0 {name=M13 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -1530 0 1 {name=l256 lab=vdd}
+C {lab_pin.sym} 1820 -1470 0 1 {name=l257 lab=a1}
+C {lab_pin.sym} 1780 -1500 0 0 {name=l258 lab=a0}
+C {lab_pin.sym} 1820 -1500 0 1 {name=l259 lab=vdd}
+T {pull-up of the a side} 1740 -1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -1500 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -1530 0 1 {name=l260 lab=b1}
+C {lab_pin.sym} 2120 -1470 0 1 {name=l261 lab=vss}
+C {lab_pin.sym} 2080 -1500 0 0 {name=l262 lab=b0}
+C {lab_pin.sym} 2120 -1500 0 1 {name=l263 lab=vss}
+T {matches M12} 2040 -1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1200 0 0 {name=M15 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -1230 0 1 {name=l264 lab=vdd}
+C {lab_pin.sym} 20 -1170 0 1 {name=l265 lab=b1}
+C {lab_pin.sym} -20 -1200 0 0 {name=l266 lab=b0}
+C {lab_pin.sym} 20 -1200 0 1 {name=l267 lab=vdd}
+T {matches M13} -60 -1300 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1800 0 0 {name=Cw_t m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 1770 0 1 {name=l268 lab=t}
+C {lab_pin.sym} 1200 1830 0 1 {name=l269 lab=vss}
+T {wire t, about 5 um} 1140 1700 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1800 0 0 {name=Cw_ya m=1 value=0.8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 1770 0 1 {name=l270 lab=ya}
+C {lab_pin.sym} 1500 1830 0 1 {name=l271 lab=vss}
+T {wire ya, about 8 um} 1440 1700 0 0 0.2 0.2 {}
+C {capa.sym} 1800 1800 0 0 {name=Cw_yb m=1 value=0.8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1800 1770 0 1 {name=l272 lab=yb}
+C {lab_pin.sym} 1800 1830 0 1 {name=l273 lab=vss}
+T {wire yb, about 8 um} 1740 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l64 lab=b1}
 C {lab_pin.sym} 20 630 0 1 {name=l65 lab=vss}
@@ -200,10 +220,6 @@ C {lab_pin.sym} 2120 930 0 1 {name=l125 lab=dum}
 C {lab_pin.sym} 2080 900 0 0 {name=l126 lab=a2}
 C {lab_pin.sym} 2120 900 0 1 {name=l127 lab=vdd}
 T {dummy, matches M29} 2040 800 0 0 0.2 0.2 {}
-C {capa.sym} 0 1200 0 0 {name=Cw_vb m=1 value=1.0f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1170 0 1 {name=l128 lab=vb}
-C {lab_pin.sym} 0 1230 0 1 {name=l129 lab=vss}
-T {wire vb, about 10 um} -60 1100 0 0 0.2 0.2 {}
 C {capa.sym} 300 1200 0 0 {name=Cw_xa m=1 value=0.8f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 300 1170 0 1 {name=l130 lab=xa}
 C {lab_pin.sym} 300 1230 0 1 {name=l131 lab=vss}
@@ -212,14 +228,6 @@ C {capa.sym} 600 1200 0 0 {name=Cw_xb m=1 value=0.8f footprint=1206 device="cera
 C {lab_pin.sym} 600 1170 0 1 {name=l132 lab=xb}
 C {lab_pin.sym} 600 1230 0 1 {name=l133 lab=vss}
 T {wire xb, about 8 um} 540 1100 0 0 0.2 0.2 {}
-C {capa.sym} 900 1200 0 0 {name=Cw_ta m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 1170 0 1 {name=l134 lab=ta}
-C {lab_pin.sym} 900 1230 0 1 {name=l135 lab=vss}
-T {wire ta, about 5 um} 840 1100 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1200 0 0 {name=Cw_tb m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 1170 0 1 {name=l136 lab=tb}
-C {lab_pin.sym} 1200 1230 0 1 {name=l137 lab=vss}
-T {wire tb, about 5 um} 1140 1100 0 0 0.2 0.2 {}
 C {capa.sym} 1500 1200 0 0 {name=Cw_a0 m=1 value=1.0f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1500 1170 0 1 {name=l138 lab=a0}
 C {lab_pin.sym} 1500 1230 0 1 {name=l139 lab=vss}

@@ -20,7 +20,7 @@ ro1n     o1n      vss       1k
 rsupply  vdd      vss       1k
 .ends
 
-.subckt d2s vdd vss inp inn out
+.subckt d2s vdd vss vbn inp inn out
 rout     out      vss       1k
 .ends
 
