@@ -22,67 +22,67 @@ C {lab_pin.sym} 320 -1770 0 1 {name=l205 lab=t}
 C {lab_pin.sym} 280 -1800 0 0 {name=l206 lab=inn}
 C {lab_pin.sym} 320 -1800 0 1 {name=l207 lab=vss}
 T {matches M1} 240 -1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -1800 0 0 {name=M5 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -1800 0 0 {name=M5 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -1830 0 1 {name=l208 lab=t}
 C {lab_pin.sym} 620 -1770 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 580 -1800 0 0 {name=l210 lab=vbn}
 C {lab_pin.sym} 620 -1800 0 1 {name=l211 lab=vss}
-T {tail on VBN at the ring tail's L = 0.5, about 120 uA at tt} 540 -1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -1800 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {tail on VBN at the ring tail's L = 0.5, about 160 uA at tt} 540 -1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -1800 0 0 {name=M3 L=0.3 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -1830 0 1 {name=l212 lab=vdd}
 C {lab_pin.sym} 920 -1770 0 1 {name=l213 lab=xa}
 C {lab_pin.sym} 880 -1800 0 0 {name=l214 lab=xa}
 C {lab_pin.sym} 920 -1800 0 1 {name=l215 lab=vdd}
-T {load diode of M1} 840 -1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -1800 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {load diode of M1, L = 0.3 for mirror matching, which sets the duty spread} 840 -1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -1800 0 0 {name=M8 L=0.3 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -1830 0 1 {name=l216 lab=vdd}
 C {lab_pin.sym} 1220 -1770 0 1 {name=l217 lab=xb}
 C {lab_pin.sym} 1180 -1800 0 0 {name=l218 lab=xb}
 C {lab_pin.sym} 1220 -1800 0 1 {name=l219 lab=vdd}
 T {load diode of M2} 1140 -1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -1800 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -1800 0 0 {name=M4 L=0.3 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -1830 0 1 {name=l220 lab=vdd}
 C {lab_pin.sym} 1520 -1770 0 1 {name=l221 lab=a0}
 C {lab_pin.sym} 1480 -1800 0 0 {name=l222 lab=xa}
 C {lab_pin.sym} 1520 -1800 0 1 {name=l223 lab=vdd}
 T {pull-up of a0, 1:1 so a0 follows inp} 1440 -1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -1800 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -1800 0 0 {name=M9 L=0.3 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -1830 0 1 {name=l224 lab=vdd}
 C {lab_pin.sym} 1820 -1770 0 1 {name=l225 lab=b0}
 C {lab_pin.sym} 1780 -1800 0 0 {name=l226 lab=xb}
 C {lab_pin.sym} 1820 -1800 0 1 {name=l227 lab=vdd}
 T {pull-up of b0, matches M4} 1740 -1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -1800 0 0 {name=M6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -1800 0 0 {name=M6 L=0.3 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -1830 0 1 {name=l228 lab=vdd}
 C {lab_pin.sym} 2120 -1770 0 1 {name=l229 lab=ya}
 C {lab_pin.sym} 2080 -1800 0 0 {name=l230 lab=xb}
 C {lab_pin.sym} 2120 -1800 0 1 {name=l231 lab=vdd}
 T {copy of the inn side for the pull-down of a0} 2040 -1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -1500 0 0 {name=M7 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1500 0 0 {name=M7 L=0.3 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -1530 0 1 {name=l232 lab=vdd}
 C {lab_pin.sym} 20 -1470 0 1 {name=l233 lab=yb}
 C {lab_pin.sym} -20 -1500 0 0 {name=l234 lab=xa}
 C {lab_pin.sym} 20 -1500 0 1 {name=l235 lab=vdd}
 T {copy of the inp side for the pull-down of b0} -60 -1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -1500 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -1500 0 0 {name=M10 L=0.3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -1530 0 1 {name=l236 lab=ya}
 C {lab_pin.sym} 320 -1470 0 1 {name=l237 lab=vss}
 C {lab_pin.sym} 280 -1500 0 0 {name=l238 lab=ya}
 C {lab_pin.sym} 320 -1500 0 1 {name=l239 lab=vss}
-T {folding diode, a0 pull-down referred to vss} 240 -1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -1500 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {folding diode, a0 pull-down referred to vss, L = 0.3 for matching} 240 -1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -1500 0 0 {name=M11 L=0.3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -1530 0 1 {name=l240 lab=a0}
 C {lab_pin.sym} 620 -1470 0 1 {name=l241 lab=vss}
 C {lab_pin.sym} 580 -1500 0 0 {name=l242 lab=ya}
 C {lab_pin.sym} 620 -1500 0 1 {name=l243 lab=vss}
 T {pull-down of a0, 1:1, so a0 swings rail to rail} 540 -1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -1500 0 0 {name=M32 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -1500 0 0 {name=M32 L=0.3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -1530 0 1 {name=l244 lab=yb}
 C {lab_pin.sym} 920 -1470 0 1 {name=l245 lab=vss}
 C {lab_pin.sym} 880 -1500 0 0 {name=l246 lab=yb}
 C {lab_pin.sym} 920 -1500 0 1 {name=l247 lab=vss}
 T {matches M10} 840 -1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -1500 0 0 {name=M33 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -1500 0 0 {name=M33 L=0.3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -1530 0 1 {name=l248 lab=b0}
 C {lab_pin.sym} 1220 -1470 0 1 {name=l249 lab=vss}
 C {lab_pin.sym} 1180 -1500 0 0 {name=l250 lab=yb}

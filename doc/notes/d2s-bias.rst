@@ -62,7 +62,10 @@ then gave the same four stops in 97 CPU s.
 3. Status
 =========
 
-The converter has not yet been rebuilt. Its tail is still biased by the poly
-resistor and its ports are unchanged (vdd vss inp inn out). The bias from VBN,
-the levelled first stage, the port change in every deck and the duty, tuning
-and divider runs remain to be done.
+The converter is now biased from VBN through a folded first stage (note
+"d2s: bias from VBN and a folded first stage"). Rerun on commit a2385a4,
+the range bench gave the same stops as above at tt, ss, ff and slow_cold,
+again at the ring's own stop in every band, so the d2s_top rows that miss
+wait for the ring's stop to rise. The bench now judges the ring from the
+preset VBP even where d2s never toggled. At slow_cold in band 0 the ring
+itself did not swing at the preset, so that run prints no stop for either.
