@@ -133,3 +133,24 @@ is pulled up by one mirror and down by another, so the mismatch of these
 lengthened to L = 0.3 um (PMOS 6 um, NMOS 3 um), three times the area, and
 the tail widened to 8/0.5 um to drive the added capacitance.
 
+
+The duty bench was run again with these sizes on commit bd5c778. Its
+results are given in the following table.
+
+.. table:: Duty over 20 mismatch samples and power at 700 MHz, present sizes (bd5c778)
+
+   ======  ==================  ===============
+   Corner  Duty                Power
+   ======  ==================  ===============
+   ss      49.90 to 52.28%     1.53 mW
+   ff      48.94 to 52.48%     1.69 mW
+   ======  ==================  ===============
+
+Sample 9 remains the highest at both corners (52.28% and 52.48%), against
+53.09% and 53.37% with the first sizes. On the same commit the tuning bench
+at ff gave band 0's bottom at 247.0 MHz, band 7's top at 1344.4 MHz, 83.9%
+of overlap and no dead point, and ``d2s_range`` at slow_cold gave the same
+stops as in section 2 (0.731 V in band 7 for d2s and the ring, and no swing
+of the ring in band 0 at the preset). With the biasgen now in the duty
+monitor decks, ``dutymon_dc`` at tt met its four rows (trips 44.98% and
+55.02%, mismatch samples 44.86 to 45.00% and 54.90 to 55.00%).
