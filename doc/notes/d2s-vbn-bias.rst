@@ -163,5 +163,5 @@ The converter no longer limits the range bench at any corner run, so the
 d2s_top rows that miss (band 0 at tt, both bands at ss, and both bands at
 slow_cold) are set by the extracted ring's own stop and close only when the
 ring's stop rises. The duty row was met at ss and ff with the present sizes.
-The duty bench at ss and ff with the present sizes, the range bench at ss
-and ff with them and the other crossings of the range bench were not run.
+With these sizes the range bench at ss and ff, the tuning bench at ss and
+the other crossings of the range bench were not run.
