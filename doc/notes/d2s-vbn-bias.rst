@@ -142,16 +142,17 @@ results are given in the following table.
    ======  ==================  ===============
    Corner  Duty                Power
    ======  ==================  ===============
+   tt      49.26 to 51.79%     1.62 mW
    ss      49.90 to 52.28%     1.53 mW
    ff      48.94 to 52.48%     1.69 mW
    ======  ==================  ===============
 
-Sample 9 remains the highest at both corners (52.28% and 52.48%), against
-53.09% and 53.37% with the first sizes. On the same commit the tuning bench
+Sample 9 remains the highest at every corner (51.79%, 52.28% and 52.48%),
+against 52.64%, 53.09% and 53.37% with the first sizes. On the same commit the tuning bench
 at ff gave band 0's bottom at 247.0 MHz, band 7's top at 1344.4 MHz, 83.9%
-of overlap and no dead point, and ``d2s_range`` at tt and slow_cold gave the
+of overlap and no dead point, and ``d2s_range`` at tt, ss and slow_cold gave the
 same stops as in section 2 (at tt 0.853 V in band 0 and 1.093 V in band 7, at
-slow_cold 0.731 V in band 7, for d2s and the ring alike, and no swing of the
+ss 0.841 V and 1.021 V, at slow_cold 0.731 V in band 7, for d2s and the ring alike, and no swing of the
 ring in band 0 at slow_cold at the preset). With the biasgen now in the duty
 monitor decks, ``dutymon_dc`` at tt met its four rows (trips 44.98% and
 55.02%, mismatch samples 44.86 to 45.00% and 54.90 to 55.00%).
@@ -162,6 +163,6 @@ monitor decks, ``dutymon_dc`` at tt met its four rows (trips 44.98% and
 The converter no longer limits the range bench at any corner run, so the
 d2s_top rows that miss (band 0 at tt, both bands at ss, and both bands at
 slow_cold) are set by the extracted ring's own stop and close only when the
-ring's stop rises. The duty row was met at ss and ff with the present sizes.
-With these sizes the range bench at ss and ff, the tuning bench at ss and
+ring's stop rises. The duty row was met at tt, ss and ff with the present sizes.
+With these sizes the range bench at ff, the tuning bench at ss and
 the other crossings of the range bench were not run.
