@@ -342,7 +342,7 @@ The runs that cover the cases above, and their results, are given in the followi
 6. Review of the drawn-ring loop
 ================================
 
-The design with the drawn ring was read as a whole, with DC sweeps of the bias and the extracted ring at the slow corner's hot and cold ends, a rerun of the whole transistor loop at tt and a mutated copy of the controller put through the logic bench. The findings on the loop bench and the controller, with the review of CI's time that followed the revised core plan (R3-5), are given in the following table with their fixes and the cases that cover them. The findings on the bias core and the ring (S-1 to S-5, and R3-1 to R3-4 of the revised plan) are not covered in this table yet, and the rows they affect stand on the pending list. For S-1 and R3-1, two tail-less amplifiers at L = 0.15 um were tried in scratch netlists and missed the replica error (biasgen amplifier note), and the jitter bench now prints VBP's noise at 1 MHz as the row vbp_noise_lock (46.9 nV/rtHz at ss on commit 571049c). The jitter bench's kick check now places its kicks on the ring's own crossings, which S-1 asked for before new sizes are judged (jitter ISF timing note). For S-2 the scratch runs showed the start-up holding VBN near 0.70 V at slow-cold, and no new start-up is built. For S-5 the d2s range bench now prints the ring's own stop beside the converter's, and at tt, ss and slow-cold both stop at the same step (d2s bias note), so the d2s_top rows wait on the ring's stop as well as on a d2s biased from VBN, which is not built.
+The design with the drawn ring was read as a whole, with DC sweeps of the bias and the extracted ring at the slow corner's hot and cold ends, a rerun of the whole transistor loop at tt and a mutated copy of the controller put through the logic bench. The findings, with the review of CI's time that followed the revised core plan (R3-5), are given in the following table with their fixes and the cases that cover them. The findings on the ring's tails, wiring and bands (S-3, S-4 and R3-2 to R3-4) belong to the ring's rework, are not in this table yet, and the rows they affect stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -354,6 +354,24 @@ The design with the drawn ring was read as a whole, with DC sweeps of the bias a
      - Fix
      - Covered by
      - Exists
+   * - S-1
+     - biasgen's amplifier was a PMOS pair at VCTRL on a PMOS tail, so the tail ran out of VSD as VCTRL rose. At ss, 1.71 V, -40 C the replica error reached 229 mV, and the starved tail's mirror gave most of VBP's noise.
+     - high
+     - A two-stage amplifier with no tail, its inputs at L = 0.15 um with sources at VDD and a second pseudo-differential stage that balances only when the first stage's drains are equal (biasgen amplifier note). The VBP noise at 1 MHz was not brought down and stays pending with three sizings recorded.
+     - biasgen_dc rows replica_error and vbp_error over 0.45 V to VDD - 0.75 V and the own row biasgen_saturation (at least 0.1 V) at tt, ss and ff, biasgen_dc at the four crossings (crossings note), and the own rows vbp_noise_window (bias_noise bench, every corner) and vbp_noise_lock (jitter bench, ss), both pending.
+     - Yes
+   * - S-2
+     - The start-up sensed node a, and at ss, 1.71 V, -40 C it held VBN near 0.715 V, so the replica stuck at 0.687 V and the bias settled in 341 ns against 320 ns.
+     - high
+     - The start-up senses VBN with a device of the ring tail's type and length against a copy of the replica load at VCTRL, trips near a quarter of the operating current and latches its release (biasgen start-up latch note). The sequencer's bias-ready bit does not gate it, because biasgen's ports were kept.
+     - biasgen_startup rows bias_dc_value, bias_clock_running and bias_settling at tt, ss, ff and the crossings, and biasgen_dc's startup_off row, which counts a sense or latch still on inside the window.
+     - Yes
+   * - S-5
+     - d2s took its tail from a poly resistor that does not track the ring, and its first stage had to cross an inverter threshold raised with the ring's common mode.
+     - medium
+     - d2s is biased from VBN through a tail of the ring tail's length, and its first stage is folded through mirrors so that its outputs swing rail to rail at any common mode (d2s VBN bias note). The runs showed d2s toggling up to the extracted ring's own stop in every band and corner, so the d2s_top rows are set by the ring and stay pending for its rework.
+     - d2s_range rows d2s_top at tt, ss and ff, which print the ring's stop beside the converter's, d2s_range at the crossings, and the duty rows (20 mismatch samples at 400 and 700 MHz).
+     - Yes
    * - S-6
      - model_error_pct compares the model with the settling runs, whose oscillator is a plane fitted over about 10 mV of VBP while the 3 ns step moves VBP by about 150 mV, so the agreement is partly built in.
      - high
@@ -385,6 +403,12 @@ The design with the drawn ring was read as a whole, with DC sweeps of the bias a
      - Logic bench cases cold_start at N = 16, 22 and 28 on the nominal fit and the tt, ss and ff fits, calibration_out_of_reach, restart_in each of the seven states, sticky_lock_lost, sticky_ref_lost, duty_flags and status_over_port.
      - Yes
 
+   * - R3-1
+     - A PMOS input at VCTRL has at most 0.75 V of VSG at the window's top, below pfet_01v8's threshold at L = 0.3 um, so the L = 0.5 um pair stopped near VCTRL 0.73 V at ss.
+     - high
+     - The inputs are L = 0.15 um devices with no tail in series, and biasgen_dc runs to VDD - 0.75 V and prints the least saturation margin of the amplifier's devices at both ends of the window.
+     - biasgen_dc own row biasgen_saturation at tt, ss and ff, and biasgen_dc at slow-cold and the other crossings (crossings note).
+     - Yes
    * - R3-5
      - CI spent 540 core-minutes in its rows, against the 300 that keep it under 60 minutes on 8 cores, and the benches that run several decks at once held the cores at a load of 15.
      - medium

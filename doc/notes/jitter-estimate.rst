@@ -276,3 +276,46 @@ hold at any kick timing before these sizes can be measured by the bench.
   current gives 36 fs.
 - The oscillator deck that sets the operating point holds the idle pumps,
   which the ISF decks leave out, so the ring runs at 703.2 MHz there.
+
+5. Rebuilt bias core
+====================
+
+``signoff sim signoff/sbpll.toml jitter --corner ss -j 3`` on commit
+51cbd07, with the two-stage tail-less amplifier and the latched start-up in
+biasgen, d2s biased from VBN, and the extracted ring, gave the figures below
+in 373 CPU s (longest run 60 s). The lock point was band 7 at VCTRL
+0.607 V with the ring at 704.1 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure (jitter, ss, extracted ring)
+     - Old cells (571049c)
+     - Rebuilt (51cbd07)
+   * - Ring
+     - 4.34 ps
+     - 4.30 ps
+   * - Pumps
+     - 2.37 ps
+     - 2.43 ps
+   * - Bias on VBP
+     - 19.17 ps
+     - 22.98 ps
+   * - Total
+     - 19.81 ps
+     - 23.51 ps
+   * - VBP noise at 1 MHz
+     - 46.9 nV/rtHz
+     - 56.0 nV/rtHz
+   * - Kick check, p and tail
+     - 1.99, 2.03
+     - 1.99, 2.03
+
+The kick check reads the same on both cells, so the bench measures the new
+sizes. The new amplifier works over the whole window, but its inputs at
+L = 0.15 um carry little gate area and its NMOS mirror is amplified by the
+inputs' low gm for their current, so VBP's noise rose. The three sizings
+tried on it are in the biasgen amplifier note, and the jitter row stays on
+the pending list. doc/img/phase_noise.png was drawn from this run with the
+plot step of ``make phase-noise`` (``python3 -m sbpll.plots phase-noise``).

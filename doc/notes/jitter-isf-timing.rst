@@ -82,8 +82,12 @@ node. With the planned timing the pairs are not at matching phase, and the
 matched slope reads 1.62 on the tail at +3%, so pairing by slot alone is
 only valid once the kicks sit on the ring's own cycle.
 
-The offsets of +-1% and the new cells (amplifier pair 32 by 0.5 um, mirror
-8 by 8 um, replica at 8 units in a scratch netlist) were not run.
+The offsets of +-1% and the scratch sizes of the jitter estimate note
+(amplifier pair 32 by 0.5 um, mirror 8 by 8 um, replica at 8 units) were not
+run. On the rebuilt biasgen (two-stage tail-less amplifier, commit 51cbd07)
+the bench's own run at ss read 1.99 on the p output and 2.03 on the tail,
+the same as on the old cells, with no offset. The offsets were not repeated
+on the rebuilt cells.
 
 3. Bench run after the change
 =============================
