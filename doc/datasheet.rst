@@ -41,7 +41,7 @@ The leaf cells are xschem schematics, and the analog top is the hand-written SPI
      - C1 from VCTRL to vdd, and the preset switch to a res_high_po divider tap
      - vdd vss vctrl preset
    * - biasgen
-     - Replica-feedback bias generator with start-up
+     - Replica-feedback bias generator, two-stage tail-less amplifier, latched start-up sensing VBN
      - vdd vss vctrl vbn band0 band1 band2
    * - vbuf
      - Half-buffer replica with a diode-connected load, output VBP
@@ -50,8 +50,8 @@ The leaf cells are xschem schematics, and the analog top is the hand-written SPI
      - Four differential stages with symmetric loads
      - vdd vss vbn vbp band0 band1 band2 outp outn
    * - d2s
-     - Differential-to-single-ended converter with matched edges
-     - vdd vss inp inn out
+     - Differential-to-single-ended converter with matched edges, tail biased from VBN, folded first stage
+     - vdd vss vbn inp inn out
    * - outbuf
      - Output buffer into the converter's clock pin (200 fF)
      - vdd vss in out
@@ -478,7 +478,7 @@ The whole transistor loop ran outside CI at tt (``make lock``, bench loop_full, 
 5.4 Jitter
 ----------
 
-The jitter estimate integrates the phase noise of every source, shaped by the model fitted at ss, from 10 kHz to 12.5 MHz. The ring gives 4.4 ps (-100.5 dBc/Hz at 1 MHz, free-running), the pumps 2.4 ps and the bias on VBP 19.2 ps, and the PFD, divider, d2s and outbuf well under 0.1 ps, for 19.8 ps in all against the 15 ps of the row. Most of the bias part is the flicker noise of biasgen's amplifier mirror and the white and flicker noise of its replica tail, which the replica loop puts on VBN and vbuf copies onto VBP. The loop removes it only below its bandwidth. Three sets of larger biasgen devices are recorded in the jitter estimate note. The best of them brought the bias part to 11.1 ps in scratch runs of the bench's bias noise deck, but the bench's own check of a doubled tail kick stopped on it, and that check was found to follow the kick timing, so the schematic keeps its sizes until the check is mended. Figure 4 shows the phase noise by source. The figure is an estimate from simulated sensitivities and device noise, not a simulated random jitter.
+The jitter estimate integrates the phase noise of every source, shaped by the model fitted at ss, from 10 kHz to 12.5 MHz. On the rebuilt biasgen and d2s (bench jitter at ss, extracted ring, commit 51cbd07) the ring gives 4.3 ps (-100.7 dBc/Hz at 1 MHz, free-running), the pumps 2.4 ps and the bias on VBP 23.0 ps, and the PFD, divider, d2s and outbuf well under 0.1 ps, for 23.5 ps in all against the 15 ps of the row. VBP carries 56.0 nV/rtHz at 1 MHz there, against the project's 20, and the bias noise bench gives 65 to 71 nV/rtHz as the worst over the VCTRL window at tt, ss and ff. Most of it is the flicker noise of biasgen's amplifier mirror and of its replica tail, which the replica loop puts on VBN and vbuf copies onto VBP. The loop removes it only below its bandwidth. The amplifier now works over the whole window at every corner, but its inputs at L = 0.15 um run at the load's large overdrive, so the mirror's noise reaches the input amplified. Three sizings of the mirror and inputs are recorded in the biasgen amplifier note, and none brought VBP below 48 nV/rtHz. The bench's check of a doubled kick reads 1.99 and 2.03 on both the old and the rebuilt cells, since its kicks now sit on the ring's own cycle. Figure 4 shows the phase noise by source. The figure is an estimate from simulated sensitivities and device noise, not a simulated random jitter.
 
 .. figure:: img/phase_noise.png
 
