@@ -24,8 +24,8 @@ most four runs at once). The crossings are given in the following table.
    ff_high_rc      ff         1.89 V   -40 C   high   high
    ==============  =========  =======  ======  =====  =====
 
-Every figure in this note comes from ``make crossings`` started on commit
-97099ae, with the drawn ring extracted (capacitance only) and the other
+Every figure in sections 2 to 4 comes from ``make crossings`` started on commit
+97099ae, before biasgen and d2s were rebuilt (section 5 gives the runs on the rebuilt cells), with the drawn ring extracted (capacitance only) and the other
 blocks from their schematics. Each log names the commit at which its run
 started, and the commits after 97099ae change only documents, plot titles
 and the pending list. ``--corner``
@@ -43,9 +43,9 @@ marks a run that printed no figure.
 
 .. table:: Rows at the crossings (extracted ring)
 
-   ===============  ==================  ==========  ===========  ===========  ===========  ===========
+   ===============  ==================  ==========  ===========  ============ ===========  ===========
    Bench            Row                 Limit       slow_cold    fast_hot_low ss_low_rc    ff_high_rc
-   ===============  ==================  ==========  ===========  ===========  ===========  ===========
+   ===============  ==================  ==========  ===========  ============ ===========  ===========
    tuning           band_low            max 400     --           248.9 MHz    227.0 MHz    245.4 MHz
    tuning           band_high           min 700     --           1219 MHz     892 MHz      1343 MHz
    tuning           band_overlap        min 10      --           86.0 %       76.8 %       84.0 %
@@ -66,7 +66,7 @@ marks a run that printed no figure.
    divider          divider_count       max 0       0            0            0            0
    divider          divider_release     max 1       0.917        0.916        0.917        0.917
    divider          divider_power       max 2000    138 uW       153 uW       147 uW       173 uW
-   ===============  ==================  ==========  ===========  ===========  ===========  ===========
+   ===============  ==================  ==========  ===========  ============ ===========  ===========
 
 The d2s rows ask 1.10 V at ss, 1.08 V at tt and 1.05 V at ff. pump_x_low
 and pump_y_low are met at every crossing (x at least 0.00297, y at least
@@ -114,7 +114,58 @@ the extracted ring and d2s stop at VBP 0.84 V in band 0 and 1.02 V in band
 7, as at ss. At ff_high_rc a 50 mV supply step moves the frequency by
 3.55%, as at ff, because the ring's VBP mirror is open loop.
 
-5. Benches not run
+5. Rebuilt bias core and d2s
+============================
+
+biasgen's two-stage tail-less amplifier and latched start-up, and d2s
+biased from VBN, were run at the crossings with ``make`` on the crossing
+logs of biasgen_dc, biasgen_startup, bias_noise, d2s_range, duty, kick and
+tuning. The logs name commits 7d762ad and ead2e74, which differ from each
+other only in documents. The ring is the same extracted ring as in sections
+2 to 4. The rows are given in the following table.
+
+.. table:: Rows at the crossings on the rebuilt bias core and d2s (extracted ring)
+
+   ===============  ==================  ==========  ===========  ============  ===========  ===========
+   Bench            Row                 Limit       slow_cold    fast_hot_low  ss_low_rc    ff_high_rc
+   ===============  ==================  ==========  ===========  ============  ===========  ===========
+   biasgen_dc       replica_error       max 10      0.33 mV      2.40 mV       1.03 mV      1.25 mV
+   biasgen_dc       vbp_error           max 10      7.62 mV      5.61 mV       5.75 mV      7.94 mV
+   biasgen_dc       startup_off         max 0       0            0             0            0
+   biasgen_dc       biasgen_saturation  min 0.1     0.228 V      0.068 V       0.141 V      0.191 V
+   biasgen_startup  bias_settling       max 320     126.1 ns     88.1 ns       92.4 ns      91.1 ns
+   biasgen_startup  bias_dc_value       max 2       0.08 %       0.33 %        0.23 %       0.25 %
+   biasgen_startup  bias_clock_running  min 20      21.5         83.5          56           73
+   bias_noise       vbp_noise_window    max 20      191.6 nV     81.7 nV       70.1 nV      70.8 nV
+   d2s_range        d2s_top band 0      see text    --           1.081 V       0.841 V      1.055 V
+   d2s_range        d2s_top band 7      see text    0.731 V      1.291 V       1.021 V      1.195 V
+   duty             output_power        max 5       --           1.72 mW       1.53 mW      1.68 mW
+   kick             kick_margin         min 0.1     --           0.188 V       0.141 V      0.250 V
+   tuning           band_low            max 400     --           246.6 MHz     226.9 MHz    245.4 MHz
+   tuning           band_high           min 700     --           1228 MHz      898 MHz      1349 MHz
+   tuning           band_overlap        min 10      --           86.5 %        77.3 %       84.2 %
+   ===============  ==================  ==========  ===========  ============  ===========  ===========
+
+The bias noise is in nV/rtHz at 1 MHz. Every d2s_range run stopped the converter at exactly the
+ring's own stop, and at slow_cold in band 0 the ring did not swing at the
+preset VBP of 0.611 V, so neither stop exists there. The duty bench
+printed duty from 49.89 to 50.84% on its nominal run at the three other
+crossings and no figure at slow_cold, where no band reaches 700 MHz. The
+kick bench stopped at slow_cold because band 0 does not toggle d2s at the
+preset, again because the ring does not oscillate there.
+
+At slow_cold the replica now follows VCTRL within 0.33 mV over the whole
+window and the bias settles in 126 ns (341 ns and a 229 mV replica error
+before), so the bias is no longer what limits this crossing. Band 7 reaches
+538.6 MHz at VCTRL 0.45 V and band 0 still never oscillates (tuning post
+log), with VBP within 15 mV of VCTRL at every point, so the range at
+slow_cold is set by the ring. The VBP noise is worst at the window's top at
+slow_cold (VCTRL 0.96 V, band 0), where the amplifier's inputs have only
+0.75 V of VSG at -40 C and its gain has fallen. At fast_hot_low the
+amplifier's output device MO leaves saturation by 0.068 V margin at VCTRL
+0.45 V, where VBN reaches 1.24 V.
+
+6. Benches not run
 ==================
 
 The pfd, kick, duty, dutymon_offset, loopgain, loop, model, logic and
