@@ -416,7 +416,7 @@ The design with the drawn ring was read as a whole, with DC sweeps of the bias a
      - CI's log and the CI time note.
      - Yes
 
-The runs that cover the controller's cases are given in the following table. Each ran the logic bench (``python3 -m sbpll.logicbench logic``, no corners, model figures) on commit 24db757, on that commit's controller or on a scratch copy of it named in the row. The loop bench's runs for S-6 and S-7 are in the datasheet's lock section and the loop fallback note (bench loop at tt, ss and ff on commit fa94203, extracted ring). Every row they feed was met at every corner, with the model within 10.7, 10.4 and 14.4% of the whole runs and the settling runs within 4.5, 4.1 and 4.7%. With cp2's kick cut in a scratch copy the check now fails, with a correction of 0.010 ns against at least 0.047 ns at tt, where the check before it passed the same copy. For R3-5, ``.ci/run`` on a fresh clone of commit bc9b9d2 took 2612 s on 8 cores, with 217 core-minutes of jobs in the rows and faults, and printed each bench's job time (CI time note).
+The runs that cover the controller's cases are given in the following table. Each ran the logic bench (``python3 -m sbpll.logicbench logic``, no corners, model figures) on commit 24db757, on that commit's controller or on a scratch copy of it named in the row. The loop bench's runs for S-6 and S-7 are in the datasheet's lock section and the loop fallback note (bench loop at tt, ss and ff on commit fa94203, extracted ring). Every row they feed was met at every corner, with the model within 10.7, 10.4 and 14.4% of the whole runs and the settling runs within 4.5, 4.1 and 4.7%. With cp2's kick cut in a scratch copy the check now fails, with a correction of 0.010 ns against at least 0.047 ns at tt, where the check before it passed the same copy. For S-1, S-2 and R3-1, biasgen_dc gave replica errors of 1.05, 1.03 and 1.25 mV at tt, ss and ff and 0.33 mV at slow-cold over 0.45 V to VDD - 0.75 V, with the least saturation margin at 0.162, 0.141 and 0.192 V and 0.228 V at slow-cold, and biasgen_startup settled in 92, 135 and 82 ns and 126 ns at slow-cold (schematic biasgen, extracted ring, commits ef29356 and 52653e4 at tt, ss and ff, 7d762ad at the crossings, biasgen amplifier note and crossings note). At fast_hot_low the margin is 0.068 V, and VBP's noise at 1 MHz is 56.0 nV/rtHz at the lock point at ss (jitter bench, commit 51cbd07), both on the pending list. For S-5, d2s_range on commits bd5c778 and 7d762ad stopped the converter at the extracted ring's own stop at tt, ss and every crossing, and the duty bench gave 49.26 to 51.79%, 49.90 to 52.28% and 48.94 to 52.48% over 20 mismatch samples at tt, ss and ff (d2s VBN bias note). For R3-5, ``.ci/run`` on a fresh clone of commit bc9b9d2 took 2612 s on 8 cores, with 217 core-minutes of jobs in the rows and faults, and printed each bench's job time (CI time note).
 
 .. list-table::
    :header-rows: 1
