@@ -617,4 +617,4 @@ The budgets of the plan are set against the measured figures in the following ta
 6. Open items
 =============
 
-The peaking row at every corner, the bandwidth row at ff, the jitter estimate, the supply_step and d2s rows of the project's own, the duty monitor's trips at 700 MHz and the crossings of the corners stand on the sign-off pending list with their reasons. The peaking calls for the ring to regain the speed that its wiring took, so that 700 MHz sits in the middle of band 7's window, and the jitter for the bias noise on VBP (section 5.4). VBP moves by 16 to 19 mV in the held check run at every corner, within the project's own 20 mV row, and by 33 to 39 mV over the last 10 cycles of the whole 40-cycle run at tt. The loop loses lock under 50 mV of 1 MHz supply ripple at tt (section 5.6). The whole transistor loop, the supply-ripple bench and the frequency monitor's bench run outside CI as make targets. ``signoff run --release`` passes on the ring's configuration (commit 1c4b4f8). On sbpll's it was not run whole, because a release runs every check (signoff refuses it with ``--only``), and it admits no open item, so the rows above refuse it. Every design failure met so far has its own design note.
+The peaking row at every corner, the bandwidth row at ff, the jitter estimate, the supply_step and d2s rows of the project's own, the duty monitor's trips at 700 MHz and the crossings of the corners stand on the sign-off pending list with their reasons. The peaking calls for the ring to regain the speed that its wiring took, so that 700 MHz sits in the middle of band 7's window, and the jitter for the bias noise on VBP (section 5.4). VBP moved by 16 to 19 mV in the held check run at every corner before biasgen and d2s were rebuilt, and by 20.11, 19.42 and 17.70 mV at tt, ss and ff after (sign-off run of .ci/run on commit e0cd5d7), so the project's own 20 mV row now misses at tt by 0.11 mV and stands on the pending list, and by 33 to 39 mV over the last 10 cycles of the whole 40-cycle run at tt. The loop loses lock under 50 mV of 1 MHz supply ripple at tt (section 5.6). The whole transistor loop, the supply-ripple bench and the frequency monitor's bench run outside CI as make targets. ``signoff run --release`` passes on the ring's configuration (commit 1c4b4f8). On sbpll's it was not run whole, because a release runs every check (signoff refuses it with ``--only``), and it admits no open item, so the rows above refuse it. Every design failure met so far has its own design note.
