@@ -31,19 +31,22 @@ xdn      dnb_hold 0 0 vdd vdd dn_hold                           sky130_fd_sc_hd_
 xcp1     vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vctrl band0 band1 band2 cp1
 xcp2     vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vbp band0 band1 band2   cp2
 
+* The start-up latch is bistable where its sense is off, so every operating
+* point starts it in its power-up state, as in biasgen_dc.
+.nodeset v(xbias.rel)=0 v(xbias.relb)={vdd}
+
 .control
 set noaskquit
 
 * VCTRL held by its source, so the noise is biasgen's, vbuf's and the pumps'.
 * Vectors live in their own plot, so the running figures are kept in const.
-op
-let top = v(vdd) - 0.75
-set vtop = "$&top"
 setplot const
+let vtop = @vdd[dc] - 0.75
 let points = vector(3)
 let points[0] = 0.45
-let points[1] = (0.45 + $vtop) / 2
-let points[2] = $vtop
+let points[1] = (0.45 + vtop) / 2
+let points[2] = vtop
+let kicking = 0
 let worst = 0
 let worst_band = -1
 let worst_vctrl = 0
@@ -58,17 +61,21 @@ foreach b 0 4 7
   alterparam bit1 = $&b1
   alterparam bit2 = $&b2
 
-  * a fresh operating point at every step, so no step starts from the last
+  reset
   foreach k 0 1 2
-    reset
     setplot const
     let vc = points[$k]
     set vcv = "$&vc"
     alter vctl dc = $vcv
+
+    * the start-up must have let go, or the noise is not the bias's at lock
     op
-    let held = v(vctrl)
     let bias = v(vbp)
-    echo band $b held vctrl $&held V vbp $&bias V
+    let kick_on = v(xbias.rel) lt (v(vdd) / 2)
+    set kick = "$&kick_on"
+    echo band $b vctrl $vcv V vbp $&bias V start-up kicking $&kick_on
+    setplot const
+    let kicking = kicking + $kick
     noise v(vbp) vctl dec 1 1e6 1e7 1
     setplot previous
     let spot = 1e9 * onoise_spectrum[0]
@@ -85,10 +92,14 @@ foreach b 0 4 7
   end
 end
 
-let vbp_1mhz_nv = worst
 echo runs = $&runs
 echo worst_band = $&worst_band
 echo worst_vctrl_v = $&worst_vctrl
-echo vbp_1mhz_nv = $&vbp_1mhz_nv
+if kicking eq 0
+  let vbp_1mhz_nv = worst
+  echo vbp_1mhz_nv = $&vbp_1mhz_nv
+else
+  echo ERROR: the start-up still kicked VBN at $&kicking points, no noise figure printed
+end
 .endc
 .end
