@@ -286,16 +286,41 @@ def open_loop(z, a, b, pole=0.0):
     return a / (z - 1) - a * pole / (z - pole) + b * z / (z - 1) ** 2
 
 
-def closed_loop_poles(a, b, pole=0.0):
-    if b == 0:
-        # the pole at z = 1 cancels without the integral path
-        return np.roots(np.polyadd(np.polymul([1, -1], [1, -pole]), [a * (1 - pole), 0]))
+def characteristic(a, b, pole=0.0):
+    """(1 + L(z)) (z-1)^2 (z-p) as a cubic in z, highest power first."""
     # (z-1)^2 (z-p) + a (z-1)(z-p) - a p (z-1)^2 + b z (z-p)
     cubic = np.polymul([1, -2, 1], [1, -pole])
     cubic = np.polyadd(cubic, a * np.polymul([1, -1], [1, -pole]))
     cubic = np.polyadd(cubic, -a * pole * np.array([1, -2, 1]))
-    cubic = np.polyadd(cubic, b * np.array([1, -pole, 0]))
-    return np.roots(cubic)
+    return np.polyadd(cubic, b * np.array([1, -pole, 0]))
+
+
+def closed_loop_poles(a, b, pole=0.0):
+    if b == 0:
+        # the pole at z = 1 cancels without the integral path
+        return np.roots(np.polyadd(np.polymul([1, -1], [1, -pole]), [a * (1 - pole), 0]))
+    return np.roots(characteristic(a, b, pole))
+
+
+def linear_step(a, b, pole=0.0, step_s=3e-9, cycles=40):
+    """Phase error at each reference edge after a phase step, in the linear loop L(z).
+
+    The signs follow step_response, so step_s > 0 (fb early) starts at -step_s. The error
+    is E(z) = -step z/(z-1) / (1 + L(z)) = -step z (z-1)(z-p) / D(z), with D the
+    characteristic cubic, run as its difference equation.
+    """
+    for name, value in (("a", a), ("b", b), ("pole", pole), ("step_s", step_s)):
+        finite(name, value)
+    if not isinstance(cycles, int) or isinstance(cycles, bool) or cycles < 1:
+        raise ModelError(f"a step response needs one cycle or more, not {cycles!r}")
+    denominator = characteristic(a, b, pole)
+    numerator = -step_s * np.array([1, -(1 + pole), pole])
+    errors = []
+    for k in range(cycles):
+        drive = numerator[k] if k < numerator.size else 0.0
+        feedback = sum(denominator[i] * errors[k - i] for i in range(1, 4) if k - i >= 0)
+        errors.append(float((drive - feedback) / denominator[0]))
+    return errors
 
 
 def sampled_response(a, b, pole=0.0, points=20000):

@@ -3,13 +3,16 @@
 # =============================================================================
 
 import argparse
+import dataclasses
 import importlib
 import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import fit, model, spice
-from .edges import MeasurementError
+from .edges import MeasurementError, lock_cycle
 from .model import DIVIDE_RANGE, ModelError, Parameters
 
 PARAMETERS_FILE = "model_parameters.json"
@@ -193,6 +196,158 @@ def sweep(parameters, bands_window):
     }
 
 
+# -----------------------------------------------------------------------------
+# Gain box around each band's centre
+# -----------------------------------------------------------------------------
+
+# The search leaves the ring up to SEARCH_RESIDUAL below its target. Over that window a and
+# b must stay inside a box of A_SIDE and B_SIDE around their values at its middle, and the
+# loop must hold its rows at every corner of the box.
+SEARCH_RESIDUAL = 0.09
+WINDOW_POINTS   = 5
+A_SIDE          = 0.10
+B_SIDE          = 0.20
+CENTRE_DIVIDE   = 28
+STEP_S          = 3e-9
+STEP_CYCLES     = 40
+
+
+def search_window(parameters, band, divide, points=WINDOW_POINTS):
+    """a and b at the lock points from N f_ref down to SEARCH_RESIDUAL below it, the target first."""
+    if points < 3 or points % 2 == 0:
+        raise ModelError(f"the window needs an odd number of points, three or more, not {points}")
+    tuning = model.curve(parameters, band)
+    target = divide * parameters.f_ref_hz
+    window = []
+    for index in range(points):
+        frequency = target * (1 - SEARCH_RESIDUAL * index / (points - 1))
+        vctrl = tuning.lock_point(frequency)
+        if vctrl is None:
+            raise ModelError(f"band {band} does not reach {frequency / 1e6:.1f} MHz in the window of N = {divide}")
+        a, b = model.loop_gains(parameters, band, divide, vctrl)
+        window.append({"vctrl": vctrl, "a": a, "b": b})
+    return window
+
+
+def hold(window):
+    """The window's middle point, and the largest share by which a and by which b leave its values."""
+    if not window:
+        raise ModelError("an empty window has no centre")
+    centre = window[len(window) // 2]
+    for name in ("a", "b"):
+        if not math.isfinite(centre[name]) or centre[name] <= 0:
+            raise ModelError(f"the centre's {name} = {centre[name]:.4g} has no box")
+    a_hold = max(abs(point["a"] / centre["a"] - 1) for point in window)
+    b_hold = max(abs(point["b"] / centre["b"] - 1) for point in window)
+    return centre, a_hold, b_hold
+
+
+def box_corners(a, b):
+    """(a, b) at the four corners of the box around the centre values."""
+    for name, value in (("a", a), ("b", b)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ModelError(f"the centre's {name} = {value!r} has no box")
+    return [(a * (1 + a_side), b * (1 + b_side)) for a_side in (-A_SIDE, A_SIDE) for b_side in (-B_SIDE, B_SIDE)]
+
+
+def latest(cycles):
+    """The latest lock cycle, or None when any run ended unlocked."""
+    cycles = list(cycles)
+    if not cycles:
+        raise ModelError("no lock cycle to compare")
+    return None if None in cycles else max(cycles)
+
+
+def box_lock(a, b, pole):
+    """The later lock cycle of a STEP_S step of either sign in L(z), or None if one ends unlocked."""
+    return latest(lock_cycle(np.asarray(model.linear_step(a, b, pole, sign * STEP_S, STEP_CYCLES)) * 1e9)
+                  for sign in (1, -1))
+
+
+def stepped_lock(parameters, band, divide, a, b):
+    """The later lock cycle of the cycle-by-cycle loop at the lock point with its gains moved to (a, b).
+
+    a follows y and b follows x, so both are scaled at the lock point of band and N.
+    """
+    vctrl = model.lock_point(parameters, band, divide)
+    a_lock, b_lock = model.loop_gains(parameters, band, divide, vctrl)
+    if a_lock <= 0 or b_lock <= 0:
+        raise ModelError(f"band {band} at N = {divide} has a = {a_lock:.4g}, b = {b_lock:.4g}, which no scaling moves")
+    moved = dataclasses.replace(parameters, y=parameters.y * a / a_lock, x=parameters.x * b / b_lock)
+    return latest(lock_cycle(np.asarray(model.step_response(moved, band, divide, vctrl, sign * STEP_S,
+                                                            STEP_CYCLES)) * 1e9)
+                  for sign in (1, -1))
+
+
+def gain_boxes(parameters, rows):
+    """The window, hold and box corners of every row's band and N, and the rows that have no box."""
+    pole = model.vbp_pole(parameters)
+    boxes, missing = [], []
+    for row in rows:
+        point = {"band": row["band"], "divide": row["divide"], "vctrl": row["vctrl"]}
+        try:
+            centre, a_hold, b_hold = hold(search_window(parameters, row["band"], row["divide"]))
+            corners = []
+            for a, b in box_corners(centre["a"], centre["b"]):
+                ratio, peaking = model.sampled_response(a, b, pole)
+                corners.append(dict(point, a=a, b=b, ratio=ratio, peaking=peaking, lock_cycle=box_lock(a, b, pole)))
+        except ModelError as error:
+            missing.append(dict(point, error=str(error)))
+            continue
+        boxes.append(dict(point, centre=centre, a_hold=a_hold, b_hold=b_hold, corners=corners))
+    return boxes, missing
+
+
+def box_figures(parameters, boxes, missing):
+    """Figure lines of the gain box, and the reasons why a row reads none."""
+    lines, problems = [], []
+    corners = [corner for box in boxes for corner in box["corners"]]
+    unlocked = [corner for corner in corners if corner["lock_cycle"] is None]
+    for band in range(model.BANDS):
+        own = [box for box in boxes if box["band"] == band]
+        centre = next((box["centre"] for box in own if box["divide"] == CENTRE_DIVIDE), None)
+        lines.append(f"a_centre_b{band} = {centre['a'] if centre else float('nan'):.4f}")
+        lines.append(f"b_centre_b{band} = {centre['b'] if centre else float('nan'):.5f}")
+        for name in ("a_hold", "b_hold"):
+            value = 100 * max(box[name] for box in own) if own else float("nan")
+            lines.append(f"{name}_b{band}_pct = {value:.2f}")
+    lines.append(f"box_missing = {len(missing)}")
+    lines.append(f"box_unlocked = {len(unlocked)}")
+    for point in missing:
+        problems.append(f"no gain box at band {point['band']}, N = {point['divide']}: {point['error']}")
+    for corner in unlocked:
+        problems.append(f"a {STEP_S * 1e9:.0f} ns step ends unlocked after {STEP_CYCLES} cycles at the box corner "
+                        f"{describe(corner)}")
+    if missing or not boxes:
+        return lines, problems + ["the box figures are not printed while a row has no box"]
+
+    worst = worst_of(corners)
+    for name in ("ref_over_bw_min", "ref_over_bw_max", "peaking_db"):
+        lines.append(f"# box_{name} at {describe(worst[name])}")
+    lines.append(f"box_ref_over_bw_min = {worst['ref_over_bw_min']['ratio']:.3f}")
+    lines.append(f"box_ref_over_bw_max = {worst['ref_over_bw_max']['ratio']:.3f}")
+    lines.append(f"box_peaking_db = {worst['peaking_db']['peaking']:.3f}")
+    lines.append(f"a_hold_pct = {100 * max(box['a_hold'] for box in boxes):.2f}")
+    lines.append(f"b_hold_pct = {100 * max(box['b_hold'] for box in boxes):.2f}")
+    if unlocked:
+        return lines, problems
+    slowest = max(corners, key=lambda corner: corner["lock_cycle"])
+    lines.append(f"# lock_cycle_latest at {describe(slowest)}, L(z), either sign")
+    lines.append(f"lock_cycle_latest = {slowest['lock_cycle']}")
+
+    # the cycle-by-cycle loop at the same corner, whose two signs differ
+    try:
+        stepped = stepped_lock(parameters, slowest["band"], slowest["divide"], slowest["a"], slowest["b"])
+    except ModelError as error:
+        problems.append(f"the cycle-by-cycle loop did not run at the latest corner: {error}")
+        return lines, problems
+    if stepped is None:
+        problems.append("the cycle-by-cycle loop ends unlocked at the latest corner")
+    else:
+        lines.append(f"lock_cycle_latest_stepped = {stepped}")
+    return lines, problems
+
+
 def describe(point):
     vctrl = "out of reach" if point["vctrl"] is None else f"VCTRL {point['vctrl']:.3f} V"
     gains = f", a = {point['a']:.4f}, b = {point['b']:.5f}" if "a" in point else ""
@@ -238,6 +393,8 @@ def run(setting):
     json_path.write_text(parameters.to_json())
     bands_window = windows(parameters, stops)
     worst = sweep(parameters, bands_window)
+    boxes, missing = gain_boxes(parameters, worst["rows"])
+    box_lines, box_problems = box_figures(parameters, boxes, missing)
     extra = scenarios(json_path, setting.folder)
 
     print(f"# model fitted at {setting.corner} on {spice.describe_cells(setting.netlist)}, {len(worst['points'])} operating points "
@@ -279,6 +436,12 @@ def run(setting):
         print(f"search_mismatches = {extra['search_mismatches']:.0f}")
     print(f"unstable_points = {len(worst['unstable'])}")
     print(f"grid_unstable_points = {len(worst['unstable_grid'])}")
+    print(f"# gain box: a ±{A_SIDE:.0%} and b ±{B_SIDE:.0%} around the middle of each row's window, "
+          f"which runs {SEARCH_RESIDUAL:.0%} below the target, {len(boxes)} boxes")
+    for line in box_lines:
+        print(line)
+    for problem in box_problems:
+        print(f"model bench: {problem}", file=sys.stderr)
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
     # the rows hold for the window only if the search never leaves the loop outside it,

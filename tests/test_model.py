@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from sbpll import model
+from sbpll import model, modelbench
 from sbpll.model import BandCurve, Controls, Loop, ModelError, Parameters
 
 GRID = (0.5, 0.6, 0.7, 0.8, 0.9)
@@ -196,6 +196,128 @@ def test_kick_that_stops_the_ring_is_not_linear():
     parameters = synthetic(kvbp=-8.14e8 * 12)
     errors = model.step_response(parameters, 4, 28, None, 3e-9, cycles=2)
     assert errors[1] > 0
+
+
+# -----------------------------------------------------------------------------
+# Linear step and the gain box
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("a, cycle", [(0.25, 10), (0.5, 5), (0.125, 20), (-0.25, None)])
+def test_lock_cycle_of_a_proportional_loop_by_hand(a, cycle):
+    # b = 0 leaves e(k) = -3 ns (1 - a)^k, inside 0.25 ns from cycle 1 + ln 12 / ln(1 / (1 - a))
+    errors = model.linear_step(a, 0.0, 0.0, 3e-9, 40)
+    assert errors[:3] == pytest.approx([-3e-9, -3e-9 * (1 - a), -3e-9 * (1 - a) ** 2], rel=1e-12)
+    if cycle is not None:
+        assert cycle == 1 + math.ceil(math.log(12) / math.log(1 / (1 - a)))
+    assert modelbench.box_lock(a, 0.0, 0.0) == cycle
+
+
+def test_linear_step_through_the_vbp_pole_by_hand():
+    # b = 0 and p = 0.5 give E(z) = -s z (z - p) / (z^2 - 1.25 z + 0.5) at a = 0.5
+    errors = model.linear_step(0.5, 0.0, 0.5, 1.0, 4)
+    assert errors == pytest.approx([-1.0, -0.75, -0.4375, -0.171875], rel=1e-12)
+    assert model.linear_step(0.5, 0.0, 0.5, -1.0, 4) == pytest.approx([1.0, 0.75, 0.4375, 0.171875], rel=1e-12)
+
+
+def test_linear_step_matches_the_cycle_by_cycle_loop_with_fb_early():
+    parameters = synthetic()
+    a, b = model.loop_gains(parameters, 4, 28)
+    stepped = model.step_response(parameters, 4, 28, None, 3e-9, cycles=12)
+    assert model.linear_step(a, b, 0.0, 3e-9, 12) == pytest.approx(stepped, abs=0.005 * 3e-9)
+
+
+@pytest.mark.parametrize("cycles", [0, 2.5, True])
+def test_linear_step_needs_whole_cycles(cycles):
+    with pytest.raises(ModelError, match="one cycle or more"):
+        model.linear_step(0.25, 0.01, 0.0, 3e-9, cycles)
+
+
+def test_stepped_lock_lies_between_the_two_signs_by_hand():
+    # fb early contracts by 1 - a and locks at cycle 10 (a = 0.25, b near 0); fb late
+    # contracts by no less than 1 / (1 + a) from 2.5 ns, which gives cycle 12 at the latest
+    parameters = synthetic()
+    assert 10 <= modelbench.stepped_lock(parameters, 4, 28, 0.25, 1e-7) <= 12
+    assert 5 <= modelbench.stepped_lock(parameters, 4, 28, 0.5, 1e-7) <= 7
+
+
+def test_window_runs_nine_percent_below_the_target():
+    parameters = synthetic()
+    window = modelbench.search_window(parameters, 4, 28)
+    assert [point["vctrl"] for point in window] == pytest.approx([0.76 + 0.09 * F_LOCK * k / 4 / 2.5e9
+                                                                  for k in range(5)], abs=1e-6)
+    # straight lines and flat columns hold a and b exactly
+    centre, a_hold, b_hold = modelbench.hold(window)
+    assert centre["a"] == pytest.approx(model.loop_gains(parameters, 4, 28)[0], rel=1e-9)
+    assert a_hold == pytest.approx(0.0, abs=1e-9) and b_hold == pytest.approx(0.0, abs=1e-9)
+
+
+def test_window_fails_where_the_band_runs_out():
+    # band 5 reaches down to 420 MHz, so N = 17 (425 MHz) has no point 9% below
+    with pytest.raises(ModelError, match="does not reach"):
+        modelbench.search_window(synthetic(), 5, 17)
+    with pytest.raises(ModelError, match="odd number"):
+        modelbench.search_window(synthetic(), 4, 28, points=4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_takes_the_larger_side_in_either_order(order):
+    window = [{"a": 0.25, "b": 0.016}, {"a": 0.27, "b": 0.014}, {"a": 0.30, "b": 0.0126}][::order]
+    centre, a_hold, b_hold = modelbench.hold(window)
+    assert centre == {"a": 0.27, "b": 0.014}
+    assert a_hold == pytest.approx(0.03 / 0.27, rel=1e-12)
+    assert b_hold == pytest.approx(0.002 / 0.014, rel=1e-12)
+
+
+def test_latest_lock_in_either_order_and_unlocked():
+    assert modelbench.latest([12, 20]) == modelbench.latest([20, 12]) == 20
+    assert modelbench.latest([None, 3]) is None
+    with pytest.raises(ModelError, match="no lock cycle"):
+        modelbench.latest([])
+
+
+def test_box_corners():
+    corners = modelbench.box_corners(0.275, 0.014)
+    assert np.array(corners) == pytest.approx(np.array([(0.2475, 0.0112), (0.2475, 0.0168), (0.3025, 0.0112),
+                                                        (0.3025, 0.0168)]), rel=1e-12)
+
+
+@pytest.mark.parametrize("a, b", [(float("nan"), 0.014), (0.275, 0.0), (-0.2, 0.014), ("0.275", 0.014),
+                                  (0.275, None)])
+def test_box_needs_positive_finite_centre(a, b):
+    with pytest.raises(ModelError, match="has no box"):
+        modelbench.box_corners(a, b)
+
+
+def box_lines(parameters, rows):
+    lines, problems = modelbench.box_figures(parameters, *modelbench.gain_boxes(parameters, rows))
+    figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    return figures, problems
+
+
+def test_box_figures_pick_the_worst_corner():
+    parameters = synthetic()
+    rows = [{"band": 4, "divide": divide, "vctrl": model.lock_point(parameters, 4, divide)} for divide in (24, 28)]
+    figures, problems = box_lines(parameters, rows)
+    assert problems == []
+    a, b = model.loop_gains(parameters, 4, 28, 0.76 + 0.045 * F_LOCK / 2.5e9)
+    assert float(figures["a_centre_b4"]) == pytest.approx(a, abs=1e-4)
+    assert float(figures["b_centre_b4"]) == pytest.approx(b, abs=1e-5)
+    assert figures["a_centre_b3"] == "nan"
+    # the lowest a with the highest b peaks most
+    assert float(figures["box_peaking_db"]) == pytest.approx(model.sampled_response(0.9 * a, 1.2 * b)[1], abs=1e-3)
+    assert float(figures["a_hold_pct"]) == pytest.approx(0.0, abs=0.01)
+    cycles = [modelbench.box_lock(a * (1 + da), b * (1 + db), 0.0) for da in (-0.1, 0.1) for db in (-0.2, 0.2)]
+    assert int(figures["lock_cycle_latest"]) >= max(cycles)
+    assert "lock_cycle_latest_stepped" in figures
+
+
+def test_box_figures_are_withheld_while_a_row_has_no_box():
+    parameters = synthetic()
+    rows = [{"band": 4, "divide": 28, "vctrl": 0.76}, {"band": 5, "divide": 17, "vctrl": 0.9}]
+    figures, problems = box_lines(parameters, rows)
+    assert figures["box_missing"] == "1"
+    assert "box_peaking_db" not in figures and "lock_cycle_latest" not in figures
+    assert any("band 5, N = 17" in problem for problem in problems)
 
 
 # -----------------------------------------------------------------------------
