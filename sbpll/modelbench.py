@@ -213,20 +213,25 @@ STEP_CYCLES     = 40
 
 
 def search_window(parameters, band, divide, points=WINDOW_POINTS):
-    """a and b at the lock points from N f_ref down to SEARCH_RESIDUAL below it, the target first."""
+    """a and b at the lock points from N f_ref down to SEARCH_RESIDUAL below it, the target first.
+
+    The search leaves the ring no slower than its band runs at the preset, which lies on the
+    fitted curve, so the window stops where the curve ends. Returns (points, clipped).
+    """
     if points < 3 or points % 2 == 0:
         raise ModelError(f"the window needs an odd number of points, three or more, not {points}")
     tuning = model.curve(parameters, band)
     target = divide * parameters.f_ref_hz
+    slowest = min(tuning.frequency(tuning.v[0]), tuning.frequency(tuning.v[-1]))
+    if tuning.lock_point(target) is None:
+        raise ModelError(f"band {band} does not reach {target / 1e6:.1f} MHz (N = {divide})")
+    lowest = max(target * (1 - SEARCH_RESIDUAL), slowest)
     window = []
     for index in range(points):
-        frequency = target * (1 - SEARCH_RESIDUAL * index / (points - 1))
-        vctrl = tuning.lock_point(frequency)
-        if vctrl is None:
-            raise ModelError(f"band {band} does not reach {frequency / 1e6:.1f} MHz in the window of N = {divide}")
+        vctrl = tuning.lock_point(target + (lowest - target) * index / (points - 1))
         a, b = model.loop_gains(parameters, band, divide, vctrl)
         window.append({"vctrl": vctrl, "a": a, "b": b})
-    return window
+    return window, lowest > target * (1 - SEARCH_RESIDUAL)
 
 
 def hold(window):
@@ -286,7 +291,8 @@ def gain_boxes(parameters, rows):
     for row in rows:
         point = {"band": row["band"], "divide": row["divide"], "vctrl": row["vctrl"]}
         try:
-            centre, a_hold, b_hold = hold(search_window(parameters, row["band"], row["divide"]))
+            window, clipped = search_window(parameters, row["band"], row["divide"])
+            centre, a_hold, b_hold = hold(window)
             corners = []
             for a, b in box_corners(centre["a"], centre["b"]):
                 ratio, peaking = model.sampled_response(a, b, pole)
@@ -294,7 +300,7 @@ def gain_boxes(parameters, rows):
         except ModelError as error:
             missing.append(dict(point, error=str(error)))
             continue
-        boxes.append(dict(point, centre=centre, a_hold=a_hold, b_hold=b_hold, corners=corners))
+        boxes.append(dict(point, centre=centre, a_hold=a_hold, b_hold=b_hold, corners=corners, clipped=clipped))
     return boxes, missing
 
 
@@ -312,6 +318,7 @@ def box_figures(parameters, boxes, missing):
             value = 100 * max(box[name] for box in own) if own else float("nan")
             lines.append(f"{name}_b{band}_pct = {value:.2f}")
     lines.append(f"box_missing = {len(missing)}")
+    lines.append(f"box_clipped = {sum(box['clipped'] for box in boxes)}")
     lines.append(f"box_unlocked = {len(unlocked)}")
     for point in missing:
         problems.append(f"no gain box at band {point['band']}, N = {point['divide']}: {point['error']}")

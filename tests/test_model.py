@@ -242,7 +242,8 @@ def test_stepped_lock_lies_between_the_two_signs_by_hand():
 
 def test_window_runs_nine_percent_below_the_target():
     parameters = synthetic()
-    window = modelbench.search_window(parameters, 4, 28)
+    window, clipped = modelbench.search_window(parameters, 4, 28)
+    assert not clipped
     assert [point["vctrl"] for point in window] == pytest.approx([0.76 + 0.09 * F_LOCK * k / 4 / 2.5e9
                                                                   for k in range(5)], abs=1e-6)
     # straight lines and flat columns hold a and b exactly
@@ -251,10 +252,14 @@ def test_window_runs_nine_percent_below_the_target():
     assert a_hold == pytest.approx(0.0, abs=1e-9) and b_hold == pytest.approx(0.0, abs=1e-9)
 
 
-def test_window_fails_where_the_band_runs_out():
-    # band 5 reaches down to 420 MHz, so N = 17 (425 MHz) has no point 9% below
+def test_window_stops_where_the_band_runs_out():
+    # band 5 runs down to 420 MHz at 0.9 V, so N = 17 (425 MHz) keeps only 5 MHz below it
+    window, clipped = modelbench.search_window(synthetic(), 5, 17)
+    assert clipped
+    assert [point["vctrl"] for point in window] == pytest.approx([0.9 - 5e6 / 2.5e9 * (1 - k / 4)
+                                                                  for k in range(5)], abs=1e-6)
     with pytest.raises(ModelError, match="does not reach"):
-        modelbench.search_window(synthetic(), 5, 17)
+        modelbench.search_window(synthetic(), 7, 16)
     with pytest.raises(ModelError, match="odd number"):
         modelbench.search_window(synthetic(), 4, 28, points=4)
 
@@ -313,11 +318,11 @@ def test_box_figures_pick_the_worst_corner():
 
 def test_box_figures_are_withheld_while_a_row_has_no_box():
     parameters = synthetic()
-    rows = [{"band": 4, "divide": 28, "vctrl": 0.76}, {"band": 5, "divide": 17, "vctrl": 0.9}]
+    rows = [{"band": 4, "divide": 28, "vctrl": 0.76}, {"band": 7, "divide": 16, "vctrl": None}]
     figures, problems = box_lines(parameters, rows)
     assert figures["box_missing"] == "1"
     assert "box_peaking_db" not in figures and "lock_cycle_latest" not in figures
-    assert any("band 5, N = 17" in problem for problem in problems)
+    assert any("band 7, N = 16" in problem for problem in problems)
 
 
 # -----------------------------------------------------------------------------
