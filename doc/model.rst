@@ -129,6 +129,71 @@ The figures below come from ``signoff sim signoff/sbpll.toml model --corner X`` 
 
 At ff the loop is unstable at 87 of the 95 operating points, because the ring's gain from VBP alone changes sign above VCTRL = 0.8 V, so the bench fails there and its figures hold for the stable points only. The CPU times were taken while other work kept the machine loaded about twice over. The cold-start and relock figures come from the controller's bench, which runs against this model and is not part of the model bench yet.
 
+3.1 Gain box
+------------
+
+Every band and N that the rows read also gets a gain box. Its window runs in five points from the lock point for N f_ref down to 9% below it, and ends early where the band's fitted curve ends, because the preset lies on that curve. The middle of the window gives the centre a and b, and the hold is the largest share by which a and b leave the centre over the window. The box holds a within ±10% and b within ±20% of the centre, and its four corners are judged in L(z) with the VBP pole for bandwidth, peaking and the lock after a 3 ns step, with lock defined as in the loop bench over 40 cycles. Steps of either sign give mirrored errors in L(z), so the cycle-by-cycle loop is run at the latest corner only, with y and x scaled to that corner's a and b at the lock point. Running it at every corner would take about 83 CPU seconds at tt (712 runs of 0.12 s), against 1.2 s for the whole box. The figures are given in the following table (``signoff sim signoff/sbpll.toml model --corner X``, extracted ring and the schematic of the rest, tt and ss on commit 270fff5, ff on f6f8ac6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 16 15 15
+
+   * - Figure
+     - Budget
+     - tt
+     - ss
+     - ff
+   * - Latest lock cycle over the corners, L(z) (lock_cycle_latest)
+     - ≤ 25
+     - 32
+     - 36
+     - none, 21 corners unlocked after 40 cycles
+   * - The same corner in the cycle-by-cycle loop, later sign (lock_cycle_latest_stepped)
+     -
+     - 32
+     - 36
+     -
+   * - Greatest peaking at the corners (box_peaking_db)
+     - ≤ 1.6 dB
+     - 2.80 dB
+     - 2.65 dB
+     - 3.88 dB
+   * - f_ref / bandwidth at the corners (box_ref_over_bw_min, box_ref_over_bw_max)
+     - 14 to 25
+     - 12.65 to 21.77
+     - 13.30 to 24.78
+     - 13.89 to 36.15
+   * - Hold of a (a_hold_pct)
+     - ≤ 10%
+     - 10.08%
+     - 7.55%
+     - 42.11%
+   * - Hold of b (b_hold_pct)
+     - ≤ 20%
+     - 13.36%
+     - 9.44%
+     - 24.71%
+   * - Centre a at N = 28 (a_centre_bK)
+     - 0.27 to 0.28
+     - 0.234 to 0.241 (bands 3 to 7)
+     - 0.182 to 0.216 (bands 4 to 7)
+     - 0.182 to 0.254 (bands 1 to 7)
+   * - Centre b at N = 28 (b_centre_bK)
+     - ≤ 0.014
+     - 0.0197 to 0.0275
+     - 0.0148 to 0.0186
+     - 0.0188 to 0.0253
+   * - Boxes, windows ended early (box_clipped)
+     -
+     - 89, 0
+     - 78, 0
+     - 94, 5
+   * - CPU time of the bench, on one core
+     -
+     - 280 s (266 s on b1b65f0)
+     - 282 s
+     - 321 s
+
 4. Step response
 ================
 
