@@ -132,7 +132,7 @@ At ff the loop is unstable at 87 of the 95 operating points, because the ring's 
 3.1 Gain box
 ------------
 
-Every band and N that the rows read also gets a gain box. Its window runs in five points from the lock point for N f_ref down to 9% below it, and ends early where the band's fitted curve ends, because the preset lies on that curve. The middle of the window gives the centre a and b, and the hold is the largest share by which a and b leave the centre over the window. The box holds a within ±10% and b within ±20% of the centre, and its four corners are judged in L(z) with the VBP pole for bandwidth, peaking and the lock after a 3 ns step, with lock defined as in the loop bench over 40 cycles. Steps of either sign give mirrored errors in L(z), so the cycle-by-cycle loop is run at the latest corner only, with y and x scaled to that corner's a and b at the lock point. Running it at every corner would take about 83 CPU seconds at tt (712 runs of 0.12 s), against 1.2 s for the whole box. The figures are given in the following table (``signoff sim signoff/sbpll.toml model --corner X``, extracted ring and the schematic of the rest, tt and ss on commit 270fff5, ff on f6f8ac6).
+Every band and N that the rows read also gets a gain box. Its window runs in five points from the lock point for N f_ref down to 9% below it, and ends early where the band's fitted curve ends, because the search leaves the ring no slower than its band runs at the preset, which lies on that curve. The middle of the window gives the centre a and b, and the hold is the largest share by which a and b leave the centre over the window. The box holds a within ±10% and b within ±20% of the centre, and its four corners are judged in L(z) with the VBP pole for bandwidth, peaking and the lock after a 3 ns step, with lock defined as in the loop bench over 40 cycles. Steps of either sign give mirrored errors in L(z), so the cycle-by-cycle loop is run at the latest corner only, with y and x scaled to that corner's a and b at the lock point. Running it at every corner would take about 83 CPU seconds at tt (712 runs of 0.12 s), against 1.2 s for the whole box. The figures are given in the following table (``signoff sim signoff/sbpll.toml model --corner X``, extracted ring and the schematic of the rest, tt and ss on commit 270fff5, ff on f6f8ac6, with tt repeated on fde984b to the same figures). Two runs of the same corner differ by up to 5% in CPU time on the shared machine, which covers the difference from the bench before the box.
 
 .. list-table::
    :header-rows: 1
@@ -190,9 +190,9 @@ Every band and N that the rows read also gets a gain box. Its window runs in fiv
      - 94, 5
    * - CPU time of the bench, on one core
      -
-     - 280 s (266 s on b1b65f0)
+     - 280 and 277 s (266 and 280 s on b1b65f0)
      - 282 s
-     - 321 s
+     - 311 and 321 s
 
 4. Step response
 ================
