@@ -9,6 +9,30 @@
 # the band cell share, so the band cell's columns run straight up into stage 1.
 
 # -----------------------------------------------------------------------------
+# Sizes (um)
+# -----------------------------------------------------------------------------
+
+# Input pair: one unit, and its units per device on each tail node
+set pair_unit  {w 5  nf 2  l 0.5}
+set pair_units {t 4}
+
+# Tail, from the row's ends inward
+#               gate  drain  w    nf  l    units
+set tail_units {
+                {vbn2  t     7.2  2   0.5  2}
+                {vbn1  t     7.2  1   0.5  2}
+                {vbnr  t     6    2   0.5  2}
+                {vbn0  t     7.2  1   0.5  1}
+}
+
+# Bias copy of the band cell, after the finger switches of its row
+#            type  source  gate  drain  w    nf  l     units
+set replica {
+             {pfet  vdd     vbp   vbnr   2.4  1   0.15  4}
+             {nfet  vss     vbnr  vbnr   4.8  4   0.5   1}
+}
+
+# -----------------------------------------------------------------------------
 # Drawing primitives (um)
 # -----------------------------------------------------------------------------
 
@@ -40,6 +64,10 @@ set devices [dict create]
 proc kit_device {type w l nf} {
     global devices current_cell
     set key "$type $w $l $nf"
+    if {$nf > 1 && $l < 0.3} {
+        # the generator staggers the gate contacts below 0.3 um, into the strips
+        error "$type $w/$l with $nf fingers: draw units of one finger below L = 0.3 um"
+    }
     if {![dict exists $devices $key]} {
         load devlib
         box 0 0 0 0
@@ -157,6 +185,10 @@ proc draw_row {name type y0 xc units sd_nets gate_nets} {
     set rx1 [expr {$xmax + 1.2 + 0.17}]
     set ry0 [expr {$y0 - 0.6 - 0.17}]
     set ry1 [expr {$padtop + 0.5 + 0.17}]
+    global width
+    if {$rx0 < 0.3 || $rx1 > $width - 0.3} {
+        error [format "row %s is %.2f um wide, too wide for the cell" $name [expr {$rx1 - $rx0}]]
+    }
     tap_ring $type $rx0 $ry0 $rx1 $ry1
     foreach tx [list [expr {$rx0 + 0.7}] [expr {$rx1 - 0.7}]] {
         draw mcon [expr {$tx - 0.085}] [expr {$ry0}] [expr {$tx + 0.085}] [expr {$ry0 + 0.17}]
@@ -230,6 +262,11 @@ proc cell_end {width full_nets} {
         lassign $lane net y x1 x2
         dict lappend net_ys $net $y
     }
+    dict for {net ys} $net_ys {
+        if {[llength $ys] > 1 && ![dict exists $colx $net]} {
+            dict set colx $net [spare_column $net]
+        }
+    }
 
     # tracks
     dict for {chan nets} $chan_nets {
@@ -295,26 +332,72 @@ proc with_mirror {units} {
     return [concat $units $mirror]
 }
 
+# Tail units of each device split between the two halves of the row, an odd
+# one at the centre
+proc tail_row {} {
+    global tail_units
+    set left {}; set centre {}
+    foreach device $tail_units {
+        lassign $device gate drain w nf l count
+        set unit [list vss $gate $drain $w $nf $l]
+        for {set i 0} {$i < $count / 2} {incr i} { lappend left $unit }
+        if {$count % 2} { lappend centre $unit }
+    }
+    return [concat $left $centre [lreverse $left]]
+}
+
+# Pair units in ABBA and BAAB quads, so the two devices on each tail node share
+# one centroid. The right half mirrors the left with the sides swapped, and a
+# quad or unit pair left over goes to the centre. An odd count leaves the
+# centroids one unit apart.
+proc pair_row {} {
+    global pair_unit pair_units
+    set size [list [dict get $pair_unit w] [dict get $pair_unit nf] [dict get $pair_unit l]]
+    set left {}; set centre {}
+    foreach {tail count} $pair_units {
+        set A [list $tail a on {*}$size]; set B [list $tail b op {*}$size]
+        set quads [expr {$count / 2}]
+        for {set i 0} {$i < $quads / 2} {incr i} {
+            lappend left {*}[expr {$i % 2 ? [list $B $A $A $B] : [list $A $B $B $A]}]
+        }
+        if {$quads % 2} { lappend centre $A $B $B $A }
+        if {$count % 2} { lappend centre $A $B }
+    }
+    set right {}
+    foreach unit [lreverse $left] { lappend right [swap_sides $unit] }
+    return [concat $left $centre $right]
+}
+
+proc swap_sides {unit} {
+    lassign $unit left gate right w nf
+    if {$nf % 2} { set unit [lreplace $unit 0 2 $right $gate $left] }
+    set map {op on on op a b b a}
+    return [lmap net $unit { expr {[dict exists $map $net] ? [dict get $map $net] : $net} }]
+}
+
 proc stage {width} {
-    global colx lanes
+    global colx lanes pair_units tail_units
     cell_begin stage
     set xc [expr {$width / 2.0}]
     set y 0
 
-    # tail: vss sources outside, t drains
-    set sd {t vss}; set g {vbnr vbn0 vbn1 vbn2}
+    # tail nodes of the pair, then any other tail drain
+    set tails [dict keys $pair_units]
+    foreach device $tail_units {
+        set drain [lindex $device 1]
+        if {$drain ni $tails} { lappend tails $drain }
+    }
+
+    # tail: vss sources outside
+    set sd [list {*}$tails vss]; set g {vbnr vbn0 vbn1 vbn2}
     set y [expr {$y + [channel_height [llength $sd]] + 0.77}]
-    set r [draw_row tail nfet $y $xc [list \
-        {vss vbn2 t 7.2 2 0.5} {vss vbn1 t 7.2 1 0.5} {vss vbnr t 6 2 0.5} \
-        {vss vbn0 t 7.2 1 0.5} \
-        {vss vbnr t 6 2 0.5} {vss vbn1 t 7.2 1 0.5} {vss vbn2 t 7.2 2 0.5}] $sd $g]
+    set r [draw_row tail nfet $y $xc [tail_row] $sd $g]
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
-    # input pair ABBA BAAB: one centroid, and the n side the mirror of the p side
-    set sd {op x1 on x2 t vss}; set g {a x1 b x2 fbp x3 xa x4 xb x5 fbn}
+    # input pair
+    set sd [list op x1 on x2 {*}$tails vss]; set g {a x1 b x2 fbp x3 xa x4 xb x5 fbn}
     set y [expr {$y + [channel_height [llength $sd]] + 0.77}]
-    set A {t a on 5 2 0.5}; set B {t b op 5 2 0.5}
-    set r [draw_row pair nfet $y $xc [list $A $B $B $A $B $A $A $B] $sd $g]
+    set r [draw_row pair nfet $y $xc [pair_row] $sd $g]
     global lane_a lane_b track_fbp track_fbn
     set ya [channel_y pair.g xa]; set yb [channel_y pair.g xb]
     set lane_a $ya; set lane_b $yb
@@ -364,31 +447,56 @@ proc stage {width} {
 # Band cell: inverters, finger switches and the vbnr replica
 # -----------------------------------------------------------------------------
 
+# Nets of units not yet on a row's channels, in order
+proc add_nets {sd_name g_name units} {
+    upvar $sd_name sd $g_name g
+    foreach unit $units {
+        lassign $unit left gate right w nf
+        foreach net [list $left $right] {
+            if {$net ni $sd} { lappend sd $net }
+        }
+        set tied [expr {$gate eq $right || ($gate eq $left && $nf == 1)}]
+        if {!$tied && $gate ni $g} { lappend g $gate }
+    }
+}
+
 proc bandcell {width} {
+    global replica
     cell_begin band
     set xc [expr {$width / 2.0}]
     set nets {vss vdd vbnr vbp bandb0 bandb1 bandb2 vbn0 vbn1 vbn2 vbp0 vbp1 vbp2}
     set y 0
 
-    set sd [lsearch -all -inline -not -exact $nets vdd]; set g {band0 band1 band2 bandb0 bandb1 bandb2}
-    set y [expr {$y + [channel_height [llength $sd]] + 0.77}]
+    # bias copy, split by type
+    set copy [dict create nfet {} pfet {}]
+    foreach device $replica {
+        lassign $device type source gate drain w nf l count
+        for {set i 0} {$i < $count} {incr i} {
+            dict lappend copy $type [list $source $gate $drain $w $nf $l]
+        }
+    }
+
     set units {}
     foreach k {0 1 2} {
         lappend units [list bandb$k band$k vss 0.42 1 0.15] [list vbnr band$k vbn$k 1.68 1 0.15] \
             [list vbn$k bandb$k vss 0.42 1 0.15] [list vbp band$k vbp$k 1.68 1 0.15]
     }
-    lappend units {vss vbnr vbnr 4.8 4 0.5}
+    lappend units {*}[dict get $copy nfet]
+    set sd [lsearch -all -inline -not -exact $nets vdd]; set g {band0 band1 band2 bandb0 bandb1 bandb2}
+    add_nets sd g $units
+    set y [expr {$y + [channel_height [llength $sd]] + 0.77}]
     set r [draw_row bandn nfet $y $xc $units $sd $g]
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
-    set sd [lsearch -all -inline -not -exact $nets vss]; set g {band0 band1 band2 bandb0 bandb1 bandb2 vbp}
-    set y [expr {$y + [channel_height [llength $sd]] + 1.0}]
     set units {}
     foreach k {0 1 2} {
         lappend units [list bandb$k band$k vdd 0.84 1 0.15] [list vbnr bandb$k vbn$k 1.68 1 0.15] \
             [list vbp bandb$k vbp$k 1.68 1 0.15] [list vbp$k band$k vdd 0.42 1 0.15]
     }
-    foreach i {1 2 3 4} { lappend units {vdd vbp vbnr 2.4 1 0.15} }
+    lappend units {*}[dict get $copy pfet]
+    set sd [lsearch -all -inline -not -exact $nets vss]; set g {band0 band1 band2 bandb0 bandb1 bandb2}
+    add_nets sd g $units
+    set y [expr {$y + [channel_height [llength $sd]] + 1.0}]
     set r [draw_row bandp pfet $y $xc $units $sd $g]
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
@@ -418,6 +526,20 @@ foreach net {gp2 gp1 gp0 op t on gn0 gn1 gn2} {
     set x [expr {$x + 0.8}]
 }
 
+# Spare places between the groups, for nets that only one cell uses
+set spare_x {}
+for {set x [expr {[dict get $colx band2] + 0.8}]} {$x < [dict get $colx gp2] - 0.7} {set x [expr {$x + 0.8}]} { lappend spare_x $x }
+for {set x [expr {[dict get $colx gn2] + 0.8}]} {$x < [dict get $colx vbp2] - 0.7} {set x [expr {$x + 0.8}]} {
+    lappend spare_x $x
+}
+
+proc spare_column {net} {
+    global spare_x
+    if {![llength $spare_x]} { error "no column place left for $net" }
+    set spare_x [lassign $spare_x x]
+    return $x
+}
+
 # -----------------------------------------------------------------------------
 # Top: four stages in a line, band cell below stage 1
 # -----------------------------------------------------------------------------
@@ -436,6 +558,7 @@ for {set k 0} {$k < 4} {incr k} {
 
 # band nets up into stage 1
 dict for {net ys} $band_ys {
+    if {![dict exists $stage_ys $net]} continue
     set x [dict get $colx $net]
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + $band_y}]
     set y2 [tcl::mathfunc::min {*}[dict get $stage_ys $net]]
