@@ -296,6 +296,7 @@ Copy                             DRC     LVS                  Area
 present ring                     pass    pass, 186 devices    12811 um\ :sup:`2`
 regulated bias copy              pass    pass, 190 devices    13252 um\ :sup:`2`
 pair fingers on own tails        pass    pass, 210 devices    12846 um\ :sup:`2`
+both copies together             pass    pass, 214 devices    13288 um\ :sup:`2`
 two-finger units at L = 0.3 um   pass    not run
 two-finger units at L = 0.15 um  fail    not run
 ===============================  ======  ===================  =========================
