@@ -5,6 +5,12 @@ ring: the tail copy held at the load's VSD
 1. Design
 =========
 
+The held copy below was designed on the schematic ring and then carried
+into the trial of the note "ring: the first reworked and redrawn ring",
+which is not in the product. The product ring keeps the open copy, so
+the supply step row stays on the pending list. Every figure in this note
+comes from the schematic ring without wire loads unless it says otherwise.
+
 The tails take their gate from vbnr, which is set by a copy of two load
 units on VBP (MRP) feeding two tail units (MRN). In the first ring MRN was
 a diode, so MRP's drain sat at vbnr (0.85 V at the tt lock point of band 0)
@@ -12,7 +18,7 @@ while the loads' drains swing down to VBP (0.73 V there). The copy then saw
 a different VSD from the loads, and a supply step moved its current by a
 different fraction than the loads' current.
 
-MRP's drain (rc) is now held at VBP by a small amplifier that drives vbnr.
+In the held copy MRP's drain (rc) is held at VBP by a small amplifier that drives vbnr.
 The amplifier has no tail. Its two PMOS devices sit with their sources at
 vdd, so their VSG is the load's and their length can stay at 0.15 um, where
 the PMOS threshold is lowest. MRA senses rc and feeds the mirror diode MRD,
@@ -113,8 +119,9 @@ ff_high_rc  3.33%       1.72%       not run       not run       none    none
 ==========  ==========  ==========  ============  ============  ======  ======
 
 The band of the worst kick margin is given in parentheses, and none marks
-a figure that was not run. The supply step now meets its limit of 2% at
-every corner run, and the kick margin misses its 0.1 V in band 0 at tt and
+a figure that was not run. On the schematic the supply step met its limit
+of 2% at every corner run, but on the extracted trial ring, with the
+resized stage, it read 0.76 to 2.19% with ff the worst, and the kick margin misses its 0.1 V in band 0 at tt and
 ff. r is 1 within 0.4%
 before and after, because the tails follow VBP in both copies. The stop
 search steps by 15.6 mV, so each margin reads low by at most that much.
