@@ -54,7 +54,7 @@ The rows of the specification are given in the following table.
 
 The whole transistor lock run takes about 2400 CPU seconds at tt on the extracted ring, over the 30 minutes after which the specification asks for two runs, so the loop bench takes the two-run arrangement at every corner. The settling runs replace the ring, d2s, outbuf and divider by an oscillator and divider fitted at that corner, whose frequency is a table in VBP measured on the ring (pfd, lockdet, pumps, lpf, biasgen and vbuf as transistors). The first 12 cycles after the step also run on transistors alone, and both the model and the settling runs are compared with them. Three check runs on transistors then start from a trimmed preset, show N clock edges in every fb period and a correction of at least half of what the model's a predicts, and give the power from the run held in lock. The settling runs agree with the whole runs within 4.5, 4.1 and 4.7% of the step, and the held run's VBP ripple is 20.11, 19.42 and 17.70 mV (tt, ss, ff) on the rebuilt biasgen and d2s (sign-off run of .ci/run on commit e0cd5d7), so the project's 20 mV row misses at tt by 0.11 mV and is pending (it was 18.7, 17.6 and 16.1 mV before). The whole 40-cycle transistor run is `make loop-full`, outside CI. Its last run at tt, on the extracted ring, locked at cycle 22 from both signs with 16.64 mW (loop whole-run note).
 
-The ring's schematic carries the drawn ring's wiring as wire loads, which `make wireloads` generates from the extracted drawing (`sbpll/wireloads.py`), and LVS reads `build/netlist/ring_lvs.spice`, the same netlist without them. A first rework of the ring (its tail copy held at VBP, a fingered 0.3 um pair, the ring redrawn) was signed off as a trial on commit 6a043e3 and missed the duty, d2s_top, bandwidth_high and kick margin rows that the present ring meets, so it is not in the product (`doc/notes/ring-rework-trial.rst`). The drawn ring runs at 0.77 to 0.79 of its bare schematic, so 700 MHz lies low in band 7's window, where the ring's gain from VCTRL is steep, and the peaking exceeds 2 dB at every corner. y is held by the pump rows and more C1 delays the lock past cycle 30, as `doc/notes/loop-extracted-ring.rst` records, so the ring must regain its speed. The bandwidth misses at ff in band 7 near the top of its window, where the ring's gain from VBP falls. The jitter estimate misses (23.5 ps at ss against 15, jitter bench at ss on commit 51cbd07 with the extracted ring and the schematic biasgen and d2s) because the noise of biasgen's amplifier mirror and replica tail reaches VBP. The rebuilt amplifier works over the whole VCTRL window at every corner and crossing, but VBP still carries 56 nV/rtHz at 1 MHz in the same run, against the project's 20 (`doc/notes/jitter-estimate.rst`, `doc/notes/biasgen-amplifier.rst`). d2s, now biased from VBN, toggles up to the extracted ring's own stop (d2s_range at tt, ss and the four crossings, commits bd5c778 and 7d762ad), so the d2s_top rows wait on the ring's rework (`doc/notes/d2s-vbn-bias.rst`). At 700 MHz the duty monitor's trips move outside their limits in six of nine runs (up to 56.14% and 46.10%), because its averager's error grows with frequency (`doc/notes/dutymon-trips.rst`). Under 50 mV of 1 MHz supply ripple the loop loses lock at tt, because the ring's speed still follows the supply (`doc/notes/ripple.rst`). The pending list (`signoff/pending`) gives every row that is missed, with its reason, and the crossings of the corners are recorded in `doc/notes/crossings.rst`.
+The ring's schematic carries the drawn ring's wiring as wire loads, which `make wireloads` generates from the extracted drawing (`sbpll/wireloads.py`), and LVS reads `build/netlist/ring_lvs.spice`, the same netlist without them. A first rework of the ring (its tail copy held at VBP, a fingered 0.3 um pair, the ring redrawn) was signed off as a trial on commit 6a043e3 and missed the duty, d2s_top, bandwidth_high and kick margin rows that the present ring meets, so it is not in the product (note on the first reworked ring). The drawn ring runs at 0.77 to 0.79 of its bare schematic, so 700 MHz lies low in band 7's window, where the ring's gain from VCTRL is steep, and the peaking exceeds 2 dB at every corner. y is held by the pump rows and more C1 delays the lock past cycle 30, as `doc/notes/loop-extracted-ring.rst` records, so the ring must regain its speed. The bandwidth misses at ff in band 7 near the top of its window, where the ring's gain from VBP falls. The jitter estimate misses (23.5 ps at ss against 15, jitter bench at ss on commit 51cbd07 with the extracted ring and the schematic biasgen and d2s) because the noise of biasgen's amplifier mirror and replica tail reaches VBP. The rebuilt amplifier works over the whole VCTRL window at every corner and crossing, but VBP still carries 56 nV/rtHz at 1 MHz in the same run, against the project's 20 (`doc/notes/jitter-estimate.rst`, `doc/notes/biasgen-amplifier.rst`). d2s, now biased from VBN, toggles up to the extracted ring's own stop (d2s_range at tt, ss and the four crossings, commits bd5c778 and 7d762ad), so the d2s_top rows wait on the ring's rework (`doc/notes/d2s-vbn-bias.rst`). At 700 MHz the duty monitor's trips move outside their limits in six of nine runs (up to 56.14% and 46.10%), because its averager's error grows with frequency (`doc/notes/dutymon-trips.rst`). Under 50 mV of 1 MHz supply ripple the loop loses lock at tt, because the ring's speed still follows the supply (`doc/notes/ripple.rst`). The pending list (`signoff/pending`) gives every row that is missed, with its reason, and the crossings of the corners are recorded in `doc/notes/crossings.rst`.
 
 The tuning and lock plots are written by `sbpll/plots.py` through `make tuning` and `make lock`, the phase noise plot through `make phase-noise`, the monitor plots through `make ferr` and `make dutymon-trips`, and the layout plot by `layout/plot.py` through `make layout-plot`. The tuning plot comes from the extracted ring (bench tuning on commit 6da7298). The lock plot comes from the whole transistor loop on the extracted ring at tt (`make lock`, bench loop_full on commit a074bc1).
 
