@@ -94,16 +94,20 @@ the likely reason for the two d2s_top misses. Neither bench change is in
 the product.
 
 The duty misses come from one mismatch sample (sample 1 gives 46.39% at tt
-and 46.28% at ff). The trial's pair has about a third of the old pair's
-gate area in band 0, so its offset is larger. This is a real cost of the
-smaller pair and needs the pair's area and the converter's offset budgeted
-together.
+and 46.28% at ff at 700 MHz). With vbuf 1.2 times wider the extracted
+trial ring gave 46.35% for sample 1 at tt, and the schematic trial ring
+with its wire loads 45.00%. Doubling the width of every pair device on the
+schematic gave 45.06%, so the pair's smaller area is not the cause (duty
+bench, ``--samples 2`` at tt, commit 0b8f671 and a scratch copy of it). The
+cause was not found. A run of the schematic trial ring with the open tail
+copy in place of the held one, to separate the copy from the stage, did not
+finish and was stopped.
 
 4. Next attempt
 ===============
 
-The next attempt starts from commit 0b8f671. It needs the pair's area
-sized for the duty row as well as for speed, the stop searches of the kick
+The next attempt starts from commit 0b8f671. It needs the cause of the duty
+miss found, the stop searches of the kick
 and d2s_range benches run long enough to see the ring near its stop, the
 jitter bench's stage reading extended to fingered tails, and the bands,
 vbuf and the pumps re-based together so that a and b hold over each band's
