@@ -5,7 +5,7 @@
 PYTHON   ?= python3
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ring_lvs.spice
 
 .PHONY: all netlists layout extract datasheet layout-plot test lock loop-full tuning phase-noise ferr dutymon-trips crossings rtl flow ripple signoff clean FORCE
 all: netlists
@@ -26,6 +26,18 @@ build/netlist/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	    build/netlist/raw/$*.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; exit 1; }
+
+# The drawn ring's LVS netlist leaves out its wire loads (lvs_ignore=open), which
+# LVS would refuse as ideal elements.
+build/netlist/%_lvs.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem build/netlist/raw
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1' \
+	    -o build/netlist/raw -N $*_lvs.spice $<
+	@test -s build/netlist/raw/$*_lvs.spice || { echo "xschem wrote no netlist for $*_lvs"; exit 1; }
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	    build/netlist/raw/$*_lvs.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $*_lvs has no .subckt $*"; exit 1; }
+	@! grep -q '^C' $@ || { echo "netlist of $*_lvs still holds wire loads"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Layout of the ring from its Magic script
