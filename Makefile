@@ -7,7 +7,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/ring_lvs.spice
 
-.PHONY: all netlists layout extract datasheet layout-plot test lock loop-full tuning phase-noise ferr dutymon-trips crossings rtl flow ripple signoff clean FORCE
+.PHONY: all netlists layout extract wireloads datasheet layout-plot test lock loop-full tuning phase-noise ferr dutymon-trips crossings rtl flow ripple signoff clean FORCE
 all: netlists
 
 # -----------------------------------------------------------------------------
@@ -61,6 +61,13 @@ extract: build/layout/ring_merged.spice
 build/layout/ring_merged.spice: build/layout/ring.gds $(NETLISTS)
 	signoff extract signoff/ring.toml ring
 	$(PYTHON) -m sbpll.fingers build/extracted/ring.spice $@
+
+# Wire loads of the ring schematic from the drawing, named by the script's last
+# commit, so the script must be committed first
+wireloads: build/layout/ring_merged.spice
+	$(PYTHON) -m sbpll.wireloads build/extracted/ring.spice xschem/ring.sch \
+	    $$(git log -1 --format=%h -- layout/ring.tcl)
+	$(MAKE) netlists
 
 # Picture of the drawn ring for the layout note
 layout-plot: build/layout/ring.gds
