@@ -396,7 +396,7 @@ proc stage {width} {
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
     # input pair
-    set sd [list op x1 on x2 {*}$tails vss]; set g {a x1 b x2 fbp x3 xa x4 xb x5 fbn}
+    set sd [list op x1 on x2 x3 {*}$tails vss]; set g {a x1 b x2 fbp x3 xa x4 xb x5 fbn x6}
     set y [expr {$y + [channel_height [llength $sd]] + 0.77}]
     set r [draw_row pair nfet $y $xc [pair_row] $sd $g]
     global lane_a lane_b track_fbp track_fbn
