@@ -13,7 +13,7 @@
 # -----------------------------------------------------------------------------
 
 # Input pair, left half from the row's end inward, one line a unit. The right
-# half mirrors it, so each side's units on one tail share a centroid.
+# half mirrors it, so the two devices on each tail share one centroid.
 #               tail  side  w     nf  l
 set pair_half {
                 {t    a     2.25  2   0.3}
@@ -383,7 +383,7 @@ proc stage {width} {
     set xc [expr {$width / 2.0}]
     set y 0
 
-    # tail nodes of the pair, then any other tail drain
+    # tail nodes of the pair
     set tails {}
     foreach unit $pair_half {
         if {[lindex $unit 0] ni $tails} { lappend tails [lindex $unit 0] }

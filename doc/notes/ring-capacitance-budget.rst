@@ -240,31 +240,14 @@ lowered. VBP at stop in Section 4.3 carries the same floor.
 5.2 Wiring of the resized stage
 -------------------------------
 
-The resized stage is simulated with an estimate of its wiring. The stage
-nodes keep the wiring of the present drawing, on the assumption that the
-output tracks still run across a 33 um stage in every channel, since the
-new pair row (22 fingers at L = 0.3 um) is not expected to be narrower
-than the old one (16 fingers at L = 0.5 um). Each new tail finger node
-carries the share of t1's wiring that its tail finger has of the whole
-tail, and t1 keeps all of its own. With the stage
-nodes' wiring, and their couplings, scaled by 0.8, band 0's bottom at the
-fast, hot and low crossing rose from 327.1 to 358.8 MHz. The redrawn ring
-must keep at least that much wiring on its outputs, or be checked again.
-
-5.3 Layout
-----------
-
-The schematic no longer matches ``layout/ring.tcl``, so ``make extract``
-fails LVS and no bench can run on the extracted ring until the drawing
-follows. The drawing must take:
-
-- a pair row with a base of four 2.25/0.3 um fingers and fingers of one,
-  two and four 2.7/0.3 um fingers on each side, in common centroid
-- three new nets, t_0, t_1 and t_2, each joining one tail finger's drain to
-  its pair finger's sources, with their own tracks and columns
-- tail fingers whose drains leave the shared node t
-- the 0.75-unit diode and vbp-gated fingers as two 0.9 um fingers with one
-  drain on the output
-- finger switches at 0.63, 1.26 and 2.52 um
-
-The extracted ring must then come within 5% of this schematic at ss.
+The resized stage was first simulated with an estimate of its wiring, the
+stage nodes keeping the wiring of the drawing of commit b1b65f0 and each
+new tail finger node its tail share of t1's wiring. The figures of Section
+4 carry that estimate. The drawing now follows the schematic, and ``make
+wireloads`` (``sbpll/wireloads.py``) has replaced the estimate by the
+extracted wiring of the drawing of commit 43a4aa9, 215 capacitors of which
+151 are couplings, by the rules of Section 2.1. The stage outputs kept 58.7
+to 72.7 fF of wiring, and each tail finger node carries 13 to 22 fF against
+the 2 to 9 fF estimated. The drawing, its wiring and the tuning bench on
+both netlists at ss are described in the note "ring: drawn layout of the
+oscillator", section 5.

@@ -6,10 +6,10 @@ ring: drawn layout of the oscillator
 ============
 
 The ring is drawn by the Magic script ``layout/ring.tcl`` (``make layout``,
-which writes ``build/layout/ring.gds``). It measures 137.2 um by 93.4 um
-(12811 um\ :sup:`2`). Four copies of one stage cell, 33 um wide and 62 um
+which writes ``build/layout/ring.gds``). It measures 137.2 um by 95.9 um
+(13154 um\ :sup:`2`). Four copies of one stage cell, 33 um wide and 61.2 um
 tall, stand side by side, and the band cell (inverters, finger switches and
-the vbnr replica) sits below stage 1. Figure 1 shows the whole cell.
+the regulated tail copy) sits below stage 1. Figure 1 shows the whole cell.
 
 .. figure:: ../img/ring_layout.png
 
@@ -20,22 +20,24 @@ the vbnr replica) sits below stage 1. Figure 1 shows the whole cell.
 Every row of transistors lies in its own tap ring. The rows of a stage are
 listed in the following table, from the bottom up.
 
-======  ======  ================================================  =====
-Row     Type    Devices                                           Units
-======  ======  ================================================  =====
-tail    nfet    MT, MT0, MT1, MT2 (L = 0.5 um)                    7
-pair    nfet    MP, MN (L = 0.5 um), four units each              8
-gates   nfet    MTND of both sides                                8
-switch  pfet    MTPD, MUD, and MLD2, MLC2 of both sides           22
-loads   pfet    MLD, MLC (four units each side), MLD0/1, MLC0/1   24
-======  ======  ================================================  =====
+======  ======  ===================================================  =====
+Row     Type    Devices                                              Units
+======  ======  ===================================================  =====
+tail    nfet    MT, MT0, MT1, MT2 (L = 0.5 um)                       7
+pair    nfet    MP, MN and their fingers MP0 to MN2 (L = 0.3 um)     16
+gates   nfet    MTND of both sides                                   6
+switch  pfet    MTPD, MUD, MLD1, MLC1, MLD2, MLC2 of both sides      24
+loads   pfet    MLD, MLC (four units each side), MLD0, MLC0 (two)    24
+======  ======  ===================================================  =====
 
 Each unit is a kit device cell from Magic's sky130 generator. Devices at
 L = 0.15 um are drawn as single-finger units, because the generator staggers
 the gate contacts of a multi-finger device at that length, which leaves no
 room for the source and drain straps. Units at L = 0.5 um have one, two or
 four fingers with their gate contacts on top. Diode-connected units tie their
-gate to their drain inside the row.
+gate to their drain inside the row. MLD0 and MLC0 (1.8 um, two fingers on
+one drain in the schematic) are drawn as two single-finger units of 0.9 um
+with a drain strip each, since they are at L = 0.15 um.
 
 2. Wiring
 =========
@@ -61,9 +63,18 @@ them.
 3. Matching
 ===========
 
-The input pair is drawn as ABBA BAAB with two-finger units (drain in the
-middle), so both devices share one centroid and each half of the row is the
-mirror of the other. The loads of a side (diode and vbp device, four units
+The input pair is drawn from two-finger units (drain in the middle) for
+the base and the band 2 finger and from single-finger units for the band 1
+finger (two of 2.7 um) and the band 0 finger, whose one 2.7 um finger is
+split into two of 1.35 um. The
+left half of the row reads, from its end inward, base MP, MN, finger 2 MN,
+MP, finger 1 MP, MN and finger 0 MN, MP, and the right half is its mirror.
+Each device of a tail node thus has one unit on either side of the centre
+at the same distance, so the two devices of every tail node share one
+centroid. The on units lie at the same mean distance from the centre as
+the op units, but the n side of this row is not the mirror of the p side,
+which no arrangement of two units a device in one row allows with a common
+centroid. The loads of a side (diode and vbp device, four units
 of 1.5 um each) follow DP CP CN DN DN CN CP DP and its mirror, so all four
 devices share one centroid. Every other row is drawn for the p side and
 mirrored for the n side, strips included, with the band fingers of each
@@ -88,57 +99,68 @@ a labelled piece of second metal on its own.
 5. Results
 ==========
 
-The sign-off checks drc, lvs and pex pass (``signoff run signoff/ring.toml
---only drc,lvs,pex``). The capacitance of each stage output in the
-extracted netlist (``signoff extract signoff/ring.toml ring``, parasitics
-"c", the sum of every capacitor on the net) is given in the following
-table.
+``signoff run signoff/ring.toml`` passes drc, lvs, pex, its ringosc rows
+and its fault on commit 43a4aa9 (214 devices in the schematic). The
+capacitance of each stage output in the extracted netlist (``signoff
+extract signoff/ring.toml ring``, parasitics "c", the sum of every
+capacitor on the net) is given in the following table, with the drawing
+before the resized stage (commit b1b65f0) in brackets.
 
-=======  ===========  ===========  =============  ==============
-Stage    p output     n output     p to n         p, n to vdd
-=======  ===========  ===========  =============  ==============
-1        59.4 fF      59.5 fF      7.5 fF         20.1, 17.8 fF
-2        59.0 fF      58.4 fF      7.5 fF         20.1, 17.8 fF
-3        59.0 fF      58.4 fF      7.5 fF         20.1, 17.8 fF
-4        72.7 fF      73.2 fF      9.3 fF         20.3, 17.9 fF
-=======  ===========  ===========  =============  ==============
+=======  ==================  ==================  ============  ==============
+Stage    p output            n output            p to n        p, n to vdd
+=======  ==================  ==================  ============  ==============
+1        59.4 fF (59.4)      61.2 fF (59.5)      9.6 fF (7.5)  20.0, 17.8 fF
+2        58.7 fF (59.0)      59.9 fF (58.4)      9.6 fF (7.5)  20.0, 17.7 fF
+3        58.7 fF (59.0)      59.9 fF (58.4)      9.6 fF (7.5)  20.0, 17.7 fF
+4        72.5 fF (72.7)      72.7 fF (73.2)      11.5 fF       20.1, 17.9 fF
+=======  ==================  ==================  ============  ==============
 
 Part of each figure belongs to the device cells themselves. A 3 um pfet
 cell extracted alone shows 0.5 fF between its source and drain strips,
 which puts about 6 fF of each output's coupling to vdd in the load units.
-Stage 4 carries the 135 um of feedback tracks.
+Stage 4 carries the 135 um of feedback tracks. The n outputs of stages 1
+to 3 carry 1.2 to 1.8 fF more than the p outputs, mostly to the tail nodes,
+whose eight source strips in the pair row lie nearer the on track.
 
-The ringosc testbench and its script, taken from commit 96a2f10 of the main
-line and run through ``signoff sim`` at each corner from a scratch
-configuration with this layout, gave the ends of bands 0 and 7 in the
-following table. The schematic column is the same bench on the ring's
-schematic, which has no wire loads.
+The ringosc rows of that run, on the extracted ring with the schematic
+biasgen and vbuf, are given in the following table.
 
-=======  ===================  ===================  ===================
-Corner   Figure               Extracted ring       Schematic ring
-=======  ===================  ===================  ===================
-ss       f_high (band 7)      892 MHz              1164 MHz
-ss       f_low (band 0)       227 MHz              309 MHz
-tt       f_high (band 7)      1052 MHz             1361 MHz
-tt       f_low (band 0)       290 MHz              273 MHz
-ff       f_high (band 7)      1342 MHz             1697 MHz
-ff       f_low (band 0)       245 MHz              231 MHz
-=======  ===================  ===================  ===================
+=======  ======================  ===========  ===========
+Corner   Figure                  Extracted    Limit
+=======  ======================  ===========  ===========
+ss       band 7 top              1424.3 MHz   770 MHz min
+ff       band 0 bottom           288.0 MHz    360 MHz max
+tt       band 7 top              1655.1 MHz   700 MHz min
+ff       band 7 top              2093.5 MHz   700 MHz min
+=======  ======================  ===========  ===========
 
-The extracted ring reaches 0.77 to 0.79 of the schematic's top frequency.
-At tt and ff the extracted ring stops oscillating at the top of the VCTRL
-window in band 0 where the schematic still runs, so its lowest running point
-lies higher. Every band moves down by about the same share, so band 0 reaches only
-423 MHz at ss, at VCTRL 0.45 V. A scratch copy of the tuning testbench on
-the first revision of the layout (band 7, ss, VCTRL 0.45 V) ran at
-1202 MHz, at 1505 MHz with every capacitor of the extracted netlist removed,
-and at 1502 MHz as a schematic, so the loss comes from the capacitance
-above, not from the devices split into units. These runs are no sign-off
-figure.
+The tuning bench at ss (``signoff sim signoff/sbpll.toml tuning --corner
+ss``) on the extracted ring of commit 43a4aa9 and on the schematic with the
+wire loads of the same drawing (commit 3654005, ``--schematic``) gave the
+band tops in the following table.
+
+=====  ===========  ===========  ==========
+Band   Extracted    Schematic    Schematic
+                                 above
+=====  ===========  ===========  ==========
+0      522.5 MHz    530.0 MHz    +1.4%
+1      667.3 MHz    682.4 MHz    +2.3%
+2      801.0 MHz    822.8 MHz    +2.7%
+3      937.4 MHz    965.3 MHz    +3.0%
+4      1054.4 MHz   1089.5 MHz   +3.3%
+5      1183.3 MHz   1224.5 MHz   +3.5%
+6      1304.4 MHz   1350.4 MHz   +3.5%
+7      1424.2 MHz   1475.0 MHz   +3.6%
+=====  ===========  ===========  ==========
+
+The schematic lies 1.4 to 3.6% above the extracted ring at every band's
+top. The band bottoms differ more. Band 4's bottom reads 227.3 MHz on the
+schematic against 376.4 MHz extracted, and the others lie up to 8.3%
+above.
 
 The planted fault ``tests/faults/ring_layout_finger_drain.patch`` straps the
-drains of the band 1 diode fingers to vdd. ``signoff run signoff/ring.toml
---only faults`` reported it caught by lvs.
+drains of the band 1 diode fingers to vdd. The sign-off run reported it
+caught by lvs.
 
 6. Failures on the way
 ======================
@@ -163,11 +185,23 @@ Magic's ``cellname list self`` does not name the edit cell after the
 device generator has run, and placing devices through it nested a cell
 in itself. The script now keeps the name of the cell it draws.
 
+The redraw for the resized stage could not keep the band 0 load fingers in
+the load row as four units of 0.9 um a side, which made that row 36.2 um
+wide in a 33 um stage, so the band 1 load fingers moved to the switch row.
+Its first drawing (commit e725871) passed the same sign-off run and gave
+the outputs of stages 1 to 3 58.7 to 59.4 fF (p) and 60.1 to 61.5 fF (n),
+and outp and outn 72.5 and 75.0 fF. outn carried 19.1 fF to vss against
+12.3 fF on outp, because the feedback track fbn lay next to the vss track
+of the row above. A free track above fbn, and one between the outputs and
+the tail tracks of the pair row, gave the figures of section 5. The ringosc
+rows moved by less than 0.3% (band 7 top at ss 1422.0 MHz, band 0 bottom
+at ff 287.7 MHz on commit e725871).
+
 7. Netlist for the benches
 ==========================
 
-Magic writes every finger and every end dummy as a transistor, 400 in all
-(356 fingers and 44 dummies) against 186 in the schematic, and every bench
+Magic writes every finger and every end dummy as a transistor, 436 in all
+(392 fingers and 44 dummies) against 214 in the schematic, and every bench
 that holds the ring ran about twice as long on it. ``make extract`` takes
 the netlist that ``signoff extract signoff/ring.toml ring`` writes and passes
 it through ``sbpll/fingers.py``, which drops the dummies and writes the k
@@ -199,32 +233,27 @@ merged netlist (290.04 and 1051.9 MHz, overlap 87.49%).
 8. Size tables
 ==============
 
-The sizes of the stage's input pair and tail and of the band cell's bias
-copy are set in four tables at the top of ``layout/ring.tcl``, described in
-the following table. Every other device is written in its row. With the
-present values the script draws the same cells as before the tables were
-introduced, and ``signoff run signoff/ring.toml`` gave the same figures on
-both (ring_band_high 1057.96, 898.19 and 1348.6 MHz at tt, ss and ff,
-extracted, commits b1b65f0 and 9002e10).
+The sizes of the stage's input pair and tail and of the band cell's tail
+copy are set in three tables at the top of ``layout/ring.tcl``, described in
+the following table. Every other device is written in its row.
 
-==============  ===================================================  ==========================
-Table           Entry                                                Present values
-==============  ===================================================  ==========================
-``pair_unit``   width, fingers and length of one pair unit           w 5, nf 2, l 0.5
-``pair_units``  tail node and units per device, ends inward          t 4
-``tail_units``  gate, drain, unit width, fingers, length, units      MT2, MT1, MT, MT0 on t
-``replica``     type, source, gate, drain, unit size, units          MRP 4 x 2.4/0.15, MRN 4.8/0.5
-==============  ===================================================  ==========================
+===============  ===================================================  ===================================
+Table            Entry                                                Present values
+===============  ===================================================  ===================================
+``pair_half``    tail node, side, width, fingers, length of each      MP, MN, MP0 to MN2 as in section 3
+                 unit of the left half, end inward
+``tail_units``   gate, drain, unit width, fingers, length, units      MT2 on t_2, MT1 on t_1, MT on t,
+                                                                      MT0 on t_0
+``replica``      type, source, gate, drain, unit size, units          MRP 4 x 2.4/0.15, MRA, MRB
+                                                                      0.84/0.15, MRN 4 x 4.8/0.5, MRD,
+                                                                      MRM 1/0.5
+===============  ===================================================  ===================================
 
-The units of each tail node's pair are drawn as ABBA and BAAB quads, half
-of them in each half of the row. The right half is the mirror of the left
-with the two sides swapped, so every tail node's devices share one centroid
-and the n output sees the mirror of the p output's wiring. A quad left over
-is placed at the centre. An odd count puts one unit of each device at the
-centre, whose centroids then lie one unit apart. The tail row splits the
-units of each device evenly between the two halves, and an odd unit goes to
-the centre. A tail drain other than t gets its own track in the tail and
-pair channels.
+The right half of the pair row is the mirror of ``pair_half``, strips
+included, and side a is the device whose drain is on. The tail row splits
+the units of each device evenly between the two halves, and an odd unit
+goes to the centre. Every tail node gets its own track in the tail and pair
+channels.
 
 Each entry of ``replica`` is drawn as its number of units at the end of the
 band cell's row of its type, in the listed order. A net that is new to a
@@ -247,7 +276,8 @@ two fingers, L = 0.3 um    1.87 um       7
 two fingers, L = 0.5 um    2.27 um       5
 =========================  ============  =================
 
-Two scratch copies of the schematic and the script checked the tables.
+Before the redraw, two scratch copies of the schematic and of the script of
+commit 9002e10 checked the tables, which then held one pair unit size.
 The first replaced the bias copy by a regulated one. MRP (9.6/0.15, gate
 vbp) and MRN (19.2/0.5, gate vbnr) drain into a new net vcopy, MRA1 and MRA2
 (2/0.15, sources at vdd) compare vbp and vcopy, and a mirror of two 2/1
@@ -309,59 +339,48 @@ now refuses such a unit.
 ===========================
 
 The capacitance of the nets inside the ring, from the extracted netlist of
-commit 9002e10 (the sum of every capacitor on the net, parasitics "c", which
-includes the metal of the device cells), is given in the following table.
-Stages 2 and 3 equal stage 1 within 0.6 fF, and the stage outputs are
-given in section 5.
+commit 43a4aa9 (the sum of every capacitor on the net, parasitics "c", which
+includes the metal of the device cells), is given in the following table
+for stage 1 and the band cell. The other stages lie within 1 fF of stage 1,
+and the stage outputs are given in section 5. ``make wireloads`` carries
+these figures into the schematic.
 
 ==================  ================  ===============================================
 Net                 Total             Largest parts
 ==================  ================  ===============================================
-t                   38.9 to 39.3 fF   vss 20.4 fF, on 6.4 fF, op 5.3 fF
-gp0, gn0            11.7 to 12.0 fF   gp1 4.0 fF, op 3.6 fF
-gp1, gn1            13.4 to 13.5 fF   gp0 4.0 fF, op 2.3 fF, gp2 2.3 fF
-gp2, gn2            13.2 to 13.4 fF   op 4.6 fF, vdd 2.4 fF
-vbp                 82.8 fF           vbp0 23.8 fF, vdd 13.3 fF, bandb2 8.5 fF
-vbnr                67.2 fF           vss 23.0 fF, vbn0 19.3 fF, vdd 9.7 fF
-vbn0, vbn1, vbn2    48.2 to 56.8 fF   neighbouring track 19.1 to 20.5 fF, vss 21.1 fF
-vbp0, vbp1, vbp2    54.2 to 66.2 fF   vbp0 to vbp1 25.8 fF, vbp2 to band0 14.6 fF
-band0, 1, 2         90.7 to 105.7 fF  neighbouring track 41.5 to 43.0 fF
-bandb0, 1, 2        69.9 to 76.8 fF   neighbouring track 29.4 to 31.0 fF
+t                   16.7 to 17.2 fF   vss 5.8 fF, t_2 3.1 fF, on 3.0 fF
+t_0                 13.0 fF           vss 5.1 fF, t_1 3.3 fF, op 1.8 fF
+t_1                 18.8 to 18.9 fF   vss 5.8 fF, t_2 4.6 fF, t_0 3.3 fF
+t_2                 21.3 to 22.3 fF   vss 6.0 fF, t_1 4.6 fF, t 3.1 fF
+gp0, gn0            11.0 to 11.3 fF   op 3.7 fF, gp1 2.0 fF
+gp1, gn1            9.0 to 9.2 fF     gp2 2.7 fF, gp0 2.0 fF, op 1.6 fF
+gp2, gn2            11.2 to 11.4 fF   gp1 2.7 fF, op 2.3 fF, vdd 2.2 fF
+vbp                 80.3 fF           vbp0 24.5 fF, vdd 10.9 fF, bandb2 9.0 fF
+vbnr                68.2 fF           vss 22.2 fF, vbn0 19.7 fF, vdd 6.4 fF
+rc, ra              21.6, 8.9 fF      vss 6.3, 3.9 fF
+vbn0, vbn1, vbn2    49.1 to 58.5 fF   neighbouring track 19.2 to 20.6 fF
+vbp0, vbp1, vbp2    58.4 to 65.5 fF   vbp0 to vbp 24.5 fF, vbp1 to vbp2 24.4 fF
+band0, 1, 2         92.7 to 108.6 fF  neighbouring track 42.6 to 43.1 fF
+bandb0, 1, 2        67.9 to 81.7 fF   neighbouring track 30.1 to 32.6 fF
 ==================  ================  ===============================================
 
-The copy with the pair fingers on their own tails raised the p outputs of
-stages 1 to 3 from 59.0 to 59.4 fF to 64.5 to 65.3 fF and the n outputs from
-58.4 to 59.5 fF to 66.7 to 67.9 fF, and those of stage 4 to 78.6 and 81.1
-fF. The single-finger units bring 11 drain strips a side into the pair
-channel against 4 today, and every on strip crosses the op track and the
-spacer, so the n output carries 2.5 fF more than the p. Swapping the two
-tracks moves the excess to the p output. The coupling between the sides rose
-from 7.5 to 9.4 fF. The tail node t fell to 21.5 fF, and t0, t1 and t2 carry
-11.5, 17.6 and 25.3 fF.
-
-The gate area of the pair falls from 20 to 4.1 um\ :sup:`2` a side, which at
-about 8 fF/um\ :sup:`2` of gate oxide removes far more load from the driving
-stage than the wiring adds. In the regulated copy vbp rose by 3.2 fF to 86.0
-fF, and vcopy and ma carry 25.4 and 14.4 fF.
+The tail node t, which carried 39 fF before the pair was fingered on its own
+tails, now carries 17 fF, and each tail finger node carries 13 to 22 fF.
 
 10. Open
 ========
 
-Stage 4 carries about 14 fF more on each output than the others, from the
+Stage 4 carries about 13 fF more on each output than the others, from the
 feedback tracks along the whole ring. Folding the ring into two rows of two
 stages would shorten them, at the cost of joining every bias track between
-the rows.
+the rows. The stage outputs carry as much wiring as before the resizing,
+because their tracks still cross the 33 um stage in the pair and load
+channels.
 
-The pair of the redraw holds at most 12 single-finger units per device in
-one row at L = 0.15 um. Band fingers in the ratio 1:2:4 on common-centroid
-quads need at least 2, 4 and 8 units, so with a base they need two pair
-rows, a wider stage, or a band 0 finger of one unit placed off the
-centroid. Single-finger pair units also leave the n output 2.5 fF above the
-p output until the track order of the pair and load channels is balanced
-again.
+MLD0 and MLC0 are drawn as two units with a drain strip each, not as two
+fingers on one drain as in the schematic, since the device generator cannot
+draw two fingers at L = 0.15 um without breaking met1.2 (section 8).
 
-The band cell's rows leave room, computed from the unit pitch, for eight
-more single-finger units at L = 0.15 um in the p row and about 10 um of
-units in the n row, of which the regulated copy above takes two and 4.5 um.
-A wider copy pfet is best drawn as wider units, which make its row taller
-rather than longer.
+The band cell's rows leave room, computed from the unit pitch, for about
+six more single-finger units at L = 0.15 um in the p row. A wider copy pfet
+is best drawn as wider units, which make its row taller rather than longer.
