@@ -100,7 +100,8 @@ a labelled piece of second metal on its own.
 ==========
 
 ``signoff run signoff/ring.toml`` passes drc, lvs, pex, its ringosc rows
-and its fault on commit 43a4aa9 (214 devices in the schematic). The
+and its fault on commit 43a4aa9 (214 devices in the schematic), and gave
+the same figures on commit b9644e3, whose script differs in comments only. The
 capacitance of each stage output in the extracted netlist (``signoff
 extract signoff/ring.toml ring``, parasitics "c", the sum of every
 capacitor on the net) is given in the following table, with the drawing
