@@ -20,6 +20,7 @@ LOCK_STEPS = 5
 LOCK_TOLERANCE = 0.005
 STOP_SPAN_V = 0.5
 STOP_STEPS = 5
+SHARE_STEP_V = 0.02
 
 
 # -----------------------------------------------------------------------------
@@ -50,6 +51,32 @@ def lowest_target(band, preset_frequencies):
     if below is None:
         raise MeasurementError(f"no preset frequency for band {band - 1}")
     return max(LOW_TARGET, (below + preset_frequencies[band]) / 2)
+
+
+def gain_per_volt(points):
+    """Frequency change over VBP change between two (VBP, frequency) points."""
+    if len(points) != 2:
+        raise MeasurementError(f"a gain needs two points, not {len(points)}")
+    (vbp_first, f_first), (vbp_second, f_second) = points
+    values = (vbp_first, f_first, vbp_second, f_second)
+    if any(value is None for value in values) or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"a gain point is missing or not finite: {points}")
+    if abs(vbp_second - vbp_first) < 1e-6:
+        raise MeasurementError(f"the two points sit at the same VBP {vbp_first:.4f} V")
+    return (f_second - f_first) / (vbp_second - vbp_first)
+
+
+def vbp_share(held, core):
+    """r, the ring's gain from VBP alone over its gain when VCTRL moves the whole core.
+
+    held holds (VBP, frequency) with VBN fixed, so only the loads and the tails
+    that follow VBP move. core holds (VBP, frequency) as VCTRL moves biasgen and
+    vbuf, and both gains are taken per volt of VBP.
+    """
+    core_gain = gain_per_volt(core)
+    if core_gain == 0:
+        raise MeasurementError("the frequency does not move with VCTRL")
+    return gain_per_volt(held) / core_gain
 
 
 def worst_margin(margins):
@@ -128,6 +155,18 @@ def lock_point(setting, band, target, start):
     raise MeasurementError(f"band {band} did not reach {target / 1e6:.1f} MHz within {LOCK_STEPS} steps")
 
 
+def share(setting, band, vctrl, held):
+    """r at the lock point, from VCTRL moved by SHARE_STEP_V each way and VBP alone moved as far."""
+    core = []
+    for step in (-SHARE_STEP_V, SHARE_STEP_V):
+        frequency, point = frequency_at(setting, band, vctrl + step)
+        core.append((point["vbp"], frequency))
+    span = abs(core[1][0] - core[0][0]) / 2
+    moved = [(held["vbp"] + step, ring_frequency(setting, band, held["vbn"], held["vbp"] + step))
+             for step in (-span, span)]
+    return vbp_share(moved, core)
+
+
 def stop_point(setting, band, vbn, vbp_kick):
     """The VBP at which d2s stops toggling, with VBN held, found upwards from the kicked VBP.
 
@@ -162,7 +201,7 @@ def main():
                 raise MeasurementError(f"band {band} does not toggle d2s at the preset {preset:.3f} V")
             preset_frequencies[band] = frequency
 
-        margins, lines = {}, []
+        margins, shares, lines = {}, {}, []
         for band in BANDS:
             target = lowest_target(band, preset_frequencies)
             if target > HIGH_TARGET:
@@ -173,10 +212,12 @@ def main():
             kicked = bias(setting, band, vctrl, down=True)
             stop = stop_point(setting, band, held["vbn"], kicked["vbp"])
             margins[band] = stop - kicked["vbp"]
+            shares[band] = share(setting, band, vctrl, held)
             lines += [f"kick_vctrl_band{band}_v = {vctrl:.4f}",
                       f"kick_band{band}_v = {kicked['vbp'] - held['vbp']:.4f}",
                       f"stop_vbp_band{band}_v = {stop:.4f}",
-                      f"kick_margin_band{band}_v = {margins[band]:.4f}"]
+                      f"kick_margin_band{band}_v = {margins[band]:.4f}",
+                      f"vbp_share_band{band} = {shares[band]:.3f}"]
         band, margin = worst_margin(margins)
     except MeasurementError as error:
         print(f"kick bench failed: {error}", file=sys.stderr)
@@ -187,6 +228,7 @@ def main():
     print("\n".join(lines))
     print(f"worst_band = {band}")
     print(f"kick_margin_v = {margin:.4f}")
+    print(f"vbp_share = {min(shares.values()):.3f}")
     return 0
 
 

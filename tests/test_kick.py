@@ -7,7 +7,7 @@ import pytest
 
 from sbpll.edges import MeasurementError
 from sbpll import kick
-from sbpll.kick import clock_frequency, lowest_target, parse_bias, worst_margin
+from sbpll.kick import clock_frequency, gain_per_volt, lowest_target, parse_bias, vbp_share, worst_margin
 
 
 def square(period, stop, step=1e-12, high=1.8):
@@ -76,6 +76,46 @@ def test_worst_margin_in_either_order():
 def test_no_margin_fails():
     with pytest.raises(MeasurementError):
         worst_margin({})
+
+
+# -----------------------------------------------------------------------------
+# Share of the gain that VBP carries
+# -----------------------------------------------------------------------------
+
+# VBP alone moves the ring by -1000 MHz/V, the whole core by -2000 MHz/V of VBP
+HELD = [(0.70, 500e6), (0.74, 460e6)]
+CORE = [(0.70, 520e6), (0.74, 440e6)]
+
+
+def test_share_of_a_known_ring():
+    assert gain_per_volt(HELD) == pytest.approx(-1e9)
+    assert vbp_share(HELD, CORE) == pytest.approx(0.5)
+
+
+def test_share_does_not_depend_on_the_order_of_the_points():
+    assert vbp_share(HELD[::-1], CORE) == pytest.approx(0.5)
+    assert vbp_share(HELD, CORE[::-1]) == pytest.approx(0.5)
+
+
+def test_share_turns_negative_where_vbp_moves_the_ring_the_wrong_way():
+    rising = [(0.70, 460e6), (0.74, 500e6)]
+    assert vbp_share(rising, CORE) == pytest.approx(-0.5)
+
+
+def test_share_is_one_where_the_tails_follow_exactly():
+    assert vbp_share(CORE, CORE) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("held, core", [
+    ([(0.70, None), (0.74, 460e6)], CORE),
+    ([(0.70, 500e6), (0.74, float("nan"))], CORE),
+    ([(0.72, 500e6), (0.72, 460e6)], CORE),
+    ([(0.70, 500e6)], CORE),
+    (HELD, [(0.70, 480e6), (0.74, 480e6)]),
+])
+def test_garbled_share_fails(held, core):
+    with pytest.raises(MeasurementError):
+        vbp_share(held, core)
 
 
 # -----------------------------------------------------------------------------
