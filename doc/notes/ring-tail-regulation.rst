@@ -86,6 +86,10 @@ The held copy follows a kick about 0.2 ns later than the diode copy did.
 In band 7 at the cold slow corner, the last 5% settles slowly. A VBP fall
 is slower than a rise, because vbnr then rises on MRB's current alone.
 
+From a supply ramp of 0 to the corner's vdd in 100 ns, with every node
+started at 0 V and VBP held 1.1 V below vdd, the loop came up with rc
+15 mV below VBP at tt and 7 mV below at ss, 1.71 V, -40 C.
+
 3. Results
 ==========
 
