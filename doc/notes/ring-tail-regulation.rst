@@ -164,6 +164,25 @@ capacitance or less current for each unit), which belongs to the stage
 sizing and must be checked against band 0's preset, now 448 MHz at ss.
 The kick itself must not be cut, because a = r G k would fall with it.
 
+A scratch netlist tried the re-basing with every stage's base tail and both
+base loads cut from 2.5 to 2.3 units (tail 22.08/0.5 um, loads 5.52/0.15 um),
+fingers unchanged. The kick bench results are given in the following table.
+
+======  =========  ========  ========  ========  ==============  ===============
+Corner  Band 0     Band 0    Band 0    Band 0    Band 1 margin   Band 0 preset
+        VCTRL      kick      stop      margin
+======  =========  ========  ========  ========  ==============  ===============
+tt      0.711 V    0.128 V   0.966 V   0.125 V   0.109 V         439.8 MHz
+ff      0.816 V    0.105 V   1.002 V   0.078 V   0.141 V         539.7 MHz
+======  =========  ========  ========  ========  ==============  ===============
+
+At tt the lock point fell by the predicted 22 mV and the stop rose by
+31 mV, so the row is met there (0.109 V in band 1). At ff the lock point
+also fell by 22 mV, but the stop fell by one search step and the kick grew
+by 7 mV, so band 0 keeps 0.078 V. The fast corner therefore needs a higher
+stop of the ring itself at low current in band 0 (about 1.04 V), and a
+smaller base alone does not give it.
+
 5. Runs
 =======
 
@@ -192,6 +211,8 @@ after_kick_ss             kick    ss          019ff24
 after_kick_ff             kick    ff          019ff24
 exp_ratio090_kick_tt      kick    tt          019ff24, MRN 17.28
 exp_ratio110_kick_tt      kick    tt          019ff24, MRN 21.12
+exp_base230_kick_tt       kick    tt          019ff24, base 2.3
+exp_base230_kick_ff       kick    ff          019ff24, base 2.3
 ========================  ======  ==========  =================
 
 The crossing ff_high_rc was run with ``crossings/crossings.toml`` as the
