@@ -33,9 +33,9 @@ MRD     nfet    1.0/0.5         ra     ra    mirror diode
 MRM     nfet    1.0/0.5         vbnr   ra    mirror output on vbnr
 ======  ======  ==============  =====  ====  ==================================
 
-The amplifier draws about 21 uA a side at the tt lock point (29 uA at ff,
-VCTRL = 0.756 V). rc sits 14 mV below VBP at tt, which is the amplifier's
-systematic offset from the unequal drain voltages of MRA and MRB. The ring's
+With VCTRL held at 0.756 V, the amplifier draws about 21 uA a side at tt
+and 29 uA at ff, and rc sits 14 mV below VBP at tt. The offset is the
+amplifier's own, from the unequal drain voltages of MRA and MRB. The ring's
 ports are unchanged.
 
 2. Loop stability
@@ -44,9 +44,10 @@ ports are unchanged.
 The node vbnr carries every tail and tail finger gate, about 1 pF, and is
 the dominant pole. The second pole is rc, where MRP's output resistance
 (about 7 kohm at tt) meets the drain capacitance of MRP and MRN. MRA's width
-sets the crossing frequency. At 1.2 um the phase margin fell to 43 degrees
-in band 0 at ss, 1.71 V, -40 C, and at 0.6 um the step response at tt took
-0.5 ns longer to reach 90% than at 0.84 um.
+sets the crossing frequency. At 1.2 um (with a 2 um mirror) the phase
+margin fell to 43 degrees in band 0 at ss, 1.71 V, -40 C and VCTRL = 0.756 V.
+At 0.6 um, vbnr covered 66% of its move in the first nanosecond after a
+30 mV VBP step (tt, band 4, VBP = 0.76 V), against 76% at 0.84 um.
 
 The loop was opened at MRN's gate (1 GH from vbnr, the ac source through 1 F)
 in a core of biasgen, vbuf and the ring, with VCTRL held at 0.45 to 0.75 V in
