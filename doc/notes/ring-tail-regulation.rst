@@ -46,7 +46,7 @@ the dominant pole. The second pole is rc, where MRP's output resistance
 (about 7 kohm at tt) meets the drain capacitance of MRP and MRN. MRA's width
 sets the crossing frequency. At 1.2 um (with a 2 um mirror) the phase
 margin fell to 43 degrees in band 0 at ss, 1.71 V, -40 C and VCTRL = 0.756 V.
-At 0.6 um, vbnr covered 66% of its move in the first nanosecond after a
+At 0.6 um, vbnr averaged 66% of its final move from 0.5 to 1 ns after a
 30 mV VBP step (tt, band 4, VBP = 0.76 V), against 76% at 0.84 um.
 
 The loop was opened at MRN's gate (1 GH from vbnr, the ac source through 1 F)
