@@ -94,14 +94,29 @@ the likely reason for the two d2s_top misses. Neither bench change is in
 the product.
 
 The duty misses come from one mismatch sample (sample 1 gives 46.39% at tt
-and 46.28% at ff at 700 MHz). With vbuf 1.2 times wider the extracted
-trial ring gave 46.35% for sample 1 at tt, and the schematic trial ring
-with its wire loads 45.00%. Doubling the width of every pair device on the
-schematic gave 45.06%, so the pair's smaller area is not the cause (duty
-bench, ``--samples 2`` at tt, commit 0b8f671 and a scratch copy of it). The
-cause was not found. A run of the schematic trial ring with the open tail
-copy in place of the held one, to separate the copy from the stage, did not
-finish and was stopped.
+and 46.28% at ff at 700 MHz). Short duty runs (``--samples 2`` at tt,
+700 MHz in band 5) were made to find the part of the trial that causes it.
+They are given in the following table.
+
+.. table:: Sample 1 at 700 MHz and tt, duty bench
+
+   ==============================================  ==========  ==========
+   Variant                                         Netlist     Duty
+   ==============================================  ==========  ==========
+   trial with vbuf 1.2 times wider (0b8f671)       extracted   46.35 %
+   same                                            schematic   45.00 %
+   every pair device twice as wide                 schematic   45.06 %
+   finger switches at their former widths          schematic   44.76 %
+   pair fingers on the common tail node            schematic   45.39 %
+   d2s input pair four times as wide               schematic   43.90 %
+   former stage with the held tail copy            schematic   49.55 %
+   ==============================================  ==========  ==========
+
+The held copy alone keeps sample 1 inside the limits, so the resized stage
+is the cause, but neither its pair's area, its switches nor its separate
+tail nodes is. A change of the device list can also give each device
+another draw of the same seed, so sample 1 of the trial need not be the
+same draw as sample 1 of the product. The cause was not found.
 
 4. Next attempt
 ===============
