@@ -49,6 +49,14 @@ which leaves room for the build, the tests and the tail of the schedule
 within CI's 60 minutes, and a machine with fewer cores must still finish
 within two hours.
 
+``.ci/run`` on a fresh clone of commit 9be1645, with an empty HOME, took
+2780 s on 8 cores, with 59 s for the ring's configuration and 2685 s for
+sbpll's, and 235 core-minutes of jobs. Other simulations shared the machine
+for part of that run. The kick bench, which now also measures r, took 866 s
+over the three corners, and the model bench, which now judges the gain box,
+726 s. The sign-off run's jobs are over the 150 core-minutes that fit a
+two-core machine within two hours.
+
 ``.ci/run`` on a fresh clone of commit bc9b9d2, with an empty HOME, took
 2612 s on 8 cores: 83 s for the ring's configuration and 2487 s for sbpll's,
 of which 2097 s for the rows and 388 s for the faults. Its jobs added up to
