@@ -12,24 +12,38 @@
 # Sizes (um)
 # -----------------------------------------------------------------------------
 
-# Input pair: one unit, and its units per device on each tail node
-set pair_unit  {w 5  nf 2  l 0.5}
-set pair_units {t 4}
+# Input pair, left half from the row's end inward, one line a unit. The right
+# half mirrors it, so the two devices on each tail share one centroid.
+#               tail  side  w     nf  l
+set pair_half {
+                {t    a     2.25  2   0.3}
+                {t    b     2.25  2   0.3}
+                {t_2  b     2.7   2   0.3}
+                {t_2  a     2.7   2   0.3}
+                {t_1  a     2.7   1   0.3}
+                {t_1  b     2.7   1   0.3}
+                {t_0  b     1.35  1   0.3}
+                {t_0  a     1.35  1   0.3}
+}
 
 # Tail, from the row's ends inward
 #               gate  drain  w    nf  l    units
 set tail_units {
-                {vbn2  t     7.2  2   0.5  2}
-                {vbn1  t     7.2  1   0.5  2}
+                {vbn2  t_2   7.2  2   0.5  2}
+                {vbn1  t_1   7.2  1   0.5  2}
                 {vbnr  t     6    2   0.5  2}
-                {vbn0  t     7.2  1   0.5  1}
+                {vbn0  t_0   7.2  1   0.5  1}
 }
 
-# Bias copy of the band cell, after the finger switches of its row
+# Regulated bias copy of the band cell, after the finger switches of its row
 #            type  source  gate  drain  w    nf  l     units
 set replica {
-             {pfet  vdd     vbp   vbnr   2.4  1   0.15  4}
-             {nfet  vss     vbnr  vbnr   4.8  4   0.5   1}
+             {pfet  vdd     vbp   rc     2.4  1   0.15  4}
+             {pfet  vdd     rc    ra     0.84 1   0.15  1}
+             {pfet  vdd     vbp   vbnr   0.84 1   0.15  1}
+             {nfet  vss     vbnr  rc     4.8  4   0.5   1}
+             {nfet  vss     ra    ra     1    1   0.5   1}
+             {nfet  vss     ra    vbnr   1    1   0.5   1}
 }
 
 # -----------------------------------------------------------------------------
@@ -346,46 +360,33 @@ proc tail_row {} {
     return [concat $left $centre [lreverse $left]]
 }
 
-# Pair units in ABBA and BAAB quads, so the two devices on each tail node share
-# one centroid. The right half mirrors the left with the sides swapped, and a
-# quad or unit pair left over goes to the centre. An odd count leaves the
-# centroids one unit apart.
+# Pair units of the left half with the drain inward, and their mirror
 proc pair_row {} {
-    global pair_unit pair_units
-    set size [list [dict get $pair_unit w] [dict get $pair_unit nf] [dict get $pair_unit l]]
-    set left {}; set centre {}
-    foreach {tail count} $pair_units {
-        set A [list $tail a on {*}$size]; set B [list $tail b op {*}$size]
-        set quads [expr {$count / 2}]
-        for {set i 0} {$i < $quads / 2} {incr i} {
-            lappend left {*}[expr {$i % 2 ? [list $B $A $A $B] : [list $A $B $B $A]}]
-        }
-        if {$quads % 2} { lappend centre $A $B $B $A }
-        if {$count % 2} { lappend centre $A $B }
+    global pair_half
+    set left {}
+    foreach unit $pair_half {
+        lassign $unit tail side w nf l
+        set drain [expr {$side eq "a" ? "on" : "op"}]
+        lappend left [list $tail $side $drain $w $nf $l]
     }
     set right {}
-    foreach unit [lreverse $left] { lappend right [swap_sides $unit] }
-    return [concat $left $centre $right]
-}
-
-proc swap_sides {unit} {
-    lassign $unit left gate right w nf
-    if {$nf % 2} { set unit [lreplace $unit 0 2 $right $gate $left] }
-    set map {op on on op a b b a}
-    return [lmap net $unit { expr {[dict exists $map $net] ? [dict get $map $net] : $net} }]
+    foreach unit [lreverse $left] {
+        lassign $unit source gate drain
+        lappend right [lreplace $unit 0 2 $drain $gate $source]
+    }
+    return [concat $left $right]
 }
 
 proc stage {width} {
-    global colx lanes pair_units tail_units
+    global colx lanes pair_half tail_units
     cell_begin stage
     set xc [expr {$width / 2.0}]
     set y 0
 
-    # tail nodes of the pair, then any other tail drain
-    set tails [dict keys $pair_units]
-    foreach device $tail_units {
-        set drain [lindex $device 1]
-        if {$drain ni $tails} { lappend tails $drain }
+    # tail nodes of the pair
+    set tails {}
+    foreach unit $pair_half {
+        if {[lindex $unit 0] ni $tails} { lappend tails [lindex $unit 0] }
     }
 
     # tail: vss sources outside
@@ -395,7 +396,7 @@ proc stage {width} {
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
     # input pair
-    set sd [list op x1 on x2 {*}$tails vss]; set g {a x1 b x2 fbp x3 xa x4 xb x5 fbn}
+    set sd [list op x1 on x2 x3 {*}$tails vss]; set g {a x1 b x2 fbp x3 xa x4 xb x5 fbn x6}
     set y [expr {$y + [channel_height [llength $sd]] + 0.77}]
     set r [draw_row pair nfet $y $xc [pair_row] $sd $g]
     global lane_a lane_b track_fbp track_fbn
@@ -412,29 +413,28 @@ proc stage {width} {
     set sd {op/on gp0/gn0 gp1/gn1 gp2/gn2 vss}; set g {band0 band1 band2}
     set y [expr {$y + [channel_height [llength $sd]] + 0.77}]
     set r [draw_row gates nfet $y $xc [with_mirror {
-        {op band2 gp2 2.52 1 0.15} {op band2 gp2 2.52 1 0.15}
-        {op band1 gp1 2.52 1 0.15} {op band0 gp0 1.26 1 0.15}}] $sd $g]
+        {op band2 gp2 2.52 1 0.15} {op band1 gp1 1.26 1 0.15} {op band0 gp0 0.63 1 0.15}}] $sd $g]
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
-    # pmos halves and pull-ups of the finger gates, beside the band 2 fingers
+    # pmos halves and pull-ups of the finger gates, beside the band 1 and 2 fingers
     set sd {op/on gp0/gn0 gp1/gn1 gp2/gn2 vdd}
-    set g {gp2/gn2 vbp2 band0 band1 band2 bandb0 bandb1 bandb2}
+    set g {gp1/gn1 gp2/gn2 vbp1 vbp2 band0 band1 band2 bandb0 bandb1 bandb2}
     set y [expr {$y + [channel_height [llength $sd]] + 1.0}]
     set r [draw_row switches pfet $y $xc [with_mirror {
         {vdd vbp2 op 3.6 1 0.15} {vdd gp2 op 3.6 1 0.15} {vdd vbp2 op 3.6 1 0.15} {vdd gp2 op 3.6 1 0.15}
-        {op bandb2 gp2 2.52 1 0.15} {op bandb2 gp2 2.52 1 0.15}
-        {op bandb1 gp1 2.52 1 0.15} {op bandb0 gp0 1.26 1 0.15}
+        {vdd vbp1 op 3.6 1 0.15} {vdd gp1 op 3.6 1 0.15}
+        {op bandb2 gp2 2.52 1 0.15} {op bandb1 gp1 1.26 1 0.15} {op bandb0 gp0 0.63 1 0.15}
         {vdd band0 gp0 0.42 1 0.15} {vdd band1 gp1 0.42 1 0.15} {vdd band2 gp2 0.42 1 0.15}}] $sd $g]
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]
 
     # loads: diode (D) and vbp device (C) of each side in four units, on one
-    # centroid, with the band 0 and 1 fingers outside
-    set sd {on x1 op x2 vdd}; set g {gp0/gn0 gp1/gn1 vbp vbp0 vbp1}
+    # centroid, with the band 0 fingers outside
+    set sd {on x1 op x2 vdd}; set g {gp0/gn0 vbp vbp0}
     set y [expr {$y + [channel_height [llength $sd]] + 1.0}]
     set DP {vdd op op 1.5 1 0.15}; set CP {vdd vbp op 1.5 1 0.15}
     set DN {on on vdd 1.5 1 0.15}; set CN {on vbp vdd 1.5 1 0.15}
     set units [with_mirror [list \
-        {vdd vbp1 op 3.6 1 0.15} {vdd gp1 op 3.6 1 0.15} {vdd vbp0 op 1.8 1 0.15} {vdd gp0 op 1.8 1 0.15} \
+        {vdd vbp0 op 0.9 1 0.15} {op vbp0 vdd 0.9 1 0.15} {vdd gp0 op 0.9 1 0.15} {op gp0 vdd 0.9 1 0.15} \
         $DP $CP $CN $DN $DN $CN $CP $DP]]
     set r [draw_row loads pfet $y $xc $units $sd $g]
     set y [expr {[lindex $r 3] + [channel_height [llength $g]]}]

@@ -15,6 +15,7 @@ HIGH_TARGET = 700e6
 RESIDUAL = 0.09
 PRESET_SHARE = 5 / 14
 RUN_NS = 40.0
+STOP_RUN_NS = 120.0
 LEAST_EDGES = 4
 LOCK_STEPS = 5
 LOCK_TOLERANCE = 0.005
@@ -97,9 +98,9 @@ def bias_task(setting, band, vctrl, down):
                             setting.folder / "bias", "bias")
 
 
-def ring_task(setting, band, vbn, vbp):
+def ring_task(setting, band, vbn, vbp, run_ns=RUN_NS):
     """The ring and d2s with VBN and VBP held by sources."""
-    return spice.bench_task("kick_ring", setting, {"band": band, "vbn": vbn, "vbp": vbp, "tstop": f"{RUN_NS}n"},
+    return spice.bench_task("kick_ring", setting, {"band": band, "vbn": vbn, "vbp": vbp, "tstop": f"{run_ns}n"},
                             setting.folder / "ring", "ring")
 
 
@@ -117,11 +118,11 @@ def bias(setting, band, vctrl, down=False):
     return parse_bias(spice.run(deck, folder, name, files))
 
 
-def ring_frequency(setting, band, vbn, vbp):
-    deck, folder, name, files = ring_task(setting, band, vbn, vbp)
+def ring_frequency(setting, band, vbn, vbp, run_ns=RUN_NS):
+    deck, folder, name, files = ring_task(setting, band, vbn, vbp, run_ns)
     spice.run(deck, folder, name, files)
     data = read_table(folder / "ring.txt", 2)
-    return clock_frequency(data[:, 0], data[:, 1], setting.vdd / 2, RUN_NS * 1e-9 / 4)
+    return clock_frequency(data[:, 0], data[:, 1], setting.vdd / 2, run_ns * 1e-9 / 4)
 
 
 def frequency_at(setting, band, vctrl):
@@ -170,19 +171,21 @@ def share(setting, band, vctrl, held):
 def stop_point(setting, band, vbn, vbp_kick):
     """The VBP at which d2s stops toggling, with VBN held, found upwards from the kicked VBP.
 
-    The last toggling VBP is kept, so the stop reads low by at most the final step.
+    The last toggling VBP is kept, so the stop reads low by at most the final step. Each run is
+    three times the lock runs' length, because near its stop the ring slows below 120 MHz, which
+    a 40 ns run counts as stopped while d2s still toggles rail to rail.
     """
-    if ring_frequency(setting, band, vbn, vbp_kick) is None:
+    if ring_frequency(setting, band, vbn, vbp_kick, STOP_RUN_NS) is None:
         low, high = vbp_kick - STOP_SPAN_V, vbp_kick
-        if ring_frequency(setting, band, vbn, low) is None:
+        if ring_frequency(setting, band, vbn, low, STOP_RUN_NS) is None:
             raise MeasurementError(f"band {band} does not toggle d2s at VBP = {low:.3f} V")
     else:
         low, high = vbp_kick, vbp_kick + STOP_SPAN_V
-        if ring_frequency(setting, band, vbn, high) is not None:
+        if ring_frequency(setting, band, vbn, high, STOP_RUN_NS) is not None:
             return high
     for _ in range(STOP_STEPS):
         middle = (low + high) / 2
-        if ring_frequency(setting, band, vbn, middle) is None:
+        if ring_frequency(setting, band, vbn, middle, STOP_RUN_NS) is None:
             high = middle
         else:
             low = middle

@@ -31,7 +31,7 @@ def loads(text):
     grounded, coupled = Counter(), Counter()
     count = 0
     for line in text.splitlines():
-        if not line[:1] in ("C", "c"):
+        if line[:1] not in ("C", "c"):
             continue
         fields = line.split()
         if len(fields) < 4:

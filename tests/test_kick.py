@@ -149,3 +149,29 @@ def test_bias_deck_is_filled(setting, filled):
 def test_ring_deck_is_filled(setting, filled):
     values = filled(lambda: kick.ring_task(setting, 3, 0.61, 1.02), "kick_ring")
     assert values == {"band": "3", "vbn": "0.61", "vbp": "1.02", "tstop": "40.0n"}
+
+
+def test_stop_deck_runs_longer(setting, filled):
+    values = filled(lambda: kick.ring_task(setting, 0, 0.82, 1.05, kick.STOP_RUN_NS), "kick_ring")
+    assert values["tstop"] == "120.0n"
+
+
+def test_stop_run_counts_a_ring_slowed_below_the_lock_runs_floor():
+    time, volts = square(9e-9, kick.STOP_RUN_NS * 1e-9)
+    settle = kick.STOP_RUN_NS * 1e-9 / 4
+    assert clock_frequency(time, volts, 0.9, settle) == pytest.approx(1 / 9e-9, rel=1e-3)
+    short = time < kick.RUN_NS * 1e-9
+    assert clock_frequency(time[short], volts[short], 0.9, kick.RUN_NS * 1e-9 / 4) is None
+
+
+def test_stop_search_runs_every_point_at_the_stop_length(monkeypatch):
+    lengths = []
+
+    def ring(setting, band, vbn, vbp, run_ns=kick.RUN_NS):
+        lengths.append(run_ns)
+        return 100e6 if vbp < 1.1 else None
+
+    monkeypatch.setattr(kick, "ring_frequency", ring)
+    stop = kick.stop_point(None, 0, 0.8, 0.95)
+    assert 1.1 - 0.5 / 2 ** kick.STOP_STEPS <= stop < 1.1
+    assert lengths and set(lengths) == {kick.STOP_RUN_NS}
