@@ -51,14 +51,23 @@ let vctl  = vd * 5 / 14
 let coarse = 0.04
 let fine   = 0.01
 let vmax  = 1.30
+let tshort = 30e-9
+let tlong  = 120e-9
 let rtop  = 0
 let rswing = 0
 let vlast = 0
+let tlen  = tshort
+let tfrom = tlen / 5
+let tries = 0
+let ok    = 0
 alterparam vc = $&vctl
 
 * ----------------------------------------------------------------------------
 * Bands 0 and 7, VBP raised from the preset in 40 mV, then 10 mV steps
 * ----------------------------------------------------------------------------
+* Near its stop the ring slows below 125 MHz, which a 30 ns run reads as
+* stopped while d2s still toggles rail to rail, so every point that fails in
+* 30 ns is run again for 120 ns before it counts as stopped.
 foreach band 0 7
   if $band = 0
     alterparam bit0 = 0
@@ -69,7 +78,6 @@ foreach band 0 7
     alterparam bit1 = 1
     alterparam bit2 = 1
   end
-
   let top   = 0
   let ftop  = 0
   let fring = 0
@@ -79,29 +87,43 @@ foreach band 0 7
   while going > 0
     alterparam vp = $&vpass
     reset
-    run
+    let tlen  = tshort
+    let tries = 0
+    let ok    = 0
+    while tries < 2
+      tran 15p $&tlen 0 15p
+      let tfrom = tlen / 5
 
-    * A failed measure keeps its old value, so each one starts from -1.
-    let diff = v(outp) - v(outn)
-    let vlo  = 0.1 * vd
-    let vhi  = 0.9 * vd
-    let tr3  = -1
-    let tf3  = -1
-    let tp1  = -1
-    let tp3  = -1
-    meas tran tr3 when v(clk)=$&vhi rise=3 from=6n
-    meas tran tf3 when v(clk)=$&vlo fall=3 from=6n
-    meas tran tp1 when diff=0 rise=2 from=6n
-    meas tran tp3 when diff=0 rise=4 from=6n
-    let vlast = vpass
-
-    if tp3 > 0
-      let fring = 2 / (tp3 - tp1) / 1e6
-    else
-      let fring = 0
+      * A failed measure keeps its old value, so each one starts from -1.
+      let diff = v(outp) - v(outn)
+      let vlo  = 0.1 * vd
+      let vhi  = 0.9 * vd
+      let tr3  = -1
+      let tf3  = -1
+      let tp1  = -1
+      let tp3  = -1
+      meas tran tr3 when v(clk)=$&vhi rise=3 from=$&tfrom
+      meas tran tf3 when v(clk)=$&vlo fall=3 from=$&tfrom
+      meas tran tp1 when diff=0 rise=2 from=$&tfrom
+      meas tran tp3 when diff=0 rise=4 from=$&tfrom
+      if tp3 > 0
+        let fring = 2 / (tp3 - tp1) / 1e6
+      else
+        let fring = 0
+      end
+      let ok = 0
+      if tr3 > 0 and tf3 > 0 and fring > 0
+        let ok = 1
+      end
+      let tries = tries + 1
+      if ok > 0
+        let tries = 2
+      end
+      let tlen = tlong
     end
 
-    if tr3 > 0 and tf3 > 0 and fring > 0
+    let vlast = vpass
+    if ok > 0
       let top  = vpass
       let ftop = fring
       let vpass = vpass + vstep
@@ -118,43 +140,63 @@ foreach band 0 7
     end
   end
 
-  * Ring's own stop, stepped on from the converter's stop. The ring counts as
-  * swinging while outp - outn crosses zero twice and spans at least a tenth
-  * of VDD peak to peak after 6 ns. The step that ended the converter's sweep
-  * is judged from its own run rather than simulated again, so a converter
-  * that never toggled still has the ring judged from the preset up.
+  * ----------------------------------------------------------------------------
+  * Ring's own stop, stepped on from the converter's stop
+  * ----------------------------------------------------------------------------
+  * The ring counts as swinging while outp - outn crosses zero twice and spans
+  * at least a tenth of VDD peak to peak after the first fifth of the run. The
+  * step that ended the converter's sweep is judged from its own last run, so a
+  * converter that never toggled still has the ring judged from the preset up.
   let rtop  = top
   let vpass = vlast
   let going = 1
+  let reuse = 1
   if vlast = top
     let vpass = top + fine
     let going = going * (vpass <= vmax)
-    if going > 0
-      alterparam vp = $&vpass
-      reset
-      run
-    end
+    let reuse = 0
   end
   while going > 0
-    let diff = v(outp) - v(outn)
-    let tp1  = -1
-    let tp3  = -1
-    let dmax = 0
-    let dmin = 0
-    meas tran tp1 when diff=0 rise=2 from=6n
-    meas tran tp3 when diff=0 rise=4 from=6n
-    meas tran dmax max diff from=6n
-    meas tran dmin min diff from=6n
-    let rswing = dmax - dmin
-    if tp3 > 0 and rswing >= 0.1 * vd
+    if reuse = 0
+      alterparam vp = $&vpass
+      reset
+    end
+    let tlen  = tshort
+    let tries = 0
+    let ok    = 0
+    while tries < 2
+      if reuse = 0
+        tran 15p $&tlen 0 15p
+        let tfrom = tlen / 5
+      else
+        let tries = 1
+      end
+      let reuse = 0
+      let diff = v(outp) - v(outn)
+      let tp1  = -1
+      let tp3  = -1
+      let dmax = 0
+      let dmin = 0
+      meas tran tp1 when diff=0 rise=2 from=$&tfrom
+      meas tran tp3 when diff=0 rise=4 from=$&tfrom
+      meas tran dmax max diff from=$&tfrom
+      meas tran dmin min diff from=$&tfrom
+      let rswing = dmax - dmin
+      let ok = 0
+      if tp3 > 0 and rswing >= 0.1 * vd
+        let ok = 1
+      end
+      let tries = tries + 1
+      if ok > 0
+        let tries = 2
+      end
+      let tlen = tlong
+    end
+    if ok > 0
       let rtop  = vpass
       let vpass = vpass + fine
       if vpass > vmax
         let going = 0
-      else
-        alterparam vp = $&vpass
-        reset
-        run
       end
     else
       let going = 0

@@ -22,12 +22,12 @@ C {lab_pin.sym} 320 -1770 0 1 {name=l205 lab=t}
 C {lab_pin.sym} 280 -1800 0 0 {name=l206 lab=inn}
 C {lab_pin.sym} 320 -1800 0 1 {name=l207 lab=vss}
 T {matches M1} 240 -1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -1800 0 0 {name=M5 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -1800 0 0 {name=M5 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -1830 0 1 {name=l208 lab=t}
 C {lab_pin.sym} 620 -1770 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 580 -1800 0 0 {name=l210 lab=vbn}
 C {lab_pin.sym} 620 -1800 0 1 {name=l211 lab=vss}
-T {tail on VBN at the ring tail's L = 0.5, about 160 uA at tt} 540 -1900 0 0 0.2 0.2 {}
+T {tail on VBN at the ring tail's L = 0.5; 16 um keeps the pair fast at the lock point, about 320 uA at tt} 540 -1900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -1800 0 0 {name=M3 L=0.3 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -1830 0 1 {name=l212 lab=vdd}
 C {lab_pin.sym} 920 -1770 0 1 {name=l213 lab=xa}
