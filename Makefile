@@ -149,7 +149,7 @@ flow:
 
 CROSSINGS      := slow_cold fast_hot_low ss_low_rc ff_high_rc
 CROSS_SHORT    := tuning biasgen_dc biasgen_startup bias_noise kick supply pump d2s_range duty dutymon
-CROSS_LONG     := divider
+CROSS_LONG     := divider model
 cross_logs      = $(foreach bench,$(1),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
 
 # Each run keeps its exit status in its log, so one miss does not stop the

@@ -122,13 +122,13 @@ C {lab_pin.sym} 2780 980 0 0 {name=l78 lab=vbn2}
 C {lab_pin.sym} 2820 1010 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 2820 980 0 1 {name=l80 lab=vss}
 T {tail finger, 0.6 of 3 units} 2870 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1200 0 0 {name=MLDB L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1200 0 0 {name=MLDB L=0.15 W=3.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1170 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 80 1200 0 0 {name=l82 lab=vbp}
 C {lab_pin.sym} 120 1230 0 1 {name=l83 lab=vbp}
 C {lab_pin.sym} 120 1200 0 1 {name=l84 lab=vdd}
-T {diode load, 1.5 units, L=0.15 because pfet Vt rises to 0.9 V at L=0.3} 170 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=MLCB L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {diode load, 1.5 units, L=0.15 because pfet Vt rises to 0.9 V at L=0.3; two fingers, since one 3.6 um finger leaves VBP 15 mV off VCTRL at ff in band 0} 170 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=MLCB L=0.15 W=3.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 980 1200 0 0 {name=l86 lab=vbp}
 C {lab_pin.sym} 1020 1230 0 1 {name=l87 lab=vbp}
