@@ -3,10 +3,11 @@
 * jitter_bias_noise.sp  Bias node noise with the idle pumps in place
 * ----------------------------------------------------------------------------
 * jitter_bias_noise_setup.spice includes the models and cells and sets the
-* .param values band, vc, cload, cdivider, rsense, and in_p, in_n, hold_p,
-* hold_n and hold_tail, the first stage's first bias point of the ISF cycle.
-* Both analyses are driven from vhold_p and written to raw files with every
-* device's own spectra.
+* .param values band, vc, cload, cdivider, rsense, and in_p, in_n, hold_p and
+* hold_n, the first stage's first bias point of the ISF cycle.
+* jitter_holds.spice holds each tail of the stage that carries current in the
+* band at the same point. Both analyses are driven from vhold_p and written to
+* raw files with every device's own spectra.
 
 .include jitter_bias_noise_setup.spice
 
@@ -50,8 +51,7 @@ vhold_p  hold_p   0         dc {hold_p} ac 1
 rsense_p hold_p   xring.o1p {rsense} noisy=0
 vhold_n  hold_n   0         dc {hold_n} ac 1
 rsense_n hold_n   xring.o1n {rsense} noisy=0
-vhold_tail  hold_tail 0     dc {hold_tail} ac 1
-rsense_tail hold_tail xring.t1 {rsense} noisy=0
+.include jitter_holds.spice
 
 * ngspice leaves the integrated noise as the current plot, so the spectra are
 * written from the plot before it

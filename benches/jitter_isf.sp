@@ -4,10 +4,12 @@
 * ----------------------------------------------------------------------------
 * jitter_isf_setup.spice includes the models and cells and sets the .param
 * values band, vc, cload, cdivider, tstep and tstop. jitter_kicks.spice holds
-* the kick sources ikick_p into xring.o1p and ikick_tail into xring.t1, whose
-* piecewise-linear times the bench works out from the ring's frequency. Every
-* run carries both sources, with the unkicked ones at zero, so the reference
-* and kicked runs share their breakpoints.
+* the kick sources ikick_p into xring.o1p and one ikick_tail... into each tail
+* of the first stage that carries current in the band, whose piecewise-linear
+* times the bench works out from the ring's frequency. Every run carries every
+* source, with the unkicked ones at zero, so the reference and kicked runs
+* share their breakpoints. jitter_tails.spice sets the list tails of those
+* tails' voltages to write.
 
 .include jitter_isf_setup.spice
 
@@ -48,8 +50,9 @@ cdivider clk      0         {cdivider}
 .control
 set wr_singlescale
 set wr_vecnames
+.include jitter_tails.spice
 run
 let diff = v(outp) - v(outn)
-wrdata isf.txt diff v(outp) v(outn) v(xring.o1p) v(xring.o1n) v(xring.t1) v(clk) v(clk_out) v(vbp) v(xring.vbnr)
+wrdata isf.txt diff v(outp) v(outn) v(xring.o1p) v(xring.o1n) $tails v(clk) v(clk_out) v(vbp) v(xring.vbnr)
 .endc
 .end

@@ -5,10 +5,13 @@
 * jitter_noise_setup.spice includes the models and cells and sets the .param
 * values band, vc, cload, cdivider and rsense. jitter_points.spice, read in
 * the control section, sets the lists phases, in_p, in_n, hold_p, hold_n and
-* hold_tail, one entry for each bias point that the bench takes from the ISF
-* reference run. At each point the stage's inputs are driven, its outputs and
-* tail are held through rsense, and every noise analysis writes its spectra,
-* each device's own among them, to a raw file.
+* one hold_tail... for each tail of the stage that carries current in the
+* band, one entry for each bias point that the bench takes from the ISF
+* reference run. jitter_holds.spice holds those tails through rsense, and
+* jitter_tails.spice sets, senses and writes each of them at a point. At each
+* point the stage's inputs are driven, its outputs and live tails are held
+* through rsense, and every noise analysis writes its spectra, each device's
+* own among them, to a raw file.
 
 .include jitter_noise_setup.spice
 
@@ -42,8 +45,7 @@ vhold_p  hold_p   0         dc 0 ac 1
 rsense_p hold_p   xring.o1p {rsense} noisy=0
 vhold_n  hold_n   0         dc 0 ac 1
 rsense_n hold_n   xring.o1n {rsense} noisy=0
-vhold_tail  hold_tail 0     dc 0 ac 1
-rsense_tail hold_tail xring.t1 {rsense} noisy=0
+.include jitter_holds.spice
 
 * Each device's spectra are kept only with a summary count, and ngspice then
 * leaves the integrated noise as the current plot, so the spectra are written
@@ -56,21 +58,17 @@ foreach phase $phases
   alter vin_n dc = $in_n[1]
   alter vhold_p dc = $hold_p[1]
   alter vhold_n dc = $hold_n[1]
-  alter vhold_tail dc = $hold_tail[1]
   noise v(xring.o1p) vhold_p dec 4 1000 1e+08 1
   setplot previous
   write noise_{$phase}_p.raw
   noise v(xring.o1n) vhold_n dec 4 1000 1e+08 1
   setplot previous
   write noise_{$phase}_n.raw
-  noise v(xring.t1) vhold_tail dec 4 1000 1e+08 1
-  setplot previous
-  write noise_{$phase}_tail.raw
+  .include jitter_tails.spice
   shift in_p
   shift in_n
   shift hold_p
   shift hold_n
-  shift hold_tail
 end
 .endc
 .end

@@ -67,6 +67,7 @@ DIVIDER_INPUT_F  = 10e-15
 
 # first stage and tail bias of the ring, by their names in the decks
 RING_NODES       = {"p": "o1p", "n": "o1n", "tail": "t1", "tail_bias": "vbnr"}
+BASE_NODES       = {kind: RING_NODES[kind] for kind in ("p", "n", "tail")}
 
 SOURCES          = ("ring", "pumps_bias", "pfd_divider", "d2s_outbuf", "reference")
 PARTS            = ("pumps", "bias")
@@ -97,7 +98,7 @@ def subcircuit_lines(text, name):
 
 
 def devices(lines):
-    """Transistors of a subcircuit: name, drain, gate, source, bulk, kind and width (um)."""
+    """Transistors of a subcircuit: name, drain, gate, source, bulk, kind and width (um, times m)."""
     found = []
     for line in lines[1:]:
         words = line.split()
@@ -107,68 +108,161 @@ def devices(lines):
         if "nfet" not in model and "pfet" not in model:
             continue
         width = re.search(r"\bw\s*=\s*'?([0-9.eE+-]+)", line)
+        multiple = re.search(r"\bm\s*=\s*'?([0-9.eE+-]+)", line)
         found.append({"name": words[0], "d": words[1], "g": words[2], "s": words[3], "b": words[4],
-                      "kind": "n" if "nfet" in model else "p", "w": float(width[1]) if width else 0.0})
+                      "kind": "n" if "nfet" in model else "p",
+                      "w": (float(width[1]) if width else 0.0) * (float(multiple[1]) if multiple else 1.0)})
     if not found:
         raise MeasurementError("the ring holds no transistors")
     return found
+
+
+def tail_switches(transistors, bits, vdd, vss):
+    """Gates of band fingers' tails: each switched node, the node it is switched from and its band bit.
+
+    A finger's tail device takes its gate through an NMOS switch whose gate is a band
+    port, and the gate is pulled to vss by a device on that bit's inverted line, so the
+    finger carries current only while the bit is set. A node needs both to count as
+    switched, which also tells the switched end of the switch from the end it follows.
+    """
+    inverted = {}
+    for bit, port in enumerate(bits):
+        pulls = {kind: {node for device in transistors if device["kind"] == kind and device["g"] == port
+                        for node in (device["d"], device["s"]) if node not in (vdd, vss)
+                        and {device["d"], device["s"]} == {node, vss if kind == "n" else vdd}}
+                 for kind in "np"}
+        for node in pulls["n"] & pulls["p"]:
+            inverted[node] = bit
+    switches = {}
+    for device in transistors:
+        if device["kind"] != "n" or device["g"] not in bits or vss in (device["d"], device["s"]):
+            continue
+        bit = bits.index(device["g"])
+        for node, source in ((device["d"], device["s"]), (device["s"], device["d"])):
+            pulled = any(other["kind"] == "n" and inverted.get(other["g"]) == bit
+                         and {other["d"], other["s"]} == {node, vss} for other in transistors)
+            if pulled:
+                switches.setdefault(node, []).append((source, bit))
+    return switches
 
 
 def ring_topology(text):
     """Stages, tails and bias nodes of the ring, found from its ports alone.
 
     The first stage's pair has its gates on outp and outn, each next stage's pair its
-    gates on the last stage's outputs, until the pairs come back to outp and outn.
+    gates on the last stage's outputs, until the pairs come back to outp and outn. A
+    stage may split its pair over several tails. The base tail's device takes the tail
+    bias directly, and each band finger's tail device takes it through a band switch.
     """
     lines = subcircuit_lines(text, "ring")
     ports = lines[0].split()[2:]
     if len(ports) != 9:
         raise MeasurementError(f"the ring has ports {ports}, not nine")
-    vdd, vss, _, vbp, _, _, _, outp, outn = ports
+    vdd, vss, _, vbp, *bits, outp, outn = ports
     transistors = devices(lines)
     supplies = {vdd, vss}
     stages, inputs = [], (outp, outn)
     while True:
         pair = [device for device in transistors if device["kind"] == "n" and device["g"] in inputs
                 and device["d"] not in supplies and device["s"] not in supplies]
-        # an extracted netlist may name either end of a device its drain, so the tail is
-        # the end that both halves of the pair share
+        # an extracted netlist may name either end of a device its drain, so a tail is
+        # an end that both halves of the pair share
         ends = {gate: {node for device in pair if device["g"] == gate for node in (device["d"], device["s"])}
                 for gate in inputs}
         tails = sorted(ends[inputs[0]] & ends[inputs[1]])
         outputs = {gate: sorted(ends[gate] - set(tails)) for gate in inputs}
-        if any(len(nodes) != 1 for nodes in outputs.values()) or len(tails) != 1:
+        if any(len(nodes) != 1 for nodes in outputs.values()) or not tails:
             raise MeasurementError(f"the stage driven by {inputs} has outputs {outputs} and tails {tails}")
         # p is the drain under the first input's gate, so the labels alternate along the ring
-        stage = {"inputs": inputs, "p": outputs[inputs[0]][0], "n": outputs[inputs[1]][0], "tail": tails[0]}
+        stage = {"inputs": inputs, "p": outputs[inputs[0]][0], "n": outputs[inputs[1]][0], "tails": tails}
         stages.append(stage)
         if {stage["p"], stage["n"]} == {outp, outn}:
             break
         if len(stages) > 8:
             raise MeasurementError("the ring's stages do not close on outp and outn")
         inputs = (stage["p"], stage["n"])
-    tail = stages[0]["tail"]
+
+    # tail devices and their gates
+    switches = tail_switches(transistors, bits, vdd, vss)
+    sinks = {}
+    for stage in stages:
+        for tail in stage["tails"]:
+            sinks[tail] = [device for device in transistors
+                           if device["kind"] == "n" and {device["d"], device["s"]} == {tail, vss}]
+            if not sinks[tail]:
+                raise MeasurementError(f"the tail {tail} has no device to vss")
+
+    # tail bias from the first stage's unswitched tail devices
     gates = {}
-    for device in transistors:
-        if {device["d"], device["s"]} == {tail, vss}:
-            gates[device["g"]] = gates.get(device["g"], 0.0) + device["w"]
+    for tail in stages[0]["tails"]:
+        for device in sinks[tail]:
+            if device["g"] not in switches:
+                gates[device["g"]] = gates.get(device["g"], 0.0) + device["w"]
     if not gates:
-        raise MeasurementError("the first stage's tail has no device to vss")
-    stage_nodes = {node for stage in stages for node in (stage["p"], stage["n"], stage["tail"])}
+        raise MeasurementError(f"no tail of the first stage {stages[0]['tails']} takes an unswitched bias")
     # the mirror's diode-connected reference is the tail bias in every band, where one is found
     diodes = [node for node in gates if any(device["kind"] == "n" and device["g"] == node
                                             and {device["d"], device["s"]} == {node, vss} for device in transistors)]
+    tail_bias = diodes[0] if diodes else max(gates, key=gates.get)
+
+    # base tail and band fingers of each stage
+    for stage in stages:
+        base, fingers = [], []
+        for tail in stage["tails"]:
+            gated = {device["g"] for device in sinks[tail]}
+            if tail_bias in gated:
+                base.append(tail)
+                continue
+            found = [switch for gate in gated for switch in switches.get(gate, [])]
+            if len(gated) != len({gate for gate in gated if gate in switches}) or \
+                    any(source != tail_bias for source, _ in found):
+                raise MeasurementError(f"the tail {tail} takes its bias from {sorted(gated)}, neither the tail "
+                                       f"bias {tail_bias} nor a band switch from it")
+            fingers.append({"node": tail, "bits": sorted({bit for _, bit in found})})
+        if len(base) != 1:
+            raise MeasurementError(f"the stage driven by {stage['inputs']} has base tails {base}, not one")
+        stage["tail"], stage["fingers"] = base[0], fingers
+
+    stage_nodes = {node for stage in stages for node in (stage["p"], stage["n"], *stage["tails"])}
     return {"ports": ports, "vdd": vdd, "vss": vss, "vbp": vbp, "stages": stages, "devices": transistors,
-            "tail_bias": diodes[0] if diodes else max(gates, key=gates.get), "stage_nodes": stage_nodes}
+            "tail_bias": tail_bias, "stage_nodes": stage_nodes}
 
 
-def stage_devices(topology):
-    """Devices of the first stage, each with the stage node where its noise is sensed."""
+def sensed_nodes(topology, band):
+    """The first stage's outputs and the tails that carry current in a band, by kind.
+
+    A finger whose band bit is clear has its tail device's gate pulled to vss, so it
+    carries no current. Its tail is left free, neither held, sensed nor kicked, and its
+    pair devices' leakage noise is still read at the outputs.
+    """
     first = topology["stages"][0]
-    nodes = (first["p"], first["n"], first["tail"])
+    nodes = {"p": first["p"], "n": first["n"], "tail": first["tail"]}
+    for finger in first["fingers"]:
+        if any(band >> bit & 1 for bit in finger["bits"]):
+            nodes[f"tail_{finger['node']}"] = finger["node"]
+    return nodes
+
+
+def tail_kinds(nodes):
+    return [kind for kind in nodes if kind.startswith("tail")]
+
+
+def kicked_kinds(nodes):
+    """Node kinds that get kicks: the p output and every live tail.
+
+    The n output's ISF is the p output's half a cycle on, by the ring's differential
+    symmetry, so it is not kicked. Each live tail is kicked on its own, because the
+    fingers' tails carry the same wiring whatever their width.
+    """
+    return ["p"] + tail_kinds(nodes)
+
+
+def stage_devices(topology, nodes):
+    """Devices of the first stage, each with the stage node where its noise is sensed."""
+    sensed = list(nodes.values())
     chosen = []
     for device in topology["devices"]:
-        touched = [node for node in nodes if node in (device["d"], device["s"])]
+        touched = [node for node in sensed if node in (device["d"], device["s"])]
         if touched:
             chosen.append(dict(device, sensed=touched[0]))
     return chosen
@@ -250,28 +344,34 @@ def kick_pwl(times, amplitudes):
     return "pwl(" + " ".join(points) + ")"
 
 
-def kick_sources(times, doubled, kicked):
+def kick_sources(times, doubled, kicked, nodes=BASE_NODES):
     """The kick sources of jitter_isf.sp, with the kicked node kind (or none) at full charge."""
     amplitudes = np.where(doubled, 2 * KICK_A, KICK_A)
     lines = []
-    for kind in KICKED:
+    for kind in kicked_kinds(nodes):
         scale = 1.0 if kind == kicked else 0.0
-        lines.append(f"ikick_{kind} 0 xring.{RING_NODES[kind]} {kick_pwl(times, [scale * a for a in amplitudes])}")
+        lines.append(f"ikick_{kind} 0 xring.{nodes[kind]} {kick_pwl(times, [scale * a for a in amplitudes])}")
     return "\n".join(lines) + "\n"
 
 
-def isf_task(setting, band, vctrl, f0, times, doubled, kicked, stop):
+def tail_probes(nodes):
+    """The control line of jitter_isf.sp that names the live tails to write."""
+    return f"set tails = ( {' '.join(f'v(xring.{nodes[kind]})' for kind in tail_kinds(nodes))} )\n"
+
+
+def isf_task(setting, band, vctrl, f0, times, doubled, kicked, stop, nodes=BASE_NODES):
     """The running ring with kicks on one node kind (or none), identical breakpoints in every run."""
     step = 1 / f0 / STEPS_PER_CYCLE
     parameters = dict(core_parameters(band, vctrl), tstep=f"{step:.4e}", tstop=f"{stop:.6e}")
-    return task(setting, "jitter_isf", parameters, {"jitter_kicks.spice": kick_sources(times, doubled, kicked)})
+    return task(setting, "jitter_isf", parameters, {"jitter_kicks.spice": kick_sources(times, doubled, kicked, nodes),
+                                                    "jitter_tails.spice": tail_probes(nodes)})
 
 
-def timing_task(setting, band, vctrl, f_guess):
+def timing_task(setting, band, vctrl, f_guess, nodes=BASE_NODES):
     """The unkicked ring without kick sources, long enough to place every kick on its cycles."""
     cycles = START_CYCLES + (KICKS + 5) * SPACING_CYCLES + 2
     stop = TIMING_MARGIN * cycles / f_guess
-    return isf_task(setting, band, vctrl, f_guess, [], [], None, stop)
+    return isf_task(setting, band, vctrl, f_guess, [], [], None, stop, nodes)
 
 
 def gain_task(setting, band, vctrl, f0):
@@ -281,13 +381,14 @@ def gain_task(setting, band, vctrl, f0):
     return task(setting, "jitter_gain", parameters)
 
 
-def point_lists(points):
-    """Control lists of the first stage's inputs, outputs and tail at each bias point, for jitter_noise.sp.
+def point_lists(points, nodes=BASE_NODES):
+    """Control lists of the first stage's inputs, outputs and live tails at each bias point, for jitter_noise.sp.
 
     The values are quoted, because ngspice keeps an unquoted number in a list as a real
     and writes it back with six digits.
     """
-    columns = {"in_p": "in_p", "in_n": "in_n", "hold_p": "p", "hold_n": "n", "hold_tail": "tail"}
+    columns = {"in_p": "in_p", "in_n": "in_n", "hold_p": "p", "hold_n": "n"}
+    columns.update({f"hold_{kind}": kind for kind in tail_kinds(nodes)})
     lines = [f"set phases = ( {' '.join(str(index) for index in range(len(points)))} )"]
     for name, key in columns.items():
         values = " ".join('"%.6f"' % point[key] for point in points)
@@ -295,19 +396,42 @@ def point_lists(points):
     return "\n".join(lines) + "\n"
 
 
-def noise_task(setting, band, vctrl, points):
+def tail_holds(nodes, point=None):
+    """Sources that hold each live tail through rsense, at a bias point or at zero to be altered."""
+    lines = []
+    for kind in tail_kinds(nodes):
+        level = 0.0 if point is None else point[kind]
+        lines.append(f"vhold_{kind} hold_{kind} 0 dc {level:.6f} ac 1")
+        lines.append(f"rsense_{kind} hold_{kind} xring.{nodes[kind]} {{rsense}} noisy=0")
+    return "\n".join(lines) + "\n"
+
+
+def tail_noise_steps(nodes):
+    """Control lines of jitter_noise.sp that hold and sense each live tail at the current bias point."""
+    lines = []
+    for kind in tail_kinds(nodes):
+        lines += [f"alter vhold_{kind} dc = $hold_{kind}[1]",
+                  f"noise v(xring.{nodes[kind]}) vhold_{kind} dec 4 1000 1e+08 1",
+                  "setplot previous",
+                  f"write noise_{{$phase}}_{kind}.raw",
+                  f"shift hold_{kind}"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_task(setting, band, vctrl, points, nodes=BASE_NODES):
     """The first stage held at each bias point of the cycle, its nodes sensed through rsense."""
     parameters = dict(core_parameters(band, vctrl), rsense=SENSE_OHM)
-    return task(setting, "jitter_noise", parameters, {"jitter_points.spice": point_lists(points)})
+    return task(setting, "jitter_noise", parameters, {"jitter_points.spice": point_lists(points, nodes),
+                                                      "jitter_holds.spice": tail_holds(nodes),
+                                                      "jitter_tails.spice": tail_noise_steps(nodes)})
 
 
-def bias_noise_task(setting, band, vctrl, points):
+def bias_noise_task(setting, band, vctrl, points, nodes=BASE_NODES):
     """Noise on VBP and on the ring's tail bias, the stage held at its first point, idle pumps on."""
     first = points[0]
     parameters = dict(core_parameters(band, vctrl), rsense=SENSE_OHM, in_p=f"{first['in_p']:.6f}",
-                      in_n=f"{first['in_n']:.6f}", hold_p=f"{first['p']:.6f}", hold_n=f"{first['n']:.6f}",
-                      hold_tail=f"{first['tail']:.6f}")
-    return task(setting, "jitter_bias_noise", parameters)
+                      in_n=f"{first['in_n']:.6f}", hold_p=f"{first['p']:.6f}", hold_n=f"{first['n']:.6f}")
+    return task(setting, "jitter_bias_noise", parameters, {"jitter_holds.spice": tail_holds(nodes, first)})
 
 
 def pump_noise_task(setting, band, vctrl, vbp):
@@ -587,22 +711,14 @@ class Runs:
         return self.setting.folder / "jitter" / name
 
 
-ISF_KINDS = ("p", "n", "tail")
-
-# The n output's ISF is the p output's half a cycle on, by the ring's differential symmetry,
-# so it is not kicked.
-KICKED = ("p", "tail")
-
-
-def waveform(folder, topology):
-    first = topology["stages"][0]
-    names = ["diff", "v(outp)", "v(outn)"] + [f"v(xring.{first[kind]})" for kind in ISF_KINDS] + \
+def waveform(folder, topology, nodes):
+    names = ["diff", "v(outp)", "v(outn)"] + [f"v(xring.{node})" for node in nodes.values()] + \
             ["v(clk)", "v(clk_out)", "v(vbp)", f"v(xring.{topology['tail_bias']})"]
     columns = read_columns(folder / "isf.txt", names)
     return columns, names
 
 
-def measure_isf(runs, setting, point, topology, offset=0.0):
+def measure_isf(runs, setting, point, topology, nodes, offset=0.0):
     """ISF per charge of each node kind on the phase grid, the reference run's columns and f0.
 
     The unkicked ring runs first without kick sources, and its own crossings place the
@@ -610,17 +726,16 @@ def measure_isf(runs, setting, point, topology, offset=0.0):
     shares the kicked runs' breakpoints.
     """
     band, vctrl = point["band"], point["vctrl"]
-    runs.run({"isf_timing": timing_task(setting, band, vctrl, point["f"])})
-    timing, _ = waveform(runs.folder("isf_timing"), topology)
+    runs.run({"isf_timing": timing_task(setting, band, vctrl, point["f"], nodes)})
+    timing, _ = waveform(runs.folder("isf_timing"), topology, nodes)
     rising, period = ring_cycle(timing["time"], timing["diff"])
     times, doubled = kicks_on_edges(rising, offset)
     stop = times[-1] + SPACING_CYCLES * period
-    decks = {"isf_reference": isf_task(setting, band, vctrl, 1 / period, times, doubled, None, stop)}
-    for kind in KICKED:
-        decks[f"isf_{kind}"] = isf_task(setting, band, vctrl, 1 / period, times, doubled, kind, stop)
+    decks = {"isf_reference": isf_task(setting, band, vctrl, 1 / period, times, doubled, None, stop, nodes)}
+    for kind in kicked_kinds(nodes):
+        decks[f"isf_{kind}"] = isf_task(setting, band, vctrl, 1 / period, times, doubled, kind, stop, nodes)
     runs.run(decks)
-    first = topology["stages"][0]
-    reference, names = waveform(runs.folder("isf_reference"), topology)
+    reference, names = waveform(runs.folder("isf_reference"), topology, nodes)
     time = reference["time"]
     _, reference_period = ring_cycle(time, reference["diff"])
     if abs(reference_period / period - 1) > 1e-3:
@@ -629,13 +744,13 @@ def measure_isf(runs, setting, point, topology, offset=0.0):
     f0 = 1 / period
     grid = 2 * np.pi * np.arange(PHASES * 4) / (PHASES * 4)
     result = {"grid": grid, "f0": f0, "reference": reference, "names": names}
-    for kind in KICKED:
-        kicked, _ = waveform(runs.folder(f"isf_{kind}"), topology)
+    for kind in kicked_kinds(nodes):
+        kicked, _ = waveform(runs.folder(f"isf_{kind}"), topology, nodes)
         phases, sensitivity = isf_from_runs(time, reference["diff"], kicked["time"], kicked["diff"], times,
                                             KICK_CHARGE_C, f0)
         single = sensitivity[~doubled]
         check = doubling_ratio(sensitivity, doubled)
-        node = f"v(xring.{first[kind]})"
+        node = f"v(xring.{nodes[kind]})"
         capacitance = node_capacitance(time, reference[node], kicked["time"], kicked[node], times[~doubled],
                                        KICK_CHARGE_C)
         swing = (np.max(reference[node][time > time[-1] / 2]) - np.min(reference[node][time > time[-1] / 2])) / 2
@@ -663,15 +778,14 @@ def doubling_ratio(sensitivity, doubled):
     return float(np.sum(single * twice) / weight)
 
 
-def bias_points(isf, topology, phases=PHASES):
-    """The first stage's inputs, outputs and tail at evenly spaced phases of the last whole cycle."""
+def bias_points(isf, nodes, phases=PHASES):
+    """The first stage's inputs, outputs and live tails at evenly spaced phases of the last whole cycle."""
     reference = isf["reference"]
     time = reference["time"]
     rising = rising_edges(time, reference["diff"], 0.0)
     start, period = rising[-2], 1 / isf["f0"]
-    first = topology["stages"][0]
-    column = {"in_p": "v(outp)", "in_n": "v(outn)", "p": f"v(xring.{first['p']})", "n": f"v(xring.{first['n']})",
-              "tail": f"v(xring.{first['tail']})"}
+    column = {"in_p": "v(outp)", "in_n": "v(outn)"}
+    column.update({kind: f"v(xring.{node})" for kind, node in nodes.items()})
     points = []
     for index in range(phases):
         moment = start + index * period / phases
@@ -699,16 +813,15 @@ def oscillator_gains(runs, topology):
     return (f_up - f_down) / (vbp_up - vbp_down), (f_tail_up - f_tail_down) / (tail_up - tail_down)
 
 
-def device_currents(runs, topology, phases):
+def device_currents(runs, topology, nodes, phases):
     """White and flicker drain current noise (A^2/Hz) of each first-stage device at each phase."""
-    chosen = stage_devices(topology)
-    first = topology["stages"][0]
-    kind_of = {first["p"]: "p", first["n"]: "n", first["tail"]: "tail"}
+    chosen = stage_devices(topology, nodes)
+    kind_of = {node: kind for kind, node in nodes.items()}
     folder = runs.folder("noise")
     tables = {}
     freqs = None
     for index in range(phases):
-        for kind in ISF_KINDS:
+        for kind in nodes:
             path = folder / f"noise_{index}_{kind}.raw"
             vectors = read_raw(path)
             tables[index, kind] = device_spectra(vectors, "xring")
@@ -879,21 +992,22 @@ def run(setting):
     runs.longest_s = max(runs.longest_s, oscillator.longest_s)
 
     # ISF, bias points, device and bias noise, gains
-    isf = measure_isf(runs, setting, point, topology)
+    nodes = sensed_nodes(topology, point["band"])
+    kicked = kicked_kinds(nodes)
+    isf = measure_isf(runs, setting, point, topology, nodes)
     f0 = isf["f0"]
-    points, point_phases = bias_points(isf, topology)
-    runs.run({"noise": noise_task(setting, point["band"], point["vctrl"], points),
-              "bias_noise": bias_noise_task(setting, point["band"], point["vctrl"], points),
+    points, point_phases = bias_points(isf, nodes)
+    runs.run({"noise": noise_task(setting, point["band"], point["vctrl"], points, nodes),
+              "bias_noise": bias_noise_task(setting, point["band"], point["vctrl"], points, nodes),
               "gain": gain_task(setting, point["band"], point["vctrl"], f0)})
-    freqs, chosen, currents = device_currents(runs, topology, PHASES)
+    freqs, chosen, currents = device_currents(runs, topology, nodes, PHASES)
     kvbp, ktail = oscillator_gains(runs, topology)
     bias_freqs, vbp_noise, tail_noise = bias_voltage_noise(runs, topology)
 
     # device ISF: drain node less source node, supplies and unkicked nodes still
-    first = topology["stages"][0]
-    node_isf = {first[kind]: isf_on_grid(isf[kind]["phases"], isf[kind]["sensitivity"], point_phases)
-                for kind in KICKED}
-    node_isf[first["n"]] = isf_on_grid(isf["p"]["phases"], isf["p"]["sensitivity"], point_phases + np.pi)
+    node_isf = {nodes[kind]: isf_on_grid(isf[kind]["phases"], isf[kind]["sensitivity"], point_phases)
+                for kind in kicked}
+    node_isf[nodes["n"]] = isf_on_grid(isf["p"]["phases"], isf["p"]["sensitivity"], point_phases + np.pi)
     zero = np.zeros(PHASES)
     sensitivities = [node_isf.get(device["d"], zero) - node_isf.get(device["s"], zero) for device in chosen]
     stages = len(topology["stages"])
@@ -948,14 +1062,14 @@ def run(setting):
     at_1mhz = float(on_grid(freqs, ring_free, np.array([1e6]))[0] + on_grid(bias_freqs, ring_bias, np.array([1e6]))[0])
     figures = {
         "band": point["band"], "vctrl_v": point["vctrl"], "f0_mhz": f0 / 1e6,
-        "stages": stages, "loop_a": a, "loop_b": b, "vbp_tau_ps": parameters.tau_vbp_s * 1e12,
+        "stages": stages, "live_tails": len(tail_kinds(nodes)), "loop_a": a, "loop_b": b, "vbp_tau_ps": parameters.tau_vbp_s * 1e12,
         "kvbp_mhz_per_v": kvbp / 1e6, "ktail_mhz_per_v": ktail / 1e6,
         "outbuf_edge_fs": edges["sigma"] * 1e15, "kappa_fs_per_sqrt_ns": math.sqrt(kappa2 * 1e-9) * 1e15,
         "outbuf_delay_ps": edges["outbuf_delay"] * 1e12, "d2s_delay_ps": edges["d2s_delay"] * 1e12,
         "outbuf_slope_v_per_ns": edges["slope"] * 1e-9,
         "pfd_divider_delay_ps": path_delay * 1e12,
     }
-    for kind in KICKED:
+    for kind in kicked:
         gamma = isf[kind]["sensitivity"] * isf[kind]["qmax"]
         figures[f"gamma_rms_{kind}"] = math.sqrt(float(np.mean(gamma ** 2)))
         figures[f"gamma_dc_{kind}"] = float(np.mean(gamma))
@@ -985,7 +1099,7 @@ def main(arguments=None):
         print(f"jitter bench failed: {error}", file=sys.stderr)
         return 1
 
-    for kind in KICKED:
+    for kind in [name[len("isf_doubling_ratio_"):] for name in figures if name.startswith("isf_doubling_ratio_")]:
         ratio = figures[f"isf_doubling_ratio_{kind}"]
         if not LINEAR_LIMITS[0] <= ratio <= LINEAR_LIMITS[1]:
             print(f"jitter bench failed: a doubled kick on the {kind} node gives {ratio:.2f} times the single one",

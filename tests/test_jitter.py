@@ -248,7 +248,9 @@ def test_topology_walks_the_stages_from_the_ports():
     assert [stage["tail"] for stage in topology["stages"]] == ["t1", "t2"]
     assert topology["stages"][0]["p"] == "a" and topology["stages"][0]["n"] == "b"
     assert topology["tail_bias"] == "bias"
-    assert {device["name"] for device in jitter.stage_devices(topology)} == {"xa", "xb", "xt", "xl"}
+    nodes = jitter.sensed_nodes(topology, 7)
+    assert nodes == {"p": "a", "n": "b", "tail": "t1"}
+    assert {device["name"] for device in jitter.stage_devices(topology, nodes)} == {"xa", "xb", "xt", "xl"}
     assert jitter.bias_devices(topology) == ["xr"]
 
 
@@ -372,8 +374,9 @@ def test_deck_gets_every_parameter_and_fails_without_one(filled, setting, tmp_pa
 
 def test_decks_carry_the_bias_point_and_steps(setting):
     _, files = jitter.bias_noise_task(setting, 7, 0.605, POINTS)
-    assert "in_p=1.165030 in_n=1.165030 hold_p=1.664647 hold_n=0.826569 hold_tail=0.270006" in \
-        files["jitter_bias_noise_setup.spice"]
+    assert "in_p=1.165030 in_n=1.165030 hold_p=1.664647 hold_n=0.826569\n" in files["jitter_bias_noise_setup.spice"]
+    assert files["jitter_holds.spice"] == "vhold_tail hold_tail 0 dc 0.270006 ac 1\n" \
+                                          "rsense_tail hold_tail xring.t1 {rsense} noisy=0\n"
     # 200 steps a cycle of 700 MHz
     times, doubled = jitter.kicks_on_edges(rising_of(F0))
     _, files = jitter.isf_task(setting, 7, 0.605, F0, times, doubled, None, 1.327976e-07)
