@@ -9,7 +9,7 @@ import struct
 import numpy as np
 import pytest
 
-from sbpll import jitter
+from sbpll import jitter, spice
 from sbpll.edges import MeasurementError
 
 F0 = 700e6
@@ -418,3 +418,145 @@ def test_ring_with_other_node_names_fails():
         jitter.check_deck_nodes(topology)
     renamed = RING.replace(" a ", " o1p ").replace(" b ", " o1n ").replace("bias", "vbnr")
     jitter.check_deck_nodes(jitter.ring_topology(renamed))
+
+
+# -----------------------------------------------------------------------------
+# Ring with band fingers on their own tails
+# -----------------------------------------------------------------------------
+
+# Each stage has a base pair on t<k> and fingers on t<k>_0 (bit 0) and t<k>_2
+# (bit 2). A finger's tail device takes vbnr through a switch on its band bit and
+# is pulled to vss from the bit's inverted line. The bit 2 finger is wider than
+# the base, so the widest gate is not the tail bias.
+FINGERED = """.subckt ring vdd vss vbn vbp band0 band1 band2 outp outn
+XIP0 bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
+XIN0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XIP2 bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
+XIN2 bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XSN0 vbnr band0 vbn0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1
+XSP0 vbnr bandb0 vbn0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1
+XOF0 vbn0 bandb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XSN2 vbn2 band2 vbnr vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1
+XSP2 vbnr bandb2 vbn2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1
+XOF2 vss bandb2 vbn2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XRM vbnr ra vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+XRB vbnr vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
+XA o1p outp t1 vss sky130_fd_pr__nfet_01v8 L=0.3 W=9 nf=4
+XA0 o1p outp t1_0 vss sky130_fd_pr__nfet_01v8 L=0.3 W=2.7 nf=1
+XA2 o1p outp t1_2 vss sky130_fd_pr__nfet_01v8 L=0.3 W=10.8 nf=4
+XB o1n outn t1 vss sky130_fd_pr__nfet_01v8 L=0.3 W=9 nf=4
+XB0 o1n outn t1_0 vss sky130_fd_pr__nfet_01v8 L=0.3 W=2.7 nf=1
+XB2 t1_2 outn o1n vss sky130_fd_pr__nfet_01v8 L=0.3 W=10.8 nf=4
+XT1 t1 vbnr vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4
+XT10 t1_0 vbn0 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.2 nf=1
+XT12 vss vbn2 t1_2 vss sky130_fd_pr__nfet_01v8 L=0.5 w=7.2 m=4
+XL1 o1p vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
+XC outn o1p t2 vss sky130_fd_pr__nfet_01v8 L=0.3 W=9 nf=4
+XC0 outn o1p t2_0 vss sky130_fd_pr__nfet_01v8 L=0.3 W=2.7 nf=1
+XC2 outn o1p t2_2 vss sky130_fd_pr__nfet_01v8 L=0.3 W=10.8 nf=4
+XD outp o1n t2 vss sky130_fd_pr__nfet_01v8 L=0.3 W=9 nf=4
+XD0 outp o1n t2_0 vss sky130_fd_pr__nfet_01v8 L=0.3 W=2.7 nf=1
+XD2 outp o1n t2_2 vss sky130_fd_pr__nfet_01v8 L=0.3 W=10.8 nf=4
+XT2 t2 vbnr vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4
+XT20 t2_0 vbn0 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=7.2 nf=1
+XT22 t2_2 vbn2 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=28.8 nf=4
+.ends
+"""
+
+
+def test_fingered_stage_has_a_base_tail_and_band_fingers():
+    topology = jitter.ring_topology(FINGERED)
+    assert topology["tail_bias"] == "vbnr"
+    first, second = topology["stages"]
+    assert (first["p"], first["n"], first["tail"]) == ("o1p", "o1n", "t1")
+    assert first["fingers"] == [{"node": "t1_0", "bits": [0]}, {"node": "t1_2", "bits": [2]}]
+    assert second["tail"] == "t2" and [finger["node"] for finger in second["fingers"]] == ["t2_0", "t2_2"]
+    # an extracted device counts its width m times
+    assert next(device for device in topology["devices"] if device["name"] == "xt12")["w"] == pytest.approx(28.8)
+    jitter.check_deck_nodes(topology)
+
+
+def test_only_fingers_of_set_bits_are_sensed():
+    topology = jitter.ring_topology(FINGERED)
+    assert jitter.sensed_nodes(topology, 0) == {"p": "o1p", "n": "o1n", "tail": "t1"}
+    assert jitter.sensed_nodes(topology, 2) == {"p": "o1p", "n": "o1n", "tail": "t1"}
+    assert jitter.sensed_nodes(topology, 5) == {"p": "o1p", "n": "o1n", "tail": "t1", "tail_t1_0": "t1_0",
+                                                "tail_t1_2": "t1_2"}
+    assert jitter.kicked_kinds(jitter.sensed_nodes(topology, 4)) == ["p", "tail", "tail_t1_2"]
+
+
+def test_off_finger_keeps_its_pair_at_the_outputs_and_drops_its_tail():
+    topology = jitter.ring_topology(FINGERED)
+    chosen = {device["name"]: device["sensed"]
+              for device in jitter.stage_devices(topology, jitter.sensed_nodes(topology, 4))}
+    assert chosen == {"xa": "o1p", "xa0": "o1p", "xa2": "o1p", "xb": "o1n", "xb0": "o1n", "xb2": "o1n",
+                      "xt1": "t1", "xt12": "t1_2", "xl1": "o1p"}
+    # every finger's tail device is a stage device in any band, never a bias device
+    assert sorted(jitter.bias_devices(topology)) == ["xin0", "xin2", "xip0", "xip2", "xof0", "xof2", "xrb", "xrm",
+                                                     "xsn0", "xsn2", "xsp0", "xsp2"]
+
+
+def test_fingered_ring_that_does_not_fit_fails():
+    # a switch with nothing to pull its gate off leaves the finger's current unknown
+    with pytest.raises(MeasurementError, match="t1_0 takes its bias"):
+        jitter.ring_topology(FINGERED.replace("XOF0 vbn0 bandb0 vss", "XOF0 vbn0 bandb0 vdd"))
+    # a finger on the tail bias itself makes a second base tail
+    with pytest.raises(MeasurementError, match="base tails"):
+        jitter.ring_topology(FINGERED.replace("XT10 t1_0 vbn0", "XT10 t1_0 vbnr"))
+    with pytest.raises(MeasurementError, match="t2_2 has no device"):
+        jitter.ring_topology(FINGERED.replace("XT22 t2_2 vbn2 vss", "XT22 t2_2 vbn2 other"))
+    with pytest.raises(MeasurementError, match="unswitched"):
+        jitter.ring_topology(FINGERED.replace("XT1 t1 vbnr", "XT1 t1 vbn0"))
+
+
+def test_decks_hold_and_kick_every_live_tail():
+    nodes = jitter.sensed_nodes(jitter.ring_topology(FINGERED), 5)
+    times, doubled = jitter.kicks_on_edges(rising_of(F0))
+    lines = jitter.kick_sources(times, doubled, "tail_t1_2", nodes).splitlines()
+    assert [line.split()[:3] for line in lines] == [["ikick_p", "0", "xring.o1p"], ["ikick_tail", "0", "xring.t1"],
+                                                     ["ikick_tail_t1_0", "0", "xring.t1_0"],
+                                                     ["ikick_tail_t1_2", "0", "xring.t1_2"]]
+    assert [("e-04" in line) for line in lines] == [False, False, False, True]
+    assert jitter.tail_probes(nodes) == "set tails = ( v(xring.t1) v(xring.t1_0) v(xring.t1_2) )\n"
+    points = [dict(point, tail_t1_0=0.31 + index, tail_t1_2=0.29 + index) for index, point in enumerate(POINTS)]
+    lists = jitter.point_lists(points, nodes).splitlines()
+    assert lists[5:] == ['set hold_tail = ( "0.270006" "0.248212" )', 'set hold_tail_t1_0 = ( "0.310000" "1.310000" )',
+                         'set hold_tail_t1_2 = ( "0.290000" "1.290000" )']
+    holds = jitter.tail_holds(nodes, points[1]).splitlines()
+    assert holds[2:4] == ["vhold_tail_t1_0 hold_tail_t1_0 0 dc 1.310000 ac 1",
+                         "rsense_tail_t1_0 hold_tail_t1_0 xring.t1_0 {rsense} noisy=0"]
+    assert len(holds) == 6
+
+
+def test_tail_steps_run_in_ngspice(tmp_path):
+    # resistors stand in for the stage, so the generated lines run in well under a second
+    nodes = {"p": "o1p", "n": "o1n", "tail": "t1", "tail_t1_2": "t1_2"}
+    points = [dict(point, tail_t1_2=0.2 + index / 10) for index, point in enumerate(POINTS)]
+    files = {"jitter_points.spice": jitter.point_lists(points, nodes), "jitter_holds.spice": jitter.tail_holds(nodes),
+             "jitter_tails.spice": jitter.tail_noise_steps(nodes)}
+    deck = """* tail steps
+.param rsense=1
+.subckt ring a
+rt1 t1 a 1k
+rt12 t1_2 a 2k
+.ends
+xring 0 ring
+.include jitter_holds.spice
+.control
+set filetype=binary
+.include jitter_points.spice
+foreach phase $phases
+  .include jitter_tails.spice
+  op
+  print v(xring.t1_2)
+end
+.endc
+.end
+"""
+    log = spice.run(deck, tmp_path, "tails", files)
+    held = [float(value) for value in re.findall(r"v\(xring.t1_2\) = (\S+)", log)]
+    assert held == pytest.approx([0.2, 0.3], abs=1e-3)
+    for phase in (0, 1):
+        for kind in ("tail", "tail_t1_2"):
+            vectors = jitter.read_raw(tmp_path / f"noise_{phase}_{kind}.raw")
+            assert jitter.frequency(vectors)[0] == pytest.approx(1e3)
