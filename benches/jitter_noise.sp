@@ -58,13 +58,15 @@ foreach phase $phases
   alter vin_n dc = $in_n[1]
   alter vhold_p dc = $hold_p[1]
   alter vhold_n dc = $hold_n[1]
+  * the tails are set here, ahead of the outputs' analyses, which would
+  * otherwise see the tails of the point before
+  .include jitter_tails.spice
   noise v(xring.o1p) vhold_p dec 4 1000 1e+08 1
   setplot previous
   write noise_{$phase}_p.raw
   noise v(xring.o1n) vhold_n dec 4 1000 1e+08 1
   setplot previous
   write noise_{$phase}_n.raw
-  .include jitter_tails.spice
   shift in_p
   shift in_n
   shift hold_p

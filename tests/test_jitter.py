@@ -560,3 +560,32 @@ end
         for kind in ("tail", "tail_t1_2"):
             vectors = jitter.read_raw(tmp_path / f"noise_{phase}_{kind}.raw")
             assert jitter.frequency(vectors)[0] == pytest.approx(1e3)
+
+
+def test_every_noise_analysis_sees_the_tails_of_its_own_point(tmp_path):
+    # Diodes from the tail to the outputs stand in for the pair, so an output's noise
+    # follows the tail's hold. The tail is high at the first point and low at the
+    # second, so an analysis that saw the point before would swap them.
+    nodes = {"p": "o1p", "n": "o1n", "tail": "t1"}
+    points = [dict(POINTS[0], p=0.0, n=0.0, tail=0.7), dict(POINTS[1], p=0.0, n=0.0, tail=0.0)]
+    files = {"jitter_points.spice": jitter.point_lists(points, nodes), "jitter_holds.spice": jitter.tail_holds(nodes),
+             "jitter_tails.spice": jitter.tail_noise_steps(nodes)}
+    deck = spice.bench_deck("jitter_noise")
+    circuit = """* outputs after tails
+.param rsense=1
+vin_p    outp     0         dc 0
+vin_n    outn     0         dc 0
+vhold_p  hold_p   0         dc 0 ac 1
+rsense_p hold_p   xring.o1p {rsense} noisy=0
+vhold_n  hold_n   0         dc 0 ac 1
+rsense_n hold_n   xring.o1n {rsense} noisy=0
+.include jitter_holds.spice
+dp       xring.t1 xring.o1p stand
+dn       xring.t1 xring.o1n stand
+.model stand d is=1e-14
+"""
+    spice.run(circuit + deck[deck.index(".control"):], tmp_path, "order", files)
+    for kind in ("p", "n"):
+        first, second = (jitter.read_raw(tmp_path / f"noise_{phase}_{kind}.raw") for phase in (0, 1))
+        spectrum = next(name for name in first if name.startswith("onoise"))
+        assert first[spectrum][0] > 100 * second[spectrum][0]
