@@ -319,3 +319,97 @@ inputs' low gm for their current, so VBP's noise rose. The three sizings
 tried on it are in the biasgen amplifier note, and the jitter row stays on
 the pending list. doc/img/phase_noise.png was drawn from this run with the
 plot step of ``make phase-noise`` (``python3 -m sbpll.plots phase-noise``).
+
+6. Fingered tails
+=================
+
+The reworked ring splits each stage's pair into a base pair (9/0.3 um) on
+its tail t<k> and three band fingers (2.7, 5.4 and 10.8 um), each on a tail
+node of its own (t<k>_0 to t<k>_2) with its own tail device gated by vbn0
+to vbn2. The base tail takes vbnr, the held tail copy, directly. The bench
+read each stage as one pair on exactly one tail node, so on this ring it
+stopped with "the stage driven by ... has outputs ... and tails ..." before
+any run.
+
+The bench now takes every node that both halves of a pair share as a tail
+of that stage. A tail whose device takes the tail bias directly is the base
+tail. Any other tail must be a band finger, whose device takes its gate
+from the tail bias through an NMOS switch on a band port and is pulled to
+vss from that bit's inverted line. A node needs both the switch and the
+pull-down to count as switched. The bench stops on a tail without a device
+to vss, on a stage with other than one base tail, and on a tail biased in
+any other way. The tail bias comes from the first stage's unswitched tail
+devices only, because the widest gate of the fingered stage is vbn2.
+
+At the operating point the base tail and every finger whose band bit is
+set carry current. Each of these tails of the first stage is held through
+its own 1 ohm sense resistor at the 16 bias points, sensed by its own
+.noise analysis and kicked in a run of its own, so band 7 takes four tail
+kick runs. A finger whose bit is clear has its tail device's gate at vss
+and carries no current. Its tail is left free, neither held, sensed nor
+kicked, and the leakage noise of its pair devices is still read at the
+outputs. Every finger's tail device is a stage device in any band, never a
+bias device, so its noise is not counted on vbnr.
+
+The run below is ``signoff sim signoff/sbpll.toml jitter --corner ss`` on
+commit eb2c13b, with the extracted ring of ``make netlists layout extract``
+and the other cells as schematics. It ran to its end in 469 CPU s, 74 s in
+its longest run, and chose band 4, so the base tail t1 and the finger t1_2
+were live. The figures of the old ring come from section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure (jitter, ss, extracted ring)
+     - Old ring (51cbd07)
+     - Reworked (eb2c13b)
+   * - Band, VCTRL at 700 MHz
+     - 7, 0.607 V
+     - 4, 0.682 V
+   * - Ring (stages and tail bias)
+     - 4.30 ps
+     - 9.42 ps
+   * - Pumps
+     - 2.43 ps
+     - 2.58 ps
+   * - Bias on VBP
+     - 22.98 ps
+     - 28.80 ps
+   * - PFD and divider, d2s and outbuf, reference
+     -
+     - 0.05, 0.02 and 0.40 ps
+   * - Total
+     - 23.51 ps
+     - 30.41 ps
+   * - VBP noise at 1 MHz
+     - 56.0 nV/rtHz
+     - 54.8 nV/rtHz
+   * - Ring free-running at 1 MHz
+     -
+     - -94.4 dBc/Hz
+   * - Kick check, p and tails
+     - 1.99, 2.03
+     - 2.00, 2.04 (t1), 2.03 (t1_2)
+
+Both live tails swing by 0.114 V about 0.364 V, and their ISFs per charge
+agree within 1%, with 89 fF on t1 and 109 fF on t1_2. The normalised ISF
+reads an rms of 0.163 on the p output and 0.014 and 0.017 on the two tails.
+
+The ring part doubled, but not through its stages. Split from the run's own
+files, the stages' devices read -100.8 dBc/Hz at 1 MHz (tail devices 37%,
+pair 31%, loads 32%, white noise 73% of it). The held tail copy puts
+22.4 nV/rtHz at 1 MHz on vbnr, and the tail bias gain of 1059 MHz/V turns
+it into -95.5 dBc/Hz. The copy's tail MRN gives 60% of that noise, nearly
+all flicker, and the mirror MRA, MRD and MRM gives 34%. The total of
+30.41 ps misses the 15 ps limit, and the bias on VBP is still its largest
+part. The ring's budget of 11 ps from section 2 is met at 9.42 ps.
+
+The first run of the fix (commit 768fca9, same command) set the live tails
+after the outputs' noise analyses of each bias point, so those analyses saw
+the tails of the point before, and at the first point the tails at 0 V. It
+gave 30.46 ps in all and 9.57 ps from the ring, with the stages at
+-100.3 dBc/Hz, and the pair's p-side devices gave 20% of the stages' noise
+in flicker against under 1% from the n-side. The tails are now set ahead of
+every analysis of the point (commit eb2c13b), and the two sides agree
+within 1%.
