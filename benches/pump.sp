@@ -7,6 +7,7 @@
 .param vc=0.75
 .csparam vtop={vdd-0.75}
 .csparam supply={vdd}
+.csparam copies=1.2
 
 vdd  vdd  0 {vdd}
 vsp1 vp1  0 {vdd}
@@ -16,9 +17,9 @@ vctl vctrl 0 {vc}
 * -----------------------------------------------------------------------------
 * Bias from the oscillator core, one set per band
 * -----------------------------------------------------------------------------
-* vbuf is half a ring stage, so two copies on their own supply carry one
-* stage's tail current ID at the band's VBN. Their VBP is where cp2's output
-* is held.
+* vbuf is 0.6 of a ring stage (tail 14.4 against 24 um, and so on for each
+* finger), so two copies on their own supply carry 1.2 times one stage's tail
+* current ID at the band's VBN. Their VBP is where cp2's output is held.
 
 vid0 vdd vi0 0
 vid4 vdd vi4 0
@@ -114,9 +115,9 @@ while k < points
     end
     op
     let c = v(vctrl)
-    let d0 = i(vid0)
-    let d4 = i(vid4)
-    let d7 = i(vid7)
+    let d0 = i(vid0) / copies
+    let d4 = i(vid4) / copies
+    let d7 = i(vid7) / copies
     let a0 = i(vo1b0)
     let a4 = i(vo1b4)
     let a7 = i(vo1b7)

@@ -2,9 +2,14 @@
 # test_pump.py  Pump and phase detector measurements
 # =============================================================================
 
+import re
+from pathlib import Path
+
 import pytest
 
 from sbpll import pump
+
+ROOT = Path(__file__).resolve().parent.parent
 
 HEADER = " ".join(pump.COLUMNS)
 PFD_HEADER = " ".join(pump.PFD_COLUMNS)
@@ -296,3 +301,17 @@ def test_window_edge_garbled_fails(tmp_path):
         pump.window_edge(never, "early", -1)
     with pytest.raises(pump.PumpDataError, match="header"):
         pump.read_table(write(tmp_path / "pfdwin.dat", lines[1:]), pump.WINDOW_COLUMNS)
+
+
+def schematic_widths(name):
+    text = (ROOT / "xschem" / f"{name}.sch").read_text()
+    return {found[0]: float(found[1]) for found in re.findall(r"name=(\w+) L=[\d.]+ W=([\d.]+)", text)}
+
+
+def test_pump_deck_counts_vbuf_as_its_share_of_a_ring_stage():
+    deck = (ROOT / "benches" / "pump.sp").read_text()
+    copies = float(re.search(r"(?m)^\.csparam copies=([\d.]+)$", deck).group(1))
+    ring, vbuf = schematic_widths("ring"), schematic_widths("vbuf")
+    tails = [("MT1", "MTB"), ("MT10", "MTB0"), ("MT11", "MTB1"), ("MT12", "MTB2")]
+    for stage, buffer in tails:
+        assert 2 * vbuf[buffer] / ring[stage] == pytest.approx(copies)

@@ -470,7 +470,7 @@ C {capa.sym} 2750 0 0 0 {name=Cw_gd2 m=1 value=0.8f footprint=1206 device="ceram
 C {lab_pin.sym} 2750 -30 0 0 {name=l329 lab=gd2}
 C {lab_pin.sym} 2750 30 0 0 {name=l330 lab=vss}
 T {8 um} 2765 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -900 800 0 0 {name=MPsu L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -900 800 0 0 {name=MPsu L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -880 770 0 0 {name=l400 lab=vdd}
 C {lab_pin.sym} -880 830 0 0 {name=l401 lab=su}
 C {lab_pin.sym} -920 800 0 0 {name=l402 lab=upb}
@@ -510,7 +510,7 @@ C {lab_pin.sym} 20 920 0 0 {name=l428 lab=sd}
 C {lab_pin.sym} 20 980 0 0 {name=l429 lab=vss}
 C {lab_pin.sym} -20 950 0 0 {name=l430 lab=dnb}
 C {lab_pin.sym} 20 950 0 0 {name=l431 lab=vss}
-T {Switch drivers, one per switch gate and all alike. The strong pull-up and weak pull-down make each} -900 700 0 0 0.2 0.2 {}
+T {Switch drivers, one per switch gate, all alike but MPsu. The strong pull-up and weak pull-down make each} -900 700 0 0 0.2 0.2 {}
 T {pair make before break, so the tail never starves at the crossing and both arms hand over the same charge.} -900 730 0 0 0.2 0.2 {}
 C {capa.sym} 2300 150 0 0 {name=Cw_su m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2300 120 0 0 {name=l432 lab=su}
@@ -530,3 +530,4 @@ C {lab_pin.sym} 2750 180 0 0 {name=l439 lab=vss}
 T {5 um} 2765 140 0 0 0.2 0.2 {}
 C {code_shown.sym} -900 -900 0 0 {name=yratio only_toplevel=false value=".param yr=0.35"}
 T {yr sets y. Every tail and load of this cell is yr times its ring counterpart, so y follows from this one value.} -900 -940 0 0 0.2 0.2 {}
+T {MPsu is 3 um, so up reaches out a little later; at 4 um cp2 put -10.2 fC on VBP at zero error in band 7 at ss} -900 1050 0 0 0.2 0.2 {}

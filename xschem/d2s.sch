@@ -25,7 +25,7 @@ T {matches M1} 240 -1900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -1800 0 0 {name=M5 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -1830 0 1 {name=l208 lab=t}
 C {lab_pin.sym} 620 -1770 0 1 {name=l209 lab=vss}
-C {lab_pin.sym} 580 -1800 0 0 {name=l210 lab=vbn}
+C {lab_pin.sym} 580 -1800 0 0 {name=l210 lab=vbnf}
 C {lab_pin.sym} 620 -1800 0 1 {name=l211 lab=vss}
 T {tail on VBN at the ring tail's L = 0.5; 16 um keeps the pair fast at the lock point, about 320 uA at tt} 540 -1900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -1800 0 0 {name=M3 L=0.3 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -260,3 +260,12 @@ C {capa.sym} 1200 1500 0 0 {name=Cw_out m=1 value=2.0f footprint=1206 device="ce
 C {lab_pin.sym} 1200 1470 0 1 {name=l152 lab=out}
 C {lab_pin.sym} 1200 1530 0 1 {name=l153 lab=vss}
 T {wire out, about 20 um} 1140 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 1800 0 0 {name=RF W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 1770 0 1 {name=l300 lab=vbn}
+C {lab_pin.sym} 2400 1830 0 1 {name=l301 lab=vbnf}
+C {lab_pin.sym} 2380 1800 0 0 {name=l302 lab=vss}
+T {tail gate filter, about 37 kohm; with M5's gate on VBN itself, band 4 did not start at ff and VCTRL 0.45 V} 2340 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1800 0 0 {name=CF W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2700 1770 0 1 {name=l303 lab=vbnf}
+C {lab_pin.sym} 2700 1830 0 1 {name=l304 lab=vss}
+T {about 0.8 pF, a pole near 5 MHz with RF, above the loop; a 20 MHz pole still stopped band 4} 2640 1700 0 0 0.2 0.2 {}

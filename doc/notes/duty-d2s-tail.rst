@@ -70,3 +70,32 @@ d2s's tail is 16/0.5 um instead of 8/0.5 um, so the stage carries about
 320 uA at tt. The spread at 700 MHz then falls from 1.60% to 0.80% with the
 trial ring, below the product's 1.04%. The pair and the mirrors are
 unchanged, so the loading on the ring's outputs is the same.
+
+4. Start of band 4 at ff
+========================
+
+With the wider tail, the tuning bench found band 4 stopped at ff and VCTRL
+0.45 V, where VBN is 1.044 V (sign-off run of the reworked ring on commit
+959ba2c). The ring's kick decayed to a few microvolts within 12 ns, while
+bands 3 and 5 started at the same point. Scratch runs of that one point
+(tuning deck, 16 ns, extracted ring) are given in the following table.
+
+.. table:: Band 4 at ff and VCTRL 0.45 V, ring output swing after 12 ns
+
+   ==========================================================  ==============
+   d2s tail and its gate                                       Swing
+   ==========================================================  ==============
+   8, 10 or 12 um on VBN                                       2.49 V
+   14 or 16 um on VBN                                          none
+   16 um on an ideal source at VBN's value                     2.50 V
+   16 um behind an ideal 1 Mohm and 10 pF                      2.49 V
+   16 um behind 9 kohm of poly and 0.2 pF (pole near 65 MHz)   none
+   16 um behind 35 kohm of poly and 0.8 pF (pole near 5 MHz)   2.49 V
+   ==========================================================  ==============
+
+The tail's drain follows the ring's common mode, and through the tail's
+gate capacitance it moves VBN, which feeds the ring's tails and vbuf. At
+this point the wider tail moves VBN enough to hold the ring at rest. d2s's
+tail gate is now taken from VBN through a 0.35/40 um poly resistor and a
+20/20 um MIM capacitor, a pole near 5 MHz, above the loop's bandwidth and
+far below the ring. The tail's DC current is unchanged.
