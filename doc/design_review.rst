@@ -342,7 +342,7 @@ The runs that cover the cases above, and their results, are given in the followi
 6. Review of the drawn-ring loop
 ================================
 
-The design with the drawn ring was read as a whole, with DC sweeps of the bias and the extracted ring at the slow corner's hot and cold ends, a rerun of the whole transistor loop at tt and a mutated copy of the controller put through the logic bench. The findings, with the review of CI's time that followed the revised core plan (R3-5), are given in the following table with their fixes and the cases that cover them. The findings on the ring's tails, wiring and bands (S-3, S-4 and R3-2 to R3-4) belong to the ring's rework. A first rework was designed, drawn and signed off as a trial (note on the first reworked ring), but it missed four rows that the product meets and is not in the product, so those findings stand open in the table with the runs that cover them, and the rows they affect stay on the pending list.
+The design with the drawn ring was read as a whole, with DC sweeps of the bias and the extracted ring at the slow corner's hot and cold ends, a rerun of the whole transistor loop at tt and a mutated copy of the controller put through the logic bench. The findings, with the review of CI's time that followed the revised core plan (R3-5), are given in the following table with their fixes and the cases that cover them. The findings on the ring's tails, wiring and bands (S-3, S-4 and R3-2 to R3-4) belong to the ring's rework. The reworked ring is in the product (note on the reworked ring, sign-off run on commit a016617). Its bands are not re-based yet, so S-4 and the rows it affects stay open.
 
 .. list-table::
    :header-rows: 1
@@ -412,15 +412,15 @@ The design with the drawn ring was read as a whole, with DC sweeps of the bias a
    * - S-3
      - The ring's tails follow an open PFET copy of the load at VSD = VDD - vbnr, so a 50 mV supply step moves the frequency by 2.7% at tt and 3.4% at ff.
      - high
-     - Not in the product yet. The copy's drain held at VBP by a tail-less amplifier on vbnr (held tail copy note) gave 1.28, 0.97 and 1.73% at tt, ss and ff on the schematic and 0.76 to 2.19% on the extracted trial ring, with r = 1.003.
+     - The copy's drain is held at VBP by a tail-less amplifier on vbnr (held tail copy note). It gave 1.28, 0.97 and 1.73% at tt, ss and ff on the schematic, and 1.27, 0.75 and 2.20% on the extracted reworked ring, with r = 1.002 to 1.005, so ff still misses 2%.
      - supply bench row supply_step (pending) at tt, ss and ff, and the kick bench's own row ring_vbp_share (at least 0.9) at tt, ss and ff.
-     - No
+     - Partly
    * - R3-2
      - A PFET cascode cannot hold the tail copy at the load's VSD, because the tail gate sits above VBP.
      - high
-     - The regulating loop of S-3, opened at MRN's gate in scratch decks, has at least 61 degrees of phase margin over bands 0 and 7 and VCTRL 0.45 to 0.75 V at tt, ss, ff and ss, 1.71 V, -40 C (held tail copy note). Not in the product yet.
-     - kick bench row ring_vbp_share, supply_step (pending).
-     - No
+     - The regulating loop of S-3, opened at MRN's gate in scratch decks, has at least 61 degrees of phase margin over bands 0 and 7 and VCTRL 0.45 to 0.75 V at tt, ss, ff and ss, 1.71 V, -40 C (held tail copy note), and the kick and loop benches run it in the product ring at every corner.
+     - kick bench row ring_vbp_share, kick_margin and loop_kick_margin at tt, ss and ff, supply_step (pending).
+     - Yes
    * - S-4
      - The bands were placed on a schematic without wiring, which the drawn ring runs 0.77 to 0.79 times as fast, so 700 MHz falls low in band 7 and band 7 reaches only 534 MHz at slow-cold.
      - high
@@ -430,9 +430,9 @@ The design with the drawn ring was read as a whole, with DC sweeps of the bias a
    * - R3-4
      - Device capacitance dominates each stage node, so scaling the unit does not restore the speed.
      - high
-     - The budget of current against node capacitance is in the capacitance budget note. A fingered 0.3 um pair reached 844 MHz in band 7 at slow-cold on the schematic and 1424 MHz at ss extracted, but the trial ring built on it missed the duty, d2s_top, bandwidth_high and kick margin rows, so it is not in the product.
-     - ringosc rows of the drawn ring, tuning rows, and the trial's sign-off run on commit 6a043e3 (note on the first reworked ring).
-     - No
+     - The budget of current against node capacitance is in the capacitance budget note. The stage's pair is a 9/0.3 um base with fingers on their own tails, which reached 844 MHz in band 7 at slow-cold on the schematic and reaches 1424 MHz at ss on the extracted ring, and the ring draws 5.3 mW at 700 MHz against 9.3.
+     - ringosc rows of the drawn ring, tuning rows band7_top_slow and band0_bottom_fast at ss and ff (sign-off run on commit a016617), and the tuning bench at the crossings (crossings note).
+     - Yes
    * - R3-3
      - The +-10% and +-20% hold of a and b does not give 1.6 dB around the first targets, so the gain box must be judged at its corners.
      - high

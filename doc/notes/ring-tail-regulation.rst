@@ -6,9 +6,9 @@ ring: the tail copy held at the load's VSD
 =========
 
 The held copy below was designed on the schematic ring and then carried
-into the trial of the note "ring: the first reworked and redrawn ring",
-which is not in the product. The product ring keeps the open copy, so
-the supply step row stays on the pending list. Every figure in this note
+into the reworked ring of the note "ring: the reworked and redrawn ring",
+which is in the product. The supply step row stays on the pending list,
+because the extracted ring steps by 2.20% at ff. Every figure in this note
 comes from the schematic ring without wire loads unless it says otherwise.
 
 The tails take their gate from vbnr, which is set by a copy of two load

@@ -10,7 +10,7 @@ a bandwidth of fref/11.5 at tt in band 1 at N = 16, against fref/12. vbuf
 was widened from half a ring stage to 0.6 of one (tail, replica pair device
 and diode loads, base and fingers alike), which lowers its 1/gm and the
 kick on VBP by the same factor. The model bench then gave fref/13.5 at tt
-and fref/15.2 at ff (commit 0b8f671, note on the first reworked ring).
+and fref/15.2 at ff (commit 0b8f671, note on the reworked ring).
 
 2. Failures
 ===========

@@ -1,15 +1,14 @@
 ==================================================
-ring: the first reworked and redrawn ring
+ring: the reworked and redrawn ring
 ==================================================
 
 1. Design
 =========
 
-The ring was reworked in three parts and redrawn once, on commits kept in
-the history of main but not in its tree (the trial's last commit is
-0b8f671, and its sign-off run below ran on 6a043e3). The product still
-carries the ring of the layout note, because the reworked ring missed four
-rows that the present ring meets.
+The ring was reworked in three parts and redrawn once. It was first signed
+off as a trial (last commit 0b8f671, sign-off run on 6a043e3), which missed
+four rows that the former ring met, and it entered the product once those
+misses were repaired in vbuf, d2s, cp2 and two benches (section 4).
 
 The three parts are given in the following table, each with the note that
 records its design and its attempts.
@@ -71,7 +70,7 @@ The jitter bench stopped on the trial ring, because its reading of the
 first stage expects one tail node and the fingered pair has four. The
 bench was not repaired in the trial.
 
-3. Why it did not land
+3. Misses of the trial
 ======================
 
 The trial meets the tuning rows with margin and cuts the ring's power and
@@ -118,12 +117,74 @@ tail nodes is. A change of the device list can also give each device
 another draw of the same seed, so sample 1 of the trial need not be the
 same draw as sample 1 of the product. The cause was not found.
 
-4. Next attempt
-===============
+4. Repairs
+==========
 
-The next attempt starts from commit 0b8f671. It needs the cause of the duty
-miss found, the stop searches of the kick
-and d2s_range benches run long enough to see the ring near its stop, the
-jitter bench's stage reading extended to fingered tails, and the bands,
-vbuf and the pumps re-based together so that a and b hold over each band's
-window (the gain box of the model note).
+The trial's misses and the misses that its later changes brought are given
+with their repairs in the following table.
+
+================================  ==========================================  ===============================
+Miss                              Repair                                      Record
+================================  ==========================================  ===============================
+bandwidth_high fref/11.5 at tt    vbuf widened to 0.6 of a ring stage          vbuf stage share note
+kick_margin 0.094 V               stop search run for 120 ns                   section 3
+d2s_top band 7 at tt, band 0      each failing point of the d2s_range search   section 3
+at ff                             run again for 120 ns
+duty, sample 1 at 46.3%           d2s's tail 16/0.5 um instead of 8/0.5 um     d2s tail note
+band 4 dead at ff, VCTRL 0.45 V   d2s's tail gate filtered from VBN            d2s tail note, section 4
+vbp_error 15.4 mV at ff           vbuf's base loads in two fingers             vbuf stage share note
+pump_x_low, pump_y_low at ss      pump bench counts vbuf's 0.6 share           vbuf stage share note
+cp2_charge -10.22 fC at ss        cp2's up driver pull-up 3 um                 cp2 up driver note
+jitter bench stopped              every live tail of the first stage held,     jitter estimate note, section 6
+                                  sensed and kicked
+================================  ==========================================  ===============================
+
+5. Sign-off run of the reworked ring
+====================================
+
+``signoff run signoff/sbpll.toml`` ran on commit a016617 by the same steps
+as ``.ci/run`` after its build, with the extracted ring and the other
+blocks from their schematics, and ``signoff run signoff/ring.toml`` passed
+there. Every row that the former ring met is met, and d2s_top band 0 and
+band 7 at ss and model_b_hold are met as well. The rows that changed most
+are given in the following table, beside the former ring's sign-off run
+(fresh clone of bda64e9).
+
+.. table:: Reworked ring against the former ring (extracted rings)
+
+   ======================  ===========  ====================  ====================
+   Row                     Limit        Former ring           Reworked ring
+   ======================  ===========  ====================  ====================
+   band7_top_slow (ss)     min 770      898 MHz               1424 MHz
+   band0_bottom_fast (ff)  max 360      245 MHz               289 MHz
+   bandwidth_high          min 12       13.64 at tt           13.32 at tt
+   bandwidth_low           max 30       31.1 at ff            30.8 at ff
+   peaking                 max 2        2.14 to 2.88 dB       2.39 to 13.34 dB
+   duty                    47 to 53 %   47.8 to 52.5 %        48.45 to 51.65 %
+   d2s_top band 7, tt      min 1.08     1.093 V               1.123 V
+   d2s_top band 0, ss      min 1.10     0.841 V               1.101 V
+   kick_margin             min 0.1      0.141 V               0.203 V
+   supply_step             max 2        1.69 to 3.49 %        0.75 to 2.20 %
+   power (tt)              max 28       17.4 mW               11.7 mW
+   lock_corners            max 30       22 to 26              24 to 28
+   model_agreement         max 20       9.1 to 10.7 %         15.3 to 19.8 %
+   vbp_ripple              max 20       17.7 to 20.1 mV       18.2 to 21.8 mV
+   cp2_charge              -10 to 10    -9.80 fC at ss        -6.94 fC at ss
+   jitter (ss)             max 15       23.5 ps               36.6 ps
+   ======================  ===========  ====================  ====================
+
+The model now agrees with the whole transistor runs by 19.8% at tt, close to
+its 20% row. The peaking grows at ff because the faster ring puts the
+lock points of bands 4 to 7 near the top of their windows, where the ring's
+gain from VBP and with it a fall (a = 0.030 in band 7 at N = 23, VCTRL
+0.964 V). The jitter grows with the ring's gain from VBP, since VBP's
+noise is unchanged (54.7 against 56.0 nV/rtHz at 1 MHz).
+
+6. Still open
+=============
+
+The bands, vbuf and both pumps are not yet re-based on the reworked ring,
+so 700 MHz does not sit in the middle third of its band's window at ss and
+a and b do not hold over each band's window at ff. The supply step at ff
+(2.20%) and the peaking and bandwidth rows stay on the pending list with
+these figures.

@@ -19,42 +19,42 @@ sbpll is a self-biased ring PLL on SKY130 that clocks the sampling of a data con
 
 The leaf cells are xschem schematics in `xschem/`, netlisted by the Makefile into `build/netlist/`. The ring is also drawn, by the Magic script `layout/ring.tcl` (`make layout` writes `build/layout/ring.gds`), signed off on its own by `signoff/ring.toml`, and simulated from its extracted netlist in every bench. `make extract` writes that netlist with each group of parallel fingers merged into one multiplied device and the dummies dropped (`sbpll/fingers.py`), which runs the ring alone twice as fast and the whole loop 1.2 times as fast with the same waveforms. The analog top `spice/sbpll_core.spice` is hand-written SPICE. The benches are ngspice decks in `benches/` and Python scripts in `sbpll/`. The controller `sbpll_ctrl` is SystemVerilog in `rtl/`, with its Icarus reset test and cocotb bench in `tests/logic/`. The sampled z-domain loop model is `sbpll/model.py`, fitted to the blocks at each corner by `sbpll/fit.py` (see `doc/model.rst`).
 
-The ring's tails take their current from a mirror of its load at VBP, so the second pump's kick on VBP moves the ring along its own tuning curve and the proportional path is linear. The loop plan after its review is in `doc/notes/loop-linear-plan.rst`, and the review tables are in `doc/design_review.rst`.
+The ring's tails take their current from a copy of its load held at VBP, so the second pump's kick on VBP moves the ring along its own tuning curve and the proportional path is linear. The loop plan after its review is in `doc/notes/loop-linear-plan.rst`, and the review tables are in `doc/design_review.rst`.
 
 ## 2. Results
 
-The ring is drawn (`layout/ring.tcl`) and every bench simulates its extracted netlist, with capacitance only. The other blocks are simulated from their schematics with estimated wire loads. The figures below were printed by the sign-off run of `.ci/run` on a fresh clone of commit bc9b9d2, which took 2612 s on 8 cores. The rows on cold start, relock, bandwidth and peaking come from the sampled model, fitted at each corner to the blocks by the model bench, and the jitter is an estimate from simulated sensitivities and device noise. The datasheet (`doc/datasheet.rst`, section 5) gives every row of the specification and of the project.
+The ring is drawn (`layout/ring.tcl`) and every bench simulates its extracted netlist, with capacitance only. The other blocks are simulated from their schematics with estimated wire loads. The figures below were printed by the sign-off run of the reworked ring on commit a016617, made by the same steps as `.ci/run` after its build, which took 2533 s on 8 cores (`doc/results.rst` gives every row of that run). The rows on cold start, relock, bandwidth and peaking come from the sampled model, fitted at each corner to the blocks by the model bench, and the jitter is an estimate from simulated sensitivities and device noise. The datasheet (`doc/datasheet.rst`, section 5) gives every row of the specification and of the project.
 
 The rows of the specification are given in the following table.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency of band 0 | at most 400 MHz | 290 MHz | 227 MHz | 245 MHz | tuning |
-| Highest frequency of band 7 | at least 700 MHz | 1052 MHz | 892 MHz | 1342 MHz | tuning |
-| Least overlap of adjacent bands | at least 10% | 87.5% | 76.8% | 84.0% | tuning |
-| Cold start with band search (model) | at most 10 us | 7.65 us | 7.45 us | 7.01 us | model |
-| Relock after a 5 us reference loss (model) | at most 2 us | 0.80 us | 0.88 us | 0.76 us | model |
-| fref over closed-loop bandwidth, every band and N in its window (model) | 12 to 30 | 13.6 to 18.2 | 14.8 to 23.2 | 16.1 to 43.7 | model |
-| Greatest peaking, every band and N in its window (model) | at most 2 dB | 2.12 dB | 2.30 dB | 2.64 dB | model |
-| Integrated jitter, 10 kHz to 12.5 MHz at 700 MHz (estimate) | at most 15 ps | | 19.8 ps | | jitter |
-| Output duty cycle, 20 mismatch samples, 400 and 700 MHz | 47 to 53% | 49.5 to 51.7% | 50.1 to 52.5% | 49.3 to 51.6% | duty |
-| Duty monitor low trip at 400 MHz, rising and falling | 44 to 46% | 45.50 to 45.62% | 45.30 to 45.72% | 45.20 to 45.51% | dutymon |
-| Duty monitor high trip at 400 MHz, rising and falling | 54 to 56% | 55.24 to 55.77% | 55.26 to 55.74% | 55.20 to 55.63% | dutymon |
-| Supply power of the locked loop (held check run on transistors) | at most 28 mW | 16.63 mW | | | loop |
-| Lock cycle, 3 ns step of either sign, N = 28, 700 MHz (settling runs) | at most 30 | 22 | 27 | 26 | loop |
-| Model against the whole transistor runs of 12 cycles, share of the step | at most 20% | 10.7% | 10.4% | 14.4% | loop |
+| Lowest frequency of band 0 | at most 400 MHz | 228 MHz | 268 MHz | 289 MHz | tuning |
+| Highest frequency of band 7 | at least 700 MHz | 1657 MHz | 1424 MHz | 2099 MHz | tuning |
+| Least overlap of adjacent bands | at least 10% | 83.0% | 88.0% | 82.7% | tuning |
+| Cold start with band search (model) | at most 10 us | 7.49 us | 8.41 us | 8.01 us | model |
+| Relock after a 5 us reference loss (model) | at most 2 us | 0.80 us | 0.84 us | 0.72 us | model |
+| fref over closed-loop bandwidth, every band and N in its window (model) | 12 to 30 | 13.3 to 23.5 | 14.4 to 26.2 | 14.5 to 30.8 | model |
+| Greatest peaking, every band and N in its window (model) | at most 2 dB | 3.67 dB | 2.39 dB | 13.34 dB | model |
+| Integrated jitter, 10 kHz to 12.5 MHz at 700 MHz (estimate) | at most 15 ps | | 36.6 ps | | jitter |
+| Output duty cycle, 20 mismatch samples, 400 and 700 MHz | 47 to 53% | 48.6 to 50.9% | 49.3 to 51.7% | 48.5 to 51.2% | duty |
+| Duty monitor low trip at 400 MHz, rising and falling | 44 to 46% | 45.40 to 45.45% | 45.00 to 45.77% | 45.20 to 45.52% | dutymon |
+| Duty monitor high trip at 400 MHz, rising and falling | 54 to 56% | 55.38 to 55.70% | 54.94 to 55.61% | 55.26 to 55.57% | dutymon |
+| Supply power of the locked loop (held check run on transistors) | at most 28 mW | 11.68 mW | | | loop |
+| Lock cycle, 3 ns step of either sign, N = 28, 700 MHz (settling runs) | at most 30 | 24 | 26 | 28 | loop |
+| Model against the whole transistor runs of 12 cycles, share of the step | at most 20% | 19.8% | 15.3% | 18.1% | loop |
 | Self-checking logic bench, failed cases | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | reset |
 | Routing violations of the stock OpenROAD flow | 0 | 0 | | | flow |
 | Least setup slack, slow and fast Liberty corners, 5% derate | at least 0 ns | 8.95 ns | | | flow |
 | Least hold slack, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.118 ns | | | flow |
-| Reference spur (stretch) | at most -35 dBc | -59.1 dBc | -54.3 dBc | -63.3 dBc | spur |
+| Reference spur (stretch) | at most -35 dBc | -55.8 dBc | -54.5 dBc | -56.2 dBc | spur |
 | Peak-to-peak jitter under 50 mV of 1 MHz supply ripple (stretch) | at most 10 ps | lock lost | | | ripple_run, outside CI |
-| Highest frequency of band 7 of the drawn ring | at least 700 MHz | 1052 MHz | 892 MHz | 1342 MHz | ringosc |
+| Highest frequency of band 7 of the drawn ring | at least 700 MHz | 1657 MHz | 1424 MHz | 2099 MHz | ringosc |
 
-The whole transistor lock run takes about 2400 CPU seconds at tt on the extracted ring, over the 30 minutes after which the specification asks for two runs, so the loop bench takes the two-run arrangement at every corner. The settling runs replace the ring, d2s, outbuf and divider by an oscillator and divider fitted at that corner, whose frequency is a table in VBP measured on the ring (pfd, lockdet, pumps, lpf, biasgen and vbuf as transistors). The first 12 cycles after the step also run on transistors alone, and both the model and the settling runs are compared with them. Three check runs on transistors then start from a trimmed preset, show N clock edges in every fb period and a correction of at least half of what the model's a predicts, and give the power from the run held in lock. The settling runs agree with the whole runs within 4.5, 4.1 and 4.7% of the step, and the held run's VBP ripple is 20.11, 19.42 and 17.70 mV (tt, ss, ff) on the rebuilt biasgen and d2s (sign-off run of .ci/run on commit e0cd5d7), so the project's 20 mV row misses at tt by 0.11 mV and is pending (it was 18.7, 17.6 and 16.1 mV before). The whole 40-cycle transistor run is `make loop-full`, outside CI. Its last run at tt, on the extracted ring, locked at cycle 22 from both signs with 16.64 mW (loop whole-run note).
+The whole transistor lock run takes about 2400 CPU seconds at tt on the extracted ring, over the 30 minutes after which the specification asks for two runs, so the loop bench takes the two-run arrangement at every corner. The settling runs replace the ring, d2s, outbuf and divider by an oscillator and divider fitted at that corner, whose frequency is a table in VBP measured on the ring (pfd, lockdet, pumps, lpf, biasgen and vbuf as transistors). The first 12 cycles after the step also run on transistors alone, and both the model and the settling runs are compared with them. Three check runs on transistors then start from a trimmed preset, show N clock edges in every fb period and a correction of at least half of what the model's a predicts, and give the power from the run held in lock. The settling runs agree with the whole runs within 5.7, 3.2 and 6.3% of the step, and the held run's VBP ripple is 19.68, 21.82 and 18.19 mV (tt, ss, ff) on the reworked ring (sign-off run on commit a016617), so the project's 20 mV row misses at ss and is pending. The whole 40-cycle transistor run is `make loop-full`, outside CI (loop whole-run note).
 
-The ring's schematic carries the drawn ring's wiring as wire loads, which `make wireloads` generates from the extracted drawing (`sbpll/wireloads.py`), and LVS reads `build/netlist/ring_lvs.spice`, the same netlist without them. A first rework of the ring (its tail copy held at VBP, a fingered 0.3 um pair, the ring redrawn) was signed off as a trial on commit 6a043e3 and missed the duty, d2s_top, bandwidth_high and kick margin rows that the present ring meets, so it is not in the product (note on the first reworked ring). The drawn ring runs at 0.77 to 0.79 of its bare schematic, so 700 MHz lies low in band 7's window, where the ring's gain from VCTRL is steep, and the peaking exceeds 2 dB at every corner. y is held by the pump rows and more C1 delays the lock past cycle 30, as `doc/notes/loop-extracted-ring.rst` records, so the ring must regain its speed. The bandwidth misses at ff in band 7 near the top of its window, where the ring's gain from VBP falls. The jitter estimate misses (23.5 ps at ss against 15, jitter bench at ss on commit 51cbd07 with the extracted ring and the schematic biasgen and d2s) because the noise of biasgen's amplifier mirror and replica tail reaches VBP. The rebuilt amplifier works over the whole VCTRL window at every corner and crossing, but VBP still carries 56 nV/rtHz at 1 MHz in the same run, against the project's 20 (`doc/notes/jitter-estimate.rst`, `doc/notes/biasgen-amplifier.rst`). d2s, now biased from VBN, toggles up to the extracted ring's own stop (d2s_range at tt, ss and the four crossings, commits bd5c778 and 7d762ad), so the d2s_top rows wait on the ring's rework (`doc/notes/d2s-vbn-bias.rst`). At 700 MHz the duty monitor's trips move outside their limits in six of nine runs (up to 56.14% and 46.10%), because its averager's error grows with frequency (`doc/notes/dutymon-trips.rst`). Under 50 mV of 1 MHz supply ripple the loop loses lock at tt, because the ring's speed still follows the supply (`doc/notes/ripple.rst`). The pending list (`signoff/pending`) gives every row that is missed, with its reason, and the crossings of the corners are recorded in `doc/notes/crossings.rst`.
+The ring's schematic carries the drawn ring's wiring as wire loads, which `make wireloads` generates from the extracted drawing (`sbpll/wireloads.py`), and LVS reads `build/netlist/ring_lvs.spice`, the same netlist without them. The ring was reworked and redrawn: its tail copy is held at VBP by a small amplifier, so it follows a supply step as the loads do (2.20% at ff, 1.27% at tt, 0.75% at ss, against 2.67 to 3.49% before), and each stage's pair is a 9/0.3 um base with band fingers on their own tails, so band 7 reaches 1424 MHz at ss on the extracted ring and the loop draws 11.7 mW at tt (note on the reworked ring). vbuf is 0.6 of a ring stage, so that cp2's kick keeps the bandwidth inside fref/12 (`doc/notes/vbuf-stage-share.rst`). d2s's tail is twice as wide and filtered from VBN (`doc/notes/duty-d2s-tail.rst`). The bands, vbuf and the pumps are not yet re-based on the faster ring, so at ff the search keeps bands whose lock points lie near the top of their windows, where the ring's gain from VBP falls, and the loop peaks by up to 13.3 dB there in the model (3.7 dB at tt, 2.4 dB at ss). The jitter estimate misses (36.6 ps at ss against 15) because the noise of biasgen's amplifier mirror and replica tail (54.7 nV/rtHz on VBP at 1 MHz) reaches VBP, now through the reworked ring's higher gain from VBP (`doc/notes/jitter-estimate.rst`, `doc/notes/biasgen-amplifier.rst`). d2s toggles up to the extracted ring's own stop, which the d2s_range and kick benches now search with 120 ns runs. At 700 MHz the duty monitor's trips move outside their limits in six of nine runs (up to 56.14% and 46.10%), because its averager's error grows with frequency (`doc/notes/dutymon-trips.rst`). Under 50 mV of 1 MHz supply ripple the loop lost lock at tt on the former ring (`doc/notes/ripple.rst`). The pending list (`signoff/pending`) gives every row that is missed, with its reason, and the crossings of the corners are recorded in `doc/notes/crossings.rst`.
 
 The tuning and lock plots are written by `sbpll/plots.py` through `make tuning` and `make lock`, the phase noise plot through `make phase-noise`, the monitor plots through `make ferr` and `make dutymon-trips`, and the layout plot by `layout/plot.py` through `make layout-plot`. The tuning plot comes from the extracted ring (bench tuning on commit 6da7298). The lock plot comes from the whole transistor loop on the extracted ring at tt (`make lock`, bench loop_full on commit a074bc1).
 
