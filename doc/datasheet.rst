@@ -7,7 +7,7 @@ sbpll self-biased ring PLL
 
 sbpll multiplies a 25 MHz reference by N = 16 to 28 to clock the sampling of a data converter at 400 to 700 MHz. It runs from 1.8 V ±5% over -40 to 125 °C on SKY130. The loop follows Maneatis' self-biased technique (J. Maneatis, "Low-Jitter Process-Independent DLL and PLL Based on Self-Biased Techniques"). The replica-feedback bias generator sets VBN so that a half-buffer replica swings down to VCTRL, and the VCTRL buffer gives VBP with a 1/gm output resistance. The first charge pump integrates on C1, and the second drives the 1/gm node, which takes the place of the filter resistor. Every current in the loop is a fixed fraction of the ring stage current ID, so the damping and the bandwidth-to-reference ratio follow from C1, the buffer capacitance CB and the pump ratios x and y.
 
-The ring's tails take their current from VBP inside the ring. A PFET copy of two load units, gated by VBP, feeds an NFET diode of two tail units whose gate drives every tail of the four stages. The ring's current is then the replica's current at VBP, so a kick from the second pump moves the ring along its own tuning curve, and the proportional gain acts on the ring's whole gain from VCTRL. With the tails on VBN, a kick on VBP alone moved the frequency by only 0.38 of the same step on VCTRL, and a kick of more than about 60 mV reversed it. biasgen, vbuf and both pumps keep VBN.
+The ring's tails take their current from VBP inside the ring. A PFET copy of two load units (MRP), gated by VBP, feeds an NFET of two tail units (MRN) whose gate, vbnr, drives every tail of the four stages. A small tail-less amplifier on vbnr (MRA, MRB, MRD, MRM) holds MRP's drain at VBP, so the copy runs at the loads' own VSD and follows a supply step as the loads do. The ring's current is then the replica's current at VBP, so a kick from the second pump moves the ring along its own tuning curve (r = 1.002 to 1.005, kick bench), and the proportional gain acts on the ring's whole gain from VCTRL. With the tails on VBN, a kick on VBP alone moved the frequency by only 0.38 of the same step on VCTRL. biasgen, vbuf and both pumps keep VBN. Each stage's source-coupled pair is a 9/0.3 um base with band fingers of 2.7, 5.4 and 10.8 um, each on its own tail finger, so a finger that is off carries no current (capacitance budget note). vbuf is 0.6 of a ring stage, which keeps cp2's kick, and with it the bandwidth, inside fref/12 on the faster ring.
 
 C1 (14.4 pF, five MIM units) is returned to vdd. The ring's symmetric PMOS loads see VDD - VCTRL, so a capacitor to vdd holds the ring's speed when the supply moves. While preset is high, C1 is held at the tap at 5/14 of VDD of a res_high_po divider (0.64 V at tt), so that the band the search keeps runs within 9% of its target at tt and ss. The band fingers of cp2 take VCTRL through transmission gates whose PFETs have L = 0.5 um, so an idle finger does not leak into C1 at 125 °C.
 
@@ -44,13 +44,13 @@ The leaf cells are xschem schematics, and the analog top is the hand-written SPI
      - Replica-feedback bias generator, two-stage tail-less amplifier, latched start-up sensing VBN
      - vdd vss vctrl vbn band0 band1 band2
    * - vbuf
-     - Half-buffer replica with a diode-connected load, output VBP
+     - Half-buffer replica with a diode-connected load, 0.6 of a ring stage, output VBP
      - vdd vss vctrl vbn vbp band0 band1 band2
    * - ring
-     - Four differential stages with symmetric loads
+     - Four differential stages with symmetric loads, fingered pairs, tail copy held at VBP
      - vdd vss vbn vbp band0 band1 band2 outp outn
    * - d2s
-     - Differential-to-single-ended converter with matched edges, tail biased from VBN, folded first stage
+     - Differential-to-single-ended converter with matched edges, tail biased from VBN through an RC filter, folded first stage
      - vdd vss vbn inp inn out
    * - outbuf
      - Output buffer into the converter's clock pin (200 fF)
@@ -67,7 +67,7 @@ The pump polarity follows the ring: a lower VCTRL or VBP makes the ring faster, 
 2.1 Drawn ring
 --------------
 
-The ring is the one drawn block. The Magic script ``layout/ring.tcl`` (``make layout``) draws one stage with its band fingers, places it four times with the crossed pair from the last stage back to the first, and puts the band switches below stage 1. Input pairs and loads are common-centroid, every row has a dummy at each end and its own tap ring, and every port is labelled on metal in the top cell. The cell measures 137.2 by 93.4 um. ``signoff/ring.toml`` signs it off as a block of kind analog, and every bench of ``signoff/sbpll.toml`` simulates its extracted netlist (capacitance only) in place of the schematic. The extracted wiring loads each stage output with 59 fF, and stage 4's with 73 fF, so the drawn ring runs at 0.77 to 0.79 of the schematic. Magic writes every finger and end dummy as a device, so ``make extract`` merges the parallel fingers of that netlist into multiplied devices and drops the dummies (``sbpll/fingers.py``), which leaves every waveform the same and runs the ring alone twice as fast (ring layout note). The figures of the drawn ring's own configuration are given in the following table (sign-off run of ``signoff/ring.toml`` on commit 6da7298, extracted).
+The ring is the one drawn block. The Magic script ``layout/ring.tcl`` (``make layout``) draws one stage with its band fingers, places it four times with the crossed pair from the last stage back to the first, and puts the band switches below stage 1. Input pairs and loads are common-centroid, every row has a dummy at each end and its own tap ring, and every port is labelled on metal in the top cell. The cell measures 137.2 by 95.9 um. ``signoff/ring.toml`` signs it off as a block of kind analog, and every bench of ``signoff/sbpll.toml`` simulates its extracted netlist (capacitance only) in place of the schematic. The extracted wiring loads each stage node with 58.7 to 72.7 fF, which the schematic carries as wire loads, so the schematic's band 7 top at ss lies within 3.6% of the extracted ring's. Magic writes every finger and end dummy as a device, so ``make extract`` merges the parallel fingers of that netlist into multiplied devices and drops the dummies (``sbpll/fingers.py``), which leaves every waveform the same and runs the ring alone twice as fast (ring layout note). The figures of the drawn ring's own configuration are given in the following table (sign-off run of ``signoff/ring.toml`` on commit a016617, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -80,19 +80,19 @@ The ring is the one drawn block. The Magic script ``layout/ring.tcl`` (``make la
      - ff
    * - Highest frequency of band 7 (ringosc)
      - at least 700 MHz
-     - 1052 MHz
-     - 892 MHz
-     - 1342 MHz
+     - 1657 MHz
+     - 1424 MHz
+     - 2099 MHz
    * - Band 7's top at the slow corner (own row)
      - at least 770 MHz
      -
-     - 892 MHz
+     - 1424 MHz
      -
    * - Band 0's bottom at the fast corner (own row)
      - at most 360 MHz
      -
      -
-     - 245 MHz
+     - 289 MHz
    * - drc, lvs, pex
      - pass
      - pass
@@ -541,7 +541,7 @@ The reference spur is worked out by the spur bench at each corner from the pumps
 5.7 Budgets
 -----------
 
-The budgets of the plan are set against the measured figures in the following table. The measured power of each block is taken at tt near 700 MHz from the bench named.
+The budgets of the plan are set against the measured figures in the following table, all from the sign-off run of the reworked ring on commit a016617 except the duty monitor's trips (``make dutymon-trips``). The measured power of each block is taken at tt near 700 MHz from the bench named.
 
 .. list-table::
    :header-rows: 1
@@ -552,28 +552,28 @@ The budgets of the plan are set against the measured figures in the following ta
      - Measured
    * - Ring power, tt
      - 8 mW
-     - 9.65 mW (tuning, band 7 at 700 MHz)
+     - 6.09 mW (tuning, band 5 at 700 MHz)
    * - biasgen and vbuf power, tt
      - 4 mW
-     - 2.70 mW (tuning)
+     - 2.36 mW (tuning, near 700 MHz)
    * - Pump power, tt
      - 3 mW
-     - 2.24 mW (pump, band 7)
+     - 2.23 mW (pump, band 7)
    * - d2s and outbuf power, tt
      - 5 mW
-     - 1.59 mW (duty)
+     - 1.77 mW (duty)
    * - Divider power, tt
      - 2 mW
      - 0.16 mW (divider, at 1.3 times band 7's top)
    * - Whole loop power, tt, locked
      - 23 mW
-     - 16.65 mW (loop, check runs)
+     - 11.68 mW (loop, check runs)
    * - Jitter, ring, ss
      - 11 ps
-     - 4.4 ps (jitter)
+     - 14.9 ps (jitter)
    * - Jitter, pumps and bias, ss
      - 5 ps
-     - 19.3 ps (jitter)
+     - 33.5 ps (jitter)
    * - Jitter, divider and PFD, ss
      - 3 ps
      - 0.05 ps (jitter)
@@ -582,34 +582,34 @@ The budgets of the plan are set against the measured figures in the following ta
      - 0.01 ps (jitter)
    * - Ring phase noise at 1 MHz, ss
      - -92 dBc/Hz
-     - -100.5 dBc/Hz (jitter)
+     - -90.2 dBc/Hz (jitter)
    * - Band 7 top at ss, band 0 bottom at ff
      - 770 MHz, 360 MHz
-     - 892 MHz, 245 MHz (tuning)
+     - 1424 MHz, 289 MHz (tuning)
    * - Kick margin, every corner
      - 0.1 V
-     - 0.14, 0.14, 0.25 V at tt, ss, ff (kick)
+     - 0.22, 0.27, 0.20 V at tt, ss, ff (kick)
    * - Peaking over bands (model)
      - 1.6 dB
-     - 2.12 to 2.64 dB (model)
+     - 2.39 to 13.34 dB (model)
    * - Bandwidth over bands and corners (model)
      - fref/18 to fref/14.5
-     - fref/13.6 to fref/43.7 (model)
+     - fref/13.3 to fref/30.8 (model)
    * - Lock from a 3 ns step, either sign
      - cycle 23
-     - cycle 22 to 27 (loop, settling runs)
+     - cycle 24 to 28 (loop, settling runs)
    * - Cold start (model)
      - 7.0 us
-     - 7.01 to 7.65 us (model)
+     - 7.49 to 8.41 us (model)
    * - Relock (model)
      - 1.4 us
-     - 0.76 to 0.88 us (model)
+     - 0.72 to 0.84 us (model)
    * - Holdover DN pulse
      - 2 ns
      - 1.26 to 1.85 ns (pfd)
    * - Duty cycle, systematic and mismatch
      - ±2.5%
-     - 49.26 to 52.54% (duty, 20 mismatch samples a corner)
+     - 48.45 to 51.65% (duty, 20 mismatch samples a corner)
    * - Duty monitor trip error
      - ±1%
      - 44.76 to 45.76% and 55.13 to 55.97% (dutymon trips)
@@ -617,4 +617,4 @@ The budgets of the plan are set against the measured figures in the following ta
 6. Open items
 =============
 
-The peaking row at every corner, the bandwidth row at ff, the jitter estimate, the supply_step and d2s rows of the project's own, the duty monitor's trips at 700 MHz and the crossings of the corners stand on the sign-off pending list with their reasons. The peaking calls for the ring to regain the speed that its wiring took, so that 700 MHz sits in the middle of band 7's window, and the jitter for the bias noise on VBP (section 5.4). VBP moved by 16 to 19 mV in the held check run at every corner before biasgen and d2s were rebuilt, and by 20.11, 19.42 and 17.70 mV at tt, ss and ff after (sign-off run of .ci/run on commit e0cd5d7), so the project's own 20 mV row now misses at tt by 0.11 mV and stands on the pending list, and by 33 to 39 mV over the last 10 cycles of the whole 40-cycle run at tt. The loop loses lock under 50 mV of 1 MHz supply ripple at tt (section 5.6). The whole transistor loop, the supply-ripple bench and the frequency monitor's bench run outside CI as make targets. ``signoff run --release`` passes on the ring's configuration (commit 1c4b4f8). On sbpll's it was not run whole, because a release runs every check (signoff refuses it with ``--only``), and it admits no open item, so the rows above refuse it. Every design failure met so far has its own design note.
+The peaking row at every corner, the bandwidth row at ff, the jitter estimate, the supply_step, vbp_ripple and d2s_top band 0 rows of the project's own, the model's gain-box rows, the duty monitor's trips at 700 MHz and the crossings of the corners stand on the sign-off pending list with their reasons. The reworked ring is faster for each unit of current, and its bands, vbuf and pumps are not yet re-based on it, so at ff the lock points of bands 4 to 7 lie near the top of their windows, where the ring's gain from VBP and with it the proportional gain a fall (peaking up to 13.3 dB in the model). The jitter estimate (36.6 ps at ss) waits on the bias noise on VBP (54.7 nV/rtHz at 1 MHz), which the reworked ring's higher gain from VBP turns into more jitter, and the ring's own part (14.9 ps) is over its 11 ps budget. The supply step is 2.20% at ff against 2%. VBP moves by 21.82 mV at ss in the held check run, against the project's 20. The whole transistor loop, the supply-ripple bench and the frequency monitor's bench run outside CI as make targets. ``signoff run --release`` passes on the ring's configuration (commit 1c4b4f8) and was not run whole on sbpll's, which admits no open item. Every design failure met so far has its own design note.
