@@ -351,7 +351,7 @@ Two planted bugs aim at the logic bench. ``tests/faults/ferr_wraps.patch`` makes
 4. Loop parameters
 ==================
 
-The model bench measures every block at the corner (each band's tuning curve, the ring's gain from VBP alone, x, y, the 1/gm of vbuf, the VBP pole, C1, the PFD's reset and the divider's delay, each band's leakage into C1, and the VBP at which each band's ring and d2s stop), fits the sampled loop L(z) = a/(z-1) + b z/(z-1)^2 to them, and sweeps every band and divide ratio whose lock point lies in that band's VCTRL window. The window runs from the replica's floor (0.45 V) to the stop less the full kick and 0.1 V. The bench also works out the band that the controller's search keeps for each N from the fitted curves, and fails if its lock point leaves the window. The fit at each corner on the extracted ring (sign-off run of ``signoff/sbpll.toml`` on commit 168b7b5) is given in the following table.
+The model bench measures every block at the corner (each band's tuning curve, the ring's gain from VBP alone, x, y, the 1/gm of vbuf, the VBP pole, C1, the PFD's reset and the divider's delay, each band's leakage into C1, and the VBP at which each band's ring and d2s stop), fits the sampled loop L(z) = a/(z-1) + b z/(z-1)^2 to them, and sweeps every band and divide ratio whose lock point lies in that band's VCTRL window. The window runs from the replica's floor (0.45 V) to the stop less the full kick and 0.1 V. The bench also works out the band that the controller's search keeps for each N from the fitted curves, and fails if its lock point leaves the window. The fit at each corner on the extracted ring (sign-off run of ``signoff/sbpll.toml`` on commit a016617) is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -362,35 +362,35 @@ The model bench measures every block at the corner (each band's tuning curve, th
      - ss
      - ff
    * - x = ICP1 / ID, mean over the bands and grid
-     - 0.00306
-     - 0.00311
-     - 0.00271
+     - 0.00282
+     - 0.00293
+     - 0.00277
    * - y = ICP2 / ID, mean over the bands and grid
-     - 0.334
-     - 0.341
-     - 0.296
+     - 0.307
+     - 0.321
+     - 0.301
    * - Window top, band 0 to band 7
-     - 0.673 to 0.954 V
-     - 0.657 to 0.887 V
-     - 0.852 to 1.091 V
+     - 0.706 to 0.916 V
+     - 0.706 to 0.910 V
+     - 0.820 to 0.998 V
    * - Proportional gain a, in the windows
-     - 0.219 to 0.324
-     - 0.167 to 0.306
-     - 0.102 to 0.274
+     - 0.130 to 0.334
+     - 0.144 to 0.313
+     - 0.030 to 0.304
    * - Integral gain b, in the windows
-     - 0.0122 to 0.0289
-     - 0.0090 to 0.0191
-     - 0.0027 to 0.0257
+     - 0.0126 to 0.0258
+     - 0.0089 to 0.0216
+     - 0.0129 to 0.0232
    * - fref / bandwidth, in the windows
-     - 13.6 to 18.2
-     - 14.8 to 23.2
-     - 16.1 to 43.7
+     - 13.3 to 23.5
+     - 14.4 to 26.2
+     - 14.5 to 30.8
    * - Greatest peaking
-     - 2.12 dB
-     - 2.30 dB
-     - 2.64 dB
+     - 3.67 dB
+     - 2.39 dB
+     - 13.34 dB
 
-cp2 is drawn at yr = 0.35 of a ring stage, between the 0.30 that the review of the loop plan found for the lowest lock points and the 0.44 that gives a = 0.27 at the 700 MHz lock point at tt. The drawn ring runs at 0.77 to 0.79 of its schematic, so 700 MHz lies in band 7 at VCTRL 0.66 V at tt and 0.61 V at ss, low in the window where the ring's gain from VCTRL is steep. b reaches 0.029 there, and the peaking rises to 2.12, 2.30 and 2.64 dB. A larger y would lift a, but cp2 then passes the pump rows' 0.40, and a larger C1 lowers b but delays the lock past cycle 30 (loop on the extracted ring note). At ff band 7 reaches down to its lowest targets only near the top of its window, where the ring's gain from VBP falls, so a drops to 0.11 and the bandwidth falls to fref/43.7 at N = 18.
+cp2 is drawn at yr = 0.35 of a ring stage, between the 0.30 that the review of the loop plan found for the lowest lock points and the 0.44 that gave a = 0.27 at the 700 MHz lock point at tt on the former ring. vbuf is 0.6 of a ring stage, which lowers its 1/gm and keeps a at or below 0.334 on the reworked ring. The reworked ring is faster for each unit of current, and its bands are not yet re-based on it, so many lock points lie high in their bands' windows. At tt the peaking is greatest in band 6 at N = 17 (VCTRL 0.895 V, a = 0.130, b = 0.0187), and at ff in band 7 at N = 23 (VCTRL 0.964 V, a = 0.030), where the ring's gain from VBP falls near its stop. A larger y would lift a, but cp2 then passes the pump rows' 0.40, and a larger C1 lowers b but delays the lock past cycle 30 (loop on the extracted ring note).
 
 5. Results
 ==========
@@ -478,7 +478,7 @@ The whole transistor loop ran outside CI at tt (``make lock``, bench loop_full, 
 5.4 Jitter
 ----------
 
-The jitter estimate integrates the phase noise of every source, shaped by the model fitted at ss, from 10 kHz to 12.5 MHz. On the rebuilt biasgen and d2s (bench jitter at ss, extracted ring, commit 51cbd07) the ring gives 4.3 ps (-100.7 dBc/Hz at 1 MHz, free-running), the pumps 2.4 ps and the bias on VBP 23.0 ps, and the PFD, divider, d2s and outbuf well under 0.1 ps, for 23.5 ps in all against the 15 ps of the row. VBP carries 56.0 nV/rtHz at 1 MHz there, against the project's 20, and the bias noise bench gives 65 to 71 nV/rtHz as the worst over the VCTRL window at tt, ss and ff. Most of it is the flicker noise of biasgen's amplifier mirror and of its replica tail, which the replica loop puts on VBN and vbuf copies onto VBP. The loop removes it only below its bandwidth. The amplifier now works over the whole window at every corner, but its inputs at L = 0.15 um run at the load's large overdrive, so the mirror's noise reaches the input amplified. Three sizings of the mirror and inputs are recorded in the biasgen amplifier note, and none brought VBP below 48 nV/rtHz. The bench's check of a doubled kick reads 1.99 and 2.03 on both the old and the rebuilt cells, since its kicks now sit on the ring's own cycle. Figure 4 shows the phase noise by source. The figure is an estimate from simulated sensitivities and device noise, not a simulated random jitter.
+The jitter estimate integrates the phase noise of every source, shaped by the model fitted at ss, from 10 kHz to 12.5 MHz. On the reworked ring (bench jitter at ss, extracted ring, sign-off run on commit a016617) the ring gives 14.9 ps (-90.2 dBc/Hz at 1 MHz, free-running), the pumps 2.8 ps and the bias on VBP 33.3 ps, and the PFD, divider, d2s and outbuf well under 0.1 ps, for 36.6 ps in all against the 15 ps of the row. On the former ring the same bench gave 23.5 ps (commit 51cbd07). VBP carries 54.7 nV/rtHz at 1 MHz there, against the project's 20, and the bias noise bench gives 63 to 69 nV/rtHz as the worst over the VCTRL window at tt, ss and ff. Most of it is the flicker noise of biasgen's amplifier mirror and of its replica tail, which the replica loop puts on VBN and vbuf copies onto VBP, and the reworked ring's higher gain from VBP turns it into more jitter. On commit eb2c13b the ring's part was 9.4 ps, most of it the held tail copy's noise on vbnr (jitter estimate note), and its rise to 14.9 ps with d2s's tail filter and vbuf's split loads was not broken down. Three sizings of the amplifier's mirror and inputs are recorded in the biasgen amplifier note, and none brought VBP below 48 nV/rtHz. Figure 4 shows the phase noise by source. The figure is an estimate from simulated sensitivities and device noise, not a simulated random jitter.
 
 .. figure:: img/phase_noise.png
 
