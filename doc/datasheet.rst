@@ -416,7 +416,7 @@ The tuning bench starts the ring from rest at every point of VCTRL in every band
 5.3 Lock
 --------
 
-The loop bench takes the specification's two-run arrangement at every corner, because a whole 40-cycle transistor run takes about 2400 CPU seconds at tt on the extracted ring. The settling runs keep the pfd, lockdet, both pumps, lpf, biasgen and vbuf as transistors and replace the ring, d2s, outbuf and divider by a behavioural oscillator and divider fitted at the corner. The oscillator's frequency is a table in VBP, measured by oscillator runs of the ring, biasgen, vbuf and d2s from three steps below the lock point up towards the stop point, plus a table in VBN, and its fb leaves with the converter's and the divider's delays measured at the same corner. Both step signs also run on transistors alone for the first 12 cycles after the 3 ns step. The model is compared with these whole runs (model_agreement), and so are the settling runs (fallback_agreement, the project's own row of at most 10% of the step), so the settling runs' lock cycle stands on a checked oscillator.
+The loop bench takes the specification's two-run arrangement at every corner, because a whole 40-cycle transistor run took about 2400 CPU seconds at tt on the former extracted ring (about 640 on the reworked ring, which the bench has not been changed for). The settling runs keep the pfd, lockdet, both pumps, lpf, biasgen and vbuf as transistors and replace the ring, d2s, outbuf and divider by a behavioural oscillator and divider fitted at the corner. The oscillator's frequency is a table in VBP, measured by oscillator runs of the ring, biasgen, vbuf and d2s from three steps below the lock point up towards the stop point, plus a table in VBN, and its fb leaves with the converter's and the divider's delays measured at the same corner. Both step signs also run on transistors alone for the first 12 cycles after the 3 ns step. The model is compared with these whole runs (model_agreement), and so are the settling runs (fallback_agreement, the project's own row of at most 10% of the step), so the settling runs' lock cycle stands on a checked oscillator.
 
 The check runs then start the transistor loop from a preset trimmed until fb drifts by less than 10 ps a cycle with the pumps off, with the reference 0.2 ns late, 0.2 ns early and on the fb edge. Each fb period must hold N clock edges, and the late run must move later than the early run by at least half of what the model's a predicts for their 0.4 ns gap, so a loop that has lost its proportional kick fails. The held run starts in lock and gives the power and the VBP ripple. The reference's source edge is placed ahead by the delay of its kit buffer (0.19, 0.22 and 0.16 ns at tt, ss and ff), so that the step lands exactly at the PFD. The loop draws more than on the schematic ring (11.9 mW at tt) because 700 MHz needs a lower VCTRL on the extracted ring and so more ring current.
 
@@ -469,7 +469,7 @@ The bench's figures at each corner are given in the following table (bench loop,
 
 With cp2's kick cut in a scratch copy at tt, the check run's correction was 0.010 ns against the least allowed 0.047 ns, and the bench failed. The check of the earlier bench (commit 24db757) passed the same copy with a correction of 0.011 ns of the right sign (loop fallback note).
 
-The whole transistor loop ran outside CI at tt (``make lock``, bench loop_full, extracted ring, commit a074bc1). It locked at cycle 22 from both signs of the 3 ns step, drew 16.64 mW once locked, and its VBP peaked 0.258 V below the stop point. The model fitted at tt followed it within 10.7% of the step. Figure 3 shows both runs.
+The whole transistor loop ran outside CI at tt (``make lock``, bench loop_full, extracted reworked ring, commit 556bd43). It locked at cycle 19 with the reference late and 24 with it early after the 3 ns step, drew 11.68 mW once locked, and its VBP peaked 0.152 V below the stop point. The model fitted at tt followed it within 19.8% of the step. Figure 3 shows both runs.
 
 .. figure:: img/lock_tt.png
 

@@ -18,49 +18,48 @@ each corner is kept below, failures too.
 ====================
 
 The last whole run at tt is ``make lock`` (bench loop_full, tt, extracted
-ring and schematic of the rest, on commit a074bc1 with the ring's fingers
-merged), with the source placed 0.185 ns ahead so that the step at the PFD
-is exactly 3 ns. The operating point was band 7 at VCTRL 0.6612 V, VBP
-0.6676 V and VBN 0.8907 V (700.25 MHz), and the ring stopped at a VBP of
-1.075 V with VBN held. The figures are given in the following table.
+reworked ring and schematic of the rest, on commit 556bd43), with the
+source placed 0.185 ns ahead so that the step at the PFD is exactly 3 ns.
+The operating point was band 5 at VCTRL 0.7522 V, VBP 0.7577 V and VBN
+0.8344 V (701.23 MHz), and the ring stopped at a VBP of 1.014 V with VBN
+held. The figures are given in the following table.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
-   * - Figure (tt, extracted ring)
+   * - Figure (tt, extracted reworked ring)
      - Reference late
      - Reference early
-   * - Phase error, first and last of 40 cycles
-     - -2.999 to 0.537 ns (extremes)
-     - -0.609 to 2.845 ns (extremes)
+   * - Phase error, extremes over 40 cycles
+     - -3.000 to 0.713 ns
+     - -0.703 to 2.917 ns
    * - Lock cycle
-     - 22
-     - 22
+     - 19
+     - 24
    * - Power once locked
-     - 16.64 mW
-     - 16.63 mW
+     - 11.68 mW
+     - 11.68 mW
    * - VBP peak
-     - 0.817 V
-     - 0.798 V
+     - 0.862 V
+     - 0.849 V
    * - VBP ripple, last 10 cycles
-     - 32.9 mV
-     - 38.7 mV
+     - 31.7 mV
+     - 46.7 mV
    * - CPU time
-     - 2386 s
-     - 2378 s
+     - 624 s
+     - 645 s
 
-The kick margin was 0.258 V, and the model fitted at tt on band 7 differed
-from the runs by 8.3% of the step (late) and 10.7% (early). The whole run
-locks at cycle 22, as the fallback's settling runs do at tt, and its VBP
-ripple over the last 10 cycles, 33 to 39 mV, misses the 20 mV of the
-vbp_ripple row by less than the fallback's ten-cycle check runs (94 to
-104 mV), which start inside the lock window and are still correcting.
-Each run took about 55 minutes of wall time on a machine loaded to 10 to 13
-of its 8 cores. doc/img/lock_tt.png is plotted from this run.
+The kick margin was 0.152 V, and the model fitted at tt differed from the
+runs by 15.0% of the step (late) and 19.8% (early), against 8.3 and 10.7%
+on the former ring. The merged fingers and the smaller ring cut each run
+from about 2380 to about 640 CPU seconds. doc/img/lock_tt.png is plotted
+from this run.
 
-3. Earlier result at tt on the schematic ring
-=============================================
+The former ring's last whole run at tt (``make lock`` on commit a074bc1,
+band 7 at VCTRL 0.6612 V) locked at cycle 22 from both signs with 16.64 mW,
+a VBP ripple of 32.9 and 38.7 mV over the last 10 cycles and 2386 and 2378
+CPU seconds a run.
 
 The last whole run at tt is ``make loop-full CORNER=tt`` (bench loop_full,
 tt, schematic), with the source placed 0.185 ns ahead so that the step at

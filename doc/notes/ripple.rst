@@ -131,3 +131,34 @@ zero phase error, so the trim held well enough to start in lock.
 Each run took under 30 CPU minutes, and the whole bench about 45 minutes
 of wall time, of which the oscillator search took 197 CPU seconds and
 each alignment run about 85.
+
+4. Run on the reworked ring
+===========================
+
+``make ripple`` on commit 556bd43 (extracted reworked ring, tt) stopped in
+its trim runs with "the clock gave 17 edges, fewer than 21". In the preset
+run VBP rose from 0.758 V to 1.67 V within 20 ns while VBN fell from
+0.834 V to 0.633 V, with VCTRL held at 0.752 V, so the ring stopped, and
+the clock came back only near 69 ns. The whole-loop alignment run of
+``make lock`` from the same preset, without the pad, held VBP at 0.758 V.
+Scratch copies of the preset run, 30 ns each, are given in the following
+table.
+
+.. table:: Preset run at tt, VBP after 20 ns
+
+   ==========================================  ==============================
+   Supply                                      VBP after 20 ns
+   ==========================================  ==============================
+   1 ohm pad, source 2.3 mV high (the bench)   1.64 V
+   1 ohm pad, source at 1.80 V                 1.64 V
+   no pad, source 2.3 mV high                  0.60 V (0.27 V at 5 ns)
+   no pad, source at 1.80 V                    0.758 V
+   1 ohm pad, d2s's tail gate on VBN itself    1.64 V
+   ==========================================  ==============================
+
+The preset VCTRL, VBP and VBN were found on the corner's supply, and a few
+millivolts between that supply and the run's own put the bias far from its
+operating point at the start, from which biasgen, vbuf and the held tail
+copy recover only over tens of nanoseconds. d2s's tail filter is not the
+cause. The former ring ran the same bench to its end (section 3). The
+bench was not repaired, so no ripple figure exists for the reworked ring.
