@@ -411,7 +411,7 @@ The tuning bench starts the ring from rest at every point of VCTRL in every band
 
 .. figure:: img/tuning.png
 
-   Figure 2. Tuning curves of every band at tt, ss and ff (extracted ring, bench tuning, ``make tuning``).
+   Figure 2. Tuning curves of every band at tt, ss and ff (extracted reworked ring, bench tuning, ``make tuning`` on commit 556bd43).
 
 5.3 Lock
 --------
@@ -482,7 +482,7 @@ The jitter estimate integrates the phase noise of every source, shaped by the mo
 
 .. figure:: img/phase_noise.png
 
-   Figure 4. Phase noise by source at ss (extracted ring, bench jitter, ``make phase-noise``).
+   Figure 4. Phase noise by source at ss (extracted reworked ring, bench jitter, ``make phase-noise`` on commit 556bd43).
 
 5.5 Monitors
 ------------
