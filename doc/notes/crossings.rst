@@ -165,10 +165,81 @@ slow_cold (VCTRL 0.96 V, band 0), where the amplifier's inputs have only
 amplifier's output device MO leaves saturation by 0.068 V margin at VCTRL
 0.45 V, where VBN reaches 1.24 V.
 
-6. Benches not run
+6. Reworked ring
+================
+
+The reworked and redrawn ring (note on the reworked ring) was run at the
+crossings with ``make crossings``, which now also runs the model bench at
+each crossing. The logs name commits 556bd43 to ad7094f, which differ from
+each other only in documents and plots. The ring is extracted and the other
+blocks come from their schematics. The rows are given in the following
+table.
+
+.. table:: Rows at the crossings on the reworked ring (extracted ring)
+
+   ===============  ==================  ==========  ===========  ============  ===========  ===========
+   Bench            Row                 Limit       slow_cold    fast_hot_low  ss_low_rc    ff_high_rc
+   ===============  ==================  ==========  ===========  ============  ===========  ===========
+   tuning           band_low            max 400     --           278.7 MHz     268.1 MHz    289.0 MHz
+   tuning           band_high           min 700     --           2020 MHz      1424 MHz     2099 MHz
+   tuning           band_overlap        min 10      --           83.6 %        88.0 %       82.7 %
+   biasgen_dc       replica_error       max 10      0.33 mV      2.40 mV       1.03 mV      1.25 mV
+   biasgen_dc       vbp_error           max 10      7.15 mV      5.37 mV       6.92 mV      6.39 mV
+   biasgen_dc       biasgen_saturation  min 0.1     0.228 V      0.068 V       0.141 V      0.191 V
+   biasgen_startup  bias_settling       max 320     127.4 ns     87.8 ns       91.9 ns      90.7 ns
+   biasgen_startup  bias_clock_running  min 20      32.5         123.5         80           108.5
+   bias_noise       vbp_noise_window    max 20      185.7 nV     80.2 nV       68.4 nV      68.6 nV
+   supply           supply_step         max 2       --           1.15 %        0.75 %       2.17 %
+   pump             pump_x_low          min 0.0027  0.00289      0.00307       0.00308      0.00312
+   pump             pump_y_high         max 0.40    0.350        0.426         0.389        0.360
+   pump             pump_power          max 3       0.48 mW      3.39 mW       2.14 mW      2.81 mW
+   kick             kick_margin         min 0.1     --           0.250 V       0.266 V      0.203 V
+   kick             ring_vbp_share      min 0.9     --           1.003         1.002        1.005
+   d2s_range        d2s_top band 0      see text    0.741 V      1.271 V       1.101 V      1.105 V
+   d2s_range        d2s_top band 7      see text    0.821 V      1.291 V       1.171 V      1.165 V
+   duty             output_power        max 5       1.54 mW      2.18 mW       1.67 mW      2.01 mW
+   dutymon          duty_monitor_low    44 to 46    45.88 %      45.62 %       45.50 %      45.99 %
+   dutymon          duty_monitor_high   54 to 56    55.89 %      55.60 %       55.63 %      55.46 %
+   divider          divider_count       max 0       0            0             0            0
+   divider          divider_power       max 2000    138 uW       153 uW        147 uW       173 uW
+   model            bandwidth_high      min 12      --           --            13.99        15.01
+   model            bandwidth_low       max 30      --           --            24.30        33.91
+   model            peaking             max 2       --           --            2.81 dB      12.38 dB
+   model            model_box_lock      max 25      --           --            37           --
+   ===============  ==================  ==========  ===========  ============  ===========  ===========
+
+The bias noise is in nV/rtHz at 1 MHz. pump_x_high and pump_y_low are met
+at every crossing (x at most 0.00337, y at least 0.328), and so are
+startup_off, bias_dc_value, divider_count_low, divider_release and
+divider_test_frequency.
+
+At slow_cold band 7 now reaches 815.3 MHz at VCTRL 0.45 V (538.6 MHz on
+the former ring), against the 770 MHz that the plan asks there. Band 0
+runs only at VCTRL 0.45 V (275.5 MHz) above the tuning bench's floor of
+about 230 MHz, so the tuning post stops with "a band whose span is a single
+frequency" and prints no row. The model bench stops there for the same
+reason ("band 0 oscillates at fewer than two VCTRL points"), the kick
+bench because band 0 does not reach 364 MHz within 5 steps, and the supply
+bench because its hold point leaves the ring stopped. The duty bench found
+400 and 700 MHz in band 7 there (VCTRL 0.625 and 0.492 V, duty 48.9 to
+49.5 % on its nominal run), and the d2s and ring stops lie at VBP 0.741 V
+(band 0) and 0.821 V (band 7).
+
+At fast_hot_low the model bench stopped, because in band 4 d2s still
+toggles at 136 MHz at the top of the fit's stop ramp (VBP 1.26 V); the
+d2s_range bench found that stop at 1.271 V. cp2's y and the pumps' power
+miss there as on the former ring (0.426 and 3.39 mW). At ss_low_rc the
+model peaks by 2.81 dB and the gain box's latest lock is cycle 37 (band 0,
+N = 21, VCTRL 0.458 V, a = 0.166, b = 0.0097). At ff_high_rc the model
+peaks by 12.38 dB, the bandwidth reaches fref/33.9, and 78 corners of the
+gain box are still unlocked after 40 cycles, as at ff, because the lock
+points of bands 4 to 7 lie near the top of their windows. The supply step
+there is 2.17 %.
+
+7. Benches not run
 ==================
 
-The pfd, kick, duty, dutymon_offset, loopgain, loop, model, logic and
-jitter benches are not part of the crossings, so the loop itself was not
-run at any crossing. Mismatch samples were left
-out (``--samples 0``).
+The pfd, duty's mismatch samples, dutymon_offset, loopgain, loop, logic and
+jitter benches are not part of the crossings, so the transistor loop itself
+was not run at any crossing. Mismatch samples were left out
+(``--samples 0``). Sections 2 to 5 were run on the former ring.
