@@ -430,7 +430,7 @@ The design with the drawn ring was read as a whole, with DC sweeps of the bias a
    * - R3-4
      - Device capacitance dominates each stage node, so scaling the unit does not restore the speed.
      - high
-     - The budget of current against node capacitance is in the capacitance budget note. The stage's pair is a 9/0.3 um base with fingers on their own tails, which reached 844 MHz in band 7 at slow-cold on the schematic and reaches 1424 MHz at ss on the extracted ring, and the ring draws 5.3 mW at 700 MHz against 9.3.
+     - The budget of current against node capacitance is in the capacitance budget note. The stage's pair is a 9/0.3 um base with fingers on their own tails, which reached 844 MHz in band 7 at slow-cold on the schematic and reaches 1424 MHz at ss on the extracted ring, where the ring draws 6.09 mW at 700 MHz at tt (tuning bench, sign-off run on commit a016617).
      - ringosc rows of the drawn ring, tuning rows band7_top_slow and band0_bottom_fast at ss and ff (sign-off run on commit a016617), and the tuning bench at the crossings (crossings note).
      - Yes
    * - R3-3

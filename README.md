@@ -54,7 +54,7 @@ The rows of the specification are given in the following table.
 
 The whole transistor lock run took about 2400 CPU seconds at tt on the former extracted ring, over the 30 minutes after which the specification asks for two runs, so the loop bench takes the two-run arrangement at every corner. On the reworked ring it takes about 640 CPU seconds (`make lock` on commit 556bd43), and the loop bench still takes the two-run arrangement. The settling runs replace the ring, d2s, outbuf and divider by an oscillator and divider fitted at that corner, whose frequency is a table in VBP measured on the ring (pfd, lockdet, pumps, lpf, biasgen and vbuf as transistors). The first 12 cycles after the step also run on transistors alone, and both the model and the settling runs are compared with them. Three check runs on transistors then start from a trimmed preset, show N clock edges in every fb period and a correction of at least half of what the model's a predicts, and give the power from the run held in lock. The settling runs agree with the whole runs within 5.7, 3.2 and 6.3% of the step, and the held run's VBP ripple is 19.68, 21.82 and 18.19 mV (tt, ss, ff) on the reworked ring (sign-off run on commit a016617), so the project's 20 mV row misses at ss and is pending. The whole 40-cycle transistor run is `make loop-full`, outside CI (loop whole-run note).
 
-The ring's schematic carries the drawn ring's wiring as wire loads, which `make wireloads` generates from the extracted drawing (`sbpll/wireloads.py`), and LVS reads `build/netlist/ring_lvs.spice`, the same netlist without them. The ring was reworked and redrawn: its tail copy is held at VBP by a small amplifier, so it follows a supply step as the loads do (2.20% at ff, 1.27% at tt, 0.75% at ss, against 2.67 to 3.49% before), and each stage's pair is a 9/0.3 um base with band fingers on their own tails, so band 7 reaches 1424 MHz at ss on the extracted ring and the loop draws 11.7 mW at tt (note on the reworked ring). vbuf is 0.6 of a ring stage, so that cp2's kick keeps the bandwidth inside fref/12 (`doc/notes/vbuf-stage-share.rst`). d2s's tail is twice as wide and filtered from VBN (`doc/notes/duty-d2s-tail.rst`). The bands, vbuf and the pumps are not yet re-based on the faster ring, so at ff the search keeps bands whose lock points lie near the top of their windows, where the ring's gain from VBP falls, and the loop peaks by up to 13.3 dB there in the model (3.7 dB at tt, 2.4 dB at ss). The jitter estimate misses (36.6 ps at ss against 15) because the noise of biasgen's amplifier mirror and replica tail (54.7 nV/rtHz on VBP at 1 MHz) reaches VBP, now through the reworked ring's higher gain from VBP (`doc/notes/jitter-estimate.rst`, `doc/notes/biasgen-amplifier.rst`). d2s toggles up to the extracted ring's own stop, which the d2s_range and kick benches now search with 120 ns runs. At 700 MHz the duty monitor's trips move outside their limits in six of nine runs (up to 56.14% and 46.10%), because its averager's error grows with frequency (`doc/notes/dutymon-trips.rst`). Under 50 mV of 1 MHz supply ripple the loop lost lock at tt on the former ring (`doc/notes/ripple.rst`). The pending list (`signoff/pending`) gives every row that is missed, with its reason, and the crossings of the corners are recorded in `doc/notes/crossings.rst`.
+The ring's schematic carries the drawn ring's wiring as wire loads, which `make wireloads` generates from the extracted drawing (`sbpll/wireloads.py`), and LVS reads `build/netlist/ring_lvs.spice`, the same netlist without them. The ring was reworked and redrawn: its tail copy is held at VBP by a small amplifier, so it follows a supply step as the loads do (2.20% at ff, 1.27% at tt, 0.75% at ss in the sign-off run on commit a016617, against 1.69 to 3.49% on the former ring in the sign-off run of .ci/run on commit e0cd5d7), and each stage's pair is a 9/0.3 um base with band fingers on their own tails, so band 7 reaches 1424 MHz at ss on the extracted ring and the loop draws 11.7 mW at tt (note on the reworked ring). vbuf is 0.6 of a ring stage, so that cp2's kick keeps the bandwidth inside fref/12 (`doc/notes/vbuf-stage-share.rst`). d2s's tail is twice as wide and filtered from VBN (`doc/notes/duty-d2s-tail.rst`). The bands, vbuf and the pumps are not yet re-based on the faster ring, so at ff the search keeps bands whose lock points lie near the top of their windows, where the ring's gain from VBP falls, and the loop peaks by up to 13.3 dB there in the model (3.7 dB at tt, 2.4 dB at ss). The jitter estimate misses (36.6 ps at ss against 15) because the noise of biasgen's amplifier mirror and replica tail (54.7 nV/rtHz on VBP at 1 MHz) reaches VBP, now through the reworked ring's higher gain from VBP (`doc/notes/jitter-estimate.rst`, `doc/notes/biasgen-amplifier.rst`). d2s toggles up to the extracted ring's own stop, which the d2s_range and kick benches now search with 120 ns runs. At 700 MHz the duty monitor's trips move outside their limits in six of nine runs (up to 56.14% and 46.10%), because its averager's error grows with frequency (`doc/notes/dutymon-trips.rst`). Under 50 mV of 1 MHz supply ripple the loop lost lock at tt on the former ring (`doc/notes/ripple.rst`). The pending list (`signoff/pending`) gives every row that is missed, with its reason, and the crossings of the corners are recorded in `doc/notes/crossings.rst`.
 
 The tuning and lock plots are written by `sbpll/plots.py` through `make tuning` and `make lock`, the phase noise plot through `make phase-noise`, the monitor plots through `make ferr` and `make dutymon-trips`, and the layout plot by `layout/plot.py` through `make layout-plot`. The tuning, phase noise and lock plots come from the extracted reworked ring (`make tuning`, `make phase-noise` and `make lock` on commit 556bd43; the lock plot is the whole transistor loop at tt).
 
