@@ -7,7 +7,7 @@
 .param vc=0.75
 .csparam vtop={vdd-0.75}
 .csparam supply={vdd}
-.csparam copies=1.2
+.csparam copies=1.32
 
 vdd  vdd  0 {vdd}
 vsp1 vp1  0 {vdd}
@@ -17,8 +17,8 @@ vctl vctrl 0 {vc}
 * -----------------------------------------------------------------------------
 * Bias from the oscillator core, one set per band
 * -----------------------------------------------------------------------------
-* vbuf is 0.6 of a ring stage (tail 14.4 against 24 um, and so on for each
-* finger), so two copies on their own supply carry 1.2 times one stage's tail
+* vbuf is 0.66 of a ring stage (tail 15.84 against 24 um, and so on for each
+* finger), so two copies on their own supply carry 1.32 times one stage's tail
 * current ID at the band's VBN. Their VBP is where cp2's output is held.
 
 vid0 vdd vi0 0

@@ -19,21 +19,26 @@ AC_LOW_HZ        = 1e6
 AC_HZ            = 200e6
 POLE_FLAT        = 0.01
 
-# oscillator deck (ns, V)
+# oscillator deck (ns, V). The held tail copy follows a step on VBP with a few ns
+# of lag (about 3 ns near the top of band 7's window at ff), so each window opens
+# 8 ns after its step and reads the settled gain that a kick gives within a
+# reference period (model kvbp settling note).
 MAX_STEP_PS      = 25
-SETTLE_NS        = 2.5
-STEP_UP_NS       = 7.0
-STEP_DOWN_NS     = 11.9
-RECOVER_NS       = 0.7
-STOP_NS          = 16.8
+SETTLE_NS        = 8.0
+STEP_UP_NS       = 14.0
+STEP_DOWN_NS     = 30.0
+RECOVER_NS       = 8.0
+STOP_NS          = 46.0
 VBP_STEP_V       = 0.02
 MIN_CROSSINGS    = 2
 
 # stop ramp (ns, V/ns). The kick bench's 40 ns run sees its four edges after
-# 10 ns for certain down to STOP_HZ, so both benches read the same stop.
+# 10 ns for certain down to STOP_HZ, so both benches read the same stop. The
+# ramp tops out 0.35 V below VDD: at ff, 1.71 V, 125 C the reworked ring stops
+# at VBP 1.271 V, above the 1.26 V that a 0.45 V margin gave (crossings note).
 RAMP_START_NS    = 6.0
 RAMP_V_PER_NS    = 0.008
-RAMP_TOP_MARGIN  = 0.45
+RAMP_TOP_MARGIN  = 0.35
 STOP_HZ          = kick.LEAST_EDGES / (kick.RUN_NS * 0.75 * 1e-9)
 
 # divider deck

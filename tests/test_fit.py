@@ -44,6 +44,24 @@ def test_window_reads_frequency_and_current(tmp_path):
     assert point["kvbp"] == pytest.approx(-20e6 / 0.04, rel=0.05)
 
 
+def test_window_reads_the_settled_gain_of_a_lagging_ring(tmp_path):
+    """The held tail copy follows a VBP step with about 3 ns of lag; kvbp is the settled gain."""
+    tau = 3e-9
+    time = np.arange(0, fit.STOP_NS * 1e-9, 2e-12)
+    up, down = fit.STEP_UP_NS * 1e-9, fit.STEP_DOWN_NS * 1e-9
+    vbp = np.where(time < up, 0.95, np.where(time < down, 0.97, 0.93))
+    # a quarter of the shift at once (the loads), the rest with the tails' lag
+    settled = np.where(time < up, 500e6, np.where(time < down, 440e6, 560e6))
+    before = np.where(time < down, 500e6, 440e6)
+    since = np.where(time < up, np.inf, np.where(time < down, time - up, time - down))
+    frequency = settled + (before - settled) * 0.75 * np.exp(-since / tau)
+    phase = 2 * np.pi * np.cumsum(frequency) * 2e-12
+    table = np.column_stack([time, 0.4 * np.sin(phase), vbp, np.full_like(time, 0.8), np.full_like(time, 4e-3)])
+    np.savetxt(tmp_path / "lag.txt", table)
+    point = fit.oscillator_point(tmp_path / "lag.txt")
+    assert point["kvbp"] == pytest.approx(-120e6 / 0.04, rel=0.03)
+
+
 def test_kvbp_sign_follows_the_ring(tmp_path):
     path = oscillator_table(tmp_path / "point.txt", (700e6, 710e6, 690e6), (0.75, 0.77, 0.73))
     assert fit.oscillator_point(path)["kvbp"] == pytest.approx(20e6 / 0.04, rel=0.05)
@@ -220,7 +238,7 @@ def test_oscillator_deck_is_filled_with_each_points_bias(setting, filled):
     assert values["band"] == "2"
     assert [values[f"vbn{index}"] for index in range(5)] == ["0.500000", "0.510000", "0.520000", "0.530000", "0.540000"]
     assert [values[f"vbp{index}"] for index in range(5)] == ["1.000000", "1.020000", "1.040000", "1.060000", "1.080000"]
-    assert (values["step_up"], values["step_down"], values["tstop"]) == ("7.0n", "11.9n", "16.8n")
+    assert (values["step_up"], values["step_down"], values["tstop"]) == ("14.0n", "30.0n", "46.0n")
 
 
 def test_oscillator_deck_takes_five_points_only(setting):
@@ -232,9 +250,9 @@ def test_oscillator_deck_takes_five_points_only(setting):
 
 def test_stop_deck_is_filled(setting, filled):
     values = filled(lambda: fit.stop_task(setting, 3, 0.55, 0.75, setting.folder), "fit_stop")
-    # from 0.75 V to 1.35 V at 8 mV/ns after 6 ns, then 2 ns more
+    # from 0.75 V to 1.45 V at 8 mV/ns after 6 ns, then 2 ns more
     assert values == {"band": "3", "vbn": "0.550000", "vbp_start": "0.750000", "ramp_start": "6.0n",
-                      "ramp_end": "81.000n", "vbp_top": "1.350000", "tstep": "25p", "tstop": "83.000n"}
+                      "ramp_end": "93.500n", "vbp_top": "1.450000", "tstep": "25p", "tstop": "95.500n"}
 
 
 def test_edge_and_filter_decks_are_filled(setting, filled):
@@ -272,7 +290,7 @@ def test_oscillator_deck_holds_each_points_bias_and_steps_vbp(stub_setting):
         assert vbn == pytest.approx(0.5 + 0.01 * index)
         # VBP rises by the step between the step times and falls below its value after
         held = 1.0 + 0.02 * index
-        for at_ns, expected in ((5, held), (10, held + fit.VBP_STEP_V), (15, held - fit.VBP_STEP_V)):
+        for at_ns, expected in ((10, held), (20, held + fit.VBP_STEP_V), (40, held - fit.VBP_STEP_V)):
             assert np.interp(at_ns * 1e-9, time, vbp_ring) == pytest.approx(expected, abs=1e-6)
 
 

@@ -92,54 +92,54 @@ C {lab_pin.sym} 1920 730 0 1 {name=l57 lab=vbn2}
 C {lab_pin.sym} 1880 760 0 0 {name=l58 lab=bandb2}
 C {lab_pin.sym} 1920 790 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1920 760 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 760 0 0 {name=MBP L=0.5 W=15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 760 0 0 {name=MBP L=0.5 W=16.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 730 0 1 {name=l61 lab=vbp}
 C {lab_pin.sym} 2780 760 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 2820 790 0 1 {name=l63 lab=bt}
 C {lab_pin.sym} 2820 760 0 1 {name=l64 lab=vss}
 T {replica pair device, gate at vdd, 10 um a unit like the biasgen replica} 2870 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 980 0 0 {name=MTB L=0.5 W=14.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 980 0 0 {name=MTB L=0.5 W=15.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 950 0 1 {name=l65 lab=bt}
 C {lab_pin.sym} 80 980 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 120 1010 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 120 980 0 1 {name=l68 lab=vss}
-T {tail, 1.5 units, 0.6 of the ring base, so the kick y ID / gm keeps a near 0.3 on the reworked ring} 170 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 980 0 0 {name=MTB0 L=0.5 W=4.32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail, 1.65 units, 0.66 of the ring base: its 1/gm sets the kick y ID R, and 0.66 keeps a at the tops of the windows under the bandwidth row} 170 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 980 0 0 {name=MTB0 L=0.5 W=4.752 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 950 0 1 {name=l69 lab=bt}
 C {lab_pin.sym} 980 980 0 0 {name=l70 lab=vbn0}
 C {lab_pin.sym} 1020 1010 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1020 980 0 1 {name=l72 lab=vss}
-T {tail finger, 0.6 of the ring's 0.75 unit} 1070 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 980 0 0 {name=MTB1 L=0.5 W=8.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail finger, 0.66 of the ring's 0.75 unit} 1070 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 980 0 0 {name=MTB1 L=0.5 W=9.504 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 950 0 1 {name=l73 lab=bt}
 C {lab_pin.sym} 1880 980 0 0 {name=l74 lab=vbn1}
 C {lab_pin.sym} 1920 1010 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1920 980 0 1 {name=l76 lab=vss}
-T {tail finger, 0.6 of 1.5 units} 1970 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 980 0 0 {name=MTB2 L=0.5 W=17.28 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail finger, 0.66 of 1.5 units} 1970 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 980 0 0 {name=MTB2 L=0.5 W=19.008 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 950 0 1 {name=l77 lab=bt}
 C {lab_pin.sym} 2780 980 0 0 {name=l78 lab=vbn2}
 C {lab_pin.sym} 2820 1010 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 2820 980 0 1 {name=l80 lab=vss}
-T {tail finger, 0.6 of 3 units} 2870 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1200 0 0 {name=MLDB L=0.15 W=3.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {tail finger, 0.66 of 3 units} 2870 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1200 0 0 {name=MLDB L=0.15 W=3.96 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1170 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 80 1200 0 0 {name=l82 lab=vbp}
 C {lab_pin.sym} 120 1230 0 1 {name=l83 lab=vbp}
 C {lab_pin.sym} 120 1200 0 1 {name=l84 lab=vdd}
-T {diode load, 1.5 units, L=0.15 because pfet Vt rises to 0.9 V at L=0.3; two fingers, since one 3.6 um finger leaves VBP 15 mV off VCTRL at ff in band 0} 170 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=MLCB L=0.15 W=3.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {diode load, 1.65 units, L=0.15 because pfet Vt rises to 0.9 V at L=0.3; two fingers, since one 3.6 um finger left VBP 15 mV off VCTRL at ff in band 0} 170 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=MLCB L=0.15 W=3.96 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 980 1200 0 0 {name=l86 lab=vbp}
 C {lab_pin.sym} 1020 1230 0 1 {name=l87 lab=vbp}
 C {lab_pin.sym} 1020 1200 0 1 {name=l88 lab=vdd}
 T {second load device, equal to the diode} 1070 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 1200 0 0 {name=MLDB0 L=0.15 W=1.08 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1200 0 0 {name=MLDB0 L=0.15 W=1.188 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 1170 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 1880 1200 0 0 {name=l90 lab=gb_0}
 C {lab_pin.sym} 1920 1230 0 1 {name=l91 lab=vbp}
 C {lab_pin.sym} 1920 1200 0 1 {name=l92 lab=vdd}
-T {diode finger, 0.6 of 0.75 unit} 1970 1160 0 0 0.2 0.2 {}
+T {diode finger, 0.66 of 0.75 unit} 1970 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MTNDB0 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1170 0 1 {name=l93 lab=vbp}
 C {lab_pin.sym} 2780 1200 0 0 {name=l94 lab=band0}
@@ -158,18 +158,18 @@ C {lab_pin.sym} 980 1420 0 0 {name=l102 lab=band0}
 C {lab_pin.sym} 1020 1450 0 1 {name=l103 lab=gb_0}
 C {lab_pin.sym} 1020 1420 0 1 {name=l104 lab=vdd}
 T {parks an off diode finger at vdd} 1070 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 1420 0 0 {name=MLCB0 L=0.15 W=1.08 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1420 0 0 {name=MLCB0 L=0.15 W=1.188 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 1390 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 1880 1420 0 0 {name=l106 lab=gb_0}
 C {lab_pin.sym} 1920 1450 0 1 {name=l107 lab=vbp}
 C {lab_pin.sym} 1920 1420 0 1 {name=l108 lab=vdd}
-T {second diode finger, 0.6 of 0.75 unit} 1970 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1420 0 0 {name=MLDB1 L=0.15 W=2.16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {second diode finger, 0.66 of 0.75 unit} 1970 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1420 0 0 {name=MLDB1 L=0.15 W=2.376 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1390 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 2780 1420 0 0 {name=l110 lab=gb_1}
 C {lab_pin.sym} 2820 1450 0 1 {name=l111 lab=vbp}
 C {lab_pin.sym} 2820 1420 0 1 {name=l112 lab=vdd}
-T {diode finger, 0.6 of 1.5 units} 2870 1380 0 0 0.2 0.2 {}
+T {diode finger, 0.66 of 1.5 units} 2870 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1640 0 0 {name=MTNDB1 L=0.15 W=2.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1610 0 1 {name=l113 lab=vbp}
 C {lab_pin.sym} 80 1640 0 0 {name=l114 lab=band1}
@@ -185,18 +185,18 @@ C {lab_pin.sym} 1920 1610 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 1880 1640 0 0 {name=l122 lab=band1}
 C {lab_pin.sym} 1920 1670 0 1 {name=l123 lab=gb_1}
 C {lab_pin.sym} 1920 1640 0 1 {name=l124 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1640 0 0 {name=MLCB1 L=0.15 W=2.16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1640 0 0 {name=MLCB1 L=0.15 W=2.376 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1610 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 2780 1640 0 0 {name=l126 lab=gb_1}
 C {lab_pin.sym} 2820 1670 0 1 {name=l127 lab=vbp}
 C {lab_pin.sym} 2820 1640 0 1 {name=l128 lab=vdd}
-T {second diode finger, 0.6 of 1.5 units} 2870 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1860 0 0 {name=MLDB2 L=0.15 W=4.32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {second diode finger, 0.66 of 1.5 units} 2870 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1860 0 0 {name=MLDB2 L=0.15 W=4.752 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1830 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 80 1860 0 0 {name=l130 lab=gb_2}
 C {lab_pin.sym} 120 1890 0 1 {name=l131 lab=vbp}
 C {lab_pin.sym} 120 1860 0 1 {name=l132 lab=vdd}
-T {diode finger, 0.6 of 3 units} 170 1820 0 0 0.2 0.2 {}
+T {diode finger, 0.66 of 3 units} 170 1820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1860 0 0 {name=MTNDB2 L=0.15 W=5.04 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1830 0 1 {name=l133 lab=vbp}
 C {lab_pin.sym} 980 1860 0 0 {name=l134 lab=band2}
@@ -212,12 +212,12 @@ C {lab_pin.sym} 2820 1830 0 1 {name=l141 lab=vdd}
 C {lab_pin.sym} 2780 1860 0 0 {name=l142 lab=band2}
 C {lab_pin.sym} 2820 1890 0 1 {name=l143 lab=gb_2}
 C {lab_pin.sym} 2820 1860 0 1 {name=l144 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2080 0 0 {name=MLCB2 L=0.15 W=4.32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2080 0 0 {name=MLCB2 L=0.15 W=4.752 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 2050 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 80 2080 0 0 {name=l146 lab=gb_2}
 C {lab_pin.sym} 120 2110 0 1 {name=l147 lab=vbp}
 C {lab_pin.sym} 120 2080 0 1 {name=l148 lab=vdd}
-T {second diode finger, 0.6 of 3 units} 170 2040 0 0 0.2 0.2 {}
+T {second diode finger, 0.66 of 3 units} 170 2040 0 0 0.2 0.2 {}
 T {vctrl is not used inside vbuf. vbp equals vctrl because vbn sets the current of the biasgen replica here too} 960 2040 0 0 0.2 0.2 {}
 C {capa.sym} 1900 2080 0 0 {name=Cw_vbp m=1 value=15f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1900 2050 0 1 {name=l149 lab=vbp}
@@ -279,17 +279,17 @@ C {capa.sym} 100 2960 0 0 {name=Cw_bandb2 m=1 value=3f footprint=1206 device="wi
 C {lab_pin.sym} 100 2930 0 1 {name=l177 lab=bandb2}
 C {lab_pin.sym} 100 2990 0 1 {name=l178 lab=vss}
 T {band line, about 30 um} 140 2920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3200 0 0 {name=MBP0 L=0.5 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3200 0 0 {name=MBP0 L=0.5 W=4.95 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 3170 0 1 {name=l950 lab=vbp}
 C {lab_pin.sym} 980 3200 0 0 {name=l951 lab=band0}
 C {lab_pin.sym} 1020 3230 0 1 {name=l952 lab=bt}
 C {lab_pin.sym} 1020 3200 0 1 {name=l953 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 3200 0 0 {name=MBP1 L=0.5 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 3200 0 0 {name=MBP1 L=0.5 W=9.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 3170 0 1 {name=l954 lab=vbp}
 C {lab_pin.sym} 1880 3200 0 0 {name=l955 lab=band1}
 C {lab_pin.sym} 1920 3230 0 1 {name=l956 lab=bt}
 C {lab_pin.sym} 1920 3200 0 1 {name=l957 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 3200 0 0 {name=MBP2 L=0.5 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 3200 0 0 {name=MBP2 L=0.5 W=19.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 3170 0 1 {name=l958 lab=vbp}
 C {lab_pin.sym} 2780 3200 0 0 {name=l959 lab=band2}
 C {lab_pin.sym} 2820 3230 0 1 {name=l960 lab=bt}

@@ -1,6 +1,6 @@
-==================================================
-vbuf: 0.6 of a ring stage
-==================================================
+=====================================================
+vbuf: 0.6, then 0.66 of a ring stage
+=====================================================
 
 1. Design
 =========
@@ -44,3 +44,15 @@ against 0.0027 and 0.30), because it takes one ring stage's current from
 two copies of vbuf. The pumps and the ring's tails were unchanged. The
 bench now divides the copies' current by 1.2, and a unit test checks that
 factor against the tail widths of both schematics.
+
+3. 0.66 of a ring stage
+=======================
+
+The fit had read the ring's gain from VBP before the held tail copy settled
+(model kvbp settling note). With the settled gain, a rises toward the tops
+of the bands' windows and bandwidth_high fell to fref/11.64 at tt and 11.32
+at ss. vbuf was widened again, to 0.66 of a ring stage (every width 1.1
+times, the diode loads 3.96 um in two fingers), which gave fref/12.65,
+12.34 and 14.10 at tt, ss and ff in the model bench and vbp_error 4.12 mV at
+ff (biasgen_dc), with the pump bench's factor at 1.32. The figures are in
+that note, section 4.
