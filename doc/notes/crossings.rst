@@ -236,6 +236,47 @@ gain box are still unlocked after 40 cycles, as at ff, because the lock
 points of bands 4 to 7 lie near the top of their windows. The supply step
 there is 2.17 %.
 
+6.1 Model bench with the settled gain from VBP
+----------------------------------------------
+
+The model bench was run again at the four crossings on commit ab4def6
+(``make build/crossings/model/<crossing>.log``), after its fit began to
+read the ring's gain from VBP once the held tail copy settles, its stop
+ramp to run up to 0.35 V below VDD, and vbuf was widened to 0.66 of a ring
+stage (model kvbp settling note). The other benches of the table above were
+not run again on that commit. The rows are given in the following table,
+and they replace the model lines of the table above.
+
+.. table:: Model bench at the crossings, settled gain, vbuf 0.66 (model on the extracted ring)
+
+   ========================  ==========  ===========  ============  ===========  ===========
+   Row                       Limit       slow_cold    fast_hot_low  ss_low_rc    ff_high_rc
+   ========================  ==========  ===========  ============  ===========  ===========
+   cold_start                max 10 us   --           10.41 us      7.29 us      8.81 us
+   relock                    max 2 us    --           0.84 us       0.84 us      0.72 us
+   bandwidth_high            min 12      --           13.25         11.95        14.60
+   bandwidth_low             max 30      --           24.01         23.72        19.51
+   peaking                   max 2 dB    --           2.15 dB       2.60 dB      1.51 dB
+   model_box_lock            max 25      --           38            37           34
+   model_box_peaking         max 1.6 dB  --           2.41 dB       2.94 dB      1.98 dB
+   model_box_bandwidth_high  min 14      --           11.89         11.13        13.65
+   model_box_bandwidth_low   max 25      --           26.64         26.23        23.13
+   model_a_hold              max 10 %    --           6.75 %        7.18 %       8.07 %
+   model_b_hold              max 20 %    --           14.02 %       10.42 %      11.08 %
+   ========================  ==========  ===========  ============  ===========  ===========
+
+At fast_hot_low the bench now runs through; the band 4 stop lies inside the
+higher ramp. Its peaking and the box's latest lock lie in band 0 at N = 27
+and 28 near VCTRL 0.52 to 0.55 V (a = 0.16 to 0.17), and the cold start
+takes 10.41 us. At ss_low_rc the least bandwidth ratio is fref/11.95 in
+band 7 at N = 16 (VCTRL 0.909 V, a = 0.354), and the peaking of 2.60 dB lies
+at the replica floor in band 1 at N = 27 (a = 0.153). No crossing locks by
+cycle 30 at every corner of the gain box: the latest locks are cycles 38, 37
+and 34, each at a box corner near the replica floor (a = 0.17 to 0.19 at
+the box's centre less 10%). At slow_cold the fit stops in band 0's stop
+ramp, where d2s gives a single edge at the ramp's start (the ring barely
+runs at VCTRL 0.45 V there), so the bench prints no row.
+
 7. Benches not run
 ==================
 
