@@ -57,6 +57,18 @@ over the three corners, and the model bench, which now judges the gain box,
 726 s. The sign-off run's jobs are over the 150 core-minutes that fit a
 two-core machine within two hours.
 
+``.ci/run`` on a fresh clone of commit 59fdc25 (the reworked ring), with an
+empty HOME, took 2525 s on 8 cores, with 2428 s for sbpll's configuration and
+210 core-minutes of jobs. On a fresh clone of commit 4728d79, where the
+model's fit holds each VBP level for 16 ns instead of about 5 ns (model kvbp
+settling note), it took 3824 s, with 318 core-minutes of jobs, while a loop
+bench at ss (four decks, lowered priority) shared the machine for about the
+first 55 minutes. Every bench's job time rose by 1.2 to 1.5 times against the
+run of 59fdc25, and the loop's and the model's by twice (loop 6088 s against
+3045 s, model 970 s against 472 s), so the run's own time was not measured
+apart from that load. Both are over the 150 core-minutes that fit a two-core
+machine, and the second is over CI's 60 minutes on 8 cores as run.
+
 ``.ci/run`` on a fresh clone of commit bc9b9d2, with an empty HOME, took
 2612 s on 8 cores: 83 s for the ring's configuration and 2487 s for sbpll's,
 of which 2097 s for the rows and 388 s for the faults. Its jobs added up to

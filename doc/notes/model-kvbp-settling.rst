@@ -55,8 +55,10 @@ runs 46 ns a point instead of 16.8 ns, about 140 CPU s more at each corner.
 ===============================
 
 With the settled gain a no longer collapses near the tops of the windows; it
-rises toward them, from about 0.13 to 0.16 at the replica floor (VCTRL
-0.45 V) to 0.37 to 0.40 near the tops at tt and ss. The model bench on the
+rises toward them, from about 0.15 to 0.21 at the replica floor (VCTRL
+0.45 V) to 0.37 to 0.38 near the tops at tt and ss, and with vbuf at 0.66
+of a stage from 0.15 to 0.22 to 0.31 to 0.35 at tt, ss and ff (sign-off run
+of .ci/run on 4728d79). The model bench on the
 reworked extracted ring and the schematic of the rest (``signoff sim
 signoff/sbpll.toml model``, one corner a run) gave the figures in the first
 column of the table below. bandwidth_high, a row met on the misread gain,
