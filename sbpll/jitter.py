@@ -15,6 +15,7 @@ oscillator gains, and the loop model fitted at the same corner shapes every sour
 
 import argparse
 import math
+import os
 import re
 import struct
 import sys
@@ -51,16 +52,20 @@ LINEAR_LIMITS    = (1.8, 2.2)
 SETTLED_CYCLES   = 8
 SETTLED_SPREAD   = 0.01
 TIMING_MARGIN    = 1.05
-PARALLEL         = 3
+
+# ngspice runs kept going at once, unless lowered
+JOBS             = 3
+JOBS_VARIABLE    = "SBPLL_JITTER_JOBS"
 
 # bias points over a cycle, sensed through a resistor
 PHASES           = 16
 SENSE_OHM        = 1.0
 
-# oscillator gains from test currents into the bias nodes
+# oscillator gains from test currents into the bias nodes, read once the held tail
+# copy has followed each step (it lags VBP by a few ns)
 GAIN_INJECT_A    = 20e-6
-GAIN_WINDOW_NS   = 12.0
-GAIN_SETTLE_NS   = 4.0
+GAIN_WINDOW_NS   = 24.0
+GAIN_SETTLE_NS   = 12.0
 
 OUTBUF_LOAD_F    = 200e-15
 DIVIDER_INPUT_F  = 10e-15
@@ -690,8 +695,21 @@ def sampled_time_noise(sigma, rate):
 # Bench
 # -----------------------------------------------------------------------------
 
+def job_count(environment=None):
+    """How many ngspice runs the bench may keep going at once, JOBS unless lowered."""
+    environment = os.environ if environment is None else environment
+    text = environment.get(JOBS_VARIABLE, str(JOBS))
+    try:
+        count = int(text)
+    except ValueError:
+        raise MeasurementError(f"{JOBS_VARIABLE} = {text!r} is not a count") from None
+    if not 1 <= count <= JOBS:
+        raise MeasurementError(f"{JOBS_VARIABLE} = {count} is outside 1 to {JOBS}")
+    return count
+
+
 class Runs:
-    """ngspice runs in the bench's folder, at most PARALLEL at once, with their CPU time."""
+    """ngspice runs in the bench's folder, through the loop bench's slots, with their CPU time."""
 
     def __init__(self, setting):
         self.setting = setting
@@ -701,7 +719,7 @@ class Runs:
     def run(self, decks):
         """Each deck is the text and side files of a task, run in a folder of its name."""
         tasks = [(text, self.folder(name), name, files) for name, (text, files) in decks.items()]
-        results = dict(zip(decks, spice.run_many(tasks, PARALLEL)))
+        results = dict(zip(decks, loop.slots.run(tasks)))
         for result in results.values():
             self.cpu_s += result.cpu_s
             self.longest_s = max(self.longest_s, result.cpu_s)
@@ -981,6 +999,9 @@ def read_table(path):
 
 def run(setting):
     """Every simulation and the estimate; returns the figures to print and the spectra."""
+    # The operating-point search, the fit and the bench's own decks share one count.
+    # spice.start then holds every run past the first to a free slot of SBPLL_SLOTS.
+    loop.slots.limit(job_count())
     runs = Runs(setting)
     topology = ring_topology(setting.netlist.read_text())
     check_deck_nodes(topology)
@@ -1016,7 +1037,7 @@ def run(setting):
     bias_free = bias_phase_noise(bias_freqs, kvbp, vbp_noise)
 
     # loop fitted at this corner on the band in use
-    parameters = block_fit.measure(setting, bands=[point["band"]])
+    parameters = block_fit.measure(setting, bands=[point["band"]], parallel=loop.slots.count)
     a, b = loop_model.loop_gains(parameters, point["band"], DIVIDE)
     pole = loop_model.vbp_pole(parameters)
     tuning = loop_model.curve(parameters, point["band"])
@@ -1083,6 +1104,7 @@ def run(setting):
         figures[f"{name}_ps"] = jitter[name] * 1e12
     figures["rms_ps"] = jitter["total"] * 1e12
     figures["cpu_longest_s"] = runs.longest_s
+    figures["jobs"] = loop.slots.count
     return figures, grid, spectra, isf
 
 

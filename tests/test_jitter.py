@@ -5,11 +5,15 @@
 import math
 import re
 import struct
+import threading
+import time
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from sbpll import jitter, spice
+from sbpll import jitter, loop, spice
+from sbpll import model as loop_model
 from sbpll.edges import MeasurementError
 
 F0 = 700e6
@@ -201,6 +205,52 @@ def test_loop_passes_the_ring_at_high_offsets_and_the_input_at_low():
     # the two pumps' paths add up to the whole loop
     whole = jitter.loop_transfers(freqs, 0.27, 0.017, 0.3, 25e6)
     assert whole["input"][0] == pytest.approx(whole["cp1"][0], rel=0.05)
+
+
+def test_vbp_pole_of_a_fast_vbuf_leaves_the_shaping_alone():
+    # vbuf's 381 ps against the 40 ns reference period maps to exp(-105), which
+    # prints as 2.5e-46 and is no pole at all for the loop
+    pole = loop_model.vbp_pole(SimpleNamespace(tau_vbp_s=381e-12, f_ref_hz=25e6))
+    assert 1e-46 < pole < 1e-45
+    freqs = np.geomspace(jitter.F_LOW_HZ, jitter.F_HIGH_HZ, 50)
+    with_pole = jitter.loop_transfers(freqs, 0.2, 0.015, pole, 25e6)
+    without = jitter.loop_transfers(freqs, 0.2, 0.015, 0.0, 25e6)
+    for name in without:
+        assert with_pole[name] == pytest.approx(without[name], rel=1e-12)
+    # a 10 ns lag, the held tail copy's longest, moves the ring's shaped jitter by under 0.1%
+    slow = jitter.loop_transfers(freqs, 0.2, 0.015, math.exp(-40e-9 / 10e-9), 25e6)
+    assert jitter.integrated_jitter(freqs, slow["ring"], F0) == \
+        pytest.approx(jitter.integrated_jitter(freqs, without["ring"], F0), rel=1e-3)
+
+
+def lagging_gain_run(path, lag_s, kvbp=-2000e6, ktail=1000e6, step_v=0.01, f0=F0, dt=2e-12):
+    """A gain run whose ring follows each bias step at once by a quarter and with a lag by the rest."""
+    window = jitter.GAIN_WINDOW_NS * 1e-9
+    time = np.arange(0, 5 * window, dt)
+    index = np.minimum((time // window).astype(int), 4)
+    vbp = 0.7 + np.choose(index, [0, step_v, -step_v, 0, 0])
+    tail = 0.5 + np.choose(index, [0, 0, 0, step_v, -step_v])
+    target = f0 + kvbp * (vbp - 0.7) + ktail * (tail - 0.5)
+    # first-order lag of three quarters of each step, stepped exactly
+    lagged = np.empty_like(target)
+    lagged[0] = target[0]
+    decay = math.exp(-dt / lag_s)
+    for step in range(1, time.size):
+        lagged[step] = target[step] + (lagged[step - 1] - target[step]) * decay
+    frequency = 0.25 * target + 0.75 * lagged
+    phase = 2 * np.pi * np.cumsum(frequency) * dt
+    path.mkdir(parents=True)
+    np.savetxt(path / "gain.txt", np.column_stack([time, 0.4 * np.sin(phase), vbp, tail]),
+               header="time diff v(vbp) v(xring.vbnr)", comments="")
+    return SimpleNamespace(folder=lambda name: path)
+
+
+def test_gain_run_reads_the_settled_gains_of_a_lagging_ring(tmp_path):
+    # the held tail copy follows a step of VBP with about 3 ns of lag
+    runs = lagging_gain_run(tmp_path / "gain", 3e-9)
+    kvbp, ktail = jitter.oscillator_gains(runs, {"tail_bias": "vbnr"})
+    assert kvbp == pytest.approx(-2000e6, rel=0.02)
+    assert ktail == pytest.approx(1000e6, rel=0.02)
 
 
 def test_pump_noise_becomes_edge_time_by_its_charge():
@@ -589,3 +639,55 @@ dn       xring.t1 xring.o1n stand
         first, second = (jitter.read_raw(tmp_path / f"noise_{phase}_{kind}.raw") for phase in (0, 1))
         spectrum = next(name for name in first if name.startswith("onoise"))
         assert first[spectrum][0] > 100 * second[spectrum][0]
+
+
+# -----------------------------------------------------------------------------
+# Runs and slots
+# -----------------------------------------------------------------------------
+
+def test_job_count_is_three_unless_lowered():
+    assert jitter.job_count({}) == 3
+    assert jitter.job_count({"SBPLL_JITTER_JOBS": "2"}) == 2
+    for text in ("0", "4", "two", ""):
+        with pytest.raises(MeasurementError):
+            jitter.job_count({"SBPLL_JITTER_JOBS": text})
+
+
+def test_runs_keep_to_the_job_count(setting, monkeypatch):
+    lock, running, most = threading.Lock(), [0], [0]
+
+    def start(deck, folder, name, files=None):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        return name
+
+    def finish(job):
+        time.sleep(0.02)
+        with lock:
+            running[0] -= 1
+        return SimpleNamespace(log=job, cpu_s=1.0)
+
+    monkeypatch.setattr(spice, "start", start)
+    monkeypatch.setattr(spice, "finish", finish)
+    monkeypatch.setattr(loop, "slots", loop.Slots())
+    loop.slots.limit(jitter.job_count({"SBPLL_JITTER_JOBS": "2"}))
+    runs = jitter.Runs(setting)
+    results = runs.run({f"deck{index}": ("", {}) for index in range(7)})
+    assert most[0] == 2
+    assert [result.log for result in results.values()] == [f"deck{index}" for index in range(7)]
+    assert runs.cpu_s == 7.0
+
+
+def test_runs_past_the_first_wait_for_a_slot_file(setting, tmp_path, monkeypatch):
+    # an empty slot folder leaves one run at a time, whatever the job count
+    slots = tmp_path / "slots"
+    slots.mkdir()
+    monkeypatch.setenv("SBPLL_SLOTS", str(slots))
+    monkeypatch.setattr(loop, "slots", loop.Slots(jitter.JOBS))
+    decks = {f"deck{index}": (f"* deck {index}\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nshell sleep 0.5\n"
+                              f"echo value = {index}\n.endc\n.end\n", {}) for index in range(3)}
+    begin = time.monotonic()
+    results = jitter.Runs(setting).run(decks)
+    assert time.monotonic() - begin > 1.4
+    assert [spice.parse(result.log, ["value"])["value"] for result in results.values()] == [0, 1, 2]
