@@ -413,3 +413,127 @@ gave 30.46 ps in all and 9.57 ps from the ring, with the stages at
 in flicker against under 1% from the n-side. The tails are now set ahead of
 every analysis of the point (commit eb2c13b), and the two sides agree
 within 1%.
+
+7. Settled gains from VBP
+=========================
+
+The bench reads the ring's gains from VBP and from the tail bias in a run
+of five windows: none, +20 uA and -20 uA into VBP, then +20 uA and -20 uA
+into vbnr. Each gain is the change of frequency over the change of the
+node's mean voltage between the two signs. The ring's tails follow VBP
+through the held tail copy, whose amplifier lags a step by a few ns (model
+kvbp settling note, section 2), and the noise that the gains carry lies at
+10 kHz to 12.5 MHz, where the settled gain applies. The windows were 12 ns
+long and were read from 4 ns after each step.
+
+The gain run of the bench's own run below (ss, band 5, VCTRL 0.724 V,
+commit 4728d79) was repeated in scratch folders with 24 ns and 40 ns
+windows and read over later spans. Its results are given in the following
+table.
+
+.. table:: Gains at ss, band 5, extracted ring, by window and span read after each step
+
+   ==============  ==============  ==============  ==============
+   Window          Read span       kvbp (MHz/V)    ktail (MHz/V)
+   ==============  ==============  ==============  ==============
+   12 ns (bench)   4 to 12 ns      -1808.2         1874.4
+   12 ns (bench)   8 to 12 ns      -1909.7         1925.4
+   24 ns           12 to 24 ns     -2009.8         2030.2
+   24 ns           16 to 24 ns     -2019.6         2043.7
+   40 ns           20 to 40 ns     -2029.3         2054.2
+   40 ns           30 to 40 ns     -2031.5         2056.4
+   ==============  ==============  ==============  ==============
+
+The bench's reading was 11% under the settled gain from VBP and 9% under
+the settled gain from the tail bias. The windows are now 24 ns long and
+read from 12 ns after each step, which comes within 1.1% of the 40 ns
+windows' last 10 ns. The gain run takes 120 ns in place of 60 ns (16 s of
+CPU at ss). A unit test feeds the reader a ring that follows each step by a
+quarter at once and by the rest with a 3 ns lag, and checks both gains
+within 2%. The old windows read that ring 8.7% low.
+
+8. Job count and slots
+======================
+
+Every ngspice run of the bench starts through the project's start routine,
+which in CI holds each run past the first until a slot file of
+SBPLL_SLOTS is free. Outside CI no count held the bench. Its own decks ran
+three at once, and the fit and the operating-point search, which it takes
+from the model and loop benches, could keep up to four going by their own
+defaults. The
+bench now takes one job count from SBPLL_JITTER_JOBS (1 to 3, 3 when
+unset) and sets the loop bench's slots to it. Its own decks then run
+through those slots, and the fit gets the same count. Unit tests check the
+count's range, that seven runs never keep more than two going at a count
+of two, and that three decks with an empty slot folder run one after the
+other. In the run of section 10, with SBPLL_JITTER_JOBS = 2, a sample of
+the running processes every 6 s never found more than two of the bench's
+runs.
+
+9. VBP pole
+===========
+
+The bench once printed vbp_pole = 2.4e-46 at ss. That figure was the VBP
+pole mapped to one reference period, exp(-1 / (fref tau)), with vbuf's time
+constant tau of 381 ps against the 40 ns period, and it is zero for every
+purpose. The bench has printed the time constant itself (vbp_tau_ps,
+377 ps in the runs below) since its kicks were placed on the ring's own
+crossings (jitter kick timing note, section 3). A unit test pins this. The
+pole of 381 ps leaves every loop shaping of the bench within 1e-12 of the
+pole-free shaping, and a pole of 10 ns, the longest tail of the held tail
+copy, moves the ring's shaped jitter by under 0.1%.
+
+10. Figures with the settled gains
+==================================
+
+Both runs are ``signoff sim signoff/sbpll.toml jitter --corner ss`` on the
+extracted ring with the other cells as schematics. The first ran on a copy
+of commit 4728d79 with one slot file in SBPLL_SLOTS. The second ran on
+commit f478365 with SBPLL_JITTER_JOBS = 2. Their figures are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure (jitter, ss, extracted ring)
+     - 4728d79
+     - f478365
+   * - Band, VCTRL, ring at lock point
+     - 5, 0.724 V, 703.5 MHz
+     - 5, 0.724 V, 703.5 MHz
+   * - Gain from VBP
+     - -1808.2 MHz/V
+     - -2009.8 MHz/V
+   * - Gain from the tail bias
+     - 1874.3 MHz/V
+     - 2030.2 MHz/V
+   * - VBP noise at 1 MHz
+     - 53.67 nV/rtHz
+     - 53.67 nV/rtHz
+   * - Ring (stages and tail bias)
+     - 12.65 ps
+     - 13.58 ps
+   * - Pumps
+     - 2.61 ps
+     - 2.61 ps
+   * - Bias on VBP
+     - 28.15 ps
+     - 31.29 ps
+   * - Total
+     - 30.97 ps
+     - 34.21 ps
+   * - CPU time (longest run)
+     - 465 s (59 s)
+     - 472 s (53 s)
+
+The settled gains raise the bias part by the ratio of the gains from VBP,
+and the ring part through its tail bias, while the noise and the loop's
+gains are unchanged. The total of 30.97 ps before the change lies below the
+36.63 ps of the reworked ring's sign-off run on a016617, which came before
+the fit read the settled gain and vbuf was widened to 0.66 of a ring stage.
+
+The bias part is now judged by its own row, bias_jitter, at most 8 ps at
+ss, the project's own budget for the bias on VBP. It reads
+31.29 ps, so VBP's noise must fall to about 14 nV/rtHz at today's gain from
+VBP, since the bias part scales with it.
