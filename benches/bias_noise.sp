@@ -31,6 +31,12 @@ xdn      dnb_hold 0 0 vdd vdd dn_hold                           sky130_fd_sc_hd_
 xcp1     vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vctrl band0 band1 band2 cp1
 xcp2     vdd 0 up_hold upb_hold dn_hold dnb_hold vbn vctrl vbp band0 band1 band2   cp2
 
+* test currents for the gains to VBP, open but in their own ac runs
+iprb_vbn  0        vbn      dc 0 ac 0
+iprb_rt   xbias.rt 0        dc 0 ac 0
+iprb_bt   xbuf.bt  0        dc 0 ac 0
+iprb_vbp  vdd      vbp      dc 0 ac 0
+
 * The start-up latch is bistable where its sense is off, so every operating
 * point starts it in its power-up state, as in biasgen_dc.
 .nodeset v(xbias.rel)=0 v(xbias.relb)={vdd}
@@ -51,6 +57,7 @@ let worst = 0
 let worst_band = -1
 let worst_vctrl = 0
 let runs = 0
+echo "* bias_noise points, worst point and gain probes" > bias_noise.dat
 
 foreach b 0 4 7
   let code = $b
@@ -84,6 +91,25 @@ foreach b 0 4 7
     let density = $density
     echo band $b vctrl $vcv V vbp noise $&density nV/rtHz
     let runs = runs + 1
+
+    * VBN and VBP following VCTRL, the gain from VBN to VBP, and vbuf's tail
+    * and load at this point
+    let gm_tail = @m.xbuf.xmtb.msky130_fd_pr__nfet_01v8[gm] + @m.xbuf.xmtb0.msky130_fd_pr__nfet_01v8[gm] + @m.xbuf.xmtb1.msky130_fd_pr__nfet_01v8[gm] + @m.xbuf.xmtb2.msky130_fd_pr__nfet_01v8[gm]
+    let id_tail = @m.xbuf.xmtb.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmtb0.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmtb1.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmtb2.msky130_fd_pr__nfet_01v8[id]
+    let gm_load = @m.xbuf.xmldb.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmlcb.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmldb0.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmlcb0.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmldb1.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmlcb1.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmldb2.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmlcb2.msky130_fd_pr__pfet_01v8[gm]
+    ac lin 1 1e6 1e6
+    let follow_vbn = mag(v(vbn)) / mag(v(vctrl))
+    let follow_vbp = mag(v(vbp)) / mag(v(vctrl))
+    set follow = "$&follow_vbn $&follow_vbp"
+    alter vctl acmag = 0
+    alter iprb_vbn acmag = 1
+    ac lin 1 1e6 1e6
+    let through = mag(v(vbp)) / mag(v(vbn))
+    set gain = "$&through"
+    alter iprb_vbn acmag = 0
+    alter vctl acmag = 1
+    setplot const
+    echo "point $b $vcv $&density $gain $follow $&gm_tail $&id_tail $&gm_load" >> bias_noise.dat
     if density gt worst
       let worst = density
       let worst_band = code
@@ -91,6 +117,59 @@ foreach b 0 4 7
     end
   end
 end
+
+echo "worst $&worst_band $&worst_vctrl $&worst" >> bias_noise.dat
+
+* Worst point again, with each device's own spectrum written out. ngspice
+* leaves the integrated noise as the current plot, so the spectra are written
+* from the plot before it.
+let code = worst_band
+let b2 = floor(code / 4)
+let b1 = floor((code - 4 * b2) / 2)
+let b0 = code - 4 * b2 - 2 * b1
+alterparam bit0 = $&b0
+alterparam bit1 = $&b1
+alterparam bit2 = $&b2
+reset
+setplot const
+set vcv = "$&worst_vctrl"
+alter vctl dc = $vcv
+op
+noise v(vbp) vctl dec 1 1e6 1e7 1
+setplot previous
+write bias_noise_worst.raw
+
+* each probe's device gm, and its current's transimpedance to VBP
+setplot const
+let gm_rt = @m.xbias.xmtr.msky130_fd_pr__nfet_01v8[gm]
+let gm_bt = @m.xbuf.xmtb.msky130_fd_pr__nfet_01v8[gm] + @m.xbuf.xmtb0.msky130_fd_pr__nfet_01v8[gm] + @m.xbuf.xmtb1.msky130_fd_pr__nfet_01v8[gm] + @m.xbuf.xmtb2.msky130_fd_pr__nfet_01v8[gm]
+let gm_vbp = @m.xbuf.xmldb.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmlcb.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmldb0.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmlcb0.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmldb1.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmlcb1.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmldb2.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmlcb2.msky130_fd_pr__pfet_01v8[gm]
+alter vctl acmag = 0
+alter iprb_rt acmag = 1
+ac lin 1 1e6 1e6
+let transfer = mag(v(vbp))
+set zvbp = "$&transfer"
+alter iprb_rt acmag = 0
+setplot const
+echo "probe replica_tail $&gm_rt $zvbp" >> bias_noise.dat
+
+alter iprb_bt acmag = 1
+ac lin 1 1e6 1e6
+let transfer = mag(v(vbp))
+set zvbp = "$&transfer"
+alter iprb_bt acmag = 0
+setplot const
+echo "probe vbuf_tail $&gm_bt $zvbp" >> bias_noise.dat
+
+alter iprb_vbp acmag = 1
+ac lin 1 1e6 1e6
+let transfer = mag(v(vbp))
+set zvbp = "$&transfer"
+alter iprb_vbp acmag = 0
+setplot const
+echo "probe vbuf_load $&gm_vbp $zvbp" >> bias_noise.dat
+
+alter vctl acmag = 1
 
 echo runs = $&runs
 echo worst_band = $&worst_band
