@@ -92,8 +92,8 @@ foreach b 0 4 7
     echo band $b vctrl $vcv V vbp noise $&density nV/rtHz
     let runs = runs + 1
 
-    * VBN and VBP following VCTRL, the gain from VBN to VBP, and vbuf's tail
-    * and load at this point
+    * VBN and VBP following VCTRL, the gain from VBN to VBP by every path and
+    * through vbuf's tail alone, and vbuf's tail and load at this point
     let gm_tail = @m.xbuf.xmtb.msky130_fd_pr__nfet_01v8[gm] + @m.xbuf.xmtb0.msky130_fd_pr__nfet_01v8[gm] + @m.xbuf.xmtb1.msky130_fd_pr__nfet_01v8[gm] + @m.xbuf.xmtb2.msky130_fd_pr__nfet_01v8[gm]
     let id_tail = @m.xbuf.xmtb.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmtb0.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmtb1.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmtb2.msky130_fd_pr__nfet_01v8[id]
     let gm_load = @m.xbuf.xmldb.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmlcb.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmldb0.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmlcb0.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmldb1.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmlcb1.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmldb2.msky130_fd_pr__pfet_01v8[gm] + @m.xbuf.xmlcb2.msky130_fd_pr__pfet_01v8[gm]
@@ -107,9 +107,15 @@ foreach b 0 4 7
     let through = mag(v(vbp)) / mag(v(vbn))
     set gain = "$&through"
     alter iprb_vbn acmag = 0
+    alter iprb_bt acmag = 1
+    ac lin 1 1e6 1e6
+    let transfer = mag(v(vbp))
+    set zvbp = "$&transfer"
+    alter iprb_bt acmag = 0
     alter vctl acmag = 1
     setplot const
-    echo "point $b $vcv $&density $gain $follow $&gm_tail $&id_tail $&gm_load" >> bias_noise.dat
+    let own = gm_tail * $zvbp
+    echo "point $b $vcv $&density $gain $&own $follow $&gm_tail $&id_tail $&gm_load" >> bias_noise.dat
     if density gt worst
       let worst = density
       let worst_band = code

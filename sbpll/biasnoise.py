@@ -27,7 +27,7 @@ PROBES           = {
     "vbuf_load":    ("xbuf", ("xmldb", "xmlcb", "xmldb0", "xmlcb0", "xmldb1", "xmlcb1", "xmldb2", "xmlcb2")),
 }
 
-POINT_FIELDS     = ("band", "vctrl", "density_nv", "vbn_gain", "vbn_follow", "vbp_follow", "gm_tail", "id_tail",
+POINT_FIELDS     = ("band", "vctrl", "density_nv", "vbn_gain", "vbuf_gain", "vbn_follow", "vbp_follow", "gm_tail", "id_tail",
                     "gm_load")
 
 
@@ -223,6 +223,8 @@ def evaluate(points, worst, probes, total, devices):
         "vbn_gain_min": min(point["vbn_gain"] for point in points),
         "vbn_gain_max": max(point["vbn_gain"] for point in points),
         "vbn_gain_worst": worst_gain[0],
+        "vbuf_gain_min": min(point["vbuf_gain"] for point in points),
+        "vbuf_gain_max": max(point["vbuf_gain"] for point in points),
         "vbuf_gm_ratio_min": min(point["gm_tail"] / point["gm_load"] for point in points),
         "vbuf_gm_ratio_max": max(point["gm_tail"] / point["gm_load"] for point in points),
     }
@@ -245,10 +247,10 @@ def report(points, worst, total, figures, rows, group_rows, gains):
     lines.append(f"{'gain to VBP':<28}{'gain':>10}{'gate':>10}{'on VBP':>10}  nV/rtHz")
     lines += [f"{name:<28}{entry['gain']:>10.3f}{entry['gate_nv']:>10.2f}{entry['on_vbp_nv']:>10.2f}"
               for name, entry in gains.items()]
-    lines.append(f"{'band':<6}{'VCTRL':>8}{'VBP noise':>11}{'VBN gain':>10}{'VBN/VCTRL':>11}{'VBP/VCTRL':>11}"
+    lines.append(f"{'band':<6}{'VCTRL':>8}{'VBP noise':>11}{'VBN gain':>10}{'vbuf gain':>11}{'VBN/VCTRL':>11}{'VBP/VCTRL':>11}"
                  f"{'gm ratio':>10}{'tail gm/ID':>12}")
     lines += [f"{point['band']:<6.0f}{point['vctrl']:>8.4f}{point['density_nv']:>11.2f}{point['vbn_gain']:>10.3f}"
-              f"{point['vbn_follow']:>11.3f}{point['vbp_follow']:>11.3f}"
+              f"{point['vbuf_gain']:>11.3f}{point['vbn_follow']:>11.3f}{point['vbp_follow']:>11.3f}"
               f"{point['gm_tail'] / point['gm_load']:>10.3f}{point['gm_tail'] / point['id_tail']:>12.2f}"
               for point in points]
     lines += [f"{name} = {value:.6g}" for name, value in figures.items()]

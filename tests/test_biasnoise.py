@@ -53,9 +53,9 @@ def vectors(devices=DEVICES, total=None):
 def data_lines(worst_density=None):
     density = total_nv() if worst_density is None else worst_density
     return ["* bias_noise points, worst point and gain probes",
-            f"point 0 0.45 {density} 1.9 0.52 0.99 2e-3 5e-4 1.05e-3",
-            "point 0 0.75 20.0 1.6 0.62 0.99 4e-4 5e-5 2.5e-4",
-            "point 7 0.45 30.0 1.8 0.55 0.99 6e-3 1.5e-3 3.3e-3",
+            f"point 0 0.45 {density} 1.9 1.7 0.52 0.99 2e-3 5e-4 1.05e-3",
+            "point 0 0.75 20.0 1.6 1.5 0.62 0.99 4e-4 5e-5 2.5e-4",
+            "point 7 0.45 30.0 1.8 1.6 0.55 0.99 6e-3 1.5e-3 3.3e-3",
             f"worst 0 0.45 {density}",
             "probe replica_tail 5e-3 380",
             "probe vbuf_tail 2e-3 950",
@@ -115,6 +115,7 @@ def test_main_prints_the_five_largest_and_the_figures(tmp_path, capsys):
     assert float(figures["vbn_gain_max"]) == pytest.approx(1.9)
     assert float(figures["vbn_gain_min"]) == pytest.approx(1.6)
     assert float(figures["vbn_gain_worst"]) == pytest.approx(1.9)
+    assert float(figures["vbuf_gain_min"]) == pytest.approx(1.5)
     assert float(figures["vbuf_gm_ratio_max"]) == pytest.approx(2e-3 / 1.05e-3, rel=1e-5)
     flicker = math.sqrt(sum((flicker or 0.0) ** 2 for _, _, flicker in DEVICES))
     assert float(figures["worst_flicker_nv"]) == pytest.approx(flicker, rel=1e-5)
@@ -125,13 +126,13 @@ def test_main_prints_the_five_largest_and_the_figures(tmp_path, capsys):
 # Failures
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("line", ["point 0 0.45 20.0 1.9 0.52 0.99 2e-3 5e-4",
-                                  "point 0 0.45 twenty 1.9 0.52 0.99 2e-3 5e-4 1e-3",
+@pytest.mark.parametrize("line", ["point 0 0.45 20.0 1.9 1.7 0.52 0.99 2e-3 5e-4",
+                                  "point 0 0.45 twenty 1.9 1.7 0.52 0.99 2e-3 5e-4 1e-3",
                                   "probe vbuf_pair 1e-3 900",
                                   "probe vbuf_tail 1e-3",
                                   "worst 0 0.45 20.0",
                                   "band 0 vctrl 0.45",
-                                  "point 0 0.45 nan 1.9 0.52 0.99 2e-3 5e-4 1e-3"])
+                                  "point 0 0.45 nan 1.9 1.7 0.52 0.99 2e-3 5e-4 1e-3"])
 def test_a_line_that_cannot_be_read_fails(tmp_path, line):
     assert biasnoise.main([str(run_folder(tmp_path, data_lines() + [line]))]) == 1
 
