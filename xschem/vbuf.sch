@@ -44,13 +44,13 @@ C {lab_pin.sym} 1020 290 0 1 {name=l21 lab=bandb2}
 C {lab_pin.sym} 980 320 0 0 {name=l22 lab=band2}
 C {lab_pin.sym} 1020 350 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1020 320 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 320 0 0 {name=MTNN0 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 320 0 0 {name=MTNN0 L=0.15 W=6.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 290 0 1 {name=l25 lab=vbn}
 C {lab_pin.sym} 1880 320 0 0 {name=l26 lab=band0}
 C {lab_pin.sym} 1920 350 0 1 {name=l27 lab=vbn0}
 C {lab_pin.sym} 1920 320 0 1 {name=l28 lab=vss}
-T {vbn finger switch, carries no dc current so one unit is enough} 1970 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 320 0 0 {name=MTPN0 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {vbn finger switch, 6.72 um because its channel noise on the finger gate puts 3.1 nV/rtHz on VBP here and 6.3 at 1.68 um (ss, band 7)} 1970 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 320 0 0 {name=MTPN0 L=0.15 W=6.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 290 0 1 {name=l29 lab=vbn0}
 C {lab_pin.sym} 2780 320 0 0 {name=l30 lab=bandb0}
 C {lab_pin.sym} 2820 350 0 1 {name=l31 lab=vbn}
@@ -62,12 +62,12 @@ C {lab_pin.sym} 80 540 0 0 {name=l34 lab=bandb0}
 C {lab_pin.sym} 120 570 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 120 540 0 1 {name=l36 lab=vss}
 T {holds an off tail finger at vss} 170 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 540 0 0 {name=MTNN1 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 540 0 0 {name=MTNN1 L=0.15 W=6.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 510 0 1 {name=l37 lab=vbn}
 C {lab_pin.sym} 980 540 0 0 {name=l38 lab=band1}
 C {lab_pin.sym} 1020 570 0 1 {name=l39 lab=vbn1}
 C {lab_pin.sym} 1020 540 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 540 0 0 {name=MTPN1 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 540 0 0 {name=MTPN1 L=0.15 W=6.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 510 0 1 {name=l41 lab=vbn1}
 C {lab_pin.sym} 1880 540 0 0 {name=l42 lab=bandb1}
 C {lab_pin.sym} 1920 570 0 1 {name=l43 lab=vbn}
@@ -77,12 +77,12 @@ C {lab_pin.sym} 2820 510 0 1 {name=l45 lab=vbn1}
 C {lab_pin.sym} 2780 540 0 0 {name=l46 lab=bandb1}
 C {lab_pin.sym} 2820 570 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 2820 540 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 760 0 0 {name=MTNN2 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 760 0 0 {name=MTNN2 L=0.15 W=6.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 730 0 1 {name=l49 lab=vbn}
 C {lab_pin.sym} 80 760 0 0 {name=l50 lab=band2}
 C {lab_pin.sym} 120 790 0 1 {name=l51 lab=vbn2}
 C {lab_pin.sym} 120 760 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 760 0 0 {name=MTPN2 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 760 0 0 {name=MTPN2 L=0.15 W=6.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 730 0 1 {name=l53 lab=vbn2}
 C {lab_pin.sym} 980 760 0 0 {name=l54 lab=bandb2}
 C {lab_pin.sym} 1020 790 0 1 {name=l55 lab=vbn}
