@@ -111,6 +111,30 @@ Against the shares of the budget in the plan (sbpll architecture, Section
 vbuf 1.8 times its 8 and the pumps 1.7 times their 6. The replica's part is
 MTR's flicker noise, which reaches VBP at the gain from VBN.
 
+2.3 Slow-cold crossing
+----------------------
+
+The crossing slow_cold (ss, 1.71 V, -40 °C) was run once on commit
+c09efa4 to check the breakdown there. It gave 180.23 nV/rtHz, worst in band
+0 at VCTRL 0.96 V, mostly white (172.99). The largest devices are given in
+the following table (nV/rtHz).
+
+======================  =======  =======  =======
+Device or group         Total    Flicker  White
+======================  =======  =======  =======
+biasgen MD              135.35    42.32   128.56
+biasgen MO               59.77     6.05    59.46
+vbuf MTB                 51.88    17.40    48.87
+cp2 MTDB                 37.31    12.43    35.18
+biasgen MN4              36.52     6.28    35.98
+amplifier               164.12    44.65   157.93
+======================  =======  =======  =======
+
+At the top of the window there VBN moves only 0.14 to 0.21 V and VBP 0.47 to
+0.52 V for each volt of VCTRL at 1 MHz, against about 0.6 and 1.0 elsewhere,
+so the replica loop no longer holds VBN at that frequency and the
+amplifier's output devices set the noise.
+
 3. Gains to VBP
 ===============
 
@@ -321,6 +345,7 @@ pump tt, ss, ff                           commit 5a74b98               5
 bias_noise cut, tt, ss, ff                copy of 5a74b98              5
 bias_noise cut, without cp2, ss           copy of 5a74b98              3
 bias_noise ss, deck of commit 4728d79     copy of 33ce91f              1
+bias_noise slow_cold (crossing)           commit c09efa4               2.3
 ========================================  ===========================  ==============
 
 The cut decks differ from the bench only in their sweep (band 7, VCTRL
