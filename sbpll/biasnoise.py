@@ -17,7 +17,7 @@ LARGEST          = 5
 SUM_TOLERANCE    = 0.02
 RERUN_TOLERANCE  = 0.005
 
-# replica devices of biasgen; the rest of biasgen is its amplifier and start-up
+# replica devices of biasgen, whose other devices form its amplifier and start-up
 REPLICA          = ("xmrp", "xmtr", "xmldr", "xmlcr")
 
 # probed devices of each gain, by instance
