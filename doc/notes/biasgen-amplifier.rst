@@ -270,3 +270,42 @@ of the three brings VBP below 48 nV/rtHz, against 20. The row needs the
 amplifier's noise taken off VBP by a different structure (inputs on longer
 devices behind a matched level shift, or more gate area at a larger
 current), so the noise rows stay on the pending list.
+
+7. Tailed first stage, not yet in the product
+=============================================
+
+A first stage with a wide input pair on a PMOS tail was built on a separate
+branch (h21-amp, cell of commit 68bbb32, record of commit 975a655) and judged
+with ``signoff sim`` at tt, ss and ff (schematic biasgen and vbuf, extracted
+ring). It was not merged, because its replica loop keeps only 32 to 33
+degrees of phase margin at slow-cold, its tail leaves saturation at slow-cold's
+window top by 3 mV, and the loop, kick, supply and jitter benches were not
+run on it.
+
+The cell has an 80/0.15 um input pair on a PMOS tail MT whose current is
+1/32 of the replica's (MTS on VBN) plus a floor through a 2.3 kohm resistor
+and an NMOS diode, with MT's gate filtered by 100 kohm and 0.8 pF. The
+mirror is 12/2 um, the second stage 32/0.5 um over an 80/0.5 um PMOS mirror
+whose gate is filtered, and CC is 6.3 pF. It took eleven steps, each with its
+cause and fix in the branch's note. The figures of the last step are given in
+the following table, beside the present cell's (4728d79).
+
+.. table:: Tailed first stage against the present cell
+
+   ===========================================  ==================  ==================
+   Figure                                        Present cell        Tailed stage
+   ===========================================  ==================  ==================
+   VBP noise, worst of the window, tt/ss/ff     62.2, 67.1, 67.5    39.2, 40.9, 42.7
+   VBP noise, band 7 at 0.705 V, ss             53.0                31.7
+   Replica error, tt/ss/ff (mV)                  1.05, 1.03, 1.25    0.82, 0.69, 1.36
+   Least saturation margin, tt/ss/ff (V)         0.162, 0.141, 0.191 0.313, 0.120, 0.418
+   Start-up, VBN off its DC value tt/ss/ff (%)   --                  0.27, 0.27, 0.29
+   Replica loop phase margin, tt 0.45/top        88, 83 deg          51, 50 deg
+   Replica loop phase margin, slow-cold          94, 69 deg          33, 32 deg
+   ===========================================  ==================  ==================
+
+With the tailed stage the amplifier is near its share of the budget, and the
+largest parts of VBP's noise at ss are then vbuf's tail (23.0 nV/rtHz), the
+replica tail MTR (22.5) and cp2's tail (16.6), all on VBN (scratch noise run
+of the branch's commit 47c173c, which has the final cell's DC state). The
+bias noise breakdown note gives the gains of those tails to VBP.
