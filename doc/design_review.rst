@@ -445,6 +445,36 @@ The design with the drawn ring was read as a whole, with DC sweeps of the bias a
      - The duty monitor's mismatch rows read a DC bench with the same seeds in place of ten clocked sweeps a corner. signoff's jobs and the slots for further decks together stay within the cores, and CI prints each bench's job time.
      - CI's log and the CI time note.
      - Yes
+   * - B-1
+     - A longer mirror breaks its own pole rule, and its white noise stays.
+     - high
+     - The tailed first stage on a branch runs its mirror at 12/2 um, with the mirror pole at 181 and 58 MHz at tt and slow-cold against crossovers of 30.6 and 11.8 MHz (biasgen amplifier note, section 7). It is not in the product.
+     - biasgen_loop bench on branch h21-amp (975a655), bias_noise at tt, ss and ff on that branch.
+     - No
+   * - B-2
+     - Tail-less inputs wide enough for the budget break the power row.
+     - high
+     - The branch's inputs are an 80/0.15 um pair on a PMOS tail at 1/32 of the replica current plus a floor, which brings VBP's worst noise to 39.2 to 42.7 nV/rtHz at tt, ss and ff. It is not in the product, because the replica loop keeps 32 to 33 degrees of phase margin at slow-cold.
+     - bias_noise and biasgen_dc at tt, ss and ff on branch h21-amp (68bbb32); vbp_noise_lock and vbp_noise_window (pending).
+     - No
+   * - B-3
+     - Longer tails on VBN put VBN's pole inside the replica loop.
+     - high
+     - The tails on VBN keep their length. The bias noise bench now prints each VBN source's gain to VBP (1.83 from VBN at the ss lock point, 1.22 of it through vbuf and the rest through cp2), and a vbuf with wider loads lowered that gain but pulled VBP 65 mV off VCTRL (bias noise breakdown note).
+     - bias_noise bench breakdown at tt, ss and ff (sign-off rows vbp_noise_window, pending), biasgen_dc vbp_error.
+     - Partly
+   * - B-4
+     - 20 nV/rtHz was sized at the former gain from VBP, which the ring's rework raises.
+     - medium
+     - The bias part of the jitter estimate is a row of the project's own, bias_jitter, at most 8 ps at ss, and the jitter bench reads the ring's gain from VBP 12 to 24 ns after each step, once the held tail copy has settled (jitter estimate note).
+     - jitter bench rows jitter and bias_jitter at ss (pending, 31.3 ps of bias jitter on f478365), tests/test_jitter.py.
+     - Yes
+   * - B-5
+     - A tail current that is a share of the replica's starves the inputs at the window's top.
+     - high
+     - The branch's tail has a floor through a resistor and a diode, which holds the inputs' current at the top at tt and ff but fades at slow-cold, where the tail leaves saturation by 3 mV at the window's top. It is not in the product.
+     - biasgen_loop and biasgen_dc on branch h21-amp (68bbb32).
+     - No
 
 The runs that cover the controller's cases are given in the following table. Each ran the logic bench (``python3 -m sbpll.logicbench logic``, no corners, model figures) on commit 24db757, on that commit's controller or on a scratch copy of it named in the row. The loop bench's runs for S-6 and S-7 are in the datasheet's lock section and the loop fallback note (bench loop at tt, ss and ff on commit fa94203, extracted ring). Every row they feed was met at every corner, with the model within 10.7, 10.4 and 14.4% of the whole runs and the settling runs within 4.5, 4.1 and 4.7%. With cp2's kick cut in a scratch copy the check now fails, with a correction of 0.010 ns against at least 0.047 ns at tt, where the check before it passed the same copy. For S-1, S-2 and R3-1, biasgen_dc gave replica errors of 1.05, 1.03 and 1.25 mV at tt, ss and ff and 0.33 mV at slow-cold over 0.45 V to VDD - 0.75 V, with the least saturation margin at 0.162, 0.141 and 0.192 V and 0.228 V at slow-cold, and biasgen_startup settled in 92, 135 and 82 ns and 126 ns at slow-cold (schematic biasgen, extracted ring, commits ef29356 and 52653e4 at tt, ss and ff, 7d762ad at the crossings, biasgen amplifier note and crossings note). At fast_hot_low the margin is 0.068 V, and VBP's noise at 1 MHz is 56.0 nV/rtHz at the lock point at ss (jitter bench, commit 51cbd07), both on the pending list. For S-5, d2s_range on commits bd5c778 and 7d762ad stopped the converter at the extracted ring's own stop at tt, ss and every crossing, and the duty bench gave 49.26 to 51.79%, 49.90 to 52.28% and 48.94 to 52.48% over 20 mismatch samples at tt, ss and ff (d2s VBN bias note). For R3-5, ``.ci/run`` on a fresh clone of commit bc9b9d2 took 2612 s on 8 cores, with 217 core-minutes of jobs in the rows and faults, and printed each bench's job time (CI time note).
 
