@@ -478,7 +478,7 @@ The whole transistor loop ran outside CI at tt (``make lock``, bench loop_full, 
 5.4 Jitter
 ----------
 
-The jitter estimate integrates the phase noise of every source, shaped by the model fitted at ss, from 10 kHz to 12.5 MHz. On the reworked ring with vbuf at 0.66 of a stage (bench jitter at ss, extracted ring, sign-off run of .ci/run on commit 4728d79) the ring gives 12.6 ps (-90.2 dBc/Hz at 1 MHz, free-running), the pumps 2.6 ps and the bias on VBP 28.1 ps, and the PFD, divider, d2s and outbuf well under 0.1 ps, for 31.0 ps in all against the 15 ps of the row (36.6 ps with vbuf at 0.6, commit a016617). On the former ring the same bench gave 23.5 ps (commit 51cbd07). VBP carries 53.7 nV/rtHz at 1 MHz there, against the project's 20, and the bias noise bench gives 62 to 68 nV/rtHz as the worst over the VCTRL window at tt, ss and ff. Most of it is the flicker noise of biasgen's amplifier mirror and of its replica tail, which the replica loop puts on VBN and vbuf copies onto VBP, and the reworked ring's higher gain from VBP turns it into more jitter. On commit eb2c13b the ring's part was 9.4 ps, most of it the held tail copy's noise on vbnr (jitter estimate note), and its rise to 14.9 ps with d2s's tail filter and vbuf's split loads was not broken down. Three sizings of the amplifier's mirror and inputs are recorded in the biasgen amplifier note, and none brought VBP below 48 nV/rtHz. Figure 4 shows the phase noise by source. The figure is an estimate from simulated sensitivities and device noise, not a simulated random jitter.
+The jitter estimate integrates the phase noise of every source, shaped by the model fitted at ss, from 10 kHz to 12.5 MHz. On the reworked ring with vbuf at 0.66 of a stage (bench jitter at ss, extracted ring, sign-off run of .ci/run on commit 6b8b9bd) the ring gives 13.6 ps (-90.2 dBc/Hz at 1 MHz, free-running), the pumps 2.6 ps and the bias on VBP 31.1 ps, and the PFD, divider, d2s and outbuf well under 0.1 ps, for 34.0 ps in all against the 15 ps of the row and the 8 ps of the bias_jitter row. The bench reads the ring's gain from VBP 12 to 24 ns after each step, once the held tail copy has settled; the former 4 to 12 ns windows read it 11% low and gave 31.0 ps (commit 4728d79). On the former ring the same bench gave 23.5 ps (commit 51cbd07). VBP carries 53.3 nV/rtHz at 1 MHz there, against the project's 20, and the bias noise bench gives 62 to 68 nV/rtHz as the worst over the VCTRL window at tt, ss and ff. Most of it is the flicker noise of biasgen's amplifier mirror and of its replica tail, which the replica loop puts on VBN and vbuf copies onto VBP, and the reworked ring's higher gain from VBP turns it into more jitter. On commit eb2c13b the ring's part was 9.4 ps, most of it the held tail copy's noise on vbnr (jitter estimate note), and its rise to 14.9 ps with d2s's tail filter and vbuf's split loads was not broken down. Three sizings of the amplifier's mirror and inputs are recorded in the biasgen amplifier note, and none brought VBP below 48 nV/rtHz. Figure 4 shows the phase noise by source. The figure is an estimate from simulated sensitivities and device noise, not a simulated random jitter.
 
 .. figure:: img/phase_noise.png
 
@@ -541,7 +541,7 @@ The reference spur is worked out by the spur bench at each corner from the pumps
 5.7 Budgets
 -----------
 
-The budgets of the plan are set against the measured figures in the following table, all from the sign-off run of .ci/run on commit 4728d79 except the duty monitor's trips (``make dutymon-trips``). The measured power of each block is taken at tt near 700 MHz from the bench named.
+The budgets of the plan are set against the measured figures in the following table, all from the sign-off run of .ci/run on commit 6b8b9bd except the duty monitor's trips (``make dutymon-trips``). The measured power of each block is taken at tt near 700 MHz from the bench named.
 
 .. list-table::
    :header-rows: 1
@@ -570,10 +570,10 @@ The budgets of the plan are set against the measured figures in the following ta
      - 11.73 mW (loop, check runs)
    * - Jitter, ring, ss
      - 11 ps
-     - 12.6 ps (jitter)
+     - 13.6 ps (jitter)
    * - Jitter, pumps and bias, ss
      - 5 ps
-     - 28.3 ps (jitter)
+     - 31.2 ps (jitter)
    * - Jitter, divider and PFD, ss
      - 3 ps
      - 0.05 ps (jitter)
@@ -609,7 +609,7 @@ The budgets of the plan are set against the measured figures in the following ta
      - 1.26 to 1.85 ns (pfd)
    * - Duty cycle, systematic and mismatch
      - ±2.5%
-     - 48.41 to 51.74% (duty, 20 mismatch samples a corner)
+     - 48.47 to 51.74% (duty, 20 mismatch samples a corner)
    * - Duty monitor trip error
      - ±1%
      - 44.76 to 45.76% and 55.13 to 55.97% (dutymon trips)
@@ -617,4 +617,4 @@ The budgets of the plan are set against the measured figures in the following ta
 6. Open items
 =============
 
-The peaking row at ss, the jitter estimate, the supply_step, vbp_ripple and d2s_top band 0 rows of the project's own, the model's gain-box rows, the duty monitor's trips at 700 MHz and the crossings of the corners stand on the sign-off pending list with their reasons. The proportional gain a rises from about 0.15 at the replica floor to about 0.35 near the top of each band's window, so the loop peaks by 2.20 dB at ss at the floor in the model, and the gain box's corners miss its rows. The jitter estimate (31.0 ps at ss) waits on the bias noise on VBP (53.7 nV/rtHz at 1 MHz), which the reworked ring's higher gain from VBP turns into more jitter, and the ring's own part (12.6 ps) is over its 11 ps budget. The supply step is 2.19% at ff against 2%. VBP moves by 20.76 mV at ss in the held check run, against the project's 20. The whole transistor loop, the supply-ripple bench and the frequency monitor's bench run outside CI as make targets. ``signoff run --release`` passes on the ring's configuration (commit 1c4b4f8) and was not run whole on sbpll's, which admits no open item. Every design failure met so far has its own design note.
+The peaking row at ss, the jitter estimate, the supply_step, vbp_ripple and d2s_top band 0 rows of the project's own, the model's gain-box rows, the duty monitor's trips at 700 MHz and the crossings of the corners stand on the sign-off pending list with their reasons. The proportional gain a rises from about 0.15 at the replica floor to about 0.35 near the top of each band's window, so the loop peaks by 2.20 dB at ss at the floor in the model, and the gain box's corners miss its rows. The jitter estimate (34.0 ps at ss) waits on the bias noise on VBP (53.3 nV/rtHz at 1 MHz), which the reworked ring's higher gain from VBP turns into more jitter, and the ring's own part (13.6 ps) is over its 11 ps budget. The supply step is 2.23% at ff against 2%. VBP moves by 20.75 mV at ss in the held check run, against the project's 20. The whole transistor loop, the supply-ripple bench and the frequency monitor's bench run outside CI as make targets. ``signoff run --release`` passes on the ring's configuration (commit 1c4b4f8) and was not run whole on sbpll's, which admits no open item. Every design failure met so far has its own design note.

@@ -69,6 +69,16 @@ run of 59fdc25, and the loop's and the model's by twice (loop 6088 s against
 apart from that load. Both are over the 150 core-minutes that fit a two-core
 machine, and the second is over CI's 60 minutes on 8 cores as run.
 
+On a fresh clone of commit 6b8b9bd (jitter bench's settled gain windows,
+bias noise breakdown), with nothing else running for all but its first few
+minutes, ``.ci/run`` took 3911 s on 8 cores, with 317 core-minutes of jobs
+(loop 5614 s, duty 1517 s, dutymon_dc 1328 s, d2s_range 1303 s, kick 1216 s,
+model 856 s). That is over CI's 60 minutes on 8 cores and over the 150
+core-minutes. Benches that the fit does not touch (duty, divider, kick)
+also ran 1.2 to 1.4 times longer than in the run of 59fdc25, so part of the
+rise is the machine's, but the fit's longer windows add to the model's and
+the loop's time in every run.
+
 ``.ci/run`` on a fresh clone of commit bc9b9d2, with an empty HOME, took
 2612 s on 8 cores: 83 s for the ring's configuration and 2487 s for sbpll's,
 of which 2097 s for the rows and 388 s for the faults. Its jobs added up to
