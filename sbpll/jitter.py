@@ -15,7 +15,6 @@ oscillator gains, and the loop model fitted at the same corner shapes every sour
 
 import argparse
 import math
-import os
 import re
 import struct
 import sys
@@ -697,15 +696,7 @@ def sampled_time_noise(sigma, rate):
 
 def job_count(environment=None):
     """How many ngspice runs the bench may keep going at once, JOBS unless lowered."""
-    environment = os.environ if environment is None else environment
-    text = environment.get(JOBS_VARIABLE, str(JOBS))
-    try:
-        count = int(text)
-    except ValueError:
-        raise MeasurementError(f"{JOBS_VARIABLE} = {text!r} is not a count") from None
-    if not 1 <= count <= JOBS:
-        raise MeasurementError(f"{JOBS_VARIABLE} = {count} is outside 1 to {JOBS}")
-    return count
+    return loop.job_count(environment, JOBS_VARIABLE, JOBS)
 
 
 class Runs:

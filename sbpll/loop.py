@@ -95,16 +95,16 @@ def setup_text(setting, behavioural, parameters, fit=None, options=""):
 # Simulation slots
 # -----------------------------------------------------------------------------
 
-def job_count(environment=None):
-    """How many ngspice runs the bench may keep going at once, JOBS unless lowered."""
+def job_count(environment=None, variable=JOBS_VARIABLE, most=JOBS):
+    """How many ngspice runs a bench may keep going at once, most unless lowered by variable."""
     environment = os.environ if environment is None else environment
-    text = environment.get(JOBS_VARIABLE, str(JOBS))
+    text = environment.get(variable, str(most))
     try:
         count = int(text)
     except ValueError:
-        raise MeasurementError(f"{JOBS_VARIABLE} = {text!r} is not a count") from None
-    if not 1 <= count <= JOBS:
-        raise MeasurementError(f"{JOBS_VARIABLE} = {count} is outside 1 to {JOBS}")
+        raise MeasurementError(f"{variable} = {text!r} is not a count") from None
+    if not 1 <= count <= most:
+        raise MeasurementError(f"{variable} = {count} is outside 1 to {most}")
     return count
 
 

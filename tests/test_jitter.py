@@ -5,7 +5,6 @@
 import math
 import re
 import struct
-import threading
 import time
 from types import SimpleNamespace
 
@@ -653,28 +652,23 @@ def test_job_count_is_three_unless_lowered():
             jitter.job_count({"SBPLL_JITTER_JOBS": text})
 
 
-def test_runs_keep_to_the_job_count(setting, monkeypatch):
-    lock, running, most = threading.Lock(), [0], [0]
+def test_runs_go_through_the_loop_benchs_slots(setting, monkeypatch):
+    # the slots' own count is covered by the loop bench's tests
+    class Recorder:
+        count = 2
 
-    def start(deck, folder, name, files=None):
-        with lock:
-            running[0] += 1
-            most[0] = max(most[0], running[0])
-        return name
+        def __init__(self):
+            self.tasks = []
 
-    def finish(job):
-        time.sleep(0.02)
-        with lock:
-            running[0] -= 1
-        return SimpleNamespace(log=job, cpu_s=1.0)
+        def run(self, tasks):
+            self.tasks.extend(tasks)
+            return [SimpleNamespace(log=task[2], cpu_s=1.0) for task in tasks]
 
-    monkeypatch.setattr(spice, "start", start)
-    monkeypatch.setattr(spice, "finish", finish)
-    monkeypatch.setattr(loop, "slots", loop.Slots())
-    loop.slots.limit(jitter.job_count({"SBPLL_JITTER_JOBS": "2"}))
+    recorder = Recorder()
+    monkeypatch.setattr(loop, "slots", recorder)
     runs = jitter.Runs(setting)
     results = runs.run({f"deck{index}": ("", {}) for index in range(7)})
-    assert most[0] == 2
+    assert [task[2] for task in recorder.tasks] == [f"deck{index}" for index in range(7)]
     assert [result.log for result in results.values()] == [f"deck{index}" for index in range(7)]
     assert runs.cpu_s == 7.0
 
