@@ -3,7 +3,7 @@
 * d2s_range.sp  Converter stop point above the lock point
 * ----------------------------------------------------------------------------
 
-.param vc=0.6 vp=0.9 bit0=0 bit1=0 bit2=0
+.param vp=0.9 bit0=0 bit1=0 bit2=0
 .csparam vsupply={vdd}
 
 * ----------------------------------------------------------------------------
@@ -11,11 +11,12 @@
 * ----------------------------------------------------------------------------
 vdd      vdd      0        {vdd}
 
-* VBN comes from biasgen at the preset VCTRL (5/14 of vdd), the middle of the
-* window where the lock point lies. VBP is held by a source through vbuf's
-* output resistance so that it can be raised above its lock value.
-vctl     vctl_src 0        {vc}
-rctl     vctl_src vctrl    1k
+* VBN comes from biasgen at the preset VCTRL, which the filter's tap sets with
+* preset high, near the lock points that the search keeps. VBP is held by a
+* source through vbuf's output resistance so that it can be raised above its
+* lock value.
+vpre     preset   0        {vdd}
+xlpf     vdd 0 vctrl preset                                    lpf
 vbp      vbp_src  0        {vp}
 rbp      vbp_src  vbp      400
 
@@ -47,9 +48,9 @@ set noaskquit
 option numdgt=7
 
 let vd    = vsupply
-let vctl  = vd * 5 / 14
 let coarse = 0.04
 let fine   = 0.01
+let finest = 0.000625
 let vmax  = 1.30
 let tshort = 30e-9
 let tlong  = 120e-9
@@ -60,10 +61,18 @@ let tlen  = tshort
 let tfrom = tlen / 5
 let tries = 0
 let ok    = 0
-alterparam vc = $&vctl
+
+* preset VCTRL, kept as a variable because vectors stay with the op's plot
+op
+let vpreset = v(vctrl)
+set vctlvalue = $&vpreset
+setplot const
+let vctl = $vctlvalue
 
 * ----------------------------------------------------------------------------
-* Bands 0 and 7, VBP raised from the preset in 40 mV, then 10 mV steps
+* Bands 0 and 7, VBP raised from the preset in 40 mV, then 10 mV steps, and
+* the last 10 mV halved four times, because the slow corner's band 0 stops
+* within a few millivolts of its 1.10 V row
 * ----------------------------------------------------------------------------
 * Near its stop the ring slows below 125 MHz, which a 30 ns run reads as
 * stopped while d2s still toggles rail to rail, so every point that fails in
@@ -84,6 +93,7 @@ foreach band 0 7
   let vpass = vctl
   let vstep = coarse
   let going = 1
+  let halving = 0
   while going > 0
     alterparam vp = $&vpass
     reset
@@ -126,16 +136,24 @@ foreach band 0 7
     if ok > 0
       let top  = vpass
       let ftop = fring
+    end
+    if ok > 0 and halving = 0
       let vpass = vpass + vstep
       if vpass > vmax
         let going = 0
       end
     else
-      if vstep > fine and top > 0
+      if halving = 0 and vstep > fine and top > 0
         let vstep = fine
         let vpass = top + vstep
       else
-        let going = 0
+        if top > 0 and vstep > 1.5 * finest
+          let halving = 1
+          let vstep = vstep / 2
+          let vpass = top + vstep
+        else
+          let going = 0
+        end
       end
     end
   end

@@ -9,7 +9,7 @@ sbpll multiplies a 25 MHz reference by N = 16 to 28 to clock the sampling of a d
 
 The ring's tails take their current from VBP inside the ring. A PFET copy of two load units (MRP), gated by VBP, feeds an NFET of two tail units (MRN) whose gate, vbnr, drives every tail of the four stages. A small tail-less amplifier on vbnr (MRA, MRB, MRD, MRM) holds MRP's drain at VBP, so the copy runs at the loads' own VSD and follows a supply step as the loads do. The ring's current is then the replica's current at VBP, so a kick from the second pump moves the ring along its own tuning curve (r = 1.002 to 1.005, kick bench), and the proportional gain acts on the ring's whole gain from VCTRL. With the tails on VBN, a kick on VBP alone moved the frequency by only 0.38 of the same step on VCTRL. biasgen, vbuf and both pumps keep VBN. Each stage's source-coupled pair is a 9/0.3 um base with band fingers of 2.7, 5.4 and 10.8 um, each on its own tail finger, so a finger that is off carries no current (capacitance budget note). vbuf is 0.66 of a ring stage, which keeps cp2's kick, and with it the bandwidth, inside fref/12 on the faster ring (model kvbp settling note).
 
-C1 (14.4 pF, five MIM units) is returned to vdd. The ring's symmetric PMOS loads see VDD - VCTRL, so a capacitor to vdd holds the ring's speed when the supply moves. While preset is high, C1 is held at the tap at 5/14 of VDD of a res_high_po divider (0.64 V at tt), so that the band the search keeps runs within 9% of its target at tt and ss. The band fingers of cp2 take VCTRL through transmission gates whose PFETs have L = 0.5 um, so an idle finger does not leak into C1 at 125 °C.
+C1 (14.4 pF, five MIM units) is returned to vdd. The ring's symmetric PMOS loads see VDD - VCTRL, so a capacitor to vdd holds the ring's speed when the supply moves. While preset is high, C1 is held at the tap at 6/13 of VDD of a res_high_po divider (0.80 V at tt under biasgen's load), so that the bands that the search keeps at N = 28 lock high in their VCTRL windows, where cp2's kick is strongest against the integral path (note on lock in the kept bands). The band fingers of cp2 take VCTRL through transmission gates whose PFETs have L = 0.5 um, so an idle finger does not leak into C1 at 125 °C.
 
 A three-bit band code switches fingers of 0.75, 1.5 and 3 units over a base of 2.5 units in the ring, vbuf and both pumps, so that the step between adjacent band centres is at most about a quarter of the centre frequency. The replica in biasgen has a fixed 4 units, because it sets the current density of one unit whatever the band. Fingers are switched at their gates only, so no switch lies in the signal path, and x and y hold in every band.
 
@@ -194,7 +194,7 @@ lock rises after 8 consecutive cycles in which neither early nor late was set, a
 
 When hold is seen in lock, lock falls, ref_lost is set and the sequencer enters holdover with arm still high. Two cycles after the reference returns (the synchroniser's delay) div_rst is raised for 2 cycles, then released together with pump_en rising and a one-cycle clear pulse. The count window and the out-of-window counter restart on that edge. The window skips the two late counts before it, so it counts exactly the 16 cycles from the release. Both loss rules are masked until lock rises again. A relock timer starts at the first hold and runs on through repeated holds. If lock has not risen 64 reference cycles after the first hold, arm falls and a band search starts. Before the first lock arm is low, so hold can't be set, and a missing reference only stalls the sequence.
 
-cal_fail means that the target is out of reach. It is set when the band kept by the search does not lock within the 256-cycle acquisition, and the search then runs again with cal_fail still set, so the loop keeps trying. It is cleared when lock rises, by an accepted DIV write and in RESET, so it is clear after every cold start that locks. The counts at the preset do not decide it, because the bands tune far wider than their preset points (at ff band 0 runs near 520 MHz at the preset and still locks N = 16 to 18).
+cal_fail means that the target is out of reach. It is set when the band kept by the search does not lock within the 256-cycle acquisition, and the search then runs again with cal_fail still set, so the loop keeps trying. It is cleared when lock rises, by an accepted DIV write and in RESET, so it is clear after every cold start that locks. The counts at the preset do not decide it, because each band tunes far wider than its preset point.
 
 CTRL.restart and an accepted DIV write start a new search from every state but RESET, where the search follows the bias wait anyway. arm and pump_en fall and preset rises on the next edge, and the search runs at the register's ratio. A restart is not a loss of lock and leaves lock_lost as it was. A manual band (CTRL.manual_band) skips the counts and uses BAND. Clearing CTRL.enable returns the sequencer to its reset state.
 

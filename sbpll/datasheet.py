@@ -30,6 +30,16 @@ SOURCES = {
     "loop":  "extracted ring, schematic, two-run fallback",
 }
 
+# the loop bench's settling runs take every band that the search can keep at N = 28,
+# and its transistor runs the one of those bands that locks at the lowest VCTRL
+KEPT_BANDS = {
+    "lock_typical":      " (worst band that the search can keep at N = 28)",
+    "lock_corners":      " (worst band that the search can keep at N = 28)",
+    "power":             " (band that the search can keep at N = 28 with the lowest VCTRL)",
+    "loop_power_budget": " (band that the search can keep at N = 28 with the lowest VCTRL)",
+    "model_agreement":   " (band that the search can keep at N = 28 with the lowest VCTRL)",
+}
+
 
 # -----------------------------------------------------------------------------
 # Inputs
@@ -150,6 +160,7 @@ def table(rows, values, holds_ring, run):
     for row in rows:
         bench = row["figure"].split(".", 1)[0]
         about = row.get("about", row["name"])
+        about += KEPT_BANDS.get(row["name"], "")
         if row.get("stretch"):
             about += " (stretch)"
         lines += [f"   * - {about}", f"     - {limit_text(row)}"]

@@ -13,7 +13,6 @@ BANDS = (0, 1, 4, 7)
 LOW_TARGET = 400e6
 HIGH_TARGET = 700e6
 RESIDUAL = 0.09
-PRESET_SHARE = 5 / 14
 RUN_NS = 40.0
 STOP_RUN_NS = 120.0
 LEAST_EDGES = 4
@@ -125,6 +124,14 @@ def ring_frequency(setting, band, vbn, vbp, run_ns=RUN_NS):
     return clock_frequency(data[:, 0], data[:, 1], setting.vdd / 2, run_ns * 1e-9 / 4)
 
 
+def preset_voltage(setting):
+    """VCTRL with preset high and biasgen as its load, from the model fit's own deck."""
+    # the fit takes its stop criterion from this bench, so it is imported here
+    from . import fit
+    deck, folder, name, files = fit.preset_task(setting, setting.folder / "preset")
+    return fit.parse_number(spice.run(deck, folder, name, files), "preset")
+
+
 def frequency_at(setting, band, vctrl):
     point = bias(setting, band, vctrl)
     return ring_frequency(setting, band, point["vbn"], point["vbp"]), point
@@ -195,7 +202,7 @@ def stop_point(setting, band, vbn, vbp_kick):
 def main():
     try:
         setting = spice.Setting()
-        preset = PRESET_SHARE * setting.vdd
+        preset = preset_voltage(setting)
         needed = sorted({band for band in BANDS} | {band - 1 for band in BANDS if band > 0})
         preset_frequencies = {}
         for band in needed:

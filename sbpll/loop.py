@@ -3,6 +3,8 @@
 # =============================================================================
 
 import argparse
+import contextlib
+import copy
 import math
 import os
 import re
@@ -15,7 +17,7 @@ import numpy as np
 
 from . import fit as block_fit
 from . import model as loop_model
-from . import spice
+from . import modelbench, spice
 from .edges import (MeasurementError, check_first_error, check_one_edge, lock_cycle, locked_power, peak,
                     phase_errors, read_columns, rising_edges, ripple)
 
@@ -29,8 +31,11 @@ RIPPLE_CYCLES      = 10
 BANDS              = 8
 RELEASE_NS         = 10.0
 OSCILLATION_NS     = 30.0
+COUNT_NS           = 80.0
 MAX_STEP_NS        = 1e9 / F_TARGET / 50
 TOLERANCE          = 0.002
+VCTRL_LOW_V        = 0.45
+VCTRL_HEADROOM_V   = 0.75
 BRACKET_V          = 0.1
 SECANT_STEPS       = 4
 STOP_SPAN_V        = 0.5
@@ -136,10 +141,10 @@ slots = Slots()
 # Oscillator runs
 # -----------------------------------------------------------------------------
 
-def oscillator_task(setting, behavioural, fit, band, vctrl, inject, name, vbp=None):
+def oscillator_task(setting, behavioural, fit, band, vctrl, inject, name, vbp=None, stop_ns=OSCILLATION_NS):
     """One oscillator run, with VBP held at vbp through FORCE_OHM where given."""
     forced = {"vforce": 0, "rforce": FREE_OHM} if vbp is None else {"vforce": f"{vbp:.6f}", "rforce": FORCE_OHM}
-    parameters = {"band": band, "vc": f"{vctrl:.6f}", "inject": inject, **forced, "tstop": f"{OSCILLATION_NS}n",
+    parameters = {"band": band, "vc": f"{vctrl:.6f}", "inject": inject, **forced, "tstop": f"{stop_ns}n",
                   "tmax": f"{MAX_STEP_NS:.4f}n"}
     deck = swap_blocks(spice.bench_deck("oscillator"), behavioural, once=False)
     files = {"oscillator_setup.spice": setup_text(setting, behavioural, parameters, fit)}
@@ -174,11 +179,11 @@ class Oscillator:
             self.longest_s = max(self.longest_s, result.cpu_s)
             self.runs += 1
 
-    def points(self, requests):
+    def points(self, requests, stop_ns=OSCILLATION_NS):
         """Each request is a band and a VCTRL, and may add a test current into VBP and a held VBP."""
         requests = [tuple(request) + (0.0, None)[len(request) - 2:] for request in requests]
         tasks = [oscillator_task(self.setting, self.behavioural, self.fit, band, vctrl, inject, f"run{self.runs + index}",
-                                 vbp)
+                                 vbp, stop_ns)
                  for index, (band, vctrl, inject, vbp) in enumerate(requests)]
         self.run(tasks)
         self.folders = [task[1] for task in tasks]
@@ -343,13 +348,45 @@ def stop_point(running, low, high, resolution=STOP_RESOLUTION_V):
 
 def operating_point(oscillator, vdd, target=F_TARGET):
     """The band nearest the target at mid-range, and the VCTRL that gives the target."""
-    low, high = 0.45, vdd - 0.75
+    low, high = VCTRL_LOW_V, vdd - VCTRL_HEADROOM_V
     middle = (low + high) / 2
     band, start = choose_band(lambda bands: oscillator.points([(band, middle) for band in bands]), target)
+    return band_point(oscillator, band, start, vdd, target)
+
+
+def band_point(oscillator, band, start, vdd, target=F_TARGET):
+    """The VCTRL at which one band gives the target, bracketed from a point measured in that band."""
     measure = lambda vctrl: oscillator.point(band, vctrl)
-    fast, slow = bracket(measure, start, target, BRACKET_V, low, high)
-    found = secant_search(measure, fast, slow, target)
-    return dict(found, band=band)
+    fast, slow = bracket(measure, start, target, BRACKET_V, VCTRL_LOW_V, vdd - VCTRL_HEADROOM_V)
+    return dict(secant_search(measure, fast, slow, target), band=band)
+
+
+# -----------------------------------------------------------------------------
+# Bands that the search keeps
+# -----------------------------------------------------------------------------
+
+def preset_voltage(setting):
+    """VCTRL with preset high and biasgen as its load, from the model fit's own deck (V), and its CPU time."""
+    result = slots.run([block_fit.preset_task(setting, setting.folder / "preset")])[0]
+    return block_fit.parse_number(result.log, "preset"), result.cpu_s
+
+
+def preset_counts(points, divide=N_DIVIDE):
+    """Divider edges that each band gives over the search's count, from its frequency at the preset."""
+    if len(points) != BANDS:
+        raise MeasurementError(f"the search needs {BANDS} bands at the preset, not {len(points)}")
+    stopped = [band for band, point in enumerate(points) if point is None]
+    if stopped:
+        raise MeasurementError(f"band {', '.join(map(str, stopped))} does not oscillate at the preset")
+    return [modelbench.COUNT_CYCLES * point["f"] / (divide * F_REF) for point in points]
+
+
+def searched_bands(counts):
+    """Every band that the controller's search can keep from these counts, lowest first."""
+    try:
+        return sorted(modelbench.search_choices(counts))
+    except loop_model.ModelError as error:
+        raise MeasurementError(f"the search's bands can't be read: {error}") from None
 
 
 def fitted_oscillator(oscillator, band, vctrl):
@@ -737,16 +774,22 @@ def model_error(transistor_ns, model_ns, step_ns=STEP_NS):
     return shares
 
 
-def model_responses(setting, band, signs, cycles=CYCLES):
-    """The model fitted to the blocks at this corner, on the band in use, its phase steps (ns) and its a."""
+def fit_model(setting, bands):
+    """The model fitted to the blocks at this corner, on the bands in use."""
     try:
-        parameters = block_fit.measure(setting, bands=[band], parallel=slots.count)
-        a, _ = loop_model.loop_gains(parameters, band, N_DIVIDE)
-        return parameters, {sign: np.asarray(loop_model.step_response(parameters, band, N_DIVIDE, None, step * 1e-9,
-                                                                        cycles)) * 1e9
-                            for sign, step in signs.items()}, a
+        return block_fit.measure(setting, bands=bands, parallel=slots.count)
     except loop_model.ModelError as error:
-        raise MeasurementError(f"the model could not be fitted or run: {error}") from None
+        raise MeasurementError(f"the model could not be fitted: {error}") from None
+
+
+def model_responses(parameters, band, signs, cycles=CYCLES):
+    """The fitted model's phase steps (ns) in one band, and its a there."""
+    try:
+        a, _ = loop_model.loop_gains(parameters, band, N_DIVIDE)
+        return {sign: np.asarray(loop_model.step_response(parameters, band, N_DIVIDE, None, step * 1e-9, cycles)) * 1e9
+                for sign, step in signs.items()}, a
+    except loop_model.ModelError as error:
+        raise MeasurementError(f"the model could not be run in band {band}: {error}") from None
 
 
 # -----------------------------------------------------------------------------
@@ -797,45 +840,53 @@ def locked_figures(settling, locked_runs, stop, peaked=None):
 
     settling holds the runs from the 3 ns step, peaked those whose VBP peak counts
     (settling where None) and locked_runs those that may give power and ripple once
-    locked, all by run name.
+    locked, all by run name. Returns each printed figure as (value, text, source).
     """
+    figures = {}
     peaked = settling if peaked is None else peaked
     if peaked:
         name = max(peaked, key=lambda name: peaked[name]["vbp_peak"])
+        peak_v = peaked[name]["vbp_peak"]
+        figures["vbp_peak_v"] = (peak_v, f"{peak_v:.4f}", name)
+        figures["kick_margin_v"] = (stop - peak_v, f"{stop - peak_v:.4f}", name)
         print(f"# vbp_peak_v and kick_margin_v from {name}")
-        print(f"vbp_peak_v = {peaked[name]['vbp_peak']:.4f}")
-        print(f"kick_margin_v = {stop - peaked[name]['vbp_peak']:.4f}")
+        print(f"vbp_peak_v = {peak_v:.4f}")
+        print(f"kick_margin_v = {stop - peak_v:.4f}")
     cycle = later_cycle(settling) if len(settling) == len(SIGNS) else None
     if cycle is not None:
+        figures["lock_cycle"] = (cycle, f"{cycle}", " and ".join(settling))
         print(f"# lock_cycle from {' and '.join(settling)}")
         print(f"lock_cycle = {cycle}")
     for key, figure, digits in (("power", "power_mw", 3), ("ripple", "vbp_ripple_mv", 2)):
         found = largest_locked(locked_runs, key)
         if found:
+            figures[figure] = (found[1] * 1e3, f"{found[1] * 1e3:.{digits}f}", f"{found[0]}, which locked")
             print(f"# {figure} from {found[0]}, which locked")
             print(f"{figure} = {found[1] * 1e3:.{digits}f}")
+    return figures
 
 
-def settle_oscillator(setting, oscillator, point, stop):
-    """The settling oscillator's tables and the ring's load, from runs at this corner."""
+def settle_oscillator(setting, oscillator, point, stop, divider):
+    """The settling oscillator's tables and the ring's load, from runs at this corner.
+
+    divider is the divider's delay (s) and its CPU time, which every band shares.
+    """
     band, vctrl = point["band"], point["vctrl"]
     voltages = table_voltages(point["vbp"], stop)
     requests = ([(band, vctrl, 0.0, vbp) for vbp in voltages] +
                 [(band, vctrl + step) for step in VCTRL_STEPS_V] + [(band, vctrl)])
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         loading = pool.submit(ring_load, setting, point)
-        dividing = pool.submit(divider_delay, setting)
         found = oscillator.points(requests)
         cvbn, cvbp, load_cpu = loading.result()
-        divider, divider_cpu = dividing.result()
     if found[-1] is None:
         raise MeasurementError("the oscillator stops at its operating point")
     held, moved = found[:len(voltages)], found[len(voltages):-1]
     table = vbp_table(point, held)
     converter = converter_delay(oscillator.folders[-1] / "oscillator.txt")
     return {"table": table, "vbn": vbn_table(point, moved, table), "moved": moved, "cvbn": cvbn, "cvbp": cvbp,
-            "load_cpu": load_cpu, "held": held, "converter_s": converter, "divider_s": divider,
-            "divider_cpu": divider_cpu}
+            "load_cpu": load_cpu, "held": held, "converter_s": converter, "divider_s": divider[0],
+            "divider_cpu": divider[1]}
 
 
 def divider_delay(setting):
@@ -844,10 +895,15 @@ def divider_delay(setting):
     return block_fit.parse_divider(setting.folder / "divider" / "divider.txt", setting.vdd), result.cpu_s
 
 
-def fallback(setting, point, stop, delay, oscillator_model):
-    """Settling, whole 12-cycle and check pairs, side by side within the bench's slots."""
+def fallback(setting, point, stop, delay, oscillator_model, transistor=True):
+    """Settling, whole 12-cycle and check pairs, side by side within the bench's slots.
+
+    Without transistor only the settling pair runs, and the whole and check pairs are None.
+    """
     core = settle_core_text(oscillator_model["table"], oscillator_model["vbn"], stop, oscillator_model["cvbn"],
                             oscillator_model["cvbp"], oscillator_model["converter_s"] + oscillator_model["divider_s"])
+    if not transistor:
+        return paired_runs(setting, (), point, None, "settle_", SIGNS, CYCLES, delay, core, SETTLE_MAX_STEP_NS), None, None
 
     # a check that can't start from a settled loop fails alone, so the other pairs still print
     def checking():
@@ -866,8 +922,17 @@ def fallback(setting, point, stop, delay, oscillator_model):
         return settle.result(), whole.result(), check.result()
 
 
-def print_point(setting, point, search_runs, search_cpu, stop_runs, stop_cpu, delay, delay_cpu, stop, stopped):
-    print(f"band = {point['band']}")
+def print_search(preset, preset_cpu, counts, bands, divide=N_DIVIDE):
+    print(f"# the search's counts over {modelbench.COUNT_CYCLES} reference cycles at the preset, N = {divide}")
+    print(f"preset_vctrl_v = {preset:.4f}")
+    print(f"cpu_preset_s = {preset_cpu:.0f}")
+    for band, count in enumerate(counts):
+        print(f"preset_count_b{band} = {count:.2f}")
+    print(f"# the search can keep band {' or '.join(map(str, bands))}, and each is run")
+    print(f"search_bands = {len(bands)}")
+
+
+def print_point(point, search_runs, search_cpu, stop_runs, stop_cpu, stop, stopped):
     print(f"vctrl_v = {point['vctrl']:.4f}")
     print(f"vbp_v = {point['vbp']:.4f}")
     print(f"vbn_v = {point['vbn']:.4f}")
@@ -876,9 +941,6 @@ def print_point(setting, point, search_runs, search_cpu, stop_runs, stop_cpu, de
     print(f"cpu_search_s = {search_cpu:.0f}")
     print(f"stop_runs = {stop_runs}")
     print(f"cpu_stop_s = {stop_cpu:.0f}")
-    print("# reference source to ref_buf, taken off the placed edge so that the step lands at the PFD")
-    print(f"ref_delay_ns = {delay:.4f}")
-    print(f"cpu_ref_delay_s = {delay_cpu:.0f}")
     if stopped:
         print(f"vbp_stop_v = {stop:.4f}")
     else:
@@ -900,8 +962,6 @@ def print_oscillator(model, table_runs, table_cpu):
     print(f"cpu_oscillator_s = {table_cpu:.0f}")
     print("# delay from the ring's crossing to fb, converter and divider, kept in the settling oscillator")
     print(f"converter_delay_ns = {model['converter_s'] * 1e9:.4f}")
-    print(f"divider_delay_ns = {model['divider_s'] * 1e9:.4f}")
-    print(f"cpu_divider_s = {model['divider_cpu']:.0f}")
     print(f"ring_load_vbn_ff = {model['cvbn'] * 1e15:.1f}")
     print(f"ring_load_vbp_ff = {model['cvbp'] * 1e15:.1f}")
     print(f"cpu_load_s = {model['load_cpu']:.0f}")
@@ -916,6 +976,227 @@ def print_settled(settled, value, tried, results):
     print(f"check_drift_ps = {abs(value):.2f}")
     print(f"drift_runs = {len(results)}")
     print(f"cpu_drift_s = {sum(result.cpu_s for result in results):.0f}")
+
+
+# -----------------------------------------------------------------------------
+# One band
+# -----------------------------------------------------------------------------
+
+class Tagged:
+    """A stream that puts the band into every line: band3_name for a figure, 'band 3:' ahead of the rest."""
+
+    def __init__(self, stream, band):
+        self.stream, self.band, self.partial = stream, band, ""
+
+    def line(self, text):
+        figure = re.match(r"(\w+) = ", text)
+        if figure:
+            return f"band{self.band}_{text}"
+        if text.startswith("#"):
+            return f"# band {self.band}:{text[1:]}"
+        return f"band {self.band}: {text}" if text else text
+
+    def write(self, text):
+        *lines, self.partial = (self.partial + text).split("\n")
+        for line in lines:
+            self.stream.write(self.line(line) + "\n")
+        return len(text)
+
+    def flush(self):
+        if self.partial:
+            self.stream.write(self.line(self.partial))
+            self.partial = ""
+        self.stream.flush()
+
+
+@contextlib.contextmanager
+def tagged(band):
+    """Everything printed inside, to stdout and stderr, carries the band."""
+    out, err = Tagged(sys.stdout, band), Tagged(sys.stderr, band)
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        try:
+            yield
+        finally:
+            out.flush()
+            err.flush()
+
+
+def band_setting(setting, band):
+    """The corner's setting with a folder of the band's own, so that bands run side by side."""
+    moved = copy.copy(setting)
+    moved.folder = setting.folder / f"band{band}"
+    return moved
+
+
+def measure_band(setting, behavioural, fit, band, start, delay, divider, fallback_mode, transistor=True):
+    """Every run of the bench in one band: its lock point, its stop and the lock runs.
+
+    In the fallback, a band without transistor runs has its settling pair alone.
+    """
+    if "ring" in behavioural and fit is None:
+        transistor = band_point(Oscillator(setting), band, start, setting.vdd)
+        fit = fitted_oscillator(Oscillator(setting), band, transistor["vctrl"])
+    oscillator = Oscillator(setting, behavioural, fit)
+    if behavioural:
+        start = oscillator.point(band, start["vctrl"])
+        if start is None:
+            raise MeasurementError(f"the behavioural oscillator stops in band {band} at the preset")
+    point = band_point(oscillator, band, start, setting.vdd)
+    found = {"point": point, "oscillator": oscillator, "search": (oscillator.runs, oscillator.cpu_s)}
+    stop, stopped = stop_point(lambda values: oscillator.running(band, point["vbn"], values),
+                               point["vbp"], min(setting.vdd, point["vbp"] + STOP_SPAN_V))
+    found.update(stop=stop, stopped=stopped, stop_runs=(oscillator.runs - found["search"][0],
+                                                        oscillator.cpu_s - found["search"][1]))
+    if not fallback_mode:
+        found["pairs"] = {"": (SIGNS, paired_runs(setting, behavioural, point, fit, "", SIGNS, CYCLES, delay))}
+        return found
+    before_runs, before_cpu = oscillator.runs, oscillator.cpu_s
+    model = settle_oscillator(setting, oscillator, point, stop, divider)
+    found["model"] = model
+    found["table"] = (oscillator.runs - before_runs, oscillator.cpu_s - before_cpu)
+    settle, whole, checking = fallback(setting, point, stop, delay, model, transistor)
+    found["pairs"] = {"settle_": (SIGNS, settle)}
+    found["transistor"] = transistor
+    if not transistor:
+        return found
+    found["pairs"]["whole_"] = (SIGNS, whole)
+    found["checking"] = checking
+    if not isinstance(checking, MeasurementError):
+        found["pairs"]["check_"] = (CHECK_SIGNS, checking[4])
+    return found
+
+
+def report_band(setting, found, parameters, behavioural, fallback_mode, shared_cpu=0.0):
+    """Print one band's runs and its comparison with the model. Returns its row figures and whether it failed.
+
+    parameters is the model fitted at this corner, or the MeasurementError of its fit, and
+    shared_cpu the longest of the runs that every band shares.
+    """
+    point, oscillator, stop = found["point"], found["oscillator"], found["stop"]
+    print_point(point, *found["search"], *found["stop_runs"], stop, found["stopped"])
+    figures = {"cpu_max_s": [shared_cpu, oscillator.longest_s]}
+    pairs = found["pairs"]
+    transistor = found.get("transistor", True)
+    if fallback_mode and transistor:
+        print("# two-run fallback: settling runs with the oscillator and divider as tables measured at this corner,")
+        print(f"# whole transistor runs of the first {WHOLE_CYCLES} cycles of each step, and ten reference cycles")
+        print("# on transistors alone started from the settled loop")
+    elif fallback_mode:
+        print("# settling runs alone, with the oscillator and divider as tables measured at this corner and band;")
+        print("# the whole transistor and check runs are in the kept band with the lowest lock point")
+    if fallback_mode:
+        print_oscillator(found["model"], *found["table"])
+    failed = False
+    checking = found.get("checking")
+    if fallback_mode and isinstance(checking, MeasurementError):
+        print(f"check runs failed: {checking}", file=sys.stderr)
+        failed = True
+    elif fallback_mode and transistor:
+        settled, drift_ps, tried, drift_results, _ = checking
+        print_settled(settled, drift_ps, tried, drift_results)
+        figures["check_drift_ps"] = (abs(drift_ps), f"{abs(drift_ps):.2f}", "the check runs' drift")
+        figures["cpu_max_s"] += [result.cpu_s for result in drift_results]
+    for prefix, (signs, (alignment, first_feedback, runs, failures, results)) in pairs.items():
+        print(f"first_fb_{prefix}ns = {first_feedback:.3f}")
+        report_pair(prefix, signs, alignment, runs, failures, results)
+        figures["cpu_max_s"] += [alignment.cpu_s] + [result.cpu_s for result in results.values()]
+        failed = failed or bool(failures)
+    if "check_" in pairs and len(pairs["check_"][1][2]) == len(CHECK_SIGNS):
+        check = pairs["check_"][1][2]
+        try:
+            moved, gap = check_moves(check["late"]["errors"], check["early"]["errors"])
+        except MeasurementError as error:
+            print(f"check runs failed: {error}", file=sys.stderr)
+            failed = True
+        else:
+            print("# check runs: late run's first move less the early run's, and their starting gap")
+            print(f"check_correction_ns = {moved:.4f}")
+            print(f"check_gap_ns = {gap:.4f}")
+    longest = max(figures["cpu_max_s"])
+    figures["cpu_max_s"] = (longest, f"{longest:.0f}", "the band's longest run")
+    print(f"cpu_max_s = {longest:.0f}")
+
+    # the model last, so that the runs' own figures are printed even if its fit fails
+    named = {prefix: {f"{prefix or 'lock_'}{sign}": run for sign, run in pair[1][2].items()}
+             for prefix, pair in pairs.items()}
+    compared = {}
+    if not behavioural and (transistor or not fallback_mode):
+        compared = pairs["whole_" if fallback_mode else ""][1][2]
+    if len(compared) == len(SIGNS):
+        cycles = WHOLE_CYCLES if fallback_mode else CYCLES
+        try:
+            if isinstance(parameters, MeasurementError):
+                raise parameters
+            predicted, a = model_responses(parameters, point["band"], SIGNS, cycles)
+            shares = model_error({sign: run["errors"] for sign, run in compared.items()}, predicted)
+        except MeasurementError as error:
+            print(f"loop bench failed: {error}", file=sys.stderr)
+            failed = True
+        else:
+            source = f"whole transistor runs' first {cycles} cycles" if fallback_mode else "lock runs"
+            print(f"# model fitted at {setting.corner} on band {point['band']}, against the {source}")
+            for sign in SIGNS:
+                for error in predicted[sign]:
+                    print(f"model_phase_error_{sign}_ns = {error:.4f}")
+                print(f"model_error_{sign}_pct = {shares[sign]:.1f}")
+            worst = max(shares.values())
+            figures["model_error_pct"] = (worst, f"{worst:.1f}", f"the {source}")
+            print(f"model_error_pct = {worst:.1f}")
+            print(f"model_a = {a:.4f}")
+            if fallback_mode:
+                checked = judge_fallback(pairs, compared, a)
+                if checked:
+                    figures["fallback_error_pct"] = checked
+                failed = failed or not checked
+    elif fallback_mode and transistor:
+        print("loop bench failed: no whole transistor run of both signs to compare with", file=sys.stderr)
+        failed = True
+
+    if not failed:
+        if fallback_mode and not transistor:
+            figures.update(locked_figures(named["settle_"], {}, stop))
+        elif fallback_mode:
+            held = {name: run for name, run in named.get("check_", {}).items() if name == "check_held"}
+            figures.update(locked_figures(named["settle_"], held, stop, {**named["settle_"], **named["whole_"]}))
+        else:
+            figures.update(locked_figures(named[""], named[""], stop))
+    return figures, failed
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
+# how each row's figure is taken over the bands that the search can keep
+WORST_OF_BANDS = {"lock_cycle": max, "power_mw": max, "vbp_ripple_mv": max, "vbp_peak_v": max, "kick_margin_v": min,
+                  "fallback_error_pct": max, "check_drift_ps": max, "model_error_pct": max, "cpu_max_s": max}
+
+
+# the figures that every band gives; the others come from the transistor runs' band alone
+EVERY_BAND = ("lock_cycle", "vbp_peak_v", "kick_margin_v", "cpu_max_s")
+
+
+def transistor_band(at_preset, bands):
+    """The kept band that runs slowest at the preset, so that it locks at the lowest VCTRL,
+    where a is least and the ring draws most."""
+    return min(bands, key=lambda band: (at_preset[band]["f"], band))
+
+
+def worst_of_bands(reports, transistor=None):
+    """Each row's figure, the worst over the bands, printed only where every band that runs it gave it.
+
+    transistor holds the bands with whole transistor and check runs (every band where None).
+    """
+    transistor = set(reports) if transistor is None else set(transistor)
+    for name, pick in WORST_OF_BANDS.items():
+        found = {band: figures[name] for band, figures in reports.items() if name in figures}
+        expected = set(reports) if name in EVERY_BAND else transistor & set(reports)
+        if not found or not expected or set(found) != expected:
+            continue
+        band = pick(found, key=lambda band: found[band][0])
+        _, text, source = found[band]
+        print(f"# {name} from band {band}, {source}")
+        print(f"{name} = {text}")
 
 
 def main(arguments=None):
@@ -937,106 +1218,78 @@ def main(arguments=None):
         fit = None
         if options.fit:
             fit = dict(zip(("f0", "v0", "kvco"), map(float, options.fit.split(","))))
-        elif "ring" in behavioural:
-            transistor = operating_point(Oscillator(setting), setting.vdd)
-            fit = fitted_oscillator(Oscillator(setting), transistor["band"], transistor["vctrl"])
-        oscillator = Oscillator(setting, behavioural, fit)
-        point = operating_point(oscillator, setting.vdd)
-        search_runs, search_cpu = oscillator.runs, oscillator.cpu_s
-        stop, stopped = stop_point(lambda values: oscillator.running(point["band"], point["vbn"], values),
-                                   point["vbp"], min(setting.vdd, point["vbp"] + STOP_SPAN_V))
-        stop_runs, stop_cpu = oscillator.runs - search_runs, oscillator.cpu_s - search_cpu
-        delay, delay_cpu = reference_delay(setting, behavioural)
-        if fallback_mode:
-            before_runs, before_cpu = oscillator.runs, oscillator.cpu_s
-            model = settle_oscillator(setting, oscillator, point, stop)
-            table_runs, table_cpu = oscillator.runs - before_runs, oscillator.cpu_s - before_cpu
-            settle, whole, checking = fallback(setting, point, stop, delay, model)
-            pairs = {"settle_": (SIGNS, settle), "whole_": (SIGNS, whole)}
-            if not isinstance(checking, MeasurementError):
-                settled, drift_ps, tried, drift_results, check = checking
-                pairs["check_"] = (CHECK_SIGNS, check)
-        else:
-            pairs = {"": (SIGNS, paired_runs(setting, behavioural, point, fit, "", SIGNS, CYCLES, delay))}
+
+        # the bands come from the transistor ring whatever is behavioural, as the controller counts it
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            presetting = pool.submit(preset_voltage, setting)
+            delaying = pool.submit(reference_delay, setting, behavioural)
+            dividing = pool.submit(divider_delay, setting) if fallback_mode else None
+            preset, preset_cpu = presetting.result()
+            delay, delay_cpu = delaying.result()
+            divider = dividing.result() if dividing else None
+        counter = Oscillator(setting)
+        # band 0 runs near 250 MHz at the preset, too slow for the 30 ns runs of the search
+        at_preset = counter.points([(band, preset) for band in range(BANDS)], COUNT_NS)
+        counts = preset_counts(at_preset)
+        bands = searched_bands(counts)
     except MeasurementError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
-    if fallback_mode:
-        print(f"# lock runs at {setting.corner}, two-run fallback, N = {N_DIVIDE}")
-    else:
-        kind = "behavioural " + "+".join(behavioural) if behavioural else "transistors"
-        print(f"# lock runs at {setting.corner} on {kind}, N = {N_DIVIDE}")
-    print_point(setting, point, search_runs, search_cpu, stop_runs, stop_cpu, delay, delay_cpu, stop, stopped)
-    longest = [oscillator.longest_s]
-    if fallback_mode:
-        print("# two-run fallback: settling runs with the oscillator and divider as tables measured at this corner,")
-        print(f"# whole transistor runs of the first {WHOLE_CYCLES} cycles of each step, and ten reference cycles")
-        print("# on transistors alone started from the settled loop")
-        print_oscillator(model, table_runs, table_cpu)
-    failed = False
-    if fallback_mode and isinstance(checking, MeasurementError):
-        print(f"check runs failed: {checking}", file=sys.stderr)
-        failed = True
-    elif fallback_mode:
-        print_settled(settled, drift_ps, tried, drift_results)
-        longest += [result.cpu_s for result in drift_results]
-    for prefix, (signs, (alignment, first_feedback, runs, failures, results)) in pairs.items():
-        print(f"first_fb_{prefix}ns = {first_feedback:.3f}")
-        report_pair(prefix, signs, alignment, runs, failures, results)
-        longest += [alignment.cpu_s] + [result.cpu_s for result in results.values()]
-        failed = failed or bool(failures)
-    if "check_" in pairs and len(pairs["check_"][1][2]) == len(CHECK_SIGNS):
-        check = pairs["check_"][1][2]
-        try:
-            moved, gap = check_moves(check["late"]["errors"], check["early"]["errors"])
-        except MeasurementError as error:
-            print(f"check runs failed: {error}", file=sys.stderr)
-            failed = True
-        else:
-            print("# check runs: late run's first move less the early run's, and their starting gap")
-            print(f"check_correction_ns = {moved:.4f}")
-            print(f"check_gap_ns = {gap:.4f}")
-    print(f"cpu_max_s = {max(longest):.0f}")
-
-    # the model last, so that the runs' own figures are printed even if its fit fails
-    named = {prefix: {f"{prefix or 'lock_'}{sign}": run for sign, run in pair[1][2].items()}
-             for prefix, pair in pairs.items()}
-    compared = pairs["whole_" if fallback_mode else ""][1][2] if not behavioural else {}
-    checked = False
-    if len(compared) == len(SIGNS):
-        cycles = WHOLE_CYCLES if fallback_mode else CYCLES
+    # every kept band in its own folder, side by side within the slots; in the fallback the whole
+    # transistor and check runs take one band, and the others run their settling pairs
+    full = {transistor_band(at_preset, bands)} if fallback_mode else set(bands)
+    measured = {}
+    with ThreadPoolExecutor(max_workers=len(bands)) as pool:
+        futures = {band: pool.submit(measure_band, band_setting(setting, band), behavioural, fit, band,
+                                     at_preset[band], delay, divider, fallback_mode, band in full)
+                   for band in bands}
+        for band, future in futures.items():
+            try:
+                measured[band] = future.result()
+            except MeasurementError as error:
+                measured[band] = error
+    parameters = None
+    if not behavioural and any(not isinstance(found, MeasurementError) for found in measured.values()):
         try:
             before = spice.cpu_seconds()
-            _, predicted, a = model_responses(setting, point["band"], SIGNS, cycles)
+            parameters = fit_model(setting, bands)
             model_cpu = spice.cpu_seconds() - before
-            shares = model_error({sign: run["errors"] for sign, run in compared.items()}, predicted)
         except MeasurementError as error:
-            print(f"loop bench failed: {error}", file=sys.stderr)
-            failed = True
-        else:
-            source = f"whole transistor runs' first {cycles} cycles" if fallback_mode else "lock runs"
-            print(f"# model fitted at {setting.corner} on band {point['band']}, against the {source}")
-            for sign in SIGNS:
-                for error in predicted[sign]:
-                    print(f"model_phase_error_{sign}_ns = {error:.4f}")
-                print(f"model_error_{sign}_pct = {shares[sign]:.1f}")
-            print(f"model_error_pct = {max(shares.values()):.1f}")
-            print(f"model_a = {a:.4f}")
-            print(f"cpu_model_s = {model_cpu:.0f}")
-            if fallback_mode:
-                checked = judge_fallback(pairs, compared, a)
-                failed = failed or not checked
-    elif fallback_mode:
-        print("loop bench failed: no whole transistor run of both signs to compare with", file=sys.stderr)
-        failed = True
+            parameters, model_cpu = error, 0.0
 
+    if fallback_mode:
+        print(f"# lock runs at {setting.corner}, two-run fallback, N = {N_DIVIDE}, in every band the search can keep")
+    else:
+        kind = "behavioural " + "+".join(behavioural) if behavioural else "transistors"
+        print(f"# lock runs at {setting.corner} on {kind}, N = {N_DIVIDE}, in every band the search can keep")
+    print_search(preset, preset_cpu, counts, bands)
+    if fallback_mode:
+        print(f"# whole transistor and check runs in band {min(full)}, settling runs in every kept band")
+        print(f"transistor_band = {min(full)}")
+    print("# reference source to ref_buf, taken off the placed edge so that the step lands at the PFD")
+    print(f"ref_delay_ns = {delay:.4f}")
+    print(f"cpu_ref_delay_s = {delay_cpu:.0f}")
+    if divider:
+        print("# divider's delay from its clock to fb, kept in every band's settling oscillator")
+        print(f"divider_delay_ns = {divider[0] * 1e9:.4f}")
+        print(f"cpu_divider_s = {divider[1]:.0f}")
+    if parameters is not None and not isinstance(parameters, MeasurementError):
+        print(f"cpu_model_s = {model_cpu:.0f}")
+
+    shared_cpu = max([counter.longest_s, preset_cpu, delay_cpu] + ([divider[1]] if divider else []))
+    failed, reports = False, {}
+    for band, found in measured.items():
+        with tagged(band):
+            if isinstance(found, MeasurementError):
+                print(f"loop bench failed: {found}", file=sys.stderr)
+                failed = True
+                continue
+            print(f"# lock point for N = {N_DIVIDE} and its runs")
+            reports[band], band_failed = report_band(setting, found, parameters, behavioural, fallback_mode, shared_cpu)
+            failed = failed or band_failed
     if not failed:
-        if fallback_mode:
-            held = {name: run for name, run in named.get("check_", {}).items() if name == "check_held"}
-            locked_figures(named["settle_"], held, stop, {**named["settle_"], **named["whole_"]})
-        else:
-            locked_figures(named[""], named[""], stop)
+        worst_of_bands(reports, full)
     print(f"jobs = {slots.count}")
     print(f"cpu_total_s = {spice.cpu_seconds() - cpu_before:.0f}")
     print(f"wall_total_s = {time.monotonic() - started:.0f}")
@@ -1044,30 +1297,32 @@ def main(arguments=None):
 
 
 def judge_fallback(pairs, compared, a):
-    """The settling runs against the whole transistor runs, and the check runs' correction."""
+    """The settling runs against the whole transistor runs, and the check runs' correction.
+
+    Returns the settling runs' figure as (value, text, source), or None where a check failed.
+    """
     settle = pairs["settle_"][1][2]
     check = pairs["check_"][1][2] if "check_" in pairs else {}
-    passed = True
+    figure = None
     if len(settle) == len(SIGNS):
         shares = model_error({sign: run["errors"] for sign, run in compared.items()},
                              {sign: run["errors"][:WHOLE_CYCLES] for sign, run in settle.items()})
         print(f"# settling runs against the whole transistor runs' first {WHOLE_CYCLES} cycles")
         for sign in SIGNS:
             print(f"fallback_error_{sign}_pct = {shares[sign]:.1f}")
-        print(f"fallback_error_pct = {max(shares.values()):.1f}")
-    else:
-        passed = False
-    if len(check) == len(CHECK_SIGNS):
-        try:
-            moved, least = check_correction(check["late"]["errors"], check["early"]["errors"], a)
-        except MeasurementError as error:
-            print(f"check runs failed: {error}", file=sys.stderr)
-            return False
-        print("# check runs: least correction, half of a times their gap")
-        print(f"check_correction_min_ns = {least:.4f}")
-    else:
-        passed = False
-    return passed
+        worst = max(shares.values())
+        print(f"fallback_error_pct = {worst:.1f}")
+        figure = (worst, f"{worst:.1f}", "the settling runs")
+    if len(check) != len(CHECK_SIGNS):
+        return None
+    try:
+        moved, least = check_correction(check["late"]["errors"], check["early"]["errors"], a)
+    except MeasurementError as error:
+        print(f"check runs failed: {error}", file=sys.stderr)
+        return None
+    print("# check runs: least correction, half of a times their gap")
+    print(f"check_correction_min_ns = {least:.4f}")
+    return figure
 
 
 if __name__ == "__main__":

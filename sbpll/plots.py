@@ -17,17 +17,22 @@ from .tuning import TuningError, load_folder  # noqa: E402
 
 
 def lock_transient(folder, output, title):
-    """VBP and the phase error at each reference edge of the two lock runs, one a step sign."""
+    """VBP and the phase error at each reference edge of the lock runs, one a step sign in every band run."""
     from .loop import lock_columns
 
+    bands = sorted(Path(folder).glob("band[0-7]"))
+    if not bands:
+        raise MeasurementError(f"{folder} holds no band's lock runs")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, dpi=100)
-    for name, label in (("lock_late", "reference 3 ns late"), ("lock_early", "reference 3 ns early")):
-        waves = lock_columns(Path(folder) / name)
-        errors = np.loadtxt(Path(folder) / name / "phase_error.txt", ndmin=2)
-        if errors.shape[1] != 3 or errors.shape[0] == 0:
-            raise MeasurementError(f"{folder}/{name}/phase_error.txt holds no phase errors")
-        top.plot(waves["time"] * 1e9, waves["vbp"], label=f"VBP, {label}", linewidth=0.5)
-        bottom.plot(errors[:, 1], errors[:, 2], "o-", markersize=3, label=label)
+    for band in bands:
+        for name, label in (("lock_late", "reference 3 ns late"), ("lock_early", "reference 3 ns early")):
+            label = f"band {band.name[4:]}, {label}"
+            waves = lock_columns(band / name)
+            errors = np.loadtxt(band / name / "phase_error.txt", ndmin=2)
+            if errors.shape[1] != 3 or errors.shape[0] == 0:
+                raise MeasurementError(f"{band}/{name}/phase_error.txt holds no phase errors")
+            top.plot(waves["time"] * 1e9, waves["vbp"], label=f"VBP, {label}", linewidth=0.5)
+            bottom.plot(errors[:, 1], errors[:, 2], "o-", markersize=3, label=label)
     top.set_ylabel("V")
     top.legend(loc="upper right", fontsize=7)
     top.set_title(title, fontsize=9)

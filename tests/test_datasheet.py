@@ -42,6 +42,16 @@ def test_table_places_each_corner_in_its_column():
     assert block(text, "Cold start") == ["at most 10 us", "7.65", "", "", "model (model)"]
 
 
+def test_loop_rows_name_the_bands_that_the_search_keeps():
+    rows = [{"name": "power", "figure": "loop.power_mw", "max": 28, "unit": "mW", "about": "Supply power"},
+            {"name": "lock_typical", "figure": "loop.lock_cycle", "max": 30, "about": "Lock cycle"},
+            {"name": "loop_run_cpu", "figure": "loop.cpu_max_s", "max": 1800, "unit": "s", "about": "Longest run"}]
+    lines = datasheet.table(rows, {}, {}, "run X").splitlines()
+    assert "   * - Supply power (band that the search can keep at N = 28 with the lowest VCTRL)" in lines
+    assert "   * - Lock cycle (worst band that the search can keep at N = 28)" in lines
+    assert "   * - Longest run" in lines
+
+
 def test_limits_read_both_ways():
     assert datasheet.limit_text({"min": 47, "max": 53, "unit": "%"}) == "at least 47, at most 53 %"
     assert datasheet.limit_text({"min": 770, "unit": "MHz"}) == "at least 770 MHz"

@@ -3,6 +3,8 @@
 # =============================================================================
 
 import math
+import sys
+import types
 
 import numpy as np
 import pytest
@@ -163,6 +165,11 @@ class Counted:
         return band_curve(self.band, vctrl)
 
 
+class Curves:
+    def point(self, band, vctrl):
+        return band_curve(band, vctrl)
+
+
 def test_band_nearest_the_target_on_a_log_scale():
     # band 4 runs at 665 MHz and band 5 at 764 MHz
     assert loop.choose_band(Counted().bands, 700e6)[0] == 4
@@ -237,6 +244,87 @@ def test_target_outside_the_range_fails():
     counted = Counted(0)
     with pytest.raises(MeasurementError):
         loop.bracket(counted.vctrl, band_curve(0, 0.75), 1.2e9, 0.1, 0.45, 1.05)
+
+
+def test_band_point_brackets_from_the_preset_point():
+    start = band_curve(3, 0.64)
+    found = loop.band_point(Curves(), 3, start, VDD, 700e6)
+    assert found["band"] == 3
+    assert found["f"] == pytest.approx(700e6, rel=0.002)
+    assert found["vctrl"] == pytest.approx(0.75 - math.log(700e6 / (380e6 * 1.15 ** 3)) / 3.5, abs=2e-3)
+
+
+# -----------------------------------------------------------------------------
+# Bands that the search keeps
+# -----------------------------------------------------------------------------
+
+def preset_points(frequencies):
+    return [None if f is None else {"f": f, "vctrl": 0.64} for f in frequencies]
+
+
+def test_counts_at_the_preset_are_edges_over_sixteen_cycles():
+    # 700 MHz over N = 28 gives exactly one fb edge a reference cycle
+    counts = loop.preset_counts(preset_points([350e6, 700e6, 1400e6] + [2000e6] * 5))
+    assert counts[:3] == pytest.approx([8.0, 16.0, 32.0])
+    assert loop.preset_counts(preset_points([700e6] * 8), divide=16)[0] == pytest.approx(28.0)
+
+
+def test_counts_need_every_band_running():
+    with pytest.raises(MeasurementError, match="band 2"):
+        loop.preset_counts(preset_points([400e6, 500e6, None] + [900e6] * 5))
+    with pytest.raises(MeasurementError):
+        loop.preset_counts(preset_points([400e6] * 7))
+
+
+def test_search_keeps_the_band_nearest_sixteen():
+    # counts read off the model bench's fits at ss and tt with the tap at 5/14
+    assert loop.searched_bands([8.97, 11.52, 13.87, 16.32, 18.46, 20.8, 22.94, 25.13]) == [3]
+    assert loop.searched_bands([9.58, 12.34, 14.89, 17.59, 19.93, 22.64, 24.89, 27.37]) == [2, 3]
+    assert loop.searched_bands([12.0, 15.44, 19.01, 22.36, 25.44, 28.9, 31.92, 34.99]) == [1]
+
+
+def test_search_refuses_garbled_counts():
+    with pytest.raises(MeasurementError):
+        loop.searched_bands([9.0, float("nan"), 14.0, 16.0, 18.0, 20.0, 22.0, 24.0])
+    with pytest.raises(MeasurementError):
+        loop.searched_bands([9.0, 12.0, 14.0])
+
+
+def test_tagged_lines_carry_the_band(capsys):
+    with loop.tagged(3):
+        print("lock_cycle = 27")
+        print("# settling oscillator")
+        print("check runs failed: no fb edge", file=sys.stderr)
+        print("vbp_v = 0.7", end="")
+    printed = capsys.readouterr()
+    assert printed.out.splitlines() == ["band3_lock_cycle = 27", "# band 3: settling oscillator", "band3_vbp_v = 0.7"]
+    assert printed.err.splitlines() == ["band 3: check runs failed: no fb edge"]
+
+
+def test_worst_of_bands_in_either_order(capsys):
+    first = {2: {"lock_cycle": (29, "29", "settle_late"), "kick_margin_v": (0.21, "0.2100", "settle_late")},
+             3: {"lock_cycle": (26, "26", "settle_early"), "kick_margin_v": (0.16, "0.1600", "whole_late")}}
+    second = {2: first[3], 3: first[2]}
+    loop.worst_of_bands(first)
+    assert capsys.readouterr().out.splitlines() == ["# lock_cycle from band 2, settle_late", "lock_cycle = 29",
+                                                     "# kick_margin_v from band 3, whole_late", "kick_margin_v = 0.1600"]
+    loop.worst_of_bands(second)
+    assert capsys.readouterr().out.splitlines() == ["# lock_cycle from band 3, settle_late", "lock_cycle = 29",
+                                                     "# kick_margin_v from band 2, whole_late", "kick_margin_v = 0.1600"]
+
+
+def test_worst_of_bands_leaves_out_a_figure_that_a_band_lacks(capsys):
+    loop.worst_of_bands({2: {"lock_cycle": (24, "24", "settle_late"), "power_mw": (13.4, "13.400", "check_held")},
+                         3: {"lock_cycle": (26, "26", "settle_late")}})
+    assert capsys.readouterr().out.splitlines() == ["# lock_cycle from band 3, settle_late", "lock_cycle = 26"]
+
+
+def test_band_setting_moves_only_the_folder(tmp_path):
+    header, netlist, environment = signoff_files(tmp_path, "1.71", "ss")
+    setting = spice.Setting(environment)
+    moved = loop.band_setting(setting, 5)
+    assert moved.folder == tmp_path / "band5" and setting.folder == tmp_path
+    assert (moved.corner, moved.vdd, moved.header) == ("ss", 1.71, header)
 
 
 def test_stop_point_of_a_known_ring():
@@ -841,3 +929,48 @@ def test_model_error_refuses_missing_or_garbled_responses():
     for model in ({}, {"late": [-3.0, -1.0]}, {"late": [-3.0, float("nan"), 0.0]}):
         with pytest.raises(MeasurementError):
             loop.model_error(transistor, model)
+
+
+def test_transistor_band_is_the_slowest_at_the_preset():
+    at_preset = {6: {"f": 605e6}, 7: {"f": 662e6}, 3: {"f": 640e6}}
+    assert loop.transistor_band(at_preset, [6, 7]) == 6
+    assert loop.transistor_band(at_preset, [7, 3]) == 3
+    assert loop.transistor_band({4: {"f": 6e8}, 5: {"f": 6e8}}, [5, 4]) == 4
+
+
+def test_worst_of_bands_takes_transistor_figures_from_their_band(capsys):
+    reports = {6: {"lock_cycle": (27, "27", "settle_late"), "power_mw": (10.69, "10.690", "check_held, which locked")},
+               7: {"lock_cycle": (24, "24", "settle_late")}}
+    loop.worst_of_bands(reports, {6})
+    assert capsys.readouterr().out.splitlines() == ["# lock_cycle from band 6, settle_late", "lock_cycle = 27",
+                                                     "# power_mw from band 6, check_held, which locked",
+                                                     "power_mw = 10.690"]
+    # a band that should give a figure for every band and does not leaves it out
+    loop.worst_of_bands({6: reports[6], 7: {}}, {6})
+    assert capsys.readouterr().out.splitlines() == ["# power_mw from band 6, check_held, which locked",
+                                                     "power_mw = 10.690"]
+    # the transistor band's own figure missing leaves it out too
+    loop.worst_of_bands({6: {"lock_cycle": (27, "27", "settle_late")}, 7: reports[6]}, {6})
+    assert capsys.readouterr().out.splitlines() == ["# lock_cycle from band 6, settle_late", "lock_cycle = 27"]
+
+
+def test_report_band_of_settling_runs_alone(tmp_path, capsys):
+    header, netlist, environment = signoff_files(tmp_path, "1.71", "ss")
+    setting = spice.Setting(environment)
+    errors = np.array([-3.0, -1.0, 0.4] + [0.1] * (loop.CYCLES - 3))
+    runs = {sign: {"errors": errors if sign == "late" else -errors, "lock_cycle": 4, "vbp_peak": 0.88,
+                   "power": None, "ripple": None} for sign in loop.SIGNS}
+    results = {sign: spice.Result("", 200.0, 200.0) for sign in loop.SIGNS}
+    model = {"table": np.array([[0.75, 6.9e8], [0.80, 6.4e8]]), "vbn": [(0.80, 1e6)], "held": [None, {}],
+             "converter_s": 0.46e-9, "cvbn": 2.1e-15, "cvbp": 3.5e-13, "load_cpu": 3.0}
+    oscillator = types.SimpleNamespace(longest_s=60.0)
+    found = {"point": {"band": 7, "vctrl": 0.78, "vbp": 0.79, "vbn": 0.80, "f": 7.0e8}, "oscillator": oscillator,
+             "stop": 1.06, "stopped": True, "search": (3, 62.0), "stop_runs": (10, 92.0), "model": model,
+             "table": (14, 354.0), "transistor": False,
+             "pairs": {"settle_": (loop.SIGNS, (spice.Result("", 9.0, 9.0), 47.9, runs, {}, results))}}
+    figures, failed = loop.report_band(setting, found, MeasurementError("no fit"), (), True)
+    printed = capsys.readouterr()
+    assert not failed and printed.err == ""
+    assert {name: figure[1] for name, figure in figures.items()} == {
+        "cpu_max_s": "200", "vbp_peak_v": "0.8800", "kick_margin_v": "0.1800", "lock_cycle": "4"}
+    assert "# settling runs alone" in printed.out

@@ -46,11 +46,7 @@ C {lab_pin.sym} 2820 510 0 1 {name=l29 lab=rbot}
 C {lab_pin.sym} 2780 540 0 0 {name=l30 lab=preset}
 C {lab_pin.sym} 2820 570 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 2820 540 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 760 0 0 {name=R1 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 100 730 0 1 {name=l33 lab=rd0}
-C {lab_pin.sym} 100 790 0 1 {name=l34 lab=rd1}
-C {lab_pin.sym} 80 760 0 0 {name=l35 lab=vss}
-T {14 equal units of about 390 ohm. The tap at 5/14 vdd (0.64 V at tt) leaves the search's band within 9% of its target at tt and ss. At ff band 0 still runs 34% fast at N = 16. Band 0's kick margin does not depend on the tap} 170 720 0 0 0.2 0.2 {}
+T {13 equal units of about 390 ohm. The tap at 6/13 vdd (0.80 V at tt under biasgen's load) sets the lock points of the bands that the search keeps at N = 28 high in their VCTRL windows, where the proportional path is strongest. Band 0's kick margin does not depend on the tap} 170 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 760 0 0 {name=R2 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 730 0 1 {name=l36 lab=rd1}
 C {lab_pin.sym} 1000 790 0 1 {name=l37 lab=rd2}
@@ -73,14 +69,14 @@ C {lab_pin.sym} 1000 1010 0 1 {name=l49 lab=rd6}
 C {lab_pin.sym} 980 980 0 0 {name=l50 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1900 980 0 0 {name=R7 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 950 0 1 {name=l51 lab=rd6}
-C {lab_pin.sym} 1900 1010 0 1 {name=l52 lab=rd7}
+C {lab_pin.sym} 1900 1010 0 1 {name=l52 lab=tap}
 C {lab_pin.sym} 1880 980 0 0 {name=l53 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2800 980 0 0 {name=R8 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2800 950 0 1 {name=l54 lab=rd7}
-C {lab_pin.sym} 2800 1010 0 1 {name=l55 lab=tap}
+C {lab_pin.sym} 2800 950 0 1 {name=l54 lab=tap}
+C {lab_pin.sym} 2800 1010 0 1 {name=l55 lab=rd8}
 C {lab_pin.sym} 2780 980 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 100 1200 0 0 {name=R9 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 100 1170 0 1 {name=l57 lab=tap}
+C {lab_pin.sym} 100 1170 0 1 {name=l57 lab=rd8}
 C {lab_pin.sym} 100 1230 0 1 {name=l58 lab=rd9}
 C {lab_pin.sym} 80 1200 0 0 {name=l59 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 1200 0 0 {name=R10 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
@@ -149,8 +145,8 @@ C {capa.sym} 100 2080 0 0 {name=Cw_rd6 m=1 value=0.5f footprint=1206 device="wir
 C {lab_pin.sym} 100 2050 0 1 {name=l95 lab=rd6}
 C {lab_pin.sym} 100 2110 0 1 {name=l96 lab=vss}
 T {divider, about 5 um} 140 2040 0 0 0.2 0.2 {}
-C {capa.sym} 1000 2080 0 0 {name=Cw_rd7 m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1000 2050 0 1 {name=l97 lab=rd7}
+C {capa.sym} 1000 2080 0 0 {name=Cw_rd8 m=1 value=0.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 2050 0 1 {name=l97 lab=rd8}
 C {lab_pin.sym} 1000 2110 0 1 {name=l98 lab=vss}
 T {divider, about 5 um} 1040 2040 0 0 0.2 0.2 {}
 C {capa.sym} 1900 2080 0 0 {name=Cw_rd9 m=1 value=0.5f footprint=1206 device="wire load"}
@@ -167,16 +163,12 @@ C {lab_pin.sym} 100 2330 0 1 {name=l104 lab=vss}
 T {divider, about 5 um} 140 2260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 2520 0 0 {name=R13 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 2490 0 1 {name=l105 lab=rtop}
-C {lab_pin.sym} 1000 2550 0 1 {name=l106 lab=rd0}
+C {lab_pin.sym} 1000 2550 0 1 {name=l106 lab=rd1}
 C {lab_pin.sym} 980 2520 0 0 {name=l107 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1900 2520 0 0 {name=R14 W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 2490 0 1 {name=l108 lab=rd12}
 C {lab_pin.sym} 1900 2550 0 1 {name=l109 lab=rbot}
 C {lab_pin.sym} 1880 2520 0 0 {name=l110 lab=vss}
-C {capa.sym} 100 2740 0 0 {name=Cw_rd0 m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 100 2710 0 1 {name=l111 lab=rd0}
-C {lab_pin.sym} 100 2770 0 1 {name=l112 lab=vss}
-T {divider, about 5 um} 140 2700 0 0 0.2 0.2 {}
 C {capa.sym} 1000 2740 0 0 {name=Cw_rd12 m=1 value=0.5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1000 2710 0 1 {name=l113 lab=rd12}
 C {lab_pin.sym} 1000 2770 0 1 {name=l114 lab=vss}

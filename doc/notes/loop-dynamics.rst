@@ -253,7 +253,8 @@ Tap        tt        ss        ff
 
 The kick bench holds band 0 at 400 MHz less 9% whatever the preset, and only the
 other bands' lowest lock points rise with it, so band 0's kick margin stays at 0.14 V
-while band 1's falls by about the preset's rise. The tap is now 5/14 of VDD (14 units).
+while band 1's falls by about the preset's rise. The tap was then set to 5/14 of VDD (14 units);
+it is now 6/13, so that the kept bands lock higher in their windows (note on lock in the kept bands).
 The model bench then gave the figures in the following table (``signoff sim
 signoff/sbpll.toml model kick biasgen_startup d2s_range --corner tt,ss,ff``, schematic).
 
