@@ -418,58 +418,60 @@ The tuning bench starts the ring from rest at every point of VCTRL in every band
 
 The loop bench takes the specification's two-run arrangement at every corner, because a whole 40-cycle transistor run took about 2400 CPU seconds at tt on the former extracted ring (about 640 on the reworked ring, which the bench has not been changed for). The settling runs keep the pfd, lockdet, both pumps, lpf, biasgen and vbuf as transistors and replace the ring, d2s, outbuf and divider by a behavioural oscillator and divider fitted at the corner. The oscillator's frequency is a table in VBP, measured by oscillator runs of the ring, biasgen, vbuf and d2s from three steps below the lock point up towards the stop point, plus a table in VBN, and its fb leaves with the converter's and the divider's delays measured at the same corner. Both step signs also run on transistors alone for the first 12 cycles after the 3 ns step. The model is compared with these whole runs (model_agreement), and so are the settling runs (fallback_agreement, the project's own row of at most 10% of the step), so the settling runs' lock cycle stands on a checked oscillator.
 
-The check runs then start the transistor loop from a preset trimmed until fb drifts by less than 10 ps a cycle with the pumps off, with the reference 0.2 ns late, 0.2 ns early and on the fb edge. Each fb period must hold N clock edges, and the late run must move later than the early run by at least half of what the model's a predicts for their 0.4 ns gap, so a loop that has lost its proportional kick fails. The held run starts in lock and gives the power and the VBP ripple. The reference's source edge is placed ahead by the delay of its kit buffer (0.19, 0.22 and 0.16 ns at tt, ss and ff), so that the step lands exactly at the PFD. The loop draws more than on the schematic ring (11.9 mW at tt) because 700 MHz needs a lower VCTRL on the extracted ring and so more ring current.
+The check runs then start the transistor loop from a preset trimmed until fb drifts by less than 10 ps a cycle with the pumps off, with the reference 0.2 ns late, 0.2 ns early and on the fb edge. Each fb period must hold N clock edges, and the late run must move later than the early run by at least half of what the model's a predicts for their 0.4 ns gap, so a loop that has lost its proportional kick fails. The held run starts in lock and gives the power and the VBP ripple. The reference's source edge is placed ahead by the delay of its kit buffer (0.19, 0.22 and 0.16 ns at tt, ss and ff), so that the step lands exactly at the PFD.
 
-The bench's figures at each corner are given in the following table (bench loop, ``signoff sim`` at each corner on commit fa94203, extracted ring, schematic of the rest).
+The bench runs in every band that the search can keep at N = 28, worked out from each band's count at lpf's own preset: bands 6 or 7 at tt and ss and 3 or 4 at ff. Each kept band runs its settling pair from its own lock point, and the kept band that runs slowest at the preset, which locks at the lowest VCTRL, also runs the whole and check runs. The figures of each kept band are given in the following table (bench loop, ``signoff sim`` at each corner on the work of commit 28079f2, with the whole and check runs in every kept band; extracted ring, schematic of the rest). At ff that run passed the bench's 110 minutes before its whole and check runs ended, so only the settling runs are given.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 30 14 14 14 14 14
 
    * - Figure
-     - tt
-     - ss
-     - ff
-   * - Band, VCTRL at 700 MHz
-     - 7, 0.6612 V
-     - 7, 0.6050 V
-     - 7, 0.7828 V
+     - tt band 6
+     - tt band 7
+     - ss band 6
+     - ss band 7
+     - ff bands 3, 4
+   * - VCTRL at 700 MHz
+     - 0.7812 V
+     - 0.8014 V
+     - 0.7576 V
+     - 0.7826 V
+     - 0.7926, 0.8472 V
    * - Lock cycle of the settling runs, late and early
+     - 22, 23
      - 21, 22
-     - 25, 27
-     - 26, 24
-   * - Model against the whole runs, late and early (share of the step)
-     - 8.3, 10.7%
-     - 6.2, 10.4%
-     - 2.9, 14.4%
-   * - Settling runs against the whole runs, late and early
-     - 4.5, 3.6%
-     - 4.1, 2.9%
-     - 3.8, 4.7%
+     - 27, 23
+     - 24, 23
+     - 28, 29 and 29, 29
+   * - Model and settling runs against the whole runs, worse sign
+     - 13.5, 5.8%
+     - 14.4, 6.4%
+     - 12.0, 3.0%
+     - 12.5, 3.5%
+     - 
    * - Check correction (least allowed)
-     - 0.106 (0.047) ns
-     - 0.088 (0.043) ns
-     - 0.097 (0.038) ns
-   * - Drift at the check runs' preset
-     - -0.81 ps
-     - -1.74 ps
-     - -5.42 ps
+     - 0.118 (0.061) ns
+     - 0.119 (0.064) ns
+     - 0.101 (0.058) ns
+     - 0.112 (0.061) ns
+     - 
    * - VBP ripple and power, held run
-     - 18.7 mV, 16.63 mW
-     - 17.6 mV, 16.10 mW
-     - 16.1 mV, 15.70 mW
-   * - VBP peak, below the stop point by
-     - 0.817 V, 0.258 V
-     - 0.785 V, 0.279 V
-     - 0.911 V, 0.266 V
-   * - Longest single run, bench CPU
-     - 252 s, 1648 s
-     - 200 s, 1475 s
-     - 367 s, 2342 s
+     - 19.55 mV, 11.23 mW
+     - 19.15 mV, 10.79 mW
+     - 20.49 mV, 10.69 mW
+     - 22.52 mV, 10.25 mW
+     - 
+   * - Kick margin
+     - 0.154 V
+     - 0.140 V
+     - 0.164 V
+     - 0.178 V
+     - 
 
 With cp2's kick cut in a scratch copy at tt, the check run's correction was 0.010 ns against the least allowed 0.047 ns, and the bench failed. The check of the earlier bench (commit 24db757) passed the same copy with a correction of 0.011 ns of the right sign (loop fallback note).
 
-The whole transistor loop ran outside CI at tt (``make lock``, bench loop_full, extracted reworked ring, commit 556bd43). It locked at cycle 19 with the reference late and 24 with it early after the 3 ns step, drew 11.68 mW once locked, and its VBP peaked 0.152 V below the stop point. The model fitted at tt followed it within 19.8% of the step. Figure 3 shows both runs.
+The whole transistor loop ran outside CI at tt (``make lock``, bench loop_full, extracted reworked ring, commit 556bd43), in band 5, which the search does not keep at N = 28; it has not yet been run in the kept bands at the 6/13 tap. It locked at cycle 19 with the reference late and 24 with it early after the 3 ns step, drew 11.68 mW once locked, and its VBP peaked 0.152 V below the stop point. The model fitted at tt followed it within 19.8% of the step. Figure 3 shows both runs.
 
 .. figure:: img/lock_tt.png
 

@@ -296,6 +296,9 @@ The runs that cover the cases above, and their results, are given in the followi
    * - R2-5
      - logic, no corners
      - FERR reads +51 and +127 at +5% and +25%, and -51 and -128 at -5% and -25%. The planted wrap of tests/faults/ferr_wraps.patch reads 0 at both ±25% points and fails both cases.
+   * - P-3
+     - loop, tt ss ff, kept bands
+     - At the 5/14 tap ss band 3 locked at cycle 32. At 6/13 the kept bands locked by cycles 23, 27 and 29 at tt, ss and ff (note on lock in the kept bands).
    * - L-1, P-2, Q-4
      - model, tt ss ff
      - On the extracted ring a runs from 0.219 to 0.324 and b from 0.012 to 0.029 over every band and N in its window at tt, with fref/13.6 to fref/18.2 and 2.12 dB of peaking. ss gives fref/14.8 to fref/23.2 and 2.30 dB, ff fref/16.1 to fref/43.7 and 2.64 dB (pending). On the schematic ring the peaking was 1.74, 1.61 and 2.29 dB. The drawn ring puts 700 MHz low in band 7's window, where b is high, and the three tries against it are in the note on the loop on the extracted ring.

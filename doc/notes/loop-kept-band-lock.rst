@@ -87,7 +87,7 @@ upward kick is the weaker one. It holds the row by one or two cycles.
 =========
 
 The bench's figures with the tap at 6/13 (bench loop at tt, ss and ff,
-``signoff sim``, uncommitted work on commit ef96ebd, extracted ring,
+``signoff sim``, the work that became commit 28079f2, extracted ring,
 schematic of the rest, every kept band with its full set of runs) are given
 in the following table. The preset was 0.799, 0.767 and 0.831 V at tt, ss
 and ff.
@@ -132,14 +132,17 @@ and ff.
      - 12.0%, 3.0%
      - 12.5%, 3.5%
 
-At ff the settling runs locked at cycles 28 and 29 in band 3 and 29 and 29
-in band 4 (same runs). The same runs gave the bench's CPU time as 9743 s at
-tt and 8973 s at ss, twice the bench of one band. The bench now runs the
-whole and check runs in one band a corner, which brings it to about 5500 s
-(CI time note).
+At ff the settling runs locked at cycles 28 and 29 in band 3 (VCTRL
+0.7926 V) and 29 and 29 in band 4 (0.8472 V). That run passed the bench's
+110 minutes on a machine loaded with the other corners before its whole and
+check runs ended, so ff has no power, agreement or check figure from it.
+The same runs gave the bench's CPU time as 9743 s at tt and 8973 s at ss,
+twice the bench of one band. The bench now runs the whole and check runs in
+one band a corner; from the runs above that should bring it to about 5500 s
+a corner, which has not yet been measured.
 
 With the tap at 6/13 the model bench (schematic of the rest, extracted
-ring, same work) gave cold starts of 6.65, 8.21 and 7.25 us and relocks of
+ring, same work, ``signoff sim`` at tt, ss and ff) gave cold starts of 6.65, 8.21 and 7.25 us and relocks of
 0.76, 0.84 and 0.72 us at tt, ss and ff, no lock point outside its window,
 and bandwidth and peaking unchanged (fref/12.65, 12.34 and 14.10 at the
 high end, 2.20 dB at ss). The kick bench gave margins of 0.188, 0.234 and

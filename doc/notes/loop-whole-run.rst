@@ -17,6 +17,10 @@ each corner is kept below, failures too.
 2. Last result at tt
 ====================
 
+The bench now runs every band that the search can keep at N = 28 (bands 6
+and 7 at tt with the preset tap at 6/13). It has not been run since that
+change, so the run below, in band 5 with the tap at 5/14, is the last.
+
 The last whole run at tt is ``make lock`` (bench loop_full, tt, extracted
 reworked ring and schematic of the rest, on commit 556bd43), with the
 source placed 0.185 ns ahead so that the step at the PFD is exactly 3 ns.

@@ -25,7 +25,7 @@ The ring's tails take their current from a copy of its load held at VBP, so the 
 
 The ring is drawn (`layout/ring.tcl`) and every bench simulates its extracted netlist, with capacitance only. The other blocks are simulated from their schematics with estimated wire loads. The figures below were printed by the sign-off run of `.ci/run` on a fresh clone of commit 6b8b9bd (`doc/results.rst` gives every row of that run). The rows on cold start, relock, bandwidth and peaking come from the sampled model, fitted at each corner to the blocks by the model bench, and the jitter is an estimate from simulated sensitivities and device noise. The datasheet (`doc/datasheet.rst`, section 5) gives every row of the specification and of the project.
 
-The rows of the specification are given in the following table.
+The rows of the specification are given in the following table. The power and lock rows come instead from runs of the loop bench at tt, ss and ff on the work of commit 28079f2, with every kept band's full set of runs (note on lock in the kept bands, section 5); the sign-off run of that commit had not ended when this was written.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -40,9 +40,9 @@ The rows of the specification are given in the following table.
 | Output duty cycle, 20 mismatch samples, 400 and 700 MHz | 47 to 53% | 48.5 to 50.9% | 49.3 to 51.7% | 48.5 to 51.2% | duty |
 | Duty monitor low trip at 400 MHz, rising and falling | 44 to 46% | 45.40 to 45.45% | 45.00 to 45.77% | 45.20 to 45.52% | dutymon |
 | Duty monitor high trip at 400 MHz, rising and falling | 54 to 56% | 55.38 to 55.70% | 54.94 to 55.61% | 55.26 to 55.57% | dutymon |
-| Supply power of the locked loop (held check run on transistors) | at most 28 mW | 11.73 mW | | | loop |
-| Lock cycle, 3 ns step of either sign, N = 28, 700 MHz (settling runs) | at most 30 | 24 | 28 | 29 | loop |
-| Model against the whole transistor runs of 12 cycles, share of the step | at most 20% | 12.8% | 11.3% | 10.7% | loop |
+| Supply power of the locked loop in the kept band with the lowest VCTRL (held check run on transistors) | at most 28 mW | 11.23 mW (band 6, 0.781 V) | | | loop |
+| Lock cycle, 3 ns step of either sign, N = 28, 700 MHz, worst band that the search keeps (settling runs) | at most 30 | 23 (band 6, 0.781 V) | 27 (band 6, 0.758 V) | 29 (bands 3 and 4, 0.793 and 0.847 V) | loop |
+| Model against the whole transistor runs of 12 cycles, share of the step, kept band with the lowest VCTRL | at most 20% | 13.5% | 12.0% | not measured: the run with both bands' full sets passed the bench's 110 minutes | loop |
 | Self-checking logic bench, failed cases | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | reset |
 | Routing violations of the stock OpenROAD flow | 0 | 0 | | | flow |
@@ -54,7 +54,7 @@ The rows of the specification are given in the following table.
 
 The whole transistor lock run took about 2400 CPU seconds at tt on the former extracted ring, over the 30 minutes after which the specification asks for two runs, so the loop bench takes the two-run arrangement at every corner. On the reworked ring it takes about 640 CPU seconds (`make lock` on commit 556bd43), and the loop bench still takes the two-run arrangement. The settling runs replace the ring, d2s, outbuf and divider by an oscillator and divider fitted at that corner, whose frequency is a table in VBP measured on the ring (pfd, lockdet, pumps, lpf, biasgen and vbuf as transistors). The first 12 cycles after the step also run on transistors alone, and both the model and the settling runs are compared with them. Three check runs on transistors then start from a trimmed preset, show N clock edges in every fb period and a correction of at least half of what the model's a predicts, and give the power from the run held in lock. The settling runs agree with the whole runs within 5.7, 3.2 and 6.3% of the step, and the held run's VBP ripple is 19.68, 21.82 and 18.19 mV (tt, ss, ff) on the reworked ring (sign-off run on commit a016617), so the project's 20 mV row misses at ss and is pending. The whole 40-cycle transistor run is `make loop-full`, outside CI (loop whole-run note).
 
-The ring's schematic carries the drawn ring's wiring as wire loads, which `make wireloads` generates from the extracted drawing (`sbpll/wireloads.py`), and LVS reads `build/netlist/ring_lvs.spice`, the same netlist without them. The ring was reworked and redrawn: its tail copy is held at VBP by a small amplifier, so it follows a supply step as the loads do (2.23% at ff, 1.29% at tt, 0.77% at ss in the sign-off run of .ci/run on commit 6b8b9bd, against 1.69 to 3.49% on the former ring in the sign-off run of .ci/run on commit e0cd5d7), and each stage's pair is a 9/0.3 um base with band fingers on their own tails, so band 7 reaches 1426 MHz at ss on the extracted ring and the loop draws 11.7 mW at tt (note on the reworked ring). The held tail copy follows a step on VBP with a few ns of lag, so the model's fit reads the ring's gain from VBP after it has settled, and vbuf is 0.66 of a ring stage, so that cp2's kick keeps the bandwidth inside fref/12 (`doc/notes/model-kvbp-settling.rst`, `doc/notes/vbuf-stage-share.rst`). d2s's tail is twice as wide and filtered from VBN (`doc/notes/duty-d2s-tail.rst`). With the settled gain, a rises from about 0.15 to 0.22 at the replica floor to 0.31 to 0.35 near the top of each band's window, so the loop peaks by 2.20 dB at ss at the floor in the model (1.56 and 1.81 dB at tt and ff), and the gain box's rows still miss. The bands are not re-based on the faster ring. The jitter estimate misses (34.0 ps at ss against 15, of which 31.1 ps is bias noise) because the noise of biasgen's amplifier mirror and replica tail (53.3 nV/rtHz on VBP at 1 MHz at ss, broken down by device in `doc/notes/bias-noise-breakdown.rst`) reaches VBP, now through the reworked ring's higher gain from VBP (`doc/notes/jitter-estimate.rst`, `doc/notes/biasgen-amplifier.rst`). d2s toggles up to the extracted ring's own stop, which the d2s_range and kick benches now search with 120 ns runs. At 700 MHz the duty monitor's trips move outside their limits in six of nine runs (up to 56.14% and 46.10%), because its averager's error grows with frequency (`doc/notes/dutymon-trips.rst`). Under 50 mV of 1 MHz supply ripple the loop lost lock at tt on the former ring (`doc/notes/ripple.rst`). The pending list (`signoff/pending`) gives every row that is missed, with its reason, and the crossings of the corners are recorded in `doc/notes/crossings.rst`.
+The ring's schematic carries the drawn ring's wiring as wire loads, which `make wireloads` generates from the extracted drawing (`sbpll/wireloads.py`), and LVS reads `build/netlist/ring_lvs.spice`, the same netlist without them. The ring was reworked and redrawn: its tail copy is held at VBP by a small amplifier, so it follows a supply step as the loads do (2.23% at ff, 1.29% at tt, 0.77% at ss in the sign-off run of .ci/run on commit 6b8b9bd, against 1.69 to 3.49% on the former ring in the sign-off run of .ci/run on commit e0cd5d7), and each stage's pair is a 9/0.3 um base with band fingers on their own tails, so band 7 reaches 1426 MHz at ss on the extracted ring (note on the reworked ring). The tap that presets C1 sits at 6/13 of VDD, so the bands that the search keeps at N = 28 (6 or 7 at tt and ss, 3 or 4 at ff) lock at 0.76 to 0.85 V, high in their windows, and the loop draws 11.23 mW at tt in band 6 (note on lock in the kept bands). The held tail copy follows a step on VBP with a few ns of lag, so the model's fit reads the ring's gain from VBP after it has settled, and vbuf is 0.66 of a ring stage, so that cp2's kick keeps the bandwidth inside fref/12 (`doc/notes/model-kvbp-settling.rst`, `doc/notes/vbuf-stage-share.rst`). d2s's tail is twice as wide and filtered from VBN (`doc/notes/duty-d2s-tail.rst`). With the settled gain, a rises from about 0.15 to 0.22 at the replica floor to 0.31 to 0.35 near the top of each band's window, so the loop peaks by 2.20 dB at ss at the floor in the model (1.56 and 1.81 dB at tt and ff), and the gain box's rows still miss. The bands are not re-based on the faster ring. The jitter estimate misses (34.0 ps at ss against 15, of which 31.1 ps is bias noise) because the noise of biasgen's amplifier mirror and replica tail (53.3 nV/rtHz on VBP at 1 MHz at ss, broken down by device in `doc/notes/bias-noise-breakdown.rst`) reaches VBP, now through the reworked ring's higher gain from VBP (`doc/notes/jitter-estimate.rst`, `doc/notes/biasgen-amplifier.rst`). d2s toggles up to the extracted ring's own stop, which the d2s_range and kick benches now search with 120 ns runs. At 700 MHz the duty monitor's trips move outside their limits in six of nine runs (up to 56.14% and 46.10%), because its averager's error grows with frequency (`doc/notes/dutymon-trips.rst`). Under 50 mV of 1 MHz supply ripple the loop lost lock at tt on the former ring (`doc/notes/ripple.rst`). The pending list (`signoff/pending`) gives every row that is missed, with its reason, and the crossings of the corners are recorded in `doc/notes/crossings.rst`.
 
 The tuning and lock plots are written by `sbpll/plots.py` through `make tuning` and `make lock`, the phase noise plot through `make phase-noise`, the monitor plots through `make ferr` and `make dutymon-trips`, and the layout plot by `layout/plot.py` through `make layout-plot`. The tuning, phase noise and lock plots come from the extracted reworked ring (`make tuning`, `make phase-noise` and `make lock` on commit 556bd43; the lock plot is the whole transistor loop at tt).
 
