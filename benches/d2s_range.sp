@@ -3,8 +3,10 @@
 * d2s_range.sp  Converter stop point above the lock point
 * ----------------------------------------------------------------------------
 
-.param vp=0.9 bit0=0 bit1=0 bit2=0
+* stop_band picks band 0 or 7, so that each band runs on its own core; -1 runs both
+.param vp=0.9 bit0=0 bit1=0 bit2=0 stop_band=-1
 .csparam vsupply={vdd}
+.csparam bandsel={stop_band}
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -76,8 +78,15 @@ let vctl = $vctlvalue
 * ----------------------------------------------------------------------------
 * Near its stop the ring slows below 125 MHz, which a 30 ns run reads as
 * stopped while d2s still toggles rail to rail, so every point that fails in
-* 30 ns is run again for 120 ns before it counts as stopped.
-foreach band 0 7
+* 30 ns is run again for 120 ns before it counts as stopped. The ring only
+* slows as VBP rises, so once a point has needed 120 ns the band's later
+* points start with 120 ns.
+if bandsel < 0
+  set bandlist = ( 0 7 )
+else
+  set bandlist = ( $&bandsel )
+end
+foreach band $bandlist
   if $band = 0
     alterparam bit0 = 0
     alterparam bit1 = 0
@@ -94,11 +103,15 @@ foreach band 0 7
   let vstep = coarse
   let going = 1
   let halving = 0
+  let tstart = tshort
   while going > 0
     alterparam vp = $&vpass
     reset
-    let tlen  = tshort
+    let tlen  = tstart
     let tries = 0
+    if tstart > tshort
+      let tries = 1
+    end
     let ok    = 0
     while tries < 2
       tran 15p $&tlen 0 15p
@@ -128,6 +141,9 @@ foreach band 0 7
       let tries = tries + 1
       if ok > 0
         let tries = 2
+      end
+      if tlen > tshort
+        let tstart = tlong
       end
       let tlen = tlong
     end
@@ -179,8 +195,11 @@ foreach band 0 7
       alterparam vp = $&vpass
       reset
     end
-    let tlen  = tshort
+    let tlen  = tstart
     let tries = 0
+    if tstart > tshort
+      let tries = 1
+    end
     let ok    = 0
     while tries < 2
       if reuse = 0
@@ -207,6 +226,9 @@ foreach band 0 7
       let tries = tries + 1
       if ok > 0
         let tries = 2
+      end
+      if tlen > tshort
+        let tstart = tlong
       end
       let tlen = tlong
     end

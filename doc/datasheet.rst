@@ -418,7 +418,7 @@ The tuning bench starts the ring from rest at every point of VCTRL in every band
 
 The loop bench takes the specification's two-run arrangement at every corner, because a whole 40-cycle transistor run took about 2400 CPU seconds at tt on the former extracted ring (about 640 on the reworked ring, which the bench has not been changed for). The settling runs keep the pfd, lockdet, both pumps, lpf, biasgen and vbuf as transistors and replace the ring, d2s, outbuf and divider by a behavioural oscillator and divider fitted at the corner. The oscillator's frequency is a table in VBP, measured by oscillator runs of the ring, biasgen, vbuf and d2s from three steps below the lock point up towards the stop point, plus a table in VBN, and its fb leaves with the converter's and the divider's delays measured at the same corner. Both step signs also run on transistors alone for the first 12 cycles after the 3 ns step. The model is compared with these whole runs (model_agreement), and so are the settling runs (fallback_agreement, the project's own row of at most 10% of the step), so the settling runs' lock cycle stands on a checked oscillator.
 
-The check runs then start the transistor loop from a preset trimmed until fb drifts by less than 10 ps a cycle with the pumps off, with the reference 0.2 ns late, 0.2 ns early and on the fb edge. Each fb period must hold N clock edges, and the late run must move later than the early run by at least half of what the model's a predicts for their 0.4 ns gap, so a loop that has lost its proportional kick fails. The held run starts in lock and gives the power and the VBP ripple. The reference's source edge is placed ahead by the delay of its kit buffer (0.19, 0.22 and 0.16 ns at tt, ss and ff), so that the step lands exactly at the PFD.
+The check runs then start the transistor loop from a preset trimmed until fb drifts by less than 10 ps a cycle with the pumps off, with the reference 0.2 ns late, 0.2 ns early and on the fb edge. Each fb period must hold N clock edges, and the late run must move later than the early run by at least half of what the model's a predicts for their 0.4 ns gap, so a loop that has lost its proportional kick fails. The late and early runs end after three reference edges, as only their first correction is read. The held run starts in lock, runs for 11 edges and gives the power and the VBP ripple over its last ten cycles. The reference's source edge is placed ahead by the delay of its kit buffer (0.19, 0.22 and 0.16 ns at tt, ss and ff), so that the step lands exactly at the PFD.
 
 The bench runs in every band that the search can keep at N = 28, worked out from each band's count at lpf's own preset: bands 6 or 7 at tt and ss and 3 or 4 at ff. Each kept band runs its settling pair from its own lock point, and the kept band that runs slowest at the preset, which locks at the lowest VCTRL, also runs the whole and check runs. The figures of each kept band are given in the following table (bench loop, ``signoff sim`` at each corner on the work of commit 28079f2, with the whole and check runs in every kept band; extracted ring, schematic of the rest). At ff that run passed the bench's 110 minutes before its whole and check runs ended, so only the settling runs are given.
 

@@ -299,6 +299,15 @@ def preset_task(setting, folder):
     return spice.bench_task("fit_preset", setting, {}, folder, "preset")
 
 
+def preset_voltage(setting, run):
+    """VCTRL with preset high and biasgen as its load (V), and the run's CPU time (s).
+
+    run takes a list of tasks and gives their results, so that each bench keeps its own limit.
+    """
+    result = run([preset_task(setting, setting.folder / "preset")])[0]
+    return parse_number(result.log, "preset"), result.cpu_s
+
+
 def parse_number(text, name):
     found = re.findall(rf"^{name}\s+(\S+)\s*$", text, re.M)
     if len(found) != 1:

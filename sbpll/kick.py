@@ -128,8 +128,7 @@ def preset_voltage(setting):
     """VCTRL with preset high and biasgen as its load, from the model fit's own deck."""
     # the fit takes its stop criterion from this bench, so it is imported here
     from . import fit
-    deck, folder, name, files = fit.preset_task(setting, setting.folder / "preset")
-    return fit.parse_number(spice.run(deck, folder, name, files), "preset")
+    return fit.preset_voltage(setting, lambda tasks: spice.run_many(tasks, 1))[0]
 
 
 def frequency_at(setting, band, vctrl):

@@ -44,7 +44,9 @@ INJECT_A           = 50e-6
 JOBS               = 4
 JOBS_VARIABLE      = "SBPLL_LOOP_JOBS"
 CHECK_STEP_NS      = 0.2
-CHECK_CYCLES       = 11
+# the late and early check runs are read for their first correction alone, and the held
+# run gives power and ripple over its last ten cycles
+CHECK_CYCLES       = {"late": 3, "early": 3, "held": 11}
 WHOLE_CYCLES       = 12
 SETTLE_MAX_STEP_NS = 0.1
 PRESET_TOLERANCE_V = 0.005
@@ -367,8 +369,7 @@ def band_point(oscillator, band, start, vdd, target=F_TARGET):
 
 def preset_voltage(setting):
     """VCTRL with preset high and biasgen as its load, from the model fit's own deck (V), and its CPU time."""
-    result = slots.run([block_fit.preset_task(setting, setting.folder / "preset")])[0]
-    return block_fit.parse_number(result.log, "preset"), result.cpu_s
+    return block_fit.preset_voltage(setting, slots.run)
 
 
 def preset_counts(points, divide=N_DIVIDE):
@@ -719,8 +720,9 @@ def paired_runs(setting, behavioural, point, fit, prefix, signs, cycles, delay_n
     """An alignment run, then one run a sign, side by side. Returns the runs, failures and their results.
 
     The source's edge is placed delay_ns ahead, so that ref_buf, where the error is read,
-    lands exactly the step from the first fb edge.
+    lands exactly the step from the first fb edge. cycles is a count, or a count for each sign.
     """
+    lengths = cycles if isinstance(cycles, dict) else {sign: cycles for sign in signs}
     release_s = RELEASE_NS * 1e-9
     stop = RELEASE_NS + 2e9 * N_DIVIDE / F_TARGET
     alignment = slots.run([lock_task(setting, behavioural, point, fit, f"{prefix}align", stop + 100, stop, True, core,
@@ -734,7 +736,7 @@ def paired_runs(setting, behavioural, point, fit, prefix, signs, cycles, delay_n
     for sign, step in signs.items():
         first_reference = source_edge(first_feedback, step, delay_ns)
         tasks[sign] = lock_task(setting, behavioural, point, fit, f"{folder}{sign}", first_reference,
-                                first_reference + (cycles - 0.5) * PERIOD_NS, False, core, max_step_ns)
+                                first_reference + (lengths[sign] - 0.5) * PERIOD_NS, False, core, max_step_ns)
     results = dict(zip(tasks, slots.run(list(tasks.values()))))
 
     runs, failures = {}, {}
@@ -742,7 +744,7 @@ def paired_runs(setting, behavioural, point, fit, prefix, signs, cycles, delay_n
         try:
             columns = lock_columns(task[1])
             check_preset(columns, point, f"{folder}{sign}")
-            runs[sign] = analyse(columns, setting.vdd, signs[sign], release_s, cycles)
+            runs[sign] = analyse(columns, setting.vdd, signs[sign], release_s, lengths[sign])
             if checked:
                 feedbacks = rising_edges(columns["time"], columns["fb"], setting.vdd / 2)
                 check_count(rising_edges(columns["time"], columns["clk"], setting.vdd / 2),
@@ -752,7 +754,8 @@ def paired_runs(setting, behavioural, point, fit, prefix, signs, cycles, delay_n
             runs.pop(sign, None)
             continue
         np.savetxt(task[1] / "phase_error.txt",
-                   np.column_stack([np.arange(1, cycles + 1), runs[sign]["references"] * 1e9, runs[sign]["errors"]]),
+                   np.column_stack([np.arange(1, lengths[sign] + 1), runs[sign]["references"] * 1e9,
+                                    runs[sign]["errors"]]),
                    header="cycle reference_ns phase_error_ns")
     return alignment, first_feedback, runs, failures, results
 
@@ -1079,8 +1082,9 @@ def report_band(setting, found, parameters, behavioural, fallback_mode, shared_c
     transistor = found.get("transistor", True)
     if fallback_mode and transistor:
         print("# two-run fallback: settling runs with the oscillator and divider as tables measured at this corner,")
-        print(f"# whole transistor runs of the first {WHOLE_CYCLES} cycles of each step, and ten reference cycles")
-        print("# on transistors alone started from the settled loop")
+        print(f"# whole transistor runs of the first {WHOLE_CYCLES} cycles of each step, and check runs on")
+        print("# transistors alone from the settled loop, late and early for their first correction and held")
+        print("# for ten cycles in lock")
     elif fallback_mode:
         print("# settling runs alone, with the oscillator and divider as tables measured at this corner and band;")
         print("# the whole transistor and check runs are in the kept band with the lowest lock point")

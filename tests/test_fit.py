@@ -263,6 +263,19 @@ def test_edge_and_filter_decks_are_filled(setting, filled):
     assert filled(lambda: fit.c1_task(setting, setting.folder), "fit_c1") == {"vctrl": "0.75", "ac_low": "1000000.0"}
 
 
+def test_preset_voltage_goes_through_the_benchs_own_runner(setting):
+    seen = []
+
+    def run(tasks):
+        seen.extend(task[2] for task in tasks)
+        return [types.SimpleNamespace(log="preset      0.7987\n", cpu_s=1.5)]
+
+    assert fit.preset_voltage(setting, run) == (0.7987, 1.5)
+    assert seen == ["preset"]
+    with pytest.raises(MeasurementError, match="0 values of preset"):
+        fit.preset_voltage(setting, lambda tasks: [types.SimpleNamespace(log="", cpu_s=0.0)])
+
+
 def test_bias_deck_steps_vctrl_over_the_grid_in_its_band(stub_setting):
     # the stub's vbn follows VCTRL and VBP sees 8 kohm over 1 + band
     spice.run(*fit.bias_task(stub_setting, 5, GRID, stub_setting.folder))

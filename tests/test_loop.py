@@ -629,6 +629,39 @@ def test_bench_decks_read_their_setup():
 # Two-run fallback
 # -----------------------------------------------------------------------------
 
+def test_check_runs_take_their_own_lengths(monkeypatch, tmp_path):
+    # the late and early check runs stop after their first corrections, the held run after ten cycles in lock
+    assert loop.CHECK_CYCLES == {"late": 3, "early": 3, "held": 11}
+    assert set(loop.CHECK_CYCLES) == set(loop.CHECK_SIGNS)
+    setting = types.SimpleNamespace(folder=tmp_path, vdd=VDD)
+    stops, lengths = {}, {}
+
+    def task(setting, behavioural, point, fit, name, first_reference_ns, stop_ns, aligning, core=None,
+             max_step_ns=None):
+        stops[name] = stop_ns - first_reference_ns
+        return ("deck", tmp_path / name, "lock", {})
+
+    def analyse(columns, vdd, step_ns, release_s, cycles):
+        lengths[step_ns] = cycles
+        return {"references": np.arange(cycles) * PERIOD, "errors": np.zeros(cycles)}
+
+    monkeypatch.setattr(loop, "lock_task", task)
+    monkeypatch.setattr(loop.slots, "run", lambda tasks: [None] * len(tasks))
+    monkeypatch.setattr(loop, "lock_columns", lambda folder: folder.mkdir(exist_ok=True) or {})
+    monkeypatch.setattr(loop, "check_preset", lambda columns, point, run: None)
+    monkeypatch.setattr(loop, "first_feedback_edge", lambda columns, vdd, release_s: 50e-9)
+    monkeypatch.setattr(loop, "analyse", analyse)
+    _, _, runs, failures, _ = loop.paired_runs(setting, (), {}, None, "check_", loop.CHECK_SIGNS,
+                                               loop.CHECK_CYCLES, 0.2)
+    assert not failures and set(runs) == set(loop.CHECK_SIGNS)
+    assert lengths == {0.2: 3, -0.2: 3, 0.0: 11}
+    assert stops["check_late"] == pytest.approx(2.5 * loop.PERIOD_NS)
+    assert stops["check_held"] == pytest.approx(10.5 * loop.PERIOD_NS)
+    _, _, runs, _, _ = loop.paired_runs(setting, (), {}, None, "whole_", loop.SIGNS, loop.WHOLE_CYCLES, 0.2)
+    assert lengths[3.0] == lengths[-3.0] == loop.WHOLE_CYCLES
+    assert (tmp_path / "whole_late" / "phase_error.txt").read_text().count("\n") == loop.WHOLE_CYCLES + 1
+
+
 def test_count_of_clock_edges_per_fb_period():
     clock = np.arange(0, 200e-9, 1 / 700e6) + 0.1e-9
     feedbacks = clock[::28][:5] + 0.3e-9

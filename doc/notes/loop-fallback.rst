@@ -38,8 +38,8 @@ The whole runs are the transistor loop of the first 12 cycles after the
 3 ns step, both signs. These cycles hold the step's fast part and take
 about 200 CPU seconds a run.
 
-The check runs are the transistor loop for 11 reference edges from a
-settled preset. The bench first runs the loop with its pumps off and reads
+The check runs are the transistor loop from a settled preset, for 3
+reference edges late and early and for 11 held. The bench first runs the loop with its pumps off and reads
 fb's mean period over two periods after release. It moves VCTRL by secant
 steps (at most three runs) until fb drifts by less than 10 ps a cycle
 against the reference, and takes VBP and VBN at that VCTRL from the free
@@ -49,7 +49,9 @@ exactly N clock edges. The late run must then move later in its first
 cycle than the early run by at least half of what the model's a predicts
 for their starting gap. A loop whose cp2 kick is lost corrects by cp1's b
 alone, an order below a, and fails. The held run starts in lock and gives
-the power and the VBP ripple.
+the power and the VBP ripple over its last ten cycles. The late and early
+runs are read for their first correction alone, so they stop after three
+edges.
 
 2. Figures and rows
 ===================
