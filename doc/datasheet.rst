@@ -420,54 +420,61 @@ The loop bench takes the specification's two-run arrangement at every corner, be
 
 The check runs then start the transistor loop from a preset trimmed until fb drifts by less than 10 ps a cycle with the pumps off, with the reference 0.2 ns late, 0.2 ns early and on the fb edge. Each fb period must hold N clock edges, and the late run must move later than the early run by at least half of what the model's a predicts for their 0.4 ns gap, so a loop that has lost its proportional kick fails. The late and early runs end after three reference edges, as only their first correction is read. The held run starts in lock, runs for 11 edges and gives the power and the VBP ripple over its last ten cycles. The reference's source edge is placed ahead by the delay of its kit buffer (0.19, 0.22 and 0.16 ns at tt, ss and ff), so that the step lands exactly at the PFD.
 
-The bench runs in every band that the search can keep at N = 28, worked out from each band's count at lpf's own preset: bands 6 or 7 at tt and ss and 3 or 4 at ff. Each kept band runs its settling pair from its own lock point, and the kept band that runs slowest at the preset, which locks at the lowest VCTRL, also runs the whole and check runs. The figures of each kept band are given in the following table (bench loop, ``signoff sim`` at each corner on the work of commit 28079f2, with the whole and check runs in every kept band; extracted ring, schematic of the rest). At ff that run passed the bench's 110 minutes before its whole and check runs ended, so only the settling runs are given.
+The bench runs in every band that the search can keep at N = 28, worked out from each band's count at lpf's own preset: bands 6 or 7 at tt and ss and 3 or 4 at ff. Each kept band runs its settling pair from its own lock point, and the kept band that runs slowest at the preset, which locks at the lowest VCTRL, also runs the whole and check runs. The figures of each kept band are given in the following table. tt and ss come from the bench loop, ``signoff sim`` at each corner on the work of commit 28079f2, with the whole and check runs in every kept band and check runs of 11 edges. ff comes from ``signoff sim`` on the work that became commit c5300d2, as CI runs it (whole and check runs in band 3 alone). All are on the extracted ring and the schematic of the rest.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 28 12 12 12 12 12 12
 
    * - Figure
      - tt band 6
      - tt band 7
      - ss band 6
      - ss band 7
-     - ff bands 3, 4
+     - ff band 3
+     - ff band 4
    * - VCTRL at 700 MHz
      - 0.7812 V
      - 0.8014 V
      - 0.7576 V
      - 0.7826 V
-     - 0.7926, 0.8472 V
+     - 0.7926 V
+     - 0.8472 V
    * - Lock cycle of the settling runs, late and early
      - 22, 23
      - 21, 22
      - 27, 23
      - 24, 23
-     - 28, 29 and 29, 29
+     - 28, 29
+     - 29, 29
    * - Model and settling runs against the whole runs, worse sign
      - 13.5, 5.8%
      - 14.4, 6.4%
      - 12.0, 3.0%
      - 12.5, 3.5%
-     - 
+     - 10.8, 6.3%
+     - not run
    * - Check correction (least allowed)
      - 0.118 (0.061) ns
      - 0.119 (0.064) ns
      - 0.101 (0.058) ns
      - 0.112 (0.061) ns
-     - 
+     - 0.088 (0.047) ns
+     - not run
    * - VBP ripple and power, held run
      - 19.55 mV, 11.23 mW
      - 19.15 mV, 10.79 mW
      - 20.49 mV, 10.69 mW
      - 22.52 mV, 10.25 mW
-     - 
+     - 20.86 mV, 12.07 mW
+     - not run
    * - Kick margin
      - 0.154 V
      - 0.140 V
      - 0.164 V
      - 0.178 V
-     - 
+     - 0.162 V
+     - 0.139 V
 
 With cp2's kick cut in a scratch copy at tt, the check run's correction was 0.010 ns against the least allowed 0.047 ns, and the bench failed. The check of the earlier bench (commit 24db757) passed the same copy with a correction of 0.011 ns of the right sign (loop fallback note).
 

@@ -149,8 +149,12 @@ def bench_task(name, setting, parameters, folder, run_name=None):
 # SBPLL_SLOTS names a folder of slot files, a bench runs one deck at a time
 # freely and each further one only with a slot locked. ngspice inherits the
 # lock, so a slot frees when its run ends, even while the bench waits for another.
+# Where the folder also holds a file named cores with a count, a further deck
+# may start without a slot while the machine runs fewer ngspice processes than
+# that count, so the last long benches take the cores that the others leave.
 
 SLOT_WAIT_S = 0.5
+IDLE = -1
 _live = []
 _starting = threading.Lock()
 
@@ -167,10 +171,44 @@ def running_free():
     return count
 
 
-def take_slot(folder):
-    """A locked slot file's descriptor, or None once this process runs no deck without a slot.
+def ngspice_count(processes=Path("/proc")):
+    """ngspice processes on the machine that have not ended."""
+    count = 0
+    for entry in processes.iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            name = (entry / "comm").read_text().strip()
+            state = (entry / "stat").read_text().rsplit(")", 1)[1].split()[0]
+        except (OSError, IndexError):
+            continue
+        count += name == "ngspice" and state not in ("Z", "X")
+    return count
 
-    A folder without slot files runs each bench's decks one at a time.
+
+def idle_core(folder):
+    """Whether the machine runs fewer ngspice processes than the folder's cores file counts.
+
+    A folder without a cores file has no idle core to give.
+    """
+    path = Path(folder) / "cores"
+    if not path.is_file():
+        return False
+    text = path.read_text().strip()
+    try:
+        cores = int(text)
+    except ValueError:
+        raise MeasurementError(f"{path} holds {text!r}, not a count of cores") from None
+    if cores < 1:
+        raise MeasurementError(f"{path} counts {cores} cores")
+    return ngspice_count() < cores
+
+
+def take_slot(folder):
+    """A locked slot file's descriptor, IDLE for an idle core, or None once this process runs no
+    deck without a slot.
+
+    A folder without slot files or cores file runs each bench's decks one at a time.
     """
     if not Path(folder).is_dir():
         raise MeasurementError(f"SBPLL_SLOTS names {folder}, which is not a folder")
@@ -182,6 +220,8 @@ def take_slot(folder):
                 return descriptor
             except BlockingIOError:
                 os.close(descriptor)
+        if idle_core(folder):
+            return IDLE
         time.sleep(SLOT_WAIT_S)
     return None
 
@@ -190,11 +230,12 @@ def start(deck_text, folder, name, files=None):
     """Write the deck and its side files into the folder and start ngspice on it."""
     with _starting:
         slot = take_slot(os.environ["SBPLL_SLOTS"]) if os.environ.get("SBPLL_SLOTS") else None
+        held = None if slot == IDLE else slot
         try:
-            job = launch(deck_text, folder, name, files, slot)
+            job = launch(deck_text, folder, name, files, held)
         finally:
-            if slot is not None:
-                os.close(slot)
+            if held is not None:
+                os.close(held)
         job.slotted = slot is not None
         _live.append(job)
     return job

@@ -187,3 +187,61 @@ def test_a_deck_runs_freely_once_the_free_one_ends(tmp_path, one_slot):
     assert 0.3 < waited < 2.5
     assert [job.slotted for job in (first, second, third)] == [False, True, False]
     assert [spice.parse(result.log, ["value"])["value"] for result in spice.finish_all([first, second, third])] == [0, 1, 2]
+
+
+def fake_process(processes, pid, name, state):
+    entry = processes / str(pid)
+    entry.mkdir()
+    (entry / "comm").write_text(f"{name}\n")
+    (entry / "stat").write_text(f"{pid} ({name}) {state} 1 1 1\n")
+
+
+def test_ngspice_count_skips_other_and_ended_processes(tmp_path):
+    fake_process(tmp_path, 10, "ngspice", "R")
+    fake_process(tmp_path, 11, "ngspice", "S")
+    fake_process(tmp_path, 12, "ngspice", "Z")
+    fake_process(tmp_path, 13, "python3", "R")
+    (tmp_path / "14").mkdir()
+    (tmp_path / "self").mkdir()
+    assert spice.ngspice_count(tmp_path) == 2
+
+
+def test_idle_core_reads_the_cores_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "ngspice_count", lambda: 3)
+    assert not spice.idle_core(tmp_path)
+    (tmp_path / "cores").write_text("4\n")
+    assert spice.idle_core(tmp_path)
+    (tmp_path / "cores").write_text("3\n")
+    assert not spice.idle_core(tmp_path)
+    for text in ("eight", "0"):
+        (tmp_path / "cores").write_text(text)
+        with pytest.raises(MeasurementError, match="cores"):
+            spice.idle_core(tmp_path)
+
+
+def test_a_further_deck_starts_on_an_idle_core(tmp_path, monkeypatch):
+    slots = tmp_path / "slots"
+    slots.mkdir()
+    (slots / "cores").write_text("2\n")
+    monkeypatch.setenv("SBPLL_SLOTS", str(slots))
+    monkeypatch.setattr(spice, "ngspice_count", lambda: 1)
+    begin = time.monotonic()
+    first = spice.start(slow_deck(0, 1.5), tmp_path / "run0", "deck")
+    second = spice.start(slow_deck(1, 0), tmp_path / "run1", "deck")
+    assert time.monotonic() - begin < 1.0
+    assert [job.slotted for job in (first, second)] == [False, True]
+    assert [spice.parse(result.log, ["value"])["value"] for result in spice.finish_all([first, second])] == [0, 1]
+
+
+def test_a_full_machine_leaves_further_decks_waiting(tmp_path, monkeypatch):
+    slots = tmp_path / "slots"
+    slots.mkdir()
+    (slots / "cores").write_text("2\n")
+    monkeypatch.setenv("SBPLL_SLOTS", str(slots))
+    monkeypatch.setattr(spice, "ngspice_count", lambda: 2)
+    begin = time.monotonic()
+    first = spice.start(slow_deck(0, 1), tmp_path / "run0", "deck")
+    second = spice.start(slow_deck(1, 0), tmp_path / "run1", "deck")
+    assert time.monotonic() - begin > 0.8
+    assert [job.slotted for job in (first, second)] == [False, False]
+    assert [spice.parse(result.log, ["value"])["value"] for result in spice.finish_all([first, second])] == [0, 1]

@@ -21,6 +21,17 @@ bench runs slower for overload. The loop reaches its decks through
 ``sbpll/spice.py``, so the slots hold it too. The split is given in the
 following table.
 
+signoff starts each bench in the order of its first row, and the loop's
+first row comes after those of tuning, model, jitter, duty and dutymon, so
+the loop benches start about 25 minutes into sbpll's run and end last. The
+slot folder therefore also holds a file named ``cores`` with the count of
+cores, and a further deck may start without a slot while the machine runs
+fewer ngspice processes than that count (``spice.idle_core``). Once the
+other benches end, the loop benches take their cores, up to the loop's own
+limit of four decks a bench. Two benches that read the count at the same
+moment can both start a deck, so the machine may run a deck or two over its
+cores for a while.
+
 =====  ==============  =====
 Cores  signoff ``-j``  Slots
 =====  ==============  =====

@@ -135,11 +135,20 @@ and ff.
 At ff the settling runs locked at cycles 28 and 29 in band 3 (VCTRL
 0.7926 V) and 29 and 29 in band 4 (0.8472 V). That run passed the bench's
 110 minutes on a machine loaded with the other corners before its whole and
-check runs ended, so ff has no power, agreement or check figure from it.
-The same runs gave the bench's CPU time as 9743 s at tt and 8973 s at ss,
-twice the bench of one band. The bench now runs the whole and check runs in
-one band a corner; from the runs above that should bring it to about 5500 s
-a corner, which has not yet been measured.
+check runs ended. The same runs gave the bench's CPU time as 9743 s at tt
+and 8973 s at ss, twice the bench of one band.
+
+The bench now runs the whole and check runs in one band a corner, and the
+late and early check runs stop after three edges. Run so at ff (bench loop,
+``signoff sim``, three decks at once, the work that became commit c5300d2),
+it took 7686 CPU s and 3078 s of wall. Band 3 gave lock at cycles 28 and 29,
+the model within 10.8% and the settling runs within 6.3% of the whole runs,
+a check correction of 0.088 ns against at least 0.047, 12.07 mW and a VBP
+ripple of 20.86 mV in the held run, over the project's 20 mV row, which
+band 5 met at 15.78 mV at the old tap (sign-off run of .ci/run on 6b8b9bd).
+Band 4 locked at cycles 29 and 29 with a kick margin of 0.139 V. The same
+bench at tt took 5379 CPU s and 2173 s of wall, with the figures of band 6
+and band 7 above.
 
 With the tap at 6/13 the model bench (schematic of the rest, extracted
 ring, same work, ``signoff sim`` at tt, ss and ff) gave cold starts of 6.65, 8.21 and 7.25 us and relocks of
