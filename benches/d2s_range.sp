@@ -3,10 +3,13 @@
 * d2s_range.sp  Converter stop point above the lock point
 * ----------------------------------------------------------------------------
 
-* stop_band picks band 0 or 7, so that each band runs on its own core; -1 runs both
-.param vp=0.9 bit0=0 bit1=0 bit2=0 stop_band=-1
+* stop_band picks band 0 or 7, so that each band runs on its own core; -1 runs both.
+* stop_finest is the finest step of the last 10 mV (V), 10 mV unless a row asks
+* for a finer one where its margin is a few millivolts.
+.param vp=0.9 bit0=0 bit1=0 bit2=0 stop_band=-1 stop_finest=0.01
 .csparam vsupply={vdd}
 .csparam bandsel={stop_band}
+.csparam finest={stop_finest}
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -52,7 +55,6 @@ option numdgt=7
 let vd    = vsupply
 let coarse = 0.04
 let fine   = 0.01
-let finest = 0.000625
 let vmax  = 1.30
 let tshort = 30e-9
 let tlong  = 120e-9
@@ -73,8 +75,8 @@ let vctl = $vctlvalue
 
 * ----------------------------------------------------------------------------
 * Bands 0 and 7, VBP raised from the preset in 40 mV, then 10 mV steps, and
-* the last 10 mV halved four times, because the slow corner's band 0 stops
-* within a few millivolts of its 1.10 V row
+* the last 10 mV halved down to stop_finest, which the slow corner's band 0
+* sets at 0.625 mV because it stops within a few millivolts of its 1.10 V row
 * ----------------------------------------------------------------------------
 * Near its stop the ring slows below 125 MHz, which a 30 ns run reads as
 * stopped while d2s still toggles rail to rail, so every point that fails in
