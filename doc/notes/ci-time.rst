@@ -13,32 +13,23 @@ jitter and spur run several ngspice decks at once, and in the last measured
 run (section 5) they held 8 cores at a load of 15.
 
 In CI a command bench therefore runs one deck at a time freely and every
-further deck only while it holds a slot. ``.ci/run`` makes one slot file for
-every four cores in a folder named by ``SBPLL_SLOTS``, and ``sbpll/spice.py``
-locks a slot for each further deck and hands the lock to ngspice, so the
-slot frees when that run ends. Jobs and slots together never outnumber the cores, so no
-bench runs slower for overload. The loop reaches its decks through
-``sbpll/spice.py``, so the slots hold it too. The split is given in the
-following table.
+further deck only on an idle core. ``.ci/run`` writes the count of cores
+into a file named ``cores`` in a folder named by ``SBPLL_SLOTS``, and
+``sbpll/spice.py`` starts a further deck only while the machine runs fewer
+ngspice processes than that count (``spice.idle_core``). signoff's ``-j``
+takes every core. The loop reaches its decks through ``sbpll/spice.py``, so
+the count holds it too, with the loop's own limit of four decks a bench. Two
+benches that read the count at the same moment can both start a deck, so
+the machine may run a deck or two over its cores for a while.
 
 signoff starts each bench in the order of its first row, and the loop's
 first row comes after those of tuning, model, jitter, duty and dutymon, so
-the loop benches start about 25 minutes into sbpll's run and end last. The
-slot folder therefore also holds a file named ``cores`` with the count of
-cores, and a further deck may start without a slot while the machine runs
-fewer ngspice processes than that count (``spice.idle_core``). Once the
-other benches end, the loop benches take their cores, up to the loop's own
-limit of four decks a bench. Two benches that read the count at the same
-moment can both start a deck, so the machine may run a deck or two over its
-cores for a while.
-
-=====  ==============  =====
-Cores  signoff ``-j``  Slots
-=====  ==============  =====
-8      6               2
-4      3               1
-2      2               0
-=====  ==============  =====
+the loop benches start about 25 minutes into sbpll's run and end last. Up
+to commit 4a55ad3 ``.ci/run`` kept one slot file for every four cores
+(signoff ``-j 6`` and two slots on 8 cores), and a further deck ran only
+while it held one. The loop benches then held three of the six seats, and
+the deck benches after them in row order shared the other three. A slot
+folder with slot files still works so for runs outside CI.
 
 After each configuration ``.ci/run`` prints the wall time of its
 ``signoff run``, each check's time from ``report.json`` and each bench's and
@@ -130,6 +121,21 @@ through ``signoff sim`` with four decks at once (commit fa94203), the loop
 bench took 1648, 1475 and 2342 CPU s and 545, 497 and 855 s of wall at tt,
 ss and ff.
 
+CI's own run of commit 28079f2, whose loop bench runs in every band that
+the search can keep, did not end within its 7200 s. Here the runs of
+``.ci/run`` on fresh clones of commits c5300d2 and 4a55ad3 were stopped
+once they showed the schedule. In both the loop benches started 25 to 26
+minutes into sbpll's run, behind the 63 runs of duty, and in the second
+d2s_range had run band 0 at tt for 11 minutes 60 minutes into the run, in
+one of the three seats that the loops left. On a fresh clone of commit 2af55c1 (every core to signoff, further decks
+on idle cores, halving in ss band 0 alone) the ring's configuration took
+165 s and the loop benches started 28 minutes into sbpll's run. 77 minutes
+into ``.ci/run`` the loops at ss and ff were still in their whole
+transistor runs, and the run had not ended when this was written, so its
+wall time and job times are not recorded here. CI stays over its 60
+minutes on 8 cores: the loop bench alone takes about 18600 CPU s over the
+three corners.
+
 3. Benches over 10 CPU minutes a corner
 =======================================
 
@@ -143,12 +149,27 @@ took 3.8 to 6 minutes a corner. None of them was shortened, and their
 figures are unchanged. d2s_range took 98 CPU s at tt and jitter 230 CPU s at
 ss, its one corner (commit a7d4491).
 
-The loop is the one bench over 10 CPU minutes a corner, at 25 to 39. It
-holds the specification's two-run arrangement: the settling runs of both
-signs, the 12-cycle whole transistor runs of both signs that the model's
-agreement row needs, and the drift, late, early and held check runs. Each
-single run stays under 531 s (loop_run_cpu at most 1800 s), and the bench
-runs them side by side within its slots. It is kept whole for that reason.
+The loop is the bench most over 10 CPU minutes a corner. It holds the
+specification's two-run arrangement in every band that the search can keep
+at N = 28: the settling runs of both signs in each kept band, and in the
+kept band with the lowest lock point the 12-cycle whole transistor runs of
+both signs that the model's agreement row needs and the drift, late, early
+and held check runs. Measured through ``signoff sim`` with three decks at
+once, on the work that became commit c5300d2, it took 5379 CPU s at tt
+(2173 s of wall) and 7686 CPU s at ff (3078 s), and its longest single
+run 1029 s at ff (loop_run_cpu at most 1800 s). Before the late and early
+check runs were cut to the three edges that their first correction needs,
+and with the whole and check runs in both kept bands, it took 9743 CPU s at
+tt. It is kept whole for the rows that it holds.
+
+d2s_range runs each band as its own run (row parameter ``stop_band``). At
+ss one deck of both bands took 25 minutes on an idle core with the last
+10 mV halved four times in both bands (the work that became commit
+c5300d2), and 30 minutes, its time-out, before a band's later points started
+with 120 ns once one had needed it. Only ss band 0, which stops 1.7 mV
+above its row, needs the halving, so only its row sets the finer step
+(``stop_finest``); the others keep 10 mV steps, which give a top that is
+lower or equal. It stays over 10 CPU minutes at ss in band 0 for that row.
 
 The DC bench took 70 to 155 s a run at ff, where ngspice steps gmin at
 every point of the sweep, against 3 to 11 s at tt and ss. Its sweep now

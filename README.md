@@ -25,7 +25,7 @@ The ring's tails take their current from a copy of its load held at VBP, so the 
 
 The ring is drawn (`layout/ring.tcl`) and every bench simulates its extracted netlist, with capacitance only. The other blocks are simulated from their schematics with estimated wire loads. The figures below were printed by the sign-off run of `.ci/run` on a fresh clone of commit 6b8b9bd (`doc/results.rst` gives every row of that run). The rows on cold start, relock, bandwidth and peaking come from the sampled model, fitted at each corner to the blocks by the model bench, and the jitter is an estimate from simulated sensitivities and device noise. The datasheet (`doc/datasheet.rst`, section 5) gives every row of the specification and of the project.
 
-The rows of the specification are given in the following table. The power and lock rows come instead from runs of the loop bench at tt, ss and ff on the work of commit 28079f2, with every kept band's full set of runs (note on lock in the kept bands, section 5); the sign-off run of that commit had not ended when this was written.
+The rows of the specification are given in the following table. The power, lock and model agreement rows come instead from runs of the loop bench (`signoff sim`): tt and ss on the work of commit 28079f2, with every kept band's full set of runs, and ff on the work that became commit c5300d2, with the whole and check runs in band 3 alone, as CI runs them (note on lock in the kept bands, section 5).
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The rows of the specification are given in the following table. The power and lo
 | Duty monitor high trip at 400 MHz, rising and falling | 54 to 56% | 55.38 to 55.70% | 54.94 to 55.61% | 55.26 to 55.57% | dutymon |
 | Supply power of the locked loop in the kept band with the lowest VCTRL (held check run on transistors) | at most 28 mW | 11.23 mW (band 6, 0.781 V) | | | loop |
 | Lock cycle, 3 ns step of either sign, N = 28, 700 MHz, worst band that the search keeps (settling runs) | at most 30 | 23 (band 6, 0.781 V) | 27 (band 6, 0.758 V) | 29 (bands 3 and 4, 0.793 and 0.847 V) | loop |
-| Model against the whole transistor runs of 12 cycles, share of the step, kept band with the lowest VCTRL | at most 20% | 13.5% | 12.0% | not measured: the run with both bands' full sets passed the bench's 110 minutes | loop |
+| Model against the whole transistor runs of 12 cycles, share of the step, kept band with the lowest VCTRL | at most 20% | 13.5% | 12.0% | 10.8% (band 3) | loop |
 | Self-checking logic bench, failed cases | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | reset |
 | Routing violations of the stock OpenROAD flow | 0 | 0 | | | flow |
