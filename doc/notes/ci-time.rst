@@ -169,7 +169,12 @@ c5300d2), and 30 minutes, its time-out, before a band's later points started
 with 120 ns once one had needed it. Only ss band 0, which stops 1.7 mV
 above its row, needs the halving, so only its row sets the finer step
 (``stop_finest``); the others keep 10 mV steps, which give a top that is
-lower or equal. It stays over 10 CPU minutes at ss in band 0 for that row.
+lower or equal. In the run of ``.ci/run`` on commit 2af55c1, with the
+machine running up to 11 ngspice processes on 8 cores, its six runs took
+468 and 399 s at tt, 965 and 733 s at ss and 406 and 512 s at ff of wall
+(band 0, band 7), and gave tops of 1.039 and 1.119 V at tt, 1.10169 and
+1.197 V at ss and 1.111 and 1.161 V at ff. The ss band 0 run stays over 10
+minutes for its row.
 
 The DC bench took 70 to 155 s a run at ff, where ngspice steps gmin at
 every point of the sweep, against 3 to 11 s at tt and ss. Its sweep now
