@@ -219,29 +219,18 @@ def test_idle_core_reads_the_cores_file(tmp_path, monkeypatch):
             spice.idle_core(tmp_path)
 
 
-def test_a_further_deck_starts_on_an_idle_core(tmp_path, monkeypatch):
+@pytest.mark.parametrize("running, waits", [(1, False), (2, True)])
+def test_a_further_deck_waits_only_on_a_full_machine(tmp_path, monkeypatch, running, waits):
+    # two cores: with one ngspice running the second deck starts on the idle core,
+    # with two it waits for the bench's free deck to end and runs freely after it
     slots = tmp_path / "slots"
     slots.mkdir()
     (slots / "cores").write_text("2\n")
     monkeypatch.setenv("SBPLL_SLOTS", str(slots))
-    monkeypatch.setattr(spice, "ngspice_count", lambda: 1)
+    monkeypatch.setattr(spice, "ngspice_count", lambda: running)
     begin = time.monotonic()
     first = spice.start(slow_deck(0, 1.5), tmp_path / "run0", "deck")
     second = spice.start(slow_deck(1, 0), tmp_path / "run1", "deck")
-    assert time.monotonic() - begin < 1.0
-    assert [job.slotted for job in (first, second)] == [False, True]
-    assert [spice.parse(result.log, ["value"])["value"] for result in spice.finish_all([first, second])] == [0, 1]
-
-
-def test_a_full_machine_leaves_further_decks_waiting(tmp_path, monkeypatch):
-    slots = tmp_path / "slots"
-    slots.mkdir()
-    (slots / "cores").write_text("2\n")
-    monkeypatch.setenv("SBPLL_SLOTS", str(slots))
-    monkeypatch.setattr(spice, "ngspice_count", lambda: 2)
-    begin = time.monotonic()
-    first = spice.start(slow_deck(0, 1), tmp_path / "run0", "deck")
-    second = spice.start(slow_deck(1, 0), tmp_path / "run1", "deck")
-    assert time.monotonic() - begin > 0.8
-    assert [job.slotted for job in (first, second)] == [False, False]
+    assert (time.monotonic() - begin > 1.2) == waits
+    assert [job.slotted for job in (first, second)] == [False, not waits]
     assert [spice.parse(result.log, ["value"])["value"] for result in spice.finish_all([first, second])] == [0, 1]

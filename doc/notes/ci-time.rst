@@ -144,7 +144,7 @@ under 5.5 CPU minutes a corner, duty with its nominal run and the 20
 mismatch samples that its row needs (``signoff sim ... -j 1`` on commit
 24db757, 246, 224, 194, 303 and 188 CPU s at tt). Their CI job times of
 9.5 to 14 minutes a corner in the run of commit 49f568e came from the
-overload of section 1, which the slots now remove, and in the run above they
+overload of section 1, which the slots removed, and in the run above they
 took 3.8 to 6 minutes a corner. None of them was shortened, and their
 figures are unchanged. d2s_range took 98 CPU s at tt and jitter 230 CPU s at
 ss, its one corner (commit a7d4491).
