@@ -325,29 +325,32 @@ def parse_number(text, name):
 # Fit
 # -----------------------------------------------------------------------------
 
-def measure(setting, bands=range(BANDS), with_stops=False, parallel=PARALLEL):
+def measure(setting, bands=range(BANDS), with_stops=False, parallel=PARALLEL, run=None):
     """Parameters of the model from the cells at the setting's corner.
 
     Bands left out of bands are copied from the nearest measured band, so the result
     always holds eight curves. Only the measured ones may be used. with_stops adds the
-    stop VBP of each measured band, as (parameters, {band: stop}).
+    stop VBP of each measured band, as (parameters, {band: stop}). run, where given, takes
+    a list of tasks and gives their results in place of parallel runs at a time, so that a
+    bench keeps its own limit.
     """
+    run = run or (lambda tasks: spice.run_many(tasks, parallel))
     bands = sorted(set(bands))
     if not bands or not set(bands) <= set(range(BANDS)):
         raise MeasurementError(f"bands {bands} must be a non-empty subset of 0..{BANDS - 1}")
     grid = vctrl_grid(setting.vdd)
     folder = setting.folder / "fit"
 
-    spice.run_many([bias_task(setting, band, grid, folder / f"b{band}") for band in bands] +
-                   [pole_task(setting, bands, grid[len(grid) // 2], folder)], parallel)
+    run([bias_task(setting, band, grid, folder / f"b{band}") for band in bands] +
+        [pole_task(setting, bands, grid[len(grid) // 2], folder)])
     bias = {}
     for band in bands:
         bias.update(parse_bias(folder / f"b{band}" / "bias.txt", [band], grid))
     poles = parse_pole(folder / "pole.txt", bands)
 
-    results = spice.run_many([oscillator_task(setting, bias, band, grid, folder / f"b{band}") for band in bands] +
-                             [pfd_task(setting, folder), divider_task(setting, folder), preset_task(setting, folder),
-                              c1_task(setting, folder)], parallel)
+    results = run([oscillator_task(setting, bias, band, grid, folder / f"b{band}") for band in bands] +
+                  [pfd_task(setting, folder), divider_task(setting, folder), preset_task(setting, folder),
+                   c1_task(setting, folder)])
     reset = parse_pfd(folder / "pfd.txt", setting.vdd)
     delay = parse_divider(folder / "divider.txt", setting.vdd)
     preset = parse_number(results[-2].log, "preset")

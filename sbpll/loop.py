@@ -5,6 +5,8 @@
 import argparse
 import contextlib
 import copy
+import heapq
+import itertools
 import math
 import os
 import re
@@ -41,7 +43,13 @@ SECANT_STEPS       = 4
 STOP_SPAN_V        = 0.5
 STOP_RESOLUTION_V  = 0.005
 INJECT_A           = 50e-6
-JOBS               = 4
+# the transistor band's check chain and whole pair and a band's settling pair
+JOBS               = 6
+# decks kept going whatever the machine's load where SBPLL_SLOTS counts its cores (CI):
+# the check chain, the whole pair and a band's runs. The loop benches start late in
+# the sign-off run, and with one free deck their serial chains waited behind the deck
+# benches queued after them
+FREE_DECKS         = 3
 JOBS_VARIABLE      = "SBPLL_LOOP_JOBS"
 CHECK_STEP_NS      = 0.2
 # the late and early check runs are read for their first correction alone, and the held
@@ -116,24 +124,69 @@ def job_count(environment=None, variable=JOBS_VARIABLE, most=JOBS):
 
 
 class Slots:
-    """At most count ngspice runs at once, over every thread of the bench."""
+    """At most count ngspice runs at once, over every thread of the bench.
+
+    A waiting run of a lower rank starts first, so that the runs on which the most others
+    wait take the cores ahead of those that can wait; runs of one rank start in turn.
+    """
 
     def __init__(self, count=JOBS):
         self.limit(count)
 
     def limit(self, count):
         self.count = count
-        self.semaphore = threading.Semaphore(count)
+        self.free = count
+        self.waiting = []
+        self.tickets = itertools.count()
+        self.condition = threading.Condition()
 
-    def one(self, task):
-        with self.semaphore:
+    @contextlib.contextmanager
+    def seat(self, rank):
+        with self.condition:
+            ticket = (rank, next(self.tickets))
+            heapq.heappush(self.waiting, ticket)
+            self.condition.wait_for(lambda: self.free > 0 and self.waiting[0] == ticket)
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.condition.notify_all()
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
+
+    def one(self, task, rank):
+        with self.seat(rank):
             return spice.finish(spice.start(*task))
 
     def run(self, tasks):
-        """Results in the order of the tasks. Every run ends before the first failure is raised."""
+        """Results in the order of the tasks, at the calling thread's rank. Every run ends before
+        the first failure is raised."""
+        rank = current_rank()
         with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as pool:
-            futures = [pool.submit(self.one, task) for task in tasks]
+            futures = [pool.submit(self.one, task, rank) for task in tasks]
         return spice.gather([future.result for future in futures])
+
+
+# ranks of the runs: the check chain is the longest serial chain of the transistor band, the
+# whole pair the next, then the oscillator runs and settling pairs, and the model's fit last
+RANK_CHECK, RANK_WHOLE, RANK_BAND, RANK_FIT = range(4)
+_rank = threading.local()
+
+
+def current_rank():
+    return getattr(_rank, "value", RANK_BAND)
+
+
+def ranked(rank, function, *arguments):
+    """Call function with its runs at rank, in this thread (for a pool's worker)."""
+    before = current_rank()
+    _rank.value = rank
+    try:
+        return function(*arguments)
+    finally:
+        _rank.value = before
 
 
 slots = Slots()
@@ -167,29 +220,46 @@ def oscillator_point(folder, vctrl):
 
 
 class Oscillator:
-    """Oscillator runs at one corner, each in its own folder, with their CPU time."""
+    """Oscillator runs at one corner, each in its own folder, with their CPU time.
 
-    def __init__(self, setting, behavioural=(), fit=None):
-        self.setting, self.behavioural, self.fit = setting, behavioural, fit
+    Threads may share one: each call takes its own run numbers. prefix keeps the folders of
+    two oscillators in one band apart.
+    """
+
+    def __init__(self, setting, behavioural=(), fit=None, prefix=""):
+        self.setting, self.behavioural, self.fit, self.prefix = setting, behavioural, fit, prefix
         self.runs = 0
         self.cpu_s = 0.0
         self.longest_s = 0.0
+        self.numbers = itertools.count()
+        self.lock = threading.Lock()
+
+    def names(self, count):
+        with self.lock:
+            return [f"{self.prefix}run{next(self.numbers)}" for _ in range(count)]
 
     def run(self, tasks):
-        for result in slots.run(tasks):
-            self.cpu_s += result.cpu_s
-            self.longest_s = max(self.longest_s, result.cpu_s)
-            self.runs += 1
+        results = slots.run(tasks)
+        with self.lock:
+            for result in results:
+                self.cpu_s += result.cpu_s
+                self.longest_s = max(self.longest_s, result.cpu_s)
+                self.runs += 1
+
+    def runs_at(self, requests, stop_ns=OSCILLATION_NS):
+        """Each request is a band and a VCTRL, and may add a test current into VBP and a held VBP.
+
+        Returns each run's point and its folder.
+        """
+        requests = [tuple(request) + (0.0, None)[len(request) - 2:] for request in requests]
+        tasks = [oscillator_task(self.setting, self.behavioural, self.fit, band, vctrl, inject, name, vbp, stop_ns)
+                 for name, (band, vctrl, inject, vbp) in zip(self.names(len(requests)), requests)]
+        self.run(tasks)
+        return [oscillator_point(task[1], request[1]) for task, request in zip(tasks, requests)], \
+            [task[1] for task in tasks]
 
     def points(self, requests, stop_ns=OSCILLATION_NS):
-        """Each request is a band and a VCTRL, and may add a test current into VBP and a held VBP."""
-        requests = [tuple(request) + (0.0, None)[len(request) - 2:] for request in requests]
-        tasks = [oscillator_task(self.setting, self.behavioural, self.fit, band, vctrl, inject, f"run{self.runs + index}",
-                                 vbp, stop_ns)
-                 for index, (band, vctrl, inject, vbp) in enumerate(requests)]
-        self.run(tasks)
-        self.folders = [task[1] for task in tasks]
-        return [oscillator_point(task[1], request[1]) for task, request in zip(tasks, requests)]
+        return self.runs_at(requests, stop_ns)[0]
 
     def point(self, band, vctrl, inject=0.0):
         return self.points([(band, vctrl, inject)])[0]
@@ -197,12 +267,12 @@ class Oscillator:
     def running(self, band, vbn, vbps):
         """Whether the converter still toggles with VBN held and VBP at each value."""
         tasks = []
-        for index, vbp in enumerate(vbps):
+        for name, vbp in zip(self.names(len(vbps)), vbps):
             parameters = {"band": band, "vbn": f"{vbn:.6f}", "vbp": f"{vbp:.6f}", "tstop": f"{OSCILLATION_NS}n",
                           "tmax": f"{MAX_STEP_NS:.4f}n"}
             files = {"ring_stop_setup.spice": setup_text(self.setting, self.behavioural, parameters, self.fit)}
             deck = swap_blocks(spice.bench_deck("ring_stop"), self.behavioural, once=False)
-            tasks.append((deck, self.setting.folder / "ring_stop" / f"run{self.runs + index}", "ring_stop", files))
+            tasks.append((deck, self.setting.folder / "ring_stop" / name, "ring_stop", files))
         self.run(tasks)
         return [toggles(task[1] / "ring_stop.txt", self.setting.vdd) for task in tasks]
 
@@ -737,7 +807,9 @@ def paired_runs(setting, behavioural, point, fit, prefix, signs, cycles, delay_n
         first_reference = source_edge(first_feedback, step, delay_ns)
         tasks[sign] = lock_task(setting, behavioural, point, fit, f"{folder}{sign}", first_reference,
                                 first_reference + (lengths[sign] - 0.5) * PERIOD_NS, False, core, max_step_ns)
-    results = dict(zip(tasks, slots.run(list(tasks.values()))))
+    # the longest run asks for its seat first, so that a short one waits where seats are few
+    longest = sorted(tasks, key=lambda sign: -lengths[sign])
+    results = dict(zip(longest, slots.run([tasks[sign] for sign in longest])))
 
     runs, failures = {}, {}
     for sign, task in tasks.items():
@@ -778,9 +850,16 @@ def model_error(transistor_ns, model_ns, step_ns=STEP_NS):
 
 
 def fit_model(setting, bands):
-    """The model fitted to the blocks at this corner, on the bands in use."""
+    """The model fitted to the blocks at this corner, on the bands in use, and the CPU time of its runs."""
+    cpu = []
+
+    def run(tasks):
+        results = slots.run(tasks)
+        cpu.extend(result.cpu_s for result in results)
+        return results
+
     try:
-        return block_fit.measure(setting, bands=bands, parallel=slots.count)
+        return block_fit.measure(setting, bands=bands, run=run), sum(cpu)
     except loop_model.ModelError as error:
         raise MeasurementError(f"the model could not be fitted: {error}") from None
 
@@ -869,26 +948,34 @@ def locked_figures(settling, locked_runs, stop, peaked=None):
     return figures
 
 
-def settle_oscillator(setting, oscillator, point, stop, divider):
+def moved_runs(oscillator, point):
+    """Free runs at VCTRL either side of the lock point and at the point itself, with their folders.
+
+    The check runs' drift trim reads the ones either side, and the settling oscillator all.
+    """
+    points, folders = oscillator.runs_at([(point["band"], point["vctrl"] + step) for step in VCTRL_STEPS_V] +
+                                         [(point["band"], point["vctrl"])])
+    if points[-1] is None:
+        raise MeasurementError("the oscillator stops at its operating point")
+    return {"moved": points[:-1], "converter_s": converter_delay(folders[-1] / "oscillator.txt")}
+
+
+def settle_oscillator(setting, oscillator, point, stop, divider, moving):
     """The settling oscillator's tables and the ring's load, from runs at this corner.
 
-    divider is the divider's delay (s) and its CPU time, which every band shares.
+    divider is the divider's delay (s) and its CPU time, which every band shares, and moving
+    what moved_runs gives.
     """
     band, vctrl = point["band"], point["vctrl"]
     voltages = table_voltages(point["vbp"], stop)
-    requests = ([(band, vctrl, 0.0, vbp) for vbp in voltages] +
-                [(band, vctrl + step) for step in VCTRL_STEPS_V] + [(band, vctrl)])
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        loading = pool.submit(ring_load, setting, point)
-        found = oscillator.points(requests)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        loading = pool.submit(ranked, current_rank(), ring_load, setting, point)
+        held = oscillator.points([(band, vctrl, 0.0, vbp) for vbp in voltages])
         cvbn, cvbp, load_cpu = loading.result()
-    if found[-1] is None:
-        raise MeasurementError("the oscillator stops at its operating point")
-    held, moved = found[:len(voltages)], found[len(voltages):-1]
     table = vbp_table(point, held)
-    converter = converter_delay(oscillator.folders[-1] / "oscillator.txt")
+    moved = moving["moved"]
     return {"table": table, "vbn": vbn_table(point, moved, table), "moved": moved, "cvbn": cvbn, "cvbp": cvbp,
-            "load_cpu": load_cpu, "held": held, "converter_s": converter, "divider_s": divider[0],
+            "load_cpu": load_cpu, "held": held, "converter_s": moving["converter_s"], "divider_s": divider[0],
             "divider_cpu": divider[1]}
 
 
@@ -898,31 +985,24 @@ def divider_delay(setting):
     return block_fit.parse_divider(setting.folder / "divider" / "divider.txt", setting.vdd), result.cpu_s
 
 
-def fallback(setting, point, stop, delay, oscillator_model, transistor=True):
-    """Settling, whole 12-cycle and check pairs, side by side within the bench's slots.
-
-    Without transistor only the settling pair runs, and the whole and check pairs are None.
-    """
-    core = settle_core_text(oscillator_model["table"], oscillator_model["vbn"], stop, oscillator_model["cvbn"],
+def settle_core(oscillator_model, stop):
+    """The analog top of the settling runs, with the oscillator's tables."""
+    return settle_core_text(oscillator_model["table"], oscillator_model["vbn"], stop, oscillator_model["cvbn"],
                             oscillator_model["cvbp"], oscillator_model["converter_s"] + oscillator_model["divider_s"])
-    if not transistor:
-        return paired_runs(setting, (), point, None, "settle_", SIGNS, CYCLES, delay, core, SETTLE_MAX_STEP_NS), None, None
 
-    # a check that can't start from a settled loop fails alone, so the other pairs still print
-    def checking():
-        try:
-            settled, value, tried, results = settled_point(setting, point, oscillator_model["moved"])
-        except MeasurementError as error:
-            return error
-        return settled, value, tried, results, paired_runs(setting, (), settled, None, "check_", CHECK_SIGNS,
-                                                           CHECK_CYCLES, delay, checked=True)
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        check = pool.submit(checking)
-        whole = pool.submit(paired_runs, setting, (), point, None, "whole_", SIGNS, WHOLE_CYCLES, delay)
-        settle = pool.submit(paired_runs, setting, (), point, None, "settle_", SIGNS, CYCLES, delay, core,
-                             SETTLE_MAX_STEP_NS)
-        return settle.result(), whole.result(), check.result()
+def checking(setting, point, moving, delay):
+    """The drift trim and the check pairs from the settled loop, or the MeasurementError that
+    stopped them, so that a check that can't start fails alone and the other pairs still print.
+
+    moving is the future of the band's moved_runs.
+    """
+    try:
+        settled, value, tried, results = settled_point(setting, point, moving.result()["moved"])
+    except MeasurementError as error:
+        return error
+    return settled, value, tried, results, paired_runs(setting, (), settled, None, "check_", CHECK_SIGNS,
+                                                       CHECK_CYCLES, delay, checked=True)
 
 
 def print_search(preset, preset_cpu, counts, bands, divide=N_DIVIDE):
@@ -1034,7 +1114,9 @@ def band_setting(setting, band):
 def measure_band(setting, behavioural, fit, band, start, delay, divider, fallback_mode, transistor=True):
     """Every run of the bench in one band: its lock point, its stop and the lock runs.
 
-    In the fallback, a band without transistor runs has its settling pair alone.
+    In the fallback, a band without transistor runs has its settling pair alone. The whole
+    pair and the check chain need only the lock point and the free runs beside it, so they
+    start as soon as those are known, beside the stop search and the oscillator's table.
     """
     if "ring" in behavioural and fit is None:
         transistor = band_point(Oscillator(setting), band, start, setting.vdd)
@@ -1046,26 +1128,41 @@ def measure_band(setting, behavioural, fit, band, start, delay, divider, fallbac
             raise MeasurementError(f"the behavioural oscillator stops in band {band} at the preset")
     point = band_point(oscillator, band, start, setting.vdd)
     found = {"point": point, "oscillator": oscillator, "search": (oscillator.runs, oscillator.cpu_s)}
-    stop, stopped = stop_point(lambda values: oscillator.running(band, point["vbn"], values),
-                               point["vbp"], min(setting.vdd, point["vbp"] + STOP_SPAN_V))
-    found.update(stop=stop, stopped=stopped, stop_runs=(oscillator.runs - found["search"][0],
-                                                        oscillator.cpu_s - found["search"][1]))
+
+    def stopping():
+        stop, stopped = stop_point(lambda values: oscillator.running(band, point["vbn"], values),
+                                   point["vbp"], min(setting.vdd, point["vbp"] + STOP_SPAN_V))
+        found.update(stop=stop, stopped=stopped, stop_runs=(oscillator.runs - found["search"][0],
+                                                            oscillator.cpu_s - found["search"][1]))
+        return stop
+
     if not fallback_mode:
+        stopping()
         found["pairs"] = {"": (SIGNS, paired_runs(setting, behavioural, point, fit, "", SIGNS, CYCLES, delay))}
         return found
-    before_runs, before_cpu = oscillator.runs, oscillator.cpu_s
-    model = settle_oscillator(setting, oscillator, point, stop, divider)
-    found["model"] = model
-    found["table"] = (oscillator.runs - before_runs, oscillator.cpu_s - before_cpu)
-    settle, whole, checking = fallback(setting, point, stop, delay, model, transistor)
-    found["pairs"] = {"settle_": (SIGNS, settle)}
     found["transistor"] = transistor
-    if not transistor:
-        return found
-    found["pairs"]["whole_"] = (SIGNS, whole)
-    found["checking"] = checking
-    if not isinstance(checking, MeasurementError):
-        found["pairs"]["check_"] = (CHECK_SIGNS, checking[4])
+    mover = Oscillator(setting, prefix="moved_")
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        moving = pool.submit(ranked, RANK_CHECK if transistor else current_rank(), moved_runs, mover, point)
+        if transistor:
+            whole = pool.submit(ranked, RANK_WHOLE, paired_runs, setting, (), point, None, "whole_", SIGNS,
+                                WHOLE_CYCLES, delay)
+            check = pool.submit(ranked, RANK_CHECK, checking, setting, point, moving, delay)
+        stop = stopping()
+        before_runs, before_cpu = oscillator.runs, oscillator.cpu_s
+        model = settle_oscillator(setting, oscillator, point, stop, divider, moving.result())
+        found["model"] = model
+        found["table"] = (oscillator.runs - before_runs + mover.runs, oscillator.cpu_s - before_cpu + mover.cpu_s)
+        found["longest_s"] = mover.longest_s
+        found["pairs"] = {"settle_": (SIGNS, paired_runs(setting, (), point, None, "settle_", SIGNS, CYCLES, delay,
+                                                         settle_core(model, stop), SETTLE_MAX_STEP_NS))}
+        if not transistor:
+            return found
+        found["pairs"]["whole_"] = (SIGNS, whole.result())
+        checking_result = check.result()
+    found["checking"] = checking_result
+    if not isinstance(checking_result, MeasurementError):
+        found["pairs"]["check_"] = (CHECK_SIGNS, checking_result[4])
     return found
 
 
@@ -1077,7 +1174,7 @@ def report_band(setting, found, parameters, behavioural, fallback_mode, shared_c
     """
     point, oscillator, stop = found["point"], found["oscillator"], found["stop"]
     print_point(point, *found["search"], *found["stop_runs"], stop, found["stopped"])
-    figures = {"cpu_max_s": [shared_cpu, oscillator.longest_s]}
+    figures = {"cpu_max_s": [shared_cpu, oscillator.longest_s, found.get("longest_s", 0.0)]}
     pairs = found["pairs"]
     transistor = found.get("transistor", True)
     if fallback_mode and transistor:
@@ -1216,6 +1313,7 @@ def main(arguments=None):
     try:
         setting = spice.Setting()
         slots.limit(job_count())
+        spice.keep_free(min(FREE_DECKS, slots.count))
         fallback_mode = not options.whole
         if fallback_mode and behavioural:
             raise MeasurementError("the fallback fits its own oscillator model, so --behavioural needs --whole")
@@ -1241,10 +1339,19 @@ def main(arguments=None):
         return 1
 
     # every kept band in its own folder, side by side within the slots; in the fallback the whole
-    # transistor and check runs take one band, and the others run their settling pairs
+    # transistor and check runs take one band, and the others run their settling pairs. The
+    # model's fit needs only the bands, so it runs beside them at the lowest rank.
     full = {transistor_band(at_preset, bands)} if fallback_mode else set(bands)
     measured = {}
-    with ThreadPoolExecutor(max_workers=len(bands)) as pool:
+
+    def fitting():
+        try:
+            return fit_model(setting, bands)
+        except MeasurementError as error:
+            return error, 0.0
+
+    with ThreadPoolExecutor(max_workers=len(bands) + 1) as pool:
+        fitted = pool.submit(ranked, RANK_FIT, fitting) if not behavioural else None
         futures = {band: pool.submit(measure_band, band_setting(setting, band), behavioural, fit, band,
                                      at_preset[band], delay, divider, fallback_mode, band in full)
                    for band in bands}
@@ -1253,14 +1360,9 @@ def main(arguments=None):
                 measured[band] = future.result()
             except MeasurementError as error:
                 measured[band] = error
-    parameters = None
-    if not behavioural and any(not isinstance(found, MeasurementError) for found in measured.values()):
-        try:
-            before = spice.cpu_seconds()
-            parameters = fit_model(setting, bands)
-            model_cpu = spice.cpu_seconds() - before
-        except MeasurementError as error:
-            parameters, model_cpu = error, 0.0
+        parameters, model_cpu = fitted.result() if fitted else (None, 0.0)
+    if all(isinstance(found, MeasurementError) for found in measured.values()):
+        parameters = None
 
     if fallback_mode:
         print(f"# lock runs at {setting.corner}, two-run fallback, N = {N_DIVIDE}, in every band the search can keep")

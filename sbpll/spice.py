@@ -152,11 +152,22 @@ def bench_task(name, setting, parameters, folder, run_name=None):
 # Where the folder also holds a file named cores with a count, a further deck
 # may start without a slot while the machine runs fewer ngspice processes than
 # that count, so the last long benches take the cores that the others leave.
+# A bench whose serial chains would otherwise wait behind the deck benches
+# queued after it keeps more than one deck going freely (free_decks).
 
 SLOT_WAIT_S = 0.5
 IDLE = -1
 _live = []
 _starting = threading.Lock()
+free_decks = 1
+
+
+def keep_free(count):
+    """Let this process keep count decks going without a slot or an idle core."""
+    global free_decks
+    if not isinstance(count, int) or count < 1:
+        raise MeasurementError(f"a bench keeps at least one deck going freely, not {count!r}")
+    free_decks = count
 
 
 def running_free():
@@ -205,14 +216,14 @@ def idle_core(folder):
 
 
 def take_slot(folder):
-    """A locked slot file's descriptor, IDLE for an idle core, or None once this process runs no
-    deck without a slot.
+    """A locked slot file's descriptor, IDLE for an idle core, or None once this process runs fewer
+    decks without a slot than free_decks.
 
     A folder without slot files or cores file runs each bench's decks one at a time.
     """
     if not Path(folder).is_dir():
         raise MeasurementError(f"SBPLL_SLOTS names {folder}, which is not a folder")
-    while running_free():
+    while running_free() >= free_decks:
         for path in sorted(Path(folder).glob("slot*")):
             descriptor = os.open(path, os.O_RDONLY)
             try:

@@ -11,6 +11,12 @@ from sbpll import spice
 from sbpll.edges import MeasurementError
 
 
+@pytest.fixture(autouse=True)
+def one_free_deck(monkeypatch):
+    """Every test starts with one free deck a process, whatever a bench's main set before it."""
+    monkeypatch.setattr(spice, "free_decks", 1)
+
+
 @pytest.fixture
 def setting(tmp_path):
     """A corner as signoff hands it over, enough to build decks without running them."""

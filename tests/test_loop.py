@@ -888,10 +888,10 @@ def test_drift_slope_and_moved_preset():
 # Simulation slots
 # -----------------------------------------------------------------------------
 
-def test_job_count_is_four_unless_lowered():
-    assert loop.job_count({}) == 4
+def test_job_count_is_six_unless_lowered():
+    assert loop.job_count({}) == 6
     assert loop.job_count({"SBPLL_LOOP_JOBS": "2"}) == 2
-    for text in ("0", "5", "two", ""):
+    for text in ("0", "7", "two", ""):
         with pytest.raises(MeasurementError):
             loop.job_count({"SBPLL_LOOP_JOBS": text})
 
@@ -923,6 +923,38 @@ def test_slots_hold_the_runs_to_their_count(monkeypatch):
     with pytest.raises(MeasurementError, match="bad run"):
         slots.run([("", None, "bad"), ("", None, "good")])
     assert running[0] == 0
+
+
+def test_a_waiting_run_of_a_lower_rank_takes_the_next_seat(monkeypatch):
+    import threading
+    import time
+    started, release = [], threading.Event()
+
+    def start(deck, folder, name, files=None):
+        started.append(name)
+        return name
+
+    def finish(job):
+        if job == "first":
+            release.wait(5)
+        return job
+
+    monkeypatch.setattr(spice, "start", start)
+    monkeypatch.setattr(spice, "finish", finish)
+    slots = loop.Slots(1)
+    threads = [threading.Thread(target=loop.ranked, args=(loop.RANK_BAND, slots.run, [("", None, "first")]))]
+    threads[0].start()
+    while not started:
+        time.sleep(0.001)
+    for rank, name in ((loop.RANK_FIT, "fit"), (loop.RANK_BAND, "band"), (loop.RANK_CHECK, "check")):
+        threads.append(threading.Thread(target=loop.ranked, args=(rank, slots.run, [("", None, name)])))
+        threads[-1].start()
+    while len(slots.waiting) < 3:
+        time.sleep(0.001)
+    release.set()
+    for thread in threads:
+        thread.join(5)
+    assert started == ["first", "check", "band", "fit"]
 
 
 # -----------------------------------------------------------------------------

@@ -234,3 +234,24 @@ def test_a_further_deck_waits_only_on_a_full_machine(tmp_path, monkeypatch, runn
     assert (time.monotonic() - begin > 1.2) == waits
     assert [job.slotted for job in (first, second)] == [False, not waits]
     assert [spice.parse(result.log, ["value"])["value"] for result in spice.finish_all([first, second])] == [0, 1]
+
+
+def test_a_bench_that_keeps_two_free_decks_starts_its_second_at_once(tmp_path, monkeypatch):
+    slots = tmp_path / "slots"
+    slots.mkdir()
+    (slots / "cores").write_text("1\n")
+    monkeypatch.setenv("SBPLL_SLOTS", str(slots))
+    monkeypatch.setattr(spice, "ngspice_count", lambda: 8)
+    monkeypatch.setattr(spice, "free_decks", 1)
+    spice.keep_free(2)
+    begin = time.monotonic()
+    first = spice.start(slow_deck(0, 1.5), tmp_path / "run0", "deck")
+    second = spice.start(slow_deck(1, 1.5), tmp_path / "run1", "deck")
+    assert time.monotonic() - begin < 1.0
+    third = spice.start(slow_deck(2, 0), tmp_path / "run2", "deck")
+    assert time.monotonic() - begin > 1.2
+    assert [job.slotted for job in (first, second, third)] == [False, False, False]
+    assert [spice.parse(result.log, ["value"])["value"] for result in spice.finish_all([first, second, third])] == [0, 1, 2]
+    for count in (0, "two"):
+        with pytest.raises(MeasurementError, match="at least one"):
+            spice.keep_free(count)
