@@ -416,11 +416,11 @@ The tuning bench starts the ring from rest at every point of VCTRL in every band
 5.3 Lock
 --------
 
-The loop bench takes the specification's two-run arrangement at every corner, because a whole 40-cycle transistor run took about 2400 CPU seconds at tt on the former extracted ring (about 640 on the reworked ring, which the bench has not been changed for). The settling runs keep the pfd, lockdet, both pumps, lpf, biasgen and vbuf as transistors and replace the ring, d2s, outbuf and divider by a behavioural oscillator and divider fitted at the corner. The oscillator's frequency is a table in VBP, measured by oscillator runs of the ring, biasgen, vbuf and d2s from three steps below the lock point up towards the stop point, plus a table in VBN, and its fb leaves with the converter's and the divider's delays measured at the same corner. Both step signs also run on transistors alone for the first 12 cycles after the 3 ns step. The model is compared with these whole runs (model_agreement), and so are the settling runs (fallback_agreement, the project's own row of at most 10% of the step), so the settling runs' lock cycle stands on a checked oscillator.
+The loop bench takes the specification's two-run arrangement at every corner, because whole 40-cycle transistor runs of both signs in every band that the search keeps would take over 30 minutes a corner: a 12-cycle run took 553 CPU seconds at ff in band 3 (bench loop, ``signoff sim`` on commit 23b982f), so the whole runs of both kept bands would take about 7400 CPU seconds there. A whole run took about 2400 CPU seconds at tt on the former extracted ring and about 640 at tt in band 5 on the reworked ring. The settling runs keep the pfd, lockdet, both pumps, lpf, biasgen and vbuf as transistors and replace the ring, d2s, outbuf and divider by a behavioural oscillator and divider fitted at the corner. The oscillator's frequency is a table in VBP, measured by oscillator runs of the ring, biasgen, vbuf and d2s from three steps below the lock point up towards the stop point, plus a table in VBN, and its fb leaves with the converter's and the divider's delays measured at the same corner. Both step signs also run on transistors alone for the first 12 cycles after the 3 ns step. The model is compared with these whole runs (model_agreement), and so are the settling runs (fallback_agreement, the project's own row of at most 10% of the step), so the settling runs' lock cycle stands on a checked oscillator.
 
 The check runs then start the transistor loop from a preset trimmed until fb drifts by less than 10 ps a cycle with the pumps off, with the reference 0.2 ns late, 0.2 ns early and on the fb edge. Each fb period must hold N clock edges, and the late run must move later than the early run by at least half of what the model's a predicts for their 0.4 ns gap, so a loop that has lost its proportional kick fails. The late and early runs end after three reference edges, as only their first correction is read. The held run starts in lock, runs for 11 edges and gives the power and the VBP ripple over its last ten cycles. The reference's source edge is placed ahead by the delay of its kit buffer (0.19, 0.22 and 0.16 ns at tt, ss and ff), so that the step lands exactly at the PFD.
 
-The bench runs in every band that the search can keep at N = 28, worked out from each band's count at lpf's own preset: bands 6 or 7 at tt and ss and 3 or 4 at ff. Each kept band runs its settling pair from its own lock point, and the kept band that runs slowest at the preset, which locks at the lowest VCTRL, also runs the whole and check runs. The figures of each kept band are given in the following table. tt and ss come from the bench loop, ``signoff sim`` at each corner on the work of commit 28079f2, with the whole and check runs in every kept band and check runs of 11 edges. ff comes from ``signoff sim`` on the work that became commit c5300d2, as CI runs it (whole and check runs in band 3 alone). All are on the extracted ring and the schematic of the rest.
+The bench runs in every band that the search can keep at N = 28, worked out from each band's count at lpf's own preset: bands 6 or 7 at tt and ss and 3 or 4 at ff. Each kept band runs its settling pair from its own lock point, and the kept band that runs slowest at the preset, which locks at the lowest VCTRL, also runs the whole and check runs. The figures of each kept band are given in the following table. tt and ss come from the bench loop, ``signoff sim`` at each corner on the work of commit 28079f2, with the whole and check runs in every kept band and check runs of 11 edges. ff comes from ``signoff sim`` on the work that became commit c5300d2, as CI runs it (whole and check runs in band 3 alone). All are on the extracted ring and the schematic of the rest. The sign-off run of .ci/run on a fresh clone of commit 4819fe8, which runs the whole and check runs in band 6 at tt and ss and in band 3 at ff, gave the same figures for those bands and the same lock cycles in the other kept bands. There the kick margin comes from the settling runs alone, 0.143 V in band 7 at tt and 0.182 V in band 7 at ss.
 
 .. list-table::
    :header-rows: 1
@@ -550,7 +550,7 @@ The reference spur is worked out by the spur bench at each corner from the pumps
 5.7 Budgets
 -----------
 
-The budgets of the plan are set against the measured figures in the following table, all from the sign-off run of .ci/run on commit 6b8b9bd except the duty monitor's trips (``make dutymon-trips``). The measured power of each block is taken at tt near 700 MHz from the bench named.
+The budgets of the plan are set against the measured figures in the following table, all from the sign-off run of .ci/run on commit 6b8b9bd except the whole loop's power and the kick margin (sign-off run of .ci/run on a fresh clone of commit 4819fe8, with the preset tap at 6/13) and the duty monitor's trips (``make dutymon-trips``). The measured power of each block is taken at tt near 700 MHz from the bench named.
 
 .. list-table::
    :header-rows: 1
@@ -576,7 +576,7 @@ The budgets of the plan are set against the measured figures in the following ta
      - 0.16 mW (divider, at 1.3 times band 7's top)
    * - Whole loop power, tt, locked
      - 23 mW
-     - 11.73 mW (loop, check runs)
+     - 11.23 mW (loop, held check run in band 6 at VCTRL 0.781 V)
    * - Jitter, ring, ss
      - 11 ps
      - 13.6 ps (jitter)
@@ -597,7 +597,7 @@ The budgets of the plan are set against the measured figures in the following ta
      - 1426 MHz, 290 MHz (tuning)
    * - Kick margin, every corner
      - 0.1 V
-     - 0.23, 0.28, 0.20 V at tt, ss, ff (kick)
+     - 0.19, 0.23, 0.16 V at tt, ss, ff (kick)
    * - Peaking over bands (model)
      - 1.6 dB
      - 1.56 to 2.20 dB (model)

@@ -70,7 +70,7 @@ def load_rows(config=CONFIG):
 
 
 def load_values(path):
-    """Figures of a run by row and corner, each a list over its mismatch samples."""
+    """Figures of a run by row and corner, each a list over its mismatch samples and conditions."""
     values = defaultdict(lambda: defaultdict(list))
     try:
         with open(path, newline="") as handle:
@@ -78,7 +78,8 @@ def load_values(path):
             if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
                 raise MeasurementError(f"{path} has no row, where and value columns")
             for line in reader:
-                match = re.fullmatch(r"(tt|ss|ff)( sample \d+)?", line["where"].strip())
+                # a row's conditions (at = {...}) follow its corner as NAME=VALUE
+                match = re.fullmatch(r"(tt|ss|ff)( sample \d+)?( \w+=[^\s=]+)*", line["where"].strip())
                 if not match:
                     raise MeasurementError(f"{path}: unknown place {line['where']!r} for {line['row']}")
                 try:

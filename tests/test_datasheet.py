@@ -57,8 +57,19 @@ def test_limits_read_both_ways():
     assert datasheet.limit_text({"min": 770, "unit": "MHz"}) == "at least 770 MHz"
 
 
+def test_a_rows_conditions_follow_its_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "d2s_top_band0_typical,tt stop_band=0,1.03874,V,schematic\n"
+                    "d2s_top_band0_slow,ss stop_band=0 stop_finest=0.000625,1.10169,V,schematic\n")
+    values = datasheet.load_values(path)
+    assert values["d2s_top_band0_typical"]["tt"] == [1.03874]
+    assert values["d2s_top_band0_slow"]["ss"] == [1.10169]
+
+
 @pytest.mark.parametrize("text", [
     "row,where,value,unit,netlist\nband_low,corner9,290,MHz,schematic\n",
+    "row,where,value,unit,netlist\nband_low,tt stop_band,290,MHz,schematic\n",
     "row,where,value,unit,netlist\nband_low,tt,fast,MHz,schematic\n",
     "name,value\nband_low,290\n",
 ])

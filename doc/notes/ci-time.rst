@@ -17,19 +17,32 @@ further deck only on an idle core. ``.ci/run`` writes the count of cores
 into a file named ``cores`` in a folder named by ``SBPLL_SLOTS``, and
 ``sbpll/spice.py`` starts a further deck only while the machine runs fewer
 ngspice processes than that count (``spice.idle_core``). signoff's ``-j``
-takes every core. The loop reaches its decks through ``sbpll/spice.py``, so
-the count holds it too, with the loop's own limit of four decks a bench. Two
-benches that read the count at the same moment can both start a deck, so
-the machine may run a deck or two over its cores for a while.
+takes every core. Two benches that read the count at the same moment can
+both start a deck, so the machine may run a deck or two over its cores for
+a while.
 
-signoff starts each bench in the order of its first row, and the loop's
-first row comes after those of tuning, model, jitter, duty and dutymon, so
-the loop benches start about 25 minutes into sbpll's run and end last. Up
-to commit 4a55ad3 ``.ci/run`` kept one slot file for every four cores
-(signoff ``-j 6`` and two slots on 8 cores), and a further deck ran only
-while it held one. The loop benches then held three of the six seats, and
-the deck benches after them in row order shared the other three. A slot
-folder with slot files still works so for runs outside CI.
+signoff starts each bench in the order of its first row, the locked limits'
+rows ahead of the project's own, and the loop's first row comes after those
+of tuning, model, jitter, duty (63 runs) and dutymon, so the loop benches
+start about 25 minutes into sbpll's run and end last. In the run of commit
+2af55c1 (section 2) a loop bench could start a deck beyond its first only
+on an idle core, which the deck benches queued after it seldom left, and
+77 minutes into ``.ci/run`` the loops at ss and ff were still in their
+whole runs, which start within ten minutes of the bench when it runs alone
+(section 3). The loop bench therefore
+keeps three decks going freely in CI (``FREE_DECKS`` in ``sbpll/loop.py``,
+``spice.keep_free``), one for its check chain, one for its whole pair and
+one for a band's other runs, and a further three on idle cores (six in
+all). Within the bench a waiting run of a lower rank takes the next seat:
+the check chain (free runs beside the lock point, drift trim, then the
+late, early and held runs, the held run first), then the whole pair, then
+the stop search, the oscillator table and the settling pairs, and the
+model's fit last. The whole pair and the check chain start as soon as the
+transistor band's lock point is known, beside its stop search and table,
+and the fit starts beside the bands. Up to commit 4a55ad3 ``.ci/run`` kept
+one slot file for every four cores (signoff ``-j 6`` and two slots on 8
+cores), and a further deck ran only while it held one. A slot folder with
+slot files still works so for runs outside CI.
 
 After each configuration ``.ci/run`` prints the wall time of its
 ``signoff run``, each check's time from ``report.json`` and each bench's and
@@ -131,10 +144,52 @@ one of the three seats that the loops left. On a fresh clone of commit 2af55c1 (
 on idle cores, halving in ss band 0 alone) the ring's configuration took
 165 s and the loop benches started 28 minutes into sbpll's run. 77 minutes
 into ``.ci/run`` the loops at ss and ff were still in their whole
-transistor runs, and the run had not ended when this was written, so its
-wall time and job times are not recorded here. CI stays over its 60
-minutes on 8 cores: the loop bench alone takes about 18600 CPU s over the
-three corners.
+transistor runs, and the run was stopped later, when the machine was shut
+down, so its wall time and job times are not recorded. The loop benches'
+CPU time was taken then as about 18600 s over the three corners, from runs
+on a loaded machine (section 3).
+
+On a fresh clone of commit 4819fe8 (ranked seats and three free decks for
+the loop, section 1), with an empty HOME and nothing else running,
+``.ci/run`` took 3584 s on 8 cores: 84 s for the ring's configuration and
+3455 s for sbpll's, of which 3052 s for the rows and 401 s for the faults.
+The loop benches started 9.5 minutes into sbpll's run and ended after 1724,
+1642 and 2152 s of wall at tt, ss and ff (2877, 2589 and 3887 CPU s), and
+the rows' stage ended five minutes after the loop at ff. While the loops
+ran the machine held 13 to 14 ngspice processes on its 8 cores, so each
+job's time is its share of a loaded machine. The jobs add up to 24891 s,
+415 core-minutes, over the 150 core-minutes that fit a two-core machine
+within two hours and over the 300 of the budget above. The run's 59.7
+minutes are just under CI's 60 minutes on 8 cores. The job times, summed over the
+corners or the samples, are given in the following table.
+
+==========================  =====  ========  =======
+Job                          Runs  Job time  Longest
+==========================  =====  ========  =======
+loop                            3    5520 s   2153 s
+kick                            3    2683 s   1105 s
+dutymon                         3    2376 s   1160 s
+d2s_range                       6    2245 s    620 s
+duty                           63    2020 s     55 s
+model                           3    1479 s    531 s
+dutymon_dc                     33    1328 s     82 s
+pfd                             6     984 s    336 s
+divider                         3     956 s    338 s
+spur                            3     868 s    319 s
+biasgen_startup                 3     723 s    271 s
+jitter                          1     654 s    654 s
+fault cp2_switch_leak           8     597 s    215 s
+tuning                          6     573 s    257 s
+flow                            1     512 s    512 s
+supply                          3     391 s    187 s
+biasgen_dc                      3     218 s     78 s
+pump                            6     184 s     65 s
+bias_noise                      6     152 s     52 s
+logic                           1     138 s    138 s
+fault dutymon_taps_swapped      5     135 s     73 s
+fault ferr_wraps                2      80 s     80 s
+fault div_write_no_restart      2      72 s     72 s
+==========================  =====  ========  =======
 
 3. Benches over 10 CPU minutes a corner
 =======================================
@@ -157,10 +212,22 @@ both signs that the model's agreement row needs and the drift, late, early
 and held check runs. Measured through ``signoff sim`` with three decks at
 once, on the work that became commit c5300d2, it took 5379 CPU s at tt
 (2173 s of wall) and 7686 CPU s at ff (3078 s), and its longest single
-run 1029 s at ff (loop_run_cpu at most 1800 s). Before the late and early
-check runs were cut to the three edges that their first correction needs,
-and with the whole and check runs in both kept bands, it took 9743 CPU s at
-tt. It is kept whole for the rows that it holds.
+run 1029 s at ff (loop_run_cpu at most 1800 s), while other simulations
+shared the machine. Before the late and early check runs were cut to the
+three edges that their first correction needs, and with the whole and check
+runs in both kept bands, it took 9743 CPU s at tt.
+
+On an otherwise idle machine the same bench (commit 23b982f, ``signoff
+sim``, four decks, tt and ff side by side on 8 cores) took 2547 CPU s and
+875 s of wall at tt and 3779 CPU s and 1338 s at ff, with its longest run
+553 s at ff, and gave the same figures. Each run took about half the CPU
+time of the loaded runs above. At ff its held check run waited about 160 s
+for a seat behind the whole pair, and the model's fit ran after the bands.
+With the ranked seats and the early start of section 1 (the work that
+became commit 7e52c42, four decks, ss and ff side by side) it took 3506 CPU
+s and 1043 s of wall at ff and 2232 CPU s and 616 s at ss, with the same
+figures as before at both corners. It is kept whole for the rows that it
+holds.
 
 d2s_range runs each band as its own run (row parameter ``stop_band``). At
 ss one deck of both bands took 25 minutes on an idle core with the last
@@ -211,7 +278,8 @@ runs its settling pair and its check pair at once, and the model fit runs
 its decks four at a time (3.1 minutes of wall time at tt against 8.5, with
 the same figures, commit 7c03c6c). The duty monitor's fault is caught by
 the DC bench in seconds a corner. signoff starts each bench in the order of
-its first row, so the rows of the long serial benches come first.
+its first row, with the locked limits' rows first, and the project's own
+rows put those of the long serial benches ahead of the rest.
 
 ``.ci/run`` on a fresh clone of commit 49f568e (fingers merged, flow, spur
 and duty monitor fault in) took 5622 s: 110 s for the ring's configuration

@@ -148,7 +148,12 @@ ripple of 20.86 mV in the held run, over the project's 20 mV row, which
 band 5 met at 15.78 mV at the old tap (sign-off run of .ci/run on 6b8b9bd).
 Band 4 locked at cycles 29 and 29 with a kick margin of 0.139 V. The same
 bench at tt took 5379 CPU s and 2173 s of wall, with the figures of band 6
-and band 7 above.
+and band 7 above. Both were measured while other simulations shared the
+machine. On an otherwise idle machine the bench took 3779 CPU s and 1338 s
+of wall at ff and 2547 CPU s and 875 s at tt (commit 23b982f), and 3506 CPU
+s and 1043 s at ff once its whole pair and check chain started from the
+lock point (commit 7e52c42), with the same figures (CI time note, section
+3).
 
 With the tap at 6/13 the model bench (schematic of the rest, extracted
 ring, same work, ``signoff sim`` at tt, ss and ff) gave cold starts of 6.65, 8.21 and 7.25 us and relocks of

@@ -23,16 +23,16 @@ The ring's tails take their current from a copy of its load held at VBP, so the 
 
 ## 2. Results
 
-The ring is drawn (`layout/ring.tcl`) and every bench simulates its extracted netlist, with capacitance only. The other blocks are simulated from their schematics with estimated wire loads. The figures below were printed by the sign-off run of `.ci/run` on a fresh clone of commit 6b8b9bd (`doc/results.rst` gives every row of that run). The rows on cold start, relock, bandwidth and peaking come from the sampled model, fitted at each corner to the blocks by the model bench, and the jitter is an estimate from simulated sensitivities and device noise. The datasheet (`doc/datasheet.rst`, section 5) gives every row of the specification and of the project.
+The ring is drawn (`layout/ring.tcl`) and every bench simulates its extracted netlist, with capacitance only. The other blocks are simulated from their schematics with estimated wire loads. The figures below were printed by the sign-off run of `.ci/run` on a fresh clone of commit 4819fe8 (`doc/results.rst` gives every row of that run). The rows on cold start, relock, bandwidth and peaking come from the sampled model, fitted at each corner to the blocks by the model bench, and the jitter is an estimate from simulated sensitivities and device noise. The datasheet (`doc/datasheet.rst`, section 5) gives every row of the specification and of the project.
 
-The rows of the specification are given in the following table. The power, lock and model agreement rows come instead from runs of the loop bench (`signoff sim`): tt and ss on the work of commit 28079f2, with every kept band's full set of runs, and ff on the work that became commit c5300d2, with the whole and check runs in band 3 alone, as CI runs them (note on lock in the kept bands, section 5).
+The rows of the specification are given in the following table. The loop bench runs in every band that the search keeps at N = 28, and its rows name the band and the VCTRL of the lock point that gave each figure (note on lock in the kept bands).
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Lowest frequency of band 0 | at most 400 MHz | 230 MHz | 270 MHz | 290 MHz | tuning |
 | Highest frequency of band 7 | at least 700 MHz | 1659 MHz | 1426 MHz | 2096 MHz | tuning |
 | Least overlap of adjacent bands | at least 10% | 82.5% | 87.9% | 82.3% | tuning |
-| Cold start with band search (model) | at most 10 us | 7.25 us | 8.25 us | 7.73 us | model |
+| Cold start with band search (model) | at most 10 us | 6.65 us | 8.21 us | 7.25 us | model |
 | Relock after a 5 us reference loss (model) | at most 2 us | 0.76 us | 0.84 us | 0.72 us | model |
 | fref over closed-loop bandwidth, every band and N in its window (model) | 12 to 30 | 12.6 to 20.0 | 12.3 to 25.4 | 14.1 to 18.5 | model |
 | Greatest peaking, every band and N in its window (model) | at most 2 dB | 1.56 dB | 2.20 dB | 1.81 dB | model |
@@ -42,7 +42,7 @@ The rows of the specification are given in the following table. The power, lock 
 | Duty monitor high trip at 400 MHz, rising and falling | 54 to 56% | 55.38 to 55.70% | 54.94 to 55.61% | 55.26 to 55.57% | dutymon |
 | Supply power of the locked loop in the kept band with the lowest VCTRL (held check run on transistors) | at most 28 mW | 11.23 mW (band 6, 0.781 V) | | | loop |
 | Lock cycle, 3 ns step of either sign, N = 28, 700 MHz, worst band that the search keeps (settling runs) | at most 30 | 23 (band 6, 0.781 V) | 27 (band 6, 0.758 V) | 29 (bands 3 and 4, 0.793 and 0.847 V) | loop |
-| Model against the whole transistor runs of 12 cycles, share of the step, kept band with the lowest VCTRL | at most 20% | 13.5% | 12.0% | 10.8% (band 3) | loop |
+| Model against the whole transistor runs of 12 cycles, share of the step, kept band with the lowest VCTRL | at most 20% | 13.5% (band 6) | 12.0% (band 6) | 10.8% (band 3) | loop |
 | Self-checking logic bench, failed cases | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | reset |
 | Routing violations of the stock OpenROAD flow | 0 | 0 | | | flow |
@@ -52,9 +52,9 @@ The rows of the specification are given in the following table. The power, lock 
 | Peak-to-peak jitter under 50 mV of 1 MHz supply ripple (stretch) | at most 10 ps | lock lost | | | ripple_run, outside CI |
 | Highest frequency of band 7 of the drawn ring | at least 700 MHz | 1659 MHz | 1426 MHz | 2096 MHz | ringosc |
 
-The whole transistor lock run took about 2400 CPU seconds at tt on the former extracted ring, over the 30 minutes after which the specification asks for two runs, so the loop bench takes the two-run arrangement at every corner. On the reworked ring it takes about 640 CPU seconds (`make lock` on commit 556bd43), and the loop bench still takes the two-run arrangement. The settling runs replace the ring, d2s, outbuf and divider by an oscillator and divider fitted at that corner, whose frequency is a table in VBP measured on the ring (pfd, lockdet, pumps, lpf, biasgen and vbuf as transistors). The first 12 cycles after the step also run on transistors alone, and both the model and the settling runs are compared with them. Three check runs on transistors then start from a trimmed preset, show N clock edges in every fb period and a correction of at least half of what the model's a predicts, and give the power from the run held in lock. The settling runs agree with the whole runs within 5.7, 3.2 and 6.3% of the step, and the held run's VBP ripple is 19.68, 21.82 and 18.19 mV (tt, ss, ff) on the reworked ring (sign-off run on commit a016617), so the project's 20 mV row misses at ss and is pending. The whole 40-cycle transistor run is `make loop-full`, outside CI (loop whole-run note).
+Whole 40-cycle transistor runs of both signs in every band that the search keeps would take over the 30 minutes a corner after which the specification asks for two runs: a 12-cycle run took 553 CPU seconds at ff in band 3 (loop bench through `signoff sim` on commit 23b982f), so both signs of 40 cycles in both kept bands would take about 7400 CPU seconds there. The loop bench therefore takes the two-run arrangement at every corner. The settling runs replace the ring, d2s, outbuf and divider by an oscillator and divider fitted at that corner, whose frequency is a table in VBP measured on the ring (pfd, lockdet, pumps, lpf, biasgen and vbuf as transistors). The first 12 cycles after the step also run on transistors alone, and both the model and the settling runs are compared with them. Three check runs on transistors then start from a trimmed preset, show N clock edges in every fb period and a correction of at least half of what the model's a predicts, and give the power from the run held in lock. In the sign-off run on commit 4819fe8 the settling runs agree with the whole runs within 5.8, 3.0 and 6.3% of the step, and the held run's VBP ripple is 19.55, 20.49 and 20.86 mV (tt and ss in band 6, ff in band 3), so the project's 20 mV row misses at ss and ff and is pending. The whole 40-cycle transistor run is `make loop-full`, outside CI (loop whole-run note).
 
-The ring's schematic carries the drawn ring's wiring as wire loads, which `make wireloads` generates from the extracted drawing (`sbpll/wireloads.py`), and LVS reads `build/netlist/ring_lvs.spice`, the same netlist without them. The ring was reworked and redrawn: its tail copy is held at VBP by a small amplifier, so it follows a supply step as the loads do (2.23% at ff, 1.29% at tt, 0.77% at ss in the sign-off run of .ci/run on commit 6b8b9bd, against 1.69 to 3.49% on the former ring in the sign-off run of .ci/run on commit e0cd5d7), and each stage's pair is a 9/0.3 um base with band fingers on their own tails, so band 7 reaches 1426 MHz at ss on the extracted ring (note on the reworked ring). The tap that presets C1 sits at 6/13 of VDD, so the bands that the search keeps at N = 28 (6 or 7 at tt and ss, 3 or 4 at ff) lock at 0.76 to 0.85 V, high in their windows, and the loop draws 11.23 mW at tt in band 6 (note on lock in the kept bands). The held tail copy follows a step on VBP with a few ns of lag, so the model's fit reads the ring's gain from VBP after it has settled, and vbuf is 0.66 of a ring stage, so that cp2's kick keeps the bandwidth inside fref/12 (`doc/notes/model-kvbp-settling.rst`, `doc/notes/vbuf-stage-share.rst`). d2s's tail is twice as wide and filtered from VBN (`doc/notes/duty-d2s-tail.rst`). With the settled gain, a rises from about 0.15 to 0.22 at the replica floor to 0.31 to 0.35 near the top of each band's window, so the loop peaks by 2.20 dB at ss at the floor in the model (1.56 and 1.81 dB at tt and ff), and the gain box's rows still miss. The bands are not re-based on the faster ring. The jitter estimate misses (34.0 ps at ss against 15, of which 31.1 ps is bias noise) because the noise of biasgen's amplifier mirror and replica tail (53.3 nV/rtHz on VBP at 1 MHz at ss, broken down by device in `doc/notes/bias-noise-breakdown.rst`) reaches VBP, now through the reworked ring's higher gain from VBP (`doc/notes/jitter-estimate.rst`, `doc/notes/biasgen-amplifier.rst`). d2s toggles up to the extracted ring's own stop, which the d2s_range and kick benches now search with 120 ns runs. At 700 MHz the duty monitor's trips move outside their limits in six of nine runs (up to 56.14% and 46.10%), because its averager's error grows with frequency (`doc/notes/dutymon-trips.rst`). Under 50 mV of 1 MHz supply ripple the loop lost lock at tt on the former ring (`doc/notes/ripple.rst`). The pending list (`signoff/pending`) gives every row that is missed, with its reason, and the crossings of the corners are recorded in `doc/notes/crossings.rst`.
+The ring's schematic carries the drawn ring's wiring as wire loads, which `make wireloads` generates from the extracted drawing (`sbpll/wireloads.py`), and LVS reads `build/netlist/ring_lvs.spice`, the same netlist without them. The ring was reworked and redrawn: its tail copy is held at VBP by a small amplifier, so it follows a supply step as the loads do (2.23% at ff, 1.29% at tt, 0.77% at ss in the sign-off run of .ci/run on commit 4819fe8, against 1.69 to 3.49% on the former ring in the sign-off run of .ci/run on commit e0cd5d7), and each stage's pair is a 9/0.3 um base with band fingers on their own tails, so band 7 reaches 1426 MHz at ss on the extracted ring (note on the reworked ring). The tap that presets C1 sits at 6/13 of VDD, so the bands that the search keeps at N = 28 (6 or 7 at tt and ss, 3 or 4 at ff) lock at 0.76 to 0.85 V, high in their windows, and the loop draws 11.23 mW at tt in band 6 (note on lock in the kept bands). The held tail copy follows a step on VBP with a few ns of lag, so the model's fit reads the ring's gain from VBP after it has settled, and vbuf is 0.66 of a ring stage, so that cp2's kick keeps the bandwidth inside fref/12 (`doc/notes/model-kvbp-settling.rst`, `doc/notes/vbuf-stage-share.rst`). d2s's tail is twice as wide and filtered from VBN (`doc/notes/duty-d2s-tail.rst`). With the settled gain, a rises from about 0.15 to 0.22 at the replica floor to 0.31 to 0.35 near the top of each band's window, so the loop peaks by 2.20 dB at ss at the floor in the model (1.56 and 1.81 dB at tt and ff), and the gain box's rows still miss. The bands are not re-based on the faster ring. The jitter estimate misses (34.0 ps at ss against 15, of which 31.1 ps is bias noise) because the noise of biasgen's amplifier mirror and replica tail (53.3 nV/rtHz on VBP at 1 MHz at ss, broken down by device in `doc/notes/bias-noise-breakdown.rst`) reaches VBP, now through the reworked ring's higher gain from VBP (`doc/notes/jitter-estimate.rst`, `doc/notes/biasgen-amplifier.rst`). d2s toggles up to the extracted ring's own stop, which the d2s_range and kick benches now search with 120 ns runs. At 700 MHz the duty monitor's trips move outside their limits in six of nine runs (up to 56.14% and 46.10%), because its averager's error grows with frequency (`doc/notes/dutymon-trips.rst`). Under 50 mV of 1 MHz supply ripple the loop lost lock at tt on the former ring (`doc/notes/ripple.rst`). The pending list (`signoff/pending`) gives every row that is missed, with its reason, and the crossings of the corners are recorded in `doc/notes/crossings.rst`.
 
 The tuning and lock plots are written by `sbpll/plots.py` through `make tuning` and `make lock`, the phase noise plot through `make phase-noise`, the monitor plots through `make ferr` and `make dutymon-trips`, and the layout plot by `layout/plot.py` through `make layout-plot`. The tuning, phase noise and lock plots come from the extracted reworked ring (`make tuning`, `make phase-noise` and `make lock` on commit 556bd43; the lock plot is the whole transistor loop at tt).
 
