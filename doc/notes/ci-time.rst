@@ -160,7 +160,16 @@ ran the machine held 13 to 14 ngspice processes on its 8 cores, so each
 job's time is its share of a loaded machine. The jobs add up to 24891 s,
 415 core-minutes, over the 150 core-minutes that fit a two-core machine
 within two hours and over the 300 of the budget above. The run's 59.7
-minutes are just under CI's 60 minutes on 8 cores. The job times, summed over the
+minutes are just under CI's 60 minutes on 8 cores. A second run, on a
+fresh clone of commit 27023d5, whose changes to 4819fe8 touch documents, the
+pending list's reasons and the datasheet generator, took 3720 s (62.0
+minutes): 3546 s for sbpll's configuration, of which 3216 s for the rows
+and 330 s for the faults, with 26131 s of jobs (436 core-minutes). It
+started the loop benches 9.6 minutes into sbpll's run and they ended after
+1840, 1695 and 2332 s of wall. Its rows' stage ended with the ten mismatch
+samples of dutymon_dc at ff, 70 s each, about five minutes after the loop
+at ff. CI is therefore at its 60 minutes on 8 cores, over it in the second
+run by two minutes. The job times of the first run, summed over the
 corners or the samples, are given in the following table.
 
 ==========================  =====  ========  =======
