@@ -242,7 +242,6 @@ def test_a_bench_that_keeps_two_free_decks_starts_its_second_at_once(tmp_path, m
     (slots / "cores").write_text("1\n")
     monkeypatch.setenv("SBPLL_SLOTS", str(slots))
     monkeypatch.setattr(spice, "ngspice_count", lambda: 8)
-    monkeypatch.setattr(spice, "free_decks", 1)
     spice.keep_free(2)
     begin = time.monotonic()
     first = spice.start(slow_deck(0, 1.5), tmp_path / "run0", "deck")
